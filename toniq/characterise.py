@@ -1,0 +1,365 @@
+# ----------------------------------------------------------------------------
+# characterise.py : nominal delay, slew and capacitance tables
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from toniq import arcs as arcs_module
+from toniq import function, grid, spice
+from toniq.spice import SpiceError, number
+
+EXTENSIONS = 3
+EXTENSION_FACTOR = 4.0
+WINDOW_MARGIN = 3.0
+START = 1e-12
+EDGES = ("rise", "fall")
+
+
+# ----------------------------------------------------------------------------
+# Worker folders
+# ----------------------------------------------------------------------------
+
+class Workers:
+    """One run folder for each worker thread, and at most SLOTS ngspice runs at once."""
+
+    def __init__(self, root, slots, cache=None):
+        self.root = Path(root)
+        self.cache = cache
+        self.local = threading.local()
+        self.lock = threading.Lock()
+        self.slots = threading.Semaphore(slots)
+        self.count = 0
+
+    def folder(self):
+        if not hasattr(self.local, "folder"):
+            with self.lock:
+                self.local.folder = self.root / f"w{self.count}"
+                self.count += 1
+        return self.local.folder
+
+    def run(self, text, init_lines, wanted, name):
+        with self.slots:
+            return spice.run(text, self.folder(), init_lines, wanted=wanted, cache=self.cache, name=name)
+
+
+# ----------------------------------------------------------------------------
+# Cell set-up
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Setup:
+    kit: object
+    corner: object
+    header: object
+    cell: str
+    pins: dict
+    steps: int
+    ports: list = field(default_factory=list)
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    tables: dict = field(default_factory=dict)
+
+    @property
+    def supply(self):
+        return self.corner.supply
+
+    def level(self, value):
+        return self.supply if value else 0.0
+
+    def threshold(self, kind, edge):
+        return self.header.thresholds[f"{kind}_threshold_pct_{edge}"] / 100 * self.supply
+
+    def ramp(self, slew, edge):
+        return slew * self.header.ramp_per_slew(edge)
+
+
+def setup(kit, corner, header, record, steps):
+    """Everything the decks of one cell need: ports, inputs, outputs and truth tables."""
+    made = Setup(kit, corner, header, record.name, record.pins, steps)
+    made.ports = spice.subckt_ports(kit.netlist, record.name)
+    signals = [name for name in made.ports if name not in (kit.power, kit.ground, *kit.bodies)]
+    for name in signals:
+        pin = record.pins.get(name)
+        if pin is None:
+            raise SpiceError(f"{record.name}: netlist port {name} is not a pin of the Liberty cell")
+        (made.inputs if pin.direction == "input" else made.outputs).append(name)
+    for name in made.outputs:
+        pin = record.pins[name]
+        if not pin.function:
+            raise SpiceError(f"{record.name}: output {name} has no function")
+        tree = function.parse(pin.function, pins=made.inputs, cell=record.name)
+        made.tables[name] = function.truth_table(tree, made.inputs)
+    return made
+
+
+def node_of(kit, port):
+    if port in kit.bodies:
+        return kit.power if kit.bodies[port] == "power" else kit.ground
+    return port
+
+
+def supplies(made):
+    kit = made.kit
+    return "\n".join([f"Vpower {kit.power} 0 {{vdd}}", f"Vground {kit.ground} 0 0"])
+
+
+def instance_ports(made):
+    return " ".join(node_of(made.kit, port) for port in made.ports)
+
+
+def common(made):
+    return {
+        "models": "\n".join(made.kit.models()),
+        "netlist": str(made.kit.netlist),
+        "temperature": number(made.corner.temperature),
+        "supply": number(made.supply),
+        "corner": made.corner.name,
+        "cell": made.cell,
+        "supplies": supplies(made),
+        "ports": instance_ports(made),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Timing edges
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Edge:
+    """One output edge of one arc over all its side states; the unit a refinement works on."""
+    made: Setup
+    arc: object
+    edge: str
+    measured: dict = field(default_factory=dict)
+    reference: float = 0.0
+    reference_load: float = 0.0
+
+    @property
+    def states(self):
+        return self.arc.side_states
+
+    def input_edge(self, state):
+        if self.arc.state_sense(state) == "positive_unate":
+            return self.edge
+        return "fall" if self.edge == "rise" else "rise"
+
+    def estimate(self, slew, load):
+        """Expected output time from the nearest point already measured, else the reference."""
+        if not self.measured:
+            return self.reference * max(1.0, load / self.reference_load) * EXTENSION_FACTOR
+        nearest = min(self.measured, key=lambda point: math.hypot(math.log(point[0] / slew), math.log(point[1] / load)))
+        figures = self.measured[nearest]
+        time = max(abs(figures[index]) + figures[index + 1] for index in range(0, len(figures), 2))
+        return time * max(1.0, load / nearest[1])
+
+    def window(self, slew, load, stretch):
+        ramp = max(self.made.ramp(slew, edge) for edge in EDGES)
+        return START + ramp + WINDOW_MARGIN * self.estimate(slew, load) * stretch
+
+    def deck(self, jobs):
+        """A deck running every (state, point, window) of JOBS, with measures named by job."""
+        made = self.made
+        side = [pin for pin in made.inputs if pin != self.arc.related]
+        parameters = " ".join(f"level_{pin}=0" for pin in side)
+        stimulus = [f".param start={number(START)} low=0 high={number(made.supply)} {parameters}".rstrip()]
+        stimulus += [f"Vside_{pin} {pin} 0 {{level_{pin}}}" for pin in side]
+        stimulus.append(f"Vrelated {self.arc.related} 0 PWL(0 {{low}} {{start}} {{low}} {{start+ramp}} {{high}})")
+        points, wanted = [], []
+        for tag, state, slew, load, stop in jobs:
+            levels = dict(state)
+            rising = self.input_edge(state) == "rise"
+            lines = [f"alterparam level_{pin}={number(made.level(levels[pin]))}" for pin in side]
+            lines += [f"alterparam low={number(made.level(not rising))}", f"alterparam high={number(made.level(rising))}",
+                      f"alterparam ramp={number(made.ramp(slew, self.input_edge(state)))}",
+                      f"alterparam load={number(load)}", "reset",
+                      f"tran {number(stop / made.steps)} {number(stop)} 0 {number(stop / made.steps)}"]
+            output, related = self.arc.output, self.arc.related
+            input_edge = self.input_edge(state)
+            lines.append(f"meas tran delay_{tag} trig v({related}) val={number(made.threshold('input', input_edge))} "
+                         f"{input_edge}=1 targ v({output}) val={number(made.threshold('output', self.edge))} {self.edge}=1")
+            first, second = ("slew_lower", "slew_upper") if self.edge == "rise" else ("slew_upper", "slew_lower")
+            lines.append(f"meas tran transition_{tag} trig v({output}) val={number(made.threshold(first, self.edge))} "
+                         f"{self.edge}=1 targ v({output}) val={number(made.threshold(second, self.edge))} {self.edge}=1")
+            points.append("\n".join(lines))
+            wanted += [f"delay_{tag}", f"transition_{tag}"]
+        text = spice.render("arc", **common(made), related=self.arc.related, output=self.arc.output, edge=self.edge,
+                            first_ramp=number(made.ramp(jobs[0][2], "rise")), first_load=number(jobs[0][3]),
+                            stimulus="\n".join(stimulus), points="\n\n".join(points))
+        return text, wanted
+
+    def measure(self, workers, points):
+        """Delay and transition of every side state at POINTS; a measure that never triggers stops the run."""
+        made = self.made
+        pending = {(index, position): 1.0 for index in range(len(self.states)) for position in range(len(points))}
+        found = {}
+        for attempt in range(EXTENSIONS + 1):
+            jobs = []
+            for (index, position), stretch in pending.items():
+                slew, load = points[position]
+                jobs.append((f"{index}_{position}", self.states[index], slew, load, self.window(slew, load, stretch)))
+            text, wanted = self.deck(jobs)
+            name = f"{made.cell}_{self.arc.related}_{self.arc.output}_{self.edge}"
+            result = workers.run(text, made.kit.init_lines(), wanted, name)
+            for key in list(pending):
+                tag = f"{key[0]}_{key[1]}"
+                if f"delay_{tag}" in result.failed or f"transition_{tag}" in result.failed:
+                    pending[key] *= EXTENSION_FACTOR
+                    continue
+                derate = made.header.slew_derate_from_library
+                found[key] = (result.measures[f"delay_{tag}"], result.measures[f"transition_{tag}"] / derate)
+                del pending[key]
+            if not pending:
+                break
+        if pending:
+            missing = ", ".join(f"state {key[0]} point {points[key[1]]}" for key in sorted(pending))
+            raise SpiceError(f"{made.cell} {self.arc.related}->{self.arc.output} {self.edge}: measure did not trigger "
+                             f"after {EXTENSIONS} window extensions at {missing}; deck {result.deck}")
+        figures = []
+        for position, point in enumerate(points):
+            values = np.array([value for index in range(len(self.states)) for value in found[index, position]])
+            self.measured[point] = values
+            figures.append(values)
+        return figures
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance
+# ----------------------------------------------------------------------------
+
+def capacitance_deck(made, pin, ramp, stop, dut=None, levels=None):
+    side = [other for other in made.inputs if other != pin]
+    levels = levels or {}
+    stimulus = "\n".join(f"Vside_{other} {other} 0 {number(made.level(levels.get(other, 0)))}" for other in side)
+    points, wanted = [], []
+    for edge in EDGES:
+        rising = edge == "rise"
+        settle = START + ramp + 0.5 * (stop - START - ramp)
+        points.append("\n".join([
+            f"alterparam low={number(made.level(not rising))}", f"alterparam high={number(made.level(rising))}", "reset",
+            f"tran {number(stop / made.steps)} {number(stop)} 0 {number(stop / made.steps)}",
+            f"meas tran charge_{edge} integ i(Vpin) from=0 to={number(stop)}",
+            f"meas tran settle_{edge} integ i(Vpin) from=0 to={number(settle)}"]))
+        wanted += [f"charge_{edge}", f"settle_{edge}"]
+    values = common(made)
+    values.update(pin=pin, ramp=number(ramp), start=number(START), stimulus=stimulus,
+                  dut=dut or f"Xdut {values['ports']} {made.cell}", points="\n\n".join(points))
+    return spice.render("capacitance", **values), wanted
+
+
+def capacitance(workers, made, pin, ramp, settle, dut=None, levels=None):
+    """Rise and fall capacitance of an input as charge over swing on the source that drives it.
+
+    The window is stretched until the charge moves less than 0.5 % over its second half,
+    because the output's own swing couples back through the gate and lands late.
+    """
+    stop = START + ramp + settle
+    for _ in range(EXTENSIONS + 1):
+        text, wanted = capacitance_deck(made, pin, ramp, stop, dut, levels)
+        result = workers.run(text, made.kit.init_lines(), wanted, f"{made.cell}_{pin}_capacitance")
+        if result.failed:
+            raise SpiceError(f"{made.cell} pin {pin}: capacitance measure failed in {result.deck}")
+        settled = all(abs(result.measures[f"charge_{edge}"] - result.measures[f"settle_{edge}"])
+                      <= 0.005 * abs(result.measures[f"charge_{edge}"]) for edge in EDGES)
+        if settled:
+            return {edge: abs(result.measures[f"charge_{edge}"]) / made.supply for edge in EDGES}
+        stop = START + ramp + (stop - START - ramp) * EXTENSION_FACTOR
+    raise SpiceError(f"{made.cell} pin {pin}: charge still moving after {EXTENSIONS} window extensions; deck {result.deck}")
+
+
+def switching_levels(made, pin):
+    """Side inputs of the pin's first arc, so that the output swings during the capacitance run."""
+    for output in made.outputs:
+        for arc in arcs_module.combinational_arcs(made.inputs, output, made.tables[output]):
+            if arc.related == pin:
+                return dict(arc.side_states[0])
+    return {}
+
+
+# ----------------------------------------------------------------------------
+# Corner reference
+# ----------------------------------------------------------------------------
+
+def reference(workers, inverter, settle, ramp):
+    """C1, and inv_1's output slews driving C1 and 32 x C1, which set every grid at the corner."""
+    pin = inverter.inputs[0]
+    caps = capacitance(workers, inverter, pin, ramp, settle)
+    c1 = 0.5 * (caps["rise"] + caps["fall"])
+    arc = arcs_module.combinational_arcs(inverter.inputs, inverter.outputs[0], inverter.tables[inverter.outputs[0]])[0]
+    edges = [Edge(inverter, arc, edge, reference=settle, reference_load=c1) for edge in EDGES]
+
+    # Input slew equal to the inverter's own output slew at C1, by a few fixed-point steps
+    slew = ramp / inverter.header.ramp_per_slew("rise")
+    for _ in range(4):
+        figures = [edge.measure(workers, [(slew, c1)])[0] for edge in edges]
+        slew = 0.5 * (figures[0][1] + figures[1][1])
+    low = min(figure[1] for figure in figures)
+    delay = max(abs(figure[0]) + figure[1] for figure in figures)
+    figures = [edge.measure(workers, [(low, 32 * c1)])[0] for edge in edges]
+    high = max(figure[1] for figure in figures)
+    return {"c1": c1, "slew_low": low, "slew_high": high, "reference_time": delay,
+            "inverter_capacitance": caps}
+
+
+# ----------------------------------------------------------------------------
+# Cell tables
+# ----------------------------------------------------------------------------
+
+def axes(made, corner_reference, kit_range=None):
+    """Start axes of a cell: loads from C1 to 32 x C1 x drive, slews from the inverter's."""
+    loads = grid.load_axis(corner_reference["c1"], grid.drive_of(made.cell))
+    slews = grid.slew_axis(corner_reference["slew_low"], corner_reference["slew_high"])
+    if kit_range:
+        (slew_low, slew_high), (load_low, load_high) = kit_range
+        slews = grid.clip(slews, slew_low, slew_high)
+        loads = grid.clip(loads, load_low, load_high)
+    return slews, loads
+
+
+def cell_tables(workers, made, corner_reference, kit_range=None, limits=None):
+    """Every arc of a cell: side states, refined tables and input capacitances, as plain data."""
+    limits = limits or {}
+    slews, loads = axes(made, corner_reference, kit_range)
+    record = {"cell": made.cell, "corner": made.corner.name, "inputs": made.inputs, "outputs": made.outputs,
+              "functions": {name: made.pins[name].function for name in made.outputs}, "pins": {}, "arcs": []}
+    ramp = made.ramp(corner_reference["slew_low"], "rise")
+    settle = WINDOW_MARGIN * corner_reference["reference_time"]
+    for pin in made.inputs:
+        record["pins"][pin] = capacitance(workers, made, pin, ramp, settle, levels=switching_levels(made, pin))
+    entries, edges = [], []
+    for output in made.outputs:
+        for arc in arcs_module.combinational_arcs(made.inputs, output, made.tables[output]):
+            entries.append({"related": arc.related, "output": output, "sense": arc.sense,
+                            "timing_type": arc.timing_type, "edges": {},
+                            "states": [[list(pair) for pair in state] for state in arc.side_states]})
+            edges += [(entries[-1], Edge(made, arc, name, reference=corner_reference["reference_time"],
+                                         reference_load=corner_reference["c1"])) for name in EDGES]
+
+    def refine(edge):
+        return grid.refine(slews, loads, lambda points: edge.measure(workers, points),
+                           relative=limits.get("relative", 0.025), absolute=limits.get("absolute", 1e-12),
+                           max_points=limits.get("max_points", 12))
+
+    # One thread for each edge, so that every core stays busy on wide cells
+    with ThreadPoolExecutor(max_workers=len(edges)) as pool:
+        results = list(pool.map(refine, [edge for _, edge in edges]))
+    for (entry, edge), refined in zip(edges, results):
+        entry["edges"][edge.edge] = {
+            "slews": list(map(float, refined.slews)), "loads": list(map(float, refined.loads)),
+            "delay": refined.values[:, :, 0::2].transpose(2, 0, 1).tolist(),
+            "transition": refined.values[:, :, 1::2].transpose(2, 0, 1).tolist(),
+            "unresolved": list(refined.unresolved)}
+    record["arcs"] = entries
+    return record
+
+
+def save(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1))

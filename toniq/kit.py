@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# kit.py : kit descriptions and expanded model headers
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KITS = ROOT / "config" / "kits"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Kit description
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    library: str
+    prefix: str
+    signoff_kit: str
+    nominal_supply: float
+    liberty: Path
+    lef: Path
+    netlist: Path
+    model_library: Path
+    nominal_section: str
+    mismatch_section: str
+    spiceinit: tuple[str, ...]
+    power: str
+    ground: str
+    bodies: dict = field(default_factory=dict)
+    study_supply: float = 0.0
+
+    def cell(self, short):
+        """The kit's full name of a cell given as inv_1."""
+        return short if short.startswith(self.prefix) else self.prefix + short
+
+    def short(self, cell):
+        return cell[len(self.prefix):] if cell.startswith(self.prefix) else cell
+
+    def models(self, mismatch=False):
+        section = self.mismatch_section if mismatch else self.nominal_section
+        return expand(self.model_library, section)
+
+    def init_lines(self):
+        return ["set num_threads=1", *self.spiceinit]
+
+
+def expand_path(text):
+    if "$PDK_ROOT" in text and not os.environ.get("PDK_ROOT"):
+        raise KitError("PDK_ROOT is not set, so the kit's files cannot be found")
+    return Path(os.path.expandvars(text))
+
+
+def load(name):
+    path = KITS / f"{name}.toml"
+    if not path.is_file():
+        known = sorted(item.stem for item in KITS.glob("*.toml"))
+        raise KitError(f"unknown kit '{name}': no {path.relative_to(ROOT)} (kits: {', '.join(known)})")
+    with open(path, "rb") as stream:
+        data = tomllib.load(stream)
+    for key in ("liberty", "lef", "netlist", "model_library"):
+        data[key] = expand_path(data[key])
+        if not data[key].is_file():
+            raise KitError(f"kit {name}: {key} {data[key]} does not exist")
+    data["spiceinit"] = tuple(os.path.expandvars(line) for line in data["spiceinit"])
+    return Kit(**data)
+
+
+def names():
+    return sorted(item.stem for item in KITS.glob("*.toml"))
+
+
+# ----------------------------------------------------------------------------
+# Model sections as plain includes
+# ----------------------------------------------------------------------------
+
+def expand(path, section, depth=0):
+    """The cards of a .lib section with .lib calls resolved and every include made absolute.
+
+    ngspice spends about 7 s resolving the sky130 combined library through .lib and a
+    fraction of a second loading the same files by .include, so decks carry this form.
+    """
+    path = Path(path)
+    if depth > 8:
+        raise KitError(f"{path}: .lib sections nest deeper than 8")
+    text = path.read_text(errors="replace")
+    found = re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$(.*?)^\s*\.endl\b", text, re.S | re.M | re.I)
+    if not found:
+        raise KitError(f"{path}: no section {section}")
+    lines = []
+    for line in found[1].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) >= 3:
+            lines += expand(path.parent / words[1], words[2], depth + 1)
+        elif keyword == ".lib":
+            raise KitError(f"{path}: section {section} has a .lib card without a section: {line.strip()}")
+        elif keyword == ".include" or keyword == ".inc":
+            lines.append(f".include {(path.parent / words[1]).resolve()}")
+        elif keyword.startswith("."):
+            lines.append(line.strip())
+        elif lines and line.lstrip().startswith("+"):
+            lines.append(line.strip())
+        else:
+            raise KitError(f"{path}: section {section} holds a card that is not a control line: {line.strip()}")
+    return lines

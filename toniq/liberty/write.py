@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------------
+# write.py : median Liberty from measured tables
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from toniq import arcs as arcs_module
+from toniq import function
+
+THRESHOLDS = [f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "slew_lower", "slew_upper")
+              for edge in ("rise", "fall")]
+TIME_UNITS = {1e-9: "1ns", 1e-12: "1ps"}
+CAPACITANCE_UNITS = {1e-12: "pf", 1e-15: "ff"}
+TEMPLATE = "toniq_delay_template"
+
+
+class WriteError(RuntimeError):
+    pass
+
+
+def unit_name(table, value, what):
+    for scale, name in table.items():
+        if abs(value - scale) <= 1e-6 * scale:
+            return name
+    raise WriteError(f"{what} unit {value} is not one the writer knows")
+
+
+def numbers(values, scale):
+    return ", ".join(f"{value / scale:.6g}" for value in values)
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def table(name, slews, loads, values, time_unit, capacitance_unit, indent):
+    pad = " " * indent
+    rows = [f'"{numbers(row, time_unit)}"' for row in np.asarray(values, dtype=float)]
+    joined = (", \\\n" + pad + "         ").join(rows)
+    return "\n".join([
+        f"{pad}{name} ({TEMPLATE}) {{",
+        f'{pad}  index_1 ("{numbers(slews, time_unit)}");',
+        f'{pad}  index_2 ("{numbers(loads, capacitance_unit)}");',
+        f"{pad}  values ({joined});",
+        f"{pad}}}"])
+
+
+def default_tables(edge):
+    """The default group's tables: per entry, the slowest side state's delay and its transition."""
+    delays = [np.asarray(values, dtype=float) for values in edge["delay"]]
+    transitions = [np.asarray(values, dtype=float) for values in edge["transition"]]
+    delay, transition, _ = arcs_module.slowest(delays, transitions)
+    return delay, transition
+
+
+def timing_group(arc, state_index, time_unit, capacitance_unit):
+    """One timing group; state_index None gives the default group over every side state."""
+    lines = ["      timing () {", f'        related_pin : "{arc["related"]}";',
+             f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['timing_type']};"]
+    if state_index is not None and len(arc["states"]) > 1:
+        state = tuple(tuple(pair) for pair in arc["states"][state_index])
+        lines += [f'        when : "{arcs_module.when(state)}";', f'        sdf_cond : "{arcs_module.sdf_cond(state)}";']
+    for edge_name in ("rise", "fall"):
+        edge = arc["edges"][edge_name]
+        if state_index is None:
+            delay, transition = default_tables(edge)
+        else:
+            delay, transition = edge["delay"][state_index], edge["transition"][state_index]
+        lines.append(table(f"cell_{edge_name}", edge["slews"], edge["loads"], delay, time_unit, capacitance_unit, 8))
+        lines.append(table(f"{edge_name}_transition", edge["slews"], edge["loads"], transition, time_unit,
+                           capacitance_unit, 8))
+    lines.append("      }")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+def pg_pins(kit, supply):
+    lines = [f"    pg_pin ({kit.power}) {{ voltage_name : {kit.power}; pg_type : primary_power; }}",
+             f"    pg_pin ({kit.ground}) {{ voltage_name : {kit.ground}; pg_type : primary_ground; }}"]
+    for body, rail in sorted(kit.bodies.items()):
+        kind = "nwell" if rail == "power" else "pwell"
+        lines.append(f"    pg_pin ({body}) {{ voltage_name : {body}; pg_type : {kind}; }}")
+    return lines
+
+
+def cell(record, kit, area, time_unit, capacitance_unit):
+    if area is None or not area > 0:
+        raise WriteError(f"{record['cell']}: no area")
+    lines = [f"  cell ({record['cell']}) {{", f"    area : {area:.6g};"]
+    lines += pg_pins(kit, None)
+    for pin in record["inputs"]:
+        caps = record["pins"].get(pin)
+        if not caps:
+            raise WriteError(f"{record['cell']}: input {pin} has no measured capacitance")
+        rise, fall = caps["rise"] / capacitance_unit, caps["fall"] / capacitance_unit
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  f"      related_power_pin : {kit.power};", f"      related_ground_pin : {kit.ground};",
+                  f"      capacitance : {0.5 * (rise + fall):.6g};",
+                  f"      rise_capacitance : {rise:.6g};", f"      fall_capacitance : {fall:.6g};", "    }"]
+    for output in record["outputs"]:
+        expression = function.parse(record["functions"][output], pins=record["inputs"], cell=record["cell"])
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f"      related_power_pin : {kit.power};", f"      related_ground_pin : {kit.ground};",
+                  f'      function : "{function.to_liberty(expression)}";']
+        for arc in (arc for arc in record["arcs"] if arc["output"] == output):
+            if len(arc["states"]) > 1:
+                lines += [timing_group(arc, index, time_unit, capacitance_unit) for index in range(len(arc["states"]))]
+            lines.append(timing_group(arc, None, time_unit, capacitance_unit))
+        lines.append("    }")
+    lines.append("  }")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+
+def library(name, kit, corner, header, records, areas, view="median"):
+    """A whole Liberty library for one kit, corner and view."""
+    time_unit, capacitance_unit = header.time_unit, header.capacitance_unit
+    voltages = {kit.power: corner.supply, kit.ground: 0.0}
+    voltages.update({body: voltages[kit.power if rail == "power" else kit.ground] for body, rail in kit.bodies.items()})
+    lines = [
+        f"/* {name}.lib: {view} view of {kit.library} at {corner.name}, generated by toniq liberty from its own",
+        "   ngspice runs on the kit's transistor netlists; regenerate it rather than editing it. */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        f'  time_unit : "{unit_name(TIME_UNITS, time_unit, "time")}";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1mA";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  leakage_power_unit : "1nW";',
+        f"  capacitive_load_unit (1, {unit_name(CAPACITANCE_UNITS, capacitance_unit, 'capacitance')});",
+        "  nom_process : 1;",
+        f"  nom_voltage : {corner.supply:.6g};",
+        f"  nom_temperature : {corner.temperature:.6g};",
+    ]
+    lines += [f"  {key} : {header.thresholds[key]:.6g};" for key in THRESHOLDS]
+    lines += [f"  slew_derate_from_library : {header.slew_derate_from_library:.6g};",
+              f"  default_operating_conditions : {corner.name};",
+              f"  operating_conditions ({corner.name}) {{",
+              "    process : 1;", f"    voltage : {corner.supply:.6g};", f"    temperature : {corner.temperature:.6g};",
+              "  }"]
+    lines += [f"  voltage_map ({rail}, {value:.6g});" for rail, value in voltages.items()]
+    lines += [f"  lu_table_template ({TEMPLATE}) {{", "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;", '    index_1 ("1, 2");', '    index_2 ("1, 2");', "  }"]
+    for record in sorted(records, key=lambda item: item["cell"]):
+        lines.append(cell(record, kit, areas.get(record["cell"]), time_unit, capacitance_unit))
+    lines.append("}")
+    return "\n".join(lines) + "\n"
