@@ -138,6 +138,7 @@ class Edge:
     arc: object
     edge: str
     measured: dict = field(default_factory=dict)
+    pilot: dict = field(default_factory=dict)
     reference: float = 0.0
     reference_load: float = 0.0
 
@@ -151,13 +152,24 @@ class Edge:
         return "fall" if self.edge == "rise" else "rise"
 
     def estimate(self, slew, load):
-        """Expected output time from the nearest point already measured, else the reference."""
-        if not self.measured:
+        """Expected output time (delay plus transition) at a point, for sizing its window.
+
+        Measured points give a least-squares plane in slew and load, which is what NLDM tables
+        nearly are. With fewer than three points the nearest one is scaled by load, and with
+        none the corner's reference inverter stands in, scaled and with a margin.
+        """
+        known = {**self.pilot, **self.measured}
+        if not known:
             return self.reference * max(1.0, load / self.reference_load) * EXTENSION_FACTOR
-        nearest = min(self.measured, key=lambda point: math.hypot(math.log(point[0] / slew), math.log(point[1] / load)))
-        figures = self.measured[nearest]
-        time = max(abs(figures[index]) + figures[index + 1] for index in range(0, len(figures), 2))
-        return time * max(1.0, load / nearest[1])
+        times = {point: max(abs(figures[index]) + figures[index + 1] for index in range(0, len(figures), 2))
+                 for point, figures in known.items()}
+        if len(times) >= 3:
+            rows = np.array([[1.0, point[0], point[1]] for point in times])
+            solution, *_ = np.linalg.lstsq(rows, np.array(list(times.values())), rcond=None)
+            fitted = float(solution @ np.array([1.0, slew, load]))
+            return max(fitted, min(times.values()))
+        nearest = min(times, key=lambda point: math.hypot(math.log(point[0] / slew), math.log(point[1] / load)))
+        return times[nearest] * max(1.0, load / nearest[1])
 
     def window(self, slew, load, stretch):
         ramp = max(self.made.ramp(slew, edge) for edge in EDGES)
@@ -195,7 +207,20 @@ class Edge:
         return text, wanted
 
     def measure(self, workers, points):
-        """Delay and transition of every side state at POINTS; a measure that never triggers stops the run."""
+        """Delay and transition of every side state at POINTS; a measure that never triggers stops the run.
+
+        The first call on an edge runs the corners of its points once in loose windows, so
+        that every later window, these corners' included, is sized from a measured plane.
+        """
+        if not self.measured and not self.pilot:
+            slews, loads = sorted({point[0] for point in points}), sorted({point[1] for point in points})
+            corners = sorted({(slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])})
+            self.pilot = dict(zip(corners, self.run_points(workers, corners)))
+        figures = self.run_points(workers, points)
+        self.measured.update(zip(points, figures))
+        return figures
+
+    def run_points(self, workers, points):
         made = self.made
         pending = {(index, position): 1.0 for index in range(len(self.states)) for position in range(len(points))}
         found = {}
@@ -221,12 +246,8 @@ class Edge:
             missing = ", ".join(f"state {key[0]} point {points[key[1]]}" for key in sorted(pending))
             raise SpiceError(f"{made.cell} {self.arc.related}->{self.arc.output} {self.edge}: measure did not trigger "
                              f"after {EXTENSIONS} window extensions at {missing}; deck {result.deck}")
-        figures = []
-        for position, point in enumerate(points):
-            values = np.array([value for index in range(len(self.states)) for value in found[index, position]])
-            self.measured[point] = values
-            figures.append(values)
-        return figures
+        return [np.array([value for index in range(len(self.states)) for value in found[index, position]])
+                for position in range(len(points))]
 
 
 # ----------------------------------------------------------------------------

@@ -11,9 +11,8 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from toniq import characterise, corners, kit as kits, lef
+from toniq import characterise, corners, kit as kits, lef, mapping, paths
 from toniq.kit import ROOT
 from toniq.liberty import read, write
 
@@ -124,6 +123,47 @@ def stage_liberty(settings):
     return written
 
 
+def stage_paths(settings, workers):
+    """The chain of named cells in OpenSTA with each median file, against ngspice on the same chain."""
+    failed = []
+    for kit in map(kits.load, settings["kits"]):
+        netlist_path = paths.DESIGNS / f"chain_{kit.name}.v"
+        netlist = paths.read_netlist(netlist_path)
+        header, _ = kit_views(kit, [kit.cell("inv_1")])
+        for corner in profile_corners(settings, kit):
+            reference = json.loads((BUILD / "char" / kit.name / corner.name / "reference.json").read_text())
+            library = library_path(kit, corner)
+            load = 16 * reference["c1"]
+            rows = []
+            for slew in (reference["slew_low"], reference["slew_high"]):
+                folder = BUILD / "paths" / kit.name / corner.name
+                arrivals = paths.sta_arrivals(library, netlist_path, netlist, slew, load, ["b"], "a", "y", header, folder)
+                estimate = max(arrivals.values()) + slew
+                measured = paths.spice_arrivals(workers, kit, corner, header, netlist, slew, load, ["b"], "a", "y",
+                                                settings["steps_per_window"], estimate)
+                compared, within = paths.compare(arrivals, measured)
+                rows += [dict(row, slew=slew, load=load) for row in compared]
+                if not within:
+                    failed.append(f"{kit.name} {corner.name} slew {slew:.3g} s")
+            for row in rows:
+                print(f"path {kit.name} {corner.name} {row['edge']:4s} slew {row['slew'] * 1e12:8.2f} ps "
+                      f"load {row['load'] * 1e15:6.2f} fF  OpenSTA {row['sta'] * 1e12:9.2f} ps  "
+                      f"ngspice {row['spice'] * 1e12:9.2f} ps  error {100 * row['error']:+6.2f} %", flush=True)
+            (BUILD / "paths" / kit.name / corner.name / "paths.json").write_text(json.dumps(rows, indent=1))
+    if failed:
+        raise paths.PathError(f"timed path off by more than {paths.LIMIT:.0%} of ngspice: {', '.join(failed)}")
+
+
+def stage_mapping(settings):
+    """Yosys maps the small combinational design onto every written library."""
+    for kit in map(kits.load, settings["kits"]):
+        for corner in profile_corners(settings, kit):
+            library = library_path(kit, corner)
+            cells = mapping.run(library, BUILD / "mapping" / kit.name / corner.name)
+            print(f"mapped {mapping.TOP} on {library.name}: " + ", ".join(f"{count} {name}" for name, count in
+                                                                      sorted(cells.items())), flush=True)
+
+
 # ----------------------------------------------------------------------------
 # Run record
 # ----------------------------------------------------------------------------
@@ -138,17 +178,24 @@ def tool_version(command):
 
 
 def commit():
+    """HEAD, marked when the work tree differs from it."""
     try:
-        return subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
     except OSError:
         return "unknown"
+    return (head or "unknown") + (" with uncommitted changes" if changed.strip() else "")
 
 
-def run_record(settings, command, started):
+def run_name(settings):
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
-    folder = BUILD / "runs" / f"{settings['name']}-{stamp}"
+    return f"{settings['name']}-{stamp}"
+
+
+def run_record(settings, name, command, started):
+    folder = BUILD / "runs" / name
     folder.mkdir(parents=True, exist_ok=True)
-    record = {"run": folder.name, "command": command, "profile": settings, "commit": commit(),
+    record = {"run": name, "command": command, "profile": settings, "commit": commit(),
               "seconds": round(time.time() - started, 1), "cores": os.cpu_count(),
               "tools": {"ngspice": tool_version(["ngspice", "-v"]), "python": sys.version.split()[0]}}
     (folder / "run.json").write_text(json.dumps(record, indent=1))
@@ -168,7 +215,7 @@ def workers_for(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="toniq", description="near- and sub-threshold cell characterisation")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("run", "characterise", "liberty", "convergence"):
+    for name in ("run", "characterise", "liberty", "paths", "mapping", "convergence"):
         sub = commands.add_parser(name)
         sub.add_argument("--profile", default="ci")
         sub.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: usable cores)")
@@ -176,17 +223,22 @@ def main(argv=None):
     started = time.time()
     try:
         settings = profile(arguments.profile)
+        name = run_name(settings)
         if arguments.command in ("run", "characterise"):
             stage_characterise(settings, workers_for(arguments))
         if arguments.command in ("run", "liberty"):
             stage_liberty(settings)
+        if arguments.command in ("run", "paths"):
+            stage_paths(settings, workers_for(arguments))
+        if arguments.command in ("run", "mapping"):
+            stage_mapping(settings)
         if arguments.command == "convergence":
             from toniq import convergence
-            convergence.study(settings, workers_for(arguments))
-        folder = run_record(settings, ["toniq", *(argv or sys.argv[1:])], started)
+            convergence.study(settings, workers_for(arguments), name)
+        folder = run_record(settings, name, ["toniq", *(argv or sys.argv[1:])], started)
         print(f"run {folder.name} done in {time.time() - started:.0f} s", flush=True)
     except (characterise.SpiceError, read.LibertyError, kits.KitError, ProfileError, write.WriteError,
-            lef.LefError) as error:
+            lef.LefError, paths.PathError, mapping.MappingError) as error:
         print(f"toniq: {error}", file=sys.stderr)
         return 1
     return 0

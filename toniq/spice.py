@@ -52,10 +52,11 @@ def number(value):
 
 MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.I)
 FAILED = re.compile(r"^\s*meas\w*\s+\w+\s+([a-z_][a-z0-9_]*)\b.*\bfailed!", re.I)
+NOT_TRIGGERED = re.compile(r"^\s*error: measure\s+([a-z_][a-z0-9_]*)\s+\w+\(\w+\)\s*:\s*out of interval", re.I)
 FATAL = re.compile(
-    r"(^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|singular matrix|"
-    r"could not find|unknown subckt|no such vector|can't find|cannot find|not found|unable to find|"
-    r"too few parameters|run simulation\(s\) aborted|fatal)", re.I)
+    r"(^\s*error\b|\berror:|^\s*warning\b|timestep too small|simulation\(s\) aborted|singular matrix|"
+    r"could not find|unknown subckt|no such vector|no such command|can't find|cannot find|not found|"
+    r"unable to find|too few parameters|ignored|fatal)", re.I)
 
 
 @dataclass
@@ -69,7 +70,10 @@ def parse(text, deck, wanted=()):
     """Measures printed by a run. An error line or an unparsed measure line stops the caller."""
     result = Result(deck=Path(deck))
     for line in text.splitlines():
-        if FATAL.search(line) and not line.lstrip().lower().startswith("warning"):
+        if (missed := NOT_TRIGGERED.match(line)):
+            result.failed.append(missed[1].lower())
+            continue
+        if FATAL.search(line):
             raise SpiceError(f"ngspice reported '{line.strip()}' in {deck}")
         if (failed := FAILED.match(line)):
             result.failed.append(failed[1].lower())
@@ -81,6 +85,7 @@ def parse(text, deck, wanted=()):
                     result.measures[name] = float(found[2])
                 except ValueError:
                     raise SpiceError(f"unparsed measure line '{line.strip()}' in {deck}") from None
+    result.failed = sorted(set(result.failed))
     for name in wanted:
         if name not in result.measures and name not in result.failed:
             raise SpiceError(f"measure {name} was neither printed nor reported failed in {deck}")
@@ -111,10 +116,7 @@ def run(text, folder, init_lines, wanted=(), cache=None, name="deck"):
     A result is cached by the hash of the rendered deck and the files it includes, so a
     repeated run does no ngspice work. Only complete results are cached.
     """
-    if shutil.which(NGSPICE) is None:
-        raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     key = fingerprint(text, init_lines)
     stored = Path(cache) / f"{key}.json" if cache else None
     if stored and stored.is_file():
@@ -124,6 +126,9 @@ def run(text, folder, init_lines, wanted=(), cache=None, name="deck"):
         except (ValueError, KeyError):
             stored.unlink()
 
+    if shutil.which(NGSPICE) is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     (folder / ".spiceinit").write_text("\n".join(init_lines) + "\n")

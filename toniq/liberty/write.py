@@ -11,7 +11,6 @@ THRESHOLDS = [f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "sl
               for edge in ("rise", "fall")]
 TIME_UNITS = {1e-9: "1ns", 1e-12: "1ps"}
 CAPACITANCE_UNITS = {1e-12: "pf", 1e-15: "ff"}
-TEMPLATE = "toniq_delay_template"
 
 
 class WriteError(RuntimeError):
@@ -33,12 +32,29 @@ def numbers(values, scale):
 # Tables
 # ----------------------------------------------------------------------------
 
+def template_name(slews, loads):
+    return f"toniq_delay_{len(slews)}x{len(loads)}"
+
+
+def templates(records):
+    """One template for each table shape, because ABC wants a table's indices as long as its template's."""
+    shapes = sorted({(len(edge["slews"]), len(edge["loads"])) for record in records for arc in record["arcs"]
+                     for edge in arc["edges"].values()})
+    lines = []
+    for rows, columns in shapes:
+        lines += [f"  lu_table_template (toniq_delay_{rows}x{columns}) {{", "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{", ".join(str(index + 1) for index in range(rows))}");',
+                  f'    index_2 ("{", ".join(str(index + 1) for index in range(columns))}");', "  }"]
+    return lines
+
+
 def table(name, slews, loads, values, time_unit, capacitance_unit, indent):
     pad = " " * indent
     rows = [f'"{numbers(row, time_unit)}"' for row in np.asarray(values, dtype=float)]
     joined = (", \\\n" + pad + "         ").join(rows)
     return "\n".join([
-        f"{pad}{name} ({TEMPLATE}) {{",
+        f"{pad}{name} ({template_name(slews, loads)}) {{",
         f'{pad}  index_1 ("{numbers(slews, time_unit)}");',
         f'{pad}  index_2 ("{numbers(loads, capacitance_unit)}");',
         f"{pad}  values ({joined});",
@@ -77,7 +93,7 @@ def timing_group(arc, state_index, time_unit, capacitance_unit):
 # Cells
 # ----------------------------------------------------------------------------
 
-def pg_pins(kit, supply):
+def pg_pins(kit):
     lines = [f"    pg_pin ({kit.power}) {{ voltage_name : {kit.power}; pg_type : primary_power; }}",
              f"    pg_pin ({kit.ground}) {{ voltage_name : {kit.ground}; pg_type : primary_ground; }}"]
     for body, rail in sorted(kit.bodies.items()):
@@ -90,7 +106,7 @@ def cell(record, kit, area, time_unit, capacitance_unit):
     if area is None or not area > 0:
         raise WriteError(f"{record['cell']}: no area")
     lines = [f"  cell ({record['cell']}) {{", f"    area : {area:.6g};"]
-    lines += pg_pins(kit, None)
+    lines += pg_pins(kit)
     for pin in record["inputs"]:
         caps = record["pins"].get(pin)
         if not caps:
@@ -145,8 +161,7 @@ def library(name, kit, corner, header, records, areas, view="median"):
               "    process : 1;", f"    voltage : {corner.supply:.6g};", f"    temperature : {corner.temperature:.6g};",
               "  }"]
     lines += [f"  voltage_map ({rail}, {value:.6g});" for rail, value in voltages.items()]
-    lines += [f"  lu_table_template ({TEMPLATE}) {{", "    variable_1 : input_net_transition;",
-              "    variable_2 : total_output_net_capacitance;", '    index_1 ("1, 2");', '    index_2 ("1, 2");', "  }"]
+    lines += templates(records)
     for record in sorted(records, key=lambda item: item["cell"]):
         lines.append(cell(record, kit, areas.get(record["cell"]), time_unit, capacitance_unit))
     lines.append("}")

@@ -1,0 +1,16 @@
+// ----------------------------------------------------------------------------
+// chain_ihp-sg13g2.v : timed path of named sg13g2 cells
+// ----------------------------------------------------------------------------
+
+module chain (a, b, y);
+  input a;
+  input b;
+  output y;
+  wire n1, n2, n3, n4;
+
+  sg13g2_inv_1   u1 (.A(a),  .Y(n1));
+  sg13g2_nand2_1 u2 (.A(n1), .B(b),  .Y(n2));
+  sg13g2_nand4_1 u3 (.A(b),  .B(b),  .C(b), .D(n2), .Y(n3));
+  sg13g2_inv_1   u4 (.A(n3), .Y(n4));
+  sg13g2_inv_8   u5 (.A(n4), .Y(y));
+endmodule

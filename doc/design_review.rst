@@ -1,0 +1,114 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : review cases of the plan and their cover
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Cases
+========
+
+The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
+
+The cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - dfrtp_1 setup search: a probe that fails to capture leaves Q still, the clock-to-output measure never triggers and the run stops, so no flip-flop finishes.
+     - high
+     - In a constraint or pulse-width probe, no output edge within three times the settled clock-to-output delay is the probe's failing result. Only the two starting ends of the search must trigger.
+     - Not built yet (flip-flops, pending row toniq:cells).
+   * - 2
+     - sky130 ebufn_2 disable at 1.8 V, 10 fF: Z stays at its level after the driver is released, so a 50 % measure never triggers.
+     - high
+     - Disable arcs get their own template, which pulls the output toward the other rail and ends the delay at the departure that signoff's arcs check uses.
+     - Not built yet (ebufn_2, pending row toniq:cells).
+   * - 3
+     - Sigma of inv_1 fall at 0.76 V: the pull-down is 0.16 V above threshold, so the subthreshold estimate is 49 % high and fails a correct tool.
+     - high
+     - Predict sigma of ln(delay) as (gm/Id at VGS = vdd) x sigma_Vth scaled to the device's W x L, within 25 %, and recompute sigma from the raw samples.
+     - Not built yet (pending rows toniq:sigma and toniq:fault:sigma_halved).
+   * - 4
+     - sky130 inv_1 with the nfet's L doubled is faster at low supply (reverse short-channel effect), so no rule reports a new finding.
+     - high
+     - A baseline rule flags any arc whose delay or slew moves more than 10 % either way, and a baseline run fails when a finding moves past its limit.
+     - Not built yet (pending rows toniq:findings and toniq:fault:doubled_length).
+   * - 5
+     - dfrtp_1 hold and setup tables cross zero, so a late ratio puts late below median and a nominal of zero divides by zero.
+     - high
+     - Interpolate an additive margin, list a negative one, and give constraints no Monte Carlo in this release.
+     - Not built yet (pending row toniq:late).
+   * - 6
+     - sky130 dfrtp_1 ranks sg13g2 dfrbpq_1 above dfrbp_1, and sg13g2 inv_8 gets four sky130 twins, so a named pair can be lost.
+     - high
+     - The pair table lists every candidate with a rank, and a profile names its pairs, each of which must be in the table.
+     - Not built yet (pending row toniq:matching).
+   * - 7
+     - The first ci profile needed 69,000 to 145,000 transient runs against a budget of 40,000.
+     - high
+     - Monte Carlo on the slowest side state only, constraints without Monte Carlo, and a ci sample restated from counts.
+     - The CI run timed on two cores for the nominal part. Monte Carlo is not built yet (pending row toniq:montecarlo).
+   * - 8
+     - Runs took 2 to 5 times the planned time, and at -40 C a settling edge set the window so that the fast edge read 4.2 % short.
+     - high
+     - Each combinational run starts from the DC operating point of its first input vector and measures one edge in a window of its own, and a convergence study sets the step count.
+     - reports/convergence.md, decks/arc.sp (no settling edge), and tests/test_characterise.py against an independent deck.
+   * - 9
+     - Constraints on a 7 x 7 grid with bisection cost 17,600 flip-flop runs, 61 min on two cores.
+     - high
+     - 3 x 3 constraint tables at nominal supply only, bisected from a bracket set by the clock-to-output delay, at most 12 steps.
+     - Not built yet (flip-flops, pending row toniq:cells).
+   * - 10
+     - A second seed falls inside the first seed's 95 % interval with p = 0.79 at one point, so a line over 18 points passes with p = 0.014.
+     - medium
+     - One named point per kit with fixed seed sets. A miss is listed and does not gate CI, and the interval of the difference is reported beside it.
+     - Not built yet (pending row toniq:sigma).
+   * - 11
+     - sg13g2 alone has 202 combinational timing groups, so the library profile is about 5.5 x 10^7 runs.
+     - medium
+     - Costs restated from counts and measured run times, with the release profile on one machine and the library profile on a cluster.
+     - Not built yet (no release profile exists).
+   * - 12
+     - Monte Carlo ran at one corner while late files were due at every corner, and the inversion rule needs two supplies at -40 and 125 C.
+     - medium
+     - Late files only where Monte Carlo ran, the rest listed, and a temperature study of inv_1 in ci.
+     - Not built yet (pending rows toniq:late and toniq:findings).
+   * - 13
+     - The largest load of inv_1 was set by its own output slew, which was set by the largest load.
+     - medium
+     - Loads run from C1 to 32 x C1 x drive, and slews from inv_1's output slew driving C1 and 32 x C1.
+     - tests/test_grid.py and tests/test_characterise.py (axes of inv_1 and inv_8).
+   * - 14
+     - The median gate keeps an arc whose nominal delay lies in the 95 % bootstrap interval of the sample median. A correct arc fails at about 5 % of points, so two or three correct edges of the ci cells would be dropped. At 100 samples and a log-sigma of 0.3 the half-width is 1.96 x 1.25 x 0.3 / 10 = 7 %, so a 6 % offset passes.
+     - high
+     - Bound the offset itself at 5 % or 2 ps, with enough samples to resolve it, and leave out the whole cell when an arc misses, so no written cell has an untimed path.
+     - Not built yet (the rule stands in pending row toniq:late).
+   * - 15
+     - The sg13g2 supplies are about 0.30, 0.38, 0.48, 0.57 and 1.20 V. A crossover at 0.80 V is interpolated linearly to about 1.17 V, outside a domain that ends at 0.9 V, and nothing checks the figure.
+     - high
+     - Once two supplies bracket the sign change, bisect the supply at both temperatures to 10 mV, and check the result with direct runs on either side.
+     - Not built yet (the rule stands in pending row toniq:findings).
+   * - 16
+     - The class key ignores three_state. sky130 einvp_2 (function !A, three_state TE') and sg13g2 einvn_2 (function !A, three_state TE_B), read from the kits' Liberty, fall in one class with TE mapped to TE_B, so a twin drives the bus exactly when the original releases it.
+     - high
+     - Put each output's three_state table in the class key and permute it with the function table, and keep einvp against einvn as a case that must not match.
+     - Not built yet (the rule stands in pending row toniq:matching).
+   * - 17
+     - The release profile runs no Monte Carlo at the nominal-supply corners, so three corners per kit get no late file and the spread rule has no starting value. A growth of 10 times against a twin's 3 times reads 30 / 27 = 1.1 and is not reported.
+     - medium
+     - Run Monte Carlo at the nominal-supply corners too, and base the spread rule on each arc's growth from nominal supply over its twin's.
+     - Not built yet (the rules stand in pending rows toniq:montecarlo and toniq:findings).
+   * - 18
+     - The ci profile leaves inv_1, mux2_1 and the flip-flop out of Monte Carlo, although the sigma check needs inv_1. The five cells have 2 + 4 + 8 + 6 + 6 = 26 edges, so 10 points, 100 samples and two kits are 52,000 runs, not 34,000.
+     - high
+     - Run all eight pairs in CI with fewer Monte Carlo points per arc, keeping the unseen point and 100 samples, and budget from an enumerated edge list and measured run times per cell.
+     - Not built yet (the rule stands in pending row toniq:montecarlo).

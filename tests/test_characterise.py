@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------------
+# test_characterise.py : tests of capacitance, edges and cell axes
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from toniq import arcs, characterise
+from toniq import kit as kits
+from toniq.corners import Corner
+from toniq.liberty import read
+from toniq.spice import SpiceError
+
+CELLS = ["sg13g2_inv_1", "sg13g2_inv_8", "sg13g2_buf_1"]
+SUPPLY = 1.2
+STEPS = 1000
+
+
+# ----------------------------------------------------------------------------
+# Cell set-up
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def library(kit, tmp_path_factory):
+    return read.read(kit.liberty, cells=CELLS, cache_dir=tmp_path_factory.mktemp("inventory"))
+
+
+@pytest.fixture(scope="module")
+def cells(kit, library):
+    header, records = library
+    corner = Corner("tt", SUPPLY, 27)
+    return {name: characterise.setup(kit, corner, header, records[name], STEPS) for name in CELLS}
+
+
+def first_arc(made):
+    output = made.outputs[0]
+    return arcs.combinational_arcs(made.inputs, output, made.tables[output])[0]
+
+
+# ----------------------------------------------------------------------------
+# Capacitance
+# ----------------------------------------------------------------------------
+
+def test_capacitance_of_plain_capacitor(cells, tmp_path):
+    workers = characterise.Workers(tmp_path, 1)
+    caps = characterise.capacitance(workers, cells["sg13g2_inv_1"], "A", 50e-12, 200e-12, dut="Cpin A 0 10f")
+    assert caps["rise"] == pytest.approx(10e-15, rel=0.02, abs=0)
+    assert caps["fall"] == pytest.approx(10e-15, rel=0.02, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Timing edges
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, sense", [("sg13g2_inv_1", "negative_unate"), ("sg13g2_buf_1", "positive_unate")])
+def test_input_edge(cells, cell, sense):
+    made = cells[cell]
+    arc = first_arc(made)
+    assert arc.sense == sense
+    state = arc.side_states[0]
+    inverted = {"rise": "fall", "fall": "rise"}
+    for edge in ("rise", "fall"):
+        expected = edge if sense == "positive_unate" else inverted[edge]
+        assert characterise.Edge(made, arc, edge).input_edge(state) == expected
+
+
+def test_measure_never_triggers(cells, tmp_path, monkeypatch):
+    made = cells["sg13g2_inv_1"]
+    threshold = characterise.Setup.threshold
+
+    def unreachable(self, kind, edge):
+        return 2 * self.supply if kind == "output" else threshold(self, kind, edge)
+
+    monkeypatch.setattr(characterise.Setup, "threshold", unreachable)
+    workers = characterise.Workers(tmp_path, 1)
+    runs = []
+    original = workers.run
+    monkeypatch.setattr(workers, "run", lambda *arguments: runs.append(1) or original(*arguments))
+    edge = characterise.Edge(made, first_arc(made), "fall", reference=50e-12, reference_load=10e-15)
+    with pytest.raises(SpiceError) as error:
+        edge.measure(workers, [(50e-12, 10e-15)])
+    assert ".sp" in str(error.value)
+    assert "did not trigger" in str(error.value)
+    assert len(runs) == characterise.EXTENSIONS + 1
+
+
+# ----------------------------------------------------------------------------
+# Axes
+# ----------------------------------------------------------------------------
+
+REFERENCE = {"c1": 2.1e-15, "slew_low": 12e-12, "slew_high": 230e-12, "reference_time": 40e-12}
+
+
+def test_axes_drive(cells):
+    slews_1, loads_1 = characterise.axes(cells["sg13g2_inv_1"], REFERENCE)
+    slews_8, loads_8 = characterise.axes(cells["sg13g2_inv_8"], REFERENCE)
+    assert np.array_equal(slews_1, slews_8)
+    assert slews_1[0] == pytest.approx(REFERENCE["slew_low"], rel=1e-12, abs=0)
+    assert slews_1[-1] == pytest.approx(REFERENCE["slew_high"], rel=1e-12, abs=0)
+    assert loads_1[0] == loads_8[0] == pytest.approx(REFERENCE["c1"], rel=1e-12, abs=0)
+    assert loads_1[-1] == pytest.approx(32 * REFERENCE["c1"], rel=1e-12, abs=0)
+    assert loads_8[-1] == pytest.approx(256 * REFERENCE["c1"], rel=1e-12, abs=0)
+
+
+def test_axes_kit_range(cells):
+    kit_range = ((20e-12, 150e-12), (5e-15, 40e-15))
+    slews, loads = characterise.axes(cells["sg13g2_inv_1"], REFERENCE, kit_range)
+    assert slews[0] == pytest.approx(20e-12, rel=1e-12, abs=0)
+    assert slews[-1] == pytest.approx(150e-12, rel=1e-12, abs=0)
+    assert loads[0] == pytest.approx(5e-15, rel=1e-12, abs=0)
+    assert loads[-1] == pytest.approx(40e-15, rel=1e-12, abs=0)
+
+
+def test_axes_kit_range_off_grid(cells):
+    kit_range = ((1.01 * REFERENCE["slew_high"], 1e-9), (5e-15, 40e-15))
+    with pytest.raises(ValueError):
+        characterise.axes(cells["sg13g2_inv_1"], REFERENCE, kit_range)
+
+
+# ----------------------------------------------------------------------------
+# Delay against a second simulation
+# ----------------------------------------------------------------------------
+
+SLEW = 50e-12
+LOAD = 10e-15
+
+# Port order of the netlist's .subckt line: Y A VDD VSS
+INVERTER = """* sg13g2_inv_1 delay
+.lib {models} mos_tt
+.include {netlist}
+.temp 27
+Vdd vdd 0 {supply}
+Vss vss 0 0
+Va a 0 PWL(0 {low} 100p {low} {end} {high})
+X1 y a vdd vss sg13g2_inv_1
+Cload y 0 {load}
+.tran 0.05p 1n
+.measure tran delay trig v(a) val={middle} {input}=1 targ v(y) val={middle} {output}=1
+.end
+"""
+
+
+def second_delay(kit, edge, folder):
+    rising = edge == "fall"
+    text = INVERTER.format(models=kit.model_library, netlist=kit.netlist, supply=SUPPLY,
+                           low=0 if rising else SUPPLY, high=SUPPLY if rising else 0,
+                           end=100e-12 + SLEW / 0.6, load=LOAD, middle=SUPPLY / 2,
+                           input="rise" if rising else "fall", output=edge)
+    folder.mkdir()
+    (folder / "inverter.sp").write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit) + "\n")
+    process = subprocess.run(["ngspice", "-b", "inverter.sp"], cwd=folder, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL)
+    found = re.search(r"^delay\s*=\s*(\S+)", process.stdout, re.M)
+    assert process.returncode == 0 and found, process.stdout + process.stderr
+    return float(found[1])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_delay_against_second_simulation(kit, cells, tmp_path, edge):
+    made = cells["sg13g2_inv_1"]
+    measure = characterise.Edge(made, first_arc(made), edge, reference=50e-12, reference_load=LOAD)
+    delay = measure.measure(characterise.Workers(tmp_path / "runs", 1), [(SLEW, LOAD)])[0][0]
+    assert delay > 10e-12
+    assert delay == pytest.approx(second_delay(kit, edge, tmp_path / "second"), rel=0.01, abs=0)

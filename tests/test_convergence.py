@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------------
+# test_convergence.py : tests of the step count choice
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from toniq.convergence import LIMIT, choose, worst_change
+
+ABOVE = LIMIT * 1.0001
+BELOW = LIMIT * 0.9999
+
+
+# ----------------------------------------------------------------------------
+# Step count choice
+# ----------------------------------------------------------------------------
+
+def test_choose_unequal_moves():
+    assert choose({125: 0.001, 250: 0.004}) == 125
+    assert choose({125: 0.004, 250: 0.001}) == 125
+    assert choose({125: 0.02, 250: 0.004, 500: 0.001}) == 250
+    assert choose({125: 0.02, 250: 0.001, 500: 0.004}) == 250
+
+
+def test_choose_just_past_limit():
+    assert choose({125: ABOVE, 250: BELOW, 500: BELOW}) == 250
+    assert choose({125: LIMIT, 250: BELOW}) == 250
+    assert choose({125: BELOW, 250: BELOW}) == 125
+
+
+def test_choose_later_failure():
+    assert choose({125: 0.001, 250: ABOVE, 500: 0.001}) == 500
+
+
+def test_choose_nothing_passes():
+    with pytest.raises(ValueError):
+        choose({125: 0.02, 250: ABOVE})
+    with pytest.raises(ValueError):
+        choose({125: 0.001, 250: ABOVE})
+
+
+def test_choose_empty():
+    with pytest.raises(ValueError):
+        choose({})
+
+
+# ----------------------------------------------------------------------------
+# Largest move
+# ----------------------------------------------------------------------------
+
+def test_worst_change_both_orders():
+    fine = {"first": 100.0, "second": 200.0}
+    assert worst_change({"first": 110.0, "second": 201.0}, fine) == pytest.approx(0.1, rel=1e-9, abs=0)
+    assert worst_change({"first": 101.0, "second": 180.0}, fine) == pytest.approx(0.1, rel=1e-9, abs=0)
+    assert worst_change({"first": 99.0, "second": 200.0}, fine) == pytest.approx(0.01, rel=1e-9, abs=0)
+
+
+def test_worst_change_mismatched_keys():
+    with pytest.raises(ValueError):
+        worst_change({"first": 1.0}, {"first": 1.0, "second": 2.0})
+    with pytest.raises(ValueError):
+        worst_change({"first": 1.0, "second": 2.0}, {"first": 1.0})
+
+
+def test_worst_change_nothing_measured():
+    # A study that measured no figure gives no move, not a NaN that max() would then pass over
+    with pytest.raises(ValueError):
+        worst_change({}, {})

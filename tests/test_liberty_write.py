@@ -1,0 +1,224 @@
+# ----------------------------------------------------------------------------
+# test_liberty_write.py : tests of the median Liberty writer
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from toniq import function
+from toniq.corners import Corner
+from toniq.liberty import write
+from toniq.liberty.write import WriteError
+
+PS = 1e-12
+FF = 1e-15
+
+KIT = SimpleNamespace(library="toniq_test", power="VPWR", ground="VGND", bodies={"VPB": "power", "VNB": "ground"})
+HEADER = SimpleNamespace(time_unit=1e-9, capacitance_unit=1e-12, slew_derate_from_library=1.0,
+                         thresholds={key: 20.0 if "lower" in key else 80.0 if "upper" in key else 50.0
+                                     for key in write.THRESHOLDS})
+CORNER = Corner("tt", 1.8, 27)
+NS = 1e-9
+
+INVERTER = "test_inv"
+NAND2 = "test_nand2"
+MUX2 = "test_mux2"
+MUX_FUNCTION = "(A0 S')+(A1 S)"
+
+# Mux arc from A0, rise edge on a 2 x 3 grid
+RISE_SLEWS = [10 * PS, 100 * PS]
+RISE_LOADS = [1 * FF, 5 * FF, 20 * FF]
+RISE_DELAY = [[[50, 41, 62], [70, 83, 90]],
+              [[46, 43, 61], [74, 80, 95]]]
+RISE_TRANSITION = [[[20, 21, 22], [23, 24, 25]],
+                   [[30, 31, 32], [33, 34, 35]]]
+
+# Mux arc from A0, fall edge on a 3 x 2 grid
+FALL_SLEWS = [10 * PS, 50 * PS, 200 * PS]
+FALL_LOADS = [2 * FF, 30 * FF]
+FALL_DELAY = [[[55, 66], [57, 80], [90, 120]],
+              [[58, 65], [56, 81], [91, 119]]]
+FALL_TRANSITION = [[[10, 11], [12, 13], [14, 15]],
+                   [[40, 41], [42, 43], [44, 45]]]
+
+
+# ----------------------------------------------------------------------------
+# Synthetic records
+# ----------------------------------------------------------------------------
+
+def edge(slews, loads, delay, transition):
+    return {"slews": slews, "loads": loads, "unresolved": [],
+            "delay": (np.asarray(delay, dtype=float) * PS).tolist(),
+            "transition": (np.asarray(transition, dtype=float) * PS).tolist()}
+
+
+def flat_edge(delay, transition, states=1):
+    shape = (states, len(RISE_SLEWS), len(RISE_LOADS))
+    return edge(RISE_SLEWS, RISE_LOADS, np.full(shape, delay), np.full(shape, transition))
+
+
+def flat_arc(related, states, rise, fall):
+    return {"related": related, "output": "Y", "sense": "negative_unate", "timing_type": "combinational",
+            "states": states, "edges": {"rise": flat_edge(*rise, len(states)), "fall": flat_edge(*fall, len(states))}}
+
+
+def record(cell, inputs, text, arcs, output="Y"):
+    return {"cell": cell, "corner": CORNER.name, "inputs": inputs, "outputs": [output], "functions": {output: text},
+            "pins": {pin: {"rise": 1.5 * FF, "fall": 1.7 * FF} for pin in inputs}, "arcs": arcs}
+
+
+def inverter(rise=(20, 12), fall=(30, 18)):
+    """Flat tables, so a path's arrival is a plain sum of delays."""
+    return record(INVERTER, ["A"], "!A", [flat_arc("A", [[]], rise, fall)])
+
+
+def nand2(rise=(25, 14), fall=(45, 16)):
+    return record(NAND2, ["A", "B"], "!(A&B)", [flat_arc("A", [[["B", 1]]], rise, fall),
+                                                 flat_arc("B", [[["A", 1]]], rise, fall)])
+
+
+def mux2():
+    arc = {"related": "A0", "output": "X", "sense": "positive_unate", "timing_type": "combinational",
+           "states": [[["A1", 0], ["S", 0]], [["A1", 1], ["S", 0]]],
+           "edges": {"rise": edge(RISE_SLEWS, RISE_LOADS, RISE_DELAY, RISE_TRANSITION),
+                     "fall": edge(FALL_SLEWS, FALL_LOADS, FALL_DELAY, FALL_TRANSITION)}}
+    return record(MUX2, ["A0", "A1", "S"], MUX_FUNCTION, [arc], output="X")
+
+
+def close(expected):
+    """Written numbers carry six significant digits."""
+    return pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def library_text(records=None, areas=None):
+    records = records if records is not None else [inverter(), nand2(), mux2()]
+    areas = areas if areas is not None else {item["cell"]: 3.75 for item in records}
+    return write.library("toniq_test_lib", KIT, CORNER, HEADER, records, areas)
+
+
+def write_library(folder, records=None):
+    path = folder / "toniq_test_lib.lib"
+    path.write_text(library_text(records))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Written groups
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def parsed():
+    return parse_liberty(library_text())
+
+
+def timing_groups(parsed, cell, pin):
+    return parsed.get_group("cell", cell).get_group("pin", pin).get_groups("timing")
+
+
+def values(group, name):
+    return group.get_group(name).get_array("values")
+
+
+def test_default_group_takes_slowest_state(parsed):
+    groups = timing_groups(parsed, MUX2, "X")
+    default = [group for group in groups if "when" not in group]
+    assert len(default) == 1
+    for name, delays, transitions in (("rise", RISE_DELAY, RISE_TRANSITION), ("fall", FALL_DELAY, FALL_TRANSITION)):
+        delays, transitions = np.asarray(delays), np.asarray(transitions)
+        slowest = np.argmax(delays, axis=0)
+
+        # Both states must win somewhere, or the test shows nothing
+        assert set(slowest.flat) == {0, 1}
+        expected_delay = np.take_along_axis(delays, slowest[np.newaxis], axis=0)[0] * PS / NS
+        expected_transition = np.take_along_axis(transitions, slowest[np.newaxis], axis=0)[0] * PS / NS
+        assert values(default[0], f"cell_{name}") == close(expected_delay)
+        assert values(default[0], f"{name}_transition") == close(expected_transition)
+
+
+def test_state_groups(parsed):
+    groups = [group for group in timing_groups(parsed, MUX2, "X") if "when" in group]
+    conditions = {str(group["when"]).strip('"'): str(group["sdf_cond"]).strip('"') for group in groups}
+    assert conditions == {"!A1&!S": "A1 == 1'b0 && S == 1'b0", "A1&!S": "A1 == 1'b1 && S == 1'b0"}
+    by_when = {str(group["when"]).strip('"'): group for group in groups}
+    for state, when in enumerate(("!A1&!S", "A1&!S")):
+        assert values(by_when[when], "cell_rise") == close(np.asarray(RISE_DELAY[state]) * PS / NS)
+        assert values(by_when[when], "fall_transition") == close(np.asarray(FALL_TRANSITION[state]) * PS / NS)
+
+
+def test_single_state_arc_has_no_condition(parsed):
+    groups = timing_groups(parsed, NAND2, "Y")
+    assert len(groups) == 2
+    assert not any("when" in group or "sdf_cond" in group for group in groups)
+
+
+def test_one_template_per_shape(parsed):
+    templates = parsed.get_groups("lu_table_template")
+    shapes = {str(template.args[0]): (template.get_array("index_1").size, template.get_array("index_2").size)
+              for template in templates}
+    assert len(shapes) == len(templates)
+    assert sorted(shapes.values()) == [(2, 3), (3, 2)]
+    for cell in parsed.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for group in pin.get_groups("timing"):
+                for table in group.groups:
+                    shape = (table.get_array("index_1").size, table.get_array("index_2").size)
+                    assert shapes[str(table.args[0])] == shape
+
+
+def test_units(parsed):
+    assert str(parsed["time_unit"]).strip('"') == "1ns"
+    assert [str(item) for item in parsed["capacitive_load_unit"]] == ["1", "pf"]
+    table = timing_groups(parsed, MUX2, "X")[0].get_group("cell_rise")
+    assert table.get_array("index_1").ravel() == close([0.01, 0.1])
+    assert table.get_array("index_2").ravel() == close([0.001, 0.005, 0.02])
+    pin = parsed.get_group("cell", MUX2).get_group("pin", "A0")
+    assert float(pin["rise_capacitance"]) == close(0.0015)
+    assert float(pin["fall_capacitance"]) == close(0.0017)
+    assert float(pin["capacitance"]) == close(0.0016)
+
+
+def test_function_from_parsed_expression(parsed):
+    text = str(parsed.get_group("cell", MUX2).get_group("pin", "X")["function"]).strip('"')
+    assert text != MUX_FUNCTION
+    assert text == function.to_liberty(function.parse(MUX_FUNCTION))
+    assert function.truth_table(function.parse(text), ["A0", "A1", "S"]) == \
+        function.truth_table(function.parse(MUX_FUNCTION), ["A0", "A1", "S"])
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA
+# ----------------------------------------------------------------------------
+
+def test_opensta_reads_without_complaint(tmp_path):
+    library = write_library(tmp_path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL, cwd=tmp_path)
+    output = process.stdout + process.stderr
+    assert process.returncode == 0, output
+    assert not re.search(r"\b(warning|error)\b", output, re.I), output
+    assert "cells 3" in output
+
+
+# ----------------------------------------------------------------------------
+# Missing inputs
+# ----------------------------------------------------------------------------
+
+def test_missing_capacitance_raises():
+    broken = nand2()
+    del broken["pins"]["B"]
+    with pytest.raises(WriteError, match="capacitance"):
+        library_text([inverter(), broken])
+
+
+def test_missing_area_raises():
+    with pytest.raises(WriteError, match="area"):
+        library_text([inverter()], {INVERTER: None})
+    with pytest.raises(WriteError, match="area"):
+        library_text([inverter()], {})

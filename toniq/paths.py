@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# paths.py : timed chains in OpenSTA against ngspice
+# ----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from toniq import characterise, spice
+from toniq.kit import ROOT
+from toniq.spice import SpiceError, number
+
+LIMIT = 0.10
+SCRIPT = ROOT / "sta" / "path.tcl"
+DESIGNS = ROOT / "designs"
+ARRIVAL = re.compile(r"^\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s+data arrival time\s*$", re.I)
+COMPLAINT = re.compile(r"\b(warning|error)\b", re.I)
+EDGES = ("rise", "fall")
+
+
+class PathError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Structural Verilog
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Netlist:
+    top: str
+    inputs: list
+    outputs: list
+    instances: list
+
+
+def read_netlist(path):
+    """Module, ports and cell instances of a flat structural netlist with named connections."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"netlist {path} does not exist")
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    module = re.search(r"\bmodule\s+(\w+)", text)
+    if not module:
+        raise PathError(f"{path}: no module")
+    inputs = re.findall(r"\binput\s+(\w+)\s*;", text)
+    outputs = re.findall(r"\boutput\s+(\w+)\s*;", text)
+    instances = []
+    for cell, name, body in re.findall(r"^\s*(\w+)\s+(\w+)\s*\(((?:\s*\.\w+\s*\(\s*\w+\s*\)\s*,?)+)\s*\)\s*;", text, re.M):
+        if cell in ("module", "input", "output", "wire"):
+            continue
+        instances.append((cell, name, dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", body))))
+    if not instances or not inputs or not outputs:
+        raise PathError(f"{path}: no instances, inputs or outputs were read")
+    return Netlist(module[1], inputs, outputs, instances)
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA
+# ----------------------------------------------------------------------------
+
+def sta_arrivals(library, netlist_path, netlist, slew, load, held, source, sink, header, folder):
+    """Arrival at SINK for each of its edges, in seconds; any warning or error from OpenSTA fails."""
+    if shutil.which("sta") is None:
+        raise PathError("sta is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "path.tcl"
+    settings = {"lib": library, "netlist": netlist_path, "top": netlist.top, "held": " ".join(held),
+                "from": source, "to": sink, "slew": f"{slew / header.time_unit:.9g}",
+                "load": f"{load / header.capacitance_unit:.9g}"}
+    script.write_text("".join(f"set {key} {{{value}}}\n" for key, value in settings.items()) + f"source {SCRIPT}\n")
+    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL, cwd=folder)
+    output = process.stdout + process.stderr
+    (folder / "sta.log").write_text(output)
+    if process.returncode != 0:
+        raise PathError(f"OpenSTA exited with {process.returncode} (log {folder / 'sta.log'})")
+    if complaints := [line.strip() for line in output.splitlines() if COMPLAINT.search(line)]:
+        raise PathError(f"OpenSTA complained on {library}: {complaints[0]} (log {folder / 'sta.log'})")
+    return parse_arrivals(output, header)
+
+
+def parse_arrivals(output, header):
+    found, edge = {}, None
+    for line in output.splitlines():
+        if line.startswith("edge "):
+            edge = line.split()[1]
+        elif (match := ARRIVAL.match(line)) and edge:
+            found[edge] = float(match[1]) * header.time_unit
+            edge = None
+    if set(found) != set(EDGES):
+        raise PathError(f"OpenSTA printed an arrival for {sorted(found)} only, not for both edges")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+def instance_lines(kit, netlist):
+    lines = []
+    for cell, name, pins in netlist.instances:
+        nodes = []
+        for port in spice.subckt_ports(kit.netlist, cell):
+            if port in pins:
+                nodes.append(pins[port])
+            elif port in (kit.power, kit.ground) or port in kit.bodies:
+                nodes.append(characterise.node_of(kit, port))
+            else:
+                raise PathError(f"instance {name} of {cell} leaves port {port} unconnected")
+        lines.append(f"X{name} {' '.join(nodes)} {cell}")
+    return "\n".join(lines)
+
+
+def spice_arrivals(workers, kit, corner, header, netlist, slew, load, held, source, sink, steps, estimate):
+    """Delay from SOURCE to SINK for each edge of SINK, from a transistor-level run of the whole chain."""
+    supply = corner.supply
+    stimulus = "\n".join(f"Vheld_{port} {port} 0 {number(supply)}" for port in held)
+    stretch = 1.0
+    for _ in range(characterise.EXTENSIONS + 1):
+        points, wanted = [], []
+        for edge in EDGES:
+            rising = edge == "rise"
+            ramp = slew * header.ramp_per_slew(edge)
+            stop = characterise.START + ramp + 4 * estimate * stretch
+            level = number(header.thresholds[f"input_threshold_pct_{edge}"] / 100 * supply)
+            lines = [f"alterparam low={number(0 if rising else supply)}", f"alterparam high={number(supply if rising else 0)}",
+                     f"alterparam ramp={number(ramp)}", "reset",
+                     f"tran {number(stop / steps)} {number(stop)} 0 {number(stop / steps)}"]
+            for output_edge in EDGES:
+                target = number(header.thresholds[f"output_threshold_pct_{output_edge}"] / 100 * supply)
+                lines.append(f"meas tran path_{edge}_{output_edge} trig v({source}) val={level} {edge}=1 "
+                             f"targ v({sink}) val={target} {output_edge}=1")
+                wanted.append(f"path_{edge}_{output_edge}")
+            points.append("\n".join(lines))
+        text = spice.render("path", top=netlist.top, kit=kit.name, corner=corner.name,
+                            models="\n".join(kit.models()), netlist=str(kit.netlist),
+                            temperature=number(corner.temperature), supply=number(supply),
+                            ramp=number(slew), start=number(characterise.START),
+                            supplies=f"Vpower {kit.power} 0 {{vdd}}\nVground {kit.ground} 0 0",
+                            stimulus=stimulus, source=source, instances=instance_lines(kit, netlist), sink=sink,
+                            load=number(load), points="\n\n".join(points))
+        result = workers.run(text, kit.init_lines(), wanted, f"path_{netlist.top}")
+        found = {}
+        for edge in EDGES:
+            seen = [output_edge for output_edge in EDGES if f"path_{edge}_{output_edge}" in result.measures]
+            if len(seen) == 1:
+                found[seen[0]] = result.measures[f"path_{edge}_{seen[0]}"]
+        if len(found) == 2:
+            return found
+        stretch *= characterise.EXTENSION_FACTOR
+    raise SpiceError(f"path {netlist.top}: the output did not make one edge for each input edge; deck {result.deck}")
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def compare(sta, spice_values, limit=LIMIT):
+    """Relative error of each output edge's arrival, and whether every one is within LIMIT."""
+    rows = []
+    for edge in EDGES:
+        if edge not in sta or edge not in spice_values:
+            raise PathError(f"no {edge} arrival to compare")
+        reference = spice_values[edge]
+        if not reference > 0:
+            raise PathError(f"ngspice path delay for {edge} is {reference}, which can't be compared")
+        rows.append({"edge": edge, "sta": sta[edge], "spice": reference, "error": (sta[edge] - reference) / reference})
+    return rows, all(abs(row["error"]) <= limit for row in rows)

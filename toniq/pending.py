@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# pending.py : the list of unmet figures, printed and screened
+# ----------------------------------------------------------------------------
+
+import sys
+
+from toniq.kit import ROOT
+
+PENDING = ROOT / "signoff" / "pending"
+
+# Accuracy gates fail CI when missed and may never be left open
+SIGNOFF_ACCURACY = ("arcs", "reference")
+OWN_ACCURACY = ("paths", "unseen", "kit_median", "accuracy")
+
+
+class PendingError(RuntimeError):
+    pass
+
+
+def rows(text):
+    """(key, reason) of every row; a row without a reason of three words or more is an error."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or len(parts[1].split()) < 3:
+            raise PendingError(f"pending line {number}: '{line.strip()}' has no reason of three words or more")
+        if parts[0].count(":") < 1:
+            raise PendingError(f"pending line {number}: key '{parts[0]}' is not NAME:CHECK or toniq:PART")
+        found.append((parts[0], parts[1].strip()))
+    keys = [key for key, _ in found]
+    if len(set(keys)) != len(keys):
+        raise PendingError(f"pending has a key twice: {sorted({key for key in keys if keys.count(key) > 1})}")
+    return found
+
+
+def accuracy_rows(found):
+    """Rows that leave an accuracy gate open: signoff's arcs and reference checks, or the project's own."""
+    bad = []
+    for key, reason in found:
+        name, check = key.split(":", 2)[:2]
+        if name == "toniq" and any(check == word or check.startswith(word + ":") for word in OWN_ACCURACY):
+            bad.append(key)
+        elif name != "toniq" and check in SIGNOFF_ACCURACY:
+            bad.append(key)
+    return bad
+
+
+def main():
+    if not PENDING.is_file():
+        print(f"toniq: {PENDING.relative_to(ROOT)} is missing", file=sys.stderr)
+        return 1
+    text = PENDING.read_text()
+    print(text, end="" if text.endswith("\n") else "\n")
+    try:
+        found = rows(text)
+    except PendingError as error:
+        print(f"toniq: {error}", file=sys.stderr)
+        return 1
+    if bad := accuracy_rows(found):
+        print(f"toniq: an accuracy gate stands on the pending list: {', '.join(bad)}", file=sys.stderr)
+        return 1
+    print(f"{len(found)} pending rows, none of them an accuracy gate")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+<!-- ----------------------------------------------------------------------------
+     README.md : TONIQ, cell characterisation near and below threshold
+     ---------------------------------------------------------------------------- -->
+
+# TONIQ
+
+TONIQ (Threshold-Operation Near-threshold Inventory and Qualification) characterises standard cells of sky130_fd_sc_hd and sg13g2_stdcell so that always-on logic at reduced supply can be placed in the kit that suits it. It reads each kit's shipped Liberty only for what a cell does and for the header thresholds, runs its own ngspice decks on the kit's transistor netlists, and writes Liberty that OpenSTA and Yosys read. Every delay, slew and capacitance it writes comes from those runs.
+
+## 1. Commands
+
+The two commands below set up a fresh virtual environment from a clone. The first runs the main job, the `ci` profile, which characterises the profile's cells, writes one median Liberty file per kit and corner under build/lib/, times a chain of the cells in OpenSTA against ngspice and maps a small design with Yosys. The second runs the unit tests.
+
+| Purpose | Command |
+| --- | --- |
+| Set up and run the main job | `python3.11 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/toniq run --profile ci` |
+| Set up and run the tests | `python3.11 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/python -m pytest -q -p no:cacheprovider` |
+
+The stages can be run alone as `toniq characterise`, `toniq liberty`, `toniq paths` and `toniq mapping`, each with `--profile NAME` and `--jobs N` (ngspice runs at once, default the usable cores). `toniq convergence` repeats the time-step study of reports/convergence.md. `python -m toniq.signoff_config` regenerates the signoff configurations from the ci profile.
+
+## 2. Tools
+
+The tools below must be on PATH. The Python packages are installed by the commands above from the package definition (numpy, scipy, pandas, matplotlib, liberty-parser, sympy and pytest).
+
+| Tool | Use |
+| --- | --- |
+| ngspice 45 | every measurement, in batch mode with generated decks and `.measure` |
+| OpenSTA (`sta`) | timing of the chain design with each written library |
+| Yosys | mapping of a small combinational design onto each written library |
+| `signoff` | sign-off of the written libraries (kind models) |
+| Python 3.11 | the tool itself |
+
+The kits are read from $PDK_ROOT (sky130A and ihp-sg13g2).
+
+## 3. Sign-off
+
+Sign-off is the `signoff` command on the configurations in signoff/, which are generated from the ci profile. CI runs `signoff run` on each of them after building. Only a last line SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that all stand in signoff/pending, which also lists every part of the statement of work that is not built yet, and CI prints that list at the end. No release is made while it holds a row.
+
+## 4. Layout
+
+The repository is laid out as listed in the following table.
+
+| Path | Contents |
+| --- | --- |
+| toniq/ | the package |
+| decks/ | SPICE deck templates |
+| sta/ | Tcl for OpenSTA |
+| designs/ | small Verilog designs for OpenSTA and Yosys |
+| config/ | kit descriptions and profiles |
+| signoff/ | generated signoff configurations, locked limits and the pending list |
+| liberty/ | committed Liberty samples, compared with each fresh build |
+| reports/ | short reports, each naming the run that made it |
+| doc/ | method datasheet and the design review table |
+| tests/ | unit tests, with inputs written for them in tests/cases/ and files from elsewhere in tests/fixtures/ |
