@@ -1,0 +1,127 @@
+.. ----------------------------------------------------------------------------
+.. method.rst : nominal characterisation method and measured accuracy
+.. ----------------------------------------------------------------------------
+
+===============================
+Nominal characterisation method
+===============================
+
+1. Design
+=========
+
+Every figure written to a TONIQ library comes from an ngspice 45 run on the kit's own transistor netlist, with the kit's typical device models loaded as plain includes. The shipped Liberty of each kit is read for the header (units, thresholds and slew derate) and for each cell's pins, directions and function strings. Its timing values are never copied. They serve only as the reference of signoff's reference check and, at the nominal corner, as the range that a grid is kept inside.
+
+A cell is characterised at one corner in three steps. The corner's reference inverter (inv_1) is measured first, which sets the load and slew axes of every cell. Then each input's capacitance is measured, and each arc's rise and fall tables are measured on the start grid and refined where bilinear interpolation between points is not accurate enough. The median Liberty file is written from these tables.
+
+2. Kits and corners
+===================
+
+The kits are described in config/kits and the corners in the profile. The corners built so far are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Netlist
+     - Models
+     - Corner
+   * - sky130
+     - sky130_fd_sc_hd.spice (plain)
+     - combined library, section tt, as includes
+     - tt_027C_1v80
+   * - ihp-sg13g2
+     - sg13g2_stdcell.spice (plain)
+     - cornerMOSlv.lib, section mos_tt, as includes, PSP through OSDI
+     - tt_027C_1v20
+
+Body pins are tied to their rails. The expanded includes give exactly the same drain current as the kit's own .lib form on one nfet of each kit (tests/test_kit.py).
+
+3. Stimulus and measurement
+===========================
+
+Each run drives the related input with a straight ramp from rail to rail and holds the other inputs at the DC levels of one side state. The ramp lasts the table's slew times slew_derate_from_library divided by the span between the library's slew thresholds. Delay runs from the input crossing input_threshold_pct to the output crossing output_threshold_pct, and transition is the time between the slew thresholds divided by the derate. All thresholds and the derate are read from the kit's Liberty header and copied into the written header. Both kits use 50 % delay thresholds, 20 % and 80 % slew thresholds and a derate of 1.
+
+A run measures one output edge. It starts from the DC operating point of its first input vector, so no settling edge sets its window. The first call on an edge runs the corners of its requested points in windows set by the reference inverter, and every point, these corners included, then runs in a window of the ramp plus three times the output time (delay plus transition) predicted by a plane fitted to the points already measured. The time step is bounded at the window divided by a step count. A measure that does not trigger gets its window stretched by 4, at most three times, and one that still fails stops the run with the deck's path. No value is ever filled in.
+
+The step count is 250 per window. It is the smallest count at which no delay or transition of inv_1 and nand4_1 of either kit, at the nominal supply or at a supply near threshold, moves more than 0.5 % (or 0.1 ps) when the count is doubled, as reported in the time-step convergence report (reports directory) with the run that made it.
+
+4. Grids and refinement
+=======================
+
+Loads run geometrically from C1, the input capacitance of the corner's inv_1, to 32 x C1 x the cell's drive strength. Slews run geometrically from inv_1's output slew driving C1, with its input slew set equal to its output slew by four fixed-point steps, to its output slew driving 32 x C1. Each axis starts with 7 points, so the axes never depend on the table of the cell being characterised. At the nominal corner both axes are kept inside the range of the kit's own table of the cell.
+
+A direct run at the middle of every interval of the largest-load row and of the largest-slew column is compared with bilinear interpolation of the table. A point is added to that axis where a delay or transition differs by more than 2.5 % and 1 ps, up to 12 points an axis. Each table carries its own indices, and the library holds one template for each table shape, because ABC reads only tables as long as their template.
+
+5. Arcs and side states
+=======================
+
+Arcs come from the truth table of the parsed function, never from the kit's timing groups. The side states of an arc are the assignments of the other inputs under which the output follows the related input. An arc with several side states gets one timing group for each, with when and sdf_cond, and a default group that holds, entry by entry, the slowest state's delay with that state's transition. Every arc of the cells built so far has one side state, so their libraries hold default groups only.
+
+6. Pin capacitance
+==================
+
+An input's capacitance is the charge drawn from the source that ramps it, over the supply, with the other inputs at the first side state of the pin's first arc, so the output swings as in use. The window is stretched until the charge moves less than 0.5 % over its second half. Rise and fall capacitance are written, with their mean as capacitance. On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF (tests/test_characterise.py).
+
+7. Checks
+=========
+
+The checks of the written libraries are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Checked by
+     - Bound
+   * - OpenSTA and Yosys read the files, pins, area, senses
+     - signoff liberty
+     - no complaint
+   * - Function against the transistors
+     - signoff logic
+     - every vector
+   * - Delay and slew on and between grid points
+     - signoff arcs
+     - 5 % or 2 ps
+   * - Median against the kit's tables
+     - signoff reference
+     - 25 % (plain netlists)
+   * - Pin capacitance
+     - signoff arcs, and the ideal-capacitor deck
+     - factor 1.35, and 2 %
+   * - Delay of one point against an independent deck
+     - tests/test_characterise.py
+     - 1 %
+   * - Arrival of a chain of five cells (inv_1, nand2_1, nand4_1, inv_1, inv_8) in OpenSTA against ngspice on the same chain
+     - toniq paths
+     - 10 %
+   * - Yosys maps a small combinational design onto each file
+     - toniq mapping
+     - only library cells, no warning
+
+8. Results
+==========
+
+The figures below come from the ci profile run ci-20261219T214606Z and from `signoff run` on its libraries, whose samples are committed in the liberty directory. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sky130 tt_027C_1v80
+     - ihp-sg13g2 tt_027C_1v20
+   * - Median error against the kit's tables (signoff reference)
+     - 7.48 %
+     - 3.38 %
+   * - Worst arc error, on or between grid points (signoff arcs)
+     - 3.05 % (inv_8 rise slew, between points)
+     - 2.33 % (inv_8 fall slew, between points)
+   * - Worst timed-path error (toniq paths)
+     - +1.90 %
+     - +6.43 %
+
+The timed path runs at the corner's smallest and largest start slews into a load of 16 x C1. Its worst error in both kits is at the largest slew, where OpenSTA is slower than the chain.
+
+9. Not measured
+===============
+
+Internal energy and leakage are not measured, so the libraries carry no power groups. Flip-flops, three-state and multi-side-state cells, corners below the nominal supply or away from 27 C, Monte Carlo and late files are not built yet, and each stands on the pending list with what is missing.
