@@ -105,8 +105,7 @@ def node_of(kit, port):
     return port
 
 
-def supplies(made):
-    kit = made.kit
+def supplies(kit):
     return "\n".join([f"Vpower {kit.power} 0 {{vdd}}", f"Vground {kit.ground} 0 0"])
 
 
@@ -122,7 +121,7 @@ def common(made):
         "supply": number(made.supply),
         "corner": made.corner.name,
         "cell": made.cell,
-        "supplies": supplies(made),
+        "supplies": supplies(made.kit),
         "ports": instance_ports(made),
     }
 

@@ -60,8 +60,7 @@ def table_path(kit, corner, cell):
 
 
 def kit_views(kit, cells):
-    header, records = read.read(kit.liberty, cells=cells, cache_dir=BUILD / "inventory")
-    return header, records
+    return read.read(kit.liberty, cells=cells, cache_dir=BUILD / "inventory")
 
 
 # ----------------------------------------------------------------------------

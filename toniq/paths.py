@@ -140,7 +140,7 @@ def spice_arrivals(workers, kit, corner, header, netlist, slew, load, held, sour
                             models="\n".join(kit.models()), netlist=str(kit.netlist),
                             temperature=number(corner.temperature), supply=number(supply),
                             ramp=number(slew), start=number(characterise.START),
-                            supplies=f"Vpower {kit.power} 0 {{vdd}}\nVground {kit.ground} 0 0",
+                            supplies=characterise.supplies(kit),
                             stimulus=stimulus, source=source, instances=instance_lines(kit, netlist), sink=sink,
                             load=number(load), points="\n\n".join(points))
         result = workers.run(text, kit.init_lines(), wanted, f"path_{netlist.top}")
