@@ -222,3 +222,10 @@ def test_missing_area_raises():
         library_text([inverter()], {INVERTER: None})
     with pytest.raises(WriteError, match="area"):
         library_text([inverter()], {})
+
+
+def test_unresolved_refinement_raises():
+    cell = inverter()
+    cell["arcs"][0]["edges"]["fall"]["unresolved"] = ["slew interval 1e-11..2e-11 s: error 1.3 x tolerance"]
+    with pytest.raises(WriteError, match="unresolved"):
+        library_text([cell])
