@@ -51,7 +51,7 @@ The cases are listed in the following table.
      - sky130 dfrtp_1 ranks sg13g2 dfrbpq_1 above dfrbp_1, and sg13g2 inv_8 gets four sky130 twins, so a named pair can be lost.
      - high
      - The pair table lists every candidate with a rank, and a profile names its pairs, each of which must be in the table.
-     - Not built yet (pending row toniq:matching).
+     - tests/test_match.py (the nine named pairs, inv_8's twins ranked on base name, dfrbpq_1 above dfrbp_1 for dfrtp_1), tests/test_cli.py (a named pair missing from the table stops the run), and the ci run, whose matching stage confirms the ci profile's pairs.
    * - 7
      - The first ci profile needed 69,000 to 145,000 transient runs against a budget of 40,000.
      - high
@@ -100,8 +100,8 @@ The cases are listed in the following table.
    * - 16
      - The class key ignores three_state. sky130 einvp_2 (function !A, three_state TE') and sg13g2 einvn_2 (function !A, three_state TE_B), read from the kits' Liberty, fall in one class with TE mapped to TE_B, so a twin drives the bus exactly when the original releases it.
      - high
-     - Put each output's three_state table in the class key and permute it with the function table, and keep einvp against einvn as a case that must not match.
-     - Not built yet (the rule stands in pending row toniq:matching).
+     - Put each output's three_state table in the class key and permute it with the function table, and keep einvp against einvn as a case that must not match. The two are kept as one three-valued table per output, with the function's level where the driver is on and a third value where it is off.
+     - tests/test_classify.py (einvp and einvn of the case library fall in different classes) and tests/test_match.py (sky130 einvp_2 has no twin, and einvn_2 is not matched to it).
    * - 17
      - The release profile runs no Monte Carlo at the nominal-supply corners, so three corners per kit get no late file and the spread rule has no starting value. A growth of 10 times against a twin's 3 times reads 30 / 27 = 1.1 and is not reported.
      - medium

@@ -12,12 +12,13 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from toniq import characterise, corners, kit as kits, lef, mapping, paths
+from toniq import characterise, corners, files, inventory, kit as kits, lef, mapping, match, paths
 from toniq.kit import ROOT
 from toniq.liberty import read, write
 
 BUILD = ROOT / "build"
 PROFILES = ROOT / "config" / "profiles"
+REPORTS = ROOT / "reports"
 
 
 class ProfileError(RuntimeError):
@@ -33,7 +34,26 @@ def profile(name):
     if not path.is_file():
         raise ProfileError(f"no profile {name} ({path.relative_to(ROOT)} is missing)")
     with open(path, "rb") as stream:
-        return tomllib.load(stream)
+        settings = tomllib.load(stream)
+    check_pairs(settings, path)
+    return settings
+
+
+def check_pairs(settings, path):
+    """Named pairs hold one cell a kit, in the order of the kits, and cover every characterised cell."""
+    kit_names = settings.get("kits", [])
+    pairs = settings.get("pairs", [])
+    if not isinstance(pairs, list):
+        raise ProfileError(f"{path}: pairs must be a list of cell lists")
+    for pair in pairs:
+        if (not isinstance(pair, list) or len(pair) != len(kit_names)
+                or not all(isinstance(cell, str) for cell in pair)):
+            raise ProfileError(f"{path}: pair {pair!r} must name one cell for each of the kits {kit_names}")
+    for position, name in enumerate(kit_names):
+        named = {pair[position] for pair in pairs}
+        unnamed = [cell for cell in settings.get("cells", []) if cell not in named]
+        if unnamed:
+            raise ProfileError(f"{path}: cell {unnamed[0]} of {name} is characterised but in no named pair")
 
 
 def profile_corners(settings, kit):
@@ -55,6 +75,15 @@ def library_path(kit, corner, view="median"):
     return BUILD / "lib" / kit.name / corner.name / f"{library_name(kit, corner, view)}.lib"
 
 
+def shown(path):
+    """A path as printed: relative to the project where it lies inside it."""
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def inventory_path(kit):
+    return BUILD / "inventory" / f"{kit.name}.json"
+
+
 def table_path(kit, corner, cell):
     return BUILD / "char" / kit.name / corner.name / f"{cell}.json"
 
@@ -66,6 +95,36 @@ def kit_views(kit, cells):
 # ----------------------------------------------------------------------------
 # Stages
 # ----------------------------------------------------------------------------
+
+def stage_inventory(settings):
+    """Every cell of each kit's Liberty, with its pins, groups and checked truth tables."""
+    for kit in map(kits.load, settings["kits"]):
+        found = inventory.build(kit, cache_dir=BUILD / "inventory")
+        path = inventory.save(found, inventory_path(kit))
+        print(f"inventory of {kit.name}: {len(found['cells'])} cells, every function string parsed and "
+              f"checked against sympy, in {shown(path)}", flush=True)
+
+
+def stage_match(settings, run, commit_report=False):
+    """Twins of every cell in the other kit; every named pair must be among them."""
+    loaded = [kits.load(name) for name in settings["kits"]]
+    found = []
+    for kit in loaded:
+        record = inventory.load(inventory_path(kit), kit)
+        found.append((record, match.classes(record)))
+    rows = match.table(found)
+    named = match.confirm(rows, [kit.name for kit in loaded], settings.get("pairs", []))
+
+    text = match.report(rows, found, named, run, commit())
+    match.save(rows, BUILD / "match" / "pairs.csv")
+    files.write_text(BUILD / "match" / "matching.md", text)
+    if commit_report:
+        files.write_text(REPORTS / "matching.md", text)
+    for row in named:
+        print(f"pair {row['kit']} {row['cell']} against {row['twin_kit']} {row['twin']}: class {row['label']}, "
+              f"rank {row['rank']} of {row['candidates']}", flush=True)
+    print(f"matched {len(rows)} candidate pairs in {shown(BUILD / 'match' / 'pairs.csv')}", flush=True)
+
 
 def stage_characterise(settings, workers):
     """Nominal tables of every profile cell at every profile corner, one JSON file per cell."""
@@ -214,15 +273,21 @@ def workers_for(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="toniq", description="near- and sub-threshold cell characterisation")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("run", "characterise", "liberty", "paths", "mapping", "convergence"):
+    for name in ("run", "inventory", "match", "characterise", "liberty", "paths", "mapping", "convergence"):
         sub = commands.add_parser(name)
         sub.add_argument("--profile", default="ci")
         sub.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: usable cores)")
+        if name == "match":
+            sub.add_argument("--report", action="store_true", help="also write reports/matching.md")
     arguments = parser.parse_args(argv)
     started = time.time()
     try:
         settings = profile(arguments.profile)
         name = run_name(settings)
+        if arguments.command in ("run", "inventory"):
+            stage_inventory(settings)
+        if arguments.command in ("run", "match"):
+            stage_match(settings, name, getattr(arguments, "report", False))
         if arguments.command in ("run", "characterise"):
             stage_characterise(settings, workers_for(arguments))
         if arguments.command in ("run", "liberty"):
@@ -237,7 +302,8 @@ def main(argv=None):
         folder = run_record(settings, name, ["toniq", *(argv or sys.argv[1:])], started)
         print(f"run {folder.name} done in {time.time() - started:.0f} s", flush=True)
     except (characterise.SpiceError, read.LibertyError, kits.KitError, ProfileError, write.WriteError,
-            lef.LefError, paths.PathError, mapping.MappingError) as error:
+            lef.LefError, paths.PathError, mapping.MappingError, inventory.InventoryError,
+            match.MatchError) as error:
         print(f"toniq: {error}", file=sys.stderr)
         return 1
     return 0

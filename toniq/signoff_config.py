@@ -9,6 +9,15 @@ from toniq.kit import ROOT
 FOLDER = ROOT / "signoff"
 LIBERTY = ROOT / "liberty"
 
+# Planted faults, each with the own test that must fail on it and what that test prints
+FAULTS = [
+    {"name":    "juxtaposition_or",
+     "patch":   "tests/faults/juxtaposition_or.patch",
+     "command": ".venv/bin/python -m pytest -q -p no:cacheprovider "
+                "tests/test_match.py::test_juxtaposed_spellings_match",
+     "says":    "has no twin of the same spelling class"},
+]
+
 
 def relative(path):
     return str(path.relative_to(ROOT))
@@ -41,6 +50,8 @@ def render(settings, kit):
     for corner in profile_corners(settings, kit):
         built = library_path(kit, corner)
         lines += ["[[rebuilt]]", f'committed = "{relative(committed_path(built))}"', f'built     = "{relative(built)}"', ""]
+    for fault in FAULTS:
+        lines += ["[[fault]]"] + [f'{key:<7} = "{value}"' for key, value in fault.items()] + [""]
     return "\n".join(lines)
 
 

@@ -7,14 +7,14 @@ from __future__ import annotations
 import dataclasses
 import hashlib
 import json
-import os
 import re
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
+
+from toniq import files
 
 
 class LibertyError(RuntimeError):
@@ -56,6 +56,10 @@ TABLES = {
               ("rise_power", "fall_power")),
 }
 
+# Cell attributes kept in the inventory for the matching report
+CELL_FLAGS = ("clock_gating_integrated_cell", "is_isolation_cell", "is_level_shifter",
+              "dont_use", "dont_touch")
+
 SLEW_VARIABLES = {"input_net_transition", "input_transition_time"}
 LOAD_VARIABLES = {"total_output_net_capacitance"}
 
@@ -95,6 +99,8 @@ class Pin:
     function: str | None = None
     three_state: str | None = None
     capacitance: float | None = None
+    state_function: str | None = None
+    internal_node: str | None = None
 
 
 @dataclass
@@ -105,9 +111,11 @@ class Cell:
     pg_pins: dict[str, str]
     ff: dict | None = None
     latch: dict | None = None
-    statetable: bool = False
+    statetable: dict | None = None
     ranges: dict[str, tuple] = field(default_factory=dict)
     path: str = ""
+    test_cell: bool = False
+    flags: dict[str, str] = field(default_factory=dict)
 
     def index_range(self, kind: str = "delay"):
         if kind not in TABLES:
@@ -304,19 +312,48 @@ def _state_group(cell: Group, kind: str, where: str) -> dict | None:
     return state
 
 
+def _statetable(cell: Group, where: str) -> dict | None:
+    groups = cell.get_groups("statetable")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise LibertyError(f"{where}: more than one statetable group")
+    group = groups[0]
+    if len(group.args) != 2:
+        raise LibertyError(f"{where}: statetable group needs input and internal node lists")
+    table = _single(group, "table", where)
+    if table is None:
+        raise LibertyError(f"{where}: statetable has no table")
+    inputs, internal = (_text(argument).split() for argument in group.args)
+
+    # Rows continued with a backslash keep it in the parsed string
+    rows = [" ".join(row.replace("\\", " ").split()) for row in _text(table).split(",")]
+    return {"inputs": inputs, "internal": internal, "table": ",".join(rows)}
+
+
+def _flags(cell: Group, where: str) -> dict[str, str]:
+    flags = {}
+    for name in CELL_FLAGS:
+        value = _single(cell, name, where)
+        if value is not None:
+            flags[name] = _text(value)
+    return flags
+
+
 def _pin(group: Group, name: str, where: str) -> Pin:
     direction = _single(group, "direction", where)
     if direction is None:
         raise LibertyError(f"{where}: pin {name} has no direction")
-    function = _single(group, "function", where)
-    three_state = _single(group, "three_state", where)
+    texts = {}
+    for attribute in ("function", "three_state", "state_function", "internal_node"):
+        value = _single(group, attribute, f"{where}: pin {name}")
+        texts[attribute] = None if value is None else _text(value)
     capacitance = _single(group, "capacitance", where)
     return Pin(
         name=name,
         direction=_text(direction),
-        function=None if function is None else _text(function),
-        three_state=None if three_state is None else _text(three_state),
         capacitance=None if capacitance is None else _number(capacitance, where, "capacitance"),
+        **texts,
     )
 
 
@@ -324,9 +361,9 @@ def _cell(group: Group, templates, path: Path) -> Cell:
     name = _text(group.args[0])
     where = f"{path}: cell {name}"
 
-    for kind in ("bus", "bundle"):
+    for kind in ("bus", "bundle", "ff_bank", "latch_bank"):
         if group.get_groups(kind):
-            raise LibertyError(f"{where}: {kind} pins are not supported")
+            raise LibertyError(f"{where}: {kind} groups are not supported")
 
     pins = {}
     for pin_group in group.get_groups("pin"):
@@ -352,9 +389,11 @@ def _cell(group: Group, templates, path: Path) -> Cell:
         pg_pins=pg_pins,
         ff=_state_group(group, "ff", where),
         latch=_state_group(group, "latch", where),
-        statetable=bool(group.get_groups("statetable")),
+        statetable=_statetable(group, where),
         ranges=_ranges(group, templates, where),
         path=str(path),
+        test_cell=bool(group.get_groups("test_cell")),
+        flags=_flags(group, where),
     )
 
 
@@ -378,13 +417,12 @@ def _cells(library: Group, path: Path, names=None) -> dict[str, Cell]:
 # Cache
 # ----------------------------------------------------------------------------
 
-CACHE_FORMAT = 1
+CACHE_FORMAT = 2
 
 
 def _cache_key(path: Path) -> dict:
-    status = path.stat()
-    return {"path": str(path.resolve()), "size": status.st_size,
-            "mtime_ns": status.st_mtime_ns}
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()
+    return {"path": str(path.resolve()), "sha256": digest}
 
 
 def _cache_file(cache_dir, key: dict) -> Path:
@@ -425,17 +463,7 @@ def _store_cache(cache_file: Path, key: dict, header: Header, cells: dict[str, C
         "header": dataclasses.asdict(header),
         "cells": {name: dataclasses.asdict(cell) for name, cell in cells.items()},
     }
-    cache_file.parent.mkdir(parents=True, exist_ok=True)
-
-    # Write beside the target and rename, so a concurrent reader never sees half a file
-    handle, temporary = tempfile.mkstemp(dir=cache_file.parent, suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            json.dump(data, stream)
-        os.replace(temporary, cache_file)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    files.write_text(cache_file, json.dumps(data))
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,190 @@
+# ----------------------------------------------------------------------------
+# test_classify.py : tests of function classes and sequential types
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from toniq import classify, function, inventory
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def spellings():
+    return inventory.from_liberty(CASES / "match_spellings.lib", "spellings", "")["cells"]
+
+
+@pytest.fixture(scope="module")
+def groups():
+    return inventory.from_liberty(CASES / "classify_groups.lib", "groups", "")["cells"]
+
+
+def entry(outputs, three_state=None):
+    """A combinational record from output functions over the pins they name."""
+    inputs = sorted({name for text in outputs.values() for name in function.names(function.parse(text))}
+                    | {name for text in (three_state or {}).values() for name in function.names(function.parse(text))})
+    tables = {}
+    for pin, text in outputs.items():
+        tables[f"{pin}.function"] = {"mask": function.truth_table(function.parse(text), inputs)}
+    for pin, text in (three_state or {}).items():
+        tables[f"{pin}.three_state"] = {"mask": function.truth_table(function.parse(text), inputs)}
+    return {"cell": "made", "inputs": inputs, "outputs": sorted(outputs), "internal": [], "tables": tables,
+            "state": None, "statetable": None, "flags": {}}
+
+
+def key(outputs, three_state=None):
+    return classify.classify(entry(outputs, three_state))["class"]
+
+
+# ----------------------------------------------------------------------------
+# Combinational classes
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("base", ["nand2", "nand4", "a21oi", "mux2", "edfxtp"])
+def test_three_spellings_one_class(spellings, base):
+    found = {classify.classify(spellings[f"{spelling}_{base}_1"])["class"] for spelling in ("amp", "star", "juxt")}
+    assert len(found) == 1 and None not in found
+
+
+def test_class_ignores_pin_names():
+    assert key({"Y": "!(A&B)"}) == key({"Z": "!(X1*X2)"}) == "comb:2:7"
+
+
+def test_inputs_permuted_but_not_inverted():
+    assert key({"Y": "A&!B"}) == key({"Y": "!A&B"})
+    assert key({"Y": "A&!B"}) != key({"Y": "A&B"})
+    assert key({"Y": "(A&B)|C"}) == key({"Y": "A|(B&C)"})
+    assert key({"Y": "(A&B)|C"}) != key({"Y": "(A|B)&C"})
+
+
+def test_outputs_compared_as_a_set():
+    assert key({"COUT": "A&B", "SUM": "A^B"}) == key({"S": "X^Y", "C": "X&Y"})
+    assert key({"COUT": "A&B", "SUM": "A^B"}) != key({"COUT": "A|B", "SUM": "A^B"})
+
+
+def test_three_state_in_class(groups):
+    """Opposite enable polarity is another class, so einvp never stands for einvn."""
+    einvp = classify.classify(groups["group_einvp_1"])["class"]
+    einvn = classify.classify(groups["group_einvn_1"])["class"]
+    assert einvp != einvn
+    assert einvn == key({"Z": "!A"}, {"Z": "TE_B"})
+    assert key({"Z": "A"}, {"Z": "TE_B"}) != key({"Z": "A"})
+
+
+# ----------------------------------------------------------------------------
+# Sequential types
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit, cell, name, form", [
+    ("sky130",     "dfrtp_1",  "DFF_POS_D_CLEAR_LOW",                   "Q"),
+    ("ihp-sg13g2", "dfrbp_1",  "DFF_POS_D_CLEAR_LOW",                   "Q+QN"),
+    ("ihp-sg13g2", "dfrbpq_1", "DFF_POS_D_CLEAR_LOW",                   "Q"),
+    ("sky130",     "dlxtp_1",  "LATCH_HIGH_D",                          "Q"),
+    ("ihp-sg13g2", "dllr_1",   "LATCH_LOW_D_CLEAR_LOW",                 "Q+QN"),
+    ("sky130",     "dfbbp_1",  "DFF_POS_D_CLEAR_LOW_PRESET_LOW_VAR_HL", "Q+QN"),
+    ("sky130",     "edfxtp_1", "DFF_POS_NEXT_STATE_2Q_d8",              "Q"),
+    ("ihp-sg13g2", "lgcp_1",   "STATETABLE_LATCH_POSEDGE",              None),
+])
+def test_kit_type_names(kit_inventories, kit, cell, name, form):
+    record, found = kit_inventories[kit]
+    result, _ = found[cell]
+    assert (result["type"], result["form"]) == (name, form)
+
+
+def test_case_type_names(groups):
+    flip_flop = classify.classify(groups["group_dfbbn_1"])
+    assert flip_flop["type"] == "DFF_NEG_D_CLEAR_LOW_PRESET_HIGH_VAR_LH"
+    assert flip_flop["form"] == "Q+QN"
+    latch = classify.classify(groups["group_dlrtn_1"])
+    assert (latch["kind"], latch["type"], latch["form"]) == ("latch", "LATCH_LOW_D_CLEAR_LOW", "Q")
+
+
+def test_clear_and_preset_polarity_in_class(groups):
+    made = dict(groups["group_dfbbn_1"])
+    record = classify.classify(made)["class"]
+    swapped = {**made, "state": {**made["state"], "clear_preset": {"clear_preset_var1": "H",
+                                                                    "clear_preset_var2": "L"}}}
+    assert classify.classify(swapped)["class"] != record
+
+
+def test_output_reading_an_input_is_refused(groups):
+    made = dict(groups["group_dlrtn_1"])
+    inputs = made["inputs"] + made["state"]["states"]
+    mask = function.truth_table(function.parse("IQ&D"), inputs)
+    made["tables"] = {"Q.function": {"mask": mask, "variables": inputs}}
+    with pytest.raises(classify.ClassifyError, match="reads input D"):
+        classify.classify(made)
+
+
+# ----------------------------------------------------------------------------
+# Statetables
+# ----------------------------------------------------------------------------
+
+def test_statetable_rows():
+    """A positive-level latch: transparent while CLK is low, holding while it is high."""
+    table = {"inputs": ["CLK", "GATE"], "internal": ["M0"], "table": "L L : - : L,L H : - : H,H - : - : N"}
+    (following,) = classify.expand_statetable(table, ["CLK", "GATE"], "gate")
+    for row in range(8):
+        clock, gate, stored = row & 1, (row >> 1) & 1, (row >> 2) & 1
+        assert following[row] == (stored if clock else gate)
+
+
+def test_statetable_gap_is_unknown():
+    table = {"inputs": ["A"], "internal": ["S"], "table": "H : - : H"}
+    (following,) = classify.expand_statetable(table, ["A"], "gap")
+    assert list(following) == [classify.UNKNOWN, 1, classify.UNKNOWN, 1]
+
+
+def test_statetable_input_left_out_is_free():
+    table = {"inputs": ["A"], "internal": ["S"], "table": "L : - : L,H : - : H"}
+    (following,) = classify.expand_statetable(table, ["A", "B"], "free")
+    assert list(following) == [row & 1 for row in range(8)]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("L : - : L,L : H : H", "contradicts"),
+    ("R : - : L", "'R'"),
+    ("L L : - : L", "does not fit"),
+    ("L : - : Q", "next value 'Q'"),
+])
+def test_statetable_bad_rows(text, words):
+    table = {"inputs": ["A"], "internal": ["S"], "table": text}
+    with pytest.raises(classify.ClassifyError, match=words):
+        classify.expand_statetable(table, ["A"], "bad")
+
+
+def test_statetable_class_matches_other_spelling(kit_inventories, groups):
+    _, found = kit_inventories["ihp-sg13g2"]
+    assert classify.classify(groups["group_dlclkp_1"])["class"] == found["lgcp_1"][0]["class"]
+
+
+# ----------------------------------------------------------------------------
+# Pin correspondence
+# ----------------------------------------------------------------------------
+
+def test_pin_map_renames(spellings):
+    cell = classify.signature(spellings["amp_nand2_1"])
+    twin = classify.signature(spellings["star_nand2_1"])
+    assert classify.pin_map(cell, twin) == {"A": "X1", "B": "X2", "Y": "Z"}
+
+
+def test_pin_map_follows_function():
+    cell = classify.signature(entry({"Y": "A&!B"}))
+    twin = classify.signature(entry({"Y": "!A&B"}))
+    assert classify.pin_map(cell, twin) == {"A": "B", "B": "A", "Y": "Y"}
+    assert classify.pin_map(cell, classify.signature(entry({"Y": "A&B"}))) is None
+
+
+def test_pin_map_keeps_equal_names():
+    cell = classify.signature(entry({"Y": "!(A&B&C&D)"}))
+    assert classify.pin_map(cell, cell) == {"A": "A", "B": "B", "C": "C", "D": "D", "Y": "Y"}
+
+
+def test_permute_moves_rows():
+    # A&!B over (A, B) is row 1 only; with B placed first it is row 2
+    table = classify.array(0b0010, 2)
+    assert list(classify.permute(table, 2, (1, 0))) == list(classify.array(0b0100, 2))
+    assert np.array_equal(classify.permute(table, 2, (0, 1)), table)

@@ -1,0 +1,206 @@
+# ----------------------------------------------------------------------------
+# inventory.py : every cell of a kit, by what it does
+# ----------------------------------------------------------------------------
+
+import hashlib
+import json
+import re
+from pathlib import Path
+
+from toniq import crosscheck, files, function
+from toniq.liberty import read
+
+FORMAT = 1
+
+# Groups of the sequential cells and their function attributes
+FF_FUNCTIONS    = ("clocked_on", "next_state", "clear", "preset", "clocked_on_also", "next_state_also")
+LATCH_FUNCTIONS = ("enable", "data_in", "clear", "preset", "enable_also", "data_in_also")
+PRESET_VALUES   = ("L", "H", "N", "T", "X")
+
+# Attributes of a state group that read the stored state as well as the inputs
+STATE_READERS = ("next_state", "next_state_also", "data_in", "data_in_also")
+
+DRIVE_PATTERN = re.compile(r"^(?P<base>.+)_(?P<drive>\d+)$")
+
+
+class InventoryError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Function strings
+# ----------------------------------------------------------------------------
+
+def _table(text, variables, cell, attribute, path):
+    """Truth table of one string over the given variables, checked against sympy."""
+    try:
+        tree = function.parse(text, pins=variables, cell=cell, attribute=attribute)
+        mask = function.truth_table(tree, variables)
+    except function.FunctionError as error:
+        error.cell, error.attribute = cell, attribute
+        raise InventoryError(f"{path}: {error}") from None
+    try:
+        crosscheck.check(text, variables, mask, f"cell {cell}, attribute {attribute}")
+    except crosscheck.CrosscheckError as error:
+        raise InventoryError(f"{path}: {error}") from None
+    return {"text": text, "variables": list(variables), "mask": mask}
+
+
+# ----------------------------------------------------------------------------
+# State groups
+# ----------------------------------------------------------------------------
+
+def _state_group(group, kind, inputs, cell, path):
+    names = group["outputs"]
+    allowed = FF_FUNCTIONS if kind == "ff" else LATCH_FUNCTIONS
+    known = set(allowed) | {"clear_preset_var1", "clear_preset_var2", "outputs"}
+    unknown = sorted(set(group) - known)
+    if unknown:
+        raise InventoryError(f"{path}: cell {cell}, {kind} group: unsupported attribute {unknown[0]}")
+
+    record = {"states": names, "tables": {}, "clear_preset": {}}
+    for attribute in allowed:
+        if attribute not in group:
+            continue
+        text = group[attribute]
+        if not isinstance(text, str):
+            raise InventoryError(f"{path}: cell {cell}, {kind}.{attribute} is not a string")
+        variables = inputs + names if attribute in STATE_READERS else inputs
+        record["tables"][attribute] = _table(text, variables, cell, f"{kind}.{attribute}", path)
+
+    for attribute in ("clear_preset_var1", "clear_preset_var2"):
+        if attribute in group:
+            value = group[attribute]
+            if value not in PRESET_VALUES:
+                raise InventoryError(f"{path}: cell {cell}, {kind}.{attribute} is {value!r}, "
+                                     f"not one of {' '.join(PRESET_VALUES)}")
+            record["clear_preset"][attribute] = value
+
+    primary = ("clocked_on", "next_state") if kind == "ff" else ("enable", "data_in")
+    missing = [name for name in primary if name not in record["tables"]]
+    if missing:
+        raise InventoryError(f"{path}: cell {cell}, {kind} group has no {missing[0]}")
+    return record
+
+
+def _statetable(table, inputs, internal, cell, path):
+    unknown = [name for name in table["inputs"] if name not in inputs]
+    if unknown:
+        raise InventoryError(f"{path}: cell {cell}, statetable names {unknown[0]}, "
+                             f"which is not an input pin")
+    strange = [name for name in table["internal"] if name not in internal]
+    if strange:
+        raise InventoryError(f"{path}: cell {cell}, statetable node {strange[0]} "
+                             f"is not an internal pin")
+    return {"inputs": table["inputs"], "internal": table["internal"], "table": table["table"]}
+
+
+# ----------------------------------------------------------------------------
+# Cell record
+# ----------------------------------------------------------------------------
+
+def split_name(short):
+    """Base name and drive strength of a cell name such as inv_8 (drive None without a suffix)."""
+    found = DRIVE_PATTERN.match(short)
+    if found is None:
+        return short, None
+    return found["base"], int(found["drive"])
+
+
+def record(cell, kit_prefix, path):
+    name = cell.name
+    short = name[len(kit_prefix):] if name.startswith(kit_prefix) else name
+    base, drive = split_name(short)
+
+    pins = {pin.name: {"direction": pin.direction, "function": pin.function,
+                       "three_state": pin.three_state, "state_function": pin.state_function,
+                       "internal_node": pin.internal_node, "capacitance": pin.capacitance}
+            for pin in cell.pins.values()}
+    for pin, values in pins.items():
+        if values["direction"] not in ("input", "output", "inout", "internal"):
+            raise InventoryError(f"{path}: cell {name}, pin {pin} has direction {values['direction']!r}")
+
+    inputs = sorted(pin for pin, values in pins.items() if values["direction"] == "input")
+    internal = sorted(pin for pin, values in pins.items() if values["direction"] == "internal")
+    outputs = sorted(pin for pin, values in pins.items() if values["direction"] in ("output", "inout"))
+    if cell.ff and cell.latch:
+        raise InventoryError(f"{path}: cell {name} has both an ff and a latch group")
+
+    entry = {"cell": name, "short": short, "base": base, "drive": drive, "area": cell.area,
+             "inputs": inputs, "outputs": outputs, "internal": internal, "pins": pins,
+             "pg_pins": cell.pg_pins, "flags": cell.flags, "test_cell": cell.test_cell,
+             "state": None, "statetable": None, "tables": {}}
+
+    # State groups
+    states = []
+    if cell.ff or cell.latch:
+        kind = "ff" if cell.ff else "latch"
+        entry["state"] = dict(kind=kind, **_state_group(cell.ff or cell.latch, kind, inputs, name, path))
+        states = entry["state"]["states"]
+    if cell.statetable:
+        if states:
+            raise InventoryError(f"{path}: cell {name} has a statetable beside an ff or latch group")
+        entry["statetable"] = _statetable(cell.statetable, inputs, internal, name, path)
+        states = entry["statetable"]["internal"]
+
+    # Pin functions
+    variables = inputs + states
+    for pin in outputs + internal:
+        values = pins[pin]
+        for attribute in ("function", "three_state", "state_function"):
+            if values[attribute] is None:
+                continue
+            if attribute != "state_function" and pins[pin]["direction"] == "internal":
+                raise InventoryError(f"{path}: cell {name}, internal pin {pin} carries {attribute}")
+            entry["tables"][f"{pin}.{attribute}"] = _table(values[attribute], variables, name,
+                                                           f"{pin}.{attribute}", path)
+    for pin in inputs:
+        for attribute in ("function", "three_state", "state_function"):
+            if pins[pin][attribute] is not None:
+                raise InventoryError(f"{path}: cell {name}, input pin {pin} carries {attribute}")
+    return entry
+
+
+# ----------------------------------------------------------------------------
+# Inventory files
+# ----------------------------------------------------------------------------
+
+def build(kit, cache_dir=None):
+    """Records of every cell in the kit's Liberty, with the file's header facts."""
+    return from_liberty(kit.liberty, kit.name, kit.prefix, cache_dir)
+
+
+def from_liberty(path, kit_name, prefix, cache_dir=None):
+    header, cells = read.read(path, cache_dir=cache_dir)
+    if not cells:
+        raise InventoryError(f"{path}: Liberty file holds no cell")
+    records = {}
+    for cell in cells.values():
+        entry = record(cell, prefix, path)
+        records[entry["short"]] = entry
+    return {"format": FORMAT, "kit": kit_name, "library": header.library, "liberty": str(path),
+            "sha256": digest(path), "cells": dict(sorted(records.items()))}
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def save(inventory, path):
+    return files.write_text(path, json.dumps(inventory, indent=1) + "\n")
+
+
+def load(path, kit=None):
+    """An inventory file; with a kit, one that was built from the kit's present Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise InventoryError(f"{path} is missing: run toniq inventory first")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise InventoryError(f"{path}: cannot read inventory ({error})") from None
+    if not isinstance(data, dict) or data.get("format") != FORMAT or not isinstance(data.get("cells"), dict):
+        raise InventoryError(f"{path}: not an inventory of format {FORMAT}")
+    if kit is not None and (data.get("liberty") != str(kit.liberty) or data.get("sha256") != digest(kit.liberty)):
+        raise InventoryError(f"{path} was not built from {kit.liberty} as it is now: run toniq inventory again")
+    return data

@@ -1,0 +1,302 @@
+# ----------------------------------------------------------------------------
+# match.py : twins across kits, ranked, and the pair table
+# ----------------------------------------------------------------------------
+
+import csv
+import io
+import math
+from collections import Counter
+
+from toniq import classify, files
+
+COLUMNS = ("kit", "cell", "twin_kit", "twin", "kind", "class", "label", "type", "rank", "candidates",
+           "drive", "twin_drive", "same_base", "form", "twin_form", "area", "twin_area", "pin_map", "notes")
+
+# Drive 0 is the kits' reduced-drive variant, placed at one half for the distance
+ZERO_DRIVE = 0.5
+
+FLAG_NOTES = {"dont_use": "dont_use", "dont_touch": "dont_touch",
+              "is_level_shifter": "a level shifter", "is_isolation_cell": "an isolation cell"}
+
+
+class MatchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Classes of a kit
+# ----------------------------------------------------------------------------
+
+def classes(inventory):
+    """Class result and signature of every cell of one inventory."""
+    found = {}
+    for short, entry in inventory["cells"].items():
+        try:
+            result = classify.classify(entry)
+            made = classify.signature(entry) if result["class"] else None
+        except classify.ClassifyError as error:
+            raise MatchError(f"{inventory['liberty']}: {error}") from None
+        found[short] = (result, made)
+    return found
+
+
+def labels(kits_classes):
+    """A readable name for every class: the sequential type, or the commonest base name of its cells."""
+    bases = {}
+    named = {}
+    for inventory, found in kits_classes:
+        for short, (result, _) in found.items():
+            if result["class"] is None:
+                continue
+            bases.setdefault(result["class"], Counter())[inventory["cells"][short]["base"]] += 1
+            if result["type"]:
+                named[result["class"]] = result["type"]
+    chosen = {}
+    for key, counts in bases.items():
+        if key in named:
+            chosen[key] = named[key]
+        else:
+            chosen[key] = min(counts, key=lambda base: (-counts[base], len(base), base))
+    return chosen
+
+
+# ----------------------------------------------------------------------------
+# Ranking
+# ----------------------------------------------------------------------------
+
+def _log_distance(first, second):
+    if first is None or second is None or first <= 0 or second <= 0:
+        return math.inf
+    return abs(math.log(second / first))
+
+
+def drive_distance(cell_drive, twin_drive):
+    if cell_drive is None or twin_drive is None:
+        return math.inf
+    return _log_distance(cell_drive or ZERO_DRIVE, twin_drive or ZERO_DRIVE)
+
+
+def rank_key(cell, twin, cell_form, twin_form):
+    """Order of candidates: nearest drive, then equal base name, then exact output form, then nearest area."""
+    return (drive_distance(cell["drive"], twin["drive"]),
+            cell["base"] != twin["base"],
+            cell_form != twin_form,
+            _log_distance(cell["area"], twin["area"]),
+            twin["short"])
+
+
+def covers(cell_result, twin_result):
+    """Whether the twin can stand for the cell: same class, and for sequential cells every output form."""
+    if cell_result["class"] is None or cell_result["class"] != twin_result["class"]:
+        return False
+    if cell_result["form"] is None:
+        return True
+    return set(cell_result["form"].split("+")) <= set(twin_result["form"].split("+"))
+
+
+# ----------------------------------------------------------------------------
+# Pair table
+# ----------------------------------------------------------------------------
+
+def _notes(cell, twin, mapping):
+    notes = []
+    extra = sorted(set(twin["outputs"]) - set(mapping.values()))
+    if extra:
+        notes.append("twin has extra output " + " ".join(extra))
+    renamed = [f"{name}>{other}" for name, other in mapping.items() if name != other]
+    if renamed:
+        notes.append("renamed " + " ".join(renamed))
+    for who, entry in (("cell", cell), ("twin", twin)):
+        for flag, words in FLAG_NOTES.items():
+            if entry["flags"].get(flag, "false").lower() == "true":
+                notes.append(f"{who} is {words}")
+
+        # A second supply (retention, level shifting) makes a twin of the same function a different cell
+        supplies = sorted(pin for pin, kind in entry["pg_pins"].items() if kind in ("primary_power", "backup_power"))
+        if len(supplies) > 1:
+            notes.append(f"{who} has supplies {' '.join(supplies)}")
+    return "; ".join(notes)
+
+
+def pairs(first, second):
+    """Every candidate twin in the second kit of every cell of the first, ranked. Inputs are (inventory, classes)."""
+    (inventory, found), (other, other_found) = first, second
+    by_class = {}
+    for short, (result, _) in other_found.items():
+        if result["class"] is not None:
+            by_class.setdefault(result["class"], []).append(short)
+
+    rows = []
+    for short, (result, made) in found.items():
+        cell = inventory["cells"][short]
+        twins = [name for name in by_class.get(result["class"], [])
+                 if covers(result, other_found[name][0])]
+        ranked = sorted(twins, key=lambda name: rank_key(cell, other["cells"][name], result["form"],
+                                                          other_found[name][0]["form"]))
+        for position, name in enumerate(ranked, 1):
+            twin = other["cells"][name]
+            twin_result, twin_made = other_found[name]
+            mapping = classify.pin_map(made, twin_made)
+            if mapping is None:
+                raise MatchError(f"{inventory['kit']} {short} and {other['kit']} {name} share class "
+                                 f"{result['class']} but no pin map reaches it")
+            rows.append({
+                "kit": inventory["kit"], "cell": short, "twin_kit": other["kit"], "twin": name,
+                "kind": result["kind"], "class": result["class"], "label": "", "type": result["type"] or "",
+                "rank": position, "candidates": len(ranked),
+                "drive": cell["drive"], "twin_drive": twin["drive"], "same_base": cell["base"] == twin["base"],
+                "form": result["form"] or "", "twin_form": twin_result["form"] or "",
+                "area": cell["area"], "twin_area": twin["area"],
+                "pin_map": " ".join(f"{name_}={other_}" for name_, other_ in mapping.items()),
+                "notes": _notes(cell, twin, mapping),
+            })
+    return rows
+
+
+def table(kits):
+    """Pair rows in both directions for a list of (inventory, classes) of two kits."""
+    if len(kits) != 2:
+        raise MatchError(f"matching needs two kits, not {len(kits)}")
+    chosen = labels(kits)
+    rows = pairs(kits[0], kits[1]) + pairs(kits[1], kits[0])
+    for row in rows:
+        row["label"] = chosen[row["class"]]
+    return rows
+
+
+def csv_text(rows):
+    stream = io.StringIO()
+    writer = csv.DictWriter(stream, fieldnames=COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    return stream.getvalue()
+
+
+def save(rows, path):
+    return files.write_text(path, csv_text(rows))
+
+
+# ----------------------------------------------------------------------------
+# Named pairs
+# ----------------------------------------------------------------------------
+
+def confirm(rows, kit_names, named):
+    """The row of every named pair (first kit's cell, second kit's twin); a pair not in the table stops the run."""
+    found = []
+    missing = []
+    for cell, twin in named:
+        row = next((row for row in rows if row["kit"] == kit_names[0] and row["cell"] == cell
+                    and row["twin_kit"] == kit_names[1] and row["twin"] == twin), None)
+        if row is None:
+            missing.append(f"{kit_names[0]} {cell} against {kit_names[1]} {twin}")
+        else:
+            found.append(row)
+    if missing:
+        raise MatchError("named pair not in the matched-pair table: " + ", ".join(missing))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def _table_lines(head, rows):
+    lines = ["| " + " | ".join(head) + " |", "| " + " | ".join("---" for _ in head) + " |"]
+    lines += ["| " + " | ".join(str(value) for value in row) + " |" for row in rows]
+    return lines
+
+
+def _drives(names, cells):
+    """inv_1 inv_2 inv_4 as inv (1 2 4), grouped by base name."""
+    groups = {}
+    for name in names:
+        entry = cells[name]
+        groups.setdefault(entry["base"], []).append(entry["drive"])
+    parts = []
+    for base, drives in sorted(groups.items()):
+        known = sorted(drive for drive in drives if drive is not None)
+        parts.append(f"{base} ({' '.join(map(str, known))})" if known else base)
+    return ", ".join(parts)
+
+
+def report(rows, kits, named_rows, run, commit):
+    """reports/matching.md from the pair table."""
+    (first, first_found), (second, second_found) = kits
+    names = [first["kit"], second["kit"]]
+    twinned = {(row["kit"], row["cell"]) for row in rows}
+    lines = [
+        "<!-- ----------------------------------------------------------------------------",
+        "     matching.md : cells of the two kits matched by function",
+        "     ---------------------------------------------------------------------------- -->",
+        "",
+        "# Cell matching",
+        "",
+        f"Generated by `toniq match --report` in run {run}, at commit {commit}, from "
+        f"{' and '.join(inventory['liberty'].rsplit('/', 1)[-1] for inventory, _ in kits)}.",
+        "",
+        "## 1. Method",
+        "",
+        "Every cell of each kit's typical Liberty file was read, and every function, three_state, "
+        "state_function and ff, latch or statetable attribute was parsed into a truth table and compared "
+        "with a separate evaluation by sympy. Combinational cells are classed by their output tables "
+        "(three-state outputs as three-valued tables) under every order of their inputs. Flip-flops, latches "
+        "and statetable cells are classed by all the tables of their group under every order of their inputs, "
+        "and a twin must show every stored level (Q, QN) that the cell shows. Candidates are ranked by nearest "
+        "drive strength, then equal base name, then exact output form, then nearest area.",
+        "",
+        "## 2. Classes",
+        "",
+        "The cells of each kit are counted in the following table.",
+        "",
+    ]
+    counts = []
+    for inventory, found in kits:
+        kinds = Counter(result["kind"] for result, _ in found.values())
+        keys = {result["class"] for result, _ in found.values() if result["class"]}
+        counts.append([inventory["kit"], len(found), kinds["comb"], kinds["ff"], kinds["latch"],
+                       kinds["statetable"], kinds["none"], len(keys),
+                       sum((inventory["kit"], short) in twinned for short in found)])
+    lines += _table_lines(["Kit", "Cells", "Combinational", "Flip-flops", "Latches", "Statetable",
+                           "Unclassified", "Classes", "Cells with a twin"], counts)
+
+    lines += ["", "## 3. Named pairs", "",
+              f"The pairs that the profile names are listed in the following table, each with the twin's rank "
+              f"among the {names[0]} cell's candidates.", ""]
+    lines += _table_lines([f"{names[0]} cell", f"{names[1]} twin", "Class", "Rank", "Candidates", "Pin map", "Notes"],
+                          [[row["cell"], row["twin"], row["label"], row["rank"], row["candidates"],
+                            row["pin_map"], row["notes"] or "none"] for row in named_rows])
+
+    # Shared classes
+    shared = {}
+    for row in rows:
+        if row["kit"] == names[0]:
+            entry = shared.setdefault(row["label"], (set(), set()))
+            entry[0].add(row["cell"])
+            entry[1].add(row["twin"])
+    lines += ["", "## 4. Shared classes", "",
+              "Every class with cells in both kits is listed in the following table.", ""]
+    lines += _table_lines(["Class", names[0], names[1]],
+                          [[label, _drives(first_cells, first["cells"]), _drives(second_cells, second["cells"])]
+                           for label, (first_cells, second_cells) in sorted(shared.items())])
+
+    lines += ["", "## 5. Cells with no twin", "",
+              "The classified cells that have no candidate in the other kit are listed in the following table, "
+              "by class.", ""]
+    alone = []
+    chosen = labels(kits)
+    for inventory, found in kits:
+        by_label = {}
+        for short, (result, _) in found.items():
+            if result["class"] and (inventory["kit"], short) not in twinned:
+                by_label.setdefault(chosen[result["class"]], []).append(short)
+        for label, cells in sorted(by_label.items()):
+            alone.append([inventory["kit"], label, _drives(cells, inventory["cells"])])
+    lines += _table_lines(["Kit", "Class", "Cells"], alone)
+
+    lines += ["", "## 6. Unclassified cells", "",
+              "Cells without a class are listed in the following table with the reason.", ""]
+    lines += _table_lines(["Kit", "Cell", "Reason"],
+                          [[inventory["kit"], short, result["reason"]]
+                           for inventory, found in kits for short, (result, _) in found.items()
+                           if result["class"] is None])
+    return "\n".join(lines) + "\n"

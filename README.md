@@ -8,14 +8,14 @@ TONIQ (Threshold-Operation Near-threshold Inventory and Qualification) character
 
 ## 1. Commands
 
-The two commands below set up a fresh virtual environment from a clone. The first runs the main job, the `ci` profile, which characterises the profile's cells, writes one median Liberty file per kit and corner under build/lib/, times a chain of the cells in OpenSTA against ngspice and maps a small design with Yosys. The second runs the unit tests.
+The two commands below set up a fresh virtual environment from a clone. The first runs the main job, the `ci` profile, which records every cell of both kits by function, matches the cells across the kits (build/match/pairs.csv), characterises the profile's cells, writes one median Liberty file per kit and corner under build/lib/, times a chain of the cells in OpenSTA against ngspice and maps a small design with Yosys. The second runs the unit tests.
 
 | Purpose | Command |
 | --- | --- |
 | Set up and run the main job | `python3.11 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/toniq run --profile ci` |
 | Set up and run the tests | `python3.11 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/python -m pytest -q -p no:cacheprovider` |
 
-The stages can be run alone as `toniq characterise`, `toniq liberty`, `toniq paths` and `toniq mapping`, each with `--profile NAME` and `--jobs N` (ngspice runs at once, default the usable cores). `toniq convergence` repeats the time-step study of reports/convergence.md. `python -m toniq.signoff_config` regenerates the signoff configurations from the ci profile.
+The stages can be run alone as `toniq inventory`, `toniq match`, `toniq characterise`, `toniq liberty`, `toniq paths` and `toniq mapping`, each with `--profile NAME` and `--jobs N` (ngspice runs at once, default the usable cores). `toniq match --report` also rewrites reports/matching.md, which is committed from a clean commit. `toniq convergence` repeats the time-step study of reports/convergence.md. `python -m toniq.signoff_config` regenerates the signoff configurations from the ci profile.
 
 ## 2. Tools
 
