@@ -298,13 +298,17 @@ def _ranges(cell: Group, templates: dict[str, dict[str, Group]], where: str):
     return ranges
 
 
-def _state_group(cell: Group, kind: str, where: str) -> dict | None:
+def _one_group(cell: Group, kind: str, where: str) -> Group | None:
     groups = cell.get_groups(kind)
-    if not groups:
-        return None
     if len(groups) > 1:
         raise LibertyError(f"{where}: more than one {kind} group")
-    group = groups[0]
+    return groups[0] if groups else None
+
+
+def _state_group(cell: Group, kind: str, where: str) -> dict | None:
+    group = _one_group(cell, kind, where)
+    if group is None:
+        return None
     if len(group.args) != 2:
         raise LibertyError(f"{where}: {kind} group needs two state names")
     state = {attribute.name: _plain(attribute.value) for attribute in group.attributes}
@@ -313,12 +317,9 @@ def _state_group(cell: Group, kind: str, where: str) -> dict | None:
 
 
 def _statetable(cell: Group, where: str) -> dict | None:
-    groups = cell.get_groups("statetable")
-    if not groups:
+    group = _one_group(cell, "statetable", where)
+    if group is None:
         return None
-    if len(groups) > 1:
-        raise LibertyError(f"{where}: more than one statetable group")
-    group = groups[0]
     if len(group.args) != 2:
         raise LibertyError(f"{where}: statetable group needs input and internal node lists")
     table = _single(group, "table", where)
