@@ -152,3 +152,12 @@ def test_notes_name_other_cell_kinds(kit_pairs):
     notes = {row["notes"] for row in kit_pairs if row["kit"] == "ihp-sg13g2" and row["cell"] == "buf_16"
              and row["twin"] == "lpflow_clkbufkapwr_16"}
     assert notes == {"twin has supplies KAPWR VPWR"}
+
+
+def test_bad_statetable_names_file(tmp_path):
+    text = (CASES / "classify_groups.lib").read_text().replace("H - : - : N", "L L : - : H")
+    path = tmp_path / "contradiction.lib"
+    path.write_text(text)
+    record = inventory.from_liberty(path, "cases", "")
+    with pytest.raises(match.MatchError, match=f"{path}: cell group_dlclkp_1: statetable row 3 contradicts"):
+        match.classes(record)

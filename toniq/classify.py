@@ -321,9 +321,14 @@ def signature(entry):
 
 def classify(entry):
     """Kind, class key, sequential type and output form of one inventory record."""
+    return classify_with_signature(entry)[0]
+
+
+def classify_with_signature(entry):
+    """The class result and the signature it came from (None for a cell without a class)."""
     reason = why_unclassified(entry)
     if reason is not None:
-        return {"kind": "none", "class": None, "type": None, "form": None, "reason": reason}
+        return {"kind": "none", "class": None, "type": None, "form": None, "reason": reason}, None
     made = signature(entry)
     result = {"kind": made.kind, "class": class_key(made), "type": None, "form": None, "reason": None}
     if made.kind in ("ff", "latch"):
@@ -332,7 +337,7 @@ def classify(entry):
     elif made.kind == "statetable":
         gating = entry["flags"].get("clock_gating_integrated_cell")
         result["type"] = "STATETABLE" + (f"_{gating.upper()}" if gating else "")
-    return result
+    return result, made
 
 
 # ----------------------------------------------------------------------------

@@ -32,11 +32,9 @@ def classes(inventory):
     found = {}
     for short, entry in inventory["cells"].items():
         try:
-            result = classify.classify(entry)
-            made = classify.signature(entry) if result["class"] else None
+            found[short] = classify.classify_with_signature(entry)
         except classify.ClassifyError as error:
             raise MatchError(f"{inventory['liberty']}: {error}") from None
-        found[short] = (result, made)
     return found
 
 
