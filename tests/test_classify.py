@@ -110,13 +110,14 @@ def test_clear_and_preset_polarity_in_class(groups):
     assert classify.classify(swapped)["class"] != record
 
 
-def test_output_reading_an_input_is_refused(groups):
+def test_output_reading_an_input_is_unclassified(groups):
     made = dict(groups["group_dlrtn_1"])
     inputs = made["inputs"] + made["state"]["states"]
     mask = function.truth_table(function.parse("IQ&D"), inputs)
     made["tables"] = {"Q.function": {"mask": mask, "variables": inputs}}
-    with pytest.raises(classify.ClassifyError, match="reads input D"):
-        classify.classify(made)
+    result = classify.classify(made)
+    assert (result["kind"], result["class"]) == ("none", None)
+    assert result["reason"] == "output Q of a sequential cell reads input D"
 
 
 # ----------------------------------------------------------------------------
@@ -188,3 +189,75 @@ def test_permute_moves_rows():
     table = classify.array(0b0010, 2)
     assert list(classify.permute(table, 2, (1, 0))) == list(classify.array(0b0100, 2))
     assert np.array_equal(classify.permute(table, 2, (0, 1)), table)
+
+
+# ----------------------------------------------------------------------------
+# Library forms the kits do not use
+# ----------------------------------------------------------------------------
+
+def library(tmp_path, body):
+    """The header of the group library around other cells."""
+    text = (CASES / "classify_groups.lib").read_text()
+    head = text[: text.index("\n  cell (")]
+    path = tmp_path / "made.lib"
+    path.write_text(head + "\n" + body + "\n}\n")
+    return inventory.from_liberty(path, "made", "")["cells"]
+
+
+def flip_flop(name, next_state="D", q="IQ", extra="", states="IQ, IQ_N", group=""):
+    return f"""
+  cell ({name}) {{
+    ff ({states}) {{
+      clocked_on : "CLK";
+      next_state : "{next_state}";
+      {group}
+    }}
+    pin (CLK) {{ direction : input; }}
+    pin (D) {{ direction : input; }}
+    pin (DE) {{ direction : input; }}
+    pin (OE_B) {{ direction : input; }}
+    pin (Q) {{ direction : output; function : "{q}"; {extra} }}
+  }}"""
+
+
+def test_sequential_enable_polarity(tmp_path):
+    cells = library(tmp_path, flip_flop("low", extra='three_state : "OE_B";')
+                    + flip_flop("high", extra='three_state : "!OE_B";') + flip_flop("plain"))
+    keys = {name: classify.classify(cells[name])["class"] for name in ("low", "high", "plain")}
+    assert len(set(keys.values())) == 3
+
+
+def test_state_spelled_either_way(tmp_path):
+    cells = library(tmp_path, flip_flop("direct", "(D&DE)|(IQ&!DE)") + flip_flop("inverse", "(D&DE)|(!IQ_N&!DE)"))
+    direct, inverse = (classify.classify(cells[name]) for name in ("direct", "inverse"))
+    assert direct["class"] == inverse["class"]
+    assert direct["type"] == inverse["type"] == "DFF_POS_NEXT_STATE_2Q_d8"
+
+
+def test_preset_values_without_both_pins(tmp_path):
+    group = 'clear : "!DE"; clear_preset_var1 : L; clear_preset_var2 : H;'
+    cells = library(tmp_path, flip_flop("values", group=group) + flip_flop("none", group='clear : "!DE";'))
+    values, none = (classify.classify(cells[name]) for name in ("values", "none"))
+    assert values["class"] == none["class"]
+    assert values["type"] == none["type"] == "DFF_POS_D_CLEAR_LOW"
+
+
+def test_statetable_output_by_node(tmp_path):
+    body = (CASES / "classify_groups.lib").read_text().split("  cell (group_dlclkp_1)")[1]
+    body = "  cell (group_dlclkp_1)" + body.rsplit("}", 1)[0]
+    node = body.replace('state_function : "CLK M0";', 'internal_node : "M0";').replace("group_dlclkp_1", "node_1")
+    cells = library(tmp_path, body + "\n" + node)
+    assert cells["node_1"]["tables"]["GCLK.internal_node"]["text"] == "M0"
+    result = classify.classify(cells["node_1"])
+    assert result["kind"] == "statetable"
+    assert result["class"] != classify.classify(cells["group_dlclkp_1"])["class"]
+
+
+def test_state_function_without_statetable(tmp_path):
+    body = """
+  cell (odd_1) {
+    pin (A) { direction : input; }
+    pin (Y) { direction : output; state_function : "!A"; }
+  }"""
+    result = classify.classify(library(tmp_path, body)["odd_1"])
+    assert result["reason"] == "output Y has a state_function but the cell has no statetable"

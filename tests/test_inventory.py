@@ -34,9 +34,13 @@ def test_every_table_against_sympy(kit_inventories, kit):
     record, _ = kit_inventories[kit]
     strings = 0
     for entry in record["cells"].values():
-        tables = list(entry["tables"].values())
-        if entry["state"]:
-            tables += entry["state"]["tables"].values()
+        tables = []
+        for view in (entry, entry["test_cell"]):
+            if view is None:
+                continue
+            tables += view["tables"].values()
+            if view["state"]:
+                tables += view["state"]["tables"].values()
         for table in tables:
             assert crosscheck.table(table["text"], table["variables"]) == table["mask"], (
                 f"{entry['cell']}: {table['text']}")
@@ -118,3 +122,73 @@ def test_load_refuses_stale_and_garbled(tmp_path):
         inventory.load(path)
     with pytest.raises(inventory.InventoryError, match="missing"):
         inventory.load(tmp_path / "nothere.json")
+
+
+# ----------------------------------------------------------------------------
+# Library forms the kits do not use
+# ----------------------------------------------------------------------------
+
+def made(tmp_path, body, prefix=""):
+    text = (CASES / "classify_groups.lib").read_text()
+    path = tmp_path / "made.lib"
+    path.write_text(text[: text.index("\n  cell (")] + "\n" + body + "\n}\n")
+    return path, lambda: inventory.from_liberty(path, "made", prefix)
+
+
+NAND = """
+  cell ({name}) {{
+    pin (A) {{ direction : input; }}
+    pin (B) {{ direction : input; }}
+    pin (Y) {{ direction : output; function : "{function}"; {extra} }}
+    {rest}
+  }}"""
+
+
+@pytest.mark.parametrize("body, words", [
+    (NAND.format(name="pg", function="!(A&B)", extra="", rest="pg_pin () { pg_type : primary_power; }"),
+     "pg_pin group without a name"),
+    (NAND.format(name="pin", function="!(A&B)", extra="", rest="pin () { direction : input; }"),
+     "pin group without a name"),
+    (NAND.format(name="twice", function="!(A&B)", extra="",
+                 rest='ff (IQ, IQN) { clocked_on : "A"; next_state : "B"; next_state : "!B"; }'),
+     "next_state appears twice"),
+])
+def test_reader_refuses(tmp_path, body, words):
+    path, build = made(tmp_path, body)
+    with pytest.raises(inventory.read.LibertyError, match=words) as caught:
+        build()
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("body, words", [
+    (NAND.format(name="clash", function="IQ", extra="", rest='ff (A, IQ) { clocked_on : "B"; next_state : "B"; }'),
+     "state names \\['A', 'IQ'\\] repeat or name a pin"),
+    (NAND.format(name="down", function="!(A&B)", extra='power_down_function : "(!VDD +) VSS";',
+                 rest="pg_pin (VDD) { pg_type : primary_power; } pg_pin (VSS) { pg_type : primary_ground; }"),
+     "cell down, attribute Y.power_down_function"),
+    (NAND.format(name="scan", function="!(A&B)", extra="",
+                 rest='test_cell () { pin (A) { direction : input; } pin (Y) { direction : output; '
+                      'function : "IQ &| !"; } ff (IQ, IQN) { clocked_on : "A"; next_state : "A"; } }'),
+     "cell scan test_cell, attribute Y.function"),
+    (NAND.format(name="inv_1", function="!A", extra="", rest="")
+     + NAND.format(name="amp_inv_1", function="A", extra="", rest=""),
+     "both shorten to inv_1"),
+])
+def test_inventory_refuses(tmp_path, body, words):
+    path, build = made(tmp_path, body, prefix="amp_")
+    with pytest.raises(inventory.InventoryError, match=words) as caught:
+        build()
+    assert str(caught.value).startswith(str(path))
+
+
+def test_power_down_and_scan_view(kit_inventories):
+    """The power-down function and the scan view's strings are parsed with the rest."""
+    sky130, _ = kit_inventories["sky130"]
+    entry = sky130["cells"]["sdfbbn_1"]
+    down = entry["tables"]["Q.power_down_function"]
+    assert down["text"] == "(!VPWR + VGND)"
+    assert down["variables"] == ["VGND", "VNB", "VPB", "VPWR"]
+    scan = entry["test_cell"]
+    assert scan["inputs"] == ["CLK_N", "D", "RESET_B", "SCD", "SCE", "SET_B"]
+    assert scan["state"]["tables"]["next_state"]["text"] == "D"
+    assert scan["tables"]["Q_N.function"]["text"] == "IQ_N"

@@ -107,7 +107,8 @@ def test_drive_distance():
 
 
 @pytest.mark.parametrize("cell_form, twin_form, expected", [
-    ("Q", "Q+QN", True), ("Q+QN", "Q", False), ("QN", "Q", False), ("Q", "Q", True)])
+    ("Q", "Q+QN", True), ("Q+QN", "Q", False), ("QN", "Q", False), ("Q", "Q", True),
+    ("Q+Q", "Q+QN", False), ("Q", "Q+Q", True)])
 def test_twin_covers_outputs(cell_form, twin_form, expected):
     result = {"class": "ff:x", "form": cell_form}
     assert match.covers(result, {"class": "ff:x", "form": twin_form}) is expected

@@ -19,6 +19,10 @@ class ClassifyError(RuntimeError):
     pass
 
 
+class Unsupported(ClassifyError):
+    """A cell form the classes do not cover; the cell is listed as unclassified with this reason."""
+
+
 # ----------------------------------------------------------------------------
 # Tables as arrays
 # ----------------------------------------------------------------------------
@@ -62,11 +66,14 @@ class Signature:
     core: list = field(default_factory=list)      # (label, table)
     outputs: list = field(default_factory=list)   # (pin, table) compared as a set
     forms: dict = field(default_factory=dict)     # sequential outputs: pin to form
+    enables: list = field(default_factory=list)   # sequential three_state tables, compared as a set
     words: list = field(default_factory=list)     # fixed words of the key
 
     def permuted(self, order):
         count = len(self.inputs)
         core = [(label, permute(table, count, order)) for label, table in self.core]
+        core += [("three_state", table) for table in sorted((permute(table, count, order) for table in self.enables),
+                                                            key=lambda table: table.tobytes())]
         outputs = [(pin, permute(table, count, order)) for pin, table in self.outputs]
         return core, outputs
 
@@ -119,13 +126,12 @@ def _combinational(entry):
     signature = Signature("comb", inputs)
     count = len(inputs)
     for pin in entry["outputs"]:
-        function = entry["tables"].get(f"{pin}.function")
-        three_state = entry["tables"].get(f"{pin}.three_state")
-        table = array(function["mask"], count)
+        table = array(_output_record(entry, pin)["mask"], count)
 
         # Where the driver is off the output is neither level, so the pair is one table of three values
-        if three_state is not None:
-            table = np.where(array(three_state["mask"], count) == 1, UNKNOWN, table).astype(np.int8)
+        enable = _enable(entry, pin, count)
+        if enable is not None:
+            table = np.where(enable == 1, UNKNOWN, table).astype(np.int8)
         signature.outputs.append((pin, table))
     return signature
 
@@ -173,8 +179,7 @@ def _form(entry, pin, states):
     table = array(record["mask"], len(inputs) + len(states))
     for position, name in enumerate(inputs):
         if depends(table, position):
-            raise ClassifyError(f"cell {entry['cell']}: output {pin} reads input {name}, "
-                                f"so it is not a stored level")
+            raise Unsupported(f"output {pin} of a sequential cell reads input {name}")
 
     # First state high (and its complement low), then the reverse
     stored_high = table[1 << len(inputs)]
@@ -182,15 +187,52 @@ def _form(entry, pin, states):
     return {(1, 0): "Q", (0, 1): "QN"}.get((int(stored_high), int(stored_low)), "other")
 
 
+def consistent(table, count, states):
+    """A table over inputs and two complementary states, kept only where the second state is the inverse of the first.
+
+    IQ and !IQN then read alike, so a next_state spelled with either falls in one class.
+    """
+    if states != 2 or width(table) != count + 2:
+        return table
+    low = 1 << count
+    rows = np.arange(low * 2)
+    first = (rows >> count) & 1
+    return table[rows + ((1 - first) << (count + 1))]
+
+
+def _group_tables(entry):
+    state = entry["state"]
+    count = len(entry["inputs"])
+    return {label: consistent(array(record["mask"], len(record["variables"])), count, len(state["states"]))
+            for label, record in state["tables"].items()}
+
+
+def _enable(entry, pin, width_):
+    record = entry["tables"].get(f"{pin}.three_state")
+    return None if record is None else array(record["mask"], width_)
+
+
 def _sequential(entry):
     state = entry["state"]
     inputs = entry["inputs"]
     states = state["states"]
     signature = Signature(state["kind"], inputs)
-    for label, record in state["tables"].items():
-        signature.core.append((label, array(record["mask"], len(record["variables"]))))
-    signature.words = [f"{name}={value}" for name, value in sorted(state["clear_preset"].items())]
+    signature.core = list(_group_tables(entry).items())
+
+    # Preset and clear at once are only defined where both exist
+    tables = state["tables"]
+    if "clear" in tables and "preset" in tables:
+        signature.words = [f"{name}={value}" for name, value in sorted(state["clear_preset"].items())]
     signature.forms = {pin: _form(entry, pin, states) for pin in entry["outputs"]}
+
+    # Enables of three-state outputs, compared as a set
+    for pin in entry["outputs"]:
+        enable = _enable(entry, pin, len(inputs) + len(states))
+        if enable is not None:
+            for position in range(len(inputs), width(enable)):
+                if depends(enable, position):
+                    raise Unsupported(f"three_state of {pin} reads the stored state")
+            signature.enables.append(enable[: 1 << len(inputs)])
     return signature
 
 
@@ -198,8 +240,7 @@ def type_name(entry):
     """A readable name built from the groups, such as DFF_POS_D_CLEAR_LOW."""
     state = entry["state"]
     inputs = entry["inputs"]
-    tables = {label: array(record["mask"], len(record["variables"]))
-              for label, record in state["tables"].items()}
+    tables = _group_tables(entry)
 
     def word(label, high, low):
         table = tables[label]
@@ -219,7 +260,7 @@ def type_name(entry):
     parts += [word(label, label.upper(), f"{label.upper()}_INVERTED")
               for label in tables if label.endswith("_also")]
     values = state["clear_preset"]
-    if values:
+    if values and "clear" in tables and "preset" in tables:
         parts.append("VAR_" + "".join(values.get(name, "-") for name in ("clear_preset_var1", "clear_preset_var2")))
     return "_".join(parts)
 
@@ -287,11 +328,25 @@ def _statetable(entry):
     signature = Signature("statetable", inputs)
     for position, table in enumerate(expand_statetable(statetable, inputs, entry["cell"])):
         signature.core.append((f"next{position}", table))
-    width = len(inputs) + len(nodes)
+    count = len(inputs) + len(nodes)
     for pin in entry["outputs"]:
-        record = entry["tables"].get(f"{pin}.state_function") or entry["tables"].get(f"{pin}.function")
-        signature.outputs.append((pin, array(record["mask"], width)))
+        table = array(_output_record(entry, pin)["mask"], count)
+        enable = _enable(entry, pin, count)
+        if enable is not None:
+            table = np.where(enable == 1, UNKNOWN, table).astype(np.int8)
+        signature.outputs.append((pin, table))
     return signature
+
+
+def _output_record(entry, pin):
+    """The table that gives an output's level: its function, state function or internal node."""
+    tables = entry["tables"]
+    if entry["statetable"] is None:
+        return tables.get(f"{pin}.function")
+    for attribute in ("state_function", "function", "internal_node"):
+        if f"{pin}.{attribute}" in tables:
+            return tables[f"{pin}.{attribute}"]
+    return None
 
 
 # ----------------------------------------------------------------------------
@@ -303,8 +358,9 @@ def why_unclassified(entry):
     if not entry["outputs"]:
         return "no output pin"
     for pin in entry["outputs"]:
-        tables = entry["tables"]
-        if f"{pin}.function" not in tables and f"{pin}.state_function" not in tables:
+        if _output_record(entry, pin) is None:
+            if entry["statetable"] is None and f"{pin}.state_function" in entry["tables"]:
+                return f"output {pin} has a state_function but the cell has no statetable"
             return f"output {pin} has no function"
     if entry["statetable"] is None and entry["internal"]:
         return f"internal pin {entry['internal'][0]} outside a statetable"
@@ -327,9 +383,12 @@ def classify(entry):
 def classify_with_signature(entry):
     """The class result and the signature it came from (None for a cell without a class)."""
     reason = why_unclassified(entry)
+    try:
+        made = None if reason else signature(entry)
+    except Unsupported as error:
+        reason = str(error)
     if reason is not None:
         return {"kind": "none", "class": None, "type": None, "form": None, "reason": reason}, None
-    made = signature(entry)
     result = {"kind": made.kind, "class": class_key(made), "type": None, "form": None, "reason": None}
     if made.kind in ("ff", "latch"):
         result["type"] = type_name(entry)

@@ -101,8 +101,8 @@ def stage_inventory(settings):
     for kit in map(kits.load, settings["kits"]):
         found = inventory.build(kit, cache_dir=BUILD / "inventory")
         path = inventory.save(found, inventory_path(kit))
-        print(f"inventory of {kit.name}: {len(found['cells'])} cells, every function string parsed and "
-              f"checked against sympy, in {shown(path)}", flush=True)
+        print(f"inventory of {kit.name}: {len(found['cells'])} cells, every function and state group "
+              f"string parsed and checked against sympy (when conditions not read), in {shown(path)}", flush=True)
 
 
 def stage_match(settings, run, commit_report=False):

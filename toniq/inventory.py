@@ -9,6 +9,7 @@ from pathlib import Path
 
 from toniq import crosscheck, files, function
 from toniq.liberty import read
+from toniq.liberty.read import PIN_STRINGS
 
 FORMAT = 1
 
@@ -31,16 +32,16 @@ class InventoryError(RuntimeError):
 # Function strings
 # ----------------------------------------------------------------------------
 
-def _table(text, variables, cell, attribute, path):
+def _table(text, variables, where, attribute, path):
     """Truth table of one string over the given variables, checked against sympy."""
     try:
-        tree = function.parse(text, pins=variables, cell=cell, attribute=attribute)
+        tree = function.parse(text, pins=variables)
         mask = function.truth_table(tree, variables)
     except function.FunctionError as error:
-        error.cell, error.attribute = cell, attribute
-        raise InventoryError(f"{path}: {error}") from None
+        error.cell, error.attribute = None, attribute
+        raise InventoryError(f"{path}: {where}, {error}") from None
     try:
-        crosscheck.check(text, variables, mask, f"cell {cell}, attribute {attribute}")
+        crosscheck.check(text, variables, mask, f"{where}, attribute {attribute}")
     except crosscheck.CrosscheckError as error:
         raise InventoryError(f"{path}: {error}") from None
     return {"text": text, "variables": list(variables), "mask": mask}
@@ -50,13 +51,13 @@ def _table(text, variables, cell, attribute, path):
 # State groups
 # ----------------------------------------------------------------------------
 
-def _state_group(group, kind, inputs, cell, path):
+def _state_group(group, kind, inputs, where, path):
     names = group["outputs"]
     allowed = FF_FUNCTIONS if kind == "ff" else LATCH_FUNCTIONS
     known = set(allowed) | {"clear_preset_var1", "clear_preset_var2", "outputs"}
     unknown = sorted(set(group) - known)
     if unknown:
-        raise InventoryError(f"{path}: cell {cell}, {kind} group: unsupported attribute {unknown[0]}")
+        raise InventoryError(f"{path}: {where}, {kind} group: unsupported attribute {unknown[0]}")
 
     record = {"states": names, "tables": {}, "clear_preset": {}}
     for attribute in allowed:
@@ -64,22 +65,22 @@ def _state_group(group, kind, inputs, cell, path):
             continue
         text = group[attribute]
         if not isinstance(text, str):
-            raise InventoryError(f"{path}: cell {cell}, {kind}.{attribute} is not a string")
+            raise InventoryError(f"{path}: {where}, {kind}.{attribute} is not a string")
         variables = inputs + names if attribute in STATE_READERS else inputs
-        record["tables"][attribute] = _table(text, variables, cell, f"{kind}.{attribute}", path)
+        record["tables"][attribute] = _table(text, variables, where, f"{kind}.{attribute}", path)
 
     for attribute in ("clear_preset_var1", "clear_preset_var2"):
         if attribute in group:
             value = group[attribute]
             if value not in PRESET_VALUES:
-                raise InventoryError(f"{path}: cell {cell}, {kind}.{attribute} is {value!r}, "
+                raise InventoryError(f"{path}: {where}, {kind}.{attribute} is {value!r}, "
                                      f"not one of {' '.join(PRESET_VALUES)}")
             record["clear_preset"][attribute] = value
 
     primary = ("clocked_on", "next_state") if kind == "ff" else ("enable", "data_in")
     missing = [name for name in primary if name not in record["tables"]]
     if missing:
-        raise InventoryError(f"{path}: cell {cell}, {kind} group has no {missing[0]}")
+        raise InventoryError(f"{path}: {where}, {kind} group has no {missing[0]}")
     return record
 
 
@@ -107,57 +108,93 @@ def split_name(short):
     return found["base"], int(found["drive"])
 
 
-def record(cell, kit_prefix, path):
-    name = cell.name
-    short = name[len(kit_prefix):] if name.startswith(kit_prefix) else name
-    base, drive = split_name(short)
-
-    pins = {pin.name: {"direction": pin.direction, "function": pin.function,
-                       "three_state": pin.three_state, "state_function": pin.state_function,
-                       "internal_node": pin.internal_node, "capacitance": pin.capacitance}
-            for pin in cell.pins.values()}
-    for pin, values in pins.items():
+def _pins(pins, where, path):
+    """Pin records and the inputs, outputs and internal pins among them."""
+    found = {pin: {key: values.get(key) for key in ("direction", *PIN_STRINGS, "capacitance")}
+             for pin, values in pins.items()}
+    for pin, values in found.items():
         if values["direction"] not in ("input", "output", "inout", "internal"):
-            raise InventoryError(f"{path}: cell {name}, pin {pin} has direction {values['direction']!r}")
+            raise InventoryError(f"{path}: {where}, pin {pin} has direction {values['direction']!r}")
+    groups = {direction: sorted(pin for pin, values in found.items() if values["direction"] in kinds)
+              for direction, kinds in (("inputs", ("input",)), ("outputs", ("output", "inout")),
+                                       ("internal", ("internal",)))}
+    return found, groups
 
-    inputs = sorted(pin for pin, values in pins.items() if values["direction"] == "input")
-    internal = sorted(pin for pin, values in pins.items() if values["direction"] == "internal")
-    outputs = sorted(pin for pin, values in pins.items() if values["direction"] in ("output", "inout"))
-    if cell.ff and cell.latch:
-        raise InventoryError(f"{path}: cell {name} has both an ff and a latch group")
 
-    entry = {"cell": name, "short": short, "base": base, "drive": drive, "area": cell.area,
-             "inputs": inputs, "outputs": outputs, "internal": internal, "pins": pins,
-             "pg_pins": cell.pg_pins, "flags": cell.flags, "test_cell": cell.test_cell,
-             "state": None, "statetable": None, "tables": {}}
+def _state(ff, latch, inputs, pins, where, path):
+    if ff and latch:
+        raise InventoryError(f"{path}: {where} has both an ff and a latch group")
+    if not (ff or latch):
+        return None
+    kind = "ff" if ff else "latch"
+    group = ff or latch
+    names = group["outputs"]
+    clash = [name for name in names if name in pins]
+    if clash or len(set(names)) != len(names):
+        raise InventoryError(f"{path}: {where}, {kind} state names {names} repeat or name a pin")
+    return dict(kind=kind, **_state_group(group, kind, inputs, where, path))
 
-    # State groups
-    states = []
-    if cell.ff or cell.latch:
-        kind = "ff" if cell.ff else "latch"
-        entry["state"] = dict(kind=kind, **_state_group(cell.ff or cell.latch, kind, inputs, name, path))
-        states = entry["state"]["states"]
-    if cell.statetable:
-        if states:
-            raise InventoryError(f"{path}: cell {name} has a statetable beside an ff or latch group")
-        entry["statetable"] = _statetable(cell.statetable, inputs, internal, name, path)
-        states = entry["statetable"]["internal"]
 
-    # Pin functions
-    variables = inputs + states
-    for pin in outputs + internal:
+def _pin_tables(pins, groups, variables, where, path):
+    """Truth tables of every function-like attribute of the output and internal pins."""
+    tables = {}
+    for pin in groups["inputs"]:
+        for attribute in ("function", "three_state", "state_function"):
+            if pins[pin][attribute] is not None:
+                raise InventoryError(f"{path}: {where}, input pin {pin} carries {attribute}")
+    for pin in groups["outputs"] + groups["internal"]:
         values = pins[pin]
         for attribute in ("function", "three_state", "state_function"):
             if values[attribute] is None:
                 continue
-            if attribute != "state_function" and pins[pin]["direction"] == "internal":
-                raise InventoryError(f"{path}: cell {name}, internal pin {pin} carries {attribute}")
-            entry["tables"][f"{pin}.{attribute}"] = _table(values[attribute], variables, name,
-                                                           f"{pin}.{attribute}", path)
-    for pin in inputs:
-        for attribute in ("function", "three_state", "state_function"):
-            if pins[pin][attribute] is not None:
-                raise InventoryError(f"{path}: cell {name}, input pin {pin} carries {attribute}")
+            if attribute != "state_function" and values["direction"] == "internal":
+                raise InventoryError(f"{path}: {where}, internal pin {pin} carries {attribute}")
+            tables[f"{pin}.{attribute}"] = _table(values[attribute], variables, where, f"{pin}.{attribute}", path)
+
+        # An output that names a node and no state function shows that node
+        node = values["internal_node"]
+        if node is not None and values["direction"] != "internal" and values["state_function"] is None:
+            tables[f"{pin}.internal_node"] = _table(node, variables, where, f"{pin}.internal_node", path)
+    return tables
+
+
+def record(cell, kit_prefix, path):
+    name = cell.name
+    short = name[len(kit_prefix):] if name.startswith(kit_prefix) else name
+    base, drive = split_name(short)
+    where = f"cell {name}"
+
+    pins, groups = _pins({pin.name: vars(pin) for pin in cell.pins.values()}, where, path)
+    inputs = groups["inputs"]
+    entry = {"cell": name, "short": short, "base": base, "drive": drive, "area": cell.area,
+             **groups, "pins": pins, "pg_pins": cell.pg_pins, "flags": cell.flags,
+             "state": None, "statetable": None, "tables": {}, "test_cell": None}
+
+    # State groups
+    entry["state"] = _state(cell.ff, cell.latch, inputs, pins, where, path)
+    states = entry["state"]["states"] if entry["state"] else []
+    if cell.statetable:
+        if states:
+            raise InventoryError(f"{path}: {where} has a statetable beside an ff or latch group")
+        entry["statetable"] = _statetable(cell.statetable, inputs, groups["internal"], name, path)
+        states = entry["statetable"]["internal"]
+
+    # Pin functions, and the supplies that power each output down
+    entry["tables"] = _pin_tables(pins, groups, inputs + states, where, path)
+    supplies = sorted(cell.pg_pins)
+    for pin, values in pins.items():
+        if values["power_down_function"] is not None:
+            entry["tables"][f"{pin}.power_down_function"] = _table(
+                values["power_down_function"], supplies, where, f"{pin}.power_down_function", path)
+
+    # Scan view
+    if cell.test_cell:
+        view = f"{where} test_cell"
+        test_pins, test_groups = _pins(cell.test_cell["pins"], view, path)
+        state = _state(cell.test_cell["ff"], cell.test_cell["latch"], test_groups["inputs"], test_pins, view, path)
+        variables = test_groups["inputs"] + (state["states"] if state else [])
+        entry["test_cell"] = {"pins": test_pins, **test_groups, "state": state,
+                              "tables": _pin_tables(test_pins, test_groups, variables, view, path)}
     return entry
 
 
@@ -177,6 +214,9 @@ def from_liberty(path, kit_name, prefix, cache_dir=None):
     records = {}
     for cell in cells.values():
         entry = record(cell, prefix, path)
+        if entry["short"] in records:
+            raise InventoryError(f"{path}: cells {records[entry['short']]['cell']} and {cell.name} "
+                                 f"both shorten to {entry['short']}")
         records[entry["short"]] = entry
     return {"format": FORMAT, "kit": kit_name, "library": header.library, "liberty": str(path),
             "sha256": digest(path), "cells": dict(sorted(records.items()))}

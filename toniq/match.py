@@ -89,7 +89,9 @@ def covers(cell_result, twin_result):
         return False
     if cell_result["form"] is None:
         return True
-    return set(cell_result["form"].split("+")) <= set(twin_result["form"].split("+"))
+    wanted = Counter(cell_result["form"].split("+"))
+    offered = Counter(twin_result["form"].split("+"))
+    return all(offered[form] >= count for form, count in wanted.items())
 
 
 # ----------------------------------------------------------------------------
@@ -234,13 +236,16 @@ def report(rows, kits, named_rows, run, commit):
         "",
         "## 1. Method",
         "",
-        "Every cell of each kit's typical Liberty file was read, and every function, three_state, "
-        "state_function and ff, latch or statetable attribute was parsed into a truth table and compared "
-        "with a separate evaluation by sympy. Combinational cells are classed by their output tables "
-        "(three-state outputs as three-valued tables) under every order of their inputs. Flip-flops, latches "
-        "and statetable cells are classed by all the tables of their group under every order of their inputs, "
+        "Every cell of each kit's typical Liberty file was read. Every function, three_state, state_function, "
+        "internal_node and power_down_function string, and every attribute of the ff, latch and statetable "
+        "groups, in the cell and in its scan view (test_cell), was parsed into a truth table and compared "
+        "with a separate evaluation by sympy. The when conditions of timing and power groups were not read. "
+        "Combinational cells are classed by their output tables (three-state outputs as three-valued tables) "
+        "under every order of their inputs. Flip-flops, latches and statetable cells are classed by all the "
+        "tables of their group and the enables of their three-state outputs under every order of their inputs, "
         "and a twin must show every stored level (Q, QN) that the cell shows. Candidates are ranked by nearest "
-        "drive strength, then equal base name, then exact output form, then nearest area.",
+        "drive strength (as a ratio, so drives 4 and 16 are equally near 8), then equal base name, then exact "
+        "output form, then nearest area.",
         "",
         "## 2. Classes",
         "",

@@ -56,6 +56,9 @@ TABLES = {
               ("rise_power", "fall_power")),
 }
 
+# Pin attributes kept as text
+PIN_STRINGS = ("function", "three_state", "state_function", "internal_node", "power_down_function")
+
 # Cell attributes kept in the inventory for the matching report
 CELL_FLAGS = ("clock_gating_integrated_cell", "is_isolation_cell", "is_level_shifter",
               "dont_use", "dont_touch")
@@ -101,6 +104,7 @@ class Pin:
     capacitance: float | None = None
     state_function: str | None = None
     internal_node: str | None = None
+    power_down_function: str | None = None
 
 
 @dataclass
@@ -114,7 +118,7 @@ class Cell:
     statetable: dict | None = None
     ranges: dict[str, tuple] = field(default_factory=dict)
     path: str = ""
-    test_cell: bool = False
+    test_cell: dict | None = None
     flags: dict[str, str] = field(default_factory=dict)
 
     def index_range(self, kind: str = "delay"):
@@ -311,7 +315,11 @@ def _state_group(cell: Group, kind: str, where: str) -> dict | None:
         return None
     if len(group.args) != 2:
         raise LibertyError(f"{where}: {kind} group needs two state names")
-    state = {attribute.name: _plain(attribute.value) for attribute in group.attributes}
+    state = {}
+    for attribute in group.attributes:
+        if attribute.name in state:
+            raise LibertyError(f"{where}: {kind} attribute {attribute.name} appears twice")
+        state[attribute.name] = _plain(attribute.value)
     state["outputs"] = [_text(arg) for arg in group.args]
     return state
 
@@ -346,7 +354,7 @@ def _pin(group: Group, name: str, where: str) -> Pin:
     if direction is None:
         raise LibertyError(f"{where}: pin {name} has no direction")
     texts = {}
-    for attribute in ("function", "three_state", "state_function", "internal_node"):
+    for attribute in PIN_STRINGS:
         value = _single(group, attribute, f"{where}: pin {name}")
         texts[attribute] = None if value is None else _text(value)
     capacitance = _single(group, "capacitance", where)
@@ -358,6 +366,29 @@ def _pin(group: Group, name: str, where: str) -> Pin:
     )
 
 
+def _pins(group: Group, where: str) -> dict[str, Pin]:
+    pins = {}
+    for pin_group in group.get_groups("pin"):
+        if not pin_group.args:
+            raise LibertyError(f"{where}: pin group without a name")
+        for argument in pin_group.args:
+            pin_name = _text(argument)
+            if pin_name in pins:
+                raise LibertyError(f"{where}: pin {pin_name} is defined twice")
+            pins[pin_name] = _pin(pin_group, pin_name, where)
+    return pins
+
+
+def _test_cell(cell: Group, where: str) -> dict | None:
+    """Pins and state group of the scan view, as plain data."""
+    group = _one_group(cell, "test_cell", where)
+    if group is None:
+        return None
+    where = f"{where}: test_cell"
+    pins = {name: dataclasses.asdict(pin) for name, pin in _pins(group, where).items()}
+    return {"pins": pins, "ff": _state_group(group, "ff", where), "latch": _state_group(group, "latch", where)}
+
+
 def _cell(group: Group, templates, path: Path) -> Cell:
     name = _text(group.args[0])
     where = f"{path}: cell {name}"
@@ -366,16 +397,12 @@ def _cell(group: Group, templates, path: Path) -> Cell:
         if group.get_groups(kind):
             raise LibertyError(f"{where}: {kind} groups are not supported")
 
-    pins = {}
-    for pin_group in group.get_groups("pin"):
-        for argument in pin_group.args:
-            pin_name = _text(argument)
-            if pin_name in pins:
-                raise LibertyError(f"{where}: pin {pin_name} is defined twice")
-            pins[pin_name] = _pin(pin_group, pin_name, where)
+    pins = _pins(group, where)
 
     pg_pins = {}
     for pg_group in group.get_groups("pg_pin"):
+        if not pg_group.args:
+            raise LibertyError(f"{where}: pg_pin group without a name")
         pg_name = _text(pg_group.args[0])
         pg_type = _single(pg_group, "pg_type", where)
         if pg_type is None:
@@ -393,7 +420,7 @@ def _cell(group: Group, templates, path: Path) -> Cell:
         statetable=_statetable(group, where),
         ranges=_ranges(group, templates, where),
         path=str(path),
-        test_cell=bool(group.get_groups("test_cell")),
+        test_cell=_test_cell(group, where),
         flags=_flags(group, where),
     )
 
@@ -418,7 +445,7 @@ def _cells(library: Group, path: Path, names=None) -> dict[str, Cell]:
 # Cache
 # ----------------------------------------------------------------------------
 
-CACHE_FORMAT = 2
+CACHE_FORMAT = 3
 
 
 def _cache_key(path: Path) -> dict:
