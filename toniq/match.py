@@ -237,9 +237,10 @@ def report(rows, kits, named_rows, run, commit):
         "## 1. Method",
         "",
         "Every cell of each kit's typical Liberty file was read. Every function, three_state, state_function, "
-        "internal_node and power_down_function string, and every attribute of the ff, latch and statetable "
-        "groups, in the cell and in its scan view (test_cell), was parsed into a truth table and compared "
-        "with a separate evaluation by sympy. The when conditions of timing and power groups were not read. "
+        "internal_node and power_down_function string, and every function of the ff and latch groups, in "
+        "the cell and in its scan view (test_cell), was parsed into a truth table and compared with a "
+        "separate evaluation by sympy. The rows of each statetable were expanded into a next-state table, "
+        "which has no second evaluation. The when conditions of timing and power groups were not read. "
         "Combinational cells are classed by their output tables (three-state outputs as three-valued tables) "
         "under every order of their inputs. Flip-flops, latches and statetable cells are classed by all the "
         "tables of their group and the enables of their three-state outputs under every order of their inputs, "
