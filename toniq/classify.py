@@ -124,7 +124,13 @@ def class_key(signature):
 def _combinational(entry):
     inputs = entry["inputs"]
     signature = Signature("comb", inputs)
-    count = len(inputs)
+    signature.outputs = _output_tables(entry, len(inputs))
+    return signature
+
+
+def _output_tables(entry, count):
+    """(pin, table) of every output over count variables."""
+    found = []
     for pin in entry["outputs"]:
         table = array(_output_record(entry, pin)["mask"], count)
 
@@ -132,8 +138,8 @@ def _combinational(entry):
         enable = _enable(entry, pin, count)
         if enable is not None:
             table = np.where(enable == 1, UNKNOWN, table).astype(np.int8)
-        signature.outputs.append((pin, table))
-    return signature
+        found.append((pin, table))
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -142,9 +148,9 @@ def _combinational(entry):
 
 def _literal(table, inputs):
     """(pin, polarity) when a table over the inputs is one input or its inverse, else None."""
-    width = len(inputs)
+    count = len(inputs)
     for position, pin in enumerate(inputs):
-        column = array(sum(1 << row for row in range(1 << width) if (row >> position) & 1), width)
+        column = array(sum(1 << row for row in range(1 << count) if (row >> position) & 1), count)
         if np.array_equal(table, column):
             return pin, 1
         if np.array_equal(table, 1 - column):
@@ -207,9 +213,9 @@ def _group_tables(entry):
             for label, record in state["tables"].items()}
 
 
-def _enable(entry, pin, width_):
+def _enable(entry, pin, count):
     record = entry["tables"].get(f"{pin}.three_state")
-    return None if record is None else array(record["mask"], width_)
+    return None if record is None else array(record["mask"], count)
 
 
 def _sequential(entry):
@@ -328,13 +334,7 @@ def _statetable(entry):
     signature = Signature("statetable", inputs)
     for position, table in enumerate(expand_statetable(statetable, inputs, entry["cell"])):
         signature.core.append((f"next{position}", table))
-    count = len(inputs) + len(nodes)
-    for pin in entry["outputs"]:
-        table = array(_output_record(entry, pin)["mask"], count)
-        enable = _enable(entry, pin, count)
-        if enable is not None:
-            table = np.where(enable == 1, UNKNOWN, table).astype(np.int8)
-        signature.outputs.append((pin, table))
+    signature.outputs = _output_tables(entry, len(inputs) + len(nodes))
     return signature
 
 
