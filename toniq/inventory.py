@@ -11,7 +11,7 @@ from toniq import crosscheck, files, function
 from toniq.liberty import read
 from toniq.liberty.read import PIN_STRINGS
 
-FORMAT = 1
+FORMAT = 2
 
 # Groups of the sequential cells and their function attributes
 FF_FUNCTIONS    = ("clocked_on", "next_state", "clear", "preset", "clocked_on_also", "next_state_also")
