@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from toniq import classify, function, inventory
+from toniq import classify, crosscheck, function, inventory
 
 CASES = Path(__file__).parent / "cases"
 
@@ -155,6 +155,26 @@ def test_statetable_bad_rows(text, words):
     table = {"inputs": ["A"], "internal": ["S"], "table": text}
     with pytest.raises(classify.ClassifyError, match=words):
         classify.expand_statetable(table, ["A"], "bad")
+
+
+def test_statetable_against_sympy(groups, monkeypatch):
+    """The rows are evaluated a second time by sympy, and a misread row stops the classification."""
+    original = classify.expand_statetable
+
+    def misread(*arguments):
+        tables = original(*arguments)
+        tables[0][3] = 1 - tables[0][3]
+        return tables
+
+    monkeypatch.setattr(classify, "expand_statetable", misread)
+    with pytest.raises(classify.ClassifyError, match="group_dlclkp_1: statetable of node M0 reads 00110111, "
+                                                     "sympy gives 00100111"):
+        classify.classify(groups["group_dlclkp_1"])
+
+
+def test_sympy_statetable_contradiction():
+    with pytest.raises(crosscheck.CrosscheckError, match="both levels"):
+        crosscheck.statetable("L : - : L,L : H : H", ["A"], ["S"], ["A"])
 
 
 def test_statetable_class_matches_other_spelling(kit_inventories, groups):

@@ -8,6 +8,8 @@ from itertools import permutations, product
 
 import numpy as np
 
+from toniq import crosscheck
+
 # Statetable symbols
 LEVELS   = {"L": 0, "H": 1}
 UNKNOWN  = 2
@@ -332,7 +334,18 @@ def _statetable(entry):
     statetable = entry["statetable"]
     nodes = statetable["internal"]
     signature = Signature("statetable", inputs)
-    for position, table in enumerate(expand_statetable(statetable, inputs, entry["cell"])):
+    tables = expand_statetable(statetable, inputs, entry["cell"])
+
+    # Second evaluation of the rows by sympy
+    try:
+        expected = crosscheck.statetable(statetable["table"], statetable["inputs"], nodes, inputs)
+    except crosscheck.CrosscheckError as error:
+        raise ClassifyError(f"cell {entry['cell']}: {error}") from None
+    for position, table in enumerate(tables):
+        made = "".join("01x"[value] for value in table)
+        if made != expected[position]:
+            raise ClassifyError(f"cell {entry['cell']}: statetable of node {nodes[position]} reads {made}, "
+                                f"sympy gives {expected[position]}")
         signature.core.append((f"next{position}", table))
     signature.outputs = _output_tables(entry, len(inputs) + len(nodes))
     return signature

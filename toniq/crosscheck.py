@@ -278,3 +278,48 @@ def check(text: str, inputs: Sequence[str], mask: int, where: str) -> None:
     raise CrosscheckError(
         f"{where}: table 0x{mask:x} for {text!r} has bits outside its "
         f"{rows} rows (sympy gives 0x{expected:x})")
+
+
+# ----------------------------------------------------------------------------
+# Statetables
+# ----------------------------------------------------------------------------
+
+def statetable(rows: str, columns: Sequence[str], nodes: Sequence[str], inputs: Sequence[str]) -> list[str]:
+    """Next value of each node ('0', '1' or 'x') for every row over the inputs and then the nodes, by sympy.
+
+    Each node's high and low conditions are built as sums of the rows' products, so no
+    row is expanded the way the project's own reader does it.
+    """
+    variables = list(inputs) + list(nodes)
+    symbols = {name: sympy.Symbol(name) for name in variables}
+    levels = {"L": lambda symbol: sympy.Not(symbol), "H": lambda symbol: symbol}
+    high = [[] for _ in nodes]
+    low = [[] for _ in nodes]
+    for row in rows.split(","):
+        given, stored, following = (field.split() for field in row.split(":"))
+        terms = [levels[symbol](symbols[name]) for name, symbol in zip(columns, given) if symbol != "-"]
+        terms += [levels[symbol](symbols[name]) for name, symbol in zip(nodes, stored) if symbol != "-"]
+        condition = sympy.And(*terms)
+        for position, symbol in enumerate(following):
+            node = symbols[nodes[position]]
+            if symbol == "H":
+                high[position].append(condition)
+            elif symbol == "L":
+                low[position].append(condition)
+            elif symbol == "N":
+                high[position].append(sympy.And(condition, node))
+                low[position].append(sympy.And(condition, sympy.Not(node)))
+
+    found = []
+    for position in range(len(nodes)):
+        rise, fall = sympy.Or(*high[position]), sympy.Or(*low[position])
+        values = []
+        for row in range(1 << len(variables)):
+            assignment = {symbols[name]: sympy.true if (row >> bit) & 1 else sympy.false
+                          for bit, name in enumerate(variables)}
+            up, down = rise.xreplace(assignment), fall.xreplace(assignment)
+            if up is sympy.true and down is sympy.true:
+                raise CrosscheckError(f"statetable {rows!r} gives node {nodes[position]} both levels at row {row}")
+            values.append("1" if up is sympy.true else "0" if down is sympy.true else "x")
+        found.append("".join(values))
+    return found
