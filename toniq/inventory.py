@@ -2,7 +2,6 @@
 # inventory.py : every cell of a kit, by what it does
 # ----------------------------------------------------------------------------
 
-import hashlib
 import json
 import re
 from pathlib import Path
@@ -222,8 +221,7 @@ def from_liberty(path, kit_name, prefix, cache_dir=None):
             "sha256": digest(path), "cells": dict(sorted(records.items()))}
 
 
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+digest = read.digest
 
 
 def save(inventory, path):

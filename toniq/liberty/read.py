@@ -448,9 +448,12 @@ def _cells(library: Group, path: Path, names=None) -> dict[str, Cell]:
 CACHE_FORMAT = 3
 
 
+def digest(path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def _cache_key(path: Path) -> dict:
-    digest = hashlib.sha256(path.read_bytes()).hexdigest()
-    return {"path": str(path.resolve()), "sha256": digest}
+    return {"path": str(path.resolve()), "sha256": digest(path)}
 
 
 def _cache_file(cache_dir, key: dict) -> Path:
