@@ -48,7 +48,7 @@ The step count is 250 per window. It is the smallest count at which no delay or 
 4. Grids and refinement
 =======================
 
-Loads run geometrically from C1, the input capacitance of the corner's inv_1, to 32 x C1 x the cell's drive strength. Slews run geometrically from inv_1's output slew driving C1, with its input slew set equal to its output slew by four fixed-point steps, to its output slew driving 32 x C1. Each axis starts with 7 points, so the axes never depend on the table of the cell being characterised. At the nominal corner both axes are kept inside the range of the kit's own table of the cell.
+Loads run geometrically from C1, the input capacitance of the corner's inv_1, to 32 x C1 x the cell's drive strength. Slews run geometrically from inv_1's output slew driving C1, with its input slew set equal to its output slew by four fixed-point steps, to its output slew driving 32 x C1. Each axis starts with 7 points, so the axes never depend on the table of the cell being characterised. The reference stops the run, naming its decks, when inv_1's transition at 32 x C1 is less than 4 times its transition at C1, because a transition that barely grows with the load means the deck's load is not on the output (the growth is 61 times in sky130 and 30 times in ihp-sg13g2, run ci-20261220T011410Z). At the nominal corner both axes are kept inside the range of the kit's own table of the cell.
 
 A direct run at the middle of every interval of the largest-load row and of the largest-slew column is compared with bilinear interpolation of the table. A point is added to that axis where a delay or transition differs by more than 2.5 % and 1 ps, up to 12 points an axis. Each table carries its own indices, and the library holds one template for each table shape, because ABC reads only tables as long as their template.
 
@@ -98,7 +98,40 @@ The checks of the written libraries are listed in the following table.
      - toniq mapping
      - only library cells, no warning
 
-8. Results
+8. Runs and outputs
+===================
+
+Each toniq command is one run with a record, build/runs/RUN/run.json, which holds the command, the profile, the commit, the tool versions, the longest call of each tool and the run's status. The record is written with status running when the run starts, after the profile has been checked against its schema and every kit of the profile has been found with its files, and it is rewritten as passed or failed when the run ends. Its path is printed last.
+
+Every output (inventory, pair table, reference, cell record, Liberty file, timed-path rows) is written to a temporary name beside its target and renamed when complete. A small stamp beside it (.NAME.run) names the run that wrote it, and it is written before the output itself, so an output whose write was cut short is left with a stamp naming a run that failed. A stage reads an input only when the stamp names its own run or one whose record says passed, and otherwise stops with the writer run named. The committed Liberty samples are therefore byte-identical to the fresh build, because the run is not written into the file.
+
+Each call of ngspice, sta and yosys carries a hang guard, after which the whole process group is killed and the run stops with the deck, script or design named. A guard never bounds the work, which is limited by counts, and it never becomes a value. The guards and the longest calls measured in run ci-20261220T011410Z (the ci profile from an empty build on two cores) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tool
+     - Longest call measured
+     - Hang guard
+     - Factor
+   * - ngspice
+     - 6.3 s (sg13g2_nand4_1 A to Y fall)
+     - 1800 s
+     - 288
+   * - sta
+     - 0.09 s (the sg13g2 chain)
+     - 300 s
+     - 3300
+   * - yosys
+     - 0.41 s (comb.v on the sky130 file)
+     - 300 s
+     - 730
+
+The convergence study's largest step count is 16 times that of a characterisation run. Its calls were not timed, and 16 times the longest call above is 100 s, which the ngspice guard exceeds 18 times. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps.
+
+An ngspice result is cached under a hash of the rendered deck, its init lines, the first line of `ngspice -v`, and the bytes of every file the run reads: the deck's includes, the files they include or call by .lib in turn, and the OSDI binaries of the init lines. A measure that does not trigger is cached with the rest, because a window that was too short is as repeatable as one that was long enough. A fully cached re-run of the ci profile therefore starts no simulation (5 s, run ci-20261220T011620Z, with an ngspice on PATH that refuses to simulate). CI starts from an empty build folder.
+
+9. Results
 ==========
 
 The figures below come from the ci profile run ci-20261219T214606Z and from `signoff run` on its libraries, whose samples are committed in the liberty directory. They are listed in the following table.
@@ -121,7 +154,7 @@ The figures below come from the ci profile run ci-20261219T214606Z and from `sig
 
 The timed path runs at the corner's smallest and largest start slews into a load of 16 x C1. Its worst error in both kits is at the largest slew, where OpenSTA is slower than the chain.
 
-9. Not measured
-===============
+10. Not measured
+================
 
 Internal energy and leakage are not measured, so the libraries carry no power groups. Flip-flops, three-state and multi-side-state cells, corners below the nominal supply or away from 27 C, Monte Carlo and late files are not built yet, and each stands on the pending list with what is missing.

@@ -2,16 +2,21 @@
 # test_characterise.py : tests of capacitance, edges and cell axes
 # ----------------------------------------------------------------------------
 
+import dataclasses
+import json
 import re
+import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from toniq import arcs, characterise
+from conftest import refuse_simulation
+from toniq import arcs, characterise, spice
 from toniq import kit as kits
 from toniq.corners import Corner
 from toniq.liberty import read
+from toniq.liberty.read import LibertyError
 from toniq.spice import SpiceError
 
 CELLS = ["sg13g2_inv_1", "sg13g2_inv_8", "sg13g2_buf_1"]
@@ -121,7 +126,7 @@ def test_axes_kit_range(cells):
 
 def test_axes_kit_range_off_grid(cells):
     kit_range = ((1.01 * REFERENCE["slew_high"], 1e-9), (5e-15, 40e-15))
-    with pytest.raises(ValueError):
+    with pytest.raises(SpiceError, match=r"sg13g2_inv_1 at tt_027C_1v20: no axes .* misses the grid"):
         characterise.axes(cells["sg13g2_inv_1"], REFERENCE, kit_range)
 
 
@@ -171,3 +176,42 @@ def test_delay_against_second_simulation(kit, cells, tmp_path, edge):
     delay = measure.measure(characterise.Workers(tmp_path / "runs", 1), [(SLEW, LOAD)])[0][0]
     assert delay > 10e-12
     assert delay == pytest.approx(second_delay(kit, edge, tmp_path / "second"), rel=0.01, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Bad cells and decks
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, words", [("!(A", "does not parse"), ("!B", "does not parse")])
+def test_bad_function_names_liberty(kit, library, text, words):
+    header, records = library
+    record = records["sg13g2_inv_1"]
+    pins = dict(record.pins, Y=dataclasses.replace(record.pins["Y"], function=text))
+    with pytest.raises(LibertyError, match=f"{re.escape(str(kit.liberty))}: cell sg13g2_inv_1, output Y: .*{words}"):
+        characterise.setup(kit, Corner("tt", SUPPLY, 27), header, dataclasses.replace(record, pins=pins), STEPS)
+
+
+def test_missing_load_names_decks(kit, library, tmp_path, monkeypatch):
+    """An arc deck without its load gives slews that barely grow; the reference names the decks."""
+    decks = tmp_path / "decks"
+    shutil.copytree(spice.DECKS, decks)
+    text = (decks / "arc.sp").read_text()
+    assert "Cload $output 0 {load}\n" in text
+    (decks / "arc.sp").write_text(text.replace("Cload $output 0 {load}\n", ""))
+    monkeypatch.setattr(spice, "DECKS", decks)
+    header, records = library
+    inverter = characterise.setup(kit, Corner("tt", SUPPLY, 27), header, records["sg13g2_inv_1"], 250)
+    with pytest.raises(SpiceError, match=r"load is not on the output; decks .*sg13g2_inv_1_A_Y_rise\.sp"):
+        characterise.reference(characterise.Workers(tmp_path / "runs", 2), inverter, 1e-9, 50e-12)
+
+
+def test_reference_rerun_needs_no_simulation(kit, library, tmp_path, fake_tool):
+    """Runs whose first window was too short are cached with the rest, so a re-run simulates nothing."""
+    header, records = library
+    inverter = characterise.setup(kit, Corner("tt", SUPPLY, 27), header, records["sg13g2_inv_1"], 250)
+    cache = tmp_path / "cache"
+    first = characterise.reference(characterise.Workers(tmp_path / "first", 2, cache=cache), inverter, 1e-9, 50e-12)
+    assert any(json.loads(entry.read_text())["failed"] for entry in cache.iterdir())
+    refuse_simulation(fake_tool)
+    again = characterise.reference(characterise.Workers(tmp_path / "again", 2, cache=cache), inverter, 1e-9, 50e-12)
+    assert again == first

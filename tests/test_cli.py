@@ -2,13 +2,16 @@
 # test_cli.py : tests of command line failures
 # ----------------------------------------------------------------------------
 
+import json
+import os
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from toniq import cli
+from test_runs import FullDisk
+from toniq import cli, files, runs
 from toniq import kit as kits
 
 CASES = Path(__file__).parent / "cases"
@@ -148,3 +151,188 @@ def test_pairs_checked(pairs, words, tmp_path, monkeypatch, capsys):
     path.write_text(path.read_text().replace("pairs = []", f"pairs = [{text}]"))
     assert cli.main(["match", "--profile", name]) == 1
     assert words in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Profile schema
+# ----------------------------------------------------------------------------
+
+def edited_profile(folder, monkeypatch, old, new):
+    text = (cli.PROFILES / "ci.toml").read_text()
+    assert re.search(old, text, flags=re.M)
+    folder.mkdir()
+    (folder / "edited.toml").write_text(re.sub(old, new, text, count=1, flags=re.M))
+    monkeypatch.setattr(cli, "PROFILES", folder)
+    return "edited"
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (r"^cells(\s*)=", r"cell\1=", "unknown key cell (did you mean cells?)"),
+    (r"^cells\s*=.*$", 'cells = "inv_1"', "cells = 'inv_1' must be a non-empty list of distinct cell names"),
+    (r"^cells\s*=.*$", 'cells = ["inv_1", "inv_1"]', "must be a non-empty list of distinct cell names"),
+    (r"^steps_per_window\s*=.*$", "steps_per_window = true", "steps_per_window = True must be an integer"),
+    (r"^steps_per_window\s*=.*$", "steps_per_window = 1", "steps_per_window = 1 must be an integer of at least 2"),
+    (r"^refine_relative\s*=.*$", "refine_relative = -0.025", "refine_relative = -0.025 must be a number above 0"),
+    (r"^temperatures\s*=.*$", "temperatures = []", "temperatures = [] must be a non-empty list"),
+    (r"^max_points\s*=.*$", "", "key max_points is missing"),
+    (r"^kits\s*=.*$", 'kits = "sky130"', "kits = 'sky130' must be a non-empty list"),
+    (r"^name\s*=.*$", "name = [", "not TOML"),
+])
+def test_profile_schema(old, new, words, tmp_path, monkeypatch, capsys, build):
+    name = edited_profile(tmp_path / "profiles", monkeypatch, old, new)
+    assert cli.main(["run", "--profile", name]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("toniq: ") and "edited.toml" in error and words in error
+    assert not build.exists()
+
+
+@pytest.mark.parametrize("value", ["-1", "0", "two"])
+def test_jobs_must_be_a_count(value, capsys, build):
+    assert cli.main(["characterise", "--jobs", value]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("toniq: ") and f"--jobs {value}" in error and "Traceback" not in error
+    assert not build.exists()
+
+
+def test_every_kit_checked_before_the_first(tmp_path, monkeypatch, capsys, build):
+    """A second kit without its netlist stops the run before the first kit is touched."""
+    folder = tmp_path / "kits"
+    folder.mkdir()
+    shutil.copy(kits.KITS / "sky130.toml", folder / "sky130.toml")
+    text = (kits.KITS / "ihp-sg13g2.toml").read_text()
+    (folder / "ihp-sg13g2.toml").write_text(re.sub(r"^netlist\s*=.*$", f'netlist = "{tmp_path}/none.spice"', text,
+                                                   count=1, flags=re.M))
+    monkeypatch.setattr(kits, "KITS", folder)
+    assert cli.main(["run", "--profile", "ci"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("toniq: ") and "none.spice does not exist" in error
+    assert not build.exists()
+
+
+@pytest.mark.parametrize("line, words", [('power           = "VDD"', "unknown key volume"),
+                                         ("", "key power is missing")])
+def test_kit_description_checked(line, words, tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "kits"
+    folder.mkdir()
+    text = (kits.KITS / "ihp-sg13g2.toml").read_text()
+    text = re.sub(r"^power\s*=.*$", line, text, count=1, flags=re.M)
+    if line:
+        text += "volume = 11\n"
+    (folder / "ihp-sg13g2.toml").write_text(text)
+    monkeypatch.setattr(kits, "KITS", folder)
+    name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    assert cli.main(["inventory", "--profile", name]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("toniq: ") and "ihp-sg13g2.toml" in error and words in error
+
+
+# ----------------------------------------------------------------------------
+# Outputs of runs that did not end well
+# ----------------------------------------------------------------------------
+
+def stamped(build, path, text, status):
+    """PATH written by a run of its own that ended with STATUS."""
+    writer = runs.Run(build, {"name": "ci"}, ["toniq"]).start()
+    writer.write(path, text)
+    writer.save(status)
+    return writer
+
+
+def test_paths_refuses_reference_of_failed_run(tmp_path, monkeypatch, capsys, build):
+    """toniq paths alone after a failed run must not time the chain on that run's reference."""
+    name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    kit = kits.load("ihp-sg13g2")
+    corner = cli.profile_corners(cli.profile(name), kit)[0]
+    bad = stamped(build, cli.reference_path(kit, corner), json.dumps({"c1": 1e-15, "slew_low": 2.4e-12,
+                                                                      "slew_high": 6.0e-12}), runs.FAILED)
+    assert cli.main(["paths", "--profile", name]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("toniq: ") and f"written by run {bad.name}, which failed" in error
+    assert not (build / "paths" / "ihp-sg13g2" / corner.name / "paths.json").exists()
+
+
+def test_mapping_refuses_library_of_unfinished_run(tmp_path, monkeypatch, capsys, build):
+    name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    kit = kits.load("ihp-sg13g2")
+    corner = cli.profile_corners(cli.profile(name), kit)[0]
+    bad = stamped(build, cli.library_path(kit, corner), "library (x) { }\n", runs.RUNNING)
+    assert cli.main(["mapping", "--profile", name]) == 1
+    assert f"written by run {bad.name}, which did not finish" in capsys.readouterr().err
+
+
+def liberty_ready(tmp_path, monkeypatch, build, liberty_cache, first_record):
+    """Cell records of a passed run for the liberty stage, the first one given."""
+    name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    shutil.copytree(liberty_cache, build / "inventory")
+    kit = kits.load("ihp-sg13g2")
+    settings = cli.profile(name)
+    corner = cli.profile_corners(settings, kit)[0]
+    writer = runs.Run(build, settings, ["toniq"]).start()
+    for position, cell in enumerate(settings["cells"]):
+        writer.write(cli.table_path(kit, corner, kit.cell(cell)), first_record if position == 0 else "{}")
+    writer.save(runs.PASSED)
+    return name, kit, corner
+
+
+def test_truncated_cell_record(tmp_path, monkeypatch, capsys, build, liberty_cache):
+    name, kit, corner = liberty_ready(tmp_path, monkeypatch, build, liberty_cache, '{"cell": "sg13g2_inv_1", "ar')
+    assert cli.main(["liberty", "--profile", name]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("toniq: ") and "sg13g2_inv_1.json is not complete JSON" in error
+    assert not cli.library_path(kit, corner).exists()
+
+
+def test_liberty_write_cut_short(tmp_path, monkeypatch, capsys, build, liberty_cache):
+    """A disk that fills while the library is written leaves the old file, which no stage then takes."""
+    name, kit, corner = liberty_ready(tmp_path, monkeypatch, build, liberty_cache, "{}")
+    library = cli.library_path(kit, corner)
+    stamped(build, library, "library (old) { }\n", runs.PASSED)
+    monkeypatch.setattr(cli.write, "library", lambda *arguments: "library (new) { }\n" * 1000)
+    opener = os.fdopen
+
+    def full_on_library(handle, mode):
+        stream = opener(handle, mode)
+        named = Path(os.readlink(f"/proc/self/fd/{handle}")).name
+        return FullDisk(stream) if named.startswith(f".{library.name}.") else stream
+    monkeypatch.setattr(files.os, "fdopen", full_on_library)
+    assert cli.main(["liberty", "--profile", name]) == 1
+    monkeypatch.undo()
+    error = capsys.readouterr().err
+    assert error.startswith(f"toniq: could not write {library}: No space left on device")
+    assert library.read_text() == "library (old) { }\n"
+    assert not [item for item in library.parent.iterdir() if item.name.endswith(".tmp")]
+
+    monkeypatch.setattr(cli, "BUILD", build)
+    monkeypatch.setattr(cli, "PROFILES", tmp_path / "profiles")
+    assert cli.main(["mapping", "--profile", name]) == 1
+    assert "which failed: run toniq liberty first" in capsys.readouterr().err
+
+
+def test_build_is_a_file(tmp_path, monkeypatch, capsys, build):
+    build.parent.mkdir(parents=True, exist_ok=True)
+    build.write_text("not a folder\n")
+    name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    assert cli.main(["inventory", "--profile", name]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("toniq: ") and str(build) in error and "Traceback" not in error
+
+
+# ----------------------------------------------------------------------------
+# Run records
+# ----------------------------------------------------------------------------
+
+def test_record_printed_and_passed(tmp_path, monkeypatch, capsys, build, liberty_cache):
+    name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    shutil.copytree(liberty_cache, build / "inventory")
+    assert cli.main(["inventory", "--profile", name]) == 0
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    record = Path(re.search(r"record (\S+run\.json)$", last)[1])
+    assert json.loads(record.read_text())["status"] == "passed"
+
+
+def test_record_printed_and_failed(capsys, build):
+    assert cli.main(["match", "--profile", "ci"]) == 1
+    error = capsys.readouterr().err
+    record = Path(re.search(r"failed; record (\S+run\.json)$", error.strip())[1])
+    data = json.loads(record.read_text())
+    assert data["status"] == "failed" and "run toniq inventory first" in data["error"]

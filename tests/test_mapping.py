@@ -2,10 +2,12 @@
 # test_mapping.py : tests of Yosys mapping onto a written library
 # ----------------------------------------------------------------------------
 
+import time
+
 import pytest
 
 from test_liberty_write import INVERTER, NAND2, flat_arc, inverter, nand2, record, write_library
-from toniq import mapping
+from toniq import guard, mapping
 from toniq.mapping import MappingError, cells_of
 
 NOR2 = "test_nor2"
@@ -61,3 +63,13 @@ def test_comb_maps_to_library_cells(tmp_path):
     assert cells
     assert set(cells) <= {INVERTER, NAND2, NOR2}
     assert all(count > 0 for count in cells.values())
+
+
+def test_hung_yosys_names_design(tmp_path, fake_tool, monkeypatch):
+    fake_tool("yosys", "sleep 120")
+    monkeypatch.setitem(guard.HANG_GUARD, "yosys", 1.0)
+    library = write_library(tmp_path, [inverter(), nand2()])
+    started = time.monotonic()
+    with pytest.raises(MappingError, match=r"yosys gave no result within its hang guard of 1 s on comb\.v on "):
+        mapping.run(library, tmp_path / "map")
+    assert time.monotonic() - started < 30

@@ -2,13 +2,19 @@
 # test_paths.py : tests of the timed chain against OpenSTA
 # ----------------------------------------------------------------------------
 
+import json
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from test_liberty_write import HEADER, PS, close, inverter, nand2, write_library
-from toniq import paths
+from conftest import refuse_simulation
+from toniq import characterise, guard, paths
+from toniq import kit as kits
+from toniq.corners import Corner
+from toniq.liberty import read
 from toniq.kit import ROOT
 from toniq.paths import PathError, compare, parse_arrivals, read_netlist
 
@@ -141,3 +147,44 @@ def test_arrival_is_sum_of_tables(tmp_path):
     # The inverter turns each edge over before the nand2
     assert found["rise"] == close((inverter_fall[0] + nand_rise[0]) * PS)
     assert found["fall"] == close((inverter_rise[0] + nand_fall[0]) * PS)
+
+
+def test_hung_sta_names_script(tmp_path, fake_tool, monkeypatch):
+    fake_tool("sta", "sleep 120")
+    monkeypatch.setitem(guard.HANG_GUARD, "sta", 1.0)
+    started = time.monotonic()
+    with pytest.raises(PathError, match=r"sta gave no result within its hang guard of 1 s on .*path\.tcl"):
+        arrivals(tmp_path, "paths_chain.v", [inverter(), nand2()])
+    assert time.monotonic() - started < 30
+
+
+# ----------------------------------------------------------------------------
+# Printed rows
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("error, verdict", [(0.0999, "pass"), (-0.0999, "pass"), (0.1001, "FAIL"), (-0.1001, "FAIL")])
+def test_line_has_limit_and_verdict(error, verdict):
+    row = {"edge": "rise", "slew": 50 * PS, "load": 5e-15, "sta": 100 * PS * (1 + error), "spice": 100 * PS,
+           "error": error}
+    text = paths.line("ihp-sg13g2", "tt_027C_1v20", row)
+    assert text.endswith(f"error {100 * error:+6.2f} %  limit 10 %  {verdict}")
+    assert "OpenSTA    " in text and "ngspice    100.00 ps" in text
+
+
+# ----------------------------------------------------------------------------
+# Cached chain runs
+# ----------------------------------------------------------------------------
+
+def test_chain_rerun_needs_no_simulation(tmp_path, fake_tool):
+    """The chain decks, whose unmade output edges never trigger, are answered from the cache."""
+    kit = kits.load("ihp-sg13g2")
+    header, _ = read.read(kit.liberty, cells=["sg13g2_inv_1"], cache_dir=tmp_path / "inventory")
+    netlist = read_netlist(paths.DESIGNS / "chain_ihp-sg13g2.v")
+    corner = Corner("tt", kit.nominal_supply, 27)
+    arguments = (kit, corner, header, netlist, 20 * PS, 30e-15, ["b"], "a", "y", 250, 400 * PS)
+    cache = tmp_path / "cache"
+    first = paths.spice_arrivals(characterise.Workers(tmp_path / "first", 1, cache=cache), *arguments)
+    assert any(json.loads(entry.read_text())["failed"] for entry in cache.iterdir())
+    refuse_simulation(fake_tool)
+    again = paths.spice_arrivals(characterise.Workers(tmp_path / "again", 1, cache=cache), *arguments)
+    assert again == first

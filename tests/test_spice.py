@@ -2,11 +2,15 @@
 # test_spice.py : tests of deck rendering and the ngspice runner
 # ----------------------------------------------------------------------------
 
+import json
+import os
 import re
+import time
 
 import pytest
 
-from toniq import kit as kits
+from conftest import refuse_simulation as request_refusal
+from toniq import guard, kit as kits
 from toniq import spice
 from toniq.spice import SpiceError
 
@@ -152,14 +156,124 @@ def test_run_broken_deck(tmp_path, fault):
         spice.run(text, tmp_path / "run", [], wanted=("current",))
 
 
-def test_run_cached(tmp_path, monkeypatch):
+def test_run_cached(tmp_path, fake_tool):
     cache = tmp_path / "cache"
     first = spice.run(DIVIDER, tmp_path / "first", [], wanted=("current",), cache=cache)
 
-    # No ngspice for the second run, so only the cache can answer
-    empty = tmp_path / "empty"
-    empty.mkdir()
-    monkeypatch.setenv("PATH", str(empty))
+    # The stand-in ngspice refuses to simulate, so only the cache can answer
+    request_refusal(fake_tool)
     second = spice.run(DIVIDER, tmp_path / "second", [], wanted=("current",), cache=cache)
     assert second.measures == first.measures
     assert not (tmp_path / "second" / "deck.log").exists()
+
+
+def test_stand_in_refuses(tmp_path, simulation_refused):
+    with pytest.raises(SpiceError, match="exited with 3"):
+        spice.run(DIVIDER, tmp_path / "run", [], wanted=("current",), cache=tmp_path / "cache")
+
+
+# ----------------------------------------------------------------------------
+# Cache key
+# ----------------------------------------------------------------------------
+
+NESTED = """* nested include
+.include top.inc
+.tran 1n 10n
+.measure tran current find i(V1) at=5n
+.end
+"""
+
+
+def nested_files(folder, ohms):
+    """A deck whose resistor lies two includes deep, the second reached by a .lib call."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "top.inc").write_text(f"V1 in 0 {VOLTS}\n.lib inner.lib section\n")
+    (folder / "inner.lib").write_text(f".lib section\nR1 in 0 {ohms}\n.endl section\n")
+    return folder / "inner.lib"
+
+
+def test_nested_include_in_key(tmp_path):
+    """A changed file two includes down misses the cache, even with its size and time put back."""
+    cache = tmp_path / "cache"
+    inner = nested_files(tmp_path / "run", "3.3k")
+    first = spice.run(NESTED, tmp_path / "run", [], wanted=("current",), cache=cache)
+    stat = inner.stat()
+    inner.write_text(inner.read_text().replace("3.3k", "6.6k"))
+    os.utime(inner, ns=(stat.st_atime_ns, stat.st_mtime_ns))
+    assert inner.stat().st_size == stat.st_size
+
+    second = spice.run(NESTED, tmp_path / "run", [], wanted=("current",), cache=cache)
+    assert first.measures["current"] == pytest.approx(-VOLTS / 3.3e3, rel=1e-6, abs=0)
+    assert second.measures["current"] == pytest.approx(-VOLTS / 6.6e3, rel=1e-6, abs=0)
+    assert len(list(cache.iterdir())) == 2
+
+
+def test_osdi_in_key(tmp_path):
+    binary = tmp_path / "model.osdi"
+    binary.write_bytes(b"first")
+    lines = [f"osdi {binary}"]
+    before = spice.fingerprint(DIVIDER, lines, tmp_path)
+    assert spice.fingerprint(DIVIDER, lines, tmp_path) == before
+    binary.write_bytes(b"other")
+    assert spice.fingerprint(DIVIDER, lines, tmp_path) != before
+    assert str(binary) in {str(path) for path in spice.read_files(DIVIDER, lines, tmp_path)}
+
+
+def test_version_in_key(tmp_path, fake_tool):
+    before = spice.fingerprint(DIVIDER, [], tmp_path)
+    fake_tool("ngspice", 'echo "** ngspice-44 : Circuit level simulation program"')
+    assert spice.version() == "** ngspice-44 : Circuit level simulation program"
+    assert spice.fingerprint(DIVIDER, [], tmp_path) != before
+
+
+def test_version_missing(tmp_path, fake_tool):
+    fake_tool("ngspice", "exit 0")
+    with pytest.raises(SpiceError, match="printed no version"):
+        spice.fingerprint(DIVIDER, [], tmp_path)
+
+
+def test_missing_include_in_key(tmp_path):
+    text = ".include absent.inc\n" + DIVIDER
+    assert spice.read_files(text, [], tmp_path) == {(tmp_path / "absent.inc").resolve(): "missing"}
+
+
+def test_section_card_is_no_file():
+    assert spice.references(".lib tt\nM1 d g s b n\n.endl tt\n.lib models.lib ff\n.inc 'other.inc'\n") == \
+        ["models.lib", "other.inc"]
+
+
+UNTRIGGERED = DIVIDER.replace(".end\n", ".measure tran never when v(in)=5\n.end\n")
+
+
+def test_failed_measure_cached(tmp_path, fake_tool):
+    """A measure that never triggers is as repeatable as one that did, so it is cached too."""
+    cache = tmp_path / "cache"
+    first = spice.run(UNTRIGGERED, tmp_path / "first", [], wanted=("current", "never"), cache=cache)
+    assert first.failed == ["never"]
+    request_refusal(fake_tool)
+    second = spice.run(UNTRIGGERED, tmp_path / "second", [], wanted=("current", "never"), cache=cache)
+    assert second.failed == ["never"] and second.measures == first.measures
+
+
+def test_garbled_cache_entry_reruns(tmp_path):
+    cache = tmp_path / "cache"
+    spice.run(DIVIDER, tmp_path / "run", [], wanted=("current",), cache=cache)
+    (entry,) = cache.iterdir()
+    entry.write_text('{"deck": "x", "measures"')
+    again = spice.run(DIVIDER, tmp_path / "run", [], wanted=("current",), cache=cache)
+    assert again.measures["current"] == pytest.approx(-VOLTS / OHMS, rel=1e-6, abs=0)
+    assert json.loads(entry.read_text())["measures"] == again.measures
+
+
+# ----------------------------------------------------------------------------
+# Hang guard
+# ----------------------------------------------------------------------------
+
+def test_hung_ngspice_names_deck(tmp_path, fake_tool, monkeypatch):
+    fake_tool("ngspice", "sleep 120")
+    monkeypatch.setitem(guard.HANG_GUARD, "ngspice", 1.0)
+    started = time.monotonic()
+    with pytest.raises(SpiceError, match=r"hang guard of 1 s on .*hung\.sp"):
+        spice.run(DIVIDER, tmp_path / "run", [], wanted=("current",), name="hung")
+    assert time.monotonic() - started < 30
+    assert not (tmp_path / "run" / "hung.log").exists()

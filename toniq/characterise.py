@@ -2,7 +2,6 @@
 # characterise.py : nominal delay, slew and capacitance tables
 # ----------------------------------------------------------------------------
 
-import json
 import math
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -13,9 +12,11 @@ import numpy as np
 
 from toniq import arcs as arcs_module
 from toniq import function, grid, spice
+from toniq.liberty.read import LibertyError
 from toniq.spice import SpiceError, number
 
 EXTENSIONS = 3
+GROWTH = 4.0
 EXTENSION_FACTOR = 4.0
 WINDOW_MARGIN = 3.0
 START = 1e-12
@@ -94,7 +95,11 @@ def setup(kit, corner, header, record, steps):
         pin = record.pins[name]
         if not pin.function:
             raise SpiceError(f"{record.name}: output {name} has no function")
-        tree = function.parse(pin.function, pins=made.inputs, cell=record.name)
+        try:
+            tree = function.parse(pin.function, pins=made.inputs, cell=record.name)
+        except function.FunctionError as error:
+            raise LibertyError(f"{kit.liberty}: cell {record.name}, output {name}: function "
+                               f"{pin.function!r} does not parse ({error})") from None
         made.tables[name] = function.truth_table(tree, made.inputs)
     return made
 
@@ -140,6 +145,7 @@ class Edge:
     pilot: dict = field(default_factory=dict)
     reference: float = 0.0
     reference_load: float = 0.0
+    last_deck: Path = None
 
     @property
     def states(self):
@@ -231,6 +237,7 @@ class Edge:
             text, wanted = self.deck(jobs)
             name = f"{made.cell}_{self.arc.related}_{self.arc.output}_{self.edge}"
             result = workers.run(text, made.kit.init_lines(), wanted, name)
+            self.last_deck = result.deck
             for key in list(pending):
                 tag = f"{key[0]}_{key[1]}"
                 if f"delay_{tag}" in result.failed or f"transition_{tag}" in result.failed:
@@ -323,6 +330,14 @@ def reference(workers, inverter, settle, ramp):
     delay = max(abs(figure[0]) + figure[1] for figure in figures)
     figures = [edge.measure(workers, [(low, 32 * c1)])[0] for edge in edges]
     high = max(figure[1] for figure in figures)
+
+    # A transition grows about in step with the whole load, so one that barely moves from
+    # C1 to 32 x C1 means the deck never loaded the output.
+    if high < GROWTH * low:
+        decks = ", ".join(str(edge.last_deck) for edge in edges)
+        raise SpiceError(f"{inverter.cell} at {inverter.corner.name}: output transition {high:.3g} s at 32 x C1 is "
+                         f"less than {GROWTH:g} x its {low:.3g} s at C1, so the load is not on the output; "
+                         f"decks {decks}")
     return {"c1": c1, "slew_low": low, "slew_high": high, "reference_time": delay,
             "inverter_capacitance": caps}
 
@@ -333,16 +348,21 @@ def reference(workers, inverter, settle, ramp):
 
 def axes(made, corner_reference, kit_range=None):
     """Start axes of a cell: loads from C1 to 32 x C1 x drive, slews from the inverter's."""
-    loads = grid.load_axis(corner_reference["c1"], grid.drive_of(made.cell))
-    slews = grid.slew_axis(corner_reference["slew_low"], corner_reference["slew_high"])
-    if kit_range:
-        (slew_low, slew_high), (load_low, load_high) = kit_range
-        slews = grid.clip(slews, slew_low, slew_high)
-        loads = grid.clip(loads, load_low, load_high)
+    try:
+        loads = grid.load_axis(corner_reference["c1"], grid.drive_of(made.cell))
+        slews = grid.slew_axis(corner_reference["slew_low"], corner_reference["slew_high"])
+        if kit_range:
+            (slew_low, slew_high), (load_low, load_high) = kit_range
+            slews = grid.clip(slews, slew_low, slew_high)
+            loads = grid.clip(loads, load_low, load_high)
+    except ValueError as error:
+        raise SpiceError(f"{made.cell} at {made.corner.name}: no axes from the corner's reference "
+                         f"(C1 {corner_reference['c1']:.4g} F, slews {corner_reference['slew_low']:.4g} to "
+                         f"{corner_reference['slew_high']:.4g} s): {error}") from None
     return slews, loads
 
 
-def cell_tables(workers, made, corner_reference, kit_range=None, limits=None):
+def cell_tables(workers, made, corner_reference, kit_range=None, limits=None, progress=None):
     """Every arc of a cell: side states, refined tables and input capacitances, as plain data."""
     limits = limits or {}
     slews, loads = axes(made, corner_reference, kit_range)
@@ -361,10 +381,16 @@ def cell_tables(workers, made, corner_reference, kit_range=None, limits=None):
             edges += [(entries[-1], Edge(made, arc, name, reference=corner_reference["reference_time"],
                                          reference_load=corner_reference["c1"])) for name in EDGES]
 
+    if progress:
+        progress.plan(len(edges), "arc edges")
+
     def refine(edge):
-        return grid.refine(slews, loads, lambda points: edge.measure(workers, points),
-                           relative=limits.get("relative", 0.025), absolute=limits.get("absolute", 1e-12),
-                           max_points=limits.get("max_points", 12))
+        refined = grid.refine(slews, loads, lambda points: edge.measure(workers, points),
+                              relative=limits.get("relative", 0.025), absolute=limits.get("absolute", 1e-12),
+                              max_points=limits.get("max_points", 12))
+        if progress:
+            progress.step()
+        return refined
 
     # One thread for each edge, so that every core stays busy on wide cells
     with ThreadPoolExecutor(max_workers=len(edges)) as pool:
@@ -379,7 +405,3 @@ def cell_tables(workers, made, corner_reference, kit_range=None, limits=None):
     return record
 
 
-def save(record, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1))

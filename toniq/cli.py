@@ -3,26 +3,21 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import datetime
-import json
 import os
-import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from toniq import characterise, corners, files, inventory, kit as kits, lef, mapping, match, paths
+from toniq import characterise, corners, files, guard, inventory, kit as kits, lef, mapping, match, paths, profiles, runs
+from toniq.files import shown
 from toniq.kit import ROOT
 from toniq.liberty import read, write
+from toniq.profiles import ProfileError
+from toniq.runs import commit
 
 BUILD = ROOT / "build"
-PROFILES = ROOT / "config" / "profiles"
+PROFILES = profiles.PROFILES
 REPORTS = ROOT / "reports"
-
-
-class ProfileError(RuntimeError):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -30,30 +25,7 @@ class ProfileError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def profile(name):
-    path = PROFILES / f"{name}.toml"
-    if not path.is_file():
-        raise ProfileError(f"no profile {name} ({path.relative_to(ROOT)} is missing)")
-    with open(path, "rb") as stream:
-        settings = tomllib.load(stream)
-    check_pairs(settings, path)
-    return settings
-
-
-def check_pairs(settings, path):
-    """Named pairs hold one cell a kit, in the order of the kits, and cover every characterised cell."""
-    kit_names = settings.get("kits", [])
-    pairs = settings.get("pairs", [])
-    if not isinstance(pairs, list):
-        raise ProfileError(f"{path}: pairs must be a list of cell lists")
-    for pair in pairs:
-        if (not isinstance(pair, list) or len(pair) != len(kit_names)
-                or not all(isinstance(cell, str) for cell in pair)):
-            raise ProfileError(f"{path}: pair {pair!r} must name one cell for each of the kits {kit_names}")
-    for position, name in enumerate(kit_names):
-        named = {pair[position] for pair in pairs}
-        unnamed = [cell for cell in settings.get("cells", []) if cell not in named]
-        if unnamed:
-            raise ProfileError(f"{path}: cell {unnamed[0]} of {name} is characterised but in no named pair")
+    return profiles.load(name, PROFILES)
 
 
 def profile_corners(settings, kit):
@@ -75,17 +47,16 @@ def library_path(kit, corner, view="median"):
     return BUILD / "lib" / kit.name / corner.name / f"{library_name(kit, corner, view)}.lib"
 
 
-def shown(path):
-    """A path as printed: relative to the project where it lies inside it."""
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
 def inventory_path(kit):
     return BUILD / "inventory" / f"{kit.name}.json"
 
 
 def table_path(kit, corner, cell):
     return BUILD / "char" / kit.name / corner.name / f"{cell}.json"
+
+
+def reference_path(kit, corner):
+    return BUILD / "char" / kit.name / corner.name / "reference.json"
 
 
 def kit_views(kit, cells):
@@ -96,11 +67,11 @@ def kit_views(kit, cells):
 # Stages
 # ----------------------------------------------------------------------------
 
-def stage_inventory(settings):
+def stage_inventory(settings, run):
     """Every cell of each kit's Liberty, with its pins, groups and checked truth tables."""
     for kit in map(kits.load, settings["kits"]):
         found = inventory.build(kit, cache_dir=BUILD / "inventory")
-        path = inventory.save(found, inventory_path(kit))
+        path = inventory.save(found, inventory_path(kit), run.write)
         print(f"inventory of {kit.name}: {len(found['cells'])} cells, every function and state group "
               f"string parsed and checked against sympy (when conditions not read), in {shown(path)}", flush=True)
 
@@ -110,14 +81,14 @@ def stage_match(settings, run, commit_report=False):
     loaded = [kits.load(name) for name in settings["kits"]]
     found = []
     for kit in loaded:
-        record = inventory.load(inventory_path(kit), kit)
+        record = inventory.load(run.check(inventory_path(kit), "run toniq inventory first"), kit)
         found.append((record, match.classes(record)))
     rows = match.table(found)
     named = match.confirm(rows, [kit.name for kit in loaded], settings.get("pairs", []))
 
-    text = match.report(rows, found, named, run, commit())
-    match.save(rows, BUILD / "match" / "pairs.csv")
-    files.write_text(BUILD / "match" / "matching.md", text)
+    text = match.report(rows, found, named, run.name, commit())
+    match.save(rows, BUILD / "match" / "pairs.csv", run.write)
+    run.write(BUILD / "match" / "matching.md", text)
     if commit_report:
         files.write_text(REPORTS / "matching.md", text)
     for row in named:
@@ -126,7 +97,7 @@ def stage_match(settings, run, commit_report=False):
     print(f"matched {len(rows)} candidate pairs in {shown(BUILD / 'match' / 'pairs.csv')}", flush=True)
 
 
-def stage_characterise(settings, workers):
+def stage_characterise(settings, run, workers):
     """Nominal tables of every profile cell at every profile corner, one JSON file per cell."""
     for kit in map(kits.load, settings["kits"]):
         names = [kit.cell(cell) for cell in settings["cells"]]
@@ -137,8 +108,7 @@ def stage_characterise(settings, workers):
             inverter = characterise.setup(kit, corner, header, records[inverter_name], steps)
             reference = characterise.reference(workers, inverter, settings["reference_settle"],
                                                settings["reference_ramp"])
-            reference_path = BUILD / "char" / kit.name / corner.name / "reference.json"
-            characterise.save(reference, reference_path)
+            run.write_json(reference_path(kit, corner), reference)
             nominal = abs(corner.supply - header.nom_voltage) < 1e-9
             limits = {"relative": settings["refine_relative"], "absolute": settings["refine_absolute"],
                       "max_points": settings["max_points"]}
@@ -150,51 +120,44 @@ def stage_characterise(settings, workers):
                     (slews, loads) = records[name].index_range("delay")
                     kit_range = ((slews[0] * header.time_unit, slews[1] * header.time_unit),
                                  (loads[0] * header.capacitance_unit, loads[1] * header.capacitance_unit))
-                record = characterise.cell_tables(workers, made, reference, kit_range, limits)
-                characterise.save(record, table_path(kit, corner, name))
+                progress = runs.Progress(f"characterising {name} at {corner.name}")
+                record = characterise.cell_tables(workers, made, reference, kit_range, limits, progress)
+                run.write_json(table_path(kit, corner, name), record)
                 print(f"characterised {name} at {corner.name}", flush=True)
 
             with ThreadPoolExecutor(max_workers=len(names)) as pool:
                 list(pool.map(one, names))
 
 
-def stage_liberty(settings):
+def stage_liberty(settings, run):
     written = []
     for kit in map(kits.load, settings["kits"]):
         names = [kit.cell(cell) for cell in settings["cells"]]
         header, _ = kit_views(kit, names)
         areas = lef.areas(kit.lef, names)
         for corner in profile_corners(settings, kit):
-            records = []
-            for name in names:
-                path = table_path(kit, corner, name)
-                if not path.is_file():
-                    raise ProfileError(f"{path.relative_to(ROOT)} is missing: run toniq characterise first")
-                records.append(json.loads(path.read_text()))
-            name = library_name(kit, corner, "median")
-            text = write.library(name, kit, corner, header, records, areas)
-            path = library_path(kit, corner)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
+            records = [run.read_json(table_path(kit, corner, name), "run toniq characterise first") for name in names]
+            text = write.library(library_name(kit, corner, "median"), kit, corner, header, records, areas)
+            path = run.write(library_path(kit, corner), text)
             written.append(path)
-            print(f"wrote {path.relative_to(ROOT)}", flush=True)
+            print(f"wrote {shown(path)}", flush=True)
     return written
 
 
-def stage_paths(settings, workers):
+def stage_paths(settings, run, workers):
     """The chain of named cells in OpenSTA with each median file, against ngspice on the same chain."""
     failed = []
     for kit in map(kits.load, settings["kits"]):
         netlist_path = paths.DESIGNS / f"chain_{kit.name}.v"
         netlist = paths.read_netlist(netlist_path)
-        header, _ = kit_views(kit, [kit.cell("inv_1")])
         for corner in profile_corners(settings, kit):
-            reference = json.loads((BUILD / "char" / kit.name / corner.name / "reference.json").read_text())
-            library = library_path(kit, corner)
+            reference = run.read_json(reference_path(kit, corner), "run toniq characterise first")
+            library = run.check(library_path(kit, corner), "run toniq liberty first")
+            header, _ = kit_views(kit, [kit.cell("inv_1")])
             load = 16 * reference["c1"]
             rows = []
+            folder = BUILD / "paths" / kit.name / corner.name
             for slew in (reference["slew_low"], reference["slew_high"]):
-                folder = BUILD / "paths" / kit.name / corner.name
                 arrivals = paths.sta_arrivals(library, netlist_path, netlist, slew, load, ["b"], "a", "y", header, folder)
                 estimate = max(arrivals.values()) + slew
                 measured = paths.spice_arrivals(workers, kit, corner, header, netlist, slew, load, ["b"], "a", "y",
@@ -204,109 +167,119 @@ def stage_paths(settings, workers):
                 if not within:
                     failed.append(f"{kit.name} {corner.name} slew {slew:.3g} s")
             for row in rows:
-                print(f"path {kit.name} {corner.name} {row['edge']:4s} slew {row['slew'] * 1e12:8.2f} ps "
-                      f"load {row['load'] * 1e15:6.2f} fF  OpenSTA {row['sta'] * 1e12:9.2f} ps  "
-                      f"ngspice {row['spice'] * 1e12:9.2f} ps  error {100 * row['error']:+6.2f} %", flush=True)
-            (BUILD / "paths" / kit.name / corner.name / "paths.json").write_text(json.dumps(rows, indent=1))
+                print(paths.line(kit.name, corner.name, row), flush=True)
+            run.write_json(folder / "paths.json", rows)
     if failed:
         raise paths.PathError(f"timed path off by more than {paths.LIMIT:.0%} of ngspice: {', '.join(failed)}")
 
 
-def stage_mapping(settings):
+def stage_mapping(settings, run):
     """Yosys maps the small combinational design onto every written library."""
     for kit in map(kits.load, settings["kits"]):
         for corner in profile_corners(settings, kit):
-            library = library_path(kit, corner)
+            library = run.check(library_path(kit, corner), "run toniq liberty first")
             cells = mapping.run(library, BUILD / "mapping" / kit.name / corner.name)
             print(f"mapped {mapping.TOP} on {library.name}: " + ", ".join(f"{count} {name}" for name, count in
                                                                       sorted(cells.items())), flush=True)
 
 
 # ----------------------------------------------------------------------------
-# Run record
-# ----------------------------------------------------------------------------
-
-def tool_version(command):
-    try:
-        output = subprocess.run(command, capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        return f"unavailable ({error})"
-    text = (output.stdout + output.stderr).strip().splitlines()
-    return next((line.strip() for line in text if line.strip()), "unavailable")
-
-
-def commit():
-    """HEAD, marked when the work tree differs from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
-    except OSError:
-        return "unknown"
-    return (head or "unknown") + (" with uncommitted changes" if changed.strip() else "")
-
-
-def run_name(settings):
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
-    return f"{settings['name']}-{stamp}"
-
-
-def run_record(settings, name, command, started):
-    folder = BUILD / "runs" / name
-    folder.mkdir(parents=True, exist_ok=True)
-    record = {"run": name, "command": command, "profile": settings, "commit": commit(),
-              "seconds": round(time.time() - started, 1), "cores": os.cpu_count(),
-              "tools": {"ngspice": tool_version(["ngspice", "-v"]), "python": sys.version.split()[0]}}
-    (folder / "run.json").write_text(json.dumps(record, indent=1))
-    (BUILD / "runs" / "latest").write_text(folder.name + "\n")
-    return folder
-
-
-# ----------------------------------------------------------------------------
 # Entry point
 # ----------------------------------------------------------------------------
+
+class UsageError(RuntimeError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    """Usage errors printed as toniq: messages."""
+
+    def error(self, message):
+        raise UsageError(message)
+
 
 def workers_for(arguments):
     count = arguments.jobs or len(os.sched_getaffinity(0))
     return characterise.Workers(BUILD / "work", count, cache=BUILD / "cache")
 
 
+def jobs(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"--jobs {text} is not a count of ngspice runs") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"--jobs {text}: at least one ngspice run must be allowed")
+    return count
+
+
+ERRORS = (characterise.SpiceError, read.LibertyError, kits.KitError, ProfileError, write.WriteError,
+          lef.LefError, paths.PathError, mapping.MappingError, inventory.InventoryError, match.MatchError,
+          runs.StageError, files.OutputError, guard.HangError)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="toniq", description="near- and sub-threshold cell characterisation")
+    parser = Parser(prog="toniq", description="near- and sub-threshold cell characterisation")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("run", "inventory", "match", "characterise", "liberty", "paths", "mapping", "convergence"):
         sub = commands.add_parser(name)
         sub.add_argument("--profile", default="ci")
-        sub.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: usable cores)")
+        sub.add_argument("--jobs", type=jobs, default=None, help="ngspice runs at once (default: usable cores)")
         if name == "match":
             sub.add_argument("--report", action="store_true", help="also write reports/matching.md")
-    arguments = parser.parse_args(argv)
-    started = time.time()
     try:
-        settings = profile(arguments.profile)
-        name = run_name(settings)
-        if arguments.command in ("run", "inventory"):
-            stage_inventory(settings)
-        if arguments.command in ("run", "match"):
-            stage_match(settings, name, getattr(arguments, "report", False))
-        if arguments.command in ("run", "characterise"):
-            stage_characterise(settings, workers_for(arguments))
-        if arguments.command in ("run", "liberty"):
-            stage_liberty(settings)
-        if arguments.command in ("run", "paths"):
-            stage_paths(settings, workers_for(arguments))
-        if arguments.command in ("run", "mapping"):
-            stage_mapping(settings)
-        if arguments.command == "convergence":
-            from toniq import convergence
-            convergence.study(settings, workers_for(arguments), name)
-        folder = run_record(settings, name, ["toniq", *(argv or sys.argv[1:])], started)
-        print(f"run {folder.name} done in {time.time() - started:.0f} s", flush=True)
-    except (characterise.SpiceError, read.LibertyError, kits.KitError, ProfileError, write.WriteError,
-            lef.LefError, paths.PathError, mapping.MappingError, inventory.InventoryError,
-            match.MatchError) as error:
+        arguments = parser.parse_args(argv)
+    except UsageError as error:
         print(f"toniq: {error}", file=sys.stderr)
         return 1
-    return 0
+    command = arguments.command
+    run = None
+    try:
+        settings = profile(arguments.profile)
+        for name in settings["kits"]:
+            kits.load(name)
+        run = runs.Run(BUILD, settings, ["toniq", *(sys.argv[1:] if argv is None else argv)]).start()
+        if command in ("run", "inventory"):
+            stage_inventory(settings, run)
+        if command in ("run", "match"):
+            stage_match(settings, run, getattr(arguments, "report", False))
+        if command in ("run", "characterise"):
+            stage_characterise(settings, run, workers_for(arguments))
+        if command in ("run", "liberty"):
+            stage_liberty(settings, run)
+        if command in ("run", "paths"):
+            stage_paths(settings, run, workers_for(arguments))
+        if command in ("run", "mapping"):
+            stage_mapping(settings, run)
+        if command == "convergence":
+            from toniq import convergence
+            convergence.study(settings, workers_for(arguments), run.name)
+        run.save(runs.PASSED)
+        print(f"run {run.name} done in {time.time() - run.started:.0f} s; record {files.shown(run.record)}", flush=True)
+        return 0
+    except ERRORS as error:
+        message = str(error)
+    except OSError as error:
+        message = f"{error.strerror or error}" + (f": {error.filename}" if error.filename else "")
+    except BaseException as error:
+        failed(run, f"{type(error).__name__}: {error}")
+        raise
+    print(f"toniq: {message}", file=sys.stderr)
+    failed(run, message)
+    return 1
+
+
+def failed(run, message):
+    """Mark the run failed, so that no later stage takes its outputs."""
+    if run is None:
+        return
+    try:
+        run.save(runs.FAILED, error=message)
+    except (files.OutputError, OSError) as error:
+        print(f"toniq: run {run.name} could not be marked failed ({error}); it stays marked running, "
+              "which later stages refuse as well", file=sys.stderr)
+        return
+    print(f"toniq: run {run.name} failed; record {files.shown(run.record)}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 from concurrent.futures import ThreadPoolExecutor
 
 from toniq import arcs as arcs_module
-from toniq import characterise, corners
+from toniq import characterise, corners, files
 from toniq import kit as kits
 from toniq.kit import ROOT
 
@@ -95,7 +95,7 @@ def study(settings, workers, run):
 
 
 def write_report(settings, run, rows, changes, chosen):
-    from toniq.cli import commit
+    from toniq.runs import commit
     lines = [
         "# Time-step convergence",
         "",
@@ -128,5 +128,4 @@ def write_report(settings, run, rows, changes, chosen):
               "## 3. Detail", "", "The largest move of each cell and corner is listed in the following table.", "",
               "| Kit | Corner | Cell | Steps | Largest move when doubled |", "| --- | --- | --- | --- | --- |"]
     lines += [f"| {kit} | {corner} | {cell} | {count} | {100 * move:.3f} % |" for kit, corner, cell, count, move in rows]
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text("\n".join(lines) + "\n")
+    files.write_text(REPORT, "\n".join(lines) + "\n")

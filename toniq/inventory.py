@@ -224,8 +224,8 @@ def from_liberty(path, kit_name, prefix, cache_dir=None):
 digest = read.digest
 
 
-def save(inventory, path):
-    return files.write_text(path, json.dumps(inventory, indent=1) + "\n")
+def save(inventory, path, write=files.write_text):
+    return write(path, json.dumps(inventory, indent=1) + "\n")
 
 
 def load(path, kit=None):

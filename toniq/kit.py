@@ -5,7 +5,7 @@
 import os
 import re
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import MISSING, dataclass, field, fields
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,8 +65,17 @@ def load(name):
     if not path.is_file():
         known = sorted(item.stem for item in KITS.glob("*.toml"))
         raise KitError(f"unknown kit '{name}': no {path.relative_to(ROOT)} (kits: {', '.join(known)})")
-    with open(path, "rb") as stream:
-        data = tomllib.load(stream)
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: not TOML ({error})") from None
+    known = {item.name for item in fields(Kit)}
+    required = {item.name for item in fields(Kit) if item.default is MISSING and item.default_factory is MISSING}
+    if unknown := sorted(set(data) - known):
+        raise KitError(f"{path}: unknown key {unknown[0]}")
+    if missing := sorted(required - set(data)):
+        raise KitError(f"{path}: key {missing[0]} is missing")
     for key in ("liberty", "lef", "netlist", "model_library"):
         data[key] = expand_path(data[key])
         if not data[key].is_file():

@@ -5,10 +5,10 @@
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
+from toniq import files, guard
 from toniq.kit import ROOT
 
 DESIGN = ROOT / "designs" / "comb.v"
@@ -53,10 +53,13 @@ def run(library, folder, design=DESIGN, top=TOP):
     # Yosys caches a library's ABC form under the temporary folder, so each run gets its own.
     with tempfile.TemporaryDirectory(prefix="yosys", dir=folder) as scratch:
         environment = dict(os.environ, TMPDIR=scratch)
-        process = subprocess.run(["yosys", "-p", script(library, design, top)], capture_output=True, text=True,
-                                 stdin=subprocess.DEVNULL, cwd=folder, env=environment)
+        try:
+            process = guard.call("yosys", ["-p", script(library, design, top)], f"{design.name} on {library}",
+                                 cwd=folder, env=environment)
+        except guard.HangError as error:
+            raise MappingError(str(error)) from None
     log = process.stdout + process.stderr
-    (folder / "yosys.log").write_text(log)
+    files.write_text(folder / "yosys.log", log)
     if process.returncode != 0:
         raise MappingError(f"Yosys failed to map {design.name} on {library} (log {folder / 'yosys.log'})")
     if warnings := [line for line in log.splitlines() if line.startswith(("Warning:", "ERROR"))]:

@@ -172,8 +172,8 @@ def csv_text(rows):
     return stream.getvalue()
 
 
-def save(rows, path):
-    return files.write_text(path, csv_text(rows))
+def save(rows, path, write=files.write_text):
+    return write(path, csv_text(rows))
 
 
 # ----------------------------------------------------------------------------

@@ -4,11 +4,10 @@
 
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from toniq import characterise, spice
+from toniq import characterise, files, guard, spice
 from toniq.kit import ROOT
 from toniq.spice import SpiceError, number
 
@@ -66,16 +65,18 @@ def sta_arrivals(library, netlist_path, netlist, slew, load, held, source, sink,
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     script = folder / "path.tcl"
     settings = {"lib": library, "netlist": netlist_path, "top": netlist.top, "held": " ".join(held),
                 "from": source, "to": sink, "slew": f"{slew / header.time_unit:.9g}",
                 "load": f"{load / header.capacitance_unit:.9g}"}
-    script.write_text("".join(f"set {key} {{{value}}}\n" for key, value in settings.items()) + f"source {SCRIPT}\n")
-    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                             stdin=subprocess.DEVNULL, cwd=folder)
+    files.write_text(script, "".join(f"set {key} {{{value}}}\n" for key, value in settings.items())
+                     + f"source {SCRIPT}\n")
+    try:
+        process = guard.call("sta", ["-no_init", "-no_splash", "-exit", str(script)], script, cwd=folder)
+    except guard.HangError as error:
+        raise PathError(str(error)) from None
     output = process.stdout + process.stderr
-    (folder / "sta.log").write_text(output)
+    files.write_text(folder / "sta.log", output)
     if process.returncode != 0:
         raise PathError(f"OpenSTA exited with {process.returncode} (log {folder / 'sta.log'})")
     if complaints := [line.strip() for line in output.splitlines() if COMPLAINT.search(line)]:
@@ -158,6 +159,15 @@ def spice_arrivals(workers, kit, corner, header, netlist, slew, load, held, sour
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
+
+def line(kit_name, corner_name, row, limit=LIMIT):
+    """One printed row of a timed path, with its limit and verdict."""
+    verdict = "pass" if abs(row["error"]) <= limit else "FAIL"
+    return (f"path {kit_name} {corner_name} {row['edge']:4s} slew {row['slew'] * 1e12:8.2f} ps "
+            f"load {row['load'] * 1e15:6.2f} fF  OpenSTA {row['sta'] * 1e12:9.2f} ps  "
+            f"ngspice {row['spice'] * 1e12:9.2f} ps  error {100 * row['error']:+6.2f} %  "
+            f"limit {100 * limit:.0f} %  {verdict}")
+
 
 def compare(sta, spice_values, limit=LIMIT):
     """Relative error of each output edge's arrival, and whether every one is within LIMIT."""

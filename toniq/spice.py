@@ -9,10 +9,10 @@ import os
 import re
 import shutil
 import string
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from toniq import files, guard
 from toniq.kit import ROOT
 
 DECKS = ROOT / "decks"
@@ -93,56 +93,134 @@ def parse(text, deck, wanted=()):
 
 
 # ----------------------------------------------------------------------------
-# Runner
+# Files a run reads
 # ----------------------------------------------------------------------------
 
-def included_files(text):
-    return sorted({line.split(None, 1)[1].strip().strip("\"'") for line in text.splitlines()
-                   if line.lower().startswith(".include ")})
+REFERENCE = re.compile(r"^[ \t]*\.(?:include|inc|lib)[ \t]+(\S+)([ \t]+\S+)?", re.I | re.M)
+_FILES = {}
+_VERSIONS = {}
 
 
-def fingerprint(text, init_lines):
+def references(text):
+    """Files named by .include, .inc and .lib FILE SECTION cards; a one-word .lib opens a section."""
+    found = []
+    for match in REFERENCE.finditer(text):
+        keyword = match[0].split()[0].lower()
+        if keyword == ".lib" and not match[2]:
+            continue
+        found.append(match[1].strip("\"'"))
+    return found
+
+
+def resolve(name, base):
+    path = Path(name)
+    if not path.is_absolute():
+        path = Path(base) / path
+    return path.resolve()
+
+
+def file_digest(path):
+    """sha256 of a file's bytes and the files it includes, read once per file version.
+
+    The change time is in the key because no one can set it back, unlike the modification time.
+    """
+    stat = path.stat()
+    key = (path, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns, stat.st_ino)
+    if key not in _FILES:
+        data = path.read_bytes()
+        children = [resolve(name, path.parent) for name in references(data.decode(errors="replace"))]
+        _FILES[key] = (hashlib.sha256(data).hexdigest(), children)
+    return _FILES[key]
+
+
+def read_files(text, init_lines, folder):
+    """Every file a deck reads: its includes, theirs in turn, and the OSDI binaries of its init lines.
+
+    A file that is named but missing is kept by name, so that its absence is part of the key.
+    """
+    pending = [resolve(name, folder) for name in references(text)]
+    pending += [resolve(line.split(None, 1)[1].strip().strip("\"'"), folder) for line in init_lines
+                if line.split()[:1] == ["osdi"] and len(line.split()) > 1]
+    found = {}
+    while pending:
+        path = pending.pop()
+        if path in found:
+            continue
+        if not path.is_file():
+            found[path] = "missing"
+            continue
+        found[path], children = file_digest(path)
+        pending += children
+    return found
+
+
+def version():
+    """The first line of `ngspice -v` for the ngspice on PATH, asked once per binary."""
+    binary = shutil.which(NGSPICE)
+    if binary is None:
+        raise SpiceError("ngspice is not on PATH")
+    stat = os.stat(binary)
+    key = (binary, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns)
+    if key not in _VERSIONS:
+        try:
+            answer = guard.call(NGSPICE, ["-v"], f"{binary} -v")
+        except guard.HangError as error:
+            raise SpiceError(str(error)) from None
+        lines = [line.strip() for line in (answer.stdout + answer.stderr).splitlines() if "ngspice" in line.lower()]
+        if answer.returncode != 0 or not lines:
+            raise SpiceError(f"{binary} -v printed no version (exit {answer.returncode})")
+        _VERSIONS[key] = lines[0]
+    return _VERSIONS[key]
+
+
+def fingerprint(text, init_lines, folder="."):
+    """Cache key over the deck, its init lines, the ngspice version and every file the run reads."""
     digest = hashlib.sha256(text.encode())
     digest.update("\n".join(init_lines).encode())
-    for name in included_files(text):
-        stat = os.stat(name)
-        digest.update(f"{name}:{stat.st_size}:{stat.st_mtime_ns}".encode())
+    digest.update(version().encode())
+    for path, content in sorted(read_files(text, init_lines, Path(folder).resolve()).items()):
+        digest.update(f"\n{path}:{content}".encode())
     return digest.hexdigest()
 
+
+# ----------------------------------------------------------------------------
+# Runner
+# ----------------------------------------------------------------------------
 
 def run(text, folder, init_lines, wanted=(), cache=None, name="deck"):
     """Run one deck in FOLDER (one folder per worker) and return its measures.
 
-    A result is cached by the hash of the rendered deck and the files it includes, so a
-    repeated run does no ngspice work. Only complete results are cached.
+    A result is cached by its fingerprint, so a repeated run does no ngspice work. Measures
+    that did not trigger are cached with the rest, because a window that was too short is
+    as repeatable as one that was long enough.
     """
     folder = Path(folder)
-    key = fingerprint(text, init_lines)
-    stored = Path(cache) / f"{key}.json" if cache else None
+    stored = Path(cache) / f"{fingerprint(text, init_lines, folder)}.json" if cache else None
     if stored and stored.is_file():
         try:
             data = json.loads(stored.read_text())
             return Result(deck=Path(data["deck"]), measures=data["measures"], failed=data["failed"])
-        except (ValueError, KeyError):
-            stored.unlink()
+        except (ValueError, KeyError, TypeError):
+            stored.unlink(missing_ok=True)
 
     if shutil.which(NGSPICE) is None:
         raise SpiceError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(init_lines) + "\n")
+    files.write_text(deck, text)
+    files.write_text(folder / ".spiceinit", "\n".join(init_lines) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-    process = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                             env=environment, stdin=subprocess.DEVNULL)
+    try:
+        process = guard.call(NGSPICE, ["-b", deck.name], deck, cwd=folder, env=environment)
+    except guard.HangError as error:
+        raise SpiceError(str(error)) from None
     output = process.stdout + process.stderr
-    (folder / f"{name}.log").write_text(output)
+    files.write_text(folder / f"{name}.log", output)
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited with {process.returncode} on {deck} (log {name}.log beside it)")
     result = parse(output, deck, wanted)
-    if stored and not result.failed:
-        stored.parent.mkdir(parents=True, exist_ok=True)
-        stored.write_text(json.dumps({"deck": str(deck), "measures": result.measures, "failed": []}))
+    if stored:
+        files.write_text(stored, json.dumps({"deck": str(deck), "measures": result.measures,
+                                             "failed": result.failed}))
     return result
 
 

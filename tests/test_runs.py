@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------------
+# test_runs.py : tests of run records, output stamps and the hang guard
+# ----------------------------------------------------------------------------
+
+import errno
+import json
+import os
+import time
+
+import pytest
+
+from toniq import files, guard, runs
+from toniq.runs import StageError
+
+PROFILE = {"name": "ci"}
+
+
+def finished(build, status):
+    run = runs.Run(build, PROFILE, ["toniq", "test"]).start()
+    run.save(status)
+    return run
+
+
+# ----------------------------------------------------------------------------
+# Stamps
+# ----------------------------------------------------------------------------
+
+def test_output_of_passed_run_is_taken(tmp_path):
+    writer = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    path = writer.write_json(tmp_path / "char" / "cell.json", {"cell": "inv"})
+    writer.save(runs.PASSED)
+    reader = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    assert reader.name != writer.name
+    assert reader.read_json(path, "run again") == {"cell": "inv"}
+
+
+def test_own_output_is_taken_while_running(tmp_path):
+    run = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    path = run.write(tmp_path / "out.lib", "library (x) { }\n")
+    assert run.read_text(path, "run again") == "library (x) { }\n"
+
+
+@pytest.mark.parametrize("status, words", [
+    (runs.FAILED, "which failed"),
+    (runs.RUNNING, "which did not finish"),
+])
+def test_output_of_unfinished_run_is_refused(tmp_path, status, words):
+    writer = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    path = writer.write_json(tmp_path / "char" / "reference.json", {"c1": 1e-15})
+    writer.save(status)
+    reader = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    with pytest.raises(StageError, match=f"written by run {writer.name}, {words}: run toniq characterise first"):
+        reader.read_json(path, "run toniq characterise first")
+
+
+def test_unstamped_output_is_refused(tmp_path):
+    path = files.write_text(tmp_path / "reference.json", "{}")
+    run = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    with pytest.raises(StageError, match="written by no recorded run"):
+        run.check(path, "run again")
+
+
+def test_missing_output_is_refused(tmp_path):
+    run = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    with pytest.raises(StageError, match="missing: run toniq liberty first"):
+        run.check(tmp_path / "none.lib", "run toniq liberty first")
+
+
+@pytest.mark.parametrize("record, words", [(None, "without a record"), ('{"status": ', "with a garbled record")])
+def test_writer_record_lost_or_garbled(tmp_path, record, words):
+    writer = finished(tmp_path, runs.PASSED)
+    path = tmp_path / "out.json"
+    runs.stamp_of(path).write_text(writer.name + "\n")
+    path.write_text("{}")
+    if record is None:
+        writer.record.unlink()
+    else:
+        writer.record.write_text(record)
+    reader = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    with pytest.raises(StageError, match=words):
+        reader.check(path, "run again")
+
+
+def test_truncated_record_names_file(tmp_path):
+    run = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    path = run.write(tmp_path / "char" / "cell.json", '{"cell": "inv", "arcs": [')
+    with pytest.raises(StageError, match=r"cell\.json is not complete JSON"):
+        run.read_json(path, "run toniq characterise first")
+
+
+def test_same_second_runs_get_own_folders(tmp_path):
+    first = runs.Run(tmp_path, PROFILE, ["toniq"])
+    second = runs.Run(tmp_path, PROFILE, ["toniq"])
+    second.name, second.folder = first.name, first.folder
+    first.start()
+    second.start()
+    assert second.name == f"{first.name}-2" and second.record.is_file()
+    assert json.loads(first.record.read_text())["status"] == runs.RUNNING
+
+
+def test_record_keeps_error_and_latest(tmp_path):
+    run = finished(tmp_path, runs.PASSED)
+    run.save(runs.FAILED, error="deck x.sp did not converge")
+    record = json.loads(run.record.read_text())
+    assert record["status"] == runs.FAILED and record["error"] == "deck x.sp did not converge"
+    assert (tmp_path / "runs" / "latest").read_text().strip() == run.name
+
+
+# ----------------------------------------------------------------------------
+# Writes cut short
+# ----------------------------------------------------------------------------
+
+class FullDisk:
+    """A stream that takes half of what it is given and then reports a full disk."""
+
+    def __init__(self, stream):
+        self.stream = stream
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.stream.close()
+
+    def write(self, text):
+        self.stream.write(text[: len(text) // 2])
+        self.stream.flush()
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+
+
+def fill_disk(monkeypatch):
+    opener = os.fdopen
+    monkeypatch.setattr(files.os, "fdopen", lambda *arguments: FullDisk(opener(*arguments)))
+
+
+def test_full_disk_keeps_old_file(tmp_path, monkeypatch):
+    path = tmp_path / "lib" / "cells.lib"
+    files.write_text(path, "library (old) { }\n")
+    fill_disk(monkeypatch)
+    with pytest.raises(files.OutputError, match=r"could not write .*cells\.lib: No space left on device"):
+        files.write_text(path, "library (new) { cell (a) { } }\n" * 100)
+    assert path.read_text() == "library (old) { }\n"
+    assert sorted(item.name for item in path.parent.iterdir()) == ["cells.lib"]
+
+
+def test_full_disk_leaves_output_refused(tmp_path, monkeypatch):
+    """The stamp goes first, so a good old file under a cut-short write is refused as well."""
+    good = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    path = good.write(tmp_path / "lib" / "cells.lib", "library (old) { }\n")
+    good.save(runs.PASSED)
+
+    cut = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    opener, opened = os.fdopen, []
+
+    # The stamp is written whole, and the disk fills during the library itself
+    def second_write_fails(handle, mode):
+        opened.append(handle)
+        return FullDisk(opener(handle, mode)) if len(opened) == 2 else opener(handle, mode)
+    monkeypatch.setattr(files.os, "fdopen", second_write_fails)
+    with pytest.raises(files.OutputError, match="No space left"):
+        cut.write(path, "library (new) { }\n" * 100)
+    monkeypatch.undo()
+    cut.save(runs.FAILED)
+
+    assert path.read_text() == "library (old) { }\n"
+    later = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    with pytest.raises(StageError, match=f"run {cut.name}, which failed"):
+        later.check(path, "run toniq liberty first")
+
+
+def test_file_in_place_of_folder(tmp_path):
+    (tmp_path / "build").write_text("not a folder\n")
+    with pytest.raises(files.OutputError, match=r"could not write .*build/char/x\.json"):
+        files.write_text(tmp_path / "build" / "char" / "x.json", "{}")
+
+
+# ----------------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------------
+
+def test_progress_at_most_every_few_seconds():
+    now, lines = [0.0], []
+    progress = runs.Progress("characterising inv_1 at tt_027C_1v20", every=5.0, clock=lambda: now[0],
+                             out=lines.append)
+    progress.plan(4, "arc edges")
+    for moment in (1.0, 4.9, 6.1, 7.0):
+        now[0] = moment
+        progress.step()
+    assert lines == ["characterising inv_1 at tt_027C_1v20: 3 of 4 arc edges done",
+                     "characterising inv_1 at tt_027C_1v20: 4 of 4 arc edges done"]
+
+
+def test_progress_just_inside_the_interval_is_quiet():
+    now, lines = [0.0], []
+    progress = runs.Progress("cell", every=5.0, clock=lambda: now[0], out=lines.append)
+    progress.plan(3, "arc edges")
+    now[0] = 4.999
+    progress.step()
+    now[0] = 5.0
+    progress.step()
+    assert lines == ["cell: 2 of 3 arc edges done"]
+
+
+# ----------------------------------------------------------------------------
+# Hang guard
+# ----------------------------------------------------------------------------
+
+def test_guard_kills_the_whole_group(tmp_path, fake_tool):
+    """A wrapper whose child sleeps on holds the pipes; the guard must still return promptly."""
+    fake_tool("sta", "sleep 120 &\nsleep 120\nwait")
+    started = time.monotonic()
+    with pytest.raises(guard.HangError, match="sta gave no result within its hang guard of 1 s on chain.tcl"):
+        guard.call("sta", [], "chain.tcl", cwd=tmp_path, limit=1.0)
+    assert time.monotonic() - started < 30
+
+
+def test_guard_returns_output_and_notes_longest(tmp_path, fake_tool):
+    fake_tool("yosys", "echo mapped; echo warned >&2; exit 2")
+    answer = guard.call("yosys", ["-p", "stat"], "comb.v", cwd=tmp_path)
+    assert (answer.returncode, answer.stdout, answer.stderr) == (2, "mapped\n", "warned\n")
+    assert guard.longest()["yosys"][0] >= answer.seconds
+
+
+def test_longest_keeps_the_greater(monkeypatch):
+    monkeypatch.setattr(guard, "_longest", {})
+    guard._note("ngspice", 2.0, "b.sp")
+    guard._note("ngspice", 1.0, "a.sp")
+    assert guard.longest()["ngspice"] == (2.0, "b.sp")
+    guard._note("ngspice", 3.0, "c.sp")
+    assert guard.longest()["ngspice"] == (3.0, "c.sp")
+
+
+def test_output_mode_follows_umask(tmp_path):
+    path = files.write_text(tmp_path / "cells.lib", "library (x) { }\n")
+    assert path.stat().st_mode & 0o777 == 0o666 & ~files._UMASK
+
+
+def test_hung_version_query_is_unavailable(tmp_path, fake_tool, monkeypatch):
+    fake_tool("ngspice", "sleep 120")
+    monkeypatch.setattr(runs, "VERSION_GUARD", 1.0)
+    started = time.monotonic()
+    assert runs.tool_version(["ngspice", "-v"]).startswith("unavailable (ngspice gave no result")
+    assert time.monotonic() - started < 30

@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------------
+# guard.py : tool calls with a hang guard
+# ----------------------------------------------------------------------------
+
+import os
+import signal
+import subprocess
+import threading
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+# Seconds before a call counts as hung, each hundreds of times the longest call measured
+# (Nominal characterisation method, section 8). A guard turns a hang into an error and never
+# cuts a working run short.
+HANG_GUARD = {
+    "ngspice": 1800.0,
+    "sta":     300.0,
+    "yosys":   300.0,
+}
+
+
+class HangError(RuntimeError):
+    """A tool that gave no result within its hang guard, with what it was running."""
+
+
+@dataclass
+class Call:
+    returncode: int
+    stdout: str
+    stderr: str
+    seconds: float
+
+
+# ----------------------------------------------------------------------------
+# Longest calls of this process
+# ----------------------------------------------------------------------------
+
+_longest = {}
+_lock = threading.Lock()
+
+
+def longest():
+    """The longest call of each tool so far, as {tool: (seconds, subject)}."""
+    with _lock:
+        return dict(_longest)
+
+
+def _note(tool, seconds, subject):
+    with _lock:
+        if seconds > _longest.get(tool, (-1.0, ""))[0]:
+            _longest[tool] = (seconds, str(subject))
+
+
+# ----------------------------------------------------------------------------
+# Call
+# ----------------------------------------------------------------------------
+
+def call(tool, arguments, subject, cwd=None, env=None, limit=None):
+    """Run TOOL with ARGUMENTS; past its hang guard the whole process group is killed.
+
+    The tool runs in a session of its own, because a wrapper script's children would
+    otherwise keep the pipes open after the wrapper itself was killed.
+    """
+    limit = HANG_GUARD[Path(tool).name] if limit is None else limit
+    started = time.monotonic()
+    process = subprocess.Popen([tool, *arguments], cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=limit)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise HangError(f"{tool} gave no result within its hang guard of {limit:g} s on {subject}") from None
+    except BaseException:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise
+    seconds = time.monotonic() - started
+    _note(tool, seconds, subject)
+    return Call(process.returncode, stdout, stderr, seconds)

@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------------
+# profiles.py : profile files and their schema
+# ----------------------------------------------------------------------------
+
+import difflib
+import math
+import tomllib
+
+from toniq.kit import ROOT
+
+PROFILES = ROOT / "config" / "profiles"
+
+
+class ProfileError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Value checks
+# ----------------------------------------------------------------------------
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _names(value):
+    return (isinstance(value, list) and bool(value) and all(isinstance(item, str) and item for item in value)
+            and len(set(value)) == len(value))
+
+
+def _count(least):
+    return lambda value: isinstance(value, int) and not isinstance(value, bool) and value >= least
+
+
+def _positive(value):
+    return _number(value) and value > 0
+
+
+def _temperatures(value):
+    return (isinstance(value, list) and bool(value) and all(_number(item) for item in value)
+            and len(set(value)) == len(value))
+
+
+def _supplies(value):
+    return (isinstance(value, list) and bool(value) and all(isinstance(item, str) for item in value)
+            and len(set(value)) == len(value))
+
+
+def _pairs(value):
+    return isinstance(value, list) and all(isinstance(item, list) for item in value)
+
+
+# Every key a profile may hold, with its check and what the check wants
+SCHEMA = {
+    "name":             (lambda value: isinstance(value, str) and bool(value), "a non-empty string"),
+    "kits":             (_names, "a non-empty list of distinct kit names"),
+    "cells":            (_names, "a non-empty list of distinct cell names"),
+    "process":          (lambda value: isinstance(value, str) and bool(value), "a non-empty string"),
+    "temperatures":     (_temperatures, "a non-empty list of distinct temperatures in C"),
+    "supplies":         (_supplies, "a non-empty list of distinct supply names"),
+    "steps_per_window": (_count(2), "an integer of at least 2"),
+    "refine_relative":  (_positive, "a number above 0"),
+    "refine_absolute":  (_positive, "a number above 0, in seconds"),
+    "max_points":       (_count(2), "an integer of at least 2"),
+    "reference_ramp":   (_positive, "a number above 0, in seconds"),
+    "reference_settle": (_positive, "a number above 0, in seconds"),
+    "pairs":            (_pairs, "a list of cell lists, one cell for each kit"),
+}
+OPTIONAL = {"pairs": []}
+
+
+# ----------------------------------------------------------------------------
+# Loading
+# ----------------------------------------------------------------------------
+
+def check(settings, path):
+    """Every key known and of its type, and every required key present, before any run starts."""
+    for key in settings:
+        if key not in SCHEMA:
+            close = difflib.get_close_matches(key, SCHEMA, n=1)
+            hint = f" (did you mean {close[0]}?)" if close else ""
+            raise ProfileError(f"{path}: unknown key {key}{hint}")
+    for key, (valid, wanted) in SCHEMA.items():
+        if key not in settings:
+            if key in OPTIONAL:
+                continue
+            raise ProfileError(f"{path}: key {key} is missing; it must be {wanted}")
+        if not valid(settings[key]):
+            raise ProfileError(f"{path}: {key} = {settings[key]!r} must be {wanted}")
+    check_pairs(settings, path)
+
+
+def check_pairs(settings, path):
+    """Named pairs hold one cell a kit, in the order of the kits, and cover every characterised cell."""
+    kit_names = settings["kits"]
+    pairs = settings.get("pairs", [])
+    for pair in pairs:
+        if (not isinstance(pair, list) or len(pair) != len(kit_names)
+                or not all(isinstance(cell, str) for cell in pair)):
+            raise ProfileError(f"{path}: pair {pair!r} must name one cell for each of the kits {kit_names}")
+    for position, name in enumerate(kit_names):
+        named = {pair[position] for pair in pairs}
+        unnamed = [cell for cell in settings["cells"] if cell not in named]
+        if unnamed:
+            raise ProfileError(f"{path}: cell {unnamed[0]} of {name} is characterised but in no named pair")
+
+
+def load(name, folder=None):
+    folder = folder or PROFILES
+    path = folder / f"{name}.toml"
+    if not path.is_file():
+        shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+        raise ProfileError(f"no profile {name} ({shown} is missing)")
+    try:
+        with open(path, "rb") as stream:
+            settings = tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        raise ProfileError(f"{path}: not TOML ({error})") from None
+    check(settings, path)
+    settings.setdefault("pairs", [])
+    return settings

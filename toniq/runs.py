@@ -1,0 +1,193 @@
+# ----------------------------------------------------------------------------
+# runs.py : run records and the outputs each run wrote
+# ----------------------------------------------------------------------------
+
+import datetime
+import json
+import os
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+from toniq import files, guard
+from toniq.kit import ROOT
+
+VERSION_GUARD = 60.0
+
+RUNNING = "running"
+PASSED  = "passed"
+FAILED  = "failed"
+
+
+class StageError(RuntimeError):
+    """An input that is missing, incomplete or written by a run that did not end well."""
+
+
+def stamp_of(path):
+    """The file beside an output that names the run which wrote it."""
+    path = Path(path)
+    return path.with_name(f".{path.name}.run")
+
+
+# ----------------------------------------------------------------------------
+# Versions
+# ----------------------------------------------------------------------------
+
+def tool_version(command):
+    try:
+        output = guard.call(command[0], command[1:], " ".join(command), limit=VERSION_GUARD)
+    except (OSError, guard.HangError) as error:
+        return f"unavailable ({error})"
+    text = (output.stdout + output.stderr).strip().splitlines()
+    return next((line.strip() for line in text if line.strip()), "unavailable")
+
+
+def commit():
+    """HEAD, marked when the work tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              timeout=60).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
+                                 timeout=60).stdout
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    return (head or "unknown") + (" with uncommitted changes" if changed.strip() else "")
+
+
+# ----------------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------------
+
+class Progress:
+    """Steps done of steps planned, printed at most once every EVERY seconds and at the end."""
+
+    EVERY = 5.0
+
+    def __init__(self, label, every=None, clock=time.monotonic, out=None):
+        self.label = label
+        self.every = self.EVERY if every is None else every
+        self.clock = clock
+        self.out = out or (lambda line: print(line, flush=True))
+        self.planned = 0
+        self.done = 0
+        self.unit = "steps"
+        self.lock = threading.Lock()
+        self.last = None
+
+    def plan(self, count, unit):
+        with self.lock:
+            self.planned, self.done, self.unit = count, 0, unit
+            self.last = self.clock()
+
+    def step(self):
+        with self.lock:
+            self.done += 1
+            now = self.clock()
+            if self.done < self.planned and now - self.last < self.every:
+                return
+            self.last = now
+            self.out(f"{self.label}: {self.done} of {self.planned} {self.unit} done")
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+class Run:
+    """One toniq command: its record under build/runs/ and the stamps of what it wrote.
+
+    An output is written after its stamp, so an output whose write was cut short is
+    left with a stamp naming the run that failed, and no later stage takes it.
+    """
+
+    def __init__(self, build, profile, command):
+        self.build = Path(build)
+        self.runs = self.build / "runs"
+        self.profile = profile
+        self.command = command
+        self.started = time.time()
+        stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
+        self.name = f"{profile['name']}-{stamp}"
+        self.folder = self.runs / self.name
+
+    @property
+    def record(self):
+        return self.folder / "run.json"
+
+    def start(self):
+        """Claim a fresh run folder; a second run in the same second gets a numbered name."""
+        self.runs.mkdir(parents=True, exist_ok=True)
+        base, count = self.name, 1
+        while True:
+            try:
+                self.folder.mkdir()
+                break
+            except FileExistsError:
+                count += 1
+                self.name = f"{base}-{count}"
+                self.folder = self.runs / self.name
+        self.save(RUNNING)
+        return self
+
+    def save(self, status, error=None, extra=None):
+        record = {"run": self.name, "status": status, "command": self.command, "profile": self.profile,
+                  "commit": commit(), "seconds": round(time.time() - self.started, 1), "cores": os.cpu_count(),
+                  "tools": {"ngspice": tool_version(["ngspice", "-v"]), "python": sys.version.split()[0]},
+                  "longest_calls": {tool: {"seconds": round(seconds, 2), "subject": subject}
+                                    for tool, (seconds, subject) in sorted(guard.longest().items())}}
+        if error:
+            record["error"] = error
+        record.update(extra or {})
+        files.write_text(self.record, json.dumps(record, indent=1) + "\n")
+        if status != RUNNING:
+            files.write_text(self.runs / "latest", self.name + "\n")
+
+    # ------------------------------------------------------------------------
+    # Outputs
+    # ------------------------------------------------------------------------
+
+    def write(self, path, text):
+        files.write_text(stamp_of(path), self.name + "\n")
+        return files.write_text(path, text)
+
+    def write_json(self, path, data):
+        return self.write(path, json.dumps(data, indent=1) + "\n")
+
+    def status_of(self, name):
+        record = self.runs / name / "run.json"
+        try:
+            return json.loads(record.read_text())["status"]
+        except FileNotFoundError:
+            return "without a record"
+        except (ValueError, KeyError, TypeError):
+            return "with a garbled record"
+
+    def check(self, path, hint):
+        """PATH, if it is complete and was written by this run or one that passed."""
+        path = Path(path)
+        shown = files.shown(path)
+        if not path.is_file():
+            raise StageError(f"{shown} is missing: {hint}")
+        stamp = stamp_of(path)
+        if not stamp.is_file():
+            raise StageError(f"{shown} was written by no recorded run: {hint}")
+        writer = stamp.read_text().strip()
+        if writer == self.name:
+            return path
+        status = self.status_of(writer)
+        if status != PASSED:
+            said = {RUNNING: "which did not finish", FAILED: "which failed"}.get(status, status)
+            raise StageError(f"{shown} was written by run {writer}, {said}: {hint}")
+        return path
+
+    def read_text(self, path, hint):
+        return self.check(path, hint).read_text()
+
+    def read_json(self, path, hint):
+        text = self.read_text(path, hint)
+        try:
+            return json.loads(text)
+        except ValueError as error:
+            raise StageError(f"{files.shown(Path(path))} is not complete JSON ({error}): {hint}") from None

@@ -15,7 +15,7 @@ The two commands below set up a fresh virtual environment from a clone. The firs
 | Set up and run the main job | `python3.11 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/toniq run --profile ci` |
 | Set up and run the tests | `python3.11 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/python -m pytest -q -p no:cacheprovider` |
 
-The stages can be run alone as `toniq inventory`, `toniq match`, `toniq characterise`, `toniq liberty`, `toniq paths` and `toniq mapping`, each with `--profile NAME` and `--jobs N` (ngspice runs at once, default the usable cores). `toniq match --report` also rewrites reports/matching.md, which is committed from a clean commit. `toniq convergence` repeats the time-step study of reports/convergence.md. `python -m toniq.signoff_config` regenerates the signoff configurations from the ci profile.
+The stages can be run alone as `toniq inventory`, `toniq match`, `toniq characterise`, `toniq liberty`, `toniq paths` and `toniq mapping`, each with `--profile NAME` and `--jobs N` (ngspice runs at once, at least 1, default the usable cores). Each command is a run whose record, build/runs/RUN/run.json, is printed at the end, and a stage reads only outputs of its own run or of a run that passed (Nominal characterisation method, section 8). `toniq match --report` also rewrites reports/matching.md, which is committed from a clean commit. `toniq convergence` repeats the time-step study of reports/convergence.md. `python -m toniq.signoff_config` regenerates the signoff configurations from the ci profile.
 
 ## 2. Tools
 
