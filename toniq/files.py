@@ -6,7 +6,7 @@ import os
 import tempfile
 from pathlib import Path
 
-from toniq.kit import ROOT
+from toniq.kit import shown
 
 
 # mkstemp makes owner-only files, so each output gets the mode a plain open would give it
@@ -16,12 +16,6 @@ os.umask(_UMASK)
 
 class OutputError(RuntimeError):
     """An output that could not be written, with its path."""
-
-
-def shown(path):
-    """A path as printed: relative to the project where it lies inside it."""
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
 
 
 def write_text(path, text: str) -> Path:

@@ -60,16 +60,26 @@ def expand_path(text):
     return Path(os.path.expandvars(text))
 
 
+def shown(path):
+    """A path as printed: relative to the project where it lies inside it."""
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
+
+
+def read_toml(path, error):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not TOML ({problem})") from None
+
+
 def load(name):
     path = KITS / f"{name}.toml"
     if not path.is_file():
         known = sorted(item.stem for item in KITS.glob("*.toml"))
-        raise KitError(f"unknown kit '{name}': no {path.relative_to(ROOT)} (kits: {', '.join(known)})")
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"{path}: not TOML ({error})") from None
+        raise KitError(f"unknown kit '{name}': no {shown(path)} (kits: {', '.join(known)})")
+    data = read_toml(path, KitError)
     known = {item.name for item in fields(Kit)}
     required = {item.name for item in fields(Kit) if item.default is MISSING and item.default_factory is MISSING}
     if unknown := sorted(set(data) - known):

@@ -4,9 +4,8 @@
 
 import difflib
 import math
-import tomllib
 
-from toniq.kit import ROOT
+from toniq.kit import ROOT, read_toml, shown
 
 PROFILES = ROOT / "config" / "profiles"
 
@@ -109,13 +108,8 @@ def load(name, folder=None):
     folder = folder or PROFILES
     path = folder / f"{name}.toml"
     if not path.is_file():
-        shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-        raise ProfileError(f"no profile {name} ({shown} is missing)")
-    try:
-        with open(path, "rb") as stream:
-            settings = tomllib.load(stream)
-    except tomllib.TOMLDecodeError as error:
-        raise ProfileError(f"{path}: not TOML ({error})") from None
+        raise ProfileError(f"no profile {name} ({shown(path)} is missing)")
+    settings = read_toml(path, ProfileError)
     check(settings, path)
     settings.setdefault("pairs", [])
     return settings

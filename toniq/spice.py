@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from toniq import files, guard
-from toniq.kit import ROOT
+from toniq.kit import ROOT, shown
 
 DECKS = ROOT / "decks"
 NGSPICE = "ngspice"
@@ -31,7 +31,7 @@ def render(template, **values):
     """A deck from decks/TEMPLATE.sp with every $name filled; a name left over is an error."""
     path = DECKS / f"{template}.sp"
     if not path.is_file():
-        raise SpiceError(f"no deck template {path.relative_to(ROOT)}")
+        raise SpiceError(f"no deck template {shown(path)}")
     text = path.read_text()
     try:
         return string.Template(text).substitute(values)
