@@ -10,6 +10,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from toniq import files
+
 # Seconds before a call counts as hung, each hundreds of times the longest call measured
 # (Nominal characterisation method, section 8). A guard turns a hang into an error and never
 # cuts a working run short.
@@ -30,6 +32,10 @@ class Call:
     stdout: str
     stderr: str
     seconds: float
+
+    @property
+    def output(self):
+        return self.stdout + self.stderr
 
 
 # ----------------------------------------------------------------------------
@@ -56,11 +62,12 @@ def _note(tool, seconds, subject):
 # Call
 # ----------------------------------------------------------------------------
 
-def call(tool, arguments, subject, cwd=None, env=None, limit=None):
+def call(tool, arguments, subject, cwd=None, env=None, limit=None, log=None, error=HangError):
     """Run TOOL with ARGUMENTS; past its hang guard the whole process group is killed.
 
     The tool runs in a session of its own, because a wrapper script's children would
-    otherwise keep the pipes open after the wrapper itself was killed.
+    otherwise keep the pipes open after the wrapper itself was killed. A hang is raised
+    as ERROR, and the output of a finished call is written to LOG.
     """
     limit = HANG_GUARD[Path(tool).name] if limit is None else limit
     started = time.monotonic()
@@ -72,11 +79,14 @@ def call(tool, arguments, subject, cwd=None, env=None, limit=None):
     except subprocess.TimeoutExpired:
         os.killpg(process.pid, signal.SIGKILL)
         process.communicate()
-        raise HangError(f"{tool} gave no result within its hang guard of {limit:g} s on {subject}") from None
+        raise error(f"{tool} gave no result within its hang guard of {limit:g} s on {subject}") from None
     except BaseException:
         os.killpg(process.pid, signal.SIGKILL)
         process.communicate()
         raise
     seconds = time.monotonic() - started
     _note(tool, seconds, subject)
-    return Call(process.returncode, stdout, stderr, seconds)
+    answer = Call(process.returncode, stdout, stderr, seconds)
+    if log:
+        files.write_text(log, answer.output)
+    return answer

@@ -8,7 +8,7 @@ import shutil
 import tempfile
 from pathlib import Path
 
-from toniq import files, guard
+from toniq import guard
 from toniq.kit import ROOT
 
 DESIGN = ROOT / "designs" / "comb.v"
@@ -53,13 +53,9 @@ def run(library, folder, design=DESIGN, top=TOP):
     # Yosys caches a library's ABC form under the temporary folder, so each run gets its own.
     with tempfile.TemporaryDirectory(prefix="yosys", dir=folder) as scratch:
         environment = dict(os.environ, TMPDIR=scratch)
-        try:
-            process = guard.call("yosys", ["-p", script(library, design, top)], f"{design.name} on {library}",
-                                 cwd=folder, env=environment)
-        except guard.HangError as error:
-            raise MappingError(str(error)) from None
-    log = process.stdout + process.stderr
-    files.write_text(folder / "yosys.log", log)
+        process = guard.call("yosys", ["-p", script(library, design, top)], f"{design.name} on {library}",
+                             cwd=folder, env=environment, log=folder / "yosys.log", error=MappingError)
+    log = process.output
     if process.returncode != 0:
         raise MappingError(f"Yosys failed to map {design.name} on {library} (log {folder / 'yosys.log'})")
     if warnings := [line for line in log.splitlines() if line.startswith(("Warning:", "ERROR"))]:

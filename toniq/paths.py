@@ -71,12 +71,9 @@ def sta_arrivals(library, netlist_path, netlist, slew, load, held, source, sink,
                 "load": f"{load / header.capacitance_unit:.9g}"}
     files.write_text(script, "".join(f"set {key} {{{value}}}\n" for key, value in settings.items())
                      + f"source {SCRIPT}\n")
-    try:
-        process = guard.call("sta", ["-no_init", "-no_splash", "-exit", str(script)], script, cwd=folder)
-    except guard.HangError as error:
-        raise PathError(str(error)) from None
-    output = process.stdout + process.stderr
-    files.write_text(folder / "sta.log", output)
+    process = guard.call("sta", ["-no_init", "-no_splash", "-exit", str(script)], script, cwd=folder,
+                         log=folder / "sta.log", error=PathError)
+    output = process.output
     if process.returncode != 0:
         raise PathError(f"OpenSTA exited with {process.returncode} (log {folder / 'sta.log'})")
     if complaints := [line.strip() for line in output.splitlines() if COMPLAINT.search(line)]:

@@ -40,7 +40,7 @@ def tool_version(command):
         output = guard.call(command[0], command[1:], " ".join(command), limit=VERSION_GUARD)
     except (OSError, guard.HangError) as error:
         return f"unavailable ({error})"
-    text = (output.stdout + output.stderr).strip().splitlines()
+    text = output.output.strip().splitlines()
     return next((line.strip() for line in text if line.strip()), "unavailable")
 
 

@@ -162,11 +162,8 @@ def version():
     stat = os.stat(binary)
     key = (binary, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns)
     if key not in _VERSIONS:
-        try:
-            answer = guard.call(NGSPICE, ["-v"], f"{binary} -v")
-        except guard.HangError as error:
-            raise SpiceError(str(error)) from None
-        lines = [line.strip() for line in (answer.stdout + answer.stderr).splitlines() if "ngspice" in line.lower()]
+        answer = guard.call(NGSPICE, ["-v"], f"{binary} -v", error=SpiceError)
+        lines = [line.strip() for line in answer.output.splitlines() if "ngspice" in line.lower()]
         if answer.returncode != 0 or not lines:
             raise SpiceError(f"{binary} -v printed no version (exit {answer.returncode})")
         _VERSIONS[key] = lines[0]
@@ -209,12 +206,9 @@ def run(text, folder, init_lines, wanted=(), cache=None, name="deck"):
     files.write_text(deck, text)
     files.write_text(folder / ".spiceinit", "\n".join(init_lines) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-    try:
-        process = guard.call(NGSPICE, ["-b", deck.name], deck, cwd=folder, env=environment)
-    except guard.HangError as error:
-        raise SpiceError(str(error)) from None
-    output = process.stdout + process.stderr
-    files.write_text(folder / f"{name}.log", output)
+    process = guard.call(NGSPICE, ["-b", deck.name], deck, cwd=folder, env=environment,
+                         log=folder / f"{name}.log", error=SpiceError)
+    output = process.output
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited with {process.returncode} on {deck} (log {name}.log beside it)")
     result = parse(output, deck, wanted)
