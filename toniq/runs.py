@@ -131,7 +131,7 @@ class Run:
         self.save(RUNNING)
         return self
 
-    def save(self, status, error=None, extra=None):
+    def save(self, status, error=None):
         record = {"run": self.name, "status": status, "command": self.command, "profile": self.profile,
                   "commit": commit(), "seconds": round(time.time() - self.started, 1), "cores": os.cpu_count(),
                   "tools": {"ngspice": tool_version(["ngspice", "-v"]), "python": sys.version.split()[0]},
@@ -139,7 +139,6 @@ class Run:
                                     for tool, (seconds, subject) in sorted(guard.longest().items())}}
         if error:
             record["error"] = error
-        record.update(extra or {})
         files.write_text(self.record, json.dumps(record, indent=1) + "\n")
         if status != RUNNING:
             files.write_text(self.runs / "latest", self.name + "\n")
