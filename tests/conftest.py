@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import os
-import subprocess
 
 import pytest
 
-from toniq import inventory, kit as kits, match
+from toniq import guard, inventory, kit as kits, match, spice
 
 
 @pytest.fixture(scope="session")
@@ -50,14 +49,12 @@ def fake_tool(tmp_path, monkeypatch):
     return make
 
 
-def refuse_simulation(fake_tool):
-    """An ngspice that gives the real version and refuses to simulate, so only a cache can answer."""
-    answer = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    real = next(line for line in (answer.stdout + answer.stderr).splitlines() if "ngspice" in line.lower())
-    return fake_tool("ngspice", f'if [ "$1" = "-v" ]; then echo "{real.strip()}"; exit 0; fi\n'
-                                'echo "stand-in ngspice was asked to simulate" >&2\nexit 3')
+def refuse_simulation(monkeypatch):
+    """Every ngspice simulation fails from here on, so only a cache can answer; `ngspice -v` still runs."""
+    original = guard.call
 
-
-@pytest.fixture
-def simulation_refused(fake_tool):
-    return refuse_simulation(fake_tool)
+    def refusing(tool, arguments, *rest, **options):
+        if tool == spice.NGSPICE and "-b" in arguments:
+            raise AssertionError(f"ngspice was asked to simulate {arguments}")
+        return original(tool, arguments, *rest, **options)
+    monkeypatch.setattr(guard, "call", refusing)

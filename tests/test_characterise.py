@@ -205,13 +205,82 @@ def test_missing_load_names_decks(kit, library, tmp_path, monkeypatch):
         characterise.reference(characterise.Workers(tmp_path / "runs", 2), inverter, 1e-9, 50e-12)
 
 
-def test_reference_rerun_needs_no_simulation(kit, library, tmp_path, fake_tool):
+def test_reference_rerun_needs_no_simulation(kit, library, tmp_path, monkeypatch):
     """Runs whose first window was too short are cached with the rest, so a re-run simulates nothing."""
     header, records = library
     inverter = characterise.setup(kit, Corner("tt", SUPPLY, 27), header, records["sg13g2_inv_1"], 250)
     cache = tmp_path / "cache"
     first = characterise.reference(characterise.Workers(tmp_path / "first", 2, cache=cache), inverter, 1e-9, 50e-12)
     assert any(json.loads(entry.read_text())["failed"] for entry in cache.iterdir())
-    refuse_simulation(fake_tool)
+    refuse_simulation(monkeypatch)
     again = characterise.reference(characterise.Workers(tmp_path / "again", 2, cache=cache), inverter, 1e-9, 50e-12)
     assert again == first
+
+
+# ----------------------------------------------------------------------------
+# Stored records
+# ----------------------------------------------------------------------------
+
+def whole_record(cell):
+    """The smallest record that the liberty stage takes: one input, one arc, 2 x 2 tables."""
+    edge = {"slews": [1e-11, 1e-10], "loads": [1e-15, 1e-14], "unresolved": [],
+            "delay": [[[1e-11, 2e-11], [3e-11, 4e-11]]], "transition": [[[1e-11, 2e-11], [3e-11, 4e-11]]]}
+    return {"cell": cell, "corner": "tt_027C_1v20", "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "!A"},
+            "pins": {"A": {"rise": 1e-15, "fall": 1e-15}},
+            "arcs": [{"related": "A", "output": "Y", "sense": "negative_unate", "timing_type": "combinational",
+                      "states": [[]], "edges": {"rise": edge, "fall": edge}}]}
+
+
+
+def test_whole_record_taken():
+    characterise.check_record(whole_record("sg13g2_inv_1"))
+
+
+def broken(change):
+    record = json.loads(json.dumps(whole_record("sg13g2_inv_1")))
+    change(record)
+    return record
+
+
+def rise_of(record):
+    return record["arcs"][0]["edges"]["rise"]
+
+
+@pytest.mark.parametrize("record, words", [
+    ([1, 2], "not a cell record"),
+    (float("nan"), "not a cell record"),
+    ({}, "cell is missing"),
+    (broken(lambda record: record.pop("arcs")), "arcs is missing"),
+    (broken(lambda record: record["pins"].pop("A")), "input A has no positive rise and fall capacitance"),
+    (broken(lambda record: record["pins"]["A"].update(fall=0.0)), "input A has no positive"),
+    (broken(lambda record: record["arcs"][0].update(sense="unate")), "arc A->Y: pins, sense, states or edges"),
+    (broken(lambda record: record["arcs"][0]["edges"].pop("fall")), "arc A->Y: pins, sense, states or edges"),
+    (broken(lambda record: record["arcs"][0].update(related="B")), "arc B->Y: pins, sense, states or edges"),
+    (broken(lambda record: rise_of(record).update(slews=[1e-10, 1e-11])), "arc A->Y rise: an axis is not rising"),
+    (broken(lambda record: rise_of(record).update(loads=[1e-15])), "arc A->Y rise: an axis is not rising"),
+    (broken(lambda record: rise_of(record).update(slews=[1e-11, 5e-11, 1e-10])), "delay is not 3 x 2 finite"),
+    (broken(lambda record: rise_of(record)["delay"][0][1].__setitem__(0, float("nan"))), "delay is not 2 x 2 finite"),
+    (broken(lambda record: rise_of(record)["delay"][0][1].__setitem__(0, "3e-11")), "delay is not 2 x 2 finite"),
+    (broken(lambda record: rise_of(record)["transition"][0][0].__setitem__(1, 0.0)), "transition is not 2 x 2 positive"),
+])
+def test_record_not_whole(record, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        characterise.check_record(record)
+
+
+def test_negative_delay_taken():
+    """A delay below zero is physical where the input ramps slowly, so it is kept."""
+    characterise.check_record(broken(lambda record: rise_of(record)["delay"][0][0].__setitem__(0, -2e-12)))
+
+
+@pytest.mark.parametrize("data, words", [
+    ({}, "c1 is None"),
+    ({"c1": "2e-15", "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11}, "c1 is '2e-15'"),
+    ({"c1": 2e-15, "slew_low": 5e-10, "slew_high": 1e-11, "reference_time": 4e-11}, "slew_low 5e-10 is not below"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 0}, "reference_time is 0"),
+    ([], "not a corner reference"),
+])
+def test_reference_not_whole(data, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        characterise.check_reference(data)
+    characterise.check_reference({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11})

@@ -6,12 +6,16 @@ import json
 import os
 import re
 import shutil
+import signal
+import threading
+import time
 from pathlib import Path
 
 import pytest
 
+from test_characterise import whole_record
 from test_runs import FullDisk
-from toniq import cli, files, runs
+from toniq import cli, files, guard, runs
 from toniq import kit as kits
 
 CASES = Path(__file__).parent / "cases"
@@ -177,6 +181,11 @@ def edited_profile(folder, monkeypatch, old, new):
     (r"^max_points\s*=.*$", "", "key max_points is missing"),
     (r"^kits\s*=.*$", 'kits = "sky130"', "kits = 'sky130' must be a non-empty list"),
     (r"^name\s*=.*$", "name = [", "not TOML"),
+    (r"^name\s*=.*$", 'name = "../../escape"', "name = '../../escape' must be a name of letters"),
+    (r"^kits\s*=.*$", 'kits = ["sky130", "../kits/sky130"]', "must be a non-empty list of distinct kit names"),
+    (r"^process\s*=.*$", 'process = "ff"', "process = 'ff' must be tt, the kits' typical model sections"),
+    (r"^temperatures\s*=.*$", "temperatures = [27.5]", "must be a non-empty list of distinct whole-degree"),
+    (r"^temperatures\s*=.*$", 'temperatures = ["27"]', "must be a non-empty list of distinct whole-degree"),
 ])
 def test_profile_schema(old, new, words, tmp_path, monkeypatch, capsys, build):
     name = edited_profile(tmp_path / "profiles", monkeypatch, old, new)
@@ -209,16 +218,28 @@ def test_every_kit_checked_before_the_first(tmp_path, monkeypatch, capsys, build
     assert not build.exists()
 
 
-@pytest.mark.parametrize("line, words", [('power           = "VDD"', "unknown key volume"),
-                                         ("", "key power is missing")])
-def test_kit_description_checked(line, words, tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("old, new, words", [
+    (r"^power\s*=.*$", 'power = "VDD"\nvolume = 11', "unknown key volume"),
+    (r"^power\s*=.*$", "", "key power is missing"),
+    (r"^nominal_supply\s*=.*$", 'nominal_supply = "1.2"', "nominal_supply = '1.2' must be a positive supply"),
+    (r"^nominal_supply\s*=.*$", "nominal_supply = 1.205", "nominal_supply = 1.205 must be a positive supply in volts, "
+                                                            "a multiple of 10 mV"),
+    (r"^nominal_supply\s*=.*$", "nominal_supply = -1.2", "nominal_supply = -1.2 must be a positive supply"),
+    (r"^liberty\s*=.*$", "liberty = 5", "liberty = 5 must be a non-empty string"),
+    (r"^prefix\s*=.*$", "prefix = 3", "prefix = 3 must be a non-empty string"),
+    (r"^bodies\s*=.*$", "bodies = 5", "bodies = 5 must be a table of body pins"),
+    (r"^bodies\s*=.*$", 'bodies = { VPB = "vdd" }', "must be a table of body pins, each 'power' or 'ground'"),
+    (r"^spiceinit\s*=[^]]*\]", "spiceinit = [5]", "spiceinit = [5] must be a list of init lines"),
+    (r"^name\s*=.*$", 'name = "sky130"', "name 'sky130' differs from the file's name"),
+    (r"^name\s*=.*$", 'name = "\xff"', "not TOML"),
+])
+def test_kit_description_checked(old, new, words, tmp_path, monkeypatch, capsys):
     folder = tmp_path / "kits"
     folder.mkdir()
     text = (kits.KITS / "ihp-sg13g2.toml").read_text()
-    text = re.sub(r"^power\s*=.*$", line, text, count=1, flags=re.M)
-    if line:
-        text += "volume = 11\n"
-    (folder / "ihp-sg13g2.toml").write_text(text)
+    assert re.search(old, text, flags=re.M)
+    text = re.sub(old, new, text, count=1, flags=re.M)
+    (folder / "ihp-sg13g2.toml").write_bytes(text.encode("utf-8").replace("\xff".encode(), b"\xff"))
     monkeypatch.setattr(kits, "KITS", folder)
     name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
     assert cli.main(["inventory", "--profile", name]) == 1
@@ -235,6 +256,7 @@ def stamped(build, path, text, status):
     writer = runs.Run(build, {"name": "ci"}, ["toniq"]).start()
     writer.write(path, text)
     writer.save(status)
+    writer.release()
     return writer
 
 
@@ -269,9 +291,21 @@ def liberty_ready(tmp_path, monkeypatch, build, liberty_cache, first_record):
     corner = cli.profile_corners(settings, kit)[0]
     writer = runs.Run(build, settings, ["toniq"]).start()
     for position, cell in enumerate(settings["cells"]):
-        writer.write(cli.table_path(kit, corner, kit.cell(cell)), first_record if position == 0 else "{}")
+        writer.write(cli.table_path(kit, corner, kit.cell(cell)),
+                     first_record if position == 0 else json.dumps(whole_record(kit.cell(cell))))
     writer.save(runs.PASSED)
+    writer.release()
     return name, kit, corner
+
+
+def test_cell_record_not_whole(tmp_path, monkeypatch, capsys, build, liberty_cache):
+    record = whole_record("sg13g2_inv_1")
+    record["arcs"][0]["edges"]["rise"] = dict(record["arcs"][0]["edges"]["rise"], slews=[1e-11, 5e-11, 1e-10])
+    name, kit, corner = liberty_ready(tmp_path, monkeypatch, build, liberty_cache, json.dumps(record))
+    assert cli.main(["liberty", "--profile", name]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("toniq: ") and "sg13g2_inv_1.json is not whole: arc A->Y rise: delay is not 3 x 2" in error
+    assert not cli.library_path(kit, corner).exists()
 
 
 def test_truncated_cell_record(tmp_path, monkeypatch, capsys, build, liberty_cache):
@@ -284,7 +318,8 @@ def test_truncated_cell_record(tmp_path, monkeypatch, capsys, build, liberty_cac
 
 def test_liberty_write_cut_short(tmp_path, monkeypatch, capsys, build, liberty_cache):
     """A disk that fills while the library is written leaves the old file, which no stage then takes."""
-    name, kit, corner = liberty_ready(tmp_path, monkeypatch, build, liberty_cache, "{}")
+    name, kit, corner = liberty_ready(tmp_path, monkeypatch, build, liberty_cache,
+                                      json.dumps(whole_record("sg13g2_inv_1")))
     library = cli.library_path(kit, corner)
     stamped(build, library, "library (old) { }\n", runs.PASSED)
     monkeypatch.setattr(cli.write, "library", lambda *arguments: "library (new) { }\n" * 1000)
@@ -336,3 +371,38 @@ def test_record_printed_and_failed(capsys, build):
     record = Path(re.search(r"failed; record (\S+run\.json)$", error.strip())[1])
     data = json.loads(record.read_text())
     assert data["status"] == "failed" and "run toniq inventory first" in data["error"]
+
+
+# ----------------------------------------------------------------------------
+# Interrupts and shared build folders
+# ----------------------------------------------------------------------------
+
+def test_terminated_run_stops_tools_and_fails(tmp_path, monkeypatch, capsys, build, liberty_cache, fake_tool):
+    fake_tool("ngspice", "sleep 60")
+    name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    shutil.copytree(liberty_cache, build / "inventory")
+    timer = threading.Timer(2.0, os.kill, (os.getpid(), signal.SIGTERM))
+    started = time.monotonic()
+    timer.start()
+    try:
+        assert cli.main(["characterise", "--profile", name, "--jobs", "2"]) == 130
+    finally:
+        timer.cancel()
+        guard.resume()
+    assert time.monotonic() - started < 30
+    error = capsys.readouterr().err
+    assert error.startswith("toniq: interrupted"), error
+    record = Path(re.search(r"failed; record (\S+run\.json)$", error.strip())[1])
+    assert json.loads(record.read_text())["status"] == "failed"
+    assert signal.getsignal(signal.SIGTERM) is signal.SIG_DFL
+
+
+def test_second_command_on_one_build(tmp_path, monkeypatch, capsys, build):
+    holder = runs.Run(build, {"name": "ci"}, ["toniq"]).start()
+    try:
+        assert cli.main(["match", "--profile", "ci"]) == 1
+    finally:
+        holder.release()
+    error = capsys.readouterr().err
+    assert error.startswith(f"toniq: {build} is in use by run {holder.name}")
+    assert [item.name for item in (build / "runs").iterdir()] == [holder.name]

@@ -38,6 +38,13 @@ def test_expand_missing_section():
         kits.expand(kit.model_library, "mos_none")
 
 
+@pytest.mark.parametrize("card", [".include", ".inc", ".incl", ".includes"])
+def test_expand_include_made_absolute(card, tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text(f".lib tt\n{card} parts/extra.sp\n.endl tt\n")
+    assert kits.expand(library, "tt") == [f".include {(tmp_path / 'parts' / 'extra.sp').resolve()}"]
+
+
 def test_expand_device_card(tmp_path):
     library = tmp_path / "models.lib"
     library.write_text(".lib tt\n.param corner=1\nM1 d g s b nmos\n.endl tt\n")

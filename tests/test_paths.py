@@ -175,7 +175,7 @@ def test_line_has_limit_and_verdict(error, verdict):
 # Cached chain runs
 # ----------------------------------------------------------------------------
 
-def test_chain_rerun_needs_no_simulation(tmp_path, fake_tool):
+def test_chain_rerun_needs_no_simulation(tmp_path, monkeypatch):
     """The chain decks, whose unmade output edges never trigger, are answered from the cache."""
     kit = kits.load("ihp-sg13g2")
     header, _ = read.read(kit.liberty, cells=["sg13g2_inv_1"], cache_dir=tmp_path / "inventory")
@@ -185,6 +185,6 @@ def test_chain_rerun_needs_no_simulation(tmp_path, fake_tool):
     cache = tmp_path / "cache"
     first = paths.spice_arrivals(characterise.Workers(tmp_path / "first", 1, cache=cache), *arguments)
     assert any(json.loads(entry.read_text())["failed"] for entry in cache.iterdir())
-    refuse_simulation(fake_tool)
+    refuse_simulation(monkeypatch)
     again = paths.spice_arrivals(characterise.Workers(tmp_path / "again", 1, cache=cache), *arguments)
     assert again == first

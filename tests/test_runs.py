@@ -5,6 +5,7 @@
 import errno
 import json
 import os
+import threading
 import time
 
 import pytest
@@ -18,6 +19,7 @@ PROFILE = {"name": "ci"}
 def finished(build, status):
     run = runs.Run(build, PROFILE, ["toniq", "test"]).start()
     run.save(status)
+    run.release()
     return run
 
 
@@ -29,6 +31,7 @@ def test_output_of_passed_run_is_taken(tmp_path):
     writer = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
     path = writer.write_json(tmp_path / "char" / "cell.json", {"cell": "inv"})
     writer.save(runs.PASSED)
+    writer.release()
     reader = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
     assert reader.name != writer.name
     assert reader.read_json(path, "run again") == {"cell": "inv"}
@@ -48,6 +51,7 @@ def test_output_of_unfinished_run_is_refused(tmp_path, status, words):
     writer = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
     path = writer.write_json(tmp_path / "char" / "reference.json", {"c1": 1e-15})
     writer.save(status)
+    writer.release()
     reader = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
     with pytest.raises(StageError, match=f"written by run {writer.name}, {words}: run toniq characterise first"):
         reader.read_json(path, "run toniq characterise first")
@@ -81,6 +85,30 @@ def test_writer_record_lost_or_garbled(tmp_path, record, words):
         reader.check(path, "run again")
 
 
+@pytest.mark.parametrize("stamp", [b"../../../elsewhere/forged\n", b"\xff\xfe\n", b"\n"])
+def test_stamp_naming_no_run(tmp_path, stamp):
+    path = files.write_text(tmp_path / "cells.lib", "library (x) { }\n")
+    runs.stamp_of(path).write_bytes(stamp)
+    run = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    with pytest.raises(StageError, match="has a stamp that names no run"):
+        run.check(path, "run again")
+
+
+@pytest.mark.parametrize("status", ['["passed"]', '{"passed": 1}', '"passed" '])
+def test_status_of_other_type(tmp_path, status):
+    writer = finished(tmp_path, runs.PASSED)
+    writer.record.write_text(writer.record.read_text().replace('"status": "passed"', f'"status": {status}'))
+    path = tmp_path / "out.json"
+    runs.stamp_of(path).write_text(writer.name + "\n")
+    path.write_text("{}")
+    reader = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    if status.strip() == '"passed"':
+        assert reader.check(path, "run again") == path
+    else:
+        with pytest.raises(StageError, match="with a garbled record"):
+            reader.check(path, "run again")
+
+
 def test_truncated_record_names_file(tmp_path):
     run = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
     path = run.write(tmp_path / "char" / "cell.json", '{"cell": "inv", "arcs": [')
@@ -93,9 +121,18 @@ def test_same_second_runs_get_own_folders(tmp_path):
     second = runs.Run(tmp_path, PROFILE, ["toniq"])
     second.name, second.folder = first.name, first.folder
     first.start()
+    first.release()
     second.start()
     assert second.name == f"{first.name}-2" and second.record.is_file()
     assert json.loads(first.record.read_text())["status"] == runs.RUNNING
+
+
+def test_second_command_on_one_build_stops(tmp_path):
+    first = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    with pytest.raises(StageError, match=f"in use by run {first.name} \\(process {os.getpid()}\\)"):
+        runs.Run(tmp_path, PROFILE, ["toniq"]).start()
+    first.release()
+    runs.Run(tmp_path, PROFILE, ["toniq"]).start().release()
 
 
 def test_record_keeps_error_and_latest(tmp_path):
@@ -148,6 +185,7 @@ def test_full_disk_leaves_output_refused(tmp_path, monkeypatch):
     good = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
     path = good.write(tmp_path / "lib" / "cells.lib", "library (old) { }\n")
     good.save(runs.PASSED)
+    good.release()
 
     cut = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
     opener, opened = os.fdopen, []
@@ -161,6 +199,7 @@ def test_full_disk_leaves_output_refused(tmp_path, monkeypatch):
         cut.write(path, "library (new) { }\n" * 100)
     monkeypatch.undo()
     cut.save(runs.FAILED)
+    cut.release()
 
     assert path.read_text() == "library (old) { }\n"
     later = runs.Run(tmp_path, PROFILE, ["toniq"]).start()
@@ -241,3 +280,52 @@ def test_hung_version_query_is_unavailable(tmp_path, fake_tool, monkeypatch):
     started = time.monotonic()
     assert runs.tool_version(["ngspice", "-v"]).startswith("unavailable (ngspice gave no result")
     assert time.monotonic() - started < 30
+
+
+def test_guard_escaped_child(tmp_path, fake_tool, monkeypatch):
+    """A child in a session of its own keeps the pipes open after the tool has gone."""
+    fake_tool("ngspice", "setsid sleep 20 &\nexit 0")
+    monkeypatch.setattr(guard, "DRAIN", 1.0)
+    started = time.monotonic()
+    with pytest.raises(guard.HangError, match="hang guard of 1 s on escaped.sp"):
+        guard.call("ngspice", ["-b", "escaped.sp"], "escaped.sp", cwd=tmp_path, limit=1.0)
+    assert time.monotonic() - started < 10
+
+
+def test_interrupt_kills_running_and_refuses_new(tmp_path, fake_tool):
+    fake_tool("sta", "sleep 60")
+    caught = []
+
+    def timed():
+        try:
+            guard.call("sta", [], "chain.tcl", cwd=tmp_path)
+        except guard.HangError as error:
+            caught.append(str(error))
+    worker = threading.Thread(target=timed)
+    started = time.monotonic()
+    worker.start()
+    time.sleep(0.5)
+    try:
+        guard.interrupt()
+        worker.join(30)
+        with pytest.raises(guard.HangError, match="sta not started on chain.tcl: the run was interrupted"):
+            guard.call("sta", [], "chain.tcl", cwd=tmp_path)
+    finally:
+        guard.resume()
+    assert caught == ["sta was stopped on chain.tcl: the run was interrupted"]
+    assert time.monotonic() - started < 10
+
+
+@pytest.mark.parametrize("written, wanted, taken", [(250, 250, True), (125, 250, False), (250, 125, False)])
+def test_tables_of_other_settings_refused(tmp_path, written, wanted, taken):
+    writer = runs.Run(tmp_path, {"name": "ci", "steps_per_window": written}, ["toniq"]).start()
+    path = writer.write_json(tmp_path / "char" / "cell.json", {"cell": "inv"})
+    writer.save(runs.PASSED)
+    writer.release()
+    reader = runs.Run(tmp_path, {"name": "ci", "steps_per_window": wanted}, ["toniq"]).start()
+    if taken:
+        assert reader.check(path, "run again", ("steps_per_window",)) == path
+    else:
+        with pytest.raises(StageError, match=f"with steps_per_window = {written}, not {wanted} as profile ci sets"):
+            reader.check(path, "run again", ("steps_per_window",))
+    assert reader.check(path, "run again") == path

@@ -156,19 +156,20 @@ def test_run_broken_deck(tmp_path, fault):
         spice.run(text, tmp_path / "run", [], wanted=("current",))
 
 
-def test_run_cached(tmp_path, fake_tool):
+def test_run_cached(tmp_path, monkeypatch):
     cache = tmp_path / "cache"
     first = spice.run(DIVIDER, tmp_path / "first", [], wanted=("current",), cache=cache)
 
     # The stand-in ngspice refuses to simulate, so only the cache can answer
-    request_refusal(fake_tool)
+    request_refusal(monkeypatch)
     second = spice.run(DIVIDER, tmp_path / "second", [], wanted=("current",), cache=cache)
     assert second.measures == first.measures
     assert not (tmp_path / "second" / "deck.log").exists()
 
 
-def test_stand_in_refuses(tmp_path, simulation_refused):
-    with pytest.raises(SpiceError, match="exited with 3"):
+def test_refusal_stops_simulation(tmp_path, monkeypatch):
+    request_refusal(monkeypatch)
+    with pytest.raises(AssertionError, match="asked to simulate"):
         spice.run(DIVIDER, tmp_path / "run", [], wanted=("current",), cache=tmp_path / "cache")
 
 
@@ -219,10 +220,12 @@ def test_osdi_in_key(tmp_path):
     assert str(binary) in {str(path) for path in spice.read_files(DIVIDER, lines, tmp_path)}
 
 
-def test_version_in_key(tmp_path, fake_tool):
+def test_whole_version_text_in_key(tmp_path, fake_tool):
+    """Two builds of one ngspice release differ below the first line of `ngspice -v`."""
+    fake_tool("ngspice", 'echo "** ngspice-45 : Circuit level simulation program"; echo "** Compiled with KLU"')
     before = spice.fingerprint(DIVIDER, [], tmp_path)
-    fake_tool("ngspice", 'echo "** ngspice-44 : Circuit level simulation program"')
-    assert spice.version() == "** ngspice-44 : Circuit level simulation program"
+    fake_tool("ngspice", 'echo "** ngspice-45 : Circuit level simulation program"; echo "** Compiled without KLU"')
+    assert "Compiled without KLU" in spice.simulator()
     assert spice.fingerprint(DIVIDER, [], tmp_path) != before
 
 
@@ -230,6 +233,28 @@ def test_version_missing(tmp_path, fake_tool):
     fake_tool("ngspice", "exit 0")
     with pytest.raises(SpiceError, match="printed no version"):
         spice.fingerprint(DIVIDER, [], tmp_path)
+
+
+def test_spinit_and_code_models_in_key(tmp_path, monkeypatch):
+    scripts = tmp_path / "scripts"
+    scripts.mkdir()
+    model = tmp_path / "analog.cm"
+    model.write_bytes(b"first")
+    (scripts / "spinit").write_text(f"if $?xspice_enabled\n codemodel {model}\nend\n")
+    monkeypatch.setenv("SPICE_SCRIPTS", str(scripts))
+    before = spice.fingerprint(DIVIDER, [], tmp_path)
+    model.write_bytes(b"other")
+    after = spice.fingerprint(DIVIDER, [], tmp_path)
+    (scripts / "spinit").write_text("option rshunt=1e5\n")
+    assert len({before, after, spice.fingerprint(DIVIDER, [], tmp_path)}) == 3
+    monkeypatch.setenv("NGSPICE_INPUT_DIR", str(tmp_path))
+    assert f"NGSPICE_INPUT_DIR={tmp_path}" in spice.simulator()
+
+
+@pytest.mark.parametrize("card", [".include", ".inc", ".incl", ".includes", ".INCLUDE"])
+def test_include_forms(card, tmp_path):
+    assert spice.references(f"{card} part.sp\n") == ["part.sp"]
+    assert spice.read_files(f"{card} ~/part.sp\n", [], tmp_path) == {(tmp_path / "part.sp").resolve(): "missing"}
 
 
 def test_missing_include_in_key(tmp_path):
@@ -245,21 +270,29 @@ def test_section_card_is_no_file():
 UNTRIGGERED = DIVIDER.replace(".end\n", ".measure tran never when v(in)=5\n.end\n")
 
 
-def test_failed_measure_cached(tmp_path, fake_tool):
+def test_failed_measure_cached(tmp_path, monkeypatch):
     """A measure that never triggers is as repeatable as one that did, so it is cached too."""
     cache = tmp_path / "cache"
     first = spice.run(UNTRIGGERED, tmp_path / "first", [], wanted=("current", "never"), cache=cache)
     assert first.failed == ["never"]
-    request_refusal(fake_tool)
+    request_refusal(monkeypatch)
     second = spice.run(UNTRIGGERED, tmp_path / "second", [], wanted=("current", "never"), cache=cache)
     assert second.failed == ["never"] and second.measures == first.measures
 
 
-def test_garbled_cache_entry_reruns(tmp_path):
+@pytest.mark.parametrize("garbled", [
+    '{"deck": "x", "measures"',
+    '{"deck": "x", "measures": {}, "failed": []}',
+    '{"deck": "x", "measures": {"current": "-3e-4"}, "failed": []}',
+    '{"deck": "x", "measures": [], "failed": 5}',
+    '[1, 2]',
+])
+def test_garbled_cache_entry_reruns(tmp_path, garbled):
+    """An entry that is not a whole result for the deck's measures is dropped and the deck runs again."""
     cache = tmp_path / "cache"
     spice.run(DIVIDER, tmp_path / "run", [], wanted=("current",), cache=cache)
     (entry,) = cache.iterdir()
-    entry.write_text('{"deck": "x", "measures"')
+    entry.write_text(garbled)
     again = spice.run(DIVIDER, tmp_path / "run", [], wanted=("current",), cache=cache)
     assert again.measures["current"] == pytest.approx(-VOLTS / OHMS, rel=1e-6, abs=0)
     assert json.loads(entry.read_text())["measures"] == again.measures

@@ -15,6 +15,10 @@ from toniq import function, grid, spice
 from toniq.liberty.read import LibertyError
 from toniq.spice import SpiceError, number
 
+# Profile keys that shape every table, so tables made under other values are not reused
+SHAPING = ("process", "steps_per_window", "refine_relative", "refine_absolute", "max_points", "reference_ramp",
+           "reference_settle")
+
 EXTENSIONS = 3
 GROWTH = 4.0
 EXTENSION_FACTOR = 4.0
@@ -405,3 +409,71 @@ def cell_tables(workers, made, corner_reference, kit_range=None, limits=None, pr
     return record
 
 
+
+
+# ----------------------------------------------------------------------------
+# Stored records
+# ----------------------------------------------------------------------------
+
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+
+
+def _positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def _axis(values):
+    return (isinstance(values, list) and len(values) >= 2 and all(map(_positive, values))
+            and all(low < high for low, high in zip(values, values[1:])))
+
+
+def _table(values, shape, positive):
+    array = np.asarray(values, dtype=object)
+    if array.shape != shape:
+        return False
+    numbers = [value for value in array.ravel()]
+    finite = all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                 for value in numbers)
+    return finite and (not positive or all(value > 0 for value in numbers))
+
+
+def check_reference(data):
+    """A corner reference as stored: C1, both slews in order and the reference time, all positive."""
+    if not isinstance(data, dict):
+        raise ValueError("not a corner reference")
+    for key in ("c1", "slew_low", "slew_high", "reference_time"):
+        if not _positive(data.get(key)):
+            raise ValueError(f"{key} is {data.get(key)!r}, not a positive number")
+    if not data["slew_low"] < data["slew_high"]:
+        raise ValueError(f"slew_low {data['slew_low']} is not below slew_high {data['slew_high']}")
+
+
+def check_record(record):
+    """A cell record as stored, whole enough for the Liberty writer; what is wrong is named."""
+    if not isinstance(record, dict):
+        raise ValueError("not a cell record")
+    for key, kind in (("cell", str), ("inputs", list), ("outputs", list), ("functions", dict), ("pins", dict),
+                      ("arcs", list)):
+        if not isinstance(record.get(key), kind):
+            raise ValueError(f"{key} is missing or not a {kind.__name__}")
+    for pin in record["inputs"]:
+        caps = record["pins"].get(pin)
+        if not isinstance(caps, dict) or not all(_positive(caps.get(edge)) for edge in EDGES):
+            raise ValueError(f"input {pin} has no positive rise and fall capacitance")
+    for arc in record["arcs"]:
+        where = f"arc {arc.get('related')}->{arc.get('output')}" if isinstance(arc, dict) else "an arc"
+        if (not isinstance(arc, dict) or arc.get("related") not in record["inputs"]
+                or arc.get("output") not in record["outputs"] or arc.get("sense") not in SENSES
+                or not isinstance(arc.get("states"), list) or not arc["states"]
+                or not isinstance(arc.get("edges"), dict) or set(arc["edges"]) != set(EDGES)):
+            raise ValueError(f"{where}: pins, sense, states or edges are not those of a stored arc")
+        for name, edge in arc["edges"].items():
+            if not isinstance(edge, dict) or not _axis(edge.get("slews")) or not _axis(edge.get("loads")):
+                raise ValueError(f"{where} {name}: an axis is not rising positive numbers")
+            shape = (len(arc["states"]), len(edge["slews"]), len(edge["loads"]))
+            if not _table(edge.get("delay"), shape, positive=False):
+                raise ValueError(f"{where} {name}: delay is not {shape[1]} x {shape[2]} finite numbers for each "
+                                 f"of {shape[0]} states")
+            if not _table(edge.get("transition"), shape, positive=True):
+                raise ValueError(f"{where} {name}: transition is not {shape[1]} x {shape[2]} positive numbers for "
+                                 f"each of {shape[0]} states")

@@ -4,7 +4,9 @@
 
 import argparse
 import os
+import signal
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -136,7 +138,8 @@ def stage_liberty(settings, run):
         header, _ = kit_views(kit, names)
         areas = lef.areas(kit.lef, names)
         for corner in profile_corners(settings, kit):
-            records = [run.read_json(table_path(kit, corner, name), "run toniq characterise first") for name in names]
+            records = [run.read_json(table_path(kit, corner, name), "run toniq characterise first",
+                                     characterise.check_record, characterise.SHAPING) for name in names]
             text = write.library(library_name(kit, corner, "median"), kit, corner, header, records, areas)
             path = run.write(library_path(kit, corner), text)
             written.append(path)
@@ -151,8 +154,9 @@ def stage_paths(settings, run, workers):
         netlist_path = paths.DESIGNS / f"chain_{kit.name}.v"
         netlist = paths.read_netlist(netlist_path)
         for corner in profile_corners(settings, kit):
-            reference = run.read_json(reference_path(kit, corner), "run toniq characterise first")
-            library = run.check(library_path(kit, corner), "run toniq liberty first")
+            reference = run.read_json(reference_path(kit, corner), "run toniq characterise first",
+                                      characterise.check_reference, characterise.SHAPING)
+            library = run.check(library_path(kit, corner), "run toniq liberty first", characterise.SHAPING)
             header, _ = kit_views(kit, [kit.cell("inv_1")])
             load = 16 * reference["c1"]
             rows = []
@@ -177,7 +181,7 @@ def stage_mapping(settings, run):
     """Yosys maps the small combinational design onto every written library."""
     for kit in map(kits.load, settings["kits"]):
         for corner in profile_corners(settings, kit):
-            library = run.check(library_path(kit, corner), "run toniq liberty first")
+            library = run.check(library_path(kit, corner), "run toniq liberty first", characterise.SHAPING)
             cells = mapping.run(library, BUILD / "mapping" / kit.name / corner.name)
             print(f"mapped {mapping.TOP} on {library.name}: " + ", ".join(f"{count} {name}" for name, count in
                                                                       sorted(cells.items())), flush=True)
@@ -234,6 +238,7 @@ def main(argv=None):
         return 1
     command = arguments.command
     run = None
+    handlers = stop_on_signals()
     try:
         settings = profile(arguments.profile)
         for name in settings["kits"]:
@@ -258,15 +263,41 @@ def main(argv=None):
         print(f"run {run.name} done in {time.time() - run.started:.0f} s; record {files.shown(run.record)}", flush=True)
         return 0
     except ERRORS as error:
-        message = str(error)
+        return stopped(run, str(error), 1)
     except OSError as error:
-        message = f"{error.strerror or error}" + (f": {error.filename}" if error.filename else "")
+        return stopped(run, f"{error.strerror or error}" + (f": {error.filename}" if error.filename else ""), 1)
+    except KeyboardInterrupt:
+        return stopped(run, "interrupted", 130)
     except BaseException as error:
         failed(run, f"{type(error).__name__}: {error}")
         raise
+    finally:
+        if run:
+            run.release()
+        restore(handlers)
+
+
+def stopped(run, message, code):
     print(f"toniq: {message}", file=sys.stderr)
     failed(run, message)
-    return 1
+    return code
+
+
+def stop_on_signals():
+    """SIGINT and SIGTERM kill every running tool before the run unwinds, and mark it failed."""
+    if threading.current_thread() is not threading.main_thread():
+        return {}
+    guard.resume()
+
+    def stop(number, frame):
+        guard.interrupt()
+        raise KeyboardInterrupt
+    return {number: signal.signal(number, stop) for number in (signal.SIGINT, signal.SIGTERM)}
+
+
+def restore(handlers):
+    for number, handler in handlers.items():
+        signal.signal(number, handler)
 
 
 def failed(run, message):

@@ -59,6 +59,48 @@ def _note(tool, seconds, subject):
 
 
 # ----------------------------------------------------------------------------
+# Live calls
+# ----------------------------------------------------------------------------
+
+# Seconds to wait for a killed tool's pipes to close. A child that left the tool's process
+# group can hold them open for ever, so after this the pipes are abandoned.
+DRAIN = 5.0
+
+_live = set()
+_stopping = threading.Event()
+
+
+def _kill(process):
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+def _drain(process):
+    """Collect a killed tool; its output is dropped."""
+    try:
+        process.communicate(timeout=DRAIN)
+    except subprocess.TimeoutExpired:
+        for stream in (process.stdout, process.stderr):
+            stream.close()
+        process.wait()
+
+
+def resume():
+    _stopping.clear()
+
+
+def interrupt():
+    """Kill every running tool and refuse to start more, so that a stopped run ends promptly."""
+    _stopping.set()
+    with _lock:
+        running = list(_live)
+    for process in running:
+        _kill(process)
+
+
+# ----------------------------------------------------------------------------
 # Call
 # ----------------------------------------------------------------------------
 
@@ -70,20 +112,29 @@ def call(tool, arguments, subject, cwd=None, env=None, limit=None, log=None, err
     as ERROR, and the output of a finished call is written to LOG.
     """
     limit = HANG_GUARD[Path(tool).name] if limit is None else limit
+    if _stopping.is_set():
+        raise error(f"{tool} not started on {subject}: the run was interrupted")
     started = time.monotonic()
     process = subprocess.Popen([tool, *arguments], cwd=cwd, env=env, stdin=subprocess.DEVNULL,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                start_new_session=True)
+    with _lock:
+        _live.add(process)
     try:
         stdout, stderr = process.communicate(timeout=limit)
     except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
+        _kill(process)
+        _drain(process)
         raise error(f"{tool} gave no result within its hang guard of {limit:g} s on {subject}") from None
     except BaseException:
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
+        _kill(process)
+        _drain(process)
         raise
+    finally:
+        with _lock:
+            _live.discard(process)
+    if _stopping.is_set():
+        raise error(f"{tool} was stopped on {subject}: the run was interrupted")
     seconds = time.monotonic() - started
     _note(tool, seconds, subject)
     answer = Call(process.returncode, stdout, stderr, seconds)

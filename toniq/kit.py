@@ -70,8 +70,30 @@ def read_toml(path, error):
     try:
         with open(path, "rb") as stream:
             return tomllib.load(stream)
-    except tomllib.TOMLDecodeError as problem:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
         raise error(f"{path}: not TOML ({problem})") from None
+    except OSError as problem:
+        raise error(f"{path}: cannot be read ({problem.strerror or problem})") from None
+
+
+def _text(value):
+    return isinstance(value, str) and bool(value) and "\0" not in value
+
+
+def _supply(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+            and abs(round(value * 100) - value * 100) < 1e-6)
+
+
+# Every value of a kit description, with its check and what the check wants
+CHECKS = {
+    "spiceinit":      (lambda value: isinstance(value, list) and all(map(_text, value)), "a list of init lines"),
+    "bodies":         (lambda value: isinstance(value, dict) and all(_text(key) and item in ("power", "ground")
+                                                                      for key, item in value.items()),
+                       "a table of body pins, each 'power' or 'ground'"),
+    "nominal_supply": (_supply, "a positive supply in volts, a multiple of 10 mV"),
+    "study_supply":   (_supply, "a positive supply in volts, a multiple of 10 mV"),
+}
 
 
 def load(name):
@@ -86,6 +108,12 @@ def load(name):
         raise KitError(f"{path}: unknown key {unknown[0]}")
     if missing := sorted(required - set(data)):
         raise KitError(f"{path}: key {missing[0]} is missing")
+    for key, value in data.items():
+        valid, wanted = CHECKS.get(key, (_text, "a non-empty string"))
+        if not valid(value):
+            raise KitError(f"{path}: {key} = {value!r} must be {wanted}")
+    if data["name"] != name:
+        raise KitError(f"{path}: name {data['name']!r} differs from the file's name")
     for key in ("liberty", "lef", "netlist", "model_library"):
         data[key] = expand_path(data[key])
         if not data[key].is_file():
@@ -125,7 +153,7 @@ def expand(path, section, depth=0):
             lines += expand(path.parent / words[1], words[2], depth + 1)
         elif keyword == ".lib":
             raise KitError(f"{path}: section {section} has a .lib card without a section: {line.strip()}")
-        elif keyword == ".include" or keyword == ".inc":
+        elif keyword.startswith(".inc") and len(words) >= 2:
             lines.append(f".include {(path.parent / words[1]).resolve()}")
         elif keyword.startswith("."):
             lines.append(line.strip())

@@ -4,6 +4,7 @@
 
 import difflib
 import math
+import re
 
 from toniq.kit import ROOT, read_toml, shown
 
@@ -23,8 +24,7 @@ def _number(value):
 
 
 def _names(value):
-    return (isinstance(value, list) and bool(value) and all(isinstance(item, str) and item for item in value)
-            and len(set(value)) == len(value))
+    return isinstance(value, list) and bool(value) and all(map(_word, value)) and len(set(value)) == len(value)
 
 
 def _count(least):
@@ -36,8 +36,12 @@ def _positive(value):
 
 
 def _temperatures(value):
-    return (isinstance(value, list) and bool(value) and all(_number(item) for item in value)
+    return (isinstance(value, list) and bool(value) and all(_number(item) and item == round(item) for item in value)
             and len(set(value)) == len(value))
+
+
+def _word(value):
+    return isinstance(value, str) and re.fullmatch(r"[A-Za-z0-9][A-Za-z0-9_.-]*", value) is not None
 
 
 def _supplies(value):
@@ -51,11 +55,11 @@ def _pairs(value):
 
 # Every key a profile may hold, with its check and what the check wants
 SCHEMA = {
-    "name":             (lambda value: isinstance(value, str) and bool(value), "a non-empty string"),
+    "name":             (_word, "a name of letters, digits, '_', '.' and '-'"),
     "kits":             (_names, "a non-empty list of distinct kit names"),
     "cells":            (_names, "a non-empty list of distinct cell names"),
-    "process":          (lambda value: isinstance(value, str) and bool(value), "a non-empty string"),
-    "temperatures":     (_temperatures, "a non-empty list of distinct temperatures in C"),
+    "process":          (lambda value: value == "tt", "tt, the kits' typical model sections, the only process built"),
+    "temperatures":     (_temperatures, "a non-empty list of distinct whole-degree temperatures in C"),
     "supplies":         (_supplies, "a non-empty list of distinct supply names"),
     "steps_per_window": (_count(2), "an integer of at least 2"),
     "refine_relative":  (_positive, "a number above 0"),

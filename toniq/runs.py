@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import datetime
+import fcntl
 import json
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -15,6 +17,7 @@ from toniq import files, guard
 from toniq.kit import ROOT
 
 VERSION_GUARD = 60.0
+NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
 
 RUNNING = "running"
 PASSED  = "passed"
@@ -111,30 +114,61 @@ class Run:
         stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
         self.name = f"{profile['name']}-{stamp}"
         self.folder = self.runs / self.name
+        self.handle = None
 
     @property
     def record(self):
         return self.folder / "run.json"
 
     def start(self):
-        """Claim a fresh run folder; a second run in the same second gets a numbered name."""
+        """Lock the build folder and claim a fresh run folder in it.
+
+        Two commands on one build folder would share worker folders and could cache one
+        another's results, so a second command stops while the first holds the lock. A
+        second run in the same second gets a numbered name.
+        """
         self.runs.mkdir(parents=True, exist_ok=True)
-        base, count = self.name, 1
-        while True:
-            try:
-                self.folder.mkdir()
-                break
-            except FileExistsError:
-                count += 1
-                self.name = f"{base}-{count}"
-                self.folder = self.runs / self.name
-        self.save(RUNNING)
+        self.lock()
+        try:
+            base, count = self.name, 1
+            while True:
+                try:
+                    self.folder.mkdir()
+                    break
+                except FileExistsError:
+                    count += 1
+                    self.name = f"{base}-{count}"
+                    self.folder = self.runs / self.name
+            self.save(RUNNING)
+        except BaseException:
+            self.release()
+            raise
         return self
+
+    def lock(self):
+        path = self.build / ".lock"
+        handle = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            holder = os.read(handle, 200).decode(errors="replace").strip() or "another command"
+            os.close(handle)
+            raise StageError(f"{files.shown(self.build)} is in use by {holder}; two commands must not share "
+                             "a build folder") from None
+        os.ftruncate(handle, 0)
+        os.write(handle, f"run {self.name} (process {os.getpid()})\n".encode())
+        self.handle = handle
+
+    def release(self):
+        if self.handle is not None:
+            os.close(self.handle)
+            self.handle = None
 
     def save(self, status, error=None):
         record = {"run": self.name, "status": status, "command": self.command, "profile": self.profile,
                   "commit": commit(), "seconds": round(time.time() - self.started, 1), "cores": os.cpu_count(),
-                  "tools": {"ngspice": tool_version(["ngspice", "-v"]), "python": sys.version.split()[0]},
+                  "tools": {"ngspice": tool_version(["ngspice", "-v"]) if status != RUNNING else "asked at the end",
+                            "python": sys.version.split()[0]},
                   "longest_calls": {tool: {"seconds": round(seconds, 2), "subject": subject}
                                     for tool, (seconds, subject) in sorted(guard.longest().items())}}
         if error:
@@ -154,17 +188,23 @@ class Run:
     def write_json(self, path, data):
         return self.write(path, json.dumps(data, indent=1) + "\n")
 
-    def status_of(self, name):
+    def record_of(self, name):
+        """Status and profile of a run, or a status that says why its record can't be read."""
         record = self.runs / name / "run.json"
         try:
-            return json.loads(record.read_text())["status"]
+            data = json.loads(record.read_text())
+            status, profile = data["status"], data["profile"]
         except FileNotFoundError:
-            return "without a record"
-        except (ValueError, KeyError, TypeError):
-            return "with a garbled record"
+            return "without a record", {}
+        except (OSError, ValueError, KeyError, TypeError):
+            return "with a garbled record", {}
+        if not isinstance(status, str) or not isinstance(profile, dict):
+            return "with a garbled record", {}
+        return status, profile
 
-    def check(self, path, hint):
-        """PATH, if it is complete and was written by this run or one that passed."""
+    def check(self, path, hint, shaped_by=()):
+        """PATH, if it is complete and was written by this run or by one that passed with the
+        same values of the profile keys SHAPED_BY."""
         path = Path(path)
         shown = files.shown(path)
         if not path.is_file():
@@ -172,21 +212,40 @@ class Run:
         stamp = stamp_of(path)
         if not stamp.is_file():
             raise StageError(f"{shown} was written by no recorded run: {hint}")
-        writer = stamp.read_text().strip()
+        try:
+            writer = stamp.read_text().strip()
+        except (OSError, UnicodeDecodeError):
+            writer = None
+        if writer is None or not NAME.fullmatch(writer):
+            raise StageError(f"{shown} has a stamp that names no run: {hint}")
         if writer == self.name:
             return path
-        status = self.status_of(writer)
+        status, profile = self.record_of(writer)
         if status != PASSED:
             said = {RUNNING: "which did not finish", FAILED: "which failed"}.get(status, status)
             raise StageError(f"{shown} was written by run {writer}, {said}: {hint}")
+        for key in shaped_by:
+            if profile.get(key) != self.profile.get(key):
+                raise StageError(f"{shown} was made by run {writer} with {key} = {profile.get(key)!r}, not "
+                                 f"{self.profile.get(key)!r} as profile {self.profile['name']} sets: {hint}")
         return path
 
-    def read_text(self, path, hint):
-        return self.check(path, hint).read_text()
-
-    def read_json(self, path, hint):
-        text = self.read_text(path, hint)
+    def read_text(self, path, hint, shaped_by=()):
         try:
-            return json.loads(text)
+            return self.check(path, hint, shaped_by).read_text()
+        except UnicodeDecodeError:
+            raise StageError(f"{files.shown(Path(path))} is not text: {hint}") from None
+
+    def read_json(self, path, hint, check=None, shaped_by=()):
+        """A stored JSON output; CHECK raises ValueError on data that is not whole."""
+        text = self.read_text(path, hint, shaped_by)
+        try:
+            data = json.loads(text)
         except ValueError as error:
             raise StageError(f"{files.shown(Path(path))} is not complete JSON ({error}): {hint}") from None
+        if check:
+            try:
+                check(data)
+            except ValueError as error:
+                raise StageError(f"{files.shown(Path(path))} is not whole: {error}; {hint}") from None
+        return data

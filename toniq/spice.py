@@ -96,39 +96,40 @@ def parse(text, deck, wanted=()):
 # Files a run reads
 # ----------------------------------------------------------------------------
 
-REFERENCE = re.compile(r"^[ \t]*\.(?:include|inc|lib)[ \t]+(\S+)([ \t]+\S+)?", re.I | re.M)
+# ngspice takes any card that starts .inc as an include (.inc, .incl, .include, .includes)
+REFERENCE = re.compile(r"^[ \t]*\.(inc\w*|lib)[ \t]+(\S+)([ \t]+\S+)?", re.I | re.M)
+STARTUP = re.compile(r"^[ \t]*(?:codemodel|osdi|source)[ \t]+(\S+)", re.I | re.M)
 _FILES = {}
 _VERSIONS = {}
 
 
 def references(text):
-    """Files named by .include, .inc and .lib FILE SECTION cards; a one-word .lib opens a section."""
-    found = []
-    for match in REFERENCE.finditer(text):
-        keyword = match[0].split()[0].lower()
-        if keyword == ".lib" and not match[2]:
-            continue
-        found.append(match[1].strip("\"'"))
-    return found
+    """Files named by include cards and .lib FILE SECTION cards; a one-word .lib opens a section."""
+    return [match[2].strip("\"'") for match in REFERENCE.finditer(text)
+            if match[1].lower() != "lib" or match[3]]
 
 
-def resolve(name, base):
-    path = Path(name)
-    if not path.is_absolute():
-        path = Path(base) / path
+def resolve(name, base, home):
+    """A name as ngspice finds it; ~ is the run folder, because each run gets it as HOME."""
+    if name.startswith("~/"):
+        path = Path(home) / name[2:]
+    else:
+        path = Path(name)
+        if not path.is_absolute():
+            path = Path(base) / path
     return path.resolve()
 
 
-def file_digest(path):
+def file_digest(path, home):
     """sha256 of a file's bytes and the files it includes, read once per file version.
 
     The change time is in the key because no one can set it back, unlike the modification time.
     """
     stat = path.stat()
-    key = (path, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns, stat.st_ino)
+    key = (path, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns, stat.st_ino, home)
     if key not in _FILES:
         data = path.read_bytes()
-        children = [resolve(name, path.parent) for name in references(data.decode(errors="replace"))]
+        children = [resolve(name, path.parent, home) for name in references(data.decode(errors="replace"))]
         _FILES[key] = (hashlib.sha256(data).hexdigest(), children)
     return _FILES[key]
 
@@ -138,9 +139,9 @@ def read_files(text, init_lines, folder):
 
     A file that is named but missing is kept by name, so that its absence is part of the key.
     """
-    pending = [resolve(name, folder) for name in references(text)]
-    pending += [resolve(line.split(None, 1)[1].strip().strip("\"'"), folder) for line in init_lines
-                if line.split()[:1] == ["osdi"] and len(line.split()) > 1]
+    home = Path(folder).resolve()
+    pending = [resolve(name, home, home) for name in references(text)]
+    pending += [resolve(name.strip("\"'"), home, home) for name in STARTUP.findall("\n".join(init_lines))]
     found = {}
     while pending:
         path = pending.pop()
@@ -149,13 +150,15 @@ def read_files(text, init_lines, folder):
         if not path.is_file():
             found[path] = "missing"
             continue
-        found[path], children = file_digest(path)
+        found[path], children = file_digest(path, home)
         pending += children
     return found
 
 
-def version():
-    """The first line of `ngspice -v` for the ngspice on PATH, asked once per binary."""
+def simulator():
+    """What the ngspice on PATH brings to every run: its whole `ngspice -v` text, the spinit it
+    reads at start-up with the code models and OSDI binaries that spinit loads, and the SPICE_
+    and NGSPICE_ settings of the environment."""
     binary = shutil.which(NGSPICE)
     if binary is None:
         raise SpiceError("ngspice is not on PATH")
@@ -163,21 +166,47 @@ def version():
     key = (binary, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns)
     if key not in _VERSIONS:
         answer = guard.call(NGSPICE, ["-v"], f"{binary} -v", error=SpiceError)
-        lines = [line.strip() for line in answer.output.splitlines() if "ngspice" in line.lower()]
-        if answer.returncode != 0 or not lines:
+        if answer.returncode != 0 or "ngspice" not in answer.output.lower():
             raise SpiceError(f"{binary} -v printed no version (exit {answer.returncode})")
-        _VERSIONS[key] = lines[0]
-    return _VERSIONS[key]
+        _VERSIONS[key] = answer.output.strip()
+    parts = [_VERSIONS[key]]
+    scripts = os.environ.get("SPICE_SCRIPTS") or Path(binary).resolve().parent.parent / "share" / "ngspice" / "scripts"
+    spinit = Path(scripts) / "spinit"
+    loaded = [spinit]
+    if spinit.is_file():
+        loaded += [resolve(name.strip("\"'"), spinit.parent, spinit.parent)
+                   for name in STARTUP.findall(spinit.read_text(errors="replace"))]
+    for path in loaded:
+        parts.append(f"{path}:{hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else 'missing'}")
+    parts += [f"{name}={value}" for name, value in sorted(os.environ.items()) if name.startswith(("SPICE_", "NGSPICE_"))]
+    return "\n".join(parts)
 
 
 def fingerprint(text, init_lines, folder="."):
-    """Cache key over the deck, its init lines, the ngspice version and every file the run reads."""
+    """Cache key over the deck, its init lines, the simulator and every file the run reads."""
     digest = hashlib.sha256(text.encode())
     digest.update("\n".join(init_lines).encode())
-    digest.update(version().encode())
-    for path, content in sorted(read_files(text, init_lines, Path(folder).resolve()).items()):
+    digest.update(simulator().encode())
+    for path, content in sorted(read_files(text, init_lines, Path(folder)).items()):
         digest.update(f"\n{path}:{content}".encode())
     return digest.hexdigest()
+
+
+def cached(stored, wanted):
+    """A stored result, or None where it is missing or not a whole result for WANTED."""
+    try:
+        data = json.loads(stored.read_text())
+        measures, failed = data["measures"], data["failed"]
+        whole = (isinstance(data["deck"], str) and isinstance(measures, dict) and isinstance(failed, list)
+                 and all(isinstance(name, str) for name in failed)
+                 and all(isinstance(value, float) and math.isfinite(value) for value in measures.values())
+                 and all(name in measures or name in failed for name in wanted))
+    except (OSError, ValueError, KeyError, TypeError):
+        whole = False
+    if not whole:
+        stored.unlink(missing_ok=True)
+        return None
+    return Result(deck=Path(data["deck"]), measures=measures, failed=failed)
 
 
 # ----------------------------------------------------------------------------
@@ -193,12 +222,8 @@ def run(text, folder, init_lines, wanted=(), cache=None, name="deck"):
     """
     folder = Path(folder)
     stored = Path(cache) / f"{fingerprint(text, init_lines, folder)}.json" if cache else None
-    if stored and stored.is_file():
-        try:
-            data = json.loads(stored.read_text())
-            return Result(deck=Path(data["deck"]), measures=data["measures"], failed=data["failed"])
-        except (ValueError, KeyError, TypeError):
-            stored.unlink(missing_ok=True)
+    if stored and stored.exists() and (result := cached(stored, wanted)):
+        return result
 
     if shutil.which(NGSPICE) is None:
         raise SpiceError("ngspice is not on PATH")
