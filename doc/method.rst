@@ -101,11 +101,11 @@ The checks of the written libraries are listed in the following table.
 8. Runs and outputs
 ===================
 
-Each toniq command is one run with a record, build/runs/RUN/run.json, which holds the command, the profile, the commit, the tool versions, the longest call of each tool and the run's status. The record is written with status running when the run starts, after the profile has been checked against its schema and every kit of the profile has been found with its files, and it is rewritten as passed or failed when the run ends. Its path is printed last.
+Each toniq command is one run with a record, build/runs/RUN/run.json, which holds the command, the profile, the commit, the tool versions, the longest call of each tool and the run's status. The profile is first checked against its schema (known keys, types, whole-degree temperatures, the tt process, names without a path) and every kit of the profile is checked with its files. The run then takes a lock on the build folder, so a second command on the same folder stops at once instead of sharing worker folders, and writes its record with status running. The record is rewritten as passed or failed when the run ends, and its path is printed last. SIGINT and SIGTERM kill every running tool, start no more, and mark the run failed.
 
-Every output (inventory, pair table, reference, cell record, Liberty file, timed-path rows) is written to a temporary name beside its target and renamed when complete. A small stamp beside it (.NAME.run) names the run that wrote it, and it is written before the output itself, so an output whose write was cut short is left with a stamp naming a run that failed. A stage reads an input only when the stamp names its own run or one whose record says passed, and otherwise stops with the writer run named. The committed Liberty samples are therefore byte-identical to the fresh build, because the run is not written into the file.
+Every output (inventory, pair table, reference, cell record, Liberty file, timed-path rows) is written to a temporary name beside its target and renamed when complete. A small stamp beside it (.NAME.run) names the run that wrote it, and it is written before the output itself, so an output whose write was cut short is left with a stamp naming a run that failed. A stage reads an input only when the stamp names its own run, or one whose record says passed with the same values of the profile keys that shape a table (process, steps per window, refinement limits and the reference inverter's first ramp and settle time). It stops otherwise, naming the writer run. Cell records and references are also checked to be whole (axes rising, tables of the axes' shape, finite numbers, positive transitions and capacitances) before the Liberty writer or the timed path takes them. The committed Liberty samples are byte-identical to the fresh build, because the run is not written into the file.
 
-Each call of ngspice, sta and yosys carries a hang guard, after which the whole process group is killed and the run stops with the deck, script or design named. A guard never bounds the work, which is limited by counts, and it never becomes a value. The guards and the longest calls measured in run ci-20261220T011410Z (the ci profile from an empty build on two cores) are listed in the following table.
+Each call of ngspice, sta and yosys carries a hang guard, after which the tool's whole process group is killed and the run stops with the deck, script or design named. A child that left the group can hold the pipes open, so they are abandoned 5 s after the kill. A guard never bounds the work, which is limited by counts, and it never becomes a value. The guards and the longest calls measured in run ci-20261220T011410Z (the ci profile from an empty build on two cores) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +127,9 @@ Each call of ngspice, sta and yosys carries a hang guard, after which the whole 
      - 300 s
      - 730
 
-The convergence study's largest step count is 16 times that of a characterisation run. Its calls were not timed, and 16 times the longest call above is 100 s, which the ngspice guard exceeds 18 times. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps.
+The convergence study's largest step count is 16 times that of a characterisation run. Its calls were not timed, and 16 times the longest call above is 100 s, which the ngspice guard exceeds 18 times. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps. The query of `ngspice -v` for the run record has a guard of its own of 60 s.
 
-An ngspice result is cached under a hash of the rendered deck, its init lines, the first line of `ngspice -v`, and the bytes of every file the run reads: the deck's includes, the files they include or call by .lib in turn, and the OSDI binaries of the init lines. A measure that does not trigger is cached with the rest, because a window that was too short is as repeatable as one that was long enough. A fully cached re-run of the ci profile therefore starts no simulation (5 s, run ci-20261220T011620Z, with an ngspice on PATH that refuses to simulate). CI starts from an empty build folder.
+An ngspice result is cached under a hash of the rendered deck, its init lines, the whole text of `ngspice -v`, the spinit that ngspice reads at start-up with the code models and OSDI binaries it loads, the SPICE\_ and NGSPICE\_ settings of the environment, and the bytes of every file the run reads: the deck's includes (every card that starts .inc), the files they include or call by .lib in turn, and the OSDI binaries of the init lines. A measure that does not trigger is cached with the rest, because a window that was too short is as repeatable as one that was long enough. A cache entry that is not a whole result for its deck's measures is deleted and the deck runs again. A fully cached re-run of the ci profile therefore starts no simulation (5 s, run ci-20261220T011620Z). CI starts from an empty build folder.
 
 9. Results
 ==========
