@@ -278,6 +278,7 @@ def test_failed_measure_cached(tmp_path, monkeypatch):
     request_refusal(monkeypatch)
     second = spice.run(UNTRIGGERED, tmp_path / "second", [], wanted=("current", "never"), cache=cache)
     assert second.failed == ["never"] and second.measures == first.measures
+    assert not (tmp_path / "second" / "deck.log").exists()
 
 
 @pytest.mark.parametrize("garbled", [
