@@ -177,7 +177,7 @@ def simulator():
         loaded += [resolve(name.strip("\"'"), spinit.parent, spinit.parent)
                    for name in STARTUP.findall(spinit.read_text(errors="replace"))]
     for path in loaded:
-        parts.append(f"{path}:{hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else 'missing'}")
+        parts.append(f"{path}:{file_digest(path, spinit.parent)[0] if path.is_file() else 'missing'}")
     parts += [f"{name}={value}" for name, value in sorted(os.environ.items()) if name.startswith(("SPICE_", "NGSPICE_"))]
     return "\n".join(parts)
 
