@@ -431,7 +431,7 @@ def _table(values, shape, positive):
     array = np.asarray(values, dtype=object)
     if array.shape != shape:
         return False
-    numbers = [value for value in array.ravel()]
+    numbers = list(array.ravel())
     finite = all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
                  for value in numbers)
     return finite and (not positive or all(value > 0 for value in numbers))

@@ -115,5 +115,6 @@ def load(name, folder=None):
         raise ProfileError(f"no profile {name} ({shown(path)} is missing)")
     settings = read_toml(path, ProfileError)
     check(settings, path)
-    settings.setdefault("pairs", [])
+    for key, default in OPTIONAL.items():
+        settings.setdefault(key, default)
     return settings
