@@ -284,3 +284,46 @@ def test_reference_not_whole(data, words):
     with pytest.raises(ValueError, match=re.escape(words)):
         characterise.check_reference(data)
     characterise.check_reference({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11})
+
+
+# ----------------------------------------------------------------------------
+# Slew derate
+# ----------------------------------------------------------------------------
+
+DERATE = 0.6
+MEASURED_DELAY = 42e-12
+MEASURED_TRANSITION = 30e-12
+
+
+class FixedWorkers:
+    """Workers that keep every deck and answer each measure with the same delay and transition."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.decks = []
+
+    def run(self, text, init_lines, wanted, name):
+        self.decks.append(text)
+        measures = {key: MEASURED_DELAY if key.startswith("delay_") else MEASURED_TRANSITION for key in wanted}
+        return spice.Result(deck=self.folder / f"{name}.sp", measures=measures)
+
+
+def test_transition_divided_by_slew_derate(kit, library, tmp_path):
+    header, records = library
+    derated = dataclasses.replace(header, slew_derate_from_library=DERATE)
+    made = characterise.setup(kit, Corner("tt", SUPPLY, 27), derated, records["sg13g2_inv_1"], STEPS)
+    arc = first_arc(made)
+    workers = FixedWorkers(tmp_path)
+    edge = characterise.Edge(made, arc, "fall", reference=50e-12, reference_load=10e-15)
+    (figures,) = edge.run_points(workers, [(SLEW, LOAD)])
+    assert figures.tolist() == pytest.approx([MEASURED_DELAY, 50e-12], rel=1e-12, abs=0)
+
+    # Input ramp of the deck at the derated slope
+    input_edge = edge.input_edge(arc.side_states[0])
+    span = (derated.thresholds[f"slew_upper_threshold_pct_{input_edge}"]
+            - derated.thresholds[f"slew_lower_threshold_pct_{input_edge}"]) / 100
+    ramp = SLEW * DERATE / span
+    assert ramp == pytest.approx(SLEW * derated.ramp_per_slew(input_edge), rel=1e-12, abs=0)
+    assert ramp != pytest.approx(SLEW * header.ramp_per_slew(input_edge), rel=0.1, abs=0)
+    assert len(workers.decks) == 1
+    assert f"alterparam ramp={spice.number(ramp)}\n" in workers.decks[0]

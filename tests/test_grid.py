@@ -111,14 +111,29 @@ def plane(slew, load):
     return [delay, transition]
 
 
-def tent(slew, interval, score, relative=0.025):
-    # Height of a tent inside one slew interval whose midpoint check fails by
-    # score times the relative tolerance. The ends stay on the plane.
-    lower, upper = SLEWS[interval], SLEWS[interval + 1]
-    middle = (lower + upper) / 2
-    base = plane(middle, LOADS[-1])[0]
-    height = score * relative * base / (1 - score * relative)
-    return height * max(0.0, 1 - abs(slew - middle) / (middle - lower))
+def pyramid(slew, load, cell, height, slews=SLEWS):
+    # Bump inside one cell, zero on its edges so the grid never sees it
+    i, j = cell
+    slew_half = (slews[i + 1] - slews[i]) / 2
+    load_half = (LOADS[j + 1] - LOADS[j]) / 2
+    slew_part = max(0.0, 1 - abs(slew - slews[i] - slew_half) / slew_half)
+    load_part = max(0.0, 1 - abs(load - LOADS[j] - load_half) / load_half)
+    return height * slew_part * load_part
+
+
+def past(score, cell, slews=SLEWS, loads=LOADS, relative=0.025):
+    # Error at the centre of a cell that fails by score x the relative tolerance
+    i, j = cell
+    base = plane((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)[0]
+    return score * relative * base / (1 - score * relative)
+
+
+def bumped(*bumps, slews=SLEWS):
+    def function(slew, load):
+        delay, transition = plane(slew, load)
+        return [delay + sum(pyramid(slew, load, cell, height, slews) for cell, height in bumps),
+                transition]
+    return function
 
 
 def test_refine_plane_adds_nothing():
@@ -128,43 +143,88 @@ def test_refine_plane_adds_nothing():
     assert np.array_equal(result.loads, LOADS)
     assert result.values.shape == (7, 7, 2)
     assert result.unresolved == []
-    assert len(result.checks) == (6 + 6) * 2
+    assert len(bench.calls) == 49 + 36
+    assert len(result.checks) == 36 * 2
     assert all(abs(direct - interpolated) < 1e-12 * abs(direct)
                for _, _, _, direct, interpolated in result.checks)
 
 
-@pytest.mark.parametrize("score, absolute, added", [
-    (0.9, 1e-12, False),
-    (1.1, 1e-12, True),
-    (1.1, 1e-9,  False),     # relative fails, absolute passes
+@pytest.mark.parametrize("height, relative, absolute, added", [
+    (past(0.9, (2, 3)), 0.025, 1e-12, False),
+    (past(1.1, (2, 3)), 0.025, 1e-12, True),
+    (past(1.1, (2, 3)), 0.025, 1e-10, False),     # relative fails, absolute passes
+    (0.9e-11,           0.0,   1e-11, False),
+    (1.1e-11,           0.0,   1e-11, True),
 ])
-def test_refine_bend_in_last_slew_interval(score, absolute, added):
+def test_refine_bend_in_one_cell(height, relative, absolute, added):
+    bench = Bench(bumped(((2, 3), height)))
+    result = refine(SLEWS, LOADS, bench, relative=relative, absolute=absolute)
+    slew_middle = (SLEWS[2] + SLEWS[3]) / 2
+    load_middle = (LOADS[3] + LOADS[4]) / 2
+    assert len(result.slews) + len(result.loads) == 14 + added
+    assert set(result.slews) | set(result.loads) <= {*SLEWS, *LOADS, slew_middle, load_middle}
+    assert result.unresolved == []
+    assert len(result.checks) == (len(result.slews) - 1) * (len(result.loads) - 1) * 2
+    assert len(bench.calls) == len(set(bench.calls))
+
+
+def curve(points, interval, height):
+    # Parabola over one interval, zero below and straight above, so only that
+    # interval bends and the grid values show it
+    lower, upper = points[interval], points[interval + 1]
+    width = upper - lower
+
+    def function(x):
+        if x <= lower:
+            return 0.0
+        if x <= upper:
+            return height * ((x - lower) / width) ** 2
+        return height * (1 + 2 * (x - upper) / width)
+    return function
+
+
+@pytest.mark.parametrize("axis, interval", [
+    ("slew", 0), ("slew", 2), ("slew", 6), ("load", 0), ("load", 2), ("load", 6),
+])
+def test_refine_splits_the_axis_that_bends(axis, interval):
+    # The bent axis starts with one point more, so a tie would pick the other.
+    # Intervals 0 and 6 are the ends. The bent axis has room for one point,
+    # so the other failing cells of that interval must wait for it.
+    slews = geometric(1e-11, 1e-9, 8) if axis == "slew" else SLEWS
+    loads = geometric(2e-15, 6.4e-14, 8) if axis == "load" else LOADS
+    points, other = (slews, loads) if axis == "slew" else (loads, slews)
+    worst = (interval, 0) if axis == "slew" else (0, interval)
+    bend = curve(points, interval, 4 * past(1.6, worst, slews, loads))
+
     def bent(slew, load):
         delay, transition = plane(slew, load)
-        return [delay + tent(slew, 5, score), transition]
+        return [delay + bend(slew if axis == "slew" else load), transition]
 
     bench = Bench(bent)
-    result = refine(SLEWS, LOADS, bench, absolute=absolute)
-    middle = (SLEWS[5] + SLEWS[6]) / 2
-    expected = sorted([*SLEWS, middle]) if added else list(SLEWS)
-    assert result.slews.tolist() == expected
-    assert np.array_equal(result.loads, LOADS)
+    result = refine(slews, loads, bench, max_points=9)
+    refined, kept = (result.slews, result.loads) if axis == "slew" else (result.loads, result.slews)
+    assert refined.tolist() == sorted([*points, (points[interval] + points[interval + 1]) / 2])
+    assert np.array_equal(kept, other)
     assert result.unresolved == []
     assert len(bench.calls) == len(set(bench.calls))
-    assert result.values[list(result.slews).index(SLEWS[6]), -1, 0] == bent(SLEWS[6], LOADS[-1])[0]
 
 
-@pytest.mark.parametrize("first, last, split", [(3.0, 6.0, 5), (6.0, 3.0, 0)])
-def test_refine_splits_worst_interval_first(first, last, split):
-    def bent(slew, load):
-        delay, transition = plane(slew, load)
-        return [delay + tent(slew, 0, first) + tent(slew, 5, last), transition]
-
-    result = refine(SLEWS, LOADS, Bench(bent), max_points=8)
-    assert (SLEWS[split] + SLEWS[split + 1]) / 2 in result.slews.tolist()
-    assert len(result.slews) == 8
+@pytest.mark.parametrize("first, last, split", [(1.3, 1.6, 1), (1.6, 1.3, 0)])
+def test_refine_splits_worst_cell_first(first, last, split):
+    # Slews are full and loads have room for one point
+    slews = geometric(1e-11, 1e-9, 8)
+    cells = [(1, 1), (5, 4)]
+    bench = Bench(bumped((cells[0], past(first, cells[0], slews)),
+                         (cells[1], past(last, cells[1], slews)), slews=slews))
+    result = refine(slews, LOADS, bench, max_points=8)
+    j = cells[split][1]
+    other_i, other_j = cells[1 - split]
+    assert np.array_equal(result.slews, slews)
+    assert result.loads.tolist() == sorted([*LOADS, (LOADS[j] + LOADS[j + 1]) / 2])
     assert len(result.unresolved) == 1
-    assert "axis full" in result.unresolved[0]
+    assert result.unresolved[0].startswith(f"cell slew {slews[other_i]:.4g}..{slews[other_i + 1]:.4g} s, "
+                                           f"load {LOADS[other_j]:.4g}..{LOADS[other_j + 1]:.4g} F")
+    assert "both axes full at 8 points" in result.unresolved[0]
 
 
 def stepped(slew, load):
@@ -173,17 +233,31 @@ def stepped(slew, load):
 
 
 def test_refine_stops_at_max_points():
-    result = refine(SLEWS, LOADS, Bench(stepped), max_points=10)
-    assert len(result.slews) == 10
-    assert len(result.unresolved) == 1
-    assert "axis full at 10 points" in result.unresolved[0]
+    # Once slews are full the failing cells take load points
+    bench = Bench(stepped)
+    result = refine(SLEWS, LOADS, bench, max_points=10)
+    assert (len(result.slews), len(result.loads)) == (10, 10)
+    assert len(bench.calls) == len(set(bench.calls))
+    assert len(result.unresolved) == 9
+    assert all("both axes full at 10 points" in entry for entry in result.unresolved)
 
 
 def test_refine_stops_at_max_rounds():
     result = refine(SLEWS, LOADS, Bench(stepped), max_rounds=2)
-    assert len(result.slews) == 8
-    assert len(result.unresolved) == 1
-    assert "after 2 rounds" in result.unresolved[0]
+    assert (len(result.slews), len(result.loads)) == (8, 7)
+    assert len(result.unresolved) == 6
+    assert all("after 2 rounds" in entry for entry in result.unresolved)
+
+
+@pytest.mark.parametrize("settings", [
+    {"relative": -0.01},
+    {"absolute": 0.0},
+    {"max_points": 1},
+    {"max_rounds": 0},
+])
+def test_refine_rejects_settings(settings):
+    with pytest.raises(ValueError):
+        refine(SLEWS, LOADS, Bench(plane), **settings)
 
 
 def garbled(kind):

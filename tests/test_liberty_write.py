@@ -3,14 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from toniq import function
+from toniq import function, guard
 from toniq.corners import Corner
 from toniq.liberty import write
 from toniq.liberty.write import WriteError
@@ -24,6 +24,7 @@ HEADER = SimpleNamespace(time_unit=1e-9, capacitance_unit=1e-12, slew_derate_fro
                                      for key in write.THRESHOLDS})
 CORNER = Corner("tt", 1.8, 27)
 NS = 1e-9
+CASES = Path(__file__).parent / "cases"
 
 INVERTER = "test_inv"
 NAND2 = "test_nand2"
@@ -57,13 +58,13 @@ def edge(slews, loads, delay, transition):
             "transition": (np.asarray(transition, dtype=float) * PS).tolist()}
 
 
-def flat_edge(delay, transition, states=1):
-    shape = (states, len(RISE_SLEWS), len(RISE_LOADS))
-    return edge(RISE_SLEWS, RISE_LOADS, np.full(shape, delay), np.full(shape, transition))
+def flat_edge(delay, transition, states=1, slews=RISE_SLEWS, loads=RISE_LOADS):
+    shape = (states, len(slews), len(loads))
+    return edge(slews, loads, np.full(shape, delay), np.full(shape, transition))
 
 
-def flat_arc(related, states, rise, fall):
-    return {"related": related, "output": "Y", "sense": "negative_unate", "timing_type": "combinational",
+def flat_arc(related, states, rise, fall, output="Y", sense="negative_unate"):
+    return {"related": related, "output": output, "sense": sense, "timing_type": "combinational",
             "states": states, "edges": {"rise": flat_edge(*rise, len(states)), "fall": flat_edge(*fall, len(states))}}
 
 
@@ -87,7 +88,9 @@ def mux2():
            "states": [[["A1", 0], ["S", 0]], [["A1", 1], ["S", 0]]],
            "edges": {"rise": edge(RISE_SLEWS, RISE_LOADS, RISE_DELAY, RISE_TRANSITION),
                      "fall": edge(FALL_SLEWS, FALL_LOADS, FALL_DELAY, FALL_TRANSITION)}}
-    return record(MUX2, ["A0", "A1", "S"], MUX_FUNCTION, [arc], output="X")
+    side_arcs = [flat_arc("A1", [[["A0", 0], ["S", 1]]], (30, 12), (35, 14), "X", "positive_unate"),
+                 flat_arc("S", [[["A0", 0], ["A1", 1]]], (40, 15), (45, 16), "X", "non_unate")]
+    return record(MUX2, ["A0", "A1", "S"], MUX_FUNCTION, [arc, *side_arcs], output="X")
 
 
 def close(expected):
@@ -116,8 +119,9 @@ def parsed():
     return parse_liberty(library_text())
 
 
-def timing_groups(parsed, cell, pin):
-    return parsed.get_group("cell", cell).get_group("pin", pin).get_groups("timing")
+def timing_groups(parsed, cell, pin, related=None):
+    groups = parsed.get_group("cell", cell).get_group("pin", pin).get_groups("timing")
+    return [group for group in groups if related is None or str(group["related_pin"]).strip('"') == related]
 
 
 def values(group, name):
@@ -125,7 +129,7 @@ def values(group, name):
 
 
 def test_default_group_takes_slowest_state(parsed):
-    groups = timing_groups(parsed, MUX2, "X")
+    groups = timing_groups(parsed, MUX2, "X", "A0")
     default = [group for group in groups if "when" not in group]
     assert len(default) == 1
     for name, delays, transitions in (("rise", RISE_DELAY, RISE_TRANSITION), ("fall", FALL_DELAY, FALL_TRANSITION)):
@@ -141,7 +145,7 @@ def test_default_group_takes_slowest_state(parsed):
 
 
 def test_state_groups(parsed):
-    groups = [group for group in timing_groups(parsed, MUX2, "X") if "when" in group]
+    groups = [group for group in timing_groups(parsed, MUX2, "X", "A0") if "when" in group]
     conditions = {str(group["when"]).strip('"'): str(group["sdf_cond"]).strip('"') for group in groups}
     assert conditions == {"!A1&!S": "A1 == 1'b0 && S == 1'b0", "A1&!S": "A1 == 1'b1 && S == 1'b0"}
     by_when = {str(group["when"]).strip('"'): group for group in groups}
@@ -191,19 +195,113 @@ def test_function_from_parsed_expression(parsed):
 
 
 # ----------------------------------------------------------------------------
+# Pin limits
+# ----------------------------------------------------------------------------
+
+def axes_arc(related, output, rise_axes, fall_axes):
+    """An arc whose rise and fall tables stand on their own (slews, loads) axes."""
+    return {"related": related, "output": output, "sense": "positive_unate", "timing_type": "combinational",
+            "states": [[]],
+            "edges": {"rise": flat_edge(20, 12, 1, *rise_axes), "fall": flat_edge(30, 18, 1, *fall_axes)}}
+
+
+def split(arcs):
+    """Input A drives X and Y, so it is the related pin of two arcs."""
+    return {"cell": "test_split", "corner": CORNER.name, "inputs": ["A"], "outputs": ["X", "Y"],
+            "functions": {"X": "A", "Y": "A"}, "pins": {"A": {"rise": 1.5 * FF, "fall": 1.7 * FF}}, "arcs": arcs}
+
+
+def pin_limit(text, cell, pin, name):
+    return float(parse_liberty(text).get_group("cell", cell).get_group("pin", pin)[name])
+
+
+SHORT = ([10 * PS, 100 * PS], [1 * FF, 5 * FF, 20 * FF])
+LONG_LOADS = ([10 * PS, 100 * PS], [2 * FF, 30 * FF])
+LONG_SLEWS = ([10 * PS, 50 * PS, 200 * PS], [1 * FF, 5 * FF, 20 * FF])
+
+
+@pytest.mark.parametrize("long_edge", ["rise", "fall"])
+@pytest.mark.parametrize("long_first", [True, False])
+def test_max_capacitance_is_largest_load_of_output(long_edge, long_first):
+    long_arc = axes_arc("B", "Y", *((LONG_LOADS, SHORT) if long_edge == "rise" else (SHORT, LONG_LOADS)))
+    short_arc = axes_arc("A", "Y", SHORT, SHORT)
+    cell = nand2()
+    cell["arcs"] = [long_arc, short_arc] if long_first else [short_arc, long_arc]
+    assert pin_limit(library_text([cell]), NAND2, "Y", "max_capacitance") == close(30 * FF / HEADER.capacitance_unit)
+
+
+@pytest.mark.parametrize("long_first", [True, False])
+def test_max_transition_is_largest_slew_of_input(long_first):
+    arcs = [axes_arc("A", "X", SHORT, SHORT), axes_arc("A", "Y", SHORT, LONG_SLEWS)]
+    text = library_text([split(arcs[::-1] if long_first else arcs)])
+    assert pin_limit(text, "test_split", "A", "max_transition") == close(200 * PS / HEADER.time_unit)
+
+
+def test_each_output_has_its_own_max_capacitance():
+    text = library_text([split([axes_arc("A", "X", SHORT, SHORT), axes_arc("A", "Y", LONG_LOADS, SHORT)])])
+    assert pin_limit(text, "test_split", "X", "max_capacitance") == close(20 * FF / HEADER.capacitance_unit)
+    assert pin_limit(text, "test_split", "Y", "max_capacitance") == close(30 * FF / HEADER.capacitance_unit)
+
+
+def test_limits_of_mux_cover_both_edges(parsed):
+    output = parsed.get_group("cell", MUX2).get_group("pin", "X")
+    assert float(output["max_capacitance"]) == close(max(FALL_LOADS) / HEADER.capacitance_unit)
+    select = parsed.get_group("cell", MUX2).get_group("pin", "A0")
+    assert float(select["max_transition"]) == close(max(FALL_SLEWS) / HEADER.time_unit)
+
+
+def test_input_of_no_arc_raises():
+    cell = nand2()
+    cell["arcs"] = [arc for arc in cell["arcs"] if arc["related"] != "B"]
+    with pytest.raises(WriteError, match=rf"{NAND2}: input B is in no arc"):
+        library_text([cell])
+
+
+def test_output_of_no_arc_raises():
+    with pytest.raises(WriteError, match=r"test_split: output Y is in no arc"):
+        library_text([split([axes_arc("A", "X", SHORT, SHORT)])])
+
+
+# ----------------------------------------------------------------------------
 # OpenSTA
 # ----------------------------------------------------------------------------
 
-def test_opensta_reads_without_complaint(tmp_path):
-    library = write_library(tmp_path)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {library}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
-    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                             stdin=subprocess.DEVNULL, cwd=tmp_path)
-    output = process.stdout + process.stderr
+# Load past and inside max_capacitance, as a fraction of it
+OVER = 1.01
+UNDER = 0.99
+
+
+def run_sta(folder, lines):
+    script = folder / "check.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    process = guard.call("sta", ["-no_init", "-no_splash", "-exit", str(script)], script, cwd=folder,
+                         log=folder / "sta.log")
+    output = process.output
     assert process.returncode == 0, output
     assert not re.search(r"\b(warning|error)\b", output, re.I), output
+    return output
+
+
+def test_opensta_reads_without_complaint(tmp_path):
+    library = write_library(tmp_path)
+    output = run_sta(tmp_path, [f"read_liberty {library}", 'puts "cells [llength [get_lib_cells */*]]"'])
     assert "cells 3" in output
+
+
+@pytest.mark.parametrize("factor, violated", [(OVER, True), (UNDER, False)])
+def test_opensta_flags_load_past_max_capacitance(tmp_path, factor, violated):
+    """The largest load is 200 fF, because OpenSTA takes any capacitance slack under 1 fF as zero
+    and would not list a violation of 1 % on a smaller limit."""
+    cell = inverter()
+    for side in cell["arcs"][0]["edges"].values():
+        side["loads"] = [1 * FF, 50 * FF, 200 * FF]
+    library = write_library(tmp_path, [cell])
+    limit = pin_limit(library.read_text(), INVERTER, "Y", "max_capacitance")
+    assert limit == close(200 * FF / HEADER.capacitance_unit)
+    output = run_sta(tmp_path, [f"read_liberty {library}", f"read_verilog {CASES / 'write_inverter.v'}",
+                                "link_design one_inverter", f"set_load {factor * limit:.9g} [get_ports y]",
+                                "report_check_types -max_capacitance -violators"])
+    assert bool(re.search(r"^u1/Y\s.*VIOLATED", output, re.M)) == violated, output
 
 
 # ----------------------------------------------------------------------------

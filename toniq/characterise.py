@@ -16,10 +16,11 @@ from toniq.liberty.read import LibertyError
 from toniq.spice import SpiceError, number
 
 # Profile keys that shape every table, so tables made under other values are not reused
-SHAPING = ("process", "steps_per_window", "refine_relative", "refine_absolute", "max_points", "reference_ramp",
-           "reference_settle")
+SHAPING = ("process", "steps_per_window", "refine_relative", "refine_absolute", "max_points", "reference_ramp_load",
+           "reference_settle_load")
 
 EXTENSIONS = 3
+RAMP_STEPS = 10
 GROWTH = 4.0
 EXTENSION_FACTOR = 4.0
 WINDOW_MARGIN = 3.0
@@ -265,7 +266,14 @@ class Edge:
 # ----------------------------------------------------------------------------
 
 def capacitance_deck(made, pin, ramp, stop, dut=None, levels=None):
+    """Charge into PIN over a rising and a falling ramp.
+
+    The time step is bounded by a tenth of the ramp as well as by the window, because a step
+    longer than the ramp leaves trapezoidal ringing on the source current, which moved the
+    integrated charge by 30 % from one half of the window to the other at 0.76 V in sky130.
+    """
     side = [other for other in made.inputs if other != pin]
+    step = min(stop / made.steps, ramp / RAMP_STEPS)
     levels = levels or {}
     stimulus = "\n".join(f"Vside_{other} {other} 0 {number(made.level(levels.get(other, 0)))}" for other in side)
     points, wanted = [], []
@@ -274,7 +282,7 @@ def capacitance_deck(made, pin, ramp, stop, dut=None, levels=None):
         settle = START + ramp + 0.5 * (stop - START - ramp)
         points.append("\n".join([
             f"alterparam low={number(made.level(not rising))}", f"alterparam high={number(made.level(rising))}", "reset",
-            f"tran {number(stop / made.steps)} {number(stop)} 0 {number(stop / made.steps)}",
+            f"tran {number(step)} {number(stop)} 0 {number(step)}",
             f"meas tran charge_{edge} integ i(Vpin) from=0 to={number(stop)}",
             f"meas tran settle_{edge} integ i(Vpin) from=0 to={number(settle)}"]))
         wanted += [f"charge_{edge}", f"settle_{edge}"]
@@ -317,8 +325,28 @@ def switching_levels(made, pin):
 # Corner reference
 # ----------------------------------------------------------------------------
 
-def reference(workers, inverter, settle, ramp):
-    """C1, and inv_1's output slews driving C1 and 32 x C1, which set every grid at the corner."""
+def on_current(workers, inverter):
+    """The weaker of inv_1's pull-up and pull-down currents with its output held at half supply."""
+    values = common(inverter)
+    text = spice.render("drive", **values, input=inverter.inputs[0], output=inverter.outputs[0])
+    result = workers.run(text, inverter.kit.init_lines(), ["pull_up", "pull_down"], f"{inverter.cell}_drive")
+    currents = [result.measures.get(name) for name in ("pull_up", "pull_down")]
+    if result.failed or not all(isinstance(value, float) and value > 0 for value in currents):
+        raise SpiceError(f"{inverter.cell} at {inverter.corner.name}: on-currents {currents} are not both above "
+                         f"zero; deck {result.deck}")
+    return min(currents)
+
+
+def reference(workers, inverter, ramp_load, settle_load):
+    """C1, and inv_1's output slews driving C1 and 32 x C1, which set every grid at the corner.
+
+    The first runs know no time scale yet. Their ramp and settling time are the times that
+    the inverter's weaker on-current takes to swing RAMP_LOAD and SETTLE_LOAD through the
+    supply, which spans five decades from 1.8 V at 27 C to 0.61 V at -40 C in sky130.
+    """
+    current = on_current(workers, inverter)
+    ramp = ramp_load * inverter.supply / current
+    settle = settle_load * inverter.supply / current
     pin = inverter.inputs[0]
     caps = capacitance(workers, inverter, pin, ramp, settle)
     c1 = 0.5 * (caps["rise"] + caps["fall"])
@@ -343,22 +371,18 @@ def reference(workers, inverter, settle, ramp):
                          f"less than {GROWTH:g} x its {low:.3g} s at C1, so the load is not on the output; "
                          f"decks {decks}")
     return {"c1": c1, "slew_low": low, "slew_high": high, "reference_time": delay,
-            "inverter_capacitance": caps}
+            "inverter_capacitance": caps, "on_current": current, "first_ramp": ramp, "first_settle": settle}
 
 
 # ----------------------------------------------------------------------------
 # Cell tables
 # ----------------------------------------------------------------------------
 
-def axes(made, corner_reference, kit_range=None):
+def axes(made, corner_reference):
     """Start axes of a cell: loads from C1 to 32 x C1 x drive, slews from the inverter's."""
     try:
         loads = grid.load_axis(corner_reference["c1"], grid.drive_of(made.cell))
         slews = grid.slew_axis(corner_reference["slew_low"], corner_reference["slew_high"])
-        if kit_range:
-            (slew_low, slew_high), (load_low, load_high) = kit_range
-            slews = grid.clip(slews, slew_low, slew_high)
-            loads = grid.clip(loads, load_low, load_high)
     except ValueError as error:
         raise SpiceError(f"{made.cell} at {made.corner.name}: no axes from the corner's reference "
                          f"(C1 {corner_reference['c1']:.4g} F, slews {corner_reference['slew_low']:.4g} to "
@@ -366,10 +390,10 @@ def axes(made, corner_reference, kit_range=None):
     return slews, loads
 
 
-def cell_tables(workers, made, corner_reference, kit_range=None, limits=None, progress=None):
+def cell_tables(workers, made, corner_reference, limits=None, progress=None):
     """Every arc of a cell: side states, refined tables and input capacitances, as plain data."""
     limits = limits or {}
-    slews, loads = axes(made, corner_reference, kit_range)
+    slews, loads = axes(made, corner_reference)
     record = {"cell": made.cell, "corner": made.corner.name, "inputs": made.inputs, "outputs": made.outputs,
               "functions": {name: made.pins[name].function for name in made.outputs}, "pins": {}, "arcs": []}
     ramp = made.ramp(corner_reference["slew_low"], "rise")

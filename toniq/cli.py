@@ -10,7 +10,8 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from toniq import characterise, corners, files, guard, inventory, kit as kits, lef, mapping, match, paths, profiles, runs
+from toniq import (characterise, corners, files, guard, inventory, kit as kits, lef, mapping, match, paths, profiles,
+                   runs, threshold)
 from toniq.files import shown
 from toniq.kit import ROOT
 from toniq.liberty import read, write
@@ -30,15 +31,31 @@ def profile(name):
     return profiles.load(name, PROFILES)
 
 
-def profile_corners(settings, kit):
-    """Corners of a profile for one kit; 'nominal' is the kit's nominal supply."""
-    found = []
-    for supply in settings["supplies"]:
-        if supply != "nominal":
-            raise ProfileError(f"supply {supply!r}: only 'nominal' is built so far")
-        for temperature in settings["temperatures"]:
-            found.append(corners.Corner(settings["process"], kit.nominal_supply, temperature))
-    return found
+def threshold_path(kit):
+    return BUILD / "threshold" / f"{kit.name}.json"
+
+
+def corner_table_path():
+    return BUILD / "threshold" / "corners.csv"
+
+
+def kit_threshold(kit, run):
+    record = run.read_json(threshold_path(kit), "run toniq threshold first", threshold.check)
+    return record["vth_kit"]
+
+
+def profile_corners(settings, kit, run):
+    """Corners of a profile for one kit, from the kit threshold that a passed run measured.
+
+    A profile of nominal-supply corners alone needs no threshold.
+    """
+    multiples = [item[0] for item in settings["corners"]] if settings.get("corners") else settings["multiples"]
+    needed = any(multiple != corners.NOMINAL for multiple in multiples)
+    value = kit_threshold(kit, run) if needed else None
+    try:
+        return [item.corner for item in corners.profile_corners(settings, kit.nominal_supply, value)]
+    except ValueError as error:
+        raise ProfileError(f"profile {settings['name']}, kit {kit.name}: {error}") from None
 
 
 def library_name(kit, corner, view):
@@ -99,36 +116,60 @@ def stage_match(settings, run, commit_report=False):
     print(f"matched {len(rows)} candidate pairs in {shown(BUILD / 'match' / 'pairs.csv')}", flush=True)
 
 
+def stage_threshold(settings, run, workers, commit_report=False):
+    """Threshold of every transistor flavour of each kit, and the profile's corner table."""
+    records, rows = [], []
+    for kit in map(kits.load, settings["kits"]):
+        devices, results = threshold.measure(workers.run, kit, kit.nominal_supply)
+        record = threshold.summary(kit, kit.nominal_supply, devices, results, run.name)
+        run.write_json(threshold_path(kit), record)
+        records.append(record)
+        for item in corners.profile_corners(settings, kit.nominal_supply, record["vth_kit"]):
+            rows.append(corners.row(kit.name, item, record))
+        print(f"threshold of {kit.name}: Vth_kit {record['vth_kit']:.4f} V set by {record['flavour']} "
+              f"({len(devices)} flavours) in {shown(threshold_path(kit))}", flush=True)
+    table = corners.table_text(rows, settings["name"], run.name)
+    run.write(corner_table_path(), table)
+    print(f"corners: {', '.join(row['corner'] for row in rows)} in {shown(corner_table_path())}", flush=True)
+
+    committed = corners.COMMITTED
+    if commit_report:
+        files.write_text(REPORTS / "threshold.md", threshold.report(records, rows, run.name, commit()))
+        files.write_text(committed, table)
+    elif committed.is_file():
+        corners.agree(corners.read_table(committed), rows, settings["name"])
+
+
 def stage_characterise(settings, run, workers):
     """Nominal tables of every profile cell at every profile corner, one JSON file per cell."""
+    jobs = []
     for kit in map(kits.load, settings["kits"]):
         names = [kit.cell(cell) for cell in settings["cells"]]
         inverter_name = kit.cell("inv_1")
         header, records = kit_views(kit, sorted(set(names) | {inverter_name}))
-        for corner in profile_corners(settings, kit):
-            steps = settings["steps_per_window"]
-            inverter = characterise.setup(kit, corner, header, records[inverter_name], steps)
-            reference = characterise.reference(workers, inverter, settings["reference_settle"],
-                                               settings["reference_ramp"])
-            run.write_json(reference_path(kit, corner), reference)
-            nominal = abs(corner.supply - header.nom_voltage) < 1e-9
-            limits = {"relative": settings["refine_relative"], "absolute": settings["refine_absolute"],
-                      "max_points": settings["max_points"]}
+        jobs += [(kit, corner, header, records, names) for corner in profile_corners(settings, kit, run)]
+    limits = {"relative": settings["refine_relative"], "absolute": settings["refine_absolute"],
+              "max_points": settings["max_points"]}
+    steps = settings["steps_per_window"]
 
-            def one(name):
-                made = characterise.setup(kit, corner, header, records[name], steps)
-                kit_range = None
-                if nominal:
-                    (slews, loads) = records[name].index_range("delay")
-                    kit_range = ((slews[0] * header.time_unit, slews[1] * header.time_unit),
-                                 (loads[0] * header.capacitance_unit, loads[1] * header.capacitance_unit))
-                progress = runs.Progress(f"characterising {name} at {corner.name}")
-                record = characterise.cell_tables(workers, made, reference, kit_range, limits, progress)
-                run.write_json(table_path(kit, corner, name), record)
-                print(f"characterised {name} at {corner.name}", flush=True)
+    def one(kit, corner, header, records, name, reference):
+        made = characterise.setup(kit, corner, header, records[name], steps)
+        progress = runs.Progress(f"characterising {name} at {corner.name}")
+        record = characterise.cell_tables(workers, made, reference, limits, progress)
+        run.write_json(table_path(kit, corner, name), record)
+        print(f"characterised {name} at {corner.name}", flush=True)
 
-            with ThreadPoolExecutor(max_workers=len(names)) as pool:
-                list(pool.map(one, names))
+    def corner_job(kit, corner, header, records, names):
+        inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], steps)
+        reference = characterise.reference(workers, inverter, settings["reference_ramp_load"],
+                                           settings["reference_settle_load"])
+        run.write_json(reference_path(kit, corner), reference)
+        with ThreadPoolExecutor(max_workers=len(names)) as pool:
+            list(pool.map(lambda name: one(kit, corner, header, records, name, reference), names))
+
+    # Every corner on a thread of its own, so that the ngspice slots stay full between corners
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        list(pool.map(lambda job: corner_job(*job), jobs))
 
 
 def stage_liberty(settings, run):
@@ -137,7 +178,7 @@ def stage_liberty(settings, run):
         names = [kit.cell(cell) for cell in settings["cells"]]
         header, _ = kit_views(kit, names)
         areas = lef.areas(kit.lef, names)
-        for corner in profile_corners(settings, kit):
+        for corner in profile_corners(settings, kit, run):
             records = [run.read_json(table_path(kit, corner, name), "run toniq characterise first",
                                      characterise.check_record, characterise.SHAPING) for name in names]
             text = write.library(library_name(kit, corner, "median"), kit, corner, header, records, areas)
@@ -153,7 +194,7 @@ def stage_paths(settings, run, workers):
     for kit in map(kits.load, settings["kits"]):
         netlist_path = paths.DESIGNS / f"chain_{kit.name}.v"
         netlist = paths.read_netlist(netlist_path)
-        for corner in profile_corners(settings, kit):
+        for corner in profile_corners(settings, kit, run):
             reference = run.read_json(reference_path(kit, corner), "run toniq characterise first",
                                       characterise.check_reference, characterise.SHAPING)
             library = run.check(library_path(kit, corner), "run toniq liberty first", characterise.SHAPING)
@@ -180,7 +221,7 @@ def stage_paths(settings, run, workers):
 def stage_mapping(settings, run):
     """Yosys maps the small combinational design onto every written library."""
     for kit in map(kits.load, settings["kits"]):
-        for corner in profile_corners(settings, kit):
+        for corner in profile_corners(settings, kit, run):
             library = run.check(library_path(kit, corner), "run toniq liberty first", characterise.SHAPING)
             cells = mapping.run(library, BUILD / "mapping" / kit.name / corner.name)
             print(f"mapped {mapping.TOP} on {library.name}: " + ", ".join(f"{count} {name}" for name, count in
@@ -219,18 +260,22 @@ def jobs(text):
 
 ERRORS = (characterise.SpiceError, read.LibertyError, kits.KitError, ProfileError, write.WriteError,
           lef.LefError, paths.PathError, mapping.MappingError, inventory.InventoryError, match.MatchError,
-          runs.StageError, files.OutputError, guard.HangError)
+          runs.StageError, files.OutputError, guard.HangError, threshold.ThresholdError, corners.CornerError)
 
 
 def main(argv=None):
     parser = Parser(prog="toniq", description="near- and sub-threshold cell characterisation")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("run", "inventory", "match", "characterise", "liberty", "paths", "mapping", "convergence"):
+    for name in ("run", "inventory", "match", "threshold", "characterise", "liberty", "paths", "mapping",
+                 "convergence"):
         sub = commands.add_parser(name)
         sub.add_argument("--profile", default="ci")
         sub.add_argument("--jobs", type=jobs, default=None, help="ngspice runs at once (default: usable cores)")
         if name == "match":
             sub.add_argument("--report", action="store_true", help="also write reports/matching.md")
+        if name == "threshold":
+            sub.add_argument("--report", action="store_true",
+                             help="also write reports/threshold.md and the committed corner table")
     try:
         arguments = parser.parse_args(argv)
     except UsageError as error:
@@ -248,6 +293,8 @@ def main(argv=None):
             stage_inventory(settings, run)
         if command in ("run", "match"):
             stage_match(settings, run, getattr(arguments, "report", False))
+        if command in ("run", "threshold"):
+            stage_threshold(settings, run, workers_for(arguments), getattr(arguments, "report", False))
         if command in ("run", "characterise"):
             stage_characterise(settings, run, workers_for(arguments))
         if command in ("run", "liberty"):
@@ -258,7 +305,7 @@ def main(argv=None):
             stage_mapping(settings, run)
         if command == "convergence":
             from toniq import convergence
-            convergence.study(settings, workers_for(arguments), run.name)
+            convergence.study(settings, workers_for(arguments), run)
         run.save(runs.PASSED)
         print(f"run {run.name} done in {time.time() - run.started:.0f} s; record {files.shown(run.record)}", flush=True)
         return 0

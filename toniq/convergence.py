@@ -63,16 +63,16 @@ def choose(changes, limit=LIMIT):
 
 
 def study(settings, workers, run):
-    from toniq.cli import kit_views
+    from toniq.cli import kit_threshold, kit_views
     jobs = []
     for kit in map(kits.load, settings["kits"]):
         names = [kit.cell(cell) for cell in CELLS]
         header, records = kit_views(kit, names)
-        for supply in (kit.nominal_supply, kit.study_supply):
+        for supply in (kit.nominal_supply, corners.supply_of(1.0, kit_threshold(kit, run))):
             corner = corners.Corner(settings["process"], supply, 27)
             inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], max(STEPS))
-            reference = characterise.reference(workers, inverter, settings["reference_settle"],
-                                               settings["reference_ramp"])
+            reference = characterise.reference(workers, inverter, settings["reference_ramp_load"],
+                                               settings["reference_settle_load"])
             for name in names:
                 points = points_of(characterise.setup(kit, corner, header, records[name], max(STEPS)), reference)
                 jobs += [(kit, corner, header, records[name], reference, steps, points) for steps in STEPS]
@@ -89,7 +89,7 @@ def study(settings, workers, run):
             changes[coarse] = max(changes.get(coarse, 0.0), move)
             rows.append((kit_name, corner_name, name, coarse, move))
     chosen = choose(changes)
-    write_report(settings, run, rows, changes, chosen)
+    write_report(settings, run.name, rows, changes, chosen)
     print(f"convergence: {chosen} steps per window", flush=True)
     return chosen
 

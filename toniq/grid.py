@@ -2,7 +2,6 @@
 # grid.py : slew and load index grids with refinement
 # ----------------------------------------------------------------------------
 
-import bisect
 import math
 import re
 from dataclasses import dataclass
@@ -13,6 +12,7 @@ from toniq.tables import bilinear, index_array
 
 LOAD_SPAN     = 32        # largest load of a drive-1 cell, in units of inv_1 input cap
 DEFAULT_COUNT = 7         # points per axis before refinement
+AXIS_MARGIN   = 0.1       # bend estimates closer than this, in tolerances, tie
 
 _DRIVE_SUFFIX = re.compile(r"_(\d+)$")
 
@@ -131,71 +131,118 @@ def _measure_new(points, measure, known, width):
     return width
 
 
+def _bend(points, lines, index):
+    # Largest second derivative from the three-point divided differences that
+    # hold the interval, as the midpoint error of a straight line over it.
+    # Two points show no bend, so such an axis is split first.
+    if len(points) < 3:
+        return math.inf
+    largest = 0.0
+    for start in (index - 1, index):
+        if start < 0 or start + 2 >= len(points):
+            continue
+        x0, x1, x2 = points[start:start + 3]
+        for line in lines:
+            y0, y1, y2 = line[start:start + 3]
+            second = 2 * ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+            largest = max(largest, abs(second))
+    return largest * (points[index + 1] - points[index]) ** 2 / 8
+
+
+def _axis_order(slews, loads, values, cell, limits, counts):
+    i, j = cell
+    bends = {"slew": 0.0, "load": 0.0}
+    for figure, limit in limits.items():
+        bends["slew"] = max(bends["slew"], _bend(slews, values[:, [j, j + 1], figure].T, i) / limit)
+        bends["load"] = max(bends["load"], _bend(loads, values[[i, i + 1], :, figure], j) / limit)
+
+    if bends["slew"] - bends["load"] > AXIS_MARGIN:
+        return ("slew", "load")
+    if bends["load"] - bends["slew"] > AXIS_MARGIN:
+        return ("load", "slew")
+    return ("load", "slew") if counts["load"] < counts["slew"] else ("slew", "load")
+
+
 def refine(slews, loads, measure, *, relative=0.025, absolute=1e-12,
            max_points=12, max_rounds=12):
+    """Refine a slew x load grid until bilinear interpolation holds at every cell centre.
+
+    A failing centre gets the midpoint of its interval on the axis along which
+    the table bends more, estimated from the second divided differences of the
+    grid values beside that interval times its width squared over 8. Estimates
+    within a tenth of the tolerance count as a tie, which goes to the axis with
+    fewer points and then to slew, and a full axis hands the point to the other.
+    """
     slews = [float(slew) for slew in index_array(slews, "slews")]
     loads = [float(load) for load in index_array(loads, "loads")]
     if not callable(measure):
         raise ValueError("measure is not callable")
-    if not (relative >= 0 and absolute >= 0):
-        raise ValueError(f"tolerances must not be negative, got {relative}, {absolute}")
+    if not (relative >= 0 and absolute > 0):
+        raise ValueError(f"need relative >= 0 and absolute > 0, got {relative}, {absolute}")
     max_points = _count(max_points)
     max_rounds = _count(max_rounds)
     if max_points < 2 or max_rounds < 1:
         raise ValueError(f"need max_points >= 2 and max_rounds >= 1, "
                          f"got {max_points}, {max_rounds}")
 
+    axes = {"slew": slews, "load": loads}
     known = {}
     width = None
     for round_number in range(1, max_rounds + 1):
 
-        # Midpoints of the largest-load row and the largest-slew column
-        probes = []
-        for lower, upper in zip(slews, slews[1:]):
-            probes.append(("slew", lower, upper, ((lower + upper) / 2, loads[-1])))
-        for lower, upper in zip(loads, loads[1:]):
-            probes.append(("load", lower, upper, (slews[-1], (lower + upper) / 2)))
-
-        # Grid and probes in one batch
+        # Grid and cell centres in one batch
         grid_points = [(slew, load) for slew in slews for load in loads]
-        width = _measure_new(grid_points + [probe[3] for probe in probes],
-                             measure, known, width)
+        centres = {(i, j): ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+                   for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
+        width = _measure_new(grid_points + list(centres.values()), measure, known, width)
         values = np.array([[known[(slew, load)] for load in loads] for slew in slews])
 
         # Direct against interpolated
         checks = []
         failures = []
-        for axis, lower, upper, point in probes:
-            direct = known[point]
+        for cell, centre in centres.items():
+            direct = known[centre]
+            limits = {}
             worst = 0.0
             for figure in range(width):
-                interpolated = bilinear(slews, loads, values[:, :, figure], *point)
-                checks.append((point[0], point[1], figure, float(direct[figure]), interpolated))
+                interpolated = bilinear(slews, loads, values[:, :, figure], *centre)
+                checks.append((centre[0], centre[1], figure, float(direct[figure]), interpolated))
                 error = abs(direct[figure] - interpolated)
                 limit = max(relative * abs(direct[figure]), absolute)
                 if error > limit:
-                    worst = max(worst, error / limit if limit > 0 else math.inf)
-            if worst > 0:
-                failures.append((worst, axis, lower, upper, point))
+                    limits[figure] = limit
+                    worst = max(worst, error / limit)
+            if limits:
+                failures.append((worst, cell, limits))
 
-        # Split failing intervals, worst first
+        # Split intervals, worst centre first
         # Nothing is added in the last round, so the returned table always
         # matches the checks made on it.
         unresolved = []
-        added = False
-        for worst, axis, lower, upper, point in sorted(failures, reverse=True):
-            grid = slews if axis == "slew" else loads
-            unit = "s" if axis == "slew" else "F"
-            where = f"{axis} interval {lower:.4g}..{upper:.4g} {unit} at {_where(point)}"
+        added = {"slew": set(), "load": set()}
+        for worst, cell, limits in sorted(failures, key=lambda failure: (-failure[0], failure[1])):
+            i, j = cell
+            where = (f"cell slew {slews[i]:.4g}..{slews[i + 1]:.4g} s, "
+                     f"load {loads[j]:.4g}..{loads[j + 1]:.4g} F: "
+                     f"error {worst:.3g} x tolerance")
             if round_number == max_rounds:
-                unresolved.append(f"{where}: error {worst:.3g} x tolerance "
-                                  f"after {max_rounds} rounds")
-            elif len(grid) >= max_points:
-                unresolved.append(f"{where}: error {worst:.3g} x tolerance "
-                                  f"with {axis} axis full at {max_points} points")
-            else:
-                bisect.insort(grid, point[0] if axis == "slew" else point[1])
-                added = True
+                unresolved.append(f"{where} after {max_rounds} rounds")
+                continue
 
-        if not added:
+            # An interval already split this round waits for the next check
+            counts = {axis: len(points) + len(added[axis]) for axis, points in axes.items()}
+            for axis in _axis_order(slews, loads, values, cell, limits, counts):
+                interval = i if axis == "slew" else j
+                if interval in added[axis] or counts[axis] < max_points:
+                    added[axis].add(interval)
+                    break
+            else:
+                unresolved.append(f"{where} with both axes full at {max_points} points")
+
+        for axis, intervals in added.items():
+            points = axes[axis]
+            for interval in sorted(intervals, reverse=True):
+                points.insert(interval + 1, (points[interval] + points[interval + 1]) / 2)
+
+        if not any(added.values()):
             return Refined(np.array(slews), np.array(loads), values, checks, unresolved)

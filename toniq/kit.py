@@ -37,7 +37,6 @@ class Kit:
     power: str
     ground: str
     bodies: dict = field(default_factory=dict)
-    study_supply: float = 0.0
 
     def cell(self, short):
         """The kit's full name of a cell given as inv_1."""
@@ -92,7 +91,6 @@ CHECKS = {
                                                                       for key, item in value.items()),
                        "a table of body pins, each 'power' or 'ground'"),
     "nominal_supply": (_supply, "a positive supply in volts, a multiple of 10 mV"),
-    "study_supply":   (_supply, "a positive supply in volts, a multiple of 10 mV"),
 }
 
 

@@ -44,9 +44,15 @@ def _word(value):
     return isinstance(value, str) and re.fullmatch(r"[A-Za-z0-9][A-Za-z0-9_.-]*", value) is not None
 
 
-def _supplies(value):
-    return (isinstance(value, list) and bool(value) and all(isinstance(item, str) for item in value)
-            and len(set(value)) == len(value))
+def _multiples(value):
+    return isinstance(value, list) and bool(value) and all(map(_positive, value)) and len(set(value)) == len(value)
+
+
+def _corners(value):
+    return (isinstance(value, list) and bool(value)
+            and all(isinstance(item, list) and len(item) == 2 and (item[0] == "nominal" or _positive(item[0]))
+                    and _temperatures([item[1]]) for item in value)
+            and len({(item[0], item[1]) for item in value}) == len(value))
 
 
 def _pairs(value):
@@ -55,21 +61,27 @@ def _pairs(value):
 
 # Every key a profile may hold, with its check and what the check wants
 SCHEMA = {
-    "name":             (_word, "a name of letters, digits, '_', '.' and '-'"),
-    "kits":             (_names, "a non-empty list of distinct kit names"),
-    "cells":            (_names, "a non-empty list of distinct cell names"),
-    "process":          (lambda value: value == "tt", "tt, the kits' typical model sections, the only process built"),
-    "temperatures":     (_temperatures, "a non-empty list of distinct whole-degree temperatures in C"),
-    "supplies":         (_supplies, "a non-empty list of distinct supply names"),
-    "steps_per_window": (_count(2), "an integer of at least 2"),
-    "refine_relative":  (_positive, "a number above 0"),
-    "refine_absolute":  (_positive, "a number above 0, in seconds"),
-    "max_points":       (_count(2), "an integer of at least 2"),
-    "reference_ramp":   (_positive, "a number above 0, in seconds"),
-    "reference_settle": (_positive, "a number above 0, in seconds"),
-    "pairs":            (_pairs, "a list of cell lists, one cell for each kit"),
+    "name":                  (_word, "a name of letters, digits, '_', '.' and '-'"),
+    "kits":                  (_names, "a non-empty list of distinct kit names"),
+    "cells":                 (_names, "a non-empty list of distinct cell names"),
+    "process":               (lambda value: value == "tt",
+                              "tt, the kits' typical model sections, the only process built"),
+    "multiples":             (_multiples,
+                              "a non-empty list of distinct numbers above 0, the supplies as multiples of the kit "
+                              "threshold"),
+    "temperatures":          (_temperatures, "a non-empty list of distinct whole-degree temperatures in C"),
+    "corners":               (_corners,
+                              "a non-empty list of distinct [multiple, temperature] pairs, each multiple a number "
+                              "above 0 or \"nominal\" and each temperature a whole degree in C"),
+    "steps_per_window":      (_count(2), "an integer of at least 2"),
+    "refine_relative":       (_positive, "a number above 0"),
+    "refine_absolute":       (_positive, "a number above 0, in seconds"),
+    "max_points":            (_count(2), "an integer of at least 2"),
+    "reference_ramp_load":   (_positive, "a number above 0, in farads"),
+    "reference_settle_load": (_positive, "a number above 0, in farads"),
+    "pairs":                 (_pairs, "a list of cell lists, one cell for each kit"),
 }
-OPTIONAL = {"pairs": []}
+OPTIONAL = {"pairs": [], "multiples": None, "temperatures": None, "corners": None}
 
 
 # ----------------------------------------------------------------------------
@@ -90,7 +102,19 @@ def check(settings, path):
             raise ProfileError(f"{path}: key {key} is missing; it must be {wanted}")
         if not valid(settings[key]):
             raise ProfileError(f"{path}: {key} = {settings[key]!r} must be {wanted}")
+    check_corners(settings, path)
     check_pairs(settings, path)
+
+
+def check_corners(settings, path):
+    """Corners either listed one by one, or as every multiple and the nominal supply at every temperature."""
+    listed = "corners" in settings
+    crossed = [key for key in ("multiples", "temperatures") if key in settings]
+    if listed and crossed:
+        raise ProfileError(f"{path}: corners and {crossed[0]} both set the corners; keep one form")
+    if not listed and len(crossed) < 2:
+        missing = "multiples" if "multiples" not in settings else "temperatures"
+        raise ProfileError(f"{path}: key {missing} is missing; give multiples and temperatures, or corners")
 
 
 def check_pairs(settings, path):

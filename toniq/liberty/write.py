@@ -97,6 +97,16 @@ def timing_group(arc, state_index, time_unit, capacitance_unit):
 # Cells
 # ----------------------------------------------------------------------------
 
+def largest_index(record, pin, side, axis, attribute):
+    """The largest AXIS index over every table of the arcs whose SIDE is PIN."""
+    indices = [value for arc in record["arcs"] if arc[side] == pin for edge in arc["edges"].values()
+               for value in edge[axis]]
+    if not indices:
+        kind = "input" if side == "related" else "output"
+        raise WriteError(f"{record['cell']}: {kind} {pin} is in no arc, so it has no {attribute}")
+    return max(indices)
+
+
 def pg_pins(kit):
     lines = [f"    pg_pin ({kit.power}) {{ voltage_name : {kit.power}; pg_type : primary_power; }}",
              f"    pg_pin ({kit.ground}) {{ voltage_name : {kit.ground}; pg_type : primary_ground; }}"]
@@ -116,15 +126,19 @@ def cell(record, kit, area, time_unit, capacitance_unit):
         if not caps:
             raise WriteError(f"{record['cell']}: input {pin} has no measured capacitance")
         rise, fall = caps["rise"] / capacitance_unit, caps["fall"] / capacitance_unit
+        max_transition = largest_index(record, pin, "related", "slews", "max_transition") / time_unit
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      related_power_pin : {kit.power};", f"      related_ground_pin : {kit.ground};",
                   f"      capacitance : {0.5 * (rise + fall):.6g};",
-                  f"      rise_capacitance : {rise:.6g};", f"      fall_capacitance : {fall:.6g};", "    }"]
+                  f"      rise_capacitance : {rise:.6g};", f"      fall_capacitance : {fall:.6g};",
+                  f"      max_transition : {max_transition:.6g};", "    }"]
     for output in record["outputs"]:
         expression = function.parse(record["functions"][output], pins=record["inputs"], cell=record["cell"])
+        max_capacitance = largest_index(record, output, "output", "loads", "max_capacitance") / capacitance_unit
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f"      related_power_pin : {kit.power};", f"      related_ground_pin : {kit.ground};",
-                  f'      function : "{function.to_liberty(expression)}";']
+                  f'      function : "{function.to_liberty(expression)}";',
+                  f"      max_capacitance : {max_capacitance:.6g};"]
         for arc in (arc for arc in record["arcs"] if arc["output"] == output):
             if len(arc["states"]) > 1:
                 lines += [timing_group(arc, index, time_unit, capacitance_unit) for index in range(len(arc["states"]))]

@@ -1,0 +1,18 @@
+* toniq threshold: $kit transistor flavours at $temperature C
+* ----------------------------------------------------------------------------
+* threshold.sp : constant-current threshold sweep of each flavour
+* ----------------------------------------------------------------------------
+
+* Models
+$models
+
+* Corner
+.temp $temperature
+
+* Devices, source and body grounded, drain at the nominal supply
+$devices
+
+.control
+$sweeps
+.endc
+.end
