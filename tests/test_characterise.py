@@ -14,7 +14,7 @@ import pytest
 from conftest import refuse_simulation
 from toniq import arcs, characterise, spice
 from toniq import kit as kits
-from toniq.corners import Corner
+from toniq.corners import Corner, parse
 from toniq.liberty import read
 from toniq.liberty.read import LibertyError
 from toniq.spice import SpiceError
@@ -115,19 +115,10 @@ def test_axes_drive(cells):
     assert loads_8[-1] == pytest.approx(256 * REFERENCE["c1"], rel=1e-12, abs=0)
 
 
-def test_axes_kit_range(cells):
-    kit_range = ((20e-12, 150e-12), (5e-15, 40e-15))
-    slews, loads = characterise.axes(cells["sg13g2_inv_1"], REFERENCE, kit_range)
-    assert slews[0] == pytest.approx(20e-12, rel=1e-12, abs=0)
-    assert slews[-1] == pytest.approx(150e-12, rel=1e-12, abs=0)
-    assert loads[0] == pytest.approx(5e-15, rel=1e-12, abs=0)
-    assert loads[-1] == pytest.approx(40e-15, rel=1e-12, abs=0)
-
-
-def test_axes_kit_range_off_grid(cells):
-    kit_range = ((1.01 * REFERENCE["slew_high"], 1e-9), (5e-15, 40e-15))
-    with pytest.raises(SpiceError, match=r"sg13g2_inv_1 at tt_027C_1v20: no axes .* misses the grid"):
-        characterise.axes(cells["sg13g2_inv_1"], REFERENCE, kit_range)
+def test_axes_error_names_cell_and_corner(cells):
+    reversed_slews = dict(REFERENCE, slew_high=0.5 * REFERENCE["slew_low"])
+    with pytest.raises(SpiceError, match=r"sg13g2_inv_1 at tt_027C_1v20: no axes from the corner's reference"):
+        characterise.axes(cells["sg13g2_inv_1"], reversed_slews)
 
 
 # ----------------------------------------------------------------------------
@@ -202,7 +193,36 @@ def test_missing_load_names_decks(kit, library, tmp_path, monkeypatch):
     header, records = library
     inverter = characterise.setup(kit, Corner("tt", SUPPLY, 27), header, records["sg13g2_inv_1"], 250)
     with pytest.raises(SpiceError, match=r"load is not on the output; decks .*sg13g2_inv_1_A_Y_rise\.sp"):
-        characterise.reference(characterise.Workers(tmp_path / "runs", 2), inverter, 1e-9, 50e-12)
+        characterise.reference(characterise.Workers(tmp_path / "runs", 2), inverter, 5e-15, 50e-15)
+
+
+class FirstRun(Exception):
+    pass
+
+
+def test_first_run_times_follow_the_corner(kit, library, tmp_path, monkeypatch):
+    """The first ramp and settling time scale with supply over inv_1's weaker on-current."""
+    header, records = library
+    seen = {}
+
+    def first_capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
+        seen[made.corner.name] = (ramp, settle)
+        raise FirstRun
+
+    monkeypatch.setattr(characterise, "capacitance", first_capacitance)
+    currents = {}
+    for supply, temperature in ((SUPPLY, 27), (0.31, -40)):
+        inverter = characterise.setup(kit, Corner("tt", supply, temperature), header, records["sg13g2_inv_1"], 250)
+        workers = characterise.Workers(tmp_path / inverter.corner.name, 2)
+        currents[inverter.corner.name] = characterise.on_current(workers, inverter)
+        with pytest.raises(FirstRun):
+            characterise.reference(workers, inverter, 5e-15, 50e-15)
+    for name, current in currents.items():
+        supply = parse(name).supply
+        assert seen[name] == pytest.approx((5e-15 * supply / current, 50e-15 * supply / current), rel=1e-12)
+
+    # Measured ratio about 2 x 10^4, so a time fixed in seconds would be far off
+    assert seen["tt_n40C_0v31"][0] > 1000 * seen["tt_027C_1v20"][0]
 
 
 def test_reference_rerun_needs_no_simulation(kit, library, tmp_path, monkeypatch):
@@ -210,10 +230,10 @@ def test_reference_rerun_needs_no_simulation(kit, library, tmp_path, monkeypatch
     header, records = library
     inverter = characterise.setup(kit, Corner("tt", SUPPLY, 27), header, records["sg13g2_inv_1"], 250)
     cache = tmp_path / "cache"
-    first = characterise.reference(characterise.Workers(tmp_path / "first", 2, cache=cache), inverter, 1e-9, 50e-12)
+    first = characterise.reference(characterise.Workers(tmp_path / "first", 2, cache=cache), inverter, 5e-15, 1e-15)
     assert any(json.loads(entry.read_text())["failed"] for entry in cache.iterdir())
     refuse_simulation(monkeypatch)
-    again = characterise.reference(characterise.Workers(tmp_path / "again", 2, cache=cache), inverter, 1e-9, 50e-12)
+    again = characterise.reference(characterise.Workers(tmp_path / "again", 2, cache=cache), inverter, 5e-15, 1e-15)
     assert again == first
 
 
@@ -327,3 +347,31 @@ def test_transition_divided_by_slew_derate(kit, library, tmp_path):
     assert ramp != pytest.approx(SLEW * header.ramp_per_slew(input_edge), rel=0.1, abs=0)
     assert len(workers.decks) == 1
     assert f"alterparam ramp={spice.number(ramp)}\n" in workers.decks[0]
+
+
+# ----------------------------------------------------------------------------
+# Refinement left open
+# ----------------------------------------------------------------------------
+
+def open_entry(ratio):
+    return f"cell slew 1e-11..2e-11 s, load 1e-15..2e-15 F: error {ratio} x tolerance with both axes full at 12 points"
+
+
+@pytest.mark.parametrize("first, second", [(1.04, 1.23), (1.23, 1.04)])
+def test_unresolved_takes_the_worst(first, second):
+    record = whole_record("sg13g2_inv_1")
+    record["arcs"][0]["edges"]["fall"] = dict(record["arcs"][0]["edges"]["rise"])
+    record["arcs"][0]["edges"]["rise"]["unresolved"] = [open_entry(first)]
+    record["arcs"][0]["edges"]["fall"]["unresolved"] = [open_entry(second)]
+    count, worst = characterise.unresolved([record])
+    assert count == 2
+    assert worst[0] == 1.23
+    assert worst[2] == "A->Y " + ("fall" if second > first else "rise")
+
+
+def test_unresolved_none_and_garbled():
+    record = whole_record("sg13g2_inv_1")
+    assert characterise.unresolved([record]) == (0, None)
+    record["arcs"][0]["edges"]["rise"]["unresolved"] = ["cell slew 1e-11..2e-11 s: too coarse"]
+    with pytest.raises(ValueError, match="sg13g2_inv_1 A->Y rise: unresolved entry"):
+        characterise.unresolved([record])

@@ -29,10 +29,12 @@ def build(tmp_path, monkeypatch):
 
 
 def profile_for(kit_names, folder, monkeypatch):
-    """The CI profile with its kit list replaced, placed in its own profile folder."""
+    """The CI profile with its kit list replaced and its nominal-supply corner alone, placed in its own
+    profile folder, so that no threshold run is needed."""
     text = (cli.PROFILES / "ci.toml").read_text()
     kit_list = ", ".join(f'"{name}"' for name in kit_names)
     text = re.sub(r"^kits\s*=.*$", f"kits = [{kit_list}]", text, count=1, flags=re.M)
+    text = re.sub(r"^corners = \[.*?^\]$", 'corners = [["nominal", 27]]', text, count=1, flags=re.M | re.S)
 
     # One column of the named pairs for each kit, taken from the first
     cells = re.findall(r'^\s*\["([^"]+)"', text.split("pairs = [", 1)[1], flags=re.M)
@@ -264,7 +266,7 @@ def test_paths_refuses_reference_of_failed_run(tmp_path, monkeypatch, capsys, bu
     """toniq paths alone after a failed run must not time the chain on that run's reference."""
     name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
     kit = kits.load("ihp-sg13g2")
-    corner = cli.profile_corners(cli.profile(name), kit)[0]
+    corner = cli.profile_corners(cli.profile(name), kit, None)[0]
     bad = stamped(build, cli.reference_path(kit, corner), json.dumps({"c1": 1e-15, "slew_low": 2.4e-12,
                                                                       "slew_high": 6.0e-12}), runs.FAILED)
     assert cli.main(["paths", "--profile", name]) == 1
@@ -276,7 +278,7 @@ def test_paths_refuses_reference_of_failed_run(tmp_path, monkeypatch, capsys, bu
 def test_mapping_refuses_library_of_unfinished_run(tmp_path, monkeypatch, capsys, build):
     name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
     kit = kits.load("ihp-sg13g2")
-    corner = cli.profile_corners(cli.profile(name), kit)[0]
+    corner = cli.profile_corners(cli.profile(name), kit, None)[0]
     bad = stamped(build, cli.library_path(kit, corner), "library (x) { }\n", runs.RUNNING)
     assert cli.main(["mapping", "--profile", name]) == 1
     assert f"written by run {bad.name}, which did not finish" in capsys.readouterr().err
@@ -288,7 +290,7 @@ def liberty_ready(tmp_path, monkeypatch, build, liberty_cache, first_record):
     shutil.copytree(liberty_cache, build / "inventory")
     kit = kits.load("ihp-sg13g2")
     settings = cli.profile(name)
-    corner = cli.profile_corners(settings, kit)[0]
+    corner = cli.profile_corners(settings, kit, None)[0]
     writer = runs.Run(build, settings, ["toniq"]).start()
     for position, cell in enumerate(settings["cells"]):
         writer.write(cli.table_path(kit, corner, kit.cell(cell)),

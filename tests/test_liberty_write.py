@@ -322,8 +322,9 @@ def test_missing_area_raises():
         library_text([inverter()], {})
 
 
-def test_unresolved_refinement_raises():
+def test_unresolved_refinement_is_written():
+    """A table left above the own refinement rule is still written; signoff's arcs check judges it."""
     cell = inverter()
-    cell["arcs"][0]["edges"]["fall"]["unresolved"] = ["slew interval 1e-11..2e-11 s: error 1.3 x tolerance"]
-    with pytest.raises(WriteError, match="unresolved"):
-        library_text([cell])
+    cell["arcs"][0]["edges"]["fall"]["unresolved"] = ["cell slew 1e-11..2e-11 s, load 1e-15..2e-15 F: error 1.3 x "
+                                                      "tolerance with both axes full at 12 points"]
+    assert library_text([cell]) == library_text([inverter()])

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -265,60 +266,89 @@ class Edge:
 # Pin capacitance
 # ----------------------------------------------------------------------------
 
-def capacitance_deck(made, pin, ramp, stop, dut=None, levels=None):
-    """Charge into PIN over a rising and a falling ramp.
+@dataclass(frozen=True)
+class Switching:
+    """Side levels under which a pin moves an output, that output, and whether it inverts."""
+    levels: dict
+    output: str = None
+    inverting: bool = False
 
-    The time step is bounded by a tenth of the ramp as well as by the window, because a step
-    longer than the ramp leaves trapezoidal ringing on the source current, which moved the
-    integrated charge by 30 % from one half of the window to the other at 0.76 V in sky130.
+
+def switching(made, pin):
+    """The pin's first arc, so that the output swings during the capacitance run."""
+    for output in made.outputs:
+        for arc in arcs_module.combinational_arcs(made.inputs, output, made.tables[output]):
+            if arc.related == pin:
+                state = arc.side_states[0]
+                return Switching(dict(state), output, arc.state_sense(state) == "negative_unate")
+    return Switching({})
+
+
+def capacitance_deck(made, pin, ramp, stops, dut=None, switched=None, finish=False):
+    """Charge into PIN over a rising and a falling ramp, each edge in a window of its own.
+
+    With FINISH the deck only finds when the switched output has come within 1 % of its new
+    rail. The time step is bounded by a tenth of the ramp as well as by the window, because a
+    step longer than the ramp leaves trapezoidal ringing on the source current, which moved
+    the integrated charge by 30 % from one half of the window to the other at 0.76 V in sky130.
     """
+    switched = switched or Switching({})
     side = [other for other in made.inputs if other != pin]
-    step = min(stop / made.steps, ramp / RAMP_STEPS)
-    levels = levels or {}
-    stimulus = "\n".join(f"Vside_{other} {other} 0 {number(made.level(levels.get(other, 0)))}" for other in side)
+    stimulus = "\n".join(f"Vside_{other} {other} 0 {number(made.level(switched.levels.get(other, 0)))}"
+                         for other in side)
     points, wanted = [], []
     for edge in EDGES:
         rising = edge == "rise"
-        settle = START + ramp + 0.5 * (stop - START - ramp)
-        points.append("\n".join([
-            f"alterparam low={number(made.level(not rising))}", f"alterparam high={number(made.level(rising))}", "reset",
-            f"tran {number(step)} {number(stop)} 0 {number(step)}",
-            f"meas tran charge_{edge} integ i(Vpin) from=0 to={number(stop)}",
-            f"meas tran settle_{edge} integ i(Vpin) from=0 to={number(settle)}"]))
-        wanted += [f"charge_{edge}", f"settle_{edge}"]
+        stop = stops[edge]
+        step = min(stop / made.steps, ramp / RAMP_STEPS)
+        lines = [f"alterparam low={number(made.level(not rising))}", f"alterparam high={number(made.level(rising))}",
+                 "reset", f"tran {number(step)} {number(stop)} 0 {number(step)}"]
+        if finish:
+            output_rises = rising != switched.inverting
+            level = (0.99 if output_rises else 0.01) * made.supply
+            lines.append(f"meas tran finish_{edge} when v({switched.output})={number(level)} "
+                         f"{'rise' if output_rises else 'fall'}=1")
+            wanted.append(f"finish_{edge}")
+        else:
+            lines.append(f"meas tran charge_{edge} integ i(Vpin) from=0 to={number(stop)}")
+            wanted.append(f"charge_{edge}")
+        points.append("\n".join(lines))
     values = common(made)
     values.update(pin=pin, ramp=number(ramp), start=number(START), stimulus=stimulus,
                   dut=dut or f"Xdut {values['ports']} {made.cell}", points="\n\n".join(points))
     return spice.render("capacitance", **values), wanted
 
 
-def capacitance(workers, made, pin, ramp, settle, dut=None, levels=None):
+def capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
     """Rise and fall capacitance of an input as charge over swing on the source that drives it.
 
-    The window is stretched until the charge moves less than 0.5 % over its second half,
-    because the output's own swing couples back through the gate and lands late.
+    The charge is integrated until the ramp has ended and the switched output has come within
+    1 % of its new rail, because the output's swing couples back through the gate and lands
+    late. A first run finds that time, in a window stretched until it does. The charge that
+    keeps flowing after it is left out: at low supply internal nodes settle by subthreshold
+    leakage for microseconds (about 1.5 % more charge a decade of time in sg13g2 nand2_1 at
+    0.38 V), which no driver sees during its edge.
     """
-    stop = START + ramp + settle
-    for _ in range(EXTENSIONS + 1):
-        text, wanted = capacitance_deck(made, pin, ramp, stop, dut, levels)
-        result = workers.run(text, made.kit.init_lines(), wanted, f"{made.cell}_{pin}_capacitance")
-        if result.failed:
-            raise SpiceError(f"{made.cell} pin {pin}: capacitance measure failed in {result.deck}")
-        settled = all(abs(result.measures[f"charge_{edge}"] - result.measures[f"settle_{edge}"])
-                      <= 0.005 * abs(result.measures[f"charge_{edge}"]) for edge in EDGES)
-        if settled:
-            return {edge: abs(result.measures[f"charge_{edge}"]) / made.supply for edge in EDGES}
-        stop = START + ramp + (stop - START - ramp) * EXTENSION_FACTOR
-    raise SpiceError(f"{made.cell} pin {pin}: charge still moving after {EXTENSIONS} window extensions; deck {result.deck}")
+    name = f"{made.cell}_{pin}_capacitance"
+    end = START + ramp
+    stops = {edge: end + settle for edge in EDGES}
+    if switched and switched.output:
+        for _ in range(EXTENSIONS + 1):
+            text, wanted = capacitance_deck(made, pin, ramp, stops, dut, switched, finish=True)
+            result = workers.run(text, made.kit.init_lines(), wanted, f"{name}_finish")
+            if not result.failed:
+                break
+            stops = {edge: end + (stop - end) * EXTENSION_FACTOR for edge, stop in stops.items()}
+        else:
+            raise SpiceError(f"{made.cell} pin {pin}: output {switched.output} did not reach its new rail after "
+                             f"{EXTENSIONS} window extensions; deck {result.deck}")
+        stops = {edge: max(end, result.measures[f"finish_{edge}"]) for edge in EDGES}
 
-
-def switching_levels(made, pin):
-    """Side inputs of the pin's first arc, so that the output swings during the capacitance run."""
-    for output in made.outputs:
-        for arc in arcs_module.combinational_arcs(made.inputs, output, made.tables[output]):
-            if arc.related == pin:
-                return dict(arc.side_states[0])
-    return {}
+    text, wanted = capacitance_deck(made, pin, ramp, stops, dut, switched)
+    result = workers.run(text, made.kit.init_lines(), wanted, name)
+    if result.failed:
+        raise SpiceError(f"{made.cell} pin {pin}: capacitance measure failed in {result.deck}")
+    return {edge: abs(result.measures[f"charge_{edge}"]) / made.supply for edge in EDGES}
 
 
 # ----------------------------------------------------------------------------
@@ -348,7 +378,7 @@ def reference(workers, inverter, ramp_load, settle_load):
     ramp = ramp_load * inverter.supply / current
     settle = settle_load * inverter.supply / current
     pin = inverter.inputs[0]
-    caps = capacitance(workers, inverter, pin, ramp, settle)
+    caps = capacitance(workers, inverter, pin, ramp, settle, switched=switching(inverter, pin))
     c1 = 0.5 * (caps["rise"] + caps["fall"])
     arc = arcs_module.combinational_arcs(inverter.inputs, inverter.outputs[0], inverter.tables[inverter.outputs[0]])[0]
     edges = [Edge(inverter, arc, edge, reference=settle, reference_load=c1) for edge in EDGES]
@@ -399,7 +429,7 @@ def cell_tables(workers, made, corner_reference, limits=None, progress=None):
     ramp = made.ramp(corner_reference["slew_low"], "rise")
     settle = WINDOW_MARGIN * corner_reference["reference_time"]
     for pin in made.inputs:
-        record["pins"][pin] = capacitance(workers, made, pin, ramp, settle, levels=switching_levels(made, pin))
+        record["pins"][pin] = capacitance(workers, made, pin, ramp, settle, switched=switching(made, pin))
     entries, edges = [], []
     for output in made.outputs:
         for arc in arcs_module.combinational_arcs(made.inputs, output, made.tables[output]):
@@ -433,6 +463,29 @@ def cell_tables(workers, made, corner_reference, limits=None, progress=None):
     return record
 
 
+
+
+# ----------------------------------------------------------------------------
+# Refinement left open
+# ----------------------------------------------------------------------------
+
+_UNRESOLVED = re.compile(r": error ([0-9.eE+-]+) x tolerance\b")
+
+
+def unresolved(records):
+    """Grid cells still above the refinement rule: their count and the worst, as (ratio, cell, arc, entry)."""
+    found = []
+    for record in records:
+        for arc in record["arcs"]:
+            for edge_name, edge in arc["edges"].items():
+                for entry in edge.get("unresolved", []):
+                    ratio = _UNRESOLVED.search(entry) if isinstance(entry, str) else None
+                    if ratio is None:
+                        raise ValueError(f"{record['cell']} {arc['related']}->{arc['output']} {edge_name}: "
+                                         f"unresolved entry {entry!r} gives no error")
+                    found.append((float(ratio[1]), record["cell"],
+                                  f"{arc['related']}->{arc['output']} {edge_name}", entry))
+    return len(found), max(found, default=None)
 
 
 # ----------------------------------------------------------------------------

@@ -185,6 +185,12 @@ def stage_liberty(settings, run):
             path = run.write(library_path(kit, corner), text)
             written.append(path)
             print(f"wrote {shown(path)}", flush=True)
+            count, worst = characterise.unresolved(records)
+            if worst:
+                _, cell, arc, entry = worst
+                print(f"refinement: {count} grid cells at {corner.name} above {settings['refine_relative']:.1%} or "
+                      f"{settings['refine_absolute'] * 1e12:g} ps with the axes full, worst {cell} {arc} {entry}",
+                      flush=True)
     return written
 
 

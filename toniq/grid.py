@@ -48,18 +48,6 @@ def geometric(low, high, count):
     return points
 
 
-def clip(points, low, high):
-    grid = index_array(points, "points")
-    low = float(low)
-    high = float(high)
-    if not low < high:
-        raise ValueError(f"clip range {low}..{high} is empty")
-    if low > grid[-1] or high < grid[0]:
-        raise ValueError(f"clip range {low:.4g}..{high:.4g} misses the grid "
-                         f"{grid[0]:.4g}..{grid[-1]:.4g}")
-    return geometric(max(grid[0], low), min(grid[-1], high), grid.size)
-
-
 def drive_of(cell_name):
     if not isinstance(cell_name, str):
         raise ValueError(f"cell name must be a string, got {cell_name!r}")

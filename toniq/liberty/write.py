@@ -71,10 +71,6 @@ def default_tables(edge):
 
 def timing_group(arc, state_index, time_unit, capacitance_unit):
     """One timing group; state_index None gives the default group over every side state."""
-    for edge_name, edge in arc["edges"].items():
-        if edge.get("unresolved"):
-            raise WriteError(f"arc {arc['related']}->{arc['output']} {edge_name}: refinement left "
-                             f"{len(edge['unresolved'])} interval(s) unresolved, first {edge['unresolved'][0]}")
     lines = ["      timing () {", f'        related_pin : "{arc["related"]}";',
              f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['timing_type']};"]
     if state_index is not None and len(arc["states"]) > 1:
