@@ -163,6 +163,10 @@ def test_pairs_checked(pairs, words, tmp_path, monkeypatch, capsys):
 # Profile schema
 # ----------------------------------------------------------------------------
 
+# The whole corners block of the CI profile, over its several lines
+CORNERS = r"(?s)^corners = \[.*?^\]"
+
+
 def edited_profile(folder, monkeypatch, old, new):
     text = (cli.PROFILES / "ci.toml").read_text()
     assert re.search(old, text, flags=re.M)
@@ -179,15 +183,35 @@ def edited_profile(folder, monkeypatch, old, new):
     (r"^steps_per_window\s*=.*$", "steps_per_window = true", "steps_per_window = True must be an integer"),
     (r"^steps_per_window\s*=.*$", "steps_per_window = 1", "steps_per_window = 1 must be an integer of at least 2"),
     (r"^refine_relative\s*=.*$", "refine_relative = -0.025", "refine_relative = -0.025 must be a number above 0"),
-    (r"^temperatures\s*=.*$", "temperatures = []", "temperatures = [] must be a non-empty list"),
+    (CORNERS, "multiples = [1.0]\ntemperatures = []", "temperatures = [] must be a non-empty list"),
     (r"^max_points\s*=.*$", "", "key max_points is missing"),
     (r"^kits\s*=.*$", 'kits = "sky130"', "kits = 'sky130' must be a non-empty list"),
     (r"^name\s*=.*$", "name = [", "not TOML"),
     (r"^name\s*=.*$", 'name = "../../escape"', "name = '../../escape' must be a name of letters"),
     (r"^kits\s*=.*$", 'kits = ["sky130", "../kits/sky130"]', "must be a non-empty list of distinct kit names"),
     (r"^process\s*=.*$", 'process = "ff"', "process = 'ff' must be tt, the kits' typical model sections"),
-    (r"^temperatures\s*=.*$", "temperatures = [27.5]", "must be a non-empty list of distinct whole-degree"),
-    (r"^temperatures\s*=.*$", 'temperatures = ["27"]', "must be a non-empty list of distinct whole-degree"),
+    (CORNERS, "multiples = [1.0]\ntemperatures = [27.5]", "must be a non-empty list of distinct whole-degree"),
+    (CORNERS, 'multiples = [1.0]\ntemperatures = ["27"]', "must be a non-empty list of distinct whole-degree"),
+    (CORNERS, "corners = [[0, 27]]",            "corners = [[0, 27]] must be a non-empty list of distinct [multiple"),
+    (CORNERS, "corners = [[-0.8, -40]]",        "corners = [[-0.8, -40]] must be a non-empty list of distinct"),
+    (CORNERS, "corners = [[1.0, 27.5]]",        "corners = [[1.0, 27.5]] must be a non-empty list of distinct"),
+    (CORNERS, "corners = [[1.0, 27], [1.0, 27]]", "corners = [[1.0, 27], [1.0, 27]] must be a non-empty list"),
+    (CORNERS, "corners = [[1, 27], [1.0, 27]]", "corners = [[1, 27], [1.0, 27]] must be a non-empty list"),
+    (CORNERS, 'corners = [["nominal", 27], ["nominal", 27]]', "must be a non-empty list of distinct [multiple"),
+    (CORNERS, 'corners = [["typical", 27]]',    "each multiple a number above 0 or \"nominal\""),
+    (CORNERS, "corners = [[1.0]]",              "corners = [[1.0]] must be a non-empty list of distinct"),
+    (CORNERS, "corners = []",                   "corners = [] must be a non-empty list of distinct"),
+    (CORNERS, "multiples = [0.8, 0]\ntemperatures = [27]", "multiples = [0.8, 0] must be a non-empty list of "
+                                                           "distinct numbers above 0"),
+    (CORNERS, "multiples = [-1.0]\ntemperatures = [27]",   "multiples = [-1.0] must be a non-empty list"),
+    (CORNERS, "multiples = [1.0, 1.0]\ntemperatures = [27]", "multiples = [1.0, 1.0] must be a non-empty list"),
+    (CORNERS, "multiples = []\ntemperatures = [27]",       "multiples = [] must be a non-empty list"),
+    (CORNERS, r"\g<0>\nmultiples = [1.0]",                 "corners and multiples both set the corners; keep one"),
+    (CORNERS, r"\g<0>\ntemperatures = [27]",               "corners and temperatures both set the corners"),
+    (CORNERS, "multiples = [1.0]",                         "key temperatures is missing; give multiples and "
+                                                           "temperatures, or corners"),
+    (CORNERS, "temperatures = [27]",                       "key multiples is missing"),
+    (CORNERS, "",                                          "key multiples is missing"),
 ])
 def test_profile_schema(old, new, words, tmp_path, monkeypatch, capsys, build):
     name = edited_profile(tmp_path / "profiles", monkeypatch, old, new)
