@@ -2,6 +2,7 @@
 # test_threshold.py : tests of the transistor threshold stage
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -147,6 +148,14 @@ def test_garbled_length(case, line):
     with pytest.raises(ThresholdError) as error:
         threshold.flavours(path, 1.0)
     assert f"{path} line {line}: 'abc' is not a number" in str(error.value)
+
+
+def test_transistor_without_length():
+    """Spaces around '=' are read, and a transistor line without l= is refused, not skipped."""
+    path = CASES / "threshold_no_length.spice"
+    with pytest.raises(ThresholdError, match=rf"{re.escape(str(path))} line 5: transistor X1 of sg13_lv_pmos has no "
+                                             "length"):
+        threshold.flavours(path, 1.0)
 
 
 # ----------------------------------------------------------------------------

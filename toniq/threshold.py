@@ -70,23 +70,34 @@ def flavours(netlist, scale):
     """
     netlist = Path(netlist)
     try:
-        text = re.sub(r"\n\+", " ", netlist.read_text(errors="replace"))
+        text = netlist.read_text(errors="replace")
     except OSError as error:
         raise ThresholdError(f"netlist {netlist} cannot be read ({error.strerror or error})") from None
-    lines = [line.split() for line in text.splitlines()]
-    cells = {words[1] for words in lines if len(words) > 1 and words[0].lower() == ".subckt"}
+
+    # Cards with their continuation lines, each numbered by its first line
+    cards = []
+    for line_number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and cards:
+            cards[-1][1].append(line[1:])
+        else:
+            cards.append((line_number, [line]))
+    lines = [(number, re.sub(r"\s*=\s*", "=", " ".join(parts)).split()) for number, parts in cards]
+
+    cells = {words[1] for _, words in lines if len(words) > 1 and words[0].lower() == ".subckt"}
     found = {}
-    for line_number, words in enumerate(lines, 1):
+    for line_number, words in lines:
         if not words or words[0][0].lower() not in "xm":
             continue
         nodes = [word for word in words[1:] if "=" not in word]
         parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        if len(nodes) != 5 or nodes[-1] in cells or "l" not in parameters:
+        if len(nodes) != 5 or nodes[-1] in cells:
             continue
         model = nodes[-1]
         polarity = _POLARITY.search(model)
         if polarity is None:
             continue
+        if "l" not in parameters:
+            raise ThresholdError(f"{netlist} line {line_number}: transistor {words[0]} of {model} has no length")
         where = f"{netlist} line {line_number}"
         length = value_of(parameters["l"], where) * scale
         width = value_of(parameters.get("w", "0"), where) * scale

@@ -1,0 +1,6 @@
+* threshold_no_length.spice : a transistor line without its length
+
+.subckt bad_inv A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w = 1u l = 0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=1u
+.ends
