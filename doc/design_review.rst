@@ -9,7 +9,7 @@ Design review
 1. Cases
 ========
 
-The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
+The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
 
 The cases are listed in the following table.
 
@@ -76,7 +76,7 @@ The cases are listed in the following table.
      - sg13g2 alone has 202 combinational timing groups, so the library profile is about 5.5 x 10^7 runs.
      - medium
      - Costs restated from counts and measured run times, with the release profile on one machine and the library profile on a cluster.
-     - Not built yet (no release profile exists).
+     - The release profile (config/profiles/release.toml, 15 corners a kit, no Monte Carlo yet) was run once on this machine, and its run record holds its time. The Monte Carlo counts come with Monte Carlo (pending row toniq:montecarlo), and no library profile exists yet.
    * - 12
      - Monte Carlo ran at one corner while late files were due at every corner, and the inversion rule needs two supplies at -40 and 125 C.
      - medium
@@ -112,3 +112,33 @@ The cases are listed in the following table.
      - high
      - Run all eight pairs in CI with fewer Monte Carlo points per arc, keeping the unseen point and 100 samples, and budget from an enumerated edge list and measured run times per cell.
      - Not built yet (the rule stands in pending row toniq:montecarlo).
+   * - L
+     - Clipping the nominal-corner axes to the range of the kit's own table wrote the kit's first slew index (18.6 ps) into every sg13g2 table, so an index value came from a shipped table.
+     - high
+     - No index value is taken from a kit's table at any corner. The axes come only from the project's own runs of inv_1 at the corner, and signoff's reference check compares the tables where they lie inside the kit's index range.
+     - tests/test_characterise.py (axes from the corner reference alone), and the ci run with signoff reference at the nominal corners: the median error moved from 7.48 % to 7.32 % in sky130 and from 3.38 % to 3.95 % in ihp-sg13g2, and signoff leaves the 240 sg13g2 entries of the first slew row (16.0 ps, below the kit's 18.6 ps) out of the comparison.
+   * - 19
+     - sky130 inv_1 fall at 1.0 x Vth_kit, 27 C has a log-sigma of about 0.3, so the median's 95 % interval at 100 samples is about 7.3 % wide on each side and 98 % of points stay undecided against a 5 % band; at 0.61 V and -40 C (sigma about 0.65) 1,000 samples cannot decide either.
+     - high
+     - Antithetic pairs where the kit allows them, a pilot of 100 samples that sets the count per cell and corner, and an offset still undecided at the count limit listed as undecided, never passed, with the nominal tables kept.
+     - Not built yet (pending rows toniq:montecarlo and toniq:late).
+   * - 20
+     - Probing every interval of every row and column and the cell centres costs 133 runs on a 7 x 7 table, and with the sg13g2 run cost CI came to 64 to 88 minutes.
+     - high
+     - Probe the cell centres only (85 runs a table), count model loads per deck, and measure the sg13g2 reduced-supply cost before the Monte Carlo budget stands.
+     - tests/test_grid.py (a plane costs exactly 49 points and 36 centres), and the CI time on two cores reported with each landing. The ci run now holds the sg13g2 corners at 0.38 V and 0.31 V, so the CI time includes their cost. The per-run cost that the Monte Carlo budget needs is not broken out yet, and that budget comes with Monte Carlo (pending row toniq:montecarlo).
+   * - 21
+     - CI ran Monte Carlo only at 1.0 x Vth_kit, so the spread rule's growth from nominal supply had no denominator and the rule could neither run nor pass.
+     - high
+     - inv_1 also runs Monte Carlo at the nominal supply in CI, and the ci report lists the rule as not run for the other cells.
+     - Not built yet (pending rows toniq:montecarlo and toniq:findings).
+   * - 22
+     - With inv_1, nand2_1 or buf_1 left out of a file by the median gate, Yosys could not map and OpenSTA could not time the fixed designs, so a listed miss became a CI failure.
+     - high
+     - Each file's design is mapped onto the cells the file holds and that netlist is timed, and a corner whose files cannot map the design is left out and listed.
+     - Not built yet. No cell is left out of a file until the median gate exists (pending row toniq:late); the mapping test on a library with buf_1 removed comes with it.
+   * - 23
+     - With seed set 1 grown to 430 samples by the gate and seed set 2 at 100, a correct tool passes the repeatability line about 61 % of the time, and 45 % at 1,000.
+     - medium
+     - Compare seed set 2 with the interval of seed set 1's first samples at the same count and sampling.
+     - Not built yet (pending row toniq:sigma).
