@@ -19,7 +19,7 @@ from toniq.liberty import read
 from toniq.liberty.read import LibertyError
 from toniq.spice import SpiceError
 
-CELLS = ["sg13g2_inv_1", "sg13g2_inv_8", "sg13g2_buf_1"]
+CELLS = ["sg13g2_inv_1", "sg13g2_inv_8", "sg13g2_buf_1", "sg13g2_nand4_1"]
 SUPPLY = 1.2
 STEPS = 1000
 
@@ -53,6 +53,25 @@ def first_arc(made):
 # ----------------------------------------------------------------------------
 # Capacitance
 # ----------------------------------------------------------------------------
+
+def test_capacitance_output_short_of_the_rail(kit, library, tmp_path):
+    """At 0.31 V and 125 C nand4_1's output settles 1.7 % of the supply above ground, so the run must
+    end near the settled level, not near the rail."""
+    header, records = library
+    made = characterise.setup(kit, Corner("tt", 0.31, 125), header, records["sg13g2_nand4_1"], 250)
+    switched = characterise.switching(made, "A")
+    caps = characterise.capacitance(characterise.Workers(tmp_path, 1), made, "A", 1e-9, 1e-7, switched=switched)
+    assert caps["rise"] == pytest.approx(3.16e-15, rel=0.05, abs=0)
+    assert caps["fall"] == pytest.approx(3.14e-15, rel=0.05, abs=0)
+
+
+def test_capacitance_output_that_never_switches(cells, tmp_path):
+    """An output named as switched that stays put is refused, not measured."""
+    made = cells["sg13g2_buf_1"]
+    unswitched = characterise.Switching({}, "VDD", False)
+    with pytest.raises(SpiceError, match=r"sg13g2_buf_1 pin A: output VDD settles only 0 V apart .* does not switch"):
+        characterise.capacitance(characterise.Workers(tmp_path, 1), made, "A", 50e-12, 200e-12, switched=unswitched)
+
 
 def test_capacitance_of_plain_capacitor(cells, tmp_path):
     workers = characterise.Workers(tmp_path, 1)
@@ -182,17 +201,34 @@ def test_bad_function_names_liberty(kit, library, text, words):
         characterise.setup(kit, Corner("tt", SUPPLY, 27), header, dataclasses.replace(record, pins=pins), STEPS)
 
 
-def test_missing_load_names_decks(kit, library, tmp_path, monkeypatch):
-    """An arc deck without its load gives slews that barely grow; the reference names the decks."""
+def load_on_input(tmp_path, monkeypatch):
+    """Deck templates whose arc deck hangs its load on the related input instead of the output."""
     decks = tmp_path / "decks"
     shutil.copytree(spice.DECKS, decks)
     text = (decks / "arc.sp").read_text()
     assert "Cload $output 0 {load}\n" in text
-    (decks / "arc.sp").write_text(text.replace("Cload $output 0 {load}\n", ""))
+    (decks / "arc.sp").write_text(text.replace("Cload $output 0 {load}\n", "Cload $related 0 {load}\n"))
     monkeypatch.setattr(spice, "DECKS", decks)
+
+
+def test_missing_load_names_decks(kit, library, tmp_path, monkeypatch):
+    """An arc deck with its load off the output gives slews that barely grow; the reference names the deck."""
+    load_on_input(tmp_path, monkeypatch)
     header, records = library
     inverter = characterise.setup(kit, Corner("tt", SUPPLY, 27), header, records["sg13g2_inv_1"], 250)
-    with pytest.raises(SpiceError, match=r"load is not on the output; decks .*sg13g2_inv_1_A_Y_rise\.sp"):
+    with pytest.raises(SpiceError, match=r"transition .* so the load is not on the output; deck .*sg13g2_inv_1_A_Y_"
+                                         r"(rise|fall)\.sp"):
+        characterise.reference(characterise.Workers(tmp_path / "runs", 2), inverter, 5e-15, 50e-15)
+
+
+def test_missing_load_found_at_reduced_supply(tmp_path, monkeypatch):
+    """At 0.76 V the inverter's rise and fall transitions differ by about 15 times at C1 alone, so a
+    check that took the slower edge at 32 x C1 over the faster at C1 passed a deck without its load."""
+    load_on_input(tmp_path, monkeypatch)
+    sky130 = kits.load("sky130")
+    header, records = read.read(sky130.liberty, cells=["sky130_fd_sc_hd__inv_1"], cache_dir=tmp_path / "inventory")
+    inverter = characterise.setup(sky130, Corner("tt", 0.76, 27), header, records["sky130_fd_sc_hd__inv_1"], 250)
+    with pytest.raises(SpiceError, match=r"so the load is not on the output; deck .*sky130_fd_sc_hd__inv_1_A_Y_"):
         characterise.reference(characterise.Workers(tmp_path / "runs", 2), inverter, 5e-15, 50e-15)
 
 

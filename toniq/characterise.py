@@ -22,6 +22,7 @@ SHAPING = ("process", "steps_per_window", "refine_relative", "refine_absolute", 
 
 EXTENSIONS = 3
 RAMP_STEPS = 10
+FINISH = 0.01             # share of its settled swing that an output has left to go when it is done
 GROWTH = 4.0
 EXTENSION_FACTOR = 4.0
 WINDOW_MARGIN = 3.0
@@ -183,8 +184,15 @@ class Edge:
         return times[nearest] * max(1.0, load / nearest[1])
 
     def window(self, slew, load, stretch):
+        """End of the run and its time step: the step counts steps over the output's time alone.
+
+        Counting them over the whole window let a long input ramp coarsen the step, so that
+        sky130 inv_8's fall transition at 0.61 V and -40 C (slew 3.2 us, ramp in a 27 us window)
+        moved 0.83 % when the count was doubled from 250.
+        """
         ramp = max(self.made.ramp(slew, edge) for edge in EDGES)
-        return START + ramp + WINDOW_MARGIN * self.estimate(slew, load) * stretch
+        output_time = WINDOW_MARGIN * self.estimate(slew, load) * stretch
+        return START + ramp + output_time, output_time / self.made.steps
 
     def deck(self, jobs):
         """A deck running every (state, point, window) of JOBS, with measures named by job."""
@@ -195,14 +203,14 @@ class Edge:
         stimulus += [f"Vside_{pin} {pin} 0 {{level_{pin}}}" for pin in side]
         stimulus.append(f"Vrelated {self.arc.related} 0 PWL(0 {{low}} {{start}} {{low}} {{start+ramp}} {{high}})")
         points, wanted = [], []
-        for tag, state, slew, load, stop in jobs:
+        for tag, state, slew, load, (stop, step) in jobs:
             levels = dict(state)
             rising = self.input_edge(state) == "rise"
             lines = [f"alterparam level_{pin}={number(made.level(levels[pin]))}" for pin in side]
             lines += [f"alterparam low={number(made.level(not rising))}", f"alterparam high={number(made.level(rising))}",
                       f"alterparam ramp={number(made.ramp(slew, self.input_edge(state)))}",
                       f"alterparam load={number(load)}", "reset",
-                      f"tran {number(stop / made.steps)} {number(stop)} 0 {number(stop / made.steps)}"]
+                      f"tran {number(step)} {number(stop)} 0 {number(step)}"]
             output, related = self.arc.output, self.arc.related
             input_edge = self.input_edge(state)
             lines.append(f"meas tran delay_{tag} trig v({related}) val={number(made.threshold('input', input_edge))} "
@@ -287,8 +295,8 @@ def switching(made, pin):
 def capacitance_deck(made, pin, ramp, stops, dut=None, switched=None, finish=False):
     """Charge into PIN over a rising and a falling ramp, each edge in a window of its own.
 
-    With FINISH the deck only finds when the switched output has come within 1 % of its new
-    rail. The time step is bounded by a tenth of the ramp as well as by the window, because a
+    With FINISH the deck only finds when the switched output has 1 % of its settled swing left
+    to go. The time step is bounded by a tenth of the ramp as well as by the window, because a
     step longer than the ramp leaves trapezoidal ringing on the source current, which moved
     the integrated charge by 30 % from one half of the window to the other at 0.76 V in sky130.
     """
@@ -304,11 +312,19 @@ def capacitance_deck(made, pin, ramp, stops, dut=None, switched=None, finish=Fal
         lines = [f"alterparam low={number(made.level(not rising))}", f"alterparam high={number(made.level(rising))}",
                  "reset", f"tran {number(step)} {number(stop)} 0 {number(step)}"]
         if finish:
+            # Settled output at the start and end levels of the input, then the crossing that
+            # leaves 1 % of that swing to go; ngspice variables carry the target across plots.
+            output = switched.output
+            start, end = made.level(not rising), made.level(rising)
+            lines = [f"alterparam low={number(start)}", f"alterparam high={number(start)}", "reset", "op",
+                     f"let start_{edge} = v({output})", f"print start_{edge}", f"set started_{edge} = \"$&start_{edge}\"",
+                     f"alterparam low={number(end)}", f"alterparam high={number(end)}", "reset", "op",
+                     f"let end_{edge} = v({output})", f"print end_{edge}",
+                     f"let target_{edge} = end_{edge} + {number(FINISH)} * ($started_{edge} - end_{edge})",
+                     f"set aim_{edge} = \"$&target_{edge}\""] + lines
             output_rises = rising != switched.inverting
-            level = (0.99 if output_rises else 0.01) * made.supply
-            lines.append(f"meas tran finish_{edge} when v({switched.output})={number(level)} "
-                         f"{'rise' if output_rises else 'fall'}=1")
-            wanted.append(f"finish_{edge}")
+            lines.append(f"meas tran finish_{edge} when v({output})=$aim_{edge} {'rise' if output_rises else 'fall'}=1")
+            wanted += [f"start_{edge}", f"end_{edge}", f"finish_{edge}"]
         else:
             lines.append(f"meas tran charge_{edge} integ i(Vpin) from=0 to={number(stop)}")
             wanted.append(f"charge_{edge}")
@@ -322,12 +338,13 @@ def capacitance_deck(made, pin, ramp, stops, dut=None, switched=None, finish=Fal
 def capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
     """Rise and fall capacitance of an input as charge over swing on the source that drives it.
 
-    The charge is integrated until the ramp has ended and the switched output has come within
-    1 % of its new rail, because the output's swing couples back through the gate and lands
-    late. A first run finds that time, in a window stretched until it does. The charge that
-    keeps flowing after it is left out: at low supply internal nodes settle by subthreshold
-    leakage for microseconds (about 1.5 % more charge a decade of time in sg13g2 nand2_1 at
-    0.38 V), which no driver sees during its edge.
+    The charge is integrated until the ramp has ended and the switched output has 1 % of its
+    settled swing left to go, because the output's swing couples back through the gate and
+    lands late. The settled levels come from the DC operating points at the input's two levels,
+    not from the rails, because at 0.31 V and 125 C sg13g2 nand4_1 settles 1.7 % of the supply
+    above ground. A first run finds that time, in a window stretched until it does. The charge
+    that keeps flowing after it is left out: at low supply internal nodes settle by subthreshold
+    leakage for microseconds, which no driver sees during its edge.
     """
     name = f"{made.cell}_{pin}_capacitance"
     end = START + ramp
@@ -336,12 +353,18 @@ def capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
         for _ in range(EXTENSIONS + 1):
             text, wanted = capacitance_deck(made, pin, ramp, stops, dut, switched, finish=True)
             result = workers.run(text, made.kit.init_lines(), wanted, f"{name}_finish")
+            for edge in EDGES:
+                swing = abs(result.measures[f"end_{edge}"] - result.measures[f"start_{edge}"])
+                if swing < 0.5 * made.supply:
+                    raise SpiceError(f"{made.cell} pin {pin}: output {switched.output} settles only {swing:.3g} V "
+                                     f"apart at the input's two levels ({edge}), so it does not switch; "
+                                     f"deck {result.deck}")
             if not result.failed:
                 break
             stops = {edge: end + (stop - end) * EXTENSION_FACTOR for edge, stop in stops.items()}
         else:
-            raise SpiceError(f"{made.cell} pin {pin}: output {switched.output} did not reach its new rail after "
-                             f"{EXTENSIONS} window extensions; deck {result.deck}")
+            raise SpiceError(f"{made.cell} pin {pin}: output {switched.output} did not come within 1 % of its "
+                             f"settled level after {EXTENSIONS} window extensions; deck {result.deck}")
         stops = {edge: max(end, result.measures[f"finish_{edge}"]) for edge in EDGES}
 
     text, wanted = capacitance_deck(made, pin, ramp, stops, dut, switched)
@@ -394,12 +417,15 @@ def reference(workers, inverter, ramp_load, settle_load):
     high = max(figure[1] for figure in figures)
 
     # A transition grows about in step with the whole load, so one that barely moves from
-    # C1 to 32 x C1 means the deck never loaded the output.
-    if high < GROWTH * low:
-        decks = ", ".join(str(edge.last_deck) for edge in edges)
-        raise SpiceError(f"{inverter.cell} at {inverter.corner.name}: output transition {high:.3g} s at 32 x C1 is "
-                         f"less than {GROWTH:g} x its {low:.3g} s at C1, so the load is not on the output; "
-                         f"decks {decks}")
+    # C1 to 32 x C1 means the deck never loaded the output. Each edge is held to its own
+    # growth at one input slew, because at low supply the rise and fall transitions differ
+    # by up to 118 times at C1 alone.
+    for edge, loaded in zip(edges, figures):
+        unloaded = edge.measure(workers, [(low, c1)])[0]
+        if loaded[1] < GROWTH * unloaded[1]:
+            raise SpiceError(f"{inverter.cell} at {inverter.corner.name}: {edge.edge} transition {loaded[1]:.3g} s "
+                             f"at 32 x C1 is less than {GROWTH:g} x its {unloaded[1]:.3g} s at C1, so the load is "
+                             f"not on the output; deck {edge.last_deck}")
     return {"c1": c1, "slew_low": low, "slew_high": high, "reference_time": delay,
             "inverter_capacitance": caps, "on_current": current, "first_ramp": ramp, "first_settle": settle}
 

@@ -5,21 +5,23 @@
 from concurrent.futures import ThreadPoolExecutor
 
 from toniq import arcs as arcs_module
-from toniq import characterise, corners, files
+from toniq import characterise, files
 from toniq import kit as kits
 from toniq.kit import ROOT
 
 STEPS = (125, 250, 500, 1000, 2000, 4000)
-CELLS = ("inv_1", "nand4_1")
+CELLS = ("inv_1", "inv_8", "nand4_1")
 LIMIT = 0.005
 FLOOR = 20e-12
 REPORT = ROOT / "reports" / "convergence.md"
 
 
 def points_of(made, reference):
-    """First, middle and last point of the cell's start axes, paired along the diagonal."""
+    """First, middle and last point of the cell's start axes along the diagonal, and the largest slew
+    into the smallest load, where the input ramp outlasts the output's own time the most."""
     slews, loads = characterise.axes(made, reference)
-    return [(float(slews[index]), float(loads[index])) for index in (0, len(slews) // 2, len(slews) - 1)]
+    points = [(float(slews[index]), float(loads[index])) for index in (0, len(slews) // 2, len(slews) - 1)]
+    return points + [(float(slews[-1]), float(loads[0]))]
 
 
 def figures(workers, kit, corner, header, record, reference, steps, points):
@@ -63,13 +65,12 @@ def choose(changes, limit=LIMIT):
 
 
 def study(settings, workers, run):
-    from toniq.cli import kit_threshold, kit_views
+    from toniq.cli import kit_views, profile_corners
     jobs = []
     for kit in map(kits.load, settings["kits"]):
         names = [kit.cell(cell) for cell in CELLS]
         header, records = kit_views(kit, names)
-        for supply in (kit.nominal_supply, corners.supply_of(1.0, kit_threshold(kit, run))):
-            corner = corners.Corner(settings["process"], supply, 27)
+        for corner in profile_corners(settings, kit, run):
             inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], max(STEPS))
             reference = characterise.reference(workers, inverter, settings["reference_ramp_load"],
                                                settings["reference_settle_load"])
@@ -103,12 +104,14 @@ def write_report(settings, run, rows, changes, chosen):
         "",
         "## 1. Method",
         "",
-        "Each combinational run bounds its time step at the window length divided by a step count. Delay and "
-        "transition of every arc and edge of inv_1 and nand4_1 were measured at three points of each cell's "
-        "start grid (first, middle and last slew and load) at each kit's nominal supply and at a reduced supply "
-        f"near its threshold, all at 27 C, with the step count doubled from {STEPS[0]} to {STEPS[-1]}. Windows were "
-        "sized as in a characterisation run: the corners of the cell's points ran first in windows set by the "
-        "corner's reference inverter, and every point then ran in a window sized from a plane fitted to them.",
+        "Each combinational run bounds its time step at the output's share of the window (the window less the "
+        "input ramp) divided by a step count. Delay and transition of every arc and edge of "
+        f"{', '.join(CELLS[:-1])} and {CELLS[-1]} were measured at four points of each cell's start grid (first, "
+        "middle and last slew and load along the diagonal, and the largest slew into the smallest load, where the "
+        "ramp outlasts the output's own time the most) at every corner of the profile, with the step count "
+        f"doubled from {STEPS[0]} to {STEPS[-1]}. Windows were sized as in a characterisation run: the corners of "
+        "the cell's points ran first in windows set by the corner's reference inverter, and every point then ran "
+        "in a window sized from a plane fitted to them.",
         "",
         f"The chosen count is the smallest one whose figures, and those of every larger count, move less than "
         f"{LIMIT:.1%} when the count is doubled. A figure below {FLOOR * 1e12:.0f} ps is measured against "
@@ -118,7 +121,7 @@ def write_report(settings, run, rows, changes, chosen):
         "## 2. Result",
         "",
         "The largest relative move of any figure when the count is doubled is listed in the following table, "
-        "over both kits, both cells, every arc, edge, point and both supplies.",
+        "over both kits, every cell, arc, edge, point and corner.",
         "",
         "| Steps per window | Largest move when doubled |",
         "| --- | --- |",

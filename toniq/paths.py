@@ -123,11 +123,12 @@ def spice_arrivals(workers, kit, corner, header, netlist, slew, load, held, sour
         for edge in EDGES:
             rising = edge == "rise"
             ramp = slew * header.ramp_per_slew(edge)
-            stop = characterise.START + ramp + 4 * estimate * stretch
+            output_time = 4 * estimate * stretch
+            stop = characterise.START + ramp + output_time
             level = number(header.thresholds[f"input_threshold_pct_{edge}"] / 100 * supply)
             lines = [f"alterparam low={number(0 if rising else supply)}", f"alterparam high={number(supply if rising else 0)}",
                      f"alterparam ramp={number(ramp)}", "reset",
-                     f"tran {number(stop / steps)} {number(stop)} 0 {number(stop / steps)}"]
+                     f"tran {number(output_time / steps)} {number(stop)} 0 {number(output_time / steps)}"]
             for output_edge in EDGES:
                 target = number(header.thresholds[f"output_threshold_pct_{output_edge}"] / 100 * supply)
                 lines.append(f"meas tran path_{edge}_{output_edge} trig v({source}) val={level} {edge}=1 "

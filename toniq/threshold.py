@@ -280,8 +280,8 @@ def report(records, rows, run_name, commit):
              "least length that the netlists draw for that flavour. The kit threshold Vth_kit is the largest of "
              "these at 27 C, and the reduced supplies are multiples of it, rounded to 10 mV.", "",
              "A flavour whose model has no bin at W = 1 um is swept at the widest width that the netlists draw for "
-             "it, with the criterion at that W. Its threshold is listed but does not set Vth_kit, because the "
-             "narrow-width effect moves it and it would not compare with the others.", "",
+             "it, with the criterion at that W. Its threshold is listed but does not set Vth_kit, because a threshold "
+             "at another width does not compare with the others.", "",
              "## 2. Thresholds", ""]
     for section, record in enumerate(records, 1):
         lines += [f"### 2.{section} {record['kit']}", "",
