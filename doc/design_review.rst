@@ -9,7 +9,7 @@ Design review
 1. Cases
 ========
 
-The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
+The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. Rows 24 to 26 come from a review of the reduced-supply method (threshold, corners, first-run times, the pin capacitance window and refinement), which ran small ngspice cases at the coldest and hottest corners on this machine. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
 
 The cases are listed in the following table.
 
@@ -142,3 +142,18 @@ The cases are listed in the following table.
      - medium
      - Compare seed set 2 with the interval of seed set 1's first samples at the same count and sampling.
      - Not built yet (pending row toniq:sigma).
+   * - 24
+     - sg13g2 nand4_1 at 0.31 V and 125 C (the release profile's 0.8 x Vth_kit corner) settles its low output at 5.3 mV, 1.7 % of the supply, so a capacitance run that waits for the output to come within 1 % of the rail never ends and the release run stops on a sound cell.
+     - high
+     - The capacitance run takes the output's settled levels from the DC operating points at the input's two levels and ends when 1 % of that swing is left, and an output that does not swing at least half the supply is refused.
+     - tests/test_characterise.py (nand4_1 pin A at 0.31 V and 125 C, and an output that never switches), and the release run.
+   * - 25
+     - The reference's check that the load is on the output compared the larger transition at 32 x C1 with the smaller at C1. At 0.61 V and -40 C sky130 inv_1's rise and fall transitions differ by 118 times at C1, so a deck with its load on the input passed (ratios 20.6 at 0.61 V and 14.3 at 0.76 V against a bar of 4).
+     - medium
+     - Each edge is held to its own growth, from C1 to 32 x C1 at one input slew.
+     - tests/test_characterise.py (a deck with its load on the input stops the reference at 1.2 V in ihp-sg13g2 and at 0.76 V in sky130).
+   * - 26
+     - The time step was the whole window over 250, and a long input ramp filled most of the window. sky130 inv_8 fall at 0.61 V and -40 C (slew 3.2 us, a 27 us window) moved 0.83 % when the count was doubled from 250, past the 0.5 % rule, and the convergence study held no reduced-supply corner below 27 C.
+     - medium
+     - The step count is taken over the output's share of the window (the window less the ramp), and the convergence study runs at every corner of the ci profile, adds inv_8, and adds the largest slew into the smallest load to its points.
+     - The time-step convergence report (reports directory), with the run that made it.

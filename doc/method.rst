@@ -63,14 +63,14 @@ The threshold stage writes the corner table of its run (build/threshold/corners.
 
 Each run drives the related input with a straight ramp from rail to rail and holds the other inputs at the DC levels of one side state. The ramp lasts the table's slew times slew_derate_from_library divided by the span between the library's slew thresholds. Delay runs from the input crossing input_threshold_pct to the output crossing output_threshold_pct, and transition is the time between the slew thresholds divided by the derate. All thresholds and the derate are read from the kit's Liberty header and copied into the written header. Both kits use 50 % delay thresholds, 20 % and 80 % slew thresholds and a derate of 1.
 
-A run measures one output edge. It starts from the DC operating point of its first input vector, so no settling edge sets its window. The first runs of a corner know no time scale yet. Their input ramp and settling time are the times that inv_1's weaker on-current (its output held at half supply, decks/drive.sp) takes to swing 5 fF and 50 fF through the supply, so they follow the corner over five decades, from 16 kohm at 1.8 V and 27 C to 3.2 Gohm at 0.61 V and -40 C in sky130. The first call on an edge runs the corners of its requested points in windows set by the reference inverter, and every point, these corners included, then runs in a window of the ramp plus three times the output time (delay plus transition) predicted by a plane fitted to the points already measured. The time step is bounded at the window divided by a step count. A measure that does not trigger gets its window stretched by 4, at most three times, and one that still fails stops the run with the deck's path. No value is ever filled in.
+A run measures one output edge. It starts from the DC operating point of its first input vector, so no settling edge sets its window. The first runs of a corner know no time scale yet. Their input ramp and settling time are the times that inv_1's weaker on-current (its output held at half supply, decks/drive.sp) takes to swing 5 fF and 50 fF through the supply, so they follow the corner over five decades, from 16 kohm at 1.8 V and 27 C to 3.2 Gohm at 0.61 V and -40 C in sky130. The first call on an edge runs the corners of its requested points in windows set by the reference inverter, and every point, these corners included, then runs in a window of the ramp plus three times the output time (delay plus transition) predicted by a plane fitted to the points already measured. The time step is bounded at the output's share of the window (three times the predicted output time) divided by a step count, not the whole window, because a long input ramp would otherwise coarsen the step. A measure that does not trigger gets its window stretched by 4, at most three times, and one that still fails stops the run with the deck's path. No value is ever filled in.
 
-The step count is 250 per window. It is the smallest count at which no delay or transition of inv_1 and nand4_1 of either kit, at the nominal supply or at a supply near threshold, moves more than 0.5 % (or 0.1 ps) when the count is doubled, as reported in the time-step convergence report (reports directory) with the run that made it.
+The step count is the smallest count at which no delay or transition of inv_1, inv_8 and nand4_1 of either kit, at every corner of the ci profile and at four points of each start grid, moves more than 0.5 % (or 0.1 ps) when the count is doubled, as reported in the time-step convergence report (reports directory) with the run that made it.
 
 4. Grids and refinement
 =======================
 
-Every axis comes from the project's own runs of inv_1 at the corner. Loads run geometrically from C1, the input capacitance of the corner's inv_1, to 32 x C1 x the cell's drive strength. Slews run geometrically from inv_1's output slew driving C1, with its input slew set equal to its output slew by four fixed-point steps, to its output slew driving 32 x C1. Each axis starts with 7 points, so the axes never depend on the table of the cell being characterised. The reference stops the run, naming its decks, when inv_1's transition at 32 x C1 is less than 4 times its transition at C1, because a transition that barely grows with the load means the deck's load is not on the output (the growth is 61 times in sky130 and 30 times in ihp-sg13g2 at the nominal corners, run ci-20261220T011410Z). No index value is taken from a kit's table. The first landing clipped the nominal axes to the kit's index range, which wrote the kit's first slew index into every sg13g2 table, and that clip is removed.
+Every axis comes from the project's own runs of inv_1 at the corner. Loads run geometrically from C1, the input capacitance of the corner's inv_1, to 32 x C1 x the cell's drive strength. Slews run geometrically from inv_1's output slew driving C1, with its input slew set equal to its output slew by four fixed-point steps, to its output slew driving 32 x C1. Each axis starts with 7 points, so the axes never depend on the table of the cell being characterised. The reference stops the run, naming the deck, when either edge's transition at 32 x C1 is less than 4 times the same edge's transition at C1 for one input slew, because a transition that barely grows with the load means the deck's load is not on the output. Each edge is held to itself, because at low supply inv_1's rise and fall transitions differ by up to 118 times at C1 alone. No index value is taken from a kit's table. The first landing clipped the nominal axes to the kit's index range, which wrote the kit's first slew index into every sg13g2 table, and that clip is removed.
 
 A direct run at the centre of every grid cell, where bilinear interpolation errs most in both axes at once, is compared with the interpolated value, so a 7 x 7 start costs 49 points and 36 probes. Where a delay or transition at a centre differs by more than 2.5 % or 1 ps, whichever is larger, the midpoint of the cell's interval is added to one axis, worst centre first. The axis is the one along which the table bends more, estimated from the second divided differences of the grid values beside the interval times its width squared over 8. A tie goes to the axis with fewer points, and a full axis hands the point to the other. Each axis holds at most 12 points, and a centre still outside the rule with both axes full is written into the cell record and printed by the liberty stage with its error, and its table is written. signoff's arcs check judges every table at 5 % or 2 ps. Each table carries its own indices, and the library holds one template for each table shape, because ABC reads only tables as long as their template.
 
@@ -84,7 +84,7 @@ Arcs come from the truth table of the parsed function, never from the kit's timi
 6. Pin capacitance
 ==================
 
-An input's capacitance is the charge drawn from the source that ramps it, over the supply, with the other inputs at the first side state of the pin's first arc, so the output swings as in use. The charge is integrated until the ramp has ended and that output has come within 1 % of its new rail, because the output's swing couples back through the gate and lands late. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V draws about 1.5 % more charge for each decade of time up to 50 us), which no driver sees during its edge. The time step is at most a tenth of the ramp, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %). Rise and fall capacitance are written, with their mean as capacitance. On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF (tests/test_characterise.py).
+An input's capacitance is the charge drawn from the source that ramps it, over the supply, with the other inputs at the first side state of the pin's first arc, so the output swings as in use. The charge is integrated until the ramp has ended and that output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The time step is at most a tenth of the ramp, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %). Rise and fall capacitance are written, with their mean as capacitance. On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF (tests/test_characterise.py).
 
 7. Checks
 =========
