@@ -142,7 +142,7 @@ def test_two_flavours(scale, model, polarity, length, widest, instances):
     assert flavour.widest == pytest.approx(widest, rel=1e-9)
 
 
-@pytest.mark.parametrize("case, line", [("threshold_garbled.spice", 5), ("threshold_garbled_continued.spice", 6)])
+@pytest.mark.parametrize("case, line", [("threshold_garbled.spice", 7), ("threshold_garbled_continued.spice", 8)])
 def test_garbled_length(case, line):
     path = CASES / case
     with pytest.raises(ThresholdError) as error:
@@ -153,7 +153,7 @@ def test_garbled_length(case, line):
 def test_transistor_without_length():
     """Spaces around '=' are read, and a transistor line without l= is refused, not skipped."""
     path = CASES / "threshold_no_length.spice"
-    with pytest.raises(ThresholdError, match=rf"{re.escape(str(path))} line 5: transistor X1 of sg13_lv_pmos has no "
+    with pytest.raises(ThresholdError, match=rf"{re.escape(str(path))} line 7: transistor X1 of sg13_lv_pmos has no "
                                              "length"):
         threshold.flavours(path, 1.0)
 

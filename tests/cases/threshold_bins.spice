@@ -1,4 +1,6 @@
+* ----------------------------------------------------------------------------
 * threshold_bins.spice : a binned device in the sky130 layout
+* ----------------------------------------------------------------------------
 
 .subckt narrow_nfet d g s b l=1 w=1
 msub d g s b narrow_nfet__model l={l} w={w}

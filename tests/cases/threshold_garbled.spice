@@ -1,4 +1,6 @@
+* ----------------------------------------------------------------------------
 * threshold_garbled.spice : a transistor length that is no number
+* ----------------------------------------------------------------------------
 
 .subckt bad_inv A Y VDD VSS
 X0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u

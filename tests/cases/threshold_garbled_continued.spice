@@ -1,4 +1,6 @@
+* ----------------------------------------------------------------------------
 * threshold_garbled_continued.spice : a garbled length after a continued card
+* ----------------------------------------------------------------------------
 
 .subckt bad_inv A Y VDD VSS
 X0 Y A VSS VSS sg13_lv_nmos

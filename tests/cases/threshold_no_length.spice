@@ -1,4 +1,6 @@
+* ----------------------------------------------------------------------------
 * threshold_no_length.spice : a transistor line without its length
+* ----------------------------------------------------------------------------
 
 .subckt bad_inv A Y VDD VSS
 X0 Y A VSS VSS sg13_lv_nmos w = 1u l = 0.13u

@@ -1,4 +1,6 @@
+* ----------------------------------------------------------------------------
 * threshold_no_transistor.spice : a cell without a transistor
+* ----------------------------------------------------------------------------
 
 .subckt filter A Y VSS
 R1 A Y 1k

@@ -1,4 +1,6 @@
+* ----------------------------------------------------------------------------
 * threshold_two_flavours.spice : two transistor flavours in two scales
+* ----------------------------------------------------------------------------
 
 .subckt pair_inv A Y VDD VSS
 * sky130 style, a value in micrometres of the model scale
