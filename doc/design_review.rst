@@ -116,7 +116,7 @@ The cases are listed in the following table.
      - Clipping the nominal-corner axes to the range of the kit's own table wrote the kit's first slew index (18.6 ps) into every sg13g2 table, so an index value came from a shipped table.
      - high
      - No index value is taken from a kit's table at any corner. The axes come only from the project's own runs of inv_1 at the corner, and signoff's reference check compares the tables where they lie inside the kit's index range.
-     - tests/test_characterise.py (axes from the corner reference alone), and the ci run with signoff reference at the nominal corners: the median error moved from 7.48 % to 7.32 % in sky130 and from 3.38 % to 3.95 % in ihp-sg13g2, and signoff leaves the 240 sg13g2 entries of the first slew row (16.0 ps, below the kit's 18.6 ps) out of the comparison.
+     - tests/test_characterise.py (axes from the corner reference alone), and the ci run with signoff reference at the nominal corners: the median error moved from 7.48 % (run ci-20261219T214606Z) to 7.34 % in sky130 and from 3.38 % to 3.96 % in ihp-sg13g2 (run ci-20261220T082118Z), and signoff leaves the 240 sg13g2 entries of the first slew row (16.0 ps, below the kit's 18.6 ps) out of the comparison.
    * - 19
      - sky130 inv_1 fall at 1.0 x Vth_kit, 27 C has a log-sigma of about 0.3, so the median's 95 % interval at 100 samples is about 7.3 % wide on each side and 98 % of points stay undecided against a 5 % band; at 0.61 V and -40 C (sigma about 0.65) 1,000 samples cannot decide either.
      - high

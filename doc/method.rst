@@ -137,7 +137,7 @@ Each toniq command is one run with a record, build/runs/RUN/run.json, which hold
 
 Every output (inventory, pair table, reference, cell record, Liberty file, timed-path rows) is written to a temporary name beside its target and renamed when complete. A small stamp beside it (.NAME.run) names the run that wrote it, and it is written before the output itself, so an output whose write was cut short is left with a stamp naming a run that failed. A stage reads an input only when the stamp names its own run, or one whose record says passed with the same values of the profile keys that shape a table (process, steps per window, refinement limits and the loads that set the reference inverter's first ramp and settling time). It stops otherwise, naming the writer run. Cell records and references are also checked to be whole (axes rising, tables of the axes' shape, finite numbers, positive transitions and capacitances) before the Liberty writer or the timed path takes them. The committed Liberty samples are byte-identical to the fresh build, because the run is not written into the file.
 
-Each call of ngspice, sta and yosys carries a hang guard, after which the tool's whole process group is killed and the run stops with the deck, script or design named. A child that left the group can hold the pipes open, so they are abandoned 5 s after the kill. A guard never bounds the work, which is limited by counts, and it never becomes a value. The guards and the longest calls measured in run ci-20261220T011410Z (the ci profile from an empty build on two cores) are listed in the following table.
+Each call of ngspice, sta and yosys carries a hang guard, after which the tool's whole process group is killed and the run stops with the deck, script or design named. A child that left the group can hold the pipes open, so they are abandoned 5 s after the kill. A guard never bounds the work, which is limited by counts, and it never becomes a value. The guards and the longest calls measured in run ci-20261220T082118Z (the ci profile from an empty build on two cores) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -147,44 +147,74 @@ Each call of ngspice, sta and yosys carries a hang guard, after which the tool's
      - Hang guard
      - Factor
    * - ngspice
-     - 6.3 s (sg13g2_nand4_1 A to Y fall)
+     - 38.7 s (sky130_fd_sc_hd__inv_8 A to Y fall)
      - 1800 s
-     - 288
+     - 46
    * - sta
-     - 0.09 s (the sg13g2 chain)
+     - 0.10 s (the sky130 chain at the nominal corner)
      - 300 s
-     - 3300
+     - 3000
    * - yosys
-     - 0.41 s (comb.v on the sky130 file)
+     - 0.53 s (comb.v on the sg13g2 file at tt_n40C_0v31)
      - 300 s
-     - 730
+     - 566
 
-The convergence study's largest step count is 16 times that of a characterisation run. Its calls were not timed, and 16 times the longest call above is 100 s, which the ngspice guard exceeds 18 times. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps. The query of `ngspice -v` for the run record has a guard of its own of 60 s.
+The longest call of the convergence study (run ci-20261220T081653Z, up to 4000 steps, eight cores) took 9.8 s. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps. The query of `ngspice -v` for the run record has a guard of its own of 60 s.
 
 An ngspice result is cached under a hash of the rendered deck, its init lines, the whole text of `ngspice -v`, the spinit that ngspice reads at start-up with the code models and OSDI binaries it loads, the SPICE\_ and NGSPICE\_ settings of the environment, and the bytes of every file the run reads: the deck's includes (every card that starts .inc), the files they include or call by .lib in turn, and the OSDI binaries of the init lines. A measure that does not trigger is cached with the rest, because a window that was too short is as repeatable as one that was long enough. A cache entry that is not a whole result for its deck's measures is deleted and the deck runs again. A fully cached re-run of the ci profile therefore starts no simulation (run ci-20261220T021115Z took 10 s and wrote no ngspice log). CI starts from an empty build folder.
 
 9. Results
 ==========
 
-The figures below come from the ci profile run ci-20261219T214606Z and from `signoff run` on its libraries, whose samples are committed in the liberty directory. They are listed in the following table.
+The figures below come from the ci profile run ci-20261220T082118Z (from an empty build on two cores, 915 s) and from `signoff run` on its libraries. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C are committed in the liberty directory. The figures of each corner are listed in the following table.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - sky130 tt_027C_1v80
-     - ihp-sg13g2 tt_027C_1v20
-   * - Median error against the kit's tables (signoff reference)
-     - 7.48 %
-     - 3.38 %
-   * - Worst arc error, on or between grid points (signoff arcs)
-     - 3.05 % (inv_8 rise slew, between points)
-     - 2.33 % (inv_8 fall slew, between points)
-   * - Worst timed-path error (toniq paths)
-     - +1.90 %
-     - +6.43 %
+   * - Kit
+     - Corner
+     - Median error against the kit (signoff reference)
+     - Worst arc error, on or between grid points (signoff arcs)
+     - Worst timed-path error (toniq paths)
+     - Grid cells left above 2.5 % or 1 ps with full axes
+   * - sky130
+     - tt_027C_1v80
+     - 7.34 %
+     - 2.39 % (nand4_1 A rise slew, between points)
+     - +2.21 %
+     - 0
+   * - sky130
+     - tt_027C_0v76
+     - not compared
+     - 1.97 % (inv_8 fall slew, between points)
+     - -6.08 %
+     - 11, worst 1.41 x the rule (inv_8 fall)
+   * - sky130
+     - tt_n40C_0v61
+     - not compared
+     - 2.57 % (inv_1 fall slew, between points)
+     - -6.09 %
+     - 17, worst 1.42 x the rule (inv_8 fall)
+   * - ihp-sg13g2
+     - tt_027C_1v20
+     - 3.96 %
+     - 2.00 % (inv_8 fall slew, between points)
+     - +6.48 %
+     - 0
+   * - ihp-sg13g2
+     - tt_027C_0v38
+     - not compared
+     - 2.06 % (nand4_1 A rise slew, between points)
+     - +3.96 %
+     - 0
+   * - ihp-sg13g2
+     - tt_n40C_0v31
+     - not compared
+     - 2.07 % (nand4_1 B rise slew, between points)
+     - +4.72 %
+     - 4, worst 1.03 x the rule (inv_8 rise)
 
-The timed path runs at the corner's smallest and largest start slews into a load of 16 x C1. Its worst error in both kits is at the largest slew, where OpenSTA is slower than the chain.
+Before the clip of the nominal axes was removed, the median errors were 7.48 % and 3.38 % (run ci-20261219T214606Z). signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does (1956 of 1956), and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out, 240 of 1680 entries. The timed path runs at the corner's smallest and largest start slews into a load of 16 x C1, and its worst error is at the smallest slew in sky130 at the reduced supplies (OpenSTA faster) and at the largest slew elsewhere (OpenSTA slower). One between-points figure of signoff, sky130 inv_1 fall slew at tt_n40C_0v61 (slew 47.3 us, load 19.6 fF, the centre of a grid cell), lies above the own 2.5 % rule. The table gives 6.667 us there and signoff's ngspice run 6.843 us, while the project's own deck reads 6.669 us at 500 steps and 6.671 us at 2000 and 8000 steps per output time. signoff runs that point with gear integration and a largest step of 22.9 us. The figure stays on the pending list as measured.
 
 10. Not measured
 ================
