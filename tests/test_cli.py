@@ -221,6 +221,16 @@ def test_profile_schema(old, new, words, tmp_path, monkeypatch, capsys, build):
     assert not build.exists()
 
 
+def test_multiples_rounding_to_one_supply(tmp_path, monkeypatch, capsys, build):
+    """0.8 and 0.801 x 0.382 V both round to 0.31 V, which the threshold stage refuses by name."""
+    name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    path = cli.PROFILES / f"{name}.toml"
+    path.write_text(path.read_text().replace('corners = [["nominal", 27]]', "corners = [[0.8, 27], [0.801, 27]]"))
+    assert cli.main(["threshold", "--profile", name]) == 1
+    error = capsys.readouterr().err
+    assert re.match(r"toniq: profile \w+, kit ihp-sg13g2: corners tt_027C_0v31 come out twice", error)
+
+
 @pytest.mark.parametrize("value", ["-1", "0", "two"])
 def test_jobs_must_be_a_count(value, capsys, build):
     assert cli.main(["characterise", "--jobs", value]) == 1

@@ -52,8 +52,12 @@ def profile_corners(settings, kit, run):
     multiples = [item[0] for item in settings["corners"]] if settings.get("corners") else settings["multiples"]
     needed = any(multiple != corners.NOMINAL for multiple in multiples)
     value = kit_threshold(kit, run) if needed else None
+    return [item.corner for item in planned_corners(settings, kit, value)]
+
+
+def planned_corners(settings, kit, value):
     try:
-        return [item.corner for item in corners.profile_corners(settings, kit.nominal_supply, value)]
+        return corners.profile_corners(settings, kit.nominal_supply, value)
     except ValueError as error:
         raise ProfileError(f"profile {settings['name']}, kit {kit.name}: {error}") from None
 
@@ -124,7 +128,7 @@ def stage_threshold(settings, run, workers, commit_report=False):
         record = threshold.summary(kit, kit.nominal_supply, devices, results, run.name)
         run.write_json(threshold_path(kit), record)
         records.append(record)
-        for item in corners.profile_corners(settings, kit.nominal_supply, record["vth_kit"]):
+        for item in planned_corners(settings, kit, record["vth_kit"]):
             rows.append(corners.row(kit.name, item, record))
         print(f"threshold of {kit.name}: Vth_kit {record['vth_kit']:.4f} V set by {record['flavour']} "
               f"({len(devices)} flavours) in {shown(threshold_path(kit))}", flush=True)
