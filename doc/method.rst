@@ -216,6 +216,8 @@ The figures below come from the ci profile run ci-20261220T082118Z (from an empt
 
 Before the clip of the nominal axes was removed, the median errors were 7.48 % and 3.38 % (run ci-20261219T214606Z). signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does (1956 of 1956), and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out, 240 of 1680 entries. The timed path runs at the corner's smallest and largest start slews into a load of 16 x C1, and its worst error is at the smallest slew in sky130 at the reduced supplies (OpenSTA faster) and at the largest slew elsewhere (OpenSTA slower). One between-points figure of signoff, sky130 inv_1 fall slew at tt_n40C_0v61 (slew 47.3 us, load 19.6 fF, the centre of a grid cell), lies above the own 2.5 % rule. The table gives 6.667 us there and signoff's ngspice run 6.843 us, while the project's own deck reads 6.669 us at 500 steps and 6.671 us at 2000 and 8000 steps per output time. signoff runs that point with gear integration and a largest step of 22.9 us. The figure stays on the pending list as measured.
 
+The whole CI job took 1102 s on two cores with an empty HOME from a clean clone, of which the ci profile took 873 s (run ci-20261220T084731Z, with the same figures as above). The release profile was run once on this machine (run release-20261220T082118Z, 15 corners a kit, 1456 s on six cores), and signoff passed both kits' configurations of its 15 corners with every arc inside 5 % or 2 ps (worst 2.77 %, sky130 inv_1 fall slew between points at tt_n40C_0v96). Its worst timed-path error was +9.37 % (ihp-sg13g2 at tt_125C_0v31), inside the 10 % bound.
+
 10. Not measured
 ================
 
