@@ -318,6 +318,9 @@ def rise_of(record):
     (broken(lambda record: rise_of(record)["delay"][0][1].__setitem__(0, float("nan"))), "delay is not 2 x 2 finite"),
     (broken(lambda record: rise_of(record)["delay"][0][1].__setitem__(0, "3e-11")), "delay is not 2 x 2 finite"),
     (broken(lambda record: rise_of(record)["transition"][0][0].__setitem__(1, 0.0)), "transition is not 2 x 2 positive"),
+    (broken(lambda record: rise_of(record).pop("unresolved")), "arc A->Y rise: unresolved is not a list"),
+    (broken(lambda record: rise_of(record).update(unresolved=["cell slew 1e-11..2e-11 s: too coarse"])),
+     "arc A->Y rise: unresolved is not a list"),
 ])
 def test_record_not_whole(record, words):
     with pytest.raises(ValueError, match=re.escape(words)):

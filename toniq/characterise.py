@@ -580,3 +580,7 @@ def check_record(record):
             if not _table(edge.get("transition"), shape, positive=True):
                 raise ValueError(f"{where} {name}: transition is not {shape[1]} x {shape[2]} positive numbers for "
                                  f"each of {shape[0]} states")
+            entries = edge.get("unresolved")
+            if not isinstance(entries, list) or not all(isinstance(entry, str) and _UNRESOLVED.search(entry)
+                                                        for entry in entries):
+                raise ValueError(f"{where} {name}: unresolved is not a list of grid cells with their error")
