@@ -208,7 +208,7 @@ def test_width_of_no_bin(flavour, bins):
 
 
 def test_model_bins_across_comments():
-    inner, bins = threshold.model_bins([f".include {CASES / 'threshold_bins.spice'}"])
+    inner, bins = threshold.model_bins(threshold.model_texts([f".include {CASES / 'threshold_bins.spice'}"]))
     assert inner == INNER
     assert bins == NARROW
 

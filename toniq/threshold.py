@@ -50,13 +50,18 @@ def value_of(text, where):
     return float(found[1]) * _SUFFIX[suffix]
 
 
-def model_scale(model_lines):
+def model_texts(model_lines):
+    """Every model file that the model lines include, with its text, read once."""
+    return [(path, path.read_text(errors="replace"))
+            for path in spice.read_files("\n".join(model_lines), [], Path(".")) if path.is_file()]
+
+
+def model_scale(texts):
     """The .option scale that the kit's model files set, which multiplies instance W and L; 1 if none."""
     scales = set()
-    for path in spice.read_files("\n".join(model_lines), [], Path(".")):
-        if path.is_file():
-            for found in _SCALE.findall(path.read_text(errors="replace")):
-                scales.add(value_of(found, path))
+    for path, text in texts:
+        for found in _SCALE.findall(text):
+            scales.add(value_of(found, path))
     if len(scales) > 1:
         raise ThresholdError(f"the model files set {len(scales)} different scales: {sorted(scales)}")
     return scales.pop() if scales else 1.0
@@ -119,13 +124,11 @@ def flavours(netlist, scale):
 _BIN = re.compile(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)(?=\s|$)", re.I)
 
 
-def model_bins(model_lines):
+def model_bins(texts):
     """Inner model names of each device subcircuit, and the length and width bins of each binned model."""
     inner, bins, current = {}, {}, None
-    for path in spice.read_files("\n".join(model_lines), [], Path(".")):
-        if not path.is_file():
-            continue
-        text = re.sub(r"^[ \t]*\*[^\n]*\n", "", path.read_text(errors="replace"), flags=re.M)
+    for _, text in texts:
+        text = re.sub(r"^[ \t]*\*[^\n]*\n", "", text, flags=re.M)
         text = re.sub(r"\n[ \t]*\+", " ", text)
         for line in text.splitlines():
             words = line.split()
@@ -198,8 +201,9 @@ def measure(run_deck, kit, supply, temperatures=TEMPERATURES):
     Returns (flavour, width) pairs and the thresholds by model and temperature.
     """
     models = kit.models()
-    scale = model_scale(models)
-    inner, bins = model_bins(models)
+    texts = model_texts(models)
+    scale = model_scale(texts)
+    inner, bins = model_bins(texts)
     devices = [(flavour, width_of(flavour, inner, bins)) for flavour in flavours(kit.netlist, scale)]
     results = {flavour.model: {} for flavour, _ in devices}
     for temperature in temperatures:
