@@ -37,6 +37,25 @@ def test_corner_table_follows_the_profile(name):
     assert [item["corner"] for item in own] == [item.corner.name for item in planned]
 
 
+REALISED = 0.002     # largest relative departure of a supply from its multiple of Vth_kit
+
+
+@pytest.mark.parametrize("profile_name", ["ci", "release"])
+@pytest.mark.parametrize("name", SETTINGS["kits"])
+def test_realised_multiples(profile_name, name):
+    """Every reduced supply of the ci and release profiles lies within 0.2 % of its multiple of the committed
+    Vth_kit, so neither kit gains drive from rounding (10 mV gave sky130 0.7975 x and sg13g2 0.8119 x)."""
+    _, rows = corners.read_table(corners.COMMITTED)
+    vth_kit = float(next(item["vth_kit"] for item in rows if item["kit"] == name))
+    kit = kits.load(name)
+    planned = [item for item in corners.profile_corners(profile(profile_name), kit.nominal_supply, vth_kit)
+               if item.multiple != corners.NOMINAL]
+    assert planned
+    for item in planned:
+        realised = item.corner.supply / vth_kit
+        assert abs(realised - item.multiple) <= REALISED * item.multiple, (item.corner.name, realised)
+
+
 def test_threshold_report_names_the_committed_threshold():
     """reports/threshold.md names each kit's Vth_kit as the committed corner table has it."""
     text = THRESHOLD.read_text() if THRESHOLD.is_file() else ""

@@ -20,23 +20,32 @@ class Corner:
 
 
 def name(process, supply, temperature):
-    """Corner names in the kits' own style, e.g. tt_027C_1v80 and tt_n40C_0v61."""
+    """Corner names in the kits' own style, the supply to 1 mV with at least two decimals.
+
+    Examples are tt_027C_1v80, tt_027C_0v765 and tt_n40C_0v612.
+    """
     degrees = round(temperature)
     if abs(degrees - temperature) > 1e-9:
         raise ValueError(f"temperature {temperature} C is not a whole degree")
     degrees_text = f"n{-degrees:02d}" if degrees < 0 else f"{degrees:03d}"
-    hundredths = round(supply * 100)
-    if supply <= 0 or abs(hundredths - supply * 100) > 1e-6:
-        raise ValueError(f"supply {supply} V is not a positive multiple of 10 mV")
-    return f"{process}_{degrees_text}C_{hundredths // 100}v{hundredths % 100:02d}"
+    millivolts = round(supply * 1000)
+    if supply <= 0 or abs(millivolts - supply * 1000) > 1e-6:
+        raise ValueError(f"supply {supply} V is not a positive multiple of 1 mV")
+    volts, rest = divmod(millivolts, 1000)
+    decimals = f"{rest // 10:02d}" if rest % 10 == 0 else f"{rest:03d}"
+    return f"{process}_{degrees_text}C_{volts}v{decimals}"
 
 
 def parse(text):
-    found = re.fullmatch(r"([a-z]{2})_(?:n(\d{2,3})|(\d{3}))C_(\d+)v(\d{2})", text)
+    """A corner from its name, which must be in exactly the form that name() writes."""
+    found = re.fullmatch(r"([a-z]{2})_(?:n(\d{2,3})|(\d{3}))C_(\d+)v(\d{2,3})", text)
     if not found:
-        raise ValueError(f"'{text}' is not a corner name such as tt_027C_1v80")
+        raise ValueError(f"'{text}' is not a corner name such as tt_027C_1v80 or tt_n40C_0v612")
     temperature = -int(found[2]) if found[2] else int(found[3])
-    return Corner(found[1], int(found[4]) + int(found[5]) / 100, temperature)
+    corner = Corner(found[1], int(found[4]) + int(found[5]) / 10 ** len(found[5]), temperature)
+    if corner.name != text:
+        raise ValueError(f"'{text}' is not a corner name as written; the same corner is written {corner.name}")
+    return corner
 
 
 # ----------------------------------------------------------------------------
@@ -47,16 +56,16 @@ NOMINAL = "nominal"
 
 
 def supply_of(multiple, threshold):
-    """MULTIPLE x THRESHOLD to the nearest 10 mV, a half rounded up.
+    """MULTIPLE x THRESHOLD to the nearest 1 mV, a half rounded up.
 
-    Both factors are taken at their shortest decimal form, so that 0.8 x 0.94375 lands on
-    0.755 V and rounds to 0.76 V rather than on the binary value just below it.
+    Both factors are taken at their shortest decimal form, so that 0.8 x 0.944375 lands on
+    0.7555 V and rounds to 0.756 V rather than on the binary value just below it.
     """
     for value, what in ((multiple, "multiple"), (threshold, "threshold")):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or value == float("inf"):
             raise ValueError(f"{what} {value!r} is not a number above 0")
     exact = Decimal(repr(float(multiple))) * Decimal(repr(float(threshold)))
-    rounded = float(exact.quantize(Decimal("0.01"), rounding=ROUND_HALF_UP))
+    rounded = float(exact.quantize(Decimal("0.001"), rounding=ROUND_HALF_UP))
     if rounded <= 0:
         raise ValueError(f"{multiple} x {threshold} V rounds to no supply")
     return rounded
@@ -101,7 +110,7 @@ class CornerError(RuntimeError):
 
 def row(kit_name, planned, record):
     return {"kit": kit_name, "corner": planned.corner.name, "multiple": str(planned.multiple),
-            "supply": f"{planned.corner.supply:.2f}", "temperature": f"{planned.corner.temperature:g}",
+            "supply": f"{planned.corner.supply:.3f}", "temperature": f"{planned.corner.temperature:g}",
             "vth_kit": f"{record['vth_kit']:.4f}", "flavour": record["flavour"]}
 
 

@@ -81,7 +81,7 @@ def _text(value):
 
 def _supply(value):
     return (isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
-            and abs(round(value * 100) - value * 100) < 1e-6)
+            and abs(round(value * 1000) - value * 1000) < 1e-6)
 
 
 # Every value of a kit description, with its check and what the check wants
@@ -90,7 +90,7 @@ CHECKS = {
     "bodies":         (lambda value: isinstance(value, dict) and all(_text(key) and item in ("power", "ground")
                                                                       for key, item in value.items()),
                        "a table of body pins, each 'power' or 'ground'"),
-    "nominal_supply": (_supply, "a positive supply in volts, a multiple of 10 mV"),
+    "nominal_supply": (_supply, "a positive supply in volts, a multiple of 1 mV"),
 }
 
 
