@@ -9,7 +9,7 @@ $models
 * Corner
 .temp $temperature
 
-* Devices, source and body grounded, drain at the nominal supply
+* Devices, source and body grounded, each drain at its own bias
 $devices
 
 .control

@@ -2,17 +2,20 @@
 # test_threshold.py : tests of the transistor threshold stage
 # ----------------------------------------------------------------------------
 
+import dataclasses
+import json
 import re
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from toniq import kit as kits, spice, threshold
+from toniq import corners, kit as kits, spice, threshold
 from toniq.threshold import Flavour, ThresholdError
 
 CASES = Path(__file__).parent / "cases"
 AGREEMENT = 0.25          # operating-point threshold from the measured one, relative
+MIDDLE = {"sky130": 0.76, "ihp-sg13g2": 0.38}     # |VDS| near 1.0 x Vth_kit, volts
 
 
 def runner(folder):
@@ -23,15 +26,19 @@ def runner(folder):
 
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
-    """Thresholds of every flavour of a kit at the three temperatures, swept once a module."""
+    """Thresholds of every flavour of a kit, swept once a module: the nominal drain at the three
+    temperatures, and at 27 C also a drain near Vth_kit and the linear drain, in the same deck."""
     found = {}
 
     def get(kit_name):
         if kit_name not in found:
             kit = kits.load(kit_name)
+            bench = threshold.bench(kit)
+            biases = [(temperature, kit.nominal_supply) for temperature in threshold.TEMPERATURES]
+            biases += [(27, MIDDLE[kit_name]), (27, threshold.LINEAR_DRAIN)]
             folder = tmp_path_factory.mktemp(f"threshold_{kit_name}")
-            devices, results = threshold.measure(runner(folder), kit, kit.nominal_supply)
-            found[kit_name] = (kit, {flavour.model: (flavour, width) for flavour, width in devices}, results)
+            results = threshold.measure(runner(folder), bench, biases)
+            found[kit_name] = (kit, {flavour.model: (flavour, width) for flavour, width in bench.devices}, results)
         return found[kit_name]
     return get
 
@@ -73,7 +80,7 @@ def test_against_operating_point(kit_name, model, length, geometry, vector, meas
     kit, devices, results = measured(kit_name)
     flavour, width = devices[model]
     assert width == threshold.WIDTH and flavour.length == pytest.approx(length, rel=1e-9)
-    constant_current = results[model][threshold.REFERENCE_TEMPERATURE]
+    constant_current = results[model][(threshold.REFERENCE_TEMPERATURE, kit.nominal_supply)]
 
     # Same bias as the sweep at its criterion: VGS at the threshold, |VDS| at the nominal supply
     sign = 1 if flavour.polarity == "n" else -1
@@ -94,23 +101,124 @@ def test_against_operating_point(kit_name, model, length, geometry, vector, meas
 
 @pytest.mark.parametrize("kit_name, model", [("sky130", "sky130_fd_pr__nfet_01v8"), ("ihp-sg13g2", "sg13_lv_nmos")])
 def test_threshold_falls_with_temperature(kit_name, model, measured):
-    _, _, results = measured(kit_name)
-    values = results[model]
+    kit, _, results = measured(kit_name)
+    values = {temperature: results[model][(temperature, kit.nominal_supply)] for temperature in threshold.TEMPERATURES}
     assert values[125] < values[27] < values[-40]
+
+
+# ----------------------------------------------------------------------------
+# Drain bias
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit_name, model, drain, expected", [
+    ("sky130",     "sky130_fd_pr__pfet_01v8_hvt", 1.8,  0.7649),
+    ("sky130",     "sky130_fd_pr__pfet_01v8_hvt", 0.76, 0.8160),
+    ("sky130",     "sky130_fd_pr__pfet_01v8_hvt", 0.05, 0.8930),
+    ("ihp-sg13g2", "sg13_lv_pmos",                1.2,  0.3818),
+    ("ihp-sg13g2", "sg13_lv_pmos",                0.38, 0.4159),
+])
+def test_threshold_at_drain(kit_name, model, drain, expected, measured):
+    _, _, results = measured(kit_name)
+    assert results[model][(27, drain)] == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
+def test_linear_above_saturation(kit_name, measured):
+    """Drain-induced lowering: every p-channel flavour's threshold at 50 mV is above the one at the nominal drain."""
+    kit, devices, results = measured(kit_name)
+    channels = [model for model, (flavour, _) in devices.items() if flavour.polarity == "p"]
+    assert channels
+    for model in channels:
+        assert results[model][(27, threshold.LINEAR_DRAIN)] > results[model][(27, kit.nominal_supply)], model
 
 
 # ----------------------------------------------------------------------------
 # Sweeps that miss the criterion
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("criterion, supply", [
+MISSED = (r"ihp-sg13g2 at 27 C: the drain current never reached 100 nA x W/L over a gate sweep to {gate} V for "
+          r"sg13_lv_nmos at \|VDS\| = 1.2 V \(7.692e-07 A\), sg13_lv_pmos at \|VDS\| = 1.2 V \(7.692e-07 A\); deck ")
+
+
+@pytest.mark.parametrize("criterion, gate", [
     (1.0,    1.2),      # amperes per square, far above any on-current
     (100e-9, 0.3),      # sweep ends below the threshold
 ])
-def test_criterion_never_reached(criterion, supply, monkeypatch, tmp_path):
+def test_criterion_never_reached(criterion, gate, monkeypatch, tmp_path):
+    """Every flavour that misses is named, not only the first."""
     monkeypatch.setattr(threshold, "CRITERION", criterion)
-    with pytest.raises(ThresholdError, match=r"ihp-sg13g2 sg13_lv_nmos at 27 C: the drain current never reached"):
-        threshold.measure(runner(tmp_path), kits.load("ihp-sg13g2"), supply, temperatures=(27,))
+    bench = dataclasses.replace(threshold.bench(kits.load("ihp-sg13g2")), supply=gate)
+    words = MISSED.format(gate=gate).replace("7.692e-07", f"{criterion / 0.13:.4g}")
+    with pytest.raises(ThresholdError, match=words):
+        threshold.measure(runner(tmp_path), bench, [(27, 1.2)])
+
+
+def reading(text):
+    """Model, |VDS| and temperature of each sweep of a threshold deck, by measure name."""
+    temperature = float(re.search(r"^\.temp (\S+)$", text, re.M)[1])
+    drains = dict(re.findall(r"^Vdrain(\d+) drain\d+ 0 (\S+)$", text, re.M))
+    models = dict(re.findall(r"^\wdevice(\d+) \S+ \S+ 0 0 (\S+) ", text, re.M))
+    return {f"gate{index}": (models[index], abs(float(drains[index])), temperature) for index in drains}
+
+
+def fake_runner(law, misses=(), names=None):
+    """A runner without ngspice: a sweep reads LAW(model, drain, temperature), or fails where it is in MISSES."""
+    def run_deck(text, init_lines, wanted, name):
+        sweeps = reading(text)
+        assert sorted(sweeps) == sorted(wanted)
+        if names is not None:
+            names.append(name)
+        failed = [key for key, sweep in sweeps.items() if sweep in misses]
+        measures = {key: law(*sweep) for key, sweep in sweeps.items() if key not in failed}
+        return spice.Result(deck=Path(f"{name}.sp"), measures=measures, failed=failed)
+    return run_deck
+
+
+def flat(model, drain, temperature):
+    return 0.5
+
+
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+
+@pytest.mark.parametrize("misses, named, unnamed", [
+    ({(NMOS, 1.2, 27)},                  [NMOS],        PMOS),
+    ({(PMOS, 1.2, 27)},                  [PMOS],        NMOS),
+    ({(NMOS, 1.2, 27), (PMOS, 1.2, 27)}, [NMOS, PMOS],  None),
+])
+def test_every_miss_named(misses, named, unnamed):
+    bench = threshold.bench(kits.load("ihp-sg13g2"))
+    with pytest.raises(ThresholdError) as error:
+        threshold.measure(fake_runner(flat, misses), bench, [(27, 1.2), (27, 0.05)])
+    message = str(error.value)
+    assert message.startswith("ihp-sg13g2 at 27 C: the drain current never reached")
+    assert message.endswith("; deck threshold_ihp-sg13g2_27C.sp")
+    for model in named:
+        assert f"{model} at |VDS| = 1.2 V" in message
+    assert "0.05 V" not in message and (unnamed is None or unnamed not in message)
+
+
+SKY_PMOS = "sky130_fd_pr__pfet_01v8_hvt"
+
+
+@pytest.mark.parametrize("temperature, where", [
+    (-40, "corner tt_n40C_0v612"),       # the corner itself
+    (125, "|VDS| = 0.612 V"),            # the same supply at a temperature of no corner
+])
+def test_corner_supply_never_reached(temperature, where):
+    """A miss at a corner supply names the flavour, and the corner where it is one."""
+    bench = threshold.bench(kits.load("sky130"))
+    planned = [corners.Planned(corners.Corner("tt", 1.8, 27), corners.NOMINAL),
+               corners.Planned(corners.Corner("tt", 0.612, -40), 0.8)]
+    run_deck = fake_runner(flat, {(SKY_PMOS, 0.612, temperature)})
+    results = threshold.measure(run_deck, bench, threshold.drain_biases(bench))
+    record = threshold.summary(bench, results, "run1")
+    with pytest.raises(ThresholdError) as error:
+        threshold.add_corners(run_deck, bench, record, results, planned)
+    message = str(error.value)
+    assert message.startswith(f"sky130 at {temperature} C: the drain current never reached")
+    assert f"for {SKY_PMOS} at {where} (6.667e-07 A); deck threshold_corners_sky130_" in message
+    assert "nfet" not in message
 
 
 # ----------------------------------------------------------------------------
@@ -191,6 +299,25 @@ def test_width_of(flavour, bins, width):
     assert threshold.width_of(flavour, INNER, bins) == width
 
 
+@pytest.mark.parametrize("flavour, bins, width", [
+    (flavour_of(0.65e-6),  binned((0.36e-6, 1e-6)),                  0.65e-6),   # 1 um is past the last bin
+    (flavour_of(0.999e-6), binned((0.36e-6, 1e-6)),                  0.999e-6),
+    (flavour_of(0.65e-6),  binned((0.36e-6, 1e-6), (1e-6, 2e-6)),    1e-6),
+    (flavour_of(0.65e-6),  binned((1e-6, 2e-6), (0.36e-6, 1e-6)),    1e-6),
+])
+def test_width_of_upper_edge(flavour, bins, width):
+    """Bins hold wmin <= W < wmax, so 1 um lies in the bin that starts there, not in the one that ends there."""
+    assert threshold.width_of(flavour, INNER, bins) == width
+
+
+@pytest.mark.parametrize("length", [0.18e-6, 0.18e-6 * (1 - 1e-12)])
+def test_width_of_length_at_upper_edge(length):
+    """A length at lmax, or short of it by rounding alone, is not in that bin."""
+    bins = binned((0.36e-6, 0.99e-6))
+    with pytest.raises(ThresholdError, match="narrow_nfet: no model bin holds L = 0.18 um"):
+        threshold.width_of(flavour_of(0.65e-6, length=length), INNER, bins)
+
+
 def test_width_of_plain_model():
     flavour = Flavour("plain_nmos", "n", "M", 0.13e-6, 0.74e-6, 2)
     assert threshold.width_of(flavour, INNER, NARROW) == 1e-6
@@ -217,37 +344,85 @@ def test_model_bins_across_comments():
 # Summary and record check
 # ----------------------------------------------------------------------------
 
-KIT = SimpleNamespace(name="sky130")
+KIT = SimpleNamespace(name="sky130", models=lambda: [], init_lines=lambda: [])
+CI_LIKE = {"name": "ci", "process": "tt", "corners": [[corners.NOMINAL, 27], [1.0, 27], [0.8, -40]]}
+
+# Threshold at 27 C and the nominal drain, rise per volt of drain lowered, change per kelvin
+LAW = {"first": (0.60, 0.20, -0.0005), "second": (0.76, 0.04, -0.002), "narrow": (0.90, 0.04, -0.002)}
 
 
-def swept(model, threshold_at_27, width=1e-6):
-    flavour = Flavour(model, "n", "X", 0.15e-6, width, 10)
-    return (flavour, width), {-40: threshold_at_27 + 0.05, 27: threshold_at_27, 125: threshold_at_27 - 0.08}
+def law_of(table):
+    def law(model, drain, temperature):
+        base, lowering, slope = table[model]
+        return round(base + lowering * (1.8 - drain) + slope * (temperature - 27), 6)
+    return law
 
 
-def record_of(*items):
-    devices = [device for device, _ in items]
-    results = {device[0].model: values for device, values in items}
-    return threshold.summary(KIT, 1.8, devices, results, "run1")
+def device(model, polarity="n", width=1e-6):
+    return Flavour(model, polarity, "X", 0.15e-6, width, 10), width
+
+
+def record_of(*devices, table=LAW, settings=CI_LIKE, names=None):
+    """A whole record of synthetic flavours, swept by the fake runner."""
+    bench = threshold.Bench(KIT, tuple(devices), 1.0, 1.8)
+    run_deck = fake_runner(law_of(table), names=names)
+    results = threshold.measure(run_deck, bench, threshold.drain_biases(bench))
+    record = threshold.summary(bench, results, "run1")
+    planned = corners.profile_corners(settings, 1.8, record["vth_kit"])
+    return threshold.add_corners(run_deck, bench, record, results, planned)
+
+
+TWO = (device("first"), device("second", "p"))
 
 
 @pytest.mark.parametrize("first, second", [(0.60, 0.76), (0.76, 0.60)])
 def test_kit_threshold_is_largest(first, second):
-    record = record_of(swept("first", first), swept("second", second), swept("narrow", 0.90, width=0.39e-6))
+    table = dict(LAW, first=(first, 0.04, -0.002), second=(second, 0.04, -0.002))
+    record = record_of(*TWO, device("narrow", width=0.39e-6), table=table)
     assert record["vth_kit"] == 0.76
     assert record["flavour"] == ("first" if first > second else "second")
-    threshold.check(record)
+    threshold.check(json.loads(json.dumps(record)))
 
 
 def test_no_flavour_at_one_micrometre():
     with pytest.raises(ThresholdError, match="no flavour could be swept at W = 1 um"):
-        record_of(swept("narrow", 0.90, width=0.39e-6))
+        record_of(device("narrow", width=0.39e-6))
+
+
+def test_record_holds_every_drain():
+    names = []
+    record = record_of(*TWO, names=names)
+    second = record["flavours"][1]
+    assert second["threshold"] == {"-40": 0.894, "27": 0.76, "125": 0.564}
+    assert second["linear"] == {"-40": 0.964, "27": 0.83, "125": 0.634}
+    assert sorted(second["at_supply"]) == ["0.608", "0.760", "1.800"]
+    assert second["at_supply"]["0.608"] == {"-40": 0.94168, "27": 0.80768, "125": 0.61168}
+    assert [item["corner"] for item in record["corners"]] == ["tt_027C_1v80", "tt_027C_0v76", "tt_n40C_0v608"]
+
+    # Nominal and linear drains share one deck a temperature, and the corner supplies another
+    assert names == [f"{stage}_sky130_{degrees}C" for stage in ("threshold", "threshold_corners")
+                     for degrees in ("n40", "27", "125")]
+
+
+def test_nominal_corners_need_no_more_decks():
+    names = []
+    record_of(*TWO, settings={"process": "tt", "corners": [[corners.NOMINAL, 27], [corners.NOMINAL, -40]]},
+              names=names)
+    assert names == ["threshold_sky130_n40C", "threshold_sky130_27C", "threshold_sky130_125C"]
 
 
 def damaged(change):
-    record = record_of(swept("first", 0.60), swept("second", 0.76))
+    record = json.loads(json.dumps(record_of(*TWO)))
     change(record)
     return record
+
+
+def corner(index, **values):
+    return lambda record: record["corners"][index].update(values)
+
+
+def at_supply(index, change):
+    return lambda record: change(record["flavours"][index]["at_supply"])
 
 
 @pytest.mark.parametrize("change, words", [
@@ -257,7 +432,74 @@ def damaged(change):
     (lambda record: record.update(vth_kit=0.60),                     "vth_kit 0.6 is not the largest"),
     (lambda record: record.update(vth_kit=0.0),                      "vth_kit is 0.0, not a positive number"),
     (lambda record: record.update(flavours=[]),                      "not a threshold record"),
+    (lambda record: record["flavours"][1].pop("linear"),             "flavour 'second' lacks a linear threshold"),
+    (lambda record: record["flavours"][0]["linear"].update({"27": "0.7"}), "'first' has a linear threshold that"),
+    (lambda record: record.pop("linear_drain"),                      "linear_drain is None, not a positive number"),
+    (lambda record: record.pop("corners"),                           "the record lists no corners"),
+    (lambda record: record.update(corners=[]),                       "the record lists no corners"),
+    (corner(1, corner="tt_027C_0v77"),                               "tt_027C_0v77 disagrees with its multiple 1.0,"),
+    (corner(2, supply=0.609),                                        "tt_n40C_0v608 disagrees .* supply 0.609 V"),
+    (corner(2, multiple="0.81"),                                     "tt_n40C_0v608 disagrees with its multiple 0.81,"),
+    (corner(2, temperature=27),                                      "tt_n40C_0v608 .* 27 C at Vth_kit 0.76 V"),
+    (corner(1, corner="low"),                                        "corner low: 'low' is not a corner name"),
+    (corner(1, multiple="one"),                                      "corner tt_027C_0v76: could not convert"),
+    (corner(0, supply="1.8"),                                        "tt_027C_1v80 has no positive supply"),
+    (corner(0, temperature=None),                                    "tt_027C_1v80 has no positive supply or no temp"),
+    (corner(0, multiple=None),                                       "has no name or multiple"),
+    (at_supply(1, lambda values: values.pop("0.608")),               r"'second' lacks a threshold at each corner "
+                                                                     r"supply \(0.608, 0.760, 1.800 V\) at -40, 27"),
+    (at_supply(0, lambda values: values["0.760"].pop("125")),        "'first' lacks a threshold at each corner"),
+    (at_supply(0, lambda values: values.update(extra={})),           "'first' lacks a threshold at each corner"),
+    (at_supply(1, lambda values: values["1.800"].update({"27": 0.0})), "'second' has a corner threshold that is"),
 ])
 def test_check_refuses(change, words):
     with pytest.raises(ValueError, match=words):
         threshold.check(damaged(change))
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def table_rows(text, header):
+    """The rows of the markdown table whose header line starts with HEADER, as lists of cells."""
+    lines = text.splitlines()
+    start = next(number for number, line in enumerate(lines) if line.startswith(header))
+    rows = []
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        rows.append([cell.strip() for cell in line.strip("|").split("|")])
+    return rows
+
+
+def test_report():
+    record = record_of(*TWO, device("narrow", "p", width=0.39e-6))
+    text = threshold.report([record], "run1", "abc")
+    assert "Vth_kit is 0.7600 V, set by second." in text
+    assert "rounded to 1 mV" in text and "10 mV" not in text
+
+    # Saturation and linear thresholds side by side
+    flavours = table_rows(text, "| Flavour | Type |")
+    assert flavours[1] == ["second", "p-channel", "10", "1", "0.15", "0.8940", "0.9640", "0.7600", "0.8300",
+                           "0.5640", "0.6340"]
+
+    # Corners: the margin is taken from the highest W = 1 um flavour, never the narrow one
+    listed = table_rows(text, "| Corner | Supply |")
+    assert listed[0] == ["tt_027C_1v80", "nominal", "1.800", "27", "0.6000", "**0.7600**", "0.9000", "+1.0400"]
+    assert listed[2] == ["tt_n40C_0v608", "0.8 x Vth_kit", "0.608", "-40", "0.8719", "**0.9417**", "1.0817",
+                         "-0.3337"]
+
+    # Each supply at every temperature; first sets the threshold at 125 C and the reduced supplies
+    supplies = table_rows(text, "| Supply | Supply (V) |")
+    assert [row[:2] for row in supplies] == [["0.8 x Vth_kit", "0.608"], ["1.0 x Vth_kit", "0.760"],
+                                             ["nominal", "1.800"]]
+    assert supplies[0][6:] == ["0.7894 (first)", "-0.1814"]
+    assert supplies[2][2:] == ["0.8940", "+0.9060", "0.7600", "+1.0400", "0.5640", "+1.2360"]
+    assert "Where a flavour other than second sets it, that flavour is named beside it." in text
+
+
+def test_report_one_flavour_throughout():
+    table = dict(LAW, first=(0.40, 0.04, -0.002))
+    text = threshold.report([record_of(*TWO, table=table)], "run1", "abc")
+    assert "It is set by second throughout." in text and "(first)" not in text

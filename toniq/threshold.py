@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from toniq import spice
+from toniq import corners, spice
 from toniq.spice import SpiceError, number
 
 TEMPERATURES = (-40, 27, 125)
@@ -14,6 +14,8 @@ REFERENCE_TEMPERATURE = 27
 WIDTH = 1e-6                 # metres
 CRITERION = 100e-9           # amperes per square, I_D = CRITERION x W / L
 STEP = 1e-3                  # volts per sweep step
+LINEAR_DRAIN = 0.05          # |VDS| of the linear threshold, volts
+EDGE = 1e-9                  # relative rounding allowed at a model bin edge
 
 _POLARITY = re.compile(r"(?:^|[_.])(n|p)(?:fet|mos)(?:_|$)", re.I)
 _VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.I)
@@ -148,6 +150,16 @@ def model_bins(texts):
     return inner, bins
 
 
+def inside(value, lower, upper):
+    """LOWER <= VALUE < UPPER, as the kits bin their models.
+
+    Both edges move down by a part in 1e9, so that a value that equals an edge but for
+    rounding (sky130's w=390000u at scale 1e-6 reads 0.3899999999999999 um) lands in the bin
+    that starts at that edge and never in two.
+    """
+    return lower * (1 - EDGE) <= value < upper * (1 - EDGE)
+
+
 def width_of(flavour, inner, bins):
     """W = 1 um, or the widest drawn width where the flavour's models have no bin at 1 um.
 
@@ -157,8 +169,8 @@ def width_of(flavour, inner, bins):
     found = [limits for model in inner.get(flavour.model, [flavour.model]) for limits in bins.get(model, [])]
 
     def covered(width):
-        return any(limits["lmin"] * (1 - 1e-9) <= flavour.length < limits["lmax"] * (1 + 1e-9)
-                   and limits["wmin"] * (1 - 1e-9) <= width < limits["wmax"] * (1 + 1e-9) for limits in found)
+        return any(inside(flavour.length, limits["lmin"], limits["lmax"])
+                   and inside(width, limits["wmin"], limits["wmax"]) for limits in found)
 
     if not found or covered(WIDTH):
         return WIDTH
@@ -172,67 +184,141 @@ def width_of(flavour, inner, bins):
 # Sweep
 # ----------------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class Bench:
+    kit: object
+    devices: tuple      # (Flavour, width) pairs
+    scale: float
+    supply: float       # nominal supply, the saturation drain and the top of every gate sweep
+
+
+def bench(kit):
+    """Every flavour of the kit's netlists with the width it is swept at."""
+    texts = model_texts(kit.models())
+    scale = model_scale(texts)
+    inner, bins = model_bins(texts)
+    devices = tuple((flavour, width_of(flavour, inner, bins)) for flavour in flavours(kit.netlist, scale))
+    return Bench(kit, devices, scale, kit.nominal_supply)
+
+
 def criterion(width, length):
     return CRITERION * width / length
 
 
-def deck(kit, devices, temperature, supply, scale):
-    """One deck for all flavours at one temperature; each sweep has its own gate and drain source."""
-    lines, sweeps, wanted = [], [], []
-    for index, (flavour, width) in enumerate(devices):
-        sign = 1 if flavour.polarity == "n" else -1
-        lines += [f"* {flavour.model}",
-                  f"Vdrain{index} drain{index} 0 {number(sign * supply)}",
-                  f"Vgate{index} gate{index} 0 0",
-                  f"{flavour.prefix}device{index} drain{index} gate{index} 0 0 {flavour.model} "
-                  f"w={number(width / scale)} l={number(flavour.length / scale)}"]
-        sweeps += [f"dc Vgate{index} 0 {number(sign * supply)} {number(sign * STEP)}",
-                   f"meas dc gate{index} when i(Vdrain{index})={number(-sign * criterion(width, flavour.length))}"]
-        wanted.append(f"gate{index}")
-    text = spice.render("threshold", kit=kit.name, temperature=number(temperature),
-                        models="\n".join(kit.models()), devices="\n".join(lines), sweeps="\n".join(sweeps))
-    return text, wanted
+def deck(bench, temperature, drains):
+    """One deck for every flavour and drain at one temperature; each sweep has its own gate and drain source.
 
-
-def measure(run_deck, kit, supply, temperatures=TEMPERATURES):
-    """Threshold of every flavour at each temperature: |VGS| where |I_D| reaches 100 nA x W/L.
-
-    RUN_DECK(text, init_lines, wanted, name) runs one deck and returns its spice.Result.
-    Returns (flavour, width) pairs and the thresholds by model and temperature.
+    Returns the text and, for each sweep, its measure name, flavour, width and drain.
     """
-    models = kit.models()
-    texts = model_texts(models)
-    scale = model_scale(texts)
-    inner, bins = model_bins(texts)
-    devices = [(flavour, width_of(flavour, inner, bins)) for flavour in flavours(kit.netlist, scale)]
-    results = {flavour.model: {} for flavour, _ in devices}
-    for temperature in temperatures:
-        text, wanted = deck(kit, devices, temperature, supply, scale)
-        name = f"threshold_{kit.name}_{temperature}C".replace("-", "n")
-        result = run_deck(text, kit.init_lines(), wanted, name)
-        for index, (flavour, width) in enumerate(devices):
-            key = f"gate{index}"
+    lines, controls, sweeps = [], [], []
+    for flavour, width in bench.devices:
+        sign = 1 if flavour.polarity == "n" else -1
+        for drain in drains:
+            index = len(sweeps)
+            lines += [f"* {flavour.model} at |VDS| = {drain:g} V",
+                      f"Vdrain{index} drain{index} 0 {number(sign * drain)}",
+                      f"Vgate{index} gate{index} 0 0",
+                      f"{flavour.prefix}device{index} drain{index} gate{index} 0 0 {flavour.model} "
+                      f"w={number(width / bench.scale)} l={number(flavour.length / bench.scale)}"]
+            current = number(-sign * criterion(width, flavour.length))
+            controls += [f"dc Vgate{index} 0 {number(sign * bench.supply)} {number(sign * STEP)}",
+                         f"meas dc gate{index} when i(Vdrain{index})={current}"]
+            sweeps.append((f"gate{index}", flavour, width, drain))
+    text = spice.render("threshold", kit=bench.kit.name, temperature=number(temperature),
+                        models="\n".join(bench.kit.models()), devices="\n".join(lines), sweeps="\n".join(controls))
+    return text, sweeps
+
+
+def measure(run_deck, bench, biases, labels=None, name="threshold"):
+    """Threshold of every flavour at each (temperature, |VDS|) bias: |VGS| where |I_D| reaches 100 nA x W/L.
+
+    RUN_DECK(text, init_lines, wanted, name) runs one deck and returns its spice.Result. One deck
+    holds every flavour and drain of a temperature. LABELS names a bias in the message of a sweep
+    that misses the criterion. Returns the thresholds by model and bias.
+    """
+    kit, labels = bench.kit, labels or {}
+    drains = {}
+    for temperature, drain in biases:
+        if drain not in drains.setdefault(temperature, []):
+            drains[temperature].append(drain)
+    results = {flavour.model: {} for flavour, _ in bench.devices}
+    for temperature, listed in drains.items():
+        text, sweeps = deck(bench, temperature, listed)
+        deck_name = f"{name}_{kit.name}_{degrees(temperature).replace('-', 'n')}C"
+        result = run_deck(text, kit.init_lines(), [key for key, *_ in sweeps], deck_name)
+        missed = []
+        for key, flavour, width, drain in sweeps:
             if key in result.failed or key not in result.measures:
-                raise ThresholdError(f"{kit.name} {flavour.model} at {temperature} C: the drain current never "
-                                     f"reached {criterion(width, flavour.length):.4g} A over a gate sweep to "
-                                     f"{supply:g} V; deck {result.deck}")
-            results[flavour.model][temperature] = abs(result.measures[key])
-    return devices, results
+                label = labels.get((temperature, drain), f"|VDS| = {drain:g} V")
+                missed.append(f"{flavour.model} at {label} ({criterion(width, flavour.length):.4g} A)")
+            else:
+                results[flavour.model][(temperature, drain)] = abs(result.measures[key])
+        if missed:
+            raise ThresholdError(f"{kit.name} at {temperature:g} C: the drain current never reached 100 nA x W/L "
+                                 f"over a gate sweep to {bench.supply:g} V for {', '.join(missed)}; deck {result.deck}")
+    return results
 
 
-def summary(kit, supply, devices, results, run_name):
-    """The stored threshold record of a kit; Vth_kit is the largest flavour threshold at 27 C.
+def drain_biases(bench):
+    """The nominal supply and the linear drain at -40, 27 and 125 C."""
+    return [(temperature, drain) for temperature in TEMPERATURES for drain in (bench.supply, LINEAR_DRAIN)]
+
+
+def corner_biases(planned):
+    """Every corner supply at -40, 27 and 125 C and at each corner's own temperature."""
+    supplies = sorted({item.corner.supply for item in planned}, reverse=True)
+    temperatures = sorted({*TEMPERATURES, *(item.corner.temperature for item in planned)})
+    return [(temperature, supply) for temperature in temperatures for supply in supplies]
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+def degrees(temperature):
+    return f"{temperature:g}"
+
+
+def volts(supply):
+    return f"{supply:.3f}"
+
+
+def summary(bench, results, run_name):
+    """The stored threshold record of a kit; Vth_kit is the largest saturation threshold at 27 C.
 
     A flavour swept at its drawn width rather than 1 um is reported but does not set Vth_kit,
     because narrow-width effects move its threshold and the figures would not compare.
     """
+    def at(model, drain):
+        return {degrees(temperature): results[model][(temperature, drain)] for temperature in TEMPERATURES}
+
     rows = [{"model": flavour.model, "polarity": flavour.polarity, "width": width, "length": flavour.length,
              "instances": flavour.instances, "criterion": criterion(width, flavour.length),
-             "threshold": {str(temperature): value for temperature, value in sorted(results[flavour.model].items())}}
-            for flavour, width in devices]
-    highest = max(reference_rows(rows), key=lambda row: row["threshold"][str(REFERENCE_TEMPERATURE)])
-    return {"kit": kit.name, "run": run_name, "supply": supply, "flavours": rows,
-            "vth_kit": highest["threshold"][str(REFERENCE_TEMPERATURE)], "flavour": highest["model"]}
+             "threshold": at(flavour.model, bench.supply), "linear": at(flavour.model, LINEAR_DRAIN)}
+            for flavour, width in bench.devices]
+    highest = max(reference_rows(rows), key=lambda row: row["threshold"][degrees(REFERENCE_TEMPERATURE)])
+    return {"kit": bench.kit.name, "run": run_name, "supply": bench.supply, "linear_drain": LINEAR_DRAIN,
+            "flavours": rows, "vth_kit": highest["threshold"][degrees(REFERENCE_TEMPERATURE)],
+            "flavour": highest["model"]}
+
+
+def add_corners(run_deck, bench, record, results, planned):
+    """Thresholds at every corner supply into RESULTS and RECORD, sweeping only the biases not yet swept."""
+    biases = corner_biases(planned)
+    labels = {(item.corner.temperature, item.corner.supply): f"corner {item.corner.name}" for item in planned}
+    pending = [bias for bias in biases if any(bias not in values for values in results.values())]
+    if pending:
+        for model, values in measure(run_deck, bench, pending, labels, name="threshold_corners").items():
+            results[model].update(values)
+
+    for row in record["flavours"]:
+        found = {}
+        for temperature, supply in biases:
+            found.setdefault(volts(supply), {})[degrees(temperature)] = results[row["model"]][(temperature, supply)]
+        row["at_supply"] = found
+    record["corners"] = [{"corner": item.corner.name, "multiple": str(item.multiple), "supply": item.corner.supply,
+                          "temperature": item.corner.temperature} for item in planned]
+    return record
 
 
 def reference_rows(rows):
@@ -242,17 +328,34 @@ def reference_rows(rows):
     return chosen
 
 
+def highest(record, supply, temperature):
+    """The flavour swept at W = 1 um with the highest threshold at a corner supply and temperature."""
+    value, model = max((row["at_supply"][volts(supply)][degrees(temperature)], row["model"])
+                       for row in reference_rows(record["flavours"]))
+    return model, value
+
+
+def positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and 0 < value < float("inf")
+
+
 def check(record):
-    """A stored threshold record, whole: flavours with a positive threshold at every temperature."""
+    """A stored threshold record, whole: flavours with a positive threshold at every temperature and
+    drain, and corners whose supplies follow from Vth_kit."""
     if not isinstance(record, dict) or not isinstance(record.get("flavours"), list) or not record["flavours"]:
         raise ValueError("not a threshold record with flavours")
+    for what in ("supply", "linear_drain"):
+        if not positive(record.get(what)):
+            raise ValueError(f"{what} is {record.get(what)!r}, not a positive number")
+    wanted = {degrees(value) for value in TEMPERATURES}
     for row in record["flavours"]:
-        values = row.get("threshold") if isinstance(row, dict) else None
-        if not isinstance(values, dict) or set(values) != {str(value) for value in TEMPERATURES}:
-            raise ValueError(f"flavour {row.get('model') if isinstance(row, dict) else row!r} lacks a threshold "
-                             f"at {', '.join(map(str, TEMPERATURES))} C")
-        if not all(isinstance(value, float) and 0 < value for value in values.values()):
-            raise ValueError(f"flavour {row.get('model')} has a threshold that is not a positive number")
+        name = repr(row.get("model")) if isinstance(row, dict) else repr(row)
+        for field, what in (("threshold", "threshold"), ("linear", "linear threshold")):
+            values = row.get(field) if isinstance(row, dict) else None
+            if not isinstance(values, dict) or set(values) != wanted:
+                raise ValueError(f"flavour {name} lacks a {what} at {', '.join(map(str, TEMPERATURES))} C")
+            if not all(isinstance(value, float) and 0 < value for value in values.values()):
+                raise ValueError(f"flavour {name} has a {what} that is not a positive number")
     value = record.get("vth_kit")
     if not isinstance(value, float) or value <= 0:
         raise ValueError(f"vth_kit is {value!r}, not a positive number")
@@ -260,17 +363,50 @@ def check(record):
         rows = reference_rows(record["flavours"])
     except ThresholdError as error:
         raise ValueError(str(error)) from None
-    if value != max(row["threshold"][str(REFERENCE_TEMPERATURE)] for row in rows):
+    if value != max(row["threshold"][degrees(REFERENCE_TEMPERATURE)] for row in rows):
         raise ValueError(f"vth_kit {value} is not the largest flavour threshold at {REFERENCE_TEMPERATURE} C "
                          "and W = 1 um")
+    check_corners(record)
+
+
+def check_corners(record):
+    listed = record.get("corners")
+    if not isinstance(listed, list) or not listed:
+        raise ValueError("the record lists no corners")
+    for item in listed:
+        if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("corner", "multiple")):
+            raise ValueError(f"corner {item!r} has no name or multiple")
+        supply, temperature = item.get("supply"), item.get("temperature")
+        if not positive(supply) or isinstance(temperature, bool) or not isinstance(temperature, (int, float)):
+            raise ValueError(f"corner {item['corner']} has no positive supply or no temperature")
+        try:
+            named = corners.parse(item["corner"])
+            planned = (record["supply"] if item["multiple"] == corners.NOMINAL
+                       else corners.supply_of(float(item["multiple"]), record["vth_kit"]))
+        except ValueError as error:
+            raise ValueError(f"corner {item['corner']}: {error}") from None
+        if abs(named.supply - supply) > 1e-9 or named.temperature != temperature or abs(planned - supply) > 1e-9:
+            raise ValueError(f"corner {item['corner']} disagrees with its multiple {item['multiple']}, supply "
+                             f"{supply:g} V and temperature {temperature:g} C at Vth_kit {record['vth_kit']} V")
+
+    supplies = {volts(item["supply"]) for item in listed}
+    temperatures = {degrees(value) for value in TEMPERATURES} | {degrees(item["temperature"]) for item in listed}
+    for row in record["flavours"]:
+        values = row.get("at_supply")
+        if not isinstance(values, dict) or set(values) != supplies or not all(
+                isinstance(found, dict) and set(found) == temperatures for found in values.values()):
+            raise ValueError(f"flavour {row['model']!r} lacks a threshold at each corner supply "
+                             f"({', '.join(sorted(supplies))} V) at {', '.join(sorted(temperatures, key=float))} C")
+        if not all(isinstance(value, float) and 0 < value for found in values.values() for value in found.values()):
+            raise ValueError(f"flavour {row['model']!r} has a corner threshold that is not a positive number")
 
 
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
-def report(records, rows, run_name, commit):
-    """reports/threshold.md: flavour, W, L and threshold at each temperature per kit, and the corners."""
+def report(records, run_name, commit):
+    """reports/threshold.md: each kit's flavours at the nominal and linear drain, and its corners."""
     lines = ["<!-- ----------------------------------------------------------------------------",
              "     threshold.md : threshold voltage of each transistor flavour",
              "     ---------------------------------------------------------------------------- -->", "",
@@ -279,33 +415,96 @@ def report(records, rows, run_name, commit):
              "runs in the typical model section of each kit.", "",
              "## 1. Method", "",
              "Each transistor flavour that a kit's cell netlists instantiate is swept on its own, with source and "
-             "body grounded and the drain at the kit's nominal supply. The gate moves in 1 mV steps, and the "
-             "threshold is the gate voltage at which the drain current reaches 100 nA x W/L, at W = 1 um and the "
-             "least length that the netlists draw for that flavour. The kit threshold Vth_kit is the largest of "
-             "these at 27 C, and the reduced supplies are multiples of it, rounded to 10 mV.", "",
+             "body grounded. The gate moves in 1 mV steps from 0 V to the kit's nominal supply, and the threshold "
+             "is the gate voltage at which the drain current reaches 100 nA x W/L, at W = 1 um and the least length "
+             "that the netlists draw for that flavour. Every flavour is swept at -40, 27 and 125 C with the drain "
+             "biases listed in the following table.", "",
+             "| Threshold | Drain voltage | Use |", "| --- | --- | --- |",
+             "| Vth,sat | Nominal supply | Sets Vth_kit |",
+             f"| Vth,lin | {LINEAR_DRAIN * 1e3:g} mV | Shows the drain-induced lowering of Vth,sat |",
+             "| At a corner | Supply of each corner of the profile | Sets the corner's margin |", "",
+             "The kit threshold Vth_kit is the largest Vth,sat at 27 C. It carries the drain-induced lowering of "
+             "the nominal drain bias, so a device at a lower supply has a higher threshold than Vth_kit. The reduced "
+             "supplies are multiples of Vth_kit, rounded to 1 mV, and the same multiples apply at every temperature.",
+             "",
+             "The margin of a corner is its supply less the highest threshold at that supply and temperature among "
+             "the flavours swept at W = 1 um. A negative margin places the corner below threshold, in subthreshold "
+             "operation.", "",
              "A flavour whose model has no bin at W = 1 um is swept at the widest width that the netlists draw for "
-             "it, with the criterion at that W. Its threshold is listed but does not set Vth_kit, because a threshold "
-             "at another width does not compare with the others.", "",
+             "it, with the criterion at that W. Its thresholds are listed but set neither Vth_kit nor a margin, "
+             "because a threshold at another width does not compare with the others.", "",
              "## 2. Thresholds", ""]
     for section, record in enumerate(records, 1):
-        lines += [f"### 2.{section} {record['kit']}", "",
-                  f"The thresholds of {record['kit']} at a drain voltage of {record['supply']:g} V are listed in the "
-                  f"following table. Vth_kit is {record['vth_kit']:.4f} V, set by {record['flavour']}.", "",
-                  "| Flavour | Type | Instances | W (um) | L (um) | Vth at -40 C (V) | Vth at 27 C (V) | "
-                  "Vth at 125 C (V) |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
-        for item in record["flavours"]:
-            values = " | ".join(f"{item['threshold'][str(temperature)]:.4f}" for temperature in TEMPERATURES)
-            lines.append(f"| {item['model']} | {item['polarity']}-channel | {item['instances']} | "
-                         f"{item['width'] * 1e6:.3g} | {item['length'] * 1e6:.3g} | {values} |")
-        narrow = [item["model"] for item in record["flavours"] if item["width"] != WIDTH]
-        if narrow:
-            lines += ["", f"{' and '.join(narrow)} {'has' if len(narrow) == 1 else 'have'} no model bin at "
-                      f"W = 1 um and {'is' if len(narrow) == 1 else 'are'} swept at the drawn width."]
-        lines.append("")
-    lines += ["## 3. Corners", "",
-              "The corners of the profile that this run was made with are listed in the following table.", "",
-              "| Kit | Corner | Supply | Supply (V) | Temperature (C) |", "| --- | --- | --- | --- | --- |"]
-    for item in rows:
-        supply = "nominal" if item["multiple"] == "nominal" else f"{item['multiple']} x Vth_kit"
-        lines.append(f"| {item['kit']} | {item['corner']} | {supply} | {item['supply']} | {item['temperature']} |")
-    return "\n".join(lines) + "\n"
+        lines += flavour_table(section, record)
+    lines += ["## 3. Corners", ""]
+    for section, record in enumerate(records, 1):
+        lines += corner_tables(section, record)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def flavour_table(section, record):
+    header = " | ".join(f"Vth,{kind} at {temperature} C (V)" for temperature in TEMPERATURES
+                        for kind in ("sat", "lin"))
+    lines = [f"### 2.{section} {record['kit']}", "",
+             f"The thresholds of {record['kit']} at a drain voltage of {record['supply']:g} V (Vth,sat) and "
+             f"{record['linear_drain']:g} V (Vth,lin) are listed in the following table. "
+             f"Vth_kit is {record['vth_kit']:.4f} V, set by {record['flavour']}.", "",
+             f"| Flavour | Type | Instances | W (um) | L (um) | {header} |",
+             "|" + " --- |" * (5 + 2 * len(TEMPERATURES))]
+    for item in record["flavours"]:
+        values = " | ".join(f"{item[field][degrees(temperature)]:.4f}" for temperature in TEMPERATURES
+                            for field in ("threshold", "linear"))
+        lines.append(f"| {item['model']} | {item['polarity']}-channel | {item['instances']} | "
+                     f"{item['width'] * 1e6:.3g} | {item['length'] * 1e6:.3g} | {values} |")
+    narrow = [item["model"] for item in record["flavours"] if item["width"] != WIDTH]
+    if narrow:
+        lines += ["", f"{' and '.join(narrow)} {'has' if len(narrow) == 1 else 'have'} no model bin at "
+                  f"W = 1 um and {'is' if len(narrow) == 1 else 'are'} swept at the drawn width."]
+    return lines + [""]
+
+
+def supply_label(multiple):
+    return "nominal" if multiple == corners.NOMINAL else f"{multiple} x Vth_kit"
+
+
+def corner_tables(section, record):
+    models = [item["model"] for item in record["flavours"]]
+    lines = [f"### 3.{section} {record['kit']}", "",
+             f"The corners of {record['kit']} in this run's profile are listed in the following table, with the "
+             "threshold of every flavour at the corner's supply and temperature. The highest threshold of each row "
+             "among the flavours swept at W = 1 um, from which the margin is taken, is set in bold.", "",
+             f"| Corner | Supply | Supply (V) | Temperature (C) | {' | '.join(f'{model} (V)' for model in models)} | "
+             "Margin (V) |", "|" + " --- |" * (5 + len(models))]
+    for item in record["corners"]:
+        model, value = highest(record, item["supply"], item["temperature"])
+        cells = []
+        for row in record["flavours"]:
+            text = f"{row['at_supply'][volts(item['supply'])][degrees(item['temperature'])]:.4f}"
+            cells.append(f"**{text}**" if row["model"] == model else text)
+        lines.append(f"| {item['corner']} | {supply_label(item['multiple'])} | {volts(item['supply'])} | "
+                     f"{degrees(item['temperature'])} | {' | '.join(cells)} | {item['supply'] - value:+.4f} |")
+
+    # Every corner supply at every temperature
+    temperatures = sorted({*TEMPERATURES, *(item["temperature"] for item in record["corners"])})
+    supplies = {}
+    for item in record["corners"]:
+        labels = supplies.setdefault(item["supply"], [])
+        if supply_label(item["multiple"]) not in labels:
+            labels.append(supply_label(item["multiple"]))
+    setters = {highest(record, supply, temperature)[0] for supply in supplies for temperature in temperatures}
+    named = (f"It is set by {record['flavour']} throughout." if setters == {record["flavour"]} else
+             f"Where a flavour other than {record['flavour']} sets it, that flavour is named beside it.")
+    header = " | ".join(f"Vth at {degrees(temperature)} C (V) | Margin at {degrees(temperature)} C (V)"
+                        for temperature in temperatures)
+    lines += ["", "Each corner supply is listed at every temperature in the following table, with the highest "
+              "threshold at that supply and temperature among the flavours swept at W = 1 um and the margin "
+              f"against it. {named}", "",
+              f"| Supply | Supply (V) | {header} |", "|" + " --- |" * (2 + 2 * len(temperatures))]
+    for supply in sorted(supplies):
+        cells = []
+        for temperature in temperatures:
+            model, value = highest(record, supply, temperature)
+            text = f"{value:.4f}" if model == record["flavour"] else f"{value:.4f} ({model})"
+            cells += [text, f"{supply - value:+.4f}"]
+        lines.append(f"| {' and '.join(supplies[supply])} | {volts(supply)} | {' | '.join(cells)} |")
+    return lines + [""]
