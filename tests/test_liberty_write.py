@@ -2,6 +2,7 @@
 # test_liberty_write.py : tests of the median Liberty writer
 # ----------------------------------------------------------------------------
 
+import json
 import re
 from pathlib import Path
 from types import SimpleNamespace
@@ -263,6 +264,143 @@ def test_output_of_no_arc_raises():
 
 
 # ----------------------------------------------------------------------------
+# max_capacitance bound by max_transition
+# ----------------------------------------------------------------------------
+
+# Largest slew 100 ps, so the library max_transition is 0.1 ns
+BOUND_SLEWS = [10 * PS, 100 * PS]
+FAST_ROW = [10, 11, 12]
+
+
+def bound_edge(rows, loads=RISE_LOADS):
+    """Transition at the largest slew in ps, one row per side state; the smaller slew gets half of it."""
+    transition = [[[0.5 * value for value in row], row] for row in rows]
+    return edge(BOUND_SLEWS, loads, np.full(np.shape(transition), 20), transition)
+
+
+def bound_arc(related, rise_rows, fall_rows=(FAST_ROW,), states=None, rise_loads=RISE_LOADS, fall_loads=RISE_LOADS):
+    return {"related": related, "output": "Y", "sense": "non_unate", "timing_type": "combinational",
+            "states": states or [[]], "edges": {"rise": bound_edge(rise_rows, rise_loads),
+                                                "fall": bound_edge(fall_rows, fall_loads)}}
+
+
+def bound_inverter(rise_rows, fall_rows=(FAST_ROW,), loads=RISE_LOADS):
+    return record(INVERTER, ["A"], "!A", [bound_arc("A", rise_rows, fall_rows, rise_loads=loads, fall_loads=loads)])
+
+
+def max_capacitance(cell, name=INVERTER):
+    return pin_limit(library_text([cell]), name, "Y", "max_capacitance") * HEADER.capacitance_unit / FF
+
+
+def test_crossing_in_last_interval():
+    # 70 ps at 5 fF and 130 ps at 20 fF reach 100 ps half way
+    assert max_capacitance(bound_inverter([[40, 70, 130]])) == close(12.5)
+
+
+def test_crossing_in_middle_interval():
+    loads = [1 * FF, 5 * FF, 20 * FF, 40 * FF]
+    assert max_capacitance(bound_inverter([[40, 70, 130, 200]], [FAST_ROW + [13]], loads)) == close(12.5)
+
+
+def test_crossing_at_exact_index():
+    assert max_capacitance(bound_inverter([[40, 100, 130]])) == close(5)
+
+
+def test_never_reached_is_largest_load():
+    assert max_capacitance(bound_inverter([[40, 70, 99]])) == close(20)
+
+
+def test_past_at_first_load_extrapolates_below_it():
+    # 150 ps at 6 fF and 110 ps at 2 fF put 100 ps at 1 fF
+    assert max_capacitance(bound_inverter([[110, 150, 210]], loads=[2 * FF, 6 * FF, 20 * FF])) == close(1)
+
+
+def test_past_at_every_load_raises():
+    with pytest.raises(WriteError, match=rf"{INVERTER}: output Y rise transition from A reaches max_transition"):
+        library_text([bound_inverter([[120, 160, 200]])])
+    with pytest.raises(WriteError, match=rf"{INVERTER}: output Y rise transition from A reaches max_transition"):
+        library_text([bound_inverter([[120, 110, 100]])])
+
+
+# Slower row reaches 100 ps at 12.5 fF, the faster one at 17.5 fF
+SLOW_ROW = [40, 70, 130]
+QUICK_ROW = [30, 50, 110]
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_slower_edge_sets_limit(slow_first):
+    rows = ([SLOW_ROW], [QUICK_ROW]) if slow_first else ([QUICK_ROW], [SLOW_ROW])
+    assert max_capacitance(bound_inverter(*rows)) == close(12.5)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_slower_state_sets_limit(slow_first):
+    rows = [SLOW_ROW, QUICK_ROW] if slow_first else [QUICK_ROW, SLOW_ROW]
+    arcs = [bound_arc("A", rows, [FAST_ROW, FAST_ROW], [[["B", 0]], [["B", 1]]]),
+            bound_arc("B", [FAST_ROW, FAST_ROW], [FAST_ROW, FAST_ROW], [[["A", 0]], [["A", 1]]])]
+    assert max_capacitance(record("test_xor2", ["A", "B"], "A^B", arcs), "test_xor2") == close(12.5)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_slower_arc_on_other_loads_sets_limit(slow_first):
+    # The quicker arc's loads run to 30 fF and reach 100 ps at 26 fF
+    slow = bound_arc("A", [SLOW_ROW])
+    quick = bound_arc("B", [[30, 60, 110]], rise_loads=[2 * FF, 10 * FF, 30 * FF])
+    arcs = [slow, quick] if slow_first else [quick, slow]
+    assert max_capacitance(record(NAND2, ["A", "B"], "!(A&B)", arcs), NAND2) == close(12.5)
+    slow["edges"]["rise"] = bound_edge([[40, 70, 80]])
+    assert max_capacitance(record(NAND2, ["A", "B"], "!(A&B)", arcs), NAND2) == close(26)
+
+
+def test_shorter_table_extrapolated_past_its_loads():
+    """OpenSTA extends A's table past 20 fF to 100 ps at 27.5 fF, inside B's loads."""
+    arcs = [bound_arc("A", [[40, 70, 90]]), bound_arc("B", [[30, 60, 90]], rise_loads=[2 * FF, 10 * FF, 30 * FF])]
+    assert max_capacitance(record(NAND2, ["A", "B"], "!(A&B)", arcs), NAND2) == close(27.5)
+
+
+@pytest.mark.parametrize("long_first", [True, False])
+def test_least_input_max_transition_bounds_library(long_first):
+    """A cell whose own slews reach 200 ps is still held to the 100 ps of the other cell's input."""
+    long_cell = record("test_buf", ["A"], "A", [{"related": "A", "output": "Y", "sense": "positive_unate",
+                                                  "timing_type": "combinational", "states": [[]],
+                                                  "edges": {"rise": flat_edge(20, 12, 1, *LONG_SLEWS),
+                                                            "fall": edge(LONG_SLEWS[0], LONG_SLEWS[1],
+                                                                         np.full((1, 3, 3), 20),
+                                                                         [[[40, 70, 130]] * 3])}}])
+    cells = [long_cell, bound_inverter([FAST_ROW])]
+    text = library_text(cells if long_first else cells[::-1])
+    assert float(parse_liberty(text)["default_max_transition"]) == close(100 * PS / HEADER.time_unit)
+    assert pin_limit(text, "test_buf", "A", "max_transition") == close(200 * PS / HEADER.time_unit)
+    assert pin_limit(text, "test_buf", "Y", "max_capacitance") == close(12.5 * FF / HEADER.capacitance_unit)
+
+
+def garble(change):
+    cell = bound_inverter([SLOW_ROW])
+    change(cell["arcs"][0]["edges"]["rise"])
+    return cell
+
+
+@pytest.mark.parametrize("change", [
+    lambda side: side.pop("transition"),
+    lambda side: side["transition"][0].pop(),
+    lambda side: side["transition"][0][1].pop(),
+    lambda side: side["transition"].append(side["transition"][0]),
+    lambda side: side["transition"][0][1].__setitem__(2, float("nan")),
+    lambda side: side["transition"][0][0].__setitem__(0, 0.0),
+    lambda side: side["transition"][0][1].__setitem__(1, "fast"),
+    lambda side: side.__setitem__("transition", None),
+], ids=["missing", "short_slews", "short_loads", "extra_state", "nan", "zero", "text", "none"])
+def test_garbled_transition_raises(change):
+    with pytest.raises(WriteError, match=rf"{INVERTER}: output Y rise transition from A"):
+        library_text([garble(change)])
+
+
+def test_library_without_inputs_raises():
+    with pytest.raises(WriteError, match="toniq_test_lib: no cell has an input"):
+        library_text([])
+
+
+# ----------------------------------------------------------------------------
 # OpenSTA
 # ----------------------------------------------------------------------------
 
@@ -302,6 +440,70 @@ def test_opensta_flags_load_past_max_capacitance(tmp_path, factor, violated):
                                 "link_design one_inverter", f"set_load {factor * limit:.9g} [get_ports y]",
                                 "report_check_types -max_capacitance -violators"])
     assert bool(re.search(r"^u1/Y\s.*VIOLATED", output, re.M)) == violated, output
+
+
+# sg13g2_nand4_1 at tt_n40C_0v31
+SG13G2 = SimpleNamespace(library="sg13g2_stdcell", power="VDD", ground="VSS", bodies={})
+NAND4 = "sg13g2_nand4_1"
+NAND4_OLD_LIMIT = 102.246 * FF
+
+# Below this OpenSTA reports no capacitance violation
+STA_CAPACITANCE_FLOOR = 1 * FF
+MARGIN = 1.5 * FF
+
+
+@pytest.fixture
+def nand4_library(tmp_path):
+    """The cold nand4_1 record; tests/cases/write_nand4_cold.json names the committed sample and command."""
+    cell = json.loads((CASES / "write_nand4_cold.json").read_text())
+    text = write.library("toniq_nand4_cold", SG13G2, Corner("tt", 0.31, -40), HEADER, [cell], {NAND4: 10.8864})
+    path = tmp_path / "toniq_nand4_cold.lib"
+    path.write_text(text)
+    limit = pin_limit(text, NAND4, "Y", "max_capacitance") * HEADER.capacitance_unit
+    slew = float(parse_liberty(text)["default_max_transition"]) * HEADER.time_unit
+    return path, limit, slew
+
+
+def nand4_check(folder, library, load, limit, slew, check):
+    """Whether OpenSTA lists u1/Y at LOAD; a second report at twice LIMIT must list it, or the check is dead."""
+    lines = [f"read_liberty {library}", f"read_verilog {CASES / 'write_nand4.v'}", "link_design one_nand4",
+             f"set_input_transition {slew / HEADER.time_unit:.9g} [get_ports {{a b c d}}]"]
+    for value in (load, 2 * limit):
+        lines += ['puts "load"', f"set_load {value / HEADER.capacitance_unit:.9g} [get_ports y]",
+                  f"report_check_types {check} -violators"]
+    _, tested, control = run_sta(folder, lines).split("load\n")
+    assert re.search(r"^u1/Y\s.*VIOLATED", control, re.M), control
+    return bool(re.search(r"^u1/Y\s.*VIOLATED", tested, re.M))
+
+
+def test_nand4_limit_from_fall_transition(nand4_library):
+    """A's fall transition at 8.13 us slew passes 8.13 us between 10.1 and 18.1 fF."""
+    _, limit, slew = nand4_library
+    assert slew == close(8134.98 * NS)
+    assert limit == pytest.approx(17.0271 * FF, rel=1e-5)
+    assert limit < 0.2 * NAND4_OLD_LIMIT
+
+
+@pytest.mark.parametrize("factor, violated", [(OVER, True), (UNDER, False)])
+def test_opensta_flags_nand4_slew_past_max_capacitance(tmp_path, nand4_library, factor, violated):
+    library, limit, slew = nand4_library
+    assert nand4_check(tmp_path, library, factor * limit, limit, slew, "-max_slew") == violated
+
+
+@pytest.mark.parametrize("factor, violated", [
+    pytest.param(OVER, True, marks=pytest.mark.xfail(strict=True, reason="1 % of 17.0 fF is 0.17 fF, under the "
+                                                                            "1 fF that OpenSTA takes as zero slack")),
+    (UNDER, False)])
+def test_opensta_flags_nand4_load_past_max_capacitance(tmp_path, nand4_library, factor, violated):
+    library, limit, slew = nand4_library
+    assert nand4_check(tmp_path, library, factor * limit, limit, slew, "-max_capacitance") == violated
+
+
+@pytest.mark.parametrize("sign, violated", [(1, True), (-1, False)])
+def test_opensta_flags_nand4_load_past_max_capacitance_by_margin(tmp_path, nand4_library, sign, violated):
+    library, limit, slew = nand4_library
+    assert (OVER - 1) * limit < STA_CAPACITANCE_FLOOR < MARGIN
+    assert nand4_check(tmp_path, library, limit + sign * MARGIN, limit, slew, "-max_capacitance") == violated
 
 
 # ----------------------------------------------------------------------------

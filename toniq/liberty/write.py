@@ -103,6 +103,71 @@ def largest_index(record, pin, side, axis, attribute):
     return max(indices)
 
 
+def slowest_rows(record, output, arc, edge_name):
+    """The loads and, for each side state, the transitions at the table's largest input slew."""
+    where = f"{record['cell']}: output {output} {edge_name} transition from {arc['related']}"
+    try:
+        edge = arc["edges"][edge_name]
+        loads = np.asarray(edge["loads"], dtype=float)
+        tables = np.asarray(edge["transition"], dtype=float)
+        shape = (len(arc["states"]), len(edge["slews"]), len(loads))
+    except (KeyError, TypeError, ValueError):
+        raise WriteError(f"{where}: the transition tables or their axes are missing or not numbers") from None
+    if loads.ndim != 1 or len(loads) < 2 or not np.all(loads > 0) or not np.all(np.diff(loads) > 0):
+        raise WriteError(f"{where}: the loads are not two or more rising positive numbers")
+    if tables.shape != shape or not np.all(np.isfinite(tables)) or not np.all(tables > 0):
+        raise WriteError(f"{where}: not {shape[1]} x {shape[2]} positive numbers for each of {shape[0]} states")
+    return loads, tables[:, -1, :]
+
+
+def crossing(loads, row, limit):
+    """The load at which a row first reaches LIMIT, interpolated as OpenSTA's lookup does.
+
+    The row is extended linearly past either end, as OpenSTA extrapolates there too. None means that it
+    never reaches the limit, and zero or less that it is at or past the limit at every positive load.
+    """
+    if row[0] >= limit:
+        index = 0
+    else:
+        reached = np.nonzero(row[1:] >= limit)[0]
+        index = reached[0] if len(reached) else len(row) - 2
+    rise = row[index + 1] - row[index]
+    if rise <= 0:
+        return 0.0 if row[0] >= limit else None
+    return loads[index] + (limit - row[index]) / rise * (loads[index + 1] - loads[index])
+
+
+def max_capacitance(record, output, max_transition):
+    """The largest load index of the output, or the smaller load at which its slowest transition at the
+    largest input slew reaches MAX_TRANSITION.
+
+    The slowest transition is the largest over every arc, edge and side state, so it first reaches the limit
+    at the least of the loads at which each table's own row does, and the tables need no common load axis.
+    """
+    limit = largest_index(record, output, "output", "loads", "max_capacitance")
+    for arc in (arc for arc in record["arcs"] if arc["output"] == output):
+        for edge_name in ("rise", "fall"):
+            loads, rows = slowest_rows(record, output, arc, edge_name)
+            for row in rows:
+                load = crossing(loads, row, max_transition)
+                if load is not None and load <= 0:
+                    raise WriteError(f"{record['cell']}: output {output} {edge_name} transition from "
+                                     f"{arc['related']} reaches max_transition {max_transition:.4g} s at every "
+                                     "positive load")
+                if load is not None:
+                    limit = min(limit, load)
+    return limit
+
+
+def library_max_transition(name, records):
+    """The least max_transition of any input, because an output can drive every input of the library."""
+    limits = [largest_index(record, pin, "related", "slews", "max_transition") for record in records
+              for pin in record["inputs"]]
+    if not limits:
+        raise WriteError(f"{name}: no cell has an input, so the library has no max_transition")
+    return min(limits)
+
+
 def pg_pins(kit):
     lines = [f"    pg_pin ({kit.power}) {{ voltage_name : {kit.power}; pg_type : primary_power; }}",
              f"    pg_pin ({kit.ground}) {{ voltage_name : {kit.ground}; pg_type : primary_ground; }}"]
@@ -112,7 +177,7 @@ def pg_pins(kit):
     return lines
 
 
-def cell(record, kit, area, time_unit, capacitance_unit):
+def cell(record, kit, area, time_unit, capacitance_unit, library_transition):
     if area is None or not area > 0:
         raise WriteError(f"{record['cell']}: no area")
     lines = [f"  cell ({record['cell']}) {{", f"    area : {area:.6g};"]
@@ -130,11 +195,11 @@ def cell(record, kit, area, time_unit, capacitance_unit):
                   f"      max_transition : {max_transition:.6g};", "    }"]
     for output in record["outputs"]:
         expression = function.parse(record["functions"][output], pins=record["inputs"], cell=record["cell"])
-        max_capacitance = largest_index(record, output, "output", "loads", "max_capacitance") / capacitance_unit
+        limit = max_capacitance(record, output, library_transition) / capacitance_unit
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f"      related_power_pin : {kit.power};", f"      related_ground_pin : {kit.ground};",
                   f'      function : "{function.to_liberty(expression)}";',
-                  f"      max_capacitance : {max_capacitance:.6g};"]
+                  f"      max_capacitance : {limit:.6g};"]
         for arc in (arc for arc in record["arcs"] if arc["output"] == output):
             if len(arc["states"]) > 1:
                 lines += [timing_group(arc, index, time_unit, capacitance_unit) for index in range(len(arc["states"]))]
@@ -149,8 +214,13 @@ def cell(record, kit, area, time_unit, capacitance_unit):
 # ----------------------------------------------------------------------------
 
 def library(name, kit, corner, header, records, areas, view="median"):
-    """A whole Liberty library for one kit, corner and view."""
+    """A whole Liberty library for one kit, corner and view.
+
+    The least input max_transition is written as default_max_transition and bounds every output's
+    max_capacitance.
+    """
     time_unit, capacitance_unit = header.time_unit, header.capacitance_unit
+    max_transition = library_max_transition(name, records)
     voltages = {kit.power: corner.supply, kit.ground: 0.0}
     voltages.update({body: voltages[kit.power if rail == "power" else kit.ground] for body, rail in kit.bodies.items()})
     lines = [
@@ -170,6 +240,7 @@ def library(name, kit, corner, header, records, areas, view="median"):
     ]
     lines += [f"  {key} : {header.thresholds[key]:.6g};" for key in THRESHOLDS]
     lines += [f"  slew_derate_from_library : {header.slew_derate_from_library:.6g};",
+              f"  default_max_transition : {max_transition / time_unit:.6g};",
               f"  default_operating_conditions : {corner.name};",
               f"  operating_conditions ({corner.name}) {{",
               "    process : 1;", f"    voltage : {corner.supply:.6g};", f"    temperature : {corner.temperature:.6g};",
@@ -177,6 +248,6 @@ def library(name, kit, corner, header, records, areas, view="median"):
     lines += [f"  voltage_map ({rail}, {value:.6g});" for rail, value in voltages.items()]
     lines += templates(records)
     for record in sorted(records, key=lambda item: item["cell"]):
-        lines.append(cell(record, kit, areas.get(record["cell"]), time_unit, capacitance_unit))
+        lines.append(cell(record, kit, areas.get(record["cell"]), time_unit, capacitance_unit, max_transition))
     lines.append("}")
     return "\n".join(lines) + "\n"
