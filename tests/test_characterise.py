@@ -80,6 +80,39 @@ def test_capacitance_of_plain_capacitor(cells, tmp_path):
     assert caps["fall"] == pytest.approx(10e-15, rel=0.02, abs=0)
 
 
+# Slew axis 6 ps to 60 ns, so the smallest ramp is 10 ps and the middle one 1 ns
+LATE_REFERENCE = {"c1": 2.1e-15, "slew_low": 6e-12, "slew_high": 60e-9, "reference_time": 40e-12}
+
+# Pin with 10 fF on it and 5 fF behind 6 kohm (30 ps), and an ideal inverting output
+LATE_PIN = """Cdirect A 0 10f
+Rlate A late 6k
+Clate late 0 5f
+Bout Y 0 V={vdd}-v(A)"""
+
+
+def test_capacitance_late_charge_inside_the_middle_ramp(cells, tmp_path):
+    """Charge that lands after the output has settled but inside the middle slew's ramp.
+
+    Each capacitor holds C x 1.2 V at the end, 12 fC and 6 fC, so the whole pin reads 15 fF. The
+    output settles with the ramp, so the window ends with the ramp. A ramp of length T charges
+    the 5 fF to 1 - (RC / T)(1 - exp(-T / RC)) of the swing by its end. The 10 ps ramp gets 0.150
+    of it and reads 10.75 fF, 28 % short; the 1 ns ramp gets 0.970 and reads 14.85 fF.
+    """
+    made = cells["sg13g2_inv_1"]
+    slews, _ = characterise.axes(made, LATE_REFERENCE)
+    middle = characterise.middle_slew(slews)
+    assert middle == pytest.approx(600e-12, rel=1e-9, abs=0)
+    switched = characterise.Switching({}, "Y", True)
+    workers = characterise.Workers(tmp_path, 1)
+    smallest = characterise.capacitance(workers, made, "A", made.ramp(slews[0], "rise"), 100e-12, dut=LATE_PIN,
+                                        switched=switched)
+    ramps = {edge: made.ramp(middle, edge) for edge in characterise.EDGES}
+    chosen = characterise.capacitance(workers, made, "A", ramps, 100e-12, dut=LATE_PIN, switched=switched)
+    for edge in characterise.EDGES:
+        assert smallest[edge] == pytest.approx(10.75e-15, rel=0.03, abs=0)
+        assert chosen[edge] == pytest.approx(15e-15, rel=0.02, abs=0)
+
+
 # ----------------------------------------------------------------------------
 # Timing edges
 # ----------------------------------------------------------------------------
@@ -132,6 +165,36 @@ def test_axes_drive(cells):
     assert loads_1[0] == loads_8[0] == pytest.approx(REFERENCE["c1"], rel=1e-12, abs=0)
     assert loads_1[-1] == pytest.approx(32 * REFERENCE["c1"], rel=1e-12, abs=0)
     assert loads_8[-1] == pytest.approx(256 * REFERENCE["c1"], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("count, index", [(7, 3), (4, 1), (1, 0)])
+def test_middle_slew(count, index):
+    """The middle point of an odd axis, the lower middle of an even one."""
+    slews = [1e-11 * 2 ** position for position in range(count)]
+    assert characterise.middle_slew(slews) == slews[index]
+
+
+def test_capacitance_ramp_at_middle_slew(kit, library, tmp_path, monkeypatch):
+    """Every input's capacitance run gets the middle slew's ramp for each edge, and the record names
+    that slew. The fall thresholds differ from the rise ones, so that the two ramps differ."""
+    header, records = library
+    thresholds = dict(header.thresholds, slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0)
+    made = characterise.setup(kit, Corner("tt", SUPPLY, 27), dataclasses.replace(header, thresholds=thresholds),
+                              records["sg13g2_nand4_1"], STEPS)
+    seen = {}
+
+    def recorded(workers, made, pin, ramp, settle, dut=None, switched=None):
+        seen[pin] = ramp
+        return {"rise": 1e-15, "fall": 1e-15}
+
+    monkeypatch.setattr(characterise, "capacitance", recorded)
+    record = characterise.cell_tables(FixedWorkers(tmp_path), made, REFERENCE)
+    slews, _ = characterise.axes(made, REFERENCE)
+    ramps = {"rise": slews[3] / 0.6, "fall": slews[3] / 0.8}
+    assert {edge: made.ramp(slews[3], edge) for edge in characterise.EDGES} == pytest.approx(ramps, rel=1e-12, abs=0)
+    assert seen == {pin: pytest.approx(ramps, rel=1e-12, abs=0) for pin in ["A", "B", "C", "D"]}
+    assert record["capacitance_slew"] == slews[3]
+    characterise.check_record(record)
 
 
 def test_axes_error_names_cell_and_corner(cells):
@@ -282,7 +345,7 @@ def whole_record(cell):
     edge = {"slews": [1e-11, 1e-10], "loads": [1e-15, 1e-14], "unresolved": [],
             "delay": [[[1e-11, 2e-11], [3e-11, 4e-11]]], "transition": [[[1e-11, 2e-11], [3e-11, 4e-11]]]}
     return {"cell": cell, "corner": "tt_027C_1v20", "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "!A"},
-            "pins": {"A": {"rise": 1e-15, "fall": 1e-15}},
+            "pins": {"A": {"rise": 1e-15, "fall": 1e-15}}, "capacitance_slew": 1e-11,
             "arcs": [{"related": "A", "output": "Y", "sense": "negative_unate", "timing_type": "combinational",
                       "states": [[]], "edges": {"rise": edge, "fall": edge}}]}
 
@@ -307,6 +370,9 @@ def rise_of(record):
     (float("nan"), "not a cell record"),
     ({}, "cell is missing"),
     (broken(lambda record: record.pop("arcs")), "arcs is missing"),
+    (broken(lambda record: record.pop("capacitance_slew")), "capacitance_slew is None, not a positive number"),
+    (broken(lambda record: record.update(capacitance_slew=0.0)), "capacitance_slew is 0.0, not a positive"),
+    (broken(lambda record: record.update(capacitance_slew="1e-11")), "capacitance_slew is '1e-11', not a positive"),
     (broken(lambda record: record["pins"].pop("A")), "input A has no positive rise and fall capacitance"),
     (broken(lambda record: record["pins"]["A"].update(fall=0.0)), "input A has no positive"),
     (broken(lambda record: record["arcs"][0].update(sense="unate")), "arc A->Y: pins, sense, states or edges"),

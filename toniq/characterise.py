@@ -292,8 +292,8 @@ def switching(made, pin):
     return Switching({})
 
 
-def capacitance_deck(made, pin, ramp, stops, dut=None, switched=None, finish=False):
-    """Charge into PIN over a rising and a falling ramp, each edge in a window of its own.
+def capacitance_deck(made, pin, ramps, stops, dut=None, switched=None, finish=False):
+    """Charge into PIN over a rising and a falling ramp, each edge with its ramp and window.
 
     With FINISH the deck only finds when the switched output has 1 % of its settled swing left
     to go. The time step is bounded by a tenth of the ramp as well as by the window, because a
@@ -308,9 +308,10 @@ def capacitance_deck(made, pin, ramp, stops, dut=None, switched=None, finish=Fal
     for edge in EDGES:
         rising = edge == "rise"
         stop = stops[edge]
-        step = min(stop / made.steps, ramp / RAMP_STEPS)
-        lines = [f"alterparam low={number(made.level(not rising))}", f"alterparam high={number(made.level(rising))}",
-                 "reset", f"tran {number(step)} {number(stop)} 0 {number(step)}"]
+        step = min(stop / made.steps, ramps[edge] / RAMP_STEPS)
+        lines = [f"alterparam ramp={number(ramps[edge])}", f"alterparam low={number(made.level(not rising))}",
+                 f"alterparam high={number(made.level(rising))}", "reset",
+                 f"tran {number(step)} {number(stop)} 0 {number(step)}"]
         if finish:
             # Settled output at the start and end levels of the input, then the crossing that
             # leaves 1 % of that swing to go; ngspice variables carry the target across plots.
@@ -330,7 +331,7 @@ def capacitance_deck(made, pin, ramp, stops, dut=None, switched=None, finish=Fal
             wanted.append(f"charge_{edge}")
         points.append("\n".join(lines))
     values = common(made)
-    values.update(pin=pin, ramp=number(ramp), start=number(START), stimulus=stimulus,
+    values.update(pin=pin, ramp=number(ramps[EDGES[0]]), start=number(START), stimulus=stimulus,
                   dut=dut or f"Xdut {values['ports']} {made.cell}", points="\n\n".join(points))
     return spice.render("capacitance", **values), wanted
 
@@ -338,20 +339,22 @@ def capacitance_deck(made, pin, ramp, stops, dut=None, switched=None, finish=Fal
 def capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
     """Rise and fall capacitance of an input as charge over swing on the source that drives it.
 
-    The charge is integrated until the ramp has ended and the switched output has 1 % of its
-    settled swing left to go, because the output's swing couples back through the gate and
-    lands late. The settled levels come from the DC operating points at the input's two levels,
-    not from the rails, because at 0.31 V and 125 C sg13g2 nand4_1 settles 1.7 % of the supply
-    above ground. A first run finds that time, in a window stretched until it does. The charge
-    that keeps flowing after it is left out: at low supply internal nodes settle by subthreshold
-    leakage for microseconds, which no driver sees during its edge.
+    RAMP is one time for both edges or a time for each edge. The charge is integrated until
+    the ramp has ended and the switched output has 1 % of its settled swing left to go,
+    because the output's swing couples back through the gate and lands late. The settled
+    levels come from the DC operating points at the input's two levels, not from the rails,
+    because at 0.31 V and 125 C sg13g2 nand4_1 settles 1.7 % of the supply above ground. A
+    first run finds that time, in a window stretched until it does. The charge that keeps
+    flowing after it is left out: at low supply internal nodes settle by subthreshold leakage
+    for microseconds, which no driver sees during its edge.
     """
     name = f"{made.cell}_{pin}_capacitance"
-    end = START + ramp
-    stops = {edge: end + settle for edge in EDGES}
+    ramps = dict(ramp) if isinstance(ramp, dict) else dict.fromkeys(EDGES, ramp)
+    ends = {edge: START + ramps[edge] for edge in EDGES}
+    stops = {edge: ends[edge] + settle for edge in EDGES}
     if switched and switched.output:
         for _ in range(EXTENSIONS + 1):
-            text, wanted = capacitance_deck(made, pin, ramp, stops, dut, switched, finish=True)
+            text, wanted = capacitance_deck(made, pin, ramps, stops, dut, switched, finish=True)
             result = workers.run(text, made.kit.init_lines(), wanted, f"{name}_finish")
             for edge in EDGES:
                 swing = abs(result.measures[f"end_{edge}"] - result.measures[f"start_{edge}"])
@@ -361,13 +364,13 @@ def capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
                                      f"deck {result.deck}")
             if not result.failed:
                 break
-            stops = {edge: end + (stop - end) * EXTENSION_FACTOR for edge, stop in stops.items()}
+            stops = {edge: ends[edge] + (stop - ends[edge]) * EXTENSION_FACTOR for edge, stop in stops.items()}
         else:
             raise SpiceError(f"{made.cell} pin {pin}: output {switched.output} did not come within 1 % of its "
                              f"settled level after {EXTENSIONS} window extensions; deck {result.deck}")
-        stops = {edge: max(end, result.measures[f"finish_{edge}"]) for edge in EDGES}
+        stops = {edge: max(ends[edge], result.measures[f"finish_{edge}"]) for edge in EDGES}
 
-    text, wanted = capacitance_deck(made, pin, ramp, stops, dut, switched)
+    text, wanted = capacitance_deck(made, pin, ramps, stops, dut, switched)
     result = workers.run(text, made.kit.init_lines(), wanted, name)
     if result.failed:
         raise SpiceError(f"{made.cell} pin {pin}: capacitance measure failed in {result.deck}")
@@ -396,6 +399,7 @@ def reference(workers, inverter, ramp_load, settle_load):
     The first runs know no time scale yet. Their ramp and settling time are the times that
     the inverter's weaker on-current takes to swing RAMP_LOAD and SETTLE_LOAD through the
     supply, which spans five decades from 1.8 V at 27 C to 0.61 V at -40 C in sky130.
+    C1 is measured with that ramp, not at a slew of the axes, because the axes are made from C1.
     """
     current = on_current(workers, inverter)
     ramp = ramp_load * inverter.supply / current
@@ -446,16 +450,28 @@ def axes(made, corner_reference):
     return slews, loads
 
 
+def middle_slew(slews):
+    """The middle point of a slew axis, the lower of the two middle points on an even count."""
+    return float(slews[(len(slews) - 1) // 2])
+
+
 def cell_tables(workers, made, corner_reference, limits=None, progress=None):
     """Every arc of a cell: side states, refined tables and input capacitances, as plain data."""
     limits = limits or {}
     slews, loads = axes(made, corner_reference)
     record = {"cell": made.cell, "corner": made.corner.name, "inputs": made.inputs, "outputs": made.outputs,
               "functions": {name: made.pins[name].function for name in made.outputs}, "pins": {}, "arcs": []}
-    ramp = made.ramp(corner_reference["slew_low"], "rise")
+
+    # Capacitance at the middle slew
+    # The charge that lands within the window grows with the ramp (sg13g2 nand4_1 pin B falling
+    # at 0.305 V and -40 C reads 2.87 fF at the smallest and middle slews, 2.95 fF at the
+    # largest). The middle slew stands for the axis, and the record names it.
+    slew = middle_slew(slews)
+    ramps = {edge: made.ramp(slew, edge) for edge in EDGES}
     settle = WINDOW_MARGIN * corner_reference["reference_time"]
+    record["capacitance_slew"] = slew
     for pin in made.inputs:
-        record["pins"][pin] = capacitance(workers, made, pin, ramp, settle, switched=switching(made, pin))
+        record["pins"][pin] = capacitance(workers, made, pin, ramps, settle, switched=switching(made, pin))
     entries, edges = [], []
     for output in made.outputs:
         for arc in arcs_module.combinational_arcs(made.inputs, output, made.tables[output]):
@@ -559,6 +575,8 @@ def check_record(record):
                       ("arcs", list)):
         if not isinstance(record.get(key), kind):
             raise ValueError(f"{key} is missing or not a {kind.__name__}")
+    if not _positive(record.get("capacitance_slew")):
+        raise ValueError(f"capacitance_slew is {record.get('capacitance_slew')!r}, not a positive number")
     for pin in record["inputs"]:
         caps = record["pins"].get(pin)
         if not isinstance(caps, dict) or not all(_positive(caps.get(edge)) for edge in EDGES):
