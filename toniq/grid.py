@@ -138,6 +138,7 @@ def _bend(points, lines, index):
 
 
 def _axis_order(slews, loads, values, cell, limits, counts):
+    # The axis a centre bends more along, alone, or both axes on a tie
     i, j = cell
     bends = {"slew": 0.0, "load": 0.0}
     for figure, limit in limits.items():
@@ -145,9 +146,9 @@ def _axis_order(slews, loads, values, cell, limits, counts):
         bends["load"] = max(bends["load"], _bend(loads, values[[i, i + 1], :, figure], j) / limit)
 
     if bends["slew"] - bends["load"] > AXIS_MARGIN:
-        return ("slew", "load")
+        return ("slew",)
     if bends["load"] - bends["slew"] > AXIS_MARGIN:
-        return ("load", "slew")
+        return ("load",)
     return ("load", "slew") if counts["load"] < counts["slew"] else ("slew", "load")
 
 
@@ -159,7 +160,12 @@ def refine(slews, loads, measure, *, relative=0.025, absolute=1e-12,
     the table bends more, estimated from the second divided differences of the
     grid values beside that interval times its width squared over 8. Estimates
     within a tenth of the tolerance count as a tie, which goes to the axis with
-    fewer points and then to slew, and a full axis hands the point to the other.
+    fewer points and then to slew.
+
+    A centre that bends more along a full axis gets no point on the other axis,
+    because a point there cannot lower its error, and it is listed in
+    unresolved with its error. On a tie neither axis is known to be the wrong
+    one, so the point goes to whichever tied axis has room.
     """
     slews = [float(slew) for slew in index_array(slews, "slews")]
     loads = [float(load) for load in index_array(loads, "loads")]
@@ -219,13 +225,19 @@ def refine(slews, loads, measure, *, relative=0.025, absolute=1e-12,
 
             # An interval already split this round waits for the next check
             counts = {axis: len(points) + len(added[axis]) for axis, points in axes.items()}
-            for axis in _axis_order(slews, loads, values, cell, limits, counts):
+            choices = _axis_order(slews, loads, values, cell, limits, counts)
+            for axis in choices:
                 interval = i if axis == "slew" else j
                 if interval in added[axis] or counts[axis] < max_points:
                     added[axis].add(interval)
                     break
             else:
-                unresolved.append(f"{where} with both axes full at {max_points} points")
+                if len(choices) == 1:
+                    unresolved.append(f"{where}, bends along {choices[0]}, "
+                                      f"which is full at {max_points} points")
+                else:
+                    unresolved.append(f"{where}, bends alike along slew and load, "
+                                      f"which are full at {max_points} points")
 
         for axis, intervals in added.items():
             points = axes[axis]
