@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from toniq import classify, crosscheck, function, inventory
+from toniq import classify, crosscheck, function, inventory, match
 
 CASES = Path(__file__).parent / "cases"
 
@@ -281,3 +281,103 @@ def test_state_function_without_statetable(tmp_path):
   }"""
     result = classify.classify(library(tmp_path, body)["odd_1"])
     assert result["reason"] == "output Y has a state_function but the cell has no statetable"
+
+
+# ----------------------------------------------------------------------------
+# State stored as the inverse of the data
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def stored():
+    return inventory.from_liberty(CASES / "classify_stored_inverse.lib", "stored", "")
+
+
+@pytest.mark.parametrize("cell, name, form", [
+    ("inverse_d_1",     "DFF_POS_D",                             "QN"),
+    ("direct_d_1",      "DFF_POS_D",                             "QN"),
+    ("inverse_clear_1", "DFF_POS_D_PRESET_LOW",                  "QN"),
+    ("direct_preset_1", "DFF_POS_D_PRESET_LOW",                  "QN"),
+    ("direct_clear_1",  "DFF_POS_D_CLEAR_LOW",                   "QN"),
+    ("inverse_both_1",  "DFF_POS_D_CLEAR_LOW_PRESET_LOW_VAR_HL", "Q+QN"),
+    ("direct_both_1",   "DFF_POS_D_CLEAR_LOW_PRESET_LOW_VAR_HL", "Q+QN"),
+    ("inverse_latch_1", "LATCH_HIGH_D",                          "QN"),
+    ("direct_latch_1",  "LATCH_HIGH_D",                          "QN"),
+    ("inverse_q_1",     "DFF_POS_D",                             "Q"),
+    ("flipped_q_1",     "DFF_POS_D",                             "QN"),
+])
+def test_stored_inverse_types(stored, cell, name, form):
+    result = classify.classify(stored["cells"][cell])
+    assert (result["type"], result["form"]) == (name, form)
+
+
+@pytest.mark.parametrize("cell, twin, mapping", [
+    ("inverse_d_1",        "direct_d_1",        {"CLK": "CLK", "D": "D", "QN": "QN"}),
+    ("inverse_clear_1",    "direct_preset_1",   {"CLK": "CLK", "D": "D", "RESET_B": "RESET_B", "QN": "QN"}),
+    ("inverse_both_1",     "direct_both_1",     {"CLK": "CLK", "D": "D", "RESET_B": "RESET_B", "SET_B": "SET_B",
+                                                 "Q": "Q", "QN": "QN"}),
+    ("inverse_also_1",     "direct_also_1",     {"CLK": "CLK", "D": "D", "SCK": "SCK", "SD": "SD", "QN": "QN"}),
+    ("inverse_tristate_1", "direct_tristate_1", {"CLK": "CLK", "D": "D", "OE_B": "OE_B", "QN": "QN"}),
+    ("inverse_latch_1",    "direct_latch_1",    {"D": "D", "GATE": "GATE", "QN": "QN"}),
+    ("flipped_q_1",        "direct_d_1",        {"CLK": "CLK", "D": "D", "Q": "QN"}),
+])
+def test_stored_inverse_pairs(stored, cell, twin, mapping):
+    (first, first_made), (second, second_made) = (classify.classify_with_signature(stored["cells"][name])
+                                                  for name in (cell, twin))
+    assert first["class"] == second["class"]
+    assert first["type"] == second["type"]
+    assert match.covers(first, second) and match.covers(second, first)
+    assert classify.pin_map(first_made, second_made) == mapping
+
+
+@pytest.mark.parametrize("cell, twin", [
+    ("inverse_q_1",     "inverse_d_1"),
+    ("inverse_q_1",     "direct_d_1"),
+    ("direct_q_1",      "direct_d_1"),
+    ("inverse_clear_1", "direct_clear_1"),
+])
+def test_stored_inverse_not_paired(stored, cell, twin):
+    (first, first_made), (second, second_made) = (classify.classify_with_signature(stored["cells"][name])
+                                                  for name in (cell, twin))
+    assert not match.covers(first, second) and not match.covers(second, first)
+    assert classify.pin_map(first_made, second_made) is None
+
+
+def test_stored_inverse_values_exchanged(stored):
+    """inverse_both_1 stores L on IQN and H on IQ, which direct_both_1 must give as H on IQ and L on IQN."""
+    made = stored["cells"]["direct_both_1"]
+    unexchanged = {**made, "state": {**made["state"], "clear_preset": {"clear_preset_var1": "L",
+                                                                        "clear_preset_var2": "H"}}}
+    assert classify.classify(unexchanged)["class"] != classify.classify(stored["cells"]["inverse_both_1"])["class"]
+
+
+def test_stored_inverse_twins_in_table(stored):
+    cells = stored["cells"]
+    kits = []
+    for prefix in ("inverse_", "direct_"):
+        record = {**stored, "kit": prefix.strip("_"),
+                  "cells": {name: entry for name, entry in cells.items() if name.startswith(prefix)}}
+        kits.append((record, match.classes(record)))
+    rows = match.table(kits)
+    twins = {}
+    for row in rows:
+        if row["kit"] == "inverse":
+            twins.setdefault(row["cell"], []).append(row["twin"])
+    assert twins == {"inverse_d_1": ["direct_d_1"], "inverse_clear_1": ["direct_preset_1"],
+                     "inverse_both_1": ["direct_both_1"], "inverse_also_1": ["direct_also_1"],
+                     "inverse_tristate_1": ["direct_tristate_1"], "inverse_latch_1": ["direct_latch_1"],
+                     "inverse_q_1": ["direct_q_1"]}
+
+
+@pytest.mark.parametrize("names", [["IQN"], ["IQN", "IQ", "IQX"]])
+def test_stored_inverse_needs_two_states(stored, names):
+    made = stored["cells"]["inverse_d_1"]
+    broken = {**made, "state": {**made["state"], "states": names}}
+    record = {**stored, "cells": {"inverse_d_1": broken}}
+    with pytest.raises(match.MatchError, match=f"classify_stored_inverse.lib: cell inverse_d_1: ff group "
+                                               f"\\({', '.join(names)}\\) stores !D"):
+        match.classes(record)
+
+
+def test_pin_map_with_sequential_enable(stored):
+    made = classify.signature(stored["cells"]["direct_tristate_1"])
+    assert classify.pin_map(made, made) == {"CLK": "CLK", "D": "D", "OE_B": "OE_B", "QN": "QN"}

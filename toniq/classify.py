@@ -148,6 +148,23 @@ def _output_tables(entry, count):
 # Flip-flops and latches
 # ----------------------------------------------------------------------------
 
+# Group tables that give the next stored level
+STORED_LEVELS = ("next_state", "next_state_also", "data_in", "data_in_also")
+
+# Group labels that trade places when the two states do
+EXCHANGED = {"clear": "preset", "preset": "clear",
+             "clear_preset_var1": "clear_preset_var2", "clear_preset_var2": "clear_preset_var1"}
+
+
+@dataclass
+class Stored:
+    """Groups and outputs of a sequential cell as arrays, in the orientation the cell is typed in."""
+    tables: dict      # group label to table, the second state read as the inverse of the first
+    values: dict      # clear_preset_var1 and clear_preset_var2
+    functions: dict   # output to function over the inputs and states
+    enables: dict     # output to three_state over the inputs and states
+
+
 def _literal(table, inputs):
     """(pin, polarity) when a table over the inputs is one input or its inverse, else None."""
     count = len(inputs)
@@ -158,6 +175,14 @@ def _literal(table, inputs):
         if np.array_equal(table, 1 - column):
             return pin, 0
     return None
+
+
+def _group_literal(table, inputs):
+    """(pin, polarity) when a group table reads no state and is one input or its inverse, else None."""
+    count = len(inputs)
+    if any(depends(table, position) for position in range(count, width(table))):
+        return None
+    return _literal(table[: 1 << count], inputs)
 
 
 def _support_class(table, count):
@@ -178,20 +203,15 @@ def _support_class(table, count):
     return f"{len(inputs)}{'Q' if states else ''}_{encode(table)}"
 
 
-def _form(entry, pin, states):
+def _form(pin, table, inputs, states):
     """Q or QN: which stored level an output of a sequential cell shows."""
-    record = entry["tables"].get(f"{pin}.function")
-    if record is None:
-        raise ClassifyError(f"cell {entry['cell']}: output {pin} of a sequential cell has no function")
-    inputs = entry["inputs"]
-    table = array(record["mask"], len(inputs) + len(states))
     for position, name in enumerate(inputs):
         if depends(table, position):
             raise Unsupported(f"output {pin} of a sequential cell reads input {name}")
 
     # First state high (and its complement low), then the reverse
     stored_high = table[1 << len(inputs)]
-    stored_low = table[0] if len(states) == 1 else table[1 << (len(inputs) + 1)]
+    stored_low = table[0] if states == 1 else table[1 << (len(inputs) + 1)]
     return {(1, 0): "Q", (0, 1): "QN"}.get((int(stored_high), int(stored_low)), "other")
 
 
@@ -208,11 +228,61 @@ def consistent(table, count, states):
     return table[rows + ((1 - first) << (count + 1))]
 
 
-def _group_tables(entry):
+def _exchange(table, count):
+    """A table over the inputs and two states, read with the two states trading places."""
+    if width(table) != count + 2:
+        return table
+    return permute(table, count + 2, tuple(range(count)) + (count + 1, count))
+
+
+def _relabel(mapping):
+    """Clear and preset (or their two values) trade labels, each label keeping its place in the order."""
+    found = {}
+    for label, value in mapping.items():
+        partner = EXCHANGED.get(label, label)
+        if partner in mapping:
+            found[label] = mapping[partner]
+        else:
+            found[partner] = value
+    return found
+
+
+def _stored(entry):
     state = entry["state"]
-    count = len(entry["inputs"])
-    return {label: consistent(array(record["mask"], len(record["variables"])), count, len(state["states"]))
-            for label, record in state["tables"].items()}
+    inputs = entry["inputs"]
+    count = len(inputs)
+    states = len(state["states"])
+    tables = {label: array(record["mask"], len(record["variables"])) for label, record in state["tables"].items()}
+    values = dict(state["clear_preset"])
+    functions = {}
+    enables = {}
+    for pin in entry["outputs"]:
+        record = entry["tables"].get(f"{pin}.function")
+        if record is None:
+            raise ClassifyError(f"cell {entry['cell']}: output {pin} of a sequential cell has no function")
+        functions[pin] = array(record["mask"], count + states)
+        enable = _enable(entry, pin, count + states)
+        if enable is not None:
+            enables[pin] = enable
+
+    # A group that stores the inverse of one input (ff (IQN, IQ) with next_state "!D") is read with its two
+    # states exchanged, so it types like the same cell stored as IQ. Clear then drives the new first state
+    # high, and is typed as a preset.
+    primary = "next_state" if state["kind"] == "ff" else "data_in"
+    found = _group_literal(consistent(tables[primary], count, states), inputs)
+    if found is not None and found[1] == 0:
+        if states != 2:
+            raise ClassifyError(f"cell {entry['cell']}: {state['kind']} group ({', '.join(state['states'])}) "
+                                f"stores !{found[0]} and needs two state variables to be turned over")
+        tables = {label: (1 - _exchange(table, count)).astype(np.int8) if label in STORED_LEVELS
+                  else _exchange(table, count) for label, table in tables.items()}
+        tables = _relabel(tables)
+        values = _relabel(values)
+        functions = {pin: _exchange(table, count) for pin, table in functions.items()}
+        enables = {pin: _exchange(table, count) for pin, table in enables.items()}
+
+    tables = {label: consistent(table, count, states) for label, table in tables.items()}
+    return Stored(tables, values, functions, enables)
 
 
 def _enable(entry, pin, count):
@@ -223,24 +293,22 @@ def _enable(entry, pin, count):
 def _sequential(entry):
     state = entry["state"]
     inputs = entry["inputs"]
-    states = state["states"]
+    states = len(state["states"])
+    stored = _stored(entry)
     signature = Signature(state["kind"], inputs)
-    signature.core = list(_group_tables(entry).items())
+    signature.core = list(stored.tables.items())
 
     # Preset and clear at once are only defined where both exist
-    tables = state["tables"]
-    if "clear" in tables and "preset" in tables:
-        signature.words = [f"{name}={value}" for name, value in sorted(state["clear_preset"].items())]
-    signature.forms = {pin: _form(entry, pin, states) for pin in entry["outputs"]}
+    if "clear" in stored.tables and "preset" in stored.tables:
+        signature.words = [f"{name}={value}" for name, value in sorted(stored.values.items())]
+    signature.forms = {pin: _form(pin, table, inputs, states) for pin, table in stored.functions.items()}
 
     # Enables of three-state outputs, compared as a set
-    for pin in entry["outputs"]:
-        enable = _enable(entry, pin, len(inputs) + len(states))
-        if enable is not None:
-            for position in range(len(inputs), width(enable)):
-                if depends(enable, position):
-                    raise Unsupported(f"three_state of {pin} reads the stored state")
-            signature.enables.append(enable[: 1 << len(inputs)])
+    for pin, enable in stored.enables.items():
+        for position in range(len(inputs), width(enable)):
+            if depends(enable, position):
+                raise Unsupported(f"three_state of {pin} reads the stored state")
+        signature.enables.append(enable[: 1 << len(inputs)])
     return signature
 
 
@@ -248,12 +316,12 @@ def type_name(entry):
     """A readable name built from the groups, such as DFF_POS_D_CLEAR_LOW."""
     state = entry["state"]
     inputs = entry["inputs"]
-    tables = _group_tables(entry)
+    stored = _stored(entry)
+    tables = stored.tables
 
     def word(label, high, low):
         table = tables[label]
-        reads_state = any(depends(table, position) for position in range(len(inputs), width(table)))
-        found = None if reads_state else _literal(table[: 1 << len(inputs)], inputs)
+        found = _group_literal(table, inputs)
         if found is None:
             return f"{label.upper()}_{_support_class(table, len(inputs))}"
         return high if found[1] else low
@@ -267,7 +335,7 @@ def type_name(entry):
             parts.append(word(label, f"{label.upper()}_HIGH", f"{label.upper()}_LOW"))
     parts += [word(label, label.upper(), f"{label.upper()}_INVERTED")
               for label in tables if label.endswith("_also")]
-    values = state["clear_preset"]
+    values = stored.values
     if values and "clear" in tables and "preset" in tables:
         parts.append("VAR_" + "".join(values.get(name, "-") for name in ("clear_preset_var1", "clear_preset_var2")))
     return "_".join(parts)
@@ -420,7 +488,8 @@ def pin_map(cell, twin):
     """Cell pin to twin pin under which every table agrees, preferring equal names; None if none does."""
     if len(cell.inputs) != len(twin.inputs) or cell.kind != twin.kind or cell.words != twin.words:
         return None
-    target_core = [(label, table.tobytes()) for label, table in cell.core]
+    core, _ = cell.permuted(tuple(range(len(cell.inputs))))
+    target_core = [(label, table.tobytes()) for label, table in core]
     best = None
     for order in permutations(range(len(twin.inputs))):
         core, outputs = twin.permuted(order)
