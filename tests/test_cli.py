@@ -15,7 +15,7 @@ import pytest
 
 from test_characterise import whole_record
 from test_runs import FullDisk
-from toniq import cli, files, guard, runs
+from toniq import cli, files, guard, paths, runs
 from toniq import kit as kits
 
 CASES = Path(__file__).parent / "cases"
@@ -34,6 +34,7 @@ def profile_for(kit_names, folder, monkeypatch):
     text = (cli.PROFILES / "ci.toml").read_text()
     kit_list = ", ".join(f'"{name}"' for name in kit_names)
     text = re.sub(r"^kits\s*=.*$", f"kits = [{kit_list}]", text, count=1, flags=re.M)
+    text = re.sub(r"^name\s*=.*$", 'name = "one"', text, count=1, flags=re.M)
     text = re.sub(r"^corners = \[.*?^\]$", 'corners = [["nominal", 27]]', text, count=1, flags=re.M | re.S)
 
     # One column of the named pairs for each kit, taken from the first
@@ -69,6 +70,30 @@ def test_unknown_kit(tmp_path, monkeypatch, capsys):
     name = profile_for(["nokit"], tmp_path / "profiles", monkeypatch)
     assert cli.main(["run", "--profile", name]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["run", "paths"])
+def test_design_needs_profile_cells(command, tmp_path, monkeypatch, capsys, build):
+    """A profile without nand2_1 and inv_8 stops before any run, naming the cells the timed chain needs."""
+    name = profile_for(["sky130", "ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    path = cli.PROFILES / f"{name}.toml"
+    path.write_text(re.sub(r"^cells\s*=.*$", 'cells = ["inv_1", "nand4_1"]', path.read_text(), count=1, flags=re.M))
+    assert cli.main([command, "--profile", name]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"toniq: {paths.DESIGNS / 'chain_sky130.v'} instantiates sky130_fd_sc_hd__inv_8, "
+                            "sky130_fd_sc_hd__nand2_1, which profile one does not characterise")
+    assert not build.exists()
+
+
+def test_design_cells_in_profile(tmp_path, monkeypatch, capsys, build):
+    """The check passes on the ci cells, and the characterise stage alone never asks for the design."""
+    name = profile_for(["sky130", "ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    cli.check_designs(cli.profile(name))
+    path = cli.PROFILES / f"{name}.toml"
+    path.write_text(re.sub(r"^cells\s*=.*$", 'cells = ["inv_1"]', path.read_text(), count=1, flags=re.M))
+    monkeypatch.setattr(cli, "check_designs", lambda settings: pytest.fail("the design was checked"))
+    assert cli.main(["match", "--profile", name]) == 1
+    assert "run toniq inventory first" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
@@ -126,6 +151,7 @@ def profile_with_pairs(pairs, folder, monkeypatch):
     text = (cli.PROFILES / "ci.toml").read_text()
     rows = ", ".join("[" + ", ".join(f'"{cell}"' for cell in pair) + "]" for pair in pairs)
     text = re.sub(r"^pairs = \[.*?^\]$", f"pairs = [{rows}]", text, count=1, flags=re.M | re.S)
+    text = re.sub(r"^name\s*=.*$", 'name = "pairs"', text, count=1, flags=re.M)
     folder.mkdir()
     (folder / "pairs.toml").write_text(text)
     monkeypatch.setattr(cli, "PROFILES", folder)
@@ -168,7 +194,7 @@ CORNERS = r"(?s)^corners = \[.*?^\]"
 
 
 def edited_profile(folder, monkeypatch, old, new):
-    text = (cli.PROFILES / "ci.toml").read_text()
+    text = re.sub(r"^name\s*=.*$", 'name = "edited"', (cli.PROFILES / "ci.toml").read_text(), count=1, flags=re.M)
     assert re.search(old, text, flags=re.M)
     folder.mkdir()
     (folder / "edited.toml").write_text(re.sub(old, new, text, count=1, flags=re.M))
@@ -212,6 +238,7 @@ def edited_profile(folder, monkeypatch, old, new):
                                                            "temperatures, or corners"),
     (CORNERS, "temperatures = [27]",                       "key multiples is missing"),
     (CORNERS, "",                                          "key multiples is missing"),
+    (r"^name\s*=.*$", 'name = "ci"',                       "name = 'ci' must be the file's own name 'edited'"),
 ])
 def test_profile_schema(old, new, words, tmp_path, monkeypatch, capsys, build):
     name = edited_profile(tmp_path / "profiles", monkeypatch, old, new)
@@ -222,13 +249,13 @@ def test_profile_schema(old, new, words, tmp_path, monkeypatch, capsys, build):
 
 
 def test_multiples_rounding_to_one_supply(tmp_path, monkeypatch, capsys, build):
-    """0.8 and 0.801 x 0.382 V both round to 0.31 V, which the threshold stage refuses by name."""
+    """0.8 and 0.8001 x 0.382 V both round to 0.305 V, which the threshold stage refuses by name."""
     name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
     path = cli.PROFILES / f"{name}.toml"
-    path.write_text(path.read_text().replace('corners = [["nominal", 27]]', "corners = [[0.8, 27], [0.801, 27]]"))
+    path.write_text(path.read_text().replace('corners = [["nominal", 27]]', "corners = [[0.8, 27], [0.8001, 27]]"))
     assert cli.main(["threshold", "--profile", name]) == 1
     error = capsys.readouterr().err
-    assert re.match(r"toniq: profile \w+, kit ihp-sg13g2: corners tt_027C_0v31 come out twice", error)
+    assert re.match(r"toniq: profile \w+, kit ihp-sg13g2: corners tt_027C_0v305 come out twice", error)
 
 
 @pytest.mark.parametrize("value", ["-1", "0", "two"])
@@ -258,8 +285,8 @@ def test_every_kit_checked_before_the_first(tmp_path, monkeypatch, capsys, build
     (r"^power\s*=.*$", 'power = "VDD"\nvolume = 11', "unknown key volume"),
     (r"^power\s*=.*$", "", "key power is missing"),
     (r"^nominal_supply\s*=.*$", 'nominal_supply = "1.2"', "nominal_supply = '1.2' must be a positive supply"),
-    (r"^nominal_supply\s*=.*$", "nominal_supply = 1.205", "nominal_supply = 1.205 must be a positive supply in volts, "
-                                                            "a multiple of 10 mV"),
+    (r"^nominal_supply\s*=.*$", "nominal_supply = 1.2005", "nominal_supply = 1.2005 must be a positive supply in "
+                                                             "volts, a multiple of 1 mV"),
     (r"^nominal_supply\s*=.*$", "nominal_supply = -1.2", "nominal_supply = -1.2 must be a positive supply"),
     (r"^liberty\s*=.*$", "liberty = 5", "liberty = 5 must be a non-empty string"),
     (r"^prefix\s*=.*$", "prefix = 3", "prefix = 3 must be a non-empty string"),
@@ -399,6 +426,18 @@ def test_record_printed_and_passed(tmp_path, monkeypatch, capsys, build, liberty
     last = capsys.readouterr().out.strip().splitlines()[-1]
     record = Path(re.search(r"record (\S+run\.json)$", last)[1])
     assert json.loads(record.read_text())["status"] == "passed"
+
+
+@pytest.mark.parametrize("given, jobs", [(["--jobs", "3"], 3), ([], None)])
+def test_record_names_jobs_and_cores(given, jobs, tmp_path, monkeypatch, capsys, build, liberty_cache):
+    name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    shutil.copytree(liberty_cache, build / "inventory")
+    assert cli.main(["inventory", "--profile", name, *given]) == 0
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    record = json.loads(Path(re.search(r"record (\S+run\.json)$", last)[1]).read_text())
+    assert record["cores"] == len(os.sched_getaffinity(0))
+    assert record["jobs"] == (jobs or record["cores"])
+    assert record["tools"]["ngspice"].startswith("ngspice-45 ")
 
 
 def test_record_printed_and_failed(capsys, build):

@@ -282,6 +282,34 @@ def test_hung_version_query_is_unavailable(tmp_path, fake_tool, monkeypatch):
     assert time.monotonic() - started < 30
 
 
+def test_version_line_past_banner(fake_tool):
+    """ngspice -v opens with a line of stars; the record keeps the line that names the version."""
+    fake_tool("ngspice", "printf '******\\n** ngspice-45 : Circuit level simulation program\\n** Compiled\\n'")
+    assert runs.tool_version(["ngspice", "-v"]) == "ngspice-45 : Circuit level simulation program"
+
+
+def test_version_of_installed_ngspice():
+    assert runs.tool_version(["ngspice", "-v"]).startswith("ngspice-45 ")
+
+
+def test_version_of_banner_alone(fake_tool):
+    fake_tool("ngspice", "printf '******\\n**\\n'")
+    assert runs.tool_version(["ngspice", "-v"]) == "unavailable"
+
+
+@pytest.mark.parametrize("usable", [{0, 1}, {0, 1, 2, 3, 4}])
+def test_record_counts_usable_cores(tmp_path, monkeypatch, usable):
+    """A CI job pinned to two cores of an eight-core machine records two."""
+    monkeypatch.setattr(runs.os, "sched_getaffinity", lambda pid: usable)
+    run = runs.Run(tmp_path, {"name": "ci"}, ["toniq", "run"])
+    run.jobs = 3
+    run.start()
+    run.save(runs.PASSED)
+    run.release()
+    record = json.loads(run.record.read_text())
+    assert (record["cores"], record["jobs"]) == (len(usable), 3)
+
+
 def test_guard_escaped_child(tmp_path, fake_tool, monkeypatch):
     """A child in a session of its own keeps the pipes open after the tool has gone."""
     fake_tool("ngspice", "setsid sleep 20 &\nexit 0")

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import signal
 import sys
 import threading
@@ -121,24 +120,33 @@ def stage_match(settings, run, commit_report=False):
 
 
 def stage_threshold(settings, run, workers, commit_report=False):
-    """Threshold of every transistor flavour of each kit, and the profile's corner table."""
+    """Threshold of every transistor flavour of each kit at the nominal drain, at 50 mV and at each corner
+    supply, and the profile's corner table."""
     records, rows = [], []
     for kit in map(kits.load, settings["kits"]):
-        devices, results = threshold.measure(workers.run, kit, kit.nominal_supply)
-        record = threshold.summary(kit, kit.nominal_supply, devices, results, run.name)
+        bench = threshold.bench(kit)
+        results = threshold.measure(workers.run, bench, threshold.drain_biases(bench))
+        record = threshold.summary(bench, results, run.name)
+
+        # Corners follow from Vth_kit, then each is swept at its own supply
+        planned = planned_corners(settings, kit, record["vth_kit"])
+        threshold.add_corners(workers.run, bench, record, results, planned)
         run.write_json(threshold_path(kit), record)
         records.append(record)
-        for item in planned_corners(settings, kit, record["vth_kit"]):
-            rows.append(corners.row(kit.name, item, record))
+        rows += [corners.row(kit.name, item, record) for item in planned]
+        margin, name = min((item.corner.supply - threshold.highest(record, item.corner.supply,
+                                                                   item.corner.temperature)[1], item.corner.name)
+                           for item in planned)
         print(f"threshold of {kit.name}: Vth_kit {record['vth_kit']:.4f} V set by {record['flavour']} "
-              f"({len(devices)} flavours) in {shown(threshold_path(kit))}", flush=True)
+              f"({len(bench.devices)} flavours), least corner margin {margin:+.4f} V at {name}, in "
+              f"{shown(threshold_path(kit))}", flush=True)
     table = corners.table_text(rows, settings["name"], run.name)
     run.write(corner_table_path(), table)
     print(f"corners: {', '.join(row['corner'] for row in rows)} in {shown(corner_table_path())}", flush=True)
 
     committed = corners.COMMITTED
     if commit_report:
-        files.write_text(REPORTS / "threshold.md", threshold.report(records, rows, run.name, commit()))
+        files.write_text(REPORTS / "threshold.md", threshold.report(records, run.name, commit()))
         files.write_text(committed, table)
     elif committed.is_file():
         corners.agree(corners.read_table(committed), rows, settings["name"])
@@ -198,11 +206,23 @@ def stage_liberty(settings, run):
     return written
 
 
+def chain_path(kit):
+    return paths.DESIGNS / f"chain_{kit.name}.v"
+
+
+def check_designs(settings):
+    """The timed chain of each kit against the profile's cells, before any cell is characterised."""
+    for kit in map(kits.load, settings["kits"]):
+        netlist_path = chain_path(kit)
+        paths.check_cells(netlist_path, paths.read_netlist(netlist_path), [kit.cell(cell) for cell in settings["cells"]],
+                          settings["name"])
+
+
 def stage_paths(settings, run, workers):
     """The chain of named cells in OpenSTA with each median file, against ngspice on the same chain."""
     failed = []
     for kit in map(kits.load, settings["kits"]):
-        netlist_path = paths.DESIGNS / f"chain_{kit.name}.v"
+        netlist_path = chain_path(kit)
         netlist = paths.read_netlist(netlist_path)
         for corner in profile_corners(settings, kit, run):
             reference = run.read_json(reference_path(kit, corner), "run toniq characterise first",
@@ -253,9 +273,12 @@ class Parser(argparse.ArgumentParser):
         raise UsageError(message)
 
 
+def jobs_of(arguments):
+    return arguments.jobs or runs.usable_cores()
+
+
 def workers_for(arguments):
-    count = arguments.jobs or len(os.sched_getaffinity(0))
-    return characterise.Workers(BUILD / "work", count, cache=BUILD / "cache")
+    return characterise.Workers(BUILD / "work", jobs_of(arguments), cache=BUILD / "cache")
 
 
 def jobs(text):
@@ -298,7 +321,11 @@ def main(argv=None):
         settings = profile(arguments.profile)
         for name in settings["kits"]:
             kits.load(name)
-        run = runs.Run(BUILD, settings, ["toniq", *(sys.argv[1:] if argv is None else argv)]).start()
+        if command in ("run", "paths"):
+            check_designs(settings)
+        planned = runs.Run(BUILD, settings, ["toniq", *(sys.argv[1:] if argv is None else argv)])
+        planned.jobs = jobs_of(arguments)
+        run = planned.start()
         if command in ("run", "inventory"):
             stage_inventory(settings, run)
         if command in ("run", "match"):

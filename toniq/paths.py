@@ -56,6 +56,14 @@ def read_netlist(path):
     return Netlist(module[1], inputs, outputs, instances)
 
 
+def check_cells(path, netlist, cells, profile_name):
+    """Every cell a design instantiates must be one the profile characterises, or no library holds it."""
+    missing = sorted({cell for cell, _, _ in netlist.instances} - set(cells))
+    if missing:
+        raise PathError(f"{path} instantiates {', '.join(missing)}, which profile {profile_name} does not "
+                        "characterise; add the cells to the profile or run a stage without that design")
+
+
 # ----------------------------------------------------------------------------
 # OpenSTA
 # ----------------------------------------------------------------------------

@@ -139,6 +139,9 @@ def load(name, folder=None):
         raise ProfileError(f"no profile {name} ({shown(path)} is missing)")
     settings = read_toml(path, ProfileError)
     check(settings, path)
+    if settings["name"] != name:
+        raise ProfileError(f"{path}: name = {settings['name']!r} must be the file's own name {name!r}, which runs, "
+                           "records and messages are known by")
     for key, default in OPTIONAL.items():
         settings.setdefault(key, default)
     return settings

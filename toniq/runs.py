@@ -39,12 +39,21 @@ def stamp_of(path):
 # ----------------------------------------------------------------------------
 
 def tool_version(command):
+    """The first line of a version query that says something, without its banner stars.
+
+    ngspice -v opens with a line of stars, so the first line alone named no version.
+    """
     try:
         output = guard.call(command[0], command[1:], " ".join(command), limit=VERSION_GUARD)
     except (OSError, guard.HangError) as error:
         return f"unavailable ({error})"
-    text = output.output.strip().splitlines()
-    return next((line.strip() for line in text if line.strip()), "unavailable")
+    lines = [line.strip().strip("*").strip() for line in output.output.splitlines()]
+    return next((line for line in lines if re.search(r"[A-Za-z0-9]", line)), "unavailable")
+
+
+def usable_cores():
+    """Cores this process may run on, which a CI job's affinity can set below the machine's count."""
+    return len(os.sched_getaffinity(0))
 
 
 def commit():
@@ -115,6 +124,7 @@ class Run:
         self.name = f"{profile['name']}-{stamp}"
         self.folder = self.runs / self.name
         self.handle = None
+        self.jobs = None
 
     @property
     def record(self):
@@ -166,7 +176,8 @@ class Run:
 
     def save(self, status, error=None):
         record = {"run": self.name, "status": status, "command": self.command, "profile": self.profile,
-                  "commit": commit(), "seconds": round(time.time() - self.started, 1), "cores": os.cpu_count(),
+                  "commit": commit(), "seconds": round(time.time() - self.started, 1), "cores": usable_cores(),
+                  "jobs": self.jobs,
                   "tools": {"ngspice": tool_version(["ngspice", "-v"]) if status != RUNNING else "asked at the end",
                             "python": sys.version.split()[0]},
                   "longest_calls": {tool: {"seconds": round(seconds, 2), "subject": subject}
