@@ -15,7 +15,7 @@ import pytest
 
 from test_characterise import whole_record
 from test_runs import FullDisk
-from toniq import cli, files, guard, paths, runs
+from toniq import cli, files, guard, layout, paths, runs
 from toniq import kit as kits
 
 CASES = Path(__file__).parent / "cases"
@@ -24,14 +24,14 @@ CASES = Path(__file__).parent / "cases"
 @pytest.fixture(autouse=True)
 def build(tmp_path, monkeypatch):
     folder = tmp_path / "build"
-    monkeypatch.setattr(cli, "BUILD", folder)
+    monkeypatch.setattr(layout, "BUILD", folder)
     return folder
 
 
 def profile_for(kit_names, folder, monkeypatch):
     """The CI profile with its kit list replaced and its nominal-supply corner alone, placed in its own
     profile folder, so that no threshold run is needed."""
-    text = (cli.PROFILES / "ci.toml").read_text()
+    text = (layout.PROFILES / "ci.toml").read_text()
     kit_list = ", ".join(f'"{name}"' for name in kit_names)
     text = re.sub(r"^kits\s*=.*$", f"kits = [{kit_list}]", text, count=1, flags=re.M)
     text = re.sub(r"^name\s*=.*$", 'name = "one"', text, count=1, flags=re.M)
@@ -43,7 +43,7 @@ def profile_for(kit_names, folder, monkeypatch):
     text = re.sub(r"^pairs = \[.*?^\]$", f"pairs = [{columns}]", text, count=1, flags=re.M | re.S)
     folder.mkdir()
     (folder / "one.toml").write_text(text)
-    monkeypatch.setattr(cli, "PROFILES", folder)
+    monkeypatch.setattr(layout, "PROFILES", folder)
     return "one"
 
 
@@ -76,7 +76,7 @@ def test_unknown_kit(tmp_path, monkeypatch, capsys):
 def test_design_needs_profile_cells(command, tmp_path, monkeypatch, capsys, build):
     """A profile without nand2_1 and inv_8 stops before any run, naming the cells the timed chain needs."""
     name = profile_for(["sky130", "ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
-    path = cli.PROFILES / f"{name}.toml"
+    path = layout.PROFILES / f"{name}.toml"
     path.write_text(re.sub(r"^cells\s*=.*$", 'cells = ["inv_1", "nand4_1"]', path.read_text(), count=1, flags=re.M))
     assert cli.main([command, "--profile", name]) == 1
     error = capsys.readouterr().err
@@ -89,7 +89,7 @@ def test_design_cells_in_profile(tmp_path, monkeypatch, capsys, build):
     """The check passes on the ci cells, and the characterise stage alone never asks for the design."""
     name = profile_for(["sky130", "ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
     cli.check_designs(cli.profile(name))
-    path = cli.PROFILES / f"{name}.toml"
+    path = layout.PROFILES / f"{name}.toml"
     path.write_text(re.sub(r"^cells\s*=.*$", 'cells = ["inv_1"]', path.read_text(), count=1, flags=re.M))
     monkeypatch.setattr(cli, "check_designs", lambda settings: pytest.fail("the design was checked"))
     assert cli.main(["match", "--profile", name]) == 1
@@ -148,13 +148,13 @@ def test_match_needs_inventory(tmp_path, monkeypatch, capsys, build):
 # ----------------------------------------------------------------------------
 
 def profile_with_pairs(pairs, folder, monkeypatch):
-    text = (cli.PROFILES / "ci.toml").read_text()
+    text = (layout.PROFILES / "ci.toml").read_text()
     rows = ", ".join("[" + ", ".join(f'"{cell}"' for cell in pair) + "]" for pair in pairs)
     text = re.sub(r"^pairs = \[.*?^\]$", f"pairs = [{rows}]", text, count=1, flags=re.M | re.S)
     text = re.sub(r"^name\s*=.*$", 'name = "pairs"', text, count=1, flags=re.M)
     folder.mkdir()
     (folder / "pairs.toml").write_text(text)
-    monkeypatch.setattr(cli, "PROFILES", folder)
+    monkeypatch.setattr(layout, "PROFILES", folder)
     return "pairs"
 
 
@@ -194,11 +194,11 @@ CORNERS = r"(?s)^corners = \[.*?^\]"
 
 
 def edited_profile(folder, monkeypatch, old, new):
-    text = re.sub(r"^name\s*=.*$", 'name = "edited"', (cli.PROFILES / "ci.toml").read_text(), count=1, flags=re.M)
+    text = re.sub(r"^name\s*=.*$", 'name = "edited"', (layout.PROFILES / "ci.toml").read_text(), count=1, flags=re.M)
     assert re.search(old, text, flags=re.M)
     folder.mkdir()
     (folder / "edited.toml").write_text(re.sub(old, new, text, count=1, flags=re.M))
-    monkeypatch.setattr(cli, "PROFILES", folder)
+    monkeypatch.setattr(layout, "PROFILES", folder)
     return "edited"
 
 
@@ -251,7 +251,7 @@ def test_profile_schema(old, new, words, tmp_path, monkeypatch, capsys, build):
 def test_multiples_rounding_to_one_supply(tmp_path, monkeypatch, capsys, build):
     """0.8 and 0.8001 x 0.382 V both round to 0.305 V, which the threshold stage refuses by name."""
     name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
-    path = cli.PROFILES / f"{name}.toml"
+    path = layout.PROFILES / f"{name}.toml"
     path.write_text(path.read_text().replace('corners = [["nominal", 27]]', "corners = [[0.8, 27], [0.8001, 27]]"))
     assert cli.main(["threshold", "--profile", name]) == 1
     error = capsys.readouterr().err
@@ -400,8 +400,8 @@ def test_liberty_write_cut_short(tmp_path, monkeypatch, capsys, build, liberty_c
     assert library.read_text() == "library (old) { }\n"
     assert not [item for item in library.parent.iterdir() if item.name.endswith(".tmp")]
 
-    monkeypatch.setattr(cli, "BUILD", build)
-    monkeypatch.setattr(cli, "PROFILES", tmp_path / "profiles")
+    monkeypatch.setattr(layout, "BUILD", build)
+    monkeypatch.setattr(layout, "PROFILES", tmp_path / "profiles")
     assert cli.main(["mapping", "--profile", name]) == 1
     assert "which failed: run toniq liberty first" in capsys.readouterr().err
 

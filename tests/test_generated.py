@@ -7,7 +7,7 @@ import re
 import pytest
 
 from toniq import corners, kit as kits, match
-from toniq.cli import REPORTS, profile
+from toniq.layout import REPORTS, profile
 from toniq.convergence import REPORT
 from toniq.signoff_config import FOLDER, render
 

@@ -9,81 +9,14 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from toniq import (characterise, corners, files, guard, inventory, kit as kits, lef, mapping, match, paths, profiles,
+from toniq import (characterise, corners, files, guard, inventory, kit as kits, layout, lef, mapping, match, paths,
                    runs, threshold)
 from toniq.files import shown
-from toniq.kit import ROOT
+from toniq.layout import (corner_table_path, inventory_path, kit_views, library_name, library_path, planned_corners,
+                          profile, profile_corners, reference_path, table_path, threshold_path)
 from toniq.liberty import read, write
 from toniq.profiles import ProfileError
 from toniq.runs import commit
-
-BUILD = ROOT / "build"
-PROFILES = profiles.PROFILES
-REPORTS = ROOT / "reports"
-
-
-# ----------------------------------------------------------------------------
-# Profiles and corners
-# ----------------------------------------------------------------------------
-
-def profile(name):
-    return profiles.load(name, PROFILES)
-
-
-def threshold_path(kit):
-    return BUILD / "threshold" / f"{kit.name}.json"
-
-
-def corner_table_path():
-    return BUILD / "threshold" / "corners.csv"
-
-
-def kit_threshold(kit, run):
-    record = run.read_json(threshold_path(kit), "run toniq threshold first", threshold.check)
-    return record["vth_kit"]
-
-
-def profile_corners(settings, kit, run):
-    """Corners of a profile for one kit, from the kit threshold that a passed run measured.
-
-    A profile of nominal-supply corners alone needs no threshold.
-    """
-    multiples = [item[0] for item in settings["corners"]] if settings.get("corners") else settings["multiples"]
-    needed = any(multiple != corners.NOMINAL for multiple in multiples)
-    value = kit_threshold(kit, run) if needed else None
-    return [item.corner for item in planned_corners(settings, kit, value)]
-
-
-def planned_corners(settings, kit, value):
-    try:
-        return corners.profile_corners(settings, kit.nominal_supply, value)
-    except ValueError as error:
-        raise ProfileError(f"profile {settings['name']}, kit {kit.name}: {error}") from None
-
-
-def library_name(kit, corner, view):
-    return f"toniq_{kit.name.replace('-', '_')}_{corner.name}_{view}"
-
-
-def library_path(kit, corner, view="median"):
-    return BUILD / "lib" / kit.name / corner.name / f"{library_name(kit, corner, view)}.lib"
-
-
-def inventory_path(kit):
-    return BUILD / "inventory" / f"{kit.name}.json"
-
-
-def table_path(kit, corner, cell):
-    return BUILD / "char" / kit.name / corner.name / f"{cell}.json"
-
-
-def reference_path(kit, corner):
-    return BUILD / "char" / kit.name / corner.name / "reference.json"
-
-
-def kit_views(kit, cells):
-    return read.read(kit.liberty, cells=cells, cache_dir=BUILD / "inventory")
-
 
 # ----------------------------------------------------------------------------
 # Stages
@@ -92,7 +25,7 @@ def kit_views(kit, cells):
 def stage_inventory(settings, run):
     """Every cell of each kit's Liberty, with its pins, groups and checked truth tables."""
     for kit in map(kits.load, settings["kits"]):
-        found = inventory.build(kit, cache_dir=BUILD / "inventory")
+        found = inventory.build(kit, cache_dir=layout.BUILD / "inventory")
         path = inventory.save(found, inventory_path(kit), run.write)
         print(f"inventory of {kit.name}: {len(found['cells'])} cells, every function and state group "
               f"string parsed and checked against sympy (when conditions not read), in {shown(path)}", flush=True)
@@ -109,14 +42,14 @@ def stage_match(settings, run, commit_report=False):
     named = match.confirm(rows, [kit.name for kit in loaded], settings.get("pairs", []))
 
     text = match.report(rows, found, named, run.name, commit())
-    match.save(rows, BUILD / "match" / "pairs.csv", run.write)
-    run.write(BUILD / "match" / "matching.md", text)
+    match.save(rows, layout.BUILD / "match" / "pairs.csv", run.write)
+    run.write(layout.BUILD / "match" / "matching.md", text)
     if commit_report:
-        files.write_text(REPORTS / "matching.md", text)
+        files.write_text(layout.REPORTS / "matching.md", text)
     for row in named:
         print(f"pair {row['kit']} {row['cell']} against {row['twin_kit']} {row['twin']}: class {row['label']}, "
               f"rank {row['rank']} of {row['candidates']}", flush=True)
-    print(f"matched {len(rows)} candidate pairs in {shown(BUILD / 'match' / 'pairs.csv')}", flush=True)
+    print(f"matched {len(rows)} candidate pairs in {shown(layout.BUILD / 'match' / 'pairs.csv')}", flush=True)
 
 
 def stage_threshold(settings, run, workers, commit_report=False):
@@ -146,7 +79,7 @@ def stage_threshold(settings, run, workers, commit_report=False):
 
     committed = corners.COMMITTED
     if commit_report:
-        files.write_text(REPORTS / "threshold.md", threshold.report(records, run.name, commit()))
+        files.write_text(layout.REPORTS / "threshold.md", threshold.report(records, run.name, commit()))
         files.write_text(committed, table)
     elif committed.is_file():
         corners.agree(corners.read_table(committed), rows, settings["name"])
@@ -231,7 +164,7 @@ def stage_paths(settings, run, workers):
             header, _ = kit_views(kit, [kit.cell("inv_1")])
             load = 16 * reference["c1"]
             rows = []
-            folder = BUILD / "paths" / kit.name / corner.name
+            folder = layout.BUILD / "paths" / kit.name / corner.name
             for slew in (reference["slew_low"], reference["slew_high"]):
                 arrivals = paths.sta_arrivals(library, netlist_path, netlist, slew, load, ["b"], "a", "y", header, folder)
                 estimate = max(arrivals.values()) + slew
@@ -253,7 +186,7 @@ def stage_mapping(settings, run):
     for kit in map(kits.load, settings["kits"]):
         for corner in profile_corners(settings, kit, run):
             library = run.check(library_path(kit, corner), "run toniq liberty first", characterise.SHAPING)
-            cells = mapping.run(library, BUILD / "mapping" / kit.name / corner.name)
+            cells = mapping.run(library, layout.BUILD / "mapping" / kit.name / corner.name)
             print(f"mapped {mapping.TOP} on {library.name}: " + ", ".join(f"{count} {name}" for name, count in
                                                                       sorted(cells.items())), flush=True)
 
@@ -278,7 +211,7 @@ def jobs_of(arguments):
 
 
 def workers_for(arguments):
-    return characterise.Workers(BUILD / "work", jobs_of(arguments), cache=BUILD / "cache")
+    return characterise.Workers(layout.BUILD / "work", jobs_of(arguments), cache=layout.BUILD / "cache")
 
 
 def jobs(text):
@@ -323,7 +256,7 @@ def main(argv=None):
             kits.load(name)
         if command in ("run", "paths"):
             check_designs(settings)
-        planned = runs.Run(BUILD, settings, ["toniq", *(sys.argv[1:] if argv is None else argv)])
+        planned = runs.Run(layout.BUILD, settings, ["toniq", *(sys.argv[1:] if argv is None else argv)])
         planned.jobs = jobs_of(arguments)
         run = planned.start()
         if command in ("run", "inventory"):

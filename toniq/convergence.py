@@ -8,6 +8,7 @@ from toniq import arcs as arcs_module
 from toniq import characterise, files
 from toniq import kit as kits
 from toniq.kit import ROOT
+from toniq.layout import kit_views, profile_corners
 
 STEPS = (125, 250, 500, 1000, 2000, 4000)
 CELLS = ("inv_1", "inv_8", "nand4_1")
@@ -65,7 +66,6 @@ def choose(changes, limit=LIMIT):
 
 
 def study(settings, workers, run):
-    from toniq.cli import kit_views, profile_corners
     jobs = []
     for kit in map(kits.load, settings["kits"]):
         names = [kit.cell(cell) for cell in CELLS]

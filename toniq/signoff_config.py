@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from toniq import corners, files, kit as kits
-from toniq.cli import library_path, profile
+from toniq.layout import library_path, profile
 from toniq.kit import ROOT
 
 FOLDER = ROOT / "signoff"

@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------------
+# layout.py : build folder layout and profile corners
+# ----------------------------------------------------------------------------
+
+from toniq import corners, profiles, threshold
+from toniq.kit import ROOT
+from toniq.liberty import read
+from toniq.profiles import ProfileError
+
+BUILD    = ROOT / "build"
+PROFILES = profiles.PROFILES
+REPORTS  = ROOT / "reports"
+
+
+# ----------------------------------------------------------------------------
+# Build folder
+# ----------------------------------------------------------------------------
+
+def threshold_path(kit):
+    return BUILD / "threshold" / f"{kit.name}.json"
+
+
+def corner_table_path():
+    return BUILD / "threshold" / "corners.csv"
+
+
+def inventory_path(kit):
+    return BUILD / "inventory" / f"{kit.name}.json"
+
+
+def table_path(kit, corner, cell):
+    return BUILD / "char" / kit.name / corner.name / f"{cell}.json"
+
+
+def reference_path(kit, corner):
+    return BUILD / "char" / kit.name / corner.name / "reference.json"
+
+
+def library_name(kit, corner, view):
+    return f"toniq_{kit.name.replace('-', '_')}_{corner.name}_{view}"
+
+
+def library_path(kit, corner, view="median"):
+    return BUILD / "lib" / kit.name / corner.name / f"{library_name(kit, corner, view)}.lib"
+
+
+def kit_views(kit, cells):
+    return read.read(kit.liberty, cells=cells, cache_dir=BUILD / "inventory")
+
+
+# ----------------------------------------------------------------------------
+# Profiles and corners
+# ----------------------------------------------------------------------------
+
+def profile(name):
+    return profiles.load(name, PROFILES)
+
+
+def kit_threshold(kit, run):
+    record = run.read_json(threshold_path(kit), "run toniq threshold first", threshold.check)
+    return record["vth_kit"]
+
+
+def profile_corners(settings, kit, run):
+    """Corners of a profile for one kit, from the kit threshold that a passed run measured.
+
+    A profile of nominal-supply corners alone needs no threshold.
+    """
+    multiples = [item[0] for item in settings["corners"]] if settings.get("corners") else settings["multiples"]
+    needed = any(multiple != corners.NOMINAL for multiple in multiples)
+    value = kit_threshold(kit, run) if needed else None
+    return [item.corner for item in planned_corners(settings, kit, value)]
+
+
+def planned_corners(settings, kit, value):
+    try:
+        return corners.profile_corners(settings, kit.nominal_supply, value)
+    except ValueError as error:
+        raise ProfileError(f"profile {settings['name']}, kit {kit.name}: {error}") from None
