@@ -9,7 +9,7 @@ Design review
 1. Cases
 ========
 
-The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. Rows 24 to 26 come from a review of the reduced-supply method (threshold, corners, first-run times, the pin capacitance window and refinement), which ran small ngspice cases at the coldest and hottest corners on this machine. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
+The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. Rows 24 to 26 come from a review of the reduced-supply method (threshold, corners, first-run times, the pin capacitance window and refinement), which ran small ngspice cases at the coldest and hottest corners on this machine. Rows 27 to 31 come from a review of the threshold and reduced-supply landing, which reproduced the committed figures and then showed each case with a small run. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
 
 The cases are listed in the following table.
 
@@ -157,3 +157,28 @@ The cases are listed in the following table.
      - medium
      - The step count is taken over the output's share of the window (the window less the ramp), and the convergence study runs at every corner of the ci profile, adds inv_8, and adds the largest slew into the smallest load to its points.
      - The time-step convergence report (reports directory), with the run that made it.
+   * - 27
+     - Vth_kit is the saturation threshold at the nominal drain and carries its drain-induced lowering: sky130 pfet_01v8_hvt reads 0.7649 V at 1.8 V, 0.8160 V at 0.76 V and 0.8930 V at 50 mV, and sg13_lv_pmos 0.3818 V at 1.2 V and 0.4159 V at 0.38 V. The report showed only the first, so it hid that the 1.0 x corners lie below their own devices' threshold.
+     - medium
+     - The definition stays. Every flavour is also swept at |VDS| = 50 mV and at each corner's own supply, and the threshold report lists the linear thresholds and, for every corner, each flavour's threshold at the corner's supply and temperature and the corner's margin. The report shows that the 0.8 x corner at 125 C lies 1.4 mV above pfet_01v8_hvt's threshold in sky130 (0.6106 V at 0.612 V), while in ihp-sg13g2 it lies 33 mV below sg13_lv_nmos's (0.3380 V at 0.305 V), so the plan's statement that the 0.8 x corner at 125 C lies above its devices' threshold holds only against the saturation threshold at the nominal drain there.
+     - tests/test_threshold.py (the five figures of the case within 2 mV, every p-channel linear threshold above its saturation threshold, records without the new thresholds refused) and the threshold report of run ci-20261220T124950Z.
+   * - 28
+     - In the sg13g2 file at 0.31 V and -40 C every input had max_transition 8.13 us, while nand4_1 fall reached 8.52 us at 18.1 fF and 40.3 us at its max_capacitance of 102.2 fF, so a design that honoured max_capacitance drove pins past max_transition into extrapolated tables (1.284 ns against 0.485 ns at the nominal corner).
+     - high
+     - Each output's max_capacitance is the smaller of its largest load index and the load at which its slowest transition at the largest input slew reaches the library's max_transition, interpolated in the load as OpenSTA does. The least input max_transition is written as default_max_transition, so OpenSTA checks the driven slew.
+     - tests/test_liberty_write.py (crossings in the last and a middle interval, a table that never reaches the limit, the slower edge, state and arc in both orders, garbled tables, and OpenSTA on the nand4_1 case, whose limit is now 17.03 fF). A load 1 % past that limit is reported through its driven slew but not as a capacitance violation, because OpenSTA takes a slack under 1 fF as none, so that case stays a listed miss (pending row toniq:max_capacitance_sta).
+   * - 29
+     - sg13g2 nand4_1 pin B at 0.31 V and -40 C read 2.866 fF with the fall window ending at 0.607 us, and 2.960, 3.010 and 3.149 fF when the same deck was integrated to 3, 10 and 100 us.
+     - medium
+     - The capacitance ramp has the middle slew of the corner's axis, and the charge is integrated to the later of the ramp's end and the 1 % settle of the switched output. The cell record names that slew, and the method datasheet says so. At 0.305 V the pin reads 3.114 and 2.870 fF at the middle slew (1.34 us), and 2.952 fF falling at the largest slew, so the rise and fall values stay 8.5 % apart. The rest of the gap lands over tens of microseconds after the output has settled, which the window leaves out.
+     - tests/test_characterise.py (a pin whose late charge falls inside the middle ramp after the output settles reads 14.85 fF against 15 fF, where the smallest-slew window reads 10.75 fF, and the characterisation passes the middle slew's ramp to every capacitance run), and run ci-20261220T125110Z, where no written capacitance moved by more than 0.31 %.
+   * - 30
+     - With the slew axis full at 12 points, sky130 inv_8 fall transition at 0.61 V and -40 C handed its failing centres to the load axis, which cannot help them, and left 6 centres above the rule (worst 1.42 x). The tests of refine and drive_of had been deleted.
+     - medium
+     - A centre that bends along a full axis gets no point on the other axis and is listed with its error. The point cap stays at 12, because the CI time that Monte Carlo needs does not allow more.
+     - tests/test_grid.py (restored and extended: a centre just past and just inside 2.5 % and 1 ps, unequal bends in both orders, the axis cap, a full axis that gives the other no point). The grid cells left above the rule stand in pending row toniq:refinement with their count and worst error.
+   * - 31
+     - Rounding supplies to 10 mV made 0.8 x Vth_kit 0.7975 x in sky130 (0.61 V) and 0.8119 x in sg13g2 (0.31 V), which moved inv_1's weaker on-current at -40 C by -5.6 % and +17.3 %, a 1.24 x drive advantage to one kit before any cell differs.
+     - high
+     - Supplies are rounded to 1 mV and corner names carry the supply to 1 mV with at least two decimals (tt_027C_0v765, tt_n40C_0v612, tt_n40C_0v305). A name not in exactly that form is refused.
+     - tests/test_corners.py (products just below and just above a half-millivolt boundary, names in and out of the written form) and tests/test_generated.py (every realised multiple of the ci and release profiles within 0.2 % of its configured value, on the committed Vth_kit).

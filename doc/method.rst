@@ -1,10 +1,10 @@
 .. ----------------------------------------------------------------------------
-.. method.rst : nominal characterisation method and measured accuracy
+.. method.rst : characterisation method and measured accuracy
 .. ----------------------------------------------------------------------------
 
-===============================
-Nominal characterisation method
-===============================
+=======================
+Characterisation method
+=======================
 
 1. Design
 =========
@@ -36,9 +36,9 @@ The kits are described in config/kits and the corners in the profile. The kits' 
 
 Body pins are tied to their rails. The expanded includes give exactly the same drain current as the kit's own .lib form on one nfet of each kit (tests/test_kit.py).
 
-Every transistor model that the kit's cell netlists instantiate is a flavour. Each flavour is swept alone (decks/threshold.sp) at W = 1 um and the least length that the netlists draw for it, with source and body grounded and |VDS| at the nominal supply, and its threshold is the gate voltage at which the drain current reaches 100 nA x W/L. The gate moves in 1 mV steps at -40, 27 and 125 C. A sweep that never reaches the current stops the run with the flavour named. sky130's special_nfet_01v8 and special_pfet_01v8_hvt are binned only from 0.36 to 0.42 um, so they are swept at their widest drawn width and do not set the kit threshold, because a threshold at another width does not compare with the others. The kit threshold Vth_kit is the largest threshold at 27 C, which is pfet_01v8_hvt in sky130 and sg13_lv_pmos in ihp-sg13g2 (Threshold voltage report, section 2, with the run that made it).
+Every transistor model that the kit's cell netlists instantiate is a flavour. Each flavour is swept alone (decks/threshold.sp) at W = 1 um and the least length that the netlists draw for it, with source and body grounded, and its threshold is the gate voltage at which the drain current reaches 100 nA x W/L. The gate moves in 1 mV steps from 0 V to the nominal supply at -40, 27 and 125 C, with the drain at the nominal supply (the saturation threshold), at 50 mV (the linear threshold) and at every corner supply of the profile. A sweep that never reaches the current stops the run with every flavour that missed, and the corner where it missed, named. A model bin covers lmin <= L < lmax and wmin <= W < wmax, as in the kits' binning, so a bin that ends at exactly 1 um does not hold a device of 1 um. sky130's special_nfet_01v8 and special_pfet_01v8_hvt are binned only from 0.36 to 0.42 um, so they are swept at their widest drawn width and do not set the kit threshold, because a threshold at another width does not compare with the others. The kit threshold Vth_kit is the largest saturation threshold at 27 C, which is pfet_01v8_hvt in sky130 and sg13_lv_pmos in ihp-sg13g2 (Threshold voltage report, section 2, with the run that made it). It carries the drain-induced lowering of the nominal drain bias, so a device at a reduced supply has a higher threshold than Vth_kit. The report therefore gives, for every corner, each flavour's threshold at that corner's own supply and temperature and the corner's margin, its supply less the highest of those thresholds among the flavours swept at 1 um. A negative margin places the corner below threshold.
 
-A corner is a supply and a temperature in the typical section. A reduced supply is a profile's multiple of Vth_kit, rounded to 10 mV with a half rounded up, and the kit's nominal supply is added. Corner names follow the kits' style (tt_027C_0v76, tt_n40C_0v61). The corners of the two profiles are listed in the following table.
+A corner is a supply and a temperature in the typical section. A reduced supply is a profile's multiple of Vth_kit, rounded to 1 mV with a half rounded up, and the kit's nominal supply is added. Every realised multiple of the ci and release profiles lies within 0.2 % of its configured value (tests/test_generated.py), so neither kit gains drive from the rounding. Corner names follow the kits' style with the supply to 1 mV and at least two decimals (tt_027C_1v80, tt_027C_0v765, tt_n40C_0v612), and a name that is not in exactly that form (tt_n040C_0v61, tt_027C_0v760) is refused. The corners of the two profiles are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -70,11 +70,11 @@ The step count is the smallest count at which no delay or transition of inv_1, i
 4. Grids and refinement
 =======================
 
-Every axis comes from the project's own runs of inv_1 at the corner. Loads run geometrically from C1, the input capacitance of the corner's inv_1, to 32 x C1 x the cell's drive strength. Slews run geometrically from inv_1's output slew driving C1, with its input slew set equal to its output slew by four fixed-point steps, to its output slew driving 32 x C1. Each axis starts with 7 points, so the axes never depend on the table of the cell being characterised. The reference stops the run, naming the deck, when either edge's transition at 32 x C1 is less than 4 times the same edge's transition at C1 for one input slew, because a transition that barely grows with the load means the deck's load is not on the output. Each edge is held to itself, because at low supply inv_1's rise and fall transitions differ by up to 118 times at C1 alone. No index value is taken from a kit's table. The first landing clipped the nominal axes to the kit's index range, which wrote the kit's first slew index into every sg13g2 table, and that clip is removed.
+Every axis comes from the project's own runs of inv_1 at the corner. Loads run geometrically from C1, the input capacitance of the corner's inv_1, to 32 x C1 x the cell's drive strength. Slews run geometrically from inv_1's output slew driving C1, with its input slew set equal to its output slew by four fixed-point steps, to its output slew driving 32 x C1. Each axis starts with 7 points, so the axes never depend on the table of the cell being characterised. The reference stops the run, naming the deck, when either edge's transition at 32 x C1 is less than 4 times the same edge's transition at C1 for one input slew, because a transition that barely grows with the load means the deck's load is not on the output. Each edge is held to itself, because at low supply inv_1's rise and fall transitions differ by up to 118 times at C1 alone. No index value is taken from a kit's table, at the nominal corners either.
 
-A direct run at the centre of every grid cell, where bilinear interpolation errs most in both axes at once, is compared with the interpolated value, so a 7 x 7 start costs 49 points and 36 probes. Where a delay or transition at a centre differs by more than 2.5 % or 1 ps, whichever is larger, the midpoint of the cell's interval is added to one axis, worst centre first. The axis is the one along which the table bends more, estimated from the second divided differences of the grid values beside the interval times its width squared over 8. A tie goes to the axis with fewer points, and a full axis hands the point to the other. Each axis holds at most 12 points, and a centre still outside the rule with both axes full is written into the cell record and printed by the liberty stage with its error, and its table is written. signoff's arcs check judges every table at 5 % or 2 ps. Each table carries its own indices, and the library holds one template for each table shape, because ABC reads only tables as long as their template.
+A direct run at the centre of every grid cell, where bilinear interpolation errs most in both axes at once, is compared with the interpolated value, so a 7 x 7 start costs 49 points and 36 probes. Where a delay or transition at a centre differs by more than 2.5 % or 1 ps, whichever is larger, the midpoint of the cell's interval is added to one axis, worst centre first. The axis is the one along which the table bends more, estimated from the second divided differences of the grid values beside the interval times its width squared over 8. Estimates within a tenth of the tolerance tie, and a tie goes to the axis with fewer points, then to slew. Each axis holds at most 12 points. A centre that bends along a full axis gets no point on the other axis, because a point there cannot lower its error (a tie may take either axis that has room). Such a centre is written into the cell record with its error and the full axis, printed by the liberty stage, and its table is written. signoff's arcs check judges every table at 5 % or 2 ps. Each table carries its own indices, and the library holds one template for each table shape, because ABC reads only tables as long as their template.
 
-Each output pin carries max_capacitance, the largest load index of its tables, and each input pin max_transition, the largest slew index of the tables it is related pin of, so OpenSTA reports a load or slew beyond the measured range (tests/test_liberty_write.py).
+Each input pin carries max_transition, the largest slew index of the tables it is related pin of, and the least of these is written as the library's default_max_transition. Each output pin carries max_capacitance, the smaller of the largest load index of its tables and the load at which its slowest transition at the largest input slew (over every arc, edge and side state) reaches the library's max_transition, interpolated linearly in the load as OpenSTA's lookup does. A design that honours max_capacitance therefore never drives a pin past max_transition. OpenSTA reports the driven slew of a load 1 % past the limit, and takes a capacitance slack of less than 1 fF as none (tests/test_liberty_write.py).
 
 5. Arcs and side states
 =======================
@@ -84,7 +84,7 @@ Arcs come from the truth table of the parsed function, never from the kit's timi
 6. Pin capacitance
 ==================
 
-An input's capacitance is the charge drawn from the source that ramps it, over the supply, with the other inputs at the first side state of the pin's first arc, so the output swings as in use. The charge is integrated until the ramp has ended and that output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The time step is at most a tenth of the ramp, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %). Rise and fall capacitance are written, with their mean as capacitance. On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF (tests/test_characterise.py).
+An input's capacitance is the charge drawn from the source that ramps it, over the supply, with the other inputs at the first side state of the pin's first arc, so the output swings as in use. The ramp of each edge has the middle point of the corner's start slew axis (the fourth of seven), and the written value stands for that slew, which the cell record keeps as capacitance_slew. The charge is integrated until the ramp has ended and that output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The time step is at most a tenth of the ramp, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %). Rise and fall capacitance are written, with their mean as capacitance. On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF, and a pin that draws a further 5 fF through a 30 ps RC reads 14.85 fF at a 1 ns ramp, where a 10 ps ramp that ends with the output's settle reads 10.75 fF (tests/test_characterise.py). The reference inverter's C1 sets the axes, so it is measured before any slew is known, with the ramp from the inverter's on-current.
 
 7. Checks
 =========
@@ -124,16 +124,22 @@ The checks of the written libraries are listed in the following table.
    * - Threshold of the flavour that sets Vth_kit, one device of each kit, against the model's own operating-point threshold at the same bias
      - tests/test_threshold.py
      - 25 %
-   * - OpenSTA flags a load just past max_capacitance, and not one just inside it
+   * - OpenSTA flags the driven slew of a load just past max_capacitance, and not of one just inside it, on sg13g2 nand4_1 at 0.31 V and -40 C
      - tests/test_liberty_write.py
      - 1 % either side
+   * - max_capacitance where the slowest transition at the largest slew reaches max_transition, against a hand-computed crossing
+     - tests/test_liberty_write.py
+     - exact to six digits
+   * - Saturation, linear and corner-supply thresholds of sky130 pfet_01v8_hvt and sg13_lv_pmos at 27 C against the figures of design review row 27
+     - tests/test_threshold.py
+     - 2 mV
 
-The threshold check is held on the flavour that sets Vth_kit. sky130's nfet_01v8 gives 0.598 V by the constant current and 0.769 V by the model's operating-point threshold, 29 % apart, so that case stays in the tests as a listed miss that does not fail CI.
+The threshold check is held on the flavour that sets Vth_kit. sky130's nfet_01v8 gives 0.598 V by the constant current and 0.769 V by the model's operating-point threshold, 29 % apart, so that case stays in the tests as a listed miss that does not fail CI. OpenSTA does not flag the load of the nand4_1 case 1 % (0.17 fF) past max_capacitance as a capacitance violation, because it takes a capacitance slack under 1 fF as none, so that case stays a listed miss as well; the same load is flagged through its driven slew, and a load 1.5 fF past the limit is flagged as a capacitance violation.
 
 8. Runs and outputs
 ===================
 
-Each toniq command is one run with a record, build/runs/RUN/run.json, which holds the command, the profile, the commit, the tool versions, the longest call of each tool and the run's status. The profile is first checked against its schema (known keys, types, whole-degree temperatures, the tt process, names without a path) and every kit of the profile is checked with its files. The run then takes a lock on the build folder, so a second command on the same folder stops at once instead of sharing worker folders, and writes its record with status running. The record is rewritten as passed or failed when the run ends, and its path is printed last. SIGINT and SIGTERM kill every running tool, start no more, and mark the run failed.
+Each toniq command is one run with a record, build/runs/RUN/run.json, which holds the command, the profile, the commit, the cores the process may use, the ngspice runs allowed at once, the tool versions (the version line of `ngspice -v`, past its banner of stars), the longest call of each tool and the run's status. The profile is first checked against its schema (known keys, types, whole-degree temperatures, the tt process, names without a path, a name equal to the file's) and every kit of the profile is checked with its files. A command that runs the timed path checks that every cell of each kit's chain design is one the profile characterises, before any simulation. The run then takes a lock on the build folder, so a second command on the same folder stops at once instead of sharing worker folders, and writes its record with status running. The record is rewritten as passed or failed when the run ends, and its path is printed last. SIGINT and SIGTERM kill every running tool, start no more, and mark the run failed.
 
 Every output (inventory, pair table, reference, cell record, Liberty file, timed-path rows) is written to a temporary name beside its target and renamed when complete. A small stamp beside it (.NAME.run) names the run that wrote it, and it is written before the output itself, so an output whose write was cut short is left with a stamp naming a run that failed. A stage reads an input only when the stamp names its own run, or one whose record says passed with the same values of the profile keys that shape a table (process, steps per window, refinement limits and the loads that set the reference inverter's first ramp and settling time). It stops otherwise, naming the writer run. Cell records and references are also checked to be whole (axes rising, tables of the axes' shape, finite numbers, positive transitions and capacitances) before the Liberty writer or the timed path takes them. The committed Liberty samples are byte-identical to the fresh build, because the run is not written into the file.
 
@@ -166,7 +172,7 @@ An ngspice result is cached under a hash of the rendered deck, its init lines, t
 9. Results
 ==========
 
-The figures below come from the ci profile run ci-20261220T082118Z (from an empty build on two cores, 915 s) and from `signoff run` on its libraries. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C are committed in the liberty directory. The figures of each corner are listed in the following table.
+The figures below come from the ci profile run ci-20261220T125110Z (from an empty build, five ngspice runs at once, 482 s) at commit afdba5b and from `signoff run` on its libraries. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C are committed in the liberty directory. The figures of each corner are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +182,7 @@ The figures below come from the ci profile run ci-20261220T082118Z (from an empt
      - Median error against the kit (signoff reference)
      - Worst arc error, on or between grid points (signoff arcs)
      - Worst timed-path error (toniq paths)
-     - Grid cells left above 2.5 % or 1 ps with full axes
+     - Grid cells left above 2.5 % or 1 ps with a full axis
    * - sky130
      - tt_027C_1v80
      - 7.34 %
@@ -184,39 +190,66 @@ The figures below come from the ci profile run ci-20261220T082118Z (from an empt
      - +2.21 %
      - 0
    * - sky130
-     - tt_027C_0v76
+     - tt_027C_0v765
      - not compared
-     - 1.97 % (inv_8 fall slew, between points)
-     - -6.08 %
-     - 11, worst 1.41 x the rule (inv_8 fall)
+     - 3.01 % (inv_8 fall slew, between points)
+     - -6.01 %
+     - 12, worst 1.54 x the rule (inv_8 fall)
    * - sky130
-     - tt_n40C_0v61
+     - tt_n40C_0v612
      - not compared
-     - 2.57 % (inv_1 fall slew, between points)
-     - -6.09 %
-     - 17, worst 1.42 x the rule (inv_8 fall)
+     - 2.25 % (inv_8 fall slew, between points)
+     - -6.13 %
+     - 20, worst 1.56 x the rule (inv_8 fall)
    * - ihp-sg13g2
      - tt_027C_1v20
      - 3.96 %
-     - 2.00 % (inv_8 fall slew, between points)
+     - 2.01 % (nand2_1 A rise slew, between points)
      - +6.48 %
      - 0
    * - ihp-sg13g2
-     - tt_027C_0v38
+     - tt_027C_0v382
      - not compared
-     - 2.06 % (nand4_1 A rise slew, between points)
-     - +3.96 %
-     - 0
+     - 1.50 % (nand4_1 B rise slew, between points)
+     - +3.97 %
+     - 1, worst 1.01 x the rule (inv_8 rise)
    * - ihp-sg13g2
-     - tt_n40C_0v31
+     - tt_n40C_0v305
      - not compared
-     - 2.07 % (nand4_1 B rise slew, between points)
-     - +4.72 %
-     - 4, worst 1.03 x the rule (inv_8 rise)
+     - 1.47 % (inv_8 fall slew, between points)
+     - +5.01 %
+     - 3, worst 1.08 x the rule (inv_8 rise)
 
-Before the clip of the nominal axes was removed, the median errors were 7.48 % and 3.38 % (run ci-20261219T214606Z). signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does (1956 of 1956), and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out, 240 of 1680 entries. The timed path runs at the corner's smallest and largest start slews into a load of 16 x C1, and its worst error is at the smallest slew in sky130 at the reduced supplies (OpenSTA faster) and at the largest slew elsewhere (OpenSTA slower). One between-points figure of signoff, sky130 inv_1 fall slew at tt_n40C_0v61 (slew 47.3 us, load 19.6 fF, the centre of a grid cell), lies above the own 2.5 % rule. The table gives 6.667 us there and signoff's ngspice run 6.843 us, while the project's own deck reads 6.669 us at 500 steps and 6.671 us at 2000 and 8000 steps per output time. signoff runs that point with gear integration and a largest step of 22.9 us. The figure stays on the pending list as measured.
+signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does, and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out. The timed path runs at the corner's smallest and largest start slews into a load of 16 x C1, and its worst error is at the smallest slew in sky130 at the reduced supplies (OpenSTA faster) and at the largest slew elsewhere (OpenSTA slower). One between-points figure of signoff lies above the own 2.5 % rule, sky130 inv_8 fall slew at tt_027C_0v765 (3.01 %, slew 78.0 ns, load 131.3 fF). Its grid cell is one of those that the refinement left above the rule with the slew axis full at 12 points, on the knee where the output stops following the input ramp. These tables are written, because signoff judges them at 5 % or 2 ps, and the grid cells stay on the pending list as measured.
 
-The whole CI job took 1102 s on two cores with an empty HOME from a clean clone, of which the ci profile took 873 s (run ci-20261220T084731Z, with the same figures as above). The release profile was run once on this machine (run release-20261220T082118Z, 15 corners a kit, 1456 s on six cores), and signoff passed both kits' configurations of its 15 corners with every arc inside 5 % or 2 ps (worst 2.77 %, sky130 inv_1 fall slew between points at tt_n40C_0v96). Its worst timed-path error was +9.37 % (ihp-sg13g2 at tt_125C_0v31), inside the 10 % bound.
+The max_capacitance of each output at the coldest ci corners is listed in the following table, against the largest load index that was written before the limit followed max_transition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit and corner
+     - max_transition
+     - inv_1
+     - inv_8
+     - nand2_1
+     - nand4_1
+     - Largest load index (drive 1 / drive 8)
+   * - sky130 tt_n40C_0v612
+     - 84.2 us
+     - 44.68 fF
+     - 357.4 fF
+     - 44.13 fF
+     - 43.22 fF
+     - 44.68 fF / 357.4 fF
+   * - ihp-sg13g2 tt_n40C_0v305
+     - 9.53 us
+     - 102.3 fF
+     - 818.0 fF
+     - 42.90 fF
+     - 17.13 fF
+     - 102.3 fF / 818.0 fF
+
+Moving the capacitance ramp from the smallest to the middle slew of the axis changed no written pin capacitance of the ci cells by more than 0.31 % at any ci corner (sky130 nand2_1 pin A rise at tt_027C_0v765, 1.518 to 1.523 fF), measured by running the smallest-slew ramp again on the records of this run. The rise and fall capacitances of sg13g2 nand4_1 pin B at tt_n40C_0v305 (3.114 and 2.870 fF) stay 8.5 % apart. The charge that closes that gap arrives over tens of microseconds, after the output has settled, which the window leaves out (section 6).
 
 10. Not measured
 ================
