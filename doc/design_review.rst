@@ -76,7 +76,7 @@ The cases are listed in the following table.
      - sg13g2 alone has 202 combinational timing groups, so the library profile is about 5.5 x 10^7 runs.
      - medium
      - Costs restated from counts and measured run times, with the release profile on one machine and the library profile on a cluster.
-     - The release profile (config/profiles/release.toml, 15 corners a kit, no Monte Carlo yet) was run once on this machine (run release-20261220T082118Z, 1456 s on six cores), and its run record holds its time. The Monte Carlo counts come with Monte Carlo (pending row toniq:montecarlo), and no library profile exists yet.
+     - The release profile (config/profiles/release.toml, 15 corners a kit, no Monte Carlo yet) was run once on this machine at the 1 mV corners (run release-20261220T131313Z, 1696 s on six cores), and its run record holds its time. The Monte Carlo counts come with Monte Carlo (pending row toniq:montecarlo), and no library profile exists yet.
    * - 12
      - Monte Carlo ran at one corner while late files were due at every corner, and the inversion rule needs two supplies at -40 and 125 C.
      - medium

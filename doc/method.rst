@@ -143,7 +143,7 @@ Each toniq command is one run with a record, build/runs/RUN/run.json, which hold
 
 Every output (inventory, pair table, reference, cell record, Liberty file, timed-path rows) is written to a temporary name beside its target and renamed when complete. A small stamp beside it (.NAME.run) names the run that wrote it, and it is written before the output itself, so an output whose write was cut short is left with a stamp naming a run that failed. A stage reads an input only when the stamp names its own run, or one whose record says passed with the same values of the profile keys that shape a table (process, steps per window, refinement limits and the loads that set the reference inverter's first ramp and settling time). It stops otherwise, naming the writer run. Cell records and references are also checked to be whole (axes rising, tables of the axes' shape, finite numbers, positive transitions and capacitances) before the Liberty writer or the timed path takes them. The committed Liberty samples are byte-identical to the fresh build, because the run is not written into the file.
 
-Each call of ngspice, sta and yosys carries a hang guard, after which the tool's whole process group is killed and the run stops with the deck, script or design named. A child that left the group can hold the pipes open, so they are abandoned 5 s after the kill. A guard never bounds the work, which is limited by counts, and it never becomes a value. The guards and the longest calls measured in run ci-20261220T082118Z (the ci profile from an empty build on two cores) are listed in the following table.
+Each call of ngspice, sta and yosys carries a hang guard, after which the tool's whole process group is killed and the run stops with the deck, script or design named. A child that left the group can hold the pipes open, so they are abandoned 5 s after the kill. A guard never bounds the work, which is limited by counts, and it never becomes a value. The guards and the longest calls measured in run ci-20261220T131639Z (the ci profile from an empty build on two cores, in the CI job of a clean clone) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -153,19 +153,19 @@ Each call of ngspice, sta and yosys carries a hang guard, after which the tool's
      - Hang guard
      - Factor
    * - ngspice
-     - 38.7 s (sky130_fd_sc_hd__inv_8 A to Y fall)
+     - 42.3 s (sky130_fd_sc_hd__inv_8 A to Y fall)
      - 1800 s
-     - 46
+     - 43
    * - sta
-     - 0.10 s (the sky130 chain at the nominal corner)
+     - 0.11 s (the sky130 chain at the nominal corner)
      - 300 s
-     - 3000
+     - 2700
    * - yosys
-     - 0.53 s (comb.v on the sg13g2 file at tt_n40C_0v31)
+     - 0.81 s (comb.v on the sky130 file at tt_027C_1v80)
      - 300 s
-     - 566
+     - 370
 
-The longest call of the convergence study (run ci-20261220T081653Z, up to 4000 steps, eight cores) took 9.8 s. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps. The query of `ngspice -v` for the run record has a guard of its own of 60 s.
+The longest call of the convergence study (run ci-20261220T125208Z, up to 4000 steps, three runs at once) took 12.6 s. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps. The query of `ngspice -v` for the run record has a guard of its own of 60 s.
 
 An ngspice result is cached under a hash of the rendered deck, its init lines, the whole text of `ngspice -v`, the spinit that ngspice reads at start-up with the code models and OSDI binaries it loads, the SPICE\_ and NGSPICE\_ settings of the environment, and the bytes of every file the run reads: the deck's includes (every card that starts .inc), the files they include or call by .lib in turn, and the OSDI binaries of the init lines. A measure that does not trigger is cached with the rest, because a window that was too short is as repeatable as one that was long enough. A cache entry that is not a whole result for its deck's measures is deleted and the deck runs again. A fully cached re-run of the ci profile therefore starts no simulation (run ci-20261220T021115Z took 10 s and wrote no ngspice log). CI starts from an empty build folder.
 
@@ -222,7 +222,7 @@ The figures below come from the ci profile run ci-20261220T125110Z (from an empt
 
 signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does, and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out. The timed path runs at the corner's smallest and largest start slews into a load of 16 x C1, and its worst error is at the smallest slew in sky130 at the reduced supplies (OpenSTA faster) and at the largest slew elsewhere (OpenSTA slower). One between-points figure of signoff lies above the own 2.5 % rule, sky130 inv_8 fall slew at tt_027C_0v765 (3.01 %, slew 78.0 ns, load 131.3 fF). Its grid cell is one of those that the refinement left above the rule with the slew axis full at 12 points, on the knee where the output stops following the input ramp. These tables are written, because signoff judges them at 5 % or 2 ps, and the grid cells stay on the pending list as measured.
 
-The max_capacitance of each output at the coldest ci corners is listed in the following table, against the largest load index that was written before the limit followed max_transition.
+The max_capacitance of each output at the coldest ci corners is listed in the following table, beside the largest load index of the cell's tables.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +249,9 @@ The max_capacitance of each output at the coldest ci corners is listed in the fo
      - 17.13 fF
      - 102.3 fF / 818.0 fF
 
-Moving the capacitance ramp from the smallest to the middle slew of the axis changed no written pin capacitance of the ci cells by more than 0.31 % at any ci corner (sky130 nand2_1 pin A rise at tt_027C_0v765, 1.518 to 1.523 fF), measured by running the smallest-slew ramp again on the records of this run. The rise and fall capacitances of sg13g2 nand4_1 pin B at tt_n40C_0v305 (3.114 and 2.870 fF) stay 8.5 % apart. The charge that closes that gap arrives over tens of microseconds, after the output has settled, which the window leaves out (section 6).
+A ramp at the smallest slew of the axis gives every pin capacitance of the ci cells within 0.31 % of the written middle-slew value at every ci corner (the largest difference is sky130 nand2_1 pin A rising at tt_027C_0v765, 1.518 against 1.523 fF), as measured by running the smallest-slew ramp on the cells of this run. The rise and fall capacitances of sg13g2 nand4_1 pin B at tt_n40C_0v305 (3.114 and 2.870 fF) stay 8.5 % apart. The charge that closes that gap arrives over tens of microseconds, after the output has settled, which the window leaves out (section 6).
+
+The whole CI job took 1314 s on two cores with an empty HOME from a clean clone at commit a451b83, of which the ci profile took 1025 s (run ci-20261220T131639Z, with the same figures as above), while the release run below used the machine's other six cores. The release profile was run once on this machine (run release-20261220T131313Z at commit a451b83, 15 corners a kit, 1696 s on six cores). signoff passed the lock, rebuilt, liberty, logic, reference and arcs checks of both kits' configurations of its 15 corners (1080 of 1080 arc items each, worst 3.01 %, sky130 inv_8 fall slew between points at tt_027C_0v765, and 2.15 % in ihp-sg13g2, inv_8 fall slew between points at tt_125C_1v20). Its faults check ended in an error there, because that clone had no .venv of its own for the fault's test command, so it is not counted, and CI runs that check on the ci configurations. The worst timed-path error of the release run was +9.64 % (ihp-sg13g2 at tt_125C_0v305, largest slew), inside the 10 % bound, and its largest refinement miss 1.79 x the rule (sg13g2 inv_8 rise at tt_027C_0v305).
 
 10. Not measured
 ================
