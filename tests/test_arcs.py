@@ -2,10 +2,9 @@
 # test_arcs.py : tests of timing arc extraction
 # ----------------------------------------------------------------------------
 
-import numpy as np
 import pytest
 
-from toniq.arcs import Arc, combinational_arcs, sdf_cond, slowest, when
+from toniq.arcs import Arc, combinational_arcs, sdf_cond, when
 from toniq.function import parse, truth_table
 
 
@@ -37,7 +36,9 @@ def test_a21oi():
     )
     assert arcs["A1"].side_states == ((("A2", 1), ("B1", 0)),)
     assert sdf_cond(arcs["A1"].side_states[0]) == "A2 == 1'b1 && B1 == 1'b0"
+    assert when(arcs["B1"].side_states[2]) == "A1&!A2"
     assert all(arc.sense == "negative_unate" for arc in arcs.values())
+    assert arcs["B1"].state_senses == ("negative_unate",) * 3
 
 
 def test_mux2_select_is_non_unate():
@@ -48,7 +49,12 @@ def test_mux2_select_is_non_unate():
     assert {select.state_sense(state) for state in select.side_states} == {
         "positive_unate", "negative_unate"}
     assert select.state_sense((("A0", 0), ("A1", 1))) == "positive_unate"
-    assert arcs["A0"].sense == "positive_unate"
+    assert select.state_sense((("A0", 1), ("A1", 0))) == "negative_unate"
+    for data in ("A0", "A1"):
+        assert arcs[data].sense == "positive_unate"
+        assert arcs[data].state_senses == ("positive_unate", "positive_unate")
+    assert arcs["A0"].side_states == ((("A1", 0), ("S", 0)), (("A1", 1), ("S", 0)))
+    assert arcs["A1"].side_states == ((("A0", 0), ("S", 1)), (("A0", 1), ("S", 1)))
 
 
 def test_single_input_and_constant():
@@ -65,28 +71,3 @@ def test_bad_table_and_arc():
         Arc("Y", "S", "non_unate", "combinational", ((("A", 0),),))
     with pytest.raises(ValueError):
         when((("A", 2),))
-
-
-# ----------------------------------------------------------------------------
-# Worst side state
-# ----------------------------------------------------------------------------
-
-def test_slowest_picks_each_entry():
-    delays = [np.array([[5.0, 1.0]]), np.array([[2.0, 3.0]])]
-    transitions = [np.array([[50.0, 10.0]]), np.array([[20.0, 30.0]])]
-    delay, transition, index = slowest(delays, transitions)
-    assert delay.tolist() == [[5.0, 3.0]]
-    assert transition.tolist() == [[50.0, 30.0]]
-    assert index.tolist() == [[0, 1]]
-
-
-@pytest.mark.parametrize("delays, transitions", [
-    ([np.zeros(2), np.zeros(3)], [np.zeros(2), np.zeros(3)]),
-    ([np.zeros(2)], [np.zeros(3)]),
-    ([], []),
-    ([np.zeros(2), np.array([1.0, np.nan])], [np.zeros(2), np.zeros(2)]),
-    ([np.zeros(2)], [np.array([np.nan, 1.0])]),
-])
-def test_slowest_rejects(delays, transitions):
-    with pytest.raises(ValueError):
-        slowest(delays, transitions)

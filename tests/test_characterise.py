@@ -12,10 +12,10 @@ import numpy as np
 import pytest
 
 from conftest import refuse_simulation
-from toniq import arcs, characterise, spice
+from toniq import arcs, bench, characterise, jobs, spice
 from toniq import kit as kits
 from toniq.corners import Corner, parse
-from toniq.liberty import read
+from toniq.liberty import model, read
 from toniq.liberty.read import LibertyError
 from toniq.spice import SpiceError
 
@@ -59,7 +59,7 @@ def test_capacitance_output_short_of_the_rail(kit, library, tmp_path):
     end near the settled level, not near the rail."""
     header, records = library
     made = characterise.setup(kit, Corner("tt", 0.31, 125), header, records["sg13g2_nand4_1"], 250)
-    switched = characterise.switching(made, "A")
+    switched = characterise.switchings(made, "A")[0]
     caps = characterise.capacitance(characterise.Workers(tmp_path, 1), made, "A", 1e-9, 1e-7, switched=switched)
     assert caps["rise"] == pytest.approx(3.16e-15, rel=0.05, abs=0)
     assert caps["fall"] == pytest.approx(3.14e-15, rel=0.05, abs=0)
@@ -183,18 +183,18 @@ def test_capacitance_ramp_at_middle_slew(kit, library, tmp_path, monkeypatch):
                               records["sg13g2_nand4_1"], STEPS)
     seen = {}
 
-    def recorded(workers, made, pin, ramp, settle, dut=None, switched=None):
+    def recorded(workers, made, pin, ramp, settle, states, dut=None):
         seen[pin] = ramp
-        return {"rise": 1e-15, "fall": 1e-15}
+        return [{"rise": 1e-15, "fall": 1e-15} for _ in states]
 
-    monkeypatch.setattr(characterise, "capacitance", recorded)
-    record = characterise.cell_tables(FixedWorkers(tmp_path), made, REFERENCE)
+    monkeypatch.setattr(characterise, "capacitances", recorded)
+    cell = characterise.cell_tables(FixedWorkers(tmp_path), made, REFERENCE)
     slews, _ = characterise.axes(made, REFERENCE)
     ramps = {"rise": slews[3] / 0.6, "fall": slews[3] / 0.8}
     assert {edge: made.ramp(slews[3], edge) for edge in characterise.EDGES} == pytest.approx(ramps, rel=1e-12, abs=0)
     assert seen == {pin: pytest.approx(ramps, rel=1e-12, abs=0) for pin in ["A", "B", "C", "D"]}
-    assert record["capacitance_slew"] == slews[3]
-    characterise.check_record(record)
+    assert cell.capacitance_slew == slews[3]
+    assert model.from_json(json.loads(json.dumps(model.to_json(cell)))) == cell
 
 
 def test_axes_error_names_cell_and_corner(cells):
@@ -246,9 +246,130 @@ def second_delay(kit, edge, folder):
 def test_delay_against_second_simulation(kit, cells, tmp_path, edge):
     made = cells["sg13g2_inv_1"]
     measure = characterise.Edge(made, first_arc(made), edge, reference=50e-12, reference_load=LOAD)
-    delay = measure.measure(characterise.Workers(tmp_path / "runs", 1), [(SLEW, LOAD)])[0][0]
+    delay = measure.measure(characterise.Workers(tmp_path / "runs", 1), [(SLEW, LOAD)])[0][0].delay
     assert delay > 10e-12
     assert delay == pytest.approx(second_delay(kit, edge, tmp_path / "second"), rel=0.01, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Select arc of mux2_1 against a second simulation
+# ----------------------------------------------------------------------------
+
+SELECT_STATES = {"positive_unate": (("A0", 0), ("A1", 1)), "negative_unate": (("A0", 1), ("A1", 0))}
+OPPOSITE      = {"rise": "fall", "fall": "rise"}
+RAMP_START    = 100e-12
+
+# One copy of the cell for each side state and output edge, so that sky130's slow .lib load
+# is paid once for all four delays
+SELECT_DECK = """* {cell} select delay
+.lib {models} {section}
+.include {netlist}
+.temp 27
+Vpower power 0 {supply}
+{copies}
+.tran 0.5p 1n 0 0.5p
+.end
+"""
+
+SELECT_COPY = """
+Va0_{tag} a0_{tag} 0 {a0}
+Va1_{tag} a1_{tag} 0 {a1}
+Vs_{tag} s_{tag} 0 PWL(0 {before} {begin} {before} {finish} {after})
+X{tag} {nodes} {cell}
+Cload_{tag} x_{tag} 0 {load}
+.measure tran delay_{tag} trig v(s_{tag}) val={trigger} {input}=1 targ v(x_{tag}) val={target} {output}=1"""
+
+
+def copy_nodes(kit, ports, tag):
+    """Nodes of one copy in the netlist's port order, with the bodies tied as the kit describes."""
+    rails = {kit.power: "power", kit.ground: "0"}
+    rails.update({pin: "power" if side == "power" else "0" for pin, side in kit.bodies.items()})
+    nodes = []
+    for port in ports:
+        if port in rails:
+            nodes.append(rails[port])
+        elif port in ("A0", "A1", "S", "X"):
+            nodes.append(f"{port.lower()}_{tag}")
+        else:
+            pytest.fail(f"{kit.netlist}: port {port} of the mux is neither a supply, a body nor a pin")
+    return " ".join(nodes)
+
+
+def second_select_delays(kit, cell, header, folder):
+    """S->X delay in every side state and output edge from a deck of its own, keyed by (sense, edge)."""
+    supply = kit.nominal_supply
+    thresholds = header.thresholds
+    ports = spice.subckt_ports(kit.netlist, cell)
+    copies = []
+    for sense, state in SELECT_STATES.items():
+        levels = dict(state)
+        for output in characterise.EDGES:
+            input_edge = output if sense == "positive_unate" else OPPOSITE[output]
+            span = (thresholds[f"slew_upper_threshold_pct_{input_edge}"]
+                    - thresholds[f"slew_lower_threshold_pct_{input_edge}"]) / 100
+            ramp = SLEW * header.slew_derate_from_library / span
+            rising = input_edge == "rise"
+            tag = f"{sense[:3]}_{output}"
+            copies.append(SELECT_COPY.format(
+                tag=tag, cell=cell, nodes=copy_nodes(kit, ports, tag), load=f"{LOAD:.9g}",
+                a0=f"{supply * levels['A0']:.9g}", a1=f"{supply * levels['A1']:.9g}",
+                before=0 if rising else supply, after=supply if rising else 0,
+                begin=f"{RAMP_START:.9g}", finish=f"{RAMP_START + ramp:.9g}",
+                trigger=f"{thresholds[f'input_threshold_pct_{input_edge}'] / 100 * supply:.9g}", input=input_edge,
+                target=f"{thresholds[f'output_threshold_pct_{output}'] / 100 * supply:.9g}", output=output))
+    text = SELECT_DECK.format(cell=cell, models=kit.model_library, section=kit.nominal_section,
+                              netlist=kit.netlist, supply=supply, copies="\n".join(copies))
+    (folder / "select.sp").write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit) + "\n")
+    process = subprocess.run(["ngspice", "-b", "select.sp"], cwd=folder, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL, timeout=600)
+    found = dict(re.findall(r"^delay_(\w+)\s*=\s*([-+0-9.eE]+)\s", process.stdout, re.M))
+    assert process.returncode == 0 and len(found) == 4, process.stdout + process.stderr
+    return {(sense, output): float(found[f"{sense[:3]}_{output}"])
+            for sense in SELECT_STATES for output in characterise.EDGES}
+
+
+def mux_setup(name, cache):
+    """The kit's mux2_1 at its nominal supply and 27 C, with the Liberty header."""
+    kit = kits.load(name)
+    cell = kit.cell("mux2_1")
+    header, records = read.read(kit.liberty, cells=[cell], cache_dir=cache)
+    return characterise.setup(kit, Corner("tt", kit.nominal_supply, 27), header, records[cell], STEPS), header
+
+
+@pytest.fixture(scope="module", params=["sky130", "ihp-sg13g2"])
+def mux(request, liberty_cache, tmp_path_factory):
+    made, header = mux_setup(request.param, liberty_cache)
+    return made, second_select_delays(made.kit, made.cell, header, tmp_path_factory.mktemp("second"))
+
+
+def select_arc(made):
+    return next(arc for arc in arcs.combinational_arcs(made.inputs, "X", made.tables["X"]) if arc.related == "S")
+
+
+@pytest.mark.parametrize("edge", characterise.EDGES)
+def test_select_delay_against_second_simulation(mux, tmp_path, edge):
+    """The slower side state of S->X at 50 ps and 10 fF is the same in both decks, and there the
+    delays agree within 1 %."""
+    made, second = mux
+    arc = select_arc(made)
+    assert dict(zip(arc.side_states, arc.state_senses)) == {state: sense for sense, state in SELECT_STATES.items()}
+    measure = characterise.Edge(made, arc, edge, reference=50e-12, reference_load=LOAD)
+    figures = measure.measure(characterise.Workers(tmp_path, 1), [(SLEW, LOAD)])[0]
+    product = {sense: figure.delay for sense, figure in zip(arc.state_senses, figures)}
+    own = {sense: second[sense, edge] for sense in SELECT_STATES}
+    slower = max(product, key=product.get)
+    assert max(own, key=own.get) == slower, f"{made.cell} {edge}: product {product}, second deck {own}"
+    assert product[slower] > 10e-12
+    assert product[slower] == pytest.approx(own[slower], rel=0.01, abs=0)
+
+
+def test_side_level_not_logic(liberty_cache):
+    made, _ = mux_setup("ihp-sg13g2", liberty_cache)
+    job = jobs.ArcJob("0_0", "S", "X", (("A0", 2), ("A1", 0)), "rise", "rise", SLEW, LOAD, 1e-9, 1e-12)
+    with pytest.raises(SpiceError, match=made.cell) as error:
+        bench.deck(made, [job])
+    assert "A0" in str(error.value)
 
 
 # ----------------------------------------------------------------------------
@@ -265,13 +386,8 @@ def test_bad_function_names_liberty(kit, library, text, words):
 
 
 def load_on_input(tmp_path, monkeypatch):
-    """Deck templates whose arc deck hangs its load on the related input instead of the output."""
-    decks = tmp_path / "decks"
-    shutil.copytree(spice.DECKS, decks)
-    text = (decks / "arc.sp").read_text()
-    assert "Cload $output 0 {load}\n" in text
-    (decks / "arc.sp").write_text(text.replace("Cload $output 0 {load}\n", "Cload $related 0 {load}\n"))
-    monkeypatch.setattr(spice, "DECKS", decks)
+    """A bench whose loads hang on the cell's first input instead of the output."""
+    monkeypatch.setattr(bench, "load_line", lambda pin: f"Cload_{pin} A 0 {{load_{pin}}}")
 
 
 def test_missing_load_names_decks(kit, library, tmp_path, monkeypatch):
@@ -341,18 +457,21 @@ def test_reference_rerun_needs_no_simulation(kit, library, tmp_path, monkeypatch
 # ----------------------------------------------------------------------------
 
 def whole_record(cell):
-    """The smallest record that the liberty stage takes: one input, one arc, 2 x 2 tables."""
-    edge = {"slews": [1e-11, 1e-10], "loads": [1e-15, 1e-14], "unresolved": [],
-            "delay": [[[1e-11, 2e-11], [3e-11, 4e-11]]], "transition": [[[1e-11, 2e-11], [3e-11, 4e-11]]]}
-    return {"cell": cell, "corner": "tt_027C_1v20", "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "!A"},
-            "pins": {"A": {"rise": 1e-15, "fall": 1e-15}}, "capacitance_slew": 1e-11,
-            "arcs": [{"related": "A", "output": "Y", "sense": "negative_unate", "timing_type": "combinational",
-                      "states": [[]], "edges": {"rise": edge, "fall": edge}}]}
-
+    """The smallest stored cell that the liberty stage takes: one input, one arc, 2 x 2 tables."""
+    table = {"index_1": [1e-11, 1e-10], "index_2": [1e-15, 1e-14], "values": [[1e-11, 2e-11], [3e-11, 4e-11]]}
+    group = {"related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate", "when": None,
+             "sdf_cond": None, **{name: json.loads(json.dumps(table))
+                                  for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}
+    return {"cell": cell, "corner": "tt_027C_1v20", "capacitance_slew": 1e-11,
+            "pins": [{"name": "A", "direction": "input", "rise_capacitance": 1e-15, "fall_capacitance": 1e-15,
+                      "states": [{"when": None, "rise": 1e-15, "fall": 1e-15}]},
+                     {"name": "Y", "direction": "output", "function": "!A", "timing": [group]}],
+            "refinement": [{"related_pin": "A", "output": "Y", "edge": edge, "unresolved": []}
+                           for edge in ("rise", "fall")]}
 
 
 def test_whole_record_taken():
-    characterise.check_record(whole_record("sg13g2_inv_1"))
+    model.check(whole_record("sg13g2_inv_1"))
 
 
 def broken(change):
@@ -361,41 +480,46 @@ def broken(change):
     return record
 
 
+def group_of(record):
+    return record["pins"][1]["timing"][0]
+
+
 def rise_of(record):
-    return record["arcs"][0]["edges"]["rise"]
+    return group_of(record)["cell_rise"]
 
 
 @pytest.mark.parametrize("record, words", [
     ([1, 2], "not a cell record"),
     (float("nan"), "not a cell record"),
-    ({}, "cell is missing"),
-    (broken(lambda record: record.pop("arcs")), "arcs is missing"),
+    ({}, "no pins"),
+    (broken(lambda record: record.pop("pins")), "no pins"),
     (broken(lambda record: record.pop("capacitance_slew")), "capacitance_slew is None, not a positive number"),
     (broken(lambda record: record.update(capacitance_slew=0.0)), "capacitance_slew is 0.0, not a positive"),
     (broken(lambda record: record.update(capacitance_slew="1e-11")), "capacitance_slew is '1e-11', not a positive"),
-    (broken(lambda record: record["pins"].pop("A")), "input A has no positive rise and fall capacitance"),
-    (broken(lambda record: record["pins"]["A"].update(fall=0.0)), "input A has no positive"),
-    (broken(lambda record: record["arcs"][0].update(sense="unate")), "arc A->Y: pins, sense, states or edges"),
-    (broken(lambda record: record["arcs"][0]["edges"].pop("fall")), "arc A->Y: pins, sense, states or edges"),
-    (broken(lambda record: record["arcs"][0].update(related="B")), "arc B->Y: pins, sense, states or edges"),
-    (broken(lambda record: rise_of(record).update(slews=[1e-10, 1e-11])), "arc A->Y rise: an axis is not rising"),
-    (broken(lambda record: rise_of(record).update(loads=[1e-15])), "arc A->Y rise: an axis is not rising"),
-    (broken(lambda record: rise_of(record).update(slews=[1e-11, 5e-11, 1e-10])), "delay is not 3 x 2 finite"),
-    (broken(lambda record: rise_of(record)["delay"][0][1].__setitem__(0, float("nan"))), "delay is not 2 x 2 finite"),
-    (broken(lambda record: rise_of(record)["delay"][0][1].__setitem__(0, "3e-11")), "delay is not 2 x 2 finite"),
-    (broken(lambda record: rise_of(record)["transition"][0][0].__setitem__(1, 0.0)), "transition is not 2 x 2 positive"),
-    (broken(lambda record: rise_of(record).pop("unresolved")), "arc A->Y rise: unresolved is not a list"),
-    (broken(lambda record: rise_of(record).update(unresolved=["cell slew 1e-11..2e-11 s: too coarse"])),
-     "arc A->Y rise: unresolved is not a list"),
+    (broken(lambda record: record["pins"][0].pop("rise_capacitance")), "input A has no positive rise and fall"),
+    (broken(lambda record: record["pins"][0].update(fall_capacitance=0.0)), "input A has no positive"),
+    (broken(lambda record: group_of(record).update(timing_sense="unate")), "timing_sense 'unate' is not one of"),
+    (broken(lambda record: group_of(record).pop("cell_fall")), "cell_fall: a table is not a mapping"),
+    (broken(lambda record: group_of(record).update(related_pin="B")), "timing group from B, which is not an input"),
+    (broken(lambda record: rise_of(record).update(index_1=[1e-10, 1e-11])), "cell_rise: index_1 is not two or more"),
+    (broken(lambda record: rise_of(record).update(index_2=[1e-15])), "cell_rise: index_2 is not two or more"),
+    (broken(lambda record: rise_of(record).update(index_1=[1e-11, 5e-11, 1e-10])), "cell_rise: values are not 3 x 2"),
+    (broken(lambda record: rise_of(record)["values"][1].__setitem__(0, float("nan"))), "values are not 2 x 2 finite"),
+    (broken(lambda record: rise_of(record)["values"][1].__setitem__(0, "3e-11")), "values are not 2 x 2 finite"),
+    (broken(lambda record: group_of(record)["rise_transition"]["values"][0].__setitem__(1, 0.0)),
+     "rise_transition: values are not 2 x 2 positive"),
+    (broken(lambda record: record["refinement"][0].update(unresolved=["cell slew 1e-11..2e-11 s: too coarse"])),
+     "refinement of A->Y rise: unresolved entry"),
+    (broken(lambda record: record["refinement"][0].update(edge="up")), "refinement of A->Y: edge 'up'"),
 ])
 def test_record_not_whole(record, words):
     with pytest.raises(ValueError, match=re.escape(words)):
-        characterise.check_record(record)
+        model.check(record)
 
 
 def test_negative_delay_taken():
     """A delay below zero is physical where the input ramps slowly, so it is kept."""
-    characterise.check_record(broken(lambda record: rise_of(record)["delay"][0][0].__setitem__(0, -2e-12)))
+    model.check(broken(lambda record: rise_of(record)["values"][0].__setitem__(0, -2e-12)))
 
 
 @pytest.mark.parametrize("data, words", [
@@ -440,8 +564,8 @@ def test_transition_divided_by_slew_derate(kit, library, tmp_path):
     arc = first_arc(made)
     workers = FixedWorkers(tmp_path)
     edge = characterise.Edge(made, arc, "fall", reference=50e-12, reference_load=10e-15)
-    (figures,) = edge.run_points(workers, [(SLEW, LOAD)])
-    assert figures.tolist() == pytest.approx([MEASURED_DELAY, 50e-12], rel=1e-12, abs=0)
+    ((figures,),) = edge.run_points(workers, [(SLEW, LOAD)])
+    assert (figures.delay, figures.transition) == pytest.approx((MEASURED_DELAY, 50e-12), rel=1e-12, abs=0)
 
     # Input ramp of the deck at the derated slope
     input_edge = edge.input_edge(arc.side_states[0])
@@ -451,7 +575,7 @@ def test_transition_divided_by_slew_derate(kit, library, tmp_path):
     assert ramp == pytest.approx(SLEW * derated.ramp_per_slew(input_edge), rel=1e-12, abs=0)
     assert ramp != pytest.approx(SLEW * header.ramp_per_slew(input_edge), rel=0.1, abs=0)
     assert len(workers.decks) == 1
-    assert f"alterparam ramp={spice.number(ramp)}\n" in workers.decks[0]
+    assert f"alterparam ramp_A={spice.number(ramp)}\n" in workers.decks[0]
 
 
 # ----------------------------------------------------------------------------
@@ -465,18 +589,13 @@ def open_entry(ratio):
 @pytest.mark.parametrize("first, second", [(1.04, 1.23), (1.23, 1.04)])
 def test_unresolved_takes_the_worst(first, second):
     record = whole_record("sg13g2_inv_1")
-    record["arcs"][0]["edges"]["fall"] = dict(record["arcs"][0]["edges"]["rise"])
-    record["arcs"][0]["edges"]["rise"]["unresolved"] = [open_entry(first)]
-    record["arcs"][0]["edges"]["fall"]["unresolved"] = [open_entry(second)]
-    count, worst = characterise.unresolved([record])
+    record["refinement"][0]["unresolved"] = [open_entry(first)]
+    record["refinement"][1]["unresolved"] = [open_entry(second)]
+    count, worst = characterise.unresolved([model.from_json(record)])
     assert count == 2
     assert worst[0] == 1.23
     assert worst[2] == "A->Y " + ("fall" if second > first else "rise")
 
 
-def test_unresolved_none_and_garbled():
-    record = whole_record("sg13g2_inv_1")
-    assert characterise.unresolved([record]) == (0, None)
-    record["arcs"][0]["edges"]["rise"]["unresolved"] = ["cell slew 1e-11..2e-11 s: too coarse"]
-    with pytest.raises(ValueError, match="sg13g2_inv_1 A->Y rise: unresolved entry"):
-        characterise.unresolved([record])
+def test_unresolved_none():
+    assert characterise.unresolved([model.from_json(whole_record("sg13g2_inv_1"))]) == (0, None)

@@ -2,6 +2,7 @@
 # test_liberty_write.py : tests of the median Liberty writer
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import json
 import re
 from pathlib import Path
@@ -11,9 +12,9 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from toniq import function, guard
+from toniq import arcs, function, guard
 from toniq.corners import Corner
-from toniq.liberty import write
+from toniq.liberty import model, write
 from toniq.liberty.write import WriteError
 
 PS = 1e-12
@@ -99,10 +100,40 @@ def close(expected):
     return pytest.approx(expected, rel=1e-6, abs=0)
 
 
+def cell_of(record):
+    """A library cell from a synthetic record, through the model's own arc grouping. Side states and senses
+    come from the function; a record arc with one table for several states gives each state that table."""
+    if isinstance(record, model.Cell):
+        return record
+    inputs = record["inputs"]
+    pins = [model.Pin(pin, "input", rise_capacitance=caps["rise"], fall_capacitance=caps["fall"],
+                      states=(model.StateCapacitance(None, caps["rise"], caps["fall"]),))
+            for pin, caps in record["pins"].items()]
+    timing = {output: [] for output in record["outputs"]}
+    for item in record["arcs"]:
+        output = item["output"]
+        table = function.truth_table(function.parse(record["functions"][output], pins=inputs), inputs)
+        arc = {found.related: found for found in arcs.combinational_arcs(inputs, output, table)}[item["related"]]
+        states = []
+        for index, levels in enumerate(arc.side_states):
+            tables = {}
+            for name, side in item["edges"].items():
+                stored = index if len(side["delay"]) == len(arc.side_states) else 0
+                tables[f"cell_{name}"] = model.Table(side["slews"], side["loads"], side["delay"][stored])
+                tables[f"{name}_transition"] = model.Table(side["slews"], side["loads"], side["transition"][stored],
+                                                           positive=True)
+            states.append(model.SideState(levels, arc.state_senses[index], tables))
+        timing[output] += model.arc_groups(arc.related, arc.timing_type, arc.sense, states)
+    pins += [model.Pin(output, "output", function=record["functions"][output], timing=tuple(timing[output]))
+             for output in record["outputs"]]
+    return model.Cell(record["cell"], record["corner"], 50 * PS, tuple(pins))
+
+
 def library_text(records=None, areas=None):
     records = records if records is not None else [inverter(), nand2(), mux2()]
-    areas = areas if areas is not None else {item["cell"]: 3.75 for item in records}
-    return write.library("toniq_test_lib", KIT, CORNER, HEADER, records, areas)
+    cells = [cell_of(record) for record in records]
+    areas = areas if areas is not None else {cell.name: 3.75 for cell in cells}
+    return write.library("toniq_test_lib", KIT, CORNER, HEADER, cells, areas)
 
 
 def write_library(folder, records=None):
@@ -252,15 +283,17 @@ def test_limits_of_mux_cover_both_edges(parsed):
 
 
 def test_input_of_no_arc_raises():
-    cell = nand2()
-    cell["arcs"] = [arc for arc in cell["arcs"] if arc["related"] != "B"]
+    """An input that the function ignores has no arc, so the writer has no max_transition for it."""
+    cell = record(NAND2, ["A", "B"], "!A", [flat_arc("A", [[]], (25, 14), (45, 16))])
     with pytest.raises(WriteError, match=rf"{NAND2}: input B is in no arc"):
         library_text([cell])
 
 
 def test_output_of_no_arc_raises():
+    cell = split([axes_arc("A", "X", SHORT, SHORT)])
+    cell["functions"]["Y"] = "1"
     with pytest.raises(WriteError, match=r"test_split: output Y is in no arc"):
-        library_text([split([axes_arc("A", "X", SHORT, SHORT)])])
+        library_text([cell])
 
 
 # ----------------------------------------------------------------------------
@@ -375,24 +408,25 @@ def test_least_input_max_transition_bounds_library(long_first):
 
 
 def garble(change):
-    cell = bound_inverter([SLOW_ROW])
-    change(cell["arcs"][0]["edges"]["rise"])
-    return cell
+    data = model.to_json(cell_of(bound_inverter([SLOW_ROW])))
+    change(data["pins"][1]["timing"][0]["rise_transition"])
+    return data
 
 
 @pytest.mark.parametrize("change", [
-    lambda side: side.pop("transition"),
-    lambda side: side["transition"][0].pop(),
-    lambda side: side["transition"][0][1].pop(),
-    lambda side: side["transition"].append(side["transition"][0]),
-    lambda side: side["transition"][0][1].__setitem__(2, float("nan")),
-    lambda side: side["transition"][0][0].__setitem__(0, 0.0),
-    lambda side: side["transition"][0][1].__setitem__(1, "fast"),
-    lambda side: side.__setitem__("transition", None),
-], ids=["missing", "short_slews", "short_loads", "extra_state", "nan", "zero", "text", "none"])
+    lambda table: table.pop("values"),
+    lambda table: table["values"].pop(),
+    lambda table: table["values"][1].pop(),
+    lambda table: table["values"].append(table["values"][0]),
+    lambda table: table["values"][1].__setitem__(2, float("nan")),
+    lambda table: table["values"][0].__setitem__(0, 0.0),
+    lambda table: table["values"][1].__setitem__(1, "fast"),
+    lambda table: table.__setitem__("values", None),
+    lambda table: table["index_2"].reverse(),
+], ids=["missing", "short_slews", "short_loads", "extra_row", "nan", "zero", "text", "none", "falling_loads"])
 def test_garbled_transition_raises(change):
-    with pytest.raises(WriteError, match=rf"{INVERTER}: output Y rise transition from A"):
-        library_text([garble(change)])
+    with pytest.raises(model.ModelError, match=rf"^{INVERTER}: pin Y: timing group from A when None: rise_transition:"):
+        model.from_json(garble(change))
 
 
 def test_library_without_inputs_raises():
@@ -456,7 +490,8 @@ MARGIN = 1.5 * FF
 def nand4_library(tmp_path):
     """The cold nand4_1 record; tests/cases/write_nand4_cold.json names the committed sample and command."""
     cell = json.loads((CASES / "write_nand4_cold.json").read_text())
-    text = write.library("toniq_nand4_cold", SG13G2, Corner("tt", 0.31, -40), HEADER, [cell], {NAND4: 10.8864})
+    text = write.library("toniq_nand4_cold", SG13G2, Corner("tt", 0.31, -40), HEADER, [cell_of(cell)],
+                         {NAND4: 10.8864})
     path = tmp_path / "toniq_nand4_cold.lib"
     path.write_text(text)
     limit = pin_limit(text, NAND4, "Y", "max_capacitance") * HEADER.capacitance_unit
@@ -510,11 +545,16 @@ def test_opensta_flags_nand4_load_past_max_capacitance_by_margin(tmp_path, nand4
 # Missing inputs
 # ----------------------------------------------------------------------------
 
-def test_missing_capacitance_raises():
-    broken = nand2()
-    del broken["pins"]["B"]
-    with pytest.raises(WriteError, match="capacitance"):
-        library_text([inverter(), broken])
+@pytest.mark.parametrize("change", [
+    lambda pin: pin.pop("rise_capacitance"),
+    lambda pin: pin.__setitem__("fall_capacitance", 0.0),
+    lambda pin: pin.__setitem__("states", []),
+], ids=["missing", "zero", "no_state"])
+def test_missing_capacitance_raises(change):
+    data = model.to_json(cell_of(nand2()))
+    change(data["pins"][1])
+    with pytest.raises(model.ModelError, match=rf"^{NAND2}: pin B: input B has no"):
+        model.from_json(data)
 
 
 def test_missing_area_raises():
@@ -526,7 +566,6 @@ def test_missing_area_raises():
 
 def test_unresolved_refinement_is_written():
     """A table left above the own refinement rule is still written; signoff's arcs check judges it."""
-    cell = inverter()
-    cell["arcs"][0]["edges"]["fall"]["unresolved"] = ["cell slew 1e-11..2e-11 s, load 1e-15..2e-15 F: error 1.3 x "
-                                                      "tolerance with both axes full at 12 points"]
+    entry = "cell slew 1e-11..2e-11 s, load 1e-15..2e-15 F: error 1.3 x tolerance with both axes full at 12 points"
+    cell = dataclasses.replace(cell_of(inverter()), refinement=(model.Refinement("A", "Y", "fall", (entry,)),))
     assert library_text([cell]) == library_text([inverter()])

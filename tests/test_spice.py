@@ -69,15 +69,15 @@ def placeholders(template):
 
 
 def test_render_fills_every_placeholder():
-    values = {name: "1" for name in placeholders("capacitance")}
-    assert "$" not in spice.render("capacitance", **values)
+    values = {name: "1" for name in placeholders("cell")}
+    assert "$" not in spice.render("cell", **values)
 
 
 def test_render_missing_value():
-    values = {name: "1" for name in placeholders("capacitance")}
-    del values["pin"]
-    with pytest.raises(SpiceError, match="pin"):
-        spice.render("capacitance", **values)
+    values = {name: "1" for name in placeholders("cell")}
+    del values["loads"]
+    with pytest.raises(SpiceError, match="loads"):
+        spice.render("cell", **values)
 
 
 def test_render_unknown_template():

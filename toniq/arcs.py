@@ -6,8 +6,6 @@ from collections.abc import Sequence
 from dataclasses import dataclass
 from itertools import product
 
-import numpy as np
-
 SENSES       = ("positive_unate", "negative_unate", "non_unate")
 STATE_SENSES = ("positive_unate", "negative_unate")
 
@@ -119,32 +117,3 @@ def when(state) -> str:
 
 def sdf_cond(state) -> str:
     return " && ".join(f"{pin} == 1'b{level}" for pin, level in _levels(state))
-
-
-# ----------------------------------------------------------------------------
-# Worst side state
-# ----------------------------------------------------------------------------
-
-def slowest(delays: Sequence[np.ndarray],
-            transitions: Sequence[np.ndarray]) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    if len(delays) == 0:
-        raise ValueError("no side state delays")
-    if len(delays) != len(transitions):
-        raise ValueError(f"{len(delays)} delay tables but {len(transitions)} transition tables")
-
-    delay_stack = [np.asarray(table, dtype=float) for table in delays]
-    transition_stack = [np.asarray(table, dtype=float) for table in transitions]
-    shape = delay_stack[0].shape
-    for index, (delay, transition) in enumerate(zip(delay_stack, transition_stack)):
-        if delay.shape != shape or transition.shape != shape:
-            raise ValueError(f"side state {index}: shapes {delay.shape} and "
-                             f"{transition.shape} differ from {shape}")
-        if np.isnan(delay).any() or np.isnan(transition).any():
-            raise ValueError(f"side state {index}: NaN in delay or transition table")
-
-    delay_stack = np.stack(delay_stack)
-    transition_stack = np.stack(transition_stack)
-    index = np.argmax(delay_stack, axis=0)
-    delay = np.take_along_axis(delay_stack, index[np.newaxis], axis=0)[0]
-    transition = np.take_along_axis(transition_stack, index[np.newaxis], axis=0)[0]
-    return delay, transition, index

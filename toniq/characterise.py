@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -12,22 +11,19 @@ from pathlib import Path
 import numpy as np
 
 from toniq import arcs as arcs_module
-from toniq import function, grid, spice
-from toniq.liberty.read import LibertyError
-from toniq.spice import SpiceError, number
+from toniq import bench, grid, jobs, spice
+from toniq.bench import EDGES, START, Setup, common, setup
+from toniq.liberty import model
+from toniq.spice import SpiceError
 
 # Profile keys that shape every table, so tables made under other values are not reused
 SHAPING = ("process", "steps_per_window", "refine_relative", "refine_absolute", "max_points", "reference_ramp_load",
            "reference_settle_load")
 
-EXTENSIONS = 3
-RAMP_STEPS = 10
-FINISH = 0.01             # share of its settled swing that an output has left to go when it is done
-GROWTH = 4.0
+EXTENSIONS       = 3
+GROWTH           = 4.0
 EXTENSION_FACTOR = 4.0
-WINDOW_MARGIN = 3.0
-START = 1e-12
-EDGES = ("rise", "fall")
+WINDOW_MARGIN    = 3.0
 
 
 # ----------------------------------------------------------------------------
@@ -58,93 +54,15 @@ class Workers:
 
 
 # ----------------------------------------------------------------------------
-# Cell set-up
-# ----------------------------------------------------------------------------
-
-@dataclass
-class Setup:
-    kit: object
-    corner: object
-    header: object
-    cell: str
-    pins: dict
-    steps: int
-    ports: list = field(default_factory=list)
-    inputs: list = field(default_factory=list)
-    outputs: list = field(default_factory=list)
-    tables: dict = field(default_factory=dict)
-
-    @property
-    def supply(self):
-        return self.corner.supply
-
-    def level(self, value):
-        return self.supply if value else 0.0
-
-    def threshold(self, kind, edge):
-        return self.header.thresholds[f"{kind}_threshold_pct_{edge}"] / 100 * self.supply
-
-    def ramp(self, slew, edge):
-        return slew * self.header.ramp_per_slew(edge)
-
-
-def setup(kit, corner, header, record, steps):
-    """Everything the decks of one cell need: ports, inputs, outputs and truth tables."""
-    made = Setup(kit, corner, header, record.name, record.pins, steps)
-    made.ports = spice.subckt_ports(kit.netlist, record.name)
-    signals = [name for name in made.ports if name not in (kit.power, kit.ground, *kit.bodies)]
-    for name in signals:
-        pin = record.pins.get(name)
-        if pin is None:
-            raise SpiceError(f"{record.name}: netlist port {name} is not a pin of the Liberty cell")
-        (made.inputs if pin.direction == "input" else made.outputs).append(name)
-    for name in made.outputs:
-        pin = record.pins[name]
-        if not pin.function:
-            raise SpiceError(f"{record.name}: output {name} has no function")
-        try:
-            tree = function.parse(pin.function, pins=made.inputs, cell=record.name)
-        except function.FunctionError as error:
-            raise LibertyError(f"{kit.liberty}: cell {record.name}, output {name}: function "
-                               f"{pin.function!r} does not parse ({error})") from None
-        made.tables[name] = function.truth_table(tree, made.inputs)
-    return made
-
-
-def node_of(kit, port):
-    if port in kit.bodies:
-        return kit.power if kit.bodies[port] == "power" else kit.ground
-    return port
-
-
-def supplies(kit):
-    return "\n".join([f"Vpower {kit.power} 0 {{vdd}}", f"Vground {kit.ground} 0 0"])
-
-
-def instance_ports(made):
-    return " ".join(node_of(made.kit, port) for port in made.ports)
-
-
-def common(made):
-    return {
-        "models": "\n".join(made.kit.models()),
-        "netlist": str(made.kit.netlist),
-        "temperature": number(made.corner.temperature),
-        "supply": number(made.supply),
-        "corner": made.corner.name,
-        "cell": made.cell,
-        "supplies": supplies(made.kit),
-        "ports": instance_ports(made),
-    }
-
-
-# ----------------------------------------------------------------------------
 # Timing edges
 # ----------------------------------------------------------------------------
 
 @dataclass
 class Edge:
-    """One output edge of one arc over all its side states; the unit a refinement works on."""
+    """One output edge of one arc over all its side states; the unit a refinement works on.
+
+    MEASURED and PILOT hold, for each point, one ArcFigures for each side state.
+    """
     made: Setup
     arc: object
     edge: str
@@ -173,8 +91,7 @@ class Edge:
         known = {**self.pilot, **self.measured}
         if not known:
             return self.reference * max(1.0, load / self.reference_load) * EXTENSION_FACTOR
-        times = {point: max(abs(figures[index]) + figures[index + 1] for index in range(0, len(figures), 2))
-                 for point, figures in known.items()}
+        times = {point: max(abs(state.delay) + state.transition for state in states) for point, states in known.items()}
         if len(times) >= 3:
             rows = np.array([[1.0, point[0], point[1]] for point in times])
             solution, *_ = np.linalg.lstsq(rows, np.array(list(times.values())), rcond=None)
@@ -194,36 +111,11 @@ class Edge:
         output_time = WINDOW_MARGIN * self.estimate(slew, load) * stretch
         return START + ramp + output_time, output_time / self.made.steps
 
-    def deck(self, jobs):
-        """A deck running every (state, point, window) of JOBS, with measures named by job."""
-        made = self.made
-        side = [pin for pin in made.inputs if pin != self.arc.related]
-        parameters = " ".join(f"level_{pin}=0" for pin in side)
-        stimulus = [f".param start={number(START)} low=0 high={number(made.supply)} {parameters}".rstrip()]
-        stimulus += [f"Vside_{pin} {pin} 0 {{level_{pin}}}" for pin in side]
-        stimulus.append(f"Vrelated {self.arc.related} 0 PWL(0 {{low}} {{start}} {{low}} {{start+ramp}} {{high}})")
-        points, wanted = [], []
-        for tag, state, slew, load, (stop, step) in jobs:
-            levels = dict(state)
-            rising = self.input_edge(state) == "rise"
-            lines = [f"alterparam level_{pin}={number(made.level(levels[pin]))}" for pin in side]
-            lines += [f"alterparam low={number(made.level(not rising))}", f"alterparam high={number(made.level(rising))}",
-                      f"alterparam ramp={number(made.ramp(slew, self.input_edge(state)))}",
-                      f"alterparam load={number(load)}", "reset",
-                      f"tran {number(step)} {number(stop)} 0 {number(step)}"]
-            output, related = self.arc.output, self.arc.related
-            input_edge = self.input_edge(state)
-            lines.append(f"meas tran delay_{tag} trig v({related}) val={number(made.threshold('input', input_edge))} "
-                         f"{input_edge}=1 targ v({output}) val={number(made.threshold('output', self.edge))} {self.edge}=1")
-            first, second = ("slew_lower", "slew_upper") if self.edge == "rise" else ("slew_upper", "slew_lower")
-            lines.append(f"meas tran transition_{tag} trig v({output}) val={number(made.threshold(first, self.edge))} "
-                         f"{self.edge}=1 targ v({output}) val={number(made.threshold(second, self.edge))} {self.edge}=1")
-            points.append("\n".join(lines))
-            wanted += [f"delay_{tag}", f"transition_{tag}"]
-        text = spice.render("arc", **common(made), related=self.arc.related, output=self.arc.output, edge=self.edge,
-                            first_ramp=number(made.ramp(jobs[0][2], "rise")), first_load=number(jobs[0][3]),
-                            stimulus="\n".join(stimulus), points="\n\n".join(points))
-        return text, wanted
+    def job(self, index, position, slew, load, stretch):
+        state = self.states[index]
+        stop, step = self.window(slew, load, stretch)
+        return jobs.ArcJob(f"{index}_{position}", self.arc.related, self.arc.output, state, self.input_edge(state),
+                           self.edge, slew, load, stop, step)
 
     def measure(self, workers, points):
         """Delay and transition of every side state at POINTS; a measure that never triggers stops the run.
@@ -243,31 +135,29 @@ class Edge:
         made = self.made
         pending = {(index, position): 1.0 for index in range(len(self.states)) for position in range(len(points))}
         found = {}
+        name = f"{made.cell}_{self.arc.related}_{self.arc.output}_{self.edge}"
         for attempt in range(EXTENSIONS + 1):
-            jobs = []
-            for (index, position), stretch in pending.items():
-                slew, load = points[position]
-                jobs.append((f"{index}_{position}", self.states[index], slew, load, self.window(slew, load, stretch)))
-            text, wanted = self.deck(jobs)
-            name = f"{made.cell}_{self.arc.related}_{self.arc.output}_{self.edge}"
-            result = workers.run(text, made.kit.init_lines(), wanted, name)
+            batch = {key: self.job(*key, *points[key[1]], stretch) for key, stretch in pending.items()}
+            results, result = bench.run(workers, made, list(batch.values()), name)
             self.last_deck = result.deck
-            for key in list(pending):
-                tag = f"{key[0]}_{key[1]}"
-                if f"delay_{tag}" in result.failed or f"transition_{tag}" in result.failed:
+            for key, job in batch.items():
+                if results[job.tag] is None:
                     pending[key] *= EXTENSION_FACTOR
-                    continue
-                derate = made.header.slew_derate_from_library
-                found[key] = (result.measures[f"delay_{tag}"], result.measures[f"transition_{tag}"] / derate)
-                del pending[key]
+                else:
+                    found[key] = results[job.tag]
+                    del pending[key]
             if not pending:
                 break
         if pending:
             missing = ", ".join(f"state {key[0]} point {points[key[1]]}" for key in sorted(pending))
             raise SpiceError(f"{made.cell} {self.arc.related}->{self.arc.output} {self.edge}: measure did not trigger "
                              f"after {EXTENSIONS} window extensions at {missing}; deck {result.deck}")
-        return [np.array([value for index in range(len(self.states)) for value in found[index, position]])
-                for position in range(len(points))]
+        return [[found[index, position] for index in range(len(self.states))] for position in range(len(points))]
+
+
+def flat(states):
+    """One point's figures as the refinement takes them: every state's delay, then every state's transition."""
+    return np.array([state.delay for state in states] + [state.transition for state in states])
 
 
 # ----------------------------------------------------------------------------
@@ -281,63 +171,29 @@ class Switching:
     output: str = None
     inverting: bool = False
 
+    @property
+    def state(self):
+        return tuple(sorted(self.levels.items()))
 
-def switching(made, pin):
-    """The pin's first arc, so that the output swings during the capacitance run."""
+    @property
+    def when(self):
+        return arcs_module.when(self.state) or None
+
+
+def switchings(made, pin):
+    """Every side state of every arc of the pin, so that an output swings during each capacitance run."""
+    found = []
     for output in made.outputs:
         for arc in arcs_module.combinational_arcs(made.inputs, output, made.tables[output]):
             if arc.related == pin:
-                state = arc.side_states[0]
-                return Switching(dict(state), output, arc.state_sense(state) == "negative_unate")
-    return Switching({})
+                found += [Switching(dict(state), output, arc.state_sense(state) == "negative_unate")
+                          for state in arc.side_states]
+    return found or [Switching({})]
 
 
-def capacitance_deck(made, pin, ramps, stops, dut=None, switched=None, finish=False):
-    """Charge into PIN over a rising and a falling ramp, each edge with its ramp and window.
-
-    With FINISH the deck only finds when the switched output has 1 % of its settled swing left
-    to go. The time step is bounded by a tenth of the ramp as well as by the window, because a
-    step longer than the ramp leaves trapezoidal ringing on the source current, which moved
-    the integrated charge by 30 % from one half of the window to the other at 0.76 V in sky130.
-    """
-    switched = switched or Switching({})
-    side = [other for other in made.inputs if other != pin]
-    stimulus = "\n".join(f"Vside_{other} {other} 0 {number(made.level(switched.levels.get(other, 0)))}"
-                         for other in side)
-    points, wanted = [], []
-    for edge in EDGES:
-        rising = edge == "rise"
-        stop = stops[edge]
-        step = min(stop / made.steps, ramps[edge] / RAMP_STEPS)
-        lines = [f"alterparam ramp={number(ramps[edge])}", f"alterparam low={number(made.level(not rising))}",
-                 f"alterparam high={number(made.level(rising))}", "reset",
-                 f"tran {number(step)} {number(stop)} 0 {number(step)}"]
-        if finish:
-            # Settled output at the start and end levels of the input, then the crossing that
-            # leaves 1 % of that swing to go; ngspice variables carry the target across plots.
-            output = switched.output
-            start, end = made.level(not rising), made.level(rising)
-            lines = [f"alterparam low={number(start)}", f"alterparam high={number(start)}", "reset", "op",
-                     f"let start_{edge} = v({output})", f"print start_{edge}", f"set started_{edge} = \"$&start_{edge}\"",
-                     f"alterparam low={number(end)}", f"alterparam high={number(end)}", "reset", "op",
-                     f"let end_{edge} = v({output})", f"print end_{edge}",
-                     f"let target_{edge} = end_{edge} + {number(FINISH)} * ($started_{edge} - end_{edge})",
-                     f"set aim_{edge} = \"$&target_{edge}\""] + lines
-            output_rises = rising != switched.inverting
-            lines.append(f"meas tran finish_{edge} when v({output})=$aim_{edge} {'rise' if output_rises else 'fall'}=1")
-            wanted += [f"start_{edge}", f"end_{edge}", f"finish_{edge}"]
-        else:
-            lines.append(f"meas tran charge_{edge} integ i(Vpin) from=0 to={number(stop)}")
-            wanted.append(f"charge_{edge}")
-        points.append("\n".join(lines))
-    values = common(made)
-    values.update(pin=pin, ramp=number(ramps[EDGES[0]]), start=number(START), stimulus=stimulus,
-                  dut=dut or f"Xdut {values['ports']} {made.cell}", points="\n\n".join(points))
-    return spice.render("capacitance", **values), wanted
-
-
-def capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
-    """Rise and fall capacitance of an input as charge over swing on the source that drives it.
+def capacitances(workers, made, pin, ramp, settle, states, dut=None):
+    """Rise and fall capacitance of an input in each side state of STATES, as charge over swing on the
+    source that drives it.
 
     RAMP is one time for both edges or a time for each edge. The charge is integrated until
     the ramp has ended and the switched output has 1 % of its settled swing left to go,
@@ -348,33 +204,59 @@ def capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
     flowing after it is left out: at low supply internal nodes settle by subthreshold leakage
     for microseconds, which no driver sees during its edge.
     """
+    if not states:
+        raise SpiceError(f"{made.cell} pin {pin}: no side state to measure the capacitance in")
     name = f"{made.cell}_{pin}_capacitance"
     ramps = dict(ramp) if isinstance(ramp, dict) else dict.fromkeys(EDGES, ramp)
     ends = {edge: START + ramps[edge] for edge in EDGES}
-    stops = {edge: ends[edge] + settle for edge in EDGES}
-    if switched and switched.output:
-        for _ in range(EXTENSIONS + 1):
-            text, wanted = capacitance_deck(made, pin, ramps, stops, dut, switched, finish=True)
-            result = workers.run(text, made.kit.init_lines(), wanted, f"{name}_finish")
-            for edge in EDGES:
-                swing = abs(result.measures[f"end_{edge}"] - result.measures[f"start_{edge}"])
-                if swing < 0.5 * made.supply:
-                    raise SpiceError(f"{made.cell} pin {pin}: output {switched.output} settles only {swing:.3g} V "
-                                     f"apart at the input's two levels ({edge}), so it does not switch; "
-                                     f"deck {result.deck}")
-            if not result.failed:
-                break
-            stops = {edge: ends[edge] + (stop - ends[edge]) * EXTENSION_FACTOR for edge, stop in stops.items()}
-        else:
-            raise SpiceError(f"{made.cell} pin {pin}: output {switched.output} did not come within 1 % of its "
-                             f"settled level after {EXTENSIONS} window extensions; deck {result.deck}")
-        stops = {edge: max(ends[edge], result.measures[f"finish_{edge}"]) for edge in EDGES}
+    stops = {(index, edge): ends[edge] + settle for index in range(len(states)) for edge in EDGES}
 
-    text, wanted = capacitance_deck(made, pin, ramps, stops, dut, switched)
-    result = workers.run(text, made.kit.init_lines(), wanted, name)
-    if result.failed:
+    def step(stop, edge):
+        # A step longer than the ramp leaves trapezoidal ringing on the source current, which moved
+        # the integrated charge by 30 % from one half of the window to the other at 0.76 V in sky130.
+        return min(stop / made.steps, ramps[edge] / jobs.RAMP_STEPS)
+
+    # Settling of the switched output
+    pending = {key for key in stops if states[key[0]].output}
+    for _ in range(EXTENSIONS + 1):
+        if not pending:
+            break
+        batch = {}
+        for index, edge in sorted(pending):
+            switched = states[index]
+            batch[index, edge] = jobs.SettleJob(f"{index}_{edge}", pin, switched.state, edge, switched.output,
+                                                (edge == "rise") != switched.inverting, ramps[edge],
+                                                stops[index, edge], step(stops[index, edge], edge))
+        text, wanted = bench.deck(made, list(batch.values()), dut)
+        result = workers.run(text, made.kit.init_lines(), wanted, f"{name}_finish")
+        for key, job in batch.items():
+            start, end = result.measures.get(f"start_{job.tag}"), result.measures.get(f"end_{job.tag}")
+            if start is None or end is None or abs(end - start) < 0.5 * made.supply:
+                raise SpiceError(f"{made.cell} pin {pin}: output {job.output} settles only "
+                                 f"{abs((end or 0) - (start or 0)):.3g} V apart at the input's two levels "
+                                 f"({job.edge}, side state {states[key[0]].when}), so it does not switch; "
+                                 f"deck {result.deck}")
+            if f"finish_{job.tag}" in result.failed:
+                stops[key] = ends[key[1]] + (stops[key] - ends[key[1]]) * EXTENSION_FACTOR
+            else:
+                stops[key] = max(ends[key[1]], result.measures[f"finish_{job.tag}"])
+                pending.discard(key)
+    if pending:
+        raise SpiceError(f"{made.cell} pin {pin}: output {states[min(pending)[0]].output} did not come within 1 % "
+                         f"of its settled level after {EXTENSIONS} window extensions; deck {result.deck}")
+
+    # Charge over the ramp and the settling
+    batch = {key: jobs.ChargeJob(f"{key[0]}_{key[1]}", pin, states[key[0]].state, key[1], ramps[key[1]], stop,
+                                 step(stop, key[1])) for key, stop in stops.items()}
+    results, result = bench.run(workers, made, list(batch.values()), name, dut)
+    if any(value is None for value in results.values()):
         raise SpiceError(f"{made.cell} pin {pin}: capacitance measure failed in {result.deck}")
-    return {edge: abs(result.measures[f"charge_{edge}"]) / made.supply for edge in EDGES}
+    return [{edge: results[batch[index, edge].tag] for edge in EDGES} for index in range(len(states))]
+
+
+def capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
+    """Rise and fall capacitance of an input in one side state."""
+    return capacitances(workers, made, pin, ramp, settle, [switched or Switching({})], dut)[0]
 
 
 # ----------------------------------------------------------------------------
@@ -405,7 +287,7 @@ def reference(workers, inverter, ramp_load, settle_load):
     ramp = ramp_load * inverter.supply / current
     settle = settle_load * inverter.supply / current
     pin = inverter.inputs[0]
-    caps = capacitance(workers, inverter, pin, ramp, settle, switched=switching(inverter, pin))
+    caps = capacitance(workers, inverter, pin, ramp, settle, switched=switchings(inverter, pin)[0])
     c1 = 0.5 * (caps["rise"] + caps["fall"])
     arc = arcs_module.combinational_arcs(inverter.inputs, inverter.outputs[0], inverter.tables[inverter.outputs[0]])[0]
     edges = [Edge(inverter, arc, edge, reference=settle, reference_load=c1) for edge in EDGES]
@@ -413,22 +295,23 @@ def reference(workers, inverter, ramp_load, settle_load):
     # Input slew equal to the inverter's own output slew at C1, by a few fixed-point steps
     slew = ramp / inverter.header.ramp_per_slew("rise")
     for _ in range(4):
-        figures = [edge.measure(workers, [(slew, c1)])[0] for edge in edges]
-        slew = 0.5 * (figures[0][1] + figures[1][1])
-    low = min(figure[1] for figure in figures)
-    delay = max(abs(figure[0]) + figure[1] for figure in figures)
-    figures = [edge.measure(workers, [(low, 32 * c1)])[0] for edge in edges]
-    high = max(figure[1] for figure in figures)
+        figures = [edge.measure(workers, [(slew, c1)])[0][0] for edge in edges]
+        slew = 0.5 * (figures[0].transition + figures[1].transition)
+    low = min(figure.transition for figure in figures)
+    delay = max(abs(figure.delay) + figure.transition for figure in figures)
+    figures = [edge.measure(workers, [(low, 32 * c1)])[0][0] for edge in edges]
+    high = max(figure.transition for figure in figures)
 
     # A transition grows about in step with the whole load, so one that barely moves from
     # C1 to 32 x C1 means the deck never loaded the output. Each edge is held to its own
     # growth at one input slew, because at low supply the rise and fall transitions differ
     # by up to 118 times at C1 alone.
     for edge, loaded in zip(edges, figures):
-        unloaded = edge.measure(workers, [(low, c1)])[0]
-        if loaded[1] < GROWTH * unloaded[1]:
-            raise SpiceError(f"{inverter.cell} at {inverter.corner.name}: {edge.edge} transition {loaded[1]:.3g} s "
-                             f"at 32 x C1 is less than {GROWTH:g} x its {unloaded[1]:.3g} s at C1, so the load is "
+        unloaded = edge.measure(workers, [(low, c1)])[0][0]
+        if loaded.transition < GROWTH * unloaded.transition:
+            raise SpiceError(f"{inverter.cell} at {inverter.corner.name}: {edge.edge} transition "
+                             f"{loaded.transition:.3g} s at 32 x C1 is less than {GROWTH:g} x its "
+                             f"{unloaded.transition:.3g} s at C1, so the load is "
                              f"not on the output; deck {edge.last_deck}")
     return {"c1": c1, "slew_low": low, "slew_high": high, "reference_time": delay,
             "inverter_capacitance": caps, "on_current": current, "first_ramp": ramp, "first_settle": settle}
@@ -456,36 +339,36 @@ def middle_slew(slews):
 
 
 def cell_tables(workers, made, corner_reference, limits=None, progress=None):
-    """Every arc of a cell: side states, refined tables and input capacitances, as plain data."""
+    """Every arc of a cell in every side state, refined, with the input capacitances, as a library cell."""
     limits = limits or {}
     slews, loads = axes(made, corner_reference)
-    record = {"cell": made.cell, "corner": made.corner.name, "inputs": made.inputs, "outputs": made.outputs,
-              "functions": {name: made.pins[name].function for name in made.outputs}, "pins": {}, "arcs": []}
 
-    # Capacitance at the middle slew
+    # Capacitance at the middle slew, in every side state of every arc of the pin
     # The charge that lands within the window grows with the ramp (sg13g2 nand4_1 pin B falling
     # at 0.305 V and -40 C reads 2.87 fF at the smallest and middle slews, 2.95 fF at the
     # largest). The middle slew stands for the axis, and the record names it.
     slew = middle_slew(slews)
     ramps = {edge: made.ramp(slew, edge) for edge in EDGES}
     settle = WINDOW_MARGIN * corner_reference["reference_time"]
-    record["capacitance_slew"] = slew
+    pins = []
     for pin in made.inputs:
-        record["pins"][pin] = capacitance(workers, made, pin, ramps, settle, switched=switching(made, pin))
-    entries, edges = [], []
-    for output in made.outputs:
-        for arc in arcs_module.combinational_arcs(made.inputs, output, made.tables[output]):
-            entries.append({"related": arc.related, "output": output, "sense": arc.sense,
-                            "timing_type": arc.timing_type, "edges": {},
-                            "states": [[list(pair) for pair in state] for state in arc.side_states]})
-            edges += [(entries[-1], Edge(made, arc, name, reference=corner_reference["reference_time"],
-                                         reference_load=corner_reference["c1"])) for name in EDGES]
+        states = switchings(made, pin)
+        measured = capacitances(workers, made, pin, ramps, settle, states)
+        found = tuple(model.StateCapacitance(state.when, value["rise"], value["fall"])
+                      for state, value in zip(states, measured))
+        largest = model.largest_capacitance(found)
+        pins.append(model.Pin(pin, "input", rise_capacitance=largest.rise, fall_capacitance=largest.fall,
+                              states=found))
 
+    found_arcs = [arc for output in made.outputs
+                  for arc in arcs_module.combinational_arcs(made.inputs, output, made.tables[output])]
+    edges = [Edge(made, arc, name, reference=corner_reference["reference_time"], reference_load=corner_reference["c1"])
+             for arc in found_arcs for name in EDGES]
     if progress:
         progress.plan(len(edges), "arc edges")
 
     def refine(edge):
-        refined = grid.refine(slews, loads, lambda points: edge.measure(workers, points),
+        refined = grid.refine(slews, loads, lambda points: [flat(states) for states in edge.measure(workers, points)],
                               relative=limits.get("relative", 0.025), absolute=limits.get("absolute", 1e-12),
                               max_points=limits.get("max_points", 12))
         if progress:
@@ -494,66 +377,53 @@ def cell_tables(workers, made, corner_reference, limits=None, progress=None):
 
     # One thread for each edge, so that every core stays busy on wide cells
     with ThreadPoolExecutor(max_workers=len(edges)) as pool:
-        results = list(pool.map(refine, [edge for _, edge in edges]))
-    for (entry, edge), refined in zip(edges, results):
-        entry["edges"][edge.edge] = {
-            "slews": list(map(float, refined.slews)), "loads": list(map(float, refined.loads)),
-            "delay": refined.values[:, :, 0::2].transpose(2, 0, 1).tolist(),
-            "transition": refined.values[:, :, 1::2].transpose(2, 0, 1).tolist(),
-            "unresolved": list(refined.unresolved)}
-    record["arcs"] = entries
-    return record
+        refined = dict(zip(((edge.arc, edge.edge) for edge in edges), pool.map(refine, edges)))
+
+    timing = {output: [] for output in made.outputs}
+    refinement = []
+    for arc in found_arcs:
+        timing[arc.output] += timing_groups(arc, {edge: refined[arc, edge] for edge in EDGES})
+        refinement += [model.Refinement(arc.related, arc.output, edge, tuple(refined[arc, edge].unresolved))
+                       for edge in EDGES]
+    pins += [model.Pin(output, "output", function=made.pins[output].function, timing=tuple(timing[output]))
+             for output in made.outputs]
+    return model.Cell(made.cell, made.corner.name, slew, tuple(pins), tuple(refinement))
 
 
+def timing_groups(arc, refined):
+    """The library groups of one arc from the refined grids of its two edges."""
+    count = len(arc.side_states)
+    states = []
+    for index, levels in enumerate(arc.side_states):
+        tables = {}
+        for edge, found in refined.items():
+            slews, loads = list(map(float, found.slews)), list(map(float, found.loads))
+            tables[f"cell_{edge}"] = model.Table(slews, loads, found.values[:, :, index])
+            tables[f"{edge}_transition"] = model.Table(slews, loads, found.values[:, :, count + index], positive=True)
+        states.append(model.SideState(levels, arc.state_senses[index], tables))
+    return model.arc_groups(arc.related, arc.timing_type, arc.sense, states)
 
 
 # ----------------------------------------------------------------------------
 # Refinement left open
 # ----------------------------------------------------------------------------
 
-_UNRESOLVED = re.compile(r": error ([0-9.eE+-]+) x tolerance\b")
-
-
-def unresolved(records):
+def unresolved(cells):
     """Grid cells still above the refinement rule: their count and the worst, as (ratio, cell, arc, entry)."""
     found = []
-    for record in records:
-        for arc in record["arcs"]:
-            for edge_name, edge in arc["edges"].items():
-                for entry in edge.get("unresolved", []):
-                    ratio = _UNRESOLVED.search(entry) if isinstance(entry, str) else None
-                    if ratio is None:
-                        raise ValueError(f"{record['cell']} {arc['related']}->{arc['output']} {edge_name}: "
-                                         f"unresolved entry {entry!r} gives no error")
-                    found.append((float(ratio[1]), record["cell"],
-                                  f"{arc['related']}->{arc['output']} {edge_name}", entry))
+    for cell in cells:
+        for item in cell.refinement:
+            found += [(ratio, cell.name, f"{item.related_pin}->{item.output} {item.edge}", entry)
+                      for ratio, entry in zip(item.ratios(), item.unresolved)]
     return len(found), max(found, default=None)
 
 
 # ----------------------------------------------------------------------------
-# Stored records
+# Stored corner reference
 # ----------------------------------------------------------------------------
-
-SENSES = ("positive_unate", "negative_unate", "non_unate")
-
 
 def _positive(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
-
-
-def _axis(values):
-    return (isinstance(values, list) and len(values) >= 2 and all(map(_positive, values))
-            and all(low < high for low, high in zip(values, values[1:])))
-
-
-def _table(values, shape, positive):
-    array = np.asarray(values, dtype=object)
-    if array.shape != shape:
-        return False
-    numbers = list(array.ravel())
-    finite = all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-                 for value in numbers)
-    return finite and (not positive or all(value > 0 for value in numbers))
 
 
 def check_reference(data):
@@ -565,40 +435,3 @@ def check_reference(data):
             raise ValueError(f"{key} is {data.get(key)!r}, not a positive number")
     if not data["slew_low"] < data["slew_high"]:
         raise ValueError(f"slew_low {data['slew_low']} is not below slew_high {data['slew_high']}")
-
-
-def check_record(record):
-    """A cell record as stored, whole enough for the Liberty writer; what is wrong is named."""
-    if not isinstance(record, dict):
-        raise ValueError("not a cell record")
-    for key, kind in (("cell", str), ("inputs", list), ("outputs", list), ("functions", dict), ("pins", dict),
-                      ("arcs", list)):
-        if not isinstance(record.get(key), kind):
-            raise ValueError(f"{key} is missing or not a {kind.__name__}")
-    if not _positive(record.get("capacitance_slew")):
-        raise ValueError(f"capacitance_slew is {record.get('capacitance_slew')!r}, not a positive number")
-    for pin in record["inputs"]:
-        caps = record["pins"].get(pin)
-        if not isinstance(caps, dict) or not all(_positive(caps.get(edge)) for edge in EDGES):
-            raise ValueError(f"input {pin} has no positive rise and fall capacitance")
-    for arc in record["arcs"]:
-        where = f"arc {arc.get('related')}->{arc.get('output')}" if isinstance(arc, dict) else "an arc"
-        if (not isinstance(arc, dict) or arc.get("related") not in record["inputs"]
-                or arc.get("output") not in record["outputs"] or arc.get("sense") not in SENSES
-                or not isinstance(arc.get("states"), list) or not arc["states"]
-                or not isinstance(arc.get("edges"), dict) or set(arc["edges"]) != set(EDGES)):
-            raise ValueError(f"{where}: pins, sense, states or edges are not those of a stored arc")
-        for name, edge in arc["edges"].items():
-            if not isinstance(edge, dict) or not _axis(edge.get("slews")) or not _axis(edge.get("loads")):
-                raise ValueError(f"{where} {name}: an axis is not rising positive numbers")
-            shape = (len(arc["states"]), len(edge["slews"]), len(edge["loads"]))
-            if not _table(edge.get("delay"), shape, positive=False):
-                raise ValueError(f"{where} {name}: delay is not {shape[1]} x {shape[2]} finite numbers for each "
-                                 f"of {shape[0]} states")
-            if not _table(edge.get("transition"), shape, positive=True):
-                raise ValueError(f"{where} {name}: transition is not {shape[1]} x {shape[2]} positive numbers for "
-                                 f"each of {shape[0]} states")
-            entries = edge.get("unresolved")
-            if not isinstance(entries, list) or not all(isinstance(entry, str) and _UNRESOLVED.search(entry)
-                                                        for entry in entries):
-                raise ValueError(f"{where} {name}: unresolved is not a list of grid cells with their error")

@@ -34,10 +34,10 @@ def figures(workers, kit, corner, header, record, reference, steps, points):
             for edge_name in characterise.EDGES:
                 edge = characterise.Edge(made, arc, edge_name, reference=reference["reference_time"],
                                          reference_load=reference["c1"])
-                for position, values in enumerate(edge.measure(workers, points)):
-                    for index, value in enumerate(values):
-                        kind = "delay" if index % 2 == 0 else "transition"
-                        found[(arc.related, output, edge_name, position, index // 2, kind)] = value
+                for position, states in enumerate(edge.measure(workers, points)):
+                    for index, state in enumerate(states):
+                        found[(arc.related, output, edge_name, position, index, "delay")] = state.delay
+                        found[(arc.related, output, edge_name, position, index, "transition")] = state.transition
     return found
 
 

@@ -4,8 +4,8 @@
 
 import numpy as np
 
-from toniq import arcs as arcs_module
 from toniq import function
+from toniq.liberty.model import EDGES
 
 THRESHOLDS = [f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "slew_lower", "slew_upper")
               for edge in ("rise", "fall")]
@@ -36,10 +36,14 @@ def template_name(slews, loads):
     return f"toniq_delay_{len(slews)}x{len(loads)}"
 
 
-def templates(records):
+def groups_of(cells):
+    return [group for cell in cells for pin in cell.pins for group in pin.timing]
+
+
+def templates(cells):
     """One template for each table shape, because ABC wants a table's indices as long as its template's."""
-    shapes = sorted({(len(edge["slews"]), len(edge["loads"])) for record in records for arc in record["arcs"]
-                     for edge in arc["edges"].values()})
+    shapes = sorted({(len(group.delay(edge).index_1), len(group.delay(edge).index_2)) for group in groups_of(cells)
+                     for edge in EDGES})
     lines = []
     for rows, columns in shapes:
         lines += [f"  lu_table_template (toniq_delay_{rows}x{columns}) {{", "    variable_1 : input_net_transition;",
@@ -49,42 +53,28 @@ def templates(records):
     return lines
 
 
-def table(name, slews, loads, values, time_unit, capacitance_unit, indent):
+def table(name, values, time_unit, capacitance_unit, indent):
     pad = " " * indent
-    rows = [f'"{numbers(row, time_unit)}"' for row in np.asarray(values, dtype=float)]
+    rows = [f'"{numbers(row, time_unit)}"' for row in values.values]
     joined = (", \\\n" + pad + "         ").join(rows)
     return "\n".join([
-        f"{pad}{name} ({template_name(slews, loads)}) {{",
-        f'{pad}  index_1 ("{numbers(slews, time_unit)}");',
-        f'{pad}  index_2 ("{numbers(loads, capacitance_unit)}");',
+        f"{pad}{name} ({template_name(values.index_1, values.index_2)}) {{",
+        f'{pad}  index_1 ("{numbers(values.index_1, time_unit)}");',
+        f'{pad}  index_2 ("{numbers(values.index_2, capacitance_unit)}");',
         f"{pad}  values ({joined});",
         f"{pad}}}"])
 
 
-def default_tables(edge):
-    """The default group's tables: per entry, the slowest side state's delay and its transition."""
-    delays = [np.asarray(values, dtype=float) for values in edge["delay"]]
-    transitions = [np.asarray(values, dtype=float) for values in edge["transition"]]
-    delay, transition, _ = arcs_module.slowest(delays, transitions)
-    return delay, transition
-
-
-def timing_group(arc, state_index, time_unit, capacitance_unit):
-    """One timing group; state_index None gives the default group over every side state."""
-    lines = ["      timing () {", f'        related_pin : "{arc["related"]}";',
-             f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['timing_type']};"]
-    if state_index is not None and len(arc["states"]) > 1:
-        state = tuple(tuple(pair) for pair in arc["states"][state_index])
-        lines += [f'        when : "{arcs_module.when(state)}";', f'        sdf_cond : "{arcs_module.sdf_cond(state)}";']
-    for edge_name in ("rise", "fall"):
-        edge = arc["edges"][edge_name]
-        if state_index is None:
-            delay, transition = default_tables(edge)
-        else:
-            delay, transition = edge["delay"][state_index], edge["transition"][state_index]
-        lines.append(table(f"cell_{edge_name}", edge["slews"], edge["loads"], delay, time_unit, capacitance_unit, 8))
-        lines.append(table(f"{edge_name}_transition", edge["slews"], edge["loads"], transition, time_unit,
-                           capacitance_unit, 8))
+def timing_group(group, inputs, time_unit, capacitance_unit):
+    lines = ["      timing () {", f'        related_pin : "{group.related_pin}";',
+             f"        timing_sense : {group.timing_sense};", f"        timing_type : {group.timing_type};"]
+    if group.when is not None:
+        others = [pin for pin in inputs if pin != group.related_pin]
+        when = function.to_liberty(function.parse(group.when, pins=others, attribute="when"))
+        lines += [f'        when : "{when}";', f'        sdf_cond : "{group.sdf_cond}";']
+    for edge in EDGES:
+        lines.append(table(f"cell_{edge}", group.delay(edge), time_unit, capacitance_unit, 8))
+        lines.append(table(f"{edge}_transition", group.transition(edge), time_unit, capacitance_unit, 8))
     lines.append("      }")
     return "\n".join(lines)
 
@@ -93,31 +83,16 @@ def timing_group(arc, state_index, time_unit, capacitance_unit):
 # Cells
 # ----------------------------------------------------------------------------
 
-def largest_index(record, pin, side, axis, attribute):
-    """The largest AXIS index over every table of the arcs whose SIDE is PIN."""
-    indices = [value for arc in record["arcs"] if arc[side] == pin for edge in arc["edges"].values()
-               for value in edge[axis]]
+def largest_index(cell, pin, side, axis, attribute):
+    """The largest AXIS (index_1 or index_2) over every table of the groups whose SIDE (related or output)
+    is PIN."""
+    indices = [value for output in cell.pins for group in output.timing
+               if (group.related_pin if side == "related" else output.name) == pin
+               for edge in EDGES for value in getattr(group.delay(edge), axis)]
     if not indices:
         kind = "input" if side == "related" else "output"
-        raise WriteError(f"{record['cell']}: {kind} {pin} is in no arc, so it has no {attribute}")
+        raise WriteError(f"{cell.name}: {kind} {pin} is in no arc, so it has no {attribute}")
     return max(indices)
-
-
-def slowest_rows(record, output, arc, edge_name):
-    """The loads and, for each side state, the transitions at the table's largest input slew."""
-    where = f"{record['cell']}: output {output} {edge_name} transition from {arc['related']}"
-    try:
-        edge = arc["edges"][edge_name]
-        loads = np.asarray(edge["loads"], dtype=float)
-        tables = np.asarray(edge["transition"], dtype=float)
-        shape = (len(arc["states"]), len(edge["slews"]), len(loads))
-    except (KeyError, TypeError, ValueError):
-        raise WriteError(f"{where}: the transition tables or their axes are missing or not numbers") from None
-    if loads.ndim != 1 or len(loads) < 2 or not np.all(loads > 0) or not np.all(np.diff(loads) > 0):
-        raise WriteError(f"{where}: the loads are not two or more rising positive numbers")
-    if tables.shape != shape or not np.all(np.isfinite(tables)) or not np.all(tables > 0):
-        raise WriteError(f"{where}: not {shape[1]} x {shape[2]} positive numbers for each of {shape[0]} states")
-    return loads, tables[:, -1, :]
 
 
 def crossing(loads, row, limit):
@@ -137,32 +112,32 @@ def crossing(loads, row, limit):
     return loads[index] + (limit - row[index]) / rise * (loads[index + 1] - loads[index])
 
 
-def max_capacitance(record, output, max_transition):
+def max_capacitance(cell, output, max_transition):
     """The largest load index of the output, or the smaller load at which its slowest transition at the
     largest input slew reaches MAX_TRANSITION.
 
-    The slowest transition is the largest over every arc, edge and side state, so it first reaches the limit
-    at the least of the loads at which each table's own row does, and the tables need no common load axis.
+    The slowest transition is the largest over every group, edge and side state, so it first reaches the
+    limit at the least of the loads at which each table's own row does, and the tables need no common load
+    axis. The default group's transitions are those of its slowest delay, so the state groups are the ones
+    that count where an arc has them.
     """
-    limit = largest_index(record, output, "output", "loads", "max_capacitance")
-    for arc in (arc for arc in record["arcs"] if arc["output"] == output):
-        for edge_name in ("rise", "fall"):
-            loads, rows = slowest_rows(record, output, arc, edge_name)
-            for row in rows:
-                load = crossing(loads, row, max_transition)
-                if load is not None and load <= 0:
-                    raise WriteError(f"{record['cell']}: output {output} {edge_name} transition from "
-                                     f"{arc['related']} reaches max_transition {max_transition:.4g} s at every "
-                                     "positive load")
-                if load is not None:
-                    limit = min(limit, load)
+    limit = largest_index(cell, output, "output", "index_2", "max_capacitance")
+    for group in cell.pin(output).timing:
+        for edge in EDGES:
+            transition = group.transition(edge)
+            load = crossing(np.array(transition.index_2), np.array(transition.values[-1]), max_transition)
+            if load is not None and load <= 0:
+                raise WriteError(f"{cell.name}: output {output} {edge} transition from {group.related_pin} "
+                                 f"reaches max_transition {max_transition:.4g} s at every positive load")
+            if load is not None:
+                limit = min(limit, load)
     return limit
 
 
-def library_max_transition(name, records):
+def library_max_transition(name, cells):
     """The least max_transition of any input, because an output can drive every input of the library."""
-    limits = [largest_index(record, pin, "related", "slews", "max_transition") for record in records
-              for pin in record["inputs"]]
+    limits = [largest_index(cell, pin, "related", "index_1", "max_transition") for cell in cells
+              for pin in cell.inputs]
     if not limits:
         raise WriteError(f"{name}: no cell has an input, so the library has no max_transition")
     return min(limits)
@@ -177,33 +152,27 @@ def pg_pins(kit):
     return lines
 
 
-def cell(record, kit, area, time_unit, capacitance_unit, library_transition):
+def cell_text(cell, kit, area, time_unit, capacitance_unit, library_transition):
     if area is None or not area > 0:
-        raise WriteError(f"{record['cell']}: no area")
-    lines = [f"  cell ({record['cell']}) {{", f"    area : {area:.6g};"]
+        raise WriteError(f"{cell.name}: no area")
+    lines = [f"  cell ({cell.name}) {{", f"    area : {area:.6g};"]
     lines += pg_pins(kit)
-    for pin in record["inputs"]:
-        caps = record["pins"].get(pin)
-        if not caps:
-            raise WriteError(f"{record['cell']}: input {pin} has no measured capacitance")
-        rise, fall = caps["rise"] / capacitance_unit, caps["fall"] / capacitance_unit
-        max_transition = largest_index(record, pin, "related", "slews", "max_transition") / time_unit
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
+    for pin in (pin for pin in cell.pins if pin.direction == "input"):
+        rise, fall = pin.rise_capacitance / capacitance_unit, pin.fall_capacitance / capacitance_unit
+        max_transition = largest_index(cell, pin.name, "related", "index_1", "max_transition") / time_unit
+        lines += [f"    pin ({pin.name}) {{", "      direction : input;",
                   f"      related_power_pin : {kit.power};", f"      related_ground_pin : {kit.ground};",
                   f"      capacitance : {0.5 * (rise + fall):.6g};",
                   f"      rise_capacitance : {rise:.6g};", f"      fall_capacitance : {fall:.6g};",
                   f"      max_transition : {max_transition:.6g};", "    }"]
-    for output in record["outputs"]:
-        expression = function.parse(record["functions"][output], pins=record["inputs"], cell=record["cell"])
-        limit = max_capacitance(record, output, library_transition) / capacitance_unit
-        lines += [f"    pin ({output}) {{", "      direction : output;",
+    for pin in (pin for pin in cell.pins if pin.direction == "output"):
+        expression = function.parse(pin.function, pins=cell.inputs, cell=cell.name)
+        limit = max_capacitance(cell, pin.name, library_transition) / capacitance_unit
+        lines += [f"    pin ({pin.name}) {{", "      direction : output;",
                   f"      related_power_pin : {kit.power};", f"      related_ground_pin : {kit.ground};",
                   f'      function : "{function.to_liberty(expression)}";',
                   f"      max_capacitance : {limit:.6g};"]
-        for arc in (arc for arc in record["arcs"] if arc["output"] == output):
-            if len(arc["states"]) > 1:
-                lines += [timing_group(arc, index, time_unit, capacitance_unit) for index in range(len(arc["states"]))]
-            lines.append(timing_group(arc, None, time_unit, capacitance_unit))
+        lines += [timing_group(group, cell.inputs, time_unit, capacitance_unit) for group in pin.timing]
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines)
@@ -213,14 +182,14 @@ def cell(record, kit, area, time_unit, capacitance_unit, library_transition):
 # Library
 # ----------------------------------------------------------------------------
 
-def library(name, kit, corner, header, records, areas, view="median"):
+def library(name, kit, corner, header, cells, areas, view="median"):
     """A whole Liberty library for one kit, corner and view.
 
     The least input max_transition is written as default_max_transition and bounds every output's
     max_capacitance.
     """
     time_unit, capacitance_unit = header.time_unit, header.capacitance_unit
-    max_transition = library_max_transition(name, records)
+    max_transition = library_max_transition(name, cells)
     voltages = {kit.power: corner.supply, kit.ground: 0.0}
     voltages.update({body: voltages[kit.power if rail == "power" else kit.ground] for body, rail in kit.bodies.items()})
     lines = [
@@ -246,8 +215,8 @@ def library(name, kit, corner, header, records, areas, view="median"):
               "    process : 1;", f"    voltage : {corner.supply:.6g};", f"    temperature : {corner.temperature:.6g};",
               "  }"]
     lines += [f"  voltage_map ({rail}, {value:.6g});" for rail, value in voltages.items()]
-    lines += templates(records)
-    for record in sorted(records, key=lambda item: item["cell"]):
-        lines.append(cell(record, kit, areas.get(record["cell"]), time_unit, capacitance_unit, max_transition))
+    lines += templates(cells)
+    for cell in sorted(cells, key=lambda item: item.name):
+        lines.append(cell_text(cell, kit, areas.get(cell.name), time_unit, capacitance_unit, max_transition))
     lines.append("}")
     return "\n".join(lines) + "\n"

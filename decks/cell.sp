@@ -1,6 +1,6 @@
-* toniq arc: $cell $related to $output, $edge output, $corner
+* toniq $kind: $cell, $corner
 * ----------------------------------------------------------------------------
-* arc.sp : one combinational edge over table points
+* cell.sp : one cell, a ramp on every input, a load on every output
 * ----------------------------------------------------------------------------
 
 * Models
@@ -9,17 +9,18 @@ $models
 
 * Corner
 .temp $temperature
-.param vdd=$supply ramp=$first_ramp load=$first_load
+.param vdd=$supply start=$start
+.param $parameters
 
 * Supplies
 $supplies
 
-* Stimulus
-$stimulus
+* Inputs
+$inputs
 
-* Cell and load
-Xdut $ports $cell
-Cload $output 0 {load}
+* Cell and loads
+$dut
+$loads
 
 .control
 $points

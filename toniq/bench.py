@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------------
+# bench.py : one-cell bench and its decks of jobs
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from toniq import function, spice
+from toniq.liberty.read import LibertyError
+from toniq.spice import SpiceError, number
+
+START = 1e-12
+EDGES = ("rise", "fall")
+
+
+# ----------------------------------------------------------------------------
+# Cell set-up
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Setup:
+    kit: object
+    corner: object
+    header: object
+    cell: str
+    pins: dict
+    steps: int
+    ports: list = field(default_factory=list)
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    tables: dict = field(default_factory=dict)
+
+    @property
+    def supply(self):
+        return self.corner.supply
+
+    def level(self, value):
+        return self.supply if value else 0.0
+
+    def threshold(self, kind, edge):
+        return self.header.thresholds[f"{kind}_threshold_pct_{edge}"] / 100 * self.supply
+
+    def ramp(self, slew, edge):
+        return slew * self.header.ramp_per_slew(edge)
+
+
+def setup(kit, corner, header, record, steps):
+    """Everything the decks of one cell need: ports, inputs, outputs and truth tables."""
+    made = Setup(kit, corner, header, record.name, record.pins, steps)
+    made.ports = spice.subckt_ports(kit.netlist, record.name)
+    signals = [name for name in made.ports if name not in (kit.power, kit.ground, *kit.bodies)]
+    for name in signals:
+        pin = record.pins.get(name)
+        if pin is None:
+            raise SpiceError(f"{record.name}: netlist port {name} is not a pin of the Liberty cell")
+        (made.inputs if pin.direction == "input" else made.outputs).append(name)
+    for name in made.outputs:
+        pin = record.pins[name]
+        if not pin.function:
+            raise SpiceError(f"{record.name}: output {name} has no function")
+        try:
+            tree = function.parse(pin.function, pins=made.inputs, cell=record.name)
+        except function.FunctionError as error:
+            raise LibertyError(f"{kit.liberty}: cell {record.name}, output {name}: function "
+                               f"{pin.function!r} does not parse ({error})") from None
+        made.tables[name] = function.truth_table(tree, made.inputs)
+    return made
+
+
+def node_of(kit, port):
+    if port in kit.bodies:
+        return kit.power if kit.bodies[port] == "power" else kit.ground
+    return port
+
+
+def supplies(kit):
+    return "\n".join([f"Vpower {kit.power} 0 {{vdd}}", f"Vground {kit.ground} 0 0"])
+
+
+def instance_ports(made):
+    return " ".join(node_of(made.kit, port) for port in made.ports)
+
+
+def common(made):
+    return {
+        "models": "\n".join(made.kit.models()),
+        "netlist": str(made.kit.netlist),
+        "temperature": number(made.corner.temperature),
+        "supply": number(made.supply),
+        "corner": made.corner.name,
+        "cell": made.cell,
+        "supplies": supplies(made.kit),
+        "ports": instance_ports(made),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Drive:
+    """What one job sets on the bench: each input's start level, end level and ramp, and each output's
+    load. An input left out stays low and an output left out is unloaded."""
+    inputs: dict = field(default_factory=dict)
+    loads: dict = field(default_factory=dict)
+
+    def lines(self, made, loaded):
+        unknown = sorted(set(self.inputs) - set(made.inputs)) + sorted(set(self.loads) - set(loaded))
+        if unknown:
+            raise SpiceError(f"{made.cell}: a job drives {', '.join(unknown)}, which the bench does not have")
+        lines = []
+        for pin in made.inputs:
+            low, high, ramp = self.inputs.get(pin, (0.0, 0.0, START))
+            lines += [f"alterparam low_{pin}={number(low)}", f"alterparam high_{pin}={number(high)}",
+                      f"alterparam ramp_{pin}={number(ramp)}"]
+        return lines + [f"alterparam load_{pin}={number(self.loads.get(pin, 0.0))}" for pin in loaded]
+
+
+def held(made, state, pin=None, edge=None, ramp=START):
+    """Inputs at the levels of STATE, and PIN ramping from one rail to the other on EDGE."""
+    for name, level in state:
+        if level not in (0, 1) or isinstance(level, bool):
+            raise SpiceError(f"{made.cell}: side input {name} has level {level!r}, not 0 or 1")
+    inputs = {name: (made.level(level), made.level(level), START) for name, level in state}
+    if pin is not None:
+        rising = edge == "rise"
+        inputs[pin] = (made.level(not rising), made.level(rising), ramp)
+    return inputs
+
+
+# ----------------------------------------------------------------------------
+# Decks of jobs
+# ----------------------------------------------------------------------------
+
+def load_line(pin):
+    return f"Cload_{pin} {pin} 0 {{load_{pin}}}"
+
+
+def deck(made, jobs, dut=None):
+    """One deck of the cell's bench holding every job of JOBS, each with its own tags; all must share the
+    bench template."""
+    if not jobs:
+        raise SpiceError(f"{made.cell}: a deck with no job")
+    templates = {job.template for job in jobs}
+    if len(templates) != 1:
+        raise SpiceError(f"{made.cell}: jobs of templates {sorted(templates)} in one deck")
+    tags = [job.tag for job in jobs]
+    if len(set(tags)) != len(tags):
+        raise SpiceError(f"{made.cell}: a job tag is used twice in one deck")
+
+    # Only outputs that a job loads get a capacitor, because a lone one of zero farads leaves its node
+    # floating when a test puts a plain capacitor in place of the cell
+    loaded = [pin for pin in made.outputs if any(pin in job.loaded() for job in jobs)]
+    parameters = [f"low_{pin}=0 high_{pin}=0 ramp_{pin}={number(START)}" for pin in made.inputs]
+    parameters += [f"load_{pin}=0" for pin in loaded]
+    inputs = [f"Vin_{pin} {pin} 0 PWL(0 {{low_{pin}}} {{start}} {{low_{pin}}} {{start+ramp_{pin}}} {{high_{pin}}})"
+              for pin in made.inputs]
+    points = []
+    for job in jobs:
+        points.append("\n".join(line for item in job.control(made)
+                                for line in (item.lines(made, loaded) if isinstance(item, Drive) else [item])))
+    values = common(made)
+    values.update(kind=", ".join(sorted({job.kind for job in jobs})), start=number(START),
+                  parameters=" ".join(parameters), inputs="\n".join(inputs),
+                  loads="\n".join(load_line(pin) for pin in loaded), dut=dut or f"Xdut {values['ports']} {made.cell}",
+                  points="\n\n".join(points))
+    wanted = [name for job in jobs for name in job.measures()]
+    return spice.render(templates.pop(), **values), wanted
+
+
+def run(workers, made, jobs, name, dut=None):
+    """Every job of JOBS in one deck; each job's figures, or None where one of its measures failed."""
+    text, wanted = deck(made, jobs, dut)
+    result = workers.run(text, made.kit.init_lines(), wanted, name)
+    found = {}
+    for job in jobs:
+        names = job.measures()
+        if any(measure in result.failed for measure in names):
+            found[job.tag] = None
+        else:
+            found[job.tag] = job.read(made, {measure: result.measures[measure] for measure in names})
+    return found, result
