@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from test_liberty_write import HEADER, PS, close, inverter, nand2, write_library
+from test_liberty_write import HEADER, NS, PS, close, inverter, nand2, write_library
 from conftest import refuse_simulation
 from toniq import characterise, guard, paths
 from toniq import kit as kits
@@ -20,6 +20,12 @@ from toniq.paths import PathError, compare, parse_arrivals, read_netlist
 
 CASES = Path(__file__).parent / "cases"
 SPICE = {"rise": 100 * PS, "fall": 200 * PS}
+
+# paths_when.lib looked up 1/3 along its slew axis and 2/3 along its load axis
+WHEN_SLEW = 40 * PS
+WHEN_LOAD = 7e-15
+FAST = {"rise": (2 * 18 + 4 * 36 + 45 + 2 * 72) / 9 * PS, "fall": (2 * 27 + 4 * 45 + 54 + 2 * 90) / 9 * PS}
+SLOW = {"rise": (2 * 180 + 4 * 360 + 450 + 2 * 720) / 9 * PS, "fall": (2 * 360 + 4 * 540 + 630 + 2 * 900) / 9 * PS}
 
 REPORT = """\
 edge rise
@@ -101,7 +107,7 @@ def test_parse_arrivals_one_edge_missing():
 def test_read_chain():
     netlist = read_netlist(ROOT / "designs" / "chain_sky130.v")
     assert netlist.top == "chain"
-    assert netlist.inputs == ["a", "b"]
+    assert netlist.inputs == ["a", "b", "c"]
     assert netlist.outputs == ["y"]
     prefix = "sky130_fd_sc_hd__"
     assert netlist.instances == [
@@ -109,8 +115,23 @@ def test_read_chain():
         (prefix + "nand2_1", "u2", {"A": "n1", "B": "b", "Y": "n2"}),
         (prefix + "nand4_1", "u3", {"A": "b", "B": "b", "C": "b", "D": "n2", "Y": "n3"}),
         (prefix + "inv_1", "u4", {"A": "n3", "Y": "n4"}),
-        (prefix + "inv_8", "u5", {"A": "n4", "Y": "y"}),
+        (prefix + "a21oi_1", "u5", {"A1": "b", "A2": "c", "B1": "n4", "Y": "n5"}),
+        (prefix + "mux2_1", "u6", {"A0": "n5", "A1": "b", "S": "c", "X": "n6"}),
+        (prefix + "inv_8", "u7", {"A": "n6", "Y": "y"}),
     ]
+
+
+@pytest.mark.parametrize("design", ["chain_sky130.v", "chain_ihp-sg13g2.v"])
+def test_chain_side_states(design):
+    netlist = read_netlist(paths.DESIGNS / design)
+    paths.check_held(netlist, paths.HELD, paths.SOURCE)
+    levels = {cell.removeprefix("sky130_fd_sc_hd__").removeprefix("sg13g2_"):
+              {pin: paths.HELD.get(net, net) for pin, net in pins.items()} for cell, _, pins in netlist.instances}
+
+    # a21oi_1 in state A1&!A2, mux2_1 passing A0
+    assert levels["a21oi_1"] == {"A1": 1, "A2": 0, "B1": "n4", "Y": "n5"}
+    assert levels["mux2_1"] == {"A0": "n5", "A1": 1, "S": 0, "X": "n6"}
+    assert netlist.instances[-1][0].endswith("inv_8") and netlist.instances[-1][2]["Y"] == paths.SINK
 
 
 def test_read_netlist_without_instances():
@@ -130,8 +151,14 @@ def test_read_missing_netlist():
 def arrivals(folder, design, records):
     library = write_library(folder, records)
     netlist_path = CASES / design
-    return paths.sta_arrivals(library, netlist_path, read_netlist(netlist_path), 50 * PS, 5e-15, ["b"], "a", "y",
+    return paths.sta_arrivals(library, netlist_path, read_netlist(netlist_path), 50 * PS, 5e-15, {"b": 1}, "a", "y",
                               HEADER, folder / "sta")
+
+
+def when_arrivals(folder, held):
+    netlist_path = CASES / "paths_when.v"
+    return paths.sta_arrivals(CASES / "paths_when.lib", netlist_path, read_netlist(netlist_path), WHEN_SLEW, WHEN_LOAD,
+                              held, "a", "y", HEADER, folder / "sta")
 
 
 def test_unknown_cell_fails(tmp_path):
@@ -149,6 +176,42 @@ def test_arrival_is_sum_of_tables(tmp_path):
     assert found["fall"] == close((inverter_rise[0] + nand_fall[0]) * PS)
 
 
+@pytest.mark.parametrize("held, expected", [({"p": 1, "q": 0}, FAST), ({"p": 0, "q": 1}, SLOW)])
+def test_held_levels_pick_when_group(tmp_path, held, expected):
+    found = when_arrivals(tmp_path, held)
+    assert found["rise"] == close(expected["rise"])
+    assert found["fall"] == close(expected["fall"])
+
+
+def lookup(index_1, index_2, values, x, y):
+    """Bilinear lookup on a 2 x 2 table, written out for the hand values below."""
+    t = (x - index_1[0]) / (index_1[1] - index_1[0])
+    u = (y - index_2[0]) / (index_2[1] - index_2[0])
+    return ((1 - t) * (1 - u) * values[0][0] + t * (1 - u) * values[1][0] + (1 - t) * u * values[0][1]
+            + t * u * values[1][1])
+
+
+@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 takes a cell's output slew from every when group of the arc, "
+                                       "also those that case analysis makes false, so the inverter after the fast "
+                                       "state sees the slow state's transition")
+def test_held_state_sets_the_next_slew(tmp_path):
+    """The inverter after the held fast state sees that state's fall transition at its 2 fF pin."""
+    netlist_path = CASES / "paths_when_slew.v"
+    found = paths.sta_arrivals(CASES / "paths_when.lib", netlist_path, read_netlist(netlist_path), WHEN_SLEW,
+                               WHEN_LOAD, {"p": 1, "q": 0}, "a", "y", HEADER, tmp_path / "sta")
+    slews, loads = (0.01, 0.1), (0.001, 0.01)
+    driver = lookup(slews, loads, ((0.027, 0.045), (0.054, 0.09)), WHEN_SLEW / NS, 0.002)
+    slew = lookup(slews, loads, ((0.02, 0.03), (0.04, 0.05)), WHEN_SLEW / NS, 0.002)
+    inverter = lookup((0.01, 1.0), loads, ((0.01, 0.02), (1.01, 1.02)), slew, WHEN_LOAD / 1e-12)
+    assert found["rise"] == close((driver + inverter) * NS)
+
+
+def test_uncovered_side_state_has_no_path(tmp_path):
+    """With default groups left on, OpenSTA would time the default (slow) group here."""
+    with pytest.raises(PathError, match=r"found no path from a to y of .*paths_when\.v"):
+        when_arrivals(tmp_path, {"p": 0, "q": 0})
+
+
 def test_hung_sta_names_script(tmp_path, fake_tool, monkeypatch):
     fake_tool("sta", "sleep 120")
     monkeypatch.setitem(guard.HANG_GUARD, "sta", 1.0)
@@ -156,6 +219,51 @@ def test_hung_sta_names_script(tmp_path, fake_tool, monkeypatch):
     with pytest.raises(PathError, match=r"sta gave no result within its hang guard of 1 s on .*path\.tcl"):
         arrivals(tmp_path, "paths_chain.v", [inverter(), nand2()])
     assert time.monotonic() - started < 30
+
+
+# ----------------------------------------------------------------------------
+# Held levels
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("level", [2, -1, 0.5, "1", True])
+def test_held_level_refused(tmp_path, level):
+    netlist = read_netlist(CASES / "paths_chain.v")
+    with pytest.raises(PathError, match=r"paths_chain\.v: port b is held at .*, not at 0 or 1"):
+        paths.check_held(netlist, {"b": level}, "a")
+    with pytest.raises(PathError, match=r"paths_chain\.v: port b is held"):
+        paths.sta_arrivals(tmp_path / "none.lib", CASES / "paths_chain.v", netlist, 50 * PS, 5e-15, {"b": level},
+                           "a", "y", HEADER, tmp_path / "sta")
+
+
+@pytest.mark.parametrize("port", ["y", "n1", "d", "a"])
+def test_held_port_not_side_input(port):
+    with pytest.raises(PathError, match=rf"paths_chain\.v: held port {port} is not a side input of module chain"):
+        paths.check_held(read_netlist(CASES / "paths_chain.v"), {"b": 1, port: 0}, "a")
+
+
+def test_side_input_left_loose():
+    netlist = read_netlist(paths.DESIGNS / "chain_sky130.v")
+    with pytest.raises(PathError, match=r"chain_sky130\.v: input c is neither the timed input nor held"):
+        paths.check_held(netlist, {"b": 1}, "a")
+    with pytest.raises(PathError, match=r"chain_sky130\.v: held levels must map"):
+        paths.check_held(netlist, ["b", "c"], "a")
+
+
+def test_held_sources_at_levels(tmp_path):
+    kit = kits.load("sky130")
+    netlist = read_netlist(paths.DESIGNS / "chain_sky130.v")
+    decks = []
+
+    def run(text, init_lines, wanted, name):
+        decks.append(text)
+        return SimpleNamespace(measures={"path_rise_fall": 300 * PS, "path_fall_rise": 400 * PS}, deck=None)
+
+    header = SimpleNamespace(thresholds=HEADER.thresholds, ramp_per_slew=lambda edge: 1.0)
+    found = paths.spice_arrivals(SimpleNamespace(run=run), kit, Corner("tt", 1.8, 27), header, netlist, 50 * PS,
+                                 5e-15, paths.HELD, "a", "y", 250, 400 * PS)
+    assert found == {"fall": 300 * PS, "rise": 400 * PS}
+    lines = decks[0].splitlines()
+    assert "Vheld_b b 0 1.8" in lines and "Vheld_c c 0 0" in lines
 
 
 # ----------------------------------------------------------------------------
@@ -181,7 +289,7 @@ def test_chain_rerun_needs_no_simulation(tmp_path, monkeypatch):
     header, _ = read.read(kit.liberty, cells=["sg13g2_inv_1"], cache_dir=tmp_path / "inventory")
     netlist = read_netlist(paths.DESIGNS / "chain_ihp-sg13g2.v")
     corner = Corner("tt", kit.nominal_supply, 27)
-    arguments = (kit, corner, header, netlist, 20 * PS, 30e-15, ["b"], "a", "y", 250, 400 * PS)
+    arguments = (kit, corner, header, netlist, 20 * PS, 30e-15, paths.HELD, "a", "y", 250, 400 * PS)
     cache = tmp_path / "cache"
     first = paths.spice_arrivals(characterise.Workers(tmp_path / "first", 1, cache=cache), *arguments)
     assert any(json.loads(entry.read_text())["failed"] for entry in cache.iterdir())

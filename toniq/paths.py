@@ -7,11 +7,14 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from toniq import characterise, files, guard, spice
+from toniq import bench, characterise, files, guard, spice
 from toniq.kit import ROOT
 from toniq.spice import SpiceError, number
 
 LIMIT = 0.10
+SOURCE = "a"
+SINK = "y"
+HELD = {"b": 1, "c": 0}
 SCRIPT = ROOT / "sta" / "path.tcl"
 DESIGNS = ROOT / "designs"
 ARRIVAL = re.compile(r"^\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s+data arrival time\s*$", re.I)
@@ -33,6 +36,7 @@ class Netlist:
     inputs: list
     outputs: list
     instances: list
+    path: Path = None
 
 
 def read_netlist(path):
@@ -53,7 +57,7 @@ def read_netlist(path):
         instances.append((cell, name, dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", body))))
     if not instances or not inputs or not outputs:
         raise PathError(f"{path}: no instances, inputs or outputs were read")
-    return Netlist(module[1], inputs, outputs, instances)
+    return Netlist(module[1], inputs, outputs, instances, path)
 
 
 def check_cells(path, netlist, cells, profile_name):
@@ -64,17 +68,33 @@ def check_cells(path, netlist, cells, profile_name):
                         "characterise; add the cells to the profile or run a stage without that design")
 
 
+def check_held(netlist, held, source):
+    """Every input but SOURCE is held at 0 or 1, and nothing else is held."""
+    design = netlist.path or f"module {netlist.top}"
+    if not isinstance(held, dict):
+        raise PathError(f"{design}: held levels must map each side input to 0 or 1, not {held!r}")
+    for port, level in held.items():
+        if port == source or port not in netlist.inputs:
+            raise PathError(f"{design}: held port {port} is not a side input of module {netlist.top}")
+        if type(level) is not int or level not in (0, 1):
+            raise PathError(f"{design}: port {port} is held at {level!r}, not at 0 or 1")
+    if loose := [port for port in netlist.inputs if port != source and port not in held]:
+        raise PathError(f"{design}: input {', '.join(loose)} is neither the timed input nor held")
+
+
 # ----------------------------------------------------------------------------
 # OpenSTA
 # ----------------------------------------------------------------------------
 
 def sta_arrivals(library, netlist_path, netlist, slew, load, held, source, sink, header, folder):
     """Arrival at SINK for each of its edges, in seconds; any warning or error from OpenSTA fails."""
+    check_held(netlist, held, source)
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
     folder = Path(folder)
     script = folder / "path.tcl"
-    settings = {"lib": library, "netlist": netlist_path, "top": netlist.top, "held": " ".join(held),
+    levels = " ".join(f"{port} {level}" for port, level in held.items())
+    settings = {"lib": library, "netlist": netlist_path, "top": netlist.top, "held": levels,
                 "from": source, "to": sink, "slew": f"{slew / header.time_unit:.9g}",
                 "load": f"{load / header.capacitance_unit:.9g}"}
     files.write_text(script, "".join(f"set {key} {{{value}}}\n" for key, value in settings.items())
@@ -86,6 +106,10 @@ def sta_arrivals(library, netlist_path, netlist, slew, load, held, source, sink,
         raise PathError(f"OpenSTA exited with {process.returncode} (log {folder / 'sta.log'})")
     if complaints := [line.strip() for line in output.splitlines() if COMPLAINT.search(line)]:
         raise PathError(f"OpenSTA complained on {library}: {complaints[0]} (log {folder / 'sta.log'})")
+    if "No paths found" in output:
+        raise PathError(f"OpenSTA found no path from {source} to {sink} of {netlist_path} on {library}; the held "
+                        f"levels {held} block the path or select a side state that no when group covers, or an arc "
+                        f"without a when group shares its output with when groups (log {folder / 'sta.log'})")
     return parse_arrivals(output, header)
 
 
@@ -114,7 +138,7 @@ def instance_lines(kit, netlist):
             if port in pins:
                 nodes.append(pins[port])
             elif port in (kit.power, kit.ground) or port in kit.bodies:
-                nodes.append(characterise.node_of(kit, port))
+                nodes.append(bench.node_of(kit, port))
             else:
                 raise PathError(f"instance {name} of {cell} leaves port {port} unconnected")
         lines.append(f"X{name} {' '.join(nodes)} {cell}")
@@ -123,8 +147,9 @@ def instance_lines(kit, netlist):
 
 def spice_arrivals(workers, kit, corner, header, netlist, slew, load, held, source, sink, steps, estimate):
     """Delay from SOURCE to SINK for each edge of SINK, from a transistor-level run of the whole chain."""
+    check_held(netlist, held, source)
     supply = corner.supply
-    stimulus = "\n".join(f"Vheld_{port} {port} 0 {number(supply)}" for port in held)
+    stimulus = "\n".join(f"Vheld_{port} {port} 0 {number(supply if level else 0)}" for port, level in held.items())
     stretch = 1.0
     for _ in range(characterise.EXTENSIONS + 1):
         points, wanted = [], []
@@ -132,7 +157,7 @@ def spice_arrivals(workers, kit, corner, header, netlist, slew, load, held, sour
             rising = edge == "rise"
             ramp = slew * header.ramp_per_slew(edge)
             output_time = 4 * estimate * stretch
-            stop = characterise.START + ramp + output_time
+            stop = bench.START + ramp + output_time
             level = number(header.thresholds[f"input_threshold_pct_{edge}"] / 100 * supply)
             lines = [f"alterparam low={number(0 if rising else supply)}", f"alterparam high={number(supply if rising else 0)}",
                      f"alterparam ramp={number(ramp)}", "reset",
@@ -146,8 +171,8 @@ def spice_arrivals(workers, kit, corner, header, netlist, slew, load, held, sour
         text = spice.render("path", top=netlist.top, kit=kit.name, corner=corner.name,
                             models="\n".join(kit.models()), netlist=str(kit.netlist),
                             temperature=number(corner.temperature), supply=number(supply),
-                            ramp=number(slew), start=number(characterise.START),
-                            supplies=characterise.supplies(kit),
+                            ramp=number(slew), start=number(bench.START),
+                            supplies=bench.supplies(kit),
                             stimulus=stimulus, source=source, instances=instance_lines(kit, netlist), sink=sink,
                             load=number(load), points="\n\n".join(points))
         result = workers.run(text, kit.init_lines(), wanted, f"path_{netlist.top}")
