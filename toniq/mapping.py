@@ -14,10 +14,9 @@ from toniq.kit import ROOT
 DESIGN = ROOT / "designs" / "comb.v"
 TOP = "comb"
 
-# ABC's default mapper (&nf) aborts on a library without a buffer cell, which the ci cells
-# lack, so the classic genlib mapper is named explicitly.
-ABC_SCRIPT = "+strash;map;"
-
+# The default ABC script runs sequential signal correspondence (scorr), which says so on every
+# combinational network and changes nothing; every other ABC warning fails the mapping.
+ABC_COMBINATIONAL = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
 
 class MappingError(RuntimeError):
     pass
@@ -28,7 +27,7 @@ def script(library, design=DESIGN, top=TOP):
         f"read_liberty -lib {library}",
         f"read_verilog {design}",
         f"synth -flatten -top {top}",
-        f'abc -liberty {library} -script "{ABC_SCRIPT}"',
+        f"abc -liberty {library}",
         "opt_clean",
         f"stat -liberty {library}",
         "select -assert-none t:$*",
@@ -43,10 +42,22 @@ def cells_of(log):
     return {name: int(count) for count, name in found if name != "cells"}
 
 
+def has_buffer(library):
+    """Whether a written library holds a cell whose output function is one of its inputs alone."""
+    try:
+        text = Path(library).read_text()
+    except OSError as error:
+        raise MappingError(f"{library} can't be read ({error.strerror or error})") from None
+    return re.search(r'function\s*:\s*"\(?\s*(\w+)\s*\)?"\s*;', text) is not None
+
+
 def run(library, folder, design=DESIGN, top=TOP):
     """Map DESIGN with Yosys; an error, a Yosys warning or a cell outside the library fails."""
     if shutil.which("yosys") is None:
         raise MappingError("yosys is not on PATH")
+    if not has_buffer(library):
+        raise MappingError(f"{library} has no buffer cell (function equal to one input), which Yosys's default "
+                           "ABC flow needs to map")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -58,7 +69,8 @@ def run(library, folder, design=DESIGN, top=TOP):
     log = process.output
     if process.returncode != 0:
         raise MappingError(f"Yosys failed to map {design.name} on {library} (log {folder / 'yosys.log'})")
-    if warnings := [line for line in log.splitlines() if line.startswith(("Warning:", "ERROR"))]:
+    if warnings := [line for line in log.splitlines() if line.startswith(("Warning:", "ERROR", "ABC: Warning:", "ABC: Warnings:"))
+                    and line.strip() != ABC_COMBINATIONAL]:
         raise MappingError(f"Yosys warned while mapping on {library}: {warnings[0]}")
     cells = cells_of(log)
     if not cells:
