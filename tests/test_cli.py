@@ -74,14 +74,16 @@ def test_unknown_kit(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("command", ["run", "paths"])
 def test_design_needs_profile_cells(command, tmp_path, monkeypatch, capsys, build):
-    """A profile without nand2_1 and inv_8 stops before any run, naming the cells the timed chain needs."""
+    """A profile without nand2_1, inv_8, a21oi_1 and mux2_1 stops before any run, naming the cells the timed
+    chain needs."""
     name = profile_for(["sky130", "ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
     path = layout.PROFILES / f"{name}.toml"
     path.write_text(re.sub(r"^cells\s*=.*$", 'cells = ["inv_1", "nand4_1"]', path.read_text(), count=1, flags=re.M))
     assert cli.main([command, "--profile", name]) == 1
     error = capsys.readouterr().err
-    assert error.startswith(f"toniq: {paths.DESIGNS / 'chain_sky130.v'} instantiates sky130_fd_sc_hd__inv_8, "
-                            "sky130_fd_sc_hd__nand2_1, which profile one does not characterise")
+    assert error.startswith(f"toniq: {paths.DESIGNS / 'chain_sky130.v'} instantiates sky130_fd_sc_hd__a21oi_1, "
+                            "sky130_fd_sc_hd__inv_8, sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__nand2_1, which "
+                            "profile one does not characterise")
     assert not build.exists()
 
 
@@ -159,7 +161,8 @@ def profile_with_pairs(pairs, folder, monkeypatch):
 
 
 def test_unmatched_pair_stops(tmp_path, monkeypatch, capsys, build, liberty_cache, kit_inventories):
-    pairs = [[cell, cell] for cell in ("inv_1", "inv_8", "nand2_1", "nand4_1")] + [["einvp_2", "einvn_2"]]
+    pairs = [[cell, cell] for cell in ("inv_1", "inv_8", "buf_1", "nand2_1", "nand4_1", "a21oi_1", "mux2_1")]
+    pairs += [["einvp_2", "einvn_2"]]
     name = profile_with_pairs(pairs, tmp_path / "profiles", monkeypatch)
     shutil.copytree(liberty_cache, build / "inventory")
     assert cli.main(["inventory", "--profile", name]) == 0
@@ -173,7 +176,8 @@ def test_unmatched_pair_stops(tmp_path, monkeypatch, capsys, build, liberty_cach
     ([["inv_1"]], "must name one cell for each"),
     ([["inv_1", "inv_1", "inv_1"]], "must name one cell for each"),
     ([["inv_1", 1]], "must name one cell for each"),
-    ([["inv_1", "inv_1"], ["inv_8", "inv_8"], ["nand2_1", "nand2_1"]], "cell nand4_1 of sky130"),
+    ([["inv_1", "inv_1"], ["inv_8", "inv_8"], ["buf_1", "buf_1"], ["nand2_1", "nand2_1"], ["a21oi_1", "a21oi_1"],
+      ["mux2_1", "mux2_1"]], "cell nand4_1 of sky130"),
 ])
 def test_pairs_checked(pairs, words, tmp_path, monkeypatch, capsys):
     text = ", ".join("[" + ", ".join(f'"{cell}"' if isinstance(cell, str) else str(cell) for cell in pair) + "]"
@@ -363,11 +367,11 @@ def liberty_ready(tmp_path, monkeypatch, build, liberty_cache, first_record):
 
 def test_cell_record_not_whole(tmp_path, monkeypatch, capsys, build, liberty_cache):
     record = whole_record("sg13g2_inv_1")
-    record["arcs"][0]["edges"]["rise"] = dict(record["arcs"][0]["edges"]["rise"], slews=[1e-11, 5e-11, 1e-10])
+    record["pins"][1]["timing"][0]["cell_rise"]["index_1"] = [1e-11, 5e-11, 1e-10]
     name, kit, corner = liberty_ready(tmp_path, monkeypatch, build, liberty_cache, json.dumps(record))
     assert cli.main(["liberty", "--profile", name]) == 1
     error = capsys.readouterr().err
-    assert error.startswith("toniq: ") and "sg13g2_inv_1.json is not whole: arc A->Y rise: delay is not 3 x 2" in error
+    assert error.startswith("toniq: ") and "sg13g2_inv_1.json is not whole: sg13g2_inv_1: pin Y: timing group from A when None: cell_rise: values are not 3 x 2" in error
     assert not cli.library_path(kit, corner).exists()
 
 

@@ -9,12 +9,12 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from toniq import (characterise, corners, files, guard, inventory, kit as kits, layout, lef, mapping, match, paths,
-                   runs, threshold)
+from toniq import (cellreport, characterise, corners, files, guard, inventory, kit as kits, layout, lef, mapping, match,
+                   paths, runs, threshold)
 from toniq.files import shown
 from toniq.layout import (corner_table_path, inventory_path, kit_views, library_name, library_path, planned_corners,
                           profile, profile_corners, reference_path, table_path, threshold_path)
-from toniq.liberty import read, write
+from toniq.liberty import model, read, write
 from toniq.profiles import ProfileError
 from toniq.runs import commit
 
@@ -100,8 +100,8 @@ def stage_characterise(settings, run, workers):
     def one(kit, corner, header, records, name, reference):
         made = characterise.setup(kit, corner, header, records[name], steps)
         progress = runs.Progress(f"characterising {name} at {corner.name}")
-        record = characterise.cell_tables(workers, made, reference, limits, progress)
-        run.write_json(table_path(kit, corner, name), record)
+        cell = characterise.cell_tables(workers, made, reference, limits, progress)
+        run.write_json(table_path(kit, corner, name), model.to_json(cell))
         print(f"characterised {name} at {corner.name}", flush=True)
 
     def corner_job(kit, corner, header, records, names):
@@ -117,25 +117,32 @@ def stage_characterise(settings, run, workers):
         list(pool.map(lambda job: corner_job(*job), jobs))
 
 
-def stage_liberty(settings, run):
-    written = []
+def stage_liberty(settings, run, commit_report=False):
+    written, found = [], []
     for kit in map(kits.load, settings["kits"]):
         names = [kit.cell(cell) for cell in settings["cells"]]
         header, _ = kit_views(kit, names)
         areas = lef.areas(kit.lef, names)
+        found.append((kit.name, []))
         for corner in profile_corners(settings, kit, run):
-            records = [run.read_json(table_path(kit, corner, name), "run toniq characterise first",
-                                     characterise.check_record, characterise.SHAPING) for name in names]
-            text = write.library(library_name(kit, corner, "median"), kit, corner, header, records, areas)
+            cells = [model.from_json(run.read_json(table_path(kit, corner, name), "run toniq characterise first",
+                                                   model.check, characterise.SHAPING)) for name in names]
+            found[-1][1].append((corner.name, cells))
+            text = write.library(library_name(kit, corner, "median"), kit, corner, header, cells, areas)
             path = run.write(library_path(kit, corner), text)
             written.append(path)
             print(f"wrote {shown(path)}", flush=True)
-            count, worst = characterise.unresolved(records)
+            count, worst = characterise.unresolved(cells)
             if worst:
                 _, cell, arc, entry = worst
                 print(f"refinement: {count} grid cells at {corner.name} above {settings['refine_relative']:.1%} or "
                       f"{settings['refine_absolute'] * 1e12:g} ps with the axes full, worst {cell} {arc} {entry}",
                       flush=True)
+
+    text = cellreport.report(found, run.name, commit())
+    run.write(layout.BUILD / "report" / "cells.md", text)
+    if commit_report:
+        files.write_text(layout.REPORTS / "cells.md", text)
     return written
 
 
@@ -147,8 +154,9 @@ def check_designs(settings):
     """The timed chain of each kit against the profile's cells, before any cell is characterised."""
     for kit in map(kits.load, settings["kits"]):
         netlist_path = chain_path(kit)
-        paths.check_cells(netlist_path, paths.read_netlist(netlist_path), [kit.cell(cell) for cell in settings["cells"]],
-                          settings["name"])
+        netlist = paths.read_netlist(netlist_path)
+        paths.check_cells(netlist_path, netlist, [kit.cell(cell) for cell in settings["cells"]], settings["name"])
+        paths.check_held(netlist, paths.HELD, paths.SOURCE)
 
 
 def stage_paths(settings, run, workers):
@@ -166,10 +174,11 @@ def stage_paths(settings, run, workers):
             rows = []
             folder = layout.BUILD / "paths" / kit.name / corner.name
             for slew in (reference["slew_low"], reference["slew_high"]):
-                arrivals = paths.sta_arrivals(library, netlist_path, netlist, slew, load, ["b"], "a", "y", header, folder)
+                arrivals = paths.sta_arrivals(library, netlist_path, netlist, slew, load, paths.HELD, paths.SOURCE,
+                                              paths.SINK, header, folder)
                 estimate = max(arrivals.values()) + slew
-                measured = paths.spice_arrivals(workers, kit, corner, header, netlist, slew, load, ["b"], "a", "y",
-                                                settings["steps_per_window"], estimate)
+                measured = paths.spice_arrivals(workers, kit, corner, header, netlist, slew, load, paths.HELD,
+                                                paths.SOURCE, paths.SINK, settings["steps_per_window"], estimate)
                 compared, within = paths.compare(arrivals, measured)
                 rows += [dict(row, slew=slew, load=load) for row in compared]
                 if not within:
@@ -242,6 +251,8 @@ def main(argv=None):
         if name == "threshold":
             sub.add_argument("--report", action="store_true",
                              help="also write reports/threshold.md and the committed corner table")
+        if name == "liberty":
+            sub.add_argument("--report", action="store_true", help="also write reports/cells.md")
     try:
         arguments = parser.parse_args(argv)
     except UsageError as error:
@@ -268,7 +279,7 @@ def main(argv=None):
         if command in ("run", "characterise"):
             stage_characterise(settings, run, workers_for(arguments))
         if command in ("run", "liberty"):
-            stage_liberty(settings, run)
+            stage_liberty(settings, run, getattr(arguments, "report", False))
         if command in ("run", "paths"):
             stage_paths(settings, run, workers_for(arguments))
         if command in ("run", "mapping"):
