@@ -9,7 +9,7 @@ Design review
 1. Cases
 ========
 
-The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. Rows 24 to 26 come from a review of the reduced-supply method (threshold, corners, first-run times, the pin capacitance window and refinement), which ran small ngspice cases at the coldest and hottest corners on this machine. Rows 27 to 31 come from a review of the threshold and reduced-supply landing, which reproduced the committed figures and then showed each case with a small run. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
+The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. Rows 24 to 26 come from a review of the reduced-supply method (threshold, corners, first-run times, the pin capacitance window and refinement), which ran small ngspice cases at the coldest and hottest corners on this machine. Rows 27 to 31 come from a review of the threshold and reduced-supply landing, which reproduced the committed figures and then showed each case with a small run. Rows 32 to 40 come from a review of the side-state landing (the typed cell model, the bench of jobs, side-state groups and capacitance, the timed path through when groups and the default ABC flow), which ran small ngspice, OpenSTA and ABC cases on this machine, and row 41 from that landing's own tests. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
 
 The cases are listed in the following table.
 
@@ -182,3 +182,54 @@ The cases are listed in the following table.
      - high
      - Supplies are rounded to 1 mV and corner names carry the supply to 1 mV with at least two decimals (tt_027C_0v765, tt_n40C_0v612, tt_n40C_0v305). A name not in exactly that form is refused.
      - tests/test_corners.py (products just below and just above a half-millivolt boundary, names in and out of the written form) and tests/test_generated.py (every realised multiple of the ci and release profiles within 0.2 % of its configured value, on the committed Vth_kit).
+
+   * - 32
+     - OpenSTA 3.1.0 takes a cell's output slew from every when group of the arc, also those that case analysis makes false. In the chain at sky130 tt_027C_0v765, mux2_1's X falls with 6.657 ns from state !A1&!S, which b = 1 makes false, where the held state A1&!S gives 5.304 ns, so inv_8 is timed 0.92 ns slower (+1.5 % of the arrival). On a bare sg13g2 mux2_1 and inv_1 at 0.382 V the next delay is 25 % slow.
+     - medium
+     - The written tables are right and stay. The timed path keeps timing the written file, so a view holding only the held state's groups is not made, and the chain stays inside its 10 % gate. The case is kept as a listed miss.
+     - tests/test_paths.py (a when-group cell driving an inverter whose delay follows its input slew: OpenSTA gives 0.326 ns against the hand value 0.073 ns, kept as an expected failure) and pending row toniq:sta_when_slew.
+   * - 33
+     - The default group's transition is, entry by entry, the transition of the state with the slowest delay, so it can lie well below another state's transition and jump between entries. sg13g2 mux2_1 A0 rise at 0.382 V holds 8.40 ns where the other state's is 11.63 ns (-28 %), and 18 arc edges of run ci-20261220T144338Z fall more than 10 % short, the worst by 30.2 %.
+     - medium
+     - The definition stays, because it is the specification's (the slowest state's delay with that state's transition), and signoff's arcs check compares the default group's slew with the slowest state's. The late file holds default groups only and Monte Carlo runs the slowest state, so their issues must judge this when they land.
+     - tests/test_model.py (each entry takes the winning state's own transition, states in both orders, where the other state's transition is larger) and pending row toniq:late.
+   * - 34
+     - A non_unate default group holds, for each output edge, the slowest state whichever input edge causes it, so OpenSTA times a rising S into a rising X with the falling-S state: 16308.69 ns against 13793.95 ns of the only state in which S rising raises X (+18.2 %, sky130 mux2_1 at 0.612 V and -40 C, slew 1000 ns, load 10 fF).
+     - low
+     - The definition stays, because the specification asks for one non_unate default group. The state groups carry each state's own sense, and OpenSTA takes them where case analysis sets the data inputs.
+     - Not covered by a test; the figure is from the review's OpenSTA run.
+   * - 35
+     - ABC's Liberty reader takes an arc's sense from its first group, and the default group came last, so ABC read mux2_1's S arc as positive_unate.
+     - low
+     - The default group of every arc is written first.
+     - tests/test_mapping.py (ABC reads the mux2 select arc of a written library back as non_unate).
+   * - 36
+     - Yosys's default ABC flow aborts on a library without a buffer with only "ABC failed with status B", so a file that loses buf_1 would stop the mapping with no reason given, and ABC's plural "ABC: Warnings:" lines were not counted as warnings.
+     - medium
+     - The mapping first checks that the file holds a buffer and names its absence, and every ABC warning line fails except the combinational-network note of scorr. The classic mapper is not kept as a fallback, because every written file holds buf_1.
+     - tests/test_mapping.py (a library without a buffer, and each warning form).
+   * - 37
+     - The side states of an arc edge share one grid, so a state whose table bends where another's does not shares the 12-point budget: in a synthetic case run through the refinement alone, a state that reaches 0.90 x the rule by itself stays at 1.76 x beside a state with a kink. The unresolved entries do not name the state or the figure.
+     - low
+     - Not changed in this landing, because the states of an edge must share their axes for the default group.
+     - Not covered by a test; pending row toniq:refinement lists the grid cells left above the rule.
+   * - 38
+     - The written capacitance is the state with the largest mean of rise and fall, so the written rise can lie below another state's rise: sg13g2 mux2_1 A0 at 1.2 V is written 3.4315 fF rising where state !A1&!S draws 3.4513 fF (-0.57 %), and sky130 mux2_1 A0 at 1.8 V is written 0.43 % low falling.
+     - low
+     - The definition stays, because the specification takes rise and fall from the same state. Every state's value stays in the cell record.
+     - tests/test_model.py (the larger mean wins where the other state has the larger rise, in both orders).
+   * - 39
+     - The stored-record check took a default group halved below both states, two groups for one state and none for another, and a when naming a state in which the input does not reach the output.
+     - low
+     - A cell record is checked against its function: every arc and side state once, each state's sense, and a default group equal to the slowest state entry by entry.
+     - tests/test_model.py (the three mutated records and a state with the wrong sense each refused, naming the cell and arc).
+   * - 40
+     - With sta_cond_default_arcs_enabled at 0, OpenSTA 3.1.0 leaves out an arc without when where another input of the same output has when groups, so no timed chain can pass through a21oi_1's A1 or A2 ("No paths found", where 45.557 ns is timed with the variable at 1).
+     - low
+     - The chain goes through B1, and a held state that matches no group stops the check instead of timing the default group. The method datasheet says so.
+     - tests/test_paths.py (a held state that matches no when group gives no path).
+   * - 41
+     - The bench took any side level other than 0 as high, so a garbled level of 2 reached the deck as the supply.
+     - low
+     - A side level other than 0 or 1 is refused, naming the cell and pin.
+     - tests/test_characterise.py (an arc job with a level of 2).
