@@ -79,12 +79,14 @@ Each input pin carries max_transition, the largest slew index of the tables it i
 5. Arcs and side states
 =======================
 
-Arcs come from the truth table of the parsed function, never from the kit's timing groups. The side states of an arc are the assignments of the other inputs under which the output follows the related input. An arc with several side states gets one timing group for each, with when and sdf_cond, and a default group that holds, entry by entry, the slowest state's delay with that state's transition. Every arc of the cells built so far has one side state, so their libraries hold default groups only.
+Arcs come from the truth table of the parsed function, never from the kit's timing groups. The side states of an arc are the assignments of the other inputs under which the output follows the related input, and each state has its own sense. Every side state of every arc is characterised on one grid per output edge, so that the states of an edge share their axes. An arc with several side states gets a default group without when and one timing group for each state, with when, sdf_cond and the sense of that state. The default group is written first, because ABC's Liberty reader takes an arc's sense from its first group. It holds, for each output edge and table entry, the slowest state's delay with that state's transition. A non-unate arc (mux2_1's S to X, positive_unate with A0 = 0 and A1 = 1, negative_unate with A0 = 1 and A1 = 0) has a non_unate default group, which holds for each output edge the slowest state whichever input edge causes it. An arc with a single side state (nand2_1's A with B = 1, a21oi_1's A1 with A2 = 1 and B1 = 0) is written as one group without when, because the function allows the output to follow the input in no other state.
+
+Characterisation and the Liberty writer share one typed model of a cell (its pins, timing groups with related_pin, timing_type, timing_sense, when and sdf_cond, and tables with their two axes), which is also the stored cell record. A measurement is a job (an arc edge in one side state at one point, the settling of a switched output, or the charge into a pin) with its own measures, and a deck of one cell's bench holds any list of jobs. The bench has a ramp source on every input and a load on every output that a job loads, and each job sets every source and load before its own run.
 
 6. Pin capacitance
 ==================
 
-An input's capacitance is the charge drawn from the source that ramps it, over the supply, with the other inputs at the first side state of the pin's first arc, so the output swings as in use. The ramp of each edge has the middle point of the corner's start slew axis (the fourth of seven), and the written value stands for that slew, which the cell record keeps as capacitance_slew. The charge is integrated until the ramp has ended and that output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The time step is at most a tenth of the ramp, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %). Rise and fall capacitance are written, with their mean as capacitance. On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF, and a pin that draws a further 5 fF through a 30 ps RC reads 14.85 fF at a 1 ns ramp, where a 10 ps ramp that ends with the output's settle reads 10.75 fF (tests/test_characterise.py). The reference inverter's C1 sets the axes, so it is measured before any slew is known, with the ramp from the inverter's on-current.
+An input's capacitance is the charge drawn from the source that ramps it, over the supply, measured in every side state of every arc of the pin, so the output swings as in use. The state with the largest mean of rise and fall is written, with rise_capacitance and fall_capacitance from that same state, and the cell record keeps every state's value. The ramp of each edge has the middle point of the corner's start slew axis (the fourth of seven), and the written value stands for that slew, which the cell record keeps as capacitance_slew. The charge is integrated until the ramp has ended and that output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The time step is at most a tenth of the ramp, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %). Rise and fall capacitance are written, with their mean as capacitance. On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF, and a pin that draws a further 5 fF through a 30 ps RC reads 14.85 fF at a 1 ns ramp, where a 10 ps ramp that ends with the output's settle reads 10.75 fF (tests/test_characterise.py). The reference inverter's C1 sets the axes, so it is measured before any slew is known, with the ramp from the inverter's on-current.
 
 7. Checks
 =========
@@ -115,10 +117,13 @@ The checks of the written libraries are listed in the following table.
    * - Delay of one point against an independent deck
      - tests/test_characterise.py
      - 1 %
-   * - Arrival of a chain of five cells (inv_1, nand2_1, nand4_1, inv_1, inv_8) in OpenSTA against ngspice on the same chain
+   * - Delay of one point of mux2_1's select arc in its slower side state against an independent deck
+     - tests/test_characterise.py
+     - 1 %
+   * - Arrival of a chain of seven cells (inv_1, nand2_1, nand4_1, inv_1, a21oi_1 through B1 with A1 = 1 and A2 = 0, mux2_1 through A0 with S = 0 and A1 = 1, inv_8) in OpenSTA against ngspice on the same chain, with the side inputs held by case analysis so that OpenSTA times the when groups of those states
      - toniq paths
      - 10 %
-   * - Yosys maps a small combinational design onto each file
+   * - Yosys maps a small combinational design onto each file with its default ABC flow
      - toniq mapping
      - only library cells, no warning
    * - Threshold of the flavour that sets Vth_kit, one device of each kit, against the model's own operating-point threshold at the same bias
@@ -134,6 +139,8 @@ The checks of the written libraries are listed in the following table.
      - tests/test_threshold.py
      - 2 mV
 
+The mapping fails on any Yosys warning and on any warning that ABC prints, except the note of ABC's sequential signal correspondence that the network is combinational, which the default script prints on every combinational design and which changes nothing. A library without a buffer cell makes the default ABC flow abort, and the mapping then fails. The timed path sets OpenSTA's sta_cond_default_arcs_enabled to 0, so a held state that matches no when group gives no path and stops the check instead of being timed by the default group. OpenSTA 3.1.0 then also leaves out an arc without when where another input of the same output has when groups, so every arc of the chain's path goes through a pin whose arc has several side states or through a cell with no when groups.
+
 The threshold check is held on the flavour that sets Vth_kit. sky130's nfet_01v8 gives 0.598 V by the constant current and 0.769 V by the model's operating-point threshold, 29 % apart, so that case stays in the tests as a listed miss that does not fail CI. OpenSTA does not flag the load of the nand4_1 case 1 % (0.17 fF) past max_capacitance as a capacitance violation, because it takes a capacitance slack under 1 fF as none, so that case stays a listed miss as well; the same load is flagged through its driven slew, and a load 1.5 fF past the limit is flagged as a capacitance violation.
 
 8. Runs and outputs
@@ -141,7 +148,7 @@ The threshold check is held on the flavour that sets Vth_kit. sky130's nfet_01v8
 
 Each toniq command is one run with a record, build/runs/RUN/run.json, which holds the command, the profile, the commit, the cores the process may use, the ngspice runs allowed at once, the tool versions (the version line of `ngspice -v`, past its banner of stars), the longest call of each tool and the run's status. The profile is first checked against its schema (known keys, types, whole-degree temperatures, the tt process, names without a path, a name equal to the file's) and every kit of the profile is checked with its files. A command that runs the timed path checks that every cell of each kit's chain design is one the profile characterises, before any simulation. The run then takes a lock on the build folder, so a second command on the same folder stops at once instead of sharing worker folders, and writes its record with status running. The record is rewritten as passed or failed when the run ends, and its path is printed last. SIGINT and SIGTERM kill every running tool, start no more, and mark the run failed.
 
-Every output (inventory, pair table, reference, cell record, Liberty file, timed-path rows) is written to a temporary name beside its target and renamed when complete. A small stamp beside it (.NAME.run) names the run that wrote it, and it is written before the output itself, so an output whose write was cut short is left with a stamp naming a run that failed. A stage reads an input only when the stamp names its own run, or one whose record says passed with the same values of the profile keys that shape a table (process, steps per window, refinement limits and the loads that set the reference inverter's first ramp and settling time). It stops otherwise, naming the writer run. Cell records and references are also checked to be whole (axes rising, tables of the axes' shape, finite numbers, positive transitions and capacitances) before the Liberty writer or the timed path takes them. The committed Liberty samples are byte-identical to the fresh build, because the run is not written into the file.
+Every output (inventory, pair table, reference, cell record, Liberty file, timed-path rows) is written to a temporary name beside its target and renamed when complete. A small stamp beside it (.NAME.run) names the run that wrote it, and it is written before the output itself, so an output whose write was cut short is left with a stamp naming a run that failed. A stage reads an input only when the stamp names its own run, or one whose record says passed with the same values of the profile keys that shape a table (process, steps per window, refinement limits and the loads that set the reference inverter's first ramp and settling time). It stops otherwise, naming the writer run. Cell records and references are also checked to be whole (axes rising, tables of the axes' shape, finite numbers, positive transitions and capacitances, and every arc and side state of the cell's function present once with its own sense and a default group equal to the slowest state) before the Liberty writer or the timed path takes them. The committed Liberty samples are byte-identical to the fresh build, because the run is not written into the file.
 
 Each call of ngspice, sta and yosys carries a hang guard, after which the tool's whole process group is killed and the run stops with the deck, script or design named. A child that left the group can hold the pipes open, so they are abandoned 5 s after the kill. A guard never bounds the work, which is limited by counts, and it never becomes a value. The guards and the longest calls measured in run ci-20261220T131639Z (the ci profile from an empty build on two cores, in the CI job of a clean clone) are listed in the following table.
 
@@ -172,7 +179,7 @@ An ngspice result is cached under a hash of the rendered deck, its init lines, t
 9. Results
 ==========
 
-The figures below come from the ci profile run ci-20261220T125110Z (from an empty build, five ngspice runs at once, 482 s) at commit afdba5b and from `signoff run` on its libraries. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C are committed in the liberty directory. The figures of each corner are listed in the following table.
+The figures below come from the ci profile run ci-20261220T151832Z at commit 522b6e6 (seven cells a kit, started from the ngspice cache of an earlier run of the same decks, so its 96 s are not a cost) and from `signoff run` on its libraries. The same decks from an empty cache took 709 s with seven ngspice runs at once (run ci-20261220T144338Z, uncommitted work that differs only in the order of the timing groups and in input checks). The samples at the nominal corner and at 0.8 x Vth_kit and -40 C are committed in the liberty directory, and the side-state report (reports directory) comes from run ci-20261220T152010Z on the same records. Every file holds 24 timing groups, 9 of them with when: one for each single-state arc and, for the three arcs of mux2_1 and a21oi_1's B1, a default group and one group for each side state. The figures of each corner are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -185,44 +192,46 @@ The figures below come from the ci profile run ci-20261220T125110Z (from an empt
      - Grid cells left above 2.5 % or 1 ps with a full axis
    * - sky130
      - tt_027C_1v80
-     - 7.34 %
+     - 9.21 %
      - 2.39 % (nand4_1 A rise slew, between points)
-     - +2.21 %
+     - +3.53 %
      - 0
    * - sky130
      - tt_027C_0v765
      - not compared
-     - 3.01 % (inv_8 fall slew, between points)
-     - -6.01 %
-     - 12, worst 1.54 x the rule (inv_8 fall)
+     - 3.03 % (inv_8 fall slew, between points)
+     - +2.66 %
+     - 17, worst 1.54 x the rule (inv_8 fall)
    * - sky130
      - tt_n40C_0v612
      - not compared
      - 2.25 % (inv_8 fall slew, between points)
-     - -6.13 %
-     - 20, worst 1.56 x the rule (inv_8 fall)
+     - -3.25 %
+     - 29, worst 1.56 x the rule (inv_8 fall)
    * - ihp-sg13g2
      - tt_027C_1v20
-     - 3.96 %
-     - 2.01 % (nand2_1 A rise slew, between points)
-     - +6.48 %
+     - 2.52 %
+     - 2.04 % (a21oi_1 B1 rise slew with A1 = A2 = 0, between points)
+     - +6.52 %
      - 0
    * - ihp-sg13g2
      - tt_027C_0v382
      - not compared
-     - 1.50 % (nand4_1 B rise slew, between points)
-     - +3.97 %
+     - 1.51 % (a21oi_1 B1 rise slew with A1 = A2 = 0, between points)
+     - +2.77 %
      - 1, worst 1.01 x the rule (inv_8 rise)
    * - ihp-sg13g2
      - tt_n40C_0v305
      - not compared
-     - 1.47 % (inv_8 fall slew, between points)
-     - +5.01 %
+     - 1.65 % (a21oi_1 B1 fall slew with A1 = 0 and A2 = 1, between points)
+     - +3.52 %
      - 3, worst 1.08 x the rule (inv_8 rise)
 
-signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does, and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out. The timed path runs at the corner's smallest and largest start slews into a load of 16 x C1, and its worst error is at the smallest slew in sky130 at the reduced supplies (OpenSTA faster) and at the largest slew elsewhere (OpenSTA slower). One between-points figure of signoff lies above the own 2.5 % rule, sky130 inv_8 fall slew at tt_027C_0v765 (3.01 %, slew 78.0 ns, load 131.3 fF). Its grid cell is one of those that the refinement left above the rule with the slew axis full at 12 points, on the knee where the output stops following the input ramp. These tables are written, because signoff judges them at 5 % or 2 ps, and the grid cells stay on the pending list as measured.
+The arc errors are the distance of the table from signoff's ngspice figure over that figure, as report.json gives them. signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does, and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out. signoff's arcs check judged each when group against its own state and each default group against the slowest state, 621 items in sky130 and 645 in ihp-sg13g2, all inside 5 % or 2 ps. The timed path now runs through seven cells, with a21oi_1 and mux2_1 timed by their when groups, at the corner's smallest and largest start slews into a load of 16 x C1. One between-points figure of signoff lies above the own 2.5 % rule, sky130 inv_8 fall slew at tt_027C_0v765 (3.03 %, slew 78.0 ns, load 131.3 fF). Its grid cell is one of those that the refinement left above the rule with the slew axis full at 12 points, on the knee where the output stops following the input ramp. These tables are written, because signoff judges them at 5 % or 2 ps, and the grid cells stay on the pending list as measured. Of the grid cells left open at the sky130 reduced-supply corners, 5 and 10 are in a21oi_1, all on its fall edges.
 
-The max_capacitance of each output at the coldest ci corners is listed in the following table, beside the largest load index of the cell's tables.
+The delay of one side state can differ much from another's. The largest spread between the states of an arc at the table's middle point is 34.9 % in sky130 (a21oi_1 B1 rise at tt_n40C_0v612, slowest with A1 = 1 and A2 = 0) and 24.6 % in ihp-sg13g2 (a21oi_1 B1 rise at tt_027C_1v20). mux2_1's select arc spreads by 24.2 % (rise) at sky130's nominal corner and by up to 21.2 % in ihp-sg13g2. The input capacitance of mux2_1's S spreads by up to 4.7 % between its two states in sky130 and 12.5 % in ihp-sg13g2, and the written value is that of the state with A0 = 0 and A1 = 1. The side-state report lists every state of every corner.
+
+The max_capacitance of each output at the coldest ci corners is listed in the following table, beside the largest load index of the cell's tables (32 x C1 for drive 1, 8 times that for inv_8).
 
 .. list-table::
    :header-rows: 1
@@ -231,29 +240,38 @@ The max_capacitance of each output at the coldest ci corners is listed in the fo
      - max_transition
      - inv_1
      - inv_8
+     - buf_1
      - nand2_1
      - nand4_1
+     - a21oi_1
+     - mux2_1
      - Largest load index (drive 1 / drive 8)
    * - sky130 tt_n40C_0v612
      - 84.2 us
      - 44.68 fF
      - 357.4 fF
+     - 44.68 fF
      - 44.13 fF
      - 43.22 fF
+     - 16.52 fF
+     - 44.65 fF
      - 44.68 fF / 357.4 fF
    * - ihp-sg13g2 tt_n40C_0v305
      - 9.53 us
      - 102.3 fF
      - 818.0 fF
+     - 101.7 fF
      - 42.90 fF
-     - 17.13 fF
+     - 17.12 fF
+     - 41.62 fF
+     - 101.1 fF
      - 102.3 fF / 818.0 fF
 
-A ramp at the smallest slew of the axis gives every pin capacitance of the ci cells within 0.31 % of the written middle-slew value at every ci corner (the largest difference is sky130 nand2_1 pin A rising at tt_027C_0v765, 1.518 against 1.523 fF), as measured by running the smallest-slew ramp on the cells of this run. The rise and fall capacitances of sg13g2 nand4_1 pin B at tt_n40C_0v305 (3.114 and 2.870 fF) stay 8.5 % apart. The charge that closes that gap arrives over tens of microseconds, after the output has settled, which the window leaves out (section 6).
+In run ci-20261220T125110Z, a ramp at the smallest slew of the axis gave every pin capacitance of the four cells then built within 0.31 % of the written middle-slew value at every ci corner (the largest difference was sky130 nand2_1 pin A rising at tt_027C_0v765, 1.518 against 1.523 fF), as measured by running the smallest-slew ramp on the cells of that run; the three cells added since were not measured so. The rise and fall capacitances of sg13g2 nand4_1 pin B at tt_n40C_0v305 stay about 8.5 % apart. The charge that closes that gap arrives over tens of microseconds, after the output has settled, which the window leaves out (section 6).
 
 The whole CI job took 1314 s on two cores with an empty HOME from a clean clone at commit a451b83, of which the ci profile took 1025 s (run ci-20261220T131639Z, with the same figures as above), while the release run below used the machine's other six cores. The release profile was run once on this machine (run release-20261220T131313Z at commit a451b83, 15 corners a kit, 1696 s on six cores). signoff passed the lock, rebuilt, liberty, logic, reference and arcs checks of both kits' configurations of its 15 corners (1080 of 1080 arc items each, worst 3.01 %, sky130 inv_8 fall slew between points at tt_027C_0v765, and 2.15 % in ihp-sg13g2, inv_8 fall slew between points at tt_125C_1v20). Its faults check ended in an error there, because that clone had no .venv of its own for the fault's test command, so it is not counted, and CI runs that check on the ci configurations. The worst timed-path error of the release run was +9.64 % (ihp-sg13g2 at tt_125C_0v305, largest slew), inside the 10 % bound, and its largest refinement miss 1.79 x the rule (sg13g2 inv_8 rise at tt_027C_0v305).
 
 10. Not measured
 ================
 
-Internal energy and leakage are not measured, so the libraries carry no power groups. Flip-flops, three-state and multi-side-state cells, Monte Carlo, late files, and the threshold sweep over mismatch samples (sigma_Vth and the slope factor n) are not built yet, and each stands on the pending list with what is missing. The kits ship no timing tables at the reduced supplies, so the median error against the kit is measured at the nominal-supply corners only.
+Internal energy and leakage are not measured, so the libraries carry no power groups. Flip-flops, three-state cells, Monte Carlo, late files, and the threshold sweep over mismatch samples (sigma_Vth and the slope factor n) are not built yet, and each stands on the pending list with what is missing. The kits ship no timing tables at the reduced supplies, so the median error against the kit is measured at the nominal-supply corners only.
