@@ -269,7 +269,7 @@ The max_capacitance of each output at the coldest ci corners is listed in the fo
 
 In run ci-20261220T125110Z, a ramp at the smallest slew of the axis gave every pin capacitance of the four cells then built within 0.31 % of the written middle-slew value at every ci corner (the largest difference was sky130 nand2_1 pin A rising at tt_027C_0v765, 1.518 against 1.523 fF), as measured by running the smallest-slew ramp on the cells of that run; the three cells added since were not measured so. The rise and fall capacitances of sg13g2 nand4_1 pin B at tt_n40C_0v305 stay about 8.5 % apart. The charge that closes that gap arrives over tens of microseconds, after the output has settled, which the window leaves out (section 6).
 
-The whole CI job took 1314 s on two cores with an empty HOME from a clean clone at commit a451b83, of which the ci profile took 1025 s (run ci-20261220T131639Z, with the same figures as above), while the release run below used the machine's other six cores. The release profile was run once on this machine (run release-20261220T131313Z at commit a451b83, 15 corners a kit, 1696 s on six cores). signoff passed the lock, rebuilt, liberty, logic, reference and arcs checks of both kits' configurations of its 15 corners (1080 of 1080 arc items each, worst 3.01 %, sky130 inv_8 fall slew between points at tt_027C_0v765, and 2.15 % in ihp-sg13g2, inv_8 fall slew between points at tt_125C_1v20). Its faults check ended in an error there, because that clone had no .venv of its own for the fault's test command, so it is not counted, and CI runs that check on the ci configurations. The worst timed-path error of the release run was +9.64 % (ihp-sg13g2 at tt_125C_0v305, largest slew), inside the 10 % bound, and its largest refinement miss 1.79 x the rule (sg13g2 inv_8 rise at tt_027C_0v305).
+The whole CI job took 2280 s on two cores with an empty HOME from a clean clone at commit de1bb28, of which the unit tests took 159 s and the ci profile 1952 s (run ci-20261220T152728Z, with the same figures as above), while the release run below used the machine's other six cores. The three cells added in this landing nearly doubled the profile's time (1025 s for four cells at the previous landing), which leaves about 22 minutes of the 60-minute limit for Monte Carlo, so that stage needs the cuts of its budget. The release profile was run once on this machine (run release-20261220T152146Z at commit de1bb28, seven cells at 15 corners a kit, 3326 s on six cores). signoff passed the lock, rebuilt, liberty, logic, reference and arcs checks of both kits' configurations of its 15 corners (3129 of 3129 arc items in sky130, worst 3.03 %, inv_8 fall slew between points at tt_027C_0v765, and 3153 of 3153 in ihp-sg13g2, worst 2.24 %, buf_1 fall delay between points at tt_125C_0v305). Its faults check ended in an error there, because that clone had no .venv of its own for the fault's test command, so it is not counted, and CI runs that check on the ci configurations. The worst timed-path error of the release run was +6.63 % (ihp-sg13g2 at tt_125C_1v20, largest slew), inside the 10 % bound, and its largest refinement miss 1.83 x the rule (sg13g2 inv_8 rise at tt_125C_0v305).
 
 10. Not measured
 ================
