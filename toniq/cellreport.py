@@ -50,10 +50,6 @@ class Arc:
         return (largest - min(delays)) / largest if largest > 0 else None
 
 
-def middle_point(table):
-    return table.index_1[(len(table.index_1) - 1) // 2], table.index_2[(len(table.index_2) - 1) // 2]
-
-
 def cell_arcs(cell, corner):
     """Every arc of a stored cell with each side state's delay at the middle point of both output edges."""
     where = f"{cell.name} at {corner}"
@@ -78,7 +74,7 @@ def cell_arcs(cell, corner):
                 states = (State(arcs_module.when(expected[related].side_states[0]) or "none", default.timing_sense,
                                 {edge: default.delay(edge).middle() for edge in EDGES}),)
             found.append(Arc(cell.name, f"{related}->{pin.name}",
-                             {edge: middle_point(default.delay(edge)) for edge in EDGES}, states))
+                             {edge: default.delay(edge).middle_point() for edge in EDGES}, states))
     if not found:
         raise CellReportError(f"{where}: no timing groups")
     return found

@@ -335,7 +335,7 @@ def axes(made, corner_reference):
 
 def middle_slew(slews):
     """The middle point of a slew axis, the lower of the two middle points on an even count."""
-    return float(slews[(len(slews) - 1) // 2])
+    return model.middle(slews)
 
 
 def cell_tables(workers, made, corner_reference, limits=None, progress=None):

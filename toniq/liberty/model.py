@@ -36,6 +36,15 @@ def _positive(value):
 # Tables
 # ----------------------------------------------------------------------------
 
+def middle_index(axis):
+    """The middle position of an axis, the lower of the two middle positions on an even count."""
+    return (len(axis) - 1) // 2
+
+
+def middle(axis):
+    return float(axis[middle_index(axis)])
+
+
 @dataclass(frozen=True)
 class Table:
     """An NLDM table: index_1 is input_net_transition (s), index_2 total_output_net_capacitance (F)."""
@@ -70,9 +79,13 @@ class Table:
     def at(self, slew, load):
         return bilinear(self.index_1, self.index_2, self.values, slew, load)
 
+    def middle_point(self):
+        """The index values at the middle of both axes, the lower one on an even count."""
+        return middle(self.index_1), middle(self.index_2)
+
     def middle(self):
-        """The entry at the middle index of both axes, the lower one on an even count."""
-        return self.values[(len(self.index_1) - 1) // 2][(len(self.index_2) - 1) // 2]
+        """The entry at the middle point."""
+        return self.values[middle_index(self.index_1)][middle_index(self.index_2)]
 
 
 # ----------------------------------------------------------------------------
