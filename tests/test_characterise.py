@@ -575,7 +575,8 @@ def test_transition_divided_by_slew_derate(kit, library, tmp_path):
     assert ramp == pytest.approx(SLEW * derated.ramp_per_slew(input_edge), rel=1e-12, abs=0)
     assert ramp != pytest.approx(SLEW * header.ramp_per_slew(input_edge), rel=0.1, abs=0)
     assert len(workers.decks) == 1
-    assert f"alterparam ramp_A={spice.number(ramp)}\n" in workers.decks[0]
+    end = bench.START + float(spice.number(ramp))
+    assert f"alter @Vin_A[pwl] = [ 0 0 {spice.number(bench.START)} 0 {end!r} {spice.number(SUPPLY)} ]\n" in workers.decks[0]
 
 
 # ----------------------------------------------------------------------------

@@ -100,7 +100,13 @@ def common(made):
 @dataclass(frozen=True)
 class Drive:
     """What one job sets on the bench: each input's start level, end level and ramp, and each output's
-    load. An input left out stays low and an output left out is unloaded."""
+    load. An input left out stays low and an output left out is unloaded.
+
+    The settings are altered on the loaded circuit (alter of each source's PWL vector and each load's
+    value), not by alterparam and reset: a reset re-reads the whole circuit with its models, which cost
+    about 25 ms a job in sky130 at 0.765 V against 12 ms for the transient itself at 125 steps, and the
+    measures came out bit for bit the same (48 jobs of nand4_1 in each kit, nominal and mismatch models).
+    """
     inputs: dict = field(default_factory=dict)
     loads: dict = field(default_factory=dict)
 
@@ -111,9 +117,11 @@ class Drive:
         lines = []
         for pin in made.inputs:
             low, high, ramp = self.inputs.get(pin, (0.0, 0.0, START))
-            lines += [f"alterparam low_{pin}={number(low)}", f"alterparam high_{pin}={number(high)}",
-                      f"alterparam ramp_{pin}={number(ramp)}"]
-        return lines + [f"alterparam load_{pin}={number(self.loads.get(pin, 0.0))}" for pin in loaded]
+            # The ramp's end as ngspice summed start and ramp from their printed values, written whole
+            end = START + float(number(ramp))
+            lines.append(f"alter @Vin_{pin}[pwl] = [ 0 {number(low)} {number(START)} {number(low)} "
+                         f"{end!r} {number(high)} ]")
+        return lines + [f"alter Cload_{pin} = {number(self.loads.get(pin, 0.0))}" for pin in loaded]
 
 
 def held(made, state, pin=None, edge=None, ramp=START):

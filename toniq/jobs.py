@@ -44,7 +44,7 @@ class ArcJob:
         edge, output = self.output_edge, self.output
         first, second = ("slew_lower", "slew_upper") if edge == "rise" else ("slew_upper", "slew_lower")
         return [drive,
-            "reset", f"tran {number(self.step)} {number(self.stop)} 0 {number(self.step)}",
+            f"tran {number(self.step)} {number(self.stop)} 0 {number(self.step)}",
             f"meas tran delay_{self.tag} trig v({self.related}) val={number(made.threshold('input', self.input_edge))} "
             f"{self.input_edge}=1 targ v({output}) val={number(made.threshold('output', edge))} {edge}=1",
             f"meas tran transition_{self.tag} trig v({output}) val={number(made.threshold(first, edge))} "
@@ -96,14 +96,14 @@ class SettleJob:
         start, end = made.level(self.edge != "rise"), made.level(self.edge == "rise")
         tag, output = self.tag, self.output
         lines = [Drive(held(made, self.state) | {self.pin: (start, start, self.ramp)})]
-        lines += ["reset", "op", f"let start_{tag} = v({output})", f"print start_{tag}",
+        lines += ["op", f"let start_{tag} = v({output})", f"print start_{tag}",
                   f"set started_{tag} = \"$&start_{tag}\""]
         lines += [Drive(held(made, self.state) | {self.pin: (end, end, self.ramp)})]
-        lines += ["reset", "op", f"let end_{tag} = v({output})", f"print end_{tag}",
+        lines += ["op", f"let end_{tag} = v({output})", f"print end_{tag}",
                   f"let target_{tag} = end_{tag} + {number(FINISH)} * ($started_{tag} - end_{tag})",
                   f"set aim_{tag} = \"$&target_{tag}\""]
         lines += [Drive(held(made, self.state, self.pin, self.edge, self.ramp))]
-        lines += ["reset", f"tran {number(self.step)} {number(self.stop)} 0 {number(self.step)}",
+        lines += [f"tran {number(self.step)} {number(self.stop)} 0 {number(self.step)}",
                   f"meas tran finish_{tag} when v({output})=$aim_{tag} {'rise' if self.output_rises else 'fall'}=1"]
         return lines
 
@@ -133,7 +133,7 @@ class ChargeJob:
 
     def control(self, made):
         return [Drive(held(made, self.state, self.pin, self.edge, self.ramp)),
-            "reset", f"tran {number(self.step)} {number(self.stop)} 0 {number(self.step)}",
+            f"tran {number(self.step)} {number(self.stop)} 0 {number(self.step)}",
             f"meas tran charge_{self.tag} integ i(Vin_{self.pin}) from=0 to={number(self.stop)}"]
 
     def loaded(self):
