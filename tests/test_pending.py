@@ -16,7 +16,7 @@ REASON = "not built: comes later"
 def test_committed_list_parses():
     found = rows(PENDING.read_text())
     keys = [key for key, _ in found]
-    assert "toniq:montecarlo" in keys
+    assert "toniq:late" in keys and "toniq:montecarlo" not in keys
     assert all(len(reason.split()) >= 3 for _, reason in found)
     assert len(found) == sum(1 for line in PENDING.read_text().splitlines()
                              if line.strip() and not line.lstrip().startswith("#"))

@@ -8,6 +8,7 @@ import re
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from toniq import corners, kit as kits, spice, threshold
@@ -503,3 +504,250 @@ def test_report_one_flavour_throughout():
     table = dict(LAW, first=(0.40, 0.04, -0.002))
     text = threshold.report([record_of(*TWO, table=table)], "run1", "abc")
     assert "It is set by second throughout." in text and "(first)" not in text
+
+
+# ----------------------------------------------------------------------------
+# Mismatch figures in ngspice
+# ----------------------------------------------------------------------------
+
+FEW = 5
+NFET = {"sky130": "sky130_fd_pr__nfet_01v8", "ihp-sg13g2": "sg13_lv_nmos"}
+LOWER = {"sky130": 0.765, "ihp-sg13g2": 0.382}     # 1.0 x Vth_kit, volts
+THERMAL_27 = 1 / (8.617333262e-5 * 300.15)         # q/kT at 27 C, the ceiling of gm/Id
+
+
+def one_flavour(kit, model):
+    bench = threshold.bench(kit)
+    return dataclasses.replace(bench, devices=tuple(item for item in bench.devices if item[0].model == model))
+
+
+def keeping(folder, results):
+    """A runner that keeps each deck's result by name."""
+    def run_deck(text, init_lines, wanted, name):
+        results[name] = spice.run(text, folder, init_lines, wanted=wanted, name=name)
+        return results[name]
+    return run_deck
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
+def test_mismatch_samples_differ(kit_name, tmp_path):
+    model = NFET[kit_name]
+    bench = one_flavour(kits.load(kit_name), model)
+    results = {}
+    found = threshold.mismatch(keeping(tmp_path, results), bench, samples=FEW)
+    deck = results[f"threshold_mismatch_{kit_name}_{model}_27C"]
+    values = [abs(deck.measures[f"vth{sample}"]) for sample in range(FEW)]
+    assert len(set(values)) == FEW, f"{kit_name}: samples share thresholds {values}"
+
+    figures = found[model]
+    assert figures["sigma_vth"] == pytest.approx(np.std(values, ddof=1), rel=1e-12) and figures["sigma_vth"] > 0
+    assert 1 < figures["slope_factor"] < 2
+    assert (figures["samples"], figures["seed"], figures["width"], figures["length"]) == \
+           (FEW, threshold.SEED, threshold.WIDTH, bench.devices[0][0].length)
+
+    # Another seed draws other thresholds
+    flavour, width = bench.devices[0]
+    text, names = threshold.mismatch_deck(bench, flavour, width, FEW, threshold.SEED + 1, 27)
+    other = spice.run(text, tmp_path, bench.kit.init_lines(), wanted=names, name="other_seed")
+    assert not set(values) & {abs(other.measures[name]) for name in names}
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
+def test_gm_over_id_higher_below_threshold(kit_name, tmp_path):
+    kit = kits.load(kit_name)
+    model = NFET[kit_name]
+    bench = one_flavour(kit, model)
+    supplies = [LOWER[kit_name], kit.nominal_supply]
+    first = threshold.gm_over_id_table(runner(tmp_path), bench, [model], supplies)[model]
+    second = threshold.gm_over_id_table(runner(tmp_path), bench, [model], supplies[::-1])[model]
+    assert first == second
+    assert THERMAL_27 > first[LOWER[kit_name]] > first[kit.nominal_supply] > 0
+    assert threshold.gm_over_id(runner(tmp_path), bench, model, LOWER[kit_name]) == first[LOWER[kit_name]]
+
+
+# ----------------------------------------------------------------------------
+# Mismatch figures by hand
+# ----------------------------------------------------------------------------
+
+MISMATCH_KIT = SimpleNamespace(name="sky130", models=lambda mismatch=False: [], init_lines=lambda: [],
+                               mismatch_section="tt_mm")
+PLAIN_KIT = SimpleNamespace(name="sky130", models=lambda mismatch=False: [], init_lines=lambda: [],
+                            mismatch_section="")
+SAMPLED = (0.60, 0.62, 0.58, 0.61)       # thresholds of four samples, volts
+WEAK, STRONG = 0.30, 0.39                # gates at 1/100 and 1/10 of the criterion, volts
+RISE = 0.2                               # ln(I above / I below) over the 10 mV difference
+
+
+def figure_runner(names=None):
+    """A runner without ngspice for the mismatch, swing and gm/Id decks."""
+    def run_deck(text, init_lines, wanted, name):
+        if names is not None:
+            names.append(name)
+        values = {"vth": lambda index: SAMPLED[index % len(SAMPLED)], "weak": lambda index: WEAK,
+                  "strong": lambda index: STRONG, "below": lambda index: -1e-6,
+                  "above": lambda index: -1e-6 * np.exp(RISE)}
+        measures = {}
+        for key in wanted:
+            found = re.fullmatch(r"([a-z]+)(\d+)", key)
+            measures[key] = values[found[1]](int(found[2]))
+        return spice.Result(deck=Path(f"{name}.sp"), measures=measures)
+    return run_deck
+
+
+def refusing(text, init_lines, wanted, name):
+    raise AssertionError(f"deck {name} was run")
+
+
+def test_mismatch_by_hand():
+    bench = threshold.Bench(MISMATCH_KIT, TWO, 1.0, 1.8)
+    found = threshold.mismatch(figure_runner(), bench, samples=4)
+    assert sorted(found) == ["first", "second"]
+    assert found["first"]["sigma_vth"] == pytest.approx(0.017078, rel=1e-4)
+    assert found["second"]["slope_factor"] == pytest.approx(1.511, rel=1e-3)     # 90 mV/decade at 27 C
+    gm = threshold.gm_over_id_table(figure_runner(), bench, ["first"], [0.76])
+    assert gm == {"first": {0.76: pytest.approx(RISE / 0.01, rel=1e-9)}}
+
+
+@pytest.mark.parametrize("samples", [1, 0, True, 2.0])
+def test_mismatch_refuses_sample_count(samples):
+    bench = threshold.Bench(MISMATCH_KIT, TWO, 1.0, 1.8)
+    with pytest.raises(ThresholdError, match="at least 2 are needed"):
+        threshold.mismatch(refusing, bench, samples=samples)
+
+
+def test_mismatch_refuses_equal_samples():
+    def same(text, init_lines, wanted, name):
+        return spice.Result(deck=Path(f"{name}.sp"), measures={key: 0.6 for key in wanted})
+    bench = threshold.Bench(MISMATCH_KIT, (device("first"),), 1.0, 1.8)
+    with pytest.raises(ThresholdError, match=r"samples of first share one threshold 0.6 V, .* no mismatch per "
+                                             r"instance; deck threshold_mismatch_sky130_first_27C.sp"):
+        threshold.mismatch(same, bench, samples=4)
+
+
+def test_mismatch_miss_named():
+    def missing(text, init_lines, wanted, name):
+        return spice.Result(deck=Path(f"{name}.sp"), measures={key: 0.6 for key in wanted[1:]}, failed=wanted[:1])
+    bench = threshold.Bench(MISMATCH_KIT, (device("first"),), 1.0, 1.8)
+    with pytest.raises(ThresholdError, match="1 of 4 mismatch samples of first never reached"):
+        threshold.mismatch(missing, bench, samples=4)
+
+
+def test_kit_copy_without_mismatch():
+    kit = dataclasses.replace(kits.load("sky130"), mismatch_section="")
+    assert threshold.mismatch(refusing, threshold.bench(kit)) is None
+
+
+def mismatch_record(kit=MISMATCH_KIT, names=None):
+    record = record_of(*TWO)
+    bench = threshold.Bench(kit, TWO, 1.0, 1.8)
+    return threshold.add_mismatch(figure_runner(names), bench, record, [0.608, 1.8, 0.76])
+
+
+def test_add_mismatch():
+    names = []
+    record = json.loads(json.dumps(mismatch_record(names=names)))
+    threshold.check(record)
+    assert record["mismatch"]["first"]["samples"] == threshold.SAMPLES and "mismatch_note" not in record
+    assert record["gm_over_id"]["second"] == {"1.800": 20.0, "0.760": 20.0, "0.608": 20.0}
+    assert sorted(names[:2]) == ["threshold_mismatch_sky130_first_27C", "threshold_mismatch_sky130_second_27C"]
+    assert names[2:] == ["threshold_swing_sky130_27C", "threshold_gm_sky130_27C"]
+
+
+def test_add_mismatch_without_section():
+    record = json.loads(json.dumps(mismatch_record(PLAIN_KIT)))
+    threshold.check(record)
+    assert record["mismatch"] is None and record["mismatch_note"] == threshold.NO_MISMATCH
+    assert record["gm_over_id"]["first"]["0.760"] == pytest.approx(20.0)
+
+    text = threshold.report([record], "run1", "abc")
+    assert ("The threshold mismatch of sky130 is not measured, because the kit description names no mismatch "
+            "section.") in text
+    rows = table_rows(text, "| Flavour | W (um) | L (um) | sigma_Vth (mV) |")
+    assert rows[0] == ["first", "1", "0.15", "not measured", "not measured", "20", "20", "20"]
+
+
+def mismatch_change(change):
+    record = json.loads(json.dumps(mismatch_record()))
+    change(record)
+    return record
+
+
+def figure(model, **values):
+    return lambda record: record["mismatch"][model].update(values)
+
+
+def gm_of(model, change):
+    return lambda record: change(record["gm_over_id"][model])
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda record: record.update(mismatch="garbled"),            "mismatch lists 'garbled', not the flavours"),
+    (lambda record: record["mismatch"].pop("second"),             r"mismatch lists \['first'\], not the flavours"),
+    (lambda record: record.update(mismatch=None),                 "mismatch is None without a mismatch_note"),
+    (lambda record: record.update(mismatch=None, mismatch_note=""), "mismatch is None without a mismatch_note"),
+    (lambda record: record.pop("mismatch"),                       "only one of mismatch and gm_over_id"),
+    (lambda record: record.pop("gm_over_id"),                     "only one of mismatch and gm_over_id"),
+    (lambda record: record["mismatch"].update(first="0.02"),      "flavour 'first' is '0.02', not a record"),
+    (figure("first", sigma_vth="0.02"),                           "'first': sigma_vth is '0.02', not a positive"),
+    (figure("first", sigma_vth=-0.02),                            "'first': sigma_vth is -0.02, not a positive"),
+    (figure("second", sigma_vth=float("nan")),                    "'second': sigma_vth is nan, not a positive"),
+    (figure("second", sigma_vth=float("inf")),                    "'second': sigma_vth is inf, not a positive"),
+    (figure("first", slope_factor=0.0),                           "'first': slope_factor is 0.0, not a positive"),
+    (figure("first", width=None),                                 "'first': width is None, not a positive"),
+    (figure("first", samples=1),                                  "'first': samples is 1, not a count of at least 2"),
+    (figure("first", samples=True),                               "'first': samples is True, not a count"),
+    (figure("first", seed="10001"),                               "'first': seed is '10001', not a whole number"),
+    (lambda record: record.update(gm_over_id=[]),                 r"gm_over_id lists \[\], not the flavours"),
+    (lambda record: record["gm_over_id"].pop("first"),            r"gm_over_id lists \['second'\], not the flavours"),
+    (gm_of("first", lambda values: values.clear()),               "gm_over_id of flavour 'first' holds no supply"),
+    (gm_of("first", lambda values: values.update({"0.76": 20.0})), "'0.76' is not a supply in volts"),
+    (gm_of("first", lambda values: values.update({"nan": 20.0})), "'nan' is not a supply in volts"),
+    (gm_of("first", lambda values: values.update({"-0.760": 20.0})), "'-0.760' is not a supply in volts"),
+    (gm_of("second", lambda values: values.update({"0.760": -20.0})), "'second' at 0.760 V is -20.0, not a positive"),
+    (gm_of("second", lambda values: values.update({"0.760": float("nan")})), "'second' at 0.760 V is nan"),
+    (gm_of("second", lambda values: values.update({"0.760": "20"})), "'second' at 0.760 V is '20', not a positive"),
+])
+def test_check_refuses_mismatch(change, words):
+    with pytest.raises(ValueError, match=words):
+        threshold.check(mismatch_change(change))
+
+
+def test_report_mismatch():
+    text = threshold.report([mismatch_record()], "run1", "abc")
+    assert ("The threshold mismatch of sky130 over 100 samples a flavour (seed 10001) at 27 C and a drain voltage of "
+            "1.8 V is listed in the following table") in text
+    rows = table_rows(text, "| Flavour | W (um) | L (um) | sigma_Vth (mV) |")
+    assert text.count("| Flavour | W (um) | L (um) | sigma_Vth (mV) | n | gm/Id at 1.800 V (1/V) | gm/Id at 0.760 V "
+                      "(1/V) | gm/Id at 0.608 V (1/V) |") == 1
+    assert rows[1][:5] == ["second", "1", "0.15", "14.86", "1.511"]      # sqrt(25 x 875e-6 / 99) V
+
+
+def test_report_record_from_before():
+    text = threshold.report([record_of(*TWO)], "run1", "abc")
+    assert "The threshold mismatch of sky130 is not measured, because the record holds no mismatch figures." in text
+    assert "sigma_Vth (mV) |" not in text
+
+
+def test_swing_miss_named():
+    def missing(text, init_lines, wanted, name):
+        failed = [key for key in wanted if key == "strong1"]
+        return spice.Result(deck=Path(f"{name}.sp"), measures={key: 0.3 for key in wanted if key not in failed},
+                            failed=failed)
+    bench = threshold.Bench(MISMATCH_KIT, TWO, 1.0, 1.8)
+    with pytest.raises(ThresholdError, match=r"current of second never reached 0.01 and 0.1 of 100 nA x W/L .* deck "
+                                             r"threshold_swing_sky130_27C.sp"):
+        threshold.slope_factors(missing, bench)
+
+
+@pytest.mark.parametrize("failed, supply, words", [
+    (["above0"], 0.76,  r"gm/Id of first at 0.76 V came out nan 1/V from 1e-06 A and 0 A; deck threshold_gm_sky130"),
+    ([],         0.01,  r"gm/Id of first at a supply of 0.01 V, which is not above 0.01 V"),
+    ([],         -0.76, r"gm/Id of first at a supply of -0.76 V"),
+])
+def test_gm_over_id_refuses(failed, supply, words):
+    def missing(text, init_lines, wanted, name):
+        return spice.Result(deck=Path(f"{name}.sp"), measures={key: 1e-6 for key in wanted if key not in failed},
+                            failed=failed)
+    bench = threshold.Bench(MISMATCH_KIT, TWO, 1.0, 1.8)
+    with pytest.raises(ThresholdError, match=words):
+        threshold.gm_over_id(missing, bench, "first", supply)

@@ -144,9 +144,9 @@ def load_line(pin):
     return f"Cload_{pin} {pin} 0 {{load_{pin}}}"
 
 
-def deck(made, jobs, dut=None):
+def deck(made, jobs, dut=None, extra=None):
     """One deck of the cell's bench holding every job of JOBS, each with its own tags; all must share the
-    bench template."""
+    bench template. EXTRA fills or replaces template values (the mismatch models and seed of a sample)."""
     if not jobs:
         raise SpiceError(f"{made.cell}: a deck with no job")
     templates = {job.template for job in jobs}
@@ -172,13 +172,14 @@ def deck(made, jobs, dut=None):
                   parameters=" ".join(parameters), inputs="\n".join(inputs),
                   loads="\n".join(load_line(pin) for pin in loaded), dut=dut or f"Xdut {values['ports']} {made.cell}",
                   points="\n\n".join(points))
+    values.update(extra or {})
     wanted = [name for job in jobs for name in job.measures()]
     return spice.render(templates.pop(), **values), wanted
 
 
-def run(workers, made, jobs, name, dut=None):
+def run(workers, made, jobs, name, dut=None, extra=None):
     """Every job of JOBS in one deck; each job's figures, or None where one of its measures failed."""
-    text, wanted = deck(made, jobs, dut)
+    text, wanted = deck(made, jobs, dut, extra)
     result = workers.run(text, made.kit.init_lines(), wanted, name)
     found = {}
     for job in jobs:

@@ -9,11 +9,13 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from toniq import (cellreport, characterise, corners, files, guard, inventory, kit as kits, layout, lef, mapping, match,
-                   paths, runs, threshold)
+from toniq import (cellreport, characterise, corners, files, guard, handestimate, histograms, inventory, kit as kits,
+                   layout, lef, mapping, match, mcreport, montecarlo, paths, runs, samples, sigmacheck, statistics,
+                   threshold)
 from toniq.files import shown
-from toniq.layout import (corner_table_path, inventory_path, kit_views, library_name, library_path, planned_corners,
-                          profile, profile_corners, reference_path, table_path, threshold_path)
+from toniq.layout import (check_corner, corner_table_path, inventory_path, kit_views, library_name, library_path, montecarlo_corners,
+                          planned_corners, profile, profile_corners, reference_path, samples_path, table_path,
+                          threshold_path)
 from toniq.liberty import model, read, write
 from toniq.profiles import ProfileError
 from toniq.runs import commit
@@ -64,6 +66,9 @@ def stage_threshold(settings, run, workers, commit_report=False):
         # Corners follow from Vth_kit, then each is swept at its own supply
         planned = planned_corners(settings, kit, record["vth_kit"])
         threshold.add_corners(workers.run, bench, record, results, planned)
+        threshold.add_mismatch(workers.run, bench, record,
+                               [item.corner.supply for item in planned
+                                if item.corner.temperature == threshold.REFERENCE_TEMPERATURE])
         run.write_json(threshold_path(kit), record)
         records.append(record)
         rows += [corners.row(kit.name, item, record) for item in planned]
@@ -115,6 +120,131 @@ def stage_characterise(settings, run, workers):
     # Every corner on a thread of its own, so that the ngspice slots stay full between corners
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         list(pool.map(lambda job: corner_job(*job), jobs))
+
+
+MC_SHAPING = characterise.SHAPING + ("mc_samples", "mc_seed_set", "mc_subgrid", "mc_steps_per_window")
+
+
+def stage_montecarlo(settings, run, workers):
+    """Mismatch samples of every delay arc of each Monte Carlo cell, one deck a sample, at each Monte Carlo corner."""
+    work = []
+    for kit in map(kits.load, settings["kits"]):
+        chosen = montecarlo_corners(settings, kit, run)
+        if not chosen:
+            continue
+        if not kit.has_mismatch:
+            print(f"toniq: sigma of {kit.name} not measured: its kit description names no mismatch section", flush=True)
+            continue
+        names = sorted({name for _, cells in chosen for name in cells})
+        header, records = kit_views(kit, names)
+        work += [(kit, corner, header, records, name) for corner, cells in chosen for name in cells]
+
+    def one(kit, corner, header, records, name):
+        cell = model.from_json(run.read_json(table_path(kit, corner, name), "run toniq characterise first",
+                                             model.check, characterise.SHAPING))
+        made = characterise.setup(kit, corner, header, records[name], settings["mc_steps_per_window"])
+        plan = montecarlo.plan(made, cell, kit.name, settings["mc_seed_set"], settings["mc_samples"],
+                               settings["mc_steps_per_window"], settings["mc_subgrid"])
+        progress = runs.Progress(f"sampling {name} at {corner.name}")
+        found = montecarlo.cell_samples(workers, made, plan, progress=progress)
+        run.write_json(samples_path(kit, corner, name, "json"), samples.plan_json(plan))
+        run.write(samples_path(kit, corner, name), samples.csv_text(found))
+        print(f"sampled {name} at {corner.name}: {plan.samples} samples of seed set {plan.seed_set}, "
+              f"{len(plan.edges)} arc edges, {len(plan.edges[0].points)} points each", flush=True)
+
+    with ThreadPoolExecutor(max_workers=max(1, len(work))) as pool:
+        list(pool.map(lambda item: one(*item), work))
+
+
+def read_samples(run, kit, corner, name):
+    """A cell's stored Monte Carlo plan and samples, from a run that passed with the same sampling."""
+    hint = "run toniq montecarlo first"
+    plan = samples.plan_from_json(run.read_json(samples_path(kit, corner, name, "json"), hint, samples.check_plan,
+                                                MC_SHAPING))
+    path = samples_path(kit, corner, name)
+    return samples.from_csv(run.read_text(path, hint, MC_SHAPING), plan, shown(path))
+
+
+def checks_path(kit, corner):
+    return layout.BUILD / "mc" / kit.name / corner.name / "checks.json"
+
+
+def stage_sigma(settings, run, workers):
+    """Sigma of the Monte Carlo stage against a second simulation, a hand estimate and a second seed set."""
+    if not settings.get("mc_corners"):
+        return
+    failed = []
+    for kit in map(kits.load, settings["kits"]):
+        if not kit.has_mismatch:
+            print(f"toniq: sigma checks of {kit.name} not made: its sigma is not measured", flush=True)
+            continue
+        corner = check_corner(settings, kit, run)
+        inverter, large = kit.cell("inv_1"), kit.cell("inv_8")
+        header, records = kit_views(kit, [inverter, large])
+        steps = settings["mc_steps_per_window"]
+        made = characterise.setup(kit, corner, header, records[inverter], steps)
+
+        second = sigmacheck.second_simulation(workers, made, read_samples(run, kit, corner, inverter))
+        reference = run.read_json(reference_path(kit, corner), "run toniq characterise first",
+                                  characterise.check_reference, characterise.SHAPING)
+        record = run.read_json(threshold_path(kit), "run toniq threshold first", threshold.check)
+        hand = handestimate.measure(workers, made, reference["c1"], record)
+        repeat = sigmacheck.repeatability(workers, characterise.setup(kit, corner, header, records[large], steps),
+                                          read_samples(run, kit, corner, large), settings["mc_repeat_seed_set"])
+        run.write_json(checks_path(kit, corner), [sigmacheck.to_json(item, kit.name) for item in (second, hand, repeat)])
+
+        print(f"sigma check of {kit.name} at {corner.name}, {second.cell} {second.edge} at {second.point}: sigma of "
+              f"ln(delay) {second.stage:.4f} in the stage, {second.second:.4f} in {second.samples} single-point decks, "
+              f"{second.difference:.2%} apart (bound {sigmacheck.SECOND_LIMIT:.0%})", flush=True)
+        print(f"sigma check of {kit.name} at {corner.name}, hand estimate: sigma of ln(delay) {hand.measured:.4f} "
+              f"against (gm/Id) x sigma_Vth {hand.estimate:.4f}, ratio {hand.ratio:.3f} (bounds "
+              f"{handestimate.LOW} to {handestimate.HIGH})", flush=True)
+        print(f"repeatability of {kit.name} at {corner.name}, {repeat.cell} {repeat.edge} at {repeat.point}: sigma "
+              f"{repeat.second * 1e12:.2f} ps of seed set {repeat.seed_set} against {repeat.first * 1e12:.2f} ps "
+              f"[{repeat.low * 1e12:.2f}, {repeat.high * 1e12:.2f}] ps of the libraries' seed set, "
+              f"{'inside' if repeat.inside else 'outside, a listed miss'}", flush=True)
+        if not second.passed:
+            failed.append(f"{kit.name} second simulation {second.difference:.2%} apart")
+        try:
+            handestimate.check(hand)
+        except handestimate.HandError as error:
+            failed.append(str(error))
+    if failed:
+        raise sigmacheck.SigmaError("sigma of ln(delay) missed its check: " + "; ".join(failed))
+
+
+def stage_report(settings, run, commit_report=False):
+    """Statistics tables and histograms of every Monte Carlo cell, with the sigma checks."""
+    found, not_measured, checks, sources = [], {}, [], set()
+    for kit in map(kits.load, settings["kits"]):
+        chosen = montecarlo_corners(settings, kit, run)
+        if chosen and not kit.has_mismatch:
+            not_measured[kit.name] = "its kit description names no mismatch section"
+            continue
+        for corner, cells in chosen:
+            cell_samples = [read_samples(run, kit, corner, name) for name in cells]
+            sources |= {runs.stamp_of(samples_path(kit, corner, name)).read_text().strip() for name in cells}
+            folder = layout.BUILD / "report" / "montecarlo" / kit.name / corner.name
+            for item in cell_samples:
+                histograms.draw(item, folder, run.name)
+            found.append((kit.name, corner.name, cell_samples))
+            path = checks_path(kit, corner)
+            if path.exists() or corner == check_corner(settings, kit, run):
+                stored = run.read_json(path, "run toniq sigma first", sigmacheck.check_stored)
+                checks += [mcreport.Check(*line) for line in sigmacheck.lines(stored)]
+    if not found:
+        for name, reason in not_measured.items():
+            print(f"toniq: sigma of {name} not measured: {reason}; no Monte Carlo report written", flush=True)
+        return
+    named = run.name if sources == {run.name} else f"{run.name} from the samples of run {', '.join(sorted(sources))}"
+    run.write(layout.BUILD / "report" / "montecarlo.md", mcreport.build_report(found, named, commit(), not_measured,
+                                                                             checks))
+    text = mcreport.summary_report(found, named, commit(), not_measured, checks)
+    run.write(layout.BUILD / "report" / "montecarlo_summary.md", text)
+    if commit_report:
+        files.write_text(layout.REPORTS / "montecarlo.md", text)
+    print(f"wrote {shown(layout.BUILD / 'report' / 'montecarlo.md')} and the histograms of "
+          f"{sum(len(cells) for *_, cells in found)} cells", flush=True)
 
 
 def stage_liberty(settings, run, commit_report=False):
@@ -233,7 +363,8 @@ def jobs(text):
     return count
 
 
-ERRORS = (characterise.SpiceError, read.LibertyError, kits.KitError, ProfileError, write.WriteError,
+ERRORS = (characterise.SpiceError, samples.SamplesError, sigmacheck.SigmaError, handestimate.HandError,
+          statistics.StatisticsError, read.LibertyError, kits.KitError, ProfileError, write.WriteError,
           lef.LefError, paths.PathError, mapping.MappingError, inventory.InventoryError, match.MatchError,
           runs.StageError, files.OutputError, guard.HangError, threshold.ThresholdError, corners.CornerError)
 
@@ -241,8 +372,8 @@ ERRORS = (characterise.SpiceError, read.LibertyError, kits.KitError, ProfileErro
 def main(argv=None):
     parser = Parser(prog="toniq", description="near- and sub-threshold cell characterisation")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("run", "inventory", "match", "threshold", "characterise", "liberty", "paths", "mapping",
-                 "convergence"):
+    for name in ("run", "inventory", "match", "threshold", "characterise", "montecarlo", "sigma", "liberty", "paths",
+                 "mapping", "report", "convergence"):
         sub = commands.add_parser(name)
         sub.add_argument("--profile", default="ci")
         sub.add_argument("--jobs", type=jobs, default=None, help="ngspice runs at once (default: usable cores)")
@@ -253,6 +384,11 @@ def main(argv=None):
                              help="also write reports/threshold.md and the committed corner table")
         if name == "liberty":
             sub.add_argument("--report", action="store_true", help="also write reports/cells.md")
+        if name == "report":
+            sub.add_argument("--report", action="store_true", help="also write reports/montecarlo.md")
+        if name == "convergence":
+            sub.add_argument("--montecarlo", action="store_true",
+                             help="study the Monte Carlo step count instead of the table one")
     try:
         arguments = parser.parse_args(argv)
     except UsageError as error:
@@ -278,15 +414,24 @@ def main(argv=None):
             stage_threshold(settings, run, workers_for(arguments), getattr(arguments, "report", False))
         if command in ("run", "characterise"):
             stage_characterise(settings, run, workers_for(arguments))
+        if command in ("run", "montecarlo"):
+            stage_montecarlo(settings, run, workers_for(arguments))
+        if command in ("run", "sigma"):
+            stage_sigma(settings, run, workers_for(arguments))
         if command in ("run", "liberty"):
             stage_liberty(settings, run, getattr(arguments, "report", False))
         if command in ("run", "paths"):
             stage_paths(settings, run, workers_for(arguments))
         if command in ("run", "mapping"):
             stage_mapping(settings, run)
+        if command in ("run", "report"):
+            stage_report(settings, run, getattr(arguments, "report", False))
         if command == "convergence":
             from toniq import convergence
-            convergence.study(settings, workers_for(arguments), run)
+            if arguments.montecarlo:
+                convergence.montecarlo_study(settings, workers_for(arguments), run)
+            else:
+                convergence.study(settings, workers_for(arguments), run)
         run.save(runs.PASSED)
         print(f"run {run.name} done in {time.time() - run.started:.0f} s; record {files.shown(run.record)}", flush=True)
         return 0

@@ -4,17 +4,26 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 from toniq import arcs as arcs_module
-from toniq import characterise, files
+from toniq import characterise, files, montecarlo
 from toniq import kit as kits
 from toniq.kit import ROOT
-from toniq.layout import kit_views, profile_corners
+from toniq.layout import kit_views, profile_corners, table_path
+from toniq.liberty import model
 
 STEPS = (125, 250, 500, 1000, 2000, 4000)
 CELLS = ("inv_1", "inv_8", "nand4_1")
 LIMIT = 0.005
 FLOOR = 20e-12
 REPORT = ROOT / "reports" / "convergence.md"
+
+# Monte Carlo study
+MC_STEPS   = (62, 125, 250, 500, 1000)
+MC_SAMPLES = 10
+MC_LIMIT   = 0.01
+MC_SECTION = "## 4. Monte Carlo"
 
 
 def points_of(made, reference):
@@ -97,6 +106,7 @@ def study(settings, workers, run):
 
 def write_report(settings, run, rows, changes, chosen):
     from toniq.runs import commit
+    kept = section_of(REPORT.read_text()) if REPORT.is_file() else ""
     lines = [
         "<!-- ----------------------------------------------------------------------------",
         "     convergence.md : time-step convergence of the arc runs",
@@ -135,4 +145,108 @@ def write_report(settings, run, rows, changes, chosen):
               "## 3. Detail", "", "The largest move of each cell and corner is listed in the following table.", "",
               "| Kit | Corner | Cell | Steps | Largest move when doubled |", "| --- | --- | --- | --- | --- |"]
     lines += [f"| {kit} | {corner} | {cell} | {count} | {100 * move:.3f} % |" for kit, corner, cell, count, move in rows]
-    files.write_text(REPORT, "\n".join(lines) + "\n")
+    files.write_text(REPORT, "\n".join(lines) + "\n" + (f"\n{kept}" if kept else ""))
+
+
+# ----------------------------------------------------------------------------
+# Monte Carlo step count
+# ----------------------------------------------------------------------------
+
+def section_of(text):
+    """The Monte Carlo section of a convergence report, to its end, or nothing."""
+    found = text.find(MC_SECTION)
+    return text[found:] if found >= 0 else ""
+
+
+def study_corners(settings, kit, run):
+    """The nominal-supply corner at 27 C and the slowest corner, the lowest supply at the lowest temperature."""
+    found = profile_corners(settings, kit, run)
+    nominal = [corner for corner in found if corner.supply == kit.nominal_supply and corner.temperature == 27]
+    if not nominal:
+        raise ValueError(f"profile {settings['name']} has no nominal-supply corner at 27 C for {kit.name}")
+    slowest = min(found, key=lambda corner: (corner.supply, corner.temperature))
+    return [slowest, nominal[0]]
+
+
+def sample_delays(workers, made, cell, kit_name, steps, subgrid):
+    """Delay of every edge and point of the first MC_SAMPLES samples of seed set 1, at STEPS per window."""
+    plan = montecarlo.plan(made, cell, kit_name, 1, MC_SAMPLES, steps, subgrid)
+    found = montecarlo.cell_samples(workers, made, plan)
+    return {column: values for column, values in found.values.items() if column.endswith("/delay")}
+
+
+def worst_sample_change(coarse, fine):
+    """Largest relative move of any sample's delay from one count to the doubled one, against FLOOR
+    below it."""
+    if coarse.keys() != fine.keys() or not fine:
+        raise ValueError("the two step counts sampled different figures, or none")
+    return max(float(np.max(np.abs(coarse[key] - fine[key]) / np.maximum(np.abs(fine[key]), FLOOR))) for key in fine)
+
+
+def montecarlo_study(settings, workers, run):
+    """The Monte Carlo step count, from sample delays at the slowest corner and the nominal one."""
+    jobs = []
+    for kit in map(kits.load, settings["kits"]):
+        names = [kit.cell(cell) for cell in CELLS]
+        header, records = kit_views(kit, names)
+        for corner in study_corners(settings, kit, run):
+            for name in names:
+                cell = model.from_json(run.read_json(table_path(kit, corner, name), "run toniq characterise first",
+                                                     model.check, characterise.SHAPING))
+                jobs += [(kit, corner, header, records[name], cell, steps) for steps in MC_STEPS]
+
+    def one(kit, corner, header, record, cell, steps):
+        made = characterise.setup(kit, corner, header, record, steps)
+        return sample_delays(workers, made, cell, kit.name, steps, settings["mc_subgrid"])
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        results = list(pool.map(lambda job: one(*job), jobs))
+    measured = {(job[0].name, job[1].name, job[4].name, job[5]): result for job, result in zip(jobs, results)}
+
+    rows, changes = [], {}
+    for kit_name, corner_name, name in dict.fromkeys(key[:3] for key in measured):
+        for coarse, fine in zip(MC_STEPS, MC_STEPS[1:]):
+            move = worst_sample_change(measured[kit_name, corner_name, name, coarse],
+                                       measured[kit_name, corner_name, name, fine])
+            changes[coarse] = max(changes.get(coarse, 0.0), move)
+            rows.append((kit_name, corner_name, name, coarse, move))
+    chosen = choose(changes, MC_LIMIT)
+    write_montecarlo_section(settings, run.name, rows, changes, chosen)
+    print(f"convergence: {chosen} steps per window for Monte Carlo", flush=True)
+    return chosen
+
+
+def write_montecarlo_section(settings, run, rows, changes, chosen):
+    """Replace the report's Monte Carlo section, keeping the table study above it."""
+    from toniq.runs import commit
+    text = REPORT.read_text() if REPORT.is_file() else ""
+    found = text.find(MC_SECTION)
+    head = (text[:found] if found >= 0 else text).rstrip("\n")
+    lines = [
+        MC_SECTION,
+        "",
+        f"Generated by `toniq convergence --montecarlo --profile {settings['name']}` in run {run}, at commit "
+        f"{commit()}.",
+        "",
+        "A Monte Carlo sample bounds its time step in the same way, with the window sized from the nominal "
+        f"table at the point. The delays of the first {MC_SAMPLES} samples of seed set 1 of "
+        f"{', '.join(CELLS[:-1])} and {CELLS[-1]} were measured at every Monte Carlo point of every arc edge "
+        "(the slowest side state, the profile's subgrid and both unseen points), at the slowest corner of the "
+        f"profile and at the nominal supply at 27 C, with the step count doubled from {MC_STEPS[0]} to "
+        f"{MC_STEPS[-1]}. The chosen count is the smallest one whose sample delays, and those of every larger "
+        f"count, move less than {MC_LIMIT:.0%} when the count is doubled, each sample against itself (the same "
+        f"seed draws the same devices). A delay below {FLOOR * 1e12:.0f} ps is measured against "
+        f"{FLOOR * 1e12:.0f} ps. The sampling spread of 10 to 50 % dwarfs a 1 % step error, and the median "
+        "offset and unseen-point checks keep their own bounds.",
+        "",
+        "The largest move of any sample's delay when the count is doubled is listed in the following table.",
+        "",
+        "| Steps per window | Largest move when doubled |",
+        "| --- | --- |",
+    ]
+    lines += [f"| {count} | {100 * move:.3f} % |" for count, move in sorted(changes.items())]
+    lines += ["", f"Chosen: {chosen} steps per window for Monte Carlo.", "",
+              "The largest move of each cell and corner is listed in the following table.", "",
+              "| Kit | Corner | Cell | Steps | Largest move when doubled |", "| --- | --- | --- | --- | --- |"]
+    lines += [f"| {kit} | {corner} | {cell} | {count} | {100 * move:.3f} % |" for kit, corner, cell, count, move in rows]
+    files.write_text(REPORT, (head + "\n\n" if head else "") + "\n".join(lines) + "\n")

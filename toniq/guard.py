@@ -13,7 +13,7 @@ from pathlib import Path
 from toniq import files
 
 # Seconds before a call counts as hung, each hundreds of times the longest call measured
-# (Nominal characterisation method, section 8). A guard turns a hang into an error and never
+# (Characterisation method, section 9). A guard turns a hang into an error and never
 # cuts a working run short.
 HANG_GUARD = {
     "ngspice": 1800.0,

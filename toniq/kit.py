@@ -32,11 +32,11 @@ class Kit:
     netlist: Path
     model_library: Path
     nominal_section: str
-    mismatch_section: str
     spiceinit: tuple[str, ...]
     power: str
     ground: str
     bodies: dict = field(default_factory=dict)
+    mismatch_section: str = ""         # none: the kit's sigma is not measured
 
     def cell(self, short):
         """The kit's full name of a cell given as inv_1."""
@@ -45,7 +45,13 @@ class Kit:
     def short(self, cell):
         return cell[len(self.prefix):] if cell.startswith(self.prefix) else cell
 
+    @property
+    def has_mismatch(self):
+        return bool(self.mismatch_section)
+
     def models(self, mismatch=False):
+        if mismatch and not self.has_mismatch:
+            raise KitError(f"kit {self.name} names no mismatch section, so it has no mismatch models")
         section = self.mismatch_section if mismatch else self.nominal_section
         return expand(self.model_library, section)
 

@@ -72,6 +72,40 @@ def profile_corners(settings, kit, run):
     return [item.corner for item in planned_corners(settings, kit, value)]
 
 
+def montecarlo_corners(settings, kit, run):
+    """The profile's Monte Carlo corners for one kit, each with its cells by full name, in profile order."""
+    chosen = settings.get("mc_corners") or []
+    if not chosen:
+        return []
+    multiples = [item[0] for item in settings["corners"]] if settings.get("corners") else settings["multiples"]
+    value = kit_threshold(kit, run) if any(multiple != corners.NOMINAL for multiple in multiples) else None
+    everyone = [kit.cell(cell) for cell in settings["cells"]]
+    found = []
+    for item in planned_corners(settings, kit, value):
+        if chosen == "all":
+            found.append((item.corner, everyone))
+            continue
+        for multiple, temperature, cells in chosen:
+            if (multiple, temperature) == (item.multiple, item.corner.temperature):
+                found.append((item.corner, everyone if cells == "all" else [kit.cell(cell) for cell in cells]))
+    return found
+
+
+def check_corner(settings, kit, run):
+    """The corner of the sigma checks."""
+    multiple, temperature = settings["mc_check"]
+    multiples = [item[0] for item in settings["corners"]] if settings.get("corners") else settings["multiples"]
+    value = kit_threshold(kit, run) if any(item != corners.NOMINAL for item in multiples) else None
+    for item in planned_corners(settings, kit, value):
+        if (item.multiple, item.corner.temperature) == (multiple, temperature):
+            return item.corner
+    raise ProfileError(f"profile {settings['name']}: mc_check {settings['mc_check']} is no corner of kit {kit.name}")
+
+
+def samples_path(kit, corner, cell, suffix="csv"):
+    return BUILD / "mc" / kit.name / corner.name / f"{cell}.{suffix}"
+
+
 def planned_corners(settings, kit, value):
     try:
         return corners.profile_corners(settings, kit.nominal_supply, value)

@@ -55,6 +55,15 @@ def _corners(value):
             and len({(item[0], item[1]) for item in value}) == len(value))
 
 
+def _montecarlo_corners(value):
+    def cells(item):
+        return item == "all" or _names(item)
+    return value == "all" or (isinstance(value, list)
+                              and all(isinstance(item, list) and len(item) == 3 and _corners([item[:2]])
+                                      and cells(item[2]) for item in value)
+                              and len({(item[0], item[1]) for item in value}) == len(value))
+
+
 def _pairs(value):
     return isinstance(value, list) and all(isinstance(item, list) for item in value)
 
@@ -80,8 +89,21 @@ SCHEMA = {
     "reference_ramp_load":   (_positive, "a number above 0, in farads"),
     "reference_settle_load": (_positive, "a number above 0, in farads"),
     "pairs":                 (_pairs, "a list of cell lists, one cell for each kit"),
+    "mc_corners":            (_montecarlo_corners,
+                              "\"all\", or a list of distinct [multiple, temperature, cells] of the profile's "
+                              "corners, cells being \"all\" or a list of the profile's cells"),
+    "mc_samples":            (lambda value: _count(2)(value) and value <= 9999, "a sample count from 2 to 9999"),
+    "mc_seed_set":           (_count(1), "an integer of at least 1"),
+    "mc_repeat_seed_set":    (_count(1), "an integer of at least 1, not the seed set of the libraries"),
+    "mc_subgrid":            (lambda value: value in (2, 3) and not isinstance(value, bool), "2 or 3"),
+    "mc_steps_per_window":   (_count(2), "an integer of at least 2"),
+    "mc_check":              (lambda value: isinstance(value, list) and len(value) == 2 and _corners([value]),
+                              "one [multiple, temperature] of mc_corners"),
 }
-OPTIONAL = {"pairs": [], "multiples": None, "temperatures": None, "corners": None}
+CHECKED    = ("inv_1", "inv_8")        # the sigma checks' cells
+MONTECARLO = ("mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_steps_per_window", "mc_check")
+OPTIONAL = {"pairs": [], "multiples": None, "temperatures": None, "corners": None, "mc_corners": [],
+            **dict.fromkeys(MONTECARLO)}
 
 
 # ----------------------------------------------------------------------------
@@ -104,6 +126,7 @@ def check(settings, path):
             raise ProfileError(f"{path}: {key} = {settings[key]!r} must be {wanted}")
     check_corners(settings, path)
     check_pairs(settings, path)
+    check_montecarlo(settings, path)
 
 
 def check_corners(settings, path):
@@ -130,6 +153,37 @@ def check_pairs(settings, path):
         unnamed = [cell for cell in settings["cells"] if cell not in named]
         if unnamed:
             raise ProfileError(f"{path}: cell {unnamed[0]} of {name} is characterised but in no named pair")
+
+
+def check_montecarlo(settings, path):
+    """Monte Carlo corners among the profile's own, of its own cells, with every key sampling needs."""
+    chosen = settings.get("mc_corners") or []
+    if not chosen:
+        return
+    if missing := [key for key in MONTECARLO if key not in settings]:
+        raise ProfileError(f"{path}: key {missing[0]} is missing, which mc_corners needs")
+    if settings["mc_repeat_seed_set"] == settings["mc_seed_set"]:
+        raise ProfileError(f"{path}: mc_repeat_seed_set must differ from mc_seed_set {settings['mc_seed_set']}")
+    if settings.get("corners"):
+        known = [(multiple, temperature) for multiple, temperature in settings["corners"]]
+    else:
+        known = [(multiple, temperature) for temperature in settings.get("temperatures", [])
+                 for multiple in ("nominal", *settings.get("multiples", []))]
+    if chosen == "all":
+        chosen = [[multiple, temperature, "all"] for multiple, temperature in known]
+    for multiple, temperature, cells in chosen:
+        if (multiple, temperature) not in known:
+            raise ProfileError(f"{path}: mc_corners names [{multiple}, {temperature}], which is not a corner of the "
+                               "profile")
+        if cells != "all" and (unknown := [cell for cell in cells if cell not in settings["cells"]]):
+            raise ProfileError(f"{path}: mc_corners names cell {unknown[0]}, which is not a cell of the profile")
+    check = tuple(settings["mc_check"])
+    sampled = {(multiple, temperature): cells for multiple, temperature, cells in chosen}
+    if check not in sampled:
+        raise ProfileError(f"{path}: mc_check {list(check)} is not one of the Monte Carlo corners")
+    for cell in CHECKED:
+        if cell not in settings["cells"] or (sampled[check] != "all" and cell not in sampled[check]):
+            raise ProfileError(f"{path}: the sigma checks need {cell} sampled at mc_check {list(check)}")
 
 
 def load(name, folder=None):

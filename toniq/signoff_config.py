@@ -20,6 +20,14 @@ FAULTS = [
      "command": ".venv/bin/python -m pytest -q -p no:cacheprovider "
                 "tests/test_match.py::test_juxtaposed_spellings_match",
      "says":    "has no twin of the same spelling class"},
+    {"name":    "sigma_halved",
+     "patch":   "tests/faults/sigma_halved.patch",
+     "command": ".venv/bin/python -m toniq.cli sigma --profile ci",
+     "says":    "sigma of ln(delay) missed its check"},
+    {"name":    "sigma_halved_statistics",
+     "patch":   "tests/faults/sigma_halved.patch",
+     "command": ".venv/bin/python -m pytest -q -p no:cacheprovider tests/test_statistics.py -k sigma",
+     "says":    "sigma of"},
 ]
 
 

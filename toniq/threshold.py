@@ -2,9 +2,13 @@
 # threshold.py : constant-current threshold of each transistor flavour
 # ----------------------------------------------------------------------------
 
+import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from toniq import corners, spice
 from toniq.spice import SpiceError, number
@@ -16,6 +20,14 @@ CRITERION = 100e-9           # amperes per square, I_D = CRITERION x W / L
 STEP = 1e-3                  # volts per sweep step
 LINEAR_DRAIN = 0.05          # |VDS| of the linear threshold, volts
 EDGE = 1e-9                  # relative rounding allowed at a model bin edge
+
+# Mismatch figures
+SAMPLES = 100
+SEED = 10001
+SWING = (0.01, 0.1)          # shares of the criterion current that the subthreshold swing spans
+DIFFERENCE = 5e-3            # half width of the central difference of gm/Id, volts
+THERMAL = 8.617333262e-5     # k/q, volts per kelvin
+NO_MISMATCH = "the kit description names no mismatch section"
 
 _POLARITY = re.compile(r"(?:^|[_.])(n|p)(?:fet|mos)(?:_|$)", re.I)
 _VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.I)
@@ -69,6 +81,12 @@ def model_scale(texts):
     return scales.pop() if scales else 1.0
 
 
+def polarity(model):
+    """'n' or 'p' for a model named as an nfet, pfet, nmos or pmos, else None."""
+    found = _POLARITY.search(model)
+    return found[1].lower() if found else None
+
+
 def flavours(netlist, scale):
     """Every transistor model the netlist's cells instantiate, with its least drawn length.
 
@@ -100,8 +118,8 @@ def flavours(netlist, scale):
         if len(nodes) != 5 or nodes[-1] in cells:
             continue
         model = nodes[-1]
-        polarity = _POLARITY.search(model)
-        if polarity is None:
+        channel = polarity(model)
+        if channel is None:
             continue
         if "l" not in parameters:
             raise ThresholdError(f"{netlist} line {line_number}: transistor {words[0]} of {model} has no length")
@@ -109,7 +127,7 @@ def flavours(netlist, scale):
         length = value_of(parameters["l"], where) * scale
         width = value_of(parameters.get("w", "0"), where) * scale
         previous = found.get(model)
-        found[model] = Flavour(model, polarity[1].lower(), words[0][0].upper(),
+        found[model] = Flavour(model, channel, words[0][0].upper(),
                                min(length, previous.length) if previous else length,
                                max(width, previous.widest) if previous else width,
                                (previous.instances if previous else 0) + 1)
@@ -272,6 +290,191 @@ def corner_biases(planned):
 
 
 # ----------------------------------------------------------------------------
+# Mismatch
+# ----------------------------------------------------------------------------
+
+def instance(name, flavour, width, bench, drain, gate):
+    return (f"{flavour.prefix}{name} {drain} {gate} 0 0 {flavour.model} "
+            f"w={number(width / bench.scale)} l={number(flavour.length / bench.scale)}")
+
+
+def mismatch_deck(bench, flavour, width, samples, seed, temperature):
+    """SAMPLES instances of one flavour under the kit's mismatch models, all on one gate sweep.
+
+    Returns the text and the threshold measure name of each sample.
+    """
+    sign = 1 if flavour.polarity == "n" else -1
+    current = number(-sign * criterion(width, flavour.length))
+    lines, measures, names = [f"* {flavour.model}, {samples} samples"], [], []
+    for sample in range(samples):
+        lines += [f"Vdrain{sample} drain{sample} 0 {number(sign * bench.supply)}",
+                  instance(f"sample{sample}", flavour, width, bench, f"drain{sample}", f"gate_{flavour.polarity}")]
+        measures.append(f"meas dc vth{sample} when i(Vdrain{sample})={current}")
+        names.append(f"vth{sample}")
+    text = spice.render("threshold_mismatch", kit=bench.kit.name, samples=str(samples), seed=str(seed),
+                        temperature=number(temperature), models="\n".join(bench.kit.models(mismatch=True)),
+                        devices="\n".join(lines), supply=number(bench.supply), step=number(STEP),
+                        measures="\n".join(measures))
+    return text, names
+
+
+def mismatch(run_deck, bench, samples=SAMPLES, seed=SEED, temperature=REFERENCE_TEMPERATURE):
+    """sigma of the threshold at the nominal drain and the slope factor of every flavour, or None for a
+    kit whose description names no mismatch section.
+
+    Every instance draws its own mismatch under the deck's one seed. Five nfet instances at W = 1 um
+    gave 0.593, 0.621, 0.611, 0.602 and 0.562 V in sky130 and 0.386, 0.390, 0.383, 0.387 and 0.377 V
+    in ihp-sg13g2, and the same seed gave the same five again. Samples that all share one threshold
+    are refused, because then the kit draws no mismatch per instance.
+    """
+    kit = bench.kit
+    if not kit.mismatch_section:
+        return None
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise ThresholdError(f"{kit.name}: {samples!r} mismatch samples, at least 2 are needed for a sigma")
+
+    # One deck a flavour, run side by side, because one sky130 deck of all four flavours took 18 s
+    # against 5 s for the four side by side
+    def one(device):
+        flavour, width = device
+        text, names = mismatch_deck(bench, flavour, width, samples, seed, temperature)
+        deck_name = f"threshold_mismatch_{kit.name}_{flavour.model}_{degrees(temperature).replace('-', 'n')}C"
+        return names, run_deck(text, kit.init_lines(), names, deck_name)
+
+    with ThreadPoolExecutor(max_workers=len(bench.devices)) as pool:
+        runs = list(pool.map(one, bench.devices))
+
+    sigmas = {}
+    for (flavour, width), (names, result) in zip(bench.devices, runs):
+        missed = [name for name in names if name in result.failed or name not in result.measures]
+        if missed:
+            raise ThresholdError(f"{kit.name} at {temperature:g} C: the drain current of {len(missed)} of {samples} "
+                                 f"mismatch samples of {flavour.model} never reached 100 nA x W/L over a gate sweep "
+                                 f"to {bench.supply:g} V; deck {result.deck}")
+        values = np.abs([result.measures[name] for name in names])
+        if np.ptp(values) == 0:
+            raise ThresholdError(f"{kit.name}: the {samples} mismatch samples of {flavour.model} share one threshold "
+                                 f"{values[0]:g} V, so the mismatch section draws no mismatch per instance; deck "
+                                 f"{result.deck}")
+        sigmas[flavour.model] = float(np.std(values, ddof=1))
+
+    slopes = slope_factors(run_deck, bench, temperature)
+    return {flavour.model: {"sigma_vth": sigmas[flavour.model], "slope_factor": slopes[flavour.model],
+                            "samples": samples, "width": width, "length": flavour.length, "seed": seed}
+            for flavour, width in bench.devices}
+
+
+def slope_factors(run_deck, bench, temperature=REFERENCE_TEMPERATURE):
+    """Slope factor n of every flavour's nominal device at the nominal drain.
+
+    n = S / (ln 10 x kT/q), with the swing S in V/decade taken between the gate voltages at which
+    |I_D| reaches 1/100 and 1/10 of the criterion current on the nominal model's 1 mV sweep. The
+    nominal device stands for the median of the mismatch samples.
+    """
+    kit = bench.kit
+    lines, controls = [], []
+    for index, (flavour, width) in enumerate(bench.devices):
+        sign = 1 if flavour.polarity == "n" else -1
+        lines += [f"* {flavour.model} at |VDS| = {bench.supply:g} V",
+                  f"Vdrain{index} drain{index} 0 {number(sign * bench.supply)}",
+                  f"Vgate{index} gate{index} 0 0",
+                  instance(f"device{index}", flavour, width, bench, f"drain{index}", f"gate{index}")]
+        controls.append(f"dc Vgate{index} 0 {number(sign * bench.supply)} {number(sign * STEP)}")
+        for name, share in zip(("weak", "strong"), SWING):
+            current = number(-sign * share * criterion(width, flavour.length))
+            controls.append(f"meas dc {name}{index} when i(Vdrain{index})={current}")
+    text = spice.render("threshold", kit=kit.name, temperature=number(temperature), models="\n".join(kit.models()),
+                        devices="\n".join(lines), sweeps="\n".join(controls))
+    wanted = [f"{name}{index}" for index in range(len(bench.devices)) for name in ("weak", "strong")]
+    result = run_deck(text, kit.init_lines(), wanted,
+                      f"threshold_swing_{kit.name}_{degrees(temperature).replace('-', 'n')}C")
+
+    decades = math.log10(SWING[1] / SWING[0])
+    thermal = THERMAL * (temperature + 273.15)
+    found = {}
+    for index, (flavour, _) in enumerate(bench.devices):
+        if any(f"{name}{index}" not in result.measures for name in ("weak", "strong")):
+            raise ThresholdError(f"{kit.name} at {temperature:g} C: the drain current of {flavour.model} never "
+                                 f"reached {SWING[0]:g} and {SWING[1]:g} of 100 nA x W/L over a gate sweep to "
+                                 f"{bench.supply:g} V; deck {result.deck}")
+        swing = abs(result.measures[f"strong{index}"] - result.measures[f"weak{index}"]) / decades
+        found[flavour.model] = swing / (math.log(10) * thermal)
+    return found
+
+
+def gm_over_id_table(run_deck, bench, models, supplies, temperature=REFERENCE_TEMPERATURE):
+    """gm/Id in 1/V of each named flavour's nominal device at |VGS| = |VDS| = each supply, by model and supply.
+
+    gm/Id is d ln|I_D| / d|VGS|, a central difference over the supply +-5 mV with the drain held at the
+    supply. Each device gets its own short gate sweep, and the currents are read at its inner points.
+    """
+    kit = bench.kit
+    devices = {flavour.model: (flavour, width) for flavour, width in bench.devices}
+    lines, controls, points = [], [], []
+    for model in models:
+        if model not in devices:
+            raise ThresholdError(f"{kit.name}: {model} is not a transistor flavour of the kit's netlists")
+        flavour, width = devices[model]
+        sign = 1 if flavour.polarity == "n" else -1
+        for supply in supplies:
+            if not positive(supply) or supply <= 2 * DIFFERENCE:
+                raise ThresholdError(f"{kit.name}: gm/Id of {model} at a supply of {supply!r} V, which is not "
+                                     f"above {2 * DIFFERENCE:g} V")
+            index = len(points)
+            lines += [f"* {model} at |VGS| = |VDS| = {supply:g} V",
+                      f"Vdrain{index} drain{index} 0 {number(sign * supply)}",
+                      f"Vgate{index} gate{index} 0 {number(sign * supply)}",
+                      instance(f"device{index}", flavour, width, bench, f"drain{index}", f"gate{index}")]
+            controls += [f"dc Vgate{index} {number(sign * (supply - 2 * DIFFERENCE))} "
+                         f"{number(sign * (supply + 2 * DIFFERENCE))} {number(sign * DIFFERENCE)}",
+                         f"meas dc below{index} find i(Vdrain{index}) at={number(sign * (supply - DIFFERENCE))}",
+                         f"meas dc above{index} find i(Vdrain{index}) at={number(sign * (supply + DIFFERENCE))}"]
+            points.append((model, supply, index))
+    text = spice.render("threshold", kit=kit.name, temperature=number(temperature), models="\n".join(kit.models()),
+                        devices="\n".join(lines), sweeps="\n".join(controls))
+    wanted = [f"{name}{index}" for *_, index in points for name in ("below", "above")]
+    result = run_deck(text, kit.init_lines(), wanted,
+                      f"threshold_gm_{kit.name}_{degrees(temperature).replace('-', 'n')}C")
+
+    found = {model: {} for model in models}
+    for model, supply, index in points:
+        below, above = (abs(result.measures.get(f"{name}{index}", 0.0)) for name in ("below", "above"))
+        value = math.log(above / below) / (2 * DIFFERENCE) if below > 0 and above > 0 else float("nan")
+        if not positive(value):
+            raise ThresholdError(f"{kit.name} at {temperature:g} C: gm/Id of {model} at {supply:g} V came out "
+                                 f"{value:g} 1/V from {below:g} A and {above:g} A; deck {result.deck}")
+        found[model][supply] = value
+    return found
+
+
+def gm_over_id(run_deck, bench, model, supply, temperature=REFERENCE_TEMPERATURE):
+    """gm/Id in 1/V of one flavour's nominal device at |VGS| = |VDS| = SUPPLY."""
+    return gm_over_id_table(run_deck, bench, [model], [supply], temperature)[model][supply]
+
+
+def add_mismatch(run_deck, bench, record, supplies):
+    """Mismatch figures of every flavour and gm/Id at each of SUPPLIES, at 27 C, into RECORD.
+
+    A kit with no mismatch section gets None and a note in place of the figures, and still its gm/Id.
+    """
+    found = mismatch(run_deck, bench)
+    record["mismatch"] = found
+    if found is None:
+        record["mismatch_note"] = NO_MISMATCH
+    else:
+        record.pop("mismatch_note", None)
+
+    listed = sorted({float(volts(supply)) for supply in supplies}, reverse=True)
+    if not listed:
+        raise ThresholdError(f"{bench.kit.name}: no supply to take gm/Id at")
+    models = [flavour.model for flavour, _ in bench.devices]
+    table = gm_over_id_table(run_deck, bench, models, listed)
+    record["gm_over_id"] = {model: {volts(supply): value for supply, value in table[model].items()}
+                            for model in models}
+    return record
+
+
+# ----------------------------------------------------------------------------
 # Record
 # ----------------------------------------------------------------------------
 
@@ -367,6 +570,7 @@ def check(record):
         raise ValueError(f"vth_kit {value} is not the largest flavour threshold at {REFERENCE_TEMPERATURE} C "
                          "and W = 1 um")
     check_corners(record)
+    check_mismatch(record)
 
 
 def check_corners(record):
@@ -401,6 +605,60 @@ def check_corners(record):
             raise ValueError(f"flavour {row['model']!r} has a corner threshold that is not a positive number")
 
 
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def check_mismatch(record):
+    """The mismatch figures and gm/Id of a record, when it holds either; a record from before has neither."""
+    if "mismatch" not in record and "gm_over_id" not in record:
+        return
+    if "mismatch" not in record or "gm_over_id" not in record:
+        raise ValueError("the record holds only one of mismatch and gm_over_id")
+    models = [row["model"] for row in record["flavours"]]
+
+    # Figures per flavour, or none with the reason
+    found = record["mismatch"]
+    if found is None:
+        note = record.get("mismatch_note")
+        if not isinstance(note, str) or not note:
+            raise ValueError("mismatch is None without a mismatch_note that gives the reason")
+    elif not isinstance(found, dict) or set(found) != set(models):
+        raise ValueError(f"mismatch lists {sorted(found) if isinstance(found, dict) else repr(found)}, not the "
+                         f"flavours {', '.join(models)}")
+    else:
+        for model, item in found.items():
+            if not isinstance(item, dict):
+                raise ValueError(f"mismatch of flavour {model!r} is {item!r}, not a record")
+            for key in ("sigma_vth", "slope_factor", "width", "length"):
+                if not positive(item.get(key)):
+                    raise ValueError(f"mismatch of flavour {model!r}: {key} is {item.get(key)!r}, not a positive "
+                                     "number")
+            if not whole(item.get("samples")) or item["samples"] < 2:
+                raise ValueError(f"mismatch of flavour {model!r}: samples is {item.get('samples')!r}, not a count "
+                                 "of at least 2")
+            if not whole(item.get("seed")):
+                raise ValueError(f"mismatch of flavour {model!r}: seed is {item.get('seed')!r}, not a whole number")
+
+    # gm/Id of every flavour at each supply
+    table = record["gm_over_id"]
+    if not isinstance(table, dict) or set(table) != set(models):
+        raise ValueError(f"gm_over_id lists {sorted(table) if isinstance(table, dict) else repr(table)}, not the "
+                         f"flavours {', '.join(models)}")
+    for model, values in table.items():
+        if not isinstance(values, dict) or not values:
+            raise ValueError(f"gm_over_id of flavour {model!r} holds no supply")
+        for supply, value in values.items():
+            try:
+                level = float(supply)
+            except (TypeError, ValueError):
+                level = None
+            if not positive(level) or volts(level) != supply:
+                raise ValueError(f"gm_over_id of flavour {model!r}: {supply!r} is not a supply in volts such as 0.765")
+            if not positive(value):
+                raise ValueError(f"gm_over_id of flavour {model!r} at {supply} V is {value!r}, not a positive number")
+
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -412,7 +670,7 @@ def report(records, run_name, commit):
              "     ---------------------------------------------------------------------------- -->", "",
              "# Threshold voltage", "",
              f"Generated by `toniq threshold --report` in run {run_name}, at commit {commit}, from its own ngspice "
-             "runs in the typical model section of each kit.", "",
+             "runs in the typical model section of each kit, and in its mismatch section for sigma_Vth.", "",
              "## 1. Method", "",
              "Each transistor flavour that a kit's cell netlists instantiate is swept on its own, with source and "
              "body grounded. The gate moves in 1 mV steps from 0 V to the kit's nominal supply, and the threshold "
@@ -433,6 +691,12 @@ def report(records, run_name, commit):
              "A flavour whose model has no bin at W = 1 um is swept at the widest width that the netlists draw for "
              "it, with the criterion at that W. Its thresholds are listed but set neither Vth_kit nor a margin, "
              "because a threshold at another width does not compare with the others.", "",
+             "The threshold mismatch sigma_Vth of a flavour is the standard deviation (ddof 1) of the thresholds "
+             "at the nominal drain of many instances of its swept device at 27 C, each drawing its own mismatch "
+             "from the kit's mismatch section under one seed. The slope factor n is S / (ln 10 x kT/q), where the "
+             "subthreshold swing S is taken on the nominal device between 1/100 and 1/10 of the criterion current. "
+             f"gm/Id is d ln|I_D| / d|VGS| of the nominal device at |VGS| = |VDS| = each corner supply and 27 C, a "
+             f"central difference over +-{DIFFERENCE * 1e3:g} mV.", "",
              "## 2. Thresholds", ""]
     for section, record in enumerate(records, 1):
         lines += flavour_table(section, record)
@@ -460,6 +724,36 @@ def flavour_table(section, record):
     if narrow:
         lines += ["", f"{' and '.join(narrow)} {'has' if len(narrow) == 1 else 'have'} no model bin at "
                   f"W = 1 um and {'is' if len(narrow) == 1 else 'are'} swept at the drawn width."]
+    return lines + [""] + mismatch_table(record)
+
+
+def listing(values):
+    return " and ".join(f"{value:g}" for value in sorted(set(values)))
+
+
+def mismatch_table(record):
+    kit, found, table = record["kit"], record.get("mismatch"), record.get("gm_over_id") or {}
+    if found:
+        samples, seeds = (listing(item[key] for item in found.values()) for key in ("samples", "seed"))
+        lines = [f"The threshold mismatch of {kit} over {samples} samples a flavour (seed {seeds}) at "
+                 f"{REFERENCE_TEMPERATURE} C and a drain voltage of {record['supply']:g} V is listed in the following "
+                 "table, with the slope factor and gm/Id."]
+    else:
+        reason = record.get("mismatch_note") or "the record holds no mismatch figures"
+        lines = [f"The threshold mismatch of {kit} is not measured, because {reason}."]
+        if not table:
+            return lines + [""]
+        lines[0] += " Its gm/Id is listed in the following table."
+    supplies = sorted({supply for values in table.values() for supply in values}, key=float, reverse=True)
+    header = "".join(f" gm/Id at {supply} V (1/V) |" for supply in supplies)
+    lines += ["", f"| Flavour | W (um) | L (um) | sigma_Vth (mV) | n |{header}", "|" + " --- |" * (5 + len(supplies))]
+    for row in record["flavours"]:
+        item = (found or {}).get(row["model"])
+        figures = (f"{item['sigma_vth'] * 1e3:.2f} | {item['slope_factor']:.3f}" if item
+                   else "not measured | not measured")
+        values = "".join(f" {table[row['model']][supply]:.3g} |" if supply in table.get(row["model"], {}) else " - |"
+                         for supply in supplies)
+        lines.append(f"| {row['model']} | {row['width'] * 1e6:.3g} | {row['length'] * 1e6:.3g} | {figures} |{values}")
     return lines + [""]
 
 

@@ -1,0 +1,290 @@
+# ----------------------------------------------------------------------------
+# test_handestimate.py : tests of the delay sigma hand estimate
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import re
+import time
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from toniq import characterise, handestimate, spice, statistics, threshold
+from toniq import kit as kits
+from toniq.characterise import EXTENSION_FACTOR, EXTENSIONS
+from toniq.corners import Corner
+from toniq.handestimate import HandError, HandEstimate
+from toniq.liberty import read
+
+CASES = Path(__file__).parent / "cases"
+LOAD  = 3e-15
+STEPS = 250
+
+# Pull-down device of inv_1 as drawn, and the 1.0 x Vth_kit corner supply
+INVERTER = {
+    "sky130":     ("sky130_fd_pr__nfet_01v8", 0.65e-6, 0.15e-6, 0.765),
+    "ihp-sg13g2": ("sg13_lv_nmos",            0.74e-6, 0.13e-6, 0.382),
+}
+
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def inverter(liberty_cache):
+    """inv_1 of a kit at its 1.0 x Vth_kit corner, set up once a module."""
+    found = {}
+
+    def get(kit_name):
+        if kit_name not in found:
+            kit = kits.load(kit_name)
+            header, records = read.read(kit.liberty, cells=[kit.cell("inv_1")], cache_dir=liberty_cache)
+            corner = Corner("tt", INVERTER[kit_name][3], 27)
+            found[kit_name] = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], STEPS)
+        return found[kit_name]
+    return get
+
+
+def threshold_record(workers, kit, model, supply):
+    """The parts of a threshold record that the estimate reads, for the pull-down flavour alone."""
+    bench = threshold.bench(kit)
+    bench = dataclasses.replace(bench, devices=tuple(item for item in bench.devices if item[0].model == model))
+    results = threshold.measure(workers.run, bench, [(27, supply), (27, kit.nominal_supply)])[model]
+    record = {"flavours": [{"model": model, "threshold": {"27": results[(27, kit.nominal_supply)]},
+                            "at_supply": {threshold.volts(supply): {"27": results[(27, supply)]}}}]}
+    return threshold.add_mismatch(workers.run, bench, record, [supply])
+
+
+@pytest.fixture(scope="module")
+def estimated(inverter, tmp_path_factory):
+    """The record, the estimate at 100 samples and the seconds each took, once a module for each kit."""
+    found = {}
+
+    def get(kit_name):
+        if kit_name not in found:
+            made = inverter(kit_name)
+            model, *_, supply = INVERTER[kit_name]
+            workers = characterise.Workers(tmp_path_factory.mktemp(f"hand_{kit_name}"), 8)
+            start = time.monotonic()
+            record = threshold_record(workers, made.kit, model, supply)
+            middle = time.monotonic()
+            result = handestimate.measure(workers, made, LOAD, record)
+            found[kit_name] = (record, result, middle - start, time.monotonic() - middle)
+        return found[kit_name]
+    return get
+
+
+class FakeWorkers:
+    """Workers without ngspice: each run answers DELAYS, or fails every measure for the first FAILING runs."""
+
+    def __init__(self, delays, failing=0):
+        self.delays, self.failing, self.texts = delays, failing, []
+
+    def run(self, text, init_lines, wanted, name):
+        self.texts.append(text)
+        if len(self.texts) <= self.failing:
+            return spice.Result(deck=Path(f"{name}.sp"), failed=list(wanted))
+        return spice.Result(deck=Path(f"{name}.sp"),
+                            measures={key: self.delays[index] for index, key in enumerate(wanted)})
+
+
+def synthetic_record(model, supply, sigma=0.02, gm=14.0):
+    return {"mismatch": {model: {"sigma_vth": sigma, "slope_factor": 1.5, "samples": 100, "width": 1e-6,
+                                 "length": 0.15e-6, "seed": 10001}},
+            "gm_over_id": {model: {threshold.volts(supply): gm}},
+            "flavours": [{"model": model, "threshold": {"27": 0.6}}]}
+
+
+def stops(texts):
+    return [float(re.search(r"^tran \S+ (\S+)", text, re.M)[1]) for text in texts]
+
+
+# ----------------------------------------------------------------------------
+# Pull-down device
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
+def test_pull_down(kit_name):
+    kit = kits.load(kit_name)
+    model, width, length, _ = INVERTER[kit_name]
+    found = handestimate.pull_down(SimpleNamespace(kit=kit, cell=kit.cell("inv_1"), outputs=["Y"]))
+    assert found[0] == model
+    assert found[1:] == pytest.approx((width, length), rel=1e-9)
+
+
+def case_cell(cell, netlist=CASES / "handestimate_cells.spice"):
+    return SimpleNamespace(kit=SimpleNamespace(netlist=netlist, models=lambda: []), cell=cell, outputs=["Y"])
+
+
+@pytest.mark.parametrize("cell, words", [
+    ("two_pull_downs", r"two_pull_downs: 2 n-channel devices have output Y on a diffusion \(XN0 \(sg13_lv_nmos\), "
+                       r"XN1 \(sg13_lv_nmos\)\), the hand estimate needs exactly one"),
+    ("pull_up_only",   r"pull_up_only: 0 n-channel devices have output Y on a diffusion \(none\)"),
+    ("no_length",      r"handestimate_cells.spice, cell no_length, device XN0: no w= or l="),
+    ("garbled_width",  r"handestimate_cells.spice, cell garbled_width, device XN0: 'abc' is not a number"),
+    ("no_such_cell",   r"handestimate_cells.spice has no subcircuit no_such_cell"),
+])
+def test_pull_down_refuses(cell, words):
+    with pytest.raises(HandError, match=words):
+        handestimate.pull_down(case_cell(cell))
+
+
+def test_pull_down_missing_netlist(tmp_path):
+    with pytest.raises(HandError, match=rf"netlist {re.escape(str(tmp_path))}/none.spice cannot be read"):
+        handestimate.pull_down(case_cell("doubled", tmp_path / "none.spice"))
+
+
+def test_pull_down_output_as_source_and_multiplier():
+    """The output in the source place counts, and m = 2 doubles the width; the card runs over two lines."""
+    model, width, length = handestimate.pull_down(case_cell("doubled"))
+    assert model == "sg13_lv_nmos"
+    assert (width, length) == pytest.approx((1.0e-6, 0.13e-6), rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Bounds
+# ----------------------------------------------------------------------------
+
+def estimate_of(ratio):
+    return HandEstimate("sg13g2_inv_1", "tt_027C_0v382", 100, 10001, "sg13_lv_nmos", 0.74e-6, 0.13e-6, 0.0134, 25.3,
+                        0.34, 0.34 * ratio, ratio, "hand.sp")
+
+
+@pytest.mark.parametrize("ratio", [0.67, 0.6701, 1.0, 1.4999, 1.5])
+def test_check_inside(ratio):
+    handestimate.check(estimate_of(ratio))
+
+
+@pytest.mark.parametrize("ratio", [0.6699, 0.3, 1.5001, 3.0, float("nan")])
+def test_check_outside(ratio):
+    with pytest.raises(HandError, match=rf"sg13g2_inv_1 at tt_027C_0v382: sigma of ln\(delay\) is "
+                                        rf"{ratio:.3f} x the hand estimate .* outside 0.67 to 1.5; deck hand.sp"):
+        handestimate.check(estimate_of(ratio))
+
+
+def test_to_json():
+    data = estimate_of(1.1).to_json()
+    assert data["ratio"] == 1.1 and data["device"] == "sg13_lv_nmos" and len(data) == 13
+
+
+# ----------------------------------------------------------------------------
+# Estimate and measurement in ngspice
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
+def test_measured_within_bounds(kit_name, estimated):
+    record, found, record_seconds, measure_seconds = estimated(kit_name)
+    print(f"{kit_name}: estimate {found.estimate:.4f}, measured {found.measured:.4f}, ratio {found.ratio:.3f}, "
+          f"record {record_seconds:.1f} s, measure {measure_seconds:.1f} s")
+    assert (found.samples, found.seed, found.device) == (100, 10001, INVERTER[kit_name][0])
+    handestimate.check(found)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
+def test_estimate_by_hand(kit_name, estimated):
+    record, found, *_ = estimated(kit_name)
+    model, width, length, supply = INVERTER[kit_name]
+    swept = record["mismatch"][model]
+    gm = record["gm_over_id"][model][threshold.volts(supply)]
+    expected = gm * swept["sigma_vth"] * math.sqrt(swept["width"] * swept["length"] / (width * length))
+    assert found.estimate == pytest.approx(expected, rel=1e-12)
+    assert found.gm_over_id == gm and found.ratio == pytest.approx(found.measured / expected, rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Measurement without ngspice
+# ----------------------------------------------------------------------------
+
+DELAYS = [1e-10 * math.exp(0.3 * math.sin(index)) for index in range(4)]
+
+
+def test_measured_through_statistics(inverter, monkeypatch):
+    """The measured sigma is statistics.sigma_log of the delays, so halving it halves the ratio."""
+    made = inverter("sky130")
+    record = synthetic_record(INVERTER["sky130"][0], 0.765)
+    found = handestimate.measure(FakeWorkers(DELAYS), made, LOAD, record, samples=4)
+    assert found.measured == pytest.approx(np.std(np.log(DELAYS), ddof=1), rel=1e-12)
+
+    original = statistics.sigma_log
+    monkeypatch.setattr(statistics, "sigma_log", lambda values, what: original(values, what) / 2)
+    halved = handestimate.measure(FakeWorkers(DELAYS), made, LOAD, record, samples=4)
+    assert halved.ratio == pytest.approx(found.ratio / 2, rel=1e-12) and halved.estimate == found.estimate
+
+
+def test_window_stretched_by_count(inverter):
+    made = inverter("sky130")
+    workers = FakeWorkers(DELAYS, failing=2)
+    handestimate.measure(workers, made, LOAD, synthetic_record(INVERTER["sky130"][0], 0.765), samples=4)
+    first, *rest = (stop - 1e-12 - handestimate.EDGE for stop in stops(workers.texts))
+    assert rest == pytest.approx([first * EXTENSION_FACTOR, first * EXTENSION_FACTOR ** 2], rel=1e-6)
+
+
+def test_window_gives_up(inverter):
+    made = inverter("sky130")
+    workers = FakeWorkers(DELAYS, failing=EXTENSIONS + 1)
+    with pytest.raises(HandError, match=rf"sky130_fd_sc_hd__inv_1 at tt_027C_0v765: 4 of 4 delay measures did not "
+                                        rf"trigger after {EXTENSIONS} window extensions; deck "
+                                        r"handestimate_sky130_fd_sc_hd__inv_1_tt_027C_0v765.sp"):
+        handestimate.measure(workers, made, LOAD, synthetic_record(INVERTER["sky130"][0], 0.765), samples=4)
+    assert len(workers.texts) == EXTENSIONS + 1
+
+
+def test_deck_holds_every_sample(inverter):
+    made = inverter("ihp-sg13g2")
+    text, names = handestimate.deck(made, LOAD, 3, 10001, 1e-9, 4e-12)
+    assert names == ["delay0", "delay1", "delay2"]
+    assert ".option seed=10001" in text and "mos_tt_mismatch" not in text
+    assert "sg13g2_moslv_mod_mismatch.lib" in text
+    assert "Vin input 0 PWL(0 0 1e-12 0 2e-12 {vdd})" in text
+    assert "Xsample2 out2 input VDD VSS sg13g2_inv_1" in text and "Cload2 out2 0 3e-15" in text
+    assert "meas tran delay1 trig v(input) val=0.191 rise=1 targ v(out1) val=0.191 fall=1" in text
+
+
+# ----------------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------------
+
+def test_kit_without_mismatch(inverter):
+    made = dataclasses.replace(inverter("sky130"), kit=dataclasses.replace(inverter("sky130").kit,
+                                                                           mismatch_section=""))
+    with pytest.raises(HandError, match="sky130_fd_sc_hd__inv_1 at tt_027C_0v765: sigma of Vth is not measured in "
+                                        "sky130 .the kit description names no mismatch section."):
+        handestimate.measure(FakeWorkers([]), made, LOAD, synthetic_record(INVERTER["sky130"][0], 0.765))
+
+
+def test_record_without_mismatch(inverter):
+    record = dict(synthetic_record(INVERTER["sky130"][0], 0.765), mismatch=None, mismatch_note=threshold.NO_MISMATCH)
+    with pytest.raises(HandError, match="sigma of Vth is not measured in sky130 .the kit description names no"):
+        handestimate.measure(FakeWorkers([]), inverter("sky130"), LOAD, record)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda record: record.pop("mismatch"),                    "the threshold record of sky130 holds no mismatch"),
+    (lambda record: record["mismatch"].clear(),                "has no mismatch figures of sky130_fd_pr__nfet_01v8"),
+    (lambda record: record["gm_over_id"].clear(),              "has no gm/Id of sky130_fd_pr__nfet_01v8 at 0.765 V"),
+    (lambda record: record["gm_over_id"][INVERTER["sky130"][0]].update({"0.765": float("nan")}), "has no gm/Id"),
+    (lambda record: record["flavours"].clear(),                "has no flavour sky130_fd_pr__nfet_01v8"),
+    (lambda record: record["flavours"][0].pop("threshold"),    "has no threshold of sky130_fd_pr__nfet_01v8 at 27 C"),
+])
+def test_garbled_record(change, words, inverter):
+    record = synthetic_record(INVERTER["sky130"][0], 0.765)
+    change(record)
+    with pytest.raises(HandError, match=words):
+        handestimate.measure(FakeWorkers(DELAYS), inverter("sky130"), LOAD, record, samples=4)
+
+
+@pytest.mark.parametrize("change, load, samples, words", [
+    (dict(corner=Corner("tt", 0.765, -40)), LOAD, 4, "inv_1 at tt_n40C_0v765: the threshold record holds gm/Id at 27"),
+    (dict(tables={"Y": 0b10}),              LOAD, 4, "inv_1 at tt_027C_0v765: not an inverter"),
+    ({},                                    0.0,  4, "load 0.0 is not a positive capacitance"),
+    ({},                                    LOAD, 1, "1 samples, at least 2 are needed"),
+])
+def test_refused_set_up(change, load, samples, words, inverter):
+    made = dataclasses.replace(inverter("sky130"), **change)
+    with pytest.raises(HandError, match=words):
+        handestimate.measure(FakeWorkers(DELAYS), made, load, synthetic_record(INVERTER["sky130"][0], 0.765),
+                             samples=samples)

@@ -1,0 +1,499 @@
+# ----------------------------------------------------------------------------
+# test_montecarlo.py : tests of Monte Carlo points, plans and sample decks
+# ----------------------------------------------------------------------------
+
+import re
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from toniq import bench, characterise, function, montecarlo, spice
+from toniq import kit as kits
+from toniq.bench import START
+from toniq.corners import Corner
+from toniq.kit import KitError
+from toniq.liberty import model, read
+from toniq.liberty.model import SideState, StateCapacitance, Table
+from toniq.samples import Plan, Point, SampledEdge, SamplesError
+from toniq.spice import SpiceError
+
+PS = 1e-12
+FF = 1e-15
+NS = 1e-9
+
+KITS      = ("sky130", "ihp-sg13g2")
+THRESHOLD = {"sky130": 0.765, "ihp-sg13g2": 0.382}     # Vth_kit, V
+STEPS     = 250
+SAMPLES   = 100
+SEED      = 10001
+OTHER     = 10002
+
+# Table axes of the hand-made records, four points a side so that inner and last differ
+SLEWS = (20 * PS, 100 * PS, 500 * PS, 2 * NS)
+LOADS = (2 * FF, 5 * FF, 10 * FF, 20 * FF)
+
+# Nominal inv_1 at 1.0 x Vth_kit and 27 C as straight lines, rounded from the nominal bench at slews
+# 20 ps to 2 ns and loads 2 fF to 50 fF: delay at no load (s), delay per load (s/F), delay per slew,
+# transition at no load (s), transition per load (s/F)
+LINES = {
+    "sky130":     {"rise": (1.7 * NS,  1.5e6,  0.6, 1.3 * NS,   2.3e6),
+                   "fall": (0.13 * NS, 0.1e6,  0.7, 0.085 * NS, 0.15e6)},
+    "ihp-sg13g2": {"rise": (1.75 * NS, 0.52e6, 0.6, 1.2 * NS,   0.7e6),
+                   "fall": (3.0 * NS,  0.96e6, 0.6, 2.4 * NS,   1.42e6)},
+}
+
+
+# ----------------------------------------------------------------------------
+# Hand-made records
+# ----------------------------------------------------------------------------
+
+def table(values, positive=False):
+    return Table(SLEWS, LOADS, values, positive=positive)
+
+
+def line_tables(kit_name):
+    tables = {}
+    for edge, (delay, per_load, per_slew, transition, transition_per_load) in LINES[kit_name].items():
+        tables[f"cell_{edge}"] = table([[delay + per_load * load + per_slew * slew for load in LOADS]
+                                        for slew in SLEWS])
+        tables[f"{edge}_transition"] = table([[transition + transition_per_load * load for load in LOADS]
+                                              for _ in SLEWS], positive=True)
+    return tables
+
+
+def input_pin(name):
+    return model.Pin(name, "input", rise_capacitance=2 * FF, fall_capacitance=2 * FF,
+                     states=(StateCapacitance(None, 2 * FF, 2 * FF),))
+
+
+def inverter_record(cell, corner, kit_name):
+    groups = model.arc_groups("A", "combinational", "negative_unate",
+                              [SideState((), "negative_unate", line_tables(kit_name))])
+    return model.Cell(cell, corner, 100 * PS, (input_pin("A"), model.Pin("Y", "output", function="!A",
+                                                                        timing=tuple(groups))))
+
+
+def spot_table(middle, rest, positive=False):
+    """Every entry REST except the middle one (second slew, second load)."""
+    return table([[middle if (row, column) == (1, 1) else rest for column in range(len(LOADS))]
+                  for row in range(len(SLEWS))], positive)
+
+
+def state_tables(rise, fall, transition):
+    """Delay tables as (middle, rest) in ps, and one flat transition in ps for both edges."""
+    return {"cell_rise": spot_table(rise[0] * PS, rise[1] * PS), "cell_fall": spot_table(fall[0] * PS, fall[1] * PS),
+            "rise_transition": spot_table(transition * PS, transition * PS, True),
+            "fall_transition": spot_table(transition * PS, transition * PS, True)}
+
+
+MUX       = "test_mux2"
+MUX_TEXT  = "(A0&!S)|(A1&S)"
+MUX_PINS  = ["A0", "A1", "S"]
+POSITIVE  = (("A0", 0), ("A1", 1))        # S->X follows S
+NEGATIVE  = (("A0", 1), ("A1", 0))        # S->X inverts S
+
+
+def mux_record(negative_first=False, default_last=False):
+    """S->X slowest at its middle point in the negative state on rise and in the positive state on fall,
+    while the other state is slower at every other entry. A0->X and A1->X are slowest with the side
+    input high."""
+    data = []
+    for related, other, select in (("A0", "A1", 0), ("A1", "A0", 1)):
+        states = [SideState(tuple(sorted(((other, level), ("S", select)))), "positive_unate",
+                            state_tables((100 + 50 * level, 90), (110 + 50 * level, 95), 40 + 10 * level))
+                  for level in (0, 1)]
+        data += model.arc_groups(related, "combinational", "positive_unate", states)
+    select = [SideState(POSITIVE, "positive_unate", state_tables((300, 600), (500, 150), 60)),
+              SideState(NEGATIVE, "negative_unate", state_tables((400, 350), (200, 700), 80))]
+    groups = model.arc_groups("S", "combinational", "non_unate", select[::-1] if negative_first else select)
+    data += groups[1:] + groups[:1] if default_last else groups
+    output = model.Pin("X", "output", function=MUX_TEXT, timing=tuple(data))
+    return model.Cell(MUX, "tt_027C_1v20", 100 * PS, tuple(map(input_pin, MUX_PINS)) + (output,))
+
+
+def mux_bench():
+    """The parts of a bench that a plan reads: inputs and each output's truth table."""
+    return SimpleNamespace(inputs=MUX_PINS, tables={"X": function.truth_table(function.parse(MUX_TEXT, pins=MUX_PINS),
+                                                                              MUX_PINS)})
+
+
+# ----------------------------------------------------------------------------
+# Real benches
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def views(liberty_cache):
+    """Header and inv_1 record of each kit's Liberty file, parsed once a session into its cache."""
+    found = {}
+    for name in KITS:
+        kit = kits.load(name)
+        header, records = read.read(kit.liberty, cells=[kit.cell("inv_1")], cache_dir=liberty_cache)
+        found[name] = header, records[kit.cell("inv_1")]
+    return found
+
+
+def inverter_bench(kit, views, like=None):
+    """inv_1 of a kit at 1.0 x Vth_kit and 27 C, with a hand-made record of its tables; LIKE names the
+    kit whose views, threshold and tables a copied kit takes."""
+    like = like or kit.name
+    header, record = views[like]
+    made = characterise.setup(kit, Corner("tt", THRESHOLD[like], 27), header, record, STEPS)
+    return made, inverter_record(record.name, made.corner.name, like)
+
+
+@pytest.fixture(scope="module", params=KITS)
+def inverter(request, views):
+    return inverter_bench(kits.load(request.param), views)
+
+
+@pytest.fixture(scope="module")
+def ihp_inverter(views):
+    return inverter_bench(kits.load("ihp-sg13g2"), views)
+
+
+def plan_of(made, record, seed_set=1, size=2):
+    return montecarlo.plan(made, record, made.kit.name, seed_set, SAMPLES, STEPS, size)
+
+
+# ----------------------------------------------------------------------------
+# Points
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("axis, size, positions", [
+    (SLEWS, 2, [0, 3]),
+    (SLEWS, 3, [0, 1, 3]),
+    (SLEWS[:3], 3, [0, 1, 2]),
+    (tuple(range(1, 8)), 3, [0, 3, 6]),
+])
+def test_subgrid(axis, size, positions):
+    assert montecarlo.subgrid(axis, size) == positions
+
+
+@pytest.mark.parametrize("axis, size, words", [
+    (SLEWS, 4, "a subgrid of 4 points a side is neither 2 nor 3"),
+    (SLEWS, 1, "a subgrid of 1 points"),
+    (SLEWS, True, "a subgrid of True points"),
+    (SLEWS[:2], 2, "an axis of 2 points leaves no point off a subgrid"),
+    (SLEWS[:2], 3, "an axis of 2 points"),
+])
+def test_subgrid_refused(axis, size, words):
+    with pytest.raises(SamplesError, match=re.escape(words)):
+        montecarlo.subgrid(axis, size)
+
+
+@pytest.mark.parametrize("axis, inner, last", [
+    ((1.0, 2.0, 6.0, 10.0), 4.0, 8.0),
+    ((1.0, 2.0, 3.0, 7.0, 15.0), 5.0, 11.0),
+    ((1.0, 3.0, 4.0, 10.0, 11.0, 20.0), 7.0, 15.5),
+])
+def test_unseen_by_hand(axis, inner, last):
+    assert montecarlo.unseen(axis) == (inner, last)
+    assert inner not in axis and last not in axis
+    assert axis[-2] < last < axis[-1]
+
+
+# Corners 10, 40, 70 and 100 ps, all different, and no plane through the entries
+CORNERS = [[10, 13, 17, 40], [12, 19, 23, 29], [15, 31, 37, 43], [70, 53, 59, 100]]
+
+
+@pytest.mark.parametrize("size, labels, middle", [
+    (2, ["s0l0", "s0l1", "s1l0", "s1l1"], "inner"),
+    (3, ["s0l0", "s0l1", "s0l2", "s1l0", "s1l1", "s1l2", "s2l0", "s2l1", "s2l2"], "s1l1"),
+])
+def test_points_of(size, labels, middle):
+    delay = table(np.array(CORNERS) * PS)
+    transition = table(np.array(CORNERS)[::-1, ::-1] * PS + 5 * PS, positive=True)
+    found, nearest = montecarlo.points_of(delay, transition, size)
+    assert [point.label for point in found] == labels + ["inner", "last"]
+    assert nearest == middle
+
+    # Subgrid entries are the table's own
+    positions = montecarlo.subgrid(SLEWS, size)
+    for point in found[:-2]:
+        row, column = (positions[int(digit)] for digit in point.label[1::2])
+        assert (point.slew, point.load) == (SLEWS[row], LOADS[column])
+        assert point.delay == delay.values[row][column]
+        assert point.transition == transition.values[row][column]
+
+    # Unseen points halfway along their intervals, so each is the mean of four entries
+    inner, last = found[-2:]
+    assert (inner.slew, inner.load) == pytest.approx((300 * PS, 7.5 * FF), rel=1e-12, abs=0)
+    assert (last.slew, last.load) == pytest.approx((1250 * PS, 15 * FF), rel=1e-12, abs=0)
+    assert inner.slew not in SLEWS and inner.load not in LOADS
+    assert SLEWS[-2] < last.slew < SLEWS[-1] and LOADS[-2] < last.load < LOADS[-1]
+    assert inner.delay == pytest.approx((19 + 23 + 31 + 37) / 4 * PS, rel=1e-12, abs=0)
+    assert last.delay == pytest.approx((37 + 43 + 59 + 100) / 4 * PS, rel=1e-12, abs=0)
+    assert last.transition == pytest.approx((19 + 12 + 13 + 10 + 4 * 5) / 4 * PS, rel=1e-12, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Slowest side state
+# ----------------------------------------------------------------------------
+
+def group(middle, rest, when):
+    delay, transition = spot_table(middle * PS, rest * PS), spot_table(50 * PS, 50 * PS, True)
+    return model.TimingGroup("S", "combinational", "positive_unate", delay, transition, delay, transition, when=when,
+                             sdf_cond=when)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_slowest_in_both_orders(edge, slow_first):
+    """The slower group at the middle point is faster at every other entry."""
+    slow, fast = group(300, 100, "A0&!A1"), group(250, 900, "!A0&A1")
+    assert montecarlo.slowest([slow, fast] if slow_first else [fast, slow], edge) is slow
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_tie_takes_the_first(order):
+    groups = [group(300, 100, "A0&!A1"), group(300, 900, "!A0&A1")]
+    first = groups[order[0]]
+    assert montecarlo.slowest([groups[index] for index in order], "rise") is first
+
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("negative_first", [True, False])
+def test_plan_of_mux(negative_first):
+    record = mux_record(negative_first)
+    plan = montecarlo.plan(mux_bench(), record, "ihp-sg13g2", 1, SAMPLES, STEPS, 2)
+    assert (plan.kit, plan.corner, plan.cell, plan.seed_set, plan.samples, plan.steps) == \
+        ("ihp-sg13g2", "tt_027C_1v20", MUX, 1, SAMPLES, STEPS)
+    found = {(edge.related, edge.edge): (edge.when, edge.sense, edge.input_edge) for edge in plan.edges}
+    assert len(plan.edges) == len(found) == 6
+    assert all(edge.output == "X" for edge in plan.edges)
+    assert found == {
+        ("A0", "rise"): ("A1&!S", "positive_unate", "rise"),
+        ("A0", "fall"): ("A1&!S", "positive_unate", "fall"),
+        ("A1", "rise"): ("A0&S", "positive_unate", "rise"),
+        ("A1", "fall"): ("A0&S", "positive_unate", "fall"),
+        ("S", "rise"):  ("A0&!A1", "negative_unate", "fall"),
+        ("S", "fall"):  ("!A0&A1", "positive_unate", "fall"),
+    }
+
+    # Points from the chosen state's own tables
+    groups = {group.when: group for group in record.pin("X").timing if group.related_pin == "S"}
+    for edge in plan.edges:
+        if edge.related == "S":
+            chosen = groups[edge.when]
+            assert (edge.points, edge.middle) == montecarlo.points_of(chosen.delay(edge.edge),
+                                                                      chosen.transition(edge.edge), 2)
+
+
+def test_plan_with_the_default_group_last():
+    plan = montecarlo.plan(mux_bench(), mux_record(default_last=True), "ihp-sg13g2", 1, SAMPLES, STEPS, 2)
+    assert {edge.when for edge in plan.edges if edge.related == "S"} == {"A0&!A1", "!A0&A1"}
+
+
+def test_plan_of_inverter(ihp_inverter):
+    made, record = ihp_inverter
+    plan = plan_of(made, record, size=3)
+    assert [(edge.name, edge.when, edge.sense, edge.input_edge) for edge in plan.edges] == [
+        ("A->Y rise", None, "negative_unate", "fall"), ("A->Y fall", None, "negative_unate", "rise")]
+    assert all(len(edge.points) == 11 and edge.middle == "s1l1" for edge in plan.edges)
+
+
+def test_plan_of_an_arc_the_function_lacks():
+    """A record of a nand2 against a bench whose function depends on B alone."""
+    groups = [group for related, other in (("A", "B"), ("B", "A")) for group in model.arc_groups(
+        related, "combinational", "negative_unate",
+        [SideState(((other, 1),), "negative_unate", state_tables((100, 90), (110, 95), 40))])]
+    record = model.Cell("test_nand2", "tt_027C_1v20", 100 * PS,
+                        (input_pin("A"), input_pin("B"), model.Pin("Y", "output", function="!(A&B)",
+                                                                   timing=tuple(groups))))
+    made = SimpleNamespace(inputs=["A", "B"], tables={"Y": function.truth_table(function.parse("!B"), ["A", "B"])})
+    with pytest.raises(SamplesError, match="test_nand2: the record has an arc A->Y that the function lacks"):
+        montecarlo.plan(made, record, "ihp-sg13g2", 1, SAMPLES, STEPS, 2)
+
+
+# ----------------------------------------------------------------------------
+# Windows
+# ----------------------------------------------------------------------------
+
+RAMPS = {"rise": 1.25, "fall": 1.5}       # ramp over slew for each input edge
+
+
+@pytest.mark.parametrize("delay", [300 * PS, -300 * PS])
+def test_window(delay):
+    made = SimpleNamespace(ramp=lambda slew, edge: slew * RAMPS[edge])
+    point = Point("inner", 40 * PS, 3 * FF, delay, 100 * PS)
+    output_time = characterise.WINDOW_MARGIN * 400 * PS
+    for stretch in (1.0, 4.0):
+        stop, step = montecarlo.window(made, point, 200, stretch)
+        assert stop == pytest.approx(START + 60 * PS + stretch * output_time, rel=1e-12, abs=0)
+        assert step == pytest.approx(stretch * output_time / 200, rel=1e-12, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Sample decks against stand-in workers
+# ----------------------------------------------------------------------------
+
+MEASURED_DELAY      = 42 * PS
+MEASURED_TRANSITION = 30 * PS
+MODELS              = "* stand-in mismatch models"
+TRAN                = re.compile(r"^tran (\S+) (\S+) 0 \S+\nmeas tran delay_(\S+) ", re.M)
+
+
+class ScriptedWorkers:
+    """Workers that keep every deck and report a measure as failed wherever FAILS(call, name) holds."""
+
+    def __init__(self, folder, fails):
+        self.folder = folder
+        self.fails = fails
+        self.calls = []
+
+    def run(self, text, init_lines, wanted, name):
+        self.calls.append((text, list(wanted)))
+        failed = [measure for measure in wanted if self.fails(len(self.calls), measure)]
+        measures = {measure: MEASURED_DELAY if measure.startswith("delay_") else MEASURED_TRANSITION
+                    for measure in wanted if measure not in failed}
+        return spice.Result(deck=self.folder / f"{name}.sp", measures=measures, failed=failed)
+
+
+def windows(text):
+    """Each job's stop time in a deck, by tag."""
+    return {tag: float(stop) for _, stop, tag in TRAN.findall(text)}
+
+
+def test_sample_measure_never_triggers(ihp_inverter, tmp_path):
+    made, record = ihp_inverter
+    plan = plan_of(made, record)
+    workers = ScriptedWorkers(tmp_path, lambda call, measure: True)
+    with pytest.raises(SpiceError) as error:
+        montecarlo.sample(workers, made, plan, 20017, MODELS)
+    message = str(error.value)
+    assert "seed 20017" in message and "did not trigger after 3 window extensions" in message
+    assert message.endswith(f"deck {tmp_path / 'sg13g2_inv_1_mc_20017.sp'}")
+    assert "A->Y rise at inner" in message and "A->Y fall at s1l1" in message
+    assert len(workers.calls) == characterise.EXTENSIONS + 1
+
+    # Every retry holds every job again, each window's output time stretched again
+    first = windows(workers.calls[0][0])
+    assert len(first) == 12
+    for call, (text, _) in enumerate(workers.calls[1:], start=1):
+        again = windows(text)
+        assert again.keys() == first.keys()
+        for tag, stop in again.items():
+            index, label = tag.split("_", 1)
+            point = plan.edges[int(index)].point(label)
+            ramp = max(made.ramp(point.slew, edge) for edge in bench.EDGES)
+            stretch = characterise.EXTENSION_FACTOR ** call
+            assert stop - START - ramp == pytest.approx(stretch * (first[tag] - START - ramp), rel=1e-6, abs=0)
+
+
+def test_sample_asks_again_for_the_failed_jobs_alone(ihp_inverter, tmp_path):
+    made, record = ihp_inverter
+    plan = plan_of(made, record)
+    workers = ScriptedWorkers(tmp_path, lambda call, measure: call == 1 and measure.endswith("_inner"))
+    found = montecarlo.sample(workers, made, plan, 10042, MODELS)
+    assert len(workers.calls) == 2
+    (first, _), (second, wanted) = workers.calls
+    assert sorted(wanted) == ["delay_0_inner", "delay_1_inner", "transition_0_inner", "transition_1_inner"]
+    for text in (first, second):
+        assert ".option seed=10042\n" + MODELS + "\n" in text
+    inner = plan.edges[0].point("inner")
+    ramp = max(made.ramp(inner.slew, edge) for edge in bench.EDGES)
+    assert windows(second)["0_inner"] - START - ramp == pytest.approx(
+        characterise.EXTENSION_FACTOR * (windows(first)["0_inner"] - START - ramp), rel=1e-6, abs=0)
+
+    # Every column filled, the transition divided by the slew derate
+    assert sorted(found) == sorted(plan.columns())
+    derate = made.header.slew_derate_from_library
+    for column, value in found.items():
+        expected = MEASURED_DELAY if column.endswith("/delay") else MEASURED_TRANSITION / derate
+        assert value == pytest.approx(expected, rel=1e-12, abs=0), column
+
+
+# ----------------------------------------------------------------------------
+# Kit without mismatch
+# ----------------------------------------------------------------------------
+
+def test_kit_without_mismatch(views, tmp_path, monkeypatch):
+    text = (kits.KITS / "sky130.toml").read_text()
+    text = re.sub(r'^name\s*=.*$', 'name = "nokit"', text, flags=re.M)
+    text, removed = re.subn(r"^mismatch_section\s*=.*\n", "", text, flags=re.M)
+    assert removed == 1
+    (tmp_path / "nokit.toml").write_text(text)
+    monkeypatch.setattr(kits, "KITS", tmp_path)
+
+    kit = kits.load("nokit")
+    assert not kit.has_mismatch
+    assert kit.models()
+    with pytest.raises(KitError, match="kit nokit names no mismatch section"):
+        kit.models(mismatch=True)
+
+    made, record = inverter_bench(kit, views, like="sky130")
+    plan = plan_of(made, record)
+    workers = ScriptedWorkers(tmp_path, lambda call, measure: pytest.fail(f"a deck was run for {measure}"))
+    with pytest.raises(SpiceError, match="kit nokit names no mismatch section, so sky130_fd_sc_hd__inv_1 cannot be "
+                                         "sampled"):
+        montecarlo.cell_samples(workers, made, plan, threads=1)
+    assert not workers.calls
+
+
+# ----------------------------------------------------------------------------
+# Draws in ngspice
+# ----------------------------------------------------------------------------
+
+def relative(one, other):
+    return abs(one - other) / abs(other)
+
+
+def mismatch_models(made):
+    return "\n".join(made.kit.models(mismatch=True))
+
+
+def test_draw_fixed_in_a_deck(inverter, tmp_path):
+    """One deck runs the fall edge's middle point twice, with reset between the runs, which re-reads
+    the circuit and its models under the same seed."""
+    made, record = inverter
+    sampled = next(edge for edge in plan_of(made, record).edges if edge.edge == "fall")
+    point = sampled.point(sampled.middle)
+    stop, step = montecarlo.window(made, point, STEPS, 1.0)
+    jobs = [montecarlo.SampleJob(tag, "A", "Y", (), sampled.input_edge, "fall", point.slew, point.load, stop, step)
+            for tag in ("first", "again")]
+    text, wanted = bench.deck(made, jobs, extra={"models": mismatch_models(made), "seed": str(SEED)})
+    text = text.replace("\n\nalter", "\n\nreset\nalter")
+    assert text.count("\nreset\n") == 1 and f".option seed={SEED}\n" in text
+    result = characterise.Workers(tmp_path, 1).run(text, made.kit.init_lines(), wanted, "reset")
+    measures = result.measures
+    assert measures["delay_first"] > 0
+    for figure in ("delay", "transition"):
+        assert relative(measures[f"{figure}_again"], measures[f"{figure}_first"]) <= 1e-9, measures
+
+
+def test_two_seeds_differ(inverter, tmp_path):
+    made, record = inverter
+    plan = plan_of(made, record)
+    workers = characterise.Workers(tmp_path, 1)
+    one = montecarlo.sample(workers, made, plan, SEED, mismatch_models(made))
+    other = montecarlo.sample(workers, made, plan, OTHER, mismatch_models(made))
+    delays = [column for column in plan.columns() if column.endswith("/delay")]
+    assert all(one[column] > 0 for column in delays)
+    differences = {column: relative(other[column], one[column]) for column in delays}
+    assert min(differences.values()) > 1e-4, differences
+
+
+def test_same_seed_other_stimulus(inverter, tmp_path):
+    """The fall edge's middle point alone in one deck, and in the other behind the rise edge with the fall
+    points in reverse order."""
+    made, record = inverter
+    plan = plan_of(made, record)
+    rise, fall = plan.edges
+    alone = Plan(plan.kit, plan.corner, plan.cell, 1, SAMPLES, STEPS,
+                            (SampledEdge(fall.related, fall.output, fall.edge, fall.when, fall.sense,
+                                                    fall.input_edge, fall.middle, (fall.point(fall.middle),)),))
+    crowded = Plan(plan.kit, plan.corner, plan.cell, 1, SAMPLES, STEPS,
+                              (rise, SampledEdge(fall.related, fall.output, fall.edge, fall.when,
+                                                            fall.sense, fall.input_edge, fall.middle,
+                                                            fall.points[::-1])))
+    workers = characterise.Workers(tmp_path, 1)
+    one = montecarlo.sample(workers, made, alone, SEED, mismatch_models(made))
+    many = montecarlo.sample(workers, made, crowded, SEED, mismatch_models(made))
+    assert len(many) == 4 * len(fall.points)
+    for figure in ("delay", "transition"):
+        column = fall.column(fall.middle, figure)
+        assert relative(many[column], one[column]) <= 1e-9, (figure, one[column], many[column])

@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# test_profiles.py : tests of the profile files and their Monte Carlo keys
+# ----------------------------------------------------------------------------
+
+import json
+import re
+import tomllib
+
+import pytest
+
+from toniq import profiles
+from toniq.profiles import ProfileError
+
+MONTECARLO = ("mc_corners", "mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_steps_per_window",
+              "mc_check")
+
+
+def settings_of(name):
+    with open(profiles.PROFILES / f"{name}.toml", "rb") as stream:
+        return tomllib.load(stream)
+
+
+def written(folder, settings):
+    """A profile file of SETTINGS; JSON values of strings, numbers and lists are TOML values as well."""
+    (folder / f"{settings['name']}.toml").write_text("".join(f"{key} = {json.dumps(value)}\n"
+                                                             for key, value in settings.items()))
+    return profiles.load(settings["name"], folder)
+
+
+def changed(name, **changes):
+    """A shipped profile with keys set, or dropped where the value is None."""
+    settings = settings_of(name)
+    for key, value in changes.items():
+        if value is None:
+            settings.pop(key)
+        else:
+            settings[key] = value
+    return settings
+
+
+# ----------------------------------------------------------------------------
+# Shipped profiles
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, corners, subgrid", [("ci", [[1.0, 27, "all"], ["nominal", 27, ["inv_1"]]], 2),
+                                                    ("release", "all", 3)])
+def test_shipped_profiles_load(name, corners, subgrid, tmp_path):
+    settings = profiles.load(name)
+    assert settings["mc_corners"] == corners
+    assert (settings["mc_samples"], settings["mc_seed_set"], settings["mc_repeat_seed_set"]) == (100, 1, 2)
+    assert settings["mc_subgrid"] == subgrid and settings["mc_check"] == [1.0, 27]
+    assert written(tmp_path, settings_of(name)) == settings
+
+
+def test_profile_without_montecarlo(tmp_path):
+    settings = written(tmp_path, changed("ci", **dict.fromkeys(MONTECARLO)))
+    assert settings["mc_corners"] == [] and settings["mc_samples"] is None
+
+
+@pytest.mark.parametrize("changes", [
+    {"mc_samples": 9999},
+    {"mc_samples": 2},
+    {"mc_subgrid": 3},
+    {"mc_seed_set": 7, "mc_repeat_seed_set": 6},
+    {"mc_corners": [[0.8, -40, ["inv_1", "inv_8"]]], "mc_check": [0.8, -40]},
+    {"mc_corners": "all", "mc_check": ["nominal", 27]},
+])
+def test_montecarlo_keys_taken(changes, tmp_path):
+    settings = written(tmp_path, changed("ci", **changes))
+    assert all(settings[key] == value for key, value in changes.items())
+
+
+# ----------------------------------------------------------------------------
+# Refused Monte Carlo keys
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, changes, key", [
+    ("ci", {"mc_corners": [[1.0, 27, "all"], [1.25, 27, "all"]]}, "mc_corners"),
+    ("release", {"mc_corners": [[1.0, 27, "all"], [1.0, 85, "all"]]}, "mc_corners"),
+    ("ci", {"mc_corners": [[1.0, 27, ["inv_1", "inv_8", "nor2_1"]]]}, "mc_corners"),
+    ("ci", {"mc_corners": [[1.0, 27, "all"], [1.0, 27, ["inv_1"]]]}, "mc_corners"),
+    ("ci", {"mc_corners": [[1.0, 27]]}, "mc_corners"),
+    ("ci", {"mc_corners": "every"}, "mc_corners"),
+    ("ci", {"mc_check": ["nominal", 27], "mc_corners": [[1.0, 27, "all"]]}, "mc_check"),
+    ("ci", {"mc_check": [1.0, 27, "all"]}, "mc_check"),
+    ("ci", {"mc_corners": [[1.0, 27, ["inv_1", "buf_1"]]]}, "mc_check"),
+    ("ci", {"mc_corners": [[1.0, 27, ["inv_8"]]]}, "mc_check"),
+    ("ci", {"cells": ["inv_1", "buf_1"], "pairs": [["inv_1", "inv_1"], ["buf_1", "buf_1"]]}, "mc_check"),
+    ("ci", {"mc_repeat_seed_set": 1}, "mc_repeat_seed_set"),
+    ("release", {"mc_seed_set": 2}, "mc_repeat_seed_set"),
+    ("ci", {"mc_samples": 10000}, "mc_samples"),
+    ("ci", {"mc_samples": 1}, "mc_samples"),
+    ("ci", {"mc_samples": 100.0}, "mc_samples"),
+    ("ci", {"mc_samples": True}, "mc_samples"),
+    ("ci", {"mc_subgrid": 4}, "mc_subgrid"),
+    ("ci", {"mc_subgrid": True}, "mc_subgrid"),
+    ("ci", {"mc_seed_set": 0}, "mc_seed_set"),
+    ("ci", {"mc_steps_per_window": 1}, "mc_steps_per_window"),
+    ("ci", {"mc_samples": None}, "mc_samples"),
+    ("release", {"mc_check": None}, "mc_check"),
+    ("ci", {"mc_sample": 100}, "mc_sample"),
+])
+def test_montecarlo_key_refused(name, changes, key, tmp_path):
+    with pytest.raises(ProfileError) as error:
+        written(tmp_path, changed(name, **changes))
+    message = str(error.value)
+    assert message.startswith(str(tmp_path / f"{name}.toml")), message
+    assert re.search(rf"\b{key}\b", message), message

@@ -1,0 +1,310 @@
+# ----------------------------------------------------------------------------
+# mcreport.py : Monte Carlo statistics and sigma check reports
+# ----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from toniq import statistics
+from toniq.samples import FIGURES, SEED_BASE
+from toniq.statistics import StatisticsError
+
+NS       = 1e-9
+FF       = 1e-15
+COMMAND  = "toniq report --report"
+VERDICTS = ("pass", "fail", "listed miss")
+NO_LOG   = "n/a, a delay at or below zero"
+
+
+class MonteCarloReportError(StatisticsError):
+    """Report input that is missing or does not match, named with its kit, corner or cell."""
+
+
+@dataclass(frozen=True)
+class Check:
+    kit:      str
+    corner:   str
+    name:     str
+    measured: str
+    bound:    str
+    verdict:  str
+
+    def __post_init__(self):
+        if self.verdict not in VERDICTS:
+            raise MonteCarloReportError(f"check {self.name!r} of {self.kit} at {self.corner}: verdict "
+                                        f"{self.verdict!r} is not one of {', '.join(VERDICTS)}")
+
+
+# ----------------------------------------------------------------------------
+# Statistics of a cell
+# ----------------------------------------------------------------------------
+
+def _where(samples):
+    plan = samples.plan
+    return f"{plan.kit} at {plan.corner}, {plan.cell}"
+
+
+def _summary(samples, edge, label, figure):
+    column = edge.column(label, figure)
+    return statistics.summarise(samples.figures(edge, label, figure), what=f"{_where(samples)}, column {column}",
+                                logarithm=figure == "delay")
+
+
+def statistics_of(samples):
+    """Summary of every edge, point and figure, keyed (edge name, point label, figure)."""
+    return {(edge.name, point.label, figure): _summary(samples, edge, point.label, figure)
+            for edge in samples.plan.edges for point in edge.points for figure in FIGURES}
+
+
+def _middle_statistics(samples):
+    return {(edge.name, edge.middle, "delay"): _summary(samples, edge, edge.middle, "delay")
+            for edge in samples.plan.edges}
+
+
+def _ratio(value, median):
+    return value / median if median > 0 else None
+
+
+def worst_edge(samples, table):
+    """The edge with the largest delay p99 / median at its middle point, the first on a tie.
+
+    An edge whose median there is at or below zero has no ratio and is passed over.
+    """
+    worst, largest = None, None
+    for edge in samples.plan.edges:
+        key = (edge.name, edge.middle, "delay")
+        if key not in table:
+            raise MonteCarloReportError(f"{_where(samples)}: no delay statistics of {edge.name} at {edge.middle}")
+        ratio = _ratio(table[key].p99, table[key].median)
+        if ratio is not None and (largest is None or ratio > largest):
+            worst, largest = edge, ratio
+    if worst is None:
+        raise MonteCarloReportError(f"{_where(samples)}: no arc edge has a median delay above zero at its middle "
+                                    "point, so none has a p99 / median")
+    return worst
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def _checked(found, not_measured, checks):
+    if not found:
+        raise MonteCarloReportError("no Monte Carlo samples: no kit and corner was sampled")
+    for kit, corner, cells in found:
+        if not cells:
+            raise MonteCarloReportError(f"{kit} at {corner}: no sampled cells")
+        for samples in cells:
+            plan = samples.plan
+            if (plan.kit, plan.corner) != (kit, corner):
+                raise MonteCarloReportError(f"{plan.cell}: sampled for {plan.kit} at {plan.corner}, but listed under "
+                                            f"{kit} at {corner}")
+        names = [samples.plan.cell for samples in cells]
+        if len(set(names)) != len(names):
+            raise MonteCarloReportError(f"{kit} at {corner}: a cell is listed twice")
+        if kit in not_measured:
+            raise MonteCarloReportError(f"kit {kit} is both sampled and listed as not measured")
+    for check in checks:
+        if not isinstance(check, Check):
+            raise MonteCarloReportError(f"sigma check {check!r} is not a Check")
+
+
+# ----------------------------------------------------------------------------
+# Number formats
+# ----------------------------------------------------------------------------
+
+def in_ns(value):
+    """Four significant digits in ns, never in exponent form."""
+    value /= NS
+    if value == 0:
+        return "0"
+    places = max(0, 3 - math.floor(math.log10(abs(value))))
+    return f"{value:.{places}f}"
+
+
+def _interval_ns(interval):
+    return f"{in_ns(interval.low)} to {in_ns(interval.high)}"
+
+
+def _percent(value, median):
+    ratio = _ratio(value, median)
+    return "n/a" if ratio is None else f"{100 * ratio:.2f}"
+
+
+def _table_lines(head, rows):
+    lines = ["| " + " | ".join(head) + " |", "| " + " | ".join("---" for _ in head) + " |"]
+    lines += ["| " + " | ".join(str(value) for value in row) + " |" for row in rows]
+    return lines
+
+
+def _state(edge):
+    return edge.when if edge.when is not None else "one state"
+
+
+def _banner(name, description):
+    return ["<!-- ----------------------------------------------------------------------------",
+            f"     {name} : {description}",
+            "     ---------------------------------------------------------------------------- -->"]
+
+
+def _not_measured_lines(not_measured):
+    return [f"Sigma of {kit} is not measured, because {reason.rstrip('.')}." for kit, reason in not_measured.items()]
+
+
+# ----------------------------------------------------------------------------
+# Full report
+# ----------------------------------------------------------------------------
+
+def _point_rows(edge, point, table):
+    rows = []
+    for figure in FIGURES:
+        summary = table[(edge.name, point.label, figure)]
+        if figure != "delay":
+            logarithm = interval = ""
+        elif summary.sigma_log is None:
+            logarithm = interval = NO_LOG
+        else:
+            logarithm = f"{summary.sigma_log:.4f}"
+            interval = f"{summary.sigma_log_interval.low:.4f} to {summary.sigma_log_interval.high:.4f}"
+        label = f"{point.label} (middle)" if point.label == edge.middle else point.label
+        rows.append([edge.name, _state(edge), label, "unseen" if point.unseen else "subgrid", in_ns(point.slew),
+                     f"{point.load / FF:.2f}", figure, in_ns(getattr(point, figure)), in_ns(summary.median),
+                     _interval_ns(summary.median_interval), in_ns(summary.sigma), _interval_ns(summary.sigma_interval),
+                     _percent(summary.sigma, summary.median), logarithm, interval, f"{summary.skewness:.3f}",
+                     in_ns(summary.p01), _interval_ns(summary.p01_interval), in_ns(summary.p99),
+                     _interval_ns(summary.p99_interval)])
+    return rows
+
+
+def build_report(found, run, commit, not_measured, checks):
+    """build/report/montecarlo.md: every statistic of every kit, corner, cell, arc edge and point."""
+    _checked(found, not_measured, checks)
+    lines = [
+        *_banner("montecarlo.md", "Monte Carlo statistics of every sampled point"),
+        "",
+        "# Monte Carlo statistics",
+        "",
+        f"Generated by `{COMMAND}` in run {run}, at commit {commit}.",
+        "",
+        "## 1. Method",
+        "",
+        "Every delay arc of a sampled cell was run at both output edges in its slowest side state, with the "
+        "mismatch models of the kit. Samples are drawn plainly, one deck a sample, and sample k of seed set S "
+        f"runs under seed {SEED_BASE} S + k. Each arc edge is sampled at the points of a subgrid of its nominal "
+        "table (sIlJ, the slew and load positions on the subgrid) and at two unseen points off it (inner, "
+        "halfway from the middle point to the next, and last, halfway along the last interval). The middle point "
+        "of an edge is the one nearest the middle point of its table.",
+        "",
+        "Sigma is the sample standard deviation (ddof 1) and skewness is the adjusted Fisher-Pearson G1. The 1st "
+        "and 99th percentiles (p01 and p99) are Harrell-Davis estimates. Every interval is a "
+        f"{100 * statistics.LEVEL:.0f} % percentile bootstrap of {statistics.RESAMPLES} resamples drawn with "
+        f"generator seed {statistics.SEED}. Sigma of ln is given for delays only, and is not given where a delay "
+        "of the sample is at or below zero. Sigma / median is not given where the median is at or below zero. "
+        "The nominal value is that of the characterised table at the point.",
+        "",
+        "## 2. Samples",
+        "",
+        "The seed set and sample count of every sampled cell are listed in the following table.",
+        "",
+    ]
+    rows = [[kit, corner, samples.plan.cell, samples.plan.seed_set, samples.plan.samples,
+             f"{samples.plan.seeds[0]} to {samples.plan.seeds[-1]}", samples.plan.steps, len(samples.plan.edges)]
+            for kit, corner, cells in found for samples in cells]
+    lines += _table_lines(["Kit", "Corner", "Cell", "Seed set", "Samples", "Seeds", "Steps per window", "Arc edges"],
+                          rows)
+    if not_measured:
+        lines += ["", *_not_measured_lines(not_measured)]
+
+    # Statistics of every point
+    lines += ["", "## 3. Statistics"]
+    for section, (kit, corner, cells) in enumerate(found, 1):
+        lines += ["", f"### 3.{section} {kit} at {corner}"]
+        for number, samples in enumerate(cells, 1):
+            table = statistics_of(samples)
+            cell = samples.plan.cell
+            lines += ["", f"#### 3.{section}.{number} {cell}", "",
+                      f"The delay and transition statistics of {cell} at {corner} are listed in the following table, "
+                      f"one row a figure at each point, from {samples.plan.samples} samples.", ""]
+            rows = [row for edge in samples.plan.edges for point in edge.points
+                    for row in _point_rows(edge, point, table)]
+            lines += _table_lines(["Arc edge", "Side state", "Point", "Place", "Slew (ns)", "Load (fF)", "Figure",
+                                   "Nominal (ns)", "Median (ns)", "Median interval (ns)", "Sigma (ns)",
+                                   "Sigma interval (ns)", "Sigma / median (%)", "Sigma of ln", "Sigma of ln interval",
+                                   "Skewness", "p01 (ns)", "p01 interval (ns)", "p99 (ns)", "p99 interval (ns)"],
+                                  rows)
+
+    lines += ["", "## 4. Sigma checks", "", *_check_lines(checks)]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Summary report
+# ----------------------------------------------------------------------------
+
+def _check_lines(checks):
+    if not checks:
+        return ["No sigma check was given for this run."]
+    lines = ["Every sigma check of the run is listed in the following table, with its verdict.", ""]
+    return lines + _table_lines(["Kit", "Corner", "Check", "Measured", "Bound", "Verdict"],
+                                [[check.kit, check.corner, check.name, check.measured, check.bound, check.verdict]
+                                 for check in checks])
+
+
+def summary_report(found, run, commit, not_measured, checks):
+    """reports/montecarlo.md: the worst arc edge of every cell, the typical spread and the sigma checks."""
+    _checked(found, not_measured, checks)
+    lines = [
+        *_banner("montecarlo.md", "Monte Carlo spread of the sampled cells"),
+        "",
+        "# Monte Carlo spread",
+        "",
+        f"Generated by `{COMMAND}` in run {run}, at commit {commit}.",
+        "",
+        "## 1. Method",
+        "",
+        "Every delay arc of a sampled cell was run at both output edges in its slowest side state, with the "
+        f"mismatch models of the kit. Samples are drawn plainly, one deck a sample, seed {SEED_BASE} S + k for "
+        "sample k of seed set S. All figures are of the delay at the middle point of each arc edge, the sampled "
+        "point nearest the middle point of its table. Sigma is taken with ddof 1, skewness is the adjusted "
+        "Fisher-Pearson G1 and p99 is the Harrell-Davis 99th percentile. The worst edge of a cell is the one with "
+        "the largest p99 / median, the first in plan order on a tie, and an edge whose median is at or below zero "
+        "is passed over. Every point, the transition and the bootstrap intervals are given in "
+        "build/report/montecarlo.md of the same run.",
+        "",
+        "## 2. Worst arc edges",
+    ]
+    for section, (kit, corner, cells) in enumerate(found, 1):
+        rows, ratios, count = [], [], 0
+        for samples in cells:
+            table = _middle_statistics(samples)
+            for edge in samples.plan.edges:
+                summary = table[(edge.name, edge.middle, "delay")]
+                ratio = _ratio(summary.sigma, summary.median)
+                count += 1
+                if ratio is not None:
+                    ratios.append(ratio)
+            worst = worst_edge(samples, table)
+            summary = table[(worst.name, worst.middle, "delay")]
+            rows.append([samples.plan.cell, worst.name, _state(worst), worst.middle, samples.plan.samples,
+                         in_ns(summary.median), _percent(summary.sigma, summary.median), f"{summary.skewness:.3f}",
+                         f"{_ratio(summary.p99, summary.median):.3f}"])
+        lines += ["", f"### 2.{section} {kit} at {corner}", "",
+                  f"The worst arc edge of every sampled cell of {kit} at {corner} is listed in the following table.",
+                  ""]
+        lines += _table_lines(["Cell", "Arc edge", "Side state", "Point", "Samples", "Median delay (ns)",
+                               "Sigma / median (%)", "Skewness", "p99 / median"], rows)
+        if ratios:
+            skipped = count - len(ratios)
+            note = f", leaving out {skipped} with a median at or below zero" if skipped else ""
+            lines += ["", f"The median of sigma / median over all {count} sampled arc edges of {kit} at {corner}, "
+                      f"each at its middle point, is {100 * float(np.median(ratios)):.2f} %{note}."]
+        else:
+            lines += ["", f"No sampled arc edge of {kit} at {corner} has a median delay above zero, so no median "
+                      "of sigma / median is given."]
+
+    lines += ["", "## 3. Sigma checks", "", *_check_lines(checks)]
+    lines += ["", "## 4. Kits not measured", ""]
+    lines += _not_measured_lines(not_measured) or ["Sigma of every kit of the profile is measured."]
+    return "\n".join(lines) + "\n"
