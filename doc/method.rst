@@ -88,7 +88,22 @@ Characterisation and the Liberty writer share one typed model of a cell (its pin
 
 An input's capacitance is the charge drawn from the source that ramps it, over the supply, measured in every side state of every arc of the pin, so the output swings as in use. The state with the largest mean of rise and fall is written, with rise_capacitance and fall_capacitance from that same state, and the cell record keeps every state's value. The ramp of each edge has the middle point of the corner's start slew axis (the fourth of seven), and the written value stands for that slew, which the cell record keeps as capacitance_slew. The charge is integrated until the ramp has ended and that output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The time step is at most a tenth of the ramp, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %). Rise and fall capacitance are written, with their mean as capacitance. On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF, and a pin that draws a further 5 fF through a 30 ps RC reads 14.85 fF at a 1 ns ramp, where a 10 ps ramp that ends with the output's settle reads 10.75 fF (tests/test_characterise.py). The reference inverter's C1 sets the axes, so it is measured before any slew is known, with the ramp from the inverter's on-current.
 
-7. Checks
+7. Monte Carlo
+==============
+
+Every delay arc of a cell that a profile samples runs with the kit's mismatch section (sky130 tt_mm, ihp-sg13g2 mos_tt_mismatch, as plain includes) in one deck a sample (decks/montecarlo.sp). The deck holds one instance of the cell and every measurement of that sample, so all of a sample's figures share one draw. Sample k of seed set S runs under `.option seed = 10000 S + k`, and k runs from 1 to the sample count, which never passes 9999, so the seed sets never overlap. Counts are of samples: 100 samples are 100 decks. Samples are drawn plainly in this release.
+
+Each arc is sampled at both output edges in its slowest side state, the state with the largest delay at the middle point of its table. The points are a subgrid of the edge's own nominal axes (the first and last index of each axis in the ci profile, and the middle index as well in the release profile) and two unseen points off it: halfway from the table's middle point to the next in both axes, and halfway along the last interval of both axes. Neither lies on a table point. The middle point of an edge, at which its histogram is drawn, is the sampled point nearest the table's middle point in log slew and log load (the subgrid's centre in the release profile, the first unseen point in ci). A window is the input ramp plus three times the nominal delay and transition at the point, and the time step is that output time over the Monte Carlo step count. A measure that does not trigger runs again in a new deck of the same seed, which draws the same devices, with its window stretched by 4, at most three times. A sample that still misses stops the run, naming the deck and the seed, and no value is filled in. The figures of a cell are written one row a sample, one column a measure, with each sample's seed (build/mc/KIT/CORNER/CELL.csv), beside the plan that names the edges, states, points and nominal values (CELL.json).
+
+The step count comes from its own study (time-step convergence report, section 4). The delays of the first 10 samples of inv_1, inv_8 and nand4_1 at every Monte Carlo point were measured at the slowest ci corner and at the nominal supply, and the chosen count is the smallest one at which no sample's delay moves more than 1 % (or 0.2 ps) when the count is doubled. A sampling spread of 10 to 50 % dwarfs a 1 % step error.
+
+Per arc edge, point and figure (delay and transition) the statistics are the median, sigma (ddof 1), the adjusted skewness G1, and the 1st and 99th percentiles by the Harrell-Davis estimator, each of median, sigma and both percentiles with a 95 % percentile-bootstrap interval of 2000 resamples from a fixed generator seed. The sigma of ln(delay) is given as well, and is left out where a sample's delay is at or below zero. The statistics of every point go to build/report/montecarlo.md with a histogram per arc edge at its middle point (build/report/montecarlo/), and the report of the Monte Carlo spread (reports directory) holds each cell's widest edge at each corner, the one with the largest 99th percentile over median at its middle point.
+
+The ci profile samples every characterised cell at 1.0 x Vth_kit and 27 C, and inv_1 at the nominal supply and 27 C, 100 samples of seed set 1. The release profile samples every cell at all 15 corners. A kit whose description names no mismatch section is listed by name as not measured, on the console and in the report, and gets no number.
+
+The sampled sigma is checked three ways at the corner that the profile names (1.0 x Vth_kit and 27 C in both profiles). The sigma of ln(delay) of inv_1's fall at the smallest slew and load is compared with that of 100 single-point decks of the nominal arc template run under the same seeds, whose raw delays are reduced with numpy and not through the statistics code. The same draws must agree within 1 %. A hand estimate predicts the sigma of ln(delay) of inv_1's fall on a deck of its own, 100 instances each driving C1 from one ideal source with a 1 ps edge, so that the delay is the on-current's alone. The estimate is gm/Id at VGS = vdd times sigma_Vth of the pull-down device, scaled by Pelgrom's law from the swept device (W = 1 um) to the drawn one, and the measured sigma must lie within 0.67 to 1.5 times it. At the table's smallest slew the share of the input ramp, which does not depend on mismatch, would lower the ratio, which is why the estimate has its own deck. sigma_Vth, the subthreshold slope factor n and gm/Id come from the threshold sweep repeated on 100 mismatch instances of each flavour at 27 C (threshold voltage report). Last, inv_8's fall at its middle point is sampled again with seed set 2 at the same count, and its sigma must lie inside the 95 % bootstrap interval of seed set 1's. Two right answers miss that about one time in five, so a miss is listed and does not fail the run. The first two checks fail the run when missed. The fault sigma_halved of both signoff configurations halves every sigma of the statistics code in a copy and must make the sigma stage and the statistics tests fail.
+
+8. Checks
 =========
 
 The checks of the written libraries are listed in the following table.
@@ -138,12 +153,27 @@ The checks of the written libraries are listed in the following table.
    * - Saturation, linear and corner-supply thresholds of sky130 pfet_01v8_hvt and sg13_lv_pmos at 27 C against the figures of design review row 27
      - tests/test_threshold.py
      - 2 mV
+   * - Sigma of ln(delay) of inv_1's fall at the smallest slew and load against 100 single-point decks of the same seeds, reduced with numpy
+     - toniq sigma
+     - 1 %
+   * - Sigma of ln(delay) of inv_1's fall with a 1 ps edge into C1 against (gm/Id) x sigma_Vth of the pull-down device
+     - toniq sigma
+     - ratio 0.67 to 1.5
+   * - Sigma of inv_8's fall at its middle point with seed set 2 against the 95 % interval of seed set 1
+     - toniq sigma
+     - inside, or a listed miss
+   * - Median, sigma, skewness, Harrell-Davis percentiles and bootstrap intervals on numpy-drawn normal and lognormal samples, and Harrell-Davis weights against scipy's beta distribution by hand
+     - tests/test_statistics.py
+     - per test
+   * - The same point twice in a sample deck with a reset between, and the same seed with other stimulus, give the same delay, and two seeds give different ones (both kits)
+     - tests/test_montecarlo.py
+     - 1e-9 relative
 
 The mapping fails on any Yosys warning and on any warning that ABC prints, except the note of ABC's sequential signal correspondence that the network is combinational, which the default script prints on every combinational design and which changes nothing. A library without a buffer cell makes the default ABC flow abort, and the mapping then fails. The timed path sets OpenSTA's sta_cond_default_arcs_enabled to 0, so a held state that matches no when group gives no path and stops the check instead of being timed by the default group. OpenSTA 3.1.0 then also leaves out an arc without when where another input of the same output has when groups, so every arc of the chain's path goes through a pin whose arc has several side states or through a cell with no when groups.
 
 The threshold check is held on the flavour that sets Vth_kit. sky130's nfet_01v8 gives 0.598 V by the constant current and 0.769 V by the model's operating-point threshold, 29 % apart, so that case stays in the tests as a listed miss that does not fail CI. OpenSTA does not flag the load of the nand4_1 case 1 % (0.17 fF) past max_capacitance as a capacitance violation, because it takes a capacitance slack under 1 fF as none, so that case stays a listed miss as well; the same load is flagged through its driven slew, and a load 1.5 fF past the limit is flagged as a capacitance violation.
 
-8. Runs and outputs
+9. Runs and outputs
 ===================
 
 Each toniq command is one run with a record, build/runs/RUN/run.json, which holds the command, the profile, the commit, the cores the process may use, the ngspice runs allowed at once, the tool versions (the version line of `ngspice -v`, past its banner of stars), the longest call of each tool and the run's status. The profile is first checked against its schema (known keys, types, whole-degree temperatures, the tt process, names without a path, a name equal to the file's) and every kit of the profile is checked with its files. A command that runs the timed path checks that every cell of each kit's chain design is one the profile characterises, before any simulation. The run then takes a lock on the build folder, so a second command on the same folder stops at once instead of sharing worker folders, and writes its record with status running. The record is rewritten as passed or failed when the run ends, and its path is printed last. SIGINT and SIGTERM kill every running tool, start no more, and mark the run failed.
@@ -176,8 +206,8 @@ The longest call of the convergence study (run ci-20261220T125208Z, up to 4000 s
 
 An ngspice result is cached under a hash of the rendered deck, its init lines, the whole text of `ngspice -v`, the spinit that ngspice reads at start-up with the code models and OSDI binaries it loads, the SPICE\_ and NGSPICE\_ settings of the environment, and the bytes of every file the run reads: the deck's includes (every card that starts .inc), the files they include or call by .lib in turn, and the OSDI binaries of the init lines. A measure that does not trigger is cached with the rest, because a window that was too short is as repeatable as one that was long enough. A cache entry that is not a whole result for its deck's measures is deleted and the deck runs again. A fully cached re-run of the ci profile therefore starts no simulation (run ci-20261220T021115Z took 10 s and wrote no ngspice log). CI starts from an empty build folder.
 
-9. Results
-==========
+10. Results
+===========
 
 The figures below come from the ci profile run ci-20261220T151832Z at commit 522b6e6 (seven cells a kit, started from the ngspice cache of an earlier run of the same decks, so its 96 s are not a cost) and from `signoff run` on its libraries. The same decks from an empty cache took 709 s with seven ngspice runs at once (run ci-20261220T144338Z, uncommitted work that differs only in the order of the timing groups and in input checks). The samples at the nominal corner and at 0.8 x Vth_kit and -40 C are committed in the liberty directory, and the side-state report (reports directory) comes from run ci-20261220T152010Z on the same records. Every file holds 24 timing groups, 9 of them with when: one for each single-state arc and, for the three arcs of mux2_1 and a21oi_1's B1, a default group and one group for each side state. The figures of each corner are listed in the following table.
 
@@ -271,7 +301,7 @@ In run ci-20261220T125110Z, a ramp at the smallest slew of the axis gave every p
 
 The whole CI job took 2280 s on two cores with an empty HOME from a clean clone at commit de1bb28, of which the unit tests took 159 s and the ci profile 1952 s (run ci-20261220T152728Z, with the same figures as above), while the release run below used the machine's other six cores. The three cells added in this landing nearly doubled the profile's time (1025 s for four cells at the previous landing), which leaves about 22 minutes of the 60-minute limit for Monte Carlo, so that stage needs the cuts of its budget. The release profile was run once on this machine (run release-20261220T152146Z at commit de1bb28, seven cells at 15 corners a kit, 3326 s on six cores). signoff passed the lock, rebuilt, liberty, logic, reference and arcs checks of both kits' configurations of its 15 corners (3129 of 3129 arc items in sky130, worst 3.03 %, inv_8 fall slew between points at tt_027C_0v765, and 3153 of 3153 in ihp-sg13g2, worst 2.24 %, buf_1 fall delay between points at tt_125C_0v305). Its faults check ended in an error there, because that clone had no .venv of its own for the fault's test command, so it is not counted, and CI runs that check on the ci configurations. The worst timed-path error of the release run was +6.63 % (ihp-sg13g2 at tt_125C_1v20, largest slew), inside the 10 % bound, and its largest refinement miss 1.83 x the rule (sg13g2 inv_8 rise at tt_125C_0v305).
 
-10. Not measured
+11. Not measured
 ================
 
-Internal energy and leakage are not measured, so the libraries carry no power groups. Flip-flops, three-state cells, Monte Carlo, late files, and the threshold sweep over mismatch samples (sigma_Vth and the slope factor n) are not built yet, and each stands on the pending list with what is missing. The kits ship no timing tables at the reduced supplies, so the median error against the kit is measured at the nominal-supply corners only.
+Internal energy and leakage are not measured, so the libraries carry no power groups. Flip-flops, three-state cells and late files are not built yet, and each stands on the pending list with what is missing. Monte Carlo samples are drawn plainly, without antithetic pairs, so the offset between the sample median and the nominal table is reported but not yet bounded, and no cell is left out for it. The kits ship no timing tables at the reduced supplies, so the median error against the kit is measured at the nominal-supply corners only.
