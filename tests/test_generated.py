@@ -144,3 +144,22 @@ def test_montecarlo_report_names_a_clean_ci_run():
         kit = kits.load(name)
         for cell in SETTINGS["cells"]:
             assert f"| {kit.cell(cell)} |" in text, f"{kit.cell(cell)} is not in the report"
+
+
+@pytest.mark.parametrize("profile_name", ["ci", "release"])
+def test_corner_steps_from_study(profile_name):
+    """Each corner_steps entry of a profile is the count the study chose for that kit and corner, and every
+    kit and corner the study chose for has its entry in the ci profile."""
+    chosen = {(kit, corner): int(count) for kit, corner, count in
+              re.findall(r"^Chosen for (\S+) at (\S+): (\d+) steps per window\.$", REPORT.read_text(), re.M)}
+    assert chosen, f"{REPORT.name} names no count per kit and corner"
+    _, rows = corners.read_table(corners.COMMITTED)
+    names = {(item["kit"], str(item["multiple"]), int(float(item["temperature"]))): item["corner"] for item in rows}
+    settings = profile(profile_name)
+    listed = {}
+    for kit, multiple, temperature, steps in settings["corner_steps"]:
+        corner = names[kit, str(multiple), temperature]
+        assert chosen[kit, corner] == steps, f"{kit} {corner}: profile {steps}, study {chosen[kit, corner]}"
+        listed[kit, corner] = steps
+    if profile_name == "ci":
+        assert sorted(listed) == sorted(key for key, count in chosen.items() if count != settings["steps_per_window"])

@@ -106,3 +106,30 @@ def test_montecarlo_key_refused(name, changes, key, tmp_path):
     message = str(error.value)
     assert message.startswith(str(tmp_path / f"{name}.toml")), message
     assert re.search(rf"\b{key}\b", message), message
+
+
+# ----------------------------------------------------------------------------
+# Step counts of single corners
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("entries, words", [
+    ([["nokit", "nominal", 27, 125]], "names kit nokit"),
+    ([["sky130", 1.25, 27, 125]], r"names \[1.25, 27\]"),
+    ([["sky130", "nominal", 27, 125], ["sky130", "nominal", 27, 250]], "twice"),
+    ([["sky130", "nominal", 27, 1]], "corner_steps"),
+    ([["sky130", "nominal", 27]], "corner_steps"),
+])
+def test_corner_steps_refused(entries, words, tmp_path):
+    with pytest.raises(ProfileError, match=words):
+        written(tmp_path, changed("ci", corner_steps=entries))
+
+
+def test_corner_steps_per_kit_and_corner(monkeypatch):
+    """Each kit's corner takes its own entry, and a corner without one takes steps_per_window."""
+    from toniq import kit as kits, layout
+    settings = profiles.load("ci")
+    monkeypatch.setattr(layout, "kit_threshold", lambda kit, run: {"sky130": 0.7649, "ihp-sg13g2": 0.3818}[kit.name])
+    sky130 = layout.corner_steps(settings, kits.load("sky130"), None)
+    sg13g2 = layout.corner_steps(settings, kits.load("ihp-sg13g2"), None)
+    assert sky130 == {"tt_027C_1v80": 125, "tt_027C_0v765": 500, "tt_n40C_0v612": 500}
+    assert sg13g2 == {"tt_027C_1v20": 125, "tt_027C_0v382": 125, "tt_n40C_0v305": 250}

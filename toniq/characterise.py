@@ -17,8 +17,8 @@ from toniq.liberty import model
 from toniq.spice import SpiceError
 
 # Profile keys that shape every table, so tables made under other values are not reused
-SHAPING = ("process", "steps_per_window", "refine_relative", "refine_absolute", "max_points", "reference_ramp_load",
-           "reference_settle_load")
+SHAPING = ("process", "steps_per_window", "corner_steps", "refine_relative", "refine_absolute", "max_points",
+           "reference_ramp_load", "reference_settle_load")
 
 EXTENSIONS       = 3
 GROWTH           = 4.0

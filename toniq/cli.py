@@ -100,17 +100,18 @@ def stage_characterise(settings, run, workers):
         jobs += [(kit, corner, header, records, names) for corner in profile_corners(settings, kit, run)]
     limits = {"relative": settings["refine_relative"], "absolute": settings["refine_absolute"],
               "max_points": settings["max_points"]}
-    steps = settings["steps_per_window"]
+    steps_of = {(kit.name, name): steps for kit in {job[0].name: job[0] for job in jobs}.values()
+                for name, steps in layout.corner_steps(settings, kit, run).items()}
 
     def one(kit, corner, header, records, name, reference):
-        made = characterise.setup(kit, corner, header, records[name], steps)
+        made = characterise.setup(kit, corner, header, records[name], steps_of[kit.name, corner.name])
         progress = runs.Progress(f"characterising {name} at {corner.name}")
         cell = characterise.cell_tables(workers, made, reference, limits, progress)
         run.write_json(table_path(kit, corner, name), model.to_json(cell))
         print(f"characterised {name} at {corner.name}", flush=True)
 
     def corner_job(kit, corner, header, records, names):
-        inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], steps)
+        inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], steps_of[kit.name, corner.name])
         reference = characterise.reference(workers, inverter, settings["reference_ramp_load"],
                                            settings["reference_settle_load"])
         run.write_json(reference_path(kit, corner), reference)
@@ -195,7 +196,8 @@ def stage_sigma(settings, run, workers):
 
         print(f"sigma check of {kit.name} at {corner.name}, {second.cell} {second.edge} at {second.point}: sigma of "
               f"ln(delay) {second.stage:.4f} in the stage, {second.second:.4f} in {second.samples} single-point decks, "
-              f"{second.difference:.2%} apart (bound {sigmacheck.SECOND_LIMIT:.0%})", flush=True)
+              f"{second.difference:.2%} apart (bound {sigmacheck.SECOND_LIMIT:.0%}), each sample within "
+              f"{second.largest_delay_change:.1e} of its own deck (bound {sigmacheck.SAME_DRAW:.0e})", flush=True)
         print(f"sigma check of {kit.name} at {corner.name}, hand estimate: sigma of ln(delay) {hand.measured:.4f} "
               f"against (gm/Id) x sigma_Vth {hand.estimate:.4f}, ratio {hand.ratio:.3f} (bounds "
               f"{handestimate.LOW} to {handestimate.HIGH})", flush=True)
@@ -204,7 +206,8 @@ def stage_sigma(settings, run, workers):
               f"[{repeat.low * 1e12:.2f}, {repeat.high * 1e12:.2f}] ps of the libraries' seed set, "
               f"{'inside' if repeat.inside else 'outside, a listed miss'}", flush=True)
         if not second.passed:
-            failed.append(f"{kit.name} second simulation {second.difference:.2%} apart")
+            failed.append(f"{kit.name} second simulation {second.difference:.2%} apart, a sample "
+                          f"{second.largest_delay_change:.1e} from its own deck")
         try:
             handestimate.check(hand)
         except handestimate.HandError as error:

@@ -92,19 +92,23 @@ def study(settings, workers, run):
         results = list(pool.map(lambda job: figures(workers, *job), jobs))
     measured = {(job[0].name, job[1].name, job[3].name, job[5]): result for job, result in zip(jobs, results)}
 
-    rows, changes = [], {}
+    rows, changes, by_corner = [], {}, {}
     for kit_name, corner_name, name in dict.fromkeys(key[:3] for key in measured):
         for coarse, fine in zip(STEPS, STEPS[1:]):
             move = worst_change(measured[kit_name, corner_name, name, coarse], measured[kit_name, corner_name, name, fine])
             changes[coarse] = max(changes.get(coarse, 0.0), move)
+            corner = by_corner.setdefault((kit_name, corner_name), {})
+            corner[coarse] = max(corner.get(coarse, 0.0), move)
             rows.append((kit_name, corner_name, name, coarse, move))
     chosen = choose(changes)
-    write_report(settings, run.name, rows, changes, chosen)
-    print(f"convergence: {chosen} steps per window", flush=True)
+    corners = {key: choose(moves) for key, moves in by_corner.items()}
+    write_report(settings, run.name, rows, changes, chosen, corners)
+    print(f"convergence: {chosen} steps per window, " + ", ".join(f"{count} at {kit} {corner}" for (kit, corner), count
+                                                                 in corners.items()), flush=True)
     return chosen
 
 
-def write_report(settings, run, rows, changes, chosen):
+def write_report(settings, run, rows, changes, chosen, corners):
     from toniq.runs import commit
     kept = section_of(REPORT.read_text()) if REPORT.is_file() else ""
     lines = [
@@ -142,6 +146,11 @@ def write_report(settings, run, rows, changes, chosen):
     ]
     lines += [f"| {count} | {100 * move:.3f} % |" for count, move in sorted(changes.items())]
     lines += ["", f"Chosen: {chosen} steps per window.", "",
+              "The same rule over the cells of one kit and corner alone gives the counts below, which a profile "
+              "may set for that corner (corner_steps). A corner that the study did not run takes the count "
+              "above.", ""]
+    lines += [f"Chosen for {kit} at {corner}: {count} steps per window." for (kit, corner), count in corners.items()]
+    lines += ["",
               "## 3. Detail", "", "The largest move of each cell and corner is listed in the following table.", "",
               "| Kit | Corner | Cell | Steps | Largest move when doubled |", "| --- | --- | --- | --- | --- |"]
     lines += [f"| {kit} | {corner} | {cell} | {count} | {100 * move:.3f} % |" for kit, corner, cell, count, move in rows]

@@ -89,6 +89,10 @@ SCHEMA = {
     "reference_ramp_load":   (_positive, "a number above 0, in farads"),
     "reference_settle_load": (_positive, "a number above 0, in farads"),
     "pairs":                 (_pairs, "a list of cell lists, one cell for each kit"),
+    "corner_steps":          (lambda value: isinstance(value, list) and all(
+                                  isinstance(item, list) and len(item) == 4 and _word(item[0])
+                                  and _corners([item[1:3]]) and _count(2)(item[3]) for item in value),
+                              "a list of [kit, multiple, temperature, steps], each a corner of the profile"),
     "mc_corners":            (_montecarlo_corners,
                               "\"all\", or a list of distinct [multiple, temperature, cells] of the profile's "
                               "corners, cells being \"all\" or a list of the profile's cells"),
@@ -102,7 +106,7 @@ SCHEMA = {
 }
 CHECKED    = ("inv_1", "inv_8")        # the sigma checks' cells
 MONTECARLO = ("mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_steps_per_window", "mc_check")
-OPTIONAL = {"pairs": [], "multiples": None, "temperatures": None, "corners": None, "mc_corners": [],
+OPTIONAL = {"pairs": [], "multiples": None, "temperatures": None, "corners": None, "mc_corners": [], "corner_steps": [],
             **dict.fromkeys(MONTECARLO)}
 
 
@@ -127,6 +131,7 @@ def check(settings, path):
     check_corners(settings, path)
     check_pairs(settings, path)
     check_montecarlo(settings, path)
+    check_corner_steps(settings, path)
 
 
 def check_corners(settings, path):
@@ -155,6 +160,28 @@ def check_pairs(settings, path):
             raise ProfileError(f"{path}: cell {unnamed[0]} of {name} is characterised but in no named pair")
 
 
+def profile_pairs(settings):
+    """The profile's corners as (multiple, temperature), listed or crossed."""
+    if settings.get("corners"):
+        return [(multiple, temperature) for multiple, temperature in settings["corners"]]
+    return [(multiple, temperature) for temperature in settings.get("temperatures", [])
+            for multiple in ("nominal", *settings.get("multiples", []))]
+
+
+def check_corner_steps(settings, path):
+    """Step counts of single corners: a profile kit and corner each, named once."""
+    seen = set()
+    for kit, multiple, temperature, _ in settings.get("corner_steps", []):
+        if kit not in settings["kits"]:
+            raise ProfileError(f"{path}: corner_steps names kit {kit}, which is not a kit of the profile")
+        if (multiple, temperature) not in profile_pairs(settings):
+            raise ProfileError(f"{path}: corner_steps names [{multiple}, {temperature}], which is not a corner of "
+                               "the profile")
+        if (kit, multiple, temperature) in seen:
+            raise ProfileError(f"{path}: corner_steps names {kit} at [{multiple}, {temperature}] twice")
+        seen.add((kit, multiple, temperature))
+
+
 def check_montecarlo(settings, path):
     """Monte Carlo corners among the profile's own, of its own cells, with every key sampling needs."""
     chosen = settings.get("mc_corners") or []
@@ -164,11 +191,7 @@ def check_montecarlo(settings, path):
         raise ProfileError(f"{path}: key {missing[0]} is missing, which mc_corners needs")
     if settings["mc_repeat_seed_set"] == settings["mc_seed_set"]:
         raise ProfileError(f"{path}: mc_repeat_seed_set must differ from mc_seed_set {settings['mc_seed_set']}")
-    if settings.get("corners"):
-        known = [(multiple, temperature) for multiple, temperature in settings["corners"]]
-    else:
-        known = [(multiple, temperature) for temperature in settings.get("temperatures", [])
-                 for multiple in ("nominal", *settings.get("multiples", []))]
+    known = profile_pairs(settings)
     if chosen == "all":
         chosen = [[multiple, temperature, "all"] for multiple, temperature in known]
     for multiple, temperature, cells in chosen:
