@@ -101,7 +101,8 @@ def mux_record(negative_first=False, default_last=False):
     data = []
     for related, other, select in (("A0", "A1", 0), ("A1", "A0", 1)):
         states = [SideState(tuple(sorted(((other, level), ("S", select)))), "positive_unate",
-                            state_tables((100 + 50 * level, 90), (110 + 50 * level, 95), 40 + 10 * level))
+                            state_tables((100 + 50 * level, 90 + 5 * level), (110 + 50 * level, 95 + 5 * level),
+                                         40 + 10 * level))
                   for level in (0, 1)]
         data += model.arc_groups(related, "combinational", "positive_unate", states)
     select = [SideState(POSITIVE, "positive_unate", state_tables((300, 600), (500, 150), 60)),
@@ -240,16 +241,20 @@ def group(middle, rest, when):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("slow_first", [True, False])
 def test_slowest_in_both_orders(edge, slow_first):
-    """The slower group at the middle point is faster at every other entry."""
+    """The group slower at the table's middle entry is faster at every other entry, so the slowest
+    group depends on the point, whichever order the groups come in."""
     slow, fast = group(300, 100, "A0&!A1"), group(250, 900, "!A0&A1")
-    assert montecarlo.slowest([slow, fast] if slow_first else [fast, slow], edge) is slow
+    groups = [slow, fast] if slow_first else [fast, slow]
+    assert montecarlo.slowest(groups, edge, SLEWS[1], LOADS[1]) is slow
+    assert montecarlo.slowest(groups, edge, SLEWS[0], LOADS[0]) is fast
+    assert montecarlo.slowest(groups, edge, SLEWS[-1], LOADS[-1]) is fast
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_slowest_tie_takes_the_first(order):
     groups = [group(300, 100, "A0&!A1"), group(300, 900, "!A0&A1")]
     first = groups[order[0]]
-    assert montecarlo.slowest([groups[index] for index in order], "rise") is first
+    assert montecarlo.slowest([groups[index] for index in order], "rise", SLEWS[1], LOADS[1]) is first
 
 
 # ----------------------------------------------------------------------------
@@ -270,9 +275,10 @@ def test_plan_of_mux(negative_first):
         ("A0", "fall"): ("A1&!S", "positive_unate", "fall"),
         ("A1", "rise"): ("A0&S", "positive_unate", "rise"),
         ("A1", "fall"): ("A0&S", "positive_unate", "fall"),
-        ("S", "rise"):  ("A0&!A1", "negative_unate", "fall"),
-        ("S", "fall"):  ("!A0&A1", "positive_unate", "fall"),
+        ("S", "rise"):  ("!A0&A1", "positive_unate", "rise"),
+        ("S", "fall"):  ("A0&!A1", "negative_unate", "rise"),
     }
+    assert all(set(edge.slowest) == {point.label for point in edge.points} for edge in plan.edges)
 
     # Points from the chosen state's own tables
     groups = {group.when: group for group in record.pin("X").timing if group.related_pin == "S"}
@@ -281,6 +287,43 @@ def test_plan_of_mux(negative_first):
             chosen = groups[edge.when]
             assert (edge.points, edge.middle) == montecarlo.points_of(chosen.delay(edge.edge),
                                                                       chosen.transition(edge.edge), 2)
+
+
+def switching_mux():
+    """S->X fall slowest in state !A0&A1 at the smallest slew and load alone, and in A0&!A1 elsewhere."""
+    flat = {edge: table([[value * PS] * len(LOADS) for value in (40,) * len(SLEWS)], positive=True)
+            for edge in ("rise", "fall")}
+    corner = table([[900 * PS if (row, column) == (0, 0) else 100 * PS for column in range(len(LOADS))]
+                    for row in range(len(SLEWS))])
+    even = table([[200 * PS] * len(LOADS) for _ in SLEWS])
+    tables = {
+        POSITIVE: {"cell_rise": even, "cell_fall": corner},
+        NEGATIVE: {"cell_rise": table([[100 * PS] * len(LOADS) for _ in SLEWS]), "cell_fall": even}}
+    data = []
+    for related, other, select in (("A0", "A1", 0), ("A1", "A0", 1)):
+        states = [SideState(tuple(sorted(((other, level), ("S", select)))), "positive_unate",
+                            state_tables((100 + 50 * level, 90), (110 + 50 * level, 95), 40 + 10 * level))
+                  for level in (0, 1)]
+        data += model.arc_groups(related, "combinational", "positive_unate", states)
+    select = [SideState(levels, sense, {**found, "rise_transition": flat["rise"], "fall_transition": flat["fall"]})
+              for (levels, found), sense in zip(tables.items(), ("positive_unate", "negative_unate"))]
+    data += model.arc_groups("S", "combinational", "non_unate", select)
+    output = model.Pin("X", "output", function=MUX_TEXT, timing=tuple(data))
+    return model.Cell(MUX, "tt_027C_1v20", 100 * PS, tuple(map(input_pin, MUX_PINS)) + (output,))
+
+
+def test_plan_takes_the_slowest_state_point_by_point():
+    """Where the slowest state changes from one point to another, both states are sampled, and each
+    names the points at which it is the slowest."""
+    plan = montecarlo.plan(mux_bench(), switching_mux(), "ihp-sg13g2", 1, SAMPLES, STEPS, 2)
+    falls = {edge.when: edge for edge in plan.edges if edge.related == "S" and edge.edge == "fall"}
+    assert sorted(falls) == ["!A0&A1", "A0&!A1"]
+    assert falls["!A0&A1"].slowest == ("s0l0",)
+    assert set(falls["A0&!A1"].slowest) == {"s0l1", "s1l0", "s1l1", "inner", "last"}
+    assert falls["!A0&A1"].name != falls["A0&!A1"].name
+    rises = [edge for edge in plan.edges if edge.related == "S" and edge.edge == "rise"]
+    assert [edge.when for edge in rises] == ["!A0&A1"]
+    assert len(plan.columns()) == len(set(plan.columns()))
 
 
 def test_plan_with_the_default_group_last():

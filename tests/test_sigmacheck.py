@@ -84,6 +84,23 @@ def test_second_simulation_bound(factor, passed):
     assert found.stage == pytest.approx(float(np.std(np.log(DELAYS), ddof=1)), rel=1e-12, abs=0)
     assert found.second == pytest.approx(factor * found.stage, rel=1e-9, abs=0)
     assert found.difference == pytest.approx(abs(1 - factor) / factor, rel=1e-9, abs=0)
+    assert (found.difference <= sigmacheck.SECOND_LIMIT) == passed
+    assert not found.passed
+
+
+def test_second_simulation_refuses_shifted_rows():
+    """Rows shifted by one seed have the same sigma, and fail because no sample meets its own deck."""
+    found = second(np.roll(DELAYS, 1))
+    assert found.difference == pytest.approx(0, abs=1e-15)
+    assert found.largest_delay_change > 0.01 and not found.passed
+
+
+@pytest.mark.parametrize("change, passed", [(0.5e-6, True), (1e-6, True), (2e-6, False)])
+def test_second_simulation_same_draw_bound(change, passed):
+    delays = DELAYS.copy()
+    delays[7] *= 1 + change
+    found = second(delays)
+    assert found.largest_delay_change == pytest.approx(change / (1 + change), rel=1e-6)
     assert found.passed == passed
 
 
@@ -175,9 +192,9 @@ def test_repeat_plan_needs_one_fall_edge(edges, count):
 # Stored checks
 # ----------------------------------------------------------------------------
 
-def second_check(difference=0.004):
+def second_check(difference=0.004, change=0.0):
     return SecondSimulation(KIT, CORNER, CELL, "A->Y fall", "s0l0", COUNT, 0.0812, 0.0812 / (1 + difference),
-                            difference, 0.012, "build/mc/second.sp")
+                            difference, change, "build/mc/second.sp")
 
 
 def hand_check(ratio=1.1):
@@ -240,7 +257,13 @@ def test_garbled_stored_checks_fail(data, words):
 @pytest.mark.parametrize("difference, verdict", [(0.0099, "pass"), (0.01, "pass"), (0.0101, "fail")])
 def test_second_simulation_verdict(difference, verdict):
     (line,) = sigmacheck.lines([sigmacheck.to_json(second_check(difference), KIT)])
-    assert line[-1] == verdict and line[-2] == "1%"
+    assert line[-1] == verdict and line[-2] == "1%, and 1e-06 a sample"
+
+
+@pytest.mark.parametrize("change, verdict", [(1e-6, "pass"), (1.1e-6, "fail")])
+def test_second_simulation_verdict_of_a_sample(change, verdict):
+    (line,) = sigmacheck.lines([sigmacheck.to_json(second_check(0.0, change), KIT)])
+    assert line[-1] == verdict
 
 
 @pytest.mark.parametrize("ratio, verdict", [(0.669, "fail"), (0.67, "pass"), (0.671, "pass"), (1.499, "pass"),
@@ -256,3 +279,55 @@ def test_repeat_verdict(second, verdict):
     item = sigmacheck.to_json(replace(repeat_check(), low=4.4 * PS, high=5.9 * PS, second=second * PS), KIT)
     (line,) = sigmacheck.lines([item])
     assert line[-1] == verdict and line[-2] == "inside the 95 % interval"
+
+
+# ----------------------------------------------------------------------------
+# Windows of the single-point decks
+# ----------------------------------------------------------------------------
+
+def test_single_point_deck_stretches_as_the_stage_does(monkeypatch):
+    """A seed whose delay does not trigger runs again in a window stretched by 4, as the sample decks do, so
+    that a seed the stage stretched is measured here in the same window and step."""
+    from types import SimpleNamespace
+
+    from toniq import jobs, montecarlo
+    stops, misses = [], {10002: 2}
+
+    def run(workers, made, batch, name, extra=None):
+        (job,) = batch
+        stops.append((name, job.stop, job.step))
+        seed = int(name.rsplit("_", 1)[1])
+        if misses.get(seed, 0):
+            misses[seed] -= 1
+            return {job.tag: None}, SimpleNamespace(deck=f"{name}.sp")
+        return {job.tag: jobs.ArcFigures(1e-9 * seed / 10000, 1e-10)}, SimpleNamespace(deck=f"{name}.sp")
+
+    monkeypatch.setattr(sigmacheck.bench, "run", run)
+    monkeypatch.setattr(montecarlo, "levels_of", lambda made, sampled: ())
+    kit = SimpleNamespace(models=lambda mismatch=False: ["* models"])
+    made = SimpleNamespace(cell=CELL, kit=kit, ramp=lambda slew, edge: slew)
+    edge = make_plan().edges[1]
+    delays, _ = sigmacheck.single_point_delays(None, made, edge, "s0l0", [10001, 10002], 250)
+    assert list(delays) == pytest.approx([1.0001e-9, 1.0002e-9])
+    second = sorted((stop, step) for name, stop, step in stops if name.endswith("10002"))
+    first = [(stop, step) for name, stop, step in stops if name.endswith("10001")]
+    assert len(second) == 3 and len(first) == 1
+    point = edge.point("s0l0")
+    for count, (stop, step) in enumerate(second):
+        assert (stop, step) == pytest.approx(montecarlo.window(made, point, 250, 4.0 ** count))
+    assert first[0] == pytest.approx(montecarlo.window(made, point, 250, 1.0))
+
+
+def test_single_point_deck_stops_after_the_extensions(monkeypatch):
+    from types import SimpleNamespace
+
+    from toniq import montecarlo
+    from toniq.spice import SpiceError
+    monkeypatch.setattr(sigmacheck.bench, "run", lambda workers, made, batch, name, extra=None:
+                        ({batch[0].tag: None}, SimpleNamespace(deck=f"{name}.sp")))
+    monkeypatch.setattr(montecarlo, "levels_of", lambda made, sampled: ())
+    made = SimpleNamespace(cell=CELL, kit=SimpleNamespace(models=lambda mismatch=False: []),
+                           ramp=lambda slew, edge: slew)
+    with pytest.raises(SpiceError, match=r"seed 10001: the delay did not trigger after 3 window extensions; "
+                                         r"deck .*_second_10001\.sp"):
+        sigmacheck.single_point_delays(None, made, make_plan().edges[1], "s0l0", [10001], 250)

@@ -26,7 +26,8 @@ UNSAFE = re.compile(r"[^A-Za-z0-9_]")
 
 
 def file_name(cell, edge):
-    return UNSAFE.sub("_", f"{cell}_{edge.related}_{edge.output}_{edge.edge}") + ".png"
+    state = f"_when_{edge.when}" if edge.when else ""
+    return UNSAFE.sub("_", f"{cell}_{edge.related}_{edge.output}{state}_{edge.edge}") + ".png"
 
 
 def _write_bytes(path, data):

@@ -55,13 +55,19 @@ def points_of(delay, transition, size):
 # Plan
 # ----------------------------------------------------------------------------
 
-def slowest(groups, edge):
-    """The side-state group with the largest delay at its table's middle point; the first on a tie."""
-    return max(groups, key=lambda group: group.delay(edge).middle())
+def slowest(groups, edge, slew, load):
+    """The side-state group with the largest delay at a point of its tables; the first on a tie."""
+    return max(groups, key=lambda group: group.delay(edge).at(slew, load))
 
 
 def plan(made, cell, kit_name, seed_set, samples, steps, size):
-    """Every delay arc of a characterised cell, both output edges, in its slowest side state."""
+    """Every delay arc of a characterised cell, both output edges, in each side state that is the slowest
+    at one of the Monte Carlo points or more.
+
+    The states of an arc share their axes, so the points are the same for each. A state that is slowest
+    at the middle point can be faster elsewhere (sky130 mux2_1 S->X fall at 0.765 V: the other state is
+    26 % slower at the largest slew into the smallest load), so the slowest state is taken point by point.
+    """
     edges = []
     for pin in (cell.pin(name) for name in cell.outputs):
         states = {arc.related: arc for arc in arcs_module.combinational_arcs(made.inputs, pin.name,
@@ -72,19 +78,29 @@ def plan(made, cell, kit_name, seed_set, samples, steps, size):
                 raise SamplesError(f"{cell.name}: the record has an arc {related}->{pin.name} that the function lacks")
             state_groups = [group for group in groups if group.when is not None] if len(groups) > 1 else groups
             for edge in EDGES:
-                chosen = slowest(state_groups, edge)
-                if len(arc.side_states) == 1:
-                    levels = arc.side_states[0]
-                else:
-                    levels = next((state for state in arc.side_states if arcs_module.when(state) == chosen.when), None)
-                    if levels is None:
-                        raise SamplesError(f"{cell.name}: when {chosen.when!r} of {related}->{pin.name} is no side "
-                                           "state of its function")
-                sense = arc.state_sense(levels)
-                input_edge = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
-                points, middle = points_of(chosen.delay(edge), chosen.transition(edge), size)
-                edges.append(SampledEdge(related, pin.name, edge, chosen.when if len(arc.side_states) > 1 else None,
-                                         sense, input_edge, middle, points))
+                first = state_groups[0]
+                shared, middle = points_of(first.delay(edge), first.transition(edge), size)
+                chosen = {}
+                for point in shared:
+                    group = slowest(state_groups, edge, point.slew, point.load)
+                    chosen.setdefault(id(group), (group, []))[1].append(point.label)
+                for group in state_groups:
+                    if id(group) not in chosen:
+                        continue
+                    labels = chosen[id(group)][1]
+                    if len(arc.side_states) == 1:
+                        levels = arc.side_states[0]
+                    else:
+                        levels = next((state for state in arc.side_states if arcs_module.when(state) == group.when),
+                                      None)
+                        if levels is None:
+                            raise SamplesError(f"{cell.name}: when {group.when!r} of {related}->{pin.name} is no "
+                                               "side state of its function")
+                    sense = arc.state_sense(levels)
+                    input_edge = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+                    points, _ = points_of(group.delay(edge), group.transition(edge), size)
+                    edges.append(SampledEdge(related, pin.name, edge, group.when if len(arc.side_states) > 1 else None,
+                                             sense, input_edge, middle, points, tuple(labels)))
     return Plan(kit_name, cell.corner, cell.name, seed_set, samples, steps, tuple(edges))
 
 

@@ -79,6 +79,7 @@ class SampledEdge:
     input_edge: str
     middle:     str          # label of the point nearest the table's middle point
     points:     tuple
+    slowest:    tuple = ()   # labels of the points at which this state is the arc edge's slowest
 
     def __post_init__(self):
         where = f"{self.related}->{self.output} {self.edge}"
@@ -96,13 +97,19 @@ class SampledEdge:
             raise SamplesError(f"{where}: a point label is used twice")
         if self.middle not in labels:
             raise SamplesError(f"{where}: middle point {self.middle!r} is not one of its points")
+        if not isinstance(self.slowest, tuple) or any(label not in labels for label in self.slowest):
+            raise SamplesError(f"{where}: slowest points {self.slowest!r} are not among its points")
+
+    @property
+    def arc(self):
+        return f"{self.related}->{self.output}" + (f" when {self.when}" if self.when else "")
 
     @property
     def name(self):
-        return f"{self.related}->{self.output} {self.edge}"
+        return f"{self.arc} {self.edge}"
 
     def column(self, label, figure):
-        return f"{self.related}->{self.output}/{self.edge}/{label}/{figure}"
+        return f"{self.arc}/{self.edge}/{label}/{figure}"
 
     def point(self, label):
         return next(point for point in self.points if point.label == label)
@@ -178,6 +185,7 @@ def plan_json(plan):
             "samples": plan.samples, "steps": plan.steps,
             "edges": [{"related": edge.related, "output": edge.output, "edge": edge.edge, "when": edge.when,
                        "sense": edge.sense, "input_edge": edge.input_edge, "middle": edge.middle,
+                       "slowest": list(edge.slowest),
                        "points": [{"label": point.label, "slew": point.slew, "load": point.load,
                                    "delay": point.delay, "transition": point.transition} for point in edge.points]}
                       for edge in plan.edges]}
@@ -189,7 +197,8 @@ def plan_from_json(data):
         edges = tuple(SampledEdge(item["related"], item["output"], item["edge"], item["when"], item["sense"],
                                   item["input_edge"], item["middle"],
                                   tuple(Point(point["label"], point["slew"], point["load"], point["delay"],
-                                              point["transition"]) for point in item["points"]))
+                                              point["transition"]) for point in item["points"]),
+                                  tuple(item["slowest"]))
                       for item in data["edges"])
         return Plan(data["kit"], data["corner"], data["cell"], data["seed_set"], data["samples"], data["steps"], edges)
     except (KeyError, TypeError) as error:

@@ -8,10 +8,12 @@ from dataclasses import asdict, dataclass
 import numpy as np
 
 from toniq import bench, handestimate, jobs, montecarlo, statistics
+from toniq.characterise import EXTENSION_FACTOR, EXTENSIONS
 from toniq.samples import CellSamples, Plan, SampledEdge, seed_of
 from toniq.spice import SpiceError
 
 SECOND_LIMIT  = 0.01          # relative, sigma of ln(delay) of the stage against the single-point decks
+SAME_DRAW     = 1e-6          # relative, each sample's delay against its single-point deck's
 SECOND_POINT  = "s0l0"        # smallest slew and load
 SECOND_EDGE   = "fall"
 REPEAT_EDGE   = "fall"
@@ -51,7 +53,9 @@ class SecondSimulation:
 
     @property
     def passed(self):
-        return self.difference <= SECOND_LIMIT
+        """Both sigmas agree, and so does every sample with its own seed's deck, so that a shift of the
+        rows against the seeds cannot pass with equal sigmas."""
+        return self.difference <= SECOND_LIMIT and self.largest_delay_change <= SAME_DRAW
 
 
 def single_point_delays(workers, made, sampled, label, seeds, steps):
@@ -61,16 +65,22 @@ def single_point_delays(workers, made, sampled, label, seeds, steps):
     point = sampled.point(label)
     levels = montecarlo.levels_of(made, sampled)
     models = "\n".join(made.kit.models(mismatch=True))
-    stop, step = montecarlo.window(made, point, steps, 1.0)
-    job = jobs.ArcJob("second", sampled.related, sampled.output, levels, sampled.input_edge, sampled.edge,
-                      point.slew, point.load, stop, step)
 
+    # Windows stretched by count as in the sample decks, so that a seed the stage stretched runs here in
+    # the same window and step
     def one(seed):
-        results, result = bench.run(workers, made, [job], f"{made.cell}_second_{seed}",
-                                    extra={"models": f".option seed={seed}\n{models}"})
-        if results[job.tag] is None:
-            raise SpiceError(f"{made.cell} second simulation, seed {seed}: the delay did not trigger; deck {result.deck}")
-        return results[job.tag].delay, str(result.deck)
+        stretch = 1.0
+        for _ in range(EXTENSIONS + 1):
+            stop, step = montecarlo.window(made, point, steps, stretch)
+            job = jobs.ArcJob("second", sampled.related, sampled.output, levels, sampled.input_edge, sampled.edge,
+                              point.slew, point.load, stop, step)
+            results, result = bench.run(workers, made, [job], f"{made.cell}_second_{seed}",
+                                        extra={"models": f".option seed={seed}\n{models}"})
+            if results[job.tag] is not None:
+                return results[job.tag].delay, str(result.deck)
+            stretch *= EXTENSION_FACTOR
+        raise SpiceError(f"{made.cell} second simulation, seed {seed}: the delay did not trigger after "
+                         f"{EXTENSIONS} window extensions; deck {result.deck}")
 
     with ThreadPoolExecutor(max_workers=8) as pool:
         found = list(pool.map(one, seeds))
@@ -165,7 +175,7 @@ def difference_interval(first, second, resamples=RESAMPLES, seed=DIFFERENCE_SEED
 # Stored checks
 # ----------------------------------------------------------------------------
 
-KINDS = {"SecondSimulation": ("stage", "second", "difference"), "HandEstimate": ("measured", "estimate", "ratio"),
+KINDS = {"SecondSimulation": ("stage", "second", "difference", "largest_delay_change"), "HandEstimate": ("measured", "estimate", "ratio"),
          "Repeatability": ("first", "low", "high", "second")}
 HAND_BOUNDS = (handestimate.LOW, handestimate.HIGH)
 
@@ -196,10 +206,12 @@ def lines(data):
     for item in data:
         kit, corner, cell = item["kit"], item["corner"], item["cell"]
         if item["kind"] == "SecondSimulation":
-            verdict = "pass" if item["difference"] <= SECOND_LIMIT else "fail"
+            passed = item["difference"] <= SECOND_LIMIT and item["largest_delay_change"] <= SAME_DRAW
             found.append((kit, corner, f"second simulation, {cell} {item['edge']} at {item['point']}",
                           f"sigma of ln(delay) {item['stage']:.4f} against {item['second']:.4f}, "
-                          f"{item['difference']:.2%} apart", f"{SECOND_LIMIT:.0%}", verdict))
+                          f"{item['difference']:.2%} apart, each sample within "
+                          f"{item['largest_delay_change']:.1e} of its own deck",
+                          f"{SECOND_LIMIT:.0%}, and {SAME_DRAW:.0e} a sample", "pass" if passed else "fail"))
         elif item["kind"] == "HandEstimate":
             low, high = HAND_BOUNDS
             verdict = "pass" if low <= item["ratio"] <= high else "fail"
