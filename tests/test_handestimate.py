@@ -78,24 +78,35 @@ def estimated(inverter, tmp_path_factory):
     return get
 
 
-class FakeWorkers:
-    """Workers without ngspice: each run answers DELAYS, or fails every measure for the first FAILING runs."""
+SAMPLED = (0.60, 0.63, 0.57, 0.61)       # thresholds of the drawn device's samples, volts
+RISE    = 0.14                           # ln(I above / I below) over the 10 mV difference
 
-    def __init__(self, delays, failing=0):
-        self.delays, self.failing, self.texts = delays, failing, []
+
+class FakeWorkers:
+    """Workers without ngspice. Delay decks answer DELAYS, or fail every measure for the first FAILING of
+    them; threshold decks answer THRESHOLDS in turn, and gm/Id decks the drain CURRENTS below and above."""
+
+    def __init__(self, delays, failing=0, thresholds=SAMPLED, currents=(1e-6, 1e-6 * math.exp(RISE))):
+        self.delays, self.failing, self.thresholds, self.currents = delays, failing, thresholds, currents
+        self.texts, self.decks = [], {}
 
     def run(self, text, init_lines, wanted, name):
+        self.decks[name] = (text, list(wanted))
+        deck = Path(f"{name}.sp")
+        if wanted[0].startswith("vth"):
+            return spice.Result(deck=deck, measures={key: self.thresholds[index % len(self.thresholds)]
+                                                     for index, key in enumerate(wanted)})
+        if wanted[0].startswith("below"):
+            return spice.Result(deck=deck, measures=dict(zip(("below0", "above0"), self.currents)))
         self.texts.append(text)
         if len(self.texts) <= self.failing:
-            return spice.Result(deck=Path(f"{name}.sp"), failed=list(wanted))
-        return spice.Result(deck=Path(f"{name}.sp"),
-                            measures={key: self.delays[index] for index, key in enumerate(wanted)})
+            return spice.Result(deck=deck, failed=list(wanted))
+        return spice.Result(deck=deck, measures={key: self.delays[index] for index, key in enumerate(wanted)})
 
 
-def synthetic_record(model, supply, sigma=0.02, gm=14.0):
+def synthetic_record(model, sigma=0.02):
     return {"mismatch": {model: {"sigma_vth": sigma, "slope_factor": 1.5, "samples": 100, "width": 1e-6,
                                  "length": 0.15e-6, "seed": 10001}},
-            "gm_over_id": {model: {threshold.volts(supply): gm}},
             "flavours": [{"model": model, "threshold": {"27": 0.6}}]}
 
 
@@ -112,12 +123,14 @@ def test_pull_down(kit_name):
     kit = kits.load(kit_name)
     model, width, length, _ = INVERTER[kit_name]
     found = handestimate.pull_down(SimpleNamespace(kit=kit, cell=kit.cell("inv_1"), outputs=["Y"]))
-    assert found[0] == model
-    assert found[1:] == pytest.approx((width, length), rel=1e-9)
+    (flavour, drawn), = found.devices
+    assert (flavour.model, flavour.polarity, flavour.prefix, found.supply) == (model, "n", "X", kit.nominal_supply)
+    assert (drawn, flavour.length) == pytest.approx((width, length), rel=1e-9)
 
 
 def case_cell(cell, netlist=CASES / "handestimate_cells.spice"):
-    return SimpleNamespace(kit=SimpleNamespace(netlist=netlist, models=lambda: []), cell=cell, outputs=["Y"])
+    kit = SimpleNamespace(netlist=netlist, models=lambda: [], nominal_supply=1.2)
+    return SimpleNamespace(kit=kit, cell=cell, outputs=["Y"])
 
 
 @pytest.mark.parametrize("cell, words", [
@@ -140,9 +153,9 @@ def test_pull_down_missing_netlist(tmp_path):
 
 def test_pull_down_output_as_source_and_multiplier():
     """The output in the source place counts, and m = 2 doubles the width; the card runs over two lines."""
-    model, width, length = handestimate.pull_down(case_cell("doubled"))
-    assert model == "sg13_lv_nmos"
-    assert (width, length) == pytest.approx((1.0e-6, 0.13e-6), rel=1e-9)
+    (flavour, width), = handestimate.pull_down(case_cell("doubled")).devices
+    assert flavour.model == "sg13_lv_nmos"
+    assert (width, flavour.length) == pytest.approx((1.0e-6, 0.13e-6), rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -151,7 +164,7 @@ def test_pull_down_output_as_source_and_multiplier():
 
 def estimate_of(ratio):
     return HandEstimate("sg13g2_inv_1", "tt_027C_0v382", 100, 10001, "sg13_lv_nmos", 0.74e-6, 0.13e-6, 0.0134, 25.3,
-                        0.34, 0.34 * ratio, ratio, "hand.sp")
+                        0.34, 0.34 * ratio, ratio, "hand.sp", 0.0134)
 
 
 @pytest.mark.parametrize("ratio", [0.67, 0.6701, 1.0, 1.4999, 1.5])
@@ -168,31 +181,88 @@ def test_check_outside(ratio):
 
 def test_to_json():
     data = estimate_of(1.1).to_json()
-    assert data["ratio"] == 1.1 and data["device"] == "sg13_lv_nmos" and len(data) == 13
+    assert data["ratio"] == 1.1 and data["sigma_vth_scaled"] == 0.0134 and len(data) == 14
 
 
 # ----------------------------------------------------------------------------
 # Estimate and measurement in ngspice
 # ----------------------------------------------------------------------------
 
+def hand_deck(title, models, lines, controls):
+    return "\n".join([f"* {title}", *models, ".temp 27", *lines, ".control", *controls, ".endc", ".end", ""])
+
+
+def drawn_by_hand(kit, found, folder):
+    """sigma_Vth and gm/Id of the returned device (model, W, L), from two decks written here."""
+    scale = threshold.model_scale(threshold.model_texts(kit.models()))
+    card = f"{found.device} w={found.width / scale:.6g} l={found.length / scale:.6g}"
+    supply, nominal = spice.number(INVERTER[kit.name][3]), spice.number(kit.nominal_supply)
+
+    # Thresholds of 100 mismatch samples at 100 nA x W/L and the nominal drain
+    current = spice.number(-100e-9 * found.width / found.length)
+    lines, controls = ["Vgate gate 0 0"], [f"dc Vgate 0 {nominal} 1m"]
+    for sample in range(100):
+        lines += [f"Vdrain{sample} drain{sample} 0 {nominal}", f"Xsample{sample} drain{sample} gate 0 0 {card}"]
+        controls.append(f"meas dc vth{sample} when i(Vdrain{sample})={current}")
+    names = [f"vth{sample}" for sample in range(100)]
+    text = hand_deck("drawn device thresholds", [".option seed=10001", *kit.models(mismatch=True)], lines,
+                     controls)
+    result = spice.run(text, folder, kit.init_lines(), wanted=names, name="hand_vth")
+    sigma = np.std([result.measures[name] for name in names], ddof=1)
+
+    # d ln I / d VGS over supply +-5 mV with the drain at the supply
+    lines = [f"Vdrain drain 0 {supply}", "Vgate gate 0 0", f"Xdevice drain gate 0 0 {card}"]
+    middle = INVERTER[kit.name][3]
+    controls = [f"dc Vgate {middle - 0.01:.4f} {middle + 0.01:.4f} 5m",
+                f"meas dc below find i(Vdrain) at={middle - 0.005:.4f}",
+                f"meas dc above find i(Vdrain) at={middle + 0.005:.4f}"]
+    text = hand_deck("drawn device gm/Id", kit.models(), lines, controls)
+    result = spice.run(text, folder, kit.init_lines(), wanted=["below", "above"], name="hand_gm")
+    gm = math.log(result.measures["above"] / result.measures["below"]) / 0.01
+    return sigma, gm
+
+
 @pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
 def test_measured_within_bounds(kit_name, estimated):
     record, found, record_seconds, measure_seconds = estimated(kit_name)
-    print(f"{kit_name}: estimate {found.estimate:.4f}, measured {found.measured:.4f}, ratio {found.ratio:.3f}, "
-          f"record {record_seconds:.1f} s, measure {measure_seconds:.1f} s")
+    print(f"{kit_name}: sigma_Vth {found.sigma_vth * 1e3:.2f} mV drawn, {found.sigma_vth_scaled * 1e3:.2f} mV scaled, "
+          f"gm/Id {found.gm_over_id:.3f} 1/V, estimate {found.estimate:.4f}, measured {found.measured:.4f}, ratio "
+          f"{found.ratio:.3f}, record {record_seconds:.1f} s, measure {measure_seconds:.1f} s")
     assert (found.samples, found.seed, found.device) == (100, 10001, INVERTER[kit_name][0])
+    assert (found.width, found.length) == pytest.approx(INVERTER[kit_name][1:3], rel=1e-9)
     handestimate.check(found)
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
-def test_estimate_by_hand(kit_name, estimated):
+def test_estimate_by_hand(kit_name, estimated, tmp_path):
     record, found, *_ = estimated(kit_name)
-    model, width, length, supply = INVERTER[kit_name]
-    swept = record["mismatch"][model]
-    gm = record["gm_over_id"][model][threshold.volts(supply)]
-    expected = gm * swept["sigma_vth"] * math.sqrt(swept["width"] * swept["length"] / (width * length))
-    assert found.estimate == pytest.approx(expected, rel=1e-12)
-    assert found.gm_over_id == gm and found.ratio == pytest.approx(found.measured / expected, rel=1e-12)
+    sigma, gm = drawn_by_hand(kits.load(kit_name), found, tmp_path)
+    assert found.sigma_vth == pytest.approx(sigma, rel=1e-9)
+    assert found.gm_over_id == pytest.approx(gm, rel=1e-6)
+    assert found.estimate == pytest.approx(gm * sigma, rel=1e-6)
+    assert found.ratio == pytest.approx(found.measured / found.estimate, rel=1e-12)
+
+    swept = record["mismatch"][found.device]
+    scaled = swept["sigma_vth"] * math.sqrt(swept["width"] * swept["length"] / (found.width * found.length))
+    assert found.sigma_vth_scaled == pytest.approx(scaled, rel=1e-12)
+
+
+# sky130's delvto carries (0.035 x 7/w + 0.965)(0.001 x 56/(w l) + 0.999) beyond Pelgrom's law, so its drawn
+# device lies well above the scaled value (31.5 mV against 24.7 mV), where ihp-sg13g2's follows it
+@pytest.mark.parametrize("kit_name, low, high", [("sky130", 1.2, 1.4), ("ihp-sg13g2", 0.95, 1.05)])
+def test_drawn_against_scaled(kit_name, low, high, estimated):
+    found = estimated(kit_name)[1]
+    assert low < found.sigma_vth / found.sigma_vth_scaled < high
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
+def test_halved_sigma_caught(kit_name, estimated):
+    """A measured sigma multiplied by 0.5, as the sigma_halved fault does, leaves the bounds in either kit."""
+    found = estimated(kit_name)[1]
+    halved = dataclasses.replace(found, measured=found.measured * 0.5, ratio=found.measured * 0.5 / found.estimate)
+    print(f"{kit_name}: halved ratio {halved.ratio:.3f}")
+    with pytest.raises(HandError, match="outside 0.67 to 1.5"):
+        handestimate.check(halved)
 
 
 # ----------------------------------------------------------------------------
@@ -205,7 +275,7 @@ DELAYS = [1e-10 * math.exp(0.3 * math.sin(index)) for index in range(4)]
 def test_measured_through_statistics(inverter, monkeypatch):
     """The measured sigma is statistics.sigma_log of the delays, so halving it halves the ratio."""
     made = inverter("sky130")
-    record = synthetic_record(INVERTER["sky130"][0], 0.765)
+    record = synthetic_record(INVERTER["sky130"][0])
     found = handestimate.measure(FakeWorkers(DELAYS), made, LOAD, record, samples=4)
     assert found.measured == pytest.approx(np.std(np.log(DELAYS), ddof=1), rel=1e-12)
 
@@ -215,10 +285,33 @@ def test_measured_through_statistics(inverter, monkeypatch):
     assert halved.ratio == pytest.approx(found.ratio / 2, rel=1e-12) and halved.estimate == found.estimate
 
 
+def test_drawn_figures_by_hand(inverter):
+    """100 threshold samples whatever the delay sample count, and gm/Id of the drawn 0.65/0.15 um device."""
+    made = inverter("sky130")
+    workers = FakeWorkers(DELAYS)
+    found = handestimate.measure(workers, made, LOAD, synthetic_record(INVERTER["sky130"][0]), samples=4)
+    sigma = math.sqrt(25 * 1.875e-3 / 99)      # SAMPLED 25 times: mean 0.6025, squares 1.875e-3 a round
+    assert found.sigma_vth == pytest.approx(sigma, rel=1e-12)
+    assert found.gm_over_id == pytest.approx(RISE / 0.01, rel=1e-9)
+    assert found.estimate == pytest.approx(14.0 * sigma, rel=1e-9)
+    assert found.sigma_vth_scaled == pytest.approx(0.02 * math.sqrt(1.0 / 0.65), rel=1e-12)
+
+    label = "sky130_fd_sc_hd__inv_1_tt_027C_0v765"
+    assert set(workers.decks) == {f"handestimate_{label}", f"handestimate_gm_{label}_sky130_27C",
+                                  f"handestimate_vth_{label}"}
+    text, wanted = workers.decks[f"handestimate_vth_{label}"]
+    assert len(wanted) == 100 and ".option seed=10001" in text
+    assert "Xsample99 drain99 gate_n 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text
+    assert "meas dc vth0 when i(Vdrain0)=-4.33333333e-07" in text and "dc Vgate 0 1.8 0.001" in text
+    text, _ = workers.decks[f"handestimate_gm_{label}_sky130_27C"]
+    assert "Xdevice0 drain0 gate0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text
+    assert "Vdrain0 drain0 0 0.765" in text and "tt_mm" not in text
+
+
 def test_window_stretched_by_count(inverter):
     made = inverter("sky130")
     workers = FakeWorkers(DELAYS, failing=2)
-    handestimate.measure(workers, made, LOAD, synthetic_record(INVERTER["sky130"][0], 0.765), samples=4)
+    handestimate.measure(workers, made, LOAD, synthetic_record(INVERTER["sky130"][0]), samples=4)
     first, *rest = (stop - 1e-12 - handestimate.EDGE for stop in stops(workers.texts))
     assert rest == pytest.approx([first * EXTENSION_FACTOR, first * EXTENSION_FACTOR ** 2], rel=1e-6)
 
@@ -229,7 +322,7 @@ def test_window_gives_up(inverter):
     with pytest.raises(HandError, match=rf"sky130_fd_sc_hd__inv_1 at tt_027C_0v765: 4 of 4 delay measures did not "
                                         rf"trigger after {EXTENSIONS} window extensions; deck "
                                         r"handestimate_sky130_fd_sc_hd__inv_1_tt_027C_0v765.sp"):
-        handestimate.measure(workers, made, LOAD, synthetic_record(INVERTER["sky130"][0], 0.765), samples=4)
+        handestimate.measure(workers, made, LOAD, synthetic_record(INVERTER["sky130"][0]), samples=4)
     assert len(workers.texts) == EXTENSIONS + 1
 
 
@@ -253,32 +346,37 @@ def test_kit_without_mismatch(inverter):
                                                                            mismatch_section=""))
     with pytest.raises(HandError, match="sky130_fd_sc_hd__inv_1 at tt_027C_0v765: sigma of Vth is not measured in "
                                         "sky130 .the kit description names no mismatch section."):
-        handestimate.measure(FakeWorkers([]), made, LOAD, synthetic_record(INVERTER["sky130"][0], 0.765))
+        handestimate.measure(FakeWorkers([]), made, LOAD, synthetic_record(INVERTER["sky130"][0]))
 
 
 def test_record_without_mismatch(inverter):
-    record = dict(synthetic_record(INVERTER["sky130"][0], 0.765), mismatch=None, mismatch_note=threshold.NO_MISMATCH)
+    record = dict(synthetic_record(INVERTER["sky130"][0]), mismatch=None, mismatch_note=threshold.NO_MISMATCH)
     with pytest.raises(HandError, match="sigma of Vth is not measured in sky130 .the kit description names no"):
         handestimate.measure(FakeWorkers([]), inverter("sky130"), LOAD, record)
+
+
+def swept(**values):
+    return lambda record: record["mismatch"][INVERTER["sky130"][0]].update(values)
 
 
 @pytest.mark.parametrize("change, words", [
     (lambda record: record.pop("mismatch"),                    "the threshold record of sky130 holds no mismatch"),
     (lambda record: record["mismatch"].clear(),                "has no mismatch figures of sky130_fd_pr__nfet_01v8"),
-    (lambda record: record["gm_over_id"].clear(),              "has no gm/Id of sky130_fd_pr__nfet_01v8 at 0.765 V"),
-    (lambda record: record["gm_over_id"][INVERTER["sky130"][0]].update({"0.765": float("nan")}), "has no gm/Id"),
+    (swept(sigma_vth="0.02"),                                  "gives sky130_fd_pr__nfet_01v8 a sigma_vth of '0.02'"),
+    (swept(width=0.0),                                         "a width of 0.0, not a positive number"),
+    (lambda record: record["mismatch"][INVERTER["sky130"][0]].pop("length"), "a length of None"),
     (lambda record: record["flavours"].clear(),                "has no flavour sky130_fd_pr__nfet_01v8"),
     (lambda record: record["flavours"][0].pop("threshold"),    "has no threshold of sky130_fd_pr__nfet_01v8 at 27 C"),
 ])
 def test_garbled_record(change, words, inverter):
-    record = synthetic_record(INVERTER["sky130"][0], 0.765)
+    record = synthetic_record(INVERTER["sky130"][0])
     change(record)
     with pytest.raises(HandError, match=words):
         handestimate.measure(FakeWorkers(DELAYS), inverter("sky130"), LOAD, record, samples=4)
 
 
 @pytest.mark.parametrize("change, load, samples, words", [
-    (dict(corner=Corner("tt", 0.765, -40)), LOAD, 4, "inv_1 at tt_n40C_0v765: the threshold record holds gm/Id at 27"),
+    (dict(corner=Corner("tt", 0.765, -40)), LOAD, 4, "inv_1 at tt_n40C_0v765: sigma_Vth and gm/Id are taken at 27"),
     (dict(tables={"Y": 0b10}),              LOAD, 4, "inv_1 at tt_027C_0v765: not an inverter"),
     ({},                                    0.0,  4, "load 0.0 is not a positive capacitance"),
     ({},                                    LOAD, 1, "1 samples, at least 2 are needed"),
@@ -286,5 +384,16 @@ def test_garbled_record(change, words, inverter):
 def test_refused_set_up(change, load, samples, words, inverter):
     made = dataclasses.replace(inverter("sky130"), **change)
     with pytest.raises(HandError, match=words):
-        handestimate.measure(FakeWorkers(DELAYS), made, load, synthetic_record(INVERTER["sky130"][0], 0.765),
+        handestimate.measure(FakeWorkers(DELAYS), made, load, synthetic_record(INVERTER["sky130"][0]),
                              samples=samples)
+
+
+@pytest.mark.parametrize("workers, words", [
+    (FakeWorkers(DELAYS, thresholds=(0.6,)),   r"sky130: the 100 mismatch samples of sky130_fd_pr__nfet_01v8 share one "
+                                               r"threshold 0.6 V, .* deck handestimate_vth_sky130_fd_sc_hd__inv_1"),
+    (FakeWorkers(DELAYS, currents=(1e-6, 0)),  r"sky130 at 27 C: gm/Id of sky130_fd_pr__nfet_01v8 at 0.765 V came out "
+                                               r"nan 1/V .* deck handestimate_gm_sky130_fd_sc_hd__inv_1"),
+])
+def test_drawn_device_refused(workers, words, inverter):
+    with pytest.raises(HandError, match=rf"^sky130_fd_sc_hd__inv_1 at tt_027C_0v765: {words}"):
+        handestimate.measure(workers, inverter("sky130"), LOAD, synthetic_record(INVERTER["sky130"][0]), samples=4)

@@ -608,6 +608,27 @@ def test_mismatch_by_hand():
     assert gm == {"first": {0.76: pytest.approx(RISE / 0.01, rel=1e-9)}}
 
 
+def test_device_sigma_by_hand():
+    """One device at its own W and L and deck name; gm/Id of it under a deck name of its own too."""
+    names = []
+    bench = threshold.Bench(MISMATCH_KIT, (device("first", width=0.65e-6),), 1.0, 1.8)
+    flavour, width = bench.devices[0]
+    found = threshold.device_sigma(figure_runner(names), bench, flavour, width, samples=4, deck_name="drawn")
+    assert found == pytest.approx(0.017078, rel=1e-4) and names == ["drawn"]
+    threshold.device_sigma(figure_runner(names), bench, flavour, width, samples=4)
+    assert names[1] == "threshold_mismatch_sky130_first_27C"
+    assert threshold.gm_over_id(figure_runner(names), bench, "first", 0.76, deck_name="drawn_gm") == \
+           pytest.approx(RISE / 0.01, rel=1e-9)
+    assert names[2] == "drawn_gm_sky130_27C"
+
+
+@pytest.mark.parametrize("samples", [1, 0, True, 2.0])
+def test_device_sigma_refuses_sample_count(samples):
+    flavour, width = device("first")
+    with pytest.raises(ThresholdError, match=rf"sky130: {samples!r} mismatch samples, at least 2 are needed"):
+        threshold.device_sigma(refusing, threshold.Bench(MISMATCH_KIT, (), 1.0, 1.8), flavour, width, samples)
+
+
 @pytest.mark.parametrize("samples", [1, 0, True, 2.0])
 def test_mismatch_refuses_sample_count(samples):
     bench = threshold.Bench(MISMATCH_KIT, TWO, 1.0, 1.8)

@@ -4,6 +4,7 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -30,12 +31,13 @@ class HandEstimate:
     device: str
     width: float             # pull-down device as drawn, metres
     length: float
-    sigma_vth: float         # scaled to the device, volts
-    gm_over_id: float        # 1/V
+    sigma_vth: float         # of the drawn device, volts
+    gm_over_id: float        # of the drawn device, 1/V
     estimate: float          # gm_over_id x sigma_vth
     measured: float          # sigma of ln(delay) over the samples
     ratio: float             # measured / estimate
     deck: str
+    sigma_vth_scaled: float = None   # swept device's, scaled to the drawn W and L by Pelgrom's law, volts
 
     def to_json(self):
         return asdict(self)
@@ -71,7 +73,7 @@ def cell_devices(netlist, cell):
 
 
 def pull_down(made):
-    """Model, width and length (metres) of the one n-channel device with the cell's output on a diffusion.
+    """A threshold bench of the one n-channel device with the cell's output on a diffusion, as drawn.
 
     Either diffusion counts, because sky130 lists the output in the source place (X0 VGND A Y VNB).
     A multiplier m widens the device.
@@ -97,7 +99,9 @@ def pull_down(made):
         multiplier = threshold.value_of(parameters.get("m", parameters.get("mult", "1")), where)
     except threshold.ThresholdError as error:
         raise HandError(str(error)) from None
-    return nodes[-1], width * multiplier, length
+    width *= multiplier
+    flavour = threshold.Flavour(nodes[-1], "n", name[0].upper(), length, width, 1)
+    return threshold.Bench(kit, ((flavour, width),), scale, kit.nominal_supply)
 
 
 # ----------------------------------------------------------------------------
@@ -105,7 +109,7 @@ def pull_down(made):
 # ----------------------------------------------------------------------------
 
 def figures(made, record, model):
-    """The swept device's mismatch figures and gm/Id at the corner supply, from the threshold record."""
+    """The swept device's mismatch figures and its threshold at the corner supply, from the threshold record."""
     where = f"{made.cell} at {made.corner.name}"
     if not isinstance(record, dict) or "mismatch" not in record:
         raise HandError(f"{where}: the threshold record of {made.kit.name} holds no mismatch figures")
@@ -116,10 +120,11 @@ def figures(made, record, model):
     swept = record["mismatch"].get(model)
     if not isinstance(swept, dict):
         raise HandError(f"{where}: the threshold record of {made.kit.name} has no mismatch figures of {model}")
+    for key in ("sigma_vth", "width", "length"):
+        if not threshold.positive(swept.get(key)):
+            raise HandError(f"{where}: the threshold record of {made.kit.name} gives {model} a {key} of "
+                            f"{swept.get(key)!r}, not a positive number")
     supply = threshold.volts(made.supply)
-    value = (record.get("gm_over_id") or {}).get(model, {}).get(supply)
-    if not threshold.positive(value):
-        raise HandError(f"{where}: the threshold record of {made.kit.name} has no gm/Id of {model} at {supply} V")
     row = next((row for row in record.get("flavours", []) if row.get("model") == model), None)
     if row is None:
         raise HandError(f"{where}: the threshold record of {made.kit.name} has no flavour {model}")
@@ -129,7 +134,7 @@ def figures(made, record, model):
         level = row.get("threshold", {}).get(degrees)
     if not threshold.positive(level):
         raise HandError(f"{where}: the threshold record of {made.kit.name} has no threshold of {model} at {degrees} C")
-    return swept, value, level
+    return swept, level
 
 
 # ----------------------------------------------------------------------------
@@ -164,18 +169,19 @@ def deck(made, load, samples, seed, stop, step):
 
 def measure(workers, made, load, record, samples=SAMPLES, seed=SEED):
     """sigma of ln(delay) of the cell's falling output over SAMPLES mismatch samples, against
-    gm/Id x sigma_Vth of its pull-down device.
+    gm/Id x sigma_Vth of its pull-down device as drawn.
 
-    sigma_Vth is the swept device's, scaled to the pull-down device by Pelgrom's law, and gm/Id is
-    taken at VGS = VDS = the corner supply. Both come from the threshold record at 27 C, so only a
-    corner at 27 C is estimated.
+    sigma_Vth comes from a mismatch sweep of the drawn device itself (threshold.SAMPLES instances
+    under threshold.SEED at the nominal drain), and gm/Id from its nominal device at VGS = VDS = the
+    corner supply, both at 27 C, so only a corner at 27 C is estimated. The swept device's sigma_Vth
+    scaled by Pelgrom's law is kept beside it for the report.
     """
     where = f"{made.cell} at {made.corner.name}"
     if not made.kit.mismatch_section:
         raise HandError(f"{where}: sigma of Vth is not measured in {made.kit.name} ({threshold.NO_MISMATCH}), so "
                         "there is no hand estimate")
     if made.corner.temperature != threshold.REFERENCE_TEMPERATURE:
-        raise HandError(f"{where}: the threshold record holds gm/Id at {threshold.REFERENCE_TEMPERATURE} C only")
+        raise HandError(f"{where}: sigma_Vth and gm/Id are taken at {threshold.REFERENCE_TEMPERATURE} C only")
     if len(made.inputs) != 1 or len(made.outputs) != 1 or made.tables[made.outputs[0]] != 0b01:
         raise HandError(f"{where}: not an inverter, the hand estimate needs one input and an output that is its "
                         "inverse")
@@ -184,13 +190,39 @@ def measure(workers, made, load, record, samples=SAMPLES, seed=SEED):
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
         raise HandError(f"{where}: {samples!r} samples, at least 2 are needed for a sigma")
 
-    model, width, length = pull_down(made)
-    swept, gm_over_id, level = figures(made, record, model)
-    sigma_vth = swept["sigma_vth"] * math.sqrt(swept["width"] * swept["length"] / (width * length))
-    estimate = gm_over_id * sigma_vth
+    drawn = pull_down(made)
+    flavour, width = drawn.devices[0]
+    swept, level = figures(made, record, flavour.model)
+    scaled = swept["sigma_vth"] * math.sqrt(swept["width"] * swept["length"] / (width * flavour.length))
 
-    # First window from a rough on-current (the criterion current grown by gm/Id over the drive above
-    # threshold), stretched by count while a measure fails
+    # Drawn device rather than the swept one scaled, because sky130's mismatch carries width and area
+    # terms beyond Pelgrom's law (31.5 mV at 0.65/0.15 um against 24.7 mV scaled from 1 um), while
+    # ihp-sg13g2 follows it (13.4 mV either way)
+    label = f"{made.cell}_{made.corner.name}"
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sigma_job = pool.submit(threshold.device_sigma, workers.run, drawn, flavour, width,
+                                deck_name=f"handestimate_vth_{label}")
+        try:
+            gm_over_id = threshold.gm_over_id(workers.run, drawn, flavour.model, made.supply,
+                                              deck_name=f"handestimate_gm_{label}")
+            delays, deck_path = sample_delays(workers, made, load, samples, seed, width, flavour.length, gm_over_id,
+                                              level)
+            sigma_vth = sigma_job.result()
+        except threshold.ThresholdError as error:
+            raise HandError(f"{where}: {error}") from None
+
+    estimate = gm_over_id * sigma_vth
+    measured = statistics.sigma_log(delays, what=f"ln(delay) of {where}")
+    return HandEstimate(made.cell, made.corner.name, samples, seed, flavour.model, width, flavour.length, sigma_vth,
+                        gm_over_id, estimate, measured, measured / estimate, str(deck_path), scaled)
+
+
+def sample_delays(workers, made, load, samples, seed, width, length, gm_over_id, level):
+    """Falling delays of every sample, from a window stretched by count while a measure fails.
+
+    The first window comes from a rough on-current, the criterion current grown by gm/Id over the
+    drive above threshold.
+    """
     current = threshold.criterion(width, length) * math.exp(gm_over_id * (made.supply - level))
     output_time = WINDOW_MARGIN * load * made.supply / current
     for _ in range(EXTENSIONS + 1):
@@ -199,16 +231,10 @@ def measure(workers, made, load, record, samples=SAMPLES, seed=SEED):
         result = workers.run(text, made.kit.init_lines(), names, f"handestimate_{made.cell}_{made.corner.name}")
         missed = [name for name in names if name in result.failed or name not in result.measures]
         if not missed:
-            break
+            return [result.measures[name] for name in names], result.deck
         output_time *= EXTENSION_FACTOR
-    else:
-        raise HandError(f"{where}: {len(missed)} of {samples} delay measures did not trigger after {EXTENSIONS} "
-                        f"window extensions; deck {result.deck}")
-
-    delays = [result.measures[name] for name in names]
-    measured = statistics.sigma_log(delays, what=f"ln(delay) of {where}")
-    return HandEstimate(made.cell, made.corner.name, samples, seed, model, width, length, sigma_vth, gm_over_id,
-                        estimate, measured, measured / estimate, str(result.deck))
+    raise HandError(f"{made.cell} at {made.corner.name}: {len(missed)} of {samples} delay measures did not trigger "
+                    f"after {EXTENSIONS} window extensions; deck {result.deck}")
 
 
 def check(found):

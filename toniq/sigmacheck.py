@@ -215,9 +215,15 @@ def lines(data):
         elif item["kind"] == "HandEstimate":
             low, high = HAND_BOUNDS
             verdict = "pass" if low <= item["ratio"] <= high else "fail"
+            scaled = item.get("sigma_vth_scaled")
+            device = (f", sigma_Vth {item['sigma_vth'] * 1e3:.2f} mV of the drawn {item['device']} "
+                      f"{item['width'] * 1e6:.3g} x {item['length'] * 1e6:.3g} um"
+                      + (f" ({scaled * 1e3:.2f} mV scaled from 1 um by Pelgrom's law)" if scaled else "")
+                      if "sigma_vth" in item else "")
             found.append((kit, corner, f"hand estimate, {cell} fall, 1 ps edge into C1",
                           f"sigma of ln(delay) {item['measured']:.4f} against (gm/Id) x sigma_Vth "
-                          f"{item['estimate']:.4f}, ratio {item['ratio']:.3f}", f"ratio {low} to {high}", verdict))
+                          f"{item['estimate']:.4f}, ratio {item['ratio']:.3f}{device}", f"ratio {low} to {high}",
+                          verdict))
         else:
             inside = item["low"] <= item["second"] <= item["high"]
             found.append((kit, corner, f"second seed set, {cell} {item['edge']} at {item['point']}",

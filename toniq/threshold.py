@@ -318,6 +318,29 @@ def mismatch_deck(bench, flavour, width, samples, seed, temperature):
     return text, names
 
 
+def device_sigma(run_deck, bench, flavour, width, samples=SAMPLES, seed=SEED, temperature=REFERENCE_TEMPERATURE,
+                 deck_name=None):
+    """sigma (ddof 1) of the threshold at the nominal drain over SAMPLES mismatch instances of one device."""
+    kit = bench.kit
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise ThresholdError(f"{kit.name}: {samples!r} mismatch samples, at least 2 are needed for a sigma")
+    text, names = mismatch_deck(bench, flavour, width, samples, seed, temperature)
+    deck_name = deck_name or f"threshold_mismatch_{kit.name}_{flavour.model}_{degrees(temperature).replace('-', 'n')}C"
+    result = run_deck(text, kit.init_lines(), names, deck_name)
+
+    missed = [key for key in names if key in result.failed or key not in result.measures]
+    if missed:
+        raise ThresholdError(f"{kit.name} at {temperature:g} C: the drain current of {len(missed)} of {samples} "
+                             f"mismatch samples of {flavour.model} never reached 100 nA x W/L over a gate sweep "
+                             f"to {bench.supply:g} V; deck {result.deck}")
+    values = np.abs([result.measures[key] for key in names])
+    if np.ptp(values) == 0:
+        raise ThresholdError(f"{kit.name}: the {samples} mismatch samples of {flavour.model} share one threshold "
+                             f"{values[0]:g} V, so the mismatch section draws no mismatch per instance; deck "
+                             f"{result.deck}")
+    return float(np.std(values, ddof=1))
+
+
 def mismatch(run_deck, bench, samples=SAMPLES, seed=SEED, temperature=REFERENCE_TEMPERATURE):
     """sigma of the threshold at the nominal drain and the slope factor of every flavour, or None for a
     kit whose description names no mismatch section.
@@ -327,41 +350,21 @@ def mismatch(run_deck, bench, samples=SAMPLES, seed=SEED, temperature=REFERENCE_
     in ihp-sg13g2, and the same seed gave the same five again. Samples that all share one threshold
     are refused, because then the kit draws no mismatch per instance.
     """
-    kit = bench.kit
-    if not kit.mismatch_section:
+    if not bench.kit.mismatch_section:
         return None
-    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
-        raise ThresholdError(f"{kit.name}: {samples!r} mismatch samples, at least 2 are needed for a sigma")
 
     # One deck a flavour, run side by side, because one sky130 deck of all four flavours took 18 s
     # against 5 s for the four side by side
     def one(device):
-        flavour, width = device
-        text, names = mismatch_deck(bench, flavour, width, samples, seed, temperature)
-        deck_name = f"threshold_mismatch_{kit.name}_{flavour.model}_{degrees(temperature).replace('-', 'n')}C"
-        return names, run_deck(text, kit.init_lines(), names, deck_name)
+        return device_sigma(run_deck, bench, *device, samples, seed, temperature)
 
     with ThreadPoolExecutor(max_workers=len(bench.devices)) as pool:
-        runs = list(pool.map(one, bench.devices))
-
-    sigmas = {}
-    for (flavour, width), (names, result) in zip(bench.devices, runs):
-        missed = [name for name in names if name in result.failed or name not in result.measures]
-        if missed:
-            raise ThresholdError(f"{kit.name} at {temperature:g} C: the drain current of {len(missed)} of {samples} "
-                                 f"mismatch samples of {flavour.model} never reached 100 nA x W/L over a gate sweep "
-                                 f"to {bench.supply:g} V; deck {result.deck}")
-        values = np.abs([result.measures[name] for name in names])
-        if np.ptp(values) == 0:
-            raise ThresholdError(f"{kit.name}: the {samples} mismatch samples of {flavour.model} share one threshold "
-                                 f"{values[0]:g} V, so the mismatch section draws no mismatch per instance; deck "
-                                 f"{result.deck}")
-        sigmas[flavour.model] = float(np.std(values, ddof=1))
+        sigmas = list(pool.map(one, bench.devices))
 
     slopes = slope_factors(run_deck, bench, temperature)
-    return {flavour.model: {"sigma_vth": sigmas[flavour.model], "slope_factor": slopes[flavour.model],
+    return {flavour.model: {"sigma_vth": sigma, "slope_factor": slopes[flavour.model],
                             "samples": samples, "width": width, "length": flavour.length, "seed": seed}
-            for flavour, width in bench.devices}
+            for (flavour, width), sigma in zip(bench.devices, sigmas)}
 
 
 def slope_factors(run_deck, bench, temperature=REFERENCE_TEMPERATURE):
@@ -402,7 +405,8 @@ def slope_factors(run_deck, bench, temperature=REFERENCE_TEMPERATURE):
     return found
 
 
-def gm_over_id_table(run_deck, bench, models, supplies, temperature=REFERENCE_TEMPERATURE):
+def gm_over_id_table(run_deck, bench, models, supplies, temperature=REFERENCE_TEMPERATURE,
+                     deck_name="threshold_gm"):
     """gm/Id in 1/V of each named flavour's nominal device at |VGS| = |VDS| = each supply, by model and supply.
 
     gm/Id is d ln|I_D| / d|VGS|, a central difference over the supply +-5 mV with the drain held at the
@@ -434,7 +438,7 @@ def gm_over_id_table(run_deck, bench, models, supplies, temperature=REFERENCE_TE
                         devices="\n".join(lines), sweeps="\n".join(controls))
     wanted = [f"{name}{index}" for *_, index in points for name in ("below", "above")]
     result = run_deck(text, kit.init_lines(), wanted,
-                      f"threshold_gm_{kit.name}_{degrees(temperature).replace('-', 'n')}C")
+                      f"{deck_name}_{kit.name}_{degrees(temperature).replace('-', 'n')}C")
 
     found = {model: {} for model in models}
     for model, supply, index in points:
@@ -447,9 +451,9 @@ def gm_over_id_table(run_deck, bench, models, supplies, temperature=REFERENCE_TE
     return found
 
 
-def gm_over_id(run_deck, bench, model, supply, temperature=REFERENCE_TEMPERATURE):
+def gm_over_id(run_deck, bench, model, supply, temperature=REFERENCE_TEMPERATURE, deck_name="threshold_gm"):
     """gm/Id in 1/V of one flavour's nominal device at |VGS| = |VDS| = SUPPLY."""
-    return gm_over_id_table(run_deck, bench, [model], [supply], temperature)[model][supply]
+    return gm_over_id_table(run_deck, bench, [model], [supply], temperature, deck_name)[model][supply]
 
 
 def add_mismatch(run_deck, bench, record, supplies):
