@@ -65,7 +65,25 @@ Each run drives the related input with a straight ramp from rail to rail and hol
 
 A run measures one output edge. It starts from the DC operating point of its first input vector, so no settling edge sets its window. The first runs of a corner know no time scale yet. Their input ramp and settling time are the times that inv_1's weaker on-current (its output held at half supply, decks/drive.sp) takes to swing 5 fF and 50 fF through the supply, so they follow the corner over five decades, from 16 kohm at 1.8 V and 27 C to 3.2 Gohm at 0.61 V and -40 C in sky130. The first call on an edge runs the corners of its requested points in windows set by the reference inverter, and every point, these corners included, then runs in a window of the ramp plus three times the output time (delay plus transition) predicted by a plane fitted to the points already measured. The time step is bounded at the output's share of the window (three times the predicted output time) divided by a step count, not the whole window, because a long input ramp would otherwise coarsen the step. A measure that does not trigger gets its window stretched by 4, at most three times, and one that still fails stops the run with the deck's path. No value is ever filled in.
 
-The step count is the smallest count at which no delay or transition of inv_1, inv_8 and nand4_1 of either kit, at every corner of the ci profile and at four points of each start grid, moves more than 0.5 % (or 0.1 ps) when the count is doubled, as reported in the time-step convergence report (reports directory) with the run that made it.
+The step count is the smallest count at which no delay or transition of inv_1, inv_8 and nand4_1 of either kit, at every corner of the ci profile and at four points of each start grid, moves more than 0.5 % (or 0.1 ps) when the count is doubled, as reported in the time-step convergence report (reports directory) with the run that made it. The same rule over one kit's corner alone gives a smaller count at most corners, and a profile sets those counts by kit and corner (corner_steps). The counts of the ci corners are listed in the following table, and a corner that the study did not run (the release profile's other corners) takes the count of the whole study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Nominal supply, 27 C
+     - 1.0 x Vth_kit, 27 C
+     - 0.8 x Vth_kit, -40 C
+   * - sky130
+     - 125
+     - 500
+     - 500
+   * - ihp-sg13g2
+     - 125
+     - 125
+     - 250
+
+The timed-path check runs the whole chain at 500 steps at every corner.
 
 4. Grids and refinement
 =======================
@@ -93,7 +111,7 @@ An input's capacitance is the charge drawn from the source that ramps it, over t
 
 Every delay arc of a cell that a profile samples runs with the kit's mismatch section (sky130 tt_mm, ihp-sg13g2 mos_tt_mismatch, as plain includes) in one deck a sample (decks/montecarlo.sp). The deck holds one instance of the cell and every measurement of that sample, so all of a sample's figures share one draw. Sample k of seed set S runs under `.option seed = 10000 S + k`, and k runs from 1 to the sample count, which never passes 9999, so the seed sets never overlap. Counts are of samples: 100 samples are 100 decks. Samples are drawn plainly in this release.
 
-Each arc is sampled at both output edges in its slowest side state, the state with the largest delay at the middle point of its table. The points are a subgrid of the edge's own nominal axes (the first and last index of each axis in the ci profile, and the middle index as well in the release profile) and two unseen points off it: halfway from the table's middle point to the next in both axes, and halfway along the last interval of both axes. Neither lies on a table point. The middle point of an edge, at which its histogram is drawn, is the sampled point nearest the table's middle point in log slew and log load (the subgrid's centre in the release profile, the first unseen point in ci). A window is the input ramp plus three times the nominal delay and transition at the point, and the time step is that output time over the Monte Carlo step count. A measure that does not trigger runs again in a new deck of the same seed, which draws the same devices, with its window stretched by 4, at most three times. A sample that still misses stops the run, naming the deck and the seed, and no value is filled in. The figures of a cell are written one row a sample, one column a measure, with each sample's seed (build/mc/KIT/CORNER/CELL.csv), beside the plan that names the edges, states, points and nominal values (CELL.json).
+Each arc is sampled at both output edges in its slowest side state at each point, so that an arc edge whose slowest state changes from one point to another is sampled in each of those states at every point, and each names the points at which it is the slowest. sky130 mux2_1's S->X fall at 0.765 V is slowest with A0 = 1 and A1 = 0 at the middle of its table, and 26 % slower with A0 = 0 and A1 = 1 at the largest slew into the smallest load. The points are a subgrid of the edge's own nominal axes (the first and last index of each axis in the ci profile, and the middle index as well in the release profile) and two unseen points off it: halfway from the table's middle point to the next in both axes, and halfway along the last interval of both axes. Neither lies on a table point. The middle point of an edge, at which its histogram is drawn, is the sampled point nearest the table's middle point in log slew and log load (the subgrid's centre in the release profile, the first unseen point in ci). A window is the input ramp plus three times the nominal delay and transition at the point, and the time step is that output time over the Monte Carlo step count. A measure that does not trigger runs again in a new deck of the same seed, which draws the same devices, with its window stretched by 4, at most three times. A sample that still misses stops the run, naming the deck and the seed, and no value is filled in. The figures of a cell are written one row a sample, one column a measure, with each sample's seed (build/mc/KIT/CORNER/CELL.csv), beside the plan that names the edges, states, points and nominal values (CELL.json).
 
 The step count comes from its own study (time-step convergence report, section 4). The delays of the first 10 samples of inv_1, inv_8 and nand4_1 at every Monte Carlo point were measured at the slowest ci corner and at the nominal supply, and the chosen count is the smallest one at which no sample's delay moves more than 1 % (or 0.2 ps) when the count is doubled. A sampling spread of 10 to 50 % dwarfs a 1 % step error.
 
@@ -101,7 +119,7 @@ Per arc edge, point and figure (delay and transition) the statistics are the med
 
 The ci profile samples every characterised cell at 1.0 x Vth_kit and 27 C, and inv_1 at the nominal supply and 27 C, 100 samples of seed set 1. The release profile samples every cell at all 15 corners. A kit whose description names no mismatch section is listed by name as not measured, on the console and in the report, and gets no number.
 
-The sampled sigma is checked three ways at the corner that the profile names (1.0 x Vth_kit and 27 C in both profiles). The sigma of ln(delay) of inv_1's fall at the smallest slew and load is compared with that of 100 single-point decks of the nominal arc template run under the same seeds, whose raw delays are reduced with numpy and not through the statistics code. The same draws must agree within 1 %. A hand estimate predicts the sigma of ln(delay) of inv_1's fall on a deck of its own, 100 instances each driving C1 from one ideal source with a 1 ps edge, so that the delay is the on-current's alone. The estimate is gm/Id at VGS = vdd times sigma_Vth of the pull-down device, scaled by Pelgrom's law from the swept device (W = 1 um) to the drawn one, and the measured sigma must lie within 0.67 to 1.5 times it. At the table's smallest slew the share of the input ramp, which does not depend on mismatch, would lower the ratio, which is why the estimate has its own deck. sigma_Vth, the subthreshold slope factor n and gm/Id come from the threshold sweep repeated on 100 mismatch instances of each flavour at 27 C (threshold voltage report). Last, inv_8's fall at its middle point is sampled again with seed set 2 at the same count, and its sigma must lie inside the 95 % bootstrap interval of seed set 1's. Two right answers miss that about one time in five, so a miss is listed and does not fail the run. The first two checks fail the run when missed. The fault sigma_halved of both signoff configurations halves every sigma of the statistics code in a copy and must make the sigma stage and the statistics tests fail.
+The sampled sigma is checked three ways at the corner that the profile names (1.0 x Vth_kit and 27 C in both profiles). The sigma of ln(delay) of inv_1's fall at the smallest slew and load is compared with that of 100 single-point decks of the nominal arc template run under the same seeds, whose raw delays are reduced with numpy and not through the statistics code. The same draws must agree within 1 %, and each sample's delay must equal that of its own seed's deck within 1e-6, so that rows shifted against their seeds cannot pass with equal sigmas. A single-point deck whose delay does not trigger is stretched as the sample decks are, so a seed that the stage stretched runs in the same window and step. A hand estimate predicts the sigma of ln(delay) of inv_1's fall on a deck of its own, 100 instances each driving C1 from one ideal source with a 1 ps edge, so that the delay is the on-current's alone. The estimate is gm/Id at VGS = VDS = vdd times sigma_Vth of the pull-down device, both taken from the drawn device itself (sigma_Vth over 100 mismatch instances by the constant-current threshold at the nominal drain, gm/Id from its nominal model), and the measured sigma must lie within 0.67 to 1.5 times it. sky130's mismatch model carries width and area terms beyond Pelgrom's law, so its nfet_01v8 at the drawn 0.65 x 0.15 um reads 31.5 mV where the 1 um device scaled by Pelgrom's law gives 24.7 mV, and the scaled figure put the ratio at 1.39, close to the bound, and left a halved sigma inside it (0.70). The report gives both figures. At the table's smallest slew the share of the input ramp, which does not depend on mismatch, would lower the ratio, which is why the estimate has its own deck. sigma_Vth and the subthreshold slope factor n of every flavour at W = 1 um come from the threshold sweep repeated on 100 mismatch instances at 27 C (threshold voltage report). Last, inv_8's fall at its middle point is sampled again with seed set 2 at the same count, and its sigma must lie inside the 95 % bootstrap interval of seed set 1's. Two right answers miss that about one time in five, so a miss is listed and does not fail the run. The first two checks fail the run when missed. The fault sigma_halved of both signoff configurations halves every sigma of the statistics code in a copy and must make the sigma stage and the statistics tests fail.
 
 8. Checks
 =========
