@@ -9,7 +9,7 @@ Design review
 1. Cases
 ========
 
-The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. Rows 24 to 26 come from a review of the reduced-supply method (threshold, corners, first-run times, the pin capacitance window and refinement), which ran small ngspice cases at the coldest and hottest corners on this machine. Rows 27 to 31 come from a review of the threshold and reduced-supply landing, which reproduced the committed figures and then showed each case with a small run. Rows 32 to 40 come from a review of the side-state landing (the typed cell model, the bench of jobs, side-state groups and capacitance, the timed path through when groups and the default ABC flow), which ran small ngspice, OpenSTA and ABC cases on this machine, and row 41 from that landing's own tests. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
+The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. Rows 24 to 26 come from a review of the reduced-supply method (threshold, corners, first-run times, the pin capacitance window and refinement), which ran small ngspice cases at the coldest and hottest corners on this machine. Rows 27 to 31 come from a review of the threshold and reduced-supply landing, which reproduced the committed figures and then showed each case with a small run. Rows 32 to 40 come from a review of the side-state landing (the typed cell model, the bench of jobs, side-state groups and capacitance, the timed path through when groups and the default ABC flow), which ran small ngspice, OpenSTA and ABC cases on this machine, and row 41 from that landing's own tests. Rows 42 to 44 come from a review of the Monte Carlo and budget changes of the plan, which ran Monte Carlo decks of 100 instances in both kits (Design review of the architecture, section 6, cases 32, 33 and 35). Rows 45 to 49 come from a fresh review of the Monte Carlo landing, which ran small ngspice cases on copies of the project, and row 50 from that landing's own measurements. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
 
 The cases are listed in the following table.
 
@@ -36,7 +36,7 @@ The cases are listed in the following table.
      - Sigma of inv_1 fall at 0.76 V: the pull-down is 0.16 V above threshold, so the subthreshold estimate is 49 % high and fails a correct tool.
      - high
      - Predict sigma of ln(delay) as (gm/Id at VGS = vdd) x sigma_Vth scaled to the device's W x L, within 25 %, and recompute sigma from the raw samples.
-     - Not built yet (pending rows toniq:sigma and toniq:fault:sigma_halved).
+     - toniq sigma in every ci run, which holds the ratio to the plan's 0.67 to 1.5 on a deck of its own (rows 42 and 46), tests/test_handestimate.py, and the sigma_halved faults of both signoff configurations.
    * - 4
      - sky130 inv_1 with the nfet's L doubled is faster at low supply (reverse short-channel effect), so no rule reports a new finding.
      - high
@@ -56,7 +56,7 @@ The cases are listed in the following table.
      - The first ci profile needed 69,000 to 145,000 transient runs against a budget of 40,000.
      - high
      - Monte Carlo on the slowest side state only, constraints without Monte Carlo, and a ci sample restated from counts.
-     - The CI run timed on two cores for the nominal part. Monte Carlo is not built yet (pending row toniq:montecarlo).
+     - The CI run timed on two cores with Monte Carlo on the slowest state of every arc (row 43).
    * - 8
      - Runs took 2 to 5 times the planned time, and at -40 C a settling edge set the window so that the fast edge read 4.2 % short.
      - high
@@ -71,12 +71,12 @@ The cases are listed in the following table.
      - A second seed falls inside the first seed's 95 % interval with p = 0.79 at one point, so a line over 18 points passes with p = 0.014.
      - medium
      - One named point per kit with fixed seed sets. A miss is listed and does not gate CI, and the interval of the difference is reported beside it.
-     - Not built yet (pending row toniq:sigma).
+     - toniq sigma (inv_8 fall at its middle point, seed sets 1 and 2 at 100 samples each). A miss is listed and does not fail the run, and the bootstrap interval of the difference is stored with the check.
    * - 11
      - sg13g2 alone has 202 combinational timing groups, so the library profile is about 5.5 x 10^7 runs.
      - medium
      - Costs restated from counts and measured run times, with the release profile on one machine and the library profile on a cluster.
-     - The release profile (config/profiles/release.toml, 15 corners a kit, no Monte Carlo yet) was run once on this machine at the 1 mV corners (run release-20261220T131313Z, 1696 s on six cores), and its run record holds its time. The Monte Carlo counts come with Monte Carlo (pending row toniq:montecarlo), and no library profile exists yet.
+     - The release profile (config/profiles/release.toml, 15 corners a kit, no Monte Carlo yet) was run once on this machine at the 1 mV corners (run release-20261220T131313Z, 1696 s on six cores), and its run record holds its time. The release profile now samples every cell at all 15 corners, and it was not run in the Monte Carlo landing. No library profile exists yet.
    * - 12
      - Monte Carlo ran at one corner while late files were due at every corner, and the inversion rule needs two supplies at -40 and 125 C.
      - medium
@@ -106,12 +106,12 @@ The cases are listed in the following table.
      - The release profile runs no Monte Carlo at the nominal-supply corners, so three corners per kit get no late file and the spread rule has no starting value. A growth of 10 times against a twin's 3 times reads 30 / 27 = 1.1 and is not reported.
      - medium
      - Run Monte Carlo at the nominal-supply corners too, and base the spread rule on each arc's growth from nominal supply over its twin's.
-     - Not built yet (the rules stand in pending rows toniq:montecarlo and toniq:findings).
+     - The release profile samples every corner, the nominal-supply ones included (mc_corners = "all" in config/profiles/release.toml). The spread rule is not built yet (pending row toniq:findings).
    * - 18
      - The ci profile leaves inv_1, mux2_1 and the flip-flop out of Monte Carlo, although the sigma check needs inv_1. The five cells have 2 + 4 + 8 + 6 + 6 = 26 edges, so 10 points, 100 samples and two kits are 52,000 runs, not 34,000.
      - high
      - Run all eight pairs in CI with fewer Monte Carlo points per arc, keeping the unseen point and 100 samples, and budget from an enumerated edge list and measured run times per cell.
-     - Not built yet (the rule stands in pending row toniq:montecarlo).
+     - The ci profile samples every characterised cell, seven a kit, on a 2 x 2 subgrid and two unseen points, with 100 samples (config/profiles/ci.toml). ebufn_2 and the flip-flops wait with their tables (pending row toniq:cells).
    * - L
      - Clipping the nominal-corner axes to the range of the kit's own table wrote the kit's first slew index (18.6 ps) into every sg13g2 table, so an index value came from a shipped table.
      - high
@@ -121,17 +121,17 @@ The cases are listed in the following table.
      - sky130 inv_1 fall at 1.0 x Vth_kit, 27 C has a log-sigma of about 0.3, so the median's 95 % interval at 100 samples is about 7.3 % wide on each side and 98 % of points stay undecided against a 5 % band; at 0.61 V and -40 C (sigma about 0.65) 1,000 samples cannot decide either.
      - high
      - Antithetic pairs where the kit allows them, a pilot of 100 samples that sets the count per cell and corner, and an offset still undecided at the count limit listed as undecided, never passed, with the nominal tables kept.
-     - Not built yet (pending rows toniq:montecarlo and toniq:late).
+     - Not built yet (pending row toniq:late). Samples are drawn plainly, and no median offset is decided.
    * - 20
      - Probing every interval of every row and column and the cell centres costs 133 runs on a 7 x 7 table, and with the sg13g2 run cost CI came to 64 to 88 minutes.
      - high
      - Probe the cell centres only (85 runs a table), count model loads per deck, and measure the sg13g2 reduced-supply cost before the Monte Carlo budget stands.
-     - tests/test_grid.py (a plane costs exactly 49 points and 36 centres), and the CI time on two cores reported with each landing. The ci run now holds the sg13g2 corners at 0.38 V and 0.31 V, so the CI time includes their cost. The per-run cost that the Monte Carlo budget needs is not broken out yet, and that budget comes with Monte Carlo (pending row toniq:montecarlo).
+     - tests/test_grid.py (a plane costs exactly 49 points and 36 centres), and the CI time on two cores reported with each landing. The ci run now holds the sg13g2 corners at 0.38 V and 0.31 V, so the CI time includes their cost. The CI time of the Monte Carlo landing is split into tables, Monte Carlo and signoff in the method datasheet (section 10).
    * - 21
      - CI ran Monte Carlo only at 1.0 x Vth_kit, so the spread rule's growth from nominal supply had no denominator and the rule could neither run nor pass.
      - high
      - inv_1 also runs Monte Carlo at the nominal supply in CI, and the ci report lists the rule as not run for the other cells.
-     - Not built yet (pending rows toniq:montecarlo and toniq:findings).
+     - inv_1 runs Monte Carlo at the nominal supply in the ci profile (config/profiles/ci.toml). The spread rule and its report line are not built yet (pending row toniq:findings).
    * - 22
      - With inv_1, nand2_1 or buf_1 left out of a file by the median gate, Yosys could not map and OpenSTA could not time the fixed designs, so a listed miss became a CI failure.
      - high
@@ -141,7 +141,7 @@ The cases are listed in the following table.
      - With seed set 1 grown to 430 samples by the gate and seed set 2 at 100, a correct tool passes the repeatability line about 61 % of the time, and 45 % at 1,000.
      - medium
      - Compare seed set 2 with the interval of seed set 1's first samples at the same count and sampling.
-     - Not built yet (pending row toniq:sigma).
+     - toniq sigma compares seed set 2 with seed set 1 at the same count, 100 plain samples each. Seed set 1 is not grown in this release.
    * - 24
      - sg13g2 nand4_1 at 0.31 V and 125 C (the release profile's 0.8 x Vth_kit corner) settles its low output at 5.3 mV, 1.7 % of the supply, so a capacitance run that waits for the output to come within 1 % of the rail never ends and the release run stops on a sound cell.
      - high
@@ -233,3 +233,48 @@ The cases are listed in the following table.
      - low
      - A side level other than 0 or 1 is refused, naming the cell and pin.
      - tests/test_characterise.py (an arc job with a level of 2).
+   * - 42
+     - The hand estimate failed a correct sg13g2 result: inv_1 fall at 0.381 V and 27 C at the table's smallest slew read 0.219 against an estimate of 0.331 (ratio 0.66 against the 0.67 floor), because the input ramp carries about half the delay and does not depend on mismatch. The second simulation could also pass a halved sigma if both sides went through the patched statistics.
+     - high
+     - The hand estimate runs on a deck of its own, 100 instances of inv_1 each driving C1 from one ideal source with a 1 ps edge, and the second simulation's raw delays are reduced with numpy in the check, never through the statistics code.
+     - toniq sigma in every ci run (hand-estimate ratios 1.11 in sky130 and 1.09 in ihp-sg13g2 in run ci-20261220T191149Z), tests/test_handestimate.py, tests/test_sigmacheck.py, and the sigma_halved faults of both signoff configurations.
+   * - 43
+     - The CI budget did not add up: the plan's time column summed to 48 minutes against a 45-minute plan, and to 70 at the measured costs.
+     - high
+     - The budget is counted at measured costs, and the cuts are taken in the plan's order, each measured when it lands.
+     - The CI time of the Monte Carlo landing with its split (method datasheet, section 10). Cut 1 (250 Monte Carlo steps, from its own study) and cut 3 (step counts by corner) were taken. Cut 2 (loading only the used models) was measured and not taken, because the sky130 mismatch section loads in 0.21 s a deck of which the unused models take 0.10 s, about 80 core-seconds over the ci Monte Carlo. Cut 4 was not needed.
+   * - 44
+     - Pairs were counted as seeds in one place and as samples in another, so running every seed at both signs would have doubled the ci Monte Carlo to 3,600 decks.
+     - medium
+     - Counts are of samples. Sample k of seed set S runs under seed 10000 S + k, k up to 9999, so seed sets never overlap, and 100 samples are 100 decks.
+     - tests/test_samples.py (seeds, the 9999 limit, seed sets apart), and the ci run's 1,600 sample decks for 16 cells and corners (run ci-20261220T191149Z).
+   * - 45
+     - The slowest side state was chosen at the table's middle point alone: sky130 mux2_1 S->X fall at 0.765 V sampled A0 = 1, A1 = 0, while the other state is 26.0 % slower at the largest slew into the smallest load (73.5 % at 1.8 V), and slower in 28 of 30 samples there.
+     - high
+     - The slowest state is taken point by point. Every state that is the slowest at one Monte Carlo point or more is sampled at every point, and names the points at which it is the slowest.
+     - tests/test_montecarlo.py (a record whose slowest state changes between points, and the slowest group at two points in both orders).
+   * - 46
+     - The hand estimate scaled sigma_Vth from the 1 um device by Pelgrom's law, which sky130's mismatch model does not follow (its width and area terms): nfet_01v8 reads 31.51 mV at the drawn 0.65 x 0.15 um against 24.67 mV scaled, so the sky130 ratio read 1.385 where 1.11 is right, and a halved sigma read 0.69, inside the bounds.
+     - medium
+     - sigma_Vth and gm/Id are taken from the drawn pull-down device itself, and the scaled figure is reported beside them.
+     - tests/test_handestimate.py (the estimate by hand from the drawn device's own decks, a halved measured sigma outside the bounds in both kits, and the drawn against the scaled figure).
+   * - 47
+     - The second simulation compared only the two sigmas, so rows shifted by one seed against the decks passed with 0.00 % difference while each sample moved by 120 % (sky130) and 201 % (ihp-sg13g2).
+     - medium
+     - Each sample's delay must also equal that of its own seed's single-point deck within 1e-6.
+     - tests/test_sigmacheck.py (rows shifted by one seed, and one sample just inside and just past 1e-6).
+   * - 48
+     - The profiles and the method datasheet cited a Monte Carlo step study that the committed convergence report did not hold.
+     - low
+     - The study's section is generated into the convergence report from a clean commit, and a test holds each profile's Monte Carlo step count to it.
+     - tests/test_generated.py (the Monte Carlo step count of the ci and release profiles against the report).
+   * - 49
+     - The second simulation always ran the unstretched window, so a seed that the stage had stretched would stop the check on a correct tool. In run ci-20261220T182953Z three samples of sky130 inv_1 fall at its smallest slew and largest load passed the window margin and were stretched.
+     - low
+     - A single-point deck whose delay does not trigger is stretched by count as the sample decks are, which gives the same window and step for the same draw.
+     - tests/test_sigmacheck.py (a seed that misses twice runs in the stage's three windows, and one that never triggers stops the check naming its deck).
+   * - 50
+     - Each job's alterparam and reset re-read the whole circuit with its models, about 25 ms a job in sky130 at 0.765 V against 12 ms for the transient itself at 125 steps.
+     - low
+     - Each input's source and each load are set by alter on the loaded circuit. 48 jobs of nand4_1 in each kit gave the same measures to every printed digit with nominal and mismatch models, and so did the review's Monte Carlo samples of mux2_1 and nand4_1 (336 figures) and 18 of 20 capacitance jobs of mux2_1 and nand4_1 (the other two within 1.3e-6). At sky130's 0.612 V and -40 C one capacitance moved by 1.2e-6 relative, which moved that corner's axes and tables by at most 0.015 %.
+     - tests/test_montecarlo.py (the same point before and after a reset in one sample deck), tests/test_characterise.py (the deck's altered ramp), and signoff's rebuilt check against the regenerated Liberty samples.
