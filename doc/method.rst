@@ -115,7 +115,7 @@ Each arc is sampled at both output edges in its slowest side state at each point
 
 The step count comes from its own study (time-step convergence report, section 4). The delays of the first 10 samples of inv_1, inv_8 and nand4_1 at every Monte Carlo point were measured at the slowest ci corner and at the nominal supply, and the chosen count is the smallest one at which no sample's delay moves more than 1 % (or 0.2 ps) when the count is doubled. A sampling spread of 10 to 50 % dwarfs a 1 % step error.
 
-Per arc edge, point and figure (delay and transition) the statistics are the median, sigma (ddof 1), the adjusted skewness G1, and the 1st and 99th percentiles by the Harrell-Davis estimator, each of median, sigma and both percentiles with a 95 % percentile-bootstrap interval of 2000 resamples from a fixed generator seed. The sigma of ln(delay) is given as well, and is left out where a sample's delay is at or below zero. The statistics of every point go to build/report/montecarlo.md with a histogram per arc edge at its middle point (build/report/montecarlo/), and the report of the Monte Carlo spread (reports directory) holds each cell's widest edge at each corner, the one with the largest 99th percentile over median at its middle point.
+Per arc edge, point and figure (delay and transition) the statistics are the median, sigma (ddof 1), the adjusted skewness G1, and the 1st and 99th percentiles by the Harrell-Davis estimator, each of median, sigma and both percentiles with a 95 % percentile-bootstrap interval of 2000 resamples from a fixed generator seed. The sigma of ln(delay) is given as well, and is left out where a sample's delay is at or below zero. Note that the percentile interval of sigma runs short at 100 samples: it held the true sigma in 185 of 200 normal draws (tests/test_statistics.py), not 190. The statistics of every point go to build/report/montecarlo.md with a histogram per arc edge at its middle point (build/report/montecarlo/), and the report of the Monte Carlo spread (reports directory) holds each cell's widest edge at each corner, the one with the largest 99th percentile over median at its middle point.
 
 The ci profile samples every characterised cell at 1.0 x Vth_kit and 27 C, and inv_1 at the nominal supply and 27 C, 100 samples of seed set 1. The release profile samples every cell at all 15 corners. A kit whose description names no mismatch section is listed by name as not measured, on the console and in the report, and gets no number.
 
@@ -278,6 +278,39 @@ The figures below come from the ci profile run ci-20261220T151832Z at commit 522
 The arc errors are the distance of the table from signoff's ngspice figure over that figure, as report.json gives them. signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does, and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out. signoff's arcs check judged each when group against its own state and each default group against the slowest state, 621 items in sky130 and 645 in ihp-sg13g2, all inside 5 % or 2 ps. The timed path now runs through seven cells, with a21oi_1 and mux2_1 timed by their when groups, at the corner's smallest and largest start slews into a load of 16 x C1. One between-points figure of signoff lies above the own 2.5 % rule, sky130 inv_8 fall slew at tt_027C_0v765 (3.03 %, slew 78.0 ns, load 131.3 fF). Its grid cell is one of those that the refinement left above the rule with the slew axis full at 12 points, on the knee where the output stops following the input ramp. These tables are written, because signoff judges them at 5 % or 2 ps, and the grid cells stay on the pending list as measured. Of the grid cells left open at the sky130 reduced-supply corners, 5 and 10 are in a21oi_1, all on its fall edges.
 
 The delay of one side state can differ much from another's. The largest spread between the states of an arc at the table's middle point is 34.9 % in sky130 (a21oi_1 B1 rise at tt_n40C_0v612, slowest with A1 = 1 and A2 = 0) and 24.6 % in ihp-sg13g2 (a21oi_1 B1 rise at tt_027C_1v20). mux2_1's select arc spreads by 24.2 % (rise) at sky130's nominal corner and by up to 21.2 % in ihp-sg13g2. The input capacitance of mux2_1's S spreads by up to 4.7 % between its two states in sky130 and 12.5 % in ihp-sg13g2, and the written value is that of the state with A0 = 0 and A1 = 1. The side-state report lists every state of every corner.
+
+The Monte Carlo figures below come from the same kind of run, ci-20261220T191149Z at commit 5cf4ed2 (six ngspice runs at once, the nominal tables of its sky130 reduced-supply corners taken from the ngspice cache of an earlier run of the same decks), and the report of the Monte Carlo spread (reports directory) is made from its samples. It ran 1,600 sample decks of 100 samples each for 16 cells and corners, 200 single-point decks of the second simulation, 200 decks of the second seed set and two hand-estimate decks. The spread at each Monte Carlo corner is listed in the following table, each arc edge at its middle point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Corner
+     - Arc edges sampled
+     - Median of sigma / median over the edges
+     - Widest edge, by 99th percentile over median
+   * - sky130
+     - tt_027C_1v80 (inv_1 only)
+     - 2
+     - 3.02 %
+     - inv_1 A->Y fall, 1.098
+   * - sky130
+     - tt_027C_0v765
+     - 31
+     - 13.06 %
+     - mux2_1 A0->X fall with A1 = 1 and S = 0, 1.845
+   * - ihp-sg13g2
+     - tt_027C_1v20 (inv_1 only)
+     - 2
+     - 2.29 %
+     - inv_1 A->Y fall, 1.066
+   * - ihp-sg13g2
+     - tt_027C_0v382
+     - 33
+     - 12.17 %
+     - a21oi_1 A1->Y fall, 1.751
+
+The sigma / median of inv_1's fall at its middle point grows from 4.12 % at the nominal supply to 11.83 % at 1.0 x Vth_kit in sky130, and from 2.66 % to 17.76 % in ihp-sg13g2. sky130 samples 31 arc edges, one more than its 30 arc edges, because mux2_1's S->X fall is slowest in one state at some points and in the other at the rest. The sigma checks passed in both kits. The stage's sigma of ln(delay) of inv_1's fall at the smallest slew and load equals that of the 100 single-point decks, 0.2252 in sky130 and 0.2499 in ihp-sg13g2, with every sample's delay equal to its own deck's. The hand estimate's ratio is 1.101 in sky130 (sigma_Vth 31.51 mV of the drawn nfet_01v8, gm/Id 13.94 /V) and 1.094 in ihp-sg13g2 (13.39 mV, 25.36 /V). Seed set 2's sigma of inv_8's fall at its middle point lies inside seed set 1's interval in both kits, in sky130 only just (133.80 ps against 133.00 to 189.76 ps) and in ihp-sg13g2 with room (1433.8 ps against 1199.6 to 1509.4 ps).
 
 The max_capacitance of each output at the coldest ci corners is listed in the following table, beside the largest load index of the cell's tables (32 x C1 for drive 1, 8 times that for inv_8).
 
