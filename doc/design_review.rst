@@ -237,7 +237,7 @@ The cases are listed in the following table.
      - The hand estimate failed a correct sg13g2 result: inv_1 fall at 0.381 V and 27 C at the table's smallest slew read 0.219 against an estimate of 0.331 (ratio 0.66 against the 0.67 floor), because the input ramp carries about half the delay and does not depend on mismatch. The second simulation could also pass a halved sigma if both sides went through the patched statistics.
      - high
      - The hand estimate runs on a deck of its own, 100 instances of inv_1 each driving C1 from one ideal source with a 1 ps edge, and the second simulation's raw delays are reduced with numpy in the check, never through the statistics code.
-     - toniq sigma in every ci run (hand-estimate ratios 1.11 in sky130 and 1.09 in ihp-sg13g2 in run ci-20261220T191149Z), tests/test_handestimate.py, tests/test_sigmacheck.py, and the sigma_halved faults of both signoff configurations.
+     - toniq sigma in every ci run (hand-estimate ratios 1.10 in sky130 and 1.09 in ihp-sg13g2 in run ci-20261220T191149Z), tests/test_handestimate.py, tests/test_sigmacheck.py, and the sigma_halved faults of both signoff configurations.
    * - 43
      - The CI budget did not add up: the plan's time column summed to 48 minutes against a 45-minute plan, and to 70 at the measured costs.
      - high
@@ -254,7 +254,7 @@ The cases are listed in the following table.
      - The slowest state is taken point by point. Every state that is the slowest at one Monte Carlo point or more is sampled at every point, and names the points at which it is the slowest.
      - tests/test_montecarlo.py (a record whose slowest state changes between points, and the slowest group at two points in both orders).
    * - 46
-     - The hand estimate scaled sigma_Vth from the 1 um device by Pelgrom's law, which sky130's mismatch model does not follow (its width and area terms): nfet_01v8 reads 31.51 mV at the drawn 0.65 x 0.15 um against 24.67 mV scaled, so the sky130 ratio read 1.385 where 1.11 is right, and a halved sigma read 0.69, inside the bounds.
+     - The hand estimate scaled sigma_Vth from the 1 um device by Pelgrom's law, which sky130's mismatch model does not follow (its width and area terms): nfet_01v8 reads 31.51 mV at the drawn 0.65 x 0.15 um against 24.67 mV scaled, so the sky130 ratio read 1.385 where 1.10 is right (run ci-20261220T191149Z), and a halved sigma read 0.69, inside the bounds.
      - medium
      - sigma_Vth and gm/Id are taken from the drawn pull-down device itself, and the scaled figure is reported beside them.
      - tests/test_handestimate.py (the estimate by hand from the drawn device's own decks, a halved measured sigma outside the bounds in both kits, and the drawn against the scaled figure).

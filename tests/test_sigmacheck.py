@@ -9,7 +9,7 @@ from dataclasses import asdict, replace
 import numpy as np
 import pytest
 
-from toniq import handestimate, sigmacheck, statistics
+from toniq import bench, handestimate, sigmacheck, statistics
 from toniq.samples import Plan, Point, SampledEdge
 from toniq.sigmacheck import Repeatability, SecondSimulation, SigmaError
 
@@ -302,7 +302,7 @@ def test_single_point_deck_stretches_as_the_stage_does(monkeypatch):
             return {job.tag: None}, SimpleNamespace(deck=f"{name}.sp")
         return {job.tag: jobs.ArcFigures(1e-9 * seed / 10000, 1e-10)}, SimpleNamespace(deck=f"{name}.sp")
 
-    monkeypatch.setattr(sigmacheck.bench, "run", run)
+    monkeypatch.setattr(bench, "run", run)
     monkeypatch.setattr(montecarlo, "levels_of", lambda made, sampled: ())
     kit = SimpleNamespace(models=lambda mismatch=False: ["* models"])
     made = SimpleNamespace(cell=CELL, kit=kit, ramp=lambda slew, edge: slew)
@@ -323,7 +323,7 @@ def test_single_point_deck_stops_after_the_extensions(monkeypatch):
 
     from toniq import montecarlo
     from toniq.spice import SpiceError
-    monkeypatch.setattr(sigmacheck.bench, "run", lambda workers, made, batch, name, extra=None:
+    monkeypatch.setattr(bench, "run", lambda workers, made, batch, name, extra=None:
                         ({batch[0].tag: None}, SimpleNamespace(deck=f"{name}.sp")))
     monkeypatch.setattr(montecarlo, "levels_of", lambda made, sampled: ())
     made = SimpleNamespace(cell=CELL, kit=SimpleNamespace(models=lambda mismatch=False: []),

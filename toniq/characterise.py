@@ -134,25 +134,35 @@ class Edge:
     def run_points(self, workers, points):
         made = self.made
         pending = {(index, position): 1.0 for index in range(len(self.states)) for position in range(len(points))}
-        found = {}
         name = f"{made.cell}_{self.arc.related}_{self.arc.output}_{self.edge}"
-        for attempt in range(EXTENSIONS + 1):
-            batch = {key: self.job(*key, *points[key[1]], stretch) for key, stretch in pending.items()}
-            results, result = bench.run(workers, made, list(batch.values()), name)
-            self.last_deck = result.deck
-            for key, job in batch.items():
-                if results[job.tag] is None:
-                    pending[key] *= EXTENSION_FACTOR
-                else:
-                    found[key] = results[job.tag]
-                    del pending[key]
-            if not pending:
-                break
+        found, pending, result = stretched(workers, made, pending,
+                                           lambda key, stretch: self.job(*key, *points[key[1]], stretch), name)
+        self.last_deck = result.deck
         if pending:
             missing = ", ".join(f"state {key[0]} point {points[key[1]]}" for key in sorted(pending))
             raise SpiceError(f"{made.cell} {self.arc.related}->{self.arc.output} {self.edge}: measure did not trigger "
                              f"after {EXTENSIONS} window extensions at {missing}; deck {result.deck}")
         return [[found[index, position] for index in range(len(self.states))] for position in range(len(points))]
+
+
+def stretched(workers, made, pending, job_of, name, extra=None):
+    """Jobs of one deck, then decks of those whose measure did not trigger, each window stretched by
+    EXTENSION_FACTOR, at most EXTENSIONS times. PENDING maps a key to its first stretch, and JOB_OF makes
+    the job of a key at a stretch. Returns the figures by key, the keys that never triggered with their
+    stretch, and the last run."""
+    found, pending = {}, dict(pending)
+    for _ in range(EXTENSIONS + 1):
+        batch = {key: job_of(key, stretch) for key, stretch in pending.items()}
+        results, result = bench.run(workers, made, list(batch.values()), name, extra=extra)
+        for key, job in batch.items():
+            if results[job.tag] is None:
+                pending[key] *= EXTENSION_FACTOR
+            else:
+                found[key] = results[job.tag]
+                del pending[key]
+        if not pending:
+            break
+    return found, pending, result
 
 
 def flat(states):

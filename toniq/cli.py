@@ -13,9 +13,9 @@ from toniq import (cellreport, characterise, corners, files, guard, handestimate
                    layout, lef, mapping, match, mcreport, montecarlo, paths, runs, samples, sigmacheck, statistics,
                    threshold)
 from toniq.files import shown
-from toniq.layout import (check_corner, corner_table_path, inventory_path, kit_views, library_name, library_path, montecarlo_corners,
-                          planned_corners, profile, profile_corners, reference_path, samples_path, table_path,
-                          threshold_path)
+from toniq.layout import (check_corner, corner_table_path, inventory_path, kit_views, library_name, library_path,
+                          montecarlo_corners, planned_corners, profile, profile_corners, reference_path, samples_path,
+                          table_path, threshold_path)
 from toniq.liberty import model, read, write
 from toniq.profiles import ProfileError
 from toniq.runs import commit
@@ -192,7 +192,8 @@ def stage_sigma(settings, run, workers):
         hand = handestimate.measure(workers, made, reference["c1"], record)
         repeat = sigmacheck.repeatability(workers, characterise.setup(kit, corner, header, records[large], steps),
                                           read_samples(run, kit, corner, large), settings["mc_repeat_seed_set"])
-        run.write_json(checks_path(kit, corner), [sigmacheck.to_json(item, kit.name) for item in (second, hand, repeat)])
+        checks = [sigmacheck.to_json(item, kit.name) for item in (second, hand, repeat)]
+        run.write_json(checks_path(kit, corner), checks)
 
         print(f"sigma check of {kit.name} at {corner.name}, {second.cell} {second.edge} at {second.point}: sigma of "
               f"ln(delay) {second.stage:.4f} in the stage, {second.second:.4f} in {second.samples} single-point decks, "

@@ -95,7 +95,8 @@ def study(settings, workers, run):
     rows, changes, by_corner = [], {}, {}
     for kit_name, corner_name, name in dict.fromkeys(key[:3] for key in measured):
         for coarse, fine in zip(STEPS, STEPS[1:]):
-            move = worst_change(measured[kit_name, corner_name, name, coarse], measured[kit_name, corner_name, name, fine])
+            move = worst_change(measured[kit_name, corner_name, name, coarse],
+                                measured[kit_name, corner_name, name, fine])
             changes[coarse] = max(changes.get(coarse, 0.0), move)
             corner = by_corner.setdefault((kit_name, corner_name), {})
             corner[coarse] = max(corner.get(coarse, 0.0), move)
@@ -153,7 +154,8 @@ def write_report(settings, run, rows, changes, chosen, corners):
     lines += ["",
               "## 3. Detail", "", "The largest move of each cell and corner is listed in the following table.", "",
               "| Kit | Corner | Cell | Steps | Largest move when doubled |", "| --- | --- | --- | --- | --- |"]
-    lines += [f"| {kit} | {corner} | {cell} | {count} | {100 * move:.3f} % |" for kit, corner, cell, count, move in rows]
+    lines += [f"| {kit} | {corner} | {cell} | {count} | {100 * move:.3f} % |"
+              for kit, corner, cell, count, move in rows]
     files.write_text(REPORT, "\n".join(lines) + "\n" + (f"\n{kept}" if kept else ""))
 
 
@@ -257,5 +259,6 @@ def write_montecarlo_section(settings, run, rows, changes, chosen):
     lines += ["", f"Chosen: {chosen} steps per window for Monte Carlo.", "",
               "The largest move of each cell and corner is listed in the following table.", "",
               "| Kit | Corner | Cell | Steps | Largest move when doubled |", "| --- | --- | --- | --- | --- |"]
-    lines += [f"| {kit} | {corner} | {cell} | {count} | {100 * move:.3f} % |" for kit, corner, cell, count, move in rows]
+    lines += [f"| {kit} | {corner} | {cell} | {count} | {100 * move:.3f} % |"
+              for kit, corner, cell, count, move in rows]
     files.write_text(REPORT, (head + "\n\n" if head else "") + "\n".join(lines) + "\n")

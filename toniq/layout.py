@@ -95,8 +95,8 @@ def corner_steps(settings, kit, run):
     """Time steps per window of each of the kit's corners: its corner_steps entry, or steps_per_window."""
     multiples = [item[0] for item in settings["corners"]] if settings.get("corners") else settings["multiples"]
     value = kit_threshold(kit, run) if any(item != corners.NOMINAL for item in multiples) else None
-    chosen = {(multiple, temperature): steps for name, multiple, temperature, steps in settings.get("corner_steps") or []
-              if name == kit.name}
+    chosen = {(multiple, temperature): steps
+              for name, multiple, temperature, steps in settings.get("corner_steps") or [] if name == kit.name}
     return {item.corner.name: chosen.get((item.multiple, item.corner.temperature), settings["steps_per_window"])
             for item in planned_corners(settings, kit, value)}
 

@@ -7,12 +7,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from toniq import arcs as arcs_module
-from toniq import bench, jobs
+from toniq import jobs
 from toniq.bench import EDGES, START
-from toniq.characterise import EXTENSION_FACTOR, EXTENSIONS, WINDOW_MARGIN
+from toniq.characterise import EXTENSIONS, WINDOW_MARGIN, stretched
 from toniq.liberty import model
 from toniq.samples import FIGURES, CellSamples, Plan, Point, SampledEdge, SamplesError
-from toniq.spice import SpiceError, number
+from toniq.spice import SpiceError
 
 SUBGRIDS = (2, 3)
 
@@ -134,27 +134,18 @@ def sample(workers, made, plan, seed, models):
     """Every figure of one sample: one deck of every edge and point, then decks of the jobs whose measure
     did not trigger, in windows stretched by count, under the same seed and so the same draw."""
     levels = [levels_of(made, sampled) for sampled in plan.edges]
+
+    def job_of(key, stretch):
+        index, label = key
+        sampled = plan.edges[index]
+        point = sampled.point(label)
+        stop, step = window(made, point, plan.steps, stretch)
+        return SampleJob(f"{index}_{label}", sampled.related, sampled.output, levels[index], sampled.input_edge,
+                         sampled.edge, point.slew, point.load, stop, step)
+
     pending = {(index, point.label): 1.0 for index, sampled in enumerate(plan.edges) for point in sampled.points}
-    found = {}
-    name = f"{made.cell}_mc_{seed}"
-    extra = {"models": models, "seed": str(seed)}
-    for _ in range(EXTENSIONS + 1):
-        batch = {}
-        for (index, label), stretch in pending.items():
-            sampled = plan.edges[index]
-            stop, step = window(made, sampled.point(label), plan.steps, stretch)
-            point = sampled.point(label)
-            batch[index, label] = SampleJob(f"{index}_{label}", sampled.related, sampled.output, levels[index],
-                                            sampled.input_edge, sampled.edge, point.slew, point.load, stop, step)
-        results, result = bench.run(workers, made, list(batch.values()), name, extra=extra)
-        for key, job in batch.items():
-            if results[job.tag] is None:
-                pending[key] *= EXTENSION_FACTOR
-            else:
-                found[key] = results[job.tag]
-                del pending[key]
-        if not pending:
-            break
+    found, pending, result = stretched(workers, made, pending, job_of, f"{made.cell}_mc_{seed}",
+                                       {"models": models, "seed": str(seed)})
     if pending:
         missing = ", ".join(f"{plan.edges[index].name} at {label}" for index, label in sorted(pending))
         raise SpiceError(f"{made.cell} at {made.corner.name}, seed {seed}: a measure did not trigger after "

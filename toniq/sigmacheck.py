@@ -7,8 +7,8 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 
-from toniq import bench, handestimate, jobs, montecarlo, statistics
-from toniq.characterise import EXTENSION_FACTOR, EXTENSIONS
+from toniq import handestimate, jobs, montecarlo, statistics
+from toniq.characterise import EXTENSIONS, stretched
 from toniq.samples import CellSamples, Plan, SampledEdge, seed_of
 from toniq.spice import SpiceError
 
@@ -68,19 +68,18 @@ def single_point_delays(workers, made, sampled, label, seeds, steps):
 
     # Windows stretched by count as in the sample decks, so that a seed the stage stretched runs here in
     # the same window and step
+    def job_of(key, stretch):
+        stop, step = montecarlo.window(made, point, steps, stretch)
+        return jobs.ArcJob("second", sampled.related, sampled.output, levels, sampled.input_edge, sampled.edge,
+                           point.slew, point.load, stop, step)
+
     def one(seed):
-        stretch = 1.0
-        for _ in range(EXTENSIONS + 1):
-            stop, step = montecarlo.window(made, point, steps, stretch)
-            job = jobs.ArcJob("second", sampled.related, sampled.output, levels, sampled.input_edge, sampled.edge,
-                              point.slew, point.load, stop, step)
-            results, result = bench.run(workers, made, [job], f"{made.cell}_second_{seed}",
-                                        extra={"models": f".option seed={seed}\n{models}"})
-            if results[job.tag] is not None:
-                return results[job.tag].delay, str(result.deck)
-            stretch *= EXTENSION_FACTOR
-        raise SpiceError(f"{made.cell} second simulation, seed {seed}: the delay did not trigger after "
-                         f"{EXTENSIONS} window extensions; deck {result.deck}")
+        found, missed, result = stretched(workers, made, {seed: 1.0}, job_of, f"{made.cell}_second_{seed}",
+                                          {"models": f".option seed={seed}\n{models}"})
+        if missed:
+            raise SpiceError(f"{made.cell} second simulation, seed {seed}: the delay did not trigger after "
+                             f"{EXTENSIONS} window extensions; deck {result.deck}")
+        return found[seed].delay, str(result.deck)
 
     with ThreadPoolExecutor(max_workers=8) as pool:
         found = list(pool.map(one, seeds))
@@ -175,7 +174,8 @@ def difference_interval(first, second, resamples=RESAMPLES, seed=DIFFERENCE_SEED
 # Stored checks
 # ----------------------------------------------------------------------------
 
-KINDS = {"SecondSimulation": ("stage", "second", "difference", "largest_delay_change"), "HandEstimate": ("measured", "estimate", "ratio"),
+KINDS = {"SecondSimulation": ("stage", "second", "difference", "largest_delay_change"),
+         "HandEstimate": ("measured", "estimate", "ratio"),
          "Repeatability": ("first", "low", "high", "second")}
 HAND_BOUNDS = (handestimate.LOW, handestimate.HIGH)
 
