@@ -540,3 +540,24 @@ def test_same_seed_other_stimulus(inverter, tmp_path):
     for figure in ("delay", "transition"):
         column = fall.column(fall.middle, figure)
         assert relative(many[column], one[column]) <= 1e-9, (figure, one[column], many[column])
+
+
+def test_stages_list_a_kit_without_mismatch(tmp_path, monkeypatch, capsys):
+    """The Monte Carlo, sigma and report stages name a kit without a mismatch section as not measured, with no
+    number, and sample nothing for it."""
+    from toniq import cli, profiles
+    text = (kits.KITS / "sky130.toml").read_text()
+    text = re.sub(r'^name\s*=.*$', 'name = "nokit"', text, flags=re.M)
+    (tmp_path / "nokit.toml").write_text(re.sub(r"^mismatch_section\s*=.*\n", "", text, flags=re.M))
+    monkeypatch.setattr(kits, "KITS", tmp_path)
+    settings = dict(profiles.load("ci"), kits=["nokit"], corners=[["nominal", 27]], corner_steps=[],
+                    mc_corners=[["nominal", 27, ["inv_1", "inv_8"]]], mc_check=["nominal", 27])
+    cli.stage_montecarlo(settings, None, None)
+    cli.stage_sigma(settings, None, None)
+    cli.stage_report(settings, None)
+    said = capsys.readouterr().out
+    assert "toniq: sigma of nokit not measured: its kit description names no mismatch section" in said
+    assert "toniq: sigma checks of nokit not made: its sigma is not measured" in said
+    assert "toniq: sigma of nokit not measured: its kit description names no mismatch section; no Monte Carlo " \
+           "report written" in said
+    assert not re.search(r"nokit[^\n]*\d+\.\d", said)
