@@ -220,14 +220,14 @@ Each call of ngspice, sta and yosys carries a hang guard, after which the tool's
      - 300 s
      - 370
 
-The longest call of the convergence study (run ci-20261220T125208Z, up to 4000 steps, three runs at once) took 12.6 s. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps. The query of `ngspice -v` for the run record has a guard of its own of 60 s.
+The longest call of the convergence study (run ci-20261220T125208Z, up to 4000 steps, three runs at once) took 12.6 s. In the CI run of the Monte Carlo landing (run ci-20261220T193329Z) the longest ngspice call took 34.6 s (sky130_fd_sc_hd__inv_8 A to Y fall), 52 times short of the guard. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps. The query of `ngspice -v` for the run record has a guard of its own of 60 s.
 
 An ngspice result is cached under a hash of the rendered deck, its init lines, the whole text of `ngspice -v`, the spinit that ngspice reads at start-up with the code models and OSDI binaries it loads, the SPICE\_ and NGSPICE\_ settings of the environment, and the bytes of every file the run reads: the deck's includes (every card that starts .inc), the files they include or call by .lib in turn, and the OSDI binaries of the init lines. A measure that does not trigger is cached with the rest, because a window that was too short is as repeatable as one that was long enough. A cache entry that is not a whole result for its deck's measures is deleted and the deck runs again. A fully cached re-run of the ci profile therefore starts no simulation (run ci-20261220T021115Z took 10 s and wrote no ngspice log). CI starts from an empty build folder.
 
 10. Results
 ===========
 
-The figures below come from the ci profile run ci-20261220T151832Z at commit 522b6e6 (seven cells a kit, started from the ngspice cache of an earlier run of the same decks, so its 96 s are not a cost) and from `signoff run` on its libraries. The same decks from an empty cache took 709 s with seven ngspice runs at once (run ci-20261220T144338Z, uncommitted work that differs only in the order of the timing groups and in input checks). The samples at the nominal corner and at 0.8 x Vth_kit and -40 C are committed in the liberty directory, and the side-state report (reports directory) comes from run ci-20261220T152010Z on the same records. Every file holds 24 timing groups, 9 of them with when: one for each single-state arc and, for the three arcs of mux2_1 and a21oi_1's B1, a default group and one group for each side state. The figures of each corner are listed in the following table.
+The figures below come from the ci profile run ci-20261220T193329Z, made by the CI job of a clean clone at commit 25d2157 on two cores, and from `signoff run` on its libraries in the same job. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C are committed in the liberty directory from run ci-20261220T191149Z at commit 5cf4ed2, whose tables are the same, and the side-state report (reports directory) comes from run ci-20261220T192303Z on that run's records. Every file holds 24 timing groups, 9 of them with when: one for each single-state arc and, for the three arcs of mux2_1 and a21oi_1's B1, a default group and one group for each side state. The figures of each corner are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -240,9 +240,9 @@ The figures below come from the ci profile run ci-20261220T151832Z at commit 522
      - Grid cells left above 2.5 % or 1 ps with a full axis
    * - sky130
      - tt_027C_1v80
-     - 9.21 %
-     - 2.39 % (nand4_1 A rise slew, between points)
-     - +3.53 %
+     - 9.17 %
+     - 2.29 % (nand4_1 A rise slew, between points)
+     - +3.50 %
      - 0
    * - sky130
      - tt_027C_0v765
@@ -258,22 +258,22 @@ The figures below come from the ci profile run ci-20261220T151832Z at commit 522
      - 29, worst 1.56 x the rule (inv_8 fall)
    * - ihp-sg13g2
      - tt_027C_1v20
-     - 2.52 %
-     - 2.04 % (a21oi_1 B1 rise slew with A1 = A2 = 0, between points)
-     - +6.52 %
+     - 2.51 %
+     - 1.95 % (inv_8 fall slew, between points)
+     - +6.53 %
      - 0
    * - ihp-sg13g2
      - tt_027C_0v382
      - not compared
-     - 1.51 % (a21oi_1 B1 rise slew with A1 = A2 = 0, between points)
-     - +2.77 %
-     - 1, worst 1.01 x the rule (inv_8 rise)
+     - 1.76 % (a21oi_1 B1 rise slew with A1 = A2 = 0, between points)
+     - +2.73 %
+     - 0
    * - ihp-sg13g2
      - tt_n40C_0v305
      - not compared
-     - 1.65 % (a21oi_1 B1 fall slew with A1 = 0 and A2 = 1, between points)
-     - +3.52 %
-     - 3, worst 1.08 x the rule (inv_8 rise)
+     - 1.67 % (a21oi_1 B1 fall slew with A1 = 0 and A2 = 1, between points)
+     - +3.53 %
+     - 4, worst 1.06 x the rule (inv_8 rise)
 
 The arc errors are the distance of the table from signoff's ngspice figure over that figure, as report.json gives them. signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does, and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out. signoff's arcs check judged each when group against its own state and each default group against the slowest state, 621 items in sky130 and 645 in ihp-sg13g2, all inside 5 % or 2 ps. The timed path now runs through seven cells, with a21oi_1 and mux2_1 timed by their when groups, at the corner's smallest and largest start slews into a load of 16 x C1. One between-points figure of signoff lies above the own 2.5 % rule, sky130 inv_8 fall slew at tt_027C_0v765 (3.03 %, slew 78.0 ns, load 131.3 fF). Its grid cell is one of those that the refinement left above the rule with the slew axis full at 12 points, on the knee where the output stops following the input ramp. These tables are written, because signoff judges them at 5 % or 2 ps, and the grid cells stay on the pending list as measured. Of the grid cells left open at the sky130 reduced-supply corners, 5 and 10 are in a21oi_1, all on its fall edges.
 
@@ -350,7 +350,27 @@ The max_capacitance of each output at the coldest ci corners is listed in the fo
 
 In run ci-20261220T125110Z, a ramp at the smallest slew of the axis gave every pin capacitance of the four cells then built within 0.31 % of the written middle-slew value at every ci corner (the largest difference was sky130 nand2_1 pin A rising at tt_027C_0v765, 1.518 against 1.523 fF), as measured by running the smallest-slew ramp on the cells of that run; the three cells added since were not measured so. The rise and fall capacitances of sg13g2 nand4_1 pin B at tt_n40C_0v305 stay about 8.5 % apart. The charge that closes that gap arrives over tens of microseconds, after the output has settled, which the window leaves out (section 6).
 
-The whole CI job took 2280 s on two cores with an empty HOME from a clean clone at commit de1bb28, of which the unit tests took 159 s and the ci profile 1952 s (run ci-20261220T152728Z, with the same figures as above), while the release run below used the machine's other six cores. The three cells added in this landing nearly doubled the profile's time (1025 s for four cells at the previous landing), which leaves about 22 minutes of the 60-minute limit for Monte Carlo, so that stage needs the cuts of its budget. The release profile was run once on this machine (run release-20261220T152146Z at commit de1bb28, seven cells at 15 corners a kit, 3326 s on six cores). signoff passed the lock, rebuilt, liberty, logic, reference and arcs checks of both kits' configurations of its 15 corners (3129 of 3129 arc items in sky130, worst 3.03 %, inv_8 fall slew between points at tt_027C_0v765, and 3153 of 3153 in ihp-sg13g2, worst 2.24 %, buf_1 fall delay between points at tt_125C_0v305). Its faults check ended in an error there, because that clone had no .venv of its own for the fault's test command, so it is not counted, and CI runs that check on the ci configurations. The worst timed-path error of the release run was +6.63 % (ihp-sg13g2 at tt_125C_1v20, largest slew), inside the 10 % bound, and its largest refinement miss 1.83 x the rule (sg13g2 inv_8 rise at tt_125C_0v305).
+The whole CI job took 2621 s (43.7 minutes) on two cores with an empty HOME from a clean clone at commit 25d2157, within the 45-minute plan and the 60-minute limit. Its split is listed in the following table, from the stamps of the run's outputs and the job's log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Time on two cores
+   * - Virtual environment and unit tests (1396 passed, 4 expected failures)
+     - about 270 s, of which the tests took 187 s
+   * - Inventory, matching and threshold, with the mismatch sweeps
+     - about 50 s
+   * - Nominal tables, seven cells at three corners a kit
+     - 897 s
+   * - Monte Carlo, 1,600 sample decks
+     - about 1155 s
+   * - Sigma checks, Liberty, timed paths, mapping and the report with its histograms
+     - about 110 s
+   * - signoff on both configurations, with three faults each
+     - about 140 s
+
+The nominal tables took 1952 s at the previous landing (run ci-20261220T152728Z). Setting each input and load by alter instead of alterparam and reset, and the step counts by corner, brought them to 897 s, which made room for Monte Carlo. Of the plan's cuts, the Monte Carlo step count (250 from its own study instead of 500) and the step counts by corner were taken. Loading only the device models that the netlists use was measured and not taken: sky130's mismatch section loads in 0.21 s a deck, of which the models the cells do not use take 0.10 s, about 80 core-seconds over the ci Monte Carlo. The coldest corner keeps every cell's tables. The release profile, which now samples every cell at all 15 corners, was not run in this landing. It was last run before Monte Carlo (run release-20261220T152146Z at commit de1bb28, seven cells at 15 corners a kit, 3326 s on six cores), when signoff passed the lock, rebuilt, liberty, logic, reference and arcs checks of both kits' configurations of its 15 corners (3129 of 3129 arc items in sky130, worst 3.03 %, and 3153 of 3153 in ihp-sg13g2, worst 2.24 %) and its worst timed-path error was +6.63 % (ihp-sg13g2 at tt_125C_1v20).
 
 11. Not measured
 ================
