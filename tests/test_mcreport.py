@@ -8,6 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 import pytest
 
+from test_cellreport import table_under
 from toniq import histograms, mcreport
 from toniq.files import OutputError
 from toniq.mcreport import Check, MonteCarloReportError
@@ -62,21 +63,6 @@ def both(found, not_measured=None, checks=()):
     not_measured = {} if not_measured is None else not_measured
     return (mcreport.build_report(found, "RUN", "COMMIT", not_measured, list(checks)),
             mcreport.summary_report(found, "RUN", "COMMIT", not_measured, list(checks)))
-
-
-def table_under(text, heading):
-    """The first table after the heading that starts with HEADING, as one mapping per row."""
-    lines = text.splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(heading))
-    found = []
-    for line in lines[start + 1:]:
-        if line.startswith("#"):
-            break
-        if line.startswith("| ") and not line.startswith("| ---"):
-            found.append([item.strip() for item in line.strip().strip("|").split("|")])
-    assert found, f"no table under {heading}"
-    head, *body = found
-    return [dict(zip(head, row)) for row in body]
 
 
 def point_row(text, edge, label, figure):
