@@ -36,9 +36,9 @@ The kits are described in config/kits and the corners in the profile. The kits' 
 
 Body pins are tied to their rails. The expanded includes give exactly the same drain current as the kit's own .lib form on one nfet of each kit (tests/test_kit.py).
 
-Every transistor model that the kit's cell netlists instantiate is a flavour. Each flavour is swept alone (decks/threshold.sp) at W = 1 um and the least length that the netlists draw for it, with source and body grounded, and its threshold is the gate voltage at which the drain current reaches 100 nA x W/L. The gate moves in 1 mV steps from 0 V to the nominal supply at -40, 27 and 125 C, with the drain at the nominal supply (the saturation threshold), at 50 mV (the linear threshold) and at every corner supply of the profile. A sweep that never reaches the current stops the run with every flavour that missed, and the corner where it missed, named. A model bin covers lmin <= L < lmax and wmin <= W < wmax, as in the kits' binning, so a bin that ends at exactly 1 um does not hold a device of 1 um. sky130's special_nfet_01v8 and special_pfet_01v8_hvt are binned only from 0.36 to 0.42 um, so they are swept at their widest drawn width and do not set the kit threshold, because a threshold at another width does not compare with the others. The kit threshold Vth_kit is the largest saturation threshold at 27 C, which is pfet_01v8_hvt in sky130 and sg13_lv_pmos in ihp-sg13g2 (Threshold voltage report, section 2, with the run that made it). It carries the drain-induced lowering of the nominal drain bias, so a device at a reduced supply has a higher threshold than Vth_kit. The report therefore gives, for every corner, each flavour's threshold at that corner's own supply and temperature and the corner's margin, its supply less the highest of those thresholds among the flavours swept at 1 um. A negative margin places the corner below threshold.
+Every transistor model that the kit's cell netlists instantiate is a flavour. A transistor is an X or M card of four nodes whose model is no subcircuit of the netlist, and its channel is read from the model's name (nfet, pfet, nmos or pmos). The stage stops, naming the netlist, when a model of such a card has no channel in its name or when either channel has no flavour, because a kit threshold taken from one polarity would move every reduced supply. Each flavour is swept alone (decks/threshold.sp) at W = 1 um and the least length that the netlists draw for it, with source and body grounded, and its threshold is the gate voltage at which the drain current reaches 100 nA x W/L. The gate moves in 1 mV steps from 0 V to the nominal supply at -40, 27 and 125 C, with the drain at the nominal supply (the saturation threshold), at 50 mV (the linear threshold) and at every corner supply of the profile. A sweep that never reaches the current stops the run with every flavour that missed, and the corner where it missed, named. A model bin covers lmin <= L < lmax and wmin <= W < wmax, as in the kits' binning, so a bin that ends at exactly 1 um does not hold a device of 1 um. sky130's special_nfet_01v8 and special_pfet_01v8_hvt are binned only from 0.36 to 0.42 um, so they are swept at their widest drawn width and do not set the kit threshold, because a threshold at another width does not compare with the others. The kit threshold Vth_kit is the largest saturation threshold at 27 C, which is pfet_01v8_hvt in sky130 and sg13_lv_pmos in ihp-sg13g2 (Threshold voltage report, section 2, with the run that made it). It carries the drain-induced lowering of the nominal drain bias, so a device at a reduced supply has a higher threshold than Vth_kit. The report therefore gives, for every corner, each flavour's threshold at that corner's own supply and temperature and the corner's margin, its supply less the highest of those thresholds among the flavours swept at 1 um. A negative margin places the corner below threshold. The stored threshold record carries a key over the model lines, every model file they include (nested includes too), the OSDI binaries of the kit's init lines and the cell netlist, and a later stage refuses a record whose key differs from the files on disk.
 
-A corner is a supply and a temperature in the typical section. A reduced supply is a profile's multiple of Vth_kit, rounded to 1 mV with a half rounded up, and the kit's nominal supply is added. Every realised multiple of the ci and release profiles lies within 0.2 % of its configured value (tests/test_generated.py), so neither kit gains drive from the rounding. Corner names follow the kits' style with the supply to 1 mV and at least two decimals (tt_027C_1v80, tt_027C_0v765, tt_n40C_0v612), and a name that is not in exactly that form (tt_n040C_0v61, tt_027C_0v760) is refused. The corners of the two profiles are listed in the following table.
+A corner is a supply and a temperature in the typical section. A reduced supply is a profile's multiple of Vth_kit, rounded to 1 mV with a half rounded up, and the kit's nominal supply is added. A multiple whose supply would lie above the kit's nominal supply is refused when the corners are planned, right after the threshold is measured, and a profile temperature outside -55 to 150 C is refused when the profile is read. Every realised multiple of the ci and release profiles lies within 0.2 % of its configured value (tests/test_generated.py), so neither kit gains drive from the rounding. Corner names follow the kits' style with the supply to 1 mV and at least two decimals (tt_027C_1v80, tt_027C_0v765, tt_n40C_0v612), and a name that is not in exactly that form (tt_n040C_0v61, tt_027C_0v760) is refused. The corners of the two profiles are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ A corner is a supply and a temperature in the typical section. A reduced supply 
      - -40, 27 and 125 C
      - 15
 
-The threshold stage writes the corner table of its run (build/threshold/corners.csv). The one of the ci profile is committed as signoff/corners.csv, and the signoff configurations are generated from it. A run of the ci profile whose measured corners differ from that table stops, naming the first corner that differs.
+The threshold stage writes the corner table of its run (build/threshold/corners.csv). The one of the ci profile is committed as signoff/corners.csv, and the signoff configurations are generated from it. Only a run of the ci profile can rewrite it (`toniq threshold --report`), and a run of the ci profile compares every column of every row with that table and stops at the first line and column that differ, or when the table names another profile. Every column of the table is checked when it is read (a known kit, a corner name as written, a multiple and a Vth_kit that are positive finite numbers, the supply that the multiple gives, one Vth_kit and flavour a kit). The configuration generator writes into signoff/ only from a table of the ci profile, and refuses a table or folder outside the project, because signoff reads a configuration's paths from the project's root.
 
 3. Stimulus and measurement
 ===========================
@@ -194,11 +194,11 @@ The threshold check is held on the flavour that sets Vth_kit. sky130's nfet_01v8
 9. Runs and outputs
 ===================
 
-Each toniq command is one run with a record, build/runs/RUN/run.json, which holds the command, the profile, the commit, the cores the process may use, the ngspice runs allowed at once, the tool versions (the version line of `ngspice -v`, past its banner of stars), the longest call of each tool and the run's status. The profile is first checked against its schema (known keys, types, whole-degree temperatures, the tt process, names without a path, a name equal to the file's) and every kit of the profile is checked with its files. A command that runs the timed path checks that every cell of each kit's chain design is one the profile characterises, before any simulation. The run then takes a lock on the build folder, so a second command on the same folder stops at once instead of sharing worker folders, and writes its record with status running. The record is rewritten as passed or failed when the run ends, and its path is printed last. SIGINT and SIGTERM kill every running tool, start no more, and mark the run failed.
+Each toniq command is one run with a record, build/runs/RUN/run.json, which holds the command, the profile, the commit, the cores the process may use, the ngspice runs allowed at once, the tool versions (the version line of `ngspice -v`, past its banner of stars), the longest call of each tool and the run's status. The profile is first checked against its schema (known keys, types, whole-degree temperatures, the tt process, names without a path, a name equal to the file's) and every kit of the profile is checked with its files. A command that runs the timed path checks that every cell of each kit's chain design is one the profile characterises, before any simulation. The run then takes a lock on the build folder, so a second command on the same folder stops at once instead of sharing worker folders, and writes its record with status running. The record is rewritten as passed or failed when the run ends, and its path is printed last. SIGINT, SIGTERM and SIGHUP kill every running tool, start no more, and mark the run failed. The build folder, the project folder and every kit file must lie on a path without white space, which ngspice's include cards, OpenSTA's Tcl and ABC would split, and a run stops at once, naming the path, where one does not.
 
-Every output (inventory, pair table, reference, cell record, Liberty file, timed-path rows) is written to a temporary name beside its target and renamed when complete. A small stamp beside it (.NAME.run) names the run that wrote it, and it is written before the output itself, so an output whose write was cut short is left with a stamp naming a run that failed. A stage reads an input only when the stamp names its own run, or one whose record says passed with the same values of the profile keys that shape a table (process, steps per window, refinement limits and the loads that set the reference inverter's first ramp and settling time). It stops otherwise, naming the writer run. Cell records and references are also checked to be whole (axes rising, tables of the axes' shape, finite numbers, positive transitions and capacitances, and every arc and side state of the cell's function present once with its own sense and a default group equal to the slowest state) before the Liberty writer or the timed path takes them. The committed Liberty samples are byte-identical to the fresh build, because the run is not written into the file.
+Every output (inventory, pair table, reference, cell record, Liberty file, timed-path rows) is written to a temporary name beside its target and renamed when complete. A small stamp beside it (.NAME.run) names the run that wrote it, and it is written before the output itself, so an output whose write was cut short is left with a stamp naming a run that failed. A stage reads an input only when the stamp names its own run, or one whose record says passed with the same values of the profile keys that shape a table (process, steps per window, refinement limits and the loads that set the reference inverter's first ramp and settling time). It stops otherwise, naming the writer run. A cell record and a corner reference name the cell, the corner and its supply and temperature, and a stage refuses one whose names differ from those of its path. Cell records and references are also checked to be whole (axes rising, tables of the axes' shape, finite numbers, positive transitions and capacitances, and every arc and side state of the cell's function present once with its own sense and a default group equal to the slowest state) before the Liberty writer or the timed path takes them. The committed Liberty samples are byte-identical to the fresh build, because the run is not written into the file.
 
-Each call of ngspice, sta and yosys carries a hang guard, after which the tool's whole process group is killed and the run stops with the deck, script or design named. A child that left the group can hold the pipes open, so they are abandoned 5 s after the kill. A guard never bounds the work, which is limited by counts, and it never becomes a value. The guards and the longest calls measured in run ci-20261220T131639Z (the ci profile from an empty build on two cores, in the CI job of a clean clone) are listed in the following table.
+Each call of ngspice, sta and yosys carries a hang guard, after which the tool's whole process group is killed and the run stops with the deck, script or design named. The first call that fails or hangs stops the whole run: queued decks are dropped, running tools are killed, and the run reports that first failure, not the calls it stopped. A deck value that is not finite stops the run before ngspice, naming the cell, corner and deck. A child that left the group can hold the pipes open, so they are abandoned 5 s after the kill. A guard never bounds the work, which is limited by counts, and it never becomes a value. The guards and the longest calls measured in run ci-20261220T131639Z (the ci profile from an empty build on two cores, in the CI job of a clean clone) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +220,7 @@ Each call of ngspice, sta and yosys carries a hang guard, after which the tool's
      - 300 s
      - 370
 
-The longest call of the convergence study (run ci-20261220T125208Z, up to 4000 steps, three runs at once) took 12.6 s. In the CI run of the Monte Carlo landing (run ci-20261220T193329Z) the longest ngspice call took 34.6 s (sky130_fd_sc_hd__inv_8 A to Y fall), 52 times short of the guard. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps. The query of `ngspice -v` for the run record has a guard of its own of 60 s.
+The longest call of the convergence study (run ci-20261220T125208Z, up to 4000 steps, three runs at once) took 12.6 s. In the CI run of the Monte Carlo landing (run ci-20261220T193329Z) the longest ngspice call took 34.6 s (sky130_fd_sc_hd__inv_8 A to Y fall), 52 times short of the guard. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps. `ngspice -v` is asked once, when the run starts, under the ngspice guard, and its answer (or its failure) serves the run record and every deck's cache key, so a hung query costs one guard. The environment value TONIQ_HANG_GUARD, in seconds, replaces every guard for a run; the tests set it to 1 s so that a hang is shown in seconds, and the product never sets it.
 
 An ngspice result is cached under a hash of the rendered deck, its init lines, the whole text of `ngspice -v`, the spinit that ngspice reads at start-up with the code models and OSDI binaries it loads, the SPICE\_ and NGSPICE\_ settings of the environment, and the bytes of every file the run reads: the deck's includes (every card that starts .inc), the files they include or call by .lib in turn, and the OSDI binaries of the init lines. A measure that does not trigger is cached with the rest, because a window that was too short is as repeatable as one that was long enough. A cache entry that is not a whole result for its deck's measures is deleted and the deck runs again. A fully cached re-run of the ci profile therefore starts no simulation (run ci-20261220T021115Z took 10 s and wrote no ngspice log). CI starts from an empty build folder.
 

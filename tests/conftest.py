@@ -30,6 +30,16 @@ def kit_pairs(kit_inventories):
     return match.table([kit_inventories["sky130"], kit_inventories["ihp-sg13g2"]])
 
 
+@pytest.fixture(autouse=True)
+def fresh_guard():
+    """Every test starts and leaves with tools allowed, no failure held and the product's hang guards."""
+    guard.resume()
+    guard.configure({})
+    yield
+    guard.resume()
+    guard.configure({})
+
+
 # ----------------------------------------------------------------------------
 # Stand-in tools
 # ----------------------------------------------------------------------------

@@ -462,7 +462,7 @@ def whole_record(cell):
     group = {"related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate", "when": None,
              "sdf_cond": None, **{name: json.loads(json.dumps(table))
                                   for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}
-    return {"cell": cell, "corner": "tt_027C_1v20", "capacitance_slew": 1e-11,
+    return {"cell": cell, "corner": "tt_027C_1v20", "supply": 1.2, "temperature": 27, "capacitance_slew": 1e-11,
             "pins": [{"name": "A", "direction": "input", "rise_capacitance": 1e-15, "fall_capacitance": 1e-15,
                       "states": [{"when": None, "rise": 1e-15, "fall": 1e-15}]},
                      {"name": "Y", "direction": "output", "function": "!A", "timing": [group]}],
@@ -600,3 +600,19 @@ def test_unresolved_takes_the_worst(first, second):
 
 def test_unresolved_none():
     assert characterise.unresolved([model.from_json(whole_record("sg13g2_inv_1"))]) == (0, None)
+
+
+# ----------------------------------------------------------------------------
+# Values a deck cannot hold
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", [float("inf"), float("nan")])
+def test_non_finite_value_names_deck_and_cell(value, cells, tmp_path):
+    """A window or load that is not finite stops before ngspice, naming the cell, corner and deck."""
+    made = cells["sg13g2_inv_1"]
+    arc = first_arc(made)
+    job = jobs.ArcJob("0_0", arc.related, arc.output, arc.side_states[0], "rise", "fall", 1e-11, value, 1e-9, 1e-12)
+    workers = characterise.Workers(tmp_path, 1)
+    with pytest.raises(SpiceError, match=rf"^sg13g2_inv_1 at tt_027C_1v20, deck inv_bad: non-finite value {value} "
+                                         "in a deck$"):
+        bench.run(workers, made, [job], "inv_bad")

@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 from test_characterise import whole_record
-from test_runs import FullDisk
+from test_runs import HANGING_NGSPICE, FullDisk
 from toniq import cli, files, guard, layout, paths, runs
 from toniq import kit as kits
 
@@ -385,6 +385,39 @@ def test_truncated_cell_record(tmp_path, monkeypatch, capsys, build, liberty_cac
     assert not cli.library_path(kit, corner).exists()
 
 
+@pytest.mark.parametrize("change, words", [
+    ({"cell": "sg13g2_inv_8"}, "it holds cell 'sg13g2_inv_8', not sg13g2_inv_1 of its path"),
+    ({"corner": "tt_300C_1v20", "temperature": 300}, "its corner is 'tt_300C_1v20', not 'tt_027C_1v20'"),
+    ({"temperature": 300}, "its temperature is 300, not 27 of corner tt_027C_1v20"),
+    ({"supply": 1.1}, "its supply is 1.1, not 1.2 of corner tt_027C_1v20"),
+    ({"supply": None}, "its supply is None, not 1.2"),
+])
+def test_cell_record_of_another_place(change, words, tmp_path, monkeypatch, capsys, build, liberty_cache):
+    """A record copied from another cell or corner is refused by name, not written into the library."""
+    record = dict(whole_record("sg13g2_inv_1"), **change)
+    name, kit, corner = liberty_ready(tmp_path, monkeypatch, build, liberty_cache, json.dumps(record))
+    assert cli.main(["liberty", "--profile", name]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("toniq: ") and "sg13g2_inv_1.json is not whole: " in error and words in error, error
+    assert not cli.library_path(kit, corner).exists()
+
+
+def test_reference_of_another_corner(tmp_path, monkeypatch, capsys, build):
+    name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    kit = kits.load("ihp-sg13g2")
+    settings = cli.profile(name)
+    corner = cli.profile_corners(settings, kit, None)[0]
+    writer = runs.Run(build, settings, ["toniq"]).start()
+    writer.write_json(cli.reference_path(kit, corner), {
+        "c1": 1e-15, "slew_low": 2.4e-12, "slew_high": 6.0e-12, "reference_time": 1e-11,
+        "corner": "tt_n40C_1v20", "supply": 1.2, "temperature": -40})
+    writer.save(runs.PASSED)
+    writer.release()
+    assert cli.main(["paths", "--profile", name]) == 1
+    error = capsys.readouterr().err
+    assert "reference.json is not whole: its corner is 'tt_n40C_1v20', not 'tt_027C_1v20'" in error, error
+
+
 def test_liberty_write_cut_short(tmp_path, monkeypatch, capsys, build, liberty_cache):
     """A disk that fills while the library is written leaves the old file, which no stage then takes."""
     name, kit, corner = liberty_ready(tmp_path, monkeypatch, build, liberty_cache,
@@ -412,13 +445,40 @@ def test_liberty_write_cut_short(tmp_path, monkeypatch, capsys, build, liberty_c
     assert "which failed: run toniq liberty first" in capsys.readouterr().err
 
 
-def test_build_is_a_file(tmp_path, monkeypatch, capsys, build):
-    build.parent.mkdir(parents=True, exist_ok=True)
-    build.write_text("not a folder\n")
+@pytest.mark.parametrize("where", [".", "runs"])
+def test_build_is_a_file(where, tmp_path, monkeypatch, capsys, build):
+    """A file where the build folder or its runs folder belongs is named, with no traceback."""
+    path = (build / where).resolve() if where != "." else build
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("not a folder\n")
     name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
     assert cli.main(["inventory", "--profile", name]) == 1
     error = capsys.readouterr().err
-    assert error.startswith("toniq: ") and str(build) in error and "Traceback" not in error
+    assert error.startswith(f"toniq: {path} is not a folder; "), error
+    assert "Traceback" not in error
+
+
+def test_build_folder_with_space(tmp_path, monkeypatch, capsys):
+    """A clone path with a space stops before any tool is called, naming the path."""
+    folder = tmp_path / "a clone" / "build"
+    monkeypatch.setattr(layout, "BUILD", folder)
+    assert cli.main(["inventory", "--profile", "ci"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"toniq: the build folder {folder} holds white space"), error
+    assert not folder.exists()
+
+
+def test_kit_file_with_space(tmp_path, monkeypatch, capsys, build):
+    """A kit file under a PDK_ROOT with a space is refused when the kit is read."""
+    spaced = tmp_path / "pdk root"
+    spaced.mkdir()
+    liberty = spaced / "cells.lib"
+    shutil.copy(kits.load("ihp-sg13g2").liberty, liberty)
+    kit_with_liberty(liberty, tmp_path / "kits", monkeypatch)
+    name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    assert cli.main(["inventory", "--profile", name]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"toniq: kit ihp-sg13g2: liberty {liberty} holds white space"), error
 
 
 # ----------------------------------------------------------------------------
@@ -458,24 +518,50 @@ def test_record_printed_and_failed(capsys, build):
 # Interrupts and shared build folders
 # ----------------------------------------------------------------------------
 
-def test_terminated_run_stops_tools_and_fails(tmp_path, monkeypatch, capsys, build, liberty_cache, fake_tool):
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGHUP])
+def test_terminated_run_stops_tools_and_fails(number, tmp_path, monkeypatch, capsys, build, liberty_cache, fake_tool):
     fake_tool("ngspice", "sleep 60")
     name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
     shutil.copytree(liberty_cache, build / "inventory")
-    timer = threading.Timer(2.0, os.kill, (os.getpid(), signal.SIGTERM))
+    timer = threading.Timer(2.0, os.kill, (os.getpid(), number))
     started = time.monotonic()
     timer.start()
     try:
         assert cli.main(["characterise", "--profile", name, "--jobs", "2"]) == 130
     finally:
         timer.cancel()
-        guard.resume()
     assert time.monotonic() - started < 30
     error = capsys.readouterr().err
-    assert error.startswith("toniq: interrupted"), error
+    assert error.startswith(f"toniq: interrupted ({signal.Signals(number).name})"), error
     record = Path(re.search(r"failed; record (\S+run\.json)$", error.strip())[1])
     assert json.loads(record.read_text())["status"] == "failed"
-    assert signal.getsignal(signal.SIGTERM) is signal.SIG_DFL
+    assert signal.getsignal(number) is signal.SIG_DFL
+
+
+def test_hang_stops_the_run_naming_the_first_deck(tmp_path, monkeypatch, capsys, build, liberty_cache, fake_tool):
+    """With one ngspice slot and a hang guard of 1 s, the first hung deck stops both kits' corners."""
+    calls = tmp_path / "calls.txt"
+    fake_tool("ngspice", HANGING_NGSPICE.format(calls=calls))
+    monkeypatch.setenv(guard.GUARD_VARIABLE, "1")
+    name = profile_for(["sky130", "ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
+    shutil.copytree(liberty_cache, build / "inventory")
+    started = time.monotonic()
+    assert cli.main(["characterise", "--profile", name, "--jobs", "1"]) == 1
+    assert time.monotonic() - started < 20
+    ran = calls.read_text().split()
+    error = capsys.readouterr().err
+    assert len(ran) == 1, ran
+    assert error.startswith(f"toniq: ngspice gave no result within its hang guard of 1 s on ")
+    assert error.splitlines()[0].endswith(f"/{ran[0]}")
+    record = Path(re.search(r"failed; record (\S+run\.json)$", error.strip())[1])
+    assert json.loads(record.read_text())["status"] == "failed"
+
+
+@pytest.mark.parametrize("text", ["0", "soon"])
+def test_garbled_guard_override(text, tmp_path, monkeypatch, capsys, build):
+    monkeypatch.setenv(guard.GUARD_VARIABLE, text)
+    assert cli.main(["match", "--profile", "ci"]) == 1
+    assert capsys.readouterr().err.startswith(f"toniq: {guard.GUARD_VARIABLE}='{text}' is not a number of seconds")
 
 
 def test_second_command_on_one_build(tmp_path, monkeypatch, capsys, build):
@@ -487,3 +573,77 @@ def test_second_command_on_one_build(tmp_path, monkeypatch, capsys, build):
     error = capsys.readouterr().err
     assert error.startswith(f"toniq: {build} is in use by run {holder.name}")
     assert [item.name for item in (build / "runs").iterdir()] == [holder.name]
+
+
+# ----------------------------------------------------------------------------
+# Committed corner table
+# ----------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, kit):
+        self.kit, self.devices = kit, []
+
+
+@pytest.fixture
+def measured(tmp_path, monkeypatch):
+    """Threshold stand-ins that give each kit the committed Vth_kit and flavour without ngspice, and a copy of
+    the committed corner table and an empty reports folder in place of the real ones."""
+    _, rows = cli.corners.read_table(cli.corners.COMMITTED)
+    found = {item["kit"]: {"vth_kit": float(item["vth_kit"]), "flavour": item["flavour"]} for item in rows}
+    monkeypatch.setattr(cli.threshold, "bench", Bench)
+    monkeypatch.setattr(cli.threshold, "drain_biases", lambda bench: [])
+    monkeypatch.setattr(cli.threshold, "measure", lambda run_deck, bench, biases: {})
+    monkeypatch.setattr(cli.threshold, "summary", lambda bench, results, run_name: dict(found[bench.kit.name]))
+    monkeypatch.setattr(cli.threshold, "add_corners", lambda *arguments: None)
+    monkeypatch.setattr(cli.threshold, "add_mismatch", lambda *arguments: None)
+    monkeypatch.setattr(cli.threshold, "highest", lambda record, supply, temperature: (None, 0.0))
+    table = tmp_path / "signoff" / "corners.csv"
+    table.parent.mkdir()
+    table.write_text(cli.corners.COMMITTED.read_text())
+    monkeypatch.setattr(cli.corners, "COMMITTED", table)
+    monkeypatch.setattr(layout, "REPORTS", tmp_path / "reports")
+    return table
+
+
+@pytest.mark.parametrize("given", [["--report", "--profile", "release"], ["--profile", "release", "--report"]])
+def test_threshold_report_of_another_profile(given, measured, monkeypatch, capsys, build):
+    """The committed table and threshold report hold the ci profile alone, so a release run with --report
+    stops before the first measurement."""
+    before = measured.read_bytes()
+    monkeypatch.setattr(cli.threshold, "measure", lambda *arguments: pytest.fail("the threshold was measured"))
+    assert cli.main(["threshold", *given]) == 1
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1 and error.startswith("toniq: threshold --report ") and "release" in error
+    assert not build.exists() and not layout.REPORTS.exists()
+    assert measured.read_bytes() == before
+
+
+def test_ci_threshold_agrees_with_committed_table(measured, capsys, build):
+    before = measured.read_bytes()
+    assert cli.main(["threshold", "--profile", "ci"]) == 0
+    assert measured.read_bytes() == before
+    assert cli.corners.read_table(build / "threshold" / "corners.csv")[1] == cli.corners.read_table(measured)[1]
+
+
+def test_ci_threshold_refuses_table_of_another_profile(measured, capsys, build):
+    measured.write_text(measured.read_text().replace(", profile ci;", ", profile release;"))
+    assert cli.main(["threshold", "--profile", "ci"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"toniq: corner table {measured} holds the corners of profile release, not of ci")
+
+
+def test_ci_threshold_refuses_changed_threshold(measured, capsys, build):
+    """A Vth_kit moved by 0.1 mV keeps every rounded supply, and is still caught."""
+    measured.write_text(measured.read_text().replace(",0.7649,", ",0.7650,"))
+    assert cli.main(["threshold", "--profile", "ci"]) == 1
+    error = capsys.readouterr().err
+    assert re.match(rf"toniq: the measured corners differ from corner table {measured} on line 3, column vth_kit "
+                    r"\(0.7650 in the table, 0.7649 measured\)", error)
+
+
+def test_release_threshold_writes_build_table_only(measured, capsys, build):
+    before = measured.read_bytes()
+    assert cli.main(["threshold", "--profile", "release"]) == 0
+    profile_name, rows = cli.corners.read_table(build / "threshold" / "corners.csv")
+    assert profile_name == "release" and len(rows) == 30
+    assert measured.read_bytes() == before and not layout.REPORTS.exists()

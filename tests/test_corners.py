@@ -164,6 +164,15 @@ def test_table_round_trip(tmp_path):
                        "temperature": "-40", "vth_kit": "0.7649", "flavour": "sky130_fd_pr__pfet_01v8_hvt"}
 
 
+def edited(line, column, value):
+    """The table with one value replaced, LINE counted from 1 as messages count it."""
+    def damage(lines):
+        values = lines[line - 1].split(",")
+        values[corners.COLUMNS.index(column)] = value
+        return [*lines[:line - 1], ",".join(values), *lines[line:]]
+    return damage
+
+
 @pytest.mark.parametrize("damage, words", [
     (lambda lines: lines[1:],                                        "no generator line"),
     (lambda lines: lines[:2],                                        "no generator line, column line or rows"),
@@ -178,8 +187,58 @@ def test_table_round_trip(tmp_path):
      "line 4: 'tt_n40C_0v6' is not a corner name"),
     (lambda lines: [*lines[:3], lines[3].replace("tt_n40C_0v612", "tt_n040C_0v612"), *lines[4:]],
      "line 4: 'tt_n040C_0v612' is not a corner name as written"),
-    (lambda lines: [*lines[:3], lines[3].replace(",0.612,", ",low,"), *lines[4:]], "line 4: could not convert"),
+    (lambda lines: [*lines[:3], lines[3].replace(",0.612,", ",low,"), *lines[4:]],
+     "line 4: supply 'low' is not a number"),
     (lambda lines: [],                                               "no generator line"),
+
+    # Kit
+    (edited(4, "kit", ""),                     "line 4: kit '' is not a kit name"),
+    (edited(4, "kit", "sky 130"),              "line 4: kit 'sky 130' is not a kit name"),
+
+    # Multiple
+    (edited(4, "multiple", "0.81"),            r"line 4: supply 0.612 V is not 0.81 x vth_kit 0.7649 V"),
+    (edited(4, "multiple", "1.0"),             r"line 4: supply 0.612 V is not 1.0 x vth_kit 0.7649 V"),
+    (edited(3, "multiple", "1.0"),             r"line 3: supply 1.800 V is not 1.0 x vth_kit 0.7649 V"),
+    (edited(4, "multiple", "nominal"),         "line 4: nominal supply 0.612 of sky130 differs from 1.800 on line 3"),
+    (edited(4, "multiple", "Nominal"),         "line 4: multiple 'Nominal' is neither nominal nor a number above 0"),
+    (edited(4, "multiple", "nan"),             "line 4: multiple 'nan' is neither nominal nor a number above 0"),
+    (edited(4, "multiple", "inf"),             "line 4: multiple 'inf' is neither nominal nor a number above 0"),
+    (edited(4, "multiple", "-0.8"),            "line 4: multiple '-0.8' is neither nominal nor a number above 0"),
+    (edited(4, "multiple", "0.0"),             "line 4: multiple '0.0' is neither nominal nor a number above 0"),
+    (edited(4, "multiple", ""),                "line 4: multiple '' is neither nominal nor a number above 0"),
+
+    # Supply
+    (edited(4, "supply", "nan"),               "line 4: supply 'nan' is not a number"),
+    (edited(4, "supply", "inf"),               "line 4: supply 'inf' is not a number"),
+    (edited(4, "supply", "-0.612"),            "line 4: supply '-0.612' is not a number"),
+    (edited(4, "supply", "0.6120"),            "line 4: supply '0.6120' is not a number of volts to 3 decimals"),
+    (edited(4, "supply", "0.61"),              "line 4: supply '0.61' is not a number of volts to 3 decimals"),
+
+    # Temperature
+    (edited(4, "temperature", "nan"),          "line 4: temperature 'nan' is not written as whole degrees"),
+    (edited(4, "temperature", "-inf"),         "line 4: temperature '-inf' is not written as whole degrees"),
+    (edited(4, "temperature", "-40.0"),        "line 4: temperature '-40.0' is not written as whole degrees"),
+
+    # Threshold
+    (edited(4, "vth_kit", "0.7650"),           "line 4: vth_kit 0.7650 of sky130 differs from 0.7649 on line 3"),
+    (edited(4, "vth_kit", "0.8000"),           r"line 4: supply 0.612 V is not 0.8 x vth_kit 0.8000 V"),
+    (edited(4, "vth_kit", "nan"),              "line 4: vth_kit 'nan' is not a threshold above 0 V to 4 decimals"),
+    (edited(4, "vth_kit", "inf"),              "line 4: vth_kit 'inf' is not a threshold above 0 V to 4 decimals"),
+    (edited(4, "vth_kit", "-0.7649"),          "line 4: vth_kit '-0.7649' is not a threshold above 0 V to 4 decimals"),
+    (edited(4, "vth_kit", "0.0000"),           "line 4: vth_kit '0.0000' is not a threshold above 0 V to 4 decimals"),
+    (edited(4, "vth_kit", "0.765"),            "line 4: vth_kit '0.765' is not a threshold above 0 V to 4 decimals"),
+    (edited(4, "vth_kit", "0.76490"),          "line 4: vth_kit '0.76490' is not a threshold above 0 V to 4 decimals"),
+    (lambda lines: [line.replace(",0.7649,", ",0.7700,") for line in lines],
+     r"line 4: supply 0.612 V is not 0.8 x vth_kit 0.7700 V, which gives 0.616 V"),
+
+    # Flavour
+    (edited(4, "flavour", "sky130_fd_pr__nfet_01v8"),
+     "line 4: flavour sky130_fd_pr__nfet_01v8 of sky130 differs from sky130_fd_pr__pfet_01v8_hvt on line 3"),
+    (edited(4, "flavour", ""),                 "line 4: flavour '' is not a device name"),
+    (edited(3, "flavour", "pfet hvt"),         "line 3: flavour 'pfet hvt' is not a device name"),
+
+    # Rows
+    (lambda lines: [*lines[:4], lines[3], *lines[4:]], "line 5: sky130 tt_n40C_0v612 is listed twice"),
 ])
 def test_garbled_table(damage, words, tmp_path):
     lines = corners.table_text(table_rows(), "release", "run1").splitlines()
@@ -187,6 +246,12 @@ def test_garbled_table(damage, words, tmp_path):
     with pytest.raises(CornerError, match=words) as error:
         corners.read_table(path)
     assert str(path) in str(error.value)
+
+
+def test_committed_table_reads():
+    profile_name, rows = corners.read_table(corners.COMMITTED)
+    assert profile_name == corners.PROFILE
+    assert {item["kit"] for item in rows} == {"sky130", "ihp-sg13g2"}
 
 
 def test_missing_table(tmp_path):
@@ -199,18 +264,42 @@ def test_agree():
     corners.agree(("release", rows), [dict(item) for item in rows], "release")
 
 
-@pytest.mark.parametrize("change", [
-    lambda rows: rows[:-1],
-    lambda rows: [*rows, dict(rows[0], corner="tt_027C_0v70")],
-    lambda rows: [dict(rows[0], corner="tt_n40C_1v70"), *rows[1:]],
-    lambda rows: [rows[1], rows[0], *rows[2:]],
+@pytest.mark.parametrize("change, words", [
+    (lambda rows: rows[:-1],
+     "on line 17: sky130 tt_125C_1v147 is in the table but not measured"),
+    (lambda rows: [*rows, dict(rows[0], corner="tt_027C_0v70")],
+     "on line 18: sky130 tt_027C_0v70 is measured but not in the table"),
+    (lambda rows: [dict(rows[0], corner="tt_n40C_1v70"), *rows[1:]],
+     r"on line 3, column corner \(tt_n40C_1v80 in the table, tt_n40C_1v70 measured\)"),
+    (lambda rows: [rows[1], rows[0], *rows[2:]],
+     r"on line 3, column corner \(tt_n40C_1v80 in the table, tt_n40C_0v612 measured\)"),
 ])
-def test_agree_refuses_changed_corner(change):
+def test_agree_refuses_changed_corner(change, words):
     rows = table_rows()
-    with pytest.raises(CornerError, match="differ from corners.csv"):
+    with pytest.raises(CornerError, match=f"differ from corner table .*{words}"):
         corners.agree(("release", rows), change(rows), "release")
 
 
-def test_agree_skipped_for_another_profile():
+@pytest.mark.parametrize("column", corners.COLUMNS)
+def test_agree_refuses_changed_column(column):
+    """Every column counts, so a threshold or flavour that moved since the committed run is caught."""
     rows = table_rows()
-    corners.agree(("release", rows), rows[:-1], "ci")
+    measured = [dict(item) for item in rows]
+    measured[5][column] += "0"
+    with pytest.raises(CornerError, match=f"on line 8, column {column} "):
+        corners.agree(("release", rows), measured, "release")
+
+
+def test_agree_refuses_changed_threshold():
+    rows = table_rows()
+    measured = [dict(item, vth_kit="0.7650") for item in rows]
+    with pytest.raises(CornerError, match=r"on line 3, column vth_kit \(0.7649 in the table, 0.7650 measured\)"):
+        corners.agree(("release", rows), measured, "release")
+
+
+def test_agree_refuses_another_profile():
+    """A table of another profile is no reason to skip the check; the run stops and names the table."""
+    rows = table_rows()
+    with pytest.raises(CornerError, match=r"corner table \S+corners.csv holds the corners of profile release, "
+                                          "not of ci"):
+        corners.agree(("release", rows), rows, "ci")

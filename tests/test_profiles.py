@@ -133,3 +133,35 @@ def test_corner_steps_per_kit_and_corner(monkeypatch):
     sg13g2 = layout.corner_steps(settings, kits.load("ihp-sg13g2"), None)
     assert sky130 == {"tt_027C_1v80": 125, "tt_027C_0v765": 500, "tt_n40C_0v612": 500}
     assert sg13g2 == {"tt_027C_1v20": 125, "tt_027C_0v382": 125, "tt_n40C_0v305": 250}
+
+
+# ----------------------------------------------------------------------------
+# Temperatures and supplies in range
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("temperature, taken", [(-55, True), (-56, False), (150, True), (151, False),
+                                                (300, False), (-300, False)])
+def test_temperature_range(temperature, taken, tmp_path):
+    ci = changed("ci", corners=[["nominal", 27], [1.0, 27], [1.0, temperature]], corner_steps=[])
+    release = changed("release", temperatures=[-40, 27, 125, temperature])
+    for settings in (ci, release):
+        if taken:
+            written(tmp_path, settings)
+        else:
+            with pytest.raises(ProfileError, match=r"must be .*from -55 to 150 C"):
+                written(tmp_path, settings)
+
+
+@pytest.mark.parametrize("multiple, taken", [(2.35, True), (2.36, False), (5, False)])
+def test_supply_above_nominal_refused(multiple, taken):
+    """sky130 at Vth_kit 0.7649 V: 2.35 x gives 1.798 V, 2.36 x gives 1.805 V, above its 1.8 V."""
+    from toniq import kit as kits, layout
+    settings = changed("ci", corners=[["nominal", 27], [multiple, 27]], corner_steps=[], mc_corners=[])
+    kit = kits.load("sky130")
+    if taken:
+        assert [item.corner.name for item in layout.planned_corners(settings, kit, 0.7649)] == [
+            "tt_027C_1v80", "tt_027C_1v798"]
+    else:
+        with pytest.raises(ProfileError, match=rf"kit sky130: {multiple} x Vth_kit 0.7649 V gives .* V, above the "
+                                               r"kit's nominal supply 1.8 V"):
+            layout.planned_corners(settings, kit, 0.7649)

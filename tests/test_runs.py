@@ -10,7 +10,7 @@ import time
 
 import pytest
 
-from toniq import files, guard, runs
+from toniq import characterise, files, guard, runs, spice
 from toniq.runs import StageError
 
 PROFILE = {"name": "ci"}
@@ -274,27 +274,57 @@ def test_output_mode_follows_umask(tmp_path):
     assert path.stat().st_mode & 0o777 == 0o666 & ~files._UMASK
 
 
-def test_hung_version_query_is_unavailable(tmp_path, fake_tool, monkeypatch):
+@pytest.fixture
+def short_guard(monkeypatch):
+    """Every tool's hang guard at 1 s, as TONIQ_HANG_GUARD sets it for a run."""
+    guard.configure({guard.GUARD_VARIABLE: "1"})
+    yield
+    guard.configure({})
+
+
+def test_hung_version_query_is_unavailable(tmp_path, fake_tool, short_guard):
     fake_tool("ngspice", "sleep 120")
-    monkeypatch.setattr(runs, "VERSION_GUARD", 1.0)
     started = time.monotonic()
-    assert runs.tool_version(["ngspice", "-v"]).startswith("unavailable (ngspice gave no result")
+    assert runs.ngspice_version().startswith("unavailable (ngspice gave no result")
     assert time.monotonic() - started < 30
+
+
+def test_hung_version_query_is_asked_once(tmp_path, fake_tool, short_guard):
+    """A hung ngspice -v costs one guard: the run record and every later deck take the kept answer."""
+    fake_tool("ngspice", "sleep 120")
+    started = time.monotonic()
+    assert runs.ngspice_version().startswith("unavailable (ngspice gave no result")
+    with pytest.raises(spice.SpiceError, match="gave no result within its hang guard of 1 s"):
+        spice.simulator()
+    assert runs.ngspice_version().startswith("unavailable (ngspice gave no result")
+    assert time.monotonic() - started < 5
 
 
 def test_version_line_past_banner(fake_tool):
     """ngspice -v opens with a line of stars; the record keeps the line that names the version."""
     fake_tool("ngspice", "printf '******\\n** ngspice-45 : Circuit level simulation program\\n** Compiled\\n'")
-    assert runs.tool_version(["ngspice", "-v"]) == "ngspice-45 : Circuit level simulation program"
+    assert runs.ngspice_version() == "ngspice-45 : Circuit level simulation program"
 
 
 def test_version_of_installed_ngspice():
-    assert runs.tool_version(["ngspice", "-v"]).startswith("ngspice-45 ")
+    assert runs.ngspice_version().startswith("ngspice-45 ")
 
 
 def test_version_of_banner_alone(fake_tool):
     fake_tool("ngspice", "printf '******\\n**\\n'")
-    assert runs.tool_version(["ngspice", "-v"]) == "unavailable"
+    assert runs.ngspice_version().startswith("unavailable (") and "printed no version" in runs.ngspice_version()
+
+
+def test_version_asked_when_the_run_starts(tmp_path, fake_tool):
+    fake_tool("ngspice", "printf 'ngspice-45 : Circuit level simulation program\\n'")
+    run = runs.Run(tmp_path, {"name": "ci"}, ["toniq", "run"]).start()
+    try:
+        run.note_tools()
+        record = json.loads(run.record.read_text())
+    finally:
+        run.release()
+    assert record["status"] == "running"
+    assert record["tools"]["ngspice"] == "ngspice-45 : Circuit level simulation program"
 
 
 @pytest.mark.parametrize("usable", [{0, 1}, {0, 1, 2, 3, 4}])
@@ -342,6 +372,84 @@ def test_interrupt_kills_running_and_refuses_new(tmp_path, fake_tool):
         guard.resume()
     assert caught == ["sta was stopped on chain.tcl: the run was interrupted"]
     assert time.monotonic() - started < 10
+
+
+# ----------------------------------------------------------------------------
+# A failure stops the whole run
+# ----------------------------------------------------------------------------
+
+HANGING_NGSPICE = """case "$1" in -v) echo 'ngspice-45 : Circuit level simulation program'; exit 0 ;; esac
+echo "$2" >> {calls}
+sleep 120"""
+
+
+def test_first_hang_stops_queued_decks(tmp_path, fake_tool, short_guard):
+    """One slot and three decks: the first hangs, and the two queued behind it never start."""
+    calls = tmp_path / "calls.txt"
+    fake_tool("ngspice", HANGING_NGSPICE.format(calls=calls))
+    workers = characterise.Workers(tmp_path / "work", 1)
+    started = time.monotonic()
+    with pytest.raises(spice.SpiceError) as caught:
+        guard.each(lambda name: workers.run(f"* {name}\n.end\n", [], [], name), ["first", "second", "third"])
+    assert time.monotonic() - started < 10
+    ran = calls.read_text().split()
+    assert len(ran) == 1
+    assert str(caught.value) == f"ngspice gave no result within its hang guard of 1 s on {tmp_path}/work/w0/{ran[0]}"
+    assert guard.first_failure() is caught.value
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_first_failure_in_time_is_raised(order):
+    """The failure raised is the one that came first, wherever it stands in the list."""
+    def work(name):
+        if name == "slow":
+            while not guard.stopped():
+                time.sleep(0.01)
+            raise guard.HangError("slow was stopped")
+        time.sleep(0.2)
+        raise ValueError("fast failed")
+    with pytest.raises(ValueError, match="fast failed"):
+        guard.each(work, order)
+    assert str(guard.first_failure()) == "fast failed"
+
+
+def test_each_keeps_order_of_results():
+    assert guard.each(lambda value: value * 2, [3, 1, 2]) == [6, 2, 4]
+    assert guard.each(lambda value: value, []) == []
+
+
+def test_queued_items_dropped_after_failure():
+    seen = []
+
+    def work(value):
+        seen.append(value)
+        if value == 0:
+            raise ValueError("first item failed")
+        return value
+    with pytest.raises(ValueError, match="first item failed"):
+        guard.each(work, range(50), threads=1)
+    assert seen == [0]
+
+
+def test_stop_from_outside_is_no_failure(tmp_path, fake_tool):
+    guard.interrupt()
+    guard.fail(ValueError("after the stop"))
+    assert guard.first_failure() is None
+    with pytest.raises(spice.SpiceError, match="deck late not started: the run was stopped"):
+        characterise.Workers(tmp_path / "work", 1).run("* late\n.end\n", [], [], "late")
+
+
+@pytest.mark.parametrize("text", ["abc", "0", "-1", "nan", "inf", ""])
+def test_guard_override_refused(text):
+    with pytest.raises(guard.HangError, match=f"{guard.GUARD_VARIABLE}='{text}' is not a number of seconds above 0"):
+        guard.configure({guard.GUARD_VARIABLE: text})
+
+
+def test_guard_override_and_product_guards():
+    guard.configure({guard.GUARD_VARIABLE: "2.5"})
+    assert [guard.limit_of(tool) for tool in ("ngspice", "sta", "yosys")] == [2.5] * 3
+    guard.configure({})
+    assert [guard.limit_of(tool) for tool in ("ngspice", "sta", "yosys")] == [1800.0, 300.0, 300.0]
 
 
 @pytest.mark.parametrize("written, wanted, taken", [(250, 250, True), (125, 250, False), (250, 125, False)])

@@ -4,6 +4,7 @@
 
 import dataclasses
 import json
+import os
 import re
 from pathlib import Path
 from types import SimpleNamespace
@@ -11,7 +12,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from toniq import corners, kit as kits, spice, threshold
+from toniq import corners, kit as kits, layout, runs, spice, threshold, thresholdreport
 from toniq.threshold import Flavour, ThresholdError
 
 CASES = Path(__file__).parent / "cases"
@@ -267,6 +268,40 @@ def test_transistor_without_length():
         threshold.flavours(path, 1.0)
 
 
+@pytest.mark.parametrize("case, words", [
+    ("threshold_n_only.spice",    "holds no p-channel transistor (a pfet or pmos model)"),
+    ("threshold_p_only.spice",    "holds no n-channel transistor (an nfet or nmos model)"),
+    ("threshold_renamed_p.spice", "holds no p-channel transistor (a pfet or pmos model) and instantiates "
+                                  "sky130_fd_pr__hvtp_01v8 (line 7) on four nodes, a model whose name gives no "
+                                  "polarity"),
+    ("threshold_unplaced.spice",  "instantiates lowvt (line 9) and sky130_fd_pr__esd_01v8 (line 8) on four nodes, "
+                                  "models whose names give no polarity (nfet, pfet, nmos or pmos)"),
+])
+def test_every_flavour_placed(case, words):
+    """Both channels must be found, and every four-node model of no polarity is named with its first line."""
+    path = CASES / case
+    with pytest.raises(ThresholdError) as error:
+        threshold.flavours(path, 1e-6)
+    assert str(error.value).startswith(f"netlist {path} ")
+    assert words in str(error.value)
+    assert "keeper" not in str(error.value)
+
+
+@pytest.mark.parametrize("kit_name, models", [
+    ("sky130",     {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8_hvt": "p",
+                    "sky130_fd_pr__special_nfet_01v8": "n", "sky130_fd_pr__special_pfet_01v8_hvt": "p"}),
+    ("ihp-sg13g2", {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}),
+])
+def test_kit_flavours(kit_name, models):
+    """Both kits place every transistor model of their netlists, and their benches carry the model key."""
+    kit = kits.load(kit_name)
+    bench = threshold.bench(kit)
+    assert {flavour.model: flavour.polarity for flavour, _ in bench.devices} == models
+    assert bench.key == threshold.model_key(kit)
+    results = threshold.measure(fake_runner(flat), bench, threshold.drain_biases(bench))
+    assert threshold.summary(bench, results, "run1")["model_key"] == bench.key
+
+
 # ----------------------------------------------------------------------------
 # Model bins and sweep width
 # ----------------------------------------------------------------------------
@@ -459,6 +494,103 @@ def test_check_refuses(change, words):
 
 
 # ----------------------------------------------------------------------------
+# Model key of a stored record
+# ----------------------------------------------------------------------------
+
+TREE = {
+    "models.lib":         ".lib tt\n.include top.spice\n.endl\n\n.lib tt_mm\n.include top.spice\n"
+                          ".include mismatch.spice\n.endl\n",
+    "top.spice":          "* nominal cards\n.include nested/cards.spice\n",
+    "nested/cards.spice": ".param shift_vth0=0.0\n",
+    "mismatch.spice":     ".param sigma_vth0=0.0\n",
+    "cells.spice":        ".subckt inv A Y VDD VSS\n.ends\n",
+}
+
+
+def model_tree(folder):
+    """A kit on a tiny model tree of its own, with one nested include and a mismatch section."""
+    for name, text in TREE.items():
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+    return dataclasses.replace(kits.load("sky130"), model_library=folder / "models.lib", nominal_section="tt",
+                               mismatch_section="tt_mm", netlist=folder / "cells.spice", spiceinit=())
+
+
+def edit(path, old, new):
+    """Rewrite a file, moving its modification time on as an editor would.
+
+    The file digests are cached by size and times, and a rewrite of the same size within one
+    tick of the file system clock would keep both.
+    """
+    before = path.stat()
+    path.write_text(path.read_text().replace(old, new))
+    os.utime(path, ns=(before.st_atime_ns, before.st_mtime_ns + 10**9))
+
+
+def test_model_key_same_files(tmp_path):
+    kit = model_tree(tmp_path)
+    key = threshold.model_key(kit)
+    assert re.fullmatch(r"[0-9a-f]{64}", key)
+    edit(tmp_path / "nested" / "cards.spice", "0.0", "0.0")
+    assert threshold.model_key(kit) == key
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("nested/cards.spice", "0.0",     "0.1"),
+    ("mismatch.spice",     "0.0",     "0.1"),
+    ("cells.spice",        "inv",     "ikv"),
+    ("top.spice",          "nominal", "nominaL"),
+])
+def test_model_key_follows_each_file(name, old, new, tmp_path):
+    """One changed byte in a nested include, a file of the mismatch section alone or the cell netlist changes
+    the key."""
+    kit = model_tree(tmp_path)
+    key = threshold.model_key(kit)
+    edit(tmp_path / name, old, new)
+    assert threshold.model_key(kit) != key
+
+
+def stored(tmp_path, monkeypatch, change):
+    """A kit on its own model tree and a run whose threshold record of it went through CHANGE."""
+    kit = model_tree(tmp_path / "kit")
+    monkeypatch.setattr(layout, "BUILD", tmp_path / "build")
+    record = json.loads(json.dumps(record_of(*TWO)))
+    record["model_key"] = threshold.model_key(kit)
+    change(record)
+    run = runs.Run(tmp_path / "build", {"name": "ci"}, "threshold")
+    run.write_json(layout.threshold_path(kit), record)
+    return kit, run
+
+
+def test_record_with_current_key(tmp_path, monkeypatch):
+    kit, run = stored(tmp_path, monkeypatch, lambda record: None)
+    assert layout.read_threshold(kit, run)["model_key"] == threshold.model_key(kit)
+    assert layout.kit_threshold(kit, run) == 0.76
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda record: record.update(model_key="0" * 64),  "was made from model files or a cell netlist of sky130 that "
+                                                        "have changed since: run toniq threshold again"),
+    (lambda record: record.pop("model_key"),            "holds no model key, so it was made before records carried "
+                                                        "one: run toniq threshold again"),
+    (lambda record: record.update(model_key=None),      "holds no model key"),
+])
+def test_record_key_refused(change, words, tmp_path, monkeypatch):
+    kit, run = stored(tmp_path, monkeypatch, change)
+    for read in (layout.read_threshold, layout.kit_threshold):
+        with pytest.raises(ThresholdError) as error:
+            read(kit, run)
+        assert str(error.value).startswith(f"{layout.threshold_path(kit)} ") and words in str(error.value)
+
+
+def test_record_refused_after_an_edit(tmp_path, monkeypatch):
+    kit, run = stored(tmp_path, monkeypatch, lambda record: None)
+    edit(tmp_path / "kit" / "nested" / "cards.spice", "0.0", "0.1")
+    with pytest.raises(ThresholdError, match="that have changed since: run toniq threshold again"):
+        layout.read_threshold(kit, run)
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -476,7 +608,7 @@ def table_rows(text, header):
 
 def test_report():
     record = record_of(*TWO, device("narrow", "p", width=0.39e-6))
-    text = threshold.report([record], "run1", "abc")
+    text = thresholdreport.report([record], "run1", "abc")
     assert "Vth_kit is 0.7600 V, set by second." in text
     assert "rounded to 1 mV" in text and "10 mV" not in text
 
@@ -502,7 +634,7 @@ def test_report():
 
 def test_report_one_flavour_throughout():
     table = dict(LAW, first=(0.40, 0.04, -0.002))
-    text = threshold.report([record_of(*TWO, table=table)], "run1", "abc")
+    text = thresholdreport.report([record_of(*TWO, table=table)], "run1", "abc")
     assert "It is set by second throughout." in text and "(first)" not in text
 
 
@@ -680,7 +812,7 @@ def test_add_mismatch_without_section():
     assert record["mismatch"] is None and record["mismatch_note"] == threshold.NO_MISMATCH
     assert record["gm_over_id"]["first"]["0.760"] == pytest.approx(20.0)
 
-    text = threshold.report([record], "run1", "abc")
+    text = thresholdreport.report([record], "run1", "abc")
     assert ("The threshold mismatch of sky130 is not measured, because the kit description names no mismatch "
             "section.") in text
     rows = table_rows(text, "| Flavour | W (um) | L (um) | sigma_Vth (mV) |")
@@ -734,7 +866,7 @@ def test_check_refuses_mismatch(change, words):
 
 
 def test_report_mismatch():
-    text = threshold.report([mismatch_record()], "run1", "abc")
+    text = thresholdreport.report([mismatch_record()], "run1", "abc")
     assert ("The threshold mismatch of sky130 over 100 samples a flavour (seed 10001) at 27 C and a drain voltage of "
             "1.8 V is listed in the following table") in text
     rows = table_rows(text, "| Flavour | W (um) | L (um) | sigma_Vth (mV) |")
@@ -744,7 +876,7 @@ def test_report_mismatch():
 
 
 def test_report_record_from_before():
-    text = threshold.report([record_of(*TWO)], "run1", "abc")
+    text = thresholdreport.report([record_of(*TWO)], "run1", "abc")
     assert "The threshold mismatch of sky130 is not measured, because the record holds no mismatch figures." in text
     assert "sigma_Vth (mV) |" not in text
 

@@ -179,7 +179,8 @@ def deck(made, jobs, dut=None, extra=None):
 
 def run(workers, made, jobs, name, dut=None, extra=None):
     """Every job of JOBS in one deck; each job's figures, or None where one of its measures failed."""
-    text, wanted = deck(made, jobs, dut, extra)
+    with spice.naming(f"{made.cell} at {made.corner.name}, deck {name}"):
+        text, wanted = deck(made, jobs, dut, extra)
     result = workers.run(text, made.kit.init_lines(), wanted, name)
     found = {}
     for job in jobs:

@@ -4,14 +4,14 @@
 
 import math
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from toniq import arcs as arcs_module
-from toniq import bench, grid, jobs, spice
+from toniq import bench, grid, guard, jobs, spice
+from toniq.layout import reference_path, table_path
 from toniq.bench import EDGES, START, Setup, common, setup
 from toniq.liberty import model
 from toniq.spice import SpiceError
@@ -49,8 +49,15 @@ class Workers:
         return self.local.folder
 
     def run(self, text, init_lines, wanted, name):
+        """One deck; a failure stops every other run of the pool, and a run queued after it never starts."""
         with self.slots:
-            return spice.run(text, self.folder(), init_lines, wanted=wanted, cache=self.cache, name=name)
+            if guard.stopped():
+                raise SpiceError(f"deck {name} not started: the run was stopped")
+            try:
+                return spice.run(text, self.folder(), init_lines, wanted=wanted, cache=self.cache, name=name)
+            except BaseException as error:
+                guard.fail(error)
+                raise
 
 
 # ----------------------------------------------------------------------------
@@ -275,7 +282,8 @@ def capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
 
 def on_current(workers, inverter):
     """The weaker of inv_1's pull-up and pull-down currents with its output held at half supply."""
-    values = common(inverter)
+    with spice.naming(f"{inverter.cell} at {inverter.corner.name}, deck {inverter.cell}_drive"):
+        values = common(inverter)
     text = spice.render("drive", **values, input=inverter.inputs[0], output=inverter.outputs[0])
     result = workers.run(text, inverter.kit.init_lines(), ["pull_up", "pull_down"], f"{inverter.cell}_drive")
     currents = [result.measures.get(name) for name in ("pull_up", "pull_down")]
@@ -386,8 +394,7 @@ def cell_tables(workers, made, corner_reference, limits=None, progress=None):
         return refined
 
     # One thread for each edge, so that every core stays busy on wide cells
-    with ThreadPoolExecutor(max_workers=len(edges)) as pool:
-        refined = dict(zip(((edge.arc, edge.edge) for edge in edges), pool.map(refine, edges)))
+    refined = dict(zip(((edge.arc, edge.edge) for edge in edges), guard.each(refine, edges)))
 
     timing = {output: [] for output in made.outputs}
     refinement = []
@@ -445,3 +452,47 @@ def check_reference(data):
             raise ValueError(f"{key} is {data.get(key)!r}, not a positive number")
     if not data["slew_low"] < data["slew_high"]:
         raise ValueError(f"slew_low {data['slew_low']} is not below slew_high {data['slew_high']}")
+
+
+# ----------------------------------------------------------------------------
+# Stored records and their place
+# ----------------------------------------------------------------------------
+
+HINT = "run toniq characterise first"
+
+
+def place(corner):
+    return {"corner": corner.name, "supply": corner.supply, "temperature": corner.temperature}
+
+
+def stored_cell(cell, corner):
+    """A cell's record as stored, with the supply and temperature of its corner beside the names."""
+    return {**model.to_json(cell), **place(corner)}
+
+
+def stored_reference(found, corner):
+    return {**found, **place(corner)}
+
+
+def check_place(data, corner, cell=None):
+    """A stored record must name the cell and corner of its path, and that corner's supply and temperature."""
+    if cell is not None and data.get("cell") != cell:
+        raise ValueError(f"it holds cell {data.get('cell')!r}, not {cell} of its path")
+    for key, value in place(corner).items():
+        if data.get(key) != value or isinstance(data.get(key), bool):
+            raise ValueError(f"its {key} is {data.get(key)!r}, not {value!r} of corner {corner.name} of its path")
+
+
+def read_cell(run, kit, corner, name):
+    """The stored tables of one cell at one corner, from a run that passed with the same settings."""
+    def checked(data):
+        model.check(data)
+        check_place(data, corner, name)
+    return model.from_json(run.read_json(table_path(kit, corner, name), HINT, checked, SHAPING))
+
+
+def read_reference(run, kit, corner):
+    def checked(data):
+        check_reference(data)
+        check_place(data, corner)
+    return run.read_json(reference_path(kit, corner), HINT, checked, SHAPING)

@@ -7,16 +7,15 @@ import signal
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 
-from toniq import (cellreport, characterise, corners, files, guard, handestimate, histograms, inventory, kit as kits,
-                   layout, lef, mapping, match, mcreport, montecarlo, paths, runs, samples, sigmacheck, statistics,
-                   threshold)
+from toniq import (cellreport, characterise, convergence, convergencereport, corners, files, guard, handestimate, histograms, inventory, kit as kits,
+                   layout, lef, mapping, match, matchreport, mcreport, montecarlo, paths, runs, samples, sigmacheck, statistics,
+                   threshold, thresholdreport)
 from toniq.files import shown
 from toniq.layout import (check_corner, corner_table_path, inventory_path, kit_views, library_name, library_path,
                           montecarlo_corners, planned_corners, profile, profile_corners, reference_path, samples_path,
                           table_path, threshold_path)
-from toniq.liberty import model, read, write
+from toniq.liberty import read, write
 from toniq.profiles import ProfileError
 from toniq.runs import commit
 
@@ -43,7 +42,7 @@ def stage_match(settings, run, commit_report=False):
     rows = match.table(found)
     named = match.confirm(rows, [kit.name for kit in loaded], settings.get("pairs", []))
 
-    text = match.report(rows, found, named, run.name, commit())
+    text = matchreport.report(rows, found, named, run.name, commit())
     match.save(rows, layout.BUILD / "match" / "pairs.csv", run.write)
     run.write(layout.BUILD / "match" / "matching.md", text)
     if commit_report:
@@ -82,12 +81,14 @@ def stage_threshold(settings, run, workers, commit_report=False):
     run.write(corner_table_path(), table)
     print(f"corners: {', '.join(row['corner'] for row in rows)} in {shown(corner_table_path())}", flush=True)
 
-    committed = corners.COMMITTED
+    # Corners of other profiles stay in the build folder, unchecked
+    if settings["name"] != corners.PROFILE:
+        return
     if commit_report:
-        files.write_text(layout.REPORTS / "threshold.md", threshold.report(records, run.name, commit()))
-        files.write_text(committed, table)
-    elif committed.is_file():
-        corners.agree(corners.read_table(committed), rows, settings["name"])
+        files.write_text(layout.REPORTS / "threshold.md", thresholdreport.report(records, run.name, commit()))
+        files.write_text(corners.COMMITTED, table)
+    else:
+        corners.agree(corners.read_table(corners.COMMITTED), rows, settings["name"])
 
 
 def stage_characterise(settings, run, workers):
@@ -107,20 +108,18 @@ def stage_characterise(settings, run, workers):
         made = characterise.setup(kit, corner, header, records[name], steps_of[kit.name, corner.name])
         progress = runs.Progress(f"characterising {name} at {corner.name}")
         cell = characterise.cell_tables(workers, made, reference, limits, progress)
-        run.write_json(table_path(kit, corner, name), model.to_json(cell))
+        run.write_json(table_path(kit, corner, name), characterise.stored_cell(cell, corner))
         print(f"characterised {name} at {corner.name}", flush=True)
 
     def corner_job(kit, corner, header, records, names):
         inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], steps_of[kit.name, corner.name])
         reference = characterise.reference(workers, inverter, settings["reference_ramp_load"],
                                            settings["reference_settle_load"])
-        run.write_json(reference_path(kit, corner), reference)
-        with ThreadPoolExecutor(max_workers=len(names)) as pool:
-            list(pool.map(lambda name: one(kit, corner, header, records, name, reference), names))
+        run.write_json(reference_path(kit, corner), characterise.stored_reference(reference, corner))
+        guard.each(lambda name: one(kit, corner, header, records, name, reference), names)
 
     # Every corner on a thread of its own, so that the ngspice slots stay full between corners
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        list(pool.map(lambda job: corner_job(*job), jobs))
+    guard.each(lambda job: corner_job(*job), jobs)
 
 
 MC_SHAPING = characterise.SHAPING + ("mc_samples", "mc_seed_set", "mc_subgrid", "mc_steps_per_window")
@@ -141,8 +140,7 @@ def stage_montecarlo(settings, run, workers):
         work += [(kit, corner, header, records, name) for corner, cells in chosen for name in cells]
 
     def one(kit, corner, header, records, name):
-        cell = model.from_json(run.read_json(table_path(kit, corner, name), "run toniq characterise first",
-                                             model.check, characterise.SHAPING))
+        cell = characterise.read_cell(run, kit, corner, name)
         made = characterise.setup(kit, corner, header, records[name], settings["mc_steps_per_window"])
         plan = montecarlo.plan(made, cell, kit.name, settings["mc_seed_set"], settings["mc_samples"],
                                settings["mc_steps_per_window"], settings["mc_subgrid"])
@@ -153,8 +151,7 @@ def stage_montecarlo(settings, run, workers):
         print(f"sampled {name} at {corner.name}: {plan.samples} samples of seed set {plan.seed_set}, "
               f"{len(plan.edges)} arc edges, {len(plan.edges[0].points)} points each", flush=True)
 
-    with ThreadPoolExecutor(max_workers=max(1, len(work))) as pool:
-        list(pool.map(lambda item: one(*item), work))
+    guard.each(lambda item: one(*item), work)
 
 
 def read_samples(run, kit, corner, name):
@@ -186,9 +183,8 @@ def stage_sigma(settings, run, workers):
         made = characterise.setup(kit, corner, header, records[inverter], steps)
 
         second = sigmacheck.second_simulation(workers, made, read_samples(run, kit, corner, inverter))
-        reference = run.read_json(reference_path(kit, corner), "run toniq characterise first",
-                                  characterise.check_reference, characterise.SHAPING)
-        record = run.read_json(threshold_path(kit), "run toniq threshold first", threshold.check)
+        reference = characterise.read_reference(run, kit, corner)
+        record = layout.read_threshold(kit, run)
         hand = handestimate.measure(workers, made, reference["c1"], record)
         repeat = sigmacheck.repeatability(workers, characterise.setup(kit, corner, header, records[large], steps),
                                           read_samples(run, kit, corner, large), settings["mc_repeat_seed_set"])
@@ -259,8 +255,7 @@ def stage_liberty(settings, run, commit_report=False):
         areas = lef.areas(kit.lef, names)
         found.append((kit.name, []))
         for corner in profile_corners(settings, kit, run):
-            cells = [model.from_json(run.read_json(table_path(kit, corner, name), "run toniq characterise first",
-                                                   model.check, characterise.SHAPING)) for name in names]
+            cells = [characterise.read_cell(run, kit, corner, name) for name in names]
             found[-1][1].append((corner.name, cells))
             text = write.library(library_name(kit, corner, "median"), kit, corner, header, cells, areas)
             path = run.write(library_path(kit, corner), text)
@@ -300,8 +295,7 @@ def stage_paths(settings, run, workers):
         netlist_path = chain_path(kit)
         netlist = paths.read_netlist(netlist_path)
         for corner in profile_corners(settings, kit, run):
-            reference = run.read_json(reference_path(kit, corner), "run toniq characterise first",
-                                      characterise.check_reference, characterise.SHAPING)
+            reference = characterise.read_reference(run, kit, corner)
             library = run.check(library_path(kit, corner), "run toniq liberty first", characterise.SHAPING)
             header, _ = kit_views(kit, [kit.cell("inv_1")])
             load = 16 * reference["c1"]
@@ -385,7 +379,8 @@ def main(argv=None):
             sub.add_argument("--report", action="store_true", help="also write reports/matching.md")
         if name == "threshold":
             sub.add_argument("--report", action="store_true",
-                             help="also write reports/threshold.md and the committed corner table")
+                             help=f"also write reports/threshold.md and the committed corner table (profile "
+                                  f"{corners.PROFILE} only)")
         if name == "liberty":
             sub.add_argument("--report", action="store_true", help="also write reports/cells.md")
         if name == "report":
@@ -395,6 +390,9 @@ def main(argv=None):
                              help="study the Monte Carlo step count instead of the table one")
     try:
         arguments = parser.parse_args(argv)
+        if arguments.command == "threshold" and arguments.report and arguments.profile != corners.PROFILE:
+            raise UsageError(f"threshold --report writes the committed corner table and reports/threshold.md, which "
+                             f"hold profile {corners.PROFILE} alone; run profile {arguments.profile} without --report")
     except UsageError as error:
         print(f"toniq: {error}", file=sys.stderr)
         return 1
@@ -402,6 +400,9 @@ def main(argv=None):
     run = None
     handlers = stop_on_signals()
     try:
+        guard.configure()
+        kits.check_spaces(kits.ROOT, "the project folder")
+        kits.check_spaces(layout.BUILD, "the build folder")
         settings = profile(arguments.profile)
         for name in settings["kits"]:
             kits.load(name)
@@ -410,6 +411,7 @@ def main(argv=None):
         planned = runs.Run(layout.BUILD, settings, ["toniq", *(sys.argv[1:] if argv is None else argv)])
         planned.jobs = jobs_of(arguments)
         run = planned.start()
+        run.note_tools()
         if command in ("run", "inventory"):
             stage_inventory(settings, run)
         if command in ("run", "match"):
@@ -431,20 +433,21 @@ def main(argv=None):
         if command in ("run", "report"):
             stage_report(settings, run, getattr(arguments, "report", False))
         if command == "convergence":
-            from toniq import convergence
             if arguments.montecarlo:
-                convergence.montecarlo_study(settings, workers_for(arguments), run)
+                convergencereport.write_montecarlo_section(
+                    settings, run.name, convergence.montecarlo_study(settings, workers_for(arguments), run))
             else:
-                convergence.study(settings, workers_for(arguments), run)
+                convergencereport.write_report(settings, run.name,
+                                               convergence.study(settings, workers_for(arguments), run))
         run.save(runs.PASSED)
         print(f"run {run.name} done in {time.time() - run.started:.0f} s; record {files.shown(run.record)}", flush=True)
         return 0
     except ERRORS as error:
-        return stopped(run, str(error), 1)
+        return stopped(run, cause(error), 1)
     except OSError as error:
-        return stopped(run, f"{error.strerror or error}" + (f": {error.filename}" if error.filename else ""), 1)
-    except KeyboardInterrupt:
-        return stopped(run, "interrupted", 130)
+        return stopped(run, cause(error), 1)
+    except KeyboardInterrupt as error:
+        return stopped(run, f"interrupted ({error})" if str(error) else "interrupted", 130)
     except BaseException as error:
         failed(run, f"{type(error).__name__}: {error}")
         raise
@@ -454,6 +457,16 @@ def main(argv=None):
         restore(handlers)
 
 
+def cause(error):
+    """What stopped the run: the first failure of any of its threads, which the others only followed."""
+    first = guard.first_failure()
+    if first is not None and first is not error and str(first) not in str(error):
+        error = first
+    if isinstance(error, OSError) and not isinstance(error, ERRORS):
+        return f"{error.strerror or error}" + (f": {error.filename}" if error.filename else "")
+    return str(error)
+
+
 def stopped(run, message, code):
     print(f"toniq: {message}", file=sys.stderr)
     failed(run, message)
@@ -461,15 +474,15 @@ def stopped(run, message, code):
 
 
 def stop_on_signals():
-    """SIGINT and SIGTERM kill every running tool before the run unwinds, and mark it failed."""
+    """SIGINT, SIGTERM and SIGHUP kill every running tool before the run unwinds, and mark it failed."""
+    guard.resume()
     if threading.current_thread() is not threading.main_thread():
         return {}
-    guard.resume()
 
     def stop(number, frame):
         guard.interrupt()
-        raise KeyboardInterrupt
-    return {number: signal.signal(number, stop) for number in (signal.SIGINT, signal.SIGTERM)}
+        raise KeyboardInterrupt(signal.Signals(number).name)
+    return {number: signal.signal(number, stop) for number in (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)}
 
 
 def restore(handlers):

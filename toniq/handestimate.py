@@ -4,11 +4,10 @@
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from toniq import bench, spice, statistics, threshold
+from toniq import bench, guard, spice, statistics, threshold
 from toniq.characterise import EXTENSION_FACTOR, EXTENSIONS, WINDOW_MARGIN
 from toniq.spice import number
 
@@ -199,17 +198,19 @@ def measure(workers, made, load, record, samples=SAMPLES, seed=SEED):
     # terms beyond Pelgrom's law (31.5 mV at 0.65/0.15 um against 24.7 mV scaled from 1 um), while
     # ihp-sg13g2 follows it (13.4 mV either way)
     label = f"{made.cell}_{made.corner.name}"
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        sigma_job = pool.submit(threshold.device_sigma, workers.run, drawn, flavour, width,
-                                deck_name=f"handestimate_vth_{label}")
-        try:
-            gm_over_id = threshold.gm_over_id(workers.run, drawn, flavour.model, made.supply,
-                                              deck_name=f"handestimate_gm_{label}")
-            delays, deck_path = sample_delays(workers, made, load, samples, seed, width, flavour.length, gm_over_id,
-                                              level)
-            sigma_vth = sigma_job.result()
-        except threshold.ThresholdError as error:
-            raise HandError(f"{where}: {error}") from None
+    def sigma_vth_of():
+        return threshold.device_sigma(workers.run, drawn, flavour, width, deck_name=f"handestimate_vth_{label}")
+
+    def delays_of():
+        gm_over_id = threshold.gm_over_id(workers.run, drawn, flavour.model, made.supply,
+                                          deck_name=f"handestimate_gm_{label}")
+        return gm_over_id, sample_delays(workers, made, load, samples, seed, width, flavour.length, gm_over_id,
+                                         level)
+
+    try:
+        sigma_vth, (gm_over_id, (delays, deck_path)) = guard.each(lambda task: task(), [sigma_vth_of, delays_of])
+    except threshold.ThresholdError as error:
+        raise HandError(f"{where}: {error}") from None
 
     estimate = gm_over_id * sigma_vth
     measured = statistics.sigma_log(delays, what=f"ln(delay) of {where}")
@@ -227,7 +228,8 @@ def sample_delays(workers, made, load, samples, seed, width, length, gm_over_id,
     output_time = WINDOW_MARGIN * load * made.supply / current
     for _ in range(EXTENSIONS + 1):
         stop = bench.START + EDGE + output_time
-        text, names = deck(made, load, samples, seed, stop, output_time / made.steps)
+        with spice.naming(f"{made.cell} at {made.corner.name}, hand estimate deck"):
+            text, names = deck(made, load, samples, seed, stop, output_time / made.steps)
         result = workers.run(text, made.kit.init_lines(), names, f"handestimate_{made.cell}_{made.corner.name}")
         missed = [name for name in names if name in result.failed or name not in result.measures]
         if not missed:

@@ -65,6 +65,13 @@ def expand_path(text):
     return Path(os.path.expandvars(text))
 
 
+def check_spaces(path, what):
+    """Stop on a path with white space, which ngspice's include cards, OpenSTA's Tcl and ABC split apart."""
+    if re.search(r"\s", str(path)):
+        raise KitError(f"{what} {path} holds white space, which ngspice, OpenSTA and ABC read as two words; "
+                       "move it to a path without")
+
+
 def shown(path):
     """A path as printed: relative to the project where it lies inside it."""
     path = Path(path)
@@ -120,6 +127,7 @@ def load(name):
         raise KitError(f"{path}: name {data['name']!r} differs from the file's name")
     for key in ("liberty", "lef", "netlist", "model_library"):
         data[key] = expand_path(data[key])
+        check_spaces(data[key], f"kit {name}: {key}")
         if not data[key].is_file():
             raise KitError(f"kit {name}: {key} {data[key]} does not exist")
     data["spiceinit"] = tuple(os.path.expandvars(line) for line in data["spiceinit"])

@@ -56,9 +56,14 @@ def profile(name):
     return profiles.load(name, PROFILES)
 
 
+def read_threshold(kit, run):
+    """A kit's stored threshold record, refused where the kit's model files or cell netlist changed since."""
+    path = threshold_path(kit)
+    return threshold.check_key(run.read_json(path, "run toniq threshold first", threshold.check), kit, path)
+
+
 def kit_threshold(kit, run):
-    record = run.read_json(threshold_path(kit), "run toniq threshold first", threshold.check)
-    return record["vth_kit"]
+    return read_threshold(kit, run)["vth_kit"]
 
 
 def profile_corners(settings, kit, run):
@@ -117,7 +122,14 @@ def samples_path(kit, corner, cell, suffix="csv"):
 
 
 def planned_corners(settings, kit, value):
+    """The profile's corners for one kit; a supply above the kit's nominal one is refused."""
     try:
-        return corners.profile_corners(settings, kit.nominal_supply, value)
+        planned = corners.profile_corners(settings, kit.nominal_supply, value)
     except ValueError as error:
         raise ProfileError(f"profile {settings['name']}, kit {kit.name}: {error}") from None
+    for item in planned:
+        if item.corner.supply > kit.nominal_supply:
+            raise ProfileError(f"profile {settings['name']}, kit {kit.name}: {item.multiple} x Vth_kit {value:.4f} V "
+                               f"gives {item.corner.supply:.3f} V, above the kit's nominal supply "
+                               f"{kit.nominal_supply:g} V")
+    return planned

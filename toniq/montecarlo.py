@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from toniq import arcs as arcs_module
-from toniq import jobs
+from toniq import guard, jobs
 from toniq.bench import EDGES, START
 from toniq.characterise import EXTENSIONS, WINDOW_MARGIN, stretched
 from toniq.liberty import model
@@ -173,6 +172,5 @@ def cell_samples(workers, made, plan, threads=8, progress=None):
             progress.step()
         return found
 
-    with ThreadPoolExecutor(max_workers=threads) as pool:
-        rows = list(pool.map(one, plan.seeds))
+    rows = guard.each(one, plan.seeds, threads)
     return CellSamples(plan, {column: [row[column] for row in rows] for column in plan.columns()})

@@ -145,36 +145,45 @@ def instance_lines(kit, netlist):
     return "\n".join(lines)
 
 
+def chain_deck(kit, corner, header, netlist, slew, load, held, source, sink, steps, estimate, stretch):
+    """The chain's deck, both input edges each in a window of 4 x ESTIMATE x STRETCH after its ramp, and the
+    names of its measures."""
+    supply = corner.supply
+    stimulus = "\n".join(f"Vheld_{port} {port} 0 {number(supply if level else 0)}" for port, level in held.items())
+    points, wanted = [], []
+    for edge in EDGES:
+        rising = edge == "rise"
+        ramp = slew * header.ramp_per_slew(edge)
+        output_time = 4 * estimate * stretch
+        stop = bench.START + ramp + output_time
+        level = number(header.thresholds[f"input_threshold_pct_{edge}"] / 100 * supply)
+        lines = [f"alterparam low={number(0 if rising else supply)}", f"alterparam high={number(supply if rising else 0)}",
+                 f"alterparam ramp={number(ramp)}", "reset",
+                 f"tran {number(output_time / steps)} {number(stop)} 0 {number(output_time / steps)}"]
+        for output_edge in EDGES:
+            target = number(header.thresholds[f"output_threshold_pct_{output_edge}"] / 100 * supply)
+            lines.append(f"meas tran path_{edge}_{output_edge} trig v({source}) val={level} {edge}=1 "
+                         f"targ v({sink}) val={target} {output_edge}=1")
+            wanted.append(f"path_{edge}_{output_edge}")
+        points.append("\n".join(lines))
+    text = spice.render("path", top=netlist.top, kit=kit.name, corner=corner.name,
+                        models="\n".join(kit.models()), netlist=str(kit.netlist),
+                        temperature=number(corner.temperature), supply=number(supply),
+                        ramp=number(slew), start=number(bench.START),
+                        supplies=bench.supplies(kit),
+                        stimulus=stimulus, source=source, instances=instance_lines(kit, netlist), sink=sink,
+                        load=number(load), points="\n\n".join(points))
+    return text, wanted
+
+
 def spice_arrivals(workers, kit, corner, header, netlist, slew, load, held, source, sink, steps, estimate):
     """Delay from SOURCE to SINK for each edge of SINK, from a transistor-level run of the whole chain."""
     check_held(netlist, held, source)
-    supply = corner.supply
-    stimulus = "\n".join(f"Vheld_{port} {port} 0 {number(supply if level else 0)}" for port, level in held.items())
     stretch = 1.0
     for _ in range(characterise.EXTENSIONS + 1):
-        points, wanted = [], []
-        for edge in EDGES:
-            rising = edge == "rise"
-            ramp = slew * header.ramp_per_slew(edge)
-            output_time = 4 * estimate * stretch
-            stop = bench.START + ramp + output_time
-            level = number(header.thresholds[f"input_threshold_pct_{edge}"] / 100 * supply)
-            lines = [f"alterparam low={number(0 if rising else supply)}", f"alterparam high={number(supply if rising else 0)}",
-                     f"alterparam ramp={number(ramp)}", "reset",
-                     f"tran {number(output_time / steps)} {number(stop)} 0 {number(output_time / steps)}"]
-            for output_edge in EDGES:
-                target = number(header.thresholds[f"output_threshold_pct_{output_edge}"] / 100 * supply)
-                lines.append(f"meas tran path_{edge}_{output_edge} trig v({source}) val={level} {edge}=1 "
-                             f"targ v({sink}) val={target} {output_edge}=1")
-                wanted.append(f"path_{edge}_{output_edge}")
-            points.append("\n".join(lines))
-        text = spice.render("path", top=netlist.top, kit=kit.name, corner=corner.name,
-                            models="\n".join(kit.models()), netlist=str(kit.netlist),
-                            temperature=number(corner.temperature), supply=number(supply),
-                            ramp=number(slew), start=number(bench.START),
-                            supplies=bench.supplies(kit),
-                            stimulus=stimulus, source=source, instances=instance_lines(kit, netlist), sink=sink,
-                            load=number(load), points="\n\n".join(points))
+        with spice.naming(f"path {netlist.top} at {corner.name}, deck path_{netlist.top}"):
+            text, wanted = chain_deck(kit, corner, header, netlist, slew, load, held, source, sink, steps,
+                                      estimate, stretch)
         result = workers.run(text, kit.init_lines(), wanted, f"path_{netlist.top}")
         found = {}
         for edge in EDGES:

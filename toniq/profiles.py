@@ -35,8 +35,14 @@ def _positive(value):
     return _number(value) and value > 0
 
 
+# Range of profile temperatures, in C
+COLDEST = -55
+HOTTEST = 150
+
+
 def _temperatures(value):
-    return (isinstance(value, list) and bool(value) and all(_number(item) and item == round(item) for item in value)
+    return (isinstance(value, list) and bool(value)
+            and all(_number(item) and item == round(item) and COLDEST <= item <= HOTTEST for item in value)
             and len(set(value)) == len(value))
 
 
@@ -78,10 +84,12 @@ SCHEMA = {
     "multiples":             (_multiples,
                               "a non-empty list of distinct numbers above 0, the supplies as multiples of the kit "
                               "threshold"),
-    "temperatures":          (_temperatures, "a non-empty list of distinct whole-degree temperatures in C"),
+    "temperatures":          (_temperatures, f"a non-empty list of distinct whole-degree temperatures from {COLDEST} "
+                                             f"to {HOTTEST} C"),
     "corners":               (_corners,
                               "a non-empty list of distinct [multiple, temperature] pairs, each multiple a number "
-                              "above 0 or \"nominal\" and each temperature a whole degree in C"),
+                              f"above 0 or \"nominal\" and each temperature a whole degree from {COLDEST} to "
+                              f"{HOTTEST} C"),
     "steps_per_window":      (_count(2), "an integer of at least 2"),
     "refine_relative":       (_positive, "a number above 0"),
     "refine_absolute":       (_positive, "a number above 0, in seconds"),

@@ -13,10 +13,9 @@ import threading
 import time
 from pathlib import Path
 
-from toniq import files, guard
+from toniq import files, guard, spice
 from toniq.kit import ROOT
 
-VERSION_GUARD = 60.0
 NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
 
 RUNNING = "running"
@@ -38,16 +37,16 @@ def stamp_of(path):
 # Versions
 # ----------------------------------------------------------------------------
 
-def tool_version(command):
-    """The first line of a version query that says something, without its banner stars.
+def ngspice_version():
+    """The first line of `ngspice -v` that says something, without its banner stars, or why there is none.
 
     ngspice -v opens with a line of stars, so the first line alone named no version.
     """
     try:
-        output = guard.call(command[0], command[1:], " ".join(command), limit=VERSION_GUARD)
-    except (OSError, guard.HangError) as error:
+        text = spice.version()
+    except (OSError, spice.SpiceError) as error:
         return f"unavailable ({error})"
-    lines = [line.strip().strip("*").strip() for line in output.output.splitlines()]
+    lines = [line.strip().strip("*").strip() for line in text.splitlines()]
     return next((line for line in lines if re.search(r"[A-Za-z0-9]", line)), "unavailable")
 
 
@@ -125,6 +124,7 @@ class Run:
         self.folder = self.runs / self.name
         self.handle = None
         self.jobs = None
+        self.tools = {}
 
     @property
     def record(self):
@@ -137,6 +137,9 @@ class Run:
         another's results, so a second command stops while the first holds the lock. A
         second run in the same second gets a numbered name.
         """
+        for folder in (self.build, self.runs):
+            if folder.exists() and not folder.is_dir():
+                raise StageError(f"{files.shown(folder)} is not a folder; move it away, because runs are kept in it")
         self.runs.mkdir(parents=True, exist_ok=True)
         self.lock()
         try:
@@ -154,6 +157,11 @@ class Run:
             self.release()
             raise
         return self
+
+    def note_tools(self):
+        """Ask the tools for their versions once, at the start, and keep them in the record."""
+        self.tools = {"ngspice": ngspice_version(), "python": sys.version.split()[0]}
+        self.save(RUNNING)
 
     def lock(self):
         path = self.build / ".lock"
@@ -178,8 +186,7 @@ class Run:
         record = {"run": self.name, "status": status, "command": self.command, "profile": self.profile,
                   "commit": commit(), "seconds": round(time.time() - self.started, 1), "cores": usable_cores(),
                   "jobs": self.jobs,
-                  "tools": {"ngspice": tool_version(["ngspice", "-v"]) if status != RUNNING else "asked at the end",
-                            "python": sys.version.split()[0]},
+                  "tools": self.tools,
                   "longest_calls": {tool: {"seconds": round(seconds, 2), "subject": subject}
                                     for tool, (seconds, subject) in sorted(guard.longest().items())}}
         if error:

@@ -2,12 +2,11 @@
 # sigmacheck.py : sigma against a second simulation and a second seed set
 # ----------------------------------------------------------------------------
 
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 
 import numpy as np
 
-from toniq import handestimate, jobs, montecarlo, statistics
+from toniq import guard, handestimate, jobs, montecarlo, statistics
 from toniq.characterise import EXTENSIONS, stretched
 from toniq.samples import CellSamples, Plan, SampledEdge, seed_of
 from toniq.spice import SpiceError
@@ -81,8 +80,7 @@ def single_point_delays(workers, made, sampled, label, seeds, steps):
                              f"{EXTENSIONS} window extensions; deck {result.deck}")
         return found[seed].delay, str(result.deck)
 
-    with ThreadPoolExecutor(max_workers=8) as pool:
-        found = list(pool.map(one, seeds))
+    found = guard.each(one, seeds, 8)
     return np.array([delay for delay, _ in found]), found[-1][1]
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 from toniq import corners, files, kit as kits
 from toniq.layout import library_path, profile
 from toniq.kit import ROOT
+from toniq.profiles import ProfileError
 
 FOLDER = ROOT / "signoff"
 LIBERTY = ROOT / "liberty"
@@ -78,25 +79,47 @@ def render(settings, kit, rows, table_path):
     return "\n".join(lines)
 
 
+class ConfigError(RuntimeError):
+    pass
+
+
 def write(table_path=corners.COMMITTED, folder=FOLDER):
+    """Every configuration rendered before the first is written, so that a bad table leaves the folder as it was."""
+    # Both paths inside the project
+    for path, what in ((table_path, "corner table"), (folder, "configuration folder")):
+        if not Path(path).resolve().is_relative_to(ROOT):
+            raise ConfigError(f"{what} {path} lies outside the project {ROOT}, from which signoff reads the paths "
+                              "of a configuration")
+
     profile_name, rows = corners.read_table(table_path)
-    settings = profile(profile_name)
-    written = []
-    for kit in map(kits.load, settings["kits"]):
-        path = Path(folder) / f"{kit.name}.toml"
-        files.write_text(path, render(settings, kit, rows, table_path))
-        written.append(path)
-    return written
+    try:
+        settings = profile(profile_name)
+    except ProfileError as error:
+        raise ProfileError(f"corner table {relative(table_path)} names profile {profile_name}: {error}") from None
+    if Path(folder).resolve() == FOLDER.resolve() and profile_name != corners.PROFILE:
+        raise ConfigError(f"corner table {relative(table_path)} is of profile {profile_name}; the configurations in "
+                          f"{relative(FOLDER)} hold profile {corners.PROFILE} alone, so give another --folder")
+    rendered = {Path(folder) / f"{kit.name}.toml": render(settings, kit, rows, table_path)
+                for kit in map(kits.load, settings["kits"])}
+    for path, text in rendered.items():
+        files.write_text(path, text)
+    return list(rendered)
 
 
-if __name__ == "__main__":
+def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m toniq.signoff_config")
-    parser.add_argument("--table", type=Path, default=corners.COMMITTED, help="corner table (default: the committed one)")
+    parser.add_argument("--table", type=Path, default=corners.COMMITTED,
+                        help="corner table (default: the committed one)")
     parser.add_argument("--folder", type=Path, default=FOLDER, help="where the configurations go")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
     try:
         for path in write(arguments.table.resolve(), arguments.folder.resolve()):
             print(f"wrote {relative(path)}")
-    except (corners.CornerError, files.OutputError, kits.KitError) as error:
+    except (ConfigError, corners.CornerError, files.OutputError, kits.KitError, ProfileError) as error:
         print(f"toniq: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

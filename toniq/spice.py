@@ -2,6 +2,7 @@
 # spice.py : deck rendering and the ngspice runner
 # ----------------------------------------------------------------------------
 
+import contextlib
 import hashlib
 import json
 import math
@@ -23,6 +24,10 @@ class SpiceError(RuntimeError):
     """An ngspice run that errored, or a measure that never triggered, with the deck's path."""
 
 
+class ValueNotFinite(SpiceError):
+    """A deck value that is infinite or not a number, raised before the deck has a name."""
+
+
 # ----------------------------------------------------------------------------
 # Templates
 # ----------------------------------------------------------------------------
@@ -42,8 +47,17 @@ def render(template, **values):
 def number(value):
     """A value in the form ngspice reads back exactly."""
     if not math.isfinite(value):
-        raise SpiceError(f"non-finite value {value} in a deck")
+        raise ValueNotFinite(f"non-finite value {value} in a deck")
     return f"{value:.9g}"
+
+
+@contextlib.contextmanager
+def naming(where):
+    """Deck building in which a non-finite value is reported with WHERE, the deck and cell it was for."""
+    try:
+        yield
+    except ValueNotFinite as error:
+        raise SpiceError(f"{where}: {error}") from None
 
 
 # ----------------------------------------------------------------------------
@@ -155,21 +169,36 @@ def read_files(text, init_lines, folder):
     return found
 
 
-def simulator():
-    """What the ngspice on PATH brings to every run: its whole `ngspice -v` text, the spinit it
-    reads at start-up with the code models and OSDI binaries that spinit loads, and the SPICE_
-    and NGSPICE_ settings of the environment."""
+def version():
+    """The whole `ngspice -v` text of the ngspice on PATH, asked once a binary; a failed or hung
+    query is kept too, so that a run pays its hang guard once and not on every deck."""
     binary = shutil.which(NGSPICE)
     if binary is None:
         raise SpiceError("ngspice is not on PATH")
     stat = os.stat(binary)
     key = (binary, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns)
     if key not in _VERSIONS:
-        answer = guard.call(NGSPICE, ["-v"], f"{binary} -v", error=SpiceError)
-        if answer.returncode != 0 or "ngspice" not in answer.output.lower():
-            raise SpiceError(f"{binary} -v printed no version (exit {answer.returncode})")
-        _VERSIONS[key] = answer.output.strip()
-    parts = [_VERSIONS[key]]
+        try:
+            answer = guard.call(NGSPICE, ["-v"], f"{binary} -v", error=SpiceError)
+            if answer.returncode != 0 or "ngspice" not in answer.output.lower():
+                raise SpiceError(f"{binary} -v printed no version (exit {answer.returncode})")
+            _VERSIONS[key] = answer.output.strip()
+        except SpiceError as error:
+            if guard.stopped():
+                raise
+            _VERSIONS[key] = error
+    found = _VERSIONS[key]
+    if isinstance(found, SpiceError):
+        raise SpiceError(str(found))
+    return found
+
+
+def simulator():
+    """What the ngspice on PATH brings to every run: its whole `ngspice -v` text, the spinit it
+    reads at start-up with the code models and OSDI binaries that spinit loads, and the SPICE_
+    and NGSPICE_ settings of the environment."""
+    binary = shutil.which(NGSPICE)
+    parts = [version()]
     scripts = os.environ.get("SPICE_SCRIPTS") or Path(binary).resolve().parent.parent / "share" / "ngspice" / "scripts"
     spinit = Path(scripts) / "spinit"
     loaded = [spinit]

@@ -2,15 +2,16 @@
 # threshold.py : constant-current threshold of each transistor flavour
 # ----------------------------------------------------------------------------
 
+import hashlib
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from toniq import corners, spice
+from toniq import corners, guard, spice
+from toniq.kit import shown
 from toniq.spice import SpiceError, number
 
 TEMPERATURES = (-40, 27, 125)
@@ -29,6 +30,7 @@ DIFFERENCE = 5e-3            # half width of the central difference of gm/Id, vo
 THERMAL = 8.617333262e-5     # k/q, volts per kelvin
 NO_MISMATCH = "the kit description names no mismatch section"
 
+CHANNELS = {"n": "n-channel transistor (an nfet or nmos model)", "p": "p-channel transistor (a pfet or pmos model)"}
 _POLARITY = re.compile(r"(?:^|[_.])(n|p)(?:fet|mos)(?:_|$)", re.I)
 _VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.I)
 _SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -91,7 +93,8 @@ def flavours(netlist, scale):
     """Every transistor model the netlist's cells instantiate, with its least drawn length.
 
     A transistor is an instance of four nodes (drain, gate, source, body) whose model is
-    no subcircuit of the netlist and whose name says nfet, pfet, nmos or pmos.
+    no subcircuit of the netlist. Its model name must say nfet, pfet, nmos or pmos, and both
+    channels must be present, because Vth_kit from one polarity misplaces every reduced supply.
     """
     netlist = Path(netlist)
     try:
@@ -109,7 +112,7 @@ def flavours(netlist, scale):
     lines = [(number, re.sub(r"\s*=\s*", "=", " ".join(parts)).split()) for number, parts in cards]
 
     cells = {words[1] for _, words in lines if len(words) > 1 and words[0].lower() == ".subckt"}
-    found = {}
+    found, unplaced = {}, {}
     for line_number, words in lines:
         if not words or words[0][0].lower() not in "xm":
             continue
@@ -120,6 +123,7 @@ def flavours(netlist, scale):
         model = nodes[-1]
         channel = polarity(model)
         if channel is None:
+            unplaced.setdefault(model, line_number)
             continue
         if "l" not in parameters:
             raise ThresholdError(f"{netlist} line {line_number}: transistor {words[0]} of {model} has no length")
@@ -131,10 +135,58 @@ def flavours(netlist, scale):
                                min(length, previous.length) if previous else length,
                                max(width, previous.widest) if previous else width,
                                (previous.instances if previous else 0) + 1)
-    if not found:
+    if not found and not unplaced:
         raise ThresholdError(f"netlist {netlist} holds no transistor instance (an X or M line of four nodes "
                              "and an nfet, pfet, nmos or pmos model)")
+
+    # Both channels, and no model left without one
+    problems = []
+    placed = {flavour.polarity for flavour in found.values()}
+    missing = [text for channel, text in CHANNELS.items() if channel not in placed]
+    if missing:
+        problems.append(f"holds no {' and no '.join(missing)}")
+    if unplaced:
+        named = [f"{model} (line {line_number})" for model, line_number in sorted(unplaced.items())]
+        named = ", ".join(named[:-1]) + " and " + named[-1] if len(named) > 1 else named[0]
+        whose = "a model whose name gives" if len(unplaced) == 1 else "models whose names give"
+        problems.append(f"instantiates {named} on four nodes, {whose} no polarity (nfet, pfet, nmos or pmos)")
+    if problems:
+        raise ThresholdError(f"netlist {netlist} {' and '.join(problems)}")
     return [found[name] for name in sorted(found)]
+
+
+# ----------------------------------------------------------------------------
+# Model key
+# ----------------------------------------------------------------------------
+
+def model_key(kit):
+    """sha256 over the kit's model lines, every file they read through nested includes, the OSDI
+    binaries of its init lines and its cell netlist, as the ngspice result cache keys a deck.
+
+    The init lines are in the key because the ihp-sg13g2 transistors are compiled PSP models that
+    the OSDI binaries carry, not the model cards.
+    """
+    lines = [*kit.models(), *(kit.models(mismatch=True) if kit.has_mismatch else [])]
+    init_lines = kit.init_lines()
+    digest = hashlib.sha256("\n".join([*lines, *init_lines]).encode())
+    for path, content in sorted(spice.read_files("\n".join(lines), init_lines, Path(".")).items()):
+        digest.update(f"\n{path}:{content}".encode())
+    netlist = Path(kit.netlist).resolve()
+    content = hashlib.sha256(netlist.read_bytes()).hexdigest() if netlist.is_file() else "missing"
+    digest.update(f"\n{netlist}:{content}".encode())
+    return digest.hexdigest()
+
+
+def check_key(record, kit, path):
+    """RECORD, read from PATH, if it was made from the model files and cell netlist the kit has now."""
+    stored = record.get("model_key")
+    if not isinstance(stored, str):
+        raise ThresholdError(f"{shown(path)} holds no model key, so it was made before records carried one: "
+                             "run toniq threshold again")
+    if stored != model_key(kit):
+        raise ThresholdError(f"{shown(path)} was made from model files or a cell netlist of {kit.name} that have "
+                             "changed since: run toniq threshold again")
+    return record
 
 
 # ----------------------------------------------------------------------------
@@ -208,15 +260,17 @@ class Bench:
     devices: tuple      # (Flavour, width) pairs
     scale: float
     supply: float       # nominal supply, the saturation drain and the top of every gate sweep
+    key: str = None     # model_key of the kit when the bench was set up
 
 
 def bench(kit):
     """Every flavour of the kit's netlists with the width it is swept at."""
+    key = model_key(kit)
     texts = model_texts(kit.models())
     scale = model_scale(texts)
     inner, bins = model_bins(texts)
     devices = tuple((flavour, width_of(flavour, inner, bins)) for flavour in flavours(kit.netlist, scale))
-    return Bench(kit, devices, scale, kit.nominal_supply)
+    return Bench(kit, devices, scale, kit.nominal_supply, key)
 
 
 def criterion(width, length):
@@ -358,8 +412,7 @@ def mismatch(run_deck, bench, samples=SAMPLES, seed=SEED, temperature=REFERENCE_
     def one(device):
         return device_sigma(run_deck, bench, *device, samples, seed, temperature)
 
-    with ThreadPoolExecutor(max_workers=len(bench.devices)) as pool:
-        sigmas = list(pool.map(one, bench.devices))
+    sigmas = guard.each(one, bench.devices)
 
     slopes = slope_factors(run_deck, bench, temperature)
     return {flavour.model: {"sigma_vth": sigma, "slope_factor": slopes[flavour.model],
@@ -504,9 +557,9 @@ def summary(bench, results, run_name):
              "threshold": at(flavour.model, bench.supply), "linear": at(flavour.model, LINEAR_DRAIN)}
             for flavour, width in bench.devices]
     highest = max(reference_rows(rows), key=lambda row: row["threshold"][degrees(REFERENCE_TEMPERATURE)])
-    return {"kit": bench.kit.name, "run": run_name, "supply": bench.supply, "linear_drain": LINEAR_DRAIN,
-            "flavours": rows, "vth_kit": highest["threshold"][degrees(REFERENCE_TEMPERATURE)],
-            "flavour": highest["model"]}
+    return {"kit": bench.kit.name, "run": run_name, "model_key": bench.key, "supply": bench.supply,
+            "linear_drain": LINEAR_DRAIN, "flavours": rows,
+            "vth_kit": highest["threshold"][degrees(REFERENCE_TEMPERATURE)], "flavour": highest["model"]}
 
 
 def add_corners(run_deck, bench, record, results, planned):
@@ -661,148 +714,3 @@ def check_mismatch(record):
                 raise ValueError(f"gm_over_id of flavour {model!r}: {supply!r} is not a supply in volts such as 0.765")
             if not positive(value):
                 raise ValueError(f"gm_over_id of flavour {model!r} at {supply} V is {value!r}, not a positive number")
-
-
-# ----------------------------------------------------------------------------
-# Report
-# ----------------------------------------------------------------------------
-
-def report(records, run_name, commit):
-    """reports/threshold.md: each kit's flavours at the nominal and linear drain, and its corners."""
-    lines = ["<!-- ----------------------------------------------------------------------------",
-             "     threshold.md : threshold voltage of each transistor flavour",
-             "     ---------------------------------------------------------------------------- -->", "",
-             "# Threshold voltage", "",
-             f"Generated by `toniq threshold --report` in run {run_name}, at commit {commit}, from its own ngspice "
-             "runs in the typical model section of each kit, and in its mismatch section for sigma_Vth.", "",
-             "## 1. Method", "",
-             "Each transistor flavour that a kit's cell netlists instantiate is swept on its own, with source and "
-             "body grounded. The gate moves in 1 mV steps from 0 V to the kit's nominal supply, and the threshold "
-             "is the gate voltage at which the drain current reaches 100 nA x W/L, at W = 1 um and the least length "
-             "that the netlists draw for that flavour. Every flavour is swept at -40, 27 and 125 C with the drain "
-             "biases listed in the following table.", "",
-             "| Threshold | Drain voltage | Use |", "| --- | --- | --- |",
-             "| Vth,sat | Nominal supply | Sets Vth_kit |",
-             f"| Vth,lin | {LINEAR_DRAIN * 1e3:g} mV | Shows the drain-induced lowering of Vth,sat |",
-             "| At a corner | Supply of each corner of the profile | Sets the corner's margin |", "",
-             "The kit threshold Vth_kit is the largest Vth,sat at 27 C. It carries the drain-induced lowering of "
-             "the nominal drain bias, so a device at a lower supply has a higher threshold than Vth_kit. The reduced "
-             "supplies are multiples of Vth_kit, rounded to 1 mV, and the same multiples apply at every temperature.",
-             "",
-             "The margin of a corner is its supply less the highest threshold at that supply and temperature among "
-             "the flavours swept at W = 1 um. A negative margin places the corner below threshold, in subthreshold "
-             "operation.", "",
-             "A flavour whose model has no bin at W = 1 um is swept at the widest width that the netlists draw for "
-             "it, with the criterion at that W. Its thresholds are listed but set neither Vth_kit nor a margin, "
-             "because a threshold at another width does not compare with the others.", "",
-             "The threshold mismatch sigma_Vth of a flavour is the standard deviation (ddof 1) of the thresholds "
-             "at the nominal drain of many instances of its swept device at 27 C, each drawing its own mismatch "
-             "from the kit's mismatch section under one seed. The slope factor n is S / (ln 10 x kT/q), where the "
-             "subthreshold swing S is taken on the nominal device between 1/100 and 1/10 of the criterion current. "
-             f"gm/Id is d ln|I_D| / d|VGS| of the nominal device at |VGS| = |VDS| = each corner supply and 27 C, a "
-             f"central difference over +-{DIFFERENCE * 1e3:g} mV.", "",
-             "## 2. Thresholds", ""]
-    for section, record in enumerate(records, 1):
-        lines += flavour_table(section, record)
-    lines += ["## 3. Corners", ""]
-    for section, record in enumerate(records, 1):
-        lines += corner_tables(section, record)
-    return "\n".join(lines).rstrip("\n") + "\n"
-
-
-def flavour_table(section, record):
-    header = " | ".join(f"Vth,{kind} at {temperature} C (V)" for temperature in TEMPERATURES
-                        for kind in ("sat", "lin"))
-    lines = [f"### 2.{section} {record['kit']}", "",
-             f"The thresholds of {record['kit']} at a drain voltage of {record['supply']:g} V (Vth,sat) and "
-             f"{record['linear_drain']:g} V (Vth,lin) are listed in the following table. "
-             f"Vth_kit is {record['vth_kit']:.4f} V, set by {record['flavour']}.", "",
-             f"| Flavour | Type | Instances | W (um) | L (um) | {header} |",
-             "|" + " --- |" * (5 + 2 * len(TEMPERATURES))]
-    for item in record["flavours"]:
-        values = " | ".join(f"{item[field][degrees(temperature)]:.4f}" for temperature in TEMPERATURES
-                            for field in ("threshold", "linear"))
-        lines.append(f"| {item['model']} | {item['polarity']}-channel | {item['instances']} | "
-                     f"{item['width'] * 1e6:.3g} | {item['length'] * 1e6:.3g} | {values} |")
-    narrow = [item["model"] for item in record["flavours"] if item["width"] != WIDTH]
-    if narrow:
-        lines += ["", f"{' and '.join(narrow)} {'has' if len(narrow) == 1 else 'have'} no model bin at "
-                  f"W = 1 um and {'is' if len(narrow) == 1 else 'are'} swept at the drawn width."]
-    return lines + [""] + mismatch_table(record)
-
-
-def listing(values):
-    return " and ".join(f"{value:g}" for value in sorted(set(values)))
-
-
-def mismatch_table(record):
-    kit, found, table = record["kit"], record.get("mismatch"), record.get("gm_over_id") or {}
-    if found:
-        samples, seeds = (listing(item[key] for item in found.values()) for key in ("samples", "seed"))
-        lines = [f"The threshold mismatch of {kit} over {samples} samples a flavour (seed {seeds}) at "
-                 f"{REFERENCE_TEMPERATURE} C and a drain voltage of {record['supply']:g} V is listed in the following "
-                 "table, with the slope factor and gm/Id."]
-    else:
-        reason = record.get("mismatch_note") or "the record holds no mismatch figures"
-        lines = [f"The threshold mismatch of {kit} is not measured, because {reason}."]
-        if not table:
-            return lines + [""]
-        lines[0] += " Its gm/Id is listed in the following table."
-    supplies = sorted({supply for values in table.values() for supply in values}, key=float, reverse=True)
-    header = "".join(f" gm/Id at {supply} V (1/V) |" for supply in supplies)
-    lines += ["", f"| Flavour | W (um) | L (um) | sigma_Vth (mV) | n |{header}", "|" + " --- |" * (5 + len(supplies))]
-    for row in record["flavours"]:
-        item = (found or {}).get(row["model"])
-        figures = (f"{item['sigma_vth'] * 1e3:.2f} | {item['slope_factor']:.3f}" if item
-                   else "not measured | not measured")
-        values = "".join(f" {table[row['model']][supply]:.3g} |" if supply in table.get(row["model"], {}) else " - |"
-                         for supply in supplies)
-        lines.append(f"| {row['model']} | {row['width'] * 1e6:.3g} | {row['length'] * 1e6:.3g} | {figures} |{values}")
-    return lines + [""]
-
-
-def supply_label(multiple):
-    return "nominal" if multiple == corners.NOMINAL else f"{multiple} x Vth_kit"
-
-
-def corner_tables(section, record):
-    models = [item["model"] for item in record["flavours"]]
-    lines = [f"### 3.{section} {record['kit']}", "",
-             f"The corners of {record['kit']} in this run's profile are listed in the following table, with the "
-             "threshold of every flavour at the corner's supply and temperature. The highest threshold of each row "
-             "among the flavours swept at W = 1 um, from which the margin is taken, is set in bold.", "",
-             f"| Corner | Supply | Supply (V) | Temperature (C) | {' | '.join(f'{model} (V)' for model in models)} | "
-             "Margin (V) |", "|" + " --- |" * (5 + len(models))]
-    for item in record["corners"]:
-        model, value = highest(record, item["supply"], item["temperature"])
-        cells = []
-        for row in record["flavours"]:
-            text = f"{row['at_supply'][volts(item['supply'])][degrees(item['temperature'])]:.4f}"
-            cells.append(f"**{text}**" if row["model"] == model else text)
-        lines.append(f"| {item['corner']} | {supply_label(item['multiple'])} | {volts(item['supply'])} | "
-                     f"{degrees(item['temperature'])} | {' | '.join(cells)} | {item['supply'] - value:+.4f} |")
-
-    # Every corner supply at every temperature
-    temperatures = sorted({*TEMPERATURES, *(item["temperature"] for item in record["corners"])})
-    supplies = {}
-    for item in record["corners"]:
-        labels = supplies.setdefault(item["supply"], [])
-        if supply_label(item["multiple"]) not in labels:
-            labels.append(supply_label(item["multiple"]))
-    setters = {highest(record, supply, temperature)[0] for supply in supplies for temperature in temperatures}
-    named = (f"It is set by {record['flavour']} throughout." if setters == {record["flavour"]} else
-             f"Where a flavour other than {record['flavour']} sets it, that flavour is named beside it.")
-    header = " | ".join(f"Vth at {degrees(temperature)} C (V) | Margin at {degrees(temperature)} C (V)"
-                        for temperature in temperatures)
-    lines += ["", "Each corner supply is listed at every temperature in the following table, with the highest "
-              "threshold at that supply and temperature among the flavours swept at W = 1 um and the margin "
-              f"against it. {named}", "",
-              f"| Supply | Supply (V) | {header} |", "|" + " --- |" * (2 + 2 * len(temperatures))]
-    for supply in sorted(supplies):
-        cells = []
-        for temperature in temperatures:
-            model, value = highest(record, supply, temperature)
-            text = f"{value:.4f}" if model == record["flavour"] else f"{value:.4f} ({model})"
-            cells += [text, f"{supply - value:+.4f}"]
-        lines.append(f"| {' and '.join(supplies[supply])} | {volts(supply)} | {' | '.join(cells)} |")
-    return lines + [""]

@@ -15,7 +15,7 @@ The two commands below set up a fresh virtual environment from a clone. The firs
 | Set up and run the main job | `python3.11 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/toniq run --profile ci` |
 | Set up and run the tests | `python3.11 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/python -m pytest -q -p no:cacheprovider` |
 
-The stages can be run alone as `toniq inventory`, `toniq match`, `toniq threshold`, `toniq characterise`, `toniq montecarlo`, `toniq sigma`, `toniq liberty`, `toniq paths`, `toniq mapping` and `toniq report`, each with `--profile NAME` and `--jobs N` (ngspice runs at once, at least 1, default the usable cores). The profile `ci` runs three corners a kit (nominal supply at 27 C, 1.0 x Vth_kit at 27 C and 0.8 x Vth_kit at -40 C), and the profile `release` runs 15 (the nominal supply and 0.8, 1.0, 1.25 and 1.5 x Vth_kit, each at -40, 27 and 125 C). Each command is a run whose record, build/runs/RUN/run.json, is printed at the end, and a stage reads only outputs of its own run or of a run that passed (Characterisation method, section 9). `toniq match --report` also rewrites reports/matching.md, and `toniq liberty --report` rewrites reports/cells.md (every cell, arc and side state of each corner with its sense, the slowest state and the spread between states), both committed from a clean commit. `toniq report --report` also rewrites reports/montecarlo.md (each cell's widest arc at each Monte Carlo corner, and the sigma checks). `toniq convergence` repeats the time-step study of reports/convergence.md, and `toniq convergence --montecarlo` its Monte Carlo section. `toniq threshold --report` also rewrites reports/threshold.md and the committed corner table signoff/corners.csv, and `python -m toniq.signoff_config` regenerates the signoff configurations from that table and its profile. For another profile's run, `python -m toniq.signoff_config --table build/threshold/corners.csv --folder build/signoff-release` writes configurations for that run's corners outside signoff/, and `signoff run` takes them from there.
+The stages can be run alone as `toniq inventory`, `toniq match`, `toniq threshold`, `toniq characterise`, `toniq montecarlo`, `toniq sigma`, `toniq liberty`, `toniq paths`, `toniq mapping` and `toniq report`, each with `--profile NAME` and `--jobs N` (ngspice runs at once, at least 1, default the usable cores). The profile `ci` runs three corners a kit (nominal supply at 27 C, 1.0 x Vth_kit at 27 C and 0.8 x Vth_kit at -40 C), and the profile `release` runs 15 (the nominal supply and 0.8, 1.0, 1.25 and 1.5 x Vth_kit, each at -40, 27 and 125 C). Each command is a run whose record, build/runs/RUN/run.json, is printed at the end, and a stage reads only outputs of its own run or of a run that passed (Characterisation method, section 9). `toniq match --report` also rewrites reports/matching.md, and `toniq liberty --report` rewrites reports/cells.md (every cell, arc and side state of each corner with its sense, the slowest state and the spread between states), both committed from a clean commit. `toniq report --report` also rewrites reports/montecarlo.md (each cell's widest arc at each Monte Carlo corner, and the sigma checks). `toniq convergence` repeats the time-step study of reports/convergence.md, and `toniq convergence --montecarlo` its Monte Carlo section. `toniq threshold --report` (profile ci only) also rewrites reports/threshold.md and the committed corner table signoff/corners.csv, and `python -m toniq.signoff_config` regenerates the signoff configurations from that table and its profile. For another profile's run, `python -m toniq.signoff_config --table build/threshold/corners.csv --folder build/signoff-release` writes configurations for that run's corners outside signoff/, and `signoff run` takes them from there.
 
 ## 2. Tools
 
