@@ -7,6 +7,18 @@ from toniq.convergence import CELLS, FLOOR, LIMIT, MC_LIMIT, MC_SAMPLES, MC_SECT
 from toniq.runs import commit
 
 
+def change_table(changes):
+    """The largest move of any figure for each step count, when the count is doubled."""
+    return (["| Steps per window | Largest move when doubled |", "| --- | --- |"]
+            + [f"| {count} | {100 * move:.3f} % |" for count, move in sorted(changes.items())])
+
+
+def detail_table(rows):
+    return (["| Kit | Corner | Cell | Steps | Largest move when doubled |", "| --- | --- | --- | --- | --- |"]
+            + [f"| {kit} | {corner} | {cell} | {count} | {100 * move:.3f} % |"
+               for kit, corner, cell, count, move in rows])
+
+
 def section_of(text):
     """The Monte Carlo section of a convergence report, to its end, or nothing."""
     found = text.find(MC_SECTION)
@@ -47,10 +59,8 @@ def write_report(settings, run, study):
         "The largest relative move of any figure when the count is doubled is listed in the following table, "
         "over both kits, every cell, arc, edge, point and corner.",
         "",
-        "| Steps per window | Largest move when doubled |",
-        "| --- | --- |",
+        *change_table(changes),
     ]
-    lines += [f"| {count} | {100 * move:.3f} % |" for count, move in sorted(changes.items())]
     lines += ["", f"Chosen: {chosen} steps per window.", "",
               "The same rule over the cells of one kit and corner alone gives the counts below, which a profile "
               "may set for that corner (corner_steps). A corner that the study did not run takes the count "
@@ -58,9 +68,7 @@ def write_report(settings, run, study):
     lines += [f"Chosen for {kit} at {corner}: {count} steps per window." for (kit, corner), count in corners.items()]
     lines += ["",
               "## 3. Detail", "", "The largest move of each cell and corner is listed in the following table.", "",
-              "| Kit | Corner | Cell | Steps | Largest move when doubled |", "| --- | --- | --- | --- | --- |"]
-    lines += [f"| {kit} | {corner} | {cell} | {count} | {100 * move:.3f} % |"
-              for kit, corner, cell, count, move in rows]
+              *detail_table(rows)]
     files.write_text(REPORT, "\n".join(lines) + "\n" + (f"\n{kept}" if kept else ""))
 
 
@@ -89,13 +97,9 @@ def write_montecarlo_section(settings, run, study):
         "",
         "The largest move of any sample's delay when the count is doubled is listed in the following table.",
         "",
-        "| Steps per window | Largest move when doubled |",
-        "| --- | --- |",
+        *change_table(changes),
     ]
-    lines += [f"| {count} | {100 * move:.3f} % |" for count, move in sorted(changes.items())]
     lines += ["", f"Chosen: {chosen} steps per window for Monte Carlo.", "",
               "The largest move of each cell and corner is listed in the following table.", "",
-              "| Kit | Corner | Cell | Steps | Largest move when doubled |", "| --- | --- | --- | --- | --- |"]
-    lines += [f"| {kit} | {corner} | {cell} | {count} | {100 * move:.3f} % |"
-              for kit, corner, cell, count, move in rows]
+              *detail_table(rows)]
     files.write_text(REPORT, (head + "\n\n" if head else "") + "\n".join(lines) + "\n")
