@@ -222,7 +222,7 @@ Each call of ngspice, sta and yosys carries a hang guard, after which the tool's
 
 The longest call of the convergence study (run ci-20261220T125208Z, up to 4000 steps, three runs at once) took 12.6 s. In the CI run of the Monte Carlo landing (run ci-20261220T193329Z) the longest ngspice call took 34.6 s (sky130_fd_sc_hd__inv_8 A to Y fall), 52 times short of the guard. Note that ngspice time does not grow with the supply or temperature, because every window holds the same number of steps. `ngspice -v` is asked once, when the run starts, under the ngspice guard, and its answer (or its failure) serves the run record and every deck's cache key, so a hung query costs one guard. The environment value TONIQ_HANG_GUARD, in seconds, replaces every guard for a run; the tests set it to 1 s so that a hang is shown in seconds, and the product never sets it.
 
-An ngspice result is cached under a hash of the rendered deck, its init lines, the whole text of `ngspice -v`, the spinit that ngspice reads at start-up with the code models and OSDI binaries it loads, the SPICE\_ and NGSPICE\_ settings of the environment, and the bytes of every file the run reads: the deck's includes (every card that starts .inc), the files they include or call by .lib in turn, and the OSDI binaries of the init lines. A measure that does not trigger is cached with the rest, because a window that was too short is as repeatable as one that was long enough. A cache entry that is not a whole result for its deck's measures is deleted and the deck runs again. A fully cached re-run of the ci profile therefore starts no simulation (run ci-20261220T021115Z took 10 s and wrote no ngspice log). CI starts from an empty build folder.
+An ngspice result is cached under a hash of the rendered deck, its init lines, the whole text of `ngspice -v`, the spinit that ngspice reads at start-up with the code models and OSDI binaries it loads, the SPICE\_ and NGSPICE\_ settings of the environment, and the bytes of every file the run reads: the deck's includes (every card that starts .inc), the files they include or call by .lib in turn, and the OSDI binaries of the init lines. A measure that does not trigger is cached with the rest, because a window that was too short is as repeatable as one that was long enough. A file's digest is kept for the process by its size, times and inode, except for a file changed within the last 2 s, which is hashed again at every read because a second write of the same size inside one tick of the file system clock leaves those unchanged. A cache entry that is not a whole result for its deck's measures is deleted and the deck runs again. A fully cached re-run of the ci profile therefore starts no simulation (run ci-20261220T021115Z took 10 s and wrote no ngspice log). CI starts from an empty build folder.
 
 10. Results
 ===========

@@ -6,6 +6,7 @@ import json
 import os
 import re
 import time
+from pathlib import Path
 
 import pytest
 
@@ -311,3 +312,46 @@ def test_hung_ngspice_names_deck(tmp_path, fake_tool, monkeypatch):
         spice.run(DIVIDER, tmp_path / "run", [], wanted=("current",), name="hung")
     assert time.monotonic() - started < 30
     assert not (tmp_path / "run" / "hung.log").exists()
+
+
+# ----------------------------------------------------------------------------
+# File digests
+# ----------------------------------------------------------------------------
+
+class FrozenStat:
+    """The stat of a file with its size and times held, as two writes in one clock tick leave them."""
+
+    def __init__(self, path, age):
+        real = os.stat(path)
+        self.st_size, self.st_ino = real.st_size, real.st_ino
+        self.st_mtime = self.st_ctime = time.time() - age
+        self.st_mtime_ns = self.st_ctime_ns = int(self.st_mtime * 1e9)
+
+
+def frozen(monkeypatch, path, age):
+    held = FrozenStat(path, age)
+    original = Path.stat
+    monkeypatch.setattr(Path, "stat", lambda self, *arguments, **options:
+                        held if self == path else original(self, *arguments, **options))
+
+
+def test_same_size_rewrite_in_one_tick_is_seen(tmp_path, monkeypatch):
+    """A model file rewritten at the same size inside one clock tick must not keep its old digest."""
+    path = tmp_path / "models.lib"
+    path.write_text("* nfet vth0=0.41\n")
+    frozen(monkeypatch, path, 0.0)
+    first = spice.file_digest(path, tmp_path)[0]
+    path.write_text("* nfet vth0=0.47\n")
+    assert spice.file_digest(path, tmp_path)[0] != first
+
+
+@pytest.mark.parametrize("age, reads", [(spice.RACY + 1, 1), (spice.RACY - 1, 3)])
+def test_old_file_read_once(age, reads, tmp_path, monkeypatch):
+    path = tmp_path / "models.lib"
+    path.write_text("* nfet vth0=0.41\n")
+    frozen(monkeypatch, path, age)
+    count = []
+    original = Path.read_bytes
+    monkeypatch.setattr(Path, "read_bytes", lambda self: count.append(self) or original(self))
+    digests = {spice.file_digest(path, tmp_path)[0] for _ in range(3)}
+    assert len(digests) == 1 and len(count) == reads

@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import string
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -115,6 +116,7 @@ REFERENCE = re.compile(r"^[ \t]*\.(inc\w*|lib)[ \t]+(\S+)([ \t]+\S+)?", re.I | r
 STARTUP = re.compile(r"^[ \t]*(?:codemodel|osdi|source)[ \t]+(\S+)", re.I | re.M)
 _FILES = {}
 _VERSIONS = {}
+RACY = 2.0          # seconds since a file's last change within which its digest is not kept
 
 
 def references(text):
@@ -141,11 +143,17 @@ def file_digest(path, home):
     """
     stat = path.stat()
     key = (path, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns, stat.st_ino, home)
-    if key not in _FILES:
-        data = path.read_bytes()
-        children = [resolve(name, path.parent, home) for name in references(data.decode(errors="replace"))]
-        _FILES[key] = (hashlib.sha256(data).hexdigest(), children)
-    return _FILES[key]
+    if key in _FILES:
+        return _FILES[key]
+    data = path.read_bytes()
+    children = [resolve(name, path.parent, home) for name in references(data.decode(errors="replace"))]
+    found = (hashlib.sha256(data).hexdigest(), children)
+
+    # A file changed within the last few seconds is hashed again on every read, because a second
+    # write of the same size inside one tick of the file system clock leaves size and times alone
+    if time.time() - max(stat.st_mtime, stat.st_ctime) > RACY:
+        _FILES[key] = found
+    return found
 
 
 def read_files(text, init_lines, folder):
