@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from conftest import refuse_simulation
-from toniq import arcs, bench, characterise, jobs, spice
+from toniq import arcs, bench, characterise, jobs, spice, window
 from toniq import kit as kits
 from toniq.corners import Corner, parse
 from toniq.liberty import model, read
@@ -146,7 +146,7 @@ def test_measure_never_triggers(cells, tmp_path, monkeypatch):
         edge.measure(workers, [(50e-12, 10e-15)])
     assert ".sp" in str(error.value)
     assert "did not trigger" in str(error.value)
-    assert len(runs) == characterise.EXTENSIONS + 1
+    assert len(runs) == window.EXTENSIONS + 1
 
 
 # ----------------------------------------------------------------------------

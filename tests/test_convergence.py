@@ -4,6 +4,7 @@
 
 import pytest
 
+from toniq import convergence
 from toniq.convergence import LIMIT, choose, worst_change
 
 ABOVE = LIMIT * 1.0001
@@ -65,3 +66,13 @@ def test_worst_change_nothing_measured():
     # A study that measured no figure gives no move, not a NaN that max() would then pass over
     with pytest.raises(ValueError):
         worst_change({}, {})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_count_names_the_cells_that_need_it(order):
+    """mux2_1 needs 500 steps at the corner while inv_1 converges at 125; either listing order."""
+    rows = [("ihp-sg13g2", "tt_027C_0v382", "inv_1", 125, 0.002), ("ihp-sg13g2", "tt_027C_0v382", "inv_1", 250, 0.001),
+            ("ihp-sg13g2", "tt_027C_0v382", "mux2_1", 125, 0.0321), ("ihp-sg13g2", "tt_027C_0v382", "mux2_1", 250, 0.004)]
+    corners = {("ihp-sg13g2", "tt_027C_0v382"): convergence.choose({125: 0.0321, 250: 0.004})}
+    assert corners == {("ihp-sg13g2", "tt_027C_0v382"): 250}
+    assert convergence.setting_cells(rows[::order], corners) == {("ihp-sg13g2", "tt_027C_0v382"): ["mux2_1"]}

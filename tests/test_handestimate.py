@@ -14,7 +14,7 @@ import pytest
 
 from toniq import characterise, handestimate, spice, statistics, threshold
 from toniq import kit as kits
-from toniq.characterise import EXTENSION_FACTOR, EXTENSIONS
+from toniq.window import EXTENSIONS, FACTOR as EXTENSION_FACTOR
 from toniq.corners import Corner
 from toniq.handestimate import HandError, HandEstimate
 from toniq.liberty import read

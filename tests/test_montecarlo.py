@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from toniq import bench, characterise, function, montecarlo, spice
+from toniq import bench, characterise, function, montecarlo, spice, window
 from toniq import kit as kits
 from toniq.bench import START
 from toniq.corners import Corner
@@ -363,7 +363,7 @@ RAMPS = {"rise": 1.25, "fall": 1.5}       # ramp over slew for each input edge
 def test_window(delay):
     made = SimpleNamespace(ramp=lambda slew, edge: slew * RAMPS[edge])
     point = Point("inner", 40 * PS, 3 * FF, delay, 100 * PS)
-    output_time = characterise.WINDOW_MARGIN * 400 * PS
+    output_time = window.MARGIN * 400 * PS
     for stretch in (1.0, 4.0):
         stop, step = montecarlo.window(made, point, 200, stretch)
         assert stop == pytest.approx(START + 60 * PS + stretch * output_time, rel=1e-12, abs=0)
@@ -411,7 +411,7 @@ def test_sample_measure_never_triggers(ihp_inverter, tmp_path):
     assert "seed 20017" in message and "did not trigger after 3 window extensions" in message
     assert message.endswith(f"deck {tmp_path / 'sg13g2_inv_1_mc_20017.sp'}")
     assert "A->Y rise at inner" in message and "A->Y fall at s1l1" in message
-    assert len(workers.calls) == characterise.EXTENSIONS + 1
+    assert len(workers.calls) == window.EXTENSIONS + 1
 
     # Every retry holds every job again, each window's output time stretched again
     first = windows(workers.calls[0][0])
@@ -423,7 +423,7 @@ def test_sample_measure_never_triggers(ihp_inverter, tmp_path):
             index, label = tag.split("_", 1)
             point = plan.edges[int(index)].point(label)
             ramp = max(made.ramp(point.slew, edge) for edge in bench.EDGES)
-            stretch = characterise.EXTENSION_FACTOR ** call
+            stretch = window.FACTOR ** call
             assert stop - START - ramp == pytest.approx(stretch * (first[tag] - START - ramp), rel=1e-6, abs=0)
 
 
@@ -440,7 +440,7 @@ def test_sample_asks_again_for_the_failed_jobs_alone(ihp_inverter, tmp_path):
     inner = plan.edges[0].point("inner")
     ramp = max(made.ramp(inner.slew, edge) for edge in bench.EDGES)
     assert windows(second)["0_inner"] - START - ramp == pytest.approx(
-        characterise.EXTENSION_FACTOR * (windows(first)["0_inner"] - START - ramp), rel=1e-6, abs=0)
+        window.FACTOR * (windows(first)["0_inner"] - START - ramp), rel=1e-6, abs=0)
 
     # Every column filled, the transition divided by the slew derate
     assert sorted(found) == sorted(plan.columns())

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from toniq import arcs as arcs_module
-from toniq import bench, grid, guard, jobs, spice
+from toniq import bench, grid, guard, jobs, spice, window
 from toniq.layout import reference_path, table_path
 from toniq.bench import EDGES, START, Setup, common, setup
 from toniq.liberty import model
@@ -20,10 +20,7 @@ from toniq.spice import SpiceError
 SHAPING = ("process", "steps_per_window", "corner_steps", "refine_relative", "refine_absolute", "max_points",
            "reference_ramp_load", "reference_settle_load")
 
-EXTENSIONS       = 3
-GROWTH           = 4.0
-EXTENSION_FACTOR = 4.0
-WINDOW_MARGIN    = 3.0
+GROWTH = 4.0
 
 
 # ----------------------------------------------------------------------------
@@ -97,7 +94,7 @@ class Edge:
         """
         known = {**self.pilot, **self.measured}
         if not known:
-            return self.reference * max(1.0, load / self.reference_load) * EXTENSION_FACTOR
+            return self.reference * max(1.0, load / self.reference_load) * window.FACTOR
         times = {point: max(abs(state.delay) + state.transition for state in states) for point, states in known.items()}
         if len(times) >= 3:
             rows = np.array([[1.0, point[0], point[1]] for point in times])
@@ -108,15 +105,9 @@ class Edge:
         return times[nearest] * max(1.0, load / nearest[1])
 
     def window(self, slew, load, stretch):
-        """End of the run and its time step: the step counts steps over the output's time alone.
-
-        Counting them over the whole window let a long input ramp coarsen the step, so that
-        sky130 inv_8's fall transition at 0.61 V and -40 C (slew 3.2 us, ramp in a 27 us window)
-        moved 0.83 % when the count was doubled from 250.
-        """
+        """End of the run and its time step."""
         ramp = max(self.made.ramp(slew, edge) for edge in EDGES)
-        output_time = WINDOW_MARGIN * self.estimate(slew, load) * stretch
-        return START + ramp + output_time, output_time / self.made.steps
+        return window.span(ramp, self.estimate(slew, load), self.made.steps, stretch)
 
     def job(self, index, position, slew, load, stretch):
         state = self.states[index]
@@ -148,28 +139,19 @@ class Edge:
         if pending:
             missing = ", ".join(f"state {key[0]} point {points[key[1]]}" for key in sorted(pending))
             raise SpiceError(f"{made.cell} {self.arc.related}->{self.arc.output} {self.edge}: measure did not trigger "
-                             f"after {EXTENSIONS} window extensions at {missing}; deck {result.deck}")
+                             f"after {window.EXTENSIONS} window extensions at {missing}; deck {result.deck}")
         return [[found[index, position] for index in range(len(self.states))] for position in range(len(points))]
 
 
 def stretched(workers, made, pending, job_of, name, extra=None):
-    """Jobs of one deck, then decks of those whose measure did not trigger, each window stretched by
-    EXTENSION_FACTOR, at most EXTENSIONS times. PENDING maps a key to its first stretch, and JOB_OF makes
-    the job of a key at a stretch. Returns the figures by key, the keys that never triggered with their
-    stretch, and the last run."""
-    found, pending = {}, dict(pending)
-    for _ in range(EXTENSIONS + 1):
-        batch = {key: job_of(key, stretch) for key, stretch in pending.items()}
-        results, result = bench.run(workers, made, list(batch.values()), name, extra=extra)
-        for key, job in batch.items():
-            if results[job.tag] is None:
-                pending[key] *= EXTENSION_FACTOR
-            else:
-                found[key] = results[job.tag]
-                del pending[key]
-        if not pending:
-            break
-    return found, pending, result
+    """Arc jobs of one deck under the window rule: PENDING maps a key to its first stretch, and JOB_OF
+    makes the job of a key at a stretch."""
+    def attempt(batch):
+        jobs_of = {key: job_of(key, stretch) for key, stretch in batch.items()}
+        results, result = bench.run(workers, made, list(jobs_of.values()), name, extra=extra)
+        return {key: results[job.tag] for key, job in jobs_of.items()}, result
+
+    return window.stretched(pending, attempt)
 
 
 def flat(states):
@@ -234,33 +216,36 @@ def capacitances(workers, made, pin, ramp, settle, states, dut=None):
         return min(stop / made.steps, ramps[edge] / jobs.RAMP_STEPS)
 
     # Settling of the switched output
-    pending = {key for key in stops if states[key[0]].output}
-    for _ in range(EXTENSIONS + 1):
-        if not pending:
-            break
-        batch = {}
-        for index, edge in sorted(pending):
+    def attempt(batch):
+        settle_jobs = {}
+        for (index, edge), stretch in sorted(batch.items()):
             switched = states[index]
-            batch[index, edge] = jobs.SettleJob(f"{index}_{edge}", pin, switched.state, edge, switched.output,
-                                                (edge == "rise") != switched.inverting, ramps[edge],
-                                                stops[index, edge], step(stops[index, edge], edge))
-        text, wanted = bench.deck(made, list(batch.values()), dut)
+            stop = ends[edge] + settle * stretch
+            settle_jobs[index, edge] = jobs.SettleJob(f"{index}_{edge}", pin, switched.state, edge, switched.output,
+                                                      (edge == "rise") != switched.inverting, ramps[edge], stop,
+                                                      step(stop, edge))
+        text, wanted = bench.deck(made, list(settle_jobs.values()), dut)
         result = workers.run(text, made.kit.init_lines(), wanted, f"{name}_finish")
-        for key, job in batch.items():
+        finished = {}
+        for key, job in settle_jobs.items():
             start, end = result.measures.get(f"start_{job.tag}"), result.measures.get(f"end_{job.tag}")
             if start is None or end is None or abs(end - start) < 0.5 * made.supply:
                 raise SpiceError(f"{made.cell} pin {pin}: output {job.output} settles only "
                                  f"{abs((end or 0) - (start or 0)):.3g} V apart at the input's two levels "
                                  f"({job.edge}, side state {states[key[0]].when}), so it does not switch; "
                                  f"deck {result.deck}")
-            if f"finish_{job.tag}" in result.failed:
-                stops[key] = ends[key[1]] + (stops[key] - ends[key[1]]) * EXTENSION_FACTOR
-            else:
-                stops[key] = max(ends[key[1]], result.measures[f"finish_{job.tag}"])
-                pending.discard(key)
-    if pending:
-        raise SpiceError(f"{made.cell} pin {pin}: output {states[min(pending)[0]].output} did not come within 1 % "
-                         f"of its settled level after {EXTENSIONS} window extensions; deck {result.deck}")
+            if f"finish_{job.tag}" not in result.failed:
+                finished[key] = max(ends[key[1]], result.measures[f"finish_{job.tag}"])
+        return finished, result
+
+    switching = {key: 1.0 for key in stops if states[key[0]].output}
+    if switching:
+        finished, pending, result = window.stretched(switching, attempt)
+        if pending:
+            raise SpiceError(f"{made.cell} pin {pin}: output {states[min(pending)[0]].output} did not come within "
+                             f"1 % of its settled level after {window.EXTENSIONS} window extensions; deck "
+                             f"{result.deck}")
+        stops.update(finished)
 
     # Charge over the ramp and the settling
     batch = {key: jobs.ChargeJob(f"{key[0]}_{key[1]}", pin, states[key[0]].state, key[1], ramps[key[1]], stop,
@@ -367,7 +352,7 @@ def cell_tables(workers, made, corner_reference, limits=None, progress=None):
     # largest). The middle slew stands for the axis, and the record names it.
     slew = middle_slew(slews)
     ramps = {edge: made.ramp(slew, edge) for edge in EDGES}
-    settle = WINDOW_MARGIN * corner_reference["reference_time"]
+    settle = window.output_time(corner_reference["reference_time"])
     pins = []
     for pin in made.inputs:
         states = switchings(made, pin)

@@ -9,10 +9,9 @@ from toniq import arcs as arcs_module
 from toniq import characterise, guard, montecarlo
 from toniq import kit as kits
 from toniq.kit import ROOT
-from toniq.layout import kit_views, profile_corners
+from toniq.layout import kit_views, montecarlo_corners, profile_corners
 
 STEPS = (125, 250, 500, 1000, 2000, 4000)
-CELLS = ("inv_1", "inv_8", "nand4_1")
 LIMIT = 0.005
 FLOOR = 20e-12
 REPORT = ROOT / "reports" / "convergence.md"
@@ -27,11 +26,13 @@ MC_SECTION = "## 4. Monte Carlo"
 @dataclass
 class Study:
     """Largest moves when the step count doubles: by kit, corner, cell and count (ROWS), by count
-    (CHANGES), the chosen count, and the count chosen for each kit and corner alone (CORNERS)."""
+    (CHANGES), the chosen count, the count chosen for each kit and corner alone (CORNERS), and the
+    cells that need that corner's count (SETTERS)."""
     rows:    list
     changes: dict
     chosen:  int
     corners: dict
+    setters: dict
 
 
 def points_of(made, reference):
@@ -82,10 +83,20 @@ def choose(changes, limit=LIMIT):
     raise ValueError(f"no step count up to {counts[-1]} moves less than {limit:.1%} when doubled")
 
 
+def setting_cells(rows, corners, limit=LIMIT):
+    """For each kit and corner, the cells whose own moves alone need the corner's chosen count."""
+    moves = {}
+    for kit_name, corner_name, name, count, move in rows:
+        moves.setdefault((kit_name, corner_name), {}).setdefault(name, {})[count] = move
+    return {key: [name for name, cell in moves[key].items() if choose(cell, limit) == count]
+            for key, count in corners.items()}
+
+
 def study(settings, workers, run):
+    """The table step count over every cell of the profile at every corner of it."""
     jobs = []
     for kit in map(kits.load, settings["kits"]):
-        names = [kit.cell(cell) for cell in CELLS]
+        names = [kit.cell(cell) for cell in settings["cells"]]
         header, records = kit_views(kit, names)
         for corner in profile_corners(settings, kit, run):
             inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], max(STEPS))
@@ -112,22 +123,12 @@ def study(settings, workers, run):
     corners = {key: choose(moves) for key, moves in by_corner.items()}
     print(f"convergence: {chosen} steps per window, " + ", ".join(f"{count} at {kit} {corner}" for (kit, corner), count
                                                                  in corners.items()), flush=True)
-    return Study(rows, changes, chosen, corners)
+    return Study(rows, changes, chosen, corners, setting_cells(rows, corners))
 
 
 # ----------------------------------------------------------------------------
 # Monte Carlo step count
 # ----------------------------------------------------------------------------
-
-def study_corners(settings, kit, run):
-    """The nominal-supply corner at 27 C and the slowest corner, the lowest supply at the lowest temperature."""
-    found = profile_corners(settings, kit, run)
-    nominal = [corner for corner in found if corner.supply == kit.nominal_supply and corner.temperature == 27]
-    if not nominal:
-        raise ValueError(f"profile {settings['name']} has no nominal-supply corner at 27 C for {kit.name}")
-    slowest = min(found, key=lambda corner: (corner.supply, corner.temperature))
-    return [slowest, nominal[0]]
-
 
 def sample_delays(workers, made, cell, kit_name, steps, subgrid):
     """Delay of every edge and point of the first MC_SAMPLES samples of seed set 1, at STEPS per window."""
@@ -145,12 +146,12 @@ def worst_sample_change(coarse, fine):
 
 
 def montecarlo_study(settings, workers, run):
-    """The Monte Carlo step count, from sample delays at the slowest corner and the nominal one."""
+    """The Monte Carlo step count, from sample delays of every Monte Carlo cell at its Monte Carlo corners."""
     jobs = []
     for kit in map(kits.load, settings["kits"]):
-        names = [kit.cell(cell) for cell in CELLS]
-        header, records = kit_views(kit, names)
-        for corner in study_corners(settings, kit, run):
+        chosen = montecarlo_corners(settings, kit, run)
+        header, records = kit_views(kit, sorted({name for _, cells in chosen for name in cells}))
+        for corner, names in chosen:
             for name in names:
                 cell = characterise.read_cell(run, kit, corner, name)
                 jobs += [(kit, corner, header, records[name], cell, steps) for steps in MC_STEPS]
@@ -171,4 +172,4 @@ def montecarlo_study(settings, workers, run):
             rows.append((kit_name, corner_name, name, coarse, move))
     chosen = choose(changes, MC_LIMIT)
     print(f"convergence: {chosen} steps per window for Monte Carlo", flush=True)
-    return Study(rows, changes, chosen, {})
+    return Study(rows, changes, chosen, {}, {})

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from toniq import files
-from toniq.convergence import CELLS, FLOOR, LIMIT, MC_LIMIT, MC_SAMPLES, MC_SECTION, MC_STEPS, REPORT, STEPS
+from toniq.convergence import FLOOR, LIMIT, MC_LIMIT, MC_SAMPLES, MC_SECTION, MC_STEPS, REPORT, STEPS
 from toniq.runs import commit
 
 
@@ -41,8 +41,9 @@ def write_report(settings, run, study):
         "## 1. Method",
         "",
         "Each combinational run bounds its time step at the output's share of the window (the window less the "
-        "input ramp) divided by a step count. Delay and transition of every arc and edge of "
-        f"{', '.join(CELLS[:-1])} and {CELLS[-1]} were measured at four points of each cell's start grid (first, "
+        "input ramp) divided by a step count. Delay and transition of every arc, side state and edge of every "
+        f"cell of the profile ({', '.join(settings['cells'])}) were measured at four points of each cell's start "
+        "grid (first, "
         "middle and last slew and load along the diagonal, and the largest slew into the smallest load, where the "
         "ramp outlasts the output's own time the most) at every corner of the profile, with the step count "
         f"doubled from {STEPS[0]} to {STEPS[-1]}. Windows were sized as in a characterisation run: the corners of "
@@ -63,9 +64,12 @@ def write_report(settings, run, study):
     ]
     lines += ["", f"Chosen: {chosen} steps per window.", "",
               "The same rule over the cells of one kit and corner alone gives the counts below, which a profile "
-              "may set for that corner (corner_steps). A corner that the study did not run takes the count "
-              "above.", ""]
-    lines += [f"Chosen for {kit} at {corner}: {count} steps per window." for (kit, corner), count in corners.items()]
+              "may set for that corner (corner_steps), each with the cells whose own moves need that count. Two-stage "
+              "cells converge more slowly than single-stage ones, so the count of a corner is set by every cell "
+              "of the profile. A corner that the study did not run takes the count above.", ""]
+    lines += [f"Chosen for {kit} at {corner}: {count} steps per window, needed by "
+              f"{', '.join(study.setters[kit, corner])}."
+              for (kit, corner), count in corners.items()]
     lines += ["",
               "## 3. Detail", "", "The largest move of each cell and corner is listed in the following table.", "",
               *detail_table(rows)]
@@ -85,10 +89,10 @@ def write_montecarlo_section(settings, run, study):
         f"{commit()}.",
         "",
         "A Monte Carlo sample bounds its time step in the same way, with the window sized from the nominal "
-        f"table at the point. The delays of the first {MC_SAMPLES} samples of seed set 1 of "
-        f"{', '.join(CELLS[:-1])} and {CELLS[-1]} were measured at every Monte Carlo point of every arc edge "
-        "(the slowest side state, the profile's subgrid and both unseen points), at the slowest corner of the "
-        f"profile and at the nominal supply at 27 C, with the step count doubled from {MC_STEPS[0]} to "
+        f"table at the point. The delays of the first {MC_SAMPLES} samples of seed set 1 of every Monte Carlo "
+        "cell were measured at every Monte Carlo point of every arc edge (the slowest side state, the profile's "
+        "subgrid, the centre and both unseen points) at each Monte Carlo corner of the profile with that corner's "
+        f"cells, with the step count doubled from {MC_STEPS[0]} to "
         f"{MC_STEPS[-1]}. The chosen count is the smallest one whose sample delays, and those of every larger "
         f"count, move less than {MC_LIMIT:.0%} when the count is doubled, each sample against itself (the same "
         f"seed draws the same devices). A delay below {FLOOR * 1e12:.0f} ps is measured against "

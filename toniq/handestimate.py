@@ -7,8 +7,7 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from toniq import bench, guard, spice, statistics, threshold
-from toniq.characterise import EXTENSION_FACTOR, EXTENSIONS, WINDOW_MARGIN
+from toniq import bench, guard, spice, statistics, threshold, window
 from toniq.spice import number
 
 LOW, HIGH = 0.67, 1.5        # bounds of measured / estimate
@@ -225,18 +224,21 @@ def sample_delays(workers, made, load, samples, seed, width, length, gm_over_id,
     drive above threshold.
     """
     current = threshold.criterion(width, length) * math.exp(gm_over_id * (made.supply - level))
-    output_time = WINDOW_MARGIN * load * made.supply / current
-    for _ in range(EXTENSIONS + 1):
-        stop = bench.START + EDGE + output_time
+    expected = load * made.supply / current
+
+    def attempt(batch):
+        output_time = window.output_time(expected, batch["deck"])
         with spice.naming(f"{made.cell} at {made.corner.name}, hand estimate deck"):
-            text, names = deck(made, load, samples, seed, stop, output_time / made.steps)
+            text, names = deck(made, load, samples, seed, bench.START + EDGE + output_time, output_time / made.steps)
         result = workers.run(text, made.kit.init_lines(), names, f"handestimate_{made.cell}_{made.corner.name}")
         missed = [name for name in names if name in result.failed or name not in result.measures]
-        if not missed:
-            return [result.measures[name] for name in names], result.deck
-        output_time *= EXTENSION_FACTOR
-    raise HandError(f"{made.cell} at {made.corner.name}: {len(missed)} of {samples} delay measures did not trigger "
-                    f"after {EXTENSIONS} window extensions; deck {result.deck}")
+        return {"deck": None if missed else [result.measures[name] for name in names]}, (result, len(missed))
+
+    found, pending, (result, missed) = window.stretched({"deck": 1.0}, attempt)
+    if pending:
+        raise HandError(f"{made.cell} at {made.corner.name}: {missed} of {samples} delay measures did not trigger "
+                        f"after {window.EXTENSIONS} window extensions; deck {result.deck}")
+    return found["deck"], result.deck
 
 
 def check(found):

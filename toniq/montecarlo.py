@@ -6,9 +6,9 @@ import math
 from dataclasses import dataclass
 
 from toniq import arcs as arcs_module
-from toniq import guard, jobs
-from toniq.bench import EDGES, START
-from toniq.characterise import EXTENSIONS, WINDOW_MARGIN, stretched
+from toniq import guard, jobs, window as windows
+from toniq.bench import EDGES
+from toniq.characterise import stretched
 from toniq.liberty import model
 from toniq.samples import FIGURES, CellSamples, Plan, Point, SampledEdge, SamplesError
 from toniq.spice import SpiceError
@@ -125,8 +125,7 @@ class SampleJob(jobs.ArcJob):
 def window(made, point, steps, stretch):
     """End of a run and its step, sized from the nominal table's delay and transition at the point."""
     ramp = max(made.ramp(point.slew, edge) for edge in EDGES)
-    output_time = WINDOW_MARGIN * (abs(point.delay) + point.transition) * stretch
-    return START + ramp + output_time, output_time / steps
+    return windows.span(ramp, abs(point.delay) + point.transition, steps, stretch)
 
 
 def sample(workers, made, plan, seed, models):
@@ -148,7 +147,7 @@ def sample(workers, made, plan, seed, models):
     if pending:
         missing = ", ".join(f"{plan.edges[index].name} at {label}" for index, label in sorted(pending))
         raise SpiceError(f"{made.cell} at {made.corner.name}, seed {seed}: a measure did not trigger after "
-                         f"{EXTENSIONS} window extensions ({missing}); deck {result.deck}")
+                         f"{windows.EXTENSIONS} window extensions ({missing}); deck {result.deck}")
     values = {}
     for (index, label), figures in found.items():
         sampled = plan.edges[index]

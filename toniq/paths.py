@@ -7,7 +7,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from toniq import bench, characterise, files, guard, spice
+from toniq import bench, files, guard, spice, window
 from toniq.kit import ROOT
 from toniq.spice import SpiceError, number
 
@@ -146,15 +146,15 @@ def instance_lines(kit, netlist):
 
 
 def chain_deck(kit, corner, header, netlist, slew, load, held, source, sink, steps, estimate, stretch):
-    """The chain's deck, both input edges each in a window of 4 x ESTIMATE x STRETCH after its ramp, and the
-    names of its measures."""
+    """The chain's deck, both input edges each in the window that ESTIMATE and STRETCH give after its
+    ramp, and the names of its measures."""
     supply = corner.supply
     stimulus = "\n".join(f"Vheld_{port} {port} 0 {number(supply if level else 0)}" for port, level in held.items())
     points, wanted = [], []
     for edge in EDGES:
         rising = edge == "rise"
         ramp = slew * header.ramp_per_slew(edge)
-        output_time = 4 * estimate * stretch
+        output_time = window.output_time(estimate, stretch)
         stop = bench.START + ramp + output_time
         level = number(header.thresholds[f"input_threshold_pct_{edge}"] / 100 * supply)
         lines = [f"alterparam low={number(0 if rising else supply)}", f"alterparam high={number(supply if rising else 0)}",
@@ -179,21 +179,24 @@ def chain_deck(kit, corner, header, netlist, slew, load, held, source, sink, ste
 def spice_arrivals(workers, kit, corner, header, netlist, slew, load, held, source, sink, steps, estimate):
     """Delay from SOURCE to SINK for each edge of SINK, from a transistor-level run of the whole chain."""
     check_held(netlist, held, source)
-    stretch = 1.0
-    for _ in range(characterise.EXTENSIONS + 1):
+
+    def attempt(batch):
         with spice.naming(f"path {netlist.top} at {corner.name}, deck path_{netlist.top}"):
             text, wanted = chain_deck(kit, corner, header, netlist, slew, load, held, source, sink, steps,
-                                      estimate, stretch)
+                                      estimate, batch["chain"])
         result = workers.run(text, kit.init_lines(), wanted, f"path_{netlist.top}")
         found = {}
         for edge in EDGES:
             seen = [output_edge for output_edge in EDGES if f"path_{edge}_{output_edge}" in result.measures]
             if len(seen) == 1:
                 found[seen[0]] = result.measures[f"path_{edge}_{seen[0]}"]
-        if len(found) == 2:
-            return found
-        stretch *= characterise.EXTENSION_FACTOR
-    raise SpiceError(f"path {netlist.top}: the output did not make one edge for each input edge; deck {result.deck}")
+        return {"chain": found if len(found) == 2 else None}, result
+
+    found, pending, result = window.stretched({"chain": 1.0}, attempt)
+    if pending:
+        raise SpiceError(f"path {netlist.top}: the output did not make one edge for each input edge after "
+                         f"{window.EXTENSIONS} window extensions; deck {result.deck}")
+    return found["chain"]
 
 
 # ----------------------------------------------------------------------------

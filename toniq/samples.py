@@ -15,6 +15,7 @@ from toniq.bench import EDGES
 FIGURES     = ("delay", "transition")
 SEED_BASE   = 10000
 MOST        = 9999                 # samples a seed set can hold without reaching the next one's seeds
+SEED_SETS   = 214747               # ngspice keeps the low 32 bits of a seed, so every seed stays below 2^31
 UNSEEN      = ("inner", "last")
 SUBGRID     = re.compile(r"s(\d)l(\d)")
 SENSES      = ("positive_unate", "negative_unate")
@@ -26,8 +27,8 @@ class SamplesError(ValueError):
 
 def seed_of(seed_set, sample):
     """Seed of sample K (1 to 9999) of seed set S: 10000 S + K."""
-    if not (isinstance(seed_set, int) and not isinstance(seed_set, bool) and seed_set >= 1):
-        raise SamplesError(f"seed set {seed_set!r} is not a whole number of at least 1")
+    if not (isinstance(seed_set, int) and not isinstance(seed_set, bool) and 1 <= seed_set <= SEED_SETS):
+        raise SamplesError(f"seed set {seed_set!r} is not a whole number from 1 to {SEED_SETS}")
     if not (isinstance(sample, int) and not isinstance(sample, bool) and 1 <= sample <= MOST):
         raise SamplesError(f"sample {sample!r} is not a whole number from 1 to {MOST}")
     return SEED_BASE * seed_set + sample

@@ -7,7 +7,8 @@ from dataclasses import asdict, dataclass
 import numpy as np
 
 from toniq import guard, handestimate, jobs, montecarlo, statistics
-from toniq.characterise import EXTENSIONS, stretched
+from toniq.characterise import stretched
+from toniq.window import EXTENSIONS
 from toniq.samples import CellSamples, Plan, SampledEdge, seed_of
 from toniq.spice import SpiceError
 
