@@ -2,9 +2,11 @@
 # test_arcs.py : tests of timing arc extraction
 # ----------------------------------------------------------------------------
 
+import re
+
 import pytest
 
-from toniq.arcs import Arc, combinational_arcs, sdf_cond, when
+from toniq.arcs import Arc, combinational_arcs, function_arcs, named_state, sdf_cond, when
 from toniq.function import parse, truth_table
 
 
@@ -71,3 +73,34 @@ def test_bad_table_and_arc():
         Arc("Y", "S", "non_unate", "combinational", ((("A", 0),),))
     with pytest.raises(ValueError):
         when((("A", 2),))
+
+
+# ----------------------------------------------------------------------------
+# Stored conditions
+# ----------------------------------------------------------------------------
+
+A21OI_B1 = {arc.related: arc for arc in function_arcs(["A1", "A2", "B1"], "Y", "!((A1&A2)|B1)")}["B1"].side_states
+
+
+def test_function_arcs_follow_truth_table():
+    assert function_arcs(["A1", "A2", "B1"], "Y", "!((A1*A2)+B1)") == arcs_of("!((A1&A2)|B1)", ["A1", "A2", "B1"])
+
+
+def test_canonical_when_names_its_state():
+    assert [named_state(when(state), A21OI_B1) for state in A21OI_B1] == list(A21OI_B1)
+    assert named_state("", [()]) == ()
+
+
+@pytest.mark.parametrize("text, canonical", [("!A2&A1", "A1&!A2"), ("A1 & !A2", "A1&!A2"), ("!(A1|A2)", "!A1&!A2"),
+                                             ("(!A1)&(A2)", "!A1&A2")])
+def test_other_spelling_refused_with_canonical_form(text, canonical):
+    with pytest.raises(ValueError, match=re.escape(f"when {text!r} must be written {canonical!r}")):
+        named_state(text, A21OI_B1)
+
+
+@pytest.mark.parametrize("text", ["A1&A2", "A1", "A1&!A2&B1", "A1&!A3", "A1&&"])
+def test_when_of_no_side_state_refused(text):
+    """A1&A2 holds the output low whatever B1 does, so it is no side state of B1's arc."""
+    with pytest.raises(ValueError, match=re.escape(f"when {text!r} names none of the side states "
+                                                   "'!A1&!A2', '!A1&A2', 'A1&!A2'")):
+        named_state(text, A21OI_B1)

@@ -149,11 +149,15 @@ def test_montecarlo_report_names_a_clean_ci_run():
 
 @pytest.mark.parametrize("profile_name", ["ci", "release"])
 def test_corner_steps_from_study(profile_name):
-    """Each corner_steps entry of a profile is the count the study chose for that kit and corner, and every
-    kit and corner the study chose for has its entry in the ci profile."""
+    """Each corner_steps and cell_steps entry of a profile is the count the study chose for that kit, corner
+    and cell, and every kit, corner and cell the study chose for has its entry."""
+    text = REPORT.read_text()
     chosen = {(kit, corner): int(count) for kit, corner, count in
-              re.findall(r"^Chosen for (\S+) at (\S+): (\d+) steps per window\.$", REPORT.read_text(), re.M)}
+              re.findall(r"^Chosen for (\S+) at (\S+): (\d+) steps per window, needed by ", text, re.M)}
     assert chosen, f"{REPORT.name} names no count per kit and corner"
+    cells = {(kit, corner, cell): int(count) for kit, corner, cell, count in
+             re.findall(r"^\| (\S+) \| (\S+) \| (\S+) \| (\d+) \|$", text.split("## 3.")[0], re.M)}
+    assert cells, f"{REPORT.name} names no count per kit, corner and cell"
     _, rows = corners.read_table(corners.COMMITTED)
     names = {(item["kit"], str(item["multiple"]), int(float(item["temperature"]))): item["corner"] for item in rows}
     settings = profile(profile_name)
@@ -162,5 +166,10 @@ def test_corner_steps_from_study(profile_name):
         corner = names[kit, str(multiple), temperature]
         assert chosen[kit, corner] == steps, f"{kit} {corner}: profile {steps}, study {chosen[kit, corner]}"
         listed[kit, corner] = steps
-    if profile_name == "ci":
-        assert sorted(listed) == sorted(key for key, count in chosen.items() if count != settings["steps_per_window"])
+    assert sorted(listed) == sorted(chosen)
+    by_cell = {}
+    for kit, multiple, temperature, cell, steps in settings["cell_steps"]:
+        key = (kit, names[kit, str(multiple), temperature], kits.load(kit).cell(cell))
+        assert cells[key] == steps, f"{key}: profile {steps}, study {cells[key]}"
+        by_cell[key] = steps
+    assert sorted(by_cell) == sorted(cells)

@@ -12,12 +12,13 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from toniq import characterise, handestimate, spice, statistics, threshold
+from toniq import characterise, handestimate, sigmacheck, spice, statistics, threshold
 from toniq import kit as kits
-from toniq.window import EXTENSIONS, FACTOR as EXTENSION_FACTOR
 from toniq.corners import Corner
 from toniq.handestimate import HandError, HandEstimate
 from toniq.liberty import read
+
+import planted
 
 CASES = Path(__file__).parent / "cases"
 LOAD  = 3e-15
@@ -61,7 +62,7 @@ def threshold_record(workers, kit, model, supply):
 
 @pytest.fixture(scope="module")
 def estimated(inverter, tmp_path_factory):
-    """The record, the estimate at 100 samples and the seconds each took, once a module for each kit."""
+    """The record, the drawn device's figures and the seconds each took, once a module for each kit."""
     found = {}
 
     def get(kit_name):
@@ -72,8 +73,8 @@ def estimated(inverter, tmp_path_factory):
             start = time.monotonic()
             record = threshold_record(workers, made.kit, model, supply)
             middle = time.monotonic()
-            result = handestimate.measure(workers, made, LOAD, record)
-            found[kit_name] = (record, result, middle - start, time.monotonic() - middle)
+            drawn = handestimate.device(workers, made, record)
+            found[kit_name] = (record, drawn, middle - start, time.monotonic() - middle)
         return found[kit_name]
     return get
 
@@ -83,12 +84,12 @@ RISE    = 0.14                           # ln(I above / I below) over the 10 mV 
 
 
 class FakeWorkers:
-    """Workers without ngspice. Delay decks answer DELAYS, or fail every measure for the first FAILING of
-    them; threshold decks answer THRESHOLDS in turn, and gm/Id decks the drain CURRENTS below and above."""
+    """Workers without ngspice: threshold decks answer THRESHOLDS in turn, and gm/Id decks the drain CURRENTS
+    below and above."""
 
-    def __init__(self, delays, failing=0, thresholds=SAMPLED, currents=(1e-6, 1e-6 * math.exp(RISE))):
-        self.delays, self.failing, self.thresholds, self.currents = delays, failing, thresholds, currents
-        self.texts, self.decks = [], {}
+    def __init__(self, thresholds=SAMPLED, currents=(1e-6, 1e-6 * math.exp(RISE))):
+        self.thresholds, self.currents = thresholds, currents
+        self.decks = {}
 
     def run(self, text, init_lines, wanted, name):
         self.decks[name] = (text, list(wanted))
@@ -96,22 +97,13 @@ class FakeWorkers:
         if wanted[0].startswith("vth"):
             return spice.Result(deck=deck, measures={key: self.thresholds[index % len(self.thresholds)]
                                                      for index, key in enumerate(wanted)})
-        if wanted[0].startswith("below"):
-            return spice.Result(deck=deck, measures=dict(zip(("below0", "above0"), self.currents)))
-        self.texts.append(text)
-        if len(self.texts) <= self.failing:
-            return spice.Result(deck=deck, failed=list(wanted))
-        return spice.Result(deck=deck, measures={key: self.delays[index] for index, key in enumerate(wanted)})
+        return spice.Result(deck=deck, measures=dict(zip(("below0", "above0"), self.currents)))
 
 
 def synthetic_record(model, sigma=0.02):
     return {"mismatch": {model: {"sigma_vth": sigma, "slope_factor": 1.5, "samples": 100, "width": 1e-6,
                                  "length": 0.15e-6, "seed": 10001}},
             "flavours": [{"model": model, "threshold": {"27": 0.6}}]}
-
-
-def stops(texts):
-    return [float(re.search(r"^tran \S+ (\S+)", text, re.M)[1]) for text in texts]
 
 
 # ----------------------------------------------------------------------------
@@ -163,8 +155,8 @@ def test_pull_down_output_as_source_and_multiplier():
 # ----------------------------------------------------------------------------
 
 def estimate_of(ratio):
-    return HandEstimate("sg13g2_inv_1", "tt_027C_0v382", 100, 10001, "sg13_lv_nmos", 0.74e-6, 0.13e-6, 0.0134, 25.3,
-                        0.34, 0.34 * ratio, ratio, "hand.sp", 0.0134)
+    return HandEstimate("sg13g2_inv_1", "tt_027C_0v382", "A->Y fall", "s0l1", 100, "sg13_lv_nmos", 0.74e-6, 0.13e-6,
+                        0.0134, 25.3, 0.34, 0.34 * ratio, ratio, 0.0134)
 
 
 @pytest.mark.parametrize("ratio", [0.67, 0.6701, 1.0, 1.4999, 1.5])
@@ -174,8 +166,8 @@ def test_check_inside(ratio):
 
 @pytest.mark.parametrize("ratio", [0.6699, 0.3, 1.5001, 3.0, float("nan")])
 def test_check_outside(ratio):
-    with pytest.raises(HandError, match=rf"sg13g2_inv_1 at tt_027C_0v382: sigma of ln\(delay\) is "
-                                        rf"{ratio:.3f} x the hand estimate .* outside 0.67 to 1.5; deck hand.sp"):
+    with pytest.raises(HandError, match=rf"sg13g2_inv_1 A->Y fall at s0l1, tt_027C_0v382: the stage's sigma of "
+                                        rf"ln\(delay\) is {ratio:.3f} x the hand estimate .* outside 0.67 to 1.5"):
         handestimate.check(estimate_of(ratio))
 
 
@@ -185,7 +177,7 @@ def test_to_json():
 
 
 # ----------------------------------------------------------------------------
-# Estimate and measurement in ngspice
+# Estimate in ngspice against the stage's own samples
 # ----------------------------------------------------------------------------
 
 def hand_deck(title, models, lines, controls):
@@ -195,7 +187,7 @@ def hand_deck(title, models, lines, controls):
 def drawn_by_hand(kit, found, folder):
     """sigma_Vth and gm/Id of the returned device (model, W, L), from two decks written here."""
     scale = threshold.model_scale(threshold.model_texts(kit.models()))
-    card = f"{found.device} w={found.width / scale:.6g} l={found.length / scale:.6g}"
+    card = f"{found.model} w={found.width / scale:.6g} l={found.length / scale:.6g}"
     supply, nominal = spice.number(INVERTER[kit.name][3]), spice.number(kit.nominal_supply)
 
     # Thresholds of 100 mismatch samples at 100 nA x W/L and the nominal drain
@@ -223,73 +215,111 @@ def drawn_by_hand(kit, found, folder):
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
-def test_measured_within_bounds(kit_name, estimated):
-    record, found, record_seconds, measure_seconds = estimated(kit_name)
-    print(f"{kit_name}: sigma_Vth {found.sigma_vth * 1e3:.2f} mV drawn, {found.sigma_vth_scaled * 1e3:.2f} mV scaled, "
-          f"gm/Id {found.gm_over_id:.3f} 1/V, estimate {found.estimate:.4f}, measured {found.measured:.4f}, ratio "
-          f"{found.ratio:.3f}, record {record_seconds:.1f} s, measure {measure_seconds:.1f} s")
-    assert (found.samples, found.seed, found.device) == (100, 10001, INVERTER[kit_name][0])
-    assert (found.width, found.length) == pytest.approx(INVERTER[kit_name][1:3], rel=1e-9)
-    handestimate.check(found)
-
-
-@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
 def test_estimate_by_hand(kit_name, estimated, tmp_path):
-    record, found, *_ = estimated(kit_name)
-    sigma, gm = drawn_by_hand(kits.load(kit_name), found, tmp_path)
-    assert found.sigma_vth == pytest.approx(sigma, rel=1e-9)
-    assert found.gm_over_id == pytest.approx(gm, rel=1e-6)
-    assert found.estimate == pytest.approx(gm * sigma, rel=1e-6)
-    assert found.ratio == pytest.approx(found.measured / found.estimate, rel=1e-12)
+    record, drawn, *_ = estimated(kit_name)
+    assert drawn.model == INVERTER[kit_name][0]
+    assert (drawn.width, drawn.length) == pytest.approx(INVERTER[kit_name][1:3], rel=1e-9)
+    sigma, gm = drawn_by_hand(kits.load(kit_name), drawn, tmp_path)
+    assert drawn.sigma_vth == pytest.approx(sigma, rel=1e-9)
+    assert drawn.gm_over_id == pytest.approx(gm, rel=1e-6)
+    assert drawn.estimate == pytest.approx(gm * sigma, rel=1e-6)
 
-    swept = record["mismatch"][found.device]
-    scaled = swept["sigma_vth"] * math.sqrt(swept["width"] * swept["length"] / (found.width * found.length))
-    assert found.sigma_vth_scaled == pytest.approx(scaled, rel=1e-12)
+    swept = record["mismatch"][drawn.model]
+    scaled = swept["sigma_vth"] * math.sqrt(swept["width"] * swept["length"] / (drawn.width * drawn.length))
+    assert drawn.sigma_vth_scaled == pytest.approx(scaled, rel=1e-12)
 
 
 # sky130's delvto carries (0.035 x 7/w + 0.965)(0.001 x 56/(w l) + 0.999) beyond Pelgrom's law, so its drawn
 # device lies well above the scaled value (31.5 mV against 24.7 mV), where ihp-sg13g2's follows it
 @pytest.mark.parametrize("kit_name, low, high", [("sky130", 1.2, 1.4), ("ihp-sg13g2", 0.95, 1.05)])
 def test_drawn_against_scaled(kit_name, low, high, estimated):
-    found = estimated(kit_name)[1]
-    assert low < found.sigma_vth / found.sigma_vth_scaled < high
+    drawn = estimated(kit_name)[1]
+    assert low < drawn.sigma_vth / drawn.sigma_vth_scaled < high
+
+
+def held_of(drawn, found):
+    staged, sampled, label = sigmacheck.staged_delays(found)
+    return handestimate.held(drawn, staged, found.plan.cell, found.plan.corner, sampled.name, label)
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
-def test_halved_sigma_caught(kit_name, estimated):
-    """A measured sigma multiplied by 0.5, as the sigma_halved fault does, leaves the bounds in either kit."""
-    found = estimated(kit_name)[1]
-    halved = dataclasses.replace(found, measured=found.measured * 0.5, ratio=found.measured * 0.5 / found.estimate)
+def test_stage_sigma_within_bounds(kit_name, estimated):
+    """The stage's own sigma of ln(delay) of a ci run, inv_1 fall at the smallest slew into the largest load,
+    against gm/Id x sigma_Vth."""
+    _, drawn, record_seconds, device_seconds = estimated(kit_name)
+    _, found, data = planted.case(kit_name)
+    result = held_of(drawn, found)
+    print(f"{kit_name} (samples of run {data['run']}): sigma_Vth {drawn.sigma_vth * 1e3:.2f} mV drawn, "
+          f"{drawn.sigma_vth_scaled * 1e3:.2f} mV scaled, gm/Id {drawn.gm_over_id:.3f} 1/V, estimate "
+          f"{result.estimate:.4f}, the stage's {result.measured:.4f}, ratio {result.ratio:.3f}, record "
+          f"{record_seconds:.1f} s, device {device_seconds:.1f} s")
+    assert (result.point, result.edge, result.samples) == ("s0l1", "A->Y fall", 100)
+    handestimate.check(result)
+
+
+# sg13g2's smallest load leaves the ramp a smaller share of the delay than sky130's, so reversed loads
+# read 0.736 of the estimate there, inside the bounds; the second simulation fails that plan instead
+# (27.3 % apart in tests/test_sigmacheck.py)
+MISSED = pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                           reason="listed miss: ihp-sg13g2 reversed loads read 0.736 of the hand estimate, inside "
+                                  "0.67 to 1.5")
+
+
+@pytest.mark.parametrize("kit_name, planting", [("sky130", "reversed loads"), ("sky130", "rise filed as fall"),
+                                                pytest.param("ihp-sg13g2", "reversed loads", marks=MISSED),
+                                                ("ihp-sg13g2", "rise filed as fall")])
+def test_planted_plan_fails_the_hand_estimate(kit_name, planting, estimated):
+    """A plan with its loads reversed, or the rise edge filed as fall, given as input data, leaves the
+    bounds in either kit."""
+    drawn = estimated(kit_name)[1]
+    _, found, _ = planted.case(kit_name)
+    result = held_of(drawn, planted.PLANTED[planting](found))
+    print(f"{kit_name} {planting}: ratio {result.ratio:.3f}")
+    with pytest.raises(HandError, match="outside 0.67 to 1.5"):
+        handestimate.check(result)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
+def test_halved_sigma_caught(kit_name, estimated, monkeypatch):
+    """statistics.sigma_log halved, as the sigma_halved fault does, halves the ratio and leaves the bounds."""
+    drawn = estimated(kit_name)[1]
+    _, found, _ = planted.case(kit_name)
+    right = held_of(drawn, found)
+    original = statistics.sigma_log
+    monkeypatch.setattr(statistics, "sigma_log", lambda values, what: original(values, what) / 2)
+    halved = held_of(drawn, found)
     print(f"{kit_name}: halved ratio {halved.ratio:.3f}")
+    assert halved.ratio == pytest.approx(right.ratio / 2, rel=1e-12)
     with pytest.raises(HandError, match="outside 0.67 to 1.5"):
         handestimate.check(halved)
 
 
 # ----------------------------------------------------------------------------
-# Measurement without ngspice
+# Estimate without ngspice
 # ----------------------------------------------------------------------------
 
 DELAYS = [1e-10 * math.exp(0.3 * math.sin(index)) for index in range(4)]
 
 
-def test_measured_through_statistics(inverter, monkeypatch):
-    """The measured sigma is statistics.sigma_log of the delays, so halving it halves the ratio."""
-    made = inverter("sky130")
-    record = synthetic_record(INVERTER["sky130"][0])
-    found = handestimate.measure(FakeWorkers(DELAYS), made, LOAD, record, samples=4)
+def test_held_by_hand():
+    drawn = handestimate.Device("sg13_lv_nmos", 0.74e-6, 0.13e-6, 0.0134, 25.3, 0.0134)
+    found = handestimate.held(drawn, DELAYS, "sg13g2_inv_1", "tt_027C_0v382", "A->Y fall", "s0l1")
     assert found.measured == pytest.approx(np.std(np.log(DELAYS), ddof=1), rel=1e-12)
+    assert found.estimate == pytest.approx(25.3 * 0.0134, rel=1e-12)
+    assert found.ratio == pytest.approx(found.measured / (25.3 * 0.0134), rel=1e-12)
 
-    original = statistics.sigma_log
-    monkeypatch.setattr(statistics, "sigma_log", lambda values, what: original(values, what) / 2)
-    halved = handestimate.measure(FakeWorkers(DELAYS), made, LOAD, record, samples=4)
-    assert halved.ratio == pytest.approx(found.ratio / 2, rel=1e-12) and halved.estimate == found.estimate
+
+def test_held_refuses_a_single_delay():
+    drawn = handestimate.Device("sg13_lv_nmos", 0.74e-6, 0.13e-6, 0.0134, 25.3, 0.0134)
+    with pytest.raises(statistics.StatisticsError, match="sg13g2_inv_1 A->Y fall at s0l1"):
+        handestimate.held(drawn, DELAYS[:1], "sg13g2_inv_1", "tt_027C_0v382", "A->Y fall", "s0l1")
 
 
 def test_drawn_figures_by_hand(inverter):
-    """100 threshold samples whatever the delay sample count, and gm/Id of the drawn 0.65/0.15 um device."""
+    """100 threshold samples, and gm/Id of the drawn 0.65/0.15 um device."""
     made = inverter("sky130")
-    workers = FakeWorkers(DELAYS)
-    found = handestimate.measure(workers, made, LOAD, synthetic_record(INVERTER["sky130"][0]), samples=4)
+    workers = FakeWorkers()
+    found = handestimate.device(workers, made, synthetic_record(INVERTER["sky130"][0]))
     sigma = math.sqrt(25 * 1.875e-3 / 99)      # SAMPLED 25 times: mean 0.6025, squares 1.875e-3 a round
     assert found.sigma_vth == pytest.approx(sigma, rel=1e-12)
     assert found.gm_over_id == pytest.approx(RISE / 0.01, rel=1e-9)
@@ -297,8 +327,7 @@ def test_drawn_figures_by_hand(inverter):
     assert found.sigma_vth_scaled == pytest.approx(0.02 * math.sqrt(1.0 / 0.65), rel=1e-12)
 
     label = "sky130_fd_sc_hd__inv_1_tt_027C_0v765"
-    assert set(workers.decks) == {f"handestimate_{label}", f"handestimate_gm_{label}_sky130_27C",
-                                  f"handestimate_vth_{label}"}
+    assert set(workers.decks) == {f"handestimate_gm_{label}_sky130_27C", f"handestimate_vth_{label}"}
     text, wanted = workers.decks[f"handestimate_vth_{label}"]
     assert len(wanted) == 100 and ".option seed=10001" in text
     assert "Xsample99 drain99 gate_n 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text
@@ -306,35 +335,6 @@ def test_drawn_figures_by_hand(inverter):
     text, _ = workers.decks[f"handestimate_gm_{label}_sky130_27C"]
     assert "Xdevice0 drain0 gate0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text
     assert "Vdrain0 drain0 0 0.765" in text and "tt_mm" not in text
-
-
-def test_window_stretched_by_count(inverter):
-    made = inverter("sky130")
-    workers = FakeWorkers(DELAYS, failing=2)
-    handestimate.measure(workers, made, LOAD, synthetic_record(INVERTER["sky130"][0]), samples=4)
-    first, *rest = (stop - 1e-12 - handestimate.EDGE for stop in stops(workers.texts))
-    assert rest == pytest.approx([first * EXTENSION_FACTOR, first * EXTENSION_FACTOR ** 2], rel=1e-6)
-
-
-def test_window_gives_up(inverter):
-    made = inverter("sky130")
-    workers = FakeWorkers(DELAYS, failing=EXTENSIONS + 1)
-    with pytest.raises(HandError, match=rf"sky130_fd_sc_hd__inv_1 at tt_027C_0v765: 4 of 4 delay measures did not "
-                                        rf"trigger after {EXTENSIONS} window extensions; deck "
-                                        r"handestimate_sky130_fd_sc_hd__inv_1_tt_027C_0v765.sp"):
-        handestimate.measure(workers, made, LOAD, synthetic_record(INVERTER["sky130"][0]), samples=4)
-    assert len(workers.texts) == EXTENSIONS + 1
-
-
-def test_deck_holds_every_sample(inverter):
-    made = inverter("ihp-sg13g2")
-    text, names = handestimate.deck(made, LOAD, 3, 10001, 1e-9, 4e-12)
-    assert names == ["delay0", "delay1", "delay2"]
-    assert ".option seed=10001" in text and "mos_tt_mismatch" not in text
-    assert "sg13g2_moslv_mod_mismatch.lib" in text
-    assert "Vin input 0 PWL(0 0 1e-12 0 2e-12 {vdd})" in text
-    assert "Xsample2 out2 input VDD VSS sg13g2_inv_1" in text and "Cload2 out2 0 3e-15" in text
-    assert "meas tran delay1 trig v(input) val=0.191 rise=1 targ v(out1) val=0.191 fall=1" in text
 
 
 # ----------------------------------------------------------------------------
@@ -346,13 +346,13 @@ def test_kit_without_mismatch(inverter):
                                                                            mismatch_section=""))
     with pytest.raises(HandError, match="sky130_fd_sc_hd__inv_1 at tt_027C_0v765: sigma of Vth is not measured in "
                                         "sky130 .the kit description names no mismatch section."):
-        handestimate.measure(FakeWorkers([]), made, LOAD, synthetic_record(INVERTER["sky130"][0]))
+        handestimate.device(FakeWorkers(), made, synthetic_record(INVERTER["sky130"][0]))
 
 
 def test_record_without_mismatch(inverter):
     record = dict(synthetic_record(INVERTER["sky130"][0]), mismatch=None, mismatch_note=threshold.NO_MISMATCH)
     with pytest.raises(HandError, match="sigma of Vth is not measured in sky130 .the kit description names no"):
-        handestimate.measure(FakeWorkers([]), inverter("sky130"), LOAD, record)
+        handestimate.device(FakeWorkers(), inverter("sky130"), record)
 
 
 def swept(**values):
@@ -365,35 +365,30 @@ def swept(**values):
     (swept(sigma_vth="0.02"),                                  "gives sky130_fd_pr__nfet_01v8 a sigma_vth of '0.02'"),
     (swept(width=0.0),                                         "a width of 0.0, not a positive number"),
     (lambda record: record["mismatch"][INVERTER["sky130"][0]].pop("length"), "a length of None"),
-    (lambda record: record["flavours"].clear(),                "has no flavour sky130_fd_pr__nfet_01v8"),
-    (lambda record: record["flavours"][0].pop("threshold"),    "has no threshold of sky130_fd_pr__nfet_01v8 at 27 C"),
 ])
 def test_garbled_record(change, words, inverter):
     record = synthetic_record(INVERTER["sky130"][0])
     change(record)
     with pytest.raises(HandError, match=words):
-        handestimate.measure(FakeWorkers(DELAYS), inverter("sky130"), LOAD, record, samples=4)
+        handestimate.device(FakeWorkers(), inverter("sky130"), record)
 
 
-@pytest.mark.parametrize("change, load, samples, words", [
-    (dict(corner=Corner("tt", 0.765, -40)), LOAD, 4, "inv_1 at tt_n40C_0v765: sigma_Vth and gm/Id are taken at 27"),
-    (dict(tables={"Y": 0b10}),              LOAD, 4, "inv_1 at tt_027C_0v765: not an inverter"),
-    ({},                                    0.0,  4, "load 0.0 is not a positive capacitance"),
-    ({},                                    LOAD, 1, "1 samples, at least 2 are needed"),
+@pytest.mark.parametrize("change, words", [
+    (dict(corner=Corner("tt", 0.765, -40)), "inv_1 at tt_n40C_0v765: sigma_Vth and gm/Id are taken at 27"),
+    (dict(tables={"Y": 0b10}),              "inv_1 at tt_027C_0v765: not an inverter"),
 ])
-def test_refused_set_up(change, load, samples, words, inverter):
+def test_refused_set_up(change, words, inverter):
     made = dataclasses.replace(inverter("sky130"), **change)
     with pytest.raises(HandError, match=words):
-        handestimate.measure(FakeWorkers(DELAYS), made, load, synthetic_record(INVERTER["sky130"][0]),
-                             samples=samples)
+        handestimate.device(FakeWorkers(), made, synthetic_record(INVERTER["sky130"][0]))
 
 
 @pytest.mark.parametrize("workers, words", [
-    (FakeWorkers(DELAYS, thresholds=(0.6,)),   r"sky130: the 100 mismatch samples of sky130_fd_pr__nfet_01v8 share one "
-                                               r"threshold 0.6 V, .* deck handestimate_vth_sky130_fd_sc_hd__inv_1"),
-    (FakeWorkers(DELAYS, currents=(1e-6, 0)),  r"sky130 at 27 C: gm/Id of sky130_fd_pr__nfet_01v8 at 0.765 V came out "
-                                               r"nan 1/V .* deck handestimate_gm_sky130_fd_sc_hd__inv_1"),
+    (FakeWorkers(thresholds=(0.6,)),   r"sky130: the 100 mismatch samples of sky130_fd_pr__nfet_01v8 share one "
+                                       r"threshold 0.6 V, .* deck handestimate_vth_sky130_fd_sc_hd__inv_1"),
+    (FakeWorkers(currents=(1e-6, 0)),  r"sky130 at 27 C: gm/Id of sky130_fd_pr__nfet_01v8 at 0.765 V came out "
+                                       r"nan 1/V .* deck handestimate_gm_sky130_fd_sc_hd__inv_1"),
 ])
 def test_drawn_device_refused(workers, words, inverter):
     with pytest.raises(HandError, match=rf"^sky130_fd_sc_hd__inv_1 at tt_027C_0v765: {words}"):
-        handestimate.measure(workers, inverter("sky130"), LOAD, synthetic_record(INVERTER["sky130"][0]), samples=4)
+        handestimate.device(workers, inverter("sky130"), synthetic_record(INVERTER["sky130"][0]))

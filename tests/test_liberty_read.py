@@ -98,6 +98,14 @@ def test_kit_index_range(kit, path, cell, request):
     assert cells[cell].index_range() == _file_index_range(path, cell)
 
 
+def test_kit_when_strings_taken_as_written():
+    """The kits' own side states are not in the form arcs.when gives, and the reader must take them as they are."""
+    assert 'when : "(A1 * !A2)";' in SG13G2_LIB.read_text()
+    _, cells = read(SG13G2_LIB, ["sg13g2_a21oi_1", "sg13g2_mux2_1"])
+    assert cells["sg13g2_a21oi_1"].pins["Y"].function == "!((A1*A2)+B1)"
+    assert sorted(cells["sg13g2_mux2_1"].pins) == ["A0", "A1", "S", "X"]
+
+
 # ----------------------------------------------------------------------------
 # Small libraries
 # ----------------------------------------------------------------------------

@@ -186,6 +186,43 @@ def test_state_groups(parsed):
         assert values(by_when[when], "fall_transition") == close(np.asarray(FALL_TRANSITION[state]) * PS / NS)
 
 
+def with_group(cell, output, index, **changes):
+    """CELL with one timing group of OUTPUT changed; the model takes any spelling of a side state."""
+    pins = []
+    for pin in cell.pins:
+        if pin.name == output:
+            timing = list(pin.timing)
+            timing[index] = dataclasses.replace(timing[index], **changes)
+            pin = dataclasses.replace(pin, timing=tuple(timing))
+        pins.append(pin)
+    return dataclasses.replace(cell, pins=tuple(pins))
+
+
+def state_group_index(cell, when):
+    return next(index for index, group in enumerate(cell.pin("X").timing) if group.when == when)
+
+
+@pytest.mark.parametrize("when, sdf_cond, words", [
+    ("!S&A1", "A1 == 1'b1 && S == 1'b0", "when '!S&A1' must be written 'A1&!S'"),
+    ("A1 & !S", "A1 == 1'b1 && S == 1'b0", "when 'A1 & !S' must be written 'A1&!S'"),
+    ("A1&!S", "S == 1'b0 && A1 == 1'b1", "sdf_cond \"S == 1'b0 && A1 == 1'b1\" of when 'A1&!S' must be "
+                                         "\"A1 == 1'b1 && S == 1'b0\""),
+])
+def test_condition_in_another_form_refused(when, sdf_cond, words):
+    """The Monte Carlo stage matches side states by their when string, so only the canonical form is written."""
+    cell = cell_of(mux2())
+    changed = with_group(cell, "X", state_group_index(cell, "A1&!S"), when=when, sdf_cond=sdf_cond)
+    with pytest.raises(WriteError) as error:
+        library_text([changed])
+    assert str(error.value).startswith(f"{MUX2}: output X: timing group from A0: {words}"), error.value
+
+
+def test_canonical_conditions_written():
+    cell = cell_of(mux2())
+    same = with_group(cell, "X", state_group_index(cell, "A1&!S"), when="A1&!S")
+    assert library_text([same]) == library_text([mux2()])
+
+
 def test_single_state_arc_has_no_condition(parsed):
     groups = timing_groups(parsed, NAND2, "Y")
     assert len(groups) == 2

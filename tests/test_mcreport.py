@@ -12,8 +12,8 @@ from test_cellreport import table_under
 from toniq import histograms, mcreport
 from toniq.files import OutputError
 from toniq.mcreport import Check, MonteCarloReportError
-from toniq.samples import CellSamples, Plan, Point, SampledEdge
-from toniq.statistics import StatisticsError
+from toniq.samples import UNSEEN, CellSamples, Plan, Point, SampledEdge
+from toniq.statistics import LEAST_SAMPLES, StatisticsError
 
 PS      = 1e-12
 FF      = 1e-15
@@ -23,7 +23,7 @@ CORNER  = "tt_027C_1v20"
 CELL    = "sg13g2_nand2_1"
 SKIPPED = "sky130"
 REASON  = "its kit description names no mismatch section"
-LABELS  = ("s0l0", "s0l1", "s1l0", "s1l1", "inner", "last")
+LABELS  = ("s0l0", "s0l1", "s1l0", "s1l1", "centre", "inner", "last")
 COUNT   = 100
 PNG     = b"\x89PNG\r\n\x1a\n"
 
@@ -32,10 +32,10 @@ PNG     = b"\x89PNG\r\n\x1a\n"
 # Hand-built samples
 # ----------------------------------------------------------------------------
 
-def sampled_edge(related, edge="rise", when=None, middle="inner"):
-    """A negative-unate arc edge into Y with six points, delays from 100 ps up."""
+def sampled_edge(related, edge="rise", when=None, middle="centre"):
+    """A negative-unate arc edge into Y with seven points, delays from 100 ps up."""
     points = tuple(Point(label, (20 + 10 * index) * PS, (2 + index) * FF, (100 + 10 * index) * PS,
-                         (40 + 5 * index) * PS) for index, label in enumerate(LABELS))
+                         (40 + 5 * index) * PS, label in UNSEEN) for index, label in enumerate(LABELS))
     return SampledEdge(related, "Y", edge, when, "negative_unate", "fall" if edge == "rise" else "rise", middle,
                        points)
 
@@ -51,7 +51,7 @@ def make_samples(specs, cell=CELL, kit=KIT, corner=CORNER, count=COUNT, changes=
             values[edge.column(point.label, "transition")] = point.transition * generator.lognormal(0.0, spread,
                                                                                                     count)
     values.update(changes or {})
-    plan = Plan(kit, corner, cell, 1, count, 500, tuple(edge for edge, _, _ in specs))
+    plan = Plan(kit, corner, cell, 1, count, 500, tuple(edge for edge, _, _ in specs), "ci", 2, "plain")
     return CellSamples(plan, values)
 
 
@@ -80,31 +80,31 @@ def test_worst_edge_in_both_orders(wide_first):
     narrow, wide = (sampled_edge("A"), 0.03, 1), (sampled_edge("B", "fall"), 0.15, 2)
     samples = make_samples([wide, narrow] if wide_first else [narrow, wide])
     table = mcreport.statistics_of(samples)
-    assert mcreport.worst_edge(samples, table).name == "B->Y fall"
+    assert mcreport.worst_edge(samples, table).edge.name == "B->Y fall"
     summary = table_under(both([(KIT, CORNER, [samples])])[1], "### 2.1 ")
-    assert [(row["Cell"], row["Arc edge"], row["Point"]) for row in summary] == [(CELL, "B->Y fall", "inner")]
+    assert [(row["Cell"], row["Arc edge"], row["Point"]) for row in summary] == [(CELL, "B->Y fall", "centre")]
 
 
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
 def test_worst_edge_tie_takes_the_first(order):
     """Two edges with the same values at every point tie, and the first in plan order is taken."""
     samples = make_samples([(sampled_edge(name), 0.1, 7) for name in order])
-    assert mcreport.worst_edge(samples, mcreport.statistics_of(samples)).related == order[0]
+    assert mcreport.worst_edge(samples, mcreport.statistics_of(samples)).edge.related == order[0]
 
 
 def test_worst_edge_passes_over_a_zero_median():
     """A->Y has a median delay of exactly zero at its middle point, so it has no ratio, however wide it is."""
     values = np.linspace(-50, 50, 101) * PS
     samples = make_samples([(sampled_edge("A"), 0.5, 1), (sampled_edge("B"), 0.01, 2)], count=101,
-                           changes={"A->Y/rise/inner/delay": values})
+                           changes={"A->Y/rise/centre/delay": values})
     table = mcreport.statistics_of(samples)
-    assert table[("A->Y rise", "inner", "delay")].median == 0
-    assert mcreport.worst_edge(samples, table).name == "B->Y rise"
-    assert point_row(both([(KIT, CORNER, [samples])])[0], "A->Y rise", "inner", "delay")["Sigma / median (%)"] == "n/a"
+    assert table[("A->Y rise", "centre", "delay")].median == 0
+    assert mcreport.worst_edge(samples, table).edge.name == "B->Y rise"
+    assert point_row(both([(KIT, CORNER, [samples])])[0], "A->Y rise", "centre", "delay")["Sigma / median (%)"] == "n/a"
 
 
 def test_worst_edge_without_a_positive_median_fails():
-    samples = make_samples([(sampled_edge("A"), 0.1, 1)], changes={"A->Y/rise/inner/delay": -np.arange(1, 101) * PS})
+    samples = make_samples([(sampled_edge("A"), 0.1, 1)], changes={"A->Y/rise/centre/delay": -np.arange(1, 101) * PS})
     with pytest.raises(MonteCarloReportError, match=f"{KIT} at {CORNER}, {CELL}: no arc edge has a median delay "
                                                     "above zero"):
         both([(KIT, CORNER, [samples])])
@@ -113,8 +113,8 @@ def test_worst_edge_without_a_positive_median_fails():
 def test_worst_edge_without_its_statistics_fails():
     samples = one_cell()
     table = mcreport.statistics_of(samples)
-    del table[("B->Y fall", "inner", "delay")]
-    with pytest.raises(MonteCarloReportError, match=f"{CELL}: no delay statistics of B->Y fall at inner"):
+    del table[("B->Y fall", "centre", "delay")]
+    with pytest.raises(MonteCarloReportError, match=f"{CELL}: no delay statistics of B->Y fall at centre"):
         mcreport.worst_edge(samples, table)
 
 
@@ -125,25 +125,26 @@ def test_worst_edge_without_its_statistics_fails():
 def test_sigma_over_median_and_p99_by_hand():
     """Sigma / median against numpy, to catch a factor of 2; p99 between the 98th and 100th order statistics."""
     samples = one_cell()
-    values = samples.values["A->Y/rise/inner/delay"]
+    values = samples.values["A->Y/rise/centre/delay"]
     expected = 100 * np.std(values, ddof=1) / np.median(values)
     full, summary = both([(KIT, CORNER, [samples])])
 
-    row = point_row(full, "A->Y rise", "inner", "delay")
+    row = point_row(full, "A->Y rise", "centre", "delay")
     assert abs(float(row["Sigma / median (%)"]) - expected) <= 0.005 + 1e-9
     assert 3.5 < expected < 6.5
     ordered = np.sort(values) / NS
     assert ordered[97] < float(row["p99 (ns)"]) < ordered[99]
     assert float(row["Median (ns)"]) == pytest.approx(np.median(values) / NS, rel=1e-3)
-    assert (row["Nominal (ns)"], row["Place"], row["Point"]) == ("0.1400", "unseen", "inner (middle)")
+    assert (row["Nominal (ns)"], row["Place"], row["Point"]) == ("0.1400", "centre", "centre (middle)")
     assert point_row(full, "A->Y rise", "s1l1", "delay")["Place"] == "subgrid"
+    assert point_row(full, "A->Y rise", "inner", "delay")["Place"] == "unseen"
 
     worst = table_under(summary, "### 2.1 ")[0]
-    values = samples.values["B->Y/fall/inner/delay"]
+    values = samples.values["B->Y/fall/centre/delay"]
     assert worst["Arc edge"] == "B->Y fall"
     assert abs(float(worst["Sigma / median (%)"]) - 100 * np.std(values, ddof=1) / np.median(values)) <= 0.005 + 1e-9
     assert float(worst["p99 / median"]) == pytest.approx(mcreport.statistics_of(samples)[
-        ("B->Y fall", "inner", "delay")].p99 / np.median(values), abs=5e-4)
+        ("B->Y fall", "centre", "delay")].p99 / np.median(values), abs=5e-4)
 
 
 def test_median_over_edges_by_hand():
@@ -171,14 +172,15 @@ def test_sigma_of_ln_needs_every_delay_above_zero(least, logarithm):
         assert float(row["Sigma of ln"]) == pytest.approx(summary.sigma_log, abs=5e-5)
     else:
         assert summary.sigma_log is None
-        assert row["Sigma of ln"] == "n/a, a delay at or below zero"
+        assert row["Sigma of ln"] == "n/a, a value at or below zero"
         assert not re.search(r"\d", row["Sigma of ln"] + row["Sigma of ln interval"])
 
 
-def test_transition_has_no_sigma_of_ln():
+def test_transition_has_its_sigma_of_ln():
     row = point_row(both([(KIT, CORNER, [one_cell()])])[0], "A->Y rise", "inner", "transition")
-    assert row["Sigma of ln"] == row["Sigma of ln interval"] == ""
-    assert mcreport.statistics_of(one_cell())[("A->Y rise", "inner", "transition")].sigma_log is None
+    summary = mcreport.statistics_of(one_cell())[("A->Y rise", "inner", "transition")]
+    assert float(row["Sigma of ln"]) == pytest.approx(summary.sigma_log, abs=5e-5)
+    assert row["Sigma of ln interval"] == f"{summary.sigma_log_interval.low:.4f} to {summary.sigma_log_interval.high:.4f}"
 
 
 def test_every_point_and_figure_has_a_row():
@@ -260,12 +262,13 @@ def test_sampled_kit_listed_as_not_measured_fails():
         both([(KIT, CORNER, [one_cell()])], {KIT: REASON})
 
 
-@pytest.mark.parametrize("count", [2, 3])
+@pytest.mark.parametrize("count", [LEAST_SAMPLES - 1, LEAST_SAMPLES])
 def test_least_sample_count(count):
-    """Skewness needs 3 samples, so a plan of 2 stops on its first column and one of 3 is reported."""
-    if count == 2:
+    """A plan of one sample fewer than every statistic needs stops on its first column, and one of that
+    count is reported."""
+    if count < LEAST_SAMPLES:
         with pytest.raises(StatisticsError, match=re.escape(f"{KIT} at {CORNER}, {CELL}, column A->Y/rise/s0l0/"
-                                                            "delay: skewness needs at least 3 samples")):
+                                                            f"delay: {count} samples, a summary needs at least")):
             both([(KIT, CORNER, [one_cell(count=count)])])
     else:
         assert point_row(both([(KIT, CORNER, [one_cell(count=count)])])[0], "A->Y rise", "last", "delay")
@@ -274,7 +277,7 @@ def test_least_sample_count(count):
 def test_column_without_spread_names_kit_corner_cell_and_column():
     samples = one_cell(changes={"B->Y/fall/last/transition": np.full(COUNT, 50 * PS)})
     with pytest.raises(StatisticsError, match=re.escape(f"{KIT} at {CORNER}, {CELL}, column B->Y/fall/last/"
-                                                        "transition: skewness is not defined")):
+                                                        "transition: every sample equals")):
         mcreport.build_report([(KIT, CORNER, [samples])], "RUN", "COMMIT", {}, [])
 
 
@@ -306,8 +309,46 @@ def test_draw_refuses_two_edges_of_one_name(tmp_path):
 
 def test_draw_stops_on_a_bad_column_without_leftovers(tmp_path):
     """The second edge's middle delays have no spread: the first picture stays, and no temporary file."""
-    samples = one_cell(changes={"B->Y/fall/inner/delay": np.full(COUNT, 80 * PS)})
-    with pytest.raises(StatisticsError, match=re.escape(f"{KIT} at {CORNER}, {CELL}, column B->Y/fall/inner/delay")):
+    samples = one_cell(changes={"B->Y/fall/centre/delay": np.full(COUNT, 80 * PS)})
+    with pytest.raises(StatisticsError, match=re.escape(f"{KIT} at {CORNER}, {CELL}, column B->Y/fall/centre/delay")):
         histograms.draw(samples, tmp_path, "RUN")
     assert [path.name for path in tmp_path.iterdir()] == [f"{CELL}_A_Y_rise.png"]
     assert plt.get_fignums() == []
+
+
+# ----------------------------------------------------------------------------
+# Widest edge and its runner-up
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("one, other, overlap", [
+    ((1.0, 2.0), (1.5, 3.0), True), ((1.5, 3.0), (1.0, 2.0), True),
+    ((1.0, 2.0), (2.5, 3.0), False), ((2.5, 3.0), (1.0, 2.0), False),
+    ((1.0, None), (5.0, 6.0), True), ((5.0, 6.0), (1.0, None), True),
+    ((None, 2.0), (2.5, None), False), ((2.5, None), (None, 2.0), False),
+])
+def test_ranges_with_open_sides_overlap(one, other, overlap):
+    assert mcreport._overlap(one, other) == overlap
+
+
+def test_runner_up_named_while_p99_is_open():
+    """At 100 samples p99 has no upper bound, so the widest edge is never decided and its runner-up is named."""
+    samples = make_samples([(sampled_edge("A"), 0.03, 1), (sampled_edge("B", "fall"), 0.3, 2)])
+    widest = mcreport.worst_edge(samples, mcreport.statistics_of(samples))
+    assert widest.edge.name == "B->Y fall" and widest.high is None and widest.runner_up.name == "A->Y rise"
+    row = table_under(both([(KIT, CORNER, [samples])])[1], "### 2.1 ")[0]
+    assert row["p99 / median range"].endswith("to open") and row["Runner-up"].startswith("A->Y rise (one state), ")
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_no_runner_up_once_the_ranges_part(wide_first):
+    """At 400 samples both sides close, and log-sigmas of 0.03 and 0.3 leave the ranges apart."""
+    narrow, wide = (sampled_edge("A"), 0.03, 1), (sampled_edge("B", "fall"), 0.3, 2)
+    samples = make_samples([wide, narrow] if wide_first else [narrow, wide], count=400)
+    table = mcreport.statistics_of(samples)
+    widest = mcreport.worst_edge(samples, table)
+    summary = table[("B->Y fall", "centre", "delay")]
+    assert widest.edge.name == "B->Y fall" and widest.runner_up is None
+    assert widest.low == pytest.approx(summary.p99_interval.low / summary.median, rel=1e-12)
+    assert widest.high == pytest.approx(summary.p99_interval.high / summary.median, rel=1e-12)
+    row = table_under(both([(KIT, CORNER, [samples])])[1], "### 2.1 ")[0]
+    assert row["Runner-up"] == "none, the ranges do not overlap"

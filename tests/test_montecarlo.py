@@ -2,13 +2,15 @@
 # test_montecarlo.py : tests of Monte Carlo points, plans and sample decks
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from toniq import bench, characterise, function, montecarlo, spice, window
+from toniq import bench, characterise, function, jobs, montecarlo, spice, window
 from toniq import kit as kits
 from toniq.bench import START
 from toniq.corners import Corner
@@ -153,8 +155,32 @@ def ihp_inverter(views):
     return inverter_bench(kits.load("ihp-sg13g2"), views)
 
 
-def plan_of(made, record, seed_set=1, size=2):
-    return montecarlo.plan(made, record, made.kit.name, seed_set, SAMPLES, STEPS, size)
+class NominalWorkers:
+    """Workers for the nominal runs at the unseen points, which give every measure fixed figures."""
+
+    def __init__(self):
+        self.calls = []
+
+    def run(self, text, init_lines, wanted, name):
+        self.calls.append((text, list(wanted), name))
+        measures = {measure: MEASURED_DELAY if measure.startswith("delay_") else MEASURED_TRANSITION
+                    for measure in wanted}
+        return spice.Result(deck=Path(f"{name}.sp"), measures=measures, failed=[])
+
+
+def stamp(kit_name="ihp-sg13g2", seed_set=1, size=2):
+    return montecarlo.Stamp(kit_name, "ci", seed_set, SAMPLES, STEPS, size)
+
+
+def plan_of(made, record, seed_set=1, size=2, workers=None):
+    return montecarlo.plan(workers or NominalWorkers(), made, record, stamp(made.kit.name, seed_set, size))
+
+
+@pytest.fixture
+def fixed_nominal(monkeypatch):
+    """Nominal runs at the unseen points that give fixed figures, for hand-made benches that cannot run."""
+    monkeypatch.setattr(montecarlo, "nominal", lambda workers, made, wanted: {
+        key: jobs.ArcFigures(MEASURED_DELAY, MEASURED_TRANSITION) for key in wanted})
 
 
 # ----------------------------------------------------------------------------
@@ -165,9 +191,12 @@ def plan_of(made, record, seed_set=1, size=2):
     (SLEWS, 2, [0, 3]),
     (SLEWS, 3, [0, 1, 3]),
     (SLEWS[:3], 3, [0, 1, 2]),
-    (tuple(range(1, 8)), 3, [0, 3, 6]),
+    (tuple(range(1, 8)), 3, [0, 2, 6]),
+    ((1, 2, 4, 8, 16, 32, 64), 3, [0, 3, 6]),
+    ((1, 2, 3, 4, 8, 12, 16, 32, 64), 3, [0, 4, 8]),
 ])
 def test_subgrid(axis, size, positions):
+    """The centre of a 3 x 3 subgrid is the axis's geometric centre, which refinement keeps a table point."""
     assert montecarlo.subgrid(axis, size) == positions
 
 
@@ -183,15 +212,22 @@ def test_subgrid_refused(axis, size, words):
         montecarlo.subgrid(axis, size)
 
 
-@pytest.mark.parametrize("axis, inner, last", [
-    ((1.0, 2.0, 6.0, 10.0), 4.0, 8.0),
-    ((1.0, 2.0, 3.0, 7.0, 15.0), 5.0, 11.0),
-    ((1.0, 3.0, 4.0, 10.0, 11.0, 20.0), 7.0, 15.5),
+@pytest.mark.parametrize("axis, size, inner, last", [
+    ((1.0, 2.0, 6.0, 10.0), 2, 4.0, 8.0),
+    ((1.0, 2.0, 3.0, 7.0, 15.0), 2, 5.0, 11.0),
+    ((1.0, 3.0, 4.0, 10.0, 11.0, 20.0), 2, 3.5, 15.5),
+    ((1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0), 2, 6.0, 48.0),
+    ((1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0), 3, 3.0, 24.0),
+    ((1.0, 2.0, 3.0, 4.0, 8.0, 12.0, 16.0, 32.0, 64.0), 3, 2.5, 24.0),
 ])
-def test_unseen_by_hand(axis, inner, last):
-    assert montecarlo.unseen(axis) == (inner, last)
+def test_unseen_by_hand(axis, size, inner, last):
+    """Halfway along the table interval nearest the log midpoint of the first and last subgrid cell; on a
+    one-cell subgrid the second lies halfway along the last interval. The last case is a refined 3 x 3
+    axis, where the inner point falls in the refined interval 2 to 3 and not beside a subgrid node."""
+    assert montecarlo.unseen(axis, size) == (inner, last)
     assert inner not in axis and last not in axis
-    assert axis[-2] < last < axis[-1]
+    nodes = [axis[position] for position in montecarlo.subgrid(axis, size)]
+    assert nodes[0] < inner < nodes[1] and nodes[-2] < last < nodes[-1]
 
 
 # Corners 10, 40, 70 and 100 ps, all different, and no plane through the entries
@@ -199,33 +235,32 @@ CORNERS = [[10, 13, 17, 40], [12, 19, 23, 29], [15, 31, 37, 43], [70, 53, 59, 10
 
 
 @pytest.mark.parametrize("size, labels, middle", [
-    (2, ["s0l0", "s0l1", "s1l0", "s1l1"], "inner"),
+    (2, ["s0l0", "s0l1", "s1l0", "s1l1", "centre"], "centre"),
     (3, ["s0l0", "s0l1", "s0l2", "s1l0", "s1l1", "s1l2", "s2l0", "s2l1", "s2l2"], "s1l1"),
 ])
-def test_points_of(size, labels, middle):
+def test_table_points(size, labels, middle):
     delay = table(np.array(CORNERS) * PS)
     transition = table(np.array(CORNERS)[::-1, ::-1] * PS + 5 * PS, positive=True)
-    found, nearest = montecarlo.points_of(delay, transition, size)
-    assert [point.label for point in found] == labels + ["inner", "last"]
-    assert nearest == middle
+    found, centre = montecarlo.table_points(delay, transition, size)
+    assert [point.label for point in found] == labels
+    assert centre == middle
 
-    # Subgrid entries are the table's own
+    # Entries are the table's own, the centre at 100 ps and 5 fF, nearest sqrt(20 ps x 2 ns) and sqrt(2 x 20 fF)
     positions = montecarlo.subgrid(SLEWS, size)
-    for point in found[:-2]:
-        row, column = (positions[int(digit)] for digit in point.label[1::2])
+    for point in found:
+        row, column = (1, 1) if point.label == "centre" else (positions[int(digit)] for digit in point.label[1::2])
         assert (point.slew, point.load) == (SLEWS[row], LOADS[column])
-        assert point.delay == delay.values[row][column]
+        assert point.delay == delay.values[row][column] and not point.direct
         assert point.transition == transition.values[row][column]
+    assert found[labels.index(middle)].delay == 19 * PS
 
-    # Unseen points halfway along their intervals, so each is the mean of four entries
-    inner, last = found[-2:]
-    assert (inner.slew, inner.load) == pytest.approx((300 * PS, 7.5 * FF), rel=1e-12, abs=0)
-    assert (last.slew, last.load) == pytest.approx((1250 * PS, 15 * FF), rel=1e-12, abs=0)
-    assert inner.slew not in SLEWS and inner.load not in LOADS
-    assert SLEWS[-2] < last.slew < SLEWS[-1] and LOADS[-2] < last.load < LOADS[-1]
-    assert inner.delay == pytest.approx((19 + 23 + 31 + 37) / 4 * PS, rel=1e-12, abs=0)
-    assert last.delay == pytest.approx((37 + 43 + 59 + 100) / 4 * PS, rel=1e-12, abs=0)
-    assert last.transition == pytest.approx((19 + 12 + 13 + 10 + 4 * 5) / 4 * PS, rel=1e-12, abs=0)
+
+@pytest.mark.parametrize("size, inner, last", [(2, (300 * PS, 7.5 * FF), (1250 * PS, 15 * FF)),
+                                               (3, (60 * PS, 3.5 * FF), (300 * PS, 7.5 * FF))])
+def test_unseen_points_of_a_table(size, inner, last):
+    found = montecarlo.unseen_points(table(np.array(CORNERS) * PS), size)
+    assert [label for label, *_ in found] == ["inner", "last"]
+    assert [place for _, *place in found] == [pytest.approx(inner, rel=1e-12), pytest.approx(last, rel=1e-12)]
 
 
 # ----------------------------------------------------------------------------
@@ -262,31 +297,36 @@ def test_slowest_tie_takes_the_first(order):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("negative_first", [True, False])
-def test_plan_of_mux(negative_first):
+def test_plan_of_mux(negative_first, fixed_nominal):
     record = mux_record(negative_first)
-    plan = montecarlo.plan(mux_bench(), record, "ihp-sg13g2", 1, SAMPLES, STEPS, 2)
+    plan = montecarlo.plan(NominalWorkers(), mux_bench(), record, stamp())
     assert (plan.kit, plan.corner, plan.cell, plan.seed_set, plan.samples, plan.steps) == \
         ("ihp-sg13g2", "tt_027C_1v20", MUX, 1, SAMPLES, STEPS)
-    found = {(edge.related, edge.edge): (edge.when, edge.sense, edge.input_edge) for edge in plan.edges}
-    assert len(plan.edges) == len(found) == 6
+    assert (plan.profile, plan.subgrid, plan.sampling) == ("ci", 2, "plain")
+    # The centre is a table point, where each S->X edge has another slowest state than everywhere else
+    everywhere = ("s0l0", "s0l1", "s1l0", "s1l1", "centre", "inner", "last")
+    elsewhere = tuple(label for label in everywhere if label != "centre")
+    found = {(edge.related, edge.edge, edge.when): (edge.sense, edge.input_edge, edge.slowest) for edge in plan.edges}
+    assert len(plan.edges) == len(found) == 8
     assert all(edge.output == "X" for edge in plan.edges)
     assert found == {
-        ("A0", "rise"): ("A1&!S", "positive_unate", "rise"),
-        ("A0", "fall"): ("A1&!S", "positive_unate", "fall"),
-        ("A1", "rise"): ("A0&S", "positive_unate", "rise"),
-        ("A1", "fall"): ("A0&S", "positive_unate", "fall"),
-        ("S", "rise"):  ("!A0&A1", "positive_unate", "rise"),
-        ("S", "fall"):  ("A0&!A1", "negative_unate", "rise"),
+        ("A0", "rise", "A1&!S"): ("positive_unate", "rise", everywhere),
+        ("A0", "fall", "A1&!S"): ("positive_unate", "fall", everywhere),
+        ("A1", "rise", "A0&S"):  ("positive_unate", "rise", everywhere),
+        ("A1", "fall", "A0&S"):  ("positive_unate", "fall", everywhere),
+        ("S", "rise", "!A0&A1"): ("positive_unate", "rise", elsewhere),
+        ("S", "rise", "A0&!A1"): ("negative_unate", "fall", ("centre",)),
+        ("S", "fall", "!A0&A1"): ("positive_unate", "fall", ("centre",)),
+        ("S", "fall", "A0&!A1"): ("negative_unate", "rise", elsewhere),
     }
-    assert all(set(edge.slowest) == {point.label for point in edge.points} for edge in plan.edges)
 
     # Points from the chosen state's own tables
     groups = {group.when: group for group in record.pin("X").timing if group.related_pin == "S"}
     for edge in plan.edges:
         if edge.related == "S":
             chosen = groups[edge.when]
-            assert (edge.points, edge.middle) == montecarlo.points_of(chosen.delay(edge.edge),
-                                                                      chosen.transition(edge.edge), 2)
+            table_points, middle = montecarlo.table_points(chosen.delay(edge.edge), chosen.transition(edge.edge), 2)
+            assert (edge.points[:-2], edge.middle) == (table_points, middle)
 
 
 def switching_mux():
@@ -312,22 +352,22 @@ def switching_mux():
     return model.Cell(MUX, "tt_027C_1v20", 100 * PS, tuple(map(input_pin, MUX_PINS)) + (output,))
 
 
-def test_plan_takes_the_slowest_state_point_by_point():
+def test_plan_takes_the_slowest_state_point_by_point(fixed_nominal):
     """Where the slowest state changes from one point to another, both states are sampled, and each
     names the points at which it is the slowest."""
-    plan = montecarlo.plan(mux_bench(), switching_mux(), "ihp-sg13g2", 1, SAMPLES, STEPS, 2)
+    plan = montecarlo.plan(NominalWorkers(), mux_bench(), switching_mux(), stamp())
     falls = {edge.when: edge for edge in plan.edges if edge.related == "S" and edge.edge == "fall"}
     assert sorted(falls) == ["!A0&A1", "A0&!A1"]
     assert falls["!A0&A1"].slowest == ("s0l0",)
-    assert set(falls["A0&!A1"].slowest) == {"s0l1", "s1l0", "s1l1", "inner", "last"}
+    assert set(falls["A0&!A1"].slowest) == {"s0l1", "s1l0", "s1l1", "centre", "inner", "last"}
     assert falls["!A0&A1"].name != falls["A0&!A1"].name
     rises = [edge for edge in plan.edges if edge.related == "S" and edge.edge == "rise"]
     assert [edge.when for edge in rises] == ["!A0&A1"]
     assert len(plan.columns()) == len(set(plan.columns()))
 
 
-def test_plan_with_the_default_group_last():
-    plan = montecarlo.plan(mux_bench(), mux_record(default_last=True), "ihp-sg13g2", 1, SAMPLES, STEPS, 2)
+def test_plan_with_the_default_group_last(fixed_nominal):
+    plan = montecarlo.plan(NominalWorkers(), mux_bench(), mux_record(default_last=True), stamp())
     assert {edge.when for edge in plan.edges if edge.related == "S"} == {"A0&!A1", "!A0&A1"}
 
 
@@ -337,6 +377,27 @@ def test_plan_of_inverter(ihp_inverter):
     assert [(edge.name, edge.when, edge.sense, edge.input_edge) for edge in plan.edges] == [
         ("A->Y rise", None, "negative_unate", "fall"), ("A->Y fall", None, "negative_unate", "rise")]
     assert all(len(edge.points) == 11 and edge.middle == "s1l1" for edge in plan.edges)
+
+
+def test_unseen_points_take_a_nominal_run_of_their_own(ihp_inverter):
+    """The unseen points' nominal figures come from one deck without mismatch, never from the table,
+    because the table interpolates there with an error of its own."""
+    made, record = ihp_inverter
+    workers = NominalWorkers()
+    plan = plan_of(made, record, workers=workers)
+    assert len(workers.calls) == 1
+    text, wanted, name = workers.calls[0]
+    assert name == "sg13g2_inv_1_mc_nominal" and ".option seed" not in text and "mismatch" not in text.lower()
+    assert sorted(wanted) == sorted(f"{kind}_{index}_{label}" for kind in ("delay", "transition")
+                                    for index in (0, 1) for label in ("inner", "last"))
+    derate = made.header.slew_derate_from_library
+    for edge in plan.edges:
+        group = record.pin("Y").timing[0]
+        for label in ("inner", "last"):
+            point = edge.point(label)
+            assert point.direct and point.delay == MEASURED_DELAY
+            assert point.transition == pytest.approx(MEASURED_TRANSITION / derate, rel=1e-12)
+            assert point.delay != pytest.approx(group.delay(edge.edge).at(point.slew, point.load), rel=1e-3)
 
 
 def test_plan_of_an_arc_the_function_lacks():
@@ -349,7 +410,7 @@ def test_plan_of_an_arc_the_function_lacks():
                                                                    timing=tuple(groups))))
     made = SimpleNamespace(inputs=["A", "B"], tables={"Y": function.truth_table(function.parse("!B"), ["A", "B"])})
     with pytest.raises(SamplesError, match="test_nand2: the record has an arc A->Y that the function lacks"):
-        montecarlo.plan(made, record, "ihp-sg13g2", 1, SAMPLES, STEPS, 2)
+        montecarlo.plan(NominalWorkers(), made, record, stamp())
 
 
 # ----------------------------------------------------------------------------
@@ -362,7 +423,7 @@ RAMPS = {"rise": 1.25, "fall": 1.5}       # ramp over slew for each input edge
 @pytest.mark.parametrize("delay", [300 * PS, -300 * PS])
 def test_window(delay):
     made = SimpleNamespace(ramp=lambda slew, edge: slew * RAMPS[edge])
-    point = Point("inner", 40 * PS, 3 * FF, delay, 100 * PS)
+    point = Point("inner", 40 * PS, 3 * FF, delay, 100 * PS, True)
     output_time = window.MARGIN * 400 * PS
     for stretch in (1.0, 4.0):
         stop, step = montecarlo.window(made, point, 200, stretch)
@@ -415,7 +476,7 @@ def test_sample_measure_never_triggers(ihp_inverter, tmp_path):
 
     # Every retry holds every job again, each window's output time stretched again
     first = windows(workers.calls[0][0])
-    assert len(first) == 12
+    assert len(first) == 14
     for call, (text, _) in enumerate(workers.calls[1:], start=1):
         again = windows(text)
         assert again.keys() == first.keys()
@@ -510,8 +571,8 @@ def test_draw_fixed_in_a_deck(inverter, tmp_path):
 
 def test_two_seeds_differ(inverter, tmp_path):
     made, record = inverter
-    plan = plan_of(made, record)
     workers = characterise.Workers(tmp_path, 1)
+    plan = plan_of(made, record, workers=workers)
     one = montecarlo.sample(workers, made, plan, SEED, mismatch_models(made))
     other = montecarlo.sample(workers, made, plan, OTHER, mismatch_models(made))
     delays = [column for column in plan.columns() if column.endswith("/delay")]
@@ -524,16 +585,12 @@ def test_same_seed_other_stimulus(inverter, tmp_path):
     """The fall edge's middle point alone in one deck, and in the other behind the rise edge with the fall
     points in reverse order."""
     made, record = inverter
-    plan = plan_of(made, record)
-    rise, fall = plan.edges
-    alone = Plan(plan.kit, plan.corner, plan.cell, 1, SAMPLES, STEPS,
-                            (SampledEdge(fall.related, fall.output, fall.edge, fall.when, fall.sense,
-                                                    fall.input_edge, fall.middle, (fall.point(fall.middle),)),))
-    crowded = Plan(plan.kit, plan.corner, plan.cell, 1, SAMPLES, STEPS,
-                              (rise, SampledEdge(fall.related, fall.output, fall.edge, fall.when,
-                                                            fall.sense, fall.input_edge, fall.middle,
-                                                            fall.points[::-1])))
     workers = characterise.Workers(tmp_path, 1)
+    plan = plan_of(made, record, workers=workers)
+    rise, fall = plan.edges
+    alone = dataclasses.replace(plan, edges=(dataclasses.replace(fall, points=(fall.point(fall.middle),),
+                                                                 slowest=()),))
+    crowded = dataclasses.replace(plan, edges=(rise, dataclasses.replace(fall, points=fall.points[::-1])))
     one = montecarlo.sample(workers, made, alone, SEED, mismatch_models(made))
     many = montecarlo.sample(workers, made, crowded, SEED, mismatch_models(made))
     assert len(many) == 4 * len(fall.points)
@@ -550,7 +607,7 @@ def test_stages_list_a_kit_without_mismatch(tmp_path, monkeypatch, capsys):
     text = re.sub(r'^name\s*=.*$', 'name = "nokit"', text, flags=re.M)
     (tmp_path / "nokit.toml").write_text(re.sub(r"^mismatch_section\s*=.*\n", "", text, flags=re.M))
     monkeypatch.setattr(kits, "KITS", tmp_path)
-    settings = dict(profiles.load("ci"), kits=["nokit"], corners=[["nominal", 27]], corner_steps=[],
+    settings = dict(profiles.load("ci"), kits=["nokit"], corners=[["nominal", 27]], corner_steps=[], cell_steps=[],
                     mc_corners=[["nominal", 27, ["inv_1", "inv_8"]]], mc_check=["nominal", 27])
     cli.stage_montecarlo(settings, None, None)
     cli.stage_sigma(settings, None, None)

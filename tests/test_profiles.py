@@ -10,6 +10,8 @@ import pytest
 
 from toniq import profiles
 from toniq.profiles import ProfileError
+from toniq.samples import MOST, SEED_SETS
+from toniq.statistics import LEAST_SAMPLES
 
 MONTECARLO = ("mc_corners", "mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_steps_per_window",
               "mc_check")
@@ -59,7 +61,7 @@ def test_profile_without_montecarlo(tmp_path):
 
 @pytest.mark.parametrize("changes", [
     {"mc_samples": 9999},
-    {"mc_samples": 2},
+    {"mc_samples": LEAST_SAMPLES},
     {"mc_subgrid": 3},
     {"mc_seed_set": 7, "mc_repeat_seed_set": 6},
     {"mc_corners": [[0.8, -40, ["inv_1", "inv_8"]]], "mc_check": [0.8, -40]},
@@ -90,6 +92,7 @@ def test_montecarlo_keys_taken(changes, tmp_path):
     ("release", {"mc_seed_set": 2}, "mc_repeat_seed_set"),
     ("ci", {"mc_samples": 10000}, "mc_samples"),
     ("ci", {"mc_samples": 1}, "mc_samples"),
+    ("ci", {"mc_samples": 2}, "mc_samples"),
     ("ci", {"mc_samples": 100.0}, "mc_samples"),
     ("ci", {"mc_samples": True}, "mc_samples"),
     ("ci", {"mc_subgrid": 4}, "mc_subgrid"),
@@ -106,6 +109,42 @@ def test_montecarlo_key_refused(name, changes, key, tmp_path):
     message = str(error.value)
     assert message.startswith(str(tmp_path / f"{name}.toml")), message
     assert re.search(rf"\b{key}\b", message), message
+
+
+# ----------------------------------------------------------------------------
+# Sample counts and seed sets at their limits
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("samples, taken", [(LEAST_SAMPLES - 1, False), (LEAST_SAMPLES, True), (MOST, True),
+                                            (MOST + 1, False)])
+def test_sample_count_limits(samples, taken, tmp_path):
+    """The fewest samples are those a summary takes, so a run never samples a count its statistics refuse."""
+    assert MOST == 9999
+    settings = changed("ci", mc_samples=samples)
+    if taken:
+        assert written(tmp_path, settings)["mc_samples"] == samples
+    else:
+        with pytest.raises(ProfileError) as error:
+            written(tmp_path, settings)
+        message = str(error.value)
+        assert message.startswith(str(tmp_path / "ci.toml")), message
+        assert f"mc_samples = {samples} must be a sample count from {LEAST_SAMPLES}" in message, message
+
+
+@pytest.mark.parametrize("key, other", [("mc_seed_set", "mc_repeat_seed_set"), ("mc_repeat_seed_set", "mc_seed_set")])
+@pytest.mark.parametrize("seed_set, taken", [(0, False), (1, True), (SEED_SETS, True), (SEED_SETS + 1, False)])
+def test_seed_set_limits(key, other, seed_set, taken, tmp_path):
+    """Seed set 268,435,457 drew seed set 1's devices, because ngspice keeps the low 32 bits of a seed."""
+    assert SEED_SETS == 214747
+    settings = changed("ci", **{key: seed_set, other: 2 if seed_set == 1 else 1})
+    if taken:
+        assert written(tmp_path, settings)[key] == seed_set
+    else:
+        with pytest.raises(ProfileError) as error:
+            written(tmp_path, settings)
+        message = str(error.value)
+        assert message.startswith(str(tmp_path / "ci.toml")), message
+        assert f"{key} = {seed_set} must be an integer from 1 to {SEED_SETS}" in message, message
 
 
 # ----------------------------------------------------------------------------
@@ -131,8 +170,37 @@ def test_corner_steps_per_kit_and_corner(monkeypatch):
     monkeypatch.setattr(layout, "kit_threshold", lambda kit, run: {"sky130": 0.7649, "ihp-sg13g2": 0.3818}[kit.name])
     sky130 = layout.corner_steps(settings, kits.load("sky130"), None)
     sg13g2 = layout.corner_steps(settings, kits.load("ihp-sg13g2"), None)
-    assert sky130 == {"tt_027C_1v80": 125, "tt_027C_0v765": 500, "tt_n40C_0v612": 500}
-    assert sg13g2 == {"tt_027C_1v20": 125, "tt_027C_0v382": 125, "tt_n40C_0v305": 250}
+    assert sky130 == {"tt_027C_1v80": 250, "tt_027C_0v765": 500, "tt_n40C_0v612": 1000}
+    assert sg13g2 == {"tt_027C_1v20": 250, "tt_027C_0v382": 500, "tt_n40C_0v305": 500}
+
+
+@pytest.mark.parametrize("entries, words", [
+    ([["sky130", "nominal", 27, "xor9_1", 125]], "names cell xor9_1"),
+    ([["nokit", "nominal", 27, "inv_1", 125]], "cell_steps names kit nokit"),
+    ([["sky130", 1.25, 27, "inv_1", 125]], r"cell_steps names \[1.25, 27\]"),
+    ([["sky130", "nominal", 27, "inv_1", 125], ["sky130", "nominal", 27, "inv_1", 250]], "sky130 inv_1 .* twice"),
+    ([["sky130", "nominal", 27, "inv_1", 1]], "cell_steps"),
+    ([["sky130", "nominal", 27, 125]], "cell_steps"),
+])
+def test_cell_steps_refused(entries, words, tmp_path):
+    with pytest.raises(ProfileError, match=words):
+        written(tmp_path, changed("ci", cell_steps=entries))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cell_steps_before_corner_steps_before_the_profile_count(order, monkeypatch):
+    """A cell's own entry, else its corner's, else steps_per_window; entries in either order."""
+    from toniq import kit as kits, layout
+    settings = changed("ci", steps_per_window=700,
+                       corner_steps=[["sky130", 1.0, 27, 400]],
+                       cell_steps=[["sky130", 1.0, 27, "mux2_1", 900], ["sky130", 0.8, -40, "inv_1", 150]][::order])
+    monkeypatch.setattr(layout, "kit_threshold", lambda kit, run: 0.7649)
+    found = layout.cell_steps(settings, kits.load("sky130"), None)
+    assert found["tt_027C_0v765", "sky130_fd_sc_hd__mux2_1"] == 900
+    assert found["tt_027C_0v765", "sky130_fd_sc_hd__buf_1"] == 400
+    assert found["tt_n40C_0v612", "sky130_fd_sc_hd__inv_1"] == 150
+    assert found["tt_n40C_0v612", "sky130_fd_sc_hd__mux2_1"] == 700
+    assert found["tt_027C_1v80", "sky130_fd_sc_hd__inv_1"] == 700
 
 
 # ----------------------------------------------------------------------------
@@ -142,7 +210,7 @@ def test_corner_steps_per_kit_and_corner(monkeypatch):
 @pytest.mark.parametrize("temperature, taken", [(-55, True), (-56, False), (150, True), (151, False),
                                                 (300, False), (-300, False)])
 def test_temperature_range(temperature, taken, tmp_path):
-    ci = changed("ci", corners=[["nominal", 27], [1.0, 27], [1.0, temperature]], corner_steps=[])
+    ci = changed("ci", corners=[["nominal", 27], [1.0, 27], [1.0, temperature]], corner_steps=[], cell_steps=[])
     release = changed("release", temperatures=[-40, 27, 125, temperature])
     for settings in (ci, release):
         if taken:
@@ -156,7 +224,7 @@ def test_temperature_range(temperature, taken, tmp_path):
 def test_supply_above_nominal_refused(multiple, taken):
     """sky130 at Vth_kit 0.7649 V: 2.35 x gives 1.798 V, 2.36 x gives 1.805 V, above its 1.8 V."""
     from toniq import kit as kits, layout
-    settings = changed("ci", corners=[["nominal", 27], [multiple, 27]], corner_steps=[], mc_corners=[])
+    settings = changed("ci", corners=[["nominal", 27], [multiple, 27]], corner_steps=[], cell_steps=[], mc_corners=[])
     kit = kits.load("sky130")
     if taken:
         assert [item.corner.name for item in layout.planned_corners(settings, kit, 0.7649)] == [

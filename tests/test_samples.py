@@ -2,6 +2,7 @@
 # test_samples.py : tests of the Monte Carlo sample record
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import json
 import re
 
@@ -24,7 +25,7 @@ WHERE  = "mc/ihp-sg13g2/tt_027C_0v382/sg13g2_nand2_1.csv"
 
 def points():
     return tuple(Point(label, (20 + 10 * index) * PS, (2 + index) * FF, (100 + 10 * index) * PS,
-                       (40 + 5 * index) * PS) for index, label in enumerate(LABELS))
+                       (40 + 5 * index) * PS, label in samples.UNSEEN) for index, label in enumerate(LABELS))
 
 
 def sampled(related="A", edge="rise", sense="negative_unate", input_edge=None, middle="inner", found=None):
@@ -35,7 +36,7 @@ def sampled(related="A", edge="rise", sense="negative_unate", input_edge=None, m
 
 def make_plan(count=COUNT, edges=None, seed_set=1, steps=250):
     return Plan("ihp-sg13g2", "tt_027C_0v382", "sg13g2_nand2_1", seed_set, count, steps,
-                (sampled("A", "rise"), sampled("B", "fall")) if edges is None else edges)
+                (sampled("A", "rise"), sampled("B", "fall")) if edges is None else edges, "ci", 2, "plain")
 
 
 def make_samples(plan=None):
@@ -97,8 +98,15 @@ def test_point_refuses(label, slew, load, delay, transition, words):
 
 
 def test_point_takes_a_negative_delay():
-    point = Point("last", 20 * PS, 2 * FF, -3 * PS, 40 * PS)
+    point = Point("last", 20 * PS, 2 * FF, -3 * PS, 40 * PS, True)
     assert point.unseen and not Point("s1l0", 20 * PS, 2 * FF, 3 * PS, 40 * PS).unseen
+
+
+@pytest.mark.parametrize("label, direct", [("inner", False), ("last", False), ("s0l1", True), ("centre", True)])
+def test_point_nominal_from_its_own_run_off_the_table_alone(label, direct):
+    """An unseen point's nominal values come from a run of their own, every other point's from the table."""
+    with pytest.raises(SamplesError, match=f"point {label}: nominal values must come from a run of their own"):
+        Point(label, 20 * PS, 2 * FF, 3 * PS, 40 * PS, direct)
 
 
 @pytest.mark.parametrize("change, words", [
@@ -123,6 +131,7 @@ def test_sampled_edge_refuses(change, words):
     (100.0, 250, 1, "sample count 100.0"),
     (100, 1, 1, "step count 1"),
     (100, 250, 0, "seed set 0"),
+    (100, 250, 214748, "seed set 214748 is not a whole number from 1 to 214747"),
 ])
 def test_plan_refuses(count, steps, seed_set, words):
     with pytest.raises(SamplesError, match=words):
@@ -132,6 +141,42 @@ def test_plan_refuses(count, steps, seed_set, words):
 @pytest.mark.parametrize("count", [2, 9999])
 def test_plan_takes_counts_at_the_limits(count):
     assert len(make_plan(count).seeds) == count
+
+
+def test_last_seed_set_stays_below_two_to_the_31():
+    """ngspice keeps the low 32 bits of a seed: seed set 268,435,457 would draw seed set 1's devices."""
+    plan = make_plan(9999, seed_set=samples.SEED_SETS)
+    assert plan.seeds[-1] == 2147479999 < 2 ** 31
+
+
+@pytest.mark.parametrize("name, value", [("subgrid", 4), ("sampling", "paired"), ("profile", "")])
+def test_plan_refuses_a_garbled_stamp(name, value):
+    plan = make_plan()
+    stamp = {"profile": plan.profile, "subgrid": plan.subgrid, "sampling": plan.sampling, name: value}
+    with pytest.raises(SamplesError, match=name):
+        Plan(plan.kit, plan.corner, plan.cell, plan.seed_set, plan.samples, plan.steps, plan.edges, stamp["profile"],
+             stamp["subgrid"], stamp["sampling"])
+
+
+@pytest.mark.parametrize("name, value", [("kit", "sky130"), ("corner", "tt_n40C_0v305"), ("cell", "sg13g2_inv_1"),
+                                         ("profile", "release"), ("subgrid", 3), ("sampling", "paired"),
+                                         ("seed_set", 2), ("samples", 100)])
+def test_plan_of_another_place_refused(name, value):
+    """A plan copied from another corner, cell, profile, subgrid, sampling, seed set or count is refused."""
+    plan = make_plan()
+    plan.expect(WHERE, **plan.stamp)
+    with pytest.raises(SamplesError, match=f"^{re.escape(WHERE)}: the samples are of {name} "):
+        plan.expect(WHERE, **{name: value})
+
+
+def test_samples_read_by_timing_group():
+    """A group's samples by related pin, timing type and when, as the cell model keys its groups."""
+    found = make_samples()
+    group = samples.GroupKey("B", "combinational", None)
+    assert found.plan.edges[1].group == group
+    assert np.array_equal(found.of("Y", group, "fall", "s1l0", "delay"), found.values["B->Y/fall/s1l0/delay"])
+    with pytest.raises(SamplesError, match="0 sampled rise edges of Y"):
+        found.of("Y", group, "rise", "s1l0", "delay")
 
 
 @pytest.mark.parametrize("edges, words", [
@@ -146,7 +191,7 @@ def test_plan_refuses_edges(edges, words):
 
 def test_plan_needs_a_cell():
     with pytest.raises(SamplesError, match="plan has no cell"):
-        Plan("ihp-sg13g2", "tt_027C_0v382", "", 1, 3, 250, (sampled(),))
+        Plan("ihp-sg13g2", "tt_027C_0v382", "", 1, 3, 250, (sampled(),), "ci", 2, "plain")
 
 
 def test_plan_columns_and_seeds():
@@ -213,11 +258,11 @@ def test_samples_refuse_a_missing_column():
 
 
 def text_lines():
-    return samples.csv_text(make_samples()).splitlines()
+    return samples.csv_text(make_samples()).splitlines()[1:]
 
 
 def joined(lines):
-    return "\n".join(lines) + "\n"
+    return "\n".join([samples.stamp_line(make_plan()), *lines]) + "\n"
 
 
 def changed_cell(lines, row, column, value):
@@ -263,3 +308,23 @@ def swapped_header(lines):
 def test_garbled_csv_fails(change, words):
     with pytest.raises(SamplesError, match=f"^{re.escape(WHERE)}: .*{re.escape(words)}"):
         samples.from_csv(joined(change(text_lines())), make_plan(), WHERE)
+
+
+def test_csv_cut_inside_its_last_number_refused():
+    """3.097151e-10 cut to 3.097151 parses as a delay of 3 s, so the last row must end in a newline."""
+    text = samples.csv_text(make_samples())
+    assert text.endswith("\n")
+    with pytest.raises(SamplesError, match=f"^{re.escape(WHERE)}: the last row does not end in a newline"):
+        samples.from_csv(text[:-5], make_plan(), WHERE)
+
+
+@pytest.mark.parametrize("name, value", [("corner", "tt_n40C_0v305"), ("profile", "release"), ("subgrid", 3),
+                                         ("seed_set", 2)])
+def test_csv_of_another_place_refused(name, value):
+    """A sample file copied from another corner (which gave the 27 C report a -40 C median), profile,
+    subgrid or seed set is refused by its stamp line, even under a plan of this place."""
+    plan = make_plan()
+    other = dataclasses.replace(plan, **{name: value})
+    text = samples.csv_text(CellSamples(other, make_samples().values))
+    with pytest.raises(SamplesError, match=f"^{re.escape(WHERE)}: the stamp line .* is not the plan's"):
+        samples.from_csv(text, plan, WHERE)

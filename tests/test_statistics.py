@@ -1,18 +1,23 @@
 # ----------------------------------------------------------------------------
-# test_statistics.py : sample statistics and bootstrap intervals
+# test_statistics.py : sample statistics and their intervals
 # ----------------------------------------------------------------------------
 
 import json
 import math
 import statistics as reference
+import warnings
 from collections import Counter
+from dataclasses import replace
 
 import numpy as np
 import pytest
-from scipy.stats import beta
+from scipy import stats
+from scipy.stats import DegenerateDataWarning, beta, norm
 
-from toniq.statistics import (Interval, StatisticsError, Summary, bootstrap, harrell_davis, hd_weights, median,
-                              sigma, sigma_log, skewness, summarise, values_of)
+from toniq import statistics
+from toniq.statistics import (LEAST_SAMPLES, RESAMPLES, SEED, Interval, OrderInterval, StatisticsError, Summary,
+                              bootstrap, harrell_davis, hd_weights, median, order_interval, order_ranks, sigma,
+                              sigma_log, skewness, summarise, values_of)
 
 WHAT = "delay of inv_1 A fall at s1l1"
 
@@ -25,6 +30,7 @@ Z_99         = 2.326
 NORMAL    = np.random.default_rng(2026).normal(NORMAL_MEAN, NORMAL_SIGMA, 20000)
 LOGNORMAL = np.random.default_rng(1220).lognormal(math.log(LOG_MEDIAN), LOG_SIGMA, 20000)
 SKEWED    = np.sort(np.random.default_rng(17).lognormal(0.0, 0.6, 60))
+SPREAD    = np.linspace(1e-9, 3e-9, LEAST_SAMPLES)
 
 
 def hd_by_hand(values, quantile):
@@ -44,12 +50,10 @@ def test_sigma_by_hand():
     expected = reference.stdev(values)
     assert sigma(values) == pytest.approx(expected, rel=1e-12), f"sigma of {values}: {sigma(values)} against {expected}"
 
-    rows = sigma([values, values[::-1]], rows=True)
-    assert rows == pytest.approx([expected, expected], rel=1e-12), f"sigma of rows {rows} against {expected}"
-
-    summary = summarise(values, resamples=50)
-    assert summary.sigma == pytest.approx(expected, rel=1e-12), \
-        f"sigma of the summary {summary.sigma} against {expected}"
+    longer = values + [5.0, 6.0, 7.0, 8.0, 10.0]
+    summary = summarise(longer)
+    assert summary.sigma == pytest.approx(reference.stdev(longer), rel=1e-12), \
+        f"sigma of the summary {summary.sigma} against {reference.stdev(longer)}"
 
 
 def test_sigma_of_normal_sample():
@@ -57,46 +61,51 @@ def test_sigma_of_normal_sample():
     assert value == pytest.approx(NORMAL_SIGMA, rel=0.02), f"sigma of the normal sample {value} against {NORMAL_SIGMA}"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the draw of seed 31 has a sample sigma of 0.0882, and its interval (0.0766 to 0.0987) "
-                          "misses 0.1, which a 95 % interval does for about one draw in twenty")
-def test_sigma_interval_contains_true_sigma():
-    sample = np.random.default_rng(31).normal(NORMAL_MEAN, NORMAL_SIGMA, 100)
-    found = summarise(sample, WHAT).sigma_interval
-    assert found.contains(NORMAL_SIGMA), f"sigma of 100 normal samples: interval {found} misses {NORMAL_SIGMA}"
+# ln of these samples is the normal draw of the same seed, so sigma of ln is that draw's sigma
+def exp_normal(seed, shape):
+    return np.exp(np.random.default_rng(seed).normal(NORMAL_MEAN, NORMAL_SIGMA, shape))
 
 
-def test_sigma_interval_coverage():
-    # The percentile interval of sigma runs short of 95 % at 100 samples (185 of these 200 draws), so 170 are asked
-    draws = np.random.default_rng(5).normal(NORMAL_MEAN, NORMAL_SIGMA, (200, 100))
-    hits = sum(summarise(draw, WHAT).sigma_interval.contains(NORMAL_SIGMA) for draw in draws)
-    assert hits >= 170, f"sigma of 100 normal samples: {hits} of 200 intervals hold {NORMAL_SIGMA}"
+# The draw of seed 31 has a sample sigma of 0.0882. Its old percentile interval of sigma missed 0.1, and the
+# BCa interval of sigma of ln (0.0781 to 0.1006) holds it by a small margin.
+def test_sigma_log_interval_contains_true_sigma():
+    found = summarise(exp_normal(31, 100), WHAT).sigma_log_interval
+    assert found.contains(NORMAL_SIGMA), f"sigma of ln of 100 samples: interval {found} misses {NORMAL_SIGMA}"
+
+
+def test_sigma_log_interval_coverage():
+    # A quick guard at 200 draws, which hold 187 today. The bar of 178 (89 %) is four binomial standard
+    # deviations below 95 %. The coverage runs in test_coverage.py are the measure.
+    hits = sum(summarise(draw, WHAT).sigma_log_interval.contains(NORMAL_SIGMA) for draw in exp_normal(5, (200, 100)))
+    assert hits >= 178, f"sigma of ln of 100 samples: {hits} of 200 intervals hold {NORMAL_SIGMA}"
 
 
 def test_sigma_log_of_lognormal():
     value = sigma_log(LOGNORMAL)
     assert value == pytest.approx(LOG_SIGMA, rel=0.02), f"sigma of ln(lognormal) {value} against {LOG_SIGMA}"
 
-    summary = summarise(LOGNORMAL[:100], WHAT, logarithm=True)
+    summary = summarise(LOGNORMAL[:100], WHAT)
     assert summary.sigma_log == pytest.approx(sigma(np.log(LOGNORMAL[:100])), rel=1e-12), \
         f"sigma of ln in the summary {summary.sigma_log}"
     assert summary.sigma_log_interval.contains(summary.sigma_log), \
         f"sigma of ln {summary.sigma_log} outside its interval {summary.sigma_log_interval}"
 
 
-@pytest.mark.parametrize("values", [[1.0, 0.0, 2.0], [1.0, -1e-12, 2.0]])
-def test_sigma_log_rejects_values_at_or_below_zero(values):
+@pytest.mark.parametrize("low", [0.0, -1e-12])
+def test_sigma_log_rejects_values_at_or_below_zero(low):
+    values = [1.0, low, 2.0]
     with pytest.raises(StatisticsError, match=f"{WHAT}: ln is not defined"):
         sigma_log(values, WHAT)
-    assert summarise(values, WHAT, logarithm=True, resamples=50).sigma_log is None
-    assert summarise(values, WHAT, logarithm=True, resamples=50).sigma_log_interval is None
+
+    summary = summarise(values + list(np.linspace(3.0, 9.0, LEAST_SAMPLES - 3)), WHAT)
+    assert summary.sigma_log is None and summary.sigma_log_interval is None
 
 
 def test_sigma_log_of_smallest_positive_values():
     values = [5e-324, 1e-300, 1e-12]
     assert math.isfinite(sigma_log(values)), f"sigma of ln {values}"
-    assert summarise(values, logarithm=True, resamples=50).sigma_log is not None
-    assert summarise(values, logarithm=False, resamples=50).sigma_log is None
+    summary = summarise(values + list(np.geomspace(1e-11, 1e-3, LEAST_SAMPLES - 3)))
+    assert summary.sigma_log is not None and summary.sigma_log_interval.contains(summary.sigma_log)
 
 
 # ----------------------------------------------------------------------------
@@ -155,18 +164,111 @@ def test_order_does_not_matter():
     assert median(forward) == median(backward)
     for quantile in (0.01, 0.99):
         assert harrell_davis(forward, quantile) == harrell_davis(backward, quantile)
-    assert summarise(forward, WHAT, logarithm=True) == summarise(backward, WHAT, logarithm=True)
+    assert summarise(forward, WHAT) == summarise(backward, WHAT)
 
 
 @pytest.mark.parametrize("values", [SKEWED, -SKEWED])
 def test_percentiles_straddle_median(values):
     summary = summarise(values, WHAT)
     assert summary.p01 < summary.median < summary.p99
-    assert summary.p01_interval.high < summary.p99_interval.low
+    assert summary.p01_interval.high < summary.median < summary.p99_interval.low
 
 
 def test_median_of_even_count():
     assert median([4.0, 1.0, 3.0, 2.0]) == 2.5
+
+
+# ----------------------------------------------------------------------------
+# Order-statistic intervals
+# ----------------------------------------------------------------------------
+
+def binomial_at_most(count, chance, most):
+    return sum(math.comb(count, k) * chance ** k * (1 - chance) ** (count - k) for k in range(most + 1))
+
+
+def test_p99_ranks_at_100_samples():
+    # Misses of the 99th percentile are Bin(100, 0.01). At most 3 misses has 0.9816, at most 2 has 0.9206,
+    # so the 97th sample is the lowest rank that holds 97.5 %.
+    assert binomial_at_most(100, 0.01, 3) == pytest.approx(0.98163, abs=1e-5)
+    assert binomial_at_most(100, 0.01, 2) == pytest.approx(0.92063, abs=1e-5)
+
+    # The largest sample lies above p99 with 1 - 0.99^100 = 0.634 only, and 368 samples first reach 97.5 %
+    assert 1 - 0.99 ** 100 == pytest.approx(0.63397, abs=1e-5)
+    assert 1 - 0.99 ** 368 >= 0.975 > 1 - 0.99 ** 367
+
+    assert order_ranks(100, 0.99) == (97, None, 368)
+    assert order_ranks(100, 0.01) == (None, 4, 368)
+
+
+def test_ranks_at_400_samples():
+    # Misses of p99 are Bin(400, 0.01): at most 8 has 0.979 and at most 7 has 0.951, so the lower rank is 392.
+    # One miss or more has 1 - 0.99^400 = 0.982 and two or more 0.910, so the upper rank is 400.
+    assert binomial_at_most(400, 0.01, 8) >= 0.975 > binomial_at_most(400, 0.01, 7)
+    assert 1 - binomial_at_most(400, 0.01, 0) >= 0.975 > 1 - binomial_at_most(400, 0.01, 1)
+
+    assert order_ranks(400, 0.99) == (392, 400, None)
+    assert order_ranks(400, 0.01) == (1, 9, None)
+
+
+@pytest.mark.parametrize("count", [100, 400])
+@pytest.mark.parametrize("quantile", [0.01, 0.5, 0.99])
+def test_ranks_match_quantile_test(count, quantile):
+    ranks = np.arange(1.0, count + 1)
+    expected = stats.quantile_test(ranks, p=quantile).confidence_interval(0.95)
+    low_rank, high_rank, _ = order_ranks(count, quantile)
+    assert (math.nan if low_rank is None else low_rank) == pytest.approx(expected.low, nan_ok=True)
+    assert (math.nan if high_rank is None else high_rank) == pytest.approx(expected.high, nan_ok=True)
+
+
+@pytest.mark.parametrize("quantile", [0.01, 0.5, 0.99])
+def test_closing_count_is_least(quantile):
+    closing = order_ranks(5, quantile)[2]
+    assert None not in order_ranks(closing, quantile)[:2]
+    assert None in order_ranks(closing - 1, quantile)[:2]
+    assert order_ranks(closing, quantile)[2] is None
+
+
+def test_order_interval_takes_ranked_samples():
+    sample = np.random.default_rng(3).permutation(np.arange(1.0, 401.0)) * 1e-11
+    found = order_interval(sample, 0.99, WHAT)
+    assert (found.low, found.high) == pytest.approx((392e-11, 400e-11), rel=1e-12)
+    assert (found.low_rank, found.high_rank, found.closing) == (392, 400, None)
+
+    found = order_interval(sample[:100], 0.01, WHAT)
+    assert found.high == np.sort(sample[:100])[3] and found.low is None and found.closing == 368
+
+
+def test_order_interval_contains():
+    upper_open = OrderInterval(low=2.0, high=None, low_rank=97, high_rank=None, closing=368)
+    assert upper_open.contains(2.0) and upper_open.contains(1e300)
+    assert not upper_open.contains(math.nextafter(2.0, 0.0))
+
+    lower_open = OrderInterval(low=None, high=2.0, low_rank=None, high_rank=4, closing=368)
+    assert lower_open.contains(-1e300) and lower_open.contains(2.0)
+    assert not lower_open.contains(math.nextafter(2.0, 3.0))
+
+    closed = OrderInterval(low=1.0, high=2.0, low_rank=1, high_rank=9, closing=None)
+    assert closed.contains(1.0) and closed.contains(2.0)
+    assert not closed.contains(math.nextafter(1.0, 0.0)) and not closed.contains(math.nextafter(2.0, 3.0))
+
+
+@pytest.mark.parametrize("fields, words", [
+    ({"low": 2.0, "high": 1.0, "low_rank": 1, "high_rank": 9, "closing": None}, "above"),
+    ({"low": 1.0, "high": 2.0, "low_rank": 9, "high_rank": 9, "closing": None}, "rank 9 is not below"),
+    ({"low": None, "high": 2.0, "low_rank": 3, "high_rank": 4, "closing": 368}, "open"),
+    ({"low": 1.0, "high": None, "low_rank": 97, "high_rank": 100, "closing": 368}, "open"),
+    ({"low": 1.0, "high": 2.0, "low_rank": 1, "high_rank": 9, "closing": 368}, "both sides are closed"),
+    ({"low": 1.0, "high": None, "low_rank": 97, "high_rank": None, "closing": None}, "closing count"),
+    ({"low": 1.0, "high": None, "low_rank": 0, "high_rank": None, "closing": 368}, "rank"),
+    ({"low": 1.0, "high": None, "low_rank": 97.0, "high_rank": None, "closing": 368}, "rank"),
+    ({"low": 1.0, "high": None, "low_rank": True, "high_rank": None, "closing": 368}, "rank"),
+    ({"low": math.nan, "high": None, "low_rank": 97, "high_rank": None, "closing": 368}, "not finite"),
+    ({"low": "1.0", "high": None, "low_rank": 97, "high_rank": None, "closing": 368}, "not a number"),
+])
+def test_order_interval_rejects(fields, words):
+    with pytest.raises(StatisticsError, match="interval") as raised:
+        OrderInterval(**fields)
+    assert words in str(raised.value)
 
 
 # ----------------------------------------------------------------------------
@@ -198,8 +300,12 @@ def test_skewness_limits():
     assert skewness([1.0, 2.0, 4.0]) > 0
     with pytest.raises(StatisticsError, match=f"{WHAT}: skewness is not defined"):
         skewness([2e-9, 2e-9, 2e-9], WHAT)
-    with pytest.raises(StatisticsError, match=WHAT):
-        summarise([2e-9] * 10, WHAT)
+
+
+def test_skewness_in_summary():
+    summary = summarise(SKEWED, WHAT)
+    assert summary.skewness == pytest.approx(g1_by_hand(list(SKEWED)), rel=1e-12)
+    assert summary.skewness_interval.contains(summary.skewness)
 
 
 # ----------------------------------------------------------------------------
@@ -224,57 +330,133 @@ def test_interval_rejects(low, high):
 
 
 # ----------------------------------------------------------------------------
-# Bootstrap
+# BCa intervals
 # ----------------------------------------------------------------------------
 
-def row_medians(rows):
-    return np.median(rows, axis=1)
+FIGURES = {
+    "median":    np.median,
+    "sigma_log": lambda values: np.std(np.log(values), ddof=1),
+    "skewness":  lambda values: stats.skew(values, bias=False),
+}
+
+
+def bca_by_hand(values, figure, bias_scale=1.0):
+    """BCa bounds (Efron and Tibshirani, eq. 14.10 to 14.15) on scipy's draw of the sorted sample."""
+    ordered = np.sort(values)
+    count = ordered.size
+    draws = np.random.default_rng(SEED).integers(0, count, (RESAMPLES, count))
+    spread = np.array([figure(ordered[row]) for row in draws])
+    estimate = figure(ordered)
+    bias = norm.ppf((np.sum(spread < estimate) + np.sum(spread <= estimate)) / (2 * RESAMPLES)) * bias_scale
+
+    # Acceleration from the jackknife
+    leave = np.array([figure(np.delete(ordered, i)) for i in range(count)])
+    influence = leave.mean() - leave
+    acceleration = np.sum(influence ** 3) / (6 * np.sum(influence ** 2) ** 1.5)
+
+    tails = [norm.cdf(bias + (bias + z) / (1 - acceleration * (bias + z))) for z in norm.ppf([0.025, 0.975])]
+    return tuple(np.quantile(spread, tails)), acceleration
+
+
+@pytest.mark.parametrize("name", FIGURES)
+def test_bca_by_hand(name):
+    sample = LOGNORMAL[:100]
+    found = getattr(summarise(sample, WHAT), f"{name}_interval")
+    expected, acceleration = bca_by_hand(sample, FIGURES[name])
+    assert (found.low, found.high) == pytest.approx(expected, rel=1e-9), f"BCa {name} against the hand figure"
+
+    # The median of an even count leaves out one of two middle values, so its jackknife is symmetric
+    if name == "median":
+        assert acceleration == pytest.approx(0.0, abs=1e-12)
+
+    # A doubled bias correction must move the bounds by more than the tolerance above
+    doubled, _ = bca_by_hand(sample, FIGURES[name], bias_scale=2.0)
+    assert (found.low, found.high) != pytest.approx(doubled, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", FIGURES)
+def test_bca_matches_scipy_called_alone(name):
+    sample = LOGNORMAL[:100]
+    found = getattr(summarise(sample, WHAT), f"{name}_interval")
+    figure = FIGURES[name]
+    expected = stats.bootstrap((np.sort(sample),), figure, vectorized=False, n_resamples=RESAMPLES, method="BCa",
+                               rng=np.random.default_rng(SEED)).confidence_interval
+    assert (found.low, found.high) == pytest.approx((expected.low, expected.high), rel=1e-9)
+
+
+def row_medians(pooled):
+    return {"median": np.median(pooled, axis=-1)}
 
 
 def test_bootstrap_repeatable():
     sample = LOGNORMAL[:100]
     first = bootstrap(sample, row_medians, what=WHAT)
     assert bootstrap(sample, row_medians, what=WHAT) == first
-    assert bootstrap(sample, row_medians, seed=1, what=WHAT) != first
-    assert first.contains(median(sample))
+    assert first["median"].contains(median(sample))
+    assert first["median"] == summarise(sample, WHAT).median_interval
 
 
-def test_bootstrap_level():
-    sample = LOGNORMAL[:100]
-    wide = bootstrap(sample, row_medians, level=0.99)
-    narrow = bootstrap(sample, row_medians, level=0.5)
-    assert narrow.low >= wide.low and narrow.high <= wide.high
-    assert narrow.width() < wide.width()
+@pytest.mark.parametrize("statistic, words", [
+    (lambda pooled: pooled.mean(),                                    "not a dict"),
+    (lambda pooled: {},                                               "not a dict"),
+    (lambda pooled: {"mean": pooled},                                 "shape"),
+    (lambda pooled: {"mean": np.full(pooled.shape[:-1], np.nan)},     "no BCa interval of mean"),
+])
+def test_bootstrap_rejects_bad_statistic(statistic, words):
+    with pytest.raises(StatisticsError, match=WHAT) as raised:
+        bootstrap(SPREAD, statistic, what=WHAT)
+    assert words in str(raised.value)
 
 
-def test_summary_intervals_match_bootstrap():
-    sample = LOGNORMAL[:100]
-    summary = summarise(sample, WHAT, logarithm=True)
-    pairs = [
-        (summary.median_interval,    bootstrap(sample, row_medians)),
-        (summary.sigma_interval,     bootstrap(sample, lambda rows: sigma(rows, rows=True))),
-        (summary.p01_interval,       bootstrap(sample, lambda rows: np.sort(rows, axis=1) @ hd_weights(100, 0.01))),
-        (summary.p99_interval,       bootstrap(sample, lambda rows: np.sort(rows, axis=1) @ hd_weights(100, 0.99))),
-        (summary.sigma_log_interval, bootstrap(sample, lambda rows: sigma(np.log(rows), rows=True))),
-    ]
+@pytest.mark.parametrize("values, words", [
+    ([2e-9] * 19 + [3e-9],                   "no BCa interval of skewness"),
+    ([1.0] * 10 + [2.0] * 10,                "no BCa interval of sigma_log"),
+    pytest.param([1e-9] * 10 + [2e-9] * 10, "no BCa interval of sigma_log", marks=pytest.mark.xfail(
+        strict=True, raises=pytest.fail.Exception,
+        reason="at 1e-9 and 2e-9 the flat jackknife of sigma of ln is left with rounding noise, so BCa returns "
+               "0.3538 to 0.3556 about a sigma of ln of 0.3556 instead of failing")),
+    (np.round(np.random.default_rng(1).normal(10.0, 1.0, 100)), "no BCa interval of median"),
+])
+def test_degenerate_jackknife_fails(values, words):
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        with pytest.raises(StatisticsError, match=WHAT) as raised:
+            summarise(values, WHAT)
+    assert words in str(raised.value)
 
-    # The summary sorts its rows once, which moves a sum by a rounding step
-    for found, expected in pairs:
-        assert (found.low, found.high) == pytest.approx((expected.low, expected.high), rel=1e-12)
 
+def test_degenerate_warning_fails(monkeypatch):
+    bootstrap_of_scipy = stats.bootstrap
+
+    def warned(*args, **options):
+        result = bootstrap_of_scipy(*args, **options)
+        warnings.warn(DegenerateDataWarning("degenerate"))
+        return result
+
+    monkeypatch.setattr(statistics.stats, "bootstrap", warned)
+    with pytest.raises(StatisticsError, match=f"{WHAT}: no BCa interval"):
+        summarise(SKEWED, WHAT)
+
+
+# ----------------------------------------------------------------------------
+# Resampling units
+# ----------------------------------------------------------------------------
 
 def multiplicities(sample, groups):
     drawn = []
 
-    def keep(rows):
-        drawn.append(rows)
-        return rows.mean(axis=1)
+    # Resamples are whole rows of the sample's length, jackknife rows are shorter
+    def keep(pooled):
+        if pooled.ndim == 2 and pooled.shape[1] == len(sample):
+            drawn.extend(pooled.tolist())
+        return row_medians(pooled)
 
-    bootstrap(sample, keep, resamples=200, groups=groups, what=WHAT)
-    return [Counter(row.tolist()).values() for row in drawn[0]]
+    bootstrap(sample, keep, groups=groups, what=WHAT)
+    assert len(drawn) == RESAMPLES
+    return [Counter(row).values() for row in drawn]
 
 
-def test_bootstrap_groups_keep_pairs():
+def test_pair_table_draws_whole_pairs():
     values = np.arange(1.0, 21.0)
     sample = np.repeat(values, 2)
     pairs = [[2 * i, 2 * i + 1] for i in range(values.size)]
@@ -282,6 +464,34 @@ def test_bootstrap_groups_keep_pairs():
 
     # Drawn plainly, the same sample splits pairs
     assert any(count % 2 for row in multiplicities(sample, None) for count in row)
+
+
+PAIRED = 50
+PAIRS  = np.column_stack([np.arange(PAIRED), np.arange(PAIRED) + PAIRED])
+
+
+def test_antithetic_pairs_narrow_the_median():
+    # Antithetic in the underlying normal variable, as the Monte Carlo decks draw them
+    spread = np.random.default_rng(7).normal(0.0, 1.0, PAIRED)
+    delay = LOG_MEDIAN * np.exp(LOG_SIGMA * np.concatenate([spread, -spread]))
+
+    plain = summarise(delay, WHAT)
+    paired = summarise(delay, WHAT, groups=PAIRS)
+    assert (plain.units, paired.units) == (2 * PAIRED, PAIRED)
+    assert paired.median_interval.width() < 0.1 * plain.median_interval.width(), \
+        f"median interval of antithetic pairs {paired.median_interval} against {plain.median_interval} drawn plainly"
+    assert paired.median_interval.contains(paired.median)
+
+
+def test_exact_antithetic_pairs_are_refused():
+    # Every draw of whole pairs a, 2m - a has the median m, so the jackknife is flat and BCa has no interval
+    half = np.random.default_rng(7).normal(NORMAL_MEAN, NORMAL_SIGMA, PAIRED)
+    sample = np.concatenate([half, 2 * NORMAL_MEAN - half])
+    assert summarise(sample, WHAT).median_interval.width() > 0
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        with pytest.raises(StatisticsError, match=f"{WHAT}: no BCa interval of median"):
+            summarise(sample, WHAT, groups=PAIRS)
 
 
 @pytest.mark.parametrize("groups", [
@@ -294,30 +504,19 @@ def test_bootstrap_groups_keep_pairs():
 ])
 def test_bootstrap_rejects_bad_groups(groups):
     with pytest.raises(StatisticsError, match=WHAT):
-        bootstrap([1.0, 2.0, 3.0, 4.0], lambda rows: rows.mean(axis=1), groups=groups, what=WHAT)
+        bootstrap([1.0, 2.0, 3.0, 4.0], row_medians, groups=groups, what=WHAT)
 
 
-@pytest.mark.parametrize("statistic", [
-    lambda rows: rows.mean(),
-    lambda rows: rows,
-    lambda rows: np.full(rows.shape[0], np.nan),
+@pytest.mark.parametrize("change", [
+    lambda table: table[:, ::-1][:-1],                         # one pair left out
+    lambda table: np.where(table == 3, 4, table),              # index twice
+    lambda table: table.astype(float),                         # not indices
+    lambda table: table.reshape(-1),                           # one axis
+    lambda table: np.hstack([table, table[:, :1]]),            # unequal use
 ])
-def test_bootstrap_rejects_bad_statistic(statistic):
-    with pytest.raises(StatisticsError, match=WHAT):
-        bootstrap([1.0, 2.0, 3.0], statistic, resamples=20, what=WHAT)
-
-
-@pytest.mark.parametrize("options, word", [
-    ({"resamples": 0}, "resample count"), ({"resamples": 10.0}, "resample count"), ({"seed": -1}, "seed"),
-    ({"level": 1.0}, "level"), ({"level": 0.0}, "level"),
-])
-def test_bootstrap_rejects_bad_options(options, word):
-    with pytest.raises(StatisticsError, match=word):
-        bootstrap([1.0, 2.0, 3.0], row_medians, **options)
-
-
-def test_bootstrap_smallest_options():
-    assert bootstrap([1.0, 2.0], row_medians, resamples=1, seed=0).width() == 0.0
+def test_summarise_rejects_garbled_pair_table(change):
+    with pytest.raises(StatisticsError, match=f"{WHAT}: bootstrap groups"):
+        summarise(np.linspace(1.0, 2.0, 2 * PAIRED), WHAT, groups=change(PAIRS))
 
 
 # ----------------------------------------------------------------------------
@@ -331,8 +530,9 @@ CALLS = {
     "sigma_log":     lambda values: sigma_log(values, WHAT),
     "skewness":      lambda values: skewness(values, WHAT),
     "harrell_davis": lambda values: harrell_davis(values, 0.01, WHAT),
-    "bootstrap":     lambda values: bootstrap(values, row_medians, resamples=20, what=WHAT),
-    "summarise":     lambda values: summarise(values, WHAT, logarithm=True, resamples=20),
+    "order":         lambda values: order_interval(values, 0.99, WHAT),
+    "bootstrap":     lambda values: bootstrap(values, row_medians, what=WHAT),
+    "summarise":     lambda values: summarise(values, WHAT),
 }
 
 BAD = {
@@ -358,42 +558,114 @@ def test_bad_samples(call, values, words):
     assert words in str(raised.value)
 
 
-def test_two_samples_are_enough():
+def test_bad_sample_of_full_length():
+    values = list(SPREAD)
+    values[4] = math.nan
+    with pytest.raises(StatisticsError, match=f"{WHAT}: 1 of {LEAST_SAMPLES} samples are NaN"):
+        summarise(values, WHAT)
+
+
+def test_two_samples_are_enough_for_sigma():
     assert values_of([2, 1], WHAT).tolist() == [2.0, 1.0]
     assert sigma([1e-9, 3e-9]) == pytest.approx(math.sqrt(2) * 1e-9, rel=1e-12), "sigma of two samples"
+
+
+def test_least_samples():
+    # Below about 6 samples some resamples are all one value and their skewness is NaN
+    assert LEAST_SAMPLES >= 6
+    summary = summarise(SPREAD, WHAT)
+    assert summary.count == LEAST_SAMPLES and summary.units == LEAST_SAMPLES
+    with pytest.raises(StatisticsError, match=f"{WHAT}: {LEAST_SAMPLES - 1} samples, a summary needs at least "
+                                              f"{LEAST_SAMPLES}"):
+        summarise(SPREAD[:-1], WHAT)
+
+
+@pytest.mark.parametrize("count", [LEAST_SAMPLES, 100])
+def test_equal_values_fail(count):
+    with pytest.raises(StatisticsError, match=f"{WHAT}: every sample equals 2e-09"):
+        summarise([2e-9] * count, WHAT)
 
 
 # ----------------------------------------------------------------------------
 # Summary records
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("logarithm", [True, False])
-def test_summary_round_trip(logarithm):
-    summary = summarise(SKEWED, WHAT, logarithm=logarithm)
-    assert (summary.sigma_log is not None) == logarithm
+HALVES = np.column_stack([np.arange(30), np.arange(30) + 30])
+
+
+@pytest.mark.parametrize("values, groups", [(SKEWED, None), (SKEWED - 1.0, None), (SKEWED, HALVES)])
+def test_summary_round_trip(values, groups):
+    summary = summarise(values, WHAT, groups=groups)
+    assert (summary.sigma_log is not None) == bool(np.all(values > 0))
     assert Summary.from_json(json.loads(json.dumps(summary.to_json()))) == summary
 
 
+def test_summary_field_order():
+    assert list(summarise(SKEWED, WHAT).to_json()) == [
+        "count", "units", "median", "median_interval", "sigma", "sigma_log", "sigma_log_interval", "skewness",
+        "skewness_interval", "p01", "p99", "p01_interval", "p99_interval"]
+
+
 def garbled(change):
-    record = summarise(SKEWED, WHAT, logarithm=True).to_json()
+    record = summarise(SKEWED, WHAT).to_json()
     change(record)
     return record
 
 
+def side(name, **parts):
+    return lambda record: record[name].update(parts)
+
+
 @pytest.mark.parametrize("record, words", [
     (garbled(lambda record: record.pop("p99")),                             "missing fields ['p99']"),
-    (garbled(lambda record: record.update(p01="6.1e-10")),                  "p01 '6.1e-10' is not a finite"),
-    (garbled(lambda record: record.update(median=None)),                    "median None"),
-    (garbled(lambda record: record.update(sigma=-1e-12)),                   "below zero"),
-    (garbled(lambda record: record.update(count=2)),                        "count 2"),
-    (garbled(lambda record: record.update(count=True)),                     "count True"),
     (garbled(lambda record: record.update(extra=1)),                        "unknown fields ['extra']"),
+    (garbled(lambda record: record.update(count=LEAST_SAMPLES - 1)),        f"count {LEAST_SAMPLES - 1}"),
+    (garbled(lambda record: record.update(count=True)),                     "count True"),
+    (garbled(lambda record: record.update(count=60.0)),                     "count 60.0"),
+    (garbled(lambda record: record.update(units=1)),                        "units 1"),
+    (garbled(lambda record: record.update(units="60")),                     "units '60'"),
+    (garbled(lambda record: record.update(units=7)),                        "do not split"),
+    (garbled(lambda record: record.update(units=120)),                      "do not split"),
+    (garbled(lambda record: record.update(median=None)),                    "median None"),
+    (garbled(lambda record: record.update(median=math.nan)),                "median nan"),
     (garbled(lambda record: record.update(median_interval=[1.0, 2.0])),     "median_interval"),
-    (garbled(lambda record: record.update(p99_interval={"low": 2.0, "high": 1.0})), "p99_interval"),
+    (garbled(lambda record: record.update(sigma=-1e-12)),                   "below zero"),
+    (garbled(lambda record: record.update(sigma="0.1")),                    "sigma '0.1'"),
+    (garbled(lambda record: record.update(sigma_log=-0.1)),                 "below zero"),
+    (garbled(lambda record: record.update(sigma_log=None)),                 "together"),
     (garbled(lambda record: record.update(sigma_log_interval=None)),        "together"),
+    (garbled(side("sigma_log_interval", low=math.inf)),                     "sigma_log_interval"),
+    (garbled(lambda record: record.update(skewness=None)),                  "skewness None"),
+    (garbled(lambda record: record.update(skewness_interval={"low": 1.0})), "skewness_interval"),
+    (garbled(side("skewness_interval", low=3.0, high=1.0)),                 "skewness_interval"),
+    (garbled(lambda record: record.update(p01="6.1e-10")),                  "p01 '6.1e-10' is not a finite"),
+    (garbled(lambda record: record.update(p99=math.inf)),                   "p99 inf"),
+    (garbled(side("p01_interval", high_rank=61)),                           "rank 61 lies outside 1 to 60"),
+    (garbled(side("p01_interval", high_rank=0)),                            "p01_interval"),
+    (garbled(side("p01_interval", high=None)),                              "p01_interval"),
+    (garbled(side("p01_interval", closing=60)),                             "closing count 60 is not above 60"),
+    (garbled(side("p01_interval", closing=None)),                           "p01_interval"),
+    (garbled(side("p01_interval", extra=1)),                                "p01_interval"),
+    (garbled(side("p99_interval", low_rank=58.0)),                          "p99_interval"),
+    (garbled(side("p99_interval", high=1.0, high_rank=60, closing=None)),   "above its high"),
+    (garbled(lambda record: record.update(p99_interval={"low": 1.0, "high": 2.0})), "p99_interval"),
     ([1, 2, 3],                                                             "not a mapping"),
 ])
 def test_summary_rejects_garbled(record, words):
     with pytest.raises(StatisticsError, match="summary record") as raised:
         Summary.from_json(record)
     assert words in str(raised.value)
+
+
+def test_every_field_is_checked():
+    record = summarise(SKEWED, WHAT).to_json()
+    for name in record:
+        broken = dict(record, **{name: "garbled"})
+        with pytest.raises(StatisticsError, match=f"summary record: {name}"):
+            Summary.from_json(broken)
+
+
+def test_summary_replace_keeps_types():
+    summary = summarise(SKEWED, WHAT)
+    assert replace(summary, units=30).units == 30
+    assert isinstance(summary.p99_interval.low_rank, int) and isinstance(summary.count, int)

@@ -6,6 +6,8 @@ from collections.abc import Sequence
 from dataclasses import dataclass
 from itertools import product
 
+from toniq import function
+
 SENSES       = ("positive_unate", "negative_unate", "non_unate")
 STATE_SENSES = ("positive_unate", "negative_unate")
 
@@ -100,6 +102,12 @@ def combinational_arcs(inputs: Sequence[str], output: str, table: int) -> list[A
     return arcs
 
 
+def function_arcs(inputs: Sequence[str], output: str, text: str, cell=None) -> list[Arc]:
+    """The arcs of an output from its Liberty function."""
+    table = function.truth_table(function.parse(text, pins=inputs, cell=cell), inputs)
+    return combinational_arcs(inputs, output, table)
+
+
 # ----------------------------------------------------------------------------
 # Condition strings
 # ----------------------------------------------------------------------------
@@ -117,3 +125,37 @@ def when(state) -> str:
 
 def sdf_cond(state) -> str:
     return " && ".join(f"{pin} == 1'b{level}" for pin, level in _levels(state))
+
+
+# ----------------------------------------------------------------------------
+# Stored conditions
+# ----------------------------------------------------------------------------
+
+def respelled(text, states):
+    """The state of STATES that the condition TEXT holds in alone, however it is written, or None."""
+    pins = sorted({pin for state in states for pin, _ in state})
+    try:
+        tree = function.parse(text, pins=pins, attribute="when")
+    except (function.FunctionError, TypeError):
+        return None
+    rows = [levels for levels in product((0, 1), repeat=len(pins))
+            if function.evaluate(tree, dict(zip(pins, levels)))]
+    if len(rows) != 1:
+        return None
+    state = tuple(zip(pins, rows[0]))
+    return state if state in states else None
+
+
+def named_state(text, states):
+    """The state of STATES whose when() is exactly TEXT.
+
+    The Monte Carlo stage and the reports match states by their when string, so the same state
+    written in another order or form is refused with the form it must take.
+    """
+    written = {when(state): state for state in states}
+    if text in written:
+        return written[text]
+    meant = respelled(text, states)
+    if meant is not None:
+        raise ValueError(f"when {text!r} must be written {when(meant)!r}, the canonical form of that side state")
+    raise ValueError(f"when {text!r} names none of the side states {', '.join(map(repr, written))}")

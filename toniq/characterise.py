@@ -17,8 +17,8 @@ from toniq.liberty import model
 from toniq.spice import SpiceError
 
 # Profile keys that shape every table, so tables made under other values are not reused
-SHAPING = ("process", "steps_per_window", "corner_steps", "refine_relative", "refine_absolute", "max_points",
-           "reference_ramp_load", "reference_settle_load")
+SHAPING = ("process", "steps_per_window", "corner_steps", "cell_steps", "refine_relative", "refine_absolute",
+           "max_points", "reference_ramp_load", "reference_settle_load")
 
 GROWTH = 4.0
 
@@ -468,11 +468,72 @@ def check_place(data, corner, cell=None):
             raise ValueError(f"its {key} is {data.get(key)!r}, not {value!r} of corner {corner.name} of its path")
 
 
+def _state_name(state):
+    return repr(arcs_module.when(state)) if state else "without when"
+
+
+def check_states(cell):
+    """Every when of a stored cell exactly as arcs.when writes its side state, and each input's capacitance held
+    once for each side state of each of its arcs, as cell_tables measures them.
+
+    A state written in another order would otherwise pass here and stop the Monte Carlo stage, which
+    matches states by string, and an input with a state left out would report too small a spread.
+    """
+    inputs = cell.inputs
+    switched = {name: [] for name in inputs}
+    for pin in cell.pins:
+        if pin.direction != "output":
+            continue
+        found = {arc.related: arc for arc in arcs_module.function_arcs(inputs, pin.name, pin.function, cell.name)}
+        for arc in found.values():
+            switched[arc.related] += arc.side_states
+
+        # Timing groups of each side state
+        for group in pin.timing:
+            if group.when is None:
+                continue
+            where = f"{cell.name}: pin {pin.name}: timing group from {group.related_pin}"
+            try:
+                state = arcs_module.named_state(group.when, found[group.related_pin].side_states)
+            except ValueError as error:
+                raise ValueError(f"{where}: {error}") from None
+            if group.sdf_cond != arcs_module.sdf_cond(state):
+                raise ValueError(f"{where}: sdf_cond {group.sdf_cond!r} of when {group.when!r} must be "
+                                 f"{arcs_module.sdf_cond(state)!r}")
+
+    # Capacitance of each side state
+    for pin in cell.pins:
+        if pin.direction != "input":
+            continue
+        where = f"{cell.name}: input {pin.name}"
+        expected = switched[pin.name] or [()]
+        stored = []
+        for item in pin.states:
+            if item.when is None:
+                if () not in expected:
+                    raise ValueError(f"{where}: a capacitance has no when, but the pin switches an output only in "
+                                     f"side states {', '.join(map(_state_name, expected))}")
+                stored.append(())
+                continue
+            try:
+                stored.append(arcs_module.named_state(item.when, expected))
+            except ValueError as error:
+                raise ValueError(f"{where}: capacitance {error}") from None
+        for state in expected + stored:
+            if state not in stored:
+                raise ValueError(f"{where} has no capacitance in side state {_state_name(state)}, which its arcs have")
+            count = stored.count(state)
+            if count != expected.count(state):
+                raise ValueError(f"{where} holds {count} capacitance{'s' if count > 1 else ''} in side state "
+                                 f"{_state_name(state)}, not {expected.count(state)}, one for each arc that has it")
+
+
 def read_cell(run, kit, corner, name):
     """The stored tables of one cell at one corner, from a run that passed with the same settings."""
     def checked(data):
-        model.check(data)
+        cell = model.from_json(data)
         check_place(data, corner, name)
+        check_states(cell)
     return model.from_json(run.read_json(table_path(kit, corner, name), HINT, checked, SHAPING))
 
 

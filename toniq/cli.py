@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import shutil
 import signal
 import sys
 import threading
@@ -101,18 +102,19 @@ def stage_characterise(settings, run, workers):
         jobs += [(kit, corner, header, records, names) for corner in profile_corners(settings, kit, run)]
     limits = {"relative": settings["refine_relative"], "absolute": settings["refine_absolute"],
               "max_points": settings["max_points"]}
-    steps_of = {(kit.name, name): steps for kit in {job[0].name: job[0] for job in jobs}.values()
-                for name, steps in layout.corner_steps(settings, kit, run).items()}
+    steps_of = {(kit.name, *key): steps for kit in {job[0].name: job[0] for job in jobs}.values()
+                for key, steps in layout.cell_steps(settings, kit, run).items()}
 
     def one(kit, corner, header, records, name, reference):
-        made = characterise.setup(kit, corner, header, records[name], steps_of[kit.name, corner.name])
+        made = characterise.setup(kit, corner, header, records[name], steps_of[kit.name, corner.name, name])
         progress = runs.Progress(f"characterising {name} at {corner.name}")
         cell = characterise.cell_tables(workers, made, reference, limits, progress)
         run.write_json(table_path(kit, corner, name), characterise.stored_cell(cell, corner))
         print(f"characterised {name} at {corner.name}", flush=True)
 
     def corner_job(kit, corner, header, records, names):
-        inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], steps_of[kit.name, corner.name])
+        inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")],
+                                      steps_of[kit.name, corner.name, kit.cell("inv_1")])
         reference = characterise.reference(workers, inverter, settings["reference_ramp_load"],
                                            settings["reference_settle_load"])
         run.write_json(reference_path(kit, corner), characterise.stored_reference(reference, corner))
@@ -142,8 +144,7 @@ def stage_montecarlo(settings, run, workers):
     def one(kit, corner, header, records, name):
         cell = characterise.read_cell(run, kit, corner, name)
         made = characterise.setup(kit, corner, header, records[name], settings["mc_steps_per_window"])
-        plan = montecarlo.plan(made, cell, kit.name, settings["mc_seed_set"], settings["mc_samples"],
-                               settings["mc_steps_per_window"], settings["mc_subgrid"])
+        plan = montecarlo.plan(workers, made, cell, stamp_of(settings, kit))
         progress = runs.Progress(f"sampling {name} at {corner.name}")
         found = montecarlo.cell_samples(workers, made, plan, progress=progress)
         run.write_json(samples_path(kit, corner, name, "json"), samples.plan_json(plan))
@@ -154,13 +155,29 @@ def stage_montecarlo(settings, run, workers):
     guard.each(lambda item: one(*item), work)
 
 
-def read_samples(run, kit, corner, name):
-    """A cell's stored Monte Carlo plan and samples, from a run that passed with the same sampling."""
+def stamp_of(settings, kit):
+    return montecarlo.Stamp(kit.name, settings["name"], settings["mc_seed_set"], settings["mc_samples"],
+                            settings["mc_steps_per_window"], settings["mc_subgrid"])
+
+
+def read_samples(run, settings, kit, corner, name):
+    """A cell's stored Monte Carlo plan and samples, from a run that passed with the same sampling, refused
+    where either names another kit, corner, cell, profile, subgrid, sampling, seed set or count than its
+    path and the profile."""
     hint = "run toniq montecarlo first"
-    plan = samples.plan_from_json(run.read_json(samples_path(kit, corner, name, "json"), hint, samples.check_plan,
-                                                MC_SHAPING))
+    plan_path = samples_path(kit, corner, name, "json")
+    plan = samples.plan_from_json(run.read_json(plan_path, hint, samples.check_plan, MC_SHAPING))
+    stamp = stamp_of(settings, kit)
+    plan.expect(shown(plan_path), kit=kit.name, corner=corner.name, cell=name, profile=settings["name"],
+                subgrid=stamp.subgrid, sampling=stamp.sampling, seed_set=stamp.seed_set, samples=stamp.samples,
+                steps=stamp.steps)
     path = samples_path(kit, corner, name)
     return samples.from_csv(run.read_text(path, hint, MC_SHAPING), plan, shown(path))
+
+
+def samples_run(kit, corner, name):
+    """The run that wrote a cell's samples."""
+    return runs.stamp_of(samples_path(kit, corner, name)).read_text().strip()
 
 
 def checks_path(kit, corner):
@@ -168,7 +185,7 @@ def checks_path(kit, corner):
 
 
 def stage_sigma(settings, run, workers):
-    """Sigma of the Monte Carlo stage against a second simulation, a hand estimate and a second seed set."""
+    """Sigma of the Monte Carlo stage against a hand estimate, a second simulation and a second seed set."""
     if not settings.get("mc_corners"):
         return
     failed = []
@@ -181,40 +198,56 @@ def stage_sigma(settings, run, workers):
         header, records = kit_views(kit, [inverter, large])
         steps = settings["mc_steps_per_window"]
         made = characterise.setup(kit, corner, header, records[inverter], steps)
+        found = read_samples(run, settings, kit, corner, inverter)
 
-        second = sigmacheck.second_simulation(workers, made, read_samples(run, kit, corner, inverter))
-        reference = characterise.read_reference(run, kit, corner)
-        record = layout.read_threshold(kit, run)
-        hand = handestimate.measure(workers, made, reference["c1"], record)
+        # The stage's own figure against the hand estimate, then against decks placed apart from its plan
+        staged, sampled, label = sigmacheck.staged_delays(found)
+        drawn = handestimate.device(workers, made, layout.read_threshold(kit, run))
+        hand = handestimate.held(drawn, staged, inverter, corner.name, sampled.name, label)
+        cell = characterise.read_cell(run, kit, corner, inverter)
+        second = sigmacheck.second_simulation(workers, made, cell, found,
+                                              sigmacheck.seeds_of(settings["mc_seed_set"], settings["mc_samples"]),
+                                              steps)
         repeat = sigmacheck.repeatability(workers, characterise.setup(kit, corner, header, records[large], steps),
-                                          read_samples(run, kit, corner, large), settings["mc_repeat_seed_set"])
-        checks = [sigmacheck.to_json(item, kit.name) for item in (second, hand, repeat)]
-        run.write_json(checks_path(kit, corner), checks)
+                                          read_samples(run, settings, kit, corner, large),
+                                          settings["mc_repeat_seed_set"])
+        checks = [sigmacheck.to_json(item, kit.name) for item in (hand, second, repeat)]
+        sources = {samples_run(kit, corner, name) for name in (inverter, large)}
+        run.write_json(checks_path(kit, corner), sigmacheck.stamped(checks, kit.name, run.name, sources, settings))
 
+        print(f"sigma check of {kit.name} at {corner.name}, hand estimate: the stage's sigma of ln(delay) of "
+              f"{inverter} {sampled.name} at {label} {hand.measured:.4f} against (gm/Id) x sigma_Vth "
+              f"{hand.estimate:.4f}, ratio {hand.ratio:.3f} (bounds {handestimate.LOW} to {handestimate.HIGH})",
+              flush=True)
         print(f"sigma check of {kit.name} at {corner.name}, {second.cell} {second.edge} at {second.point}: sigma of "
               f"ln(delay) {second.stage:.4f} in the stage, {second.second:.4f} in {second.samples} single-point decks, "
               f"{second.difference:.2%} apart (bound {sigmacheck.SECOND_LIMIT:.0%}), each sample within "
               f"{second.largest_delay_change:.1e} of its own deck (bound {sigmacheck.SAME_DRAW:.0e})", flush=True)
-        print(f"sigma check of {kit.name} at {corner.name}, hand estimate: sigma of ln(delay) {hand.measured:.4f} "
-              f"against (gm/Id) x sigma_Vth {hand.estimate:.4f}, ratio {hand.ratio:.3f} (bounds "
-              f"{handestimate.LOW} to {handestimate.HIGH})", flush=True)
         print(f"repeatability of {kit.name} at {corner.name}, {repeat.cell} {repeat.edge} at {repeat.point}: sigma "
-              f"{repeat.second * 1e12:.2f} ps of seed set {repeat.seed_set} against {repeat.first * 1e12:.2f} ps "
-              f"[{repeat.low * 1e12:.2f}, {repeat.high * 1e12:.2f}] ps of the libraries' seed set, "
+              f"of ln(delay) {repeat.second:.4f} of seed set {repeat.seed_set} against {repeat.first:.4f} "
+              f"[{repeat.low:.4f}, {repeat.high:.4f}] of the libraries' seed set, "
               f"{'inside' if repeat.inside else 'outside, a listed miss'}", flush=True)
-        if not second.passed:
-            failed.append(f"{kit.name} second simulation {second.difference:.2%} apart, a sample "
-                          f"{second.largest_delay_change:.1e} from its own deck")
         try:
             handestimate.check(hand)
         except handestimate.HandError as error:
             failed.append(str(error))
+        if not second.passed:
+            failed.append(f"{kit.name} second simulation {second.difference:.2%} apart, a sample "
+                          f"{second.largest_delay_change:.1e} from its own deck")
     if failed:
         raise sigmacheck.SigmaError("sigma of ln(delay) missed its check: " + "; ".join(failed))
 
 
 def stage_report(settings, run, commit_report=False):
-    """Statistics tables and histograms of every Monte Carlo cell, with the sigma checks."""
+    """Statistics tables and histograms of every Monte Carlo cell, with the sigma checks of the same runs.
+
+    The stage replaces its outputs whole, so that a report or histogram of an earlier run never stays
+    beside a kit that is no longer sampled."""
+    folder = layout.BUILD / "report"
+    for path in (folder / "montecarlo.md", folder / "montecarlo_summary.md"):
+        path.unlink(missing_ok=True)
+    shutil.rmtree(folder / "montecarlo", ignore_errors=True)
+
     found, not_measured, checks, sources = [], {}, [], set()
     for kit in map(kits.load, settings["kits"]):
         chosen = montecarlo_corners(settings, kit, run)
@@ -222,15 +255,16 @@ def stage_report(settings, run, commit_report=False):
             not_measured[kit.name] = "its kit description names no mismatch section"
             continue
         for corner, cells in chosen:
-            cell_samples = [read_samples(run, kit, corner, name) for name in cells]
-            sources |= {runs.stamp_of(samples_path(kit, corner, name)).read_text().strip() for name in cells}
-            folder = layout.BUILD / "report" / "montecarlo" / kit.name / corner.name
+            cell_samples = [read_samples(run, settings, kit, corner, name) for name in cells]
+            sources |= {samples_run(kit, corner, name) for name in cells}
             for item in cell_samples:
-                histograms.draw(item, folder, run.name)
+                histograms.draw(item, folder / "montecarlo" / kit.name / corner.name, run.name)
             found.append((kit.name, corner.name, cell_samples))
-            path = checks_path(kit, corner)
-            if path.exists() or corner == check_corner(settings, kit, run):
+            if corner == check_corner(settings, kit, run):
+                path = checks_path(kit, corner)
                 stored = run.read_json(path, "run toniq sigma first", sigmacheck.check_stored)
+                checked = {samples_run(kit, corner, name) for name in (kit.cell("inv_1"), kit.cell("inv_8"))}
+                sigmacheck.check_stamp(stored, shown(path), checked, settings)
                 checks += [mcreport.Check(*line) for line in sigmacheck.lines(stored)]
     if not found:
         for name, reason in not_measured.items():
@@ -393,6 +427,9 @@ def main(argv=None):
         if arguments.command == "threshold" and arguments.report and arguments.profile != corners.PROFILE:
             raise UsageError(f"threshold --report writes the committed corner table and reports/threshold.md, which "
                              f"hold profile {corners.PROFILE} alone; run profile {arguments.profile} without --report")
+        if arguments.command == "report" and arguments.report and arguments.profile != corners.PROFILE:
+            raise UsageError(f"report --report writes reports/montecarlo.md, which holds profile {corners.PROFILE} "
+                             f"alone; run profile {arguments.profile} without --report")
     except UsageError as error:
         print(f"toniq: {error}", file=sys.stderr)
         return 1

@@ -26,13 +26,14 @@ MC_SECTION = "## 4. Monte Carlo"
 @dataclass
 class Study:
     """Largest moves when the step count doubles: by kit, corner, cell and count (ROWS), by count
-    (CHANGES), the chosen count, the count chosen for each kit and corner alone (CORNERS), and the
-    cells that need that corner's count (SETTERS)."""
+    (CHANGES), the chosen count, the count chosen for each kit and corner alone (CORNERS), the cells
+    that need that corner's count (SETTERS), and the count of each kit, corner and cell alone (CELLS)."""
     rows:    list
     changes: dict
     chosen:  int
     corners: dict
     setters: dict
+    cells:   dict
 
 
 def points_of(made, reference):
@@ -83,13 +84,19 @@ def choose(changes, limit=LIMIT):
     raise ValueError(f"no step count up to {counts[-1]} moves less than {limit:.1%} when doubled")
 
 
-def setting_cells(rows, corners, limit=LIMIT):
-    """For each kit and corner, the cells whose own moves alone need the corner's chosen count."""
+def cell_counts(rows, limit=LIMIT):
+    """The count each kit, corner and cell needs alone."""
     moves = {}
     for kit_name, corner_name, name, count, move in rows:
-        moves.setdefault((kit_name, corner_name), {}).setdefault(name, {})[count] = move
-    return {key: [name for name, cell in moves[key].items() if choose(cell, limit) == count]
-            for key, count in corners.items()}
+        moves.setdefault((kit_name, corner_name, name), {})[count] = move
+    return {key: choose(cell, limit) for key, cell in moves.items()}
+
+
+def setting_cells(rows, corners, limit=LIMIT):
+    """For each kit and corner, the cells whose own moves alone need the corner's chosen count."""
+    counts = cell_counts(rows, limit)
+    return {key: [name for (kit_name, corner_name, name), cell in counts.items()
+                  if (kit_name, corner_name) == key and cell == count] for key, count in corners.items()}
 
 
 def study(settings, workers, run):
@@ -123,16 +130,16 @@ def study(settings, workers, run):
     corners = {key: choose(moves) for key, moves in by_corner.items()}
     print(f"convergence: {chosen} steps per window, " + ", ".join(f"{count} at {kit} {corner}" for (kit, corner), count
                                                                  in corners.items()), flush=True)
-    return Study(rows, changes, chosen, corners, setting_cells(rows, corners))
+    return Study(rows, changes, chosen, corners, setting_cells(rows, corners), cell_counts(rows))
 
 
 # ----------------------------------------------------------------------------
 # Monte Carlo step count
 # ----------------------------------------------------------------------------
 
-def sample_delays(workers, made, cell, kit_name, steps, subgrid):
+def sample_delays(workers, made, cell, kit_name, profile, steps, subgrid):
     """Delay of every edge and point of the first MC_SAMPLES samples of seed set 1, at STEPS per window."""
-    plan = montecarlo.plan(made, cell, kit_name, 1, MC_SAMPLES, steps, subgrid)
+    plan = montecarlo.plan(workers, made, cell, montecarlo.Stamp(kit_name, profile, 1, MC_SAMPLES, steps, subgrid))
     found = montecarlo.cell_samples(workers, made, plan)
     return {column: values for column, values in found.values.items() if column.endswith("/delay")}
 
@@ -158,7 +165,7 @@ def montecarlo_study(settings, workers, run):
 
     def one(kit, corner, header, record, cell, steps):
         made = characterise.setup(kit, corner, header, record, steps)
-        return sample_delays(workers, made, cell, kit.name, steps, settings["mc_subgrid"])
+        return sample_delays(workers, made, cell, kit.name, settings["name"], steps, settings["mc_subgrid"])
 
     results = guard.each(lambda job: one(*job), jobs)
     measured = {(job[0].name, job[1].name, job[4].name, job[5]): result for job, result in zip(jobs, results)}
@@ -172,4 +179,4 @@ def montecarlo_study(settings, workers, run):
             rows.append((kit_name, corner_name, name, coarse, move))
     chosen = choose(changes, MC_LIMIT)
     print(f"convergence: {chosen} steps per window for Monte Carlo", flush=True)
-    return Study(rows, changes, chosen, {}, {})
+    return Study(rows, changes, chosen, {}, {}, {})

@@ -63,13 +63,18 @@ def write_report(settings, run, study):
         *change_table(changes),
     ]
     lines += ["", f"Chosen: {chosen} steps per window.", "",
-              "The same rule over the cells of one kit and corner alone gives the counts below, which a profile "
-              "may set for that corner (corner_steps), each with the cells whose own moves need that count. Two-stage "
-              "cells converge more slowly than single-stage ones, so the count of a corner is set by every cell "
-              "of the profile. A corner that the study did not run takes the count above.", ""]
+              "The same rule over the cells of one kit and corner alone gives the counts below, each with the "
+              "cells whose own moves need that count. Two-stage cells converge more slowly than single-stage "
+              "ones (their buffered output edge is short against a window sized from the whole delay), so a "
+              "corner's count is set by every cell of the profile.", ""]
     lines += [f"Chosen for {kit} at {corner}: {count} steps per window, needed by "
               f"{', '.join(study.setters[kit, corner])}."
               for (kit, corner), count in corners.items()]
+    lines += ["", "A profile sets the count of each cell at each corner from the rule over that cell alone "
+              "(cell_steps), so that a single-stage cell is not run at the count that a two-stage one needs. "
+              "The counts of each cell are listed in the following table.", "",
+              "| Kit | Corner | Cell | Steps per window |", "| --- | --- | --- | --- |"]
+    lines += [f"| {kit} | {corner} | {cell} | {count} |" for (kit, corner, cell), count in study.cells.items()]
     lines += ["",
               "## 3. Detail", "", "The largest move of each cell and corner is listed in the following table.", "",
               *detail_table(rows)]

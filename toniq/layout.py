@@ -106,6 +106,19 @@ def corner_steps(settings, kit, run):
             for item in planned_corners(settings, kit, value)}
 
 
+def cell_steps(settings, kit, run):
+    """Time steps per window of each profile cell and inv_1 at each of the kit's corners, by corner and full
+    cell name: the cell's cell_steps entry, or its corner's count."""
+    multiples = [item[0] for item in settings["corners"]] if settings.get("corners") else settings["multiples"]
+    value = kit_threshold(kit, run) if any(item != corners.NOMINAL for item in multiples) else None
+    by_corner = corner_steps(settings, kit, run)
+    chosen = {(multiple, temperature, cell): steps
+              for name, multiple, temperature, cell, steps in settings.get("cell_steps") or [] if name == kit.name}
+    return {(item.corner.name, kit.cell(cell)): chosen.get((item.multiple, item.corner.temperature, cell),
+                                                           by_corner[item.corner.name])
+            for item in planned_corners(settings, kit, value) for cell in dict.fromkeys([*settings["cells"], "inv_1"])}
+
+
 def check_corner(settings, kit, run):
     """The corner of the sigma checks."""
     multiple, temperature = settings["mc_check"]

@@ -10,7 +10,7 @@ from toniq import guard, jobs, window as windows
 from toniq.bench import EDGES
 from toniq.characterise import stretched
 from toniq.liberty import model
-from toniq.samples import FIGURES, CellSamples, Plan, Point, SampledEdge, SamplesError
+from toniq.samples import CENTRE, FIGURES, UNSEEN, CellSamples, Plan, Point, SampledEdge, SamplesError
 from toniq.spice import SpiceError
 
 SUBGRIDS = (2, 3)
@@ -20,8 +20,14 @@ SUBGRIDS = (2, 3)
 # Points
 # ----------------------------------------------------------------------------
 
+def _nearest(values, target):
+    """Position of the value nearest TARGET, the lower one on a tie to within rounding."""
+    span = max(abs(value - target) for value in values) or 1.0
+    return min(range(len(values)), key=lambda position: (round(abs(values[position] - target) / span, 9), position))
+
+
 def subgrid(axis, size):
-    """Positions of a SIZE-point subgrid of an axis: first and last, and the middle for three."""
+    """Positions of a SIZE-point subgrid of an axis: first and last, and the geometric centre for three."""
     if size not in SUBGRIDS:
         raise SamplesError(f"a subgrid of {size!r} points a side is neither 2 nor 3")
     if len(axis) < 3:
@@ -30,24 +36,42 @@ def subgrid(axis, size):
     return [0, last] if size == 2 else [0, model.middle_index(axis), last]
 
 
-def unseen(axis):
-    """The two unseen values of an axis: halfway from the middle point to the next, and halfway along the
-    last interval. Neither is a table point, and both lie off every subgrid."""
-    middle = model.middle_index(axis)
-    return 0.5 * (axis[middle] + axis[middle + 1]), 0.5 * (axis[-2] + axis[-1])
+def halfway(axis, low, high):
+    """Halfway along the table interval between positions LOW and HIGH whose log midpoint lies nearest
+    the log midpoint of the two."""
+    logs = [math.log(value) for value in axis]
+    middles = [0.5 * (logs[position] + logs[position + 1]) for position in range(low, high)]
+    chosen = low + _nearest(middles, 0.5 * (logs[low] + logs[high]))
+    return 0.5 * (axis[chosen] + axis[chosen + 1])
 
 
-def points_of(delay, transition, size):
-    """The Monte Carlo points of one table, with its values there, and the label of the one nearest the
-    table's middle point in log slew and log load."""
+def unseen(axis, size):
+    """The two unseen values of an axis: halfway along the table interval nearest the log midpoint of the
+    first subgrid cell and of the last one. Where the subgrid is one cell, the second lies halfway along
+    the last table interval instead, so that the last interval is tested too."""
+    nodes = subgrid(axis, size)
+    inner = halfway(axis, nodes[0], nodes[1])
+    last = halfway(axis, nodes[-2], nodes[-1]) if size > 2 else 0.5 * (axis[-2] + axis[-1])
+    return inner, last
+
+
+def table_points(delay, transition, size):
+    """The Monte Carlo points that are table points, with the table's values: the subgrid, and the
+    geometric centre where the subgrid does not hold it. Returns the points and the centre's label."""
     slews, loads = delay.index_1, delay.index_2
+    rows, columns = subgrid(slews, size), subgrid(loads, size)
     found = [Point(f"s{row}l{column}", slews[i], loads[j], delay.values[i][j], transition.values[i][j])
-             for row, i in enumerate(subgrid(slews, size)) for column, j in enumerate(subgrid(loads, size))]
-    for label, slew, load in zip(("inner", "last"), unseen(slews), unseen(loads)):
-        found.append(Point(label, slew, load, delay.at(slew, load), transition.at(slew, load)))
-    slew, load = delay.middle_point()
-    nearest = min(found, key=lambda point: (math.log(point.slew / slew) ** 2 + math.log(point.load / load) ** 2))
-    return tuple(found), nearest.label
+             for row, i in enumerate(rows) for column, j in enumerate(columns)]
+    i, j = model.middle_index(slews), model.middle_index(loads)
+    if i in rows and j in columns:
+        return tuple(found), f"s{rows.index(i)}l{columns.index(j)}"
+    found.append(Point(CENTRE, slews[i], loads[j], delay.values[i][j], transition.values[i][j]))
+    return tuple(found), CENTRE
+
+
+def unseen_points(delay, size):
+    """(label, slew, load) of the two unseen points of a table."""
+    return tuple(zip(UNSEEN, unseen(delay.index_1, size), unseen(delay.index_2, size)))
 
 
 # ----------------------------------------------------------------------------
@@ -59,15 +83,28 @@ def slowest(groups, edge, slew, load):
     return max(groups, key=lambda group: group.delay(edge).at(slew, load))
 
 
-def plan(made, cell, kit_name, seed_set, samples, steps, size):
+@dataclass(frozen=True)
+class Stamp:
+    """What a plan is made under: kit, profile, seed set, sample count, steps, subgrid and sampling."""
+    kit:      str
+    profile:  str
+    seed_set: int
+    samples:  int
+    steps:    int
+    subgrid:  int
+    sampling: str = "plain"
+
+
+def plan(workers, made, cell, stamp):
     """Every delay arc of a characterised cell, both output edges, in each side state that is the slowest
-    at one of the Monte Carlo points or more.
+    at one of the Monte Carlo points or more, with a nominal run of its own at every unseen point.
 
     The states of an arc share their axes, so the points are the same for each. A state that is slowest
     at the middle point can be faster elsewhere (sky130 mux2_1 S->X fall at 0.765 V: the other state is
     26 % slower at the largest slew into the smallest load), so the slowest state is taken point by point.
     """
-    edges = []
+    size = stamp.subgrid
+    chosen_edges = []
     for pin in (cell.pin(name) for name in cell.outputs):
         states = {arc.related: arc for arc in arcs_module.combinational_arcs(made.inputs, pin.name,
                                                                              made.tables[pin.name])}
@@ -78,11 +115,13 @@ def plan(made, cell, kit_name, seed_set, samples, steps, size):
             state_groups = [group for group in groups if group.when is not None] if len(groups) > 1 else groups
             for edge in EDGES:
                 first = state_groups[0]
-                shared, middle = points_of(first.delay(edge), first.transition(edge), size)
+                shared, middle = table_points(first.delay(edge), first.transition(edge), size)
+                places = [(point.label, point.slew, point.load) for point in shared]
+                places += list(unseen_points(first.delay(edge), size))
                 chosen = {}
-                for point in shared:
-                    group = slowest(state_groups, edge, point.slew, point.load)
-                    chosen.setdefault(id(group), (group, []))[1].append(point.label)
+                for label, slew, load in places:
+                    group = slowest(state_groups, edge, slew, load)
+                    chosen.setdefault(id(group), (group, []))[1].append(label)
                 for group in state_groups:
                     if id(group) not in chosen:
                         continue
@@ -97,10 +136,45 @@ def plan(made, cell, kit_name, seed_set, samples, steps, size):
                                                "side state of its function")
                     sense = arc.state_sense(levels)
                     input_edge = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
-                    points, _ = points_of(group.delay(edge), group.transition(edge), size)
-                    edges.append(SampledEdge(related, pin.name, edge, group.when if len(arc.side_states) > 1 else None,
-                                             sense, input_edge, middle, points, tuple(labels)))
-    return Plan(kit_name, cell.corner, cell.name, seed_set, samples, steps, tuple(edges))
+                    points, _ = table_points(group.delay(edge), group.transition(edge), size)
+                    when = group.when if len(arc.side_states) > 1 else None
+                    chosen_edges.append((related, pin.name, edge, group, when, levels, sense, input_edge, middle,
+                                         points, tuple(labels)))
+
+    # Nominal runs at the unseen points, in windows sized from the table there
+    wanted = {}
+    for index, (related, output, edge, group, _, levels, _, input_edge, *_) in enumerate(chosen_edges):
+        for label, slew, load in unseen_points(group.delay(edge), size):
+            expected = abs(group.delay(edge).at(slew, load)) + group.transition(edge).at(slew, load)
+            wanted[index, label] = (related, output, levels, input_edge, edge, slew, load, expected)
+    direct = nominal(workers, made, wanted)
+
+    edges = []
+    for index, (related, output, edge, group, when, _, sense, input_edge, middle, points, labels) in \
+            enumerate(chosen_edges):
+        off = tuple(Point(label, slew, load, direct[index, label].delay, direct[index, label].transition, True)
+                    for label, slew, load in unseen_points(group.delay(edge), size))
+        edges.append(SampledEdge(related, output, edge, when, sense, input_edge, middle, points + off, labels))
+    return Plan(stamp.kit, cell.corner, cell.name, stamp.seed_set, stamp.samples, stamp.steps, tuple(edges),
+                stamp.profile, size, stamp.sampling)
+
+
+def nominal(workers, made, wanted):
+    """Delay and transition of the nominal cell (no mismatch) at each point of WANTED, a key mapped to its
+    arc, levels, edges, point and expected output time; a measure that never triggers stops the run."""
+    def job_of(key, stretch):
+        related, output, levels, input_edge, edge, slew, load, expected = wanted[key]
+        stop, step = windows.span(max(made.ramp(slew, name) for name in EDGES), expected, made.steps, stretch)
+        return jobs.ArcJob(f"{key[0]}_{key[1]}", related, output, levels, input_edge, edge, slew, load, stop, step)
+
+    if not wanted:
+        return {}
+    found, pending, result = stretched(workers, made, dict.fromkeys(wanted, 1.0), job_of, f"{made.cell}_mc_nominal")
+    if pending:
+        missing = ", ".join(f"edge {index} at {label}" for index, label in sorted(pending))
+        raise SpiceError(f"{made.cell} at {made.corner.name}: a nominal measure at an unseen point did not trigger "
+                         f"after {windows.EXTENSIONS} window extensions ({missing}); deck {result.deck}")
+    return found
 
 
 def levels_of(made, sampled):
@@ -142,8 +216,11 @@ def sample(workers, made, plan, seed, models):
                          sampled.edge, point.slew, point.load, stop, step)
 
     pending = {(index, point.label): 1.0 for index, sampled in enumerate(plan.edges) for point in sampled.points}
-    found, pending, result = stretched(workers, made, pending, job_of, f"{made.cell}_mc_{seed}",
-                                       {"models": models, "seed": str(seed)})
+    try:
+        found, pending, result = stretched(workers, made, pending, job_of, f"{made.cell}_mc_{seed}",
+                                           {"models": models, "seed": str(seed)})
+    except SpiceError as error:
+        raise SpiceError(f"{made.cell} at {made.corner.name}, seed {seed}: {error}") from None
     if pending:
         missing = ", ".join(f"{plan.edges[index].name} at {label}" for index, label in sorted(pending))
         raise SpiceError(f"{made.cell} at {made.corner.name}, seed {seed}: a measure did not trigger after "

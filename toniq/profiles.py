@@ -7,6 +7,8 @@ import math
 import re
 
 from toniq.kit import ROOT, read_toml, shown
+from toniq.samples import MOST, SEED_SETS
+from toniq.statistics import LEAST_SAMPLES
 
 PROFILES = ROOT / "config" / "profiles"
 
@@ -27,8 +29,8 @@ def _names(value):
     return isinstance(value, list) and bool(value) and all(map(_word, value)) and len(set(value)) == len(value)
 
 
-def _count(least):
-    return lambda value: isinstance(value, int) and not isinstance(value, bool) and value >= least
+def _count(least, most=math.inf):
+    return lambda value: isinstance(value, int) and not isinstance(value, bool) and least <= value <= most
 
 
 def _positive(value):
@@ -101,12 +103,20 @@ SCHEMA = {
                                   isinstance(item, list) and len(item) == 4 and _word(item[0])
                                   and _corners([item[1:3]]) and _count(2)(item[3]) for item in value),
                               "a list of [kit, multiple, temperature, steps], each a corner of the profile"),
+    "cell_steps":            (lambda value: isinstance(value, list) and all(
+                                  isinstance(item, list) and len(item) == 5 and _word(item[0])
+                                  and _corners([item[1:3]]) and _word(item[3]) and _count(2)(item[4])
+                                  for item in value),
+                              "a list of [kit, multiple, temperature, cell, steps], each a corner and cell of the "
+                              "profile"),
     "mc_corners":            (_montecarlo_corners,
                               "\"all\", or a list of distinct [multiple, temperature, cells] of the profile's "
                               "corners, cells being \"all\" or a list of the profile's cells"),
-    "mc_samples":            (lambda value: _count(2)(value) and value <= 9999, "a sample count from 2 to 9999"),
-    "mc_seed_set":           (_count(1), "an integer of at least 1"),
-    "mc_repeat_seed_set":    (_count(1), "an integer of at least 1, not the seed set of the libraries"),
+    "mc_samples":            (_count(LEAST_SAMPLES, MOST),
+                              f"a sample count from {LEAST_SAMPLES}, the fewest a summary takes, to {MOST}"),
+    "mc_seed_set":           (_count(1, SEED_SETS), f"an integer from 1 to {SEED_SETS}"),
+    "mc_repeat_seed_set":    (_count(1, SEED_SETS),
+                              f"an integer from 1 to {SEED_SETS}, not the seed set of the libraries"),
     "mc_subgrid":            (lambda value: value in (2, 3) and not isinstance(value, bool), "2 or 3"),
     "mc_steps_per_window":   (_count(2), "an integer of at least 2"),
     "mc_check":              (lambda value: isinstance(value, list) and len(value) == 2 and _corners([value]),
@@ -115,6 +125,7 @@ SCHEMA = {
 CHECKED    = ("inv_1", "inv_8")        # the sigma checks' cells
 MONTECARLO = ("mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_steps_per_window", "mc_check")
 OPTIONAL = {"pairs": [], "multiples": None, "temperatures": None, "corners": None, "mc_corners": [], "corner_steps": [],
+            "cell_steps": [],
             **dict.fromkeys(MONTECARLO)}
 
 
@@ -177,17 +188,23 @@ def profile_pairs(settings):
 
 
 def check_corner_steps(settings, path):
-    """Step counts of single corners: a profile kit and corner each, named once."""
-    seen = set()
-    for kit, multiple, temperature, _ in settings.get("corner_steps", []):
-        if kit not in settings["kits"]:
-            raise ProfileError(f"{path}: corner_steps names kit {kit}, which is not a kit of the profile")
-        if (multiple, temperature) not in profile_pairs(settings):
-            raise ProfileError(f"{path}: corner_steps names [{multiple}, {temperature}], which is not a corner of "
-                               "the profile")
-        if (kit, multiple, temperature) in seen:
-            raise ProfileError(f"{path}: corner_steps names {kit} at [{multiple}, {temperature}] twice")
-        seen.add((kit, multiple, temperature))
+    """Step counts of single corners, and of single cells at a corner: a profile kit, corner and cell each,
+    named once."""
+    for key in ("corner_steps", "cell_steps"):
+        seen = set()
+        for kit, multiple, temperature, *rest in settings.get(key, []):
+            cell = rest[0] if len(rest) == 2 else None
+            if kit not in settings["kits"]:
+                raise ProfileError(f"{path}: {key} names kit {kit}, which is not a kit of the profile")
+            if (multiple, temperature) not in profile_pairs(settings):
+                raise ProfileError(f"{path}: {key} names [{multiple}, {temperature}], which is not a corner of "
+                                   "the profile")
+            if cell is not None and cell not in settings["cells"]:
+                raise ProfileError(f"{path}: {key} names cell {cell}, which is not a cell of the profile")
+            if (kit, multiple, temperature, cell) in seen:
+                where = f"{kit} {cell}" if cell else kit
+                raise ProfileError(f"{path}: {key} names {where} at [{multiple}, {temperature}] twice")
+            seen.add((kit, multiple, temperature, cell))
 
 
 def check_montecarlo(settings, path):

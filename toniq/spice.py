@@ -97,9 +97,12 @@ def parse(text, deck, wanted=()):
             name = found[1].lower()
             if name in wanted or not wanted:
                 try:
-                    result.measures[name] = float(found[2])
+                    value = float(found[2])
                 except ValueError:
                     raise SpiceError(f"unparsed measure line '{line.strip()}' in {deck}") from None
+                if not math.isfinite(value):
+                    raise SpiceError(f"measure {name} is {found[2]}, not a finite number, in {deck}")
+                result.measures[name] = value
     result.failed = sorted(set(result.failed))
     for name in wanted:
         if name not in result.measures and name not in result.failed:

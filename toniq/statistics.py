@@ -1,19 +1,24 @@
 # ----------------------------------------------------------------------------
-# statistics.py : Monte Carlo sample statistics and bootstrap intervals
+# statistics.py : Monte Carlo sample statistics and their intervals
 # ----------------------------------------------------------------------------
 
 import math
+import warnings
 from dataclasses import dataclass, fields
+from functools import lru_cache
 from operator import index
 
 import numpy as np
 from scipy import stats
+from scipy.stats import DegenerateDataWarning
 
-RESAMPLES   = 2000
-SEED        = 20261220          # bootstrap generator seed (numpy default_rng)
-LEVEL       = 0.95
-PERCENTILES = (0.01, 0.99)
-SKEW_LEAST  = 3                 # samples that the adjusted skewness G1 needs
+RESAMPLES     = 2000
+SEED          = 20261220        # bootstrap generator seed (numpy default_rng)
+BATCH         = 500             # resamples evaluated at a time
+LEVEL         = 0.95
+PERCENTILES   = (0.01, 0.99)
+SKEW_LEAST    = 3               # samples that the adjusted skewness G1 needs
+LEAST_SAMPLES = 10              # samples that summarise needs
 
 
 class StatisticsError(ValueError):
@@ -43,6 +48,14 @@ def _fraction(value, name):
     return float(value)
 
 
+def _finite(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise StatisticsError(f"interval {name} {_shown(value)} is not a number")
+    if not math.isfinite(value):
+        raise StatisticsError(f"interval {name} {value} is not finite")
+    return float(value)
+
+
 # ----------------------------------------------------------------------------
 # Intervals
 # ----------------------------------------------------------------------------
@@ -54,12 +67,7 @@ class Interval:
 
     def __post_init__(self):
         for name in ("low", "high"):
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
-                raise StatisticsError(f"interval {name} {_shown(value)} is not a number")
-            if not math.isfinite(value):
-                raise StatisticsError(f"interval {name} {value} is not finite")
-            object.__setattr__(self, name, float(value))
+            object.__setattr__(self, name, _finite(getattr(self, name), name))
         if self.low > self.high:
             raise StatisticsError(f"interval low {self.low} lies above its high {self.high}")
 
@@ -68,6 +76,42 @@ class Interval:
 
     def width(self):
         return self.high - self.low
+
+
+@dataclass(frozen=True)
+class OrderInterval:
+    """Bounds taken at sample ranks (1-based, sorted sample). A side that no rank can close is None."""
+    low:       float | None
+    high:      float | None
+    low_rank:  int | None
+    high_rank: int | None
+    closing:   int | None       # least sample count that closes both sides, None once both are closed
+
+    def __post_init__(self):
+        for side in ("low", "high"):
+            value, rank = getattr(self, side), getattr(self, f"{side}_rank")
+            if (value is None) != (rank is None):
+                raise StatisticsError(f"interval {side} {_shown(value)} and its rank {_shown(rank)} "
+                                      "must both be given or both be open")
+            if value is not None:
+                object.__setattr__(self, side, _finite(value, side))
+                object.__setattr__(self, f"{side}_rank", _whole(rank, f"interval {side} rank", 1))
+
+        both = self.low is not None and self.high is not None
+        if both and self.low > self.high:
+            raise StatisticsError(f"interval low {self.low} lies above its high {self.high}")
+        if both and self.low_rank >= self.high_rank:
+            raise StatisticsError(f"interval low rank {self.low_rank} is not below its high rank {self.high_rank}")
+
+        if both and self.closing is not None:
+            raise StatisticsError(f"interval closing count {_shown(self.closing)} is given, but both sides are closed")
+        if not both:
+            object.__setattr__(self, "closing", _whole(self.closing, "interval closing count", 1))
+
+    def contains(self, value):
+        above = self.low is None or self.low <= value
+        below = self.high is None or value <= self.high
+        return above and below
 
 
 # ----------------------------------------------------------------------------
@@ -99,13 +143,6 @@ def values_of(values, what):
     return sample
 
 
-def _stack(rows, what):
-    stack = np.asarray(rows, dtype=float)
-    if stack.ndim != 2 or stack.shape[1] < 2:
-        raise StatisticsError(f"{what}: resamples must be rows of at least 2 values, got shape {stack.shape}")
-    return stack
-
-
 # ----------------------------------------------------------------------------
 # Point estimates
 # ----------------------------------------------------------------------------
@@ -114,14 +151,14 @@ def median(values, what="values"):
     return float(np.median(values_of(values, what)))
 
 
-def sigma(values, what="values", rows=False):
-    """Sample sigma (ddof 1), or one sigma a row of a stack of resamples when ROWS is set.
+def spread(values):
+    """Sample sigma (ddof 1) along the last axis; every sigma here, of a sample or of its resamples, is
+    taken by it."""
+    return np.std(values, axis=-1, ddof=1)
 
-    Resamples and ln(values) take their sigma from here as well.
-    """
-    sample = _stack(values, what) if rows else values_of(values, what)
-    spread = np.std(sample, axis=-1, ddof=1)
-    return spread if rows else float(spread)
+
+def sigma(values, what="values"):
+    return float(spread(values_of(values, what)))
 
 
 def _logarithm(sample, what):
@@ -160,6 +197,61 @@ def harrell_davis(values, quantile, what="values"):
 
 
 # ----------------------------------------------------------------------------
+# Order-statistic intervals
+# ----------------------------------------------------------------------------
+
+def _closes(count, quantile, tail):
+    lowest = stats.binom.sf(0, count, quantile)
+    highest = stats.binom.cdf(count - 1, count, quantile)
+    return lowest >= 1 - tail and highest >= 1 - tail
+
+
+def _closing(quantile, tail):
+    """Least count at which the first and the last rank both close their sides."""
+    count = max(1, math.ceil(max(math.log(tail) / math.log(quantile), math.log(tail) / math.log(1 - quantile))))
+
+    # Settle the rounding of the logarithms on the binomial itself
+    while count > 1 and _closes(count - 1, quantile, tail):
+        count -= 1
+    while not _closes(count, quantile, tail):
+        count += 1
+    return count
+
+
+@lru_cache(maxsize=256)
+def _ranks(count, quantile, level):
+    tail = (1 - level) / 2
+    ranks = np.arange(1, count + 1)
+    lows = ranks[stats.binom.sf(ranks - 1, count, quantile) >= 1 - tail]
+    highs = ranks[stats.binom.cdf(ranks - 1, count, quantile) >= 1 - tail]
+    low_rank = int(lows[-1]) if lows.size else None
+    high_rank = int(highs[0]) if highs.size else None
+
+    closed = low_rank is not None and high_rank is not None
+    return low_rank, high_rank, None if closed else _closing(quantile, tail)
+
+
+def order_ranks(count, quantile, level=LEVEL):
+    """Ranks (1-based) of the distribution-free two-sided interval of a quantile, and the closing count.
+
+    The low rank is the largest r with P(Bin(n, q) >= r) >= 1 - tail, the high rank the smallest s with
+    P(Bin(n, q) <= s - 1) >= 1 - tail, where the tail is half of 1 - LEVEL. A side with no such rank is None.
+    """
+    count = _whole(count, "order-statistic sample count", 1)
+    quantile = _fraction(quantile, "order-statistic quantile")
+    level = _fraction(level, "order-statistic level")
+    return _ranks(count, quantile, level)
+
+
+def order_interval(values, quantile, what="values"):
+    sample = np.sort(values_of(values, what))
+    low_rank, high_rank, closing = order_ranks(sample.size, quantile)
+    return OrderInterval(low=None if low_rank is None else float(sample[low_rank - 1]),
+                         high=None if high_rank is None else float(sample[high_rank - 1]),
+                         low_rank=low_rank, high_rank=high_rank, closing=closing)
+
+
+# ----------------------------------------------------------------------------
 # Bootstrap
 # ----------------------------------------------------------------------------
 
@@ -177,44 +269,69 @@ def _group_table(groups, count, what):
     return table
 
 
-def _resampled(sample, resamples, seed, groups, what):
-    """Rows of resamples, drawn plainly or as whole groups.
+def _units(sample, groups, what):
+    """Samples as a (units x unit size) array, one resampling unit a row.
 
-    A plain sample is sorted before the draw, so the rows depend on the values and not on their order.
+    Without groups every sample is its own unit, placed in sorted order so that the draw depends on the
+    values and not on their order.
     """
-    resamples = _whole(resamples, "bootstrap resample count", 1)
-    seed = _whole(seed, "bootstrap seed", 0)
-    generator = np.random.default_rng(seed)
     if groups is None:
-        ordered = np.sort(sample)
-        return ordered[generator.integers(0, ordered.size, size=(resamples, ordered.size))]
-
-    table = _group_table(groups, sample.size, what)
-    chosen = generator.integers(0, table.shape[0], size=(resamples, table.shape[0]))
-    return sample[table[chosen].reshape(resamples, sample.size)]
+        return sample[np.argsort(sample, kind="stable")][:, np.newaxis]
+    return sample[_group_table(groups, sample.size, what)]
 
 
-def _interval(estimates, resamples, level, what):
-    estimates = np.asarray(estimates, dtype=float)
-    if estimates.shape != (resamples,):
-        raise StatisticsError(f"{what}: bootstrap statistic gave shape {estimates.shape} for "
-                              f"{resamples} resamples")
-    if not np.all(np.isfinite(estimates)):
-        raise StatisticsError(f"{what}: bootstrap statistic gave NaN or inf")
-    tail = (1 - level) / 2
-    low, high = np.quantile(estimates, (tail, 1 - tail))
-    return Interval(float(low), float(high))
+def bootstrap(values, statistic, groups=None, what="values"):
+    """BCa intervals of the figures of STATISTIC, drawn over whole resampling units.
 
-
-def bootstrap(values, statistic, resamples=RESAMPLES, seed=SEED, level=LEVEL, groups=None, what="values"):
-    """Percentile interval of STATISTIC, which maps rows of resamples to one value a row.
-
-    GROUPS, when given, are index lists of one size that are drawn whole (antithetic pairs).
+    STATISTIC maps pooled samples (one resample along the last axis) to a dict of figure name and array
+    over the leading axes. GROUPS, when given, are index lists of one size drawn whole (antithetic pairs).
     """
     sample = values_of(values, what)
-    level = _fraction(level, "bootstrap level")
-    rows = _resampled(sample, resamples, seed, groups, what)
-    return _interval(statistic(rows), rows.shape[0], level, what)
+    columns = tuple(_units(sample, groups, what).T)
+    names = []
+
+    # Units are drawn by scipy as paired columns, then pooled again for the statistic
+    def pooled(*drawn, axis=-1):
+        merged = np.concatenate(drawn, axis=-1)
+        figures = statistic(merged)
+        if not isinstance(figures, dict) or not figures:
+            raise StatisticsError(f"{what}: bootstrap statistic gave {_shown(figures)}, not a dict of figures")
+        names[:] = list(figures)
+        stack = [np.asarray(figure, dtype=float) for figure in figures.values()]
+        for name, figure in zip(names, stack):
+            if figure.shape != merged.shape[:-1]:
+                raise StatisticsError(f"{what}: bootstrap statistic gave {name} of shape {figure.shape} for "
+                                      f"resamples of shape {merged.shape}")
+        return np.stack(stack)
+
+    # Batches of BATCH resamples keep the working arrays in cache, which takes about a third off the time of
+    # 100 samples. The draw is the same as in one batch.
+    with warnings.catch_warnings(record=True) as caught:
+        warnings.simplefilter("always", DegenerateDataWarning)
+        result = stats.bootstrap(columns, pooled, n_resamples=RESAMPLES, batch=BATCH, paired=True, vectorized=True,
+                                 confidence_level=LEVEL, method="BCa", rng=np.random.default_rng(SEED))
+
+    # Pass on other warnings, and refuse a degenerate interval
+    degenerate = False
+    for warning in caught:
+        if issubclass(warning.category, DegenerateDataWarning):
+            degenerate = True
+        else:
+            warnings.warn_explicit(warning.message, warning.category, warning.filename, warning.lineno)
+    lows = np.atleast_1d(result.confidence_interval.low)
+    highs = np.atleast_1d(result.confidence_interval.high)
+    bad = [name for name, low, high in zip(names, lows, highs) if not (np.isfinite(low) and np.isfinite(high))]
+    if degenerate or bad:
+        raise StatisticsError(f"{what}: no BCa interval of {', '.join(bad or names)}, the resamples or the "
+                              "jackknife are degenerate (too few distinct values)")
+
+    intervals = {}
+    for name, low, high in zip(names, lows, highs):
+        try:
+            intervals[name] = Interval(low, high)
+        except StatisticsError as error:
+            raise StatisticsError(f"{what}: BCa {name} {error}") from None
+    return intervals
 
 
 # ----------------------------------------------------------------------------
@@ -224,23 +341,26 @@ def bootstrap(values, statistic, resamples=RESAMPLES, seed=SEED, level=LEVEL, gr
 @dataclass(frozen=True)
 class Summary:
     count:              int
+    units:              int                 # resampling units, samples or groups
     median:             float
+    median_interval:    Interval
     sigma:              float
+    sigma_log:          float | None        # None where a value is at or below zero
+    sigma_log_interval: Interval | None
     skewness:           float
+    skewness_interval:  Interval
     p01:                float
     p99:                float
-    median_interval:    Interval
-    sigma_interval:     Interval
-    p01_interval:       Interval
-    p99_interval:       Interval
-    sigma_log:          float | None = None        # None where ln is not defined or not asked for
-    sigma_log_interval: Interval | None = None
+    p01_interval:       OrderInterval
+    p99_interval:       OrderInterval
 
     def to_json(self):
         record = {}
         for field in fields(self):
             value = getattr(self, field.name)
-            record[field.name] = {"low": value.low, "high": value.high} if isinstance(value, Interval) else value
+            if isinstance(value, (Interval, OrderInterval)):
+                value = {part.name: getattr(value, part.name) for part in fields(value)}
+            record[field.name] = value
         return record
 
     @staticmethod
@@ -252,6 +372,18 @@ class Summary:
         unknown = sorted(set(data) - set(names), key=str)
         if missing or unknown:
             raise StatisticsError(f"{what}: missing fields {missing}, unknown fields {unknown}")
+
+        # Counts
+        def whole(name, least):
+            value = data[name]
+            if isinstance(value, bool) or not isinstance(value, int) or value < least:
+                raise StatisticsError(f"{what}: {name} {_shown(value)} is not a whole number of at least {least}")
+            return value
+
+        count = whole("count", LEAST_SAMPLES)
+        units = whole("units", 2)
+        if units > count or count % units:
+            raise StatisticsError(f"{what}: {units} units do not split {count} samples evenly")
 
         # Numbers and intervals
         def number(name):
@@ -269,9 +401,22 @@ class Summary:
             except StatisticsError as error:
                 raise StatisticsError(f"{what}: {name}: {error}") from None
 
-        count = data["count"]
-        if isinstance(count, bool) or not isinstance(count, int) or count < SKEW_LEAST:
-            raise StatisticsError(f"{what}: count {_shown(count)} is not a whole number of at least {SKEW_LEAST}")
+        def order(name):
+            value = data[name]
+            parts = [part.name for part in fields(OrderInterval)]
+            if not (isinstance(value, dict) and set(value) == set(parts)):
+                raise StatisticsError(f"{what}: {name} {_shown(value)} does not hold exactly {', '.join(parts)}")
+            try:
+                found = OrderInterval(**value)
+            except StatisticsError as error:
+                raise StatisticsError(f"{what}: {name}: {error}") from None
+            for rank in (found.low_rank, found.high_rank):
+                if rank is not None and rank > count:
+                    raise StatisticsError(f"{what}: {name} rank {rank} lies outside 1 to {count}")
+            if found.closing is not None and found.closing <= count:
+                raise StatisticsError(f"{what}: {name} closing count {found.closing} is not above {count}")
+            return found
+
         if number("sigma") < 0:
             raise StatisticsError(f"{what}: sigma {data['sigma']} is below zero")
 
@@ -282,44 +427,48 @@ class Summary:
         if logarithm and number("sigma_log") < 0:
             raise StatisticsError(f"{what}: sigma_log {data['sigma_log']} is below zero")
 
-        return Summary(count=count, median=number("median"), sigma=number("sigma"), skewness=number("skewness"),
-                       p01=number("p01"), p99=number("p99"),
-                       median_interval=interval("median_interval"), sigma_interval=interval("sigma_interval"),
-                       p01_interval=interval("p01_interval"), p99_interval=interval("p99_interval"),
+        return Summary(count=count, units=units,
+                       median=number("median"), median_interval=interval("median_interval"),
+                       sigma=number("sigma"),
                        sigma_log=number("sigma_log") if logarithm else None,
-                       sigma_log_interval=interval("sigma_log_interval") if logarithm else None)
+                       sigma_log_interval=interval("sigma_log_interval") if logarithm else None,
+                       skewness=number("skewness"), skewness_interval=interval("skewness_interval"),
+                       p01=number("p01"), p99=number("p99"),
+                       p01_interval=order("p01_interval"), p99_interval=order("p99_interval"))
 
 
-def summarise(values, what="values", logarithm=False, resamples=RESAMPLES, seed=SEED):
-    """Point estimates and bootstrap intervals of one sample, all intervals from one set of resamples.
+def summarise(values, what="values", groups=None):
+    """Point estimates and intervals of one sample.
 
-    LOGARITHM adds sigma of ln(values), which stays None when a value is at or below zero.
+    Median, sigma of ln and skewness take BCa intervals from one bootstrap over the resampling units
+    (GROUPS, or every sample alone). The 1st and 99th percentiles take order-statistic intervals.
+    Sigma of ln stays None when a value is at or below zero.
     """
     sample = values_of(values, what)
+    if sample.size < LEAST_SAMPLES:
+        raise StatisticsError(f"{what}: {sample.size} samples, a summary needs at least {LEAST_SAMPLES}")
+    if np.ptp(sample) == 0:
+        raise StatisticsError(f"{what}: every sample equals {sample[0]}, so no spread or interval can be taken")
     low_quantile, high_quantile = PERCENTILES
+    units = sample.size if groups is None else _group_table(groups, sample.size, what).shape[0]
+    positive = bool(np.all(sample > 0))
 
-    # Point estimates
-    centre = median(sample, what)
-    spread = sigma(sample, what)
-    skew = skewness(sample, what)
-    p01 = harrell_davis(sample, low_quantile, what)
-    p99 = harrell_davis(sample, high_quantile, what)
+    def figures(pooled):
+        # The median partitions POOLED in place, which leaves the other figures as they were
+        found = {"median": np.median(pooled, axis=-1, overwrite_input=True)}
+        if positive:
+            found["sigma_log"] = spread(np.log(pooled))
+        found["skewness"] = stats.skew(pooled, axis=-1, bias=False)
+        return found
 
-    # Resampled estimates
-    rows = np.sort(_resampled(sample, resamples, seed, None, what), axis=1)
-    count = rows.shape[0]
-    median_interval = _interval(np.median(rows, axis=1), count, LEVEL, what)
-    sigma_interval = _interval(sigma(rows, what, rows=True), count, LEVEL, what)
-    p01_interval = _interval(rows @ hd_weights(sample.size, low_quantile), count, LEVEL, what)
-    p99_interval = _interval(rows @ hd_weights(sample.size, high_quantile), count, LEVEL, what)
+    intervals = bootstrap(sample, figures, groups, what)
 
-    # Spread of ln(values)
-    log_sigma = log_interval = None
-    if logarithm and np.all(sample > 0):
-        log_sigma = sigma_log(sample, what)
-        log_interval = _interval(sigma(np.log(rows), what, rows=True), count, LEVEL, what)
-
-    return Summary(count=sample.size, median=centre, sigma=spread, skewness=skew, p01=p01, p99=p99,
-                   median_interval=median_interval, sigma_interval=sigma_interval,
-                   p01_interval=p01_interval, p99_interval=p99_interval,
-                   sigma_log=log_sigma, sigma_log_interval=log_interval)
+    return Summary(count=sample.size, units=units,
+                   median=median(sample, what), median_interval=intervals["median"],
+                   sigma=sigma(sample, what),
+                   sigma_log=sigma_log(sample, what) if positive else None,
+                   sigma_log_interval=intervals["sigma_log"] if positive else None,
+                   skewness=skewness(sample, what), skewness_interval=intervals["skewness"],
+                   p01=harrell_davis(sample, low_quantile, what), p99=harrell_davis(sample, high_quantile, what),
+                   p01_interval=order_interval(sample, low_quantile, what),
+                   p99_interval=order_interval(sample, high_quantile, what))

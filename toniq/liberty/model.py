@@ -37,8 +37,17 @@ def _positive(value):
 # ----------------------------------------------------------------------------
 
 def middle_index(axis):
-    """The middle position of an axis, the lower of the two middle positions on an even count."""
-    return (len(axis) - 1) // 2
+    """Position of an axis's middle point, its geometric centre (the square root of its first and last
+    index), which is the fourth of seven geometric start points and stays a table point whatever
+    refinement adds. An axis that does not hold its centre takes the point nearest it in log, the lower
+    one on a tie."""
+    values = [float(value) for value in axis]
+    if not values or any(not value > 0 for value in values):
+        raise ModelError(f"axis {values} has no geometric centre, a value is not above zero")
+    logs = [math.log(value) for value in values]
+    centre = 0.5 * (logs[0] + logs[-1])
+    span = (logs[-1] - logs[0]) or 1.0
+    return min(range(len(values)), key=lambda position: (round(abs(logs[position] - centre) / span, 9), position))
 
 
 def middle(axis):
@@ -80,7 +89,7 @@ class Table:
         return bilinear(self.index_1, self.index_2, self.values, slew, load)
 
     def middle_point(self):
-        """The index values at the middle of both axes, the lower one on an even count."""
+        """The index values at the middle point of both axes."""
         return middle(self.index_1), middle(self.index_2)
 
     def middle(self):
