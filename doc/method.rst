@@ -65,25 +65,65 @@ Each run drives the related input with a straight ramp from rail to rail and hol
 
 A run measures one output edge. It starts from the DC operating point of its first input vector, so no settling edge sets its window. The first runs of a corner know no time scale yet. Their input ramp and settling time are the times that inv_1's weaker on-current (its output held at half supply, decks/drive.sp) takes to swing 5 fF and 50 fF through the supply, so they follow the corner over five decades, from 16 kohm at 1.8 V and 27 C to 3.2 Gohm at 0.61 V and -40 C in sky130. The first call on an edge runs the corners of its requested points in windows set by the reference inverter, and every point, these corners included, then runs in a window of the ramp plus three times the output time (delay plus transition) predicted by a plane fitted to the points already measured. The time step is bounded at the output's share of the window (three times the predicted output time) divided by a step count, not the whole window, because a long input ramp would otherwise coarsen the step. A measure that does not trigger gets its window stretched by 4, at most three times, and one that still fails stops the run with the deck's path. No value is ever filled in.
 
-The step count is the smallest count at which no delay or transition of inv_1, inv_8 and nand4_1 of either kit, at every corner of the ci profile and at four points of each start grid, moves more than 0.5 % (or 0.1 ps) when the count is doubled, as reported in the time-step convergence report (reports directory) with the run that made it. The same rule over one kit's corner alone gives a smaller count at most corners, and a profile sets those counts by kit and corner (corner_steps). The counts of the ci corners are listed in the following table, and a corner that the study did not run (the release profile's other corners) takes the count of the whole study.
+The step count is the smallest count at which no delay or transition of a cell, at five points of its start grid (the diagonal's ends and middle, and the two other corners), moves more than 0.5 % (or 0.1 ps) when the count is doubled. The study runs every cell of the ci profile in both kits at every ci corner, as reported in the time-step convergence report (reports directory) with the run that made it. Two-stage cells converge more slowly than single-stage ones, because their buffered output edge is short against a window sized from the whole delay: at sky130's 0.612 V and -40 C mux2_1 moved 37.3 % when 125 steps were doubled and 1.65 % at 500, while inv_1 moved 0.89 % at 125. A count for a whole corner would run every cell at the count that mux2_1 and buf_1 need, which nearly doubles the cost of the tables, so a profile sets the count of each cell at each corner from the same rule over that cell alone (cell_steps), and keeps each corner's count over all its cells (corner_steps) for a cell without its own entry. The counts of the ci cells are listed in the following table. A corner that the study did not run (the release profile's other corners) takes the count of the whole study, 1000.
 
 .. list-table::
    :header-rows: 1
 
    * - Kit
+     - Cells
      - Nominal supply, 27 C
      - 1.0 x Vth_kit, 27 C
      - 0.8 x Vth_kit, -40 C
    * - sky130
+     - inv_1, inv_8
+     - 125
+     - 250
+     - 250
+   * - sky130
+     - nand2_1
+     - 125
+     - 250
+     - 500
+   * - sky130
+     - nand4_1
      - 125
      - 500
      - 500
+   * - sky130
+     - a21oi_1
+     - 125
+     - 250
+     - 250
+   * - sky130
+     - buf_1, mux2_1
+     - 250
+     - 500
+     - 1000
    * - ihp-sg13g2
+     - inv_1, inv_8, nand2_1
+     - 125
+     - 125
+     - 125
+   * - ihp-sg13g2
+     - nand4_1, a21oi_1
      - 125
      - 125
      - 250
+   * - ihp-sg13g2
+     - buf_1
+     - 250
+     - 250
+     - 500
+   * - ihp-sg13g2
+     - mux2_1
+     - 250
+     - 500
+     - 500
 
-The timed-path check runs the whole chain at 500 steps at every corner.
+The corner's reference inverter runs at inv_1's count. The timed-path check runs the whole chain at the count of the whole study (steps_per_window, 1000) at every corner.
+
+Every stage sizes its windows by one rule (toniq/window.py): the window after the input ramp is three times the expected output time (delay plus transition), the time step is that time over the step count, and a measure that does not trigger runs again with the window stretched by 4, at most three times. The tables, the capacitance settle, Monte Carlo and the timed paths take it, so that the second simulation of section 7 runs each seed in the window and step of the stage's own deck.
 
 4. Grids and refinement
 =======================
@@ -111,15 +151,59 @@ An input's capacitance is the charge drawn from the source that ramps it, over t
 
 Every delay arc of a cell that a profile samples runs with the kit's mismatch section (sky130 tt_mm, ihp-sg13g2 mos_tt_mismatch, as plain includes) in one deck a sample (decks/montecarlo.sp). The deck holds one instance of the cell and every measurement of that sample, so all of a sample's figures share one draw. Sample k of seed set S runs under `.option seed = 10000 S + k`, and k runs from 1 to the sample count, which never passes 9999, so the seed sets never overlap. Counts are of samples: 100 samples are 100 decks. Samples are drawn plainly in this release.
 
-Each arc is sampled at both output edges in its slowest side state at each point, so that an arc edge whose slowest state changes from one point to another is sampled in each of those states at every point, and each names the points at which it is the slowest. sky130 mux2_1's S->X fall at 0.765 V is slowest with A0 = 1 and A1 = 0 at the middle of its table, and 26 % slower with A0 = 0 and A1 = 1 at the largest slew into the smallest load. The points are a subgrid of the edge's own nominal axes (the first and last index of each axis in the ci profile, and the middle index as well in the release profile) and two unseen points off it: halfway from the table's middle point to the next in both axes, and halfway along the last interval of both axes. Neither lies on a table point. The middle point of an edge, at which its histogram is drawn, is the sampled point nearest the table's middle point in log slew and log load (the subgrid's centre in the release profile, the first unseen point in ci). A window is the input ramp plus three times the nominal delay and transition at the point, and the time step is that output time over the Monte Carlo step count. A measure that does not trigger runs again in a new deck of the same seed, which draws the same devices, with its window stretched by 4, at most three times. A sample that still misses stops the run, naming the deck and the seed, and no value is filled in. The figures of a cell are written one row a sample, one column a measure, with each sample's seed (build/mc/KIT/CORNER/CELL.csv), beside the plan that names the edges, states, points and nominal values (CELL.json).
+Each arc is sampled at both output edges in its slowest side state at each point, so that an arc edge whose slowest state changes from one point to another is sampled in each of those states at every point, and each names the points at which it is the slowest. sky130 mux2_1's S->X fall at 0.765 V is slowest with A0 = 1 and A1 = 0 at the middle of its table, and 26 % slower with A0 = 0 and A1 = 1 at the largest slew into the smallest load.
 
-The step count comes from its own study (time-step convergence report, section 4). The delays of the first 10 samples of inv_1, inv_8 and nand4_1 at every Monte Carlo point were measured at the slowest ci corner and at the nominal supply, and the chosen count is the smallest one at which no sample's delay moves more than 1 % (or 0.2 ps) when the count is doubled. A sampling spread of 10 to 50 % dwarfs a 1 % step error.
+The middle point of an axis is its geometric centre, the square root of its first and last index. It is the fourth of the seven geometric start points and stays a table point whatever refinement adds, so every kit, cell and edge is compared at the same place in its own range. A middle index taken after refinement moved with the added points: sky130 inv_1 rise at 0.765 V was once reported at 0.72 of its log range. The points of an edge are a subgrid of its own nominal axes (the first and last index of each axis in the ci profile, with the centre as well in the release profile), the centre as a point of its own where the subgrid does not hold it (ci), and two unseen points. The unseen points lie halfway along the table interval nearest the log midpoint of the first and of the last subgrid cell, in both axes, the lower interval on a tie. In ci, where the 2 x 2 subgrid is one cell, the second lies halfway along the last table interval of both axes. A point beside a subgrid node would test nothing that the nodes do not. The nominal figures at a table point are the table's own. Each unseen point gets a nominal run of its own (a deck of the nominal models at the Monte Carlo step count), because the table's interpolation there is off by up to 1.3 % in delay and 1.9 % in transition, which a median offset must not take in.
 
-Per arc edge, point and figure (delay and transition) the statistics are the median, sigma (ddof 1), the adjusted skewness G1, and the 1st and 99th percentiles by the Harrell-Davis estimator, each of median, sigma and both percentiles with a 95 % percentile-bootstrap interval of 2000 resamples from a fixed generator seed. The sigma of ln(delay) is given as well, and is left out where a sample's delay is at or below zero. Note that the percentile interval of sigma runs short at 100 samples: it held the true sigma in 185 of 200 normal draws (tests/test_statistics.py), not 190. The statistics of every point go to build/report/montecarlo.md with a histogram per arc edge at its middle point (build/report/montecarlo/), and the report of the Monte Carlo spread (reports directory) holds each cell's widest edge at each corner, the one with the largest 99th percentile over median at its middle point.
+A window is the input ramp plus three times the nominal delay and transition at the point, and the time step is that output time over the Monte Carlo step count. A measure that does not trigger runs again in a new deck of the same seed, which draws the same devices, with its window stretched by 4, at most three times. A sample that still misses stops the run, naming the deck and the seed, and a measure printed out of the float range stops it the same way. No value is filled in. The figures of a cell are written one row a sample, one column a measure, with each sample's seed (build/mc/KIT/CORNER/CELL.csv), beside the plan that names the edges, states, points and nominal values (CELL.json). The samples are typed by timing group (related pin, timing type and when), edge and point, as the cell model keys its groups.
 
-The ci profile samples every characterised cell at 1.0 x Vth_kit and 27 C, and inv_1 at the nominal supply and 27 C, 100 samples of seed set 1. The release profile samples every cell at all 15 corners. A kit whose description names no mismatch section is listed by name as not measured, on the console and in the report, and gets no number.
+A plan and its sample file both name the kit, corner, cell, profile, subgrid, sampling, seed set and sample count, the sample file on a stamp line above its header, and a stage refuses either where it disagrees with its path, the profile or the other. A sample file copied from the -40 C folder once gave the 27 C report a -40 C median, and a plan edited to another cell listed its samples under that cell. The last row must end in a newline, because a file cut inside its last number still parses (3.097151e-10 read as 3.097151 s). Seed sets run from 1 to 214,747, so that every seed stays below 2^31: ngspice keeps only the low 32 bits of a seed, and seed set 268,435,457 drew exactly seed set 1's devices. The profile's least sample count is the least that every statistic below takes (10).
 
-The sampled sigma is checked three ways at the corner that the profile names (1.0 x Vth_kit and 27 C in both profiles). The sigma of ln(delay) of inv_1's fall at the smallest slew and load is compared with that of 100 single-point decks of the nominal arc template run under the same seeds, whose raw delays are reduced with numpy and not through the statistics code. The same draws must agree within 1 %, and each sample's delay must equal that of its own seed's deck within 1e-6, so that rows shifted against their seeds cannot pass with equal sigmas. A single-point deck whose delay does not trigger is stretched as the sample decks are, so a seed that the stage stretched runs in the same window and step. A hand estimate predicts the sigma of ln(delay) of inv_1's fall on a deck of its own, 100 instances each driving C1 from one ideal source with a 1 ps edge, so that the delay is the on-current's alone. The estimate is gm/Id at VGS = VDS = vdd times sigma_Vth of the pull-down device, both taken from the drawn device itself (sigma_Vth over 100 mismatch instances by the constant-current threshold at the nominal drain, gm/Id from its nominal model), and the measured sigma must lie within 0.67 to 1.5 times it. sky130's mismatch model carries width and area terms beyond Pelgrom's law, so its nfet_01v8 at the drawn 0.65 x 0.15 um reads 31.5 mV where the 1 um device scaled by Pelgrom's law gives 24.7 mV, and the scaled figure put the ratio at 1.39, close to the bound, and left a halved sigma inside it (0.70). The report gives both figures. At the table's smallest slew the share of the input ramp, which does not depend on mismatch, would lower the ratio, which is why the estimate has its own deck. sigma_Vth and the subthreshold slope factor n of every flavour at W = 1 um come from the threshold sweep repeated on 100 mismatch instances at 27 C (threshold voltage report). Last, inv_8's fall at its middle point is sampled again with seed set 2 at the same count, and its sigma must lie inside the 95 % bootstrap interval of seed set 1's. Two right answers miss that about one time in five, so a miss is listed and does not fail the run. The first two checks fail the run when missed. The fault sigma_halved of both signoff configurations halves every sigma of the statistics code in a copy and must make the sigma stage and the statistics tests fail.
+The step count comes from its own study (time-step convergence report, section 4). The delays of the first 10 samples of every Monte Carlo cell at every one of its Monte Carlo points were measured at each Monte Carlo corner of the ci profile, and the chosen count is the smallest one at which no sample's delay moves more than 1 % (or 0.2 ps) when the count is doubled. A sampling spread of 10 to 50 % dwarfs a 1 % step error.
+
+Per arc edge, point and figure (delay and transition) the statistics are the median, sigma (ddof 1), the sigma of ln, the adjusted skewness G1, and the 1st and 99th percentiles by the Harrell-Davis estimator. The median, the sigma of ln and the skewness take 95 % BCa intervals (scipy.stats.bootstrap, 2000 resamples, a fixed generator seed), drawn over resampling units, each a sample when they are drawn plainly and a whole pair when they come in pairs, by one code path. Sigma's interval is taken on ln, the figure that the sigma checks use, and is left out where a value of the sample is at or below zero. The percentiles take distribution-free order-statistic intervals from the binomial, because no bootstrap resample can pass the largest sample: the earlier percentile bootstrap of p99 held the truth in 62 % of lognormal draws of 100. At 100 samples p99's interval runs from the 97th sample and is open above (p01's mirrors it), and the report prints the open side with the count that would close it (368). The coverage of each interval over 400 lognormal draws of 100 samples (tests/test_coverage.py) is listed in the following table, where a right 95 % interval lies within about 92.8 to 97.2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Log-sigma
+     - Median
+     - Sigma of ln
+     - Skewness
+     - p01, closed side
+     - p99, closed side
+     - p01 at 400 samples
+     - p99 at 400 samples
+   * - 0.2
+     - 95.00 %
+     - 94.75 %
+     - 85.50 %
+     - 97.50 %
+     - 97.75 %
+     - 95.75 %
+     - 96.00 %
+   * - 0.3
+     - 94.75 %
+     - 93.75 %
+     - 84.00 %
+     - 97.50 %
+     - 98.25 %
+     - 96.00 %
+     - 95.00 %
+   * - 0.5
+     - 96.25 %
+     - 93.00 %
+     - 64.00 %
+     - 97.75 %
+     - 97.75 %
+     - 96.00 %
+     - 97.25 %
+
+The one-sided bound of a percentile at 100 samples holds exactly 98.16 %, and the two-sided interval at 400 samples exactly 96.13 %. p99 at 400 samples and a log-sigma of 0.5 lies above the band (1.2 standard deviations above its exact coverage) and is a listed miss. Skewness is printed with its interval for reading only, and no check rests on it. The statistics of every point go to build/report/montecarlo.md with a histogram per arc edge at its middle point (build/report/montecarlo/), and the report of the Monte Carlo spread (reports directory) holds each cell's widest edge at each corner, the one with the largest 99th percentile over median at its middle point. Its range of p99 / median is p99's order-statistic interval over the median, and the runner-up is named where the two ranges overlap, which at 100 samples they always do, because p99 is open above.
+
+The ci profile samples every characterised cell at 1.0 x Vth_kit and 27 C, and inv_1 at the nominal supply and 27 C, 100 samples of seed set 1. The release profile samples every cell at all 15 corners. A kit whose description names no mismatch section is listed by name as not measured, on the console and in the report, and gets no number. The report stage replaces its outputs whole, so no report or histogram of an earlier run stays beside a kit that is no longer sampled.
+
+The sampled sigma is checked three ways at the corner that the profile names (1.0 x Vth_kit and 27 C in both profiles), each on inv_1's fall at the smallest slew into the largest load of its table, where the on-current sets the delay. First, the stage's own sigma of ln(delay) there, taken by the statistics code, is held to a hand estimate, gm/Id at VGS = VDS = vdd times sigma_Vth of the pull-down device, both taken from the drawn device itself (sigma_Vth over 100 mismatch instances by the constant-current threshold at the nominal drain, gm/Id from its nominal model). The ratio must lie within 0.67 to 1.5. At the smallest slew into the smallest load the input ramp carries about half the delay and does not depend on mismatch, so the estimate is not held there. sky130's mismatch model carries width and area terms beyond Pelgrom's law, so its nfet_01v8 at the drawn 0.65 x 0.15 um reads 31.5 mV where the 1 um device scaled by Pelgrom's law gives 24.7 mV, and the report gives both figures. Second, 100 single-point decks of the nominal arc template run under the same seeds, with the edge, the side levels and the point taken from the stored table axes and the cell's function, never from the stage's plan, and their raw delays are reduced with numpy and not through the statistics code. The two must agree within 1 %, and each sample's delay must equal that of its own seed's deck within 1e-6, so that rows shifted against their seeds cannot pass with equal sigmas. A single-point deck whose delay does not trigger is stretched as the sample decks are. On the samples of a ci run a plan with its loads reversed reads 0.513 of the hand estimate in sky130 and 0.736 in ihp-sg13g2, the rise edge filed as fall 0.476 and 0.371, and a halved sigma 0.472 and 0.507, while the second simulation puts the reversed plan 45.7 % and 27.3 % apart and the swapped edge 49.5 % and 63.3 % apart (tests/test_handestimate.py and tests/test_sigmacheck.py). The hand check therefore also requires the plan's check point to lie at the smallest slew and largest load of the stored axes, on the edge that the function gives, which fails the reversed plan in ihp-sg13g2 where its ratio alone does not. Both checks look at one point of one edge, so a plan or sample that is wrong elsewhere is not caught by them. sigma_Vth and the subthreshold slope factor n of every flavour at W = 1 um come from the threshold sweep repeated on 100 mismatch instances at 27 C (threshold voltage report). Last, inv_8's fall at its middle point is sampled again with seed set 2 at the same count, and its sigma of ln(delay) must lie inside the 95 % BCa interval of seed set 1's. Two right answers miss that about one time in five, so a miss is listed and does not fail the run. The first two checks fail the run when missed. The checks are stored with the run that made them, the runs of the samples they read and the Monte Carlo settings, and a report shows them only beside the same samples and settings. The fault sigma_halved of both signoff configurations halves every sigma of the statistics code in a copy and must make the sigma stage and the statistics tests fail.
 
 8. Checks
 =========
@@ -171,18 +255,21 @@ The checks of the written libraries are listed in the following table.
    * - Saturation, linear and corner-supply thresholds of sky130 pfet_01v8_hvt and sg13_lv_pmos at 27 C against the figures of design review row 27
      - tests/test_threshold.py
      - 2 mV
-   * - Sigma of ln(delay) of inv_1's fall at the smallest slew and load against 100 single-point decks of the same seeds, reduced with numpy
+   * - Sigma of ln(delay) of inv_1's fall at the smallest slew into the largest load against 100 single-point decks of the same seeds placed from the stored axes and the function, reduced with numpy
      - toniq sigma
      - 1 %
-   * - Sigma of ln(delay) of inv_1's fall with a 1 ps edge into C1 against (gm/Id) x sigma_Vth of the pull-down device
+   * - The stage's own sigma of ln(delay) of inv_1's fall at the smallest slew into the largest load against (gm/Id) x sigma_Vth of the drawn pull-down device
      - toniq sigma
      - ratio 0.67 to 1.5
-   * - Sigma of inv_8's fall at its middle point with seed set 2 against the 95 % interval of seed set 1
+   * - Sigma of ln(delay) of inv_8's fall at its middle point with seed set 2 against the 95 % BCa interval of seed set 1
      - toniq sigma
      - inside, or a listed miss
-   * - Median, sigma, skewness, Harrell-Davis percentiles and bootstrap intervals on numpy-drawn normal and lognormal samples, and Harrell-Davis weights against scipy's beta distribution by hand
+   * - Median, sigma, skewness, Harrell-Davis percentiles, BCa intervals against a hand jackknife, and order-statistic ranks by hand from the binomial
      - tests/test_statistics.py
      - per test
+   * - Coverage of every interval over 400 lognormal draws of 100 samples at log-sigmas of 0.2, 0.3 and 0.5
+     - tests/test_coverage.py
+     - 92.8 to 97.2 % (median, sigma of ln, percentiles at 400 samples), at least 95.9 % on a closed side at 100, skewness not gated
    * - The same point twice in a sample deck with a reset between, and the same seed with other stimulus, give the same delay, and two seeds give different ones (both kits)
      - tests/test_montecarlo.py
      - 1e-9 relative

@@ -648,3 +648,15 @@ def test_release_threshold_writes_build_table_only(measured, capsys, build):
     profile_name, rows = cli.corners.read_table(build / "threshold" / "corners.csv")
     assert profile_name == "release" and len(rows) == 30
     assert measured.read_bytes() == before and not layout.REPORTS.exists()
+
+
+@pytest.mark.parametrize("given", [["--report", "--profile", "release"], ["--profile", "release", "--report"]])
+def test_montecarlo_report_of_another_profile(given, monkeypatch, capsys, build, tmp_path):
+    """reports/montecarlo.md holds the ci profile alone, so a release report with --report stops before it
+    reads a sample."""
+    monkeypatch.setattr(layout, "REPORTS", tmp_path / "reports")
+    monkeypatch.setattr(cli, "stage_report", lambda *arguments: pytest.fail("the report stage ran"))
+    assert cli.main(["report", *given]) == 1
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1 and error.startswith("toniq: report --report ") and "release" in error
+    assert not build.exists() and not layout.REPORTS.exists()

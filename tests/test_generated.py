@@ -126,12 +126,20 @@ MONTECARLO = REPORTS / "montecarlo.md"
 
 
 @pytest.mark.parametrize("profile_name", ["ci", "release"])
-def test_montecarlo_steps_from_study(profile_name):
-    """The Monte Carlo step count of each profile is the one its section of the convergence report chose."""
+def test_montecarlo_counts_within_table_counts(profile_name):
+    """Every cell of the Monte Carlo study runs its samples at a table count of at least the count the study
+    found it needs, in the ci profile's cell_steps and in the profile named."""
     assert REPORT.is_file(), f"{REPORT.name} is missing: run toniq convergence --montecarlo"
-    chosen = re.findall(r"^Chosen: (\d+) steps per window for Monte Carlo\.$", REPORT.read_text(), re.M)
-    assert len(chosen) == 1, f"{REPORT.name} names no single Monte Carlo count"
-    assert profile(profile_name)["mc_steps_per_window"] == int(chosen[0])
+    section = REPORT.read_text().split("## 4. Monte Carlo", 1)[-1]
+    found = re.findall(r"^\| (\S+) \| (\S+) \| (\S+) \| (\d+) \| (\d+) \| (enough|not enough) \|$", section, re.M)
+    assert found, f"{REPORT.name} names no Monte Carlo count per cell"
+    _, rows = corners.read_table(corners.COMMITTED)
+    names = {(item["kit"], str(item["multiple"]), int(float(item["temperature"]))): item["corner"] for item in rows}
+    listed = {(kit, names[kit, str(multiple), temperature], kits.load(kit).cell(cell)): steps
+              for kit, multiple, temperature, cell, steps in profile(profile_name)["cell_steps"]}
+    for kit, corner, cell, needed, table, verdict in found:
+        assert verdict == "enough", f"{kit} {corner} {cell}: needs {needed} steps, samples at {table}"
+        assert listed[kit, corner, cell] == int(table) >= int(needed)
 
 
 def test_montecarlo_report_names_a_clean_ci_run():

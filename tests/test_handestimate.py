@@ -257,26 +257,32 @@ def test_stage_sigma_within_bounds(kit_name, estimated):
     handestimate.check(result)
 
 
-# sg13g2's smallest load leaves the ramp a smaller share of the delay than sky130's, so reversed loads
-# read 0.736 of the estimate there, inside the bounds; the second simulation fails that plan instead
-# (27.3 % apart in tests/test_sigmacheck.py)
-MISSED = pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                           reason="listed miss: ihp-sg13g2 reversed loads read 0.736 of the hand estimate, inside "
-                                  "0.67 to 1.5")
+# sg13g2's smallest load leaves the ramp a smaller share of the delay than sky130's, so reversed loads read
+# 0.736 of the estimate there, inside the bounds, and the check of the plan's place fails that plan
+RATIO_ALONE = {("sky130", "reversed loads"): False, ("sky130", "rise filed as fall"): False,
+               ("ihp-sg13g2", "reversed loads"): True, ("ihp-sg13g2", "rise filed as fall"): False}
 
 
-@pytest.mark.parametrize("kit_name, planting", [("sky130", "reversed loads"), ("sky130", "rise filed as fall"),
-                                                pytest.param("ihp-sg13g2", "reversed loads", marks=MISSED),
-                                                ("ihp-sg13g2", "rise filed as fall")])
-def test_planted_plan_fails_the_hand_estimate(kit_name, planting, estimated):
-    """A plan with its loads reversed, or the rise edge filed as fall, given as input data, leaves the
-    bounds in either kit."""
+@pytest.mark.parametrize("kit_name, planting", sorted(RATIO_ALONE))
+def test_planted_plan_fails_the_hand_check(kit_name, planting, estimated, inverter):
+    """A plan with its loads reversed, or the rise edge filed as fall, given as input data: the ratio leaves
+    the bounds, or the plan's check point is not where the stored axes put it, in either kit."""
     drawn = estimated(kit_name)[1]
-    _, found, _ = planted.case(kit_name)
-    result = held_of(drawn, planted.PLANTED[planting](found))
+    record, found, _ = planted.case(kit_name)
+    wrong = planted.PLANTED[planting](found)
+    result = held_of(drawn, wrong)
     print(f"{kit_name} {planting}: ratio {result.ratio:.3f}")
-    with pytest.raises(HandError, match="outside 0.67 to 1.5"):
-        handestimate.check(result)
+    if RATIO_ALONE[kit_name, planting]:
+        assert handestimate.LOW <= result.ratio <= handestimate.HIGH
+    else:
+        with pytest.raises(HandError, match="outside 0.67 to 1.5"):
+            handestimate.check(result)
+    place = sigmacheck.place_of(inverter(kit_name), record)
+    sigmacheck.check_placed(found, place)
+    if planting == "reversed loads":
+        with pytest.raises(sigmacheck.SigmaError, match="the plan puts A->Y fall at s0l1 at slew .* where the stored "
+                                                        "axes and the function put it at"):
+            sigmacheck.check_placed(wrong, place)
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])

@@ -601,8 +601,15 @@ def test_same_seed_other_stimulus(inverter, tmp_path):
 
 def test_stages_list_a_kit_without_mismatch(tmp_path, monkeypatch, capsys):
     """The Monte Carlo, sigma and report stages name a kit without a mismatch section as not measured, with no
-    number, and sample nothing for it."""
-    from toniq import cli, profiles
+    number, and sample nothing for it. The report stage replaces its outputs whole, so an earlier run's report
+    and histograms do not stay beside it."""
+    from toniq import cli, layout, profiles
+    monkeypatch.setattr(layout, "BUILD", tmp_path / "build")
+    earlier = [tmp_path / "build" / "report" / "montecarlo.md", tmp_path / "build" / "report" / "montecarlo_summary.md",
+               tmp_path / "build" / "report" / "montecarlo" / "nokit" / "tt_027C_1v80" / "inv_1_A_Y_fall.png"]
+    for path in earlier:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("earlier run")
     text = (kits.KITS / "sky130.toml").read_text()
     text = re.sub(r'^name\s*=.*$', 'name = "nokit"', text, flags=re.M)
     (tmp_path / "nokit.toml").write_text(re.sub(r"^mismatch_section\s*=.*\n", "", text, flags=re.M))
@@ -618,3 +625,19 @@ def test_stages_list_a_kit_without_mismatch(tmp_path, monkeypatch, capsys):
     assert "toniq: sigma of nokit not measured: its kit description names no mismatch section; no Monte Carlo " \
            "report written" in said
     assert not re.search(r"nokit[^\n]*\d+\.\d", said)
+    assert not any(path.exists() for path in earlier)
+    assert not (tmp_path / "build" / "report" / "montecarlo").exists()
+
+
+def test_sample_names_the_seed_of_a_non_finite_measure(ihp_inverter, tmp_path):
+    """A measure that ngspice prints out of range stops the sample with its seed and deck named."""
+    made, record = ihp_inverter
+    plan = plan_of(made, record)
+
+    class Overflowing:
+        def run(self, text, init_lines, wanted, name):
+            return spice.parse(f"{wanted[0]} = 1e999\n", tmp_path / f"{name}.sp", wanted[:1])
+
+    with pytest.raises(SpiceError, match=r"sg13g2_inv_1 at tt_027C_0v382, seed 20017: measure delay_0_s0l0 is 1e999, "
+                                         r"not a finite number, in .*sg13g2_inv_1_mc_20017\.sp"):
+        montecarlo.sample(Overflowing(), made, plan, 20017, MODELS)

@@ -13,8 +13,7 @@ from toniq.profiles import ProfileError
 from toniq.samples import MOST, SEED_SETS
 from toniq.statistics import LEAST_SAMPLES
 
-MONTECARLO = ("mc_corners", "mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_steps_per_window",
-              "mc_check")
+MONTECARLO = ("mc_corners", "mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_check")
 
 
 def settings_of(name):
@@ -98,7 +97,7 @@ def test_montecarlo_keys_taken(changes, tmp_path):
     ("ci", {"mc_subgrid": 4}, "mc_subgrid"),
     ("ci", {"mc_subgrid": True}, "mc_subgrid"),
     ("ci", {"mc_seed_set": 0}, "mc_seed_set"),
-    ("ci", {"mc_steps_per_window": 1}, "mc_steps_per_window"),
+    ("ci", {"mc_steps_per_window": 250}, "unknown key mc_steps_per_window"),
     ("ci", {"mc_samples": None}, "mc_samples"),
     ("release", {"mc_check": None}, "mc_check"),
     ("ci", {"mc_sample": 100}, "mc_sample"),

@@ -20,6 +20,12 @@ CORNER = Corner("tt", 0.765, 27)
 OTHER  = Corner("tt", 0.612, -40)
 
 
+@pytest.fixture(autouse=True)
+def threshold(monkeypatch):
+    """Vth_kit of sky130 as the committed corner table holds it, so that no threshold run is needed."""
+    monkeypatch.setattr(layout, "kit_threshold", lambda kit, run: 0.7649)
+
+
 def stored(build, plan=None, text=None, corner=CORNER, name=None):
     """The ci run's inv_1 plan and samples, or the ones given, written by a passed run at CORNER."""
     _, _, data = planted.case(KIT)

@@ -355,3 +355,11 @@ def test_old_file_read_once(age, reads, tmp_path, monkeypatch):
     monkeypatch.setattr(Path, "read_bytes", lambda self: count.append(self) or original(self))
     digests = {spice.file_digest(path, tmp_path)[0] for _ in range(3)}
     assert len(digests) == 1 and len(count) == reads
+
+
+@pytest.mark.parametrize("printed", ["1e999", "-1e999"])
+def test_non_finite_measure_stops_naming_the_deck(printed):
+    """A measure printed past the float range is refused with its name and deck, never kept as inf."""
+    with pytest.raises(spice.SpiceError, match=rf"measure delay_0_s0l1 is {re.escape(printed)}, not a finite number, "
+                                               r"in deck_10017\.sp"):
+        spice.parse(f"delay_0_s0l1 = {printed}\n", "deck_10017.sp", ["delay_0_s0l1"])

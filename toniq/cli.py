@@ -124,7 +124,7 @@ def stage_characterise(settings, run, workers):
     guard.each(lambda job: corner_job(*job), jobs)
 
 
-MC_SHAPING = characterise.SHAPING + ("mc_samples", "mc_seed_set", "mc_subgrid", "mc_steps_per_window")
+MC_SHAPING = characterise.SHAPING + ("mc_samples", "mc_seed_set", "mc_subgrid")
 
 
 def stage_montecarlo(settings, run, workers):
@@ -141,10 +141,15 @@ def stage_montecarlo(settings, run, workers):
         header, records = kit_views(kit, names)
         work += [(kit, corner, header, records, name) for corner, cells in chosen for name in cells]
 
+    steps_of = {(kit.name, *key): steps for kit in {item[0].name: item[0] for item in work}.values()
+                for key, steps in layout.cell_steps(settings, kit, run).items()}
+
+    # Samples run at the cell's own table count, so that a median offset holds no step error
     def one(kit, corner, header, records, name):
         cell = characterise.read_cell(run, kit, corner, name)
-        made = characterise.setup(kit, corner, header, records[name], settings["mc_steps_per_window"])
-        plan = montecarlo.plan(workers, made, cell, stamp_of(settings, kit))
+        steps = steps_of[kit.name, corner.name, name]
+        made = characterise.setup(kit, corner, header, records[name], steps)
+        plan = montecarlo.plan(workers, made, cell, stamp_of(settings, kit, steps))
         progress = runs.Progress(f"sampling {name} at {corner.name}")
         found = montecarlo.cell_samples(workers, made, plan, progress=progress)
         run.write_json(samples_path(kit, corner, name, "json"), samples.plan_json(plan))
@@ -155,9 +160,9 @@ def stage_montecarlo(settings, run, workers):
     guard.each(lambda item: one(*item), work)
 
 
-def stamp_of(settings, kit):
-    return montecarlo.Stamp(kit.name, settings["name"], settings["mc_seed_set"], settings["mc_samples"],
-                            settings["mc_steps_per_window"], settings["mc_subgrid"])
+def stamp_of(settings, kit, steps):
+    return montecarlo.Stamp(kit.name, settings["name"], settings["mc_seed_set"], settings["mc_samples"], steps,
+                            settings["mc_subgrid"])
 
 
 def read_samples(run, settings, kit, corner, name):
@@ -167,7 +172,7 @@ def read_samples(run, settings, kit, corner, name):
     hint = "run toniq montecarlo first"
     plan_path = samples_path(kit, corner, name, "json")
     plan = samples.plan_from_json(run.read_json(plan_path, hint, samples.check_plan, MC_SHAPING))
-    stamp = stamp_of(settings, kit)
+    stamp = stamp_of(settings, kit, layout.cell_steps(settings, kit, run)[corner.name, name])
     plan.expect(shown(plan_path), kit=kit.name, corner=corner.name, cell=name, profile=settings["name"],
                 subgrid=stamp.subgrid, sampling=stamp.sampling, seed_set=stamp.seed_set, samples=stamp.samples,
                 steps=stamp.steps)
@@ -196,19 +201,25 @@ def stage_sigma(settings, run, workers):
         corner = check_corner(settings, kit, run)
         inverter, large = kit.cell("inv_1"), kit.cell("inv_8")
         header, records = kit_views(kit, [inverter, large])
-        steps = settings["mc_steps_per_window"]
-        made = characterise.setup(kit, corner, header, records[inverter], steps)
+        steps = layout.cell_steps(settings, kit, run)
+        made = characterise.setup(kit, corner, header, records[inverter], steps[corner.name, inverter])
         found = read_samples(run, settings, kit, corner, inverter)
 
-        # The stage's own figure against the hand estimate, then against decks placed apart from its plan
+        # The stage's own figure at the place the stored axes give, against the hand estimate, then against
+        # decks placed apart from its plan
+        cell = characterise.read_cell(run, kit, corner, inverter)
+        try:
+            sigmacheck.check_placed(found, sigmacheck.place_of(made, cell))
+        except sigmacheck.SigmaError as error:
+            failed.append(str(error))
         staged, sampled, label = sigmacheck.staged_delays(found)
         drawn = handestimate.device(workers, made, layout.read_threshold(kit, run))
         hand = handestimate.held(drawn, staged, inverter, corner.name, sampled.name, label)
-        cell = characterise.read_cell(run, kit, corner, inverter)
         second = sigmacheck.second_simulation(workers, made, cell, found,
                                               sigmacheck.seeds_of(settings["mc_seed_set"], settings["mc_samples"]),
-                                              steps)
-        repeat = sigmacheck.repeatability(workers, characterise.setup(kit, corner, header, records[large], steps),
+                                              steps[corner.name, inverter])
+        repeat = sigmacheck.repeatability(workers, characterise.setup(kit, corner, header, records[large],
+                                                                      steps[corner.name, large]),
                                           read_samples(run, settings, kit, corner, large),
                                           settings["mc_repeat_seed_set"])
         checks = [sigmacheck.to_json(item, kit.name) for item in (hand, second, repeat)]
@@ -471,8 +482,10 @@ def main(argv=None):
             stage_report(settings, run, getattr(arguments, "report", False))
         if command == "convergence":
             if arguments.montecarlo:
-                convergencereport.write_montecarlo_section(
-                    settings, run.name, convergence.montecarlo_study(settings, workers_for(arguments), run))
+                study = convergence.montecarlo_study(settings, workers_for(arguments), run)
+                counts = {(kit.name, *key): steps for kit in map(kits.load, settings["kits"])
+                          for key, steps in layout.cell_steps(settings, kit, run).items()}
+                convergencereport.write_montecarlo_section(settings, run.name, study, counts)
             else:
                 convergencereport.write_report(settings, run.name,
                                                convergence.study(settings, workers_for(arguments), run))

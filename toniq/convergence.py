@@ -17,7 +17,7 @@ FLOOR = 20e-12
 REPORT = ROOT / "reports" / "convergence.md"
 
 # Monte Carlo study
-MC_STEPS   = (62, 125, 250, 500, 1000)
+MC_STEPS   = (62, 125, 250, 500, 1000, 2000)
 MC_SAMPLES = 10
 MC_LIMIT   = 0.01
 MC_SECTION = "## 4. Monte Carlo"
@@ -37,11 +37,13 @@ class Study:
 
 
 def points_of(made, reference):
-    """First, middle and last point of the cell's start axes along the diagonal, and the largest slew
-    into the smallest load, where the input ramp outlasts the output's own time the most."""
+    """First, middle and last point of the cell's start axes along the diagonal, the largest slew into
+    the smallest load, where the input ramp outlasts the output's own time the most, and the smallest
+    slew into the largest load, where the window fitted to the other corners is least sure (sky130 inv_1
+    at 0.612 V and -40 C moved 0.83 % there from 250 steps, against 0.68 % at the other four points)."""
     slews, loads = characterise.axes(made, reference)
     points = [(float(slews[index]), float(loads[index])) for index in (0, len(slews) // 2, len(slews) - 1)]
-    return points + [(float(slews[-1]), float(loads[0]))]
+    return points + [(float(slews[-1]), float(loads[0])), (float(slews[0]), float(loads[-1]))]
 
 
 def figures(workers, kit, corner, header, record, reference, steps, points):
@@ -137,15 +139,15 @@ def study(settings, workers, run):
 # Monte Carlo step count
 # ----------------------------------------------------------------------------
 
-def sample_delays(workers, made, cell, kit_name, profile, steps, subgrid):
-    """Delay of every edge and point of the first MC_SAMPLES samples of seed set 1, at STEPS per window."""
+def sample_figures(workers, made, cell, kit_name, profile, steps, subgrid):
+    """Delay and transition of every edge and point of the first MC_SAMPLES samples of seed set 1, at
+    STEPS per window."""
     plan = montecarlo.plan(workers, made, cell, montecarlo.Stamp(kit_name, profile, 1, MC_SAMPLES, steps, subgrid))
-    found = montecarlo.cell_samples(workers, made, plan)
-    return {column: values for column, values in found.values.items() if column.endswith("/delay")}
+    return montecarlo.cell_samples(workers, made, plan).values
 
 
 def worst_sample_change(coarse, fine):
-    """Largest relative move of any sample's delay from one count to the doubled one, against FLOOR
+    """Largest relative move of any sample's figure from one count to the doubled one, against FLOOR
     below it."""
     if coarse.keys() != fine.keys() or not fine:
         raise ValueError("the two step counts sampled different figures, or none")
@@ -153,7 +155,8 @@ def worst_sample_change(coarse, fine):
 
 
 def montecarlo_study(settings, workers, run):
-    """The Monte Carlo step count, from sample delays of every Monte Carlo cell at its Monte Carlo corners."""
+    """The count each Monte Carlo cell needs at each of its Monte Carlo corners, from the delays and
+    transitions of its samples."""
     jobs = []
     for kit in map(kits.load, settings["kits"]):
         chosen = montecarlo_corners(settings, kit, run)
@@ -165,7 +168,7 @@ def montecarlo_study(settings, workers, run):
 
     def one(kit, corner, header, record, cell, steps):
         made = characterise.setup(kit, corner, header, record, steps)
-        return sample_delays(workers, made, cell, kit.name, settings["name"], steps, settings["mc_subgrid"])
+        return sample_figures(workers, made, cell, kit.name, settings["name"], steps, settings["mc_subgrid"])
 
     results = guard.each(lambda job: one(*job), jobs)
     measured = {(job[0].name, job[1].name, job[4].name, job[5]): result for job, result in zip(jobs, results)}
@@ -177,6 +180,8 @@ def montecarlo_study(settings, workers, run):
                                        measured[kit_name, corner_name, name, fine])
             changes[coarse] = max(changes.get(coarse, 0.0), move)
             rows.append((kit_name, corner_name, name, coarse, move))
+    cells = cell_counts(rows, MC_LIMIT)
     chosen = choose(changes, MC_LIMIT)
-    print(f"convergence: {chosen} steps per window for Monte Carlo", flush=True)
-    return Study(rows, changes, chosen, {}, {}, {})
+    print("convergence: Monte Carlo counts " + ", ".join(f"{count} for {cell} at {kit} {corner}"
+                                                         for (kit, corner, cell), count in cells.items()), flush=True)
+    return Study(rows, changes, chosen, {}, {}, cells)

@@ -118,12 +118,11 @@ SCHEMA = {
     "mc_repeat_seed_set":    (_count(1, SEED_SETS),
                               f"an integer from 1 to {SEED_SETS}, not the seed set of the libraries"),
     "mc_subgrid":            (lambda value: value in (2, 3) and not isinstance(value, bool), "2 or 3"),
-    "mc_steps_per_window":   (_count(2), "an integer of at least 2"),
     "mc_check":              (lambda value: isinstance(value, list) and len(value) == 2 and _corners([value]),
                               "one [multiple, temperature] of mc_corners"),
 }
 CHECKED    = ("inv_1", "inv_8")        # the sigma checks' cells
-MONTECARLO = ("mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_steps_per_window", "mc_check")
+MONTECARLO = ("mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_check")
 OPTIONAL = {"pairs": [], "multiples": None, "temperatures": None, "corners": None, "mc_corners": [], "corner_steps": [],
             "cell_steps": [],
             **dict.fromkeys(MONTECARLO)}

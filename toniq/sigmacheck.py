@@ -2,6 +2,7 @@
 # sigmacheck.py : sigma against a second simulation and a second seed set
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import asdict, dataclass
 
 import numpy as np
@@ -82,6 +83,21 @@ def place_of(made, cell, edge=CHECK_EDGE):
     slew, load = delay.index_1[0], delay.index_2[-1]
     return Place(arc.related, output, levels, input_edge, edge, slew, load,
                  abs(delay.values[0][-1]) + transition.values[0][-1])
+
+
+def check_placed(found: CellSamples, place):
+    """Refuse samples whose plan puts the check point or edge elsewhere than the stored axes and the function
+    do, so that the hand estimate is not held to another point's sigma."""
+    plan = found.plan
+    _, sampled, label = staged_delays(found)
+    point = sampled.point(label)
+    same = (math.isclose(point.slew, place.slew, rel_tol=1e-9) and math.isclose(point.load, place.load, rel_tol=1e-9)
+            and (sampled.edge, sampled.input_edge) == (place.edge, place.input_edge))
+    if not same:
+        raise SigmaError(f"{plan.cell} at {plan.corner}: the plan puts {sampled.name} at {label} at slew "
+                         f"{point.slew:.4g} s and load {point.load:.4g} F from an input {sampled.input_edge}, where the "
+                         f"stored axes and the function put it at {place.slew:.4g} s and {place.load:.4g} F from an "
+                         f"input {place.input_edge}")
 
 
 @dataclass(frozen=True)
@@ -228,7 +244,8 @@ KINDS = {"SecondSimulation": ("stage", "second", "difference", "largest_delay_ch
 HAND_BOUNDS = (handestimate.LOW, handestimate.HIGH)
 
 
-MONTECARLO = ("mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_steps_per_window", "mc_check")
+MONTECARLO = ("mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_check", "corner_steps",
+              "cell_steps")
 
 
 def to_json(item, kit):
