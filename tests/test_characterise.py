@@ -616,3 +616,61 @@ def test_non_finite_value_names_deck_and_cell(value, cells, tmp_path):
     with pytest.raises(SpiceError, match=rf"^sg13g2_inv_1 at tt_027C_1v20, deck inv_bad: non-finite value {value} "
                                          "in a deck$"):
         bench.run(workers, made, [job], "inv_bad")
+
+
+# ----------------------------------------------------------------------------
+# Window estimate from the points already run
+# ----------------------------------------------------------------------------
+
+PS_ = 1e-12
+FF_ = 1e-15
+
+
+def timed(times):
+    """An edge whose measured points have the given output times (delay plus transition)."""
+    edge = characterise.Edge(made=None, arc=None, edge="fall", reference=1e-9, reference_load=1e-15)
+    edge.measured = {point: [jobs.ArcFigures(0.6 * value, 0.4 * value)] for point, value in times.items()}
+    return edge
+
+
+# Corners 10, 40, 70 and 100 ps, all different, on uneven axes
+GRID = {(20 * PS_, 2 * FF_): 10 * PS_, (20 * PS_, 20 * FF_): 40 * PS_, (2000 * PS_, 2 * FF_): 70 * PS_,
+        (2000 * PS_, 20 * FF_): 100 * PS_}
+
+
+def test_estimate_interpolates_the_run_grid_bilinearly():
+    """Off the grid in both axes: the table's own bilinear value, not a plane's."""
+    edge = timed(GRID)
+    slew, load = 520 * PS_, 11 * FF_
+    t, u = (520 - 20) / 1980, (11 - 2) / 18
+    expected = (1 - t) * (1 - u) * 10 + (1 - t) * u * 40 + t * (1 - u) * 70 + t * u * 100
+    assert edge.estimate(slew, load) == pytest.approx(expected * PS_, rel=1e-12)
+    assert edge.estimate(20 * PS_, 20 * FF_) == 40 * PS_
+
+
+def test_estimate_in_the_last_interval_of_a_larger_grid():
+    times = {(slew, load): (slew / PS_ + 3 * load / FF_ + slew * load / (PS_ * FF_ * 100)) * PS_
+             for slew in (20 * PS_, 200 * PS_, 2000 * PS_) for load in (2 * FF_, 6 * FF_, 20 * FF_)}
+    edge = timed(times)
+    slew, load = 1500 * PS_, 15 * FF_
+    t, u = (1500 - 200) / 1800, (15 - 6) / 14
+    corner = {key: value / PS_ for key, value in times.items()}
+    expected = ((1 - t) * (1 - u) * corner[200 * PS_, 6 * FF_] + t * (1 - u) * corner[2000 * PS_, 6 * FF_]
+                + (1 - t) * u * corner[200 * PS_, 20 * FF_] + t * u * corner[2000 * PS_, 20 * FF_])
+    assert edge.estimate(slew, load) == pytest.approx(expected * PS_, rel=1e-12)
+
+
+@pytest.mark.parametrize("probe_first", [True, False])
+def test_full_grid_drops_points_off_it(probe_first):
+    """A probe at a grid cell's centre leaves a slew and a load with one point only; both are dropped."""
+    probe = {(200 * PS_, 6 * FF_): 33 * PS_}
+    times = {**probe, **GRID} if probe_first else {**GRID, **probe}
+    slews, loads, values = characterise.full_grid(times)
+    assert (slews, loads) == ([20 * PS_, 2000 * PS_], [2 * FF_, 20 * FF_])
+    assert values == [[10 * PS_, 40 * PS_], [70 * PS_, 100 * PS_]]
+
+
+def test_no_full_grid_falls_back_to_the_nearest_point():
+    times = {(20 * PS_, 2 * FF_): 10 * PS_, (2000 * PS_, 20 * FF_): 100 * PS_}
+    assert characterise.full_grid(times) is None
+    assert timed(times).estimate(25 * PS_, 4 * FF_) == pytest.approx(10 * PS_ * 2, rel=1e-12)

@@ -14,6 +14,7 @@ from toniq import bench, grid, guard, jobs, spice, window
 from toniq.layout import reference_path, table_path
 from toniq.bench import EDGES, START, Setup, common, setup
 from toniq.liberty import model
+from toniq.tables import bilinear
 from toniq.spice import SpiceError
 
 # Profile keys that shape every table, so tables made under other values are not reused
@@ -88,19 +89,23 @@ class Edge:
     def estimate(self, slew, load):
         """Expected output time (delay plus transition) at a point, for sizing its window.
 
-        Measured points give a least-squares plane in slew and load, which is what NLDM tables
-        nearly are. With fewer than three points the nearest one is scaled by load, and with
-        none the corner's reference inverter stands in, scaled and with a margin.
+        A point already run takes its own time. Otherwise the largest full grid of points already run is
+        interpolated bilinearly, as the table itself will be: a least-squares plane through the four
+        corners put sky130 inv_1's fall at 0.612 V and -40 C at 6.7 times its output time at the smallest
+        slew into the largest load, which coarsened the step there sevenfold. With no full grid the nearest
+        point is scaled by load, and with no point the corner's reference inverter stands in, scaled and
+        with a margin.
         """
         known = {**self.pilot, **self.measured}
         if not known:
             return self.reference * max(1.0, load / self.reference_load) * window.FACTOR
         times = {point: max(abs(state.delay) + state.transition for state in states) for point, states in known.items()}
-        if len(times) >= 3:
-            rows = np.array([[1.0, point[0], point[1]] for point in times])
-            solution, *_ = np.linalg.lstsq(rows, np.array(list(times.values())), rcond=None)
-            fitted = float(solution @ np.array([1.0, slew, load]))
-            return max(fitted, min(times.values()))
+        if (slew, load) in times:
+            return times[slew, load]
+        grid = full_grid(times)
+        if grid is not None:
+            slews, loads, values = grid
+            return max(bilinear(slews, loads, values, slew, load), min(times.values()))
         nearest = min(times, key=lambda point: math.hypot(math.log(point[0] / slew), math.log(point[1] / load)))
         return times[nearest] * max(1.0, load / nearest[1])
 
@@ -119,7 +124,7 @@ class Edge:
         """Delay and transition of every side state at POINTS; a measure that never triggers stops the run.
 
         The first call on an edge runs the corners of its points once in loose windows, so
-        that every later window, these corners' included, is sized from a measured plane.
+        that every later window is sized from the measured grid.
         """
         if not self.measured and not self.pilot:
             slews, loads = sorted({point[0] for point in points}), sorted({point[1] for point in points})
@@ -141,6 +146,23 @@ class Edge:
             raise SpiceError(f"{made.cell} {self.arc.related}->{self.arc.output} {self.edge}: measure did not trigger "
                              f"after {window.EXTENSIONS} window extensions at {missing}; deck {result.deck}")
         return [[found[index, position] for index in range(len(self.states))] for position in range(len(points))]
+
+
+def full_grid(times):
+    """The largest grid of slews and loads whose every point is in TIMES, as axes and a value table, or
+    None where no grid of two points a side is full. The slew or load with the most missing points is
+    dropped first, the lower one on a tie."""
+    slews = sorted({point[0] for point in times})
+    loads = sorted({point[1] for point in times})
+    while len(slews) >= 2 and len(loads) >= 2:
+        missing = {("slew", value): sum((value, load) not in times for load in loads) for value in slews}
+        missing.update({("load", value): sum((slew, value) not in times for slew in slews) for value in loads})
+        worst = max(missing.values())
+        if worst == 0:
+            return slews, loads, [[times[slew, load] for load in loads] for slew in slews]
+        kind, value = next(key for key, count in missing.items() if count == worst)
+        (slews if kind == "slew" else loads).remove(value)
+    return None
 
 
 def stretched(workers, made, pending, job_of, name, extra=None):
