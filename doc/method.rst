@@ -63,7 +63,7 @@ The threshold stage writes the corner table of its run (build/threshold/corners.
 
 Each run drives the related input with a straight ramp from rail to rail and holds the other inputs at the DC levels of one side state. The ramp lasts the table's slew times slew_derate_from_library divided by the span between the library's slew thresholds. Delay runs from the input crossing input_threshold_pct to the output crossing output_threshold_pct, and transition is the time between the slew thresholds divided by the derate. All thresholds and the derate are read from the kit's Liberty header and copied into the written header. Both kits use 50 % delay thresholds, 20 % and 80 % slew thresholds and a derate of 1.
 
-A run measures one output edge. It starts from the DC operating point of its first input vector, so no settling edge sets its window. The first runs of a corner know no time scale yet. Their input ramp and settling time are the times that inv_1's weaker on-current (its output held at half supply, decks/drive.sp) takes to swing 5 fF and 50 fF through the supply, so they follow the corner over five decades, from 16 kohm at 1.8 V and 27 C to 3.2 Gohm at 0.61 V and -40 C in sky130. The first call on an edge runs the corners of its requested points in windows set by the reference inverter, and every point, these corners included, then runs in a window of the ramp plus three times the output time (delay plus transition) predicted by a plane fitted to the points already measured. The time step is bounded at the output's share of the window (three times the predicted output time) divided by a step count, not the whole window, because a long input ramp would otherwise coarsen the step. A measure that does not trigger gets its window stretched by 4, at most three times, and one that still fails stops the run with the deck's path. No value is ever filled in.
+A run measures one output edge. It starts from the DC operating point of its first input vector, so no settling edge sets its window. The first runs of a corner know no time scale yet. Their input ramp and settling time are the times that inv_1's weaker on-current (its output held at half supply, decks/drive.sp) takes to swing 5 fF and 50 fF through the supply, so they follow the corner over five decades, from 16 kohm at 1.8 V and 27 C to 3.2 Gohm at 0.61 V and -40 C in sky130. The first call on an edge runs the corners of its requested points in windows set by the reference inverter, and every point then runs in a window of the ramp plus three times the output time (delay plus transition) expected there: a point already run takes its own time, and any other point the bilinear interpolation of the largest full grid of points already run, as the table itself will be interpolated. A least-squares plane through the corners, used before, put sky130 inv_1's fall at 0.612 V and -40 C at 6.7 times its output time at the smallest slew into the largest load and at 0.22 times at the centre, which coarsened the step there sevenfold. The time step is bounded at the output's share of the window (three times the predicted output time) divided by a step count, not the whole window, because a long input ramp would otherwise coarsen the step. A measure that does not trigger gets its window stretched by 4, at most three times, and one that still fails stops the run with the deck's path. No value is ever filled in.
 
 The step count is the smallest count at which no delay or transition of a cell, at five points of its start grid (the diagonal's ends and middle, and the two other corners), moves more than 0.5 % (or 0.1 ps) when the count is doubled. The study runs every cell of the ci profile in both kits at every ci corner, as reported in the time-step convergence report (reports directory) with the run that made it. Two-stage cells converge more slowly than single-stage ones, because their buffered output edge is short against a window sized from the whole delay: at sky130's 0.612 V and -40 C mux2_1 moved 37.3 % when 125 steps were doubled and 1.65 % at 500, while inv_1 moved 0.89 % at 125. A count for a whole corner would run every cell at the count that mux2_1 and buf_1 need, which nearly doubles the cost of the tables, so a profile sets the count of each cell at each corner from the same rule over that cell alone (cell_steps), and keeps each corner's count over all its cells (corner_steps) for a cell without its own entry. The counts of the ci cells are listed in the following table. A corner that the study did not run (the release profile's other corners) takes the count of the whole study, 1000.
 

@@ -76,3 +76,28 @@ def test_corner_count_names_the_cells_that_need_it(order):
     corners = {("ihp-sg13g2", "tt_027C_0v382"): convergence.choose({125: 0.0321, 250: 0.004})}
     assert corners == {("ihp-sg13g2", "tt_027C_0v382"): 250}
     assert convergence.setting_cells(rows[::order], corners) == {("ihp-sg13g2", "tt_027C_0v382"): ["mux2_1"]}
+
+
+def test_montecarlo_section_lists_each_cell_count(tmp_path, monkeypatch):
+    from toniq import convergencereport
+    report = tmp_path / "convergence.md"
+    report.write_text("# Time-step convergence\n\n## 1. Method\n")
+    monkeypatch.setattr(convergencereport, "REPORT", report)
+    key = ("sky130", "tt_027C_0v765", "sky130_fd_sc_hd__mux2_1")
+    study = convergence.Study([(*key, 250, 0.0225), (*key, 500, 0.004)], {250: 0.0225, 500: 0.004}, 500, {}, {},
+                              {key: 500})
+    convergencereport.write_montecarlo_section({"name": "ci"}, "RUN", study)
+    text = report.read_text()
+    assert text.startswith("# Time-step convergence\n\n## 1. Method\n\n## 4. Monte Carlo\n")
+    assert "| sky130 | tt_027C_0v765 | sky130_fd_sc_hd__mux2_1 | 500 |" in text
+    assert "Chosen: 500 steps per window for Monte Carlo, over every cell." in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_sample_change_in_both_orders(order):
+    import numpy as np
+    coarse = {"a": np.array([100e-12, 200e-12]), "b": np.array([1e-9, 1e-9])}
+    fine = {"a": np.array([101e-12, 200e-12]), "b": np.array([1e-9, 1.02e-9])}
+    keys = list(coarse)[::order]
+    move = convergence.worst_sample_change({key: coarse[key] for key in keys}, {key: fine[key] for key in keys})
+    assert move == pytest.approx(0.02 / 1.02, rel=1e-9)

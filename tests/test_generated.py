@@ -126,20 +126,23 @@ MONTECARLO = REPORTS / "montecarlo.md"
 
 
 @pytest.mark.parametrize("profile_name", ["ci", "release"])
-def test_montecarlo_counts_within_table_counts(profile_name):
-    """Every cell of the Monte Carlo study runs its samples at a table count of at least the count the study
-    found it needs, in the ci profile's cell_steps and in the profile named."""
+def test_montecarlo_steps_from_study(profile_name):
+    """Each profile's Monte Carlo count and every mc_cell_steps entry are the ones the Monte Carlo section of
+    the convergence report chose, and every cell it chose for has its entry."""
     assert REPORT.is_file(), f"{REPORT.name} is missing: run toniq convergence --montecarlo"
     section = REPORT.read_text().split("## 4. Monte Carlo", 1)[-1]
-    found = re.findall(r"^\| (\S+) \| (\S+) \| (\S+) \| (\d+) \| (\d+) \| (enough|not enough) \|$", section, re.M)
-    assert found, f"{REPORT.name} names no Monte Carlo count per cell"
+    chosen = re.findall(r"^Chosen: (\d+) steps per window for Monte Carlo, over every cell\.", section, re.M)
+    assert len(chosen) == 1, f"{REPORT.name} names no single Monte Carlo count"
+    settings = profile(profile_name)
+    assert settings["mc_steps_per_window"] == int(chosen[0])
+    cells = {(kit, corner, cell): int(count) for kit, corner, cell, count in
+             re.findall(r"^\| (\S+) \| (\S+) \| (\S+) \| (\d+) \|$", section, re.M)}
+    assert cells, f"{REPORT.name} names no Monte Carlo count per cell"
     _, rows = corners.read_table(corners.COMMITTED)
     names = {(item["kit"], str(item["multiple"]), int(float(item["temperature"]))): item["corner"] for item in rows}
     listed = {(kit, names[kit, str(multiple), temperature], kits.load(kit).cell(cell)): steps
-              for kit, multiple, temperature, cell, steps in profile(profile_name)["cell_steps"]}
-    for kit, corner, cell, needed, table, verdict in found:
-        assert verdict == "enough", f"{kit} {corner} {cell}: needs {needed} steps, samples at {table}"
-        assert listed[kit, corner, cell] == int(table) >= int(needed)
+              for kit, multiple, temperature, cell, steps in settings["mc_cell_steps"]}
+    assert listed == cells
 
 
 def test_montecarlo_report_names_a_clean_ci_run():

@@ -13,7 +13,8 @@ from toniq.profiles import ProfileError
 from toniq.samples import MOST, SEED_SETS
 from toniq.statistics import LEAST_SAMPLES
 
-MONTECARLO = ("mc_corners", "mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_check")
+MONTECARLO = ("mc_corners", "mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_steps_per_window",
+              "mc_check")
 
 
 def settings_of(name):
@@ -97,7 +98,8 @@ def test_montecarlo_keys_taken(changes, tmp_path):
     ("ci", {"mc_subgrid": 4}, "mc_subgrid"),
     ("ci", {"mc_subgrid": True}, "mc_subgrid"),
     ("ci", {"mc_seed_set": 0}, "mc_seed_set"),
-    ("ci", {"mc_steps_per_window": 250}, "unknown key mc_steps_per_window"),
+    ("ci", {"mc_steps_per_window": 1}, "mc_steps_per_window"),
+    ("ci", {"mc_cell_steps": [["sky130", 1.0, 27, "inv_1"]]}, "mc_cell_steps"),
     ("ci", {"mc_samples": None}, "mc_samples"),
     ("release", {"mc_check": None}, "mc_check"),
     ("ci", {"mc_sample": 100}, "mc_sample"),
@@ -169,7 +171,7 @@ def test_corner_steps_per_kit_and_corner(monkeypatch):
     monkeypatch.setattr(layout, "kit_threshold", lambda kit, run: {"sky130": 0.7649, "ihp-sg13g2": 0.3818}[kit.name])
     sky130 = layout.corner_steps(settings, kits.load("sky130"), None)
     sg13g2 = layout.corner_steps(settings, kits.load("ihp-sg13g2"), None)
-    assert sky130 == {"tt_027C_1v80": 250, "tt_027C_0v765": 500, "tt_n40C_0v612": 1000}
+    assert sky130 == {"tt_027C_1v80": 250, "tt_027C_0v765": 1000, "tt_n40C_0v612": 1000}
     assert sg13g2 == {"tt_027C_1v20": 250, "tt_027C_0v382": 500, "tt_n40C_0v305": 500}
 
 
@@ -232,3 +234,18 @@ def test_supply_above_nominal_refused(multiple, taken):
         with pytest.raises(ProfileError, match=rf"kit sky130: {multiple} x Vth_kit 0.7649 V gives .* V, above the "
                                                r"kit's nominal supply 1.8 V"):
             layout.planned_corners(settings, kit, 0.7649)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_montecarlo_steps_of_each_cell(order, monkeypatch):
+    """A Monte Carlo cell's own entry, else mc_steps_per_window, at each of its Monte Carlo corners alone."""
+    from toniq import kit as kits, layout
+    settings = changed("ci", mc_steps_per_window=300,
+                       mc_cell_steps=[["sky130", 1.0, 27, "mux2_1", 600], ["sky130", "nominal", 27, "inv_1", 120]][::order])
+    monkeypatch.setattr(layout, "kit_threshold", lambda kit, run: 0.7649)
+    found = layout.montecarlo_steps(settings, kits.load("sky130"), None)
+    assert found["tt_027C_0v765", "sky130_fd_sc_hd__mux2_1"] == 600
+    assert found["tt_027C_1v80", "sky130_fd_sc_hd__inv_1"] == 120
+    assert found["tt_027C_0v765", "sky130_fd_sc_hd__inv_1"] == 300
+    assert ("tt_027C_1v80", "sky130_fd_sc_hd__mux2_1") not in found and ("tt_n40C_0v612",
+                                                                         "sky130_fd_sc_hd__inv_1") not in found

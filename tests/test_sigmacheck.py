@@ -200,7 +200,7 @@ def test_repeat_plan_needs_one_fall_edge(edges, count):
 # ----------------------------------------------------------------------------
 
 SETTINGS = {"mc_samples": COUNT, "mc_seed_set": 1, "mc_repeat_seed_set": 2, "mc_subgrid": 2,
-            "mc_check": [1.0, 27], "corner_steps": [], "cell_steps": [["ihp-sg13g2", 1.0, 27, "inv_1", 125]]}
+            "mc_steps_per_window": 250, "mc_cell_steps": [["ihp-sg13g2", 1.0, 27, "inv_1", 125]], "mc_check": [1.0, 27]}
 SOURCES  = {"ci-20261221T020000Z"}
 
 

@@ -124,7 +124,8 @@ def stage_characterise(settings, run, workers):
     guard.each(lambda job: corner_job(*job), jobs)
 
 
-MC_SHAPING = characterise.SHAPING + ("mc_samples", "mc_seed_set", "mc_subgrid")
+MC_SHAPING = characterise.SHAPING + ("mc_samples", "mc_seed_set", "mc_subgrid", "mc_steps_per_window",
+                                     "mc_cell_steps")
 
 
 def stage_montecarlo(settings, run, workers):
@@ -142,9 +143,8 @@ def stage_montecarlo(settings, run, workers):
         work += [(kit, corner, header, records, name) for corner, cells in chosen for name in cells]
 
     steps_of = {(kit.name, *key): steps for kit in {item[0].name: item[0] for item in work}.values()
-                for key, steps in layout.cell_steps(settings, kit, run).items()}
+                for key, steps in layout.montecarlo_steps(settings, kit, run).items()}
 
-    # Samples run at the cell's own table count, so that a median offset holds no step error
     def one(kit, corner, header, records, name):
         cell = characterise.read_cell(run, kit, corner, name)
         steps = steps_of[kit.name, corner.name, name]
@@ -172,7 +172,7 @@ def read_samples(run, settings, kit, corner, name):
     hint = "run toniq montecarlo first"
     plan_path = samples_path(kit, corner, name, "json")
     plan = samples.plan_from_json(run.read_json(plan_path, hint, samples.check_plan, MC_SHAPING))
-    stamp = stamp_of(settings, kit, layout.cell_steps(settings, kit, run)[corner.name, name])
+    stamp = stamp_of(settings, kit, layout.montecarlo_steps(settings, kit, run)[corner.name, name])
     plan.expect(shown(plan_path), kit=kit.name, corner=corner.name, cell=name, profile=settings["name"],
                 subgrid=stamp.subgrid, sampling=stamp.sampling, seed_set=stamp.seed_set, samples=stamp.samples,
                 steps=stamp.steps)
@@ -201,7 +201,7 @@ def stage_sigma(settings, run, workers):
         corner = check_corner(settings, kit, run)
         inverter, large = kit.cell("inv_1"), kit.cell("inv_8")
         header, records = kit_views(kit, [inverter, large])
-        steps = layout.cell_steps(settings, kit, run)
+        steps = layout.montecarlo_steps(settings, kit, run)
         made = characterise.setup(kit, corner, header, records[inverter], steps[corner.name, inverter])
         found = read_samples(run, settings, kit, corner, inverter)
 
@@ -483,9 +483,7 @@ def main(argv=None):
         if command == "convergence":
             if arguments.montecarlo:
                 study = convergence.montecarlo_study(settings, workers_for(arguments), run)
-                counts = {(kit.name, *key): steps for kit in map(kits.load, settings["kits"])
-                          for key, steps in layout.cell_steps(settings, kit, run).items()}
-                convergencereport.write_montecarlo_section(settings, run.name, study, counts)
+                convergencereport.write_montecarlo_section(settings, run.name, study)
             else:
                 convergencereport.write_report(settings, run.name,
                                                convergence.study(settings, workers_for(arguments), run))

@@ -119,6 +119,19 @@ def cell_steps(settings, kit, run):
             for item in planned_corners(settings, kit, value) for cell in dict.fromkeys([*settings["cells"], "inv_1"])}
 
 
+def montecarlo_steps(settings, kit, run):
+    """Time steps per window of each Monte Carlo cell at each of its Monte Carlo corners, by corner and full
+    cell name: the cell's mc_cell_steps entry, or mc_steps_per_window."""
+    chosen = {(multiple, temperature, kit.cell(cell)): steps
+              for name, multiple, temperature, cell, steps in settings.get("mc_cell_steps") or [] if name == kit.name}
+    multiples = [item[0] for item in settings["corners"]] if settings.get("corners") else settings["multiples"]
+    value = kit_threshold(kit, run) if any(item != corners.NOMINAL for item in multiples) else None
+    planned = {item.corner.name: item for item in planned_corners(settings, kit, value)}
+    return {(corner.name, name): chosen.get((planned[corner.name].multiple, corner.temperature, name),
+                                            settings["mc_steps_per_window"])
+            for corner, names in montecarlo_corners(settings, kit, run) for name in names}
+
+
 def check_corner(settings, kit, run):
     """The corner of the sigma checks."""
     multiple, temperature = settings["mc_check"]

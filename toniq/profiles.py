@@ -118,13 +118,20 @@ SCHEMA = {
     "mc_repeat_seed_set":    (_count(1, SEED_SETS),
                               f"an integer from 1 to {SEED_SETS}, not the seed set of the libraries"),
     "mc_subgrid":            (lambda value: value in (2, 3) and not isinstance(value, bool), "2 or 3"),
+    "mc_steps_per_window":   (_count(2), "an integer of at least 2"),
+    "mc_cell_steps":         (lambda value: isinstance(value, list) and all(
+                                  isinstance(item, list) and len(item) == 5 and _word(item[0])
+                                  and _corners([item[1:3]]) and _word(item[3]) and _count(2)(item[4])
+                                  for item in value),
+                              "a list of [kit, multiple, temperature, cell, steps], each a Monte Carlo corner and "
+                              "cell of the profile"),
     "mc_check":              (lambda value: isinstance(value, list) and len(value) == 2 and _corners([value]),
                               "one [multiple, temperature] of mc_corners"),
 }
 CHECKED    = ("inv_1", "inv_8")        # the sigma checks' cells
-MONTECARLO = ("mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_check")
+MONTECARLO = ("mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_steps_per_window", "mc_check")
 OPTIONAL = {"pairs": [], "multiples": None, "temperatures": None, "corners": None, "mc_corners": [], "corner_steps": [],
-            "cell_steps": [],
+            "cell_steps": [], "mc_cell_steps": [],
             **dict.fromkeys(MONTECARLO)}
 
 
@@ -189,7 +196,7 @@ def profile_pairs(settings):
 def check_corner_steps(settings, path):
     """Step counts of single corners, and of single cells at a corner: a profile kit, corner and cell each,
     named once."""
-    for key in ("corner_steps", "cell_steps"):
+    for key in ("corner_steps", "cell_steps", "mc_cell_steps"):
         seen = set()
         for kit, multiple, temperature, *rest in settings.get(key, []):
             cell = rest[0] if len(rest) == 2 else None

@@ -244,8 +244,8 @@ KINDS = {"SecondSimulation": ("stage", "second", "difference", "largest_delay_ch
 HAND_BOUNDS = (handestimate.LOW, handestimate.HIGH)
 
 
-MONTECARLO = ("mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_check", "corner_steps",
-              "cell_steps")
+MONTECARLO = ("mc_samples", "mc_seed_set", "mc_repeat_seed_set", "mc_subgrid", "mc_steps_per_window",
+              "mc_cell_steps", "mc_check")
 
 
 def to_json(item, kit):
