@@ -65,7 +65,7 @@ Each run drives the related input with a straight ramp from rail to rail and hol
 
 A run measures one output edge. It starts from the DC operating point of its first input vector, so no settling edge sets its window. The first runs of a corner know no time scale yet. Their input ramp and settling time are the times that inv_1's weaker on-current (its output held at half supply, decks/drive.sp) takes to swing 5 fF and 50 fF through the supply, so they follow the corner over five decades, from 16 kohm at 1.8 V and 27 C to 3.2 Gohm at 0.61 V and -40 C in sky130. The first call on an edge runs the corners of its requested points in windows set by the reference inverter, and every point then runs in a window of the ramp plus three times the output time (delay plus transition) expected there: a point already run takes its own time, and any other point the bilinear interpolation of the largest full grid of points already run, as the table itself will be interpolated. A least-squares plane through the corners, used before, put sky130 inv_1's fall at 0.612 V and -40 C at 6.7 times its output time at the smallest slew into the largest load and at 0.22 times at the centre, which coarsened the step there sevenfold. The time step is bounded at the output's share of the window (three times the predicted output time) divided by a step count, not the whole window, because a long input ramp would otherwise coarsen the step. A measure that does not trigger gets its window stretched by 4, at most three times, and one that still fails stops the run with the deck's path. No value is ever filled in.
 
-The step count is the smallest count at which no delay or transition of a cell, at five points of its start grid (the diagonal's ends and middle, and the two other corners), moves more than 0.5 % (or 0.1 ps) when the count is doubled. The study runs every cell of the ci profile in both kits at every ci corner, as reported in the time-step convergence report (reports directory) with the run that made it. Two-stage cells converge more slowly than single-stage ones, because their buffered output edge is short against a window sized from the whole delay: at sky130's 0.612 V and -40 C mux2_1 moved 37.3 % when 125 steps were doubled and 1.65 % at 500, while inv_1 moved 0.89 % at 125. A count for a whole corner would run every cell at the count that mux2_1 and buf_1 need, which nearly doubles the cost of the tables, so a profile sets the count of each cell at each corner from the same rule over that cell alone (cell_steps), and keeps each corner's count over all its cells (corner_steps) for a cell without its own entry. The counts of the ci cells are listed in the following table. A corner that the study did not run (the release profile's other corners) takes the count of the whole study, 1000.
+The step count is the smallest count at which no delay or transition of a cell, at five points of its start grid (the diagonal's ends and middle, and the two other corners), moves more than 0.5 % (or 0.1 ps) when the count is doubled. The study runs every cell of the ci profile in both kits at every ci corner, as reported in the time-step convergence report (reports directory) with the run that made it. Two-stage cells converge more slowly than single-stage ones, because their buffered output edge is short against a window sized from the whole delay: at sky130's 0.612 V and -40 C mux2_1 moved 35 to 38 % when 125 steps were doubled, while inv_1 moved under 1 %. A count for a whole corner would run every cell at the count that mux2_1 and buf_1 need, so a profile sets the count of each cell at each corner from the same rule over that cell alone (cell_steps), and keeps each corner's count over all its cells (corner_steps) for a cell without its own entry. The counts of the ci cells (run ci-20261221T022959Z) are listed in the following table. A corner that the study did not run (the release profile's other corners) takes the count of the whole study, 1000.
 
 .. list-table::
    :header-rows: 1
@@ -76,19 +76,19 @@ The step count is the smallest count at which no delay or transition of a cell, 
      - 1.0 x Vth_kit, 27 C
      - 0.8 x Vth_kit, -40 C
    * - sky130
-     - inv_1, inv_8
+     - inv_1
      - 125
      - 250
      - 250
    * - sky130
-     - nand2_1
+     - inv_8, nand2_1
+     - 125
      - 125
      - 250
-     - 500
    * - sky130
      - nand4_1
      - 125
-     - 500
+     - 250
      - 500
    * - sky130
      - a21oi_1
@@ -96,20 +96,30 @@ The step count is the smallest count at which no delay or transition of a cell, 
      - 250
      - 250
    * - sky130
-     - buf_1, mux2_1
+     - buf_1
      - 250
      - 500
      - 1000
+   * - sky130
+     - mux2_1
+     - 250
+     - 1000
+     - 1000
    * - ihp-sg13g2
-     - inv_1, inv_8, nand2_1
+     - inv_1, inv_8
      - 125
      - 125
      - 125
    * - ihp-sg13g2
-     - nand4_1, a21oi_1
+     - nand2_1, nand4_1
      - 125
      - 125
      - 250
+   * - ihp-sg13g2
+     - a21oi_1
+     - 125
+     - 125
+     - 500
    * - ihp-sg13g2
      - buf_1
      - 250
@@ -159,7 +169,7 @@ A window is the input ramp plus three times the nominal delay and transition at 
 
 A plan and its sample file both name the kit, corner, cell, profile, subgrid, sampling, seed set and sample count, the sample file on a stamp line above its header, and a stage refuses either where it disagrees with its path, the profile or the other. A sample file copied from the -40 C folder once gave the 27 C report a -40 C median, and a plan edited to another cell listed its samples under that cell. The last row must end in a newline, because a file cut inside its last number still parses (3.097151e-10 read as 3.097151 s). Seed sets run from 1 to 214,747, so that every seed stays below 2^31: ngspice keeps only the low 32 bits of a seed, and seed set 268,435,457 drew exactly seed set 1's devices. The profile's least sample count is the least that every statistic below takes (10).
 
-The step count comes from its own study (time-step convergence report, section 4). The delays of the first 10 samples of every Monte Carlo cell at every one of its Monte Carlo points were measured at each Monte Carlo corner of the ci profile, and the chosen count is the smallest one at which no sample's delay moves more than 1 % (or 0.2 ps) when the count is doubled. A sampling spread of 10 to 50 % dwarfs a 1 % step error.
+The step count of a sample comes from its own study (time-step convergence report, section 4). The delays and transitions of the first 10 samples of every Monte Carlo cell at every one of its Monte Carlo points were measured at each Monte Carlo corner of the ci profile, and each cell takes the smallest count at which no sample's figure moves more than 1 % (or 0.2 ps) when the count is doubled (mc_cell_steps). A sampling spread of 10 to 50 % dwarfs a 1 % step error. A table point's nominal value comes from a table made at the cell's table count, so the median offset of the late files must be taken against nominal runs at the sample's own count, which the late-Liberty issue builds.
 
 Per arc edge, point and figure (delay and transition) the statistics are the median, sigma (ddof 1), the sigma of ln, the adjusted skewness G1, and the 1st and 99th percentiles by the Harrell-Davis estimator. The median, the sigma of ln and the skewness take 95 % BCa intervals (scipy.stats.bootstrap, 2000 resamples, a fixed generator seed), drawn over resampling units, each a sample when they are drawn plainly and a whole pair when they come in pairs, by one code path. Sigma's interval is taken on ln, the figure that the sigma checks use, and is left out where a value of the sample is at or below zero. The percentiles take distribution-free order-statistic intervals from the binomial, because no bootstrap resample can pass the largest sample: the earlier percentile bootstrap of p99 held the truth in 62 % of lognormal draws of 100. At 100 samples p99's interval runs from the 97th sample and is open above (p01's mirrors it), and the report prints the open side with the count that would close it (368). The coverage of each interval over 400 lognormal draws of 100 samples (tests/test_coverage.py) is listed in the following table, where a right 95 % interval lies within about 92.8 to 97.2 %.
 

@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from toniq import guard, inventory, kit as kits, match, spice
+from toniq import guard, inventory, kit as kits, layout, match, spice
 
 
 @pytest.fixture(scope="session")
@@ -28,6 +28,13 @@ def kit_inventories(liberty_cache):
 @pytest.fixture(scope="session")
 def kit_pairs(kit_inventories):
     return match.table([kit_inventories["sky130"], kit_inventories["ihp-sg13g2"]])
+
+
+@pytest.fixture(autouse=True)
+def own_build(tmp_path, monkeypatch):
+    """Every test takes a build folder of its own, because CI runs the tests beside the ci profile's run,
+    which owns the project's build folder."""
+    monkeypatch.setattr(layout, "BUILD", tmp_path / "build")
 
 
 @pytest.fixture(autouse=True)

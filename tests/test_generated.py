@@ -12,6 +12,11 @@ from toniq.convergence import REPORT
 from toniq.signoff_config import FOLDER, render
 
 SETTINGS = profile("ci")
+
+
+@pytest.fixture(autouse=True)
+def own_build():
+    """The project's own build folder, because the generated files name paths in it; nothing is written."""
 MATCHING = REPORTS / "matching.md"
 THRESHOLD = REPORTS / "threshold.md"
 CELLS = REPORTS / "cells.md"
