@@ -9,7 +9,7 @@ Design review
 1. Cases
 ========
 
-The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. Rows 24 to 26 come from a review of the reduced-supply method (threshold, corners, first-run times, the pin capacitance window and refinement), which ran small ngspice cases at the coldest and hottest corners on this machine. Rows 27 to 31 come from a review of the threshold and reduced-supply landing, which reproduced the committed figures and then showed each case with a small run. Rows 32 to 40 come from a review of the side-state landing (the typed cell model, the bench of jobs, side-state groups and capacitance, the timed path through when groups and the default ABC flow), which ran small ngspice, OpenSTA and ABC cases on this machine, and row 41 from that landing's own tests. Rows 42 to 44 come from a review of the Monte Carlo and budget changes of the plan, which ran Monte Carlo decks of 100 instances in both kits (Design review of the architecture, section 6, cases 32, 33 and 35). Rows 45 to 49 come from a fresh review of the Monte Carlo landing, which ran small ngspice cases on copies of the project, and row 50 from that landing's own measurements. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
+The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. Rows 24 to 26 come from a review of the reduced-supply method (threshold, corners, first-run times, the pin capacitance window and refinement), which ran small ngspice cases at the coldest and hottest corners on this machine. Rows 27 to 31 come from a review of the threshold and reduced-supply landing, which reproduced the committed figures and then showed each case with a small run. Rows 32 to 40 come from a review of the side-state landing (the typed cell model, the bench of jobs, side-state groups and capacitance, the timed path through when groups and the default ABC flow), which ran small ngspice, OpenSTA and ABC cases on this machine, and row 41 from that landing's own tests. Rows 42 to 44 come from a review of the Monte Carlo and budget changes of the plan, which ran Monte Carlo decks of 100 instances in both kits (Design review of the architecture, section 6, cases 32, 33 and 35). Rows 45 to 49 come from a fresh review of the Monte Carlo landing, which ran small ngspice cases on copies of the project, and row 50 from that landing's own measurements. Rows 51 to 62 carry the numbers of the cases of a review of the side-state and Monte Carlo landings and of the changed plan (Design review of the architecture, sections 7 and 8), and rows 63 and 64 come from the repair of those cases: row 63 from its own convergence study with the findings of a fresh review of the change, which ran small ngspice cases on a copy, and row 64 from a case of that review. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
 
 The cases are listed in the following table.
 
@@ -278,3 +278,73 @@ The cases are listed in the following table.
      - low
      - Each input's source and each load are set by alter on the loaded circuit. 48 jobs of nand4_1 in each kit gave the same measures to every printed digit with nominal and mismatch models, and so did the review's Monte Carlo samples of mux2_1 and nand4_1 (336 figures) and 18 of 20 capacitance jobs of mux2_1 and nand4_1 (the other two within 1.3e-6). At sky130's 0.612 V and -40 C one capacitance moved by 1.2e-6 relative, which moved that corner's axes and tables by at most 0.015 %.
      - tests/test_montecarlo.py (the same point before and after a reset in one sample deck), tests/test_characterise.py (the deck's altered ramp), and signoff's rebuilt check against the regenerated Liberty samples.
+   * - 51
+     - The 95 % interval of a percentile held the truth about 61 % of the time, because no bootstrap resample can pass the largest sample, and the largest of 100 lies below the true 99th percentile with probability 0.366 (p99 62.4 % and p01 60.7 % over 2,000 lognormal draws). The interval of sigma held 89, 87 and 82 % at log-sigmas of 0.2, 0.3 and 0.5, and skewness had none.
+     - high
+     - The percentiles take distribution-free order-statistic intervals from the binomial, printed open where the count cannot close them with the count that would (the 97th of 100 samples is p99's lower bound, and 368 samples close it). The median, the sigma of ln and the skewness take BCa intervals through scipy.stats.bootstrap over resampling units (a sample, or a whole pair), and the repeatability check uses the sigma of ln and its interval.
+     - tests/test_coverage.py (400 lognormal draws of 100 at log-sigmas of 0.2, 0.3 and 0.5: median 95.00, 94.75 and 96.25 %, sigma of ln 94.75, 93.75 and 93.00 %, the closed side of p01 and p99 97.50 to 98.25 %, p01 and p99 at 400 samples 95.00 to 97.25 %, the last a listed miss above the band), tests/test_statistics.py (ranks by hand from the binomial, BCa against a hand jackknife, whole pairs drawn together), tests/test_sigmacheck.py (the repeatability interval).
+   * - 52
+     - The reported middle point moved with refinement: sky130 inv_1 rise at 0.765 V was reported at 27.4 ns and 7.67 fF (0.72 of its log range) where fall sat at 9.48 ns and 13.7 fF, and at the geometric centre rise reads 16.0 % against 8.78 %, which swaps rise and fall and moves the kit ratio of rise spread from 2.75 to 1.86.
+     - high
+     - The middle point of an axis is its geometric centre, which is the fourth start point and stays a table point. The release subgrid's centre, the reported figures and the histograms use it, and the ci profile samples it as a point of its own beside the 2 x 2 subgrid.
+     - tests/test_montecarlo.py (the centre on geometric, refined and uneven axes, and the table points of both subgrids), tests/test_mcreport.py, and reports/montecarlo.md of run RUNMC.
+   * - 53
+     - Step counts taken from single-stage cells fail two-stage ones: at sg13g2 0.382 V and its 125 steps mux2_1 moved 3.21 % when the count doubled and read its transitions 4.2 % high, buf_1 2.20 %.
+     - high
+     - The study covers every cell of the profile at every corner it sets a count for, at five points of each start grid, and the Monte Carlo study runs at the Monte Carlo corners over delays and transitions. The counts are set for each cell (row 63).
+     - reports/convergence.md (runs ci-20261221T022959Z and ci-20261221T025103Z) and tests/test_generated.py (each profile entry against the report).
+   * - 54
+     - No sigma check tested the stage's own figure independently: the second simulation rebuilt its job from the stage's plan, so a plan with its loads reversed gave 0.4145 against a right 0.2252 and both agreed to 0.00 %, and the hand estimate never read the stage's samples.
+     - high
+     - The stage's own sigma of ln(delay) of inv_1 fall at the smallest slew into the largest load is held to the hand estimate (0.67 to 1.5), and the plan's check point must lie where the stored axes and the function put it. The second simulation takes its edge, side levels and point from the stored table axes and the function, never from the plan.
+     - toniq sigma in every ci run (ratios HANDSKY in sky130 and HANDIHP in ihp-sg13g2 in run RUNMC), tests/test_handestimate.py and tests/test_sigmacheck.py on the samples of a ci run given planted plans as input data (reversed loads 0.513 and 0.736 of the estimate, the latter failed by the plan's place, the rise edge filed as fall 0.476 and 0.371, a halved sigma 0.472 and 0.507; the second simulation 45.7 and 27.3 % apart for reversed loads, 49.5 and 63.3 % for the swapped edge), and the sigma_halved faults.
+   * - 55
+     - With a 3 x 3 subgrid the release unseen points fell at 0.07 to 0.20 and 0.86 to 0.92 of their cells, beside the subgrid nodes, where interpolation erred 0.8 to 5 % against 10 to 17.5 % at the cells' centres.
+     - medium
+     - The unseen points lie halfway along the table interval nearest the log midpoint of the first and the last subgrid cell, and in ci the second lies halfway along the last interval of both axes.
+     - tests/test_montecarlo.py (the placement by hand on 2 x 2 and 3 x 3 subgrids, one of them on a refined axis).
+   * - 56
+     - Monte Carlo inputs from elsewhere were used: a sample file copied from the -40 C folder gave the 27 C report a -40 C median, a file cut inside its last number read 3.097151 s as a delay, a plan edited to another cell listed its samples under it, seed set 268,435,457 drew seed set 1's devices and passed the repeatability check, and the report printed the sigma checks of an earlier run. A probe added five weak cases (an earlier report left beside a kit without mismatch, a sample count of 2 taken by the profile, a non-finite measure naming no seed, a when string in another order, report --report of another profile).
+     - high
+     - A plan and its sample file name kit, corner, cell, profile, subgrid, sampling, seed set and count, and are refused where they disagree with their path, the profile or each other. The last row must end in a newline. Seed sets run from 1 to 214,747. Checks are stamped with their run, the runs of their samples and the Monte Carlo settings. The report replaces its outputs whole, the profile's least count is what every statistic takes (10), a measure out of the float range stops the sample naming seed and deck, the record check refuses a when that is not in the one canonical form and a record with a capacitance state missing, and only the ci profile writes the committed report.
+     - tests/test_samples.py, tests/test_samples_read.py (each refusal naming its file), tests/test_sigmacheck.py (checks of other runs), tests/test_profiles.py, tests/test_records.py, tests/test_spice.py, tests/test_montecarlo.py and tests/test_cli.py.
+   * - 57
+     - Cold-corner leakage is the simulator's gmin: sky130 inv_1 at 0.612 V and -40 C reads 0.622 pA at ngspice's default gmin and 0.0100 pA at 1e-18.
+     - high
+     - The leakage, energy and capacitance decks set gmin to 1e-18, a test holds leakage to a move under 1 % when gmin drops a thousandfold, and a hand sum of the off devices' currents is its one-point check.
+     - Not built yet (leakage and energy come with the findings, pending row toniq:findings).
+   * - 58
+     - Cutting cells at the coldest corner would leave no buffer for ABC and no cells for the fixed chain and the mapping.
+     - high
+     - All seven combinational cells keep the coldest corner in ci, and only the new cells' tables there may go to the release profile.
+     - config/profiles/ci.toml (every cell at 0.8 x Vth_kit and -40 C). The new cells are not built yet (pending row toniq:cells).
+   * - 59
+     - The variation view failed a correct tool at cold corners: OpenSTA's normal POCV mode placed a seven-stage chain at 11.85 against a true 14.50.
+     - high
+     - Moment tables timed in skew_normal mode in a process of their own, the chain percentile decided by its interval.
+     - Not built yet (pending row toniq:late).
+   * - 60
+     - The CI budget did not close: the remaining parts came to 63 to 69 minutes on two cores.
+     - high
+     - Every part is priced and measured when it lands, and the cuts of the plan are taken in order.
+     - The CI time of this landing with its split (method datasheet, section 10).
+   * - 61
+     - BCa did not bring sigma or skewness to 95 %: over 300 lognormal draws of 100 it covered sigma 90 to 91 % and skewness 86, 83 and 67 %, and on ln(delay) it covered sigma 94.0 %.
+     - medium
+     - Sigma's interval is taken on ln(delay), and skewness is printed with its interval and that interval's measured coverage, with no check resting on it.
+     - tests/test_coverage.py (skewness 85.50, 84.00 and 64.00 % at log-sigmas of 0.2, 0.3 and 0.5, printed in the Monte Carlo report).
+   * - 62
+     - Median offsets at unseen points mixed in the table's own error (the interpolation is off by up to 1.3 % in delay and 1.9 % in transition there), and the report's widest edge could differ from the runner-up by less than either's interval (sg13g2 nand2_1 A fall 1.588 against B fall 1.574).
+     - medium
+     - Each unseen point gets a nominal run of its own, and the widest edge is printed with its range of p99 / median and the runner-up where the ranges overlap.
+     - tests/test_montecarlo.py (the unseen points' nominal deck without mismatch), tests/test_mcreport.py (the runner-up named while p99 is open, and none once the ranges part), and reports/montecarlo.md of run RUNMC.
+   * - 63
+     - A count for each whole corner, set by its slowest cell, would run every cell at the count that mux2_1 and buf_1 need (1000 steps at sky130's 0.765 V and 0.612 V), which nearly doubles the cost of the tables against the CI plan. The review of this change found the Monte Carlo count of 250 never studied for the two-stage cells at the Monte Carlo corner, and over transitions not at all (mux2_1's S->X fall transition 2.25 % off at 250 steps), and inv_1 at 0.612 V and -40 C 1.37 % off at 250 steps at the smallest slew into the largest load, a point the study did not run.
+     - medium
+     - Each cell takes the count that the 0.5 % rule gives for it alone at each corner (cell_steps), the study runs a fifth point (the smallest slew into the largest load), and the Monte Carlo study runs at the Monte Carlo corners over delays and transitions and sets each cell's own count there (mc_cell_steps). Samples and tables then run at different counts, so the late-Liberty issue takes each median offset against a nominal run at the sample's count (pending row toniq:late).
+     - reports/convergence.md (runs ci-20261221T022959Z and ci-20261221T025103Z) and tests/test_generated.py (every cell_steps and mc_cell_steps entry against the report).
+   * - 64
+     - Windows were sized from a least-squares plane through the points already run, which put sky130 inv_1's fall at 0.612 V and -40 C at 6.7 times its output time at the smallest slew into the largest load and at 0.22 times at the centre, so the step there was sevenfold too coarse and the step study's counts were set by the plane's error.
+     - medium
+     - A point already run takes its own time, and any other point the bilinear interpolation of the largest full grid already run, as the table itself is interpolated. The same points then read 0.67 to 1.04 of their output time from the four corners alone, and the counts that the study needs fell (sky130 inv_8 at 0.612 V from 1000 to 250, a21oi_1 from 1000 to 250).
+     - tests/test_characterise.py (the estimate off the grid in both axes and in the last interval of a grid whose corners all differ, a probe left off the full grid in both orders, and the fallback without a grid), and reports/convergence.md of run ci-20261221T022959Z.

@@ -39,6 +39,7 @@ def profile_for(kit_names, folder, monkeypatch):
     text = re.sub(r"^mc_corners = \[.*?^\]$", "mc_corners = []", text, count=1, flags=re.M | re.S)
     text = re.sub(r"^corner_steps = \[.*?^\]$", "corner_steps = []", text, count=1, flags=re.M | re.S)
     text = re.sub(r"^cell_steps = \[.*?^\]$", "cell_steps = []", text, count=1, flags=re.M | re.S)
+    text = re.sub(r"^mc_cell_steps = \[.*?^\]$", "mc_cell_steps = []", text, count=1, flags=re.M | re.S)
 
     # One column of the named pairs for each kit, taken from the first
     cells = re.findall(r'^\s*\["([^"]+)"', text.split("pairs = [", 1)[1], flags=re.M)
