@@ -324,7 +324,7 @@ An ngspice result is cached under a hash of the rendered deck, its init lines, t
 10. Results
 ===========
 
-The figures below come from the ci profile run ci-20261220T193329Z, made by the CI job of a clean clone at commit 25d2157 on two cores, and from `signoff run` on its libraries in the same job. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C are committed in the liberty directory from run ci-20261220T191149Z at commit 5cf4ed2, whose tables are the same, and the side-state report (reports directory) comes from run ci-20261220T192303Z on that run's records. Every file holds 24 timing groups, 9 of them with when: one for each single-state arc and, for the three arcs of mux2_1 and a21oi_1's B1, a default group and one group for each side state. The figures of each corner are listed in the following table.
+The figures below come from the ci profile run ci-20261221T030340Z, made at commit 0e2e4f2 in a clean clone on six cores, and from `signoff run` with the rebuilt, liberty, logic, reference and arcs checks on its libraries in the same clone. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C in the liberty directory come from that run, and the side-state report (reports directory) from run ci-20261221T032135Z on that run's records. Every file holds 24 timing groups, 9 of them with when: one for each single-state arc and, for the three arcs of mux2_1 and a21oi_1's B1, a default group and one group for each side state. The figures of each corner are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -337,46 +337,46 @@ The figures below come from the ci profile run ci-20261220T193329Z, made by the 
      - Grid cells left above 2.5 % or 1 ps with a full axis
    * - sky130
      - tt_027C_1v80
-     - 9.17 %
-     - 2.29 % (nand4_1 A rise slew, between points)
-     - +3.50 %
+     - 9.20 %
+     - 2.27 % (nand4_1 A rise slew, between points)
+     - +3.74 %
      - 0
    * - sky130
      - tt_027C_0v765
      - not compared
-     - 3.03 % (inv_8 fall slew, between points)
-     - +2.66 %
-     - 17, worst 1.54 x the rule (inv_8 fall)
+     - 2.78 % (inv_8 fall slew, between points)
+     - +2.82 %
+     - 17, worst 1.58 x the rule (inv_8 fall)
    * - sky130
      - tt_n40C_0v612
      - not compared
-     - 2.25 % (inv_8 fall slew, between points)
-     - -3.25 %
-     - 29, worst 1.56 x the rule (inv_8 fall)
+     - 2.28 % (inv_8 fall slew, between points)
+     - -3.24 %
+     - 32, worst 1.56 x the rule (inv_8 fall)
    * - ihp-sg13g2
      - tt_027C_1v20
-     - 2.51 %
-     - 1.95 % (inv_8 fall slew, between points)
-     - +6.53 %
+     - 2.52 %
+     - 1.93 % (inv_8 fall slew, between points)
+     - +6.66 %
      - 0
    * - ihp-sg13g2
      - tt_027C_0v382
      - not compared
-     - 1.76 % (a21oi_1 B1 rise slew with A1 = A2 = 0, between points)
-     - +2.73 %
+     - 1.74 % (a21oi_1 B1 rise slew with A1 = A2 = 0, between points)
+     - +2.90 %
      - 0
    * - ihp-sg13g2
      - tt_n40C_0v305
      - not compared
-     - 1.67 % (a21oi_1 B1 fall slew with A1 = 0 and A2 = 1, between points)
-     - +3.53 %
-     - 4, worst 1.06 x the rule (inv_8 rise)
+     - 1.65 % (a21oi_1 B1 fall slew with A1 = 0 and A2 = 1, between points)
+     - +3.63 %
+     - 2, worst 1.12 x the rule (inv_8 rise)
 
-The arc errors are the distance of the table from signoff's ngspice figure over that figure, as report.json gives them. signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does, and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out. signoff's arcs check judged each when group against its own state and each default group against the slowest state, 621 items in sky130 and 645 in ihp-sg13g2, all inside 5 % or 2 ps. The timed path now runs through seven cells, with a21oi_1 and mux2_1 timed by their when groups, at the corner's smallest and largest start slews into a load of 16 x C1. One between-points figure of signoff lies above the own 2.5 % rule, sky130 inv_8 fall slew at tt_027C_0v765 (3.03 %, slew 78.0 ns, load 131.3 fF). Its grid cell is one of those that the refinement left above the rule with the slew axis full at 12 points, on the knee where the output stops following the input ramp. These tables are written, because signoff judges them at 5 % or 2 ps, and the grid cells stay on the pending list as measured. Of the grid cells left open at the sky130 reduced-supply corners, 5 and 10 are in a21oi_1, all on its fall edges.
+The arc errors are the distance of the table from signoff's ngspice figure over that figure, as report.json gives them. signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does, and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out. signoff's arcs check judged each when group against its own state and each default group against the slowest state, 621 items in sky130 and 645 in ihp-sg13g2, all inside 5 % or 2 ps. The timed path runs through seven cells, with a21oi_1 and mux2_1 timed by their when groups, at the corner's smallest and largest start slews into a load of 16 x C1. One between-points figure of signoff lies above the own 2.5 % rule, sky130 inv_8 fall slew at tt_027C_0v765 (2.78 %, slew 78.0 ns, load 131.4 fF). Its grid cell is one of those that the refinement left above the rule with the slew axis full at 12 points, on the knee where the output stops following the input ramp. These tables are written, because signoff judges them at 5 % or 2 ps, and the grid cells stay on the pending list as measured.
 
-The delay of one side state can differ much from another's. The largest spread between the states of an arc at the table's middle point is 34.9 % in sky130 (a21oi_1 B1 rise at tt_n40C_0v612, slowest with A1 = 1 and A2 = 0) and 24.6 % in ihp-sg13g2 (a21oi_1 B1 rise at tt_027C_1v20). mux2_1's select arc spreads by 24.2 % (rise) at sky130's nominal corner and by up to 21.2 % in ihp-sg13g2. The input capacitance of mux2_1's S spreads by up to 4.7 % between its two states in sky130 and 12.5 % in ihp-sg13g2, and the written value is that of the state with A0 = 0 and A1 = 1. The side-state report lists every state of every corner.
+The delay of one side state can differ much from another's. The largest spread between the states of an arc at the table's middle point is 35.0 % in sky130 (a21oi_1 B1 rise at tt_n40C_0v612) and 24.6 % in ihp-sg13g2 (a21oi_1 B1 rise at tt_027C_1v20). mux2_1's select arc spreads by 24.2 % (rise) at sky130's nominal corner. The side-state report lists every state of every corner.
 
-The Monte Carlo figures below come from the same kind of run, ci-20261220T191149Z at commit 5cf4ed2 (six ngspice runs at once, the nominal tables of its sky130 reduced-supply corners taken from the ngspice cache of an earlier run of the same decks), and the report of the Monte Carlo spread (reports directory) is made from its samples. It ran 1,600 sample decks of 100 samples each for 16 cells and corners, 200 single-point decks of the second simulation, 200 decks of the second seed set and two hand-estimate decks. The spread at each Monte Carlo corner is listed in the following table, each arc edge at its middle point.
+The Monte Carlo figures below come from the same run, and the report of the Monte Carlo spread (reports directory) is made from its samples. It ran 1,600 sample decks of 100 samples each for 16 cells and corners, each at the cell's own Monte Carlo count, 16 nominal decks of the unseen points, 200 single-point decks of the second simulation and 200 decks of the second seed set. The spread at each Monte Carlo corner is listed in the following table, each arc edge at its middle point, the geometric centre of its axes.
 
 .. list-table::
    :header-rows: 1
@@ -389,27 +389,27 @@ The Monte Carlo figures below come from the same kind of run, ci-20261220T191149
    * - sky130
      - tt_027C_1v80 (inv_1 only)
      - 2
-     - 3.02 %
-     - inv_1 A->Y fall, 1.098
+     - 2.85 %
+     - inv_1 A->Y fall, 1.093
    * - sky130
      - tt_027C_0v765
      - 31
-     - 13.06 %
-     - mux2_1 A0->X fall with A1 = 1 and S = 0, 1.845
+     - 16.90 %
+     - mux2_1 A1->X rise with A0 = 1 and S = 1, 1.993
    * - ihp-sg13g2
      - tt_027C_1v20 (inv_1 only)
      - 2
-     - 2.29 %
+     - 2.30 %
      - inv_1 A->Y fall, 1.066
    * - ihp-sg13g2
      - tt_027C_0v382
      - 33
-     - 12.17 %
-     - a21oi_1 A1->Y fall, 1.751
+     - 13.67 %
+     - a21oi_1 A1->Y fall, 1.770
 
-The sigma / median of inv_1's fall at its middle point grows from 4.12 % at the nominal supply to 11.83 % at 1.0 x Vth_kit in sky130, and from 2.66 % to 17.76 % in ihp-sg13g2. sky130 samples 31 arc edges, one more than its 30 arc edges, because mux2_1's S->X fall is slowest in one state at some points and in the other at the rest. The sigma checks passed in both kits. The stage's sigma of ln(delay) of inv_1's fall at the smallest slew and load equals that of the 100 single-point decks, 0.2252 in sky130 and 0.2499 in ihp-sg13g2, with every sample's delay equal to its own deck's. The hand estimate's ratio is 1.101 in sky130 (sigma_Vth 31.51 mV of the drawn nfet_01v8, gm/Id 13.94 /V) and 1.094 in ihp-sg13g2 (13.39 mV, 25.36 /V). Seed set 2's sigma of inv_8's fall at its middle point lies inside seed set 1's interval in both kits, in sky130 only just (133.80 ps against 133.00 to 189.76 ps) and in ihp-sg13g2 with room (1433.8 ps against 1199.6 to 1509.4 ps).
+At 100 samples p99 is open above, so every widest edge's range overlaps its runner-up's, and the report names each runner-up. The sigma / median of inv_1's fall at its middle point grows from 3.75 % at the nominal supply to 11.22 % at 1.0 x Vth_kit in sky130, and from 2.67 % to 20.97 % in ihp-sg13g2. Its rise at 1.0 x Vth_kit reads 16.00 % in sky130 against 5.82 % in ihp-sg13g2. sky130 samples 31 arc edges, one more than its 30 arc edges, because mux2_1's S->X fall is slowest in one state at some points and in the other at the rest. The sigma checks passed in both kits. The stage's sigma of ln(delay) of inv_1's fall at the smallest slew into the largest load reads 0.943 of the hand estimate in sky130 (0.4145 against 0.4394, sigma_Vth 31.51 mV of the drawn nfet_01v8, gm/Id 13.94 /V) and 1.012 in ihp-sg13g2 (0.3437 against 0.3395, 13.39 mV, 25.36 /V), and it equals that of the 100 single-point decks in both kits, with every sample's delay equal to its own deck's. Seed set 2's sigma of ln(delay) of inv_8's fall at its middle point lies inside seed set 1's interval in both kits, 0.0319 against 0.0311 to 0.0422 in sky130 and 0.0474 against 0.0415 to 0.0519 in ihp-sg13g2.
 
-The max_capacitance of each output at the coldest ci corners is listed in the following table, beside the largest load index of the cell's tables (32 x C1 for drive 1, 8 times that for inv_8).
+The max_capacitance of each output at the coldest ci corners (run ci-20261221T030340Z) is listed in the following table, beside the largest load index of the cell's tables (32 x C1 for drive 1, 8 times that for inv_8).
 
 .. list-table::
    :header-rows: 1
@@ -426,24 +426,24 @@ The max_capacitance of each output at the coldest ci corners is listed in the fo
      - Largest load index (drive 1 / drive 8)
    * - sky130 tt_n40C_0v612
      - 84.2 us
-     - 44.68 fF
-     - 357.4 fF
-     - 44.68 fF
-     - 44.13 fF
-     - 43.22 fF
-     - 16.52 fF
-     - 44.65 fF
-     - 44.68 fF / 357.4 fF
+     - 44.69 fF
+     - 357.5 fF
+     - 44.69 fF
+     - 44.15 fF
+     - 43.24 fF
+     - 16.53 fF
+     - 44.67 fF
+     - 44.69 fF / 357.5 fF
    * - ihp-sg13g2 tt_n40C_0v305
-     - 9.53 us
+     - 9.54 us
      - 102.3 fF
-     - 818.0 fF
-     - 101.7 fF
-     - 42.90 fF
-     - 17.12 fF
-     - 41.62 fF
-     - 101.1 fF
-     - 102.3 fF / 818.0 fF
+     - 818.6 fF
+     - 101.8 fF
+     - 42.94 fF
+     - 17.14 fF
+     - 41.67 fF
+     - 101.2 fF
+     - 102.3 fF / 818.6 fF
 
 In run ci-20261220T125110Z, a ramp at the smallest slew of the axis gave every pin capacitance of the four cells then built within 0.31 % of the written middle-slew value at every ci corner (the largest difference was sky130 nand2_1 pin A rising at tt_027C_0v765, 1.518 against 1.523 fF), as measured by running the smallest-slew ramp on the cells of that run; the three cells added since were not measured so. The rise and fall capacitances of sg13g2 nand4_1 pin B at tt_n40C_0v305 stay about 8.5 % apart. The charge that closes that gap arrives over tens of microseconds, after the output has settled, which the window leaves out (section 6).
 
