@@ -297,12 +297,12 @@ The cases are listed in the following table.
      - No sigma check tested the stage's own figure independently: the second simulation rebuilt its job from the stage's plan, so a plan with its loads reversed gave 0.4145 against a right 0.2252 and both agreed to 0.00 %, and the hand estimate never read the stage's samples.
      - high
      - The stage's own sigma of ln(delay) of inv_1 fall at the smallest slew into the largest load is held to the hand estimate (0.67 to 1.5), and the plan's check point must lie where the stored axes and the function put it. The second simulation takes its edge, side levels and point from the stored table axes and the function, never from the plan.
-     - toniq sigma in every ci run (ratios 0.943 in sky130 and 1.012 in ihp-sg13g2 in run ci-20261221T030340Z), tests/test_handestimate.py and tests/test_sigmacheck.py on the samples of a ci run given planted plans as input data (reversed loads 0.513 and 0.736 of the estimate, the latter failed by the plan's place, the rise edge filed as fall 0.476 and 0.371, a halved sigma 0.472 and 0.507; the second simulation 45.7 and 27.3 % apart for reversed loads, 49.5 and 63.3 % for the swapped edge), and the sigma_halved faults.
+     - toniq sigma in every ci run (ratios 0.943 in sky130 and 1.012 in ihp-sg13g2 in run ci-20261221T030340Z), tests/test_handestimate.py and tests/test_sigmacheck.py on the samples of a ci run given planted plans as input data (reversed loads 0.512 and 0.739 of the estimate, the latter failed by the plan's place, the rise edge filed as fall 0.476 and 0.372, a halved sigma 0.472 and 0.506; the second simulation 45.7 and 27.0 % apart for reversed loads, 49.5 and 63.2 % for the swapped edge), and the sigma_halved faults.
    * - 55
      - With a 3 x 3 subgrid the release unseen points fell at 0.07 to 0.20 and 0.86 to 0.92 of their cells, beside the subgrid nodes, where interpolation erred 0.8 to 5 % against 10 to 17.5 % at the cells' centres.
      - medium
      - The unseen points lie halfway along the table interval nearest the log midpoint of the first and the last subgrid cell, and in ci the second lies halfway along the last interval of both axes.
-     - tests/test_montecarlo.py (the placement by hand on 2 x 2 and 3 x 3 subgrids, one of them on a refined axis).
+     - tests/test_montecarlo.py (the placement on 2 x 2 and 3 x 3 subgrids against the values written into the test, one of them on a refined axis).
    * - 56
      - Monte Carlo inputs from elsewhere were used: a sample file copied from the -40 C folder gave the 27 C report a -40 C median, a file cut inside its last number read 3.097151 s as a delay, a plan edited to another cell listed its samples under it, seed set 268,435,457 drew seed set 1's devices and passed the repeatability check, and the report printed the sigma checks of an earlier run. A probe added five weak cases (an earlier report left beside a kit without mismatch, a sample count of 2 taken by the profile, a non-finite measure naming no seed, a when string in another order, report --report of another profile).
      - high

@@ -213,7 +213,7 @@ The one-sided bound of a percentile at 100 samples holds exactly 98.16 %, and th
 
 The ci profile samples every characterised cell at 1.0 x Vth_kit and 27 C, and inv_1 at the nominal supply and 27 C, 100 samples of seed set 1. The release profile samples every cell at all 15 corners. A kit whose description names no mismatch section is listed by name as not measured, on the console and in the report, and gets no number. The report stage replaces its outputs whole, so no report or histogram of an earlier run stays beside a kit that is no longer sampled.
 
-The sampled sigma is checked three ways at the corner that the profile names (1.0 x Vth_kit and 27 C in both profiles), each on inv_1's fall at the smallest slew into the largest load of its table, where the on-current sets the delay. First, the stage's own sigma of ln(delay) there, taken by the statistics code, is held to a hand estimate, gm/Id at VGS = VDS = vdd times sigma_Vth of the pull-down device, both taken from the drawn device itself (sigma_Vth over 100 mismatch instances by the constant-current threshold at the nominal drain, gm/Id from its nominal model). The ratio must lie within 0.67 to 1.5. At the smallest slew into the smallest load the input ramp carries about half the delay and does not depend on mismatch, so the estimate is not held there. sky130's mismatch model carries width and area terms beyond Pelgrom's law, so its nfet_01v8 at the drawn 0.65 x 0.15 um reads 31.5 mV where the 1 um device scaled by Pelgrom's law gives 24.7 mV, and the report gives both figures. Second, 100 single-point decks of the nominal arc template run under the same seeds, with the edge, the side levels and the point taken from the stored table axes and the cell's function, never from the stage's plan, and their raw delays are reduced with numpy and not through the statistics code. The two must agree within 1 %, and each sample's delay must equal that of its own seed's deck within 1e-6, so that rows shifted against their seeds cannot pass with equal sigmas. A single-point deck whose delay does not trigger is stretched as the sample decks are. On the samples of a ci run a plan with its loads reversed reads 0.513 of the hand estimate in sky130 and 0.736 in ihp-sg13g2, the rise edge filed as fall 0.476 and 0.371, and a halved sigma 0.472 and 0.507, while the second simulation puts the reversed plan 45.7 % and 27.3 % apart and the swapped edge 49.5 % and 63.3 % apart (tests/test_handestimate.py and tests/test_sigmacheck.py). The hand check therefore also requires the plan's check point to lie at the smallest slew and largest load of the stored axes, on the edge that the function gives, which fails the reversed plan in ihp-sg13g2 where its ratio alone does not. Both checks look at one point of one edge, so a plan or sample that is wrong elsewhere is not caught by them. sigma_Vth and the subthreshold slope factor n of every flavour at W = 1 um come from the threshold sweep repeated on 100 mismatch instances at 27 C (threshold voltage report). Last, inv_8's fall at its middle point is sampled again with seed set 2 at the same count, and its sigma of ln(delay) must lie inside the 95 % BCa interval of seed set 1's. Two right answers miss that about one time in five, so a miss is listed and does not fail the run. The first two checks fail the run when missed. The checks are stored with the run that made them, the runs of the samples they read and the Monte Carlo settings, and a report shows them only beside the same samples and settings. The fault sigma_halved of both signoff configurations halves every sigma of the statistics code in a copy and must make the sigma stage and the statistics tests fail.
+The sampled sigma is checked three ways at the corner that the profile names (1.0 x Vth_kit and 27 C in both profiles), each on inv_1's fall at the smallest slew into the largest load of its table, where the on-current sets the delay. First, the stage's own sigma of ln(delay) there, taken by the statistics code, is held to a hand estimate, gm/Id at VGS = VDS = vdd times sigma_Vth of the pull-down device, both taken from the drawn device itself (sigma_Vth over 100 mismatch instances by the constant-current threshold at the nominal drain, gm/Id from its nominal model). The ratio must lie within 0.67 to 1.5. At the smallest slew into the smallest load the input ramp carries about half the delay and does not depend on mismatch, so the estimate is not held there. sky130's mismatch model carries width and area terms beyond Pelgrom's law, so its nfet_01v8 at the drawn 0.65 x 0.15 um reads 31.5 mV where the 1 um device scaled by Pelgrom's law gives 24.7 mV, and the report gives both figures. Second, 100 single-point decks of the nominal arc template run under the same seeds, with the edge, the side levels and the point taken from the stored table axes and the cell's function, never from the stage's plan, and their raw delays are reduced with numpy and not through the statistics code. The two must agree within 1 %, and each sample's delay must equal that of its own seed's deck within 1e-6, so that rows shifted against their seeds cannot pass with equal sigmas. A single-point deck whose delay does not trigger is stretched as the sample decks are. On the samples of run ci-20261221T030340Z a plan with its loads reversed reads 0.512 of the hand estimate in sky130 and 0.739 in ihp-sg13g2, the rise edge filed as fall 0.476 and 0.372, and a halved sigma 0.472 and 0.506, while the second simulation puts the reversed plan 45.7 % and 27.0 % apart and the swapped edge 49.5 % and 63.2 % apart (tests/test_handestimate.py and tests/test_sigmacheck.py). The hand check therefore also requires the plan's check point to lie at the smallest slew and largest load of the stored axes, on the edge that the function gives, which fails the reversed plan in ihp-sg13g2 where its ratio alone does not. Both checks look at one point of one edge, so a plan or sample that is wrong elsewhere is not caught by them. sigma_Vth and the subthreshold slope factor n of every flavour at W = 1 um come from the threshold sweep repeated on 100 mismatch instances at 27 C (threshold voltage report). Last, inv_8's fall at its middle point is sampled again with seed set 2 at the same count, and its sigma of ln(delay) must lie inside the 95 % BCa interval of seed set 1's. Two right answers miss that about one time in five, so a miss is listed and does not fail the run. The first two checks fail the run when missed. The checks are stored with the run that made them, the runs of the samples they read and the Monte Carlo settings, and a report shows them only beside the same samples and settings. The fault sigma_halved of both signoff configurations halves every sigma of the statistics code in a copy and must make the sigma stage and the statistics tests fail.
 
 8. Checks
 =========

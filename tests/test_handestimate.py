@@ -258,7 +258,7 @@ def test_stage_sigma_within_bounds(kit_name, estimated):
 
 
 # sg13g2's smallest load leaves the ramp a smaller share of the delay than sky130's, so reversed loads read
-# 0.736 of the estimate there, inside the bounds, and the check of the plan's place fails that plan
+# 0.739 of the estimate there, inside the bounds, and the check of the plan's place fails that plan
 RATIO_ALONE = {("sky130", "reversed loads"): False, ("sky130", "rise filed as fall"): False,
                ("ihp-sg13g2", "reversed loads"): True, ("ihp-sg13g2", "rise filed as fall"): False}
 

@@ -23,7 +23,7 @@ CORNER  = "tt_027C_1v20"
 CELL    = "sg13g2_nand2_1"
 SKIPPED = "sky130"
 REASON  = "its kit description names no mismatch section"
-LABELS  = ("s0l0", "s0l1", "s1l0", "s1l1", "centre", "inner", "last")
+LABELS  = ("s0l0", "s0l1", "s1l0", "s1l1", "inner", "last")
 COUNT   = 100
 PNG     = b"\x89PNG\r\n\x1a\n"
 
@@ -32,8 +32,8 @@ PNG     = b"\x89PNG\r\n\x1a\n"
 # Hand-built samples
 # ----------------------------------------------------------------------------
 
-def sampled_edge(related, edge="rise", when=None, middle="centre"):
-    """A negative-unate arc edge into Y with seven points, delays from 100 ps up."""
+def sampled_edge(related, edge="rise", when=None, middle="inner"):
+    """A negative-unate arc edge into Y with six points, delays from 100 ps up."""
     points = tuple(Point(label, (20 + 10 * index) * PS, (2 + index) * FF, (100 + 10 * index) * PS,
                          (40 + 5 * index) * PS, label in UNSEEN) for index, label in enumerate(LABELS))
     return SampledEdge(related, "Y", edge, when, "negative_unate", "fall" if edge == "rise" else "rise", middle,
@@ -82,7 +82,7 @@ def test_worst_edge_in_both_orders(wide_first):
     table = mcreport.statistics_of(samples)
     assert mcreport.worst_edge(samples, table).edge.name == "B->Y fall"
     summary = table_under(both([(KIT, CORNER, [samples])])[1], "### 2.1 ")
-    assert [(row["Cell"], row["Arc edge"], row["Point"]) for row in summary] == [(CELL, "B->Y fall", "centre")]
+    assert [(row["Cell"], row["Arc edge"], row["Point"]) for row in summary] == [(CELL, "B->Y fall", "inner")]
 
 
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
@@ -96,15 +96,15 @@ def test_worst_edge_passes_over_a_zero_median():
     """A->Y has a median delay of exactly zero at its middle point, so it has no ratio, however wide it is."""
     values = np.linspace(-50, 50, 101) * PS
     samples = make_samples([(sampled_edge("A"), 0.5, 1), (sampled_edge("B"), 0.01, 2)], count=101,
-                           changes={"A->Y/rise/centre/delay": values})
+                           changes={"A->Y/rise/inner/delay": values})
     table = mcreport.statistics_of(samples)
-    assert table[("A->Y rise", "centre", "delay")].median == 0
+    assert table[("A->Y rise", "inner", "delay")].median == 0
     assert mcreport.worst_edge(samples, table).edge.name == "B->Y rise"
-    assert point_row(both([(KIT, CORNER, [samples])])[0], "A->Y rise", "centre", "delay")["Sigma / median (%)"] == "n/a"
+    assert point_row(both([(KIT, CORNER, [samples])])[0], "A->Y rise", "inner", "delay")["Sigma / median (%)"] == "n/a"
 
 
 def test_worst_edge_without_a_positive_median_fails():
-    samples = make_samples([(sampled_edge("A"), 0.1, 1)], changes={"A->Y/rise/centre/delay": -np.arange(1, 101) * PS})
+    samples = make_samples([(sampled_edge("A"), 0.1, 1)], changes={"A->Y/rise/inner/delay": -np.arange(1, 101) * PS})
     with pytest.raises(MonteCarloReportError, match=f"{KIT} at {CORNER}, {CELL}: no arc edge has a median delay "
                                                     "above zero"):
         both([(KIT, CORNER, [samples])])
@@ -113,8 +113,8 @@ def test_worst_edge_without_a_positive_median_fails():
 def test_worst_edge_without_its_statistics_fails():
     samples = one_cell()
     table = mcreport.statistics_of(samples)
-    del table[("B->Y fall", "centre", "delay")]
-    with pytest.raises(MonteCarloReportError, match=f"{CELL}: no delay statistics of B->Y fall at centre"):
+    del table[("B->Y fall", "inner", "delay")]
+    with pytest.raises(MonteCarloReportError, match=f"{CELL}: no delay statistics of B->Y fall at inner"):
         mcreport.worst_edge(samples, table)
 
 
@@ -125,26 +125,25 @@ def test_worst_edge_without_its_statistics_fails():
 def test_sigma_over_median_and_p99_by_hand():
     """Sigma / median against numpy, to catch a factor of 2; p99 between the 98th and 100th order statistics."""
     samples = one_cell()
-    values = samples.values["A->Y/rise/centre/delay"]
+    values = samples.values["A->Y/rise/inner/delay"]
     expected = 100 * np.std(values, ddof=1) / np.median(values)
     full, summary = both([(KIT, CORNER, [samples])])
 
-    row = point_row(full, "A->Y rise", "centre", "delay")
+    row = point_row(full, "A->Y rise", "inner", "delay")
     assert abs(float(row["Sigma / median (%)"]) - expected) <= 0.005 + 1e-9
     assert 3.5 < expected < 6.5
     ordered = np.sort(values) / NS
     assert ordered[97] < float(row["p99 (ns)"]) < ordered[99]
     assert float(row["Median (ns)"]) == pytest.approx(np.median(values) / NS, rel=1e-3)
-    assert (row["Nominal (ns)"], row["Place"], row["Point"]) == ("0.1400", "centre", "centre (middle)")
+    assert (row["Nominal (ns)"], row["Place"], row["Point"]) == ("0.1400", "unseen", "inner (middle)")
     assert point_row(full, "A->Y rise", "s1l1", "delay")["Place"] == "subgrid"
-    assert point_row(full, "A->Y rise", "inner", "delay")["Place"] == "unseen"
 
     worst = table_under(summary, "### 2.1 ")[0]
-    values = samples.values["B->Y/fall/centre/delay"]
+    values = samples.values["B->Y/fall/inner/delay"]
     assert worst["Arc edge"] == "B->Y fall"
     assert abs(float(worst["Sigma / median (%)"]) - 100 * np.std(values, ddof=1) / np.median(values)) <= 0.005 + 1e-9
     assert float(worst["p99 / median"]) == pytest.approx(mcreport.statistics_of(samples)[
-        ("B->Y fall", "centre", "delay")].p99 / np.median(values), abs=5e-4)
+        ("B->Y fall", "inner", "delay")].p99 / np.median(values), abs=5e-4)
 
 
 def test_median_over_edges_by_hand():
@@ -309,8 +308,8 @@ def test_draw_refuses_two_edges_of_one_name(tmp_path):
 
 def test_draw_stops_on_a_bad_column_without_leftovers(tmp_path):
     """The second edge's middle delays have no spread: the first picture stays, and no temporary file."""
-    samples = one_cell(changes={"B->Y/fall/centre/delay": np.full(COUNT, 80 * PS)})
-    with pytest.raises(StatisticsError, match=re.escape(f"{KIT} at {CORNER}, {CELL}, column B->Y/fall/centre/delay")):
+    samples = one_cell(changes={"B->Y/fall/inner/delay": np.full(COUNT, 80 * PS)})
+    with pytest.raises(StatisticsError, match=re.escape(f"{KIT} at {CORNER}, {CELL}, column B->Y/fall/inner/delay")):
         histograms.draw(samples, tmp_path, "RUN")
     assert [path.name for path in tmp_path.iterdir()] == [f"{CELL}_A_Y_rise.png"]
     assert plt.get_fignums() == []
@@ -346,7 +345,7 @@ def test_no_runner_up_once_the_ranges_part(wide_first):
     samples = make_samples([wide, narrow] if wide_first else [narrow, wide], count=400)
     table = mcreport.statistics_of(samples)
     widest = mcreport.worst_edge(samples, table)
-    summary = table[("B->Y fall", "centre", "delay")]
+    summary = table[("B->Y fall", "inner", "delay")]
     assert widest.edge.name == "B->Y fall" and widest.runner_up is None
     assert widest.low == pytest.approx(summary.p99_interval.low / summary.median, rel=1e-12)
     assert widest.high == pytest.approx(summary.p99_interval.high / summary.median, rel=1e-12)

@@ -235,24 +235,25 @@ CORNERS = [[10, 13, 17, 40], [12, 19, 23, 29], [15, 31, 37, 43], [70, 53, 59, 10
 
 
 @pytest.mark.parametrize("size, labels, middle", [
-    (2, ["s0l0", "s0l1", "s1l0", "s1l1", "centre"], "centre"),
+    (2, ["s0l0", "s0l1", "s1l0", "s1l1"], "inner"),
     (3, ["s0l0", "s0l1", "s0l2", "s1l0", "s1l1", "s1l2", "s2l0", "s2l1", "s2l2"], "s1l1"),
 ])
 def test_table_points(size, labels, middle):
+    """Subgrid entries are the table's own; the middle point is the sampled point nearest the centre at
+    100 ps and 5 fF (sqrt(20 ps x 2 ns) and sqrt(2 x 20 fF)), the inner unseen point at 300 ps and 7.5 fF on
+    a 2 x 2 subgrid."""
     delay = table(np.array(CORNERS) * PS)
     transition = table(np.array(CORNERS)[::-1, ::-1] * PS + 5 * PS, positive=True)
-    found, centre = montecarlo.table_points(delay, transition, size)
+    found = montecarlo.table_points(delay, transition, size)
     assert [point.label for point in found] == labels
-    assert centre == middle
+    assert montecarlo.middle_label(delay, size) == middle
 
-    # Entries are the table's own, the centre at 100 ps and 5 fF, nearest sqrt(20 ps x 2 ns) and sqrt(2 x 20 fF)
     positions = montecarlo.subgrid(SLEWS, size)
     for point in found:
-        row, column = (1, 1) if point.label == "centre" else (positions[int(digit)] for digit in point.label[1::2])
+        row, column = (positions[int(digit)] for digit in point.label[1::2])
         assert (point.slew, point.load) == (SLEWS[row], LOADS[column])
         assert point.delay == delay.values[row][column] and not point.direct
         assert point.transition == transition.values[row][column]
-    assert found[labels.index(middle)].delay == 19 * PS
 
 
 @pytest.mark.parametrize("size, inner, last", [(2, (300 * PS, 7.5 * FF), (1250 * PS, 15 * FF)),
@@ -303,30 +304,27 @@ def test_plan_of_mux(negative_first, fixed_nominal):
     assert (plan.kit, plan.corner, plan.cell, plan.seed_set, plan.samples, plan.steps) == \
         ("ihp-sg13g2", "tt_027C_1v20", MUX, 1, SAMPLES, STEPS)
     assert (plan.profile, plan.subgrid, plan.sampling) == ("ci", 2, "plain")
-    # The centre is a table point, where each S->X edge has another slowest state than everywhere else
-    everywhere = ("s0l0", "s0l1", "s1l0", "s1l1", "centre", "inner", "last")
-    elsewhere = tuple(label for label in everywhere if label != "centre")
-    found = {(edge.related, edge.edge, edge.when): (edge.sense, edge.input_edge, edge.slowest) for edge in plan.edges}
-    assert len(plan.edges) == len(found) == 8
+    everywhere = ("s0l0", "s0l1", "s1l0", "s1l1", "inner", "last")
+    found = {(edge.related, edge.edge): (edge.when, edge.sense, edge.input_edge) for edge in plan.edges}
+    assert len(plan.edges) == len(found) == 6
     assert all(edge.output == "X" for edge in plan.edges)
     assert found == {
-        ("A0", "rise", "A1&!S"): ("positive_unate", "rise", everywhere),
-        ("A0", "fall", "A1&!S"): ("positive_unate", "fall", everywhere),
-        ("A1", "rise", "A0&S"):  ("positive_unate", "rise", everywhere),
-        ("A1", "fall", "A0&S"):  ("positive_unate", "fall", everywhere),
-        ("S", "rise", "!A0&A1"): ("positive_unate", "rise", elsewhere),
-        ("S", "rise", "A0&!A1"): ("negative_unate", "fall", ("centre",)),
-        ("S", "fall", "!A0&A1"): ("positive_unate", "fall", ("centre",)),
-        ("S", "fall", "A0&!A1"): ("negative_unate", "rise", elsewhere),
+        ("A0", "rise"): ("A1&!S", "positive_unate", "rise"),
+        ("A0", "fall"): ("A1&!S", "positive_unate", "fall"),
+        ("A1", "rise"): ("A0&S", "positive_unate", "rise"),
+        ("A1", "fall"): ("A0&S", "positive_unate", "fall"),
+        ("S", "rise"):  ("!A0&A1", "positive_unate", "rise"),
+        ("S", "fall"):  ("A0&!A1", "negative_unate", "rise"),
     }
+    assert all(edge.slowest == everywhere for edge in plan.edges)
 
     # Points from the chosen state's own tables
     groups = {group.when: group for group in record.pin("X").timing if group.related_pin == "S"}
     for edge in plan.edges:
         if edge.related == "S":
             chosen = groups[edge.when]
-            table_points, middle = montecarlo.table_points(chosen.delay(edge.edge), chosen.transition(edge.edge), 2)
-            assert (edge.points[:-2], edge.middle) == (table_points, middle)
+            assert edge.points[:-2] == montecarlo.table_points(chosen.delay(edge.edge), chosen.transition(edge.edge), 2)
+            assert edge.middle == montecarlo.middle_label(chosen.delay(edge.edge), 2) == "inner"
 
 
 def switching_mux():
@@ -359,7 +357,7 @@ def test_plan_takes_the_slowest_state_point_by_point(fixed_nominal):
     falls = {edge.when: edge for edge in plan.edges if edge.related == "S" and edge.edge == "fall"}
     assert sorted(falls) == ["!A0&A1", "A0&!A1"]
     assert falls["!A0&A1"].slowest == ("s0l0",)
-    assert set(falls["A0&!A1"].slowest) == {"s0l1", "s1l0", "s1l1", "centre", "inner", "last"}
+    assert set(falls["A0&!A1"].slowest) == {"s0l1", "s1l0", "s1l1", "inner", "last"}
     assert falls["!A0&A1"].name != falls["A0&!A1"].name
     rises = [edge for edge in plan.edges if edge.related == "S" and edge.edge == "rise"]
     assert [edge.when for edge in rises] == ["!A0&A1"]
@@ -476,7 +474,7 @@ def test_sample_measure_never_triggers(ihp_inverter, tmp_path):
 
     # Every retry holds every job again, each window's output time stretched again
     first = windows(workers.calls[0][0])
-    assert len(first) == 14
+    assert len(first) == 12
     for call, (text, _) in enumerate(workers.calls[1:], start=1):
         again = windows(text)
         assert again.keys() == first.keys()

@@ -152,13 +152,13 @@ def wrong_sdf_cond(record):
 
 
 @pytest.mark.parametrize("change, words", [
-    (reordered_group, f"{A21OI}: pin Y: timing group from B1: when '!A2&A1' must be written 'A1&!A2', the canonical "
+    (reordered_group, f"{A21OI}: output Y: timing group from B1: when '!A2&A1' must be written 'A1&!A2', the canonical "
                       "form of that side state"),
     (reordered_capacitance, f"{A21OI}: input B1: capacitance when '!A2&A1' must be written 'A1&!A2'"),
     (foreign_group, f"{A21OI}: arc B1->Y: when 'A1&A2' is not a state in which the output follows B1"),
     (foreign_capacitance, f"{A21OI}: input B1: capacitance when 'A1&A2' names none of the side states "
                           "'!A1&!A2', '!A1&A2', 'A1&!A2'"),
-    (wrong_sdf_cond, f"{A21OI}: pin Y: timing group from B1: sdf_cond \"A2 == 1'b0 && A1 == 1'b1\" of when "
+    (wrong_sdf_cond, f"{A21OI}: output Y: timing group from B1: sdf_cond \"A2 == 1'b0 && A1 == 1'b1\" of when "
                      "'A1&!A2' must be \"A1 == 1'b1 && A2 == 1'b0\""),
 ], ids=["reordered_group", "reordered_capacitance", "foreign_group", "foreign_capacitance", "sdf_cond"])
 def test_condition_refused(change, words, tmp_path, monkeypatch, capsys, build, liberty_cache):

@@ -102,7 +102,7 @@ def test_point_takes_a_negative_delay():
     assert point.unseen and not Point("s1l0", 20 * PS, 2 * FF, 3 * PS, 40 * PS).unseen
 
 
-@pytest.mark.parametrize("label, direct", [("inner", False), ("last", False), ("s0l1", True), ("centre", True)])
+@pytest.mark.parametrize("label, direct", [("inner", False), ("last", False), ("s0l1", True), ("s1l1", True)])
 def test_point_nominal_from_its_own_run_off_the_table_alone(label, direct):
     """An unseen point's nominal values come from a run of their own, every other point's from the table."""
     with pytest.raises(SamplesError, match=f"point {label}: nominal values must come from a run of their own"):

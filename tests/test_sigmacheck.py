@@ -24,14 +24,14 @@ COUNT  = 100
 KIT    = "ihp-sg13g2"
 CORNER = "tt_027C_0v382"
 CELL   = "sg13g2_inv_1"
-LABELS = ("s0l0", "s0l1", "s1l0", "s1l1", "centre", "inner", "last")
+LABELS = ("s0l0", "s0l1", "s1l0", "s1l1", "inner", "last")
 
 
 # ----------------------------------------------------------------------------
 # Hand-built plan and delays
 # ----------------------------------------------------------------------------
 
-def sampled(edge, related="A", middle="centre"):
+def sampled(edge, related="A", middle="inner"):
     points = tuple(Point(label, (20 + 10 * index) * PS, (2 + index) * FF, (100 + 10 * index) * PS,
                          (40 + 5 * index) * PS, label in UNSEEN) for index, label in enumerate(LABELS))
     return SampledEdge(related, "Y", edge, None, "negative_unate", "fall" if edge == "rise" else "rise", middle,
@@ -156,7 +156,7 @@ def test_repeat(first, other, inside):
     assert (found.low, found.high) == (interval.low, interval.high)
     assert found.first == pytest.approx(float(np.std(np.log(first), ddof=1)), rel=1e-12, abs=0)
     assert found.second == pytest.approx(float(np.std(np.log(other), ddof=1)), rel=1e-12, abs=0)
-    assert (found.edge, found.point, found.samples, found.seed_set) == ("A->Y fall", "centre", COUNT, 2)
+    assert (found.edge, found.point, found.samples, found.seed_set) == ("A->Y fall", "inner", COUNT, 2)
     assert found.inside == inside
     assert (found.difference_low <= 0 <= found.difference_high) == inside
 
@@ -176,7 +176,7 @@ def test_difference_interval(first, other, sign):
 
 
 @pytest.mark.parametrize("fall_first", [True, False])
-@pytest.mark.parametrize("middle", ["centre", "s1l1"])
+@pytest.mark.parametrize("middle", ["inner", "s1l1"])
 def test_repeat_plan(fall_first, middle):
     fall = sampled("fall", middle=middle)
     plan = make_plan((fall, sampled("rise")) if fall_first else (sampled("rise"), fall))
@@ -215,7 +215,7 @@ def hand_check(ratio=1.1):
 
 
 def repeat_check(second=0.050):
-    return Repeatability(KIT, CORNER, "sg13g2_inv_8", "A->Y fall", "centre", COUNT, 2, 0.051, 0.044, 0.059,
+    return Repeatability(KIT, CORNER, "sg13g2_inv_8", "A->Y fall", "inner", COUNT, 2, 0.051, 0.044, 0.059,
                          second, -0.006, 0.008)
 
 

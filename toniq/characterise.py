@@ -359,7 +359,7 @@ def axes(made, corner_reference):
 
 
 def middle_slew(slews):
-    """The middle point of a slew axis, the lower of the two middle points on an even count."""
+    """The middle point of a slew axis, its geometric centre."""
     return model.middle(slews)
 
 
@@ -506,22 +506,9 @@ def check_states(cell):
     for pin in cell.pins:
         if pin.direction != "output":
             continue
-        found = {arc.related: arc for arc in arcs_module.function_arcs(inputs, pin.name, pin.function, cell.name)}
+        found = model.check_conditions(cell, pin)
         for arc in found.values():
             switched[arc.related] += arc.side_states
-
-        # Timing groups of each side state
-        for group in pin.timing:
-            if group.when is None:
-                continue
-            where = f"{cell.name}: pin {pin.name}: timing group from {group.related_pin}"
-            try:
-                state = arcs_module.named_state(group.when, found[group.related_pin].side_states)
-            except ValueError as error:
-                raise ValueError(f"{where}: {error}") from None
-            if group.sdf_cond != arcs_module.sdf_cond(state):
-                raise ValueError(f"{where}: sdf_cond {group.sdf_cond!r} of when {group.when!r} must be "
-                                 f"{arcs_module.sdf_cond(state)!r}")
 
     # Capacitance of each side state
     for pin in cell.pins:

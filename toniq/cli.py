@@ -335,30 +335,37 @@ def check_designs(settings):
 
 def stage_paths(settings, run, workers):
     """The chain of named cells in OpenSTA with each median file, against ngspice on the same chain."""
-    failed = []
+    def corner_rows(kit, netlist_path, netlist, corner):
+        reference = characterise.read_reference(run, kit, corner)
+        library = run.check(library_path(kit, corner), "run toniq liberty first", characterise.SHAPING)
+        header, _ = kit_views(kit, [kit.cell("inv_1")])
+        load = 16 * reference["c1"]
+        rows, failed = [], []
+        folder = layout.BUILD / "paths" / kit.name / corner.name
+        for slew in (reference["slew_low"], reference["slew_high"]):
+            arrivals = paths.sta_arrivals(library, netlist_path, netlist, slew, load, paths.HELD, paths.SOURCE,
+                                          paths.SINK, header, folder)
+            estimate = max(arrivals.values()) + slew
+            measured = paths.spice_arrivals(workers, kit, corner, header, netlist, slew, load, paths.HELD,
+                                            paths.SOURCE, paths.SINK, settings["steps_per_window"], estimate)
+            compared, within = paths.compare(arrivals, measured)
+            rows += [dict(row, slew=slew, load=load) for row in compared]
+            if not within:
+                failed.append(f"{kit.name} {corner.name} slew {slew:.3g} s")
+        run.write_json(folder / "paths.json", rows)
+        return rows, failed
+
+    # Every corner on a thread of its own, so that both ngspice slots stay full; lines print in corner order
+    jobs = []
     for kit in map(kits.load, settings["kits"]):
         netlist_path = chain_path(kit)
         netlist = paths.read_netlist(netlist_path)
-        for corner in profile_corners(settings, kit, run):
-            reference = characterise.read_reference(run, kit, corner)
-            library = run.check(library_path(kit, corner), "run toniq liberty first", characterise.SHAPING)
-            header, _ = kit_views(kit, [kit.cell("inv_1")])
-            load = 16 * reference["c1"]
-            rows = []
-            folder = layout.BUILD / "paths" / kit.name / corner.name
-            for slew in (reference["slew_low"], reference["slew_high"]):
-                arrivals = paths.sta_arrivals(library, netlist_path, netlist, slew, load, paths.HELD, paths.SOURCE,
-                                              paths.SINK, header, folder)
-                estimate = max(arrivals.values()) + slew
-                measured = paths.spice_arrivals(workers, kit, corner, header, netlist, slew, load, paths.HELD,
-                                                paths.SOURCE, paths.SINK, settings["steps_per_window"], estimate)
-                compared, within = paths.compare(arrivals, measured)
-                rows += [dict(row, slew=slew, load=load) for row in compared]
-                if not within:
-                    failed.append(f"{kit.name} {corner.name} slew {slew:.3g} s")
-            for row in rows:
-                print(paths.line(kit.name, corner.name, row), flush=True)
-            run.write_json(folder / "paths.json", rows)
+        jobs += [(kit, netlist_path, netlist, corner) for corner in profile_corners(settings, kit, run)]
+    failed = []
+    for (kit, _, _, corner), (rows, missed) in zip(jobs, guard.each(lambda job: corner_rows(*job), jobs)):
+        for row in rows:
+            print(paths.line(kit.name, corner.name, row), flush=True)
+        failed += missed
     if failed:
         raise paths.PathError(f"timed path off by more than {paths.LIMIT:.0%} of ngspice: {', '.join(failed)}")
 

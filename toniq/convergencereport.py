@@ -96,7 +96,7 @@ def write_montecarlo_section(settings, run, study):
         "A Monte Carlo sample bounds its time step in the same way, with the window sized from the nominal table "
         f"at the point. The delays and transitions of the first {MC_SAMPLES} samples of seed set 1 of every Monte "
         "Carlo cell were measured at every Monte Carlo point of every arc edge (the slowest side state, the "
-        "profile's subgrid, the centre and both unseen points) at each Monte Carlo corner of the profile, with the "
+        "profile's subgrid and both unseen points) at each Monte Carlo corner of the profile, with the "
         f"step count doubled from {MC_STEPS[0]} to {MC_STEPS[-1]}. A cell's count is the smallest one whose sample "
         f"figures, and those of every larger count, move less than {MC_LIMIT:.0%} when the count is doubled, each "
         f"sample against itself (the same seed draws the same devices). A figure below {FLOOR * 1e12:.0f} ps is "

@@ -203,7 +203,7 @@ def _not_measured_lines(not_measured):
 # Full report
 # ----------------------------------------------------------------------------
 
-PLACES = {"centre": "centre", "inner": "unseen", "last": "unseen"}
+PLACES = {"inner": "unseen", "last": "unseen"}
 
 
 def _point_rows(edge, point, table):
@@ -243,11 +243,12 @@ def build_report(found, run, commit, not_measured, checks):
         *_opening("Monte Carlo statistics of every sampled point", "Monte Carlo statistics", run, commit),
         f"{SAMPLED} Samples are drawn plainly, one deck a sample, and sample k of seed set S "
         f"runs under seed {SEED_BASE} S + k. Each arc edge is sampled at the points of a subgrid of its nominal "
-        "table (sIlJ, the slew and load positions on the subgrid), at the table's middle point where the subgrid "
-        "does not hold it (centre), and at two unseen points off the subgrid (inner and last, halfway along the "
-        "table interval nearest the log midpoint of the first and the last subgrid cell, or along the last "
-        "interval where the subgrid is one cell). The middle point of an axis is its geometric centre, the "
-        "square root of its first and last index, which is a table point whatever refinement adds. The nominal "
+        "table (sIlJ, the slew and load positions on the subgrid) and at two unseen points off the subgrid (inner "
+        "and last, halfway along the table interval nearest the log midpoint of the first and the last subgrid "
+        "cell, or along the last interval where the subgrid is one cell). The middle point of an axis is its "
+        "geometric centre, the square root of its first and last index, which is a table point whatever "
+        "refinement adds, and an edge's middle point is the sampled point nearest it (the subgrid's centre on "
+        "a 3 x 3 subgrid, the inner unseen point on a 2 x 2 one, half a table interval from it). The nominal "
         "value is that of the characterised table at a table point and that of a nominal run of its own at an "
         "unseen point.",
         "",
@@ -315,8 +316,8 @@ def summary_report(found, run, commit, not_measured, checks):
     lines = [
         *_opening("Monte Carlo spread of the sampled cells", "Monte Carlo spread", run, commit),
         f"{SAMPLED} Samples are drawn plainly, one deck a sample, seed {SEED_BASE} S + k for "
-        "sample k of seed set S. All figures are of the delay at the middle point of each arc edge, the geometric "
-        "centre of its table's axes. Sigma is taken with ddof 1, skewness is the adjusted Fisher-Pearson G1 and "
+        "sample k of seed set S. All figures are of the delay at the middle point of each arc edge, the sampled "
+        "point nearest the geometric centre of its table's axes. Sigma is taken with ddof 1, skewness is the adjusted Fisher-Pearson G1 and "
         "p99 is the Harrell-Davis 99th percentile. The worst edge of a cell is the one with the largest "
         "p99 / median, the first in plan order on a tie, and an edge whose median is at or below zero is passed "
         "over. Its range of p99 / median is the order-statistic interval of p99 over the median, open where the "

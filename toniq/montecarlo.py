@@ -10,7 +10,7 @@ from toniq import guard, jobs, window as windows
 from toniq.bench import EDGES
 from toniq.characterise import stretched
 from toniq.liberty import model
-from toniq.samples import CENTRE, FIGURES, UNSEEN, CellSamples, Plan, Point, SampledEdge, SamplesError
+from toniq.samples import FIGURES, UNSEEN, CellSamples, Plan, Point, SampledEdge, SamplesError
 from toniq.spice import SpiceError
 
 SUBGRIDS = (2, 3)
@@ -56,17 +56,20 @@ def unseen(axis, size):
 
 
 def table_points(delay, transition, size):
-    """The Monte Carlo points that are table points, with the table's values: the subgrid, and the
-    geometric centre where the subgrid does not hold it. Returns the points and the centre's label."""
+    """The Monte Carlo points of the subgrid, with the table's values there."""
     slews, loads = delay.index_1, delay.index_2
-    rows, columns = subgrid(slews, size), subgrid(loads, size)
-    found = [Point(f"s{row}l{column}", slews[i], loads[j], delay.values[i][j], transition.values[i][j])
-             for row, i in enumerate(rows) for column, j in enumerate(columns)]
-    i, j = model.middle_index(slews), model.middle_index(loads)
-    if i in rows and j in columns:
-        return tuple(found), f"s{rows.index(i)}l{columns.index(j)}"
-    found.append(Point(CENTRE, slews[i], loads[j], delay.values[i][j], transition.values[i][j]))
-    return tuple(found), CENTRE
+    return tuple(Point(f"s{row}l{column}", slews[i], loads[j], delay.values[i][j], transition.values[i][j])
+                 for row, i in enumerate(subgrid(slews, size)) for column, j in enumerate(subgrid(loads, size)))
+
+
+def middle_label(delay, size):
+    """The label of the Monte Carlo point nearest the axes' geometric centre in log slew and log load, the
+    first on a tie: the subgrid's centre on a 3 x 3 subgrid, the nearer unseen point on a 2 x 2 one."""
+    slews, loads = delay.index_1, delay.index_2
+    places = [(f"s{row}l{column}", slews[i], loads[j]) for row, i in enumerate(subgrid(slews, size))
+              for column, j in enumerate(subgrid(loads, size))] + list(unseen_points(delay, size))
+    slew, load = delay.middle_point()
+    return min(places, key=lambda place: round(math.log(place[1] / slew) ** 2 + math.log(place[2] / load) ** 2, 12))[0]
 
 
 def unseen_points(delay, size):
@@ -115,7 +118,8 @@ def plan(workers, made, cell, stamp):
             state_groups = [group for group in groups if group.when is not None] if len(groups) > 1 else groups
             for edge in EDGES:
                 first = state_groups[0]
-                shared, middle = table_points(first.delay(edge), first.transition(edge), size)
+                shared = table_points(first.delay(edge), first.transition(edge), size)
+                middle = middle_label(first.delay(edge), size)
                 places = [(point.label, point.slew, point.load) for point in shared]
                 places += list(unseen_points(first.delay(edge), size))
                 chosen = {}
@@ -136,7 +140,7 @@ def plan(workers, made, cell, stamp):
                                                "side state of its function")
                     sense = arc.state_sense(levels)
                     input_edge = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
-                    points, _ = table_points(group.delay(edge), group.transition(edge), size)
+                    points = table_points(group.delay(edge), group.transition(edge), size)
                     when = group.when if len(arc.side_states) > 1 else None
                     chosen_edges.append((related, pin.name, edge, group, when, levels, sense, input_edge, middle,
                                          points, tuple(labels)))

@@ -77,6 +77,13 @@ def _pairs(value):
 
 
 # Every key a profile may hold, with its check and what the check wants
+def _cell_steps(value):
+    """Rows of [kit, multiple, temperature, cell, steps]."""
+    return isinstance(value, list) and all(
+        isinstance(item, list) and len(item) == 5 and _word(item[0]) and _corners([item[1:3]]) and _word(item[3])
+        and _count(2)(item[4]) for item in value)
+
+
 SCHEMA = {
     "name":                  (_word, "a name of letters, digits, '_', '.' and '-'"),
     "kits":                  (_names, "a non-empty list of distinct kit names"),
@@ -103,10 +110,7 @@ SCHEMA = {
                                   isinstance(item, list) and len(item) == 4 and _word(item[0])
                                   and _corners([item[1:3]]) and _count(2)(item[3]) for item in value),
                               "a list of [kit, multiple, temperature, steps], each a corner of the profile"),
-    "cell_steps":            (lambda value: isinstance(value, list) and all(
-                                  isinstance(item, list) and len(item) == 5 and _word(item[0])
-                                  and _corners([item[1:3]]) and _word(item[3]) and _count(2)(item[4])
-                                  for item in value),
+    "cell_steps":            (_cell_steps,
                               "a list of [kit, multiple, temperature, cell, steps], each a corner and cell of the "
                               "profile"),
     "mc_corners":            (_montecarlo_corners,
@@ -119,10 +123,7 @@ SCHEMA = {
                               f"an integer from 1 to {SEED_SETS}, not the seed set of the libraries"),
     "mc_subgrid":            (lambda value: value in (2, 3) and not isinstance(value, bool), "2 or 3"),
     "mc_steps_per_window":   (_count(2), "an integer of at least 2"),
-    "mc_cell_steps":         (lambda value: isinstance(value, list) and all(
-                                  isinstance(item, list) and len(item) == 5 and _word(item[0])
-                                  and _corners([item[1:3]]) and _word(item[3]) and _count(2)(item[4])
-                                  for item in value),
+    "mc_cell_steps":         (_cell_steps,
                               "a list of [kit, multiple, temperature, cell, steps], each a Monte Carlo corner and "
                               "cell of the profile"),
     "mc_check":              (lambda value: isinstance(value, list) and len(value) == 2 and _corners([value]),

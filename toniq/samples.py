@@ -17,7 +17,6 @@ SEED_BASE   = 10000
 MOST        = 9999                 # samples a seed set can hold without reaching the next one's seeds
 SEED_SETS   = 214747               # ngspice keeps the low 32 bits of a seed, so every seed stays below 2^31
 UNSEEN      = ("inner", "last")
-CENTRE      = "centre"             # the axes' geometric centre, where the subgrid does not hold it
 SUBGRID     = re.compile(r"s(\d)l(\d)")
 SENSES      = ("positive_unate", "negative_unate")
 SAMPLINGS   = ("plain",)
@@ -62,7 +61,7 @@ class GroupKey:
 class Point:
     """One Monte Carlo point of an arc edge, with the nominal values there: the table's at a table point,
     a nominal run's of its own (DIRECT) at an unseen point, where the table would only interpolate."""
-    label:      str          # sIlJ on the subgrid (slew and load position), centre, or inner or last off it
+    label:      str          # sIlJ on the subgrid (slew and load position), inner or last off it
     slew:       float
     load:       float
     delay:      float
@@ -70,10 +69,8 @@ class Point:
     direct:     bool = False
 
     def __post_init__(self):
-        if not (isinstance(self.label, str)
-                and (SUBGRID.fullmatch(self.label) or self.label in UNSEEN or self.label == CENTRE)):
-            raise SamplesError(f"point label {self.label!r} is neither sIlJ nor one of {CENTRE}, "
-                               f"{', '.join(UNSEEN)}")
+        if not (isinstance(self.label, str) and (SUBGRID.fullmatch(self.label) or self.label in UNSEEN)):
+            raise SamplesError(f"point label {self.label!r} is neither sIlJ nor one of {', '.join(UNSEEN)}")
         if self.direct is not (self.label in UNSEEN):
             raise SamplesError(f"point {self.label}: nominal values must come from a run of their own at an unseen "
                                f"point and from the table elsewhere (direct is {self.direct!r})")
@@ -97,7 +94,7 @@ class SampledEdge:
     when:       str | None   # the side state sampled; None for an arc with one side state
     sense:      str          # that state's timing sense
     input_edge: str
-    middle:     str          # label of the point at the axes' geometric centre
+    middle:     str          # label of the point nearest the axes' geometric centre
     points:     tuple
     slowest:    tuple = ()   # labels of the points at which this state is the arc edge's slowest
     timing_type: str = TIMING_TYPE

@@ -153,6 +153,28 @@ def when_state(when, pins, cell=None):
     return tuple((pin, (rows[0] >> index) & 1) for index, pin in enumerate(named))
 
 
+def check_conditions(cell, pin):
+    """Every when of an output in the form arcs.when gives, with the sdf_cond of that state; returns the
+    output's arcs by related pin.
+
+    The Monte Carlo stage matches states by the when string, so a state written in another order is
+    refused in a stored record and before a library is written.
+    """
+    found = {arc.related: arc for arc in arcs.function_arcs(cell.inputs, pin.name, pin.function, cell.name)}
+    for group in pin.timing:
+        if group.when is None:
+            continue
+        where = f"{cell.name}: output {pin.name}: timing group from {group.related_pin}"
+        try:
+            state = arcs.named_state(group.when, found[group.related_pin].side_states)
+        except ValueError as error:
+            raise ModelError(f"{where}: {error}") from None
+        if group.sdf_cond != arcs.sdf_cond(state):
+            raise ModelError(f"{where}: sdf_cond {group.sdf_cond!r} of when {group.when!r} must be "
+                             f"{arcs.sdf_cond(state)!r}")
+    return found
+
+
 def default_group(groups: Sequence[TimingGroup], sense: str) -> tuple[TimingGroup, dict]:
     """The default group of an arc: for each output edge and entry, the slowest state's delay with that
     state's transition, and for each edge the index of that state at every entry.

@@ -5,6 +5,7 @@
 import numpy as np
 
 from toniq import arcs, function
+from toniq.liberty import model
 from toniq.liberty.model import EDGES
 
 THRESHOLDS = [f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "slew_lower", "slew_upper")
@@ -63,26 +64,6 @@ def table(name, values, time_unit, capacitance_unit, indent):
         f'{pad}  index_2 ("{numbers(values.index_2, capacitance_unit)}");',
         f"{pad}  values ({joined});",
         f"{pad}}}"])
-
-
-def check_conditions(cell, pin):
-    """Every when of an output in the form arcs.when gives, with the sdf_cond of that state.
-
-    The Monte Carlo stage matches states by the when string, so a state written in another order
-    in a model built outside characterisation is refused here rather than shipped.
-    """
-    found = {arc.related: arc for arc in arcs.function_arcs(cell.inputs, pin.name, pin.function, cell.name)}
-    for group in pin.timing:
-        if group.when is None:
-            continue
-        where = f"{cell.name}: output {pin.name}: timing group from {group.related_pin}"
-        try:
-            state = arcs.named_state(group.when, found[group.related_pin].side_states)
-        except ValueError as error:
-            raise WriteError(f"{where}: {error}") from None
-        if group.sdf_cond != arcs.sdf_cond(state):
-            raise WriteError(f"{where}: sdf_cond {group.sdf_cond!r} of when {group.when!r} must be "
-                             f"{arcs.sdf_cond(state)!r}")
 
 
 def timing_group(group, inputs, time_unit, capacitance_unit):
@@ -187,7 +168,10 @@ def cell_text(cell, kit, area, time_unit, capacitance_unit, library_transition):
                   f"      max_transition : {max_transition:.6g};", "    }"]
     for pin in (pin for pin in cell.pins if pin.direction == "output"):
         expression = function.parse(pin.function, pins=cell.inputs, cell=cell.name)
-        check_conditions(cell, pin)
+        try:
+            model.check_conditions(cell, pin)
+        except model.ModelError as error:
+            raise WriteError(str(error)) from None
         limit = max_capacitance(cell, pin.name, library_transition) / capacitance_unit
         lines += [f"    pin ({pin.name}) {{", "      direction : output;",
                   f"      related_power_pin : {kit.power};", f"      related_ground_pin : {kit.ground};",
