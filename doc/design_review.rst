@@ -286,8 +286,8 @@ The cases are listed in the following table.
    * - 52
      - The reported middle point moved with refinement: sky130 inv_1 rise at 0.765 V was reported at 27.4 ns and 7.67 fF (0.72 of its log range) where fall sat at 9.48 ns and 13.7 fF, and at the geometric centre rise reads 16.0 % against 8.78 %, which swaps rise and fall and moves the kit ratio of rise spread from 2.75 to 1.86.
      - high
-     - The middle point of an axis is its geometric centre, which is the fourth start point and stays a table point. The release subgrid's centre, the reported figures and the histograms use it, and the ci profile samples it as a point of its own beside the 2 x 2 subgrid.
-     - tests/test_montecarlo.py (the centre on geometric, refined and uneven axes, and the table points of both subgrids), tests/test_mcreport.py, and reports/montecarlo.md of run ci-20261221T030340Z.
+     - The middle point of an axis is its geometric centre, which is the fourth start point and stays a table point. The release subgrid's centre is it, and the reported figures and the histograms are taken at the sampled point nearest it: the centre itself in the release profile, and in ci, whose 2 x 2 subgrid does not hold it, the inner unseen point, about half a table interval below it in each axis. Sampling the centre in ci as well cost a seventh of the Monte Carlo time, which the CI plan does not hold.
+     - tests/test_montecarlo.py (the centre on geometric, refined and uneven axes, the table points of both subgrids and the middle point of each), tests/test_mcreport.py, and reports/montecarlo.md of run ci-20261221T041640Z.
    * - 53
      - Step counts taken from single-stage cells fail two-stage ones: at sg13g2 0.382 V and its 125 steps mux2_1 moved 3.21 % when the count doubled and read its transitions 4.2 % high, buf_1 2.20 %.
      - high
@@ -297,7 +297,7 @@ The cases are listed in the following table.
      - No sigma check tested the stage's own figure independently: the second simulation rebuilt its job from the stage's plan, so a plan with its loads reversed gave 0.4145 against a right 0.2252 and both agreed to 0.00 %, and the hand estimate never read the stage's samples.
      - high
      - The stage's own sigma of ln(delay) of inv_1 fall at the smallest slew into the largest load is held to the hand estimate (0.67 to 1.5), and the plan's check point must lie where the stored axes and the function put it. The second simulation takes its edge, side levels and point from the stored table axes and the function, never from the plan.
-     - toniq sigma in every ci run (ratios 0.943 in sky130 and 1.012 in ihp-sg13g2 in run ci-20261221T030340Z), tests/test_handestimate.py and tests/test_sigmacheck.py on the samples of a ci run given planted plans as input data (reversed loads 0.512 and 0.739 of the estimate, the latter failed by the plan's place, the rise edge filed as fall 0.476 and 0.372, a halved sigma 0.472 and 0.506; the second simulation 45.7 and 27.0 % apart for reversed loads, 49.5 and 63.2 % for the swapped edge), and the sigma_halved faults.
+     - toniq sigma in every ci run (ratios 0.943 in sky130 and 1.012 in ihp-sg13g2 in runs ci-20261221T030340Z and ci-20261221T041640Z), tests/test_handestimate.py and tests/test_sigmacheck.py on the samples of a ci run given planted plans as input data (reversed loads 0.512 and 0.739 of the estimate, the latter failed by the plan's place, the rise edge filed as fall 0.476 and 0.372, a halved sigma 0.472 and 0.506; the second simulation 45.7 and 27.0 % apart for reversed loads, 49.5 and 63.2 % for the swapped edge), and the sigma_halved faults.
    * - 55
      - With a 3 x 3 subgrid the release unseen points fell at 0.07 to 0.20 and 0.86 to 0.92 of their cells, beside the subgrid nodes, where interpolation erred 0.8 to 5 % against 10 to 17.5 % at the cells' centres.
      - medium
@@ -337,7 +337,7 @@ The cases are listed in the following table.
      - Median offsets at unseen points mixed in the table's own error (the interpolation is off by up to 1.3 % in delay and 1.9 % in transition there), and the report's widest edge could differ from the runner-up by less than either's interval (sg13g2 nand2_1 A fall 1.588 against B fall 1.574).
      - medium
      - Each unseen point gets a nominal run of its own, and the widest edge is printed with its range of p99 / median and the runner-up where the ranges overlap.
-     - tests/test_montecarlo.py (the unseen points' nominal deck without mismatch), tests/test_mcreport.py (the runner-up named while p99 is open, and none once the ranges part), and reports/montecarlo.md of run ci-20261221T030340Z.
+     - tests/test_montecarlo.py (the unseen points' nominal deck without mismatch), tests/test_mcreport.py (the runner-up named while p99 is open, and none once the ranges part), and reports/montecarlo.md of run ci-20261221T041640Z.
    * - 63
      - A count for each whole corner, set by its slowest cell, would run every cell at the count that mux2_1 and buf_1 need (1000 steps at sky130's 0.765 V and 0.612 V), which nearly doubles the cost of the tables against the CI plan. The review of this change found the Monte Carlo count of 250 never studied for the two-stage cells at the Monte Carlo corner, and over transitions not at all (mux2_1's S->X fall transition 2.25 % off at 250 steps), and inv_1 at 0.612 V and -40 C 1.37 % off at 250 steps at the smallest slew into the largest load, a point the study did not run.
      - medium

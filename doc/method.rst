@@ -163,7 +163,7 @@ Every delay arc of a cell that a profile samples runs with the kit's mismatch se
 
 Each arc is sampled at both output edges in its slowest side state at each point, so that an arc edge whose slowest state changes from one point to another is sampled in each of those states at every point, and each names the points at which it is the slowest. sky130 mux2_1's S->X fall at 0.765 V is slowest with A0 = 1 and A1 = 0 at the middle of its table, and 26 % slower with A0 = 0 and A1 = 1 at the largest slew into the smallest load.
 
-The middle point of an axis is its geometric centre, the square root of its first and last index. It is the fourth of the seven geometric start points and stays a table point whatever refinement adds, so every kit, cell and edge is compared at the same place in its own range. A middle index taken after refinement moved with the added points: sky130 inv_1 rise at 0.765 V was once reported at 0.72 of its log range. The points of an edge are a subgrid of its own nominal axes (the first and last index of each axis in the ci profile, with the centre as well in the release profile), the centre as a point of its own where the subgrid does not hold it (ci), and two unseen points. The unseen points lie halfway along the table interval nearest the log midpoint of the first and of the last subgrid cell, in both axes, the lower interval on a tie. In ci, where the 2 x 2 subgrid is one cell, the second lies halfway along the last table interval of both axes. A point beside a subgrid node would test nothing that the nodes do not. The nominal figures at a table point are the table's own. Each unseen point gets a nominal run of its own (a deck of the nominal models at the Monte Carlo step count), because the table's interpolation there is off by up to 1.3 % in delay and 1.9 % in transition, which a median offset must not take in.
+The middle point of an axis is its geometric centre, the square root of its first and last index. It is the fourth of the seven geometric start points and stays a table point whatever refinement adds, so every kit, cell and edge is compared at the same place in its own range. A middle index taken after refinement moved with the added points: sky130 inv_1 rise at 0.765 V was once reported at 0.72 of its log range. The points of an edge are a subgrid of its own nominal axes (the first and last index of each axis in the ci profile, with the centre as well in the release profile) and two unseen points. The unseen points lie halfway along the table interval nearest the log midpoint of the first and of the last subgrid cell, in both axes, the lower interval on a tie. In ci, where the 2 x 2 subgrid is one cell, the second lies halfway along the last table interval of both axes. An edge's middle point, where its figures are reported and its histogram is drawn, is the sampled point nearest the geometric centre: the subgrid's centre in the release profile, and the inner unseen point in ci, about half a table interval below the centre in each axis of a start grid. Sampling the centre in ci as a point of its own was measured to cost a seventh of the Monte Carlo time and pushed the CI job past its plan, so it is left to the release profile. A point beside a subgrid node would test nothing that the nodes do not. The nominal figures at a table point are the table's own. Each unseen point gets a nominal run of its own (a deck of the nominal models at the Monte Carlo step count), because the table's interpolation there is off by up to 1.3 % in delay and 1.9 % in transition, which a median offset must not take in.
 
 A window is the input ramp plus three times the nominal delay and transition at the point, and the time step is that output time over the Monte Carlo step count. A measure that does not trigger runs again in a new deck of the same seed, which draws the same devices, with its window stretched by 4, at most three times. A sample that still misses stops the run, naming the deck and the seed, and a measure printed out of the float range stops it the same way. No value is filled in. The figures of a cell are written one row a sample, one column a measure, with each sample's seed (build/mc/KIT/CORNER/CELL.csv), beside the plan that names the edges, states, points and nominal values (CELL.json). The samples are typed by timing group (related pin, timing type and when), edge and point, as the cell model keys its groups.
 
@@ -213,7 +213,7 @@ The one-sided bound of a percentile at 100 samples holds exactly 98.16 %, and th
 
 The ci profile samples every characterised cell at 1.0 x Vth_kit and 27 C, and inv_1 at the nominal supply and 27 C, 100 samples of seed set 1. The release profile samples every cell at all 15 corners. A kit whose description names no mismatch section is listed by name as not measured, on the console and in the report, and gets no number. The report stage replaces its outputs whole, so no report or histogram of an earlier run stays beside a kit that is no longer sampled.
 
-The sampled sigma is checked three ways at the corner that the profile names (1.0 x Vth_kit and 27 C in both profiles), each on inv_1's fall at the smallest slew into the largest load of its table, where the on-current sets the delay. First, the stage's own sigma of ln(delay) there, taken by the statistics code, is held to a hand estimate, gm/Id at VGS = VDS = vdd times sigma_Vth of the pull-down device, both taken from the drawn device itself (sigma_Vth over 100 mismatch instances by the constant-current threshold at the nominal drain, gm/Id from its nominal model). The ratio must lie within 0.67 to 1.5. At the smallest slew into the smallest load the input ramp carries about half the delay and does not depend on mismatch, so the estimate is not held there. sky130's mismatch model carries width and area terms beyond Pelgrom's law, so its nfet_01v8 at the drawn 0.65 x 0.15 um reads 31.5 mV where the 1 um device scaled by Pelgrom's law gives 24.7 mV, and the report gives both figures. Second, 100 single-point decks of the nominal arc template run under the same seeds, with the edge, the side levels and the point taken from the stored table axes and the cell's function, never from the stage's plan, and their raw delays are reduced with numpy and not through the statistics code. The two must agree within 1 %, and each sample's delay must equal that of its own seed's deck within 1e-6, so that rows shifted against their seeds cannot pass with equal sigmas. A single-point deck whose delay does not trigger is stretched as the sample decks are. On the samples of run ci-20261221T030340Z a plan with its loads reversed reads 0.512 of the hand estimate in sky130 and 0.739 in ihp-sg13g2, the rise edge filed as fall 0.476 and 0.372, and a halved sigma 0.472 and 0.506, while the second simulation puts the reversed plan 45.7 % and 27.0 % apart and the swapped edge 49.5 % and 63.2 % apart (tests/test_handestimate.py and tests/test_sigmacheck.py). The hand check therefore also requires the plan's check point to lie at the smallest slew and largest load of the stored axes, on the edge that the function gives, which fails the reversed plan in ihp-sg13g2 where its ratio alone does not. Both checks look at one point of one edge, so a plan or sample that is wrong elsewhere is not caught by them. sigma_Vth and the subthreshold slope factor n of every flavour at W = 1 um come from the threshold sweep repeated on 100 mismatch instances at 27 C (threshold voltage report). Last, inv_8's fall at its middle point is sampled again with seed set 2 at the same count, and its sigma of ln(delay) must lie inside the 95 % BCa interval of seed set 1's. Two right answers miss that about one time in five, so a miss is listed and does not fail the run. The first two checks fail the run when missed. The checks are stored with the run that made them, the runs of the samples they read and the Monte Carlo settings, and a report shows them only beside the same samples and settings. The fault sigma_halved of both signoff configurations halves every sigma of the statistics code in a copy and must make the sigma stage and the statistics tests fail.
+The sampled sigma is checked three ways at the corner that the profile names (1.0 x Vth_kit and 27 C in both profiles), each on inv_1's fall at the smallest slew into the largest load of its table, where the on-current sets the delay. First, the stage's own sigma of ln(delay) there, taken by the statistics code, is held to a hand estimate, gm/Id at VGS = VDS = vdd times sigma_Vth of the pull-down device, both taken from the drawn device itself (sigma_Vth over 100 mismatch instances by the constant-current threshold at the nominal drain, gm/Id from its nominal model). The ratio must lie within 0.67 to 1.5. At the smallest slew into the smallest load the input ramp carries about half the delay and does not depend on mismatch, so the estimate is not held there. sky130's mismatch model carries width and area terms beyond Pelgrom's law, so its nfet_01v8 at the drawn 0.65 x 0.15 um reads 31.5 mV where the 1 um device scaled by Pelgrom's law gives 24.7 mV, and the report gives both figures. Second, 100 single-point decks of the nominal arc template run under the same seeds, with the edge, the side levels and the point taken from the stored table axes and the cell's function, never from the stage's plan, and their raw delays are reduced with numpy and not through the statistics code. The two must agree within 1 %, and each sample's delay must equal that of its own seed's deck within 1e-6, so that rows shifted against their seeds cannot pass with equal sigmas. A single-point deck whose delay does not trigger is stretched as the sample decks are. On the samples of run ci-20261221T041640Z a plan with its loads reversed reads 0.512 of the hand estimate in sky130 and 0.739 in ihp-sg13g2, the rise edge filed as fall 0.476 and 0.372, and a halved sigma 0.472 and 0.506, while the second simulation puts the reversed plan 45.7 % and 27.0 % apart and the swapped edge 49.5 % and 63.2 % apart (tests/test_handestimate.py and tests/test_sigmacheck.py). The hand check therefore also requires the plan's check point to lie at the smallest slew and largest load of the stored axes, on the edge that the function gives, which fails the reversed plan in ihp-sg13g2 where its ratio alone does not. Both checks look at one point of one edge, so a plan or sample that is wrong elsewhere is not caught by them. sigma_Vth and the subthreshold slope factor n of every flavour at W = 1 um come from the threshold sweep repeated on 100 mismatch instances at 27 C (threshold voltage report). Last, inv_8's fall at its middle point is sampled again with seed set 2 at the same count, and its sigma of ln(delay) must lie inside the 95 % BCa interval of seed set 1's. Two right answers miss that about one time in five, so a miss is listed and does not fail the run. The first two checks fail the run when missed. The checks are stored with the run that made them, the runs of the samples they read and the Monte Carlo settings, and a report shows them only beside the same samples and settings. The fault sigma_halved of both signoff configurations halves every sigma of the statistics code in a copy and must make the sigma stage and the statistics tests fail.
 
 8. Checks
 =========
@@ -324,7 +324,7 @@ An ngspice result is cached under a hash of the rendered deck, its init lines, t
 10. Results
 ===========
 
-The figures below come from the ci profile run ci-20261221T030340Z, made at commit 0e2e4f2 in a clean clone on six cores, and from `signoff run` with the rebuilt, liberty, logic, reference and arcs checks on its libraries in the same clone. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C in the liberty directory come from that run, and the side-state report (reports directory) from run ci-20261221T032135Z on that run's records. Every file holds 24 timing groups, 9 of them with when: one for each single-state arc and, for the three arcs of mux2_1 and a21oi_1's B1, a default group and one group for each side state. The figures of each corner are listed in the following table.
+The figures below come from the ci profile run ci-20261221T030340Z, made at commit 0e2e4f2 in a clean clone on six cores, and from `signoff run` with the rebuilt, liberty, logic, reference and arcs checks on its libraries in the same clone. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C in the liberty directory come from that run, and the side-state report (reports directory) from run ci-20261221T042912Z on the same tables at commit b080fa6. Every file holds 24 timing groups, 9 of them with when: one for each single-state arc and, for the three arcs of mux2_1 and a21oi_1's B1, a default group and one group for each side state. The figures of each corner are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +376,7 @@ The arc errors are the distance of the table from signoff's ngspice figure over 
 
 The delay of one side state can differ much from another's. The largest spread between the states of an arc at the table's middle point is 35.0 % in sky130 (a21oi_1 B1 rise at tt_n40C_0v612) and 24.6 % in ihp-sg13g2 (a21oi_1 B1 rise at tt_027C_1v20). mux2_1's select arc spreads by 24.2 % (rise) at sky130's nominal corner. The side-state report lists every state of every corner.
 
-The Monte Carlo figures below come from the same run, and the report of the Monte Carlo spread (reports directory) is made from its samples. It ran 1,600 sample decks of 100 samples each for 16 cells and corners, each at the cell's own Monte Carlo count, 16 nominal decks of the unseen points, 200 single-point decks of the second simulation and 200 decks of the second seed set. The spread at each Monte Carlo corner is listed in the following table, each arc edge at its middle point, the geometric centre of its axes.
+The Monte Carlo figures below come from run ci-20261221T041640Z at commit b080fa6, made in the same clean clone after the centre was dropped from the ci points (its tables, libraries and timed paths are those of run ci-20261221T030340Z, from the ngspice cache), and the report of the Monte Carlo spread (reports directory) is made from its samples. It ran 1,600 sample decks of 100 samples each for 16 cells and corners, each at the cell's own Monte Carlo count, 16 nominal decks of the unseen points, 200 single-point decks of the second simulation and 200 decks of the second seed set. The spread at each Monte Carlo corner is listed in the following table, each arc edge at its middle point.
 
 .. list-table::
    :header-rows: 1
@@ -389,25 +389,25 @@ The Monte Carlo figures below come from the same run, and the report of the Mont
    * - sky130
      - tt_027C_1v80 (inv_1 only)
      - 2
-     - 2.85 %
-     - inv_1 A->Y fall, 1.093
+     - 3.24 %
+     - inv_1 A->Y fall, 1.108
    * - sky130
      - tt_027C_0v765
      - 31
-     - 16.90 %
-     - mux2_1 A1->X rise with A0 = 1 and S = 1, 1.993
+     - 17.06 %
+     - mux2_1 A1->X rise with A0 = 1 and S = 1, 2.223
    * - ihp-sg13g2
      - tt_027C_1v20 (inv_1 only)
      - 2
-     - 2.30 %
+     - 2.33 %
      - inv_1 A->Y fall, 1.066
    * - ihp-sg13g2
      - tt_027C_0v382
      - 33
-     - 13.67 %
-     - a21oi_1 A1->Y fall, 1.770
+     - 14.76 %
+     - a21oi_1 A1->Y fall, 1.785
 
-At 100 samples p99 is open above, so every widest edge's range overlaps its runner-up's, and the report names each runner-up. The sigma / median of inv_1's fall at its middle point grows from 3.75 % at the nominal supply to 11.22 % at 1.0 x Vth_kit in sky130, and from 2.67 % to 20.97 % in ihp-sg13g2. Its rise at 1.0 x Vth_kit reads 16.00 % in sky130 against 5.82 % in ihp-sg13g2. sky130 samples 31 arc edges, one more than its 30 arc edges, because mux2_1's S->X fall is slowest in one state at some points and in the other at the rest. The sigma checks passed in both kits. The stage's sigma of ln(delay) of inv_1's fall at the smallest slew into the largest load reads 0.943 of the hand estimate in sky130 (0.4145 against 0.4394, sigma_Vth 31.51 mV of the drawn nfet_01v8, gm/Id 13.94 /V) and 1.012 in ihp-sg13g2 (0.3437 against 0.3395, 13.39 mV, 25.36 /V), and it equals that of the 100 single-point decks in both kits, with every sample's delay equal to its own deck's. Seed set 2's sigma of ln(delay) of inv_8's fall at its middle point lies inside seed set 1's interval in both kits, 0.0319 against 0.0311 to 0.0422 in sky130 and 0.0474 against 0.0415 to 0.0519 in ihp-sg13g2.
+At 100 samples p99 is open above, so every widest edge's range overlaps its runner-up's, and the report names each runner-up. The sigma / median of inv_1's fall at its middle point grows from 4.52 % at the nominal supply to 13.62 % at 1.0 x Vth_kit in sky130, and from 2.68 % to 20.59 % in ihp-sg13g2. Its rise at 1.0 x Vth_kit reads 16.92 % in sky130 against 5.91 % in ihp-sg13g2. sky130 samples 31 arc edges, one more than its 30 arc edges, because mux2_1's S->X fall is slowest in one state at some points and in the other at the rest. The sigma checks passed in both kits. The stage's sigma of ln(delay) of inv_1's fall at the smallest slew into the largest load reads 0.943 of the hand estimate in sky130 (0.4145 against 0.4394, sigma_Vth 31.51 mV of the drawn nfet_01v8, gm/Id 13.94 /V) and 1.012 in ihp-sg13g2 (0.3437 against 0.3395, 13.39 mV, 25.36 /V), and it equals that of the 100 single-point decks in both kits, with every sample's delay equal to its own deck's. Seed set 2's sigma of ln(delay) of inv_8's fall at its middle point lies inside seed set 1's interval in both kits, 0.0317 against 0.0309 to 0.0420 in sky130 and 0.0475 against 0.0415 to 0.0519 in ihp-sg13g2.
 
 The max_capacitance of each output at the coldest ci corners (run ci-20261221T030340Z) is listed in the following table, beside the largest load index of the cell's tables (32 x C1 for drive 1, 8 times that for inv_8).
 
@@ -447,27 +447,27 @@ The max_capacitance of each output at the coldest ci corners (run ci-20261221T03
 
 In run ci-20261220T125110Z, a ramp at the smallest slew of the axis gave every pin capacitance of the four cells then built within 0.31 % of the written middle-slew value at every ci corner (the largest difference was sky130 nand2_1 pin A rising at tt_027C_0v765, 1.518 against 1.523 fF), as measured by running the smallest-slew ramp on the cells of that run; the three cells added since were not measured so. The rise and fall capacitances of sg13g2 nand4_1 pin B at tt_n40C_0v305 stay about 8.5 % apart. The charge that closes that gap arrives over tens of microseconds, after the output has settled, which the window leaves out (section 6).
 
-The whole CI job took 2621 s (43.7 minutes) on two cores with an empty HOME from a clean clone at commit 25d2157, within the 45-minute plan and the 60-minute limit. Its split is listed in the following table, from the stamps of the run's outputs and the job's log.
+The CI job of this landing's first complete build took 3643 s (60.7 minutes) on two cores with an empty HOME from a clean clone at commit 5cef291, over the 55-minute plan and the 60-minute limit. Its split is listed in the following table, from the stamps of the run's outputs and the job's log.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Time on two cores
-   * - Virtual environment and unit tests (1396 passed, 4 expected failures)
-     - about 270 s, of which the tests took 187 s
+   * - Virtual environment
+     - about 60 s
    * - Inventory, matching and threshold, with the mismatch sweeps
-     - about 50 s
-   * - Nominal tables, seven cells at three corners a kit
-     - 897 s
-   * - Monte Carlo, 1,600 sample decks
-     - about 1155 s
+     - about 57 s
+   * - Nominal tables, seven cells at three corners a kit, with the unit tests (1746 passed, 5 expected failures) beside them
+     - 1437 s, of which the tests ran for 937 s
+   * - Monte Carlo, 1,600 sample decks at seven points an edge
+     - 1632 s
    * - Sigma checks, Liberty, timed paths, mapping and the report with its histograms
-     - about 110 s
-   * - signoff on both configurations, with three faults each
-     - about 140 s
+     - about 155 s
+   * - signoff on both configurations one after the other, with three faults each
+     - about 250 s
 
-The nominal tables took 1952 s at the previous landing (run ci-20261220T152728Z). Setting each input and load by alter instead of alterparam and reset, and the step counts by corner, brought them to 897 s, which made room for Monte Carlo. Of the plan's cuts, the Monte Carlo step count (250 from its own study instead of 500) and the step counts by corner were taken. Loading only the device models that the netlists use was measured and not taken: sky130's mismatch section loads in 0.21 s a deck, of which the models the cells do not use take 0.10 s, about 80 core-seconds over the ci Monte Carlo. The coldest corner keeps every cell's tables. The release profile, which now samples every cell at all 15 corners, was not run in this landing. It was last run before Monte Carlo (run release-20261220T152146Z at commit de1bb28, seven cells at 15 corners a kit, 3326 s on six cores), when signoff passed the lock, rebuilt, liberty, logic, reference and arcs checks of both kits' configurations of its 15 corners (3129 of 3129 arc items in sky130, worst 3.03 %, and 3153 of 3153 in ihp-sg13g2, worst 2.24 %) and its worst timed-path error was +6.63 % (ihp-sg13g2 at tt_125C_1v20).
+The nominal tables took 897 s at the previous landing and the Monte Carlo stage 1155 s. The tables grew with the step counts of the two-stage cells (row 63 of the design review), and Monte Carlo with the per-cell counts and with the centre sampled as a seventh point. Three changes followed, none of which removes a check: the centre is no longer sampled in ci (section 7), the timed path's corners run side by side, and the two signoff configurations run side by side. The unit tests already run beside the ci profile's run, on the core that one pytest process leaves idle, which is the plan's fourth cut taken without a second test process. Loading only the device models the cells use (the plan's third cut) was measured again and not taken: a sky130 deck loads its models in 0.34 s, and leaving out the non-FET files fails to load and would save 0.04 to 0.07 s. The release profile was not run in this landing. It was last run before Monte Carlo (run release-20261220T152146Z at commit de1bb28, seven cells at 15 corners a kit, 3326 s on six cores), when signoff passed the lock, rebuilt, liberty, logic, reference and arcs checks of both kits' configurations of its 15 corners and its worst timed-path error was +6.63 % (ihp-sg13g2 at tt_125C_1v20).
 
 11. Not measured
 ================

@@ -552,7 +552,8 @@ def test_draw_fixed_in_a_deck(inverter, tmp_path):
     """One deck runs the fall edge's middle point twice, with reset between the runs, which re-reads
     the circuit and its models under the same seed."""
     made, record = inverter
-    sampled = next(edge for edge in plan_of(made, record).edges if edge.edge == "fall")
+    plan = plan_of(made, record, workers=characterise.Workers(tmp_path / "nominal", 1))
+    sampled = next(edge for edge in plan.edges if edge.edge == "fall")
     point = sampled.point(sampled.middle)
     stop, step = montecarlo.window(made, point, STEPS, 1.0)
     jobs = [montecarlo.SampleJob(tag, "A", "Y", (), sampled.input_edge, "fall", point.slew, point.load, stop, step)
