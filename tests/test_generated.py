@@ -2,11 +2,12 @@
 # test_generated.py : tests that generated files match their sources
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import re
 
 import pytest
 
-from toniq import corners, kit as kits, match, matchreport
+from toniq import corners, kit as kits, match, matchreport, paths
 from toniq.layout import REPORTS, profile
 from toniq.convergence import REPORT
 from toniq.signoff_config import FOLDER, render
@@ -189,3 +190,16 @@ def test_corner_steps_from_study(profile_name):
         assert cells[key] == steps, f"{key}: profile {steps}, study {cells[key]}"
         by_cell[key] = steps
     assert sorted(by_cell) == sorted(cells)
+
+def test_fanout_designs_are_current():
+    """Each fan-out chain of designs/ equals a fresh render of designs/generate.py, and the timed paths name
+    every one of them."""
+    generator = importlib.util.spec_from_file_location("generate", paths.DESIGNS / "generate.py")
+    module = importlib.util.module_from_spec(generator)
+    generator.loader.exec_module(module)
+    stems = {stem for stem, _ in paths.TIMED}
+    for kit in module.PREFIX:
+        for kind in module.CELLS:
+            path = paths.DESIGNS / f"fanout_{kind}_{kit}.v"
+            assert path.read_text() == module.design(kit, kind), f"{path.name} differs from its generator"
+            assert f"fanout_{kind}" in stems

@@ -272,7 +272,7 @@ def test_held_sources_at_levels(tmp_path):
 
 @pytest.mark.parametrize("error, verdict", [(0.0999, "pass"), (-0.0999, "pass"), (0.1001, "FAIL"), (-0.1001, "FAIL")])
 def test_line_has_limit_and_verdict(error, verdict):
-    row = {"edge": "rise", "slew": 50 * PS, "load": 5e-15, "sta": 100 * PS * (1 + error), "spice": 100 * PS,
+    row = {"design": "chain", "edge": "rise", "slew": 50 * PS, "load": 5e-15, "sta": 100 * PS * (1 + error), "spice": 100 * PS,
            "error": error}
     text = paths.line("ihp-sg13g2", "tt_027C_1v20", row)
     assert text.endswith(f"error {100 * error:+6.2f} %  limit 10 %  {verdict}")

@@ -320,49 +320,51 @@ def stage_liberty(settings, run, commit_report=False):
     return written
 
 
-def chain_path(kit):
-    return paths.DESIGNS / f"chain_{kit.name}.v"
+def design_path(kit, stem):
+    return paths.DESIGNS / f"{stem}_{kit.name}.v"
 
 
 def check_designs(settings):
-    """The timed chain of each kit against the profile's cells, before any cell is characterised."""
+    """The timed designs of each kit against the profile's cells, before any cell is characterised."""
     for kit in map(kits.load, settings["kits"]):
-        netlist_path = chain_path(kit)
-        netlist = paths.read_netlist(netlist_path)
-        paths.check_cells(netlist_path, netlist, [kit.cell(cell) for cell in settings["cells"]], settings["name"])
-        paths.check_held(netlist, paths.HELD, paths.SOURCE)
+        for stem, _ in paths.TIMED:
+            netlist_path = design_path(kit, stem)
+            netlist = paths.read_netlist(netlist_path)
+            paths.check_cells(netlist_path, netlist, [kit.cell(cell) for cell in settings["cells"]],
+                              settings["name"])
+            paths.check_held(netlist, paths.HELD, paths.SOURCE)
 
 
 def stage_paths(settings, run, workers):
-    """The chain of named cells in OpenSTA with each median file, against ngspice on the same chain."""
-    def corner_rows(kit, netlist_path, netlist, corner):
+    """Each timed design in OpenSTA with each median file, against ngspice on the same design."""
+    def design_rows(kit, stem, slews, corner):
         reference = characterise.read_reference(run, kit, corner)
         library = run.check(library_path(kit, corner), "run toniq liberty first", characterise.SHAPING)
         header, _ = kit_views(kit, [kit.cell("inv_1")])
+        netlist_path = design_path(kit, stem)
+        netlist = paths.read_netlist(netlist_path)
         load = 16 * reference["c1"]
         rows, failed = [], []
-        folder = layout.BUILD / "paths" / kit.name / corner.name
-        for slew in (reference["slew_low"], reference["slew_high"]):
+        folder = layout.BUILD / "paths" / kit.name / corner.name / stem
+        for slew in (reference[name] for name in slews):
             arrivals = paths.sta_arrivals(library, netlist_path, netlist, slew, load, paths.HELD, paths.SOURCE,
                                           paths.SINK, header, folder)
             estimate = max(arrivals.values()) + slew
             measured = paths.spice_arrivals(workers, kit, corner, header, netlist, slew, load, paths.HELD,
                                             paths.SOURCE, paths.SINK, settings["steps_per_window"], estimate)
             compared, within = paths.compare(arrivals, measured)
-            rows += [dict(row, slew=slew, load=load) for row in compared]
+            rows += [dict(row, design=stem, slew=slew, load=load) for row in compared]
             if not within:
-                failed.append(f"{kit.name} {corner.name} slew {slew:.3g} s")
+                failed.append(f"{kit.name} {corner.name} {stem} slew {slew:.3g} s")
         run.write_json(folder / "paths.json", rows)
         return rows, failed
 
-    # Every corner on a thread of its own, so that both ngspice slots stay full; lines print in corner order
-    jobs = []
-    for kit in map(kits.load, settings["kits"]):
-        netlist_path = chain_path(kit)
-        netlist = paths.read_netlist(netlist_path)
-        jobs += [(kit, netlist_path, netlist, corner) for corner in profile_corners(settings, kit, run)]
+    # Every design at every corner on a thread of its own, so that the ngspice slots stay full; lines
+    # print in kit, corner and design order
+    jobs = [(kit, stem, slews, corner) for kit in map(kits.load, settings["kits"])
+            for corner in profile_corners(settings, kit, run) for stem, slews in paths.TIMED]
     failed = []
-    for (kit, _, _, corner), (rows, missed) in zip(jobs, guard.each(lambda job: corner_rows(*job), jobs)):
+    for (kit, _, _, corner), (rows, missed) in zip(jobs, guard.each(lambda job: design_rows(*job), jobs)):
         for row in rows:
             print(paths.line(kit.name, corner.name, row), flush=True)
         failed += missed

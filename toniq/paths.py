@@ -20,6 +20,10 @@ DESIGNS = ROOT / "designs"
 ARRIVAL = re.compile(r"^\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s+data arrival time\s*$", re.I)
 COMPLAINT = re.compile(r"\b(warning|error)\b", re.I)
 EDGES = ("rise", "fall")
+# Timed designs of each kit (designs/STEM_KIT.v) and the start slews of the corner's axis each runs at: the
+# chain of named cells at both ends of the axis, and the fan-out chains of one non-inverting cell
+# (designs/generate.py) at the smallest, where the input ramp weighs least against the stages
+TIMED = (("chain", ("slew_low", "slew_high")), ("fanout_mux2", ("slew_low",)), ("fanout_buf", ("slew_low",)))
 
 
 class PathError(RuntimeError):
@@ -206,7 +210,7 @@ def spice_arrivals(workers, kit, corner, header, netlist, slew, load, held, sour
 def line(kit_name, corner_name, row, limit=LIMIT):
     """One printed row of a timed path, with its limit and verdict."""
     verdict = "pass" if abs(row["error"]) <= limit else "FAIL"
-    return (f"path {kit_name} {corner_name} {row['edge']:4s} slew {row['slew'] * 1e12:8.2f} ps "
+    return (f"path {kit_name} {corner_name} {row['design']:11s} {row['edge']:4s} slew {row['slew'] * 1e12:8.2f} ps "
             f"load {row['load'] * 1e15:6.2f} fF  OpenSTA {row['sta'] * 1e12:9.2f} ps  "
             f"ngspice {row['spice'] * 1e12:9.2f} ps  error {100 * row['error']:+6.2f} %  "
             f"limit {100 * limit:.0f} %  {verdict}")
