@@ -9,14 +9,14 @@ $models
 
 * Corner
 .temp $temperature
-.param vdd=$supply ramp=$ramp start=$start low=0 high=$supply
+.param vdd=$supply start=$start
 
 * Supplies
 $supplies
 
 * Stimulus
 $stimulus
-Vfrom $source 0 PWL(0 {low} {start} {low} {start+ramp} {high})
+Vfrom $source 0 PWL(0 0 {start} 0)
 
 * Chain and load
 $instances

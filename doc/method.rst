@@ -61,11 +61,49 @@ The threshold stage writes the corner table of its run (build/threshold/corners.
 3. Stimulus and measurement
 ===========================
 
-Each run drives the related input with a straight ramp from rail to rail and holds the other inputs at the DC levels of one side state. The ramp lasts the table's slew times slew_derate_from_library divided by the span between the library's slew thresholds. Delay runs from the input crossing input_threshold_pct to the output crossing output_threshold_pct, and transition is the time between the slew thresholds divided by the derate. All thresholds and the derate are read from the kit's Liberty header and copied into the written header. Both kits use 50 % delay thresholds, 20 % and 80 % slew thresholds and a derate of 1.
+Each run drives the related input with the corner's driver waveform (below) from rail to rail and holds the other inputs at the DC levels of one side state. The edge's slew, the time between the library's slew thresholds over slew_derate_from_library, is the table's slew. Delay runs from the input crossing input_threshold_pct to the output crossing output_threshold_pct, and transition is the time between the slew thresholds divided by the derate. All thresholds and the derate are read from the kit's Liberty header and copied into the written header. Both kits use 50 % delay thresholds, 20 % and 80 % slew thresholds and a derate of 1.
+
+The driver waveform is the shape of an edge that a real driver makes, measured at every corner with the corner's inv_1 before any table (decks/waveform.sp). For each fan-out of 1, 4, 16 and 32, two chains of inv_1 run from one rising straight ramp, four stages long for the rise and five for the fall. Each inner stage drives the next and (fan-out - 1) x C1, and the last stage drives fan-out x C1 alone, as a table's load is a capacitor. The last stage's edge is timed where it crosses 15 shares of the swing from 1 to 99 %, each share below one half at its last crossing and each above at its first, because a coupled bump before an edge crossed share 0.01 of a sky130 fall at 1.8 V about 7 slews early. Each end is drawn out to its rail along its last measured interval, and the times are counted in the edge's own slews. Each fan-out gives a row at the slew it made, because a lightly loaded driver's edge follows its input and a heavily loaded one's is its own: at sky130's 0.612 V and -40 C the fall at fan-out 32 takes 1.67 slews from 0 to 20 % of its swing and at fan-out 1 0.52. A deck at a slew between two rows takes each share's time interpolated linearly in the slew, as a Liberty reader interpolates a normalized_driver_waveform along its index_1, and beyond the end rows the end row's shape. The first runs of the reference inverter (its on-current and C1) use a straight ramp, because the chains are sized from them.
+
+Every Liberty file carries the waveform as two named normalized_driver_waveform groups, toniq_driver_rise and toniq_driver_fall, with the rows inside the file's slew range and the end rows' shapes at its least and largest slew index, and every input pin names them in driver_waveform_rise and driver_waveform_fall. signoff's arcs check drives its input edges from these groups (its report names "the library's driver waveform"), so the signoff configuration sets no waveform of its own: its [models] waveform is one shape for both edges and every corner of a configuration. The timed paths drive their input port with the same waveform.
+
+A straight ramp timed chains of one non-inverting cell with a fan-out of 16 up to 12.7 % fast at sky130's 0.612 V and -40 C (the fan-out chains of section 8), because the ramp reaches the rail sooner than a real edge of the same slew: one mux2_1 stage took 51.8 us after a ramp and 62.2 us after the edge of a real mux2_1 into the same capacitor. The loads of the reference chains decide how long an edge's top runs, and other choices were run before this one, as listed in the following table (worst timed-path error of each design over the corners where it was timed, with the run that made the tables; each run made the ci profile's tables from the working tree of this change, six ngspice runs at once, and the timed paths ran on them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input edge of the tables
+     - Chain of named cells, every corner
+     - Fan-out chains at 0.8 x Vth_kit and -40 C
+     - Fan-out chains at the other four corners (not gated)
+   * - Straight ramp (run ci-20261221T115134Z)
+     - +6.66 % (ihp-sg13g2 tt_027C_1v20)
+     - -12.67 % (sky130 mux2_1)
+     - -12.43 % (ihp-sg13g2 tt_027C_0v382 buf_1)
+   * - inv_1 chain at fan-out 4 alone, every stage loaded by three more inv_1 inputs (run ci-20261221T120402Z)
+     - +24.81 % (ihp-sg13g2 tt_027C_0v382)
+     - -10.83 % (sky130 buf_1)
+     - -10.56 % (sky130 tt_027C_0v765 buf_1)
+   * - inv_1 chains at fan-outs 1, 4, 16 and 32, every stage loaded by inv_1 inputs (run ci-20261221T122201Z)
+     - +26.17 % (ihp-sg13g2 tt_027C_0v382)
+     - +8.11 % (ihp-sg13g2 buf_1)
+     - -12.29 % (sky130 tt_027C_1v80 buf_1)
+   * - The same, the last stage loaded by fan-out - 1 inv_1 inputs and C1 (run ci-20261221T124749Z)
+     - +24.48 % (ihp-sg13g2 tt_027C_0v382)
+     - -8.18 % (sky130 buf_1)
+     - -12.26 % (sky130 tt_027C_1v80 buf_1)
+   * - inv_1 chain at fan-out 4 alone, loaded by capacitors (run ci-20261221T131219Z)
+     - +10.41 % (ihp-sg13g2 tt_027C_1v20)
+     - -10.42 % (sky130 buf_1)
+     - -12.43 % (sky130 tt_027C_0v765 buf_1)
+   * - inv_1 chains at fan-outs 1, 4, 16 and 32, loaded by capacitors (run ci-20261221T123734Z)
+     - +10.50 % (ihp-sg13g2 tt_027C_1v20)
+     - -8.77 % (sky130 buf_1)
+     - -11.77 % (sky130 tt_027C_0v765 buf_1)
 
 A run measures one output edge. It starts from the DC operating point of its first input vector, so no settling edge sets its window. The first runs of a corner know no time scale yet. Their input ramp and settling time are the times that inv_1's weaker on-current (its output held at half supply, decks/drive.sp) takes to swing 5 fF and 50 fF through the supply, so they follow the corner over five decades, from 16 kohm at 1.8 V and 27 C to 3.2 Gohm at 0.61 V and -40 C in sky130. The first call on an edge runs the corners of its requested points in windows set by the reference inverter, and every point then runs in a window of the ramp plus three times the output time (delay plus transition) expected there: a point already run takes its own time, and any other point the bilinear interpolation of the largest full grid of points already run, as the table itself will be interpolated. A least-squares plane through the corners, used before, put sky130 inv_1's fall at 0.612 V and -40 C at 6.7 times its output time at the smallest slew into the largest load and at 0.22 times at the centre, which coarsened the step there sevenfold. The time step is bounded at the output's share of the window (three times the predicted output time) divided by a step count, not the whole window, because a long input ramp would otherwise coarsen the step. A measure that does not trigger gets its window stretched by 4, at most three times, and one that still fails stops the run with the deck's path. No value is ever filled in.
 
-The step count is the smallest count at which no delay or transition of a cell, at five points of its start grid (the diagonal's ends and middle, and the two other corners), moves more than 0.5 % (or 0.1 ps) when the count is doubled. The study runs every cell of the ci profile in both kits at every ci corner, as reported in the time-step convergence report (reports directory) with the run that made it. Two-stage cells converge more slowly than single-stage ones, because their buffered output edge is short against a window sized from the whole delay: at sky130's 0.612 V and -40 C mux2_1 moved 35 to 38 % when 125 steps were doubled, while inv_1 moved under 1 %. A count for a whole corner would run every cell at the count that mux2_1 and buf_1 need, so a profile sets the count of each cell at each corner from the same rule over that cell alone (cell_steps), and keeps each corner's count over all its cells (corner_steps) for a cell without its own entry. The counts of the ci cells (run ci-20261221T022959Z) are listed in the following table. A corner that the study did not run (the release profile's other corners) takes the count of the whole study, 1000.
+The step count is the smallest count at which no delay or transition of a cell, at five points of its start grid (the diagonal's ends and middle, and the two other corners), moves more than 0.5 % (or 0.1 ps) when the count is doubled. The study runs every cell of the ci profile in both kits at every ci corner, as reported in the time-step convergence report (reports directory) with the run that made it. Two-stage cells converge more slowly than single-stage ones, because their buffered output edge is short against a window sized from the whole delay: at sky130's 0.612 V and -40 C mux2_1 moved 35 to 38 % when 125 steps were doubled, while inv_1 moved under 1 %. A count for a whole corner would run every cell at the count that mux2_1 and buf_1 need, so a profile sets the count of each cell at each corner from the same rule over that cell alone (cell_steps), and keeps each corner's count over all its cells (corner_steps) for a cell without its own entry. The counts of the ci cells (run ci-20261221T022959Z, whose tables took a straight ramp as their input edge; the study has not been repeated with the driver waveform) are listed in the following table. A corner that the study did not run (the release profile's other corners) takes the count of the whole study, 1000.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +169,7 @@ The step count is the smallest count at which no delay or transition of a cell, 
      - 500
      - 500
 
-The corner's reference inverter runs at inv_1's count. The timed-path check runs the whole chain at the count of the whole study (steps_per_window, 1000) at every corner.
+The corner's reference inverter runs at inv_1's count, and its driver chains at 4000 steps over their window. The timed-path check runs each whole chain at the count of the whole study (steps_per_window, 1000).
 
 Every stage sizes its windows by one rule (toniq/window.py): the window after the input ramp is three times the expected output time (delay plus transition), the time step is that time over the step count, and a measure that does not trigger runs again with the window stretched by 4, at most three times. The tables, the capacitance settle, Monte Carlo and the timed paths take it, so that the second simulation of section 7 runs each seed in the window and step of the stage's own deck.
 
@@ -247,7 +285,10 @@ The checks of the written libraries are listed in the following table.
    * - Delay of one point of mux2_1's select arc in its slower side state against an independent deck
      - tests/test_characterise.py
      - 1 %
-   * - Arrival of a chain of seven cells (inv_1, nand2_1, nand4_1, inv_1, a21oi_1 through B1 with A1 = 1 and A2 = 0, mux2_1 through A0 with S = 0 and A1 = 1, inv_8) in OpenSTA against ngspice on the same chain, with the side inputs held by case analysis so that OpenSTA times the when groups of those states
+   * - Arrival of a chain of seven cells (inv_1, nand2_1, nand4_1, inv_1, a21oi_1 through B1 with A1 = 1 and A2 = 0, mux2_1 through A0 with S = 0 and A1 = 1, inv_8) in OpenSTA against ngspice on the same chain, with the side inputs held by case analysis so that OpenSTA times the when groups of those states, at both ends of the start slew axis at every corner
+     - toniq paths
+     - 10 %
+   * - Arrival of an inv_1 and 16 stages of mux2_1 (A0 to X with A1 = S = 0) or of buf_1, each stage's output loaded by the next stage and 15 inv_1 inputs (designs/generate.py), in OpenSTA against ngspice, at the smallest start slew, at the coldest corner of the lowest supply (0.8 x Vth_kit and -40 C)
      - toniq paths
      - 10 %
    * - Yosys maps a small combinational design onto each file with its default ABC flow
@@ -291,7 +332,7 @@ The threshold check is held on the flavour that sets Vth_kit. sky130's nfet_01v8
 9. Runs and outputs
 ===================
 
-Each toniq command is one run with a record, build/runs/RUN/run.json, which holds the command, the profile, the commit, the cores the process may use, the ngspice runs allowed at once, the tool versions (the version line of `ngspice -v`, past its banner of stars), the longest call of each tool and the run's status. The profile is first checked against its schema (known keys, types, whole-degree temperatures, the tt process, names without a path, a name equal to the file's) and every kit of the profile is checked with its files. A command that runs the timed path checks that every cell of each kit's chain design is one the profile characterises, before any simulation. The run then takes a lock on the build folder, so a second command on the same folder stops at once instead of sharing worker folders, and writes its record with status running. The record is rewritten as passed or failed when the run ends, and its path is printed last. SIGINT, SIGTERM and SIGHUP kill every running tool, start no more, and mark the run failed. The build folder, the project folder and every kit file must lie on a path without white space, which ngspice's include cards, OpenSTA's Tcl and ABC would split, and a run stops at once, naming the path, where one does not.
+Each toniq command is one run with a record, build/runs/RUN/run.json, which holds the command, the profile, the commit, the cores the process may use, the ngspice runs allowed at once, the tool versions (the version line of `ngspice -v`, past its banner of stars), the longest call of each tool and the run's status. The profile is first checked against its schema (known keys, types, whole-degree temperatures, the tt process, names without a path, a name equal to the file's) and every kit of the profile is checked with its files. A command that runs the timed paths checks that every cell of each kit's timed designs is one the profile characterises, before any simulation. The run then takes a lock on the build folder, so a second command on the same folder stops at once instead of sharing worker folders, and writes its record with status running. The record is rewritten as passed or failed when the run ends, and its path is printed last. SIGINT, SIGTERM and SIGHUP kill every running tool, start no more, and mark the run failed. The build folder, the project folder and every kit file must lie on a path without white space, which ngspice's include cards, OpenSTA's Tcl and ABC would split, and a run stops at once, naming the path, where one does not.
 
 Every output (inventory, pair table, reference, cell record, Liberty file, timed-path rows) is written to a temporary name beside its target and renamed when complete. A small stamp beside it (.NAME.run) names the run that wrote it, and it is written before the output itself, so an output whose write was cut short is left with a stamp naming a run that failed. A stage reads an input only when the stamp names its own run, or one whose record says passed with the same values of the profile keys that shape a table (process, steps per window, refinement limits and the loads that set the reference inverter's first ramp and settling time). It stops otherwise, naming the writer run. A cell record and a corner reference name the cell, the corner and its supply and temperature, and a stage refuses one whose names differ from those of its path. Cell records and references are also checked to be whole (axes rising, tables of the axes' shape, finite numbers, positive transitions and capacitances, and every arc and side state of the cell's function present once with its own sense and a default group equal to the slowest state) before the Liberty writer or the timed path takes them. The committed Liberty samples are byte-identical to the fresh build, because the run is not written into the file.
 

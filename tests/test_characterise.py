@@ -42,7 +42,7 @@ def library(kit, tmp_path_factory):
 def cells(kit, library):
     header, records = library
     corner = Corner("tt", SUPPLY, 27)
-    return {name: characterise.setup(kit, corner, header, records[name], STEPS) for name in CELLS}
+    return {name: characterise.setup(kit, corner, header, records[name], STEPS, characterise.straight_drivers(header)) for name in CELLS}
 
 
 def first_arc(made):
@@ -58,7 +58,8 @@ def test_capacitance_output_short_of_the_rail(kit, library, tmp_path):
     """At 0.31 V and 125 C nand4_1's output settles 1.7 % of the supply above ground, so the run must
     end near the settled level, not near the rail."""
     header, records = library
-    made = characterise.setup(kit, Corner("tt", 0.31, 125), header, records["sg13g2_nand4_1"], 250)
+    made = characterise.setup(kit, Corner("tt", 0.31, 125), header, records["sg13g2_nand4_1"], 250,
+                              characterise.straight_drivers(header))
     switched = characterise.switchings(made, "A")[0]
     caps = characterise.capacitance(characterise.Workers(tmp_path, 1), made, "A", 1e-9, 1e-7, switched=switched)
     assert caps["rise"] == pytest.approx(3.16e-15, rel=0.05, abs=0)
@@ -179,8 +180,9 @@ def test_capacitance_ramp_at_middle_slew(kit, library, tmp_path, monkeypatch):
     that slew. The fall thresholds differ from the rise ones, so that the two ramps differ."""
     header, records = library
     thresholds = dict(header.thresholds, slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0)
-    made = characterise.setup(kit, Corner("tt", SUPPLY, 27), dataclasses.replace(header, thresholds=thresholds),
-                              records["sg13g2_nand4_1"], STEPS)
+    odd = dataclasses.replace(header, thresholds=thresholds)
+    made = characterise.setup(kit, Corner("tt", SUPPLY, 27), odd, records["sg13g2_nand4_1"], STEPS,
+                              characterise.straight_drivers(odd))
     seen = {}
 
     def recorded(workers, made, pin, ramp, settle, states, dut=None):
@@ -334,7 +336,8 @@ def mux_setup(name, cache):
     kit = kits.load(name)
     cell = kit.cell("mux2_1")
     header, records = read.read(kit.liberty, cells=[cell], cache_dir=cache)
-    return characterise.setup(kit, Corner("tt", kit.nominal_supply, 27), header, records[cell], STEPS), header
+    return characterise.setup(kit, Corner("tt", kit.nominal_supply, 27), header, records[cell], STEPS,
+                              characterise.straight_drivers(header)), header
 
 
 @pytest.fixture(scope="module", params=["sky130", "ihp-sg13g2"])
@@ -382,7 +385,8 @@ def test_bad_function_names_liberty(kit, library, text, words):
     record = records["sg13g2_inv_1"]
     pins = dict(record.pins, Y=dataclasses.replace(record.pins["Y"], function=text))
     with pytest.raises(LibertyError, match=f"{re.escape(str(kit.liberty))}: cell sg13g2_inv_1, output Y: .*{words}"):
-        characterise.setup(kit, Corner("tt", SUPPLY, 27), header, dataclasses.replace(record, pins=pins), STEPS)
+        characterise.setup(kit, Corner("tt", SUPPLY, 27), header, dataclasses.replace(record, pins=pins), STEPS,
+                           characterise.straight_drivers(header))
 
 
 def load_on_input(tmp_path, monkeypatch):
@@ -394,7 +398,8 @@ def test_missing_load_names_decks(kit, library, tmp_path, monkeypatch):
     """An arc deck with its load off the output gives slews that barely grow; the reference names the deck."""
     load_on_input(tmp_path, monkeypatch)
     header, records = library
-    inverter = characterise.setup(kit, Corner("tt", SUPPLY, 27), header, records["sg13g2_inv_1"], 250)
+    inverter = characterise.setup(kit, Corner("tt", SUPPLY, 27), header, records["sg13g2_inv_1"], 250,
+                                  characterise.straight_drivers(header))
     with pytest.raises(SpiceError, match=r"transition .* so the load is not on the output; deck .*sg13g2_inv_1_A_Y_"
                                          r"(rise|fall)\.sp"):
         characterise.reference(characterise.Workers(tmp_path / "runs", 2), inverter, 5e-15, 50e-15)
@@ -406,7 +411,8 @@ def test_missing_load_found_at_reduced_supply(tmp_path, monkeypatch):
     load_on_input(tmp_path, monkeypatch)
     sky130 = kits.load("sky130")
     header, records = read.read(sky130.liberty, cells=["sky130_fd_sc_hd__inv_1"], cache_dir=tmp_path / "inventory")
-    inverter = characterise.setup(sky130, Corner("tt", 0.76, 27), header, records["sky130_fd_sc_hd__inv_1"], 250)
+    inverter = characterise.setup(sky130, Corner("tt", 0.76, 27), header, records["sky130_fd_sc_hd__inv_1"], 250,
+                                  characterise.straight_drivers(header))
     with pytest.raises(SpiceError, match=r"so the load is not on the output; deck .*sky130_fd_sc_hd__inv_1_A_Y_"):
         characterise.reference(characterise.Workers(tmp_path / "runs", 2), inverter, 5e-15, 50e-15)
 
@@ -427,7 +433,8 @@ def test_first_run_times_follow_the_corner(kit, library, tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "capacitance", first_capacitance)
     currents = {}
     for supply, temperature in ((SUPPLY, 27), (0.31, -40)):
-        inverter = characterise.setup(kit, Corner("tt", supply, temperature), header, records["sg13g2_inv_1"], 250)
+        inverter = characterise.setup(kit, Corner("tt", supply, temperature), header, records["sg13g2_inv_1"], 250,
+                                      characterise.straight_drivers(header))
         workers = characterise.Workers(tmp_path / inverter.corner.name, 2)
         currents[inverter.corner.name] = characterise.on_current(workers, inverter)
         with pytest.raises(FirstRun):
@@ -443,7 +450,8 @@ def test_first_run_times_follow_the_corner(kit, library, tmp_path, monkeypatch):
 def test_reference_rerun_needs_no_simulation(kit, library, tmp_path, monkeypatch):
     """Runs whose first window was too short are cached with the rest, so a re-run simulates nothing."""
     header, records = library
-    inverter = characterise.setup(kit, Corner("tt", SUPPLY, 27), header, records["sg13g2_inv_1"], 250)
+    inverter = characterise.setup(kit, Corner("tt", SUPPLY, 27), header, records["sg13g2_inv_1"], 250,
+                                  characterise.straight_drivers(header))
     cache = tmp_path / "cache"
     first = characterise.reference(characterise.Workers(tmp_path / "first", 2, cache=cache), inverter, 5e-15, 1e-15)
     assert any(json.loads(entry.read_text())["failed"] for entry in cache.iterdir())
@@ -528,11 +536,16 @@ def test_negative_delay_taken():
     ({"c1": 2e-15, "slew_low": 5e-10, "slew_high": 1e-11, "reference_time": 4e-11}, "slew_low 5e-10 is not below"),
     ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 0}, "reference_time is 0"),
     ([], "not a corner reference"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11}, "its driver waveform"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11,
+      "waveform": {"rise": [{"slew": 1.0, "shares": [0, 1], "times": [0, 1]}]}}, "its driver waveform"),
 ])
 def test_reference_not_whole(data, words):
     with pytest.raises(ValueError, match=re.escape(words)):
         characterise.check_reference(data)
-    characterise.check_reference({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11})
+    row = [{"slew": 1.0, "shares": [0, 1], "times": [0, 1.6]}]
+    characterise.check_reference({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11,
+                                  "waveform": {"rise": row, "fall": row}})
 
 
 # ----------------------------------------------------------------------------
@@ -560,7 +573,8 @@ class FixedWorkers:
 def test_transition_divided_by_slew_derate(kit, library, tmp_path):
     header, records = library
     derated = dataclasses.replace(header, slew_derate_from_library=DERATE)
-    made = characterise.setup(kit, Corner("tt", SUPPLY, 27), derated, records["sg13g2_inv_1"], STEPS)
+    made = characterise.setup(kit, Corner("tt", SUPPLY, 27), derated, records["sg13g2_inv_1"], STEPS,
+                              characterise.straight_drivers(derated))
     arc = first_arc(made)
     workers = FixedWorkers(tmp_path)
     edge = characterise.Edge(made, arc, "fall", reference=50e-12, reference_load=10e-15)

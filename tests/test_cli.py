@@ -10,12 +10,13 @@ import signal
 import threading
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from test_characterise import whole_record
 from test_runs import HANGING_NGSPICE, FullDisk
-from toniq import cli, files, guard, layout, paths, runs
+from toniq import cli, files, guard, layout, paths, runs, waveform
 from toniq import kit as kits
 
 CASES = Path(__file__).parent / "cases"
@@ -353,6 +354,14 @@ def test_mapping_refuses_library_of_unfinished_run(tmp_path, monkeypatch, capsys
     assert f"written by run {bad.name}, which did not finish" in capsys.readouterr().err
 
 
+def reference_record(at, **place):
+    """A whole corner reference with straight driver waveforms, placed at corner AT unless PLACE says else."""
+    header = SimpleNamespace(ramp_per_slew=lambda edge: 1 / 0.6)
+    return {"c1": 1e-15, "slew_low": 2.4e-12, "slew_high": 6.0e-12, "reference_time": 1e-11,
+            "waveform": waveform.to_json({edge: waveform.straight(header, edge) for edge in ("rise", "fall")}),
+            "corner": at.name, "supply": at.supply, "temperature": at.temperature, **place}
+
+
 def liberty_ready(tmp_path, monkeypatch, build, liberty_cache, first_record):
     """Cell records of a passed run for the liberty stage, the first one given."""
     name = profile_for(["ihp-sg13g2"], tmp_path / "profiles", monkeypatch)
@@ -364,6 +373,7 @@ def liberty_ready(tmp_path, monkeypatch, build, liberty_cache, first_record):
     for position, cell in enumerate(settings["cells"]):
         writer.write(cli.table_path(kit, corner, kit.cell(cell)),
                      first_record if position == 0 else json.dumps(whole_record(kit.cell(cell))))
+    writer.write_json(cli.reference_path(kit, corner), reference_record(corner))
     writer.save(runs.PASSED)
     writer.release()
     return name, kit, corner
@@ -410,9 +420,8 @@ def test_reference_of_another_corner(tmp_path, monkeypatch, capsys, build):
     settings = cli.profile(name)
     corner = cli.profile_corners(settings, kit, None)[0]
     writer = runs.Run(build, settings, ["toniq"]).start()
-    writer.write_json(cli.reference_path(kit, corner), {
-        "c1": 1e-15, "slew_low": 2.4e-12, "slew_high": 6.0e-12, "reference_time": 1e-11,
-        "corner": "tt_n40C_1v20", "supply": 1.2, "temperature": -40})
+    writer.write_json(cli.reference_path(kit, corner),
+                      reference_record(corner, corner="tt_n40C_1v20", supply=1.2, temperature=-40))
     writer.save(runs.PASSED)
     writer.release()
     assert cli.main(["paths", "--profile", name]) == 1

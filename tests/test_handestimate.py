@@ -45,7 +45,8 @@ def inverter(liberty_cache):
             kit = kits.load(kit_name)
             header, records = read.read(kit.liberty, cells=[kit.cell("inv_1")], cache_dir=liberty_cache)
             corner = Corner("tt", INVERTER[kit_name][3], 27)
-            found[kit_name] = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], STEPS)
+            found[kit_name] = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], STEPS,
+                                                characterise.straight_drivers(header))
         return found[kit_name]
     return get
 

@@ -12,9 +12,10 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from toniq import arcs, function, guard
+from toniq import arcs, function, guard, waveform
 from toniq.corners import Corner
 from toniq.liberty import model, write
+from toniq.liberty.model import EDGES
 from toniq.liberty.write import WriteError
 
 PS = 1e-12
@@ -25,6 +26,11 @@ HEADER = SimpleNamespace(time_unit=1e-9, capacitance_unit=1e-12, slew_derate_fro
                          thresholds={key: 20.0 if "lower" in key else 80.0 if "upper" in key else 50.0
                                      for key in write.THRESHOLDS})
 CORNER = Corner("tt", 1.8, 27)
+# Driver waveforms of unequal shapes, so that a swapped edge shows; the rise has a second row at 60 ps, inside
+# the slew range of the test tables, and the fall one row
+DRIVERS = {"rise": waveform.Driver(((20e-12, waveform.Shape((0.0, 0.5, 1.0), (0.0, 0.4, 2.0))),
+                                    (60e-12, waveform.Shape((0.0, 0.5, 1.0), (0.0, 1.0, 2.5))))),
+           "fall": waveform.Driver(((20e-12, waveform.Shape((0.0, 0.5, 1.0), (0.0, 1.2, 1.8))),))}
 NS = 1e-9
 CASES = Path(__file__).parent / "cases"
 
@@ -133,7 +139,7 @@ def library_text(records=None, areas=None):
     records = records if records is not None else [inverter(), nand2(), mux2()]
     cells = [cell_of(record) for record in records]
     areas = areas if areas is not None else {cell.name: 3.75 for cell in cells}
-    return write.library("toniq_test_lib", KIT, CORNER, HEADER, cells, areas)
+    return write.library("toniq_test_lib", KIT, CORNER, HEADER, cells, areas, DRIVERS)
 
 
 def write_library(folder, records=None):
@@ -230,7 +236,8 @@ def test_single_state_arc_has_no_condition(parsed):
 
 
 def test_one_template_per_shape(parsed):
-    templates = parsed.get_groups("lu_table_template")
+    templates = [template for template in parsed.get_groups("lu_table_template")
+                 if not str(template.args[0]).startswith(write.WAVEFORM_TEMPLATE)]
     shapes = {str(template.args[0]): (template.get_array("index_1").size, template.get_array("index_2").size)
               for template in templates}
     assert len(shapes) == len(templates)
@@ -528,7 +535,7 @@ def nand4_library(tmp_path):
     """The cold nand4_1 record; tests/cases/write_nand4_cold.json names the committed sample and command."""
     cell = json.loads((CASES / "write_nand4_cold.json").read_text())
     text = write.library("toniq_nand4_cold", SG13G2, Corner("tt", 0.31, -40), HEADER, [cell_of(cell)],
-                         {NAND4: 10.8864})
+                         {NAND4: 10.8864}, DRIVERS)
     path = tmp_path / "toniq_nand4_cold.lib"
     path.write_text(text)
     limit = pin_limit(text, NAND4, "Y", "max_capacitance") * HEADER.capacitance_unit
@@ -606,3 +613,43 @@ def test_unresolved_refinement_is_written():
     entry = "cell slew 1e-11..2e-11 s, load 1e-15..2e-15 F: error 1.3 x tolerance with both axes full at 12 points"
     cell = dataclasses.replace(cell_of(inverter()), refinement=(model.Refinement("A", "Y", "fall", (entry,)),))
     assert library_text([cell]) == library_text([inverter()])
+
+
+# ----------------------------------------------------------------------------
+# Driver waveforms
+# ----------------------------------------------------------------------------
+
+def test_driver_waveforms_written():
+    """One named waveform an edge, its rows the driver's rows inside the file's slew range and the end rows'
+    shapes at the least and largest slew index, each time a shape's time in slews times that slew, and every input
+    naming both; the rise and fall shapes differ, so a swap shows."""
+    cells = [cell_of(record) for record in (inverter(), nand2(), mux2())]
+    library = parse_liberty(library_text())
+    slews = [index for group in write.groups_of(cells) for edge in EDGES for index in group.delay(edge).index_1]
+    least, largest = min(slews), max(slews)
+    assert least < 20e-12 and 60e-12 < largest
+    found = {str(group["driver_waveform_name"]).strip('"'): group
+             for group in library.get_groups("normalized_driver_waveform")}
+    assert sorted(found) == ["toniq_driver_fall", "toniq_driver_rise"]
+    expected = {"rise": [(least, [0.0, 0.4 * least, 2.0 * least]), (20e-12, [0.0, 8e-12, 40e-12]),
+                         (60e-12, [0.0, 60e-12, 150e-12]), (largest, [0.0, largest, 2.5 * largest])],
+                "fall": [(least, [0.0, 1.2 * least, 1.8 * least]), (20e-12, [0.0, 24e-12, 36e-12]),
+                         (largest, [0.0, 1.2 * largest, 1.8 * largest])]}
+    for edge, rows in expected.items():
+        group = found[f"toniq_driver_{edge}"]
+        assert str(group.args[0]).strip('"') == f"{write.WAVEFORM_TEMPLATE}_{edge}"
+        assert group.get_array("index_1")[0] == pytest.approx([slew / HEADER.time_unit for slew, _ in rows], rel=1e-5)
+        assert group.get_array("index_2")[0] == pytest.approx([0.0, 0.5, 1.0])
+        assert group.get_array("values") == pytest.approx(np.array([[time / HEADER.time_unit for time in times]
+                                                                    for _, times in rows]), rel=1e-5)
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]) == "input":
+                assert str(pin["driver_waveform_rise"]).strip('"') == "toniq_driver_rise"
+                assert str(pin["driver_waveform_fall"]).strip('"') == "toniq_driver_fall"
+
+
+def test_driver_waveforms_need_both_edges():
+    cells = [cell_of(inverter())]
+    with pytest.raises(WriteError, match="not for rise and fall"):
+        write.library("toniq_test_lib", KIT, CORNER, HEADER, cells, {cells[0].name: 3.75}, {"rise": DRIVERS["rise"]})

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from test_liberty_write import CORNER, HEADER, KIT, NS, PS, FF, close
+from test_liberty_write import CORNER, HEADER, KIT, NS, PS, FF, DRIVERS, close
 from toniq.liberty import model, write
 from toniq.liberty.model import ModelError, SideState, StateCapacitance, Table
 
@@ -102,7 +102,7 @@ def mux_cell():
 
 
 def test_writer_keeps_each_state_sense():
-    text = write.library("toniq_test_lib", KIT, CORNER, HEADER, [mux_cell()], {MUX: 5.0})
+    text = write.library("toniq_test_lib", KIT, CORNER, HEADER, [mux_cell()], {MUX: 5.0}, DRIVERS)
     groups = [group for group in parse_liberty(text).get_group("cell", MUX).get_group("pin", "X").get_groups("timing")
               if str(group["related_pin"]).strip('"') == "S"]
     senses = {str(group["when"]).strip('"') if "when" in group else None: str(group["timing_sense"]) for group in groups}

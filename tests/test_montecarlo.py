@@ -141,7 +141,8 @@ def inverter_bench(kit, views, like=None):
     kit whose views, threshold and tables a copied kit takes."""
     like = like or kit.name
     header, record = views[like]
-    made = characterise.setup(kit, Corner("tt", THRESHOLD[like], 27), header, record, STEPS)
+    made = characterise.setup(kit, Corner("tt", THRESHOLD[like], 27), header, record, STEPS,
+                              characterise.straight_drivers(header))
     return made, inverter_record(record.name, made.corner.name, like)
 
 

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from test_liberty_write import HEADER, NS, PS, close, inverter, nand2, write_library
+from test_liberty_write import HEADER, NS, PS, DRIVERS, close, inverter, nand2, write_library
 from conftest import refuse_simulation
 from toniq import characterise, guard, paths
 from toniq import kit as kits
@@ -258,9 +258,9 @@ def test_held_sources_at_levels(tmp_path):
         decks.append(text)
         return SimpleNamespace(measures={"path_rise_fall": 300 * PS, "path_fall_rise": 400 * PS}, deck=None)
 
-    header = SimpleNamespace(thresholds=HEADER.thresholds, ramp_per_slew=lambda edge: 1.0)
-    found = paths.spice_arrivals(SimpleNamespace(run=run), kit, Corner("tt", 1.8, 27), header, netlist, 50 * PS,
-                                 5e-15, paths.HELD, "a", "y", 250, 400 * PS)
+    header = SimpleNamespace(thresholds=HEADER.thresholds)
+    found = paths.spice_arrivals(SimpleNamespace(run=run), kit, Corner("tt", 1.8, 27), header, DRIVERS, netlist,
+                                 50 * PS, 5e-15, paths.HELD, "a", "y", 250, 400 * PS)
     assert found == {"fall": 300 * PS, "rise": 400 * PS}
     lines = decks[0].splitlines()
     assert "Vheld_b b 0 1.8" in lines and "Vheld_c c 0 0" in lines
@@ -289,10 +289,51 @@ def test_chain_rerun_needs_no_simulation(tmp_path, monkeypatch):
     header, _ = read.read(kit.liberty, cells=["sg13g2_inv_1"], cache_dir=tmp_path / "inventory")
     netlist = read_netlist(paths.DESIGNS / "chain_ihp-sg13g2.v")
     corner = Corner("tt", kit.nominal_supply, 27)
-    arguments = (kit, corner, header, netlist, 20 * PS, 30e-15, paths.HELD, "a", "y", 250, 400 * PS)
+    arguments = (kit, corner, header, characterise.straight_drivers(header), netlist, 20 * PS, 30e-15, paths.HELD,
+                 "a", "y", 250, 400 * PS)
     cache = tmp_path / "cache"
     first = paths.spice_arrivals(characterise.Workers(tmp_path / "first", 1, cache=cache), *arguments)
     assert any(json.loads(entry.read_text())["failed"] for entry in cache.iterdir())
     refuse_simulation(monkeypatch)
     again = paths.spice_arrivals(characterise.Workers(tmp_path / "again", 1, cache=cache), *arguments)
     assert again == first
+
+
+# ----------------------------------------------------------------------------
+# Corners of each timed design
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fanout_chains_at_the_coldest_lowest_supply(order):
+    """The coldest corner wins over a lower supply at a warmer one, and the lower supply among the coldest,
+    in either order of the list."""
+    corners = [Corner("tt", 1.8, 27), Corner("tt", 0.5, 27), Corner("tt", 0.7, -40), Corner("tt", 0.6, -40)][::order]
+    assert paths.timed_at(corners, "coldest") == [Corner("tt", 0.6, -40)]
+    assert paths.timed_at(corners, "every") == corners
+    assert paths.timed_at([], "coldest") == []
+    with pytest.raises(PathError, match="not at 'warmest'"):
+        paths.timed_at(corners, "warmest")
+
+
+def test_each_timed_design_names_its_corners():
+    assert [(stem, where) for stem, _, where in paths.TIMED] == [
+        ("chain", "every"), ("fanout_mux2", "coldest"), ("fanout_buf", "coldest")]
+
+
+# ----------------------------------------------------------------------------
+# Corners left out of the written libraries
+# ----------------------------------------------------------------------------
+
+def test_misses_at_a_left_out_corner_do_not_fail():
+    out = {"ihp-sg13g2": {"tt_027C_1v20"}}
+    results = [("ihp-sg13g2", "tt_027C_1v20", ["chain miss"]), ("ihp-sg13g2", "tt_027C_1v20", []),
+               ("sky130", "tt_027C_1v20", ["other kit's miss"]), ("ihp-sg13g2", "tt_027C_0v382", [])]
+    assert paths.split_misses(results, out) == (["other kit's miss"], [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_left_out_corner_that_passes_must_go(order):
+    out = {"ihp-sg13g2": {"tt_027C_1v20", "tt_027C_0v382"}}
+    results = [("ihp-sg13g2", "tt_027C_1v20", []), ("ihp-sg13g2", "tt_027C_1v20", []),
+               ("ihp-sg13g2", "tt_027C_0v382", ["miss"])][::order]
+    assert paths.split_misses(results, out) == ([], [("ihp-sg13g2", "tt_027C_1v20")])

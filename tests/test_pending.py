@@ -4,6 +4,7 @@
 
 import pytest
 
+from toniq import pending
 from toniq.pending import PENDING, PendingError, accuracy_rows, rows
 
 REASON = "not built: comes later"
@@ -56,3 +57,22 @@ def test_other_row_passes(key):
 
 def test_committed_list_has_no_accuracy_row():
     assert accuracy_rows(rows(PENDING.read_text())) == []
+
+
+def test_left_out_corners_in_signoffs_form():
+    """A corner is KIT:liberty:CORNER/present; a cell row (CELL/CORNER/present), another kit and another
+    check are not corners."""
+    found = pending.rows("\n".join([
+        "ihp-sg13g2:liberty:tt_027C_1v20/present   left out: the chain reads +10.5 %",
+        "ihp-sg13g2:liberty:sg13g2_inv_1/tt_027C_0v382/present   left out: a cell row",
+        "sky130:liberty:tt_027C_1v80/present   left out: another kit",
+        "ihp-sg13g2:logic:tt_027C_0v382/present   another check entirely here",
+    ]))
+    assert pending.left_out(found, "ihp-sg13g2") == {"tt_027C_1v20"}
+    assert pending.left_out(found, "sky130") == {"tt_027C_1v80"}
+    assert pending.left_out(found, "nokit") == set()
+
+
+def test_left_out_needs_the_list(tmp_path):
+    with pytest.raises(pending.PendingError, match="is missing"):
+        pending.read_left_out("sky130", tmp_path / "pending")

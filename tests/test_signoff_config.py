@@ -4,7 +4,7 @@
 
 import pytest
 
-from toniq import corners, layout, signoff_config
+from toniq import corners, layout, pending, signoff_config
 
 
 @pytest.fixture
@@ -103,3 +103,25 @@ def test_release_table_into_its_own_folder(project, capsys):
     assert signoff_config.main(["--table", str(table), "--folder", str(folder)]) == 0
     assert files_under(folder) == ["ihp-sg13g2.toml", "sky130.toml"]
     assert "config/profiles/release.toml" in (folder / "sky130.toml").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Corners left out of the written libraries
+# ----------------------------------------------------------------------------
+
+def test_left_out_corner_has_no_lib_and_no_rebuilt(project, monkeypatch):
+    """The left-out corner keeps its block without a lib, as signoff asks, and no committed sample is compared
+    there even where one lies in liberty/; the kit's other corners keep both."""
+    monkeypatch.setattr(pending, "read_left_out", lambda kit_name: {"tt_027C_1v20"} if kit_name == "ihp-sg13g2" else set())
+    (project / "liberty").mkdir()
+    for corner_name in ("tt_027C_1v20", "tt_n40C_0v305"):
+        (project / "liberty" / f"toniq_ihp_sg13g2_{corner_name}_median.lib").write_text("library (x) {}\n")
+    assert signoff_config.main([]) == 0
+    text = (project / "signoff" / "ihp-sg13g2.toml").read_text()
+    blocks = text.split("[[corner]]")[1:]
+    left = [block for block in blocks if 'name    = "tt_027C_1v20"' in block]
+    assert len(left) == 1 and "lib " not in left[0].split("[library]")[0]
+    assert "tt_027C_1v20_median.lib" not in text
+    assert 'committed = "liberty/toniq_ihp_sg13g2_tt_n40C_0v305_median.lib"' in text
+    assert text.count("lib     = [") == 2
+    assert (project / "signoff" / "sky130.toml").read_text().count("lib     = [") == 3

@@ -24,6 +24,7 @@ class Setup:
     cell: str
     pins: dict
     steps: int
+    drivers: dict
     ports: list = field(default_factory=list)
     inputs: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
@@ -40,12 +41,16 @@ class Setup:
         return self.header.thresholds[f"{kind}_threshold_pct_{edge}"] / 100 * self.supply
 
     def ramp(self, slew, edge):
-        return slew * self.header.ramp_per_slew(edge)
+        """Rail-to-rail time of the input edge whose slew is SLEW."""
+        return self.drivers[edge].duration(slew)
 
 
-def setup(kit, corner, header, record, steps):
-    """Everything the decks of one cell need: ports, inputs, outputs and truth tables."""
-    made = Setup(kit, corner, header, record.name, record.pins, steps)
+def setup(kit, corner, header, record, steps, drivers):
+    """Everything the decks of one cell need: ports, inputs, outputs, truth tables and the driver waveform
+    of each input edge (waveform.Driver by edge)."""
+    if sorted(drivers) != sorted(EDGES):
+        raise SpiceError(f"{record.name}: driver waveforms for {sorted(drivers)}, not for rise and fall")
+    made = Setup(kit, corner, header, record.name, record.pins, steps, dict(drivers))
     made.ports = spice.subckt_ports(kit.netlist, record.name)
     signals = [name for name in made.ports if name not in (kit.power, kit.ground, *kit.bodies)]
     for name in signals:
@@ -99,8 +104,9 @@ def common(made):
 
 @dataclass(frozen=True)
 class Drive:
-    """What one job sets on the bench: each input's start level, end level and ramp, and each output's
-    load. An input left out stays low and an output left out is unloaded.
+    """What one job sets on the bench: each input's start level, end level and ramp (its rail-to-rail
+    time), and each output's load. An input left out stays low and an output left out is unloaded. An input
+    that moves follows the bench's shape of its edge.
 
     The settings are altered on the loaded circuit (alter of each source's PWL vector and each load's
     value), not by alterparam and reset: a reset re-reads the whole circuit with its models, which cost
@@ -117,11 +123,19 @@ class Drive:
         lines = []
         for pin in made.inputs:
             low, high, ramp = self.inputs.get(pin, (0.0, 0.0, START))
-            # The ramp's end as ngspice summed start and ramp from their printed values, written whole
-            end = START + float(number(ramp))
-            lines.append(f"alter @Vin_{pin}[pwl] = [ 0 {number(low)} {number(START)} {number(low)} "
-                         f"{end!r} {number(high)} ]")
+            lines.append(f"alter @Vin_{pin}[pwl] = [ {pwl(made, low, high, ramp)} ]")
         return lines + [f"alter Cload_{pin} = {number(self.loads.get(pin, 0.0))}" for pin in loaded]
+
+
+def pwl(made, low, high, ramp):
+    """PWL pairs of an input held at LOW, then moving to HIGH over RAMP in the shape of its edge."""
+    # The edge's end as ngspice summed start and ramp from their printed values, written whole
+    end = START + float(number(ramp))
+    corners = [(START, low), (end, high)]
+    if low != high:
+        corners = made.drivers["rise" if high > low else "fall"].points(START, float(number(ramp)), low, high)
+        corners[-1] = (end, high)
+    return " ".join([f"0 {number(low)}", *(f"{time!r} {number(level)}" for time, level in corners)])
 
 
 def held(made, state, pin=None, edge=None, ramp=START):

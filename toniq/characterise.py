@@ -10,12 +10,12 @@ from pathlib import Path
 import numpy as np
 
 from toniq import arcs as arcs_module
-from toniq import bench, grid, guard, jobs, spice, window
+from toniq import bench, grid, guard, jobs, spice, waveform, window
 from toniq.layout import reference_path, table_path
 from toniq.bench import EDGES, START, Setup, common, setup
 from toniq.liberty import model
 from toniq.tables import bilinear
-from toniq.spice import SpiceError
+from toniq.spice import SpiceError, number
 
 # Profile keys that shape every table, so tables made under other values are not reused
 SHAPING = ("process", "steps_per_window", "corner_steps", "cell_steps", "refine_relative", "refine_absolute",
@@ -300,25 +300,93 @@ def on_current(workers, inverter):
     return min(currents)
 
 
+def measure_drivers(workers, inverter, current, c1):
+    """The edges that real drivers make: for each fan-out of waveform.FANOUTS two chains of the corner's
+    inv_1 from one input, each inner stage loaded by the next and by FANOUT - 1 inputs' worth of C1, and the
+    last stage, whose edge is timed at each share of the swing, by FANOUT x C1 alone, as a table's load is.
+    Each chain's window and first ramp are the time that CURRENT, inv_1's weaker on-current, takes to swing
+    FANOUT + 1 inputs of C1 through the supply, a stage."""
+    kit = inverter.kit
+    ports = spice.subckt_ports(kit.netlist, inverter.cell)
+    source, sink = inverter.inputs[0], inverter.outputs[0]
+
+    def instance(name, node_in, node_out):
+        nodes = [node_in if port == source else node_out if port == sink else bench.node_of(kit, port)
+                 for port in ports]
+        return f"X{name} {' '.join(nodes)} {inverter.cell}"
+
+    rows = {edge: [] for edge in EDGES}
+    for fanout in waveform.FANOUTS:
+        chain = []
+        for edge, stages in waveform.SAMPLED.items():
+            nodes = ["n0"] + [f"{edge}{stage}" for stage in range(1, stages + 1)]
+            for stage in range(1, stages + 1):
+                chain.append(instance(f"{edge}{stage}", nodes[stage - 1], nodes[stage]))
+                load = fanout if stage == stages else fanout - 1
+                if load:
+                    chain.append(f"C{edge}{stage} {nodes[stage]} 0 {number(load * c1)}")
+        names = {(edge, share): f"{edge}_{index}" for edge in EDGES for index, share in enumerate(waveform.MEASURED)}
+        stage_time = (fanout + 1) * c1 * inverter.supply / current
+        deck = f"{inverter.cell}_waveform_fo{fanout}"
+
+        def attempt(batch):
+            allowed = window.output_time(max(waveform.SAMPLED.values()) * stage_time, batch["chain"])
+            stop, step = START + stage_time + allowed, allowed / waveform.POINTS
+            points = [f"tran {number(step)} {number(stop)} 0 {number(step)}"]
+            # The lower shares at the edge's last crossing and the upper ones at its first, so that a
+            # coupled bump before or after the edge is not taken for it (sky130 at 1.8 V, fan-out 1, crossed
+            # share 0.01 of its fall about 7 slews early)
+            for (edge, share), name in names.items():
+                level = share if edge == "rise" else 1 - share
+                points.append(f"meas tran {name} when v({edge}{waveform.SAMPLED[edge]})="
+                              f"{number(level * inverter.supply)} {edge}={'LAST' if share < 0.5 else 1}")
+            with spice.naming(f"{inverter.cell} at {inverter.corner.name}, deck {deck}"):
+                text = spice.render("waveform", **common(inverter), start=number(START),
+                                    end=number(START + stage_time), chain="\n".join(chain),
+                                    points="\n".join(points))
+            result = workers.run(text, kit.init_lines(), list(names.values()), deck)
+            crossings = None if result.failed else {key: result.measures[name] for key, name in names.items()}
+            return {"chain": crossings}, result
+
+        found, pending, result = window.stretched({"chain": 1.0}, attempt)
+        if pending:
+            raise SpiceError(f"{inverter.cell} at {inverter.corner.name}: a fan-out {fanout} chain made no whole "
+                             f"edge at its last stage after {window.EXTENSIONS} window extensions; deck {result.deck}")
+        for edge in EDGES:
+            try:
+                rows[edge].append(waveform.from_crossings(inverter.header, edge, {
+                    share: found["chain"][edge, share] for share in waveform.MEASURED})[::-1])
+            except waveform.WaveformError as error:
+                raise SpiceError(f"{inverter.cell} at {inverter.corner.name}: {error}; deck {result.deck}") from None
+    try:
+        return {edge: waveform.Driver(tuple(sorted(rows[edge], key=lambda row: row[0]))) for edge in EDGES}
+    except waveform.WaveformError as error:
+        raise SpiceError(f"{inverter.cell} at {inverter.corner.name}: driver waveforms of fan-outs "
+                         f"{list(waveform.FANOUTS)}: {error}") from None
+
+
 def reference(workers, inverter, ramp_load, settle_load):
-    """C1, and inv_1's output slews driving C1 and 32 x C1, which set every grid at the corner.
+    """C1, the driver waveforms, and inv_1's output slews driving C1 and 32 x C1, which set every grid at
+    the corner. INVERTER's straight ramps are replaced by the driver waveforms once they are measured.
 
     The first runs know no time scale yet. Their ramp and settling time are the times that
     the inverter's weaker on-current takes to swing RAMP_LOAD and SETTLE_LOAD through the
     supply, which spans five decades from 1.8 V at 27 C to 0.61 V at -40 C in sky130.
-    C1 is measured with that ramp, not at a slew of the axes, because the axes are made from C1.
+    C1 is measured with that ramp, straight, not at a slew of the axes, because the axes are made from C1.
     """
     current = on_current(workers, inverter)
     ramp = ramp_load * inverter.supply / current
     settle = settle_load * inverter.supply / current
     pin = inverter.inputs[0]
+    inverter.drivers = straight_drivers(inverter.header)
     caps = capacitance(workers, inverter, pin, ramp, settle, switched=switchings(inverter, pin)[0])
     c1 = 0.5 * (caps["rise"] + caps["fall"])
+    inverter.drivers = measure_drivers(workers, inverter, current, c1)
     arc = arcs_module.combinational_arcs(inverter.inputs, inverter.outputs[0], inverter.tables[inverter.outputs[0]])[0]
     edges = [Edge(inverter, arc, edge, reference=settle, reference_load=c1) for edge in EDGES]
 
     # Input slew equal to the inverter's own output slew at C1, by a few fixed-point steps
-    slew = ramp / inverter.header.ramp_per_slew("rise")
+    slew = inverter.drivers["rise"].slew_of(ramp)
     for _ in range(4):
         figures = [edge.measure(workers, [(slew, c1)])[0][0] for edge in edges]
         slew = 0.5 * (figures[0].transition + figures[1].transition)
@@ -339,7 +407,8 @@ def reference(workers, inverter, ramp_load, settle_load):
                              f"{unloaded.transition:.3g} s at C1, so the load is "
                              f"not on the output; deck {edge.last_deck}")
     return {"c1": c1, "slew_low": low, "slew_high": high, "reference_time": delay,
-            "inverter_capacitance": caps, "on_current": current, "first_ramp": ramp, "first_settle": settle}
+            "inverter_capacitance": caps, "on_current": current, "first_ramp": ramp, "first_settle": settle,
+            "waveform": waveform.to_json(inverter.drivers)}
 
 
 # ----------------------------------------------------------------------------
@@ -459,6 +528,20 @@ def check_reference(data):
             raise ValueError(f"{key} is {data.get(key)!r}, not a positive number")
     if not data["slew_low"] < data["slew_high"]:
         raise ValueError(f"slew_low {data['slew_low']} is not below slew_high {data['slew_high']}")
+    try:
+        waveform.from_json(data.get("waveform"))
+    except waveform.WaveformError as error:
+        raise ValueError(f"its driver waveform: {error}") from None
+
+
+def straight_drivers(header):
+    """Straight ramps of both edges, for the reference inverter's runs before its drivers are measured."""
+    return {edge: waveform.straight(header, edge) for edge in EDGES}
+
+
+def drivers_of(corner_reference):
+    """The driver waveforms (waveform.Driver by edge) that a corner reference stores."""
+    return waveform.from_json(corner_reference["waveform"])
 
 
 # ----------------------------------------------------------------------------

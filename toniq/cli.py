@@ -10,7 +10,7 @@ import threading
 import time
 
 from toniq import (cellreport, characterise, convergence, convergencereport, corners, files, guard, handestimate, histograms, inventory, kit as kits,
-                   layout, lef, mapping, match, matchreport, mcreport, montecarlo, paths, runs, samples, sigmacheck, statistics,
+                   layout, lef, mapping, match, matchreport, mcreport, montecarlo, paths, pending, runs, samples, sigmacheck, statistics,
                    threshold, thresholdreport)
 from toniq.files import shown
 from toniq.layout import (check_corner, corner_table_path, inventory_path, kit_views, library_name, library_path,
@@ -106,7 +106,8 @@ def stage_characterise(settings, run, workers):
                 for key, steps in layout.cell_steps(settings, kit, run).items()}
 
     def one(kit, corner, header, records, name, reference):
-        made = characterise.setup(kit, corner, header, records[name], steps_of[kit.name, corner.name, name])
+        made = characterise.setup(kit, corner, header, records[name], steps_of[kit.name, corner.name, name],
+                                  characterise.drivers_of(reference))
         progress = runs.Progress(f"characterising {name} at {corner.name}")
         cell = characterise.cell_tables(workers, made, reference, limits, progress)
         run.write_json(table_path(kit, corner, name), characterise.stored_cell(cell, corner))
@@ -114,7 +115,8 @@ def stage_characterise(settings, run, workers):
 
     def corner_job(kit, corner, header, records, names):
         inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")],
-                                      steps_of[kit.name, corner.name, kit.cell("inv_1")])
+                                      steps_of[kit.name, corner.name, kit.cell("inv_1")],
+                                      characterise.straight_drivers(header))
         reference = characterise.reference(workers, inverter, settings["reference_ramp_load"],
                                            settings["reference_settle_load"])
         run.write_json(reference_path(kit, corner), characterise.stored_reference(reference, corner))
@@ -148,7 +150,8 @@ def stage_montecarlo(settings, run, workers):
     def one(kit, corner, header, records, name):
         cell = characterise.read_cell(run, kit, corner, name)
         steps = steps_of[kit.name, corner.name, name]
-        made = characterise.setup(kit, corner, header, records[name], steps)
+        made = characterise.setup(kit, corner, header, records[name], steps,
+                                  characterise.drivers_of(characterise.read_reference(run, kit, corner)))
         plan = montecarlo.plan(workers, made, cell, stamp_of(settings, kit, steps))
         progress = runs.Progress(f"sampling {name} at {corner.name}")
         found = montecarlo.cell_samples(workers, made, plan, progress=progress)
@@ -202,7 +205,8 @@ def stage_sigma(settings, run, workers):
         inverter, large = kit.cell("inv_1"), kit.cell("inv_8")
         header, records = kit_views(kit, [inverter, large])
         steps = layout.montecarlo_steps(settings, kit, run)
-        made = characterise.setup(kit, corner, header, records[inverter], steps[corner.name, inverter])
+        drivers = characterise.drivers_of(characterise.read_reference(run, kit, corner))
+        made = characterise.setup(kit, corner, header, records[inverter], steps[corner.name, inverter], drivers)
         found = read_samples(run, settings, kit, corner, inverter)
 
         # The stage's own figure at the place the stored axes give, against the hand estimate, then against
@@ -219,7 +223,7 @@ def stage_sigma(settings, run, workers):
                                               sigmacheck.seeds_of(settings["mc_seed_set"], settings["mc_samples"]),
                                               steps[corner.name, inverter])
         repeat = sigmacheck.repeatability(workers, characterise.setup(kit, corner, header, records[large],
-                                                                      steps[corner.name, large]),
+                                                                      steps[corner.name, large], drivers),
                                           read_samples(run, settings, kit, corner, large),
                                           settings["mc_repeat_seed_set"])
         checks = [sigmacheck.to_json(item, kit.name) for item in (hand, second, repeat)]
@@ -302,10 +306,13 @@ def stage_liberty(settings, run, commit_report=False):
         for corner in profile_corners(settings, kit, run):
             cells = [characterise.read_cell(run, kit, corner, name) for name in names]
             found[-1][1].append((corner.name, cells))
-            text = write.library(library_name(kit, corner, "median"), kit, corner, header, cells, areas)
+            drivers = characterise.drivers_of(characterise.read_reference(run, kit, corner))
+            text = write.library(library_name(kit, corner, "median"), kit, corner, header, cells, areas, drivers)
             path = run.write(library_path(kit, corner), text)
             written.append(path)
-            print(f"wrote {shown(path)}", flush=True)
+            out = " (its corner is left out of the written libraries by signoff/pending: not signed off, not " \
+                  "committed)" if corner.name in pending.read_left_out(kit.name) else ""
+            print(f"wrote {shown(path)}{out}", flush=True)
             count, worst = characterise.unresolved(cells)
             if worst:
                 _, cell, arc, entry = worst
@@ -327,7 +334,7 @@ def design_path(kit, stem):
 def check_designs(settings):
     """The timed designs of each kit against the profile's cells, before any cell is characterised."""
     for kit in map(kits.load, settings["kits"]):
-        for stem, _ in paths.TIMED:
+        for stem, _, _ in paths.TIMED:
             netlist_path = design_path(kit, stem)
             netlist = paths.read_netlist(netlist_path)
             paths.check_cells(netlist_path, netlist, [kit.cell(cell) for cell in settings["cells"]],
@@ -350,7 +357,8 @@ def stage_paths(settings, run, workers):
             arrivals = paths.sta_arrivals(library, netlist_path, netlist, slew, load, paths.HELD, paths.SOURCE,
                                           paths.SINK, header, folder)
             estimate = max(arrivals.values()) + slew
-            measured = paths.spice_arrivals(workers, kit, corner, header, netlist, slew, load, paths.HELD,
+            measured = paths.spice_arrivals(workers, kit, corner, header, characterise.drivers_of(reference),
+                                            netlist, slew, load, paths.HELD,
                                             paths.SOURCE, paths.SINK, settings["steps_per_window"], estimate)
             compared, within = paths.compare(arrivals, measured)
             rows += [dict(row, design=stem, slew=slew, load=load) for row in compared]
@@ -361,15 +369,26 @@ def stage_paths(settings, run, workers):
 
     # Every design at every corner on a thread of its own, so that the ngspice slots stay full; lines
     # print in kit, corner and design order
-    jobs = [(kit, stem, slews, corner) for kit in map(kits.load, settings["kits"])
-            for corner in profile_corners(settings, kit, run) for stem, slews in paths.TIMED]
-    failed = []
+    jobs = []
+    for kit in map(kits.load, settings["kits"]):
+        corners = profile_corners(settings, kit, run)
+        jobs += [(kit, stem, slews, corner) for corner in corners for stem, slews, where in paths.TIMED
+                 if corner in paths.timed_at(corners, where)]
+    # A corner that signoff/pending leaves out of the written libraries is timed all the same
+    out = {kit.name: pending.read_left_out(kit.name) for kit in map(kits.load, settings["kits"])}
+    results = []
     for (kit, _, _, corner), (rows, missed) in zip(jobs, guard.each(lambda job: design_rows(*job), jobs)):
+        left = corner.name in out[kit.name]
         for row in rows:
-            print(paths.line(kit.name, corner.name, row), flush=True)
-        failed += missed
+            print(paths.line(kit.name, corner.name, row) + ("  (corner left out, signoff/pending)" if left else ""),
+                  flush=True)
+        results.append((kit.name, corner.name, missed))
+    failed, passing = paths.split_misses(results, out)
     if failed:
         raise paths.PathError(f"timed path off by more than {paths.LIMIT:.0%} of ngspice: {', '.join(failed)}")
+    if passing:
+        raise paths.PathError("every timed path passes at " + ", ".join(f"{kit} {name}" for kit, name in passing)
+                              + ", which signoff/pending leaves out of the written libraries; remove its row")
 
 
 def stage_mapping(settings, run):

@@ -48,7 +48,7 @@ def points_of(made, reference):
 
 def figures(workers, kit, corner, header, record, reference, steps, points):
     """Every delay and transition of a cell at POINTS with STEPS per window, keyed by arc, edge and point."""
-    made = characterise.setup(kit, corner, header, record, steps)
+    made = characterise.setup(kit, corner, header, record, steps, characterise.drivers_of(reference))
     found = {}
     for output in made.outputs:
         for arc in arcs_module.combinational_arcs(made.inputs, output, made.tables[output]):
@@ -108,11 +108,13 @@ def study(settings, workers, run):
         names = [kit.cell(cell) for cell in settings["cells"]]
         header, records = kit_views(kit, names)
         for corner in profile_corners(settings, kit, run):
-            inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], max(STEPS))
+            inverter = characterise.setup(kit, corner, header, records[kit.cell("inv_1")], max(STEPS),
+                                          characterise.straight_drivers(header))
             reference = characterise.reference(workers, inverter, settings["reference_ramp_load"],
                                                settings["reference_settle_load"])
             for name in names:
-                points = points_of(characterise.setup(kit, corner, header, records[name], max(STEPS)), reference)
+                points = points_of(characterise.setup(kit, corner, header, records[name], max(STEPS),
+                                                      characterise.drivers_of(reference)), reference)
                 jobs += [(kit, corner, header, records[name], reference, steps, points) for steps in STEPS]
 
     # Every cell, corner and step count on its own thread
@@ -167,7 +169,8 @@ def montecarlo_study(settings, workers, run):
                 jobs += [(kit, corner, header, records[name], cell, steps) for steps in MC_STEPS]
 
     def one(kit, corner, header, record, cell, steps):
-        made = characterise.setup(kit, corner, header, record, steps)
+        made = characterise.setup(kit, corner, header, record, steps,
+                                  characterise.drivers_of(characterise.read_reference(run, kit, corner)))
         return sample_figures(workers, made, cell, kit.name, settings["name"], steps, settings["mc_subgrid"])
 
     results = guard.each(lambda job: one(*job), jobs)

@@ -20,10 +20,22 @@ DESIGNS = ROOT / "designs"
 ARRIVAL = re.compile(r"^\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s+data arrival time\s*$", re.I)
 COMPLAINT = re.compile(r"\b(warning|error)\b", re.I)
 EDGES = ("rise", "fall")
-# Timed designs of each kit (designs/STEM_KIT.v) and the start slews of the corner's axis each runs at: the
-# chain of named cells at both ends of the axis, and the fan-out chains of one non-inverting cell
-# (designs/generate.py) at the smallest, where the input ramp weighs least against the stages
-TIMED = (("chain", ("slew_low", "slew_high")), ("fanout_mux2", ("slew_low",)), ("fanout_buf", ("slew_low",)))
+# Timed designs of each kit (designs/STEM_KIT.v), the start slews of the corner's axis each runs at, and the
+# corners it runs at: the chain of named cells at both ends of the axis at every corner, and the fan-out
+# chains of one non-inverting cell (designs/generate.py) at the smallest slew, where the input edge weighs
+# least against the stages, at the coldest corner of the lowest supply (0.8 x Vth_kit at -40 C in both
+# profiles), where the straight ramp of the earlier tables timed them 12 % fast
+TIMED = (("chain", ("slew_low", "slew_high"), "every"), ("fanout_mux2", ("slew_low",), "coldest"),
+         ("fanout_buf", ("slew_low",), "coldest"))
+
+
+def timed_at(corners, where):
+    """The corners of a kit that a design of TIMED runs at: all of them, or the coldest of the lowest supply."""
+    if where == "every":
+        return list(corners)
+    if where == "coldest":
+        return [min(corners, key=lambda corner: (corner.temperature, corner.supply))] if corners else []
+    raise PathError(f"timed designs run at every corner or the coldest, not at {where!r}")
 
 
 class PathError(RuntimeError):
@@ -149,20 +161,22 @@ def instance_lines(kit, netlist):
     return "\n".join(lines)
 
 
-def chain_deck(kit, corner, header, netlist, slew, load, held, source, sink, steps, estimate, stretch):
-    """The chain's deck, both input edges each in the window that ESTIMATE and STRETCH give after its
-    ramp, and the names of its measures."""
+def chain_deck(kit, corner, header, drivers, netlist, slew, load, held, source, sink, steps, estimate, stretch):
+    """The chain's deck, both input edges each in the shape that DRIVERS give it (the library's driver
+    waveforms) and in the window that ESTIMATE and STRETCH give after its ramp, and the names of its
+    measures."""
     supply = corner.supply
     stimulus = "\n".join(f"Vheld_{port} {port} 0 {number(supply if level else 0)}" for port, level in held.items())
     points, wanted = [], []
     for edge in EDGES:
         rising = edge == "rise"
-        ramp = slew * header.ramp_per_slew(edge)
+        ramp = drivers[edge].duration(slew)
         output_time = window.output_time(estimate, stretch)
         stop = bench.START + ramp + output_time
         level = number(header.thresholds[f"input_threshold_pct_{edge}"] / 100 * supply)
-        lines = [f"alterparam low={number(0 if rising else supply)}", f"alterparam high={number(supply if rising else 0)}",
-                 f"alterparam ramp={number(ramp)}", "reset",
+        corners = [(0.0, 0 if rising else supply)] + drivers[edge].points(bench.START, ramp, 0 if rising else supply,
+                                                                         supply if rising else 0)
+        lines = [f"alter @Vfrom[pwl] = [ {' '.join(f'{time!r} {number(value)}' for time, value in corners)} ]",
                  f"tran {number(output_time / steps)} {number(stop)} 0 {number(output_time / steps)}"]
         for output_edge in EDGES:
             target = number(header.thresholds[f"output_threshold_pct_{output_edge}"] / 100 * supply)
@@ -173,20 +187,20 @@ def chain_deck(kit, corner, header, netlist, slew, load, held, source, sink, ste
     text = spice.render("path", top=netlist.top, kit=kit.name, corner=corner.name,
                         models="\n".join(kit.models()), netlist=str(kit.netlist),
                         temperature=number(corner.temperature), supply=number(supply),
-                        ramp=number(slew), start=number(bench.START),
+                        start=number(bench.START),
                         supplies=bench.supplies(kit),
                         stimulus=stimulus, source=source, instances=instance_lines(kit, netlist), sink=sink,
                         load=number(load), points="\n\n".join(points))
     return text, wanted
 
 
-def spice_arrivals(workers, kit, corner, header, netlist, slew, load, held, source, sink, steps, estimate):
+def spice_arrivals(workers, kit, corner, header, drivers, netlist, slew, load, held, source, sink, steps, estimate):
     """Delay from SOURCE to SINK for each edge of SINK, from a transistor-level run of the whole chain."""
     check_held(netlist, held, source)
 
     def attempt(batch):
         with spice.naming(f"path {netlist.top} at {corner.name}, deck path_{netlist.top}"):
-            text, wanted = chain_deck(kit, corner, header, netlist, slew, load, held, source, sink, steps,
+            text, wanted = chain_deck(kit, corner, header, drivers, netlist, slew, load, held, source, sink, steps,
                                       estimate, batch["chain"])
         result = workers.run(text, kit.init_lines(), wanted, f"path_{netlist.top}")
         found = {}
@@ -214,6 +228,24 @@ def line(kit_name, corner_name, row, limit=LIMIT):
             f"load {row['load'] * 1e15:6.2f} fF  OpenSTA {row['sta'] * 1e12:9.2f} ps  "
             f"ngspice {row['spice'] * 1e12:9.2f} ps  error {100 * row['error']:+6.2f} %  "
             f"limit {100 * limit:.0f} %  {verdict}")
+
+
+def split_misses(results, out):
+    """Misses that fail the run, and left-out corners where nothing missed.
+
+    RESULTS holds (kit, corner, misses) for each design at each corner, OUT the corners of each kit that
+    signoff/pending leaves out of the written libraries. A miss at a left-out corner does not fail the run;
+    a left-out corner all of whose designs pass must have its row removed.
+    """
+    failed, missed_out, timed_out = [], set(), set()
+    for kit_name, corner_name, misses in results:
+        if corner_name in out.get(kit_name, ()):
+            timed_out.add((kit_name, corner_name))
+            if misses:
+                missed_out.add((kit_name, corner_name))
+        else:
+            failed += misses
+    return failed, sorted(timed_out - missed_out)
 
 
 def compare(sta, spice_values, limit=LIMIT):

@@ -47,6 +47,23 @@ def accuracy_rows(found):
     return bad
 
 
+def left_out(found, kit_name):
+    """Corners of a kit left out of its written libraries, in signoff's form KIT:liberty:CORNER/present."""
+    corners = set()
+    for key, _ in found:
+        name, check, item = (key.split(":", 2) + ["", ""])[:3]
+        if name == kit_name and check == "liberty" and item.endswith("/present") and item.count("/") == 1:
+            corners.add(item[:-len("/present")])
+    return corners
+
+
+def read_left_out(kit_name, path=PENDING):
+    """The left-out corners of a kit as the committed pending list names them."""
+    if not path.is_file():
+        raise PendingError(f"{path} is missing")
+    return left_out(rows(path.read_text()), kit_name)
+
+
 def main():
     if not PENDING.is_file():
         print(f"toniq: {PENDING.relative_to(ROOT)} is missing", file=sys.stderr)

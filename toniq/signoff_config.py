@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from toniq import corners, files, kit as kits
+from toniq import corners, files, kit as kits, pending
 from toniq.layout import library_path, profile
 from toniq.kit import ROOT
 from toniq.profiles import ProfileError
@@ -58,6 +58,8 @@ def render(settings, kit, rows, table_path):
         f'name    = "{kit.name}"',
         "",
     ]
+    # A corner left out of the written libraries keeps its block without a lib, as signoff asks
+    out = pending.read_left_out(kit.name)
     for corner in found:
         lines += [
             "[[corner]]",
@@ -65,11 +67,13 @@ def render(settings, kit, rows, table_path):
             f'process = "{corner.process}"',
             f"vdd     = {corner.supply:g}",
             f"temp    = {corner.temperature:g}",
-            f'lib     = ["{relative(library_path(kit, corner))}"]',
+            *([] if corner.name in out else [f'lib     = ["{relative(library_path(kit, corner))}"]']),
             "",
         ]
     lines += ["[library]", "cells = ["] + [f'    "{name}",' for name in names] + ["]", ""]
     for corner in found:
+        if corner.name in out:
+            continue
         built = library_path(kit, corner)
         if committed_path(built).is_file():
             lines += ["[[rebuilt]]", f'committed = "{relative(committed_path(built))}"', f'built     = "{relative(built)}"',

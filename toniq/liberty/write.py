@@ -153,6 +153,42 @@ def pg_pins(kit):
     return lines
 
 
+# ----------------------------------------------------------------------------
+# Driver waveform
+# ----------------------------------------------------------------------------
+
+WAVEFORM_TEMPLATE = "toniq_driver_waveform"
+
+
+def waveform_name(edge):
+    return f"toniq_driver_{edge}"
+
+
+def driver_waveforms(cells, drivers, time_unit):
+    """The input edges of every table, one named normalized_driver_waveform an edge, its rows the driver's
+    over the library's slew range (waveform.Driver.table), each with its own template."""
+    if sorted(drivers) != sorted(EDGES):
+        raise WriteError(f"driver waveforms for {sorted(drivers)}, not for rise and fall")
+    slews = [index for group in groups_of(cells) for edge in EDGES for index in group.delay(edge).index_1]
+    if not slews:
+        raise WriteError("no table, so no slew range for the driver waveforms")
+    lines = []
+    for edge in EDGES:
+        rows = drivers[edge].table(min(slews), max(slews))
+        shares = drivers[edge].shares
+        template = f"{WAVEFORM_TEMPLATE}_{edge}"
+        lines += [f"  lu_table_template ({template}) {{", "    variable_1 : input_net_transition;",
+                  "    variable_2 : normalized_voltage;",
+                  f'    index_1 ("{", ".join(str(index + 1) for index in range(len(rows)))}");',
+                  f'    index_2 ("{", ".join(str(index + 1) for index in range(len(shares)))}");', "  }",
+                  f"  normalized_driver_waveform ({template}) {{",
+                  f'    driver_waveform_name : "{waveform_name(edge)}";',
+                  f'    index_1 ("{numbers([slew for slew, _ in rows], time_unit)}");',
+                  f'    index_2 ("{", ".join(f"{share:.6g}" for share in shares)}");',
+                  f'    values ({", ".join(chr(34) + numbers(times, time_unit) + chr(34) for _, times in rows)});', "  }"]
+    return lines
+
+
 def cell_text(cell, kit, area, time_unit, capacitance_unit, library_transition):
     if area is None or not area > 0:
         raise WriteError(f"{cell.name}: no area")
@@ -165,7 +201,8 @@ def cell_text(cell, kit, area, time_unit, capacitance_unit, library_transition):
                   f"      related_power_pin : {kit.power};", f"      related_ground_pin : {kit.ground};",
                   f"      capacitance : {0.5 * (rise + fall):.6g};",
                   f"      rise_capacitance : {rise:.6g};", f"      fall_capacitance : {fall:.6g};",
-                  f"      max_transition : {max_transition:.6g};", "    }"]
+                  f"      max_transition : {max_transition:.6g};",
+                  *(f'      driver_waveform_{edge} : "{waveform_name(edge)}";' for edge in EDGES), "    }"]
     for pin in (pin for pin in cell.pins if pin.direction == "output"):
         expression = function.parse(pin.function, pins=cell.inputs, cell=cell.name)
         try:
@@ -187,8 +224,9 @@ def cell_text(cell, kit, area, time_unit, capacitance_unit, library_transition):
 # Library
 # ----------------------------------------------------------------------------
 
-def library(name, kit, corner, header, cells, areas, view="median"):
-    """A whole Liberty library for one kit, corner and view.
+def library(name, kit, corner, header, cells, areas, drivers, view="median"):
+    """A whole Liberty library for one kit, corner and view, whose tables were measured with the input edges
+    of DRIVERS (waveform.Driver by edge), each input pin naming them as its driver waveforms.
 
     The least input max_transition is written as default_max_transition and bounds every output's
     max_capacitance.
@@ -221,6 +259,7 @@ def library(name, kit, corner, header, cells, areas, view="median"):
               "  }"]
     lines += [f"  voltage_map ({rail}, {value:.6g});" for rail, value in voltages.items()]
     lines += templates(cells)
+    lines += driver_waveforms(cells, drivers, time_unit)
     for cell in sorted(cells, key=lambda item: item.name):
         lines.append(cell_text(cell, kit, areas.get(cell.name), time_unit, capacitance_unit, max_transition))
     lines.append("}")
