@@ -348,3 +348,8 @@ The cases are listed in the following table.
      - medium
      - A point already run takes its own time, and any other point the bilinear interpolation of the largest full grid already run, as the table itself is interpolated. The same points then read 0.67 to 1.04 of their output time from the four corners alone, and the counts that the study needs fell (sky130 inv_8 at 0.612 V from 1000 to 250, a21oi_1 from 1000 to 250).
      - tests/test_characterise.py (the estimate off the grid in both axes and in the last interval of a grid whose corners all differ, a probe left off the full grid in both orders, and the fallback without a grid), and reports/convergence.md of run ci-20261221T022959Z.
+   * - 65
+     - Straight input ramps timed fan-out-16 mux2_1 and buf_1 chains 12.7 % fast at 0.8 x Vth_kit, -40 C.
+     - high
+     - Decks drive a measured inv_1 driver's edge, declared as normalized_driver_waveform.
+     - toniq paths; method datasheet, section 3.

@@ -63,9 +63,9 @@ The threshold stage writes the corner table of its run (build/threshold/corners.
 
 Each run drives the related input with the corner's driver waveform (below) from rail to rail and holds the other inputs at the DC levels of one side state. The edge's slew, the time between the library's slew thresholds over slew_derate_from_library, is the table's slew. Delay runs from the input crossing input_threshold_pct to the output crossing output_threshold_pct, and transition is the time between the slew thresholds divided by the derate. All thresholds and the derate are read from the kit's Liberty header and copied into the written header. Both kits use 50 % delay thresholds, 20 % and 80 % slew thresholds and a derate of 1.
 
-The driver waveform is the shape of an edge that a real driver makes, measured at every corner with the corner's inv_1 before any table (decks/waveform.sp). For each fan-out of 1, 4, 16 and 32, two chains of inv_1 run from one rising straight ramp, four stages long for the rise and five for the fall. Each inner stage drives the next and (fan-out - 1) x C1, and the last stage drives fan-out x C1 alone, as a table's load is a capacitor. The last stage's edge is timed where it crosses 15 shares of the swing from 1 to 99 %, each share below one half at its last crossing and each above at its first, because a coupled bump before an edge crossed share 0.01 of a sky130 fall at 1.8 V about 7 slews early. Each end is drawn out to its rail along its last measured interval, and the times are counted in the edge's own slews. Each fan-out gives a row at the slew it made, because a lightly loaded driver's edge follows its input and a heavily loaded one's is its own: at sky130's 0.612 V and -40 C the fall at fan-out 32 takes 1.67 slews from 0 to 20 % of its swing and at fan-out 1 0.52. A deck at a slew between two rows takes each share's time interpolated linearly in the slew, as a Liberty reader interpolates a normalized_driver_waveform along its index_1, and beyond the end rows the end row's shape. The first runs of the reference inverter (its on-current and C1) use a straight ramp, because the chains are sized from them.
+The driver waveform is the shape of an edge that a real driver makes, measured at every corner with the corner's inv_1 before any table (decks/waveform.sp). For each fan-out of 1, 4, 16 and 32, two chains of inv_1 run from one rising straight ramp, four stages long for the rise and five for the fall. Each inner stage drives the next and (fan-out - 1) x C1, and the last stage drives fan-out x C1 alone, as a table's load is a capacitor. The last stage's edge is timed where it crosses 15 shares of the swing from 1 to 99 %, each share below one half at its last crossing and each from one half up at its first, because a coupled bump before an edge crossed share 0.01 of a sky130 fall at 1.8 V about 7 slews early. Each end is drawn out to its rail along its last measured interval, and the times are counted in the edge's own slews. Each fan-out gives a row at the slew it made, because a lightly loaded driver's edge follows its input and a heavily loaded one's is its own: at sky130's 0.612 V and -40 C the fall at fan-out 32 takes 1.67 slews from 0 to 20 % of its swing and at fan-out 1 0.52. A deck at a slew between two rows takes each share's time interpolated linearly in the slew, and beyond the end rows the end row's shape. The first runs of the reference inverter (its on-current and C1) use a straight ramp, because the chains are sized from them.
 
-Every Liberty file carries the waveform as two named normalized_driver_waveform groups, toniq_driver_rise and toniq_driver_fall, with the rows inside the file's slew range and the end rows' shapes at its least and largest slew index, and every input pin names them in driver_waveform_rise and driver_waveform_fall. signoff's arcs check drives its input edges from these groups (its report names "the library's driver waveform"), so the signoff configuration sets no waveform of its own: its [models] waveform is one shape for both edges and every corner of a configuration. The timed paths drive their input port with the same waveform.
+Every Liberty file carries the waveform as two named normalized_driver_waveform groups, toniq_driver_rise and toniq_driver_fall, with a row at every slew index of its tables, each the edge that a deck at that slew drives, so that a reader drives a table's own edge at each index whether it takes the nearest row or interpolates, and every input pin names them in driver_waveform_rise and driver_waveform_fall. signoff's arcs check drives its input edges from these groups (its report names "the library's driver waveform"), so the signoff configuration sets no waveform of its own: its [models] waveform is one shape for both edges and every corner of a configuration. The timed paths drive their input port with the same waveform.
 
 A straight ramp timed chains of one non-inverting cell with a fan-out of 16 up to 12.7 % fast at sky130's 0.612 V and -40 C (the fan-out chains of section 8), because the ramp reaches the rail sooner than a real edge of the same slew: one mux2_1 stage took 51.8 us after a ramp and 62.2 us after the edge of a real mux2_1 into the same capacitor. The loads of the reference chains decide how long an edge's top runs, and other choices were run before this one, as listed in the following table (worst timed-path error of each design over the corners where it was timed, with the run that made the tables; each run made the ci profile's tables from the working tree of this change, six ngspice runs at once, and the timed paths ran on them).
 
@@ -101,7 +101,7 @@ A straight ramp timed chains of one non-inverting cell with a fan-out of 16 up t
      - -8.77 % (sky130 buf_1)
      - -11.77 % (sky130 tt_027C_0v765 buf_1)
 
-A run measures one output edge. It starts from the DC operating point of its first input vector, so no settling edge sets its window. The first runs of a corner know no time scale yet. Their input ramp and settling time are the times that inv_1's weaker on-current (its output held at half supply, decks/drive.sp) takes to swing 5 fF and 50 fF through the supply, so they follow the corner over five decades, from 16 kohm at 1.8 V and 27 C to 3.2 Gohm at 0.61 V and -40 C in sky130. The first call on an edge runs the corners of its requested points in windows set by the reference inverter, and every point then runs in a window of the ramp plus three times the output time (delay plus transition) expected there: a point already run takes its own time, and any other point the bilinear interpolation of the largest full grid of points already run, as the table itself will be interpolated. A least-squares plane through the corners, used before, put sky130 inv_1's fall at 0.612 V and -40 C at 6.7 times its output time at the smallest slew into the largest load and at 0.22 times at the centre, which coarsened the step there sevenfold. The time step is bounded at the output's share of the window (three times the predicted output time) divided by a step count, not the whole window, because a long input ramp would otherwise coarsen the step. A measure that does not trigger gets its window stretched by 4, at most three times, and one that still fails stops the run with the deck's path. No value is ever filled in.
+A run measures one output edge. It starts from the DC operating point of its first input vector, so no settling edge sets its window. The first runs of a corner know no time scale yet. Their input ramp and settling time are the times that inv_1's weaker on-current (its output held at half supply, decks/drive.sp) takes to swing 5 fF and 50 fF through the supply, so they follow the corner over five decades, from 16 kohm at 1.8 V and 27 C to 3.2 Gohm at 0.61 V and -40 C in sky130. The first call on an edge runs the corners of its requested points in windows set by the reference inverter, and every point then runs in a window of the input edge (rail to rail) plus three times the output time (delay plus transition) expected there: a point already run takes its own time, and any other point the bilinear interpolation of the largest full grid of points already run, as the table itself will be interpolated. A least-squares plane through the corners, used before, put sky130 inv_1's fall at 0.612 V and -40 C at 6.7 times its output time at the smallest slew into the largest load and at 0.22 times at the centre, which coarsened the step there sevenfold. The time step is bounded at the output's share of the window (three times the predicted output time) divided by a step count, not the whole window, because a long input ramp would otherwise coarsen the step. A measure that does not trigger gets its window stretched by 4, at most three times, and one that still fails stops the run with the deck's path. No value is ever filled in.
 
 The step count is the smallest count at which no delay or transition of a cell, at five points of its start grid (the diagonal's ends and middle, and the two other corners), moves more than 0.5 % (or 0.1 ps) when the count is doubled. The study runs every cell of the ci profile in both kits at every ci corner, as reported in the time-step convergence report (reports directory) with the run that made it. Two-stage cells converge more slowly than single-stage ones, because their buffered output edge is short against a window sized from the whole delay: at sky130's 0.612 V and -40 C mux2_1 moved 35 to 38 % when 125 steps were doubled, while inv_1 moved under 1 %. A count for a whole corner would run every cell at the count that mux2_1 and buf_1 need, so a profile sets the count of each cell at each corner from the same rule over that cell alone (cell_steps), and keeps each corner's count over all its cells (corner_steps) for a cell without its own entry. The counts of the ci cells (run ci-20261221T022959Z, whose tables took a straight ramp as their input edge; the study has not been repeated with the driver waveform) are listed in the following table. A corner that the study did not run (the release profile's other corners) takes the count of the whole study, 1000.
 
@@ -171,7 +171,7 @@ The step count is the smallest count at which no delay or transition of a cell, 
 
 The corner's reference inverter runs at inv_1's count, and its driver chains at 4000 steps over their window. The timed-path check runs each whole chain at the count of the whole study (steps_per_window, 1000).
 
-Every stage sizes its windows by one rule (toniq/window.py): the window after the input ramp is three times the expected output time (delay plus transition), the time step is that time over the step count, and a measure that does not trigger runs again with the window stretched by 4, at most three times. The tables, the capacitance settle, Monte Carlo and the timed paths take it, so that the second simulation of section 7 runs each seed in the window and step of the stage's own deck.
+Every stage sizes its windows by one rule (toniq/window.py): the window after the input edge is three times the expected output time (delay plus transition), the time step is that time over the step count, and a measure that does not trigger runs again with the window stretched by 4, at most three times. The tables, the capacitance settle, Monte Carlo and the timed paths take it, so that the second simulation of section 7 runs each seed in the window and step of the stage's own deck.
 
 4. Grids and refinement
 =======================
@@ -187,12 +187,12 @@ Each input pin carries max_transition, the largest slew index of the tables it i
 
 Arcs come from the truth table of the parsed function, never from the kit's timing groups. The side states of an arc are the assignments of the other inputs under which the output follows the related input, and each state has its own sense. Every side state of every arc is characterised on one grid per output edge, so that the states of an edge share their axes. An arc with several side states gets a default group without when and one timing group for each state, with when, sdf_cond and the sense of that state. The default group is written first, because ABC's Liberty reader takes an arc's sense from its first group. It holds, for each output edge and table entry, the slowest state's delay with that state's transition. A non-unate arc (mux2_1's S to X, positive_unate with A0 = 0 and A1 = 1, negative_unate with A0 = 1 and A1 = 0) has a non_unate default group, which holds for each output edge the slowest state whichever input edge causes it. An arc with a single side state (nand2_1's A with B = 1, a21oi_1's A1 with A2 = 1 and B1 = 0) is written as one group without when, because the function allows the output to follow the input in no other state.
 
-Characterisation and the Liberty writer share one typed model of a cell (its pins, timing groups with related_pin, timing_type, timing_sense, when and sdf_cond, and tables with their two axes), which is also the stored cell record. A measurement is a job (an arc edge in one side state at one point, the settling of a switched output, or the charge into a pin) with its own measures, and a deck of one cell's bench holds any list of jobs. The bench has a ramp source on every input and a load on every output that a job loads, and each job sets every source and load before its own run.
+Characterisation and the Liberty writer share one typed model of a cell (its pins, timing groups with related_pin, timing_type, timing_sense, when and sdf_cond, and tables with their two axes), which is also the stored cell record. A measurement is a job (an arc edge in one side state at one point, the settling of a switched output, or the charge into a pin) with its own measures, and a deck of one cell's bench holds any list of jobs. The bench has a source on every input, which a job moves in the driver waveform's shape, and a load on every output that a job loads, and each job sets every source and load before its own run.
 
 6. Pin capacitance
 ==================
 
-An input's capacitance is the charge drawn from the source that ramps it, over the supply, measured in every side state of every arc of the pin, so the output swings as in use. The state with the largest mean of rise and fall is written, with rise_capacitance and fall_capacitance from that same state, and the cell record keeps every state's value. The ramp of each edge has the middle point of the corner's start slew axis (the fourth of seven), and the written value stands for that slew, which the cell record keeps as capacitance_slew. The charge is integrated until the ramp has ended and that output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The time step is at most a tenth of the ramp, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %). Rise and fall capacitance are written, with their mean as capacitance. On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF, and a pin that draws a further 5 fF through a 30 ps RC reads 14.85 fF at a 1 ns ramp, where a 10 ps ramp that ends with the output's settle reads 10.75 fF (tests/test_characterise.py). The reference inverter's C1 sets the axes, so it is measured before any slew is known, with the ramp from the inverter's on-current.
+An input's capacitance is the charge drawn from the source that drives its edge (the driver waveform), over the supply, measured in every side state of every arc of the pin, so the output swings as in use. The state with the largest mean of rise and fall is written, with rise_capacitance and fall_capacitance from that same state, and the cell record keeps every state's value. The edge of each direction has the slew of the middle point of the corner's start slew axis (the fourth of seven), and the written value stands for that slew, which the cell record keeps as capacitance_slew. The charge is integrated until the input edge has ended and that output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The time step is at most a tenth of the input edge's rail-to-rail time, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %). Rise and fall capacitance are written, with their mean as capacitance. On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF, and a pin that draws a further 5 fF through a 30 ps RC reads 14.85 fF at a 1 ns ramp, where a 10 ps ramp that ends with the output's settle reads 10.75 fF (tests/test_characterise.py). The reference inverter's C1 sets the axes, so it is measured before any slew is known, with the ramp from the inverter's on-current.
 
 7. Monte Carlo
 ==============
@@ -203,7 +203,7 @@ Each arc is sampled at both output edges in its slowest side state at each point
 
 The middle point of an axis is its geometric centre, the square root of its first and last index. It is the fourth of the seven geometric start points and stays a table point whatever refinement adds, so every kit, cell and edge is compared at the same place in its own range. A middle index taken after refinement moved with the added points: sky130 inv_1 rise at 0.765 V was once reported at 0.72 of its log range. The points of an edge are a subgrid of its own nominal axes (the first and last index of each axis in the ci profile, with the centre as well in the release profile) and two unseen points. The unseen points lie halfway along the table interval nearest the log midpoint of the first and of the last subgrid cell, in both axes, the lower interval on a tie. In ci, where the 2 x 2 subgrid is one cell, the second lies halfway along the last table interval of both axes. An edge's middle point, where its figures are reported and its histogram is drawn, is the sampled point nearest the geometric centre: the subgrid's centre in the release profile, and the inner unseen point in ci, about half a table interval below the centre in each axis of a start grid. Sampling the centre in ci as a point of its own was measured to cost a seventh of the Monte Carlo time and pushed the CI job past its plan, so it is left to the release profile. A point beside a subgrid node would test nothing that the nodes do not. The nominal figures at a table point are the table's own. Each unseen point gets a nominal run of its own (a deck of the nominal models at the Monte Carlo step count), because the table's interpolation there is off by up to 1.3 % in delay and 1.9 % in transition, which a median offset must not take in.
 
-A window is the input ramp plus three times the nominal delay and transition at the point, and the time step is that output time over the Monte Carlo step count. A measure that does not trigger runs again in a new deck of the same seed, which draws the same devices, with its window stretched by 4, at most three times. A sample that still misses stops the run, naming the deck and the seed, and a measure printed out of the float range stops it the same way. No value is filled in. The figures of a cell are written one row a sample, one column a measure, with each sample's seed (build/mc/KIT/CORNER/CELL.csv), beside the plan that names the edges, states, points and nominal values (CELL.json). The samples are typed by timing group (related pin, timing type and when), edge and point, as the cell model keys its groups.
+A window is the input edge plus three times the nominal delay and transition at the point, and the time step is that output time over the Monte Carlo step count. A measure that does not trigger runs again in a new deck of the same seed, which draws the same devices, with its window stretched by 4, at most three times. A sample that still misses stops the run, naming the deck and the seed, and a measure printed out of the float range stops it the same way. No value is filled in. The figures of a cell are written one row a sample, one column a measure, with each sample's seed (build/mc/KIT/CORNER/CELL.csv), beside the plan that names the edges, states, points and nominal values (CELL.json). The samples are typed by timing group (related pin, timing type and when), edge and point, as the cell model keys its groups.
 
 A plan and its sample file both name the kit, corner, cell, profile, subgrid, sampling, seed set and sample count, the sample file on a stamp line above its header, and a stage refuses either where it disagrees with its path, the profile or the other. A sample file copied from the -40 C folder once gave the 27 C report a -40 C median, and a plan edited to another cell listed its samples under that cell. The last row must end in a newline, because a file cut inside its last number still parses (3.097151e-10 read as 3.097151 s). Seed sets run from 1 to 214,747, so that every seed stays below 2^31: ngspice keeps only the low 32 bits of a seed, and seed set 268,435,457 drew exactly seed set 1's devices. The profile's least sample count is the least that every statistic below takes (10).
 
@@ -291,6 +291,9 @@ The checks of the written libraries are listed in the following table.
    * - Arrival of an inv_1 and 16 stages of mux2_1 (A0 to X with A1 = S = 0) or of buf_1, each stage's output loaded by the next stage and 15 inv_1 inputs (designs/generate.py), in OpenSTA against ngspice, at the smallest start slew, at the coldest corner of the lowest supply (0.8 x Vth_kit and -40 C)
      - toniq paths
      - 10 %
+   * - Driver waveform of sky130 inv_1 at fan-out 4, 1.8 V and 27 C (its slew, and shares 0.5 and 0.95 from share 0.2) against the same two chains written out by hand, run on a fixed 0.02 ps step and read with numpy
+     - tests/test_waveform.py
+     - 1 % of a slew
    * - Yosys maps a small combinational design onto each file with its default ABC flow
      - toniq mapping
      - only library cells, no warning
@@ -513,4 +516,4 @@ The nominal tables took 897 s at the previous landing and the Monte Carlo stage 
 11. Not measured
 ================
 
-Internal energy and leakage are not measured, so the libraries carry no power groups. Flip-flops, three-state cells and late files are not built yet, and each stands on the pending list with what is missing. Monte Carlo samples are drawn plainly, without antithetic pairs, so the offset between the sample median and the nominal table is reported but not yet bounded, and no cell is left out for it. The kits ship no timing tables at the reduced supplies, so the median error against the kit is measured at the nominal-supply corners only.
+Internal energy and leakage are not measured, so the libraries carry no power groups. The step counts of the tables and of Monte Carlo come from studies made with a straight ramp as the input edge, and were not repeated with the driver waveform. Flip-flops, three-state cells and late files are not built yet, and each stands on the pending list with what is missing. Monte Carlo samples are drawn plainly, without antithetic pairs, so the offset between the sample median and the nominal table is reported but not yet bounded, and no cell is left out for it. The kits ship no timing tables at the reduced supplies, so the median error against the kit is measured at the nominal-supply corners only.

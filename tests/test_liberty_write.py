@@ -620,33 +620,43 @@ def test_unresolved_refinement_is_written():
 # ----------------------------------------------------------------------------
 
 def test_driver_waveforms_written():
-    """One named waveform an edge, its rows the driver's rows inside the file's slew range and the end rows'
-    shapes at the least and largest slew index, each time a shape's time in slews times that slew, and every input
-    naming both; the rise and fall shapes differ, so a swap shows."""
+    """One named waveform an edge with a row at every slew index of the file's tables, each row the edge that a
+    deck at that slew drives (off the driver's rows and between them, so that a reader taking the nearest row
+    and one interpolating drive the table's own edge there), and every input naming both; the rise and fall
+    shapes differ, so a swap shows."""
     cells = [cell_of(record) for record in (inverter(), nand2(), mux2())]
     library = parse_liberty(library_text())
-    slews = [index for group in write.groups_of(cells) for edge in EDGES for index in group.delay(edge).index_1]
-    least, largest = min(slews), max(slews)
-    assert least < 20e-12 and 60e-12 < largest
+    slews = sorted({index for group in write.groups_of(cells) for edge in EDGES for index in group.delay(edge).index_1})
+    assert any(20e-12 < slew < 60e-12 for slew in slews) and min(slews) < 20e-12 and max(slews) > 60e-12
     found = {str(group["driver_waveform_name"]).strip('"'): group
              for group in library.get_groups("normalized_driver_waveform")}
     assert sorted(found) == ["toniq_driver_fall", "toniq_driver_rise"]
-    expected = {"rise": [(least, [0.0, 0.4 * least, 2.0 * least]), (20e-12, [0.0, 8e-12, 40e-12]),
-                         (60e-12, [0.0, 60e-12, 150e-12]), (largest, [0.0, largest, 2.5 * largest])],
-                "fall": [(least, [0.0, 1.2 * least, 1.8 * least]), (20e-12, [0.0, 24e-12, 36e-12]),
-                         (largest, [0.0, 1.2 * largest, 1.8 * largest])]}
-    for edge, rows in expected.items():
+    for edge, driver in DRIVERS.items():
         group = found[f"toniq_driver_{edge}"]
         assert str(group.args[0]).strip('"') == f"{write.WAVEFORM_TEMPLATE}_{edge}"
-        assert group.get_array("index_1")[0] == pytest.approx([slew / HEADER.time_unit for slew, _ in rows], rel=1e-5)
+        assert group.get_array("index_1")[0] == pytest.approx([slew / HEADER.time_unit for slew in slews], rel=1e-5)
         assert group.get_array("index_2")[0] == pytest.approx([0.0, 0.5, 1.0])
-        assert group.get_array("values") == pytest.approx(np.array([[time / HEADER.time_unit for time in times]
-                                                                    for _, times in rows]), rel=1e-5)
+        for slew, row in zip(slews, group.get_array("values")):
+            points = driver.points(0.0, driver.duration(slew), 0.0, 1.0)
+            assert list(row) == pytest.approx([time / HEADER.time_unit for time, _ in points], rel=1e-5)
+    # By hand, the rise between its rows at 40 ps: the middle at (0.5 x 8 + 0.5 x 60) ps, the top at
+    # (0.5 x 40 + 0.5 x 150) ps
+    assert DRIVERS["rise"].at(40e-12).times == pytest.approx((0.0, 34e-12 / 40e-12, 95e-12 / 40e-12), rel=1e-12)
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             if str(pin["direction"]) == "input":
                 assert str(pin["driver_waveform_rise"]).strip('"') == "toniq_driver_rise"
                 assert str(pin["driver_waveform_fall"]).strip('"') == "toniq_driver_fall"
+
+
+def test_driver_waveform_slews_printed_alike_written_once():
+    """Two slew indices that print alike in the file's time unit give one row, so index_1 keeps rising."""
+    table = SimpleNamespace(index_1=[1.0000001e-11, 2e-11, 1.0000002e-11])
+    group = SimpleNamespace(delay=lambda edge: table)
+    cells = [SimpleNamespace(pins=[SimpleNamespace(timing=[group])])]
+    lines = write.driver_waveforms(cells, DRIVERS, HEADER.time_unit)
+    written = [line.split('"')[1] for line in lines if line.strip().startswith("index_1 (") and "." in line]
+    assert written == ["0.01, 0.02", "0.01, 0.02"]
 
 
 def test_driver_waveforms_need_both_edges():

@@ -69,6 +69,18 @@ def test_fall_slew_is_taken_between_its_own_shares():
     assert rise.at(0.9) - rise.at(0.1) == pytest.approx(0.5, rel=1e-12)
 
 
+def test_fall_slew_shares_not_swapped():
+    """Fall thresholds of 10 and 70 % of the supply are shares 0.3 and 0.9 of a fall; on an RC edge the slew
+    is the time between those shares, which a swap to shares 0.1 and 0.7 would change."""
+    header = SimpleNamespace(thresholds={"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+                                         "slew_lower_threshold_pct_fall": 10.0, "slew_upper_threshold_pct_fall": 70.0},
+                             slew_derate_from_library=1.0)
+    assert waveform.slew_shares(header, "fall") == pytest.approx((0.3, 0.9))
+    _, slew = waveform.from_crossings(header, "fall", {share: exponential(share) for share in MEASURED})
+    assert slew == pytest.approx(exponential(0.9) - exponential(0.3), rel=1e-12)
+    assert slew != pytest.approx(exponential(0.7) - exponential(0.1), rel=0.05)
+
+
 @pytest.mark.parametrize("broken, message", [
     ({share: share for share in MEASURED[1:]}, "crossings at shares"),
     ({**{share: share for share in MEASURED}, 0.5: 0.39}, "do not rise"),
@@ -105,6 +117,7 @@ def test_points_of_a_fall_edge():
     ((0.0, 1.0), (0.0, float("nan")), "not a finite number"),
     ((0.1, 1.0), (0.0, 1.0), "runs from share 0"),
     ((0.0, 1.0), (0.5, 1.0), "runs from share 0"),
+    ([0.0, 1.0], (0.0, 1.0), "are sequences"),
 ])
 def test_garbled_shapes_refused(shares, times, message):
     with pytest.raises(WaveformError, match=message):
@@ -139,12 +152,32 @@ def test_slew_of_inverts_duration(slew):
     assert TWO.slew_of(TWO.duration(slew)) == pytest.approx(slew, rel=1e-12)
 
 
-def test_driver_table_adds_end_rows_only_beyond():
-    rows = TWO.table(0.5e-9, 2e-9)
-    assert [slew for slew, _ in rows] == [0.5e-9, 1e-9, 2e-9]
+def test_driver_table_has_a_row_at_each_slew():
+    """One row at each slew given, once and rising, each the edge a deck drives there."""
+    rows = TWO.table([2e-9, 0.5e-9, 2e-9, 9e-9])
+    assert [slew for slew, _ in rows] == [0.5e-9, 2e-9, 9e-9]
     assert rows[0][1] == pytest.approx([0.0, 0.25e-9, 1e-9], rel=1e-12)
-    assert rows[2][1] == pytest.approx([0.0, 2.5e-9, 4.75e-9], rel=1e-12)
-    assert [slew for slew, _ in TWO.table(1e-9, 3e-9)] == [1e-9, 3e-9]
+    assert rows[1][1] == pytest.approx([0.0, 2.5e-9, 4.75e-9], rel=1e-12)
+    assert rows[2][1] == pytest.approx([0.0, 13.5e-9, 22.5e-9], rel=1e-12)
+    with pytest.raises(WaveformError, match="positive slews"):
+        TWO.table([])
+    with pytest.raises(WaveformError, match="positive slews"):
+        TWO.table([1e-9, float("nan")])
+
+
+# Three rows, so that the last interval lies past the first
+THREE = Driver(((1e-9, EARLY), (3e-9, LATE), (7e-9, Shape((0.0, 0.5, 1.0), (0.0, 0.8, 1.2)))))
+
+
+def test_driver_in_the_last_interval_and_off_the_shares():
+    """At 6 ns, three quarters of the way from 3 to 7 ns, the middle share lies at (0.25 x 4.5 + 0.75 x
+    5.6) ns and the top at (0.25 x 7.5 + 0.75 x 8.4) ns; share 0.3 lies 0.6 of the way to the middle."""
+    shape = THREE.at(6e-9)
+    middle, top = 0.25 * 4.5e-9 + 0.75 * 5.6e-9, 0.25 * 7.5e-9 + 0.75 * 8.4e-9
+    assert shape.times == pytest.approx((0.0, middle / 6e-9, top / 6e-9), rel=1e-12)
+    assert shape.at(0.3) == pytest.approx(0.6 * middle / 6e-9, rel=1e-12)
+    assert THREE.slew_of(THREE.duration(6e-9)) == pytest.approx(6e-9, rel=1e-12)
+    assert THREE.at(8e-9) == THREE.rows[-1][1]
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -153,6 +186,8 @@ def test_driver_table_adds_end_rows_only_beyond():
     (((0.0, EARLY),), "positive and rising"),
     (((1e-9, EARLY), (3e-9, Shape((0.0, 1.0), (0.0, 2.0)))), "different shares"),
     (((1e-9, LATE), (1.1e-9, Shape((0.0, 0.5, 1.0), (0.0, 0.5, 1.0)))), "last longer"),
+    (((True, EARLY),), "positive and rising"),
+    ([(1e-9, EARLY)], "at least one row"),
 ])
 def test_garbled_drivers_refused(rows, message):
     with pytest.raises(WaveformError, match=message):
@@ -166,8 +201,11 @@ def test_stored_form_round_trip_and_refusals():
         waveform.from_json({"rise": waveform.to_json(drivers)["rise"]})
     with pytest.raises(WaveformError, match="a list of rows"):
         waveform.from_json({"rise": {"shares": [0, 1]}, "fall": waveform.to_json(drivers)["fall"]})
-    with pytest.raises(WaveformError, match="holds a slew, shares and times"):
+    with pytest.raises(WaveformError, match="holds a slew and lists of shares and times"):
         waveform.from_json({"rise": [{"shares": [0, 1], "times": [0, 1]}], "fall": waveform.to_json(drivers)["fall"]})
+    with pytest.raises(WaveformError, match="holds a slew and lists of shares and times"):
+        waveform.from_json({"rise": [{"slew": 1e-9, "shares": 5, "times": [0, 1]}],
+                            "fall": waveform.to_json(drivers)["fall"]})
     broken = waveform.to_json(drivers)
     broken["fall"][0]["times"] = [0.0, -1.0]
     with pytest.raises(WaveformError, match="do not rise"):
@@ -242,3 +280,35 @@ def test_driver_shape_against_a_second_simulation(tmp_path, monkeypatch):
         for share in (0.5, 0.95):
             second = (crossing(share) - crossing(0.2)) / slew
             assert second == pytest.approx(shape.at(share) - shape.at(0.2), abs=0.01), (edge, share)
+
+
+def test_driver_deck_measures_each_share_on_its_own_crossing(tmp_path):
+    """Without a simulation: each fan-out's deck times the rise at stage 4 and the fall at stage 5, levels at
+    the share (rise) and at one less the share (fall) of the supply, the shares below one half at their last
+    crossing and the others at their first, and loads the last stage with fan-out x C1 alone."""
+    kit = kits.load("ihp-sg13g2")
+    header, records = read.read(kit.liberty, cells=[kit.cell("inv_1")], cache_dir=tmp_path / "inventory")
+    inverter = characterise.setup(kit, Corner("tt", 1.2, 27), header, records[kit.cell("inv_1")], 250,
+                                  characterise.straight_drivers(header))
+    decks = []
+
+    def run(text, init_lines, wanted, name):
+        decks.append(text)
+        fanout = int(name.rsplit("_fo", 1)[1])
+        measures = {f"{edge}_{index}": 1e-9 + fanout * value * 1e-9
+                    for edge in ("rise", "fall") for index, value in enumerate(MEASURED)}
+        return SimpleNamespace(measures=measures, failed=[], deck=tmp_path / name)
+
+    drivers = characterise.measure_drivers(SimpleNamespace(run=run), inverter, 1e-4, 2e-15)
+    assert len(decks) == len(waveform.FANOUTS)
+    for fanout, text in zip(waveform.FANOUTS, decks):
+        lines = text.splitlines()
+        assert "meas tran rise_0 when v(rise4)=0.012 rise=LAST" in lines
+        assert "meas tran rise_7 when v(rise4)=0.6 rise=1" in lines
+        assert "meas tran fall_0 when v(fall5)=1.188 fall=LAST" in lines
+        assert "meas tran fall_14 when v(fall5)=0.012 fall=1" in lines
+        assert f"Crise4 rise4 0 {fanout * 2e-15:.9g}" in lines and f"Cfall5 fall5 0 {fanout * 2e-15:.9g}" in lines
+    # Straight edges of 1 ns a fan-out: a row a fan-out at 0.6 ns a fan-out, each share at its own time
+    for driver in drivers.values():
+        assert [slew for slew, _ in driver.rows] == pytest.approx([0.6e-9 * fanout for fanout in waveform.FANOUTS])
+        assert driver.rows[0][1].at(0.5) == pytest.approx(0.5 / 0.6, rel=1e-9)

@@ -233,9 +233,10 @@ def capacitances(workers, made, pin, ramp, settle, states, dut=None):
     stops = {(index, edge): ends[edge] + settle for index in range(len(states)) for edge in EDGES}
 
     def step(stop, edge):
-        # A step longer than the ramp leaves trapezoidal ringing on the source current, which moved
-        # the integrated charge by 30 % from one half of the window to the other at 0.76 V in sky130.
-        return min(stop / made.steps, ramps[edge] / jobs.RAMP_STEPS)
+        # A step longer than the input edge's slew leaves trapezoidal ringing on the source current,
+        # which moved the integrated charge by 30 % from one half of the window to the other at 0.76 V
+        # in sky130 (with a straight ramp, whose rail-to-rail time was then the bound)
+        return min(stop / made.steps, made.drivers[edge].slew_of(ramps[edge]) / jobs.RAMP_STEPS)
 
     # Settling of the switched output
     def attempt(batch):

@@ -23,14 +23,15 @@ EDGES = ("rise", "fall")
 # Timed designs of each kit (designs/STEM_KIT.v), the start slews of the corner's axis each runs at, and the
 # corners it runs at: the chain of named cells at both ends of the axis at every corner, and the fan-out
 # chains of one non-inverting cell (designs/generate.py) at the smallest slew, where the input edge weighs
-# least against the stages, at the coldest corner of the lowest supply (0.8 x Vth_kit at -40 C in both
+# least against the stages, at the lowest supply of the coldest temperature (0.8 x Vth_kit at -40 C in both
 # profiles), where the straight ramp of the earlier tables timed them 12 % fast
 TIMED = (("chain", ("slew_low", "slew_high"), "every"), ("fanout_mux2", ("slew_low",), "coldest"),
          ("fanout_buf", ("slew_low",), "coldest"))
 
 
 def timed_at(corners, where):
-    """The corners of a kit that a design of TIMED runs at: all of them, or the coldest of the lowest supply."""
+    """The corners of a kit that a design of TIMED runs at: all of them, or the lowest supply at the coldest
+    temperature."""
     if where == "every":
         return list(corners)
     if where == "coldest":

@@ -61,15 +61,16 @@ class Shape:
 @dataclass(frozen=True)
 class Driver:
     """The shapes of one edge at the slews that real drivers made them, slews rising. At a slew between
-    two rows each share's time (in seconds) is interpolated linearly in the slew, as a Liberty reader
-    interpolates a normalized_driver_waveform along its index_1; beyond the ends the end row's shape holds."""
+    two rows each share's time (in seconds) is interpolated linearly in the slew; beyond the ends the end
+    row's shape holds. A Liberty file gets a row at every slew index of its tables (table)."""
     rows: tuple
 
     def __post_init__(self):
-        if not self.rows:
+        if not isinstance(self.rows, tuple) or not self.rows:
             raise WaveformError("a driver waveform needs at least one row")
         slews = [slew for slew, _ in self.rows]
-        if not all(isinstance(slew, (int, float)) and math.isfinite(slew) and slew > 0 for slew in slews) \
+        if not all(isinstance(slew, (int, float)) and not isinstance(slew, bool) and math.isfinite(slew) and slew > 0
+                   for slew in slews) \
                 or any(later <= earlier for earlier, later in zip(slews, slews[1:])):
             raise WaveformError(f"a driver waveform's slews must be positive and rising: {slews}")
         if len({shape.shares for _, shape in self.rows}) != 1:
@@ -116,16 +117,21 @@ class Driver:
         """(time, voltage) corners of an edge from LOW to HIGH that starts at START and lasts RAMP seconds."""
         return self.at(self.slew_of(ramp)).points(start, ramp, low, high)
 
-    def table(self, least, largest):
-        """Rows (slew, times in seconds) from LEAST to LARGEST: every row between, and the end shapes at
-        LEAST and LARGEST where they lie beyond the rows."""
-        rows = [(slew, shape) for slew, shape in self.rows if least < slew < largest]
-        rows = [(least, self.at(least)), *rows, (largest, self.at(largest))]
-        return [(slew, [slew * time for time in shape.times]) for slew, shape in rows]
+    def table(self, slews):
+        """Rows (slew, times in seconds), one at each of SLEWS, each the edge that a deck at that slew
+        drives, so that a reader that takes the nearest row, or interpolates between rows, drives the
+        very edge of a table's measurement at every slew index."""
+        slews = sorted(set(slews))
+        if not slews or not all(isinstance(slew, float) and math.isfinite(slew) and slew > 0 for slew in slews):
+            raise WaveformError(f"driver waveform rows need positive slews, not {slews[:4]}")
+        return [(slew, [slew * time for time in self.at(slew).times]) for slew in slews]
 
 
 def check(shares, times):
     """Shares from 0 to 1 and times from 0, both rising, as many of each, all finite."""
+    if not isinstance(shares, tuple) or not isinstance(times, tuple):
+        raise WaveformError(f"a shape's shares and times are sequences, not {type(shares).__name__} and "
+                            f"{type(times).__name__}")
     if len(shares) != len(times) or len(shares) < 2:
         raise WaveformError(f"a shape needs as many times as shares, at least two ({len(shares)} shares, "
                             f"{len(times)} times)")
@@ -189,8 +195,10 @@ def from_json(data):
             raise WaveformError(f"the {edge} waveform is a list of rows, not {data[edge]!r:.80}")
         rows = []
         for item in data[edge]:
-            if not isinstance(item, dict) or sorted(item) != ["shares", "slew", "times"]:
-                raise WaveformError(f"a row of the {edge} waveform holds a slew, shares and times, not {item!r:.80}")
+            if not isinstance(item, dict) or sorted(item) != ["shares", "slew", "times"] \
+                    or not isinstance(item["shares"], list) or not isinstance(item["times"], list):
+                raise WaveformError(f"a row of the {edge} waveform holds a slew and lists of shares and times, "
+                                    f"not {item!r:.80}")
             rows.append((item["slew"], Shape(tuple(item["shares"]), tuple(item["times"]))))
         drivers[edge] = Driver(tuple(rows))
     return drivers

@@ -165,16 +165,18 @@ def waveform_name(edge):
 
 
 def driver_waveforms(cells, drivers, time_unit):
-    """The input edges of every table, one named normalized_driver_waveform an edge, its rows the driver's
-    over the library's slew range (waveform.Driver.table), each with its own template."""
+    """The input edges of every table, one named normalized_driver_waveform an edge with a row at every slew
+    index of the file's tables (waveform.Driver.table), each with its own template. Slews that print alike
+    are written once."""
     if sorted(drivers) != sorted(EDGES):
         raise WriteError(f"driver waveforms for {sorted(drivers)}, not for rise and fall")
-    slews = [index for group in groups_of(cells) for edge in EDGES for index in group.delay(edge).index_1]
-    if not slews:
-        raise WriteError("no table, so no slew range for the driver waveforms")
+    printed = {f"{index / time_unit:.6g}": float(index) for group in groups_of(cells) for edge in EDGES
+               for index in group.delay(edge).index_1}
+    if not printed:
+        raise WriteError("no table, so no slew index for the driver waveforms")
     lines = []
     for edge in EDGES:
-        rows = drivers[edge].table(min(slews), max(slews))
+        rows = drivers[edge].table(list(printed.values()))
         shares = drivers[edge].shares
         template = f"{WAVEFORM_TEMPLATE}_{edge}"
         lines += [f"  lu_table_template ({template}) {{", "    variable_1 : input_net_transition;",
