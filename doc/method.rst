@@ -368,7 +368,7 @@ An ngspice result is cached under a hash of the rendered deck, its init lines, t
 10. Results
 ===========
 
-The figures below come from the ci profile run ci-20261221T030340Z, made at commit 0e2e4f2 in a clean clone on six cores, and from `signoff run` with the rebuilt, liberty, logic, reference and arcs checks on its libraries in the same clone. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C in the liberty directory come from that run, and the side-state report (reports directory) from run ci-20261221T042912Z on the same tables at commit b080fa6. Every file holds 24 timing groups, 9 of them with when: one for each single-state arc and, for the three arcs of mux2_1 and a21oi_1's B1, a default group and one group for each side state. The figures of each corner are listed in the following table.
+The figures below come from the ci profile run ci-20261221T134802Z, made at commit 11eb51a in a clean clone with seven ngspice runs at once, and from `signoff run` of both configurations, whole, on its libraries in the same clone, with the committed samples of that run. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C of sky130, and at 1.0 and 0.8 x Vth_kit of ihp-sg13g2, are in the liberty directory, and the side-state report (reports directory) comes from run ci-20261221T140838Z on the same tables. sky130 ended SIGNOFF PASS (arcs 621 of 621, reference 9.12 %, rebuilt, liberty, logic and 3 of 3 faults). ihp-sg13g2 ended SIGNOFF OPEN: its nominal corner tt_027C_1v20 is left out of the written libraries (signoff/pending), because the chain of named cells reads +10.50 % there at the largest start slew, so its configuration names that corner without a library, its reference check has no corner the kit ships tables for, and arcs passed 438 of 438 items at the two other corners. Every file holds 24 timing groups, 9 of them with when. The figures of each corner are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -376,51 +376,51 @@ The figures below come from the ci profile run ci-20261221T030340Z, made at comm
    * - Kit
      - Corner
      - Median error against the kit (signoff reference)
-     - Worst arc error, on or between grid points (signoff arcs)
+     - Worst error of a single-state arc item, on or between grid points (signoff arcs)
      - Worst timed-path error (toniq paths)
      - Grid cells left above 2.5 % or 1 ps with a full axis
    * - sky130
      - tt_027C_1v80
-     - 9.20 %
-     - 2.27 % (nand4_1 A rise slew, between points)
-     - +3.74 %
+     - 9.12 %
+     - -2.59 % (inv_8 rise slew, between points)
+     - +4.84 %
      - 0
    * - sky130
      - tt_027C_0v765
      - not compared
-     - 2.78 % (inv_8 fall slew, between points)
-     - +2.82 %
-     - 17, worst 1.58 x the rule (inv_8 fall)
+     - -2.16 % (inv_8 fall slew, between points)
+     - +7.76 %
+     - 0
    * - sky130
      - tt_n40C_0v612
      - not compared
-     - 2.28 % (inv_8 fall slew, between points)
-     - -3.24 %
-     - 32, worst 1.56 x the rule (inv_8 fall)
+     - -2.46 % (a21oi_1 A1 fall slew, between points)
+     - -8.77 % (fan-out chain of buf_1); chain of named cells +6.20 %
+     - 0
    * - ihp-sg13g2
      - tt_027C_1v20
-     - 2.52 %
-     - 1.93 % (inv_8 fall slew, between points)
-     - +6.66 %
+     - not compared (corner left out)
+     - not judged (corner left out)
+     - +10.50 % (chain of named cells at the largest start slew, output fall), a miss
      - 0
    * - ihp-sg13g2
      - tt_027C_0v382
      - not compared
-     - 1.74 % (a21oi_1 B1 rise slew with A1 = A2 = 0, between points)
-     - +2.90 %
+     - -1.76 % (inv_1 rise delay, between points)
+     - +8.87 %
      - 0
    * - ihp-sg13g2
      - tt_n40C_0v305
      - not compared
-     - 1.65 % (a21oi_1 B1 fall slew with A1 = 0 and A2 = 1, between points)
-     - +3.63 %
-     - 2, worst 1.12 x the rule (inv_8 rise)
+     - +1.51 % (a21oi_1 B1 fall slew with A1 = 0 and A2 = 1, between points)
+     - +8.65 % (chain of named cells); fan-out chains -6.95 %
+     - 0
 
-The arc errors are the distance of the table from signoff's ngspice figure over that figure, as report.json gives them. signoff compares only the entries that lie inside the kit's index range. Every sky130 entry does, and in ihp-sg13g2 the first slew row of every table (16.0 ps, below the kit's first index of 18.6 ps) is left out. signoff's arcs check judged each when group against its own state and each default group against the slowest state, 621 items in sky130 and 645 in ihp-sg13g2, all inside 5 % or 2 ps. The timed path runs through seven cells, with a21oi_1 and mux2_1 timed by their when groups, at the corner's smallest and largest start slews into a load of 16 x C1. One between-points figure of signoff lies above the own 2.5 % rule, sky130 inv_8 fall slew at tt_027C_0v765 (2.78 %, slew 78.0 ns, load 131.4 fF). Its grid cell is one of those that the refinement left above the rule with the slew axis full at 12 points, on the knee where the output stops following the input ramp. These tables are written, because signoff judges them at 5 % or 2 ps, and the grid cells stay on the pending list as measured.
+The arc errors are the distance of the table from signoff's ngspice figure over that figure, taken over the items that report.json gives one ngspice figure for (160 a corner); a default group's item gives the range over its side states, and every item of every corner passed. At a slew between two indices signoff drove the nearest index's driver-waveform row, rescaled to the slew: in its deck of sky130 inv_8 at tt_027C_1v80 the rise at 143.8 ps has the shape of the row at 98.64 ps to four decimals of a slew. The timed paths ran the chain of named cells at both start slews of every corner and the two fan-out chains at the smallest start slew at 0.8 x Vth_kit and -40 C. The fan-out chains at the four other corners, run in the same method from the working tree before the commit (tables run ci-20261221T123734Z), read down to -10.59 % (sky130 tt_027C_1v80 buf_1, output rise) and -11.77 % (sky130 tt_027C_0v765 buf_1, output fall); they are not part of the check.
 
-The delay of one side state can differ much from another's. The largest spread between the states of an arc at the table's middle point is 35.0 % in sky130 (a21oi_1 B1 rise at tt_n40C_0v612) and 24.6 % in ihp-sg13g2 (a21oi_1 B1 rise at tt_027C_1v20). mux2_1's select arc spreads by 24.2 % (rise) at sky130's nominal corner. The side-state report lists every state of every corner.
+The delay of one side state can differ much from another's. The largest spread between the states of an arc at the table's middle point is 34.7 % in sky130 (a21oi_1 B1 rise at tt_n40C_0v612) and 23.1 % in ihp-sg13g2 (a21oi_1 B1 rise at tt_027C_1v20). The side-state report lists every state of every corner.
 
-The Monte Carlo figures below come from run ci-20261221T041640Z at commit b080fa6, made in the same clean clone after the centre was dropped from the ci points (its tables, libraries and timed paths are those of run ci-20261221T030340Z, from the ngspice cache), and the report of the Monte Carlo spread (reports directory) is made from its samples. It ran 1,600 sample decks of 100 samples each for 16 cells and corners, each at the cell's own Monte Carlo count, 16 nominal decks of the unseen points, 200 single-point decks of the second simulation and 200 decks of the second seed set. The spread at each Monte Carlo corner is listed in the following table, each arc edge at its middle point.
+The Monte Carlo figures below come from the same run, and the report of the Monte Carlo spread (reports directory) from run ci-20261221T141226Z on its samples. It ran 1,600 sample decks of 100 samples each for 16 cells and corners, each at the cell's own Monte Carlo count, the nominal decks of the unseen points, 200 single-point decks of the second simulation and 200 decks of the second seed set. The spread at each Monte Carlo corner is listed in the following table, each arc edge at its middle point.
 
 .. list-table::
    :header-rows: 1
@@ -434,26 +434,26 @@ The Monte Carlo figures below come from run ci-20261221T041640Z at commit b080fa
      - tt_027C_1v80 (inv_1 only)
      - 2
      - 3.24 %
-     - inv_1 A->Y fall, 1.108
+     - inv_1 A->Y fall, 1.114
    * - sky130
      - tt_027C_0v765
-     - 31
-     - 17.06 %
-     - mux2_1 A1->X rise with A0 = 1 and S = 1, 2.223
+     - 32
+     - 16.17 %
+     - mux2_1 A1->X rise with A0 = 1 and S = 1, 2.134
    * - ihp-sg13g2
      - tt_027C_1v20 (inv_1 only)
      - 2
-     - 2.33 %
-     - inv_1 A->Y fall, 1.066
+     - 2.50 %
+     - inv_1 A->Y fall, 1.074
    * - ihp-sg13g2
      - tt_027C_0v382
      - 33
-     - 14.76 %
-     - a21oi_1 A1->Y fall, 1.785
+     - 14.52 %
+     - a21oi_1 A1->Y fall, 1.773
 
-At 100 samples p99 is open above, so every widest edge's range overlaps its runner-up's, and the report names each runner-up. The sigma / median of inv_1's fall at its middle point grows from 4.52 % at the nominal supply to 13.62 % at 1.0 x Vth_kit in sky130, and from 2.68 % to 20.59 % in ihp-sg13g2. Its rise at 1.0 x Vth_kit reads 16.92 % in sky130 against 5.91 % in ihp-sg13g2. sky130 samples 31 arc edges, one more than its 30 arc edges, because mux2_1's S->X fall is slowest in one state at some points and in the other at the rest. The sigma checks passed in both kits. The stage's sigma of ln(delay) of inv_1's fall at the smallest slew into the largest load reads 0.943 of the hand estimate in sky130 (0.4145 against 0.4394, sigma_Vth 31.51 mV of the drawn nfet_01v8, gm/Id 13.94 /V) and 1.012 in ihp-sg13g2 (0.3437 against 0.3395, 13.39 mV, 25.36 /V), and it equals that of the 100 single-point decks in both kits, with every sample's delay equal to its own deck's. Seed set 2's sigma of ln(delay) of inv_8's fall at its middle point lies inside seed set 1's interval in both kits, 0.0317 against 0.0309 to 0.0420 in sky130 and 0.0475 against 0.0415 to 0.0519 in ihp-sg13g2.
+At 100 samples p99 is open above, so every widest edge's range overlaps its runner-up's, and the report names each runner-up. The sigma checks passed in both kits. The stage's sigma of ln(delay) of inv_1's fall at the smallest slew into the largest load reads 0.888 of the hand estimate in sky130 (0.3900 against 0.4394, sigma_Vth 31.51 mV of the drawn nfet_01v8) and 1.004 in ihp-sg13g2 (0.3407 against 0.3395, 13.39 mV), and it equals that of the 100 single-point decks in both kits, with every sample's delay equal to its own deck's. Seed set 2's sigma of ln(delay) of inv_8's fall at its middle point lies inside seed set 1's interval in both kits, 0.0419 against 0.0408 to 0.0556 in sky130 and 0.0471 against 0.0419 to 0.0525 in ihp-sg13g2.
 
-The max_capacitance of each output at the coldest ci corners (run ci-20261221T030340Z) is listed in the following table, beside the largest load index of the cell's tables (32 x C1 for drive 1, 8 times that for inv_8).
+The max_capacitance of each output at the coldest ci corners (run ci-20261221T134802Z) is listed in the following table. The largest load index of a cell's tables is 32 x C1 for drive 1 and 8 times that for inv_8 (44.69 fF and 357.5 fF in sky130, 102.3 fF and 818.8 fF in ihp-sg13g2, C1 from the same run).
 
 .. list-table::
    :header-rows: 1
@@ -467,31 +467,28 @@ The max_capacitance of each output at the coldest ci corners (run ci-20261221T03
      - nand4_1
      - a21oi_1
      - mux2_1
-     - Largest load index (drive 1 / drive 8)
    * - sky130 tt_n40C_0v612
      - 84.2 us
      - 44.69 fF
      - 357.5 fF
      - 44.69 fF
-     - 44.15 fF
-     - 43.24 fF
+     - 44.14 fF
+     - 43.23 fF
      - 16.53 fF
-     - 44.67 fF
-     - 44.69 fF / 357.5 fF
+     - 44.63 fF
    * - ihp-sg13g2 tt_n40C_0v305
      - 9.54 us
-     - 102.3 fF
-     - 818.6 fF
-     - 101.8 fF
-     - 42.94 fF
-     - 17.14 fF
-     - 41.67 fF
      - 101.2 fF
-     - 102.3 fF / 818.6 fF
+     - 813.4 fF
+     - 101.6 fF
+     - 42.31 fF
+     - 16.92 fF
+     - 41.1 fF
+     - 101 fF
 
 In run ci-20261220T125110Z, a ramp at the smallest slew of the axis gave every pin capacitance of the four cells then built within 0.31 % of the written middle-slew value at every ci corner (the largest difference was sky130 nand2_1 pin A rising at tt_027C_0v765, 1.518 against 1.523 fF), as measured by running the smallest-slew ramp on the cells of that run; the three cells added since were not measured so. The rise and fall capacitances of sg13g2 nand4_1 pin B at tt_n40C_0v305 stay about 8.5 % apart. The charge that closes that gap arrives over tens of microseconds, after the output has settled, which the window leaves out (section 6).
 
-The CI job of this landing's first complete build took 3643 s (60.7 minutes) on two cores with an empty HOME from a clean clone at commit 5cef291, over the 55-minute plan and the 60-minute limit. Its split is listed in the following table, from the stamps of the run's outputs and the job's log.
+The CI job of the Monte Carlo statistics landing's first complete build took 3643 s (60.7 minutes) on two cores with an empty HOME from a clean clone at commit 5cef291, over the 55-minute plan and the 60-minute limit. Its split is listed in the following table, from the stamps of the run's outputs and the job's log.
 
 .. list-table::
    :header-rows: 1
@@ -511,7 +508,7 @@ The CI job of this landing's first complete build took 3643 s (60.7 minutes) on 
    * - signoff on both configurations one after the other, with three faults each
      - about 250 s
 
-The nominal tables took 897 s at the previous landing and the Monte Carlo stage 1155 s. The tables grew with the step counts of the two-stage cells (row 63 of the design review), and Monte Carlo with the per-cell counts and with the centre sampled as a seventh point. Three changes followed, none of which removes a check: the centre is no longer sampled in ci (section 7), the timed path's corners run side by side, and the two signoff configurations run side by side. The unit tests already run beside the ci profile's run, on the core that one pytest process leaves idle, which is the plan's fourth cut taken without a second test process. Loading only the device models the cells use (the plan's third cut) was measured again and not taken: a sky130 deck loads its models in 0.34 s, and leaving out the non-FET files fails to load and would save 0.04 to 0.07 s. The release profile was not run in this landing. It was last run before Monte Carlo (run release-20261220T152146Z at commit de1bb28, seven cells at 15 corners a kit, 3326 s on six cores), when signoff passed the lock, rebuilt, liberty, logic, reference and arcs checks of both kits' configurations of its 15 corners and its worst timed-path error was +6.63 % (ihp-sg13g2 at tt_125C_1v20).
+The nominal tables took 897 s at the previous landing and the Monte Carlo stage 1155 s. The tables grew with the step counts of the two-stage cells (row 63 of the design review), and Monte Carlo with the per-cell counts and with the centre sampled as a seventh point. Three changes followed, none of which removes a check: the centre is no longer sampled in ci (section 7), the timed path's corners run side by side, and the two signoff configurations run side by side. The unit tests already run beside the ci profile's run, on the core that one pytest process leaves idle, which is the plan's fourth cut taken without a second test process. Loading only the device models the cells use (the plan's third cut) was measured again and not taken: a sky130 deck loads its models in 0.34 s, and leaving out the non-FET files fails to load and would save 0.04 to 0.07 s. The release profile was not run in this landing. It was last run before Monte Carlo (run release-20261220T152146Z at commit de1bb28, seven cells at 15 corners a kit, 3326 s on six cores), when signoff passed the lock, rebuilt, liberty, logic, reference and arcs checks of both kits' configurations of its 15 corners and its worst timed-path error was +6.63 % (ihp-sg13g2 at tt_125C_1v20). The CI time with the driver waveform and the fan-out chains is not recorded here: it is that of the CI run of the commit that brought them.
 
 11. Not measured
 ================
