@@ -219,12 +219,12 @@ def test_stored_form_round_trip_and_refusals():
 def test_bench_draws_each_edge_in_its_own_shape():
     made = SimpleNamespace(drivers={"rise": Driver(((1e-9, Shape((0.0, 0.5, 1.0), (0.0, 0.25, 2.0))),)),
                                     "fall": Driver(((1e-9, Shape((0.0, 0.5, 1.0), (0.0, 1.75, 2.0))),))})
-    rise = [float(value) for value in bench.pwl(made, 0.0, 1.0, 8e-9).split()]
-    fall = [float(value) for value in bench.pwl(made, 1.0, 0.0, 8e-9).split()]
+    rise = [float(value) for value in bench.pwl(made.drivers, 0.0, 1.0, 8e-9).split()]
+    fall = [float(value) for value in bench.pwl(made.drivers, 1.0, 0.0, 8e-9).split()]
     start = bench.START
     assert rise == pytest.approx([0, 0, start, 0, start + 1e-9, 0.5, start + 8e-9, 1.0], rel=1e-12, abs=1e-21)
     assert fall == pytest.approx([0, 1, start, 1, start + 7e-9, 0.5, start + 8e-9, 0.0], rel=1e-12, abs=1e-21)
-    held = [float(value) for value in bench.pwl(made, 0.7, 0.7, 8e-9).split()]
+    held = [float(value) for value in bench.pwl(made.drivers, 0.7, 0.7, 8e-9).split()]
     assert held == pytest.approx([0, 0.7, start, 0.7, start + 8e-9, 0.7], rel=1e-12, abs=1e-21)
 
 

@@ -123,17 +123,18 @@ class Drive:
         lines = []
         for pin in made.inputs:
             low, high, ramp = self.inputs.get(pin, (0.0, 0.0, START))
-            lines.append(f"alter @Vin_{pin}[pwl] = [ {pwl(made, low, high, ramp)} ]")
+            lines.append(f"alter @Vin_{pin}[pwl] = [ {pwl(made.drivers, low, high, ramp)} ]")
         return lines + [f"alter Cload_{pin} = {number(self.loads.get(pin, 0.0))}" for pin in loaded]
 
 
-def pwl(made, low, high, ramp):
-    """PWL pairs of an input held at LOW, then moving to HIGH over RAMP in the shape of its edge."""
+def pwl(drivers, low, high, ramp):
+    """PWL pairs of an input held at LOW, then moving to HIGH over RAMP in the shape that DRIVERS (waveform.Driver
+    by edge) give its edge."""
     # The edge's end as ngspice summed start and ramp from their printed values, written whole
     end = START + float(number(ramp))
     corners = [(START, low), (end, high)]
     if low != high:
-        corners = made.drivers["rise" if high > low else "fall"].points(START, float(number(ramp)), low, high)
+        corners = drivers["rise" if high > low else "fall"].points(START, float(number(ramp)), low, high)
         corners[-1] = (end, high)
     return " ".join([f"0 {number(low)}", *(f"{time!r} {number(level)}" for time, level in corners)])
 

@@ -303,6 +303,7 @@ def stage_liberty(settings, run, commit_report=False):
         header, _ = kit_views(kit, names)
         areas = lef.areas(kit.lef, names)
         found.append((kit.name, []))
+        out = pending.read_left_out(kit.name)
         for corner in profile_corners(settings, kit, run):
             cells = [characterise.read_cell(run, kit, corner, name) for name in names]
             found[-1][1].append((corner.name, cells))
@@ -310,9 +311,9 @@ def stage_liberty(settings, run, commit_report=False):
             text = write.library(library_name(kit, corner, "median"), kit, corner, header, cells, areas, drivers)
             path = run.write(library_path(kit, corner), text)
             written.append(path)
-            out = " (its corner is left out of the written libraries by signoff/pending: not signed off, not " \
-                  "committed)" if corner.name in pending.read_left_out(kit.name) else ""
-            print(f"wrote {shown(path)}{out}", flush=True)
+            left = " (its corner is left out of the written libraries by signoff/pending: not signed off, not " \
+                   "committed)" if corner.name in out else ""
+            print(f"wrote {shown(path)}{left}", flush=True)
             count, worst = characterise.unresolved(cells)
             if worst:
                 _, cell, arc, entry = worst

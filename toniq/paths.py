@@ -175,9 +175,8 @@ def chain_deck(kit, corner, header, drivers, netlist, slew, load, held, source, 
         output_time = window.output_time(estimate, stretch)
         stop = bench.START + ramp + output_time
         level = number(header.thresholds[f"input_threshold_pct_{edge}"] / 100 * supply)
-        corners = [(0.0, 0 if rising else supply)] + drivers[edge].points(bench.START, ramp, 0 if rising else supply,
-                                                                         supply if rising else 0)
-        lines = [f"alter @Vfrom[pwl] = [ {' '.join(f'{time!r} {number(value)}' for time, value in corners)} ]",
+        edge_pwl = bench.pwl(drivers, 0.0 if rising else supply, supply if rising else 0.0, ramp)
+        lines = [f"alter @Vfrom[pwl] = [ {edge_pwl} ]",
                  f"tran {number(output_time / steps)} {number(stop)} 0 {number(output_time / steps)}"]
         for output_edge in EDGES:
             target = number(header.thresholds[f"output_threshold_pct_{output_edge}"] / 100 * supply)
