@@ -34,6 +34,8 @@ The kits are described in config/kits and the corners in the profile. The kits' 
      - cornerMOSlv.lib, section mos_tt, as includes, PSP through OSDI
      - 1.2 V
 
+The netlists are the kits' plain netlists, without layout parasitics, so a laid-out cell is slower, and loads its driver more, than the written tables and pin capacitances say.
+
 Body pins are tied to their rails. The expanded includes give exactly the same drain current as the kit's own .lib form on one nfet of each kit (tests/test_kit.py).
 
 Every transistor model that the kit's cell netlists instantiate is a flavour. A transistor is an X or M card of four nodes whose model is no subcircuit of the netlist, and its channel is read from the model's name (nfet, pfet, nmos or pmos). The stage stops, naming the netlist, when a model of such a card has no channel in its name or when either channel has no flavour, because a kit threshold taken from one polarity would move every reduced supply. Each flavour is swept alone (decks/threshold.sp) at W = 1 um and the least length that the netlists draw for it, with source and body grounded, and its threshold is the gate voltage at which the drain current reaches 100 nA x W/L. The gate moves in 1 mV steps from 0 V to the nominal supply at -40, 27 and 125 C, with the drain at the nominal supply (the saturation threshold), at 50 mV (the linear threshold) and at every corner supply of the profile. A sweep that never reaches the current stops the run with every flavour that missed, and the corner where it missed, named. A model bin covers lmin <= L < lmax and wmin <= W < wmax, as in the kits' binning, so a bin that ends at exactly 1 um does not hold a device of 1 um. sky130's special_nfet_01v8 and special_pfet_01v8_hvt are binned only from 0.36 to 0.42 um, so they are swept at their widest drawn width and do not set the kit threshold, because a threshold at another width does not compare with the others. The kit threshold Vth_kit is the largest saturation threshold at 27 C, which is pfet_01v8_hvt in sky130 and sg13_lv_pmos in ihp-sg13g2 (Threshold voltage report, section 2, with the run that made it). It carries the drain-induced lowering of the nominal drain bias, so a device at a reduced supply has a higher threshold than Vth_kit. The report therefore gives, for every corner, each flavour's threshold at that corner's own supply and temperature and the corner's margin, its supply less the highest of those thresholds among the flavours swept at 1 um. A negative margin places the corner below threshold. The stored threshold record carries a key over the model lines, every model file they include (nested includes too), the OSDI binaries of the kit's init lines and the cell netlist, and a later stage refuses a record whose key differs from the files on disk.

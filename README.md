@@ -4,7 +4,7 @@
 
 # TONIQ
 
-TONIQ (Threshold-Operation Near-threshold Inventory and Qualification) characterises standard cells of sky130_fd_sc_hd and sg13g2_stdcell so that always-on logic at reduced supply can be placed in the kit that suits it. It reads each kit's shipped Liberty only for what a cell does and for the header thresholds, runs its own ngspice decks on the kit's transistor netlists, and writes Liberty that OpenSTA and Yosys read. Every delay, slew and capacitance it writes comes from those runs.
+TONIQ (Threshold-Operation Near-threshold Inventory and Qualification) characterises standard cells of sky130_fd_sc_hd and sg13g2_stdcell so that always-on logic at reduced supply can be placed in the kit that suits it. It reads each kit's shipped Liberty only for what a cell does and for the header thresholds, runs its own ngspice decks on the kit's plain transistor netlists, which carry no layout parasitics, and writes Liberty that OpenSTA and Yosys read. Every delay, slew and capacitance it writes comes from those runs.
 
 ## 1. Commands
 
