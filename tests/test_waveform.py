@@ -163,6 +163,8 @@ def test_driver_table_has_a_row_at_each_slew():
         TWO.table([])
     with pytest.raises(WaveformError, match="positive slews"):
         TWO.table([1e-9, float("nan")])
+    with pytest.raises(WaveformError, match="positive slews"):
+        TWO.table([1e-9, "2e-9"])
 
 
 # Three rows, so that the last interval lies past the first

@@ -121,9 +121,11 @@ class Driver:
         """Rows (slew, times in seconds), one at each of SLEWS, each the edge that a deck at that slew
         drives, so that a reader that takes the nearest row, or interpolates between rows, drives the
         very edge of a table's measurement at every slew index."""
-        slews = sorted(set(slews))
+        # Checked before sorting, so that a slew of another type is refused rather than raising in sorted
+        slews = list(slews)
         if not slews or not all(isinstance(slew, float) and math.isfinite(slew) and slew > 0 for slew in slews):
             raise WaveformError(f"driver waveform rows need positive slews, not {slews[:4]}")
+        slews = sorted(set(slews))
         return [(slew, [slew * time for time in self.at(slew).times]) for slew in slews]
 
 
