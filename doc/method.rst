@@ -69,7 +69,7 @@ The driver waveform is the shape of an edge that a real driver makes, measured a
 
 Every Liberty file carries the waveform as two named normalized_driver_waveform groups, toniq_driver_rise and toniq_driver_fall, with a row at every slew index of its tables, each the edge that a deck at that slew drives, so that a reader drives a table's own edge at each index whether it takes the nearest row or interpolates, and every input pin names them in driver_waveform_rise and driver_waveform_fall. signoff's arcs check drives its input edges from these groups (its report names "the library's driver waveform"), so the signoff configuration sets no waveform of its own: its [models] waveform is one shape for both edges and every corner of a configuration. The timed paths drive their input port with the same waveform.
 
-A straight ramp timed chains of one non-inverting cell with a fan-out of 16 up to 12.7 % fast at sky130's 0.612 V and -40 C (the fan-out chains of section 8), because the ramp reaches the rail sooner than a real edge of the same slew: one mux2_1 stage took 51.8 us after a ramp and 62.2 us after the edge of a real mux2_1 into the same capacitor. The loads of the reference chains decide how long an edge's top runs, and other choices were run before this one, as listed in the following table (worst timed-path error of each design over the corners where it was timed, with the run that made the tables; each run made the ci profile's tables from the working tree of this change, six ngspice runs at once, and the timed paths ran on them).
+A straight ramp timed chains of one non-inverting cell with a fan-out of 16 up to 12.7 % fast at sky130's 0.612 V and -40 C (the fan-out chains of section 8), because the ramp reaches the rail sooner than a real edge of the same slew: one mux2_1 stage took 51.8 us after a ramp and 62.2 us after the edge of a real mux2_1 into the same capacitor. The loads of the reference chains decide how long an edge's top runs, and other choices were run before this one, as listed in the following table (worst timed-path error of each design over the corners where it was timed, with the run that made the tables; each run made the ci profile's tables from the working tree of that change, six ngspice runs at once, and the timed paths ran on them). Those runs timed both input edges of a design in one window, sized for the slower edge, and wrote every input capacitance as the whole edge's charge, so their figures are not those of the present method (section 10).
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ A straight ramp timed chains of one non-inverting cell with a fan-out of 16 up t
    * - Input edge of the tables
      - Chain of named cells, every corner
      - Fan-out chains at 0.8 x Vth_kit and -40 C
-     - Fan-out chains at the other four corners (not gated)
+     - Fan-out chains at the other four corners
    * - Straight ramp (run ci-20261221T115134Z)
      - +6.66 % (ihp-sg13g2 tt_027C_1v20)
      - -12.67 % (sky130 mux2_1)
@@ -173,7 +173,7 @@ The step count is the smallest count at which no delay or transition of a cell, 
 
 The corner's reference inverter runs at inv_1's count, and its driver chains at 4000 steps over their window. The timed-path check runs each whole chain at the count of the whole study (steps_per_window, 1000).
 
-Every stage sizes its windows by one rule (toniq/window.py): the window after the input edge is three times the expected output time (delay plus transition), the time step is that time over the step count, and a measure that does not trigger runs again with the window stretched by 4, at most three times. The tables, the capacitance settle, Monte Carlo and the timed paths take it, so that the second simulation of section 7 runs each seed in the window and step of the stage's own deck.
+Every stage sizes its windows by one rule (toniq/window.py): the window after the input edge is three times the expected output time (delay plus transition), the time step is that time over the step count, and a measure that does not trigger runs again with the window stretched by 4, at most three times. The tables, the capacitance settle, Monte Carlo and the timed paths take it, so that the second simulation of section 7 runs each seed in the window and step of the stage's own deck. A timed design runs each input edge in a window of its own, from OpenSTA's arrival of the sink edge that the edge launches plus the start slew, because a fast edge timed in a slow edge's window gets the slow edge's step: the fall of sky130's fan-out chain of buf_1 at 0.612 V and -40 C takes a tenth of its rise's time, and read 81.12 us in the rise's window at 1000 steps, 75.87 us in its own and 75.86 us in its own at four times the count.
 
 4. Grids and refinement
 =======================
@@ -194,7 +194,15 @@ Characterisation and the Liberty writer share one typed model of a cell (its pin
 6. Pin capacitance
 ==================
 
-An input's capacitance is the charge drawn from the source that drives its edge (the driver waveform), over the supply, measured in every side state of every arc of the pin, so the output swings as in use. The state with the largest mean of rise and fall is written, with rise_capacitance and fall_capacitance from that same state, and the cell record keeps every state's value. The edge of each direction has the slew of the middle point of the corner's start slew axis (the fourth of seven), and the written value stands for that slew, which the cell record keeps as capacitance_slew. The charge is integrated until the input edge has ended and that output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The time step is at most a tenth of the input edge's rail-to-rail time, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %). Rise and fall capacitance are written, with their mean as capacitance. On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF, and a pin that draws a further 5 fF through a 30 ps RC reads 14.85 fF at a 1 ns ramp, where a 10 ps ramp that ends with the output's settle reads 10.75 fF (tests/test_characterise.py). The reference inverter's C1 sets the axes, so it is measured before any slew is known, with the ramp from the inverter's on-current.
+An input's capacitance is the charge drawn from the source that drives its edge (the driver waveform) over the swing, measured in every side state of every arc of the pin, so the output swings as in use. Two figures are taken for each edge in one deck, and the larger is written. The first is the charge of the whole edge over the supply. The second is the charge drawn until the input crosses its delay threshold, over that part of the swing. A driver's delay ends when its output crosses the threshold, so a gate that switches before its input's threshold draws the charge that its output couples back through the gate inside that delay, and the whole edge's figure then times the driver fast. The state with the largest mean of rise and fall is written, with rise_capacitance and fall_capacitance from that same state, and the cell record keeps every state's value.
+
+The whole edge has the slew of the middle point of the corner's start slew axis (the fourth of seven), and the written value stands for that slew, which the cell record keeps as capacitance_slew. The charge is integrated until the input edge has ended and that output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The time step is at most a tenth of the input edge's rail-to-rail time, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %).
+
+The charge to the threshold is taken at the largest slew of the axis, where a gate's own switching lands earliest in its input's edge, and its run ends with the input's edge. It is the larger figure only at sky130's 1.8 V and 27 C, and only on rising inputs, where a cell switches below half the supply: inv_1 A reads 2.059 fF on the whole edge and 2.313 fF to the threshold, and the fan-out chain of buf_1, each of whose nets rises when the chain's input falls, read -10.59 % against ngspice with the first (timed paths run ci-20261221T213926Z on the tables of commit 936ef54) and -2.36 % with the larger (run ci-20261221T220759Z). At every other ci corner, and on every falling input, the whole edge's figure is the larger for every pin. Rise and fall capacitance are written, with their mean as capacitance.
+
+On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF, and a pin that draws a further 5 fF through a 30 ps RC reads 14.85 fF at a 1 ns ramp, where a 10 ps ramp that ends with the output's settle reads 10.75 fF. A pin of 10 fF to ground and 2 fF to an ideal output that turns at 30 % of the supply reads 16 fF rising, by the threshold, and 14 fF falling, by the whole edge, as worked by hand (tests/test_characterise.py). The reference inverter's C1 sets the axes, so it is measured before any slew is known, with the ramp from the inverter's on-current, and it is the whole edge's figure alone.
+
+The effective load of a real input also depends on the net. A lone input on a fast net is lighter than either figure (the first inv_1 of the ihp-sg13g2 chain of named cells at 1.2 V takes 0.1089 ns into the 3.75 fF written for nand2_1 A, as its table gives, and 0.0967 ns into the pin itself), while 16 inputs that switch together on a slow net are heavier, and on a falling net at sky130's 0.765 V the loads' coupling leaves a tail that the driver waveform does not have. No single capacitance of a pin serves all of these, and the two corners where the timed paths miss by it stand on the pending list (section 11).
 
 7. Monte Carlo
 ==============
@@ -290,7 +298,7 @@ The checks of the written libraries are listed in the following table.
    * - Arrival of a chain of seven cells (inv_1, nand2_1, nand4_1, inv_1, a21oi_1 through B1 with A1 = 1 and A2 = 0, mux2_1 through A0 with S = 0 and A1 = 1, inv_8) in OpenSTA against ngspice on the same chain, with the side inputs held by case analysis so that OpenSTA times the when groups of those states, at both ends of the start slew axis at every corner
      - toniq paths
      - 10 %
-   * - Arrival of an inv_1 and 16 stages of mux2_1 (A0 to X with A1 = S = 0) or of buf_1, each stage's output loaded by the next stage and 15 inv_1 inputs (designs/generate.py), in OpenSTA against ngspice, at the smallest start slew, at the coldest corner of the lowest supply (0.8 x Vth_kit and -40 C)
+   * - Arrival of an inv_1 and 16 stages of mux2_1 (A0 to X with A1 = S = 0) or of buf_1, each stage's output loaded by the next stage and 15 inv_1 inputs (designs/generate.py), in OpenSTA against ngspice, at the smallest start slew at every corner
      - toniq paths
      - 10 %
    * - Driver waveform of sky130 inv_1 at fan-out 4, 1.8 V and 27 C (its slew, and shares 0.5 and 0.95 from share 0.2) against the same two chains written out by hand, run on a fixed 0.02 ps step and read with numpy
@@ -370,7 +378,7 @@ An ngspice result is cached under a hash of the rendered deck, its init lines, t
 10. Results
 ===========
 
-The figures below come from the ci profile run ci-20261221T134802Z, made at commit 11eb51a in a clean clone with seven ngspice runs at once, and from `signoff run` of both configurations, whole, on its libraries in the same clone, with the committed samples of that run. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C of sky130, and at 1.0 and 0.8 x Vth_kit of ihp-sg13g2, are in the liberty directory, and the side-state report (reports directory) comes from run ci-20261221T140838Z on the same tables. sky130 ended SIGNOFF PASS (arcs 621 of 621, reference 9.12 %, rebuilt, liberty, logic and 3 of 3 faults). ihp-sg13g2 ended SIGNOFF OPEN: its nominal corner tt_027C_1v20 is left out of the written libraries (signoff/pending), because the chain of named cells reads +10.50 % there at the largest start slew, so its configuration names that corner without a library, its reference check has no corner the kit ships tables for, and arcs passed 438 of 438 items at the two other corners. Every file holds 24 timing groups, 9 of them with when. The figures of each corner are listed in the following table.
+The figures below come from the ci profile run ci-20261221T220759Z, made with seven ngspice runs at once in a clean clone of commit 936ef54 into which the working tree of this change was copied, and from `signoff run` of both configurations, whole, on its libraries in the same clone, with the committed samples of that run. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C of sky130, and at 1.0 and 0.8 x Vth_kit of ihp-sg13g2, are in the liberty directory, and the side-state report (reports directory) comes from the same tables. Both kits ended SIGNOFF OPEN, each with one corner left out of the written libraries (signoff/pending), so that its configuration names the corner without a library. sky130 leaves out tt_027C_0v765, where the fan-out chain of buf_1 reads -11.87 %, and passed arcs 414 of 414 items, reference 9.12 % at the nominal corner, rebuilt, liberty at its other items, logic and 3 of 3 faults. ihp-sg13g2 leaves out tt_027C_1v20, where the chain of named cells reads +10.50 % at the largest start slew, so its reference check has no corner the kit ships tables for, and it passed arcs 438 of 438 items at the two other corners, rebuilt, logic and 3 of 3 faults. Every file holds 24 timing groups, 9 of them with when. The figures of each corner are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -385,40 +393,40 @@ The figures below come from the ci profile run ci-20261221T134802Z, made at comm
      - tt_027C_1v80
      - 9.12 %
      - -2.59 % (inv_8 rise slew, between points)
-     - +4.84 %
+     - +8.33 % (chain of named cells); fan-out chains -2.36 %
      - 0
    * - sky130
      - tt_027C_0v765
      - not compared
-     - -2.16 % (inv_8 fall slew, between points)
-     - +7.76 %
+     - not judged (corner left out)
+     - -11.87 % (fan-out chain of buf_1, output fall), a miss; chain of named cells +7.76 %
      - 0
    * - sky130
      - tt_n40C_0v612
      - not compared
      - -2.46 % (a21oi_1 A1 fall slew, between points)
-     - -8.77 % (fan-out chain of buf_1); chain of named cells +6.20 %
+     - -7.25 % (fan-out chain of mux2_1); chain of named cells +6.20 %
      - 0
    * - ihp-sg13g2
      - tt_027C_1v20
      - not compared (corner left out)
      - not judged (corner left out)
-     - +10.50 % (chain of named cells at the largest start slew, output fall), a miss
+     - +10.50 % (chain of named cells at the largest start slew, output fall), a miss; fan-out chains -7.28 %
      - 0
    * - ihp-sg13g2
      - tt_027C_0v382
      - not compared
      - -1.76 % (inv_1 rise delay, between points)
-     - +8.87 %
+     - +8.87 % (chain of named cells); fan-out chains -6.96 %
      - 0
    * - ihp-sg13g2
      - tt_n40C_0v305
      - not compared
      - +1.51 % (a21oi_1 B1 fall slew with A1 = 0 and A2 = 1, between points)
-     - +8.65 % (chain of named cells); fan-out chains -6.95 %
+     - +8.65 % (chain of named cells); fan-out chains -6.81 %
      - 0
 
-The arc errors are the distance of the table from signoff's ngspice figure over that figure, taken over the items that report.json gives one ngspice figure for (160 a corner); a default group's item gives the range over its side states, and every item of every corner passed. At a slew between two indices signoff drove the nearest index's driver-waveform row, rescaled to the slew: in its deck of sky130 inv_8 at tt_027C_1v80 the rise at 143.8 ps has the shape of the row at 98.64 ps to four decimals of a slew. The timed paths ran the chain of named cells at both start slews of every corner and the two fan-out chains at the smallest start slew at 0.8 x Vth_kit and -40 C. The fan-out chains at the four other corners, run in the same method from the working tree before the commit (tables run ci-20261221T123734Z), read down to -10.59 % (sky130 tt_027C_1v80 buf_1, output rise) and -11.77 % (sky130 tt_027C_0v765 buf_1, output fall); they are not part of the check.
+The arc errors are the distance of the table from signoff's ngspice figure over that figure, taken over the items that report.json gives one ngspice figure for (160 a corner); a default group's item gives the range over its side states, and every item of every judged corner passed. At a slew between two indices signoff drove the nearest index's driver-waveform row, rescaled to the slew: in its deck of sky130 inv_8 at tt_027C_1v80 the rise at 143.8 ps has the shape of the row at 98.64 ps to four decimals of a slew. The timed paths ran the chain of named cells at both start slews and the two fan-out chains at the smallest start slew, at every corner, and the rows of a left-out corner are printed with the others.
 
 The delay of one side state can differ much from another's. The largest spread between the states of an arc at the table's middle point is 34.7 % in sky130 (a21oi_1 B1 rise at tt_n40C_0v612) and 23.1 % in ihp-sg13g2 (a21oi_1 B1 rise at tt_027C_1v20). The side-state report lists every state of every corner.
 
@@ -515,4 +523,4 @@ The nominal tables took 897 s at the previous landing and the Monte Carlo stage 
 11. Not measured
 ================
 
-Internal energy and leakage are not measured, so the libraries carry no power groups. The step counts of the tables and of Monte Carlo come from studies made with a straight ramp as the input edge, and were not repeated with the driver waveform. Flip-flops, three-state cells and late files are not built yet, and each stands on the pending list with what is missing. Monte Carlo samples are drawn plainly, without antithetic pairs, so the offset between the sample median and the nominal table is reported but not yet bounded, and no cell is left out for it. The kits ship no timing tables at the reduced supplies, so the median error against the kit is measured at the nominal-supply corners only.
+Internal energy and leakage are not measured, so the libraries carry no power groups. The step counts of the tables and of Monte Carlo come from studies made with a straight ramp as the input edge, and were not repeated with the driver waveform. Flip-flops, three-state cells and late files are not built yet, and each stands on the pending list with what is missing. Monte Carlo samples are drawn plainly, without antithetic pairs, so the offset between the sample median and the nominal table is reported but not yet bounded, and no cell is left out for it. The kits ship no timing tables at the reduced supplies, so the median error against the kit is measured at the nominal-supply corners only. A pin's capacitance is one figure for each edge, while a real input's load depends on its net's slew and on how many inputs switch with it (section 6), and no receiver capacitance that varies with the input's slew is written. The timed paths miss by that at two corners, which are left out of the written libraries and stand on the pending list with their figures: sky130 tt_027C_0v765 (fan-out chain of buf_1, output fall, -11.87 %) and ihp-sg13g2 tt_027C_1v20 (chain of named cells, +10.50 %).

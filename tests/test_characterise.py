@@ -114,6 +114,48 @@ def test_capacitance_late_charge_inside_the_middle_ramp(cells, tmp_path):
         assert chosen[edge] == pytest.approx(15e-15, rel=0.02, abs=0)
 
 
+# Pin with 10 fF to ground and 2 fF to an ideal inverting output that switches at 30 % of the supply
+MILLER_PIN = """Cdirect A 0 10f
+Cmiller A Y 2f
+Bout Y 0 V={vdd}/(1+exp((v(A)-0.3*{vdd})/(0.005*{vdd})))"""
+
+
+def test_capacitance_of_plain_capacitor_to_the_threshold(cells, tmp_path):
+    """A capacitor draws half its charge by the 50 % threshold, so both figures read its value."""
+    workers = characterise.Workers(tmp_path, 1)
+    caps = characterise.capacitances(workers, cells["sg13g2_inv_1"], "A", 50e-12, 200e-12,
+                                     [characterise.Switching({})], dut="Cpin A 0 10f",
+                                     early={"rise": 1e-9, "fall": 2e-9})[0]
+    assert caps["rise"] == pytest.approx(10e-15, rel=0.02, abs=0)
+    assert caps["fall"] == pytest.approx(10e-15, rel=0.02, abs=0)
+
+
+def test_capacitance_takes_the_larger_of_whole_and_early_charge(cells, tmp_path):
+    """The output turns at 30 % of the supply, so a rising input has already drawn the coupled charge at its
+    50 % threshold and a falling one has not.
+
+    By hand, over a swing V: the whole edge draws 10 fF x V + 2 fF x 2 V, 14 fF on either edge. Up to the
+    threshold a rise draws 10 fF x V/2 + 2 fF x 3V/2 over V/2, 16 fF, and a fall 10 fF x V/2 + 2 fF x V/2
+    over V/2, 12 fF. So the rise reads the early figure and the fall the whole one.
+    """
+    made = cells["sg13g2_inv_1"]
+    switched = characterise.Switching({}, "Y", True)
+    workers = characterise.Workers(tmp_path, 1)
+    whole = characterise.capacitance(workers, made, "A", 1e-9, 200e-12, dut=MILLER_PIN, switched=switched)
+    caps = characterise.capacitances(workers, made, "A", 1e-9, 200e-12, [switched], dut=MILLER_PIN,
+                                     early={"rise": 1e-9, "fall": 1e-9})[0]
+    assert whole["rise"] == pytest.approx(14e-15, rel=0.02, abs=0)
+    assert whole["fall"] == pytest.approx(14e-15, rel=0.02, abs=0)
+    assert caps["rise"] == pytest.approx(16e-15, rel=0.02, abs=0)
+    assert caps["fall"] == pytest.approx(14e-15, rel=0.02, abs=0)
+
+
+def test_early_ramps_for_one_edge_fail(cells, tmp_path):
+    with pytest.raises(SpiceError, match=r"sg13g2_inv_1 pin A: early ramps for \['rise'\], not for rise and fall"):
+        characterise.capacitances(characterise.Workers(tmp_path, 1), cells["sg13g2_inv_1"], "A", 50e-12, 200e-12,
+                                  [characterise.Switching({})], dut="Cpin A 0 10f", early={"rise": 1e-9})
+
+
 # ----------------------------------------------------------------------------
 # Timing edges
 # ----------------------------------------------------------------------------
@@ -176,17 +218,19 @@ def test_middle_slew(count, index):
 
 
 def test_capacitance_ramp_at_middle_slew(kit, library, tmp_path, monkeypatch):
-    """Every input's capacitance run gets the middle slew's ramp for each edge, and the record names
-    that slew. The fall thresholds differ from the rise ones, so that the two ramps differ."""
+    """Every input's capacitance run gets the middle slew's ramp for each edge, and the largest slew's for
+    the charge to the threshold, and the record names the middle slew. The fall thresholds differ from the
+    rise ones, so that the two ramps differ."""
     header, records = library
     thresholds = dict(header.thresholds, slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0)
     odd = dataclasses.replace(header, thresholds=thresholds)
     made = characterise.setup(kit, Corner("tt", SUPPLY, 27), odd, records["sg13g2_nand4_1"], STEPS,
                               characterise.straight_drivers(odd))
-    seen = {}
+    seen, late = {}, {}
 
-    def recorded(workers, made, pin, ramp, settle, states, dut=None):
+    def recorded(workers, made, pin, ramp, settle, states, dut=None, early=None):
         seen[pin] = ramp
+        late[pin] = early
         return [{"rise": 1e-15, "fall": 1e-15} for _ in states]
 
     monkeypatch.setattr(characterise, "capacitances", recorded)
@@ -195,6 +239,8 @@ def test_capacitance_ramp_at_middle_slew(kit, library, tmp_path, monkeypatch):
     ramps = {"rise": slews[3] / 0.6, "fall": slews[3] / 0.8}
     assert {edge: made.ramp(slews[3], edge) for edge in characterise.EDGES} == pytest.approx(ramps, rel=1e-12, abs=0)
     assert seen == {pin: pytest.approx(ramps, rel=1e-12, abs=0) for pin in ["A", "B", "C", "D"]}
+    largest = {"rise": slews[-1] / 0.6, "fall": slews[-1] / 0.8}
+    assert late == {pin: pytest.approx(largest, rel=1e-12, abs=0) for pin in ["A", "B", "C", "D"]}
     assert cell.capacitance_slew == slews[3]
     assert model.from_json(json.loads(json.dumps(model.to_json(cell)))) == cell
 

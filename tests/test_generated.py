@@ -197,7 +197,7 @@ def test_fanout_designs_are_current():
     generator = importlib.util.spec_from_file_location("generate", paths.DESIGNS / "generate.py")
     module = importlib.util.module_from_spec(generator)
     generator.loader.exec_module(module)
-    stems = {stem for stem, _, _ in paths.TIMED}
+    stems = {stem for stem, _ in paths.TIMED}
     for kit in module.PREFIX:
         for kind in module.CELLS:
             path = paths.DESIGNS / f"fanout_{kind}_{kit}.v"

@@ -11,7 +11,7 @@ import pytest
 
 from test_liberty_write import HEADER, NS, PS, DRIVERS, close, inverter, nand2, write_library
 from conftest import refuse_simulation
-from toniq import characterise, guard, paths
+from toniq import characterise, guard, paths, window
 from toniq import kit as kits
 from toniq.corners import Corner
 from toniq.liberty import read
@@ -88,9 +88,34 @@ def test_parse_arrivals():
     found = parse_arrivals(REPORT, HEADER)
     assert found["rise"] == close(55 * PS)
     assert found["fall"] == close(65 * PS)
+    assert found.launched == {"rise": "rise", "fall": "fall"}
 
     scaled = parse_arrivals(REPORT, SimpleNamespace(time_unit=1e-12))
     assert scaled["rise"] == close(0.055 * PS)
+
+
+def test_launching_edges_of_an_inverting_path():
+    """An inverting path's rising sink is launched by the falling input, so each input edge expects the
+    other sink edge's arrival, in either order of the report."""
+    inverting = REPORT.replace("^ a (in)", "@").replace("v a (in)", "^ a (in)").replace("@", "v a (in)")
+    rise_part, fall_part = inverting.split("edge fall")
+    for report in (inverting, "edge fall" + fall_part + rise_part):
+        found = parse_arrivals(report, HEADER)
+        assert found.launched == {"rise": "fall", "fall": "rise"}
+        assert found.expected(10 * PS) == {"fall": close(65 * PS), "rise": close(75 * PS)}
+
+
+def test_launch_of_another_port_or_missing_fails():
+    with pytest.raises(PathError, match="edge of input a for .'fall'. only"):
+        parse_arrivals(REPORT.replace("^ a (in)", "^ b (in)"), HEADER)
+    with pytest.raises(PathError, match="edge of input a for .'rise'. only"):
+        parse_arrivals(REPORT.replace("v a (in)", "garbled"), HEADER)
+
+
+def test_one_input_edge_launching_both_sink_edges_fails():
+    found = parse_arrivals(REPORT.replace("v a (in)", "^ a (in)"), HEADER)
+    with pytest.raises(PathError, match="not one from each"):
+        found.expected(10 * PS)
 
 
 def test_parse_arrivals_one_edge_missing():
@@ -260,10 +285,41 @@ def test_held_sources_at_levels(tmp_path):
 
     header = SimpleNamespace(thresholds=HEADER.thresholds)
     found = paths.spice_arrivals(SimpleNamespace(run=run), kit, Corner("tt", 1.8, 27), header, DRIVERS, netlist,
-                                 50 * PS, 5e-15, paths.HELD, "a", "y", 250, 400 * PS)
+                                 50 * PS, 5e-15, paths.HELD, "a", "y", 250, {"rise": 400 * PS, "fall": 400 * PS})
     assert found == {"fall": 300 * PS, "rise": 400 * PS}
     lines = decks[0].splitlines()
     assert "Vheld_b b 0 1.8" in lines and "Vheld_c c 0 0" in lines
+
+
+def test_each_input_edge_runs_in_its_own_window():
+    """A fast edge's step comes from its own expected time, and only an edge whose output did not come in its
+    window runs again, in a window stretched by the rule's factor."""
+    kit = kits.load("sky130")
+    netlist = read_netlist(paths.DESIGNS / "chain_sky130.v")
+    decks = []
+
+    def run(text, init_lines, wanted, name):
+        decks.append(text)
+        measures = {"path_rise_fall": 300 * PS}
+        if len(decks) > 1:
+            measures["path_fall_rise"] = 9000 * PS
+        return SimpleNamespace(measures=measures, deck=f"deck {len(decks)}")
+
+    header = SimpleNamespace(thresholds=HEADER.thresholds)
+    found = paths.spice_arrivals(SimpleNamespace(run=run), kit, Corner("tt", 1.8, 27), header, DRIVERS, netlist,
+                                 50 * PS, 5e-15, paths.HELD, "a", "y", 250, {"rise": 400 * PS, "fall": 4000 * PS})
+    assert found == {"fall": 300 * PS, "rise": 9000 * PS}
+    steps = [[float(line.split()[1]) for line in deck.splitlines() if line.startswith("tran ")] for deck in decks]
+    assert steps[0] == [close(3 * 400 * PS / 250), close(3 * 4000 * PS / 250)]
+    assert steps[1] == [close(3 * 4000 * PS * window.FACTOR / 250)]
+    assert "path_rise_fall" not in decks[1]
+
+
+def test_missing_expected_edge_fails():
+    netlist = read_netlist(paths.DESIGNS / "chain_sky130.v")
+    with pytest.raises(PathError, match=r"expected output times for \['rise'\], not for rise and fall"):
+        paths.spice_arrivals(None, kits.load("sky130"), Corner("tt", 1.8, 27), HEADER, DRIVERS, netlist, 50 * PS,
+                             5e-15, paths.HELD, "a", "y", 250, {"rise": 400 * PS})
 
 
 # ----------------------------------------------------------------------------
@@ -290,7 +346,7 @@ def test_chain_rerun_needs_no_simulation(tmp_path, monkeypatch):
     netlist = read_netlist(paths.DESIGNS / "chain_ihp-sg13g2.v")
     corner = Corner("tt", kit.nominal_supply, 27)
     arguments = (kit, corner, header, characterise.straight_drivers(header), netlist, 20 * PS, 30e-15, paths.HELD,
-                 "a", "y", 250, 400 * PS)
+                 "a", "y", 250, {"rise": 400 * PS, "fall": 400 * PS})
     cache = tmp_path / "cache"
     first = paths.spice_arrivals(characterise.Workers(tmp_path / "first", 1, cache=cache), *arguments)
     assert any(json.loads(entry.read_text())["failed"] for entry in cache.iterdir())
@@ -303,21 +359,10 @@ def test_chain_rerun_needs_no_simulation(tmp_path, monkeypatch):
 # Corners of each timed design
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_fanout_chains_at_the_coldest_lowest_supply(order):
-    """The coldest corner wins over a lower supply at a warmer one, and the lower supply among the coldest,
-    in either order of the list."""
-    corners = [Corner("tt", 1.8, 27), Corner("tt", 0.5, 27), Corner("tt", 0.7, -40), Corner("tt", 0.6, -40)][::order]
-    assert paths.timed_at(corners, "coldest") == [Corner("tt", 0.6, -40)]
-    assert paths.timed_at(corners, "every") == corners
-    assert paths.timed_at([], "coldest") == []
-    with pytest.raises(PathError, match="not at 'warmest'"):
-        paths.timed_at(corners, "warmest")
-
-
-def test_each_timed_design_names_its_corners():
-    assert [(stem, where) for stem, _, where in paths.TIMED] == [
-        ("chain", "every"), ("fanout_mux2", "coldest"), ("fanout_buf", "coldest")]
+def test_every_timed_design_runs_at_every_corner():
+    """The fan-out chains stay in the check at every corner, at the smallest start slew."""
+    assert paths.TIMED == (("chain", ("slew_low", "slew_high")), ("fanout_mux2", ("slew_low",)),
+                           ("fanout_buf", ("slew_low",)))
 
 
 # ----------------------------------------------------------------------------

@@ -212,7 +212,7 @@ def switchings(made, pin):
     return found or [Switching({})]
 
 
-def capacitances(workers, made, pin, ramp, settle, states, dut=None):
+def capacitances(workers, made, pin, ramp, settle, states, dut=None, early=None):
     """Rise and fall capacitance of an input in each side state of STATES, as charge over swing on the
     source that drives it.
 
@@ -224,9 +224,15 @@ def capacitances(workers, made, pin, ramp, settle, states, dut=None):
     first run finds that time, in a window stretched until it does. The charge that keeps
     flowing after it is left out: at low supply internal nodes settle by subthreshold leakage
     for microseconds, which no driver sees during its edge.
+
+    EARLY, a ramp for each edge, adds the charge drawn until the input crosses its delay threshold over
+    that part of the swing, in the same deck, and each edge reads the larger of the two, because a gate
+    that switches before its input's threshold draws its coupled charge before a driver's delay ends.
     """
     if not states:
         raise SpiceError(f"{made.cell} pin {pin}: no side state to measure the capacitance in")
+    if early is not None and sorted(early) != sorted(EDGES):
+        raise SpiceError(f"{made.cell} pin {pin}: early ramps for {sorted(early)}, not for rise and fall")
     name = f"{made.cell}_{pin}_capacitance"
     ramps = dict(ramp) if isinstance(ramp, dict) else dict.fromkeys(EDGES, ramp)
     ends = {edge: START + ramps[edge] for edge in EDGES}
@@ -270,13 +276,26 @@ def capacitances(workers, made, pin, ramp, settle, states, dut=None):
                              f"{result.deck}")
         stops.update(finished)
 
-    # Charge over the ramp and the settling
+    # Charge over the ramp and the settling, and up to the delay threshold
     batch = {key: jobs.ChargeJob(f"{key[0]}_{key[1]}", pin, states[key[0]].state, key[1], ramps[key[1]], stop,
                                  step(stop, key[1])) for key, stop in stops.items()}
-    results, result = bench.run(workers, made, list(batch.values()), name, dut)
+    early_batch = {}
+    for index, edge in (stops if early is not None else ()):
+        stop = START + early[edge]
+        early_step = min(stop / made.steps, made.drivers[edge].slew_of(early[edge]) / jobs.RAMP_STEPS)
+        early_batch[index, edge] = jobs.EarlyChargeJob(f"{index}_{edge}_early", pin, states[index].state, edge,
+                                                       early[edge], stop, early_step)
+    results, result = bench.run(workers, made, [*batch.values(), *early_batch.values()], name, dut)
     if any(value is None for value in results.values()):
         raise SpiceError(f"{made.cell} pin {pin}: capacitance measure failed in {result.deck}")
-    return [{edge: results[batch[index, edge].tag] for edge in EDGES} for index in range(len(states))]
+
+    def written(index, edge):
+        figures = [results[batch[index, edge].tag]]
+        if (index, edge) in early_batch:
+            figures.append(results[early_batch[index, edge].tag])
+        return max(figures)
+
+    return [{edge: written(index, edge) for edge in EDGES} for index in range(len(states))]
 
 
 def capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
@@ -441,14 +460,17 @@ def cell_tables(workers, made, corner_reference, limits=None, progress=None):
     # Capacitance at the middle slew, in every side state of every arc of the pin
     # The charge that lands within the window grows with the ramp (sg13g2 nand4_1 pin B falling
     # at 0.305 V and -40 C reads 2.87 fF at the smallest and middle slews, 2.95 fF at the
-    # largest). The middle slew stands for the axis, and the record names it.
+    # largest). The middle slew stands for the axis, and the record names it. The charge up to
+    # the delay threshold is taken at the largest slew, where a gate's own switching lands
+    # earliest in its input's edge.
     slew = middle_slew(slews)
     ramps = {edge: made.ramp(slew, edge) for edge in EDGES}
+    early = {edge: made.ramp(slews[-1], edge) for edge in EDGES}
     settle = window.output_time(corner_reference["reference_time"])
     pins = []
     for pin in made.inputs:
         states = switchings(made, pin)
-        measured = capacitances(workers, made, pin, ramps, settle, states)
+        measured = capacitances(workers, made, pin, ramps, settle, states, early=early)
         found = tuple(model.StateCapacitance(state.when, value["rise"], value["fall"])
                       for state, value in zip(states, measured))
         largest = model.largest_capacitance(found)

@@ -335,7 +335,7 @@ def design_path(kit, stem):
 def check_designs(settings):
     """The timed designs of each kit against the profile's cells, before any cell is characterised."""
     for kit in map(kits.load, settings["kits"]):
-        for stem, _, _ in paths.TIMED:
+        for stem, _ in paths.TIMED:
             netlist_path = design_path(kit, stem)
             netlist = paths.read_netlist(netlist_path)
             paths.check_cells(netlist_path, netlist, [kit.cell(cell) for cell in settings["cells"]],
@@ -357,10 +357,9 @@ def stage_paths(settings, run, workers):
         for slew in (reference[name] for name in slews):
             arrivals = paths.sta_arrivals(library, netlist_path, netlist, slew, load, paths.HELD, paths.SOURCE,
                                           paths.SINK, header, folder)
-            estimate = max(arrivals.values()) + slew
             measured = paths.spice_arrivals(workers, kit, corner, header, characterise.drivers_of(reference),
-                                            netlist, slew, load, paths.HELD,
-                                            paths.SOURCE, paths.SINK, settings["steps_per_window"], estimate)
+                                            netlist, slew, load, paths.HELD, paths.SOURCE, paths.SINK,
+                                            settings["steps_per_window"], arrivals.expected(slew))
             compared, within = paths.compare(arrivals, measured)
             rows += [dict(row, design=stem, slew=slew, load=load) for row in compared]
             if not within:
@@ -373,8 +372,7 @@ def stage_paths(settings, run, workers):
     jobs = []
     for kit in map(kits.load, settings["kits"]):
         corners = profile_corners(settings, kit, run)
-        jobs += [(kit, stem, slews, corner) for corner in corners for stem, slews, where in paths.TIMED
-                 if corner in paths.timed_at(corners, where)]
+        jobs += [(kit, stem, slews, corner) for corner in corners for stem, slews in paths.TIMED]
     # A corner that signoff/pending leaves out of the written libraries is timed all the same
     out = {kit.name: pending.read_left_out(kit.name) for kit in map(kits.load, settings["kits"])}
     results = []

@@ -144,3 +144,36 @@ class ChargeJob:
 
     def read(self, made, measures):
         return abs(measures[f"charge_{self.tag}"]) / made.supply
+
+
+@dataclass(frozen=True)
+class EarlyChargeJob:
+    """Charge into PIN from its source until PIN crosses its edge's delay threshold; capacitance is its size
+    over that part of the swing."""
+    tag:   str
+    pin:   str
+    state: tuple
+    edge:  str
+    ramp:  float
+    stop:  float
+    step:  float
+
+    template = "cell"
+    kind = "capacitance"
+
+    def control(self, made):
+        level = number(made.threshold("output", self.edge))
+        return [Drive(held(made, self.state, self.pin, self.edge, self.ramp)),
+                f"tran {number(self.step)} {number(self.stop)} 0 {number(self.step)}",
+                f"meas tran cross_{self.tag} when v({self.pin})={level} {self.edge}=1",
+                f"meas tran early_{self.tag} integ i(Vin_{self.pin}) from=0 to=$&cross_{self.tag}"]
+
+    def loaded(self):
+        return set()
+
+    def measures(self):
+        return [f"early_{self.tag}"]
+
+    def read(self, made, measures):
+        level = made.threshold("output", self.edge)
+        return abs(measures[f"early_{self.tag}"]) / (level if self.edge == "rise" else made.supply - level)

@@ -20,23 +20,11 @@ DESIGNS = ROOT / "designs"
 ARRIVAL = re.compile(r"^\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s+data arrival time\s*$", re.I)
 COMPLAINT = re.compile(r"\b(warning|error)\b", re.I)
 EDGES = ("rise", "fall")
-# Timed designs of each kit (designs/STEM_KIT.v), the start slews of the corner's axis each runs at, and the
-# corners it runs at: the chain of named cells at both ends of the axis at every corner, and the fan-out
-# chains of one non-inverting cell (designs/generate.py) at the smallest slew, where the input edge weighs
-# least against the stages, at the lowest supply of the coldest temperature (0.8 x Vth_kit at -40 C in both
-# profiles), where the straight ramp of the earlier tables timed them 12 % fast
-TIMED = (("chain", ("slew_low", "slew_high"), "every"), ("fanout_mux2", ("slew_low",), "coldest"),
-         ("fanout_buf", ("slew_low",), "coldest"))
-
-
-def timed_at(corners, where):
-    """The corners of a kit that a design of TIMED runs at: all of them, or the lowest supply at the coldest
-    temperature."""
-    if where == "every":
-        return list(corners)
-    if where == "coldest":
-        return [min(corners, key=lambda corner: (corner.temperature, corner.supply))] if corners else []
-    raise PathError(f"timed designs run at every corner or the coldest, not at {where!r}")
+# Timed designs of each kit (designs/STEM_KIT.v) and the start slews of the corner's axis that each runs at,
+# at every corner: the chain of named cells at both ends of the axis, and the fan-out chains of one
+# non-inverting cell (designs/generate.py) at the smallest slew, where the input edge weighs least against
+# the stages
+TIMED = (("chain", ("slew_low", "slew_high")), ("fanout_mux2", ("slew_low",)), ("fanout_buf", ("slew_low",)))
 
 
 class PathError(RuntimeError):
@@ -104,7 +92,8 @@ def check_held(netlist, held, source):
 # ----------------------------------------------------------------------------
 
 def sta_arrivals(library, netlist_path, netlist, slew, load, held, source, sink, header, folder):
-    """Arrival at SINK for each of its edges, in seconds; any warning or error from OpenSTA fails."""
+    """Arrival at SINK for each of its edges, in seconds, and the edge of SOURCE that launches each; any
+    warning or error from OpenSTA fails."""
     check_held(netlist, held, source)
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
@@ -127,20 +116,40 @@ def sta_arrivals(library, netlist_path, netlist, slew, load, held, source, sink,
         raise PathError(f"OpenSTA found no path from {source} to {sink} of {netlist_path} on {library}; the held "
                         f"levels {held} block the path or select a side state that no when group covers, or an arc "
                         f"without a when group shares its output with when groups (log {folder / 'sta.log'})")
-    return parse_arrivals(output, header)
+    return parse_arrivals(output, header, source)
 
 
-def parse_arrivals(output, header):
-    found, edge = {}, None
+class Arrivals(dict):
+    """Arrival at the sink by its edge (s), with the edge of the timed input that launches each."""
+
+    def __init__(self, times, launched):
+        super().__init__(times)
+        self.launched = dict(launched)
+
+    def expected(self, slew):
+        """Expected output time after each input edge: the arrival that it launches plus the input slew."""
+        if sorted(self.launched.values()) != sorted(EDGES):
+            raise PathError(f"OpenSTA launched the sink's edges from input edges {self.launched}, not one from each")
+        return {self.launched[edge]: self[edge] + slew for edge in EDGES}
+
+
+def parse_arrivals(output, header, source=SOURCE):
+    found, launched, edge = {}, {}, None
+    launch = re.compile(rf"\s([\^v])\s+{re.escape(source)} \(in\)\s*$")
     for line in output.splitlines():
         if line.startswith("edge "):
             edge = line.split()[1]
+        elif (match := launch.search(line)) and edge:
+            launched[edge] = "rise" if match[1] == "^" else "fall"
         elif (match := ARRIVAL.match(line)) and edge:
             found[edge] = float(match[1]) * header.time_unit
             edge = None
     if set(found) != set(EDGES):
         raise PathError(f"OpenSTA printed an arrival for {sorted(found)} only, not for both edges")
-    return found
+    if set(launched) != set(EDGES):
+        raise PathError(f"OpenSTA printed the edge of input {source} for {sorted(launched)} only, not for both "
+                        "edges of the sink")
+    return Arrivals(found, launched)
 
 
 # ----------------------------------------------------------------------------
@@ -162,22 +171,23 @@ def instance_lines(kit, netlist):
     return "\n".join(lines)
 
 
-def chain_deck(kit, corner, header, drivers, netlist, slew, load, held, source, sink, steps, estimate, stretch):
-    """The chain's deck, both input edges each in the shape that DRIVERS give it (the library's driver
-    waveforms) and in the window that ESTIMATE and STRETCH give after its ramp, and the names of its
-    measures."""
+def chain_deck(kit, corner, header, drivers, netlist, slew, load, held, source, sink, steps, expected, stretches):
+    """The chain's deck and the names of its measures, for each input edge of STRETCHES in the shape that
+    DRIVERS give it (the library's driver waveforms) and in its own window, which EXPECTED (the output time
+    that each input edge is expected to take) and its stretch give after the ramp."""
     supply = corner.supply
     stimulus = "\n".join(f"Vheld_{port} {port} 0 {number(supply if level else 0)}" for port, level in held.items())
     points, wanted = [], []
     for edge in EDGES:
+        if edge not in stretches:
+            continue
         rising = edge == "rise"
         ramp = drivers[edge].duration(slew)
-        output_time = window.output_time(estimate, stretch)
-        stop = bench.START + ramp + output_time
+        stop, step = window.span(ramp, expected[edge], steps, stretches[edge])
         level = number(header.thresholds[f"input_threshold_pct_{edge}"] / 100 * supply)
         edge_pwl = bench.pwl(drivers, 0.0 if rising else supply, supply if rising else 0.0, ramp)
         lines = [f"alter @Vfrom[pwl] = [ {edge_pwl} ]",
-                 f"tran {number(output_time / steps)} {number(stop)} 0 {number(output_time / steps)}"]
+                 f"tran {number(step)} {number(stop)} 0 {number(step)}"]
         for output_edge in EDGES:
             target = number(header.thresholds[f"output_threshold_pct_{output_edge}"] / 100 * supply)
             lines.append(f"meas tran path_{edge}_{output_edge} trig v({source}) val={level} {edge}=1 "
@@ -194,27 +204,36 @@ def chain_deck(kit, corner, header, drivers, netlist, slew, load, held, source, 
     return text, wanted
 
 
-def spice_arrivals(workers, kit, corner, header, drivers, netlist, slew, load, held, source, sink, steps, estimate):
-    """Delay from SOURCE to SINK for each edge of SINK, from a transistor-level run of the whole chain."""
+def spice_arrivals(workers, kit, corner, header, drivers, netlist, slew, load, held, source, sink, steps, expected):
+    """Delay from SOURCE to SINK for each edge of SINK, from a transistor-level run of the whole chain.
+
+    EXPECTED gives each input edge's expected output time, and each edge runs in a window of its own, so
+    that the step of a fast edge is not set by a slow one.
+    """
     check_held(netlist, held, source)
+    if sorted(expected) != sorted(EDGES):
+        raise PathError(f"path {netlist.top}: expected output times for {sorted(expected)}, not for rise and fall")
 
     def attempt(batch):
         with spice.naming(f"path {netlist.top} at {corner.name}, deck path_{netlist.top}"):
             text, wanted = chain_deck(kit, corner, header, drivers, netlist, slew, load, held, source, sink, steps,
-                                      estimate, batch["chain"])
+                                      expected, batch)
         result = workers.run(text, kit.init_lines(), wanted, f"path_{netlist.top}")
         found = {}
-        for edge in EDGES:
+        for edge in batch:
             seen = [output_edge for output_edge in EDGES if f"path_{edge}_{output_edge}" in result.measures]
-            if len(seen) == 1:
-                found[seen[0]] = result.measures[f"path_{edge}_{seen[0]}"]
-        return {"chain": found if len(found) == 2 else None}, result
+            found[edge] = (seen[0], result.measures[f"path_{edge}_{seen[0]}"]) if len(seen) == 1 else None
+        return found, result
 
-    found, pending, result = window.stretched({"chain": 1.0}, attempt)
+    found, pending, result = window.stretched(dict.fromkeys(EDGES, 1.0), attempt)
     if pending:
-        raise SpiceError(f"path {netlist.top}: the output did not make one edge for each input edge after "
-                         f"{window.EXTENSIONS} window extensions; deck {result.deck}")
-    return found["chain"]
+        raise SpiceError(f"path {netlist.top}: the output did not make one edge for the input's {min(pending)} edge "
+                         f"after {window.EXTENSIONS} window extensions; deck {result.deck}")
+    arrivals = dict(found.values())
+    if len(arrivals) != 2:
+        raise SpiceError(f"path {netlist.top}: both input edges made the output {found['rise'][0]}; deck "
+                         f"{result.deck}")
+    return arrivals
 
 
 # ----------------------------------------------------------------------------
