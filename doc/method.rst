@@ -378,7 +378,7 @@ An ngspice result is cached under a hash of the rendered deck, its init lines, t
 10. Results
 ===========
 
-The figures below come from the ci profile run ci-20261221T220759Z, made with seven ngspice runs at once in a clean clone of commit 936ef54 into which the working tree of this change was copied, and from `signoff run` of both configurations, whole, on its libraries in the same clone, with the committed samples of that run. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C of sky130, and at 1.0 and 0.8 x Vth_kit of ihp-sg13g2, are in the liberty directory, and the side-state report (reports directory) comes from the same tables. Both kits ended SIGNOFF OPEN, each with one corner left out of the written libraries (signoff/pending), so that its configuration names the corner without a library. sky130 leaves out tt_027C_0v765, where the fan-out chain of buf_1 reads -11.87 %, and passed arcs 414 of 414 items, reference 9.12 % at the nominal corner, rebuilt, liberty at its other items, logic and 3 of 3 faults. ihp-sg13g2 leaves out tt_027C_1v20, where the chain of named cells reads +10.50 % at the largest start slew, so its reference check has no corner the kit ships tables for, and it passed arcs 438 of 438 items at the two other corners, rebuilt, logic and 3 of 3 faults. Every file holds 24 timing groups, 9 of them with when. The figures of each corner are listed in the following table.
+The figures below come from the ci profile run ci-20261221T220759Z, made with seven ngspice runs at once in a clean clone of commit 936ef54 into which the working tree of this change was copied, and from `signoff run` of both configurations, whole, on its libraries in the same clone, with the committed samples of that run. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C of sky130, and at 1.0 and 0.8 x Vth_kit of ihp-sg13g2, are in the liberty directory, and the side-state report (reports directory) comes from run ci-20261221T223647Z on the same tables, at commit 3d64dcd. Both kits ended SIGNOFF OPEN, each with one corner left out of the written libraries (signoff/pending), so that its configuration names the corner without a library. sky130 leaves out tt_027C_0v765, where the fan-out chain of buf_1 reads -11.87 %, and passed arcs 414 of 414 items, reference 9.12 % at the nominal corner, rebuilt, liberty at its other items, logic and 3 of 3 faults. ihp-sg13g2 leaves out tt_027C_1v20, where the chain of named cells reads +10.50 % at the largest start slew, so its reference check has no corner the kit ships tables for, and it passed arcs 438 of 438 items at the two other corners, rebuilt, logic and 3 of 3 faults. Every file holds 24 timing groups, 9 of them with when. The figures of each corner are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +430,7 @@ The arc errors are the distance of the table from signoff's ngspice figure over 
 
 The delay of one side state can differ much from another's. The largest spread between the states of an arc at the table's middle point is 34.7 % in sky130 (a21oi_1 B1 rise at tt_n40C_0v612) and 23.1 % in ihp-sg13g2 (a21oi_1 B1 rise at tt_027C_1v20). The side-state report lists every state of every corner.
 
-The Monte Carlo figures below come from the same run, and the report of the Monte Carlo spread (reports directory) from run ci-20261221T141226Z on its samples. It ran 1,600 sample decks of 100 samples each for 16 cells and corners, each at the cell's own Monte Carlo count, the nominal decks of the unseen points, 200 single-point decks of the second simulation and 200 decks of the second seed set. The spread at each Monte Carlo corner is listed in the following table, each arc edge at its middle point.
+The Monte Carlo figures below come from the same run, and the report of the Monte Carlo spread (reports directory) from run ci-20261221T223516Z on its samples, at commit 3d64dcd. They are the figures of run ci-20261221T134802Z of the previous landing, to the last digit, because no sample deck reads a pin capacitance. It ran 1,600 sample decks of 100 samples each for 16 cells and corners, each at the cell's own Monte Carlo count, the nominal decks of the unseen points, 200 single-point decks of the second simulation and 200 decks of the second seed set. The spread at each Monte Carlo corner is listed in the following table, each arc edge at its middle point.
 
 .. list-table::
    :header-rows: 1
