@@ -147,19 +147,9 @@ class ChargeJob:
 
 
 @dataclass(frozen=True)
-class EarlyChargeJob:
+class EarlyChargeJob(ChargeJob):
     """Charge into PIN from its source until PIN crosses its edge's delay threshold; capacitance is its size
     over that part of the swing."""
-    tag:   str
-    pin:   str
-    state: tuple
-    edge:  str
-    ramp:  float
-    stop:  float
-    step:  float
-
-    template = "cell"
-    kind = "capacitance"
 
     def control(self, made):
         level = number(made.threshold("output", self.edge))
@@ -167,9 +157,6 @@ class EarlyChargeJob:
                 f"tran {number(self.step)} {number(self.stop)} 0 {number(self.step)}",
                 f"meas tran cross_{self.tag} when v({self.pin})={level} {self.edge}=1",
                 f"meas tran early_{self.tag} integ i(Vin_{self.pin}) from=0 to=$&cross_{self.tag}"]
-
-    def loaded(self):
-        return set()
 
     def measures(self):
         return [f"early_{self.tag}"]
