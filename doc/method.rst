@@ -173,7 +173,7 @@ The step count is the smallest count at which no delay or transition of a cell, 
 
 The corner's reference inverter runs at inv_1's count, and its driver chains at 4000 steps over their window. The timed-path check runs each whole chain at the count of the whole study (steps_per_window, 1000).
 
-Every stage sizes its windows by one rule (toniq/window.py): the window after the input edge is three times the expected output time (delay plus transition), the time step is that time over the step count, and a measure that does not trigger runs again with the window stretched by 4, at most three times. The tables, the capacitance settle, Monte Carlo and the timed paths take it, so that the second simulation of section 7 runs each seed in the window and step of the stage's own deck. A timed design runs each input edge in a window of its own, from OpenSTA's arrival of the sink edge that the edge launches plus the start slew, because a fast edge timed in a slow edge's window gets the slow edge's step: the fall of sky130's fan-out chain of buf_1 at 0.612 V and -40 C takes a tenth of its rise's time, and read 81.12 us in the rise's window at 1000 steps, 75.87 us in its own and 75.86 us in its own at four times the count.
+Every stage sizes its windows by one rule (toniq/window.py): the window after the input edge is three times the expected output time (delay plus transition), the time step is that time over the step count, and a measure that does not trigger runs again with the window stretched by 4, at most three times. The tables, the capacitance settle, Monte Carlo and the timed paths take it, so that the second simulation of section 7 runs each seed in the window and step of the stage's own deck. A timed design runs each input edge in a window of its own, from OpenSTA's arrival of the sink edge that the edge launches plus the start slew, because a fast edge timed in a slow edge's window gets the slow edge's step: the fall of sky130's fan-out chain of buf_1 at 0.612 V and -40 C takes a tenth of its rise's time, and read 81.12 us in the rise's window at 1000 steps, 75.87 us in its own and 75.86 us in its own at four times the count (timed paths runs ci-20261221T211627Z and ci-20261221T213926Z on the tables of commit 936ef54, and a copy of the first run's deck given the fall's own window at four times the count).
 
 4. Grids and refinement
 =======================
