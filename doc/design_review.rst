@@ -9,7 +9,7 @@ Design review
 1. Cases
 ========
 
-The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. Rows 24 to 26 come from a review of the reduced-supply method (threshold, corners, first-run times, the pin capacitance window and refinement), which ran small ngspice cases at the coldest and hottest corners on this machine. Rows 27 to 31 come from a review of the threshold and reduced-supply landing, which reproduced the committed figures and then showed each case with a small run. Rows 32 to 40 come from a review of the side-state landing (the typed cell model, the bench of jobs, side-state groups and capacitance, the timed path through when groups and the default ABC flow), which ran small ngspice, OpenSTA and ABC cases on this machine, and row 41 from that landing's own tests. Rows 42 to 44 come from a review of the Monte Carlo and budget changes of the plan, which ran Monte Carlo decks of 100 instances in both kits (Design review of the architecture, section 6, cases 32, 33 and 35). Rows 45 to 49 come from a fresh review of the Monte Carlo landing, which ran small ngspice cases on copies of the project, and row 50 from that landing's own measurements. Rows 51 to 62 carry the numbers of the cases of a review of the side-state and Monte Carlo landings and of the changed plan (Design review of the architecture, sections 7 and 8), and rows 63 and 64 come from the repair of those cases: row 63 from its own convergence study with the findings of a fresh review of the change, which ran small ngspice cases on a copy, and row 64 from a case of that review. Row 65 comes from the fan-out chains that the timed paths gained, which failed on the libraries written before its fix, row 66 from a reading of what the kits' netlists leave out, and row 67 from the fan-out chains run at every corner, which failed on the libraries written before its fix. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
+The plan was given, with the statement of work, to reviewers who had no part in it, and each case they could show is kept here with its fix. Rows 1 to 13 come from the first review, which ran small ngspice cases on this machine. Rows 14 to 18 come from a second review that read the plan and the specification without simulating; each of them was worked through against the plan again before it was entered. The row marked L comes from the first landing itself. Rows 19 to 23 come from a review of the sections changed after the first landing, which worked cases with the measured figures and a statistics-only simulation of the median gate. Rows 24 to 26 come from a review of the reduced-supply method (threshold, corners, first-run times, the pin capacitance window and refinement), which ran small ngspice cases at the coldest and hottest corners on this machine. Rows 27 to 31 come from a review of the threshold and reduced-supply landing, which reproduced the committed figures and then showed each case with a small run. Rows 32 to 40 come from a review of the side-state landing (the typed cell model, the bench of jobs, side-state groups and capacitance, the timed path through when groups and the default ABC flow), which ran small ngspice, OpenSTA and ABC cases on this machine, and row 41 from that landing's own tests. Rows 42 to 44 come from a review of the Monte Carlo and budget changes of the plan, which ran Monte Carlo decks of 100 instances in both kits (Design review of the architecture, section 6, cases 32, 33 and 35). Rows 45 to 49 come from a fresh review of the Monte Carlo landing, which ran small ngspice cases on copies of the project, and row 50 from that landing's own measurements. Rows 51 to 62 carry the numbers of the cases of a review of the side-state and Monte Carlo landings and of the changed plan (Design review of the architecture, sections 7 and 8), and rows 63 and 64 come from the repair of those cases: row 63 from its own convergence study with the findings of a fresh review of the change, which ran small ngspice cases on a copy, and row 64 from a case of that review. Row 65 comes from the fan-out chains that the timed paths gained, which failed on the libraries written before its fix, row 66 from a reading of what the kits' netlists leave out, row 67 from the fan-out chains run at every corner, which failed on the libraries written before its fix, and row 68 from the chains at fan-out 1 that the timed paths gained, which failed in the same way. A row whose fix belongs to a part that is not built yet says so and names its row in signoff/pending, which carries the rule.
 
 The cases are listed in the following table.
 
@@ -363,3 +363,8 @@ The cases are listed in the following table.
      - high
      - All corners checked, edges windowed apart, larger charge written; two failing corners left out.
      - toniq paths; tests/test_paths.py, tests/test_characterise.py
+   * - 68
+     - Chains at fan-out 1 went untimed; sky130 inv_1 chains at 1.8 V read +13.8 %, ihp-sg13g2 nand2_1 chains at low supply +12 %.
+     - high
+     - Fast-edge charge scaled to inv_1 A; three corners left out.
+     - toniq paths; tests/test_characterise.py

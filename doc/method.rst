@@ -194,15 +194,84 @@ Characterisation and the Liberty writer share one typed model of a cell (its pin
 6. Pin capacitance
 ==================
 
-An input's capacitance is the charge drawn from the source that drives its edge (the driver waveform) over the swing, measured in every side state of every arc of the pin, so the output swings as in use. Two figures are taken for each edge in one deck, and the larger is written. The first is the charge of the whole edge over the supply. The second is the charge drawn until the input crosses its delay threshold, over that part of the swing. A driver's delay ends when its output crosses the threshold, so a gate that switches before its input's threshold draws the charge that its output couples back through the gate inside that delay, and the whole edge's figure then times the driver fast. The state with the largest mean of rise and fall is written, with rise_capacitance and fall_capacitance from that same state, and the cell record keeps every state's value.
+An input's capacitance is measured in every side state of every arc of the pin, so that the output swings as in use, from the charge drawn from the source that drives its edge (the driver waveform). Two figures are taken for each edge in one deck, and the larger is written. The first is the charge drawn until a fast edge has ended, at the smallest slew of the corner's start slew axis, over the supply, multiplied by the corner's capacitance scale for that edge. The scale is the whole-edge charge of the corner's inv_1 A over its own charge during the same fast edge, so inv_1 A reads its whole-edge figure and every other pin is weighed against it by what a fast edge draws. The second is the charge drawn until the input crosses its delay threshold at the largest slew of the axis, over that part of the swing. The state with the largest mean of rise and fall is written, with rise_capacitance and fall_capacitance from that same state, and their mean as capacitance. The cell record keeps every state's value and names the smallest slew as capacitance_slew.
 
-The whole edge has the slew of the middle point of the corner's start slew axis (the fourth of seven), and the written value stands for that slew, which the cell record keeps as capacitance_slew. The charge is integrated until the input edge has ended and that output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The time step is at most a tenth of the input edge's rail-to-rail time, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %).
+A lone input on a fast net loads its driver with the charge that its gate draws while the net moves. A gate whose output turns later than inv_1's (a series stack, or a second stage) couples less of its charge back within that time, so it loads a fast net less than its whole edge says. At ihp-sg13g2's 0.382 V and 27 C an inner nand2_1 stage of the chain of nand2_1 at fan-out 1 takes 20.29 ns after its real input edge into the next nand2_1 A, 23.27 ns into a capacitor of that pin's whole-edge charge (3.18 fF) and 20.20 ns into 2.0 fF (copies of the stage's deck from run ci-20261222T014115Z, edited by hand). The first figure writes 2.71 fF rising and 2.92 fF falling for that pin, and that chain went from +12.25 % to +7.91 % against ngspice. A gate that switches before its input's threshold draws its coupled charge inside a driver's delay, which the second figure carries, at the largest slew because a gate's own switching lands earliest there in its input's edge. The second figure is the larger at sky130's 1.8 V and 27 C on every rising input and on some falling ones of mux2_1 and a21oi_1 (inv_1 A reads 2.313 fF rising against 2.059 fF on the whole edge), where the fan-out chain of buf_1 needs it (-2.36 % with it, -10.67 % without), and at sky130's 0.765 V and ihp-sg13g2's 1.2 V on a few inputs of nand4_1 and mux2_1, by at most 5 %. At the three corners written now the first figure is the larger on every input (the charge decks of every cell rerun at 1000 steps on the corner references of run ci-20261222T022955Z).
 
-The charge to the threshold is taken at the largest slew of the axis, where a gate's own switching lands earliest in its input's edge, and its run ends with the input's edge. It is the larger figure only at sky130's 1.8 V and 27 C, and only on rising inputs, where a cell switches below half the supply: inv_1 A reads 2.059 fF on the whole edge and 2.313 fF to the threshold, and the fan-out chain of buf_1, each of whose nets rises when the chain's input falls, read -10.59 % against ngspice with the first (timed paths run ci-20261221T213926Z on the tables of commit 936ef54) and -2.36 % with the larger (run ci-20261221T220759Z). At every other ci corner, and on every falling input, the whole edge's figure is the larger for every pin. Rise and fall capacitance are written, with their mean as capacitance.
+The scale of each ci corner is listed in the following table (run ci-20261222T022955Z).
 
-On an ideal 10 fF capacitor in place of the cell the deck reads 10.006 fF, and a pin that draws a further 5 fF through a 30 ps RC reads 14.85 fF at a 1 ns ramp, where a 10 ps ramp that ends with the output's settle reads 10.75 fF. A pin of 10 fF to ground and 2 fF to an ideal output that turns at 30 % of the supply reads 16 fF rising, by the threshold, and 14 fF falling, by the whole edge, as worked by hand (tests/test_characterise.py). The reference inverter's C1 sets the axes, so it is measured before any slew is known, with the ramp from the inverter's on-current, and it is the whole edge's figure alone.
+.. list-table::
+   :header-rows: 1
 
-The effective load of a real input also depends on the net. A lone input on a fast net is lighter than either figure (the first inv_1 of the ihp-sg13g2 chain of named cells at 1.2 V takes 0.1089 ns into the 3.75 fF written for nand2_1 A, as its table gives, and 0.0967 ns into the pin itself), while 16 inputs that switch together on a slow net are heavier, and on a falling net at sky130's 0.765 V the loads' coupling leaves a tail that the driver waveform does not have. No single capacitance of a pin serves all of these, and the two corners where the timed paths miss by it stand on the pending list (section 11).
+   * - Kit
+     - Corner
+     - Scale, rise
+     - Scale, fall
+   * - sky130
+     - tt_027C_1v80
+     - 1.0005
+     - 1.0300
+   * - sky130
+     - tt_027C_0v765
+     - 1.0008
+     - 1.2694
+   * - sky130
+     - tt_n40C_0v612
+     - 1.0000
+     - 1.2715
+   * - ihp-sg13g2
+     - tt_027C_1v20
+     - 1.0008
+     - 1.0054
+   * - ihp-sg13g2
+     - tt_027C_0v382
+     - 1.3202
+     - 1.1111
+   * - ihp-sg13g2
+     - tt_n40C_0v305
+     - 1.3994
+     - 1.1377
+
+The whole edge of inv_1 A has the slew of the middle point of the axis (the fourth of seven). Its charge is integrated until the input edge has ended and the output has 1 % of its settled swing left to go, because the output's swing couples back through the gate and lands late. The settled levels are the output's DC operating points at the input's two levels, not the rails, because sg13g2 nand4_1 at 0.31 V and 125 C settles its low output 1.7 % of the supply above ground. An output that does not swing half the supply is refused. A first run finds that time, in a window stretched by 4 up to three times, and a second run integrates to it. The charge that flows after it is left out, because at low supply internal nodes keep settling by subthreshold leakage for microseconds (sg13g2 nand2_1 pin B at 0.38 V and 27 C draws about 1.5 % more charge for each decade of time up to 50 us, and nand4_1 pin B at 0.31 V and -40 C about 4 %), which no driver sees during its edge. The runs of the fast edge and of the charge to the threshold end with the input's edge. The time step of every charge run is at most a tenth of the input edge's slew, because a longer step leaves trapezoidal ringing on the source current (it moved the charge of sky130 nand2_1 pin B at 0.76 V by 30 %).
+
+On an ideal 10 fF capacitor in place of the cell the whole-edge deck reads 10.006 fF and both figures read 10 fF within 2 %. A pin that draws a further 5 fF through a 30 ps RC reads 14.85 fF over the whole edge at a 1 ns ramp and 10.75 fF by the end of a 10 ps edge, as worked by hand. A pin of 10 fF to ground and 2 fF to an ideal output that turns at 30 % of the supply reads 14 fF by the end of either edge, and 16 fF rising and 12 fF falling to the threshold, as worked by hand (tests/test_characterise.py). The reference inverter's C1 sets the axes, so it is measured before any slew is known, with the ramp from the inverter's on-current, and it is the whole edge's figure alone.
+
+The effective load of a real input also depends on its net, and no single capacitance of a pin serves every net. At sky130's 1.8 V a lone input on a fast net loads its driver less than the charge to the threshold that the fan-out chains need, and the chain of 16 inv_1 at fan-out 1 reads +13.80 % with it. At sky130's 0.765 V the loads' coupling leaves a tail on a falling net that the driver waveform does not have, and at ihp-sg13g2's 1.2 V the chains at fan-out 1 read up to +12.53 %. These three corners are left out of the written libraries and stand on the pending list (section 11).
+
+The definition above was chosen after other definitions had been timed against the designs of the timed-path check, so that check does not test the capacitance on designs it was not chosen on. Each definition was timed in OpenSTA on copies of the libraries of run ci-20261222T014115Z with the pin capacitances replaced, against the ngspice arrivals of timed paths run ci-20261222T015300Z, except the driver waveform from loaded chains, whose tables were rebuilt (run ci-20261222T020548Z). The worst error of each is listed in the following table, at sky130 tt_027C_1v80 and over the three corners written now (sky130 tt_n40C_0v612 and ihp-sg13g2 tt_027C_0v382 and tt_n40C_0v305).
+
+.. list-table::
+   :header-rows: 1
+
+   * - First figure of each edge (the second, where one is taken, as above)
+     - sky130 tt_027C_1v80
+     - Three corners written now
+   * - The pin's own whole-edge charge at the middle slew, alone
+     - -10.63 %
+     - +12.24 %
+   * - The same, with the charge to the threshold as the second figure (the previous method)
+     - +13.80 %
+     - +12.25 %
+   * - The charge drawn during the edge at the middle slew, alone, the best of 36 definitions from the charge at 50, 80, 90 and 100 % of the swing at three slews, each alone, averaged with the whole edge's charge or the larger of the two
+     - -10.6 %
+     - +11.3 %
+   * - The same 12 shares and slews scaled to inv_1 A, alone, the best (the charge to 90 % of the swing at the middle slew)
+     - -10.6 %
+     - +8.5 %
+   * - The charge to the threshold at the middle slew alone, on tables whose driver waveform comes from inv_1 chains loaded by inv_1 inputs
+     - -15.3 %
+     - -31.2 %
+   * - The capacitance that gives a stage pair's arrival through the tables (the corner's inv_1 from the middle slew driving the pin, the cell loaded by C1), alone
+     - -20.33 %
+     - -36.29 %
+   * - The same scaled to inv_1 A, alone
+     - +13.80 %
+     - +12.38 %
+   * - The charge during the fast edge scaled to inv_1 A (built)
+     - +13.80 %
+     - +9.28 %
+
+The charge to 90 % of the swing at the middle slew gave a smaller error over the written corners than the built figure, but stands for no load that a driver sees, and neither keeps sky130 tt_027C_1v80 inside the limit.
 
 7. Monte Carlo
 ==============
@@ -301,6 +370,9 @@ The checks of the written libraries are listed in the following table.
    * - Arrival of an inv_1 and 16 stages of mux2_1 (A0 to X with A1 = S = 0) or of buf_1, each stage's output loaded by the next stage and 15 inv_1 inputs (designs/generate.py), in OpenSTA against ngspice, at the smallest start slew at every corner
      - toniq paths
      - 10 %
+   * - Arrival of an inv_1 and 16 stages of inv_1 or of nand2_1 (A to Y with B = 1), each stage loaded by the next stage's input alone and the last by one inv_1 input (designs/generate.py), in OpenSTA against ngspice, at both ends of the start slew axis at every corner
+     - toniq paths
+     - 10 %
    * - Driver waveform of sky130 inv_1 at fan-out 4, 1.8 V and 27 C (its slew, and shares 0.5 and 0.95 from share 0.2) against the same two chains written out by hand, run on a fixed 0.02 ps step and read with numpy
      - tests/test_waveform.py
      - 1 % of a slew
@@ -378,7 +450,7 @@ An ngspice result is cached under a hash of the rendered deck, its init lines, t
 10. Results
 ===========
 
-The figures below come from the ci profile run ci-20261221T220759Z, made with seven ngspice runs at once in a clean clone of commit 936ef54 into which the working tree of this change was copied, and from `signoff run` of both configurations, whole, on its libraries in the same clone, with the committed samples of that run. The samples at the nominal corner and at 0.8 x Vth_kit and -40 C of sky130, and at 1.0 and 0.8 x Vth_kit of ihp-sg13g2, are in the liberty directory, and the side-state report (reports directory) comes from run ci-20261221T223647Z on the same tables, at commit 3d64dcd. Both kits ended SIGNOFF OPEN, each with one corner left out of the written libraries (signoff/pending), so that its configuration names the corner without a library. sky130 leaves out tt_027C_0v765, where the fan-out chain of buf_1 reads -11.87 %, and passed arcs 414 of 414 items, reference 9.12 % at the nominal corner, rebuilt, liberty at its other items, logic and 3 of 3 faults. ihp-sg13g2 leaves out tt_027C_1v20, where the chain of named cells reads +10.50 % at the largest start slew, so its reference check has no corner the kit ships tables for, and it passed arcs 438 of 438 items at the two other corners, rebuilt, logic and 3 of 3 faults. Every file holds 24 timing groups, 9 of them with when. The figures of each corner are listed in the following table.
+The figures below come from the ci profile run ci-20261222T022955Z, made with seven ngspice runs at once in a clean clone of commit 10c6747 into which the working tree of this change was copied, and from `signoff run` of both configurations, whole, on its libraries in the same clone, with the committed samples of that run. Its decks were answered from the ngspice cache of run ci-20261222T021807Z in the same clone, which made the tables and stopped at the timed paths, because signoff/pending still left out two corners that passed. The samples at 0.8 x Vth_kit and -40 C of sky130, and at 1.0 and 0.8 x Vth_kit of ihp-sg13g2, are in the liberty directory, and the side-state report (reports directory) comes from a run on the same tables at the commit of this change, which the report names. Both kits ended SIGNOFF OPEN. sky130 leaves out tt_027C_1v80, where the chain of 16 inv_1 at fan-out 1 reads +13.80 %, and tt_027C_0v765, where the fan-out chain of buf_1 reads -11.74 %, and passed arcs 207 of 207 items at tt_n40C_0v612, rebuilt, liberty at its other items, logic and 3 of 3 faults. ihp-sg13g2 leaves out tt_027C_1v20, where the chain of 16 inv_1 at fan-out 1 reads +12.53 %, and passed arcs 438 of 438 items at the two other corners, rebuilt, logic and 3 of 3 faults. With both nominal corners left out, neither reference check has a corner that its kit ships tables for. Every file holds 24 timing groups, 9 of them with when. The figures of each corner are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -391,42 +463,42 @@ The figures below come from the ci profile run ci-20261221T220759Z, made with se
      - Grid cells left above 2.5 % or 1 ps with a full axis
    * - sky130
      - tt_027C_1v80
-     - 9.12 %
-     - -2.59 % (inv_8 rise slew, between points)
-     - +8.33 % (chain of named cells); fan-out chains -2.36 %
+     - not compared (corner left out)
+     - not judged (corner left out)
+     - +13.80 % (chain of 16 inv_1 at fan-out 1, output fall, largest start slew), a miss; chain of nand2_1 at fan-out 1 +10.51 %, a miss; chain of named cells +7.22 %; fan-out chains -2.36 %
      - 0
    * - sky130
      - tt_027C_0v765
      - not compared
      - not judged (corner left out)
-     - -11.87 % (fan-out chain of buf_1, output fall), a miss; chain of named cells +7.76 %
+     - -11.74 % (fan-out chain of buf_1, output fall), a miss; chain of named cells +5.77 %; chains at fan-out 1 +4.44 %
      - 0
    * - sky130
      - tt_n40C_0v612
      - not compared
      - -2.46 % (a21oi_1 A1 fall slew, between points)
-     - -7.25 % (fan-out chain of mux2_1); chain of named cells +6.20 %
+     - -7.45 % (fan-out chain of mux2_1); chain of named cells +5.55 %; chains at fan-out 1 +4.42 %
      - 0
    * - ihp-sg13g2
      - tt_027C_1v20
      - not compared (corner left out)
      - not judged (corner left out)
-     - +10.50 % (chain of named cells at the largest start slew, output fall), a miss; fan-out chains -7.28 %
+     - +12.53 % (chain of 16 inv_1 at fan-out 1, output rise, largest start slew), a miss; chain of nand2_1 at fan-out 1 +10.80 %, a miss; chain of named cells +7.87 %; fan-out chains -7.44 %
      - 0
    * - ihp-sg13g2
      - tt_027C_0v382
      - not compared
      - -1.76 % (inv_1 rise delay, between points)
-     - +8.87 % (chain of named cells); fan-out chains -6.96 %
+     - +9.12 % (chain of named cells); chains at fan-out 1 +7.91 %; fan-out chains -7.46 %
      - 0
    * - ihp-sg13g2
      - tt_n40C_0v305
      - not compared
      - +1.51 % (a21oi_1 B1 fall slew with A1 = 0 and A2 = 1, between points)
-     - +8.65 % (chain of named cells); fan-out chains -6.81 %
+     - +9.28 % (chain of named cells); chains at fan-out 1 +8.09 %; fan-out chains -7.19 %
      - 0
 
-The arc errors are the distance of the table from signoff's ngspice figure over that figure, taken over the items that report.json gives one ngspice figure for (160 a corner); a default group's item gives the range over its side states, and every item of every judged corner passed. At a slew between two indices signoff drove the nearest index's driver-waveform row, rescaled to the slew: in its deck of sky130 inv_8 at tt_027C_1v80 the rise at 143.8 ps has the shape of the row at 98.64 ps to four decimals of a slew. The timed paths ran the chain of named cells at both start slews and the two fan-out chains at the smallest start slew, at every corner, and the rows of a left-out corner are printed with the others.
+The arc errors are the distance of the table from signoff's ngspice figure over that figure, taken over the items that report.json gives one ngspice figure for (160 a corner); a default group's item gives the range over its side states, and every item of every judged corner passed. At a slew between two indices signoff drove the nearest index's driver-waveform row, rescaled to the slew: in its deck of sky130 inv_8 at tt_027C_1v80 the rise at 143.8 ps has the shape of the row at 98.64 ps to four decimals of a slew. The timed paths ran the chain of named cells and the two chains at fan-out 1 at both start slews and the two fan-out chains at the smallest start slew, at every corner, and the rows of a left-out corner are printed with the others.
 
 The delay of one side state can differ much from another's. The largest spread between the states of an arc at the table's middle point is 34.7 % in sky130 (a21oi_1 B1 rise at tt_n40C_0v612) and 23.1 % in ihp-sg13g2 (a21oi_1 B1 rise at tt_027C_1v20). The side-state report lists every state of every corner.
 
@@ -496,7 +568,7 @@ The max_capacitance of each output at the coldest ci corners (run ci-20261221T13
      - 41.1 fF
      - 101 fF
 
-In run ci-20261220T125110Z, a ramp at the smallest slew of the axis gave every pin capacitance of the four cells then built within 0.31 % of the written middle-slew value at every ci corner (the largest difference was sky130 nand2_1 pin A rising at tt_027C_0v765, 1.518 against 1.523 fF), as measured by running the smallest-slew ramp on the cells of that run; the three cells added since were not measured so. The rise and fall capacitances of sg13g2 nand4_1 pin B at tt_n40C_0v305 stay about 8.5 % apart. The charge that closes that gap arrives over tens of microseconds, after the output has settled, which the window leaves out (section 6).
+In run ci-20261220T125110Z, the whole edge's charge at the smallest slew of the axis came within 0.31 % of the charge at the middle slew for every pin of the four cells then built, at every ci corner (the largest difference was sky130 nand2_1 pin A rising at tt_027C_0v765, 1.518 against 1.523 fF); the three cells added since were not measured so.
 
 The CI job of the Monte Carlo statistics landing's first complete build took 3643 s (60.7 minutes) on two cores with an empty HOME from a clean clone at commit 5cef291, over the 55-minute plan and the 60-minute limit. Its split is listed in the following table, from the stamps of the run's outputs and the job's log.
 
@@ -523,4 +595,4 @@ The nominal tables took 897 s at the previous landing and the Monte Carlo stage 
 11. Not measured
 ================
 
-Internal energy and leakage are not measured, so the libraries carry no power groups. The step counts of the tables and of Monte Carlo come from studies made with a straight ramp as the input edge, and were not repeated with the driver waveform. Flip-flops, three-state cells and late files are not built yet, and each stands on the pending list with what is missing. Monte Carlo samples are drawn plainly, without antithetic pairs, so the offset between the sample median and the nominal table is reported but not yet bounded, and no cell is left out for it. The kits ship no timing tables at the reduced supplies, so the median error against the kit is measured at the nominal-supply corners only. A pin's capacitance is one figure for each edge, while a real input's load depends on its net's slew and on how many inputs switch with it (section 6), and no receiver capacitance that varies with the input's slew is written. The timed paths miss by that at two corners, which are left out of the written libraries and stand on the pending list with their figures: sky130 tt_027C_0v765 (fan-out chain of buf_1, output fall, -11.87 %) and ihp-sg13g2 tt_027C_1v20 (chain of named cells, +10.50 %).
+Internal energy and leakage are not measured, so the libraries carry no power groups. The step counts of the tables and of Monte Carlo come from studies made with a straight ramp as the input edge, and were not repeated with the driver waveform. Flip-flops, three-state cells and late files are not built yet, and each stands on the pending list with what is missing. Monte Carlo samples are drawn plainly, without antithetic pairs, so the offset between the sample median and the nominal table is reported but not yet bounded, and no cell is left out for it. The kits ship no timing tables at the reduced supplies, so the median error against the kit can only be measured at the nominal-supply corners, and both of those are left out of the written libraries now, so it is not measured. A pin's capacitance is one figure for each edge, while a real input's load depends on its net's slew and on how many inputs switch with it (section 6), and no receiver capacitance that varies with the input's slew is written. The timed paths miss by that at three corners, which are left out of the written libraries and stand on the pending list with their figures: sky130 tt_027C_1v80 (chain of 16 inv_1 at fan-out 1, +13.80 %), sky130 tt_027C_0v765 (fan-out chain of buf_1, output fall, -11.74 %) and ihp-sg13g2 tt_027C_1v20 (chain of 16 inv_1 at fan-out 1, +12.53 %).

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from conftest import refuse_simulation
-from toniq import arcs, bench, characterise, jobs, spice, window
+from toniq import arcs, bench, characterise, grid, jobs, spice, window
 from toniq import kit as kits
 from toniq.corners import Corner, parse
 from toniq.liberty import model, read
@@ -120,40 +120,126 @@ Cmiller A Y 2f
 Bout Y 0 V={vdd}/(1+exp((v(A)-0.3*{vdd})/(0.005*{vdd})))"""
 
 
-def test_capacitance_of_plain_capacitor_to_the_threshold(cells, tmp_path):
-    """A capacitor draws half its charge by the 50 % threshold, so both figures read its value."""
+def test_charges_of_plain_capacitor(cells, tmp_path):
+    """A capacitor holds its whole charge when the edge ends and half of it at the 50 % threshold, so both
+    figures read its value."""
     workers = characterise.Workers(tmp_path, 1)
-    caps = characterise.capacitances(workers, cells["sg13g2_inv_1"], "A", 50e-12, 200e-12,
-                                     [characterise.Switching({})], dut="Cpin A 0 10f",
-                                     early={"rise": 1e-9, "fall": 2e-9})[0]
-    assert caps["rise"] == pytest.approx(10e-15, rel=0.02, abs=0)
-    assert caps["fall"] == pytest.approx(10e-15, rel=0.02, abs=0)
+    charges = characterise.pin_charges(workers, cells["sg13g2_inv_1"], "A", [characterise.Switching({})],
+                                       {"rise": 50e-12, "fall": 80e-12}, {"rise": 1e-9, "fall": 2e-9},
+                                       dut="Cpin A 0 10f")[0]
+    for kind in ("fast", "early"):
+        for edge in characterise.EDGES:
+            assert charges[kind][edge] == pytest.approx(10e-15, rel=0.02, abs=0)
 
 
-def test_capacitance_takes_the_larger_of_whole_and_early_charge(cells, tmp_path):
+def test_fast_charge_of_late_pin(cells, tmp_path):
+    """By hand (as above), a 10 ps edge has charged the 5 fF behind 30 ps to 0.150 of the swing when it ends, so
+    the fast charge reads 10.75 fF and the whole edge 15 fF."""
+    workers = characterise.Workers(tmp_path, 1)
+    charges = characterise.pin_charges(workers, cells["sg13g2_inv_1"], "A", [characterise.Switching({})],
+                                       {"rise": 10e-12, "fall": 10e-12}, dut=LATE_PIN)[0]
+    assert sorted(charges) == ["fast"]
+    for edge in characterise.EDGES:
+        assert charges["fast"][edge] == pytest.approx(10.75e-15, rel=0.03, abs=0)
+
+
+def test_charges_of_miller_pin(cells, tmp_path):
     """The output turns at 30 % of the supply, so a rising input has already drawn the coupled charge at its
     50 % threshold and a falling one has not.
 
-    By hand, over a swing V: the whole edge draws 10 fF x V + 2 fF x 2 V, 14 fF on either edge. Up to the
-    threshold a rise draws 10 fF x V/2 + 2 fF x 3V/2 over V/2, 16 fF, and a fall 10 fF x V/2 + 2 fF x V/2
-    over V/2, 12 fF. So the rise reads the early figure and the fall the whole one.
+    By hand, over a swing V: an edge that has ended has drawn 10 fF x V + 2 fF x 2 V, 14 fF on either edge. Up
+    to the threshold a rise draws 10 fF x V/2 + 2 fF x 3V/2 over V/2, 16 fF, and a fall 10 fF x V/2 + 2 fF x
+    V/2 over V/2, 12 fF.
     """
     made = cells["sg13g2_inv_1"]
     switched = characterise.Switching({}, "Y", True)
     workers = characterise.Workers(tmp_path, 1)
-    whole = characterise.capacitance(workers, made, "A", 1e-9, 200e-12, dut=MILLER_PIN, switched=switched)
-    caps = characterise.capacitances(workers, made, "A", 1e-9, 200e-12, [switched], dut=MILLER_PIN,
-                                     early={"rise": 1e-9, "fall": 1e-9})[0]
-    assert whole["rise"] == pytest.approx(14e-15, rel=0.02, abs=0)
-    assert whole["fall"] == pytest.approx(14e-15, rel=0.02, abs=0)
-    assert caps["rise"] == pytest.approx(16e-15, rel=0.02, abs=0)
-    assert caps["fall"] == pytest.approx(14e-15, rel=0.02, abs=0)
+    charges = characterise.pin_charges(workers, made, "A", [switched], {"rise": 1e-9, "fall": 1e-9},
+                                       {"rise": 1e-9, "fall": 1e-9}, dut=MILLER_PIN)[0]
+    assert charges["fast"]["rise"] == pytest.approx(14e-15, rel=0.02, abs=0)
+    assert charges["fast"]["fall"] == pytest.approx(14e-15, rel=0.02, abs=0)
+    assert charges["early"]["rise"] == pytest.approx(16e-15, rel=0.02, abs=0)
+    assert charges["early"]["fall"] == pytest.approx(12e-15, rel=0.02, abs=0)
+    written = characterise.written_capacitance(charges, {"rise": 1.0, "fall": 1.0})
+    assert written == {"rise": charges["early"]["rise"], "fall": charges["fast"]["fall"]}
 
 
-def test_early_ramps_for_one_edge_fail(cells, tmp_path):
-    with pytest.raises(SpiceError, match=r"sg13g2_inv_1 pin A: early ramps for \['rise'\], not for rise and fall"):
-        characterise.capacitances(characterise.Workers(tmp_path, 1), cells["sg13g2_inv_1"], "A", 50e-12, 200e-12,
-                                  [characterise.Switching({})], dut="Cpin A 0 10f", early={"rise": 1e-9})
+@pytest.mark.parametrize("fast, early, scale, expected", [
+    (10.0, 12.0, 1.1, 12.0),
+    (12.0, 10.0, 1.1, 13.2),
+    (10.0, 11.0, 1.2, 12.0),
+    (10.0, 12.1, 1.2, 12.1),
+])
+def test_written_capacitance_takes_the_larger(fast, early, scale, expected):
+    """Either figure can be the larger, the fast one only after its scale, and each edge is taken alone."""
+    charges = {"fast": {"rise": fast, "fall": early}, "early": {"rise": early, "fall": fast}}
+    written = characterise.written_capacitance(charges, {"rise": scale, "fall": 1.0})
+    assert written["rise"] == pytest.approx(expected, rel=1e-12)
+    assert written["fall"] == pytest.approx(max(fast, early), rel=1e-12)
+
+
+@pytest.mark.parametrize("charges, scale, words", [
+    ({"fast": {"rise": 1.0}, "early": {"rise": 1.0, "fall": 1.0}}, {"rise": 1.0, "fall": 1.0}, "no fast charge"),
+    ({"fast": {"rise": 1.0, "fall": 1.0}}, {"rise": 1.0, "fall": 1.0}, "no early charge"),
+    ({"fast": {"rise": 1.0, "fall": 1.0}, "early": {"rise": 1.0, "fall": 1.0}}, {"rise": 1.0}, "not a positive"),
+    ({"fast": {"rise": 1.0, "fall": 1.0}, "early": {"rise": 1.0, "fall": 1.0}}, {"rise": 1.0, "fall": 0.0},
+     "not a positive"),
+    ({"fast": {"rise": 1.0, "fall": 1.0}, "early": {"rise": 1.0, "fall": 1.0}}, {"rise": "1", "fall": 1.0},
+     "not a positive"),
+])
+def test_written_capacitance_refuses_missing_figures(charges, scale, words):
+    with pytest.raises(SpiceError, match=words):
+        characterise.written_capacitance(charges, scale)
+
+
+@pytest.mark.parametrize("states, fast, early, words", [
+    ([characterise.Switching({})], {"rise": 5e-11, "fall": 5e-11}, {"rise": 1e-9}, r"early ramps for \['rise'\]"),
+    ([characterise.Switching({})], {"fall": 5e-11}, {"rise": 1e-9, "fall": 1e-9}, r"fast ramps for \['fall'\]"),
+    ([characterise.Switching({})], None, None, r"fast ramps for \[\]"),
+    ([], {"rise": 5e-11, "fall": 5e-11}, None, "no side state"),
+])
+def test_charges_refuse_missing_ramps_or_states(cells, tmp_path, states, fast, early, words):
+    with pytest.raises(SpiceError, match=r"sg13g2_inv_1 pin A: " + words):
+        characterise.pin_charges(characterise.Workers(tmp_path, 1), cells["sg13g2_inv_1"], "A", states, fast, early,
+                                 dut="Cpin A 0 10f")
+
+
+def test_capacitance_scale_takes_each_edge_alone():
+    """Whole over fast for each edge, with the edges unequal in both orders."""
+    scale = characterise.capacitance_scale({"rise": 2e-15, "fall": 3e-15}, {"rise": 1e-15, "fall": 2e-15}, "here")
+    assert scale == pytest.approx({"rise": 2.0, "fall": 1.5}, rel=1e-12)
+    scale = characterise.capacitance_scale({"rise": 3e-15, "fall": 2e-15}, {"rise": 2e-15, "fall": 1e-15}, "here")
+    assert scale == pytest.approx({"rise": 1.5, "fall": 2.0}, rel=1e-12)
+
+
+@pytest.mark.parametrize("whole, fast, words", [
+    ({"rise": 2e-15, "fall": 2e-15}, {"rise": 1e-15, "fall": 0.0}, "not positive"),
+    ({"rise": 2e-15, "fall": 2e-15}, {"rise": 1e-15, "fall": -1e-15}, "not positive"),
+    ({"rise": 0.0, "fall": 2e-15}, {"rise": 1e-15, "fall": 1e-15}, "not positive"),
+    ({"rise": 2e-15, "fall": float("nan")}, {"rise": 1e-15, "fall": 1e-15}, "not positive"),
+    ({"rise": 2e-15}, {"rise": 1e-15, "fall": 1e-15}, "not for rise and fall"),
+])
+def test_capacitance_scale_refuses_what_no_run_gives(whole, fast, words):
+    with pytest.raises(SpiceError, match="inv_1 pin A: .*" + words):
+        characterise.capacitance_scale(whole, fast, "inv_1 pin A")
+
+
+def test_charge_step_is_the_shorter_of_window_and_slew(kit, library):
+    """The step is the window over the step count where that is shorter, and a tenth of the edge's own slew
+    where that is, each edge reading its own driver (the fall thresholds differ, so the two slews do)."""
+    header, records = library
+    thresholds = dict(header.thresholds, slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0)
+    odd = dataclasses.replace(header, thresholds=thresholds)
+    made = characterise.setup(kit, Corner("tt", SUPPLY, 27), odd, records["sg13g2_inv_1"], STEPS,
+                              characterise.straight_drivers(odd))
+    ramp = 100e-12
+    slews = {edge: made.drivers[edge].slew_of(ramp) for edge in characterise.EDGES}
+    assert slews["rise"] != slews["fall"]
+    for edge in characterise.EDGES:
+        short = 0.5 * slews[edge] / 10 * made.steps
+        assert characterise.edge_step(made, short, edge, ramp) == pytest.approx(short / made.steps, rel=1e-12)
+        long = 2 * slews[edge] / 10 * made.steps
+        assert characterise.edge_step(made, long, edge, ramp) == pytest.approx(slews[edge] / 10, rel=1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -196,7 +282,8 @@ def test_measure_never_triggers(cells, tmp_path, monkeypatch):
 # Axes
 # ----------------------------------------------------------------------------
 
-REFERENCE = {"c1": 2.1e-15, "slew_low": 12e-12, "slew_high": 230e-12, "reference_time": 40e-12}
+REFERENCE = {"c1": 2.1e-15, "slew_low": 12e-12, "slew_high": 230e-12, "reference_time": 40e-12,
+             "capacitance_scale": {"rise": 1.0, "fall": 1.0}}
 
 
 def test_axes_drive(cells):
@@ -217,10 +304,11 @@ def test_middle_slew(count, index):
     assert characterise.middle_slew(slews) == slews[index]
 
 
-def test_capacitance_ramp_at_middle_slew(kit, library, tmp_path, monkeypatch):
-    """Every input's capacitance run gets the middle slew's ramp for each edge, and the largest slew's for
-    the charge to the threshold, and the record names the middle slew. The fall thresholds differ from the
-    rise ones, so that the two ramps differ."""
+def test_capacitance_ramps_at_the_ends_of_the_axis(kit, library, tmp_path, monkeypatch):
+    """Every input's charge run gets the smallest slew's ramp for each edge for the fast charge, and the largest
+    slew's for the charge to the threshold, and the record names the smallest slew. The fall thresholds differ
+    from the rise ones, so that the two ramps differ. The written figure scales each edge's fast charge by the
+    corner's own scale for that edge."""
     header, records = library
     thresholds = dict(header.thresholds, slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0)
     odd = dataclasses.replace(header, thresholds=thresholds)
@@ -228,20 +316,25 @@ def test_capacitance_ramp_at_middle_slew(kit, library, tmp_path, monkeypatch):
                               characterise.straight_drivers(odd))
     seen, late = {}, {}
 
-    def recorded(workers, made, pin, ramp, settle, states, dut=None, early=None):
-        seen[pin] = ramp
+    def recorded(workers, made, pin, states, fast, early=None, dut=None):
+        seen[pin] = fast
         late[pin] = early
-        return [{"rise": 1e-15, "fall": 1e-15} for _ in states]
+        return [{"fast": {"rise": 1e-15, "fall": 2e-15}, "early": {"rise": 1e-15, "fall": 1e-15}} for _ in states]
 
-    monkeypatch.setattr(characterise, "capacitances", recorded)
-    cell = characterise.cell_tables(FixedWorkers(tmp_path), made, REFERENCE)
-    slews, _ = characterise.axes(made, REFERENCE)
-    ramps = {"rise": slews[3] / 0.6, "fall": slews[3] / 0.8}
-    assert {edge: made.ramp(slews[3], edge) for edge in characterise.EDGES} == pytest.approx(ramps, rel=1e-12, abs=0)
-    assert seen == {pin: pytest.approx(ramps, rel=1e-12, abs=0) for pin in ["A", "B", "C", "D"]}
+    monkeypatch.setattr(characterise, "pin_charges", recorded)
+    reference = dict(REFERENCE, capacitance_scale={"rise": 1.5, "fall": 0.25})
+    cell = characterise.cell_tables(FixedWorkers(tmp_path), made, reference)
+    slews, _ = characterise.axes(made, reference)
+    smallest = {"rise": slews[0] / 0.6, "fall": slews[0] / 0.8}
+    assert {edge: made.ramp(slews[0], edge) for edge in characterise.EDGES} == pytest.approx(smallest, rel=1e-12,
+                                                                                            abs=0)
+    assert seen == {pin: pytest.approx(smallest, rel=1e-12, abs=0) for pin in ["A", "B", "C", "D"]}
     largest = {"rise": slews[-1] / 0.6, "fall": slews[-1] / 0.8}
     assert late == {pin: pytest.approx(largest, rel=1e-12, abs=0) for pin in ["A", "B", "C", "D"]}
-    assert cell.capacitance_slew == slews[3]
+    for pin in ["A", "B", "C", "D"]:
+        assert cell.pin(pin).rise_capacitance == pytest.approx(1.5e-15, rel=1e-12)
+        assert cell.pin(pin).fall_capacitance == pytest.approx(1e-15, rel=1e-12)
+    assert cell.capacitance_slew == slews[0]
     assert model.from_json(json.loads(json.dumps(model.to_json(cell)))) == cell
 
 
@@ -499,8 +592,31 @@ def test_reference_rerun_needs_no_simulation(kit, library, tmp_path, monkeypatch
     inverter = characterise.setup(kit, Corner("tt", SUPPLY, 27), header, records["sg13g2_inv_1"], 250,
                                   characterise.straight_drivers(header))
     cache = tmp_path / "cache"
+    seen = {}
+    whole_of, charges_of = characterise.capacitances, characterise.pin_charges
+
+    def whole_spy(workers, made, pin, ramp, settle, states, dut=None):
+        found = whole_of(workers, made, pin, ramp, settle, states, dut)
+        seen["whole"] = (ramp, found[0]) if isinstance(ramp, dict) else seen.get("whole")
+        return found
+
+    def fast_spy(workers, made, pin, states, fast, early=None, dut=None):
+        found = charges_of(workers, made, pin, states, fast, early, dut)
+        seen["fast"] = (fast, found[0]["fast"])
+        return found
+
+    monkeypatch.setattr(characterise, "capacitances", whole_spy)
+    monkeypatch.setattr(characterise, "pin_charges", fast_spy)
     first = characterise.reference(characterise.Workers(tmp_path / "first", 2, cache=cache), inverter, 5e-15, 1e-15)
     assert any(json.loads(entry.read_text())["failed"] for entry in cache.iterdir())
+
+    # The scale is the whole edge at the middle slew over the fast edge at the smallest, edge by edge
+    slews = grid.slew_axis(first["slew_low"], first["slew_high"])
+    (whole_ramps, whole), (fast_ramps, fast) = seen["whole"], seen["fast"]
+    for edge in characterise.EDGES:
+        assert whole_ramps[edge] == pytest.approx(inverter.ramp(slews[3], edge), rel=1e-12)
+        assert fast_ramps[edge] == pytest.approx(inverter.ramp(slews[0], edge), rel=1e-12)
+        assert first["capacitance_scale"][edge] == pytest.approx(whole[edge] / fast[edge], rel=1e-12)
     refuse_simulation(monkeypatch)
     again = characterise.reference(characterise.Workers(tmp_path / "again", 2, cache=cache), inverter, 5e-15, 1e-15)
     assert again == first
@@ -576,14 +692,33 @@ def test_negative_delay_taken():
     model.check(broken(lambda record: rise_of(record)["values"][0].__setitem__(0, -2e-12)))
 
 
+SCALE = {"rise": 1.02, "fall": 1.1}
+
+
 @pytest.mark.parametrize("data, words", [
     ({}, "c1 is None"),
     ({"c1": "2e-15", "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11}, "c1 is '2e-15'"),
     ({"c1": 2e-15, "slew_low": 5e-10, "slew_high": 1e-11, "reference_time": 4e-11}, "slew_low 5e-10 is not below"),
     ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 0}, "reference_time is 0"),
     ([], "not a corner reference"),
-    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11}, "its driver waveform"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11}, "capacitance_scale is None"),
     ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11,
+      "capacitance_scale": {"rise": 1.0}}, "capacitance_scale is {'rise': 1.0}"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11,
+      "capacitance_scale": {"rise": 1.0, "fall": -1.0}}, "not a positive number for rise and fall"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11,
+      "capacitance_scale": {"rise": 1.0, "fall": 0.0}}, "not a positive number for rise and fall"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11,
+      "capacitance_scale": {"rise": "1.0", "fall": 1.0}}, "not a positive number for rise and fall"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11,
+      "capacitance_scale": {"rise": float("nan"), "fall": 1.0}}, "not a positive number for rise and fall"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11,
+      "capacitance_scale": {"rise": True, "fall": 1.0}}, "not a positive number for rise and fall"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11,
+      "capacitance_scale": [1.0, 1.0]}, "capacitance_scale is [1.0, 1.0]"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11, "capacitance_scale": SCALE},
+     "its driver waveform"),
+    ({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11, "capacitance_scale": SCALE,
       "waveform": {"rise": [{"slew": 1.0, "shares": [0, 1], "times": [0, 1]}]}}, "its driver waveform"),
 ])
 def test_reference_not_whole(data, words):
@@ -591,7 +726,7 @@ def test_reference_not_whole(data, words):
         characterise.check_reference(data)
     row = [{"slew": 1.0, "shares": [0, 1], "times": [0, 1.6]}]
     characterise.check_reference({"c1": 2e-15, "slew_low": 1e-11, "slew_high": 5e-10, "reference_time": 4e-11,
-                                  "waveform": {"rise": row, "fall": row}})
+                                  "capacitance_scale": SCALE, "waveform": {"rise": row, "fall": row}})
 
 
 # ----------------------------------------------------------------------------

@@ -358,6 +358,7 @@ def reference_record(at, **place):
     """A whole corner reference with straight driver waveforms, placed at corner AT unless PLACE says else."""
     header = SimpleNamespace(ramp_per_slew=lambda edge: 1 / 0.6)
     return {"c1": 1e-15, "slew_low": 2.4e-12, "slew_high": 6.0e-12, "reference_time": 1e-11,
+            "capacitance_scale": {"rise": 1.0, "fall": 1.0},
             "waveform": waveform.to_json({edge: waveform.straight(header, edge) for edge in ("rise", "fall")}),
             "corner": at.name, "supply": at.supply, "temperature": at.temperature, **place}
 

@@ -191,15 +191,15 @@ def test_corner_steps_from_study(profile_name):
         by_cell[key] = steps
     assert sorted(by_cell) == sorted(cells)
 
-def test_fanout_designs_are_current():
-    """Each fan-out chain of designs/ equals a fresh render of designs/generate.py, and the timed paths name
+def test_chain_designs_are_current():
+    """Each chain of one cell in designs/ equals a fresh render of designs/generate.py, and the timed paths name
     every one of them."""
     generator = importlib.util.spec_from_file_location("generate", paths.DESIGNS / "generate.py")
     module = importlib.util.module_from_spec(generator)
     generator.loader.exec_module(module)
-    stems = {stem for stem, _ in paths.TIMED}
+    stems = {stem for stem, _, _ in paths.TIMED}
     for kit in module.PREFIX:
-        for kind in module.CELLS:
-            path = paths.DESIGNS / f"fanout_{kind}_{kit}.v"
-            assert path.read_text() == module.design(kit, kind), f"{path.name} differs from its generator"
-            assert f"fanout_{kind}" in stems
+        for stem in module.DESIGNS:
+            path = paths.DESIGNS / f"{stem}_{kit}.v"
+            assert path.read_text() == module.design(kit, stem), f"{path.name} differs from its generator"
+            assert stem in stems

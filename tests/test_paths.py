@@ -360,9 +360,28 @@ def test_chain_rerun_needs_no_simulation(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 
 def test_every_timed_design_runs_at_every_corner():
-    """The fan-out chains stay in the check at every corner, at the smallest start slew."""
-    assert paths.TIMED == (("chain", ("slew_low", "slew_high")), ("fanout_mux2", ("slew_low",)),
-                           ("fanout_buf", ("slew_low",)))
+    """The fan-out chains stay in the check at every corner at the smallest start slew, and the chains at fan-out
+    1 at both ends of the axis with no load beside the inv_1 input of their design."""
+    assert paths.TIMED == (("chain", ("slew_low", "slew_high"), 16), ("fanout_mux2", ("slew_low",), 16),
+                           ("fanout_buf", ("slew_low",), 16), ("fanout1_inv", ("slew_low", "slew_high"), 0),
+                           ("fanout1_nand2", ("slew_low", "slew_high"), 0))
+
+
+@pytest.mark.parametrize("kit, prefix", [("sky130", "sky130_fd_sc_hd__"), ("ihp-sg13g2", "sg13g2_")])
+@pytest.mark.parametrize("stem, cell, inputs", [("fanout1_inv", "inv_1", 18), ("fanout1_nand2", "nand2_1", 16)])
+def test_chain_at_fanout_one_loads_each_net_once(kit, prefix, stem, cell, inputs):
+    """Every net of a chain at fan-out 1 drives exactly one cell input, the last one an inv_1, and every nand2_1
+    holds B on port b."""
+    netlist = read_netlist(paths.DESIGNS / f"{stem}_{kit}.v")
+    driven = {}
+    for kind, _, pins in netlist.instances:
+        driven.setdefault(pins["A"], []).append(kind)
+        if kind.endswith("nand2_1"):
+            assert pins["B"] == "b"
+    assert sorted(driven) == sorted([f"n{stage}" for stage in range(16)] + ["a", "y"])
+    assert all(len(kinds) == 1 for kinds in driven.values())
+    assert driven["y"] == [f"{prefix}inv_1"]
+    assert sum(kind == f"{prefix}{cell}" for kind, _, _ in netlist.instances) == inputs
 
 
 # ----------------------------------------------------------------------------

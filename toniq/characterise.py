@@ -212,9 +212,19 @@ def switchings(made, pin):
     return found or [Switching({})]
 
 
-def capacitances(workers, made, pin, ramp, settle, states, dut=None, early=None):
-    """Rise and fall capacitance of an input in each side state of STATES, as charge over swing on the
-    source that drives it.
+def edge_step(made, stop, edge, ramp):
+    """Time step of a charge run: the window over the step count, and at most a tenth of the input edge's slew.
+
+    A step longer than the input edge's slew leaves trapezoidal ringing on the source current, which
+    moved the integrated charge by 30 % from one half of the window to the other at 0.76 V in sky130
+    (with a straight ramp, whose rail-to-rail time was then the bound).
+    """
+    return min(stop / made.steps, made.drivers[edge].slew_of(ramp) / jobs.RAMP_STEPS)
+
+
+def capacitances(workers, made, pin, ramp, settle, states, dut=None):
+    """Rise and fall capacitance of an input in each side state of STATES, as the whole edge's charge over
+    the supply on the source that drives it.
 
     RAMP is one time for both edges or a time for each edge. The charge is integrated until
     the ramp has ended and the switched output has 1 % of its settled swing left to go,
@@ -224,25 +234,13 @@ def capacitances(workers, made, pin, ramp, settle, states, dut=None, early=None)
     first run finds that time, in a window stretched until it does. The charge that keeps
     flowing after it is left out: at low supply internal nodes settle by subthreshold leakage
     for microseconds, which no driver sees during its edge.
-
-    EARLY, a ramp for each edge, adds the charge drawn until the input crosses its delay threshold over
-    that part of the swing, in the same deck, and each edge reads the larger of the two, because a gate
-    that switches before its input's threshold draws its coupled charge before a driver's delay ends.
     """
     if not states:
         raise SpiceError(f"{made.cell} pin {pin}: no side state to measure the capacitance in")
-    if early is not None and sorted(early) != sorted(EDGES):
-        raise SpiceError(f"{made.cell} pin {pin}: early ramps for {sorted(early)}, not for rise and fall")
     name = f"{made.cell}_{pin}_capacitance"
     ramps = dict(ramp) if isinstance(ramp, dict) else dict.fromkeys(EDGES, ramp)
     ends = {edge: START + ramps[edge] for edge in EDGES}
     stops = {(index, edge): ends[edge] + settle for index in range(len(states)) for edge in EDGES}
-
-    def step(stop, edge):
-        # A step longer than the input edge's slew leaves trapezoidal ringing on the source current,
-        # which moved the integrated charge by 30 % from one half of the window to the other at 0.76 V
-        # in sky130 (with a straight ramp, whose rail-to-rail time was then the bound)
-        return min(stop / made.steps, made.drivers[edge].slew_of(ramps[edge]) / jobs.RAMP_STEPS)
 
     # Settling of the switched output
     def attempt(batch):
@@ -252,7 +250,7 @@ def capacitances(workers, made, pin, ramp, settle, states, dut=None, early=None)
             stop = ends[edge] + settle * stretch
             settle_jobs[index, edge] = jobs.SettleJob(f"{index}_{edge}", pin, switched.state, edge, switched.output,
                                                       (edge == "rise") != switched.inverting, ramps[edge], stop,
-                                                      step(stop, edge))
+                                                      edge_step(made, stop, edge, ramps[edge]))
         text, wanted = bench.deck(made, list(settle_jobs.values()), dut)
         result = workers.run(text, made.kit.init_lines(), wanted, f"{name}_finish")
         finished = {}
@@ -276,26 +274,66 @@ def capacitances(workers, made, pin, ramp, settle, states, dut=None, early=None)
                              f"{result.deck}")
         stops.update(finished)
 
-    # Charge over the ramp and the settling, and up to the delay threshold
+    # Charge over the ramp and the settling
     batch = {key: jobs.ChargeJob(f"{key[0]}_{key[1]}", pin, states[key[0]].state, key[1], ramps[key[1]], stop,
-                                 step(stop, key[1])) for key, stop in stops.items()}
-    early_batch = {}
-    for index, edge in (stops if early is not None else ()):
-        stop = START + early[edge]
-        early_step = min(stop / made.steps, made.drivers[edge].slew_of(early[edge]) / jobs.RAMP_STEPS)
-        early_batch[index, edge] = jobs.EarlyChargeJob(f"{index}_{edge}_early", pin, states[index].state, edge,
-                                                       early[edge], stop, early_step)
-    results, result = bench.run(workers, made, [*batch.values(), *early_batch.values()], name, dut)
+                                 edge_step(made, stop, key[1], ramps[key[1]])) for key, stop in stops.items()}
+    results, result = bench.run(workers, made, list(batch.values()), name, dut)
     if any(value is None for value in results.values()):
         raise SpiceError(f"{made.cell} pin {pin}: capacitance measure failed in {result.deck}")
+    return [{edge: results[batch[index, edge].tag] for edge in EDGES} for index in range(len(states))]
 
-    def written(index, edge):
-        figures = [results[batch[index, edge].tag]]
-        if (index, edge) in early_batch:
-            figures.append(results[early_batch[index, edge].tag])
-        return max(figures)
 
-    return [{edge: written(index, edge) for edge in EDGES} for index in range(len(states))]
+def pin_charges(workers, made, pin, states, fast, early=None, dut=None):
+    """Two charge figures of an input in each side state, all in one deck: FAST, the charge drawn until a
+    fast input edge has ended, over the supply, and EARLY, the charge drawn until the input crosses its delay
+    threshold, over that part of the swing. FAST and EARLY give the ramp of each edge; without EARLY only the
+    fast figure is taken."""
+    if not states:
+        raise SpiceError(f"{made.cell} pin {pin}: no side state to measure the capacitance in")
+    for label, ramps in (("fast", fast), ("early", early)):
+        if (ramps is not None or label == "fast") and sorted(ramps or {}) != sorted(EDGES):
+            raise SpiceError(f"{made.cell} pin {pin}: {label} ramps for {sorted(ramps or {})}, not for rise and "
+                             "fall")
+    batch = {}
+    for index, switched in enumerate(states):
+        for edge in EDGES:
+            stop = START + fast[edge]
+            batch[index, edge, "fast"] = jobs.ChargeJob(f"{index}_{edge}_fast", pin, switched.state, edge,
+                                                        fast[edge], stop, edge_step(made, stop, edge, fast[edge]))
+            if early is not None:
+                stop = START + early[edge]
+                batch[index, edge, "early"] = jobs.EarlyChargeJob(f"{index}_{edge}_early", pin, switched.state, edge,
+                                                                  early[edge], stop,
+                                                                  edge_step(made, stop, edge, early[edge]))
+    name = f"{made.cell}_{pin}_charges"
+    results, result = bench.run(workers, made, list(batch.values()), name, dut)
+    if any(value is None for value in results.values()):
+        raise SpiceError(f"{made.cell} pin {pin}: capacitance measure failed in {result.deck}")
+    kinds = ("fast", "early") if early is not None else ("fast",)
+    return [{kind: {edge: results[batch[index, edge, kind].tag] for edge in EDGES} for kind in kinds}
+            for index in range(len(states))]
+
+
+def capacitance_scale(whole, fast, where):
+    """The reference inverter's whole-edge charge over its charge during the fast edge, for each edge."""
+    if sorted(whole) != sorted(EDGES) or sorted(fast) != sorted(EDGES):
+        raise SpiceError(f"{where}: whole-edge and fast charges for {sorted(whole)} and {sorted(fast)}, not for rise "
+                         "and fall")
+    if not all(_positive(whole[edge]) and _positive(fast[edge]) for edge in EDGES):
+        raise SpiceError(f"{where}: whole-edge charge {whole} or fast charge {fast} is not positive, so no "
+                         "capacitance scale")
+    return {edge: whole[edge] / fast[edge] for edge in EDGES}
+
+
+def written_capacitance(charges, scale):
+    """The capacitance written for one side state: for each edge the larger of its fast charge scaled to the
+    reference inverter and its charge to the delay threshold."""
+    for kind in ("fast", "early"):
+        if sorted(charges.get(kind, {})) != sorted(EDGES):
+            raise SpiceError(f"no {kind} charge for both edges: {charges}")
+    if sorted(scale) != sorted(EDGES) or not all(_positive(scale[edge]) for edge in EDGES):
+        raise SpiceError(f"capacitance scale {scale} is not a positive number for each edge")
+    return {edge: max(charges["fast"][edge] * scale[edge], charges["early"][edge]) for edge in EDGES}
 
 
 def capacitance(workers, made, pin, ramp, settle, dut=None, switched=None):
@@ -426,9 +464,18 @@ def reference(workers, inverter, ramp_load, settle_load):
                              f"{loaded.transition:.3g} s at 32 x C1 is less than {GROWTH:g} x its "
                              f"{unloaded.transition:.3g} s at C1, so the load is "
                              f"not on the output; deck {edge.last_deck}")
+
+    # Share of inv_1's whole-edge charge that it draws during the fastest edge of the axis, which scales
+    # every pin's fast charge at the corner
+    slews = grid.slew_axis(low, high)
+    switched = switchings(inverter, pin)[0]
+    whole = capacitances(workers, inverter, pin, {edge: inverter.ramp(middle_slew(slews), edge) for edge in EDGES},
+                         window.output_time(delay), [switched])[0]
+    fast = pin_charges(workers, inverter, pin, [switched], {edge: inverter.ramp(slews[0], edge) for edge in EDGES})
+    scale = capacitance_scale(whole, fast[0]["fast"], f"{inverter.cell} pin {pin} at {inverter.corner.name}")
     return {"c1": c1, "slew_low": low, "slew_high": high, "reference_time": delay,
             "inverter_capacitance": caps, "on_current": current, "first_ramp": ramp, "first_settle": settle,
-            "waveform": waveform.to_json(inverter.drivers)}
+            "capacitance_scale": scale, "waveform": waveform.to_json(inverter.drivers)}
 
 
 # ----------------------------------------------------------------------------
@@ -457,20 +504,17 @@ def cell_tables(workers, made, corner_reference, limits=None, progress=None):
     limits = limits or {}
     slews, loads = axes(made, corner_reference)
 
-    # Capacitance at the middle slew, in every side state of every arc of the pin
-    # The charge that lands within the window grows with the ramp (sg13g2 nand4_1 pin B falling
-    # at 0.305 V and -40 C reads 2.87 fF at the smallest and middle slews, 2.95 fF at the
-    # largest). The middle slew stands for the axis, and the record names it. The charge up to
-    # the delay threshold is taken at the largest slew, where a gate's own switching lands
-    # earliest in its input's edge.
-    slew = middle_slew(slews)
-    ramps = {edge: made.ramp(slew, edge) for edge in EDGES}
+    # Capacitance in every side state of every arc of the pin
+    # Each edge writes the larger of the charge during the fastest edge of the axis, weighed against inv_1's by
+    # the corner's scale, and the charge to the delay threshold at the largest slew, where a gate's own
+    # switching lands earliest in its input's edge.
+    fast = {edge: made.ramp(slews[0], edge) for edge in EDGES}
     early = {edge: made.ramp(slews[-1], edge) for edge in EDGES}
-    settle = window.output_time(corner_reference["reference_time"])
     pins = []
     for pin in made.inputs:
         states = switchings(made, pin)
-        measured = capacitances(workers, made, pin, ramps, settle, states, early=early)
+        measured = [written_capacitance(charges, corner_reference["capacitance_scale"])
+                    for charges in pin_charges(workers, made, pin, states, fast, early)]
         found = tuple(model.StateCapacitance(state.when, value["rise"], value["fall"])
                       for state, value in zip(states, measured))
         largest = model.largest_capacitance(found)
@@ -503,7 +547,7 @@ def cell_tables(workers, made, corner_reference, limits=None, progress=None):
                        for edge in EDGES]
     pins += [model.Pin(output, "output", function=made.pins[output].function, timing=tuple(timing[output]))
              for output in made.outputs]
-    return model.Cell(made.cell, made.corner.name, slew, tuple(pins), tuple(refinement))
+    return model.Cell(made.cell, made.corner.name, slews[0], tuple(pins), tuple(refinement))
 
 
 def timing_groups(arc, refined):
@@ -543,7 +587,8 @@ def _positive(value):
 
 
 def check_reference(data):
-    """A corner reference as stored: C1, both slews in order and the reference time, all positive."""
+    """A corner reference as stored: C1, both slews in order, the reference time and the capacitance scale of
+    each edge, all positive."""
     if not isinstance(data, dict):
         raise ValueError("not a corner reference")
     for key in ("c1", "slew_low", "slew_high", "reference_time"):
@@ -551,6 +596,9 @@ def check_reference(data):
             raise ValueError(f"{key} is {data.get(key)!r}, not a positive number")
     if not data["slew_low"] < data["slew_high"]:
         raise ValueError(f"slew_low {data['slew_low']} is not below slew_high {data['slew_high']}")
+    scale = data.get("capacitance_scale")
+    if not isinstance(scale, dict) or sorted(scale) != sorted(EDGES) or not all(map(_positive, scale.values())):
+        raise ValueError(f"capacitance_scale is {scale!r}, not a positive number for rise and fall")
     try:
         waveform.from_json(data.get("waveform"))
     except waveform.WaveformError as error:

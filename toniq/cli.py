@@ -335,7 +335,7 @@ def design_path(kit, stem):
 def check_designs(settings):
     """The timed designs of each kit against the profile's cells, before any cell is characterised."""
     for kit in map(kits.load, settings["kits"]):
-        for stem, _ in paths.TIMED:
+        for stem, _, _ in paths.TIMED:
             netlist_path = design_path(kit, stem)
             netlist = paths.read_netlist(netlist_path)
             paths.check_cells(netlist_path, netlist, [kit.cell(cell) for cell in settings["cells"]],
@@ -345,13 +345,13 @@ def check_designs(settings):
 
 def stage_paths(settings, run, workers):
     """Each timed design in OpenSTA with each median file, against ngspice on the same design."""
-    def design_rows(kit, stem, slews, corner):
+    def design_rows(kit, stem, slews, loads, corner):
         reference = characterise.read_reference(run, kit, corner)
         library = run.check(library_path(kit, corner), "run toniq liberty first", characterise.SHAPING)
         header, _ = kit_views(kit, [kit.cell("inv_1")])
         netlist_path = design_path(kit, stem)
         netlist = paths.read_netlist(netlist_path)
-        load = 16 * reference["c1"]
+        load = loads * reference["c1"]
         rows, failed = [], []
         folder = layout.BUILD / "paths" / kit.name / corner.name / stem
         for slew in (reference[name] for name in slews):
@@ -372,11 +372,11 @@ def stage_paths(settings, run, workers):
     jobs = []
     for kit in map(kits.load, settings["kits"]):
         corners = profile_corners(settings, kit, run)
-        jobs += [(kit, stem, slews, corner) for corner in corners for stem, slews in paths.TIMED]
+        jobs += [(kit, stem, slews, loads, corner) for corner in corners for stem, slews, loads in paths.TIMED]
     # A corner that signoff/pending leaves out of the written libraries is timed all the same
     out = {kit.name: pending.read_left_out(kit.name) for kit in map(kits.load, settings["kits"])}
     results = []
-    for (kit, _, _, corner), (rows, missed) in zip(jobs, guard.each(lambda job: design_rows(*job), jobs)):
+    for (kit, _, _, _, corner), (rows, missed) in zip(jobs, guard.each(lambda job: design_rows(*job), jobs)):
         left = corner.name in out[kit.name]
         for row in rows:
             print(paths.line(kit.name, corner.name, row) + ("  (corner left out, signoff/pending)" if left else ""),

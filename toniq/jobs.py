@@ -152,7 +152,7 @@ class EarlyChargeJob(ChargeJob):
     over that part of the swing."""
 
     def control(self, made):
-        level = number(made.threshold("output", self.edge))
+        level = number(made.threshold("input", self.edge))
         return [Drive(held(made, self.state, self.pin, self.edge, self.ramp)),
                 f"tran {number(self.step)} {number(self.stop)} 0 {number(self.step)}",
                 f"meas tran cross_{self.tag} when v({self.pin})={level} {self.edge}=1",
@@ -162,5 +162,5 @@ class EarlyChargeJob(ChargeJob):
         return [f"early_{self.tag}"]
 
     def read(self, made, measures):
-        level = made.threshold("output", self.edge)
+        level = made.threshold("input", self.edge)
         return abs(measures[f"early_{self.tag}"]) / (level if self.edge == "rise" else made.supply - level)

@@ -20,11 +20,16 @@ DESIGNS = ROOT / "designs"
 ARRIVAL = re.compile(r"^\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s+data arrival time\s*$", re.I)
 COMPLAINT = re.compile(r"\b(warning|error)\b", re.I)
 EDGES = ("rise", "fall")
-# Timed designs of each kit (designs/STEM_KIT.v) and the start slews of the corner's axis that each runs at,
-# at every corner: the chain of named cells at both ends of the axis, and the fan-out chains of one
-# non-inverting cell (designs/generate.py) at the smallest slew, where the input edge weighs least against
-# the stages
-TIMED = (("chain", ("slew_low", "slew_high")), ("fanout_mux2", ("slew_low",)), ("fanout_buf", ("slew_low",)))
+# Timed designs of each kit (designs/STEM_KIT.v), the start slews of the corner's axis that each runs at,
+# and its sink's load in C1, at every corner: the chain of named cells and the chains of one inverting cell at
+# fan-out 1 (whose last stage drives one inv_1 input of the design and nothing else) at both ends of the
+# axis, and the fan-out chains of one non-inverting cell at the smallest slew, where the input edge weighs
+# least against the stages
+TIMED = (("chain",         ("slew_low", "slew_high"), 16),
+         ("fanout_mux2",   ("slew_low",),             16),
+         ("fanout_buf",    ("slew_low",),             16),
+         ("fanout1_inv",   ("slew_low", "slew_high"),  0),
+         ("fanout1_nand2", ("slew_low", "slew_high"),  0))
 
 
 class PathError(RuntimeError):

@@ -8,7 +8,7 @@ TONIQ (Threshold-Operation Near-threshold Inventory and Qualification) character
 
 ## 1. Commands
 
-The two commands below set up a fresh virtual environment from a clone. The first runs the main job, the `ci` profile, which records every cell of both kits by function, matches the cells across the kits (build/match/pairs.csv), measures the threshold voltage of every transistor flavour and sets the reduced supplies from it (build/threshold/), characterises the profile's cells at each of its corners, samples every delay arc with the kits' mismatch models (100 samples, one deck a sample, build/mc/), checks the sampled sigma against a second simulation, a hand estimate and a second seed set, writes one median Liberty file per kit and corner under build/lib/, times a chain of the cells and two chains of one cell with a fan-out of 16 at every corner in OpenSTA against ngspice, maps a small design with Yosys, and writes the Monte Carlo statistics and histograms under build/report/. The second runs the unit tests.
+The two commands below set up a fresh virtual environment from a clone. The first runs the main job, the `ci` profile, which records every cell of both kits by function, matches the cells across the kits (build/match/pairs.csv), measures the threshold voltage of every transistor flavour and sets the reduced supplies from it (build/threshold/), characterises the profile's cells at each of its corners, samples every delay arc with the kits' mismatch models (100 samples, one deck a sample, build/mc/), checks the sampled sigma against a second simulation, a hand estimate and a second seed set, writes one median Liberty file per kit and corner under build/lib/, times a chain of the cells, two chains of one cell with a fan-out of 16 and two chains of one inverting cell at a fan-out of 1 at every corner in OpenSTA against ngspice, maps a small design with Yosys, and writes the Monte Carlo statistics and histograms under build/report/. The second runs the unit tests.
 
 | Purpose | Command |
 | --- | --- |
